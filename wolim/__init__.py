@@ -1,0 +1,1 @@
+"""Wolim receive lane: channel model, netlist generators, measurements and benches."""

@@ -1,0 +1,1 @@
+"""Command benches and post-processors that signoff runs."""
