@@ -1,0 +1,49 @@
+"""Small PNG figures for the bench reports."""
+
+import matplotlib
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from matplotlib.collections import LineCollection  # noqa: E402
+from PIL import Image  # noqa: E402
+
+from wolim import measure  # noqa: E402
+
+MAX_TRACES = 300
+
+
+def plot_eye(t, v, ui, t_start, path, title):
+    """Write a two-UI eye diagram of V to PATH and return (height_v, width_ui, centre_phase_ui)."""
+    height, width, centre = measure.eye_opening(t, v, ui, t_start)
+
+    # Traces run from one eye centre to the centre two UI later, so a whole eye sits in the middle
+    phase, traces = measure.fold_eye(t, v, ui, t_start + centre * ui)
+    points = phase.size
+    spans = np.concatenate((traces[:-1], traces[1:]), axis=1)
+
+    # Draw at most a few hundred traces, which keeps the file small on long runs
+    if spans.shape[0] > MAX_TRACES:
+        spans = spans[np.linspace(0, spans.shape[0] - 1, MAX_TRACES).astype(int)]
+    x = np.arange(2 * points) / points
+    segments = np.stack((np.broadcast_to(x, spans.shape), spans), axis=-1)
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    axes.add_collection(LineCollection(segments, linewidths=0.6, colors="tab:blue", alpha=0.3))
+    axes.set_xlim(0, 2)
+    margin = 0.05 * (np.ptp(spans) or 1.0)
+    axes.set_ylim(spans.min() - margin, spans.max() + margin)
+    axes.axvline(1.0, color="tab:red", linewidth=0.8)
+    axes.axhline(0.0, color="grey", linewidth=0.5)
+    axes.set_xlabel("time (UI)")
+    axes.set_ylabel("differential voltage (V)")
+    axes.set_title(f"{title}: height {height * 1e3:.0f} mV, width {width:.2f} UI", fontsize=10)
+    figure.tight_layout()
+
+    # A 64-colour palette keeps noisy eyes well under 100 kB
+    figure.canvas.draw()
+    image = Image.fromarray(np.asarray(figure.canvas.buffer_rgba())).convert("RGB")
+    plt.close(figure)
+    image.quantize(colors=64).save(path, format="PNG", optimize=True)
+    return height, width, centre
