@@ -1,0 +1,91 @@
+* Source-degenerated CTLE with termination, common-mode reference and cal isolation
+.subckt ctle inp inn outp outn ctle0 ctle1 ctle2 ctle3 ctle4 ctle5 cal vbn vdd vss
+
+* termination, 50 ohm a side
+* 257 ohm/sq and 70 ohm.um of heads from a tt sweep of rppd
+XRT1 inp vcm vss rppd w=6u l=0.9u
+XRT2 inn vcm vss rppd w=6u l=0.9u
+
+* common-mode reference
+* VCM sits at 0.8 vdd (0.96 V at tt, 0.91 V at ss_hot) so that the pair's sources stay near
+* 0.35 V and the tails keep their headroom. The divider draws 50 uA.
+XRV1 vdd vcm vss rppd w=0.5u l=9.07u
+XRV2 vcm vss vss rppd w=0.5u l=37.08u
+* 1.35 pF, 1.5 fF/um2
+XCV vcm vss cap_cmim w=30u l=30u
+
+* cal complement
+XMI1 calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMI2 calb cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* cal isolation
+* The switches are PMOS alone because an NMOS at the 0.96 V common mode would see only
+* 0.24 V of gate drive. Series: 134 ohm at tt and 170 ohm at ss_hot, from 1/gm of 0.31 mS/um
+* at vsg 0.96 V in the pmos tt table (0.25 mS/um ss_hot).
+XMSP inp cal gp vdd sg13_lv_pmos w=24u l=0.13u ng=4
+XMSN inn cal gn vdd sg13_lv_pmos w=24u l=0.13u ng=4
+* shunt to VCM, 270 ohm at tt by the same table
+XMHP gp calb vcm vdd sg13_lv_pmos w=12u l=0.13u ng=2
+XMHN gn calb vcm vdd sg13_lv_pmos w=12u l=0.13u ng=2
+
+* input pair
+* 15.6 uA/um at 1 mA, gm/ID 11.1, vgs 0.58 V and fT 16.5 GHz from the nmos tt table
+XM1 outn gp sp vss sg13_lv_nmos w=64u l=0.13u ng=8
+XM2 outp gn sn vss sg13_lv_nmos w=64u l=0.13u ng=8
+
+* loads
+* 300 ohm at 1 mA puts the output common mode 0.3 V below vdd, 0.25 mA/um of rppd width
+XRL1 vdd outn vss rppd w=4u l=4.4u
+XRL2 vdd outp vss rppd w=4u l=4.4u
+
+* tails, 20 units of 50 uA each
+XMT1 sp vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=20
+XMT2 sn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=20
+
+* degeneration
+* The base resistor alone (code 6) is 1400 ohm. Each leg brings the total down by a factor
+* of 1.26, to 350 ohm with all six legs on (code 0), which gives near-equal boost steps in
+* dB and 0 dB of DC gain at code 0. A leg is two rppd halves around its switch. Each switch
+* is sized to about 10 % of its leg from 1/gm of 0.61 mS/um at vgs 0.9 V in the nmos tt
+* table, and the halves are shortened by that amount.
+XRS sp sn vss rppd w=1u l=5.18u
+* 0.49 pF, zero at 230 MHz at code 6 and 930 MHz at code 0
+XCS sp sn cap_cmim w=18u l=18u
+
+* leg 0, 5.39 kohm
+XRG0A sp g0a vss rppd w=1u l=9.12u
+XMG0 g0a ctle0 g0b vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+XRG0B g0b sn vss rppd w=1u l=9.12u
+* leg 1, 4.28 kohm
+XRG1A sp g1a vss rppd w=1u l=7.27u
+XMG1 g1a ctle1 g1b vss sg13_lv_nmos w=3.5u l=0.13u ng=1
+XRG1B g1b sn vss rppd w=1u l=7.27u
+* leg 2, 3.39 kohm
+XRG2A sp g2a vss rppd w=1u l=5.65u
+XMG2 g2a ctle2 g2b vss sg13_lv_nmos w=4u l=0.13u ng=1
+XRG2B g2b sn vss rppd w=1u l=5.65u
+* leg 3, 2.69 kohm
+XRG3A sp g3a vss rppd w=1u l=4.42u
+XMG3 g3a ctle3 g3b vss sg13_lv_nmos w=5u l=0.13u ng=1
+XRG3B g3b sn vss rppd w=1u l=4.42u
+* leg 4, 2.14 kohm
+XRG4A sp g4a vss rppd w=1u l=3.47u
+XMG4 g4a ctle4 g4b vss sg13_lv_nmos w=6.5u l=0.13u ng=2
+XRG4B g4b sn vss rppd w=1u l=3.47u
+* leg 5, 1.70 kohm
+XRG5A sp g5a vss rppd w=1u l=2.71u
+XMG5 g5a ctle5 g5b vss sg13_lv_nmos w=8.5u l=0.13u ng=2
+XRG5B g5b sn vss rppd w=1u l=2.71u
+
+* wire loads
+* outputs 50 um to the limiting amplifier, pads 40 um to the termination, VCM 60 um
+cw_outp outp vss 8.5f
+cw_outn outn vss 8.5f
+cw_inp inp vss 7f
+cw_inn inn vss 7f
+cw_gp gp vss 4f
+cw_gn gn vss 4f
+cw_sp sp vss 5.5f
+cw_sn sn vss 5.5f
+cw_vcm vcm vss 10f
+.ends ctle
