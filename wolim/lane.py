@@ -1,0 +1,311 @@
+"""Whole-lane transient: the deck around rx_lane and the reading of its words."""
+
+import pathlib
+import tomllib
+
+import numpy as np
+
+from wolim import channel, codes, measure, ngspice, prbs
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CODES_DIR = ROOT / "benches" / "codes"
+
+BIT_RATE = 2e9
+UI = 1.0 / BIT_RATE
+CLOCK_PERIOD = 1e-9
+
+# far end
+SOURCE_SWING = 0.4          # differential peak to peak into a matched load
+SOURCE_EDGE = 80e-12        # 0 to 100 %
+SOURCE_OHMS = 50.0
+PRBS_SEED = 0x5A
+LEAD_IN = 2e-9              # source holds its mean level until the first bit
+
+# quadrature clocks
+CLOCK_SWING = 0.4
+CLOCK_CM = 0.9
+CLOCK_EDGE_20_80 = 100e-12
+CLOCK_OHMS = 100.0
+
+IREF = 50e-6
+WORD_BITS = 8
+WORD_TIME = WORD_BITS * UI
+# words that leave the demultiplexers before the channel, the CTLE's common mode and the
+# divider have settled are not compared
+SETTLE = LEAD_IN + channel.delay() + 3e-9
+PIPELINE = 6e-9             # slicer to word, with margin
+
+
+def bits_for_words(count):
+    """PRBS bits to send so that COUNT whole words leave the lane after SETTLE."""
+    return int(np.ceil((SETTLE - LEAD_IN + PIPELINE + count * WORD_TIME) / UI))
+
+
+def load_codes(corner):
+    path = CODES_DIR / f"{corner}.toml"
+    if not path.exists():
+        raise ngspice.SimulationError(f"no lane codes for corner {corner}: {path} is missing")
+    with path.open("rb") as handle:
+        table = tomllib.load(handle)
+    chosen = table.get("codes")
+    need = ("ctle", "fb", "os", "pi")
+    if chosen is None or any(key not in chosen for key in need):
+        raise ngspice.SimulationError(f"{path}: [codes] needs {', '.join(need)}")
+    return {key: int(chosen[key]) for key in need}
+
+
+def source_pwl(bits, swing, edge, ui, lead_in):
+    """Differential PWL pairs (time, volts) of NRZ BITS, open-circuit, starting at the mean level."""
+    level = np.where(np.asarray(bits) > 0, swing / 2, -swing / 2)
+    points = [(0.0, 0.0), (lead_in, 0.0)]
+    previous = 0.0
+    for index, value in enumerate(level):
+        start = lead_in + index * ui
+        if value != previous:
+            if start > points[-1][0]:
+                points.append((start, previous))
+            points.append((start + edge, value))
+        previous = value
+    points.append((lead_in + len(level) * ui, previous))
+    return points
+
+
+def pwl_text(points, scale=1.0):
+    """Each side's open-circuit voltage equals the differential voltage at a matched load."""
+    return " ".join(f"{t:.4e} {scale * v:.6f}" for t, v in points)
+
+
+def clock_pulse(delay, polarity):
+    """PULSE arguments of one line of a differential trapezoid clock."""
+    edge = CLOCK_EDGE_20_80 / 0.6
+    low = CLOCK_CM - CLOCK_SWING / 4
+    high = CLOCK_CM + CLOCK_SWING / 4
+    first, second = (low, high) if polarity > 0 else (high, low)
+    width = CLOCK_PERIOD / 2 - edge
+    return f"pulse({first} {second} {delay:.4e} {edge:.4e} {edge:.4e} {width:.4e} {CLOCK_PERIOD:.4e})"
+
+
+def control_lines(prefix, bits, vdd):
+    return [f"v{prefix}{k} {prefix}{k} 0 {vdd if bit else 0}" for k, bit in enumerate(bits)]
+
+
+def stepped_lines(names, schedule, vdd, ramp=100e-12):
+    """PWL control lines whose bits (NAMES) follow SCHEDULE, a list of (time, bits) from time 0."""
+    lines = []
+    for index, name in enumerate(names):
+        points = []
+        for time, bits in schedule:
+            level = vdd if bits[index] else 0.0
+            if points:
+                points.append((time, points[-1][1]))
+                points.append((time + ramp, level))
+            else:
+                points.append((0.0, level))
+        lines.append(f"v{name} {name} 0 pwl(" + " ".join(f"{t:.4e} {v}" for t, v in points) + ")")
+    return lines
+
+
+def pi_bits(code):
+    sgn_i, sgn_q, on_q = codes.pi_controls(code)
+    return [sgn_i, sgn_q] + codes.thermometer(on_q, codes.PI_CELLS)
+
+
+def lane_deck(env, chosen, nbits, edge_schedule=None, title="lane"):
+    """The deck text, the bits sent and the stop time: PRBS7 through the channel into rx_lane.
+
+    EDGE_SCHEDULE, a list of (time, edge PI code), replaces the edge PI's code c + 8.
+    """
+    vdd = env["vdd"]
+    bits = prbs.prbs7(nbits, seed=PRBS_SEED)
+    stop = LEAD_IN + nbits * UI + 1e-9
+    data = source_pwl(bits, SOURCE_SWING, SOURCE_EDGE, UI, LEAD_IN)
+
+    data_code = chosen["pi"]
+    if edge_schedule is None:
+        edge_schedule = [(0.0, (data_code + 8) % codes.PI_CODES)]
+    edge_names = ["sgnie", "sgnqe"] + [f"te{k}" for k in range(codes.PI_CELLS)]
+    data_names = ["sgnid", "sgnqd"] + [f"td{k}" for k in range(codes.PI_CELLS)]
+
+    lines = [
+        f"* {title}: PRBS7 through the channel into the lane",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'circuits' / 'rx_lane.spice'}",
+        f".include {ROOT / 'benches' / 'channel.spice'}",
+        "",
+        "* supply and reference",
+        f"vdd vdd 0 {vdd}",
+        f"iref vdd iref {IREF}",
+        "",
+        "* far end, 50 ohm a side",
+        f"vfarp farp 0 pwl({pwl_text(data, 1.0)})",
+        f"vfarn farn 0 pwl({pwl_text(data, -1.0)})",
+        f"rfarp farp chp {SOURCE_OHMS}",
+        f"rfarn farn chn {SOURCE_OHMS}",
+        "xchannel chp chn padp padn channel",
+        "",
+        "* quadrature clocks, 100 ohm a line",
+        f"vip sip 0 {clock_pulse(0.0, 1)}",
+        f"vin sin 0 {clock_pulse(0.0, -1)}",
+        f"vqp sqp 0 {clock_pulse(CLOCK_PERIOD / 4, 1)}",
+        f"vqn sqn 0 {clock_pulse(CLOCK_PERIOD / 4, -1)}",
+        f"rip sip ip {CLOCK_OHMS}",
+        f"rin sin in {CLOCK_OHMS}",
+        f"rqp sqp qp {CLOCK_OHMS}",
+        f"rqn sqn qn {CLOCK_OHMS}",
+        "",
+        "* codes",
+    ]
+    lines += control_lines("ctle", codes.ctle_bits(chosen["ctle"]), vdd)
+    lines += control_lines("fb", codes.binary(chosen["fb"], 2), vdd)
+    lines += control_lines("os", codes.binary(chosen["os"], codes.OS_BITS), vdd)
+    lines += stepped_lines(data_names, [(0.0, pi_bits(data_code))], vdd)
+    lines += stepped_lines(edge_names, [(time, pi_bits(code)) for time, code in edge_schedule], vdd)
+    lines += [
+        "vcal cal 0 0",
+        "",
+        "xlane padp padn ip in qp qn iref",
+        "+ ctle0 ctle1 ctle2 ctle3 ctle4 ctle5 cal fb0 fb1",
+        "+ os0 os1 os2 os3 os4 os5",
+        "+ sgnid sgnqd td0 td1 td2 td3 td4 td5 td6 td7",
+        "+ sgnie sgnqe te0 te1 te2 te3 te4 te5 te6 te7",
+        "+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7",
+        "+ eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7",
+        "+ clk_word vdd 0 rx_lane",
+        "",
+        ".control",
+        f"tran 2p {stop:.4e} 0 5p",
+        "wrdata lane.dat " + " ".join(lane_vectors()),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), bits, stop
+
+
+def lane_vectors():
+    names = ["v(xlane.laoutp)-v(xlane.laoutn)", "v(clk_word)", "v(xlane.clkd)", "i(vdd)"]
+    names += [f"v(dout{k})" for k in range(WORD_BITS)]
+    names += [f"v(eout{k})" for k in range(WORD_BITS)]
+    return names
+
+
+def read_lane(path):
+    names = ["la", "clk_word", "clkd", "ivdd"]
+    names += [f"dout{k}" for k in range(WORD_BITS)] + [f"eout{k}" for k in range(WORD_BITS)]
+    wave = ngspice.read_wrdata(path, names)
+    # ngspice counts a source's current into its positive node
+    wave["idd"] = -wave.pop("ivdd")
+    return wave
+
+
+def words(wave, vdd, start=SETTLE + PIPELINE, stop=None):
+    """dout and eout words read at each clk_word rising edge in [START, STOP]; returns (times, dout, eout)."""
+    edges = measure.rising_edges(wave["x"], wave["clk_word"], vdd / 2)
+    edges = edges[edges > start]
+    if stop is not None:
+        edges = edges[edges < stop]
+    dout = np.array([measure.sample_bits(wave["x"], wave[f"dout{k}"], edges, vdd / 2) for k in range(WORD_BITS)]).T
+    eout = np.array([measure.sample_bits(wave["x"], wave[f"eout{k}"], edges, vdd / 2) for k in range(WORD_BITS)]).T
+    return edges, dout, eout
+
+
+def pairing_errors(dout, eout, follows_next):
+    """Edge samples at transitions that disagree with the bit after them (FOLLOWS_NEXT) or before them.
+
+    Returns (errors, transitions checked); eout[7] is checked against the next word's dout[0].
+    """
+    data = dout.reshape(-1)
+    edge = eout.reshape(-1)
+    errors = 0
+    checked = 0
+    for j in range(len(data) - 1):
+        if data[j] == data[j + 1]:
+            continue
+        expected = data[j + 1] if follows_next else data[j]
+        checked += 1
+        errors += int(edge[j] != expected)
+    return errors, checked
+
+
+def frontend_deck(env, chosen, nbits, title="frontend"):
+    """Channel, pads, CTLE, limiting amplifier and offset DAC, loaded by four idle slicers."""
+    vdd = env["vdd"]
+    bits = prbs.prbs7(nbits, seed=PRBS_SEED)
+    stop = LEAD_IN + nbits * UI + 1e-9
+    data = source_pwl(bits, SOURCE_SWING, SOURCE_EDGE, UI, LEAD_IN)
+    lines = [
+        f"* {title}: PRBS7 through the channel into the front end",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'benches' / 'channel.spice'}",
+        "",
+        f"vdd vdd 0 {vdd}",
+        f"iref vdd iref {IREF}",
+        f"vfarp farp 0 pwl({pwl_text(data, 1.0)})",
+        f"vfarn farn 0 pwl({pwl_text(data, -1.0)})",
+        f"rfarp farp chp {SOURCE_OHMS}",
+        f"rfarn farn chn {SOURCE_OHMS}",
+        "xchannel chp chn padp padn channel",
+        "",
+    ]
+    lines += control_lines("ctle", codes.ctle_bits(chosen["ctle"]), vdd)
+    lines += control_lines("fb", codes.binary(chosen["fb"], 2), vdd)
+    lines += control_lines("os", codes.binary(chosen["os"], codes.OS_BITS), vdd)
+    lines += [
+        "vcal cal 0 0",
+        "vclk clk 0 0",
+        "xpadp padp vdd 0 rx_pad",
+        "xpadn padn vdd 0 rx_pad",
+        "xctle padp padn ctlep ctlen ctle0 ctle1 ctle2 ctle3 ctle4 ctle5 cal vbn vdd 0 ctle",
+        "xla ctlep ctlen laoutp laoutn fb0 fb1 osp osn vbn vdd 0 la",
+        "xosdac osp osn os0 os1 os2 os3 os4 os5 ctle0 ctle1 ctle2 ctle3 ctle4 ctle5 vbn vdd 0 osdac",
+        "xbias iref vbn vdd 0 bias",
+    ]
+    lines += [f"xload{k} laoutp laoutn clk q{k} qb{k} vdd 0 slicer" for k in range(4)]
+    lines += [
+        "",
+        ".control",
+        f"tran 2p {stop:.4e} 0 5p",
+        "wrdata frontend.dat v(laoutp)-v(laoutn)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), bits, stop
+
+
+BLOCKS = ("rx_pad", "ctle", "la", "osdac", "slicer", "pi", "clkbuf", "demux4", "div4", "bias")
+TYPICAL_HEADER = """* tt, for runs outside signoff
+.lib {models}/cornerMOSlv.lib mos_tt
+.lib {models}/cornerRES.lib res_typ
+.lib {models}/cornerCAP.lib cap_typ
+.lib {models}/cornerDIO.lib dio_tt
+.temp 27
+.param vdd=1.2
+"""
+
+
+def standin_env(folder, standins):
+    """Header and cell netlist for a typical run with some blocks on behavioural stand-ins.
+
+    Such runs close the lane before every block is in transistors; signoff never runs them.
+    """
+    import os
+
+    unknown = set(standins) - set(BLOCKS)
+    if unknown:
+        raise ValueError(f"no such block: {', '.join(sorted(unknown))}")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    header = folder / "header.spice"
+    header.write_text(TYPICAL_HEADER.format(models=models))
+    parts = [(ROOT / "benches" / "behavioural" / "digital.spice").read_text()]
+    for block in BLOCKS:
+        source = ROOT / ("benches/behavioural" if block in standins else "circuits") / f"{block}.spice"
+        parts.append(source.read_text())
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(parts))
+    return {"header": str(header), "netlist": str(netlist), "dir": folder, "corner": "tt",
+            "vdd": 1.2, "temp": 27.0, "seed": ""}
