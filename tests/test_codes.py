@@ -58,7 +58,6 @@ def test_fractional_pi_code_rejected():
         codes.pi_controls(1.5)
 
 
-@pytest.mark.xfail(strict=True, reason="ctle_bits and thermometer accept a fractional count and return legs")
 @pytest.mark.parametrize("call", [lambda: codes.ctle_bits(1.5), lambda: codes.thermometer(2.5, 8)])
 def test_fractional_count_rejected(call):
     with pytest.raises((ValueError, TypeError)):

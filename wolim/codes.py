@@ -1,7 +1,15 @@
 """Control words of the phase interpolators, CTLE and limiting amplifier."""
 
+import numbers
+
 PI_CODES = 32
 PI_CELLS = 8
+
+
+def whole(value, name):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise ValueError(f"{name} {value!r} is not a whole number")
+    return int(value)
 
 
 def pi_controls(code):
@@ -11,6 +19,7 @@ def pi_controls(code):
     and 8 - k for odd q, and the signs run (+,+), (-,+), (-,-), (+,-).
     A sign of 1 passes the clock straight, 0 inverts it.
     """
+    code = whole(code, "interpolator code")
     if not 0 <= code < PI_CODES:
         raise ValueError(f"interpolator code {code} out of range")
     quadrant, step = divmod(code, PI_CELLS)
@@ -21,6 +30,7 @@ def pi_controls(code):
 
 def thermometer(count, width):
     """Bits t[0..width-1], the lowest COUNT of them set."""
+    count = whole(count, "thermometer count")
     if not 0 <= count <= width:
         raise ValueError(f"thermometer count {count} outside 0..{width}")
     return [1 if k < count else 0 for k in range(width)]
@@ -28,6 +38,7 @@ def thermometer(count, width):
 
 def binary(value, width):
     """Bits b[0..width-1] of VALUE, least significant first."""
+    value = whole(value, "code")
     if not 0 <= value < (1 << width):
         raise ValueError(f"code {value} does not fit {width} bits")
     return [(value >> k) & 1 for k in range(width)]
@@ -46,6 +57,7 @@ def ctle_bits(code):
     DC gain and lowers the boost, so code k turns 6 - k legs on and the boost
     rises with the code.
     """
+    code = whole(code, "CTLE code")
     if not 0 <= code < CTLE_CODES:
         raise ValueError(f"CTLE code {code} out of range")
     return thermometer(CTLE_LEGS - code, CTLE_LEGS)
