@@ -89,6 +89,9 @@ def read_wrdata(path, names):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
         raise SimulationError(f"{path}: expected {2 * len(names)} columns, found {data.shape[1]}")
+    # ngspice repeats a time point at some breakpoints; keep the later sample
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[keep]
     out = {"x": data[:, 0]}
     for k, name in enumerate(names):
         out[name] = data[:, 2 * k + 1]
