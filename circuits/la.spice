@@ -1,0 +1,89 @@
+* Three-stage CML limiting amplifier with switched active feedback
+.subckt la inp inn outp outn fb0 fb1 osp osn vbn vdd vss
+
+* fb complements
+XMI0P fb0b fb0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMI0N fb0b fb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMI1P fb1b fb1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMI1N fb1b fb1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* stage 1
+* osp and osn are this stage's loads. The offset DAC sinks a constant 0.46 mA from them,
+* which is why this tail is 30 units where stage 3 has 36.
+* 10 uA/um at 0.75 mA a side, gm/ID 12.3, vgs 0.55 V, fT 13 GHz from the nmos tt table
+XM1A osn inp t1 vss sg13_lv_nmos w=75u l=0.13u ng=18
+XM1B osp inn t1 vss sg13_lv_nmos w=75u l=0.13u ng=18
+* 392 ohm carries 1.0 mA a side (tail, fb units and DAC), a 0.39 V drop
+XR1A vdd osn vss rppd w=4u l=5.91u
+XR1B vdd osp vss rppd w=4u l=5.91u
+XMT1 t1 vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=30
+
+* stage 2
+* same density and gm/ID as stage 1
+XM2A o2n osp t2 vss sg13_lv_nmos w=75u l=0.13u ng=18
+XM2B o2p osn t2 vss sg13_lv_nmos w=75u l=0.13u ng=18
+* 508 ohm at 0.77 mA a side (tail and fb units), a 0.39 V drop
+XR2A vdd o2n vss rppd w=4u l=7.69u
+XR2B vdd o2p vss rppd w=4u l=7.69u
+XMT2 t2 vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=30
+
+* stage 3
+* 10 uA/um at 0.9 mA a side, as stage 1
+XM3A outn o2p t3 vss sg13_lv_nmos w=90u l=0.13u ng=22
+XM3B outp o2n t3 vss sg13_lv_nmos w=90u l=0.13u ng=22
+* 389 ohm at 0.9 mA a side puts the output common mode 0.35 V below vdd
+XR3A vdd outn vss rppd w=4u l=5.86u
+XR3B vdd outp vss rppd w=4u l=5.86u
+XMT3 t3 vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=36
+
+* neutralization
+* Cross-coupled MIM capacitors of 0.85 fF per um of pair width, 1.8 times the pair's
+* Cgd of 0.47 fF/um in a tt sweep, cancel most of its Miller capacitance. At 1 fF/um
+* the response peaks by 0.7 dB. The kit's MIM model has no bottom-plate capacitance,
+* so the drawn capacitors will load their bottom-plate side more than simulated here.
+XCN1A osp inp cap_cmim w=6.52u l=6.52u
+XCN1B osn inn cap_cmim w=6.52u l=6.52u
+XCN2A o2p osp cap_cmim w=6.52u l=6.52u
+XCN2B o2n osn cap_cmim w=6.52u l=6.52u
+XCN3A outp o2p cap_cmim w=7.14u l=7.14u
+XCN3B outn o2n cap_cmim w=7.14u l=7.14u
+
+* feedback around stages 1 and 2
+* Each fb unit current goes either to a pair that feeds the next stage's output back
+* (less gain, more bandwidth) or to a cross-coupled pair on the same loads (more gain,
+* less bandwidth). The load current, and so the common mode, does not move with the code.
+* The fb lsb is a quarter tail unit, 12.5 uA, so code 3 puts 37.5 uA in the feedback
+* pair and code 0 the same in the cross-coupled pair.
+* 19 uA/um a side at code 3. A wider pair makes the step from code 0 to 1 larger.
+XMF1A osp o2p f1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMF1B osn o2n f1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+* 9.4 uA/um a side at code 0, gm 0.23 mS, 0.09 of 1/392 ohm, far from latching
+XMX1A osp osn x1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMX1B osn osp x1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMU10 u10 vbn vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+XMS10F f1 fb0 u10 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMS10X x1 fb0b u10 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMU11 u11 vbn vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=2
+XMS11F f1 fb1 u11 vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMS11X x1 fb1b u11 vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+XMF2A o2p outp f2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMF2B o2n outn f2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMX2A o2p o2n x2 vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMX2B o2n o2p x2 vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMU20 u20 vbn vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+XMS20F f2 fb0 u20 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMS20X x2 fb0b u20 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMU21 u21 vbn vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=2
+XMS21F f2 fb1 u21 vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMS21X x2 fb1b u21 vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* wire loads
+* stage to stage 20 um, outputs 100 um to the four slicers with two via stacks
+cw_osp osp vss 4f
+cw_osn osn vss 4f
+cw_o2p o2p vss 4f
+cw_o2n o2n vss 4f
+cw_outp outp vss 17f
+cw_outn outn vss 17f
+.ends la

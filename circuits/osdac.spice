@@ -1,0 +1,113 @@
+* 6-bit offset DAC into the first limiting-amplifier stage, full scale following the CTLE code
+.subckt osdac osp osn os0 os1 os2 os3 os4 os5 ctle0 ctle1 ctle2 ctle3 ctle4 ctle5 vbn vdd vss
+
+* code complements
+XMOI0P os0b os0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMOI0N os0b os0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMOI1P os1b os1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMOI1N os1b os1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMOI2P os2b os2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMOI2N os2b os2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMOI3P os3b os3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMOI3N os3b os3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMOI4P os4b os4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMOI4N os4b os4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMOI5P os5b os5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMOI5N os5b os5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMCI0P ctle0b ctle0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMCI0N ctle0b ctle0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMCI1P ctle1b ctle1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMCI1N ctle1b ctle1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMCI2P ctle2b ctle2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMCI2N ctle2b ctle2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMCI3P ctle3b ctle3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMCI3N ctle3b ctle3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMCI4P ctle4b ctle4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMCI4N ctle4b ctle4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMCI5P ctle5b ctle5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMCI5N ctle5b ctle5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* scale reference
+* The full scale must follow the CTLE's DC gain, which falls as legs switch off, so
+* each asserted ctle bit adds one leg current to the DAC's reference and each released
+* bit moves it to the dump reference. A leg is 1.35 uA at tt against the bias block
+* (1.17 uA ss_hot, 1.55 uA ff_cold). Its spread over corners follows the first stage's
+* gm, 8.6 to 10.9 mS, so the range referred to the input holds.
+* base of 9 legs, always to the DAC reference
+XMRB rb vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 m=9
+XMRBS pa vdd rb vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* legs
+XMRL0 rl0 vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1
+XMRL1 rl1 vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1
+XMRL2 rl2 vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1
+XMRL3 rl3 vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1
+XMRL4 rl4 vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1
+XMRL5 rl5 vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1
+XMSA0 pa ctle0 rl0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSB0 pb ctle0b rl0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSA1 pa ctle1 rl1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSB1 pb ctle1b rl1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSA2 pa ctle2 rl2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSB2 pb ctle2b rl2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSA3 pa ctle3 rl3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSB3 pb ctle3b rl3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSA4 pa ctle4 rl4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSB4 pb ctle4b rl4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSA5 pa ctle5 rl5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSB5 pb ctle5b rl5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* reference mirrors, 1:1
+* vsg 0.7 V at 20 uA, which leaves the legs 0.4 V at ss_hot
+XMPA pa pa vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+XMPAO na pa vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+XMPB pb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+XMPBO nb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+
+* cell diodes
+* A cell is w=4u l=2u. The diode is 3 cells, so the 63 cells carry 21 times the
+* reference, 0.45 mA at tt with every leg on. Long cells keep the mirror error from
+* the cells' higher drain voltage near 3 %, equal for every bit.
+XMNA na na vss vss sg13_lv_nmos w=4u l=2u ng=1 m=3
+XMNB nb nb vss vss sg13_lv_nmos w=4u l=2u ng=1 m=3
+
+* binary cells
+XMC0 c0 na vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1
+XMC1 c1 na vss vss sg13_lv_nmos w=4u l=2u ng=1 m=2
+XMC2 c2 na vss vss sg13_lv_nmos w=4u l=2u ng=1 m=4
+XMC3 c3 na vss vss sg13_lv_nmos w=4u l=2u ng=1 m=8
+XMC4 c4 na vss vss sg13_lv_nmos w=4u l=2u ng=1 m=16
+XMC5 c5 na vss vss sg13_lv_nmos w=4u l=2u ng=1 m=32
+
+* steering
+* An asserted bit sends its cell to osn, so a higher code drives the amplifier's
+* output positive. Every switch is a multiple of one 0.15 um device, so all bits run
+* at the same density (45 uA/um) and the cells see equal drain voltages.
+XMW0N osn os0 c0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMW0P osp os0b c0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMW1N osn os1 c1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
+XMW1P osp os1b c1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
+XMW2N osn os2 c2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
+XMW2P osp os2b c2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
+XMW3N osn os3 c3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8
+XMW3P osp os3b c3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8
+XMW4N osn os4 c4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
+XMW4P osp os4b c4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
+XMW5N osn os5 c5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32
+XMW5P osp os5b c5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32
+
+* dump
+* The released legs' share is split evenly between osp and osn, so the DAC always
+* sinks the same total and the first stage's common mode holds at every CTLE code.
+* Two halves of 32 cells stand for the array's 63, 1.6 % more at most.
+* The always-on series devices keep the cells' drain area off osp and osn.
+XMDP dp nb vss vss sg13_lv_nmos w=4u l=2u ng=1 m=32
+XMDN dn nb vss vss sg13_lv_nmos w=4u l=2u ng=1 m=32
+XMDSP osp vdd dp vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMDSN osn vdd dn vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* wire loads
+* 30 um from the DAC to the first stage's loads
+cw_osp osp vss 5.5f
+cw_osn osn vss 5.5f
+.ends osdac
