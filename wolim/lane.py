@@ -34,6 +34,7 @@ WORD_TIME = WORD_BITS * UI
 # divider have settled are not compared
 SETTLE = LEAD_IN + channel.delay() + 3e-9
 PIPELINE = 6e-9             # slicer to word, with margin
+MAX_STEP = 20e-12
 
 
 def bits_for_words(count):
@@ -173,8 +174,11 @@ def lane_deck(env, chosen, nbits, edge_schedule=None, title="lane"):
         "+ eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7",
         "+ clk_word vdd 0 rx_lane",
         "",
+        "* KLU loads this lane about 15 % faster than the default solver; the lane has no bipolar device",
+        ".options klu",
+        "",
         ".control",
-        f"tran 2p {stop:.4e} 0 5p",
+        f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}",
         "wrdata lane.dat " + " ".join(lane_vectors()),
         ".endc",
         ".end",
@@ -265,8 +269,10 @@ def frontend_deck(env, chosen, nbits, title="frontend"):
     lines += [f"xload{k} laoutp laoutn clk q{k} qb{k} vdd 0 slicer" for k in range(4)]
     lines += [
         "",
+        ".options klu",
+        "",
         ".control",
-        f"tran 2p {stop:.4e} 0 5p",
+        f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}",
         "wrdata frontend.dat v(laoutp)-v(laoutn)",
         ".endc",
         ".end",

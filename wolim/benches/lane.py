@@ -7,9 +7,11 @@ import numpy as np
 from wolim import lane, measure, ngspice, plots, prbs
 
 LANE_WORDS = 17
-PAIRING_WORDS = 6
-PAIRING_OFFSETS = (("late", 12), ("early", 4))
+PAIRING_WORDS = 5
 PAIRING_GAP = 2 * lane.WORD_TIME
+# edge PI code against the data code c: late (c + 12) samples the bit after the edge and
+# early (c + 4) the bit before it
+PAIRING = (("late", 12, True), ("early", 4, False))
 
 
 def run_lane(env, chosen, nbits, name, edge_schedule=None):
@@ -27,21 +29,33 @@ def sampling_offset(wave, vdd, centre):
     return (phase - centre + 0.5) % 1.0 - 0.5
 
 
-def pairing(env, chosen):
-    """One short run: edge PI at c + 12, then at c + 4; edge samples checked at every transition."""
-    first = lane.SETTLE + lane.PIPELINE + PAIRING_WORDS * lane.WORD_TIME
-    schedule = [(0.0, (chosen["pi"] + PAIRING_OFFSETS[0][1]) % 32),
-                (first, (chosen["pi"] + PAIRING_OFFSETS[1][1]) % 32)]
-    nbits = lane.bits_for_words(2 * PAIRING_WORDS) + int(PAIRING_GAP / lane.UI)
-    wave, stop = run_lane(env, chosen, nbits, "pairing", edge_schedule=schedule)
+def edge_schedule(chosen):
+    """Edge PI codes over the run: c + 12, then c + 4, then c + 8 until the end.
 
+    The edge code reaches only the edge slicers, so one run serves the data comparison and
+    the pairing check; each pairing window leaves two words after a code change unread.
+    """
+    first = lane.SETTLE + lane.PIPELINE
+    windows = []
+    schedule = []
+    start = 0.0
+    for label, offset, follows_next in PAIRING:
+        stop = first + PAIRING_WORDS * lane.WORD_TIME
+        schedule.append((start, (chosen["pi"] + offset) % 32))
+        windows.append((label, follows_next, first, stop))
+        start = stop
+        first = stop + PAIRING_GAP
+    schedule.append((start, (chosen["pi"] + 8) % 32))
+    return schedule, windows
+
+
+def pairing(wave, vdd, windows):
     total = 0
-    windows = ((lane.SETTLE + lane.PIPELINE, first), (first + PAIRING_GAP, stop))
-    for (label, _), (start, end) in zip(PAIRING_OFFSETS, windows):
-        _, dout, eout = lane.words(wave, env["vdd"], start, end)
-        wrong, checked = lane.pairing_errors(dout, eout, follows_next=(label == "late"))
-        if checked < 16:
-            raise ngspice.SimulationError(f"pairing run, edge {label}: only {checked} transitions")
+    for label, follows_next, start, stop in windows:
+        _, dout, eout = lane.words(wave, vdd, start, stop)
+        wrong, checked = lane.pairing_errors(dout, eout, follows_next)
+        if checked < 12:
+            raise ngspice.SimulationError(f"edge {label}: only {checked} transitions to check")
         print(f"pairing_{label}_transitions = {checked}")
         print(f"pairing_{label}_errors = {wrong}")
         total += wrong
@@ -50,12 +64,14 @@ def pairing(env, chosen):
 
 def main(argv):
     if argv[:1] == ["--stand-in"]:
-        standins = lane.BLOCKS if argv[1] == "all" else argv[1].split(",")
+        named = {"all": lane.BLOCKS, "none": ()}
+        standins = named[argv[1]] if argv[1] in named else argv[1].split(",")
         env = lane.standin_env(argv[2], standins)
     else:
         env = ngspice.bench_env()
     chosen = lane.load_codes(env["corner"])
-    wave, _ = run_lane(env, chosen, lane.bits_for_words(LANE_WORDS), "lane")
+    schedule, windows = edge_schedule(chosen)
+    wave, _ = run_lane(env, chosen, lane.bits_for_words(LANE_WORDS), "lane", edge_schedule=schedule)
 
     # bits
     times, dout, eout = lane.words(wave, env["vdd"])
@@ -82,9 +98,8 @@ def main(argv):
     energy = measure.energy_pj_per_bit(wave["x"], wave["idd"], env["vdd"], start, times[-1], lane.BIT_RATE)
     print(f"energy_pj_per_bit = {energy:.2f}")
 
-    # word pairing on transistors, typical corner
-    if env["corner"] == "tt":
-        pairing(env, chosen)
+    # word pairing on transistors
+    pairing(wave, env["vdd"], windows)
     return 0
 
 
