@@ -90,8 +90,10 @@ def read_wrdata(path, names):
     if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
         raise SimulationError(f"{path}: expected {2 * len(names)} columns, found {data.shape[1]}")
     # ngspice repeats a time point at some breakpoints; keep the later sample
-    keep = np.append(np.diff(data[:, 0]) > 0, True)
-    data = data[keep]
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise SimulationError(f"{path}: the first column runs backwards")
+    data = data[np.append(step > 0, True)]
     out = {"x": data[:, 0]}
     for k, name in enumerate(names):
         out[name] = data[:, 2 * k + 1]
