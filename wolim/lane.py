@@ -174,9 +174,6 @@ def lane_deck(env, chosen, nbits, edge_schedule=None, title="lane"):
         "+ eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7",
         "+ clk_word vdd 0 rx_lane",
         "",
-        "* KLU loads this lane about 15 % faster than the default solver; the lane has no bipolar device",
-        ".options klu",
-        "",
         ".control",
         f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}",
         "wrdata lane.dat " + " ".join(lane_vectors()),
@@ -268,8 +265,6 @@ def frontend_deck(env, chosen, nbits, title="frontend"):
     ]
     lines += [f"xload{k} laoutp laoutn clk q{k} qb{k} vdd 0 slicer" for k in range(4)]
     lines += [
-        "",
-        ".options klu",
         "",
         ".control",
         f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}",
