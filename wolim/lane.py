@@ -253,9 +253,15 @@ def frontend_deck(env, chosen, nbits, title="frontend"):
     lines += control_lines("ctle", codes.ctle_bits(chosen["ctle"]), vdd)
     lines += control_lines("fb", codes.binary(chosen["fb"], 2), vdd)
     lines += control_lines("os", codes.binary(chosen["os"], codes.OS_BITS), vdd)
+    # the slicer loads are clocked, because idle latches start at their metastable point
+    edge = 30e-12
+    width = CLOCK_PERIOD / 2 - edge
     lines += [
         "vcal cal 0 0",
-        "vclk clk 0 0",
+        f"vclk clks 0 pulse(0 {vdd} 0 {edge:.1e} {edge:.1e} {width:.3e} {CLOCK_PERIOD:.1e})",
+        f"vclkb clkbs 0 pulse({vdd} 0 0 {edge:.1e} {edge:.1e} {width:.3e} {CLOCK_PERIOD:.1e})",
+        f"rclk clks clk {CLOCK_OHMS}",
+        f"rclkb clkbs clkb {CLOCK_OHMS}",
         "xpadp padp vdd 0 rx_pad",
         "xpadn padn vdd 0 rx_pad",
         "xctle padp padn ctlep ctlen ctle0 ctle1 ctle2 ctle3 ctle4 ctle5 cal vbn vdd 0 ctle",
@@ -263,7 +269,7 @@ def frontend_deck(env, chosen, nbits, title="frontend"):
         "xosdac osp osn os0 os1 os2 os3 os4 os5 ctle0 ctle1 ctle2 ctle3 ctle4 ctle5 vbn vdd 0 osdac",
         "xbias iref vbn vdd 0 bias",
     ]
-    lines += [f"xload{k} laoutp laoutn clk q{k} qb{k} vdd 0 slicer" for k in range(4)]
+    lines += [f"xload{k} laoutp laoutn {('clk', 'clkb')[k % 2]} q{k} qb{k} vdd 0 slicer" for k in range(4)]
     lines += [
         "",
         ".control",
