@@ -106,7 +106,9 @@ and the rule is written into the description of that part (see the logic descrip
      - No edge is agreed on which dout and eout change, so words may mix old and new bits behind the
        clock tree.
      - breaks prbs_typical
-     - dout and eout change 0.5 ns after clk_word falls and are captured on clk_word rising.
+     - dout and eout change about 0.6 ns after clk_word falls and are captured on clk_word rising.
+       The demultiplexer's load enable is itself registered on the digital clock, because a
+       decoded enable changed only 100 to 300 ps before its load edge at ss_hot.
      - The demux bench and lane words. Input delays of the flow from demultiplexer runs at the slow and
        fast corners are pending (flow_bench).
    * - S4

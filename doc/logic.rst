@@ -11,8 +11,9 @@ lane without its reference current or quadrature clocks still reports a cause co
 Word timing
 -----------
 
-The demultiplexers change dout and eout 0.5 ns after clk_word falls, and the gearbox captures them on
-clk_word rising. In each word dout[0] is the earliest bit and eout[j] is the edge sample between
+The demultiplexers change dout and eout about 0.6 ns after clk_word falls (the load edge is the
+clkd falling edge that follows, plus the output register's delay), and the gearbox captures them on
+clk_word rising, about 1.4 ns later. In each word dout[0] is the earliest bit and eout[j] is the edge sample between
 dout[j] and dout[j+1]. eout[7] lies between dout[7] and the next word's dout[0]. The flow takes its
 input delays for these ports from demultiplexer runs at the slow and fast corners, not from a guess.
 
