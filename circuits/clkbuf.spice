@@ -1,0 +1,82 @@
+* CML to CMOS clock buffer: two CML gain stages, AC-coupled self-biased inverters, cross-coupled drivers
+.subckt clkbuf inp inn clk clkb vbn vdd vss
+
+* input stage
+XMa fp inn csa vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMb fn inp csa vss sg13_lv_nmos w=4u l=0.13u ng=2
+* 12.5 uA/um at balance, gm/ID 11.5 and vgs 0.57 from the nmos tt table; small, so that
+* a second buffer on the same interpolator adds only a few fF
+XMta csa vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=2
+* two tail units, 100 uA
+XRa vdd fp vss rppd w=0.5u l=11.4u
+XRb vdd fn vss rppd w=0.5u l=11.4u
+* 6 kohm, gain 3.4 (2.8 at ss_hot), 0.6 V full swing at 0.9 V common mode
+
+* limiting stage
+XMc ap0 fn csb vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMd an0 fp csb vss sg13_lv_nmos w=8u l=0.13u ng=4
+* 12.5 uA/um at balance, gm/ID 11.5 from the nmos tt table, switched fully by 0.25 V,
+* which the first stage gives at the lowest interpolator swing
+XMtb csb vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=4
+* four tail units, 200 uA
+XRc vdd ap0 vss rppd w=0.5u l=7.6u
+XRd vdd an0 vss rppd w=0.5u l=7.6u
+* 4 kohm, 0.8 V full swing at every interpolator code; at ss_hot the first inverters
+* need the 0.2 V that this leaves after the coupling to reach both rails
+
+* trip-point replica
+XMrp trip trip vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMrn trip trip vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* same devices as the first stage, so its bias sits at their switching point
+
+* coupling and bias
+XCp ap0 ap cap_cmim w=5.8u l=5.8u
+XCn an0 an cap_cmim w=5.8u l=5.8u
+* 50 fF against about 3 fF of first-stage gate (2 fF/um from the inverter table)
+XRp trip ap vss rppd w=0.5u l=9.5u
+XRn trip an vss rppd w=0.5u l=9.5u
+* 5 kohm, 0.3 ns with the coupling capacitor, corner 530 MHz
+
+* first stage
+XM1pp b1p ap vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XM1pn b1p ap vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM1np b1n an vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XM1nn b1n an vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* half the inverter table's 1u/2u cell (FO4 67 ps at tt, 92 ps at ss_hot), gain about 5 at its trip point
+
+* second stage
+XM2pp b2p b1p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM2pn b2p b1p vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM2np b2n b1n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM2nn b2n b1n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* fan-out 2
+
+* third stage
+XM3pp b3p b2p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XM3pn b3p b2p vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XM3np b3n b2n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XM3nn b3n b2n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* fan-out 2
+
+* cross-coupled keepers align the two phases
+XMkpp b3n b3p vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMkpn b3n b3p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMknp b3p b3n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMknn b3p b3n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* a seventh of the third stage, so they pull skew in without slowing the edge
+
+* drivers
+XM4pp clk b3p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XM4pn clk b3p vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XM4np clkb b3n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XM4nn clkb b3n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* fan-out 2; drives a slicer clock pin (about 10 fF) or the digital loads (about 20 fF of
+* demux4 and div4 clock inverters) plus route
+
+* estimated wire loads
+* coupling nodes 5 um, outputs 30 um with one via
+cw_ap ap vss 1f
+cw_an an vss 1f
+cw_clk clk vss 5f
+cw_clkb clkb vss 5f
+.ends clkbuf

@@ -1,0 +1,149 @@
+* Phase interpolator: shaped I and Q with sign selection, eight steering cells
+.subckt pi ip in qp qn sgn_i sgn_q t0 t1 t2 t3 t4 t5 t6 t7 outp outn vbn vdd vss
+
+* control complements
+* static CMOS levels, minimum inverters
+XMsip sgn_ib sgn_i vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMsin sgn_ib sgn_i vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMsqp sgn_qb sgn_q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMsqn sgn_qb sgn_q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMt0p tb0 t0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMt0n tb0 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMt1p tb1 t1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMt1n tb1 t1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMt2p tb2 t2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMt2n tb2 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMt3p tb3 t3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMt3n tb3 t3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMt4p tb4 t4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMt4n tb4 t4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMt5p tb5 t5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMt5n tb5 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMt6p tb6 t6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMt6n tb6 t6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMt7p tb7 t7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMt7n tb7 t7 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* I shaping stage
+* The straight and crossed pairs share the loads, and the sign switch picks one of them.
+XMia sin ip csi_s vss sg13_lv_nmos w=16u l=0.13u ng=4
+XMib sip in csi_s vss sg13_lv_nmos w=16u l=0.13u ng=4
+XMic sip ip csi_x vss sg13_lv_nmos w=16u l=0.13u ng=4
+XMid sin in csi_x vss sg13_lv_nmos w=16u l=0.13u ng=4
+* 12.5 uA/um at balance, gm/ID 11.5 and vgs 0.57 from the nmos tt table, gain 2.8, so 200 mV switches it
+XMis csi_s sgn_i taili vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMix csi_x sgn_ib taili vss sg13_lv_nmos w=6u l=0.13u ng=2
+* triode at vgs 0.9, about 50 mV at 400 uA
+XMit taili vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=8
+* eight tail units, 400 uA
+XRip vdd sip vss rppd w=1u l=4.5u
+XRin vdd sin vss rppd w=1u l=4.5u
+* 1.2 kohm, 0.48 V full swing at 0.96 V common mode
+XCi sip sin cap_cmim w=8u l=8u
+* 96 fF across, first pole near 250 ps with the drains and the second section
+XRi2p sip gip vss rppd w=0.5u l=3.7u
+XRi2n sin gin vss rppd w=0.5u l=3.7u
+XCi2 gip gin cap_cmim w=4u l=4u
+* 2 kohm and 24 fF across plus eight pair gates, second pole near 200 ps
+
+* Q shaping stage
+* The straight and crossed pairs share the loads, and the sign switch picks one of them.
+XMqa sqn qp csq_s vss sg13_lv_nmos w=16u l=0.13u ng=4
+XMqb sqp qn csq_s vss sg13_lv_nmos w=16u l=0.13u ng=4
+XMqc sqp qp csq_x vss sg13_lv_nmos w=16u l=0.13u ng=4
+XMqd sqn qn csq_x vss sg13_lv_nmos w=16u l=0.13u ng=4
+* 12.5 uA/um at balance, gm/ID 11.5 and vgs 0.57 from the nmos tt table, gain 2.8, so 200 mV switches it
+XMqs csq_s sgn_q tailq vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMqx csq_x sgn_qb tailq vss sg13_lv_nmos w=6u l=0.13u ng=2
+* triode at vgs 0.9, about 50 mV at 400 uA
+XMqt tailq vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=8
+* eight tail units, 400 uA
+XRqp vdd sqp vss rppd w=1u l=4.5u
+XRqn vdd sqn vss rppd w=1u l=4.5u
+* 1.2 kohm, 0.48 V full swing at 0.96 V common mode
+XCq sqp sqn cap_cmim w=8u l=8u
+* 96 fF across, first pole near 250 ps with the drains and the second section
+XRq2p sqp gqp vss rppd w=0.5u l=3.7u
+XRq2n sqn gqn vss rppd w=0.5u l=3.7u
+XCq2 gqp gqn cap_cmim w=4u l=4u
+* 2 kohm and 24 fF across plus eight pair gates, second pole near 200 ps
+
+* steering cells, t high puts the cell on Q
+* pairs 4u: 75 uA a side, 18.8 uA/um, gm/ID 10.4 and vgs 0.60 from the nmos tt table
+* switches 3u: triode at vgs 0.8, about 60 mV at 150 uA
+* tails: three units, 150 uA
+XM0ia outn gip ci0 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM0ib outp gin ci0 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM0qa outn gqp cq0 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM0qb outp gqn cq0 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM0si ci0 tb0 tail0 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM0sq cq0 t0 tail0 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM0t tail0 vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=3
+XM1ia outn gip ci1 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM1ib outp gin ci1 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM1qa outn gqp cq1 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM1qb outp gqn cq1 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM1si ci1 tb1 tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM1sq cq1 t1 tail1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM1t tail1 vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=3
+XM2ia outn gip ci2 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM2ib outp gin ci2 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM2qa outn gqp cq2 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM2qb outp gqn cq2 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM2si ci2 tb2 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM2sq cq2 t2 tail2 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM2t tail2 vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=3
+XM3ia outn gip ci3 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM3ib outp gin ci3 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM3qa outn gqp cq3 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM3qb outp gqn cq3 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM3si ci3 tb3 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM3sq cq3 t3 tail3 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM3t tail3 vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=3
+XM4ia outn gip ci4 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM4ib outp gin ci4 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM4qa outn gqp cq4 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM4qb outp gqn cq4 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM4si ci4 tb4 tail4 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM4sq cq4 t4 tail4 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM4t tail4 vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=3
+XM5ia outn gip ci5 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM5ib outp gin ci5 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM5qa outn gqp cq5 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM5qb outp gqn cq5 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM5si ci5 tb5 tail5 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM5sq cq5 t5 tail5 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM5t tail5 vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=3
+XM6ia outn gip ci6 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM6ib outp gin ci6 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM6qa outn gqp cq6 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM6qb outp gqn cq6 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM6si ci6 tb6 tail6 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM6sq cq6 t6 tail6 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM6t tail6 vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=3
+XM7ia outn gip ci7 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM7ib outp gin ci7 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM7qa outn gqp cq7 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM7qb outp gqn cq7 vss sg13_lv_nmos w=4u l=0.13u ng=4
+XM7si ci7 tb7 tail7 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM7sq cq7 t7 tail7 vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM7t tail7 vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=3
+
+* output loads
+XRop vdd outp vss rppd w=1u l=1.8u
+XRon vdd outn vss rppd w=1u l=1.8u
+* 500 ohm, 0.6 V full swing, 0.9 V common mode
+
+* estimated wire loads
+* shaper outputs 40 um with two vias, cell gates 30 um, outputs 40 um to the buffers
+cw_sip sip vss 8f
+cw_sin sin vss 8f
+cw_sqp sqp vss 8f
+cw_sqn sqn vss 8f
+cw_gip gip vss 6f
+cw_gin gin vss 6f
+cw_gqp gqp vss 6f
+cw_gqn gqn vss 6f
+cw_outp outp vss 8f
+cw_outn outn vss 8f
+.ends pi

@@ -1,0 +1,191 @@
+import numpy as np
+import pytest
+
+from wolim.benches import pi
+from wolim.codes import PI_CODES
+from wolim.ngspice import SimulationError
+
+VDD = 1.2
+STEP = 1e-12
+LATENCY = 0.4e-9
+EDGE = 20e-12
+
+
+def code_at(times):
+    """The code held at each of TIMES, LATENCY earlier, as the clock pins see it."""
+    starts = np.array([pi.code_start_ns(c) for c in range(PI_CODES)]) * 1e-9
+    return np.clip(np.searchsorted(starts, np.asarray(times) - LATENCY, side="right") - 1, 0, PI_CODES - 1)
+
+
+def clock(t, rises, falls):
+    """A rail-to-rail clock with linear 20 ps edges through half swing at the given times."""
+    level = np.zeros(t.size)
+    events = sorted([(r, 1) for r in rises] + [(f, 0) for f in falls])
+    state = 0.0
+    for when, target in events:
+        ramp = np.clip((t - when) / EDGE + 0.5, 0, 1)
+        inside = t >= when - EDGE / 2
+        level = np.where(inside, (1 - ramp) * state + ramp * target, level)
+        state = float(target)
+    return VDD * level
+
+
+def buffer_edges(delays_ps, duty_ps, skew_ps):
+    """Edges of clk and clkb for the given delay, low-phase error and clkb lag of each code."""
+    delays_ps = np.asarray(delays_ps)
+    start = np.arange(int(pi.stop_ns()) + 2) * 1e-9
+    codes = code_at(start + delays_ps.mean() * 1e-12)
+    rises = start + delays_ps[codes] * 1e-12
+    codes = code_at(rises)
+    rises = start + delays_ps[codes] * 1e-12
+    falls = rises - (500.0 + np.asarray(duty_ps)[codes]) * 1e-12
+    lag = np.asarray(skew_ps)[codes] * 1e-12
+    return (rises, falls), (falls + lag, rises + lag)
+
+
+def waveforms(data_delays, edge_delays, duty=None, skew=None):
+    """Bench probes for given delays by code; the edge clock is indexed by its own code c + 8."""
+    t = np.arange(0.0, pi.stop_ns() * 1e-9, STEP)
+    zero = np.zeros(PI_CODES)
+    duty = duty or {}
+    skew = skew or {}
+    edge_by_run = np.roll(edge_delays, -8)
+    wave = {"x": t, "srci": 0.2 * np.sin(2 * np.pi * 1e9 * t)}
+    for clk, clkb, delays in (("clkd", "clkdb", data_delays), ("clke", "clkeb", edge_by_run),
+                              ("dclk", "dclkb", data_delays)):
+        (rises, falls), (rises_b, falls_b) = buffer_edges(
+            delays, duty.get(clk, zero), skew.get(clk, zero))
+        wave[clk] = clock(t, rises, falls)
+        wave[clkb] = clock(t, rises_b, falls_b)
+    return wave
+
+
+def delays_from(steps, first=690.0):
+    return first + np.concatenate(([0.0], np.cumsum(steps[:-1])))
+
+
+# Schedule
+
+def test_every_code_lands_at_the_same_phase_of_its_hold():
+    starts = np.array([pi.code_start_ns(c) for c in range(1, PI_CODES)])
+    phase = np.mod(starts - (np.arange(1, PI_CODES) - 1) * pi.STEP_PS * 1e-3, 1.0)
+    assert np.allclose(phase, phase[0])
+    assert pi.code_start_ns(PI_CODES) == pytest.approx(pi.FIRST_HOLD_NS + (PI_CODES - 1) * pi.HOLD_NS + 3.0)
+    assert pi.stop_ns() > pi.code_start_ns(PI_CODES) + pi.WINDOW_NS[1]
+
+
+def test_control_levels_follow_the_code_map():
+    assert pi.control_levels(0) == [1, 1, 0, 0, 0, 0, 0, 0, 0, 0]
+    assert pi.control_levels(3) == [1, 1, 1, 1, 1, 0, 0, 0, 0, 0]
+    assert pi.control_levels(10) == [0, 1, 1, 1, 1, 1, 1, 1, 0, 0]
+    assert pi.control_levels(24) == [1, 0, 1, 1, 1, 1, 1, 1, 1, 1]
+    assert pi.control_levels(33) == pi.control_levels(1)
+
+
+def test_edge_controls_run_eight_codes_ahead():
+    names, lines = pi.control_sources("e", 8)
+    assert names[:2] == ["sgnie", "sgnqe"]
+    first = {line.split()[0]: line.split("PWL(")[1].split()[1] for line in lines}
+    # code 8: signs (0, 1) with all eight cells on Q
+    assert first["Vsgnie"] == "{vdd*0}"
+    assert first["Vsgnqe"] == "{vdd*1}"
+    assert first["Vte7"] == "{vdd*1}"
+
+
+def test_source_edge_and_quadrature():
+    line = pi.source_line("qp", 250.0, True, 100.0)[0]
+    points = line.split("PWL(")[1].split(")")[0].split()
+    times = [float(p.rstrip("p")) for p in points[0::2]]
+    values = [float(v) for v in points[1::2]]
+    # 0.9 V to 1.0 V is half the ramp, whose middle 60 % takes the 100 ps edge
+    assert values[:2] == [0.9, 1.0]
+    assert times[1] - times[0] == pytest.approx(100.0 / 0.6 / 2, abs=0.01)
+    assert "td=250.000p" in line
+    falling = pi.source_line("qn", 250.0, False, 100.0)[0]
+    assert "0.000p 0.900 83.333p 0.800" in falling
+
+
+def test_deck_uses_the_real_loads():
+    text = pi.deck(".param vdd=1.2", "* cells")
+    assert text.count(" slicer\n") == 4
+    assert text.count(" demux4\n") == 4
+    assert text.count(" div4\n") == 1
+    assert text.count(" clkbuf\n") == 3
+    assert text.count(" pi\n") == 2
+    assert "Iref vdd iref 50u" in text
+    assert text.count(" 100\n") == 4
+    assert "xdmd0 dat0 dclkb dclk dclkb" in text
+
+
+def test_include_takes_path_or_text():
+    assert pi.include("/tmp/cells.spice") == ".include /tmp/cells.spice"
+    assert pi.include(".lib models mos_tt\n.temp 27") == ".lib models mos_tt\n.temp 27"
+
+
+# Measurement
+
+def test_known_delays_duty_and_skew():
+    steps = np.full(PI_CODES, 31.25)
+    steps[[3, 19]] = [42.0, 20.5]
+    data = delays_from(steps)
+    edge = data.copy()
+    edge[5] += 4.0
+    edge[17] -= 7.0
+    duty = {"clkd": np.zeros(PI_CODES), "clke": np.zeros(PI_CODES)}
+    duty["clkd"][12] = 9.0
+    duty["clke"][2] = 6.0
+    skew = {"clkd": np.full(PI_CODES, 3.0)}
+    wave = waveforms(data, edge, duty, skew)
+
+    delays, duty_ps, skew_ps = pi.measure_run(wave, VDD)
+    assert np.allclose(pi.wrap(delays["clkd"] - data), 0.0, atol=0.5)
+    found = pi.measure.pi_steps(delays["clkd"])
+    assert found.max() == pytest.approx(42.0, abs=0.5)
+    assert found.min() == pytest.approx(20.5, abs=0.5)
+    assert np.abs(pi.wrap(delays["clke"] - delays["clkd"])).max() == pytest.approx(7.0, abs=0.5)
+    assert duty_ps["clkd"] == pytest.approx(9.0, abs=0.5)
+    assert duty_ps["clke"] == pytest.approx(6.0, abs=0.5)
+    assert skew_ps["clkd"] == pytest.approx(3.0, abs=0.5)
+    assert skew_ps["clke"] == pytest.approx(0.0, abs=0.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_skew_and_duty_either_order(order):
+    data = delays_from(np.full(PI_CODES, 31.25))
+    edge = data.copy()
+    edge[[4, 22][::order]] += [5.0, -8.0]
+    duty = {"clkd": np.zeros(PI_CODES)}
+    duty["clkd"][[6, 27][::order]] = [4.0, 11.0]
+    delays, duty_ps, _ = pi.measure_run(waveforms(data, edge, duty), VDD)
+    assert np.abs(pi.wrap(delays["clke"] - delays["clkd"])).max() == pytest.approx(8.0, abs=0.5)
+    assert duty_ps["clkd"] == pytest.approx(11.0, abs=0.5)
+
+
+def test_edge_clock_indexed_by_its_own_code():
+    data = delays_from(np.full(PI_CODES, 31.25))
+    edge = data + 2.0
+    delays, _, _ = pi.measure_run(waveforms(data, edge), VDD)
+    assert np.allclose(pi.wrap(delays["clke"] - delays["clkd"]), 2.0, atol=0.5)
+
+
+def test_stopped_clock_raises():
+    data = delays_from(np.full(PI_CODES, 31.25))
+    wave = waveforms(data, data)
+    wave["clke"] = np.zeros(wave["x"].size)
+    with pytest.raises((SimulationError, ValueError)):
+        pi.measure_run(wave, VDD)
+
+
+def test_missing_clkb_edge_raises():
+    data = delays_from(np.full(PI_CODES, 31.25))
+    wave = waveforms(data, data)
+    late = wave["x"] > 20e-9
+    wave["clkdb"] = np.where(late, VDD, wave["clkdb"])
+    with pytest.raises((SimulationError, ValueError)):
+        pi.measure_run(wave, VDD)
+
+
+def test_wrap():
+    assert pi.wrap(990.0) == pytest.approx(-10.0)
+    assert pi.wrap(-995.0) == pytest.approx(5.0)
+    assert pi.wrap(12.0) == pytest.approx(12.0)
