@@ -86,6 +86,29 @@ def clock_pulse(delay, polarity):
     return f"pulse({first} {second} {delay:.4e} {edge:.4e} {edge:.4e} {width:.4e} {CLOCK_PERIOD:.4e})"
 
 
+def far_end_lines(data, vdd):
+    """Supply, reference, far-end source and channel into padp/padn."""
+    return [
+        f"vdd vdd 0 {vdd}",
+        f"iref vdd iref {IREF}",
+        "",
+        "* far end, 50 ohm a side",
+        f"vfarp farp 0 pwl({pwl_text(data, 1.0)})",
+        f"vfarn farn 0 pwl({pwl_text(data, -1.0)})",
+        f"rfarp farp chp {SOURCE_OHMS}",
+        f"rfarn farn chn {SOURCE_OHMS}",
+        "xchannel chp chn padp padn channel",
+        "",
+    ]
+
+
+def front_end_codes(chosen, vdd):
+    lines = control_lines("ctle", codes.ctle_bits(chosen["ctle"]), vdd)
+    lines += control_lines("fb", codes.binary(chosen["fb"], 2), vdd)
+    lines += control_lines("os", codes.binary(chosen["os"], codes.OS_BITS), vdd)
+    return lines
+
+
 def control_lines(prefix, bits, vdd):
     return [f"v{prefix}{k} {prefix}{k} 0 {vdd if bit else 0}" for k, bit in enumerate(bits)]
 
@@ -134,17 +157,9 @@ def lane_deck(env, chosen, nbits, edge_schedule=None, title="lane"):
         f".include {ROOT / 'circuits' / 'rx_lane.spice'}",
         f".include {ROOT / 'benches' / 'channel.spice'}",
         "",
-        "* supply and reference",
-        f"vdd vdd 0 {vdd}",
-        f"iref vdd iref {IREF}",
-        "",
-        "* far end, 50 ohm a side",
-        f"vfarp farp 0 pwl({pwl_text(data, 1.0)})",
-        f"vfarn farn 0 pwl({pwl_text(data, -1.0)})",
-        f"rfarp farp chp {SOURCE_OHMS}",
-        f"rfarn farn chn {SOURCE_OHMS}",
-        "xchannel chp chn padp padn channel",
-        "",
+    ]
+    lines += far_end_lines(data, vdd)
+    lines += [
         "* quadrature clocks, 100 ohm a line",
         f"vip sip 0 {clock_pulse(0.0, 1)}",
         f"vin sin 0 {clock_pulse(0.0, -1)}",
@@ -157,9 +172,7 @@ def lane_deck(env, chosen, nbits, edge_schedule=None, title="lane"):
         "",
         "* codes",
     ]
-    lines += control_lines("ctle", codes.ctle_bits(chosen["ctle"]), vdd)
-    lines += control_lines("fb", codes.binary(chosen["fb"], 2), vdd)
-    lines += control_lines("os", codes.binary(chosen["os"], codes.OS_BITS), vdd)
+    lines += front_end_codes(chosen, vdd)
     lines += stepped_lines(data_names, [(0.0, pi_bits(data_code))], vdd)
     lines += stepped_lines(edge_names, [(time, pi_bits(code)) for time, code in edge_schedule], vdd)
     lines += [
@@ -241,18 +254,9 @@ def frontend_deck(env, chosen, nbits, title="frontend"):
         f".include {env['netlist']}",
         f".include {ROOT / 'benches' / 'channel.spice'}",
         "",
-        f"vdd vdd 0 {vdd}",
-        f"iref vdd iref {IREF}",
-        f"vfarp farp 0 pwl({pwl_text(data, 1.0)})",
-        f"vfarn farn 0 pwl({pwl_text(data, -1.0)})",
-        f"rfarp farp chp {SOURCE_OHMS}",
-        f"rfarn farn chn {SOURCE_OHMS}",
-        "xchannel chp chn padp padn channel",
-        "",
     ]
-    lines += control_lines("ctle", codes.ctle_bits(chosen["ctle"]), vdd)
-    lines += control_lines("fb", codes.binary(chosen["fb"], 2), vdd)
-    lines += control_lines("os", codes.binary(chosen["os"], codes.OS_BITS), vdd)
+    lines += far_end_lines(data, vdd)
+    lines += front_end_codes(chosen, vdd)
     # the slicer loads are clocked, because idle latches start at their metastable point
     edge = 30e-12
     width = CLOCK_PERIOD / 2 - edge

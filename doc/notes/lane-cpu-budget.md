@@ -16,5 +16,5 @@ Each run pays the channel delay and the settling time again, and the pairing run
 The pairing check moved into the main run. The edge PI starts at c + 12 for five words, moves to
 c + 4 for five words and ends at c + 8, with two words left unread after each change. The edge
 code reaches only the edge slicers, so dout is compared over the whole run. The maximum time step
-went from 5 ps to 20 ps, which left the LA eye within a few millivolts. The lane bench at tt now
+went from 5 ps to 20 ps. The lane bench at tt now
 takes 373 CPU-s (`signoff sim signoff/wolim.toml lane --corner tt`).
