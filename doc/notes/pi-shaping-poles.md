@@ -24,3 +24,9 @@ Each shaping stage now has two poles: its load (1.2 kohm with 96 fF across) and 
 crossings, of about 0.1 V at the gates. The interpolator output alone then steps 25 to 36 ps at tt and
 23 to 36 ps at ss_hot in the same scratch sweep. The steps of the whole pi bench (through the clock
 buffers) are in the pi bench results.
+
+## Faster source edges
+
+The shaping stage also has to hold when the quadrature source has 50 ps edges instead of 100 ps.
+One run of the pi bench at tt with `--edge-ps 50` (schematic, outside signoff) gave a largest
+step of 37.9 ps and a smallest of 21.4 ps, against 39.0 and 20.7 ps with the nominal edges.
