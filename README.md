@@ -45,7 +45,7 @@ the offset DAC sits at mid-scale (code 32), untrimmed.
 | eye width at the LA output | 0.91, 0.90, 0.86 UI | tt, ss_hot, ff_cold | schematic | lane bench |
 | energy per bit, reference included | 7.91 pJ/bit (6.72, 9.21) | tt (ss_hot, ff_cold) | schematic | lane bench |
 | edge samples mispaired (c + 12, c + 4) | 0 of 23 and 20 transitions | tt | schematic | lane bench |
-| CTLE boost span, smallest step | 7.72 dB, 1.12 dB | ss_hot | schematic | ctle bench |
+| CTLE boost span, smallest step | 7.70 dB, 1.11 dB | ss_hot | schematic | ctle bench |
 | PI largest step, wrap included | 39.0, 41.4, 37.7 ps | tt, ss_hot, ff_cold | schematic | pi bench |
 | PI smallest step | 20.7, 17.3, 22.6 ps | tt, ss_hot, ff_cold | schematic | pi bench |
 | data-to-edge clock skew at the slicers | 4.0, 7.1, 3.1 ps | tt, ss_hot, ff_cold | schematic | pi bench |
