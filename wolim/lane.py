@@ -56,7 +56,7 @@ def load_codes(corner):
 
 
 def source_pwl(bits, swing, edge, ui, lead_in):
-    """Differential PWL pairs (time, volts) of NRZ BITS, open-circuit, starting at the mean level."""
+    """PWL pairs (time, volts) of NRZ BITS as the differential voltage at a matched load, from the mean level."""
     level = np.where(np.asarray(bits) > 0, swing / 2, -swing / 2)
     points = [(0.0, 0.0), (lead_in, 0.0)]
     previous = 0.0
