@@ -71,8 +71,8 @@ def test_sampling_offset_sign():
     # data clock rising 0.1 UI after the eye centre at 0.5 UI
     late = ((t - lane.SETTLE) / lane.UI - 0.6) % 2.0 < 1.0
     wave = {"x": t, "clkd": np.where(late, 1.2, 0.0)}
-    assert lane_bench.sampling_offset(wave, 1.2, 0.5) == pytest.approx(0.1, abs=0.01)
-    assert lane_bench.sampling_offset(wave, 1.2, 0.7) == pytest.approx(-0.1, abs=0.01)
+    assert lane.sampling_offset(wave, 1.2, 0.5) == pytest.approx(0.1, abs=0.01)
+    assert lane.sampling_offset(wave, 1.2, 0.7) == pytest.approx(-0.1, abs=0.01)
 
 
 def test_edge_schedule_windows():

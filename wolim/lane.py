@@ -1,5 +1,6 @@
 """Whole-lane transient: the deck around rx_lane and the reading of its words."""
 
+import os
 import pathlib
 import tomllib
 
@@ -204,6 +205,22 @@ def lane_vectors():
     return names
 
 
+def run_lane(env, chosen, nbits, name, edge_schedule=None):
+    """Run one lane deck in its own folder; returns the waveforms and the stop time."""
+    deck, _, stop = lane_deck(env, chosen, nbits, edge_schedule=edge_schedule, title=name)
+    folder = env["dir"] / name
+    ngspice.run(deck, folder, name)
+    return read_lane(folder / "lane.dat"), stop
+
+
+def sampling_offset(wave, vdd, centre):
+    """Data clock phase against the eye centre at the LA output, in UI, positive when late."""
+    edges = measure.rising_edges(wave["x"], wave["clkd"], vdd / 2)
+    edges = edges[edges > SETTLE]
+    phase = np.angle(np.mean(np.exp(2j * np.pi * (edges - SETTLE) / UI))) / (2 * np.pi)
+    return (phase - centre + 0.5) % 1.0 - 0.5
+
+
 def read_lane(path):
     names = ["la", "clk_word", "clkd", "ivdd"]
     names += [f"dout{k}" for k in range(WORD_BITS)] + [f"eout{k}" for k in range(WORD_BITS)]
@@ -302,8 +319,6 @@ def standin_env(folder, standins):
 
     Such runs close the lane before every block is in transistors; signoff never runs them.
     """
-    import os
-
     unknown = set(standins) - set(BLOCKS)
     if unknown:
         raise ValueError(f"no such block: {', '.join(sorted(unknown))}")

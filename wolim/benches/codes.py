@@ -2,8 +2,6 @@
 
 import sys
 
-import numpy as np
-
 from wolim import lane, measure, ngspice
 
 SWEEP_BITS = 96
@@ -50,15 +48,9 @@ def main():
     chosen.update(ctle=best[0], fb=best[1])
 
     # data PI code from the sampling offset of one lane run at code 0
-    deck, _, _ = lane.lane_deck(env, chosen, LANE_PROBE_BITS, title="pi_probe")
-    folder = env["dir"] / "pi_probe"
-    ngspice.run(deck, folder, "pi_probe")
-    wave = lane.read_lane(folder / "lane.dat")
+    wave, _ = lane.run_lane(env, chosen, LANE_PROBE_BITS, "pi_probe")
     _, _, centre = measure.eye_opening(wave["x"], wave["la"], lane.UI, lane.SETTLE, wave["x"][-1] - 1e-9)
-    clock_edges = measure.rising_edges(wave["x"], wave["clkd"], env["vdd"] / 2)
-    clock_edges = clock_edges[clock_edges > lane.SETTLE]
-    phase = np.angle(np.mean(np.exp(2j * np.pi * (clock_edges - lane.SETTLE) / lane.UI))) / (2 * np.pi)
-    offset_ui = (phase - centre + 0.5) % 1.0 - 0.5
+    offset_ui = lane.sampling_offset(wave, env["vdd"], centre)
     codes_per_ui = lane.UI / (lane.CLOCK_PERIOD / 32)
     chosen["pi"] = int(round(-offset_ui * codes_per_ui)) % 32
     print(f"pi_probe_offset_ui = {offset_ui:.3f}")

@@ -2,8 +2,6 @@
 
 import sys
 
-import numpy as np
-
 from wolim import lane, measure, ngspice, plots, prbs
 
 LANE_WORDS = 17
@@ -12,21 +10,6 @@ PAIRING_GAP = 2 * lane.WORD_TIME
 # edge PI code against the data code c: late (c + 12) samples the bit after the edge and
 # early (c + 4) the bit before it
 PAIRING = (("late", 12, True), ("early", 4, False))
-
-
-def run_lane(env, chosen, nbits, name, edge_schedule=None):
-    deck, bits, stop = lane.lane_deck(env, chosen, nbits, edge_schedule=edge_schedule, title=name)
-    folder = env["dir"] / name
-    ngspice.run(deck, folder, name)
-    return lane.read_lane(folder / "lane.dat"), stop
-
-
-def sampling_offset(wave, vdd, centre):
-    """Data clock phase against the eye centre at the LA output, in UI, positive when late."""
-    edges = measure.rising_edges(wave["x"], wave["clkd"], vdd / 2)
-    edges = edges[edges > lane.SETTLE]
-    phase = np.angle(np.mean(np.exp(2j * np.pi * (edges - lane.SETTLE) / lane.UI))) / (2 * np.pi)
-    return (phase - centre + 0.5) % 1.0 - 0.5
 
 
 def edge_schedule(chosen):
@@ -71,7 +54,7 @@ def main(argv):
         env = ngspice.bench_env()
     chosen = lane.load_codes(env["corner"])
     schedule, windows = edge_schedule(chosen)
-    wave, _ = run_lane(env, chosen, lane.bits_for_words(LANE_WORDS), "lane", edge_schedule=schedule)
+    wave, _ = lane.run_lane(env, chosen, lane.bits_for_words(LANE_WORDS), "lane", edge_schedule=schedule)
 
     # bits
     times, dout, eout = lane.words(wave, env["vdd"])
@@ -91,7 +74,7 @@ def main(argv):
     print(f"eye_width_ui = {width:.3f}")
     plots.plot_eye(wave["x"], wave["la"], lane.UI, lane.SETTLE, env["dir"] / "eye.png",
                    f"LA output, {env['corner']}, schematic, {compared} bits")
-    print(f"sample_offset_ui = {sampling_offset(wave, env['vdd'], centre):.3f}")
+    print(f"sample_offset_ui = {lane.sampling_offset(wave, env['vdd'], centre):.3f}")
 
     # energy over the compared window
     start = times[0] - lane.WORD_TIME
