@@ -506,3 +506,16 @@ def test_rising_edges_garbled():
         measure.rising_edges(t[::-1], np.linspace(0, 1, 11), 0.5)
     with pytest.raises(ValueError):
         measure.rising_edges(t, np.linspace(0, 1, 10), 0.5)
+
+
+def test_mean_current_known_answer():
+    t = np.linspace(0.0, 10e-9, 1001)
+    current = np.where(t < 5e-9, 4e-3, 1e-3)
+    assert measure.mean_current_ma(t, current, 5.0) == pytest.approx(1.0, rel=1e-3)
+    assert measure.mean_current_ma(t, current, 0.0) == pytest.approx(2.5, rel=1e-2)
+
+
+def test_mean_current_without_samples_fails():
+    t = np.linspace(0.0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        measure.mean_current_ma(t, np.ones_like(t), 20.0)

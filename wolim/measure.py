@@ -292,3 +292,11 @@ def rising_edges(t, v, level, hysteresis=0.0):
         raise ValueError(f"waveform never rises through {level:g}")
     v0, v1 = v[index - 1], v[index]
     return t[index - 1] + (level - v0) * (t[index] - t[index - 1]) / (v1 - v0)
+
+
+def mean_current_ma(t, current, start_ns):
+    """Time average of CURRENT from START_NS to the end, in mA."""
+    keep = t >= start_ns * 1e-9
+    if np.count_nonzero(keep) < 2:
+        raise ValueError(f"fewer than two samples after {start_ns} ns")
+    return float(np.trapezoid(current[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * 1e3)

@@ -100,6 +100,13 @@ def read_wrdata(path, names):
     return out
 
 
+def include(text):
+    """A header or netlist that signoff hands over, as a path or as deck text."""
+    if "\n" not in text.strip() and not text.lstrip().startswith("."):
+        return f".include {text.strip()}"
+    return text
+
+
 def bench_env():
     """The corner's header, cell netlist and run folder that signoff hands a command bench."""
     keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 from wolim import measure
-from wolim.ngspice import SimulationError, bench_env, read_wrdata, run
+from wolim.ngspice import SimulationError, bench_env, include, read_wrdata, run
 from wolim.prbs import prbs7
 
 UI_PS = 500.0
@@ -48,13 +48,6 @@ SLICERS = ("dat0", "dat1", "edg0", "edg1")
 SUPPLIES = ("vsl", "vdm", "vdv")
 WORD_PINS = [f"{name}q{k}" for name in SLICERS for k in range(4)]
 PROBES = ["clk4", "edg1", "clk"] + WORD_PINS
-
-
-def include(text):
-    """A header or netlist that signoff hands over, as a path or as deck text."""
-    if "\n" not in text.strip() and not text.lstrip().startswith("."):
-        return f".include {text.strip()}"
-    return text
 
 
 def clock_source(name, delay_ps, vdd):
@@ -224,11 +217,6 @@ def arrival_slack_ps(data, vdd):
     return float(np.min(following - changes) * 1e12)
 
 
-def mean_current_ma(t, current, start_ns):
-    keep = t >= start_ns * 1e-9
-    return float(np.trapezoid(current[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * 1e3)
-
-
 def setup_offsets_ps():
     return SETUP_START_PS - SETUP_STEP_PS * np.arange(SETUP_STEPS)
 
@@ -311,7 +299,7 @@ def main():
     run(setup_deck(header, netlist, vdd), folder, "setup")
     setup = setup_time_ps(read_wrdata(folder / "setup.txt", ["t1", "clk"]), vdd)
     slack = arrival_slack_ps(data, vdd)
-    currents = [mean_current_ma(data["x"], data[f"i{s}"], SETTLE_NS) for s in SUPPLIES]
+    currents = [measure.mean_current_ma(data["x"], data[f"i{s}"], SETTLE_NS) for s in SUPPLIES]
 
     print(f"errors = {errors}")
     print(f"bits = {bits}")

@@ -12,7 +12,7 @@ import numpy as np
 
 from wolim import measure
 from wolim.codes import PI_CELLS, PI_CODES, pi_controls, thermometer
-from wolim.ngspice import SimulationError, bench_env, read_wrdata, run
+from wolim.ngspice import SimulationError, bench_env, include, read_wrdata, run
 
 PERIOD_PS = 1000.0
 STEP_PS = PERIOD_PS / PI_CODES
@@ -97,13 +97,6 @@ def source_line(name, delay_ps, rising, edge_ps):
         f"Vsrc{name} src{name} vss PWL({points}) r=0 td={delay_ps:.3f}p",
         f"Rsrc{name} src{name} {name} 100",
     ]
-
-
-def include(text):
-    """A header or netlist that signoff hands over, as a path or as deck text."""
-    if "\n" not in text.strip() and not text.lstrip().startswith("."):
-        return f".include {text.strip()}"
-    return text
 
 
 def deck(header, netlist, edge_ps=SOURCE_EDGE_PS):
@@ -237,11 +230,6 @@ def measure_run(data, vdd):
     return delays, duty, skew
 
 
-def mean_current_ma(t, current, start_ns):
-    keep = t >= start_ns * 1e-9
-    return float(np.trapezoid(current[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * 1e3)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="phase interpolator bench")
     parser.add_argument("--edge-ps", type=float, default=SOURCE_EDGE_PS,
@@ -273,7 +261,7 @@ def main(argv=None):
     settled = FIRST_HOLD_NS
     for label, name in (("pi_data", "vpid"), ("pi_edge", "vpie"), ("clkbuf_data", "vbufd"),
                         ("clkbuf_edge", "vbufe"), ("clkbuf_digital", "vbufg")):
-        print(f"{label}_current_ma = {mean_current_ma(data['x'], data['i' + name], settled):.3f}")
+        print(f"{label}_current_ma = {measure.mean_current_ma(data['x'], data['i' + name], settled):.3f}")
     return 0
 
 
