@@ -1,0 +1,1 @@
+"""Python model of the lane, built from block simulations at one corner."""
