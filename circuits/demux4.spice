@@ -75,10 +75,10 @@ XM23 na clk2 nx vss sg13_lv_nmos w=0.3u l=0.25u ng=1
 XM24 nx clk4 vss vss sg13_lv_nmos w=0.3u l=0.25u ng=1
 XM25 both na vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1
 XM26 both na vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-XF11 both cp cn eq vdd vss dmxflop
+XF11 both cp cn enq vdd vss dmxflop
 * enable drivers, 0.6 um nmos for eight pass gates and 7 fF of route each, about one FO4
-XM27 enb eq vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XM28 enb eq vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XM27 enb enq vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XM28 enb enq vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XM29 en enb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XM30 en enb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
