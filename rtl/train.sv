@@ -1,0 +1,226 @@
+// Equalizer training. We visit every CTLE and feedback pair, move the data clock to +4 and then
+// -4 codes from the recovered centre, and add up checker errors at both offsets, counting every
+// update spent out of sync as 16 errors. The pairs with the fewest errors are measured again one
+// code wider until one is left or the offset reaches 7 codes, where the middle pair of the tied
+// set wins and tie_broken is raised. Only when no pair stays under FAIL_ERRORS at 4 codes does
+// the search end with fail.
+module train #(
+    parameter int SETTLE      = 64,
+    parameter int FLIP_SETTLE = 8,
+    parameter int WINDOW      = 128,
+    parameter int FAIL_ERRORS = 64,
+    parameter int START_WIDTH = 4,
+    parameter int MAX_WIDTH   = 7
+) (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              start,
+    input  logic [4:0]        mismatches,
+    input  logic              in_sync,
+    input  logic signed [3:0] applied_offset,
+    output logic [2:0]        ctle,
+    output logic [1:0]        fb,
+    output logic signed [3:0] offset,
+    output logic              busy,
+    output logic              done,
+    output logic              fail,
+    output logic              tie_broken,
+    output logic [2:0]        width,
+    output logic              result_valid,
+    output logic [2:0]        result_ctle,
+    output logic [1:0]        result_fb,
+    output logic signed [3:0] result_offset,
+    output logic [12:0]       result_errors
+);
+
+    localparam int PAIRS = 28;
+    localparam int TIMER_BITS = $clog2(SETTLE + WINDOW + 1);
+
+    typedef enum logic [3:0] {
+        IDLE, APPLY, MOVE, SETTLING, COUNTING, EVALUATE, NEXT, PASS_END, SCAN, FINISH
+    } state_t;
+
+    state_t                  state;
+    logic [4:0]              pair;
+    logic [PAIRS-1:0]        candidates;
+    logic [PAIRS-1:0]        tied;
+    logic [12:0]             best;
+    logic                    first_in_pass;
+    logic                    any_pass;
+    logic                    minus_side;
+    logic                    changed_codes;
+    logic [TIMER_BITS-1:0]   timer;
+    logic [12:0]             count;
+    logic [12:0]             plus_errors;
+    logic [4:0]              tied_count;
+    logic [4:0]              middle;
+    logic [4:0]              seen;
+    logic [12:0]             count_next;
+    logic [12:0]             total;
+
+    always_comb begin
+        count_next = count + (in_sync ? 13'(mismatches) : 13'd16);
+        total      = plus_errors + count;
+        tied_count = '0;
+        for (int p = 0; p < PAIRS; p++) tied_count = tied_count + 5'(tied[p]);
+        middle = (tied_count - 5'd1) >> 1;
+    end
+
+    assign busy = (state != IDLE);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state         <= IDLE;
+            pair          <= '0;
+            candidates    <= '0;
+            tied          <= '0;
+            best          <= '0;
+            first_in_pass <= 1'b0;
+            any_pass      <= 1'b0;
+            minus_side    <= 1'b0;
+            changed_codes <= 1'b0;
+            timer         <= '0;
+            count         <= '0;
+            plus_errors   <= '0;
+            seen          <= '0;
+            ctle          <= 3'd3;
+            fb            <= 2'd1;
+            offset        <= '0;
+            done          <= 1'b0;
+            fail          <= 1'b0;
+            tie_broken    <= 1'b0;
+            width         <= 3'(START_WIDTH);
+            result_valid  <= 1'b0;
+            result_ctle   <= '0;
+            result_fb     <= '0;
+            result_offset <= '0;
+            result_errors <= '0;
+        end else begin
+            done         <= 1'b0;
+            result_valid <= 1'b0;
+
+            case (state)
+                IDLE: if (start) begin
+                    state         <= APPLY;
+                    pair          <= '0;
+                    candidates    <= '1;
+                    tied          <= '0;
+                    first_in_pass <= 1'b1;
+                    any_pass      <= 1'b0;
+                    fail          <= 1'b0;
+                    tie_broken    <= 1'b0;
+                    width         <= 3'(START_WIDTH);
+                end
+
+                APPLY: begin
+                    ctle          <= pair[4:2];
+                    fb            <= pair[1:0];
+                    offset        <= $signed({1'b0, width});
+                    minus_side    <= 1'b0;
+                    changed_codes <= 1'b1;
+                    state         <= MOVE;
+                end
+
+                MOVE: if (applied_offset == offset) begin
+                    timer <= '0;
+                    state <= SETTLING;
+                end
+
+                SETTLING: begin
+                    count <= '0;
+                    timer <= timer + 1'b1;
+                    if (timer == TIMER_BITS'((changed_codes ? SETTLE : FLIP_SETTLE) - 1)) begin
+                        timer <= '0;
+                        state <= COUNTING;
+                    end
+                end
+
+                // errors at one offset
+                COUNTING: begin
+                    count <= count_next;
+                    timer <= timer + 1'b1;
+                    if (timer == TIMER_BITS'(WINDOW - 1)) begin
+                        result_valid  <= 1'b1;
+                        result_ctle   <= ctle;
+                        result_fb     <= fb;
+                        result_offset <= offset;
+                        result_errors <= count_next;
+                        if (!minus_side) begin
+                            plus_errors   <= count_next;
+                            offset        <= -$signed({1'b0, width});
+                            minus_side    <= 1'b1;
+                            changed_codes <= 1'b0;
+                            state         <= MOVE;
+                        end else begin
+                            count <= count_next;
+                            state <= EVALUATE;
+                        end
+                    end
+                end
+
+                EVALUATE: begin
+                    if (first_in_pass || total < best) begin
+                        best <= total;
+                        tied <= PAIRS'(1) << pair;
+                    end else if (total == best) begin
+                        tied <= tied | (PAIRS'(1) << pair);
+                    end
+                    first_in_pass <= 1'b0;
+                    if (width == 3'(START_WIDTH) && total < 13'(FAIL_ERRORS)) any_pass <= 1'b1;
+                    state <= NEXT;
+                end
+
+                NEXT: begin
+                    if (pair == 5'(PAIRS - 1)) begin
+                        state <= PASS_END;
+                    end else begin
+                        pair <= pair + 1'b1;
+                        if (candidates[pair + 1'b1]) state <= APPLY;
+                    end
+                end
+
+                PASS_END: begin
+                    seen <= '0;
+                    pair <= '0;
+                    if (!any_pass) begin
+                        fail  <= 1'b1;
+                        state <= FINISH;
+                    end else if (tied_count == 5'd1 || width == 3'(MAX_WIDTH)) begin
+                        tie_broken <= (tied_count != 5'd1);
+                        state      <= SCAN;
+                    end else begin
+                        width         <= width + 1'b1;
+                        candidates    <= tied;
+                        first_in_pass <= 1'b1;
+                        if (tied[0]) state <= APPLY;
+                        else state <= NEXT;
+                    end
+                end
+
+                // middle member of the tied set
+                SCAN: begin
+                    if (tied[pair]) begin
+                        seen <= seen + 1'b1;
+                        if (seen == middle) begin
+                            ctle  <= pair[4:2];
+                            fb    <= pair[1:0];
+                            state <= FINISH;
+                        end
+                    end
+                    if (!(tied[pair] && seen == middle)) pair <= pair + 1'b1;
+                end
+
+                FINISH: begin
+                    offset <= '0;
+                    if (applied_offset == 4'sd0 && offset == 4'sd0) begin
+                        done  <= 1'b1;
+                        state <= IDLE;
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule
