@@ -6,9 +6,10 @@ ports. Each leg of the differential pair is an identical uncoupled 50 ohm line, 
 differential S21 equals the single-ended one computed here.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
+from scipy import optimize
 
 Z_PORT = 50.0
 COUPLING_F = 100e-9
@@ -121,6 +122,22 @@ def s21(freq_hz, sections=SECTIONS, coupling=COUPLING_F):
 def loss_db(freq_hz, sections=SECTIONS, coupling=COUPLING_F):
     """Insertion loss in positive dB."""
     return -20 * np.log10(np.abs(s21(freq_hz, sections, coupling)))
+
+
+def scaled_to_loss(target_db, sections=SECTIONS, freq_hz=REFERENCE_HZ):
+    """The sections with every length scaled by one factor so that the loss at FREQ_HZ is TARGET_DB."""
+    if not np.isfinite(target_db) or target_db <= 0:
+        raise ValueError(f"target loss {target_db!r} dB must be positive")
+
+    def excess(factor):
+        scaled = tuple(replace(s, length=s.length * factor) for s in sections)
+        return float(loss_db(freq_hz, scaled)) - target_db
+
+    low, high = 1e-3, 1e2
+    if excess(low) > 0 or excess(high) < 0:
+        raise ValueError(f"no length scaling reaches {target_db} dB at {freq_hz:g} Hz")
+    factor = optimize.brentq(excess, low, high, xtol=1e-9)
+    return tuple(replace(s, length=s.length * factor) for s in sections)
 
 
 def delay(sections=SECTIONS):

@@ -1,0 +1,223 @@
+"""The RTL's bang-bang CDR in integer arithmetic, run on the word source, and its BER estimate."""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import special
+
+from wolim import channel, lane
+from wolim.model import budget, frontend, load_params, pulse, words
+
+KP_DEFAULT = 64
+KI_DEFAULT = 2
+RTL_CYCLES = 3
+
+UPDATE_NS = 8.0
+UPDATE_BITS = 16
+CODES = 32
+FRACTION_BITS = 10
+PHASE_MASK = (1 << 15) - 1
+FREQ_BITS = 20
+HALF_CODE = 1 << (FRACTION_BITS - 1)
+
+# conditions of the cdr_ber row
+SJ_UIPP = 0.4
+SJ_HZ = 1e6
+PPM = 200.0
+SETTLE_UPDATES = 1000
+UPDATES = 4000
+JTOL_STEPS = 7
+JTOL_HIGH_UIPP = 2.0
+JTOL_UPDATES = 2000
+TARGET_LOG10_BER = -12.0
+
+
+# Loop filter, bit for bit
+
+class Loop:
+    """Phase accumulator (5 code bits, 10 fraction bits) and frequency register (2^-16 code/update)."""
+
+    def __init__(self, kp=KP_DEFAULT, ki=KI_DEFAULT, code=0, freq=0):
+        self.kp = int(kp)
+        self.ki = int(ki)
+        self.phase = (int(code) << FRACTION_BITS) & PHASE_MASK
+        self.freq = int(freq)
+
+    def update(self, vote, offset=0):
+        if offset == 0:
+            self.freq = wrap_signed(self.freq + vote * self.ki, FREQ_BITS)
+        self.phase = (self.phase + vote * (self.kp << 2) + (self.freq >> 6)) & PHASE_MASK
+
+    @property
+    def code(self):
+        return ((self.phase + HALF_CODE) >> FRACTION_BITS) % CODES
+
+
+def wrap_signed(value, bits):
+    half = 1 << (bits - 1)
+    return ((value + half) % (1 << bits)) - half
+
+
+def vote(data, edge, previous_data, previous_edge):
+    """sign(early - late) over the 16 transitions that end in this update's bits.
+
+    The first pair is the previous update's last bit and edge sample against this update's bit 0.
+    An edge sample equal to the bit before the transition means an early clock (raise the code).
+    """
+    before = np.concatenate(([previous_data], data[:-1]))
+    after = data
+    sample = np.concatenate(([previous_edge], edge[:-1]))
+    moved = before != after
+    early = int(np.count_nonzero(moved & (sample == before)))
+    late = int(np.count_nonzero(moved & (sample == after)))
+    return (early > late) - (early < late)
+
+
+def total_delay_ns(params):
+    """From a PI code step to the code step its votes cause: the RTL's cycles and the measured path."""
+    return RTL_CYCLES * UPDATE_NS + params["loop_delay_ns"]
+
+
+def steady_freq(ppm):
+    """Frequency register value that cancels PPM of sampling-clock offset."""
+    codes_per_update = ppm * 1e-6 * UPDATE_BITS * lane.UI / lane.CLOCK_PERIOD * CODES
+    return -int(round(codes_per_update * (1 << 16)))
+
+
+# Loop simulation
+
+@dataclass
+class Trace:
+    codes: np.ndarray          # code after each update
+    phase_codes: np.ndarray    # accumulator in codes after each update
+    sample_ui: np.ndarray      # data sampling instant modulo the UI, each bit after SETTLE, no RJ
+    votes: np.ndarray
+    delay_ns: float
+
+
+def simulate(params, ctle, fb, *, os=32, kp=KP_DEFAULT, ki=KI_DEFAULT, ppm=PPM, sj_uipp=SJ_UIPP,
+             sj_hz=SJ_HZ, rj_ps=budget.RJ_PS, noise_mv=frontend.NOISE_PINS_MV, updates=UPDATES,
+             settle=SETTLE_UPDATES, seed=1, loss_db=None, start_code=0, start_freq=None, vote_sign=1):
+    """Run the loop for SETTLE + UPDATES updates on a PRBS7 word source.
+
+    Votes come from sampled decisions (noise, RJ, SJ and ppm drawn with SEED). The votes of an
+    update act on the PI a total loop delay after the update's last data sample, so the bits
+    sampled later use the new code and earlier ones the old. The frequency register starts at
+    START_FREQ, or by default at the value that cancels PPM, as it stands after acquisition.
+    VOTE_SIGN = -1 inverts every vote.
+    """
+    params = load_params(params)
+    source = words.WordSource(params, loss_db=loss_db, ppm=ppm, sj_uipp=sj_uipp, sj_hz=sj_hz,
+                              rj_ps=rj_ps, noise_mv=noise_mv, seed=seed)
+    freq = steady_freq(ppm) if start_freq is None else start_freq
+    loop = Loop(kp, ki, start_code, freq)
+    delay_ns = total_delay_ns(params)
+    delay_bits = delay_ns * 1e-9 / lane.UI
+
+    total = settle + updates
+    codes = np.empty(total, dtype=np.int64)
+    phase = np.empty(total)
+    votes = np.empty(total, dtype=np.int64)
+    samples = []
+    previous_data = previous_edge = 0
+    offset_in_window = np.arange(UPDATE_BITS)
+    for n in range(total):
+        # codes in effect at each bit of this window
+        bit = n * UPDATE_BITS + offset_in_window
+        acting = np.floor((bit - (UPDATE_BITS - 1) - delay_bits) / UPDATE_BITS).astype(np.int64)
+        data_codes = np.where(acting >= 0, codes[np.maximum(acting, 0)], start_code)
+        edge_codes = (data_codes + 8) % CODES
+
+        data, edge, times = source.next_bits(ctle, fb, os, 0, data_codes, edge_codes)
+        votes[n] = vote_sign * vote(data, edge, previous_data, previous_edge)
+        previous_data, previous_edge = data[-1], edge[-1]
+        loop.update(int(votes[n]))
+        codes[n] = loop.code
+        phase[n] = loop.phase / (1 << FRACTION_BITS)
+        if n >= settle:
+            samples.append(times)
+
+    sample_ui = np.mod(np.concatenate(samples) / lane.UI, 1.0)
+    return Trace(codes, phase, sample_ui, votes, delay_ns)
+
+
+def tracking_error_ui(sample_ui):
+    """Sampling phase against its circular mean, UI, in -0.5 .. 0.5."""
+    mean = np.angle(np.mean(np.exp(2j * np.pi * sample_ui))) / (2 * np.pi)
+    return (sample_ui - mean + 0.5) % 1.0 - 0.5
+
+
+# BER estimate
+
+def eye_curve(params, ctle, fb, *, noise_mv=frontend.NOISE_PINS_MV, rj_ps=budget.RJ_PS,
+              residual_offset_mv=budget.RESIDUAL_OFFSET_MV, loss_db=None):
+    """(phase_ui, log10_ber) of the statistical eye at the slicers, pin referred, with RJ.
+
+    Assumes random data, white pin noise of NOISE_MV through CTLE and the LA's linear part, a
+    residual offset of RESIDUAL_OFFSET_MV, the PRBS7 baseline wander, half the slicer sensitivity
+    off the eye and Gaussian clock jitter of RJ_PS rms.
+    """
+    sections = channel.SECTIONS if loss_db is None else channel.scaled_to_loss(loss_db)
+    time, volts = pulse.pulse_response(params, ctle, fb, sections, pins=True)
+    noise = frontend.noise_pins_mv(params, ctle, fb, noise_mv=noise_mv) * 1e-3
+    wander = pulse.wander_v(params, ctle, "prbs7", sections, pins=True)
+    loss = wander + budget.sensitivity_pins_mv(params, ctle, fb) / 2 * 1e-3
+    phase, log10_ber = pulse.statistical_eye(time, volts, noise, residual_offset_mv * 1e-3, loss)
+    return phase, pulse.with_jitter(phase, log10_ber, rj_ps * 1e-12 / lane.UI)
+
+
+def combined_log10_ber(sample_ui, phase_ui, log10_ber):
+    """log10 of the statistical eye's BER averaged over the loop's sampling phases."""
+    order = np.argsort(phase_ui)
+    at_samples = np.interp(sample_ui, phase_ui[order], log10_ber[order], period=1.0)
+    return float(special.logsumexp(at_samples * np.log(10)) / np.log(10) - np.log10(at_samples.size))
+
+
+def estimate(params, ctle, fb, *, curve=None, **conditions):
+    """CDR estimate at codes (CTLE, FB) under CONDITIONS (those of simulate).
+
+    Returns cdr_log10_ber (the loop's sampling phases over the statistical eye of eye_curve),
+    peak_phase_error_ps (largest distance of a sampling instant from their mean, RJ excluded),
+    mean_sample_ui and total_delay_ns.
+    """
+    params = load_params(params)
+    if curve is None:
+        curve = eye_curve(params, ctle, fb, noise_mv=conditions.get("noise_mv", frontend.NOISE_PINS_MV),
+                          rj_ps=conditions.get("rj_ps", budget.RJ_PS), loss_db=conditions.get("loss_db"))
+    trace = simulate(params, ctle, fb, **conditions)
+    error = tracking_error_ui(trace.sample_ui)
+    mean = np.angle(np.mean(np.exp(2j * np.pi * trace.sample_ui))) / (2 * np.pi) % 1.0
+    return {
+        "cdr_log10_ber": combined_log10_ber(trace.sample_ui, *curve),
+        "peak_phase_error_ps": float(np.max(np.abs(error)) * lane.UI * 1e12),
+        "mean_sample_ui": float(mean),
+        "total_delay_ns": trace.delay_ns,
+        "bits": int(trace.sample_ui.size),
+    }
+
+
+def jtol_1mhz_uipp(params, ctle, fb, *, steps=JTOL_STEPS, high=JTOL_HIGH_UIPP, updates=JTOL_UPDATES,
+                   target=TARGET_LOG10_BER, **conditions):
+    """Largest 1 MHz SJ, UIpp, whose CDR estimate stays at or below TARGET, by STEPS of bisection
+    between 0 and HIGH; the other conditions as in estimate (200 ppm, 3 ps RJ, 2 mV noise)."""
+    params = load_params(params)
+    curve = eye_curve(params, ctle, fb, noise_mv=conditions.get("noise_mv", frontend.NOISE_PINS_MV),
+                      rj_ps=conditions.get("rj_ps", budget.RJ_PS), loss_db=conditions.get("loss_db"))
+    conditions = {**conditions, "sj_hz": SJ_HZ, "updates": updates}
+
+    def passes(amplitude):
+        result = estimate(params, ctle, fb, curve=curve, sj_uipp=amplitude, **conditions)
+        return result["cdr_log10_ber"] <= target
+
+    low = 0.0
+    if not passes(low):
+        return 0.0
+    if passes(high):
+        return high
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    return low

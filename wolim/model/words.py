@@ -1,0 +1,158 @@
+"""Slicer decisions word by word, with the lane's pairing of data and edge bits."""
+
+import numpy as np
+
+from wolim import channel, lane, prbs
+from wolim.model import frontend, load_params, pulse
+
+UI = lane.UI
+WORD_BITS = lane.WORD_BITS
+PHASE_STEPS = 256
+TAIL_SHARE = 1e-3
+MAX_TAPS = 192
+NORMAL_BLOCK = 1 << 16
+WEIGHTS = 1 << np.arange(WORD_BITS)
+PATTERNS = ("prbs7", "prbs15", "silent")
+
+
+class WordSource:
+    """dout and eout words of the four slicers, as the demultiplexers hand them to the logic.
+
+    Bit j of dout is the j-th data sample in time and eout bit j the edge sample after it, so
+    eout[7] lies between dout[7] and the next word's dout[0]. Each decision is the sign of the
+    pin-referred linear signal at the limiter input (the LA's own delay and bandwidth included),
+    plus the chain offset, the offset DAC, INPUT_OFFSET_MV and Gaussian noise. NOISE_MV is white
+    pin noise over frontend.NOISE_BAND_HZ passed through the CTLE and the LA's linear part.
+    PPM, SJ and RJ act on the sampling clock; positive PPM makes its period longer.
+    """
+
+    def __init__(self, params, *, loss_db=None, ppm=0.0, sj_uipp=0.0, sj_hz=1e6, rj_ps=3.0,
+                 noise_mv=2.0, pattern="prbs7", invert=False, input_offset_mv=0.0, seed=1):
+        self.params = load_params(params)
+        self.sections = channel.SECTIONS if loss_db is None else channel.scaled_to_loss(loss_db)
+        if pattern not in PATTERNS:
+            raise ValueError(f"pattern must be one of {', '.join(PATTERNS)}, not {pattern!r}")
+        for name, value in (("ppm", ppm), ("sj_uipp", sj_uipp), ("sj_hz", sj_hz), ("rj_ps", rj_ps),
+                            ("noise_mv", noise_mv), ("input_offset_mv", input_offset_mv)):
+            if not np.isfinite(value):
+                raise ValueError(f"{name} must be finite")
+        if sj_uipp < 0 or sj_hz <= 0 or rj_ps < 0 or noise_mv < 0:
+            raise ValueError("sj_uipp, rj_ps and noise_mv must not be negative, and sj_hz must be positive")
+
+        if pattern == "prbs7":
+            bits = prbs.prbs7(127, seed=lane.PRBS_SEED)
+        elif pattern == "prbs15":
+            bits = prbs.prbs15(32767, seed=lane.PRBS_SEED)
+        else:
+            bits = np.zeros(1, dtype=np.uint8)
+        levels = 2.0 * bits - 1.0
+        if pattern == "silent":
+            levels = 0.0 * levels
+        self.levels = -levels if invert else levels
+        self.period = self.levels.size
+
+        self.ppm = float(ppm)
+        self.sj_amplitude_s = sj_uipp * UI / 2
+        self.sj_hz = float(sj_hz)
+        self.rj_s = rj_ps * 1e-12
+        self.noise_mv = float(noise_mv)
+        self.input_offset_mv = float(input_offset_mv)
+        self.rng = np.random.default_rng(seed)
+        self.bit = 0
+        self._tables = {}
+        self._windows = {}
+        self._normals = np.empty(0)
+        self._drawn = 0
+
+        edge = lane.CLOCK_EDGE_20_80 / 0.6
+        self.data_clock = edge / 2 + self.params["pi_delay_ps"] * 1e-12
+        self.edge_clock = edge / 2 + self.params["pi_edge_delay_ps"] * 1e-12
+
+    # Per-(ctle, fb) precompute
+
+    def table(self, ctle, fb):
+        """(rows, first tap, noise mV, offset mV at os 32) for CTLE code CTLE and feedback code FB.
+
+        Row i holds the pulse at m UI + i UI / PHASE_STEPS for the taps m from the first tap on,
+        last tap first, so that a row lines up with a window of the pattern in time order.
+        """
+        key = (ctle, fb)
+        if key not in self._tables:
+            time, volts = pulse.pulse_response(self.params, ctle, fb, self.sections, pins=True)
+            volts = volts * 1e3
+            peak = np.max(np.abs(volts))
+            above = np.flatnonzero(np.abs(volts) > TAIL_SHARE * peak)
+            first = int(np.floor(time[above[0]] / UI)) - 1
+            last = int(np.ceil(time[above[-1]] / UI)) + 1
+            taps = np.arange(first, min(last, first + MAX_TAPS))
+            phase = (np.arange(PHASE_STEPS + 1) + 0.5) / PHASE_STEPS * UI
+            rows = np.interp(taps[None, ::-1] * UI + phase[:, None], time, volts)
+            noise = frontend.noise_pins_mv(self.params, ctle, fb, noise_mv=self.noise_mv) if self.noise_mv else 0.0
+            self._tables[key] = (rows, first, noise, frontend.chain_offset_pins_mv(self.params, ctle))
+        return self._tables[key]
+
+    def windows(self, taps):
+        """Pattern windows of TAPS levels in time order; window s ends with bit s (modulo the period)."""
+        if taps not in self._windows:
+            extended = self.levels[(np.arange(self.period + taps - 1) - (taps - 1)) % self.period]
+            self._windows[taps] = np.lib.stride_tricks.sliding_window_view(extended, taps)
+        return self._windows[taps]
+
+    def gaussian(self, count):
+        """COUNT standard normal numbers, drawn from the seeded generator in blocks."""
+        if self._drawn + count > self._normals.size:
+            self._normals = self.rng.standard_normal(NORMAL_BLOCK)
+            self._drawn = 0
+        values = self._normals[self._drawn:self._drawn + count]
+        self._drawn += count
+        return values
+
+    # Decisions
+
+    def signal_mv(self, ctle, fb, times):
+        """Pin-referred linear signal at the limiter input at lane-deck TIMES, mV."""
+        rows, first, _, _ = self.table(ctle, fb)
+        position = (np.asarray(times) - lane.LEAD_IN) / UI
+        whole = np.floor(position)
+        index = ((position - whole) * PHASE_STEPS).astype(np.int64)
+        newest = (whole.astype(np.int64) - first) % self.period
+        return np.einsum("ij,ij->i", rows[index], self.windows(rows.shape[1])[newest])
+
+    def clock_times(self, count):
+        """Nominal sample instants of the next COUNT bits with ppm and SJ, before the PI delay."""
+        nominal = (self.bit + np.arange(count)) * UI
+        times = nominal * (1 + self.ppm * 1e-6)
+        if self.sj_amplitude_s:
+            times += self.sj_amplitude_s * np.sin(2 * np.pi * self.sj_hz * nominal)
+        return times
+
+    def delays(self, data_codes, edge_codes):
+        """Data sampling delay after the bit's clock instant and the edge sample's lag behind it, s."""
+        data_clock = self.data_clock[data_codes]
+        lag = np.mod(self.edge_clock[edge_codes] - data_clock, lane.CLOCK_PERIOD)
+        return data_clock + self.params["slicer_sample_delay_ps"] * 1e-12, lag
+
+    def next_bits(self, ctle, fb, os, cal, data_codes, edge_codes):
+        """(data bits, edge bits, data sample instants without RJ) for the next len(DATA_CODES) bits,
+        each sampled with its own codes."""
+        count = len(data_codes)
+        data_delay, edge_lag = self.delays(data_codes, edge_codes)
+        data_time = self.clock_times(count) + data_delay
+        times = np.concatenate((data_time, data_time + edge_lag))
+        if self.rj_s:
+            times += self.rj_s * self.gaussian(2 * count)
+
+        _, _, noise, offset = self.table(ctle, fb)
+        values = offset + self.params["os_pins_mv"][ctle][os] + self.input_offset_mv
+        if not cal:
+            values = values + self.signal_mv(ctle, fb, times)
+        if noise:
+            values = values + noise * self.gaussian(2 * count)
+        self.bit += count
+        decided = np.broadcast_to(values > 0, (2 * count,))
+        return decided[:count], decided[count:], data_time
+
+    def next_word(self, ctle, fb, os, cal, data_code, edge_code):
+        """(dout, eout) of the next 4 ns, sampled with the codes given in this call."""
+        data, edge, _ = self.next_bits(ctle, fb, os, cal, [data_code] * WORD_BITS, [edge_code] * WORD_BITS)
+        return int(data @ WEIGHTS), int(edge @ WEIGHTS)
