@@ -44,16 +44,22 @@ def chain(params, code, fb=None, sections=channel.SECTIONS):
     return transfer
 
 
+def pulse_of(transfer):
+    """Response to one bit of +AMPLITUDE_V sent at time 0 through TRANSFER; returns (time, volts)."""
+    # launch on a whole sample so that rolling it back to time 0 is exact
+    shift = int(np.ceil(channel.PULSE_DELAY_S / DT))
+    time, response = channel.pulse_response(UI, DT, delay_s=shift * DT, window_s=WINDOW_UI * UI,
+                                            transfer=transfer)
+    return time, AMPLITUDE_V * np.roll(response, -shift)
+
+
 def pulse_response(params, code, fb=None, sections=channel.SECTIONS, pins=False):
     """Response to one bit of +AMPLITUDE_V sent at time 0; returns (time, volts).
 
     Volts are at the LA input scale (through the LA's normalised linear part when FB is given),
     or referred to the pins by the CTLE's DC gain when PINS is true.
     """
-    time, response = channel.pulse_response(UI, DT, window_s=WINDOW_UI * UI,
-                                             transfer=chain(params, code, fb, sections))
-    shift = int(round(channel.PULSE_DELAY_S / DT))
-    volts = AMPLITUDE_V * np.roll(response, -shift)
+    time, volts = pulse_of(chain(params, code, fb, sections))
     if pins:
         volts = volts / frontend.ctle_dc_gain(params, code)
     return time, volts
@@ -130,7 +136,11 @@ def baseline_wander(bits, low_gain, tau_s, ui=UI):
     """
     levels = 2.0 * np.asarray(bits, dtype=float) - 1.0
     decay = np.exp(-ui / tau_s)
-    mean = signal.lfilter([1 - decay], [1, -decay], levels)
+    at_end = signal.lfilter([1 - decay], [1, -decay], levels)
+
+    # sampled in the middle of each bit
+    half = np.sqrt(decay)
+    mean = half * np.concatenate(([0.0], at_end[:-1])) + (1 - half) * levels
     return float(low_gain * np.max(np.abs(mean)))
 
 
