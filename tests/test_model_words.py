@@ -1,0 +1,102 @@
+import numpy as np
+import pytest
+
+import model_synthetic
+from wolim import channel, lane, measure, prbs
+from wolim.model import cdr, frontend, load_params
+from wolim.model.words import WordSource
+
+PARAMS = load_params(model_synthetic.params())
+QUIET = {"rj_ps": 0.0, "noise_mv": 0.0}
+
+
+def centred_code():
+    phase, log10_ber = cdr.eye_curve(PARAMS, 5, 1)
+    centre = phase[np.argmin(log10_ber)]
+    source = WordSource(PARAMS)
+    sample, _ = source.delays(np.arange(32), np.arange(32))
+    distance = np.abs((sample / lane.UI - centre + 0.5) % 1.0 - 0.5)
+    return int(np.argmin(distance))
+
+
+def run(source, words, code, edge_offset=8, ctle=5, fb=1, os=32, cal=0):
+    out = [source.next_word(ctle, fb, os, cal, code, (code + edge_offset) % 32) for _ in range(words)]
+    dout = np.array([[(d >> j) & 1 for j in range(8)] for d, _ in out])
+    eout = np.array([[(e >> j) & 1 for j in range(8)] for _, e in out])
+    return dout, eout
+
+
+def test_prbs7_comes_through_error_free():
+    dout, _ = run(WordSource(PARAMS, **QUIET), 40, centred_code())
+    errors, bits = measure.count_errors(dout.reshape(-1), prbs.prbs7(127, seed=lane.PRBS_SEED), periodic=True)
+    assert (errors, bits) == (0, 320)
+
+
+def test_edge_sample_lies_between_its_data_bits():
+    code = centred_code()
+    dout, eout = run(WordSource(PARAMS, **QUIET), 40, code, edge_offset=12)
+    wrong, checked = lane.pairing_errors(dout, eout, follows_next=True)
+    assert checked > 100 and wrong == 0
+    dout, eout = run(WordSource(PARAMS, **QUIET), 40, code, edge_offset=4)
+    wrong, checked = lane.pairing_errors(dout, eout, follows_next=False)
+    assert checked > 100 and wrong == 0
+
+    # and the loop's vote on them is late, then early
+    late = run(WordSource(PARAMS, **QUIET), 2, code, edge_offset=12)
+    early = run(WordSource(PARAMS, **QUIET), 2, code, edge_offset=4)
+    assert cdr.vote(late[0].reshape(-1), late[1].reshape(-1), 0, 0) == -1
+    assert cdr.vote(early[0].reshape(-1), early[1].reshape(-1), 0, 0) == +1
+
+
+def test_polarity_inverts_the_words():
+    code = centred_code()
+    straight, _ = run(WordSource(PARAMS, **QUIET), 20, code)
+    inverted, _ = run(WordSource(PARAMS, invert=True, **QUIET), 20, code)
+    assert np.array_equal(inverted, 1 - straight)
+
+
+def test_cal_and_silent_see_only_the_offsets():
+    code = centred_code()
+    for cal, pattern in ((1, "prbs7"), (0, "silent")):
+        for offset, ones in ((-3.0, 0), (3.0, 1)):
+            dout, eout = run(WordSource(PARAMS, pattern=pattern, input_offset_mv=offset, **QUIET), 4, code, cal=cal)
+            assert np.all(dout == ones) and np.all(eout == ones)
+        dout, _ = run(WordSource(PARAMS, pattern=pattern, **QUIET), 4, code, cal=cal, os=63)
+        assert np.all(dout == 1)
+        dout, _ = run(WordSource(PARAMS, pattern=pattern, **QUIET), 4, code, cal=cal, os=0)
+        assert np.all(dout == 0)
+
+
+def test_noise_splits_a_silent_input_by_its_offset():
+    # an offset of minus one sigma reads high on Phi(-1) = 15.9 % of the samples
+    sigma = frontend.noise_pins_mv(PARAMS, 5, 1, noise_mv=2.0)
+    offset = -frontend.chain_offset_pins_mv(PARAMS, 5) - sigma
+    source = WordSource(PARAMS, pattern="silent", noise_mv=2.0, input_offset_mv=offset, seed=3)
+    dout, eout = run(source, 400, 0)
+    assert dout.mean() == pytest.approx(0.159, abs=0.02)
+    assert eout.mean() == pytest.approx(0.159, abs=0.02)
+
+
+@pytest.mark.parametrize("loss", [8.0, 14.0, 20.0])
+def test_channel_scaled_to_a_loss(loss):
+    sections = channel.scaled_to_loss(loss)
+    assert channel.loss_db(1e9, sections) == pytest.approx(loss, abs=1e-6)
+    source = WordSource(PARAMS, loss_db=loss, **QUIET)
+    rows, _, _, _ = source.table(3, 1)
+    assert rows.shape[1] > 8
+
+
+def test_more_loss_lowers_the_main_cursor():
+    peaks = [np.max(WordSource(PARAMS, loss_db=loss).table(3, 1)[0]) for loss in (8.0, 20.0)]
+    assert peaks[1] < 0.8 * peaks[0]
+    with pytest.raises(ValueError):
+        channel.scaled_to_loss(-1.0)
+
+
+def test_bad_arguments_fail():
+    with pytest.raises(ValueError, match="pattern"):
+        WordSource(PARAMS, pattern="prbs31")
+    with pytest.raises(ValueError):
+        WordSource(PARAMS, rj_ps=-1.0)
+    with pytest.raises(ValueError, match="pi_delay_ps"):
+        WordSource(model_synthetic.params(pi_delay_ps=[0.0] * 32))
