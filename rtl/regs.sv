@@ -128,7 +128,8 @@ module regs #(
             staged    <= 1'b0;
             sda_oe    <= 1'b0;
         end else if (stop_seen) begin
-            if (phase == WRITE && staged && bit_count == 4'd0) begin
+            // the STOP's own clock counts as one bit read low
+            if (phase == WRITE && staged && (bit_count == 4'd0 || (bit_count == 4'd1 && !shift[0]))) begin
                 case (pointer)
                     8'h00: manual <= staged_value[0];
                     8'h01: {invert, long_pattern} <= staged_value[1:0];

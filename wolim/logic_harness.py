@@ -1,0 +1,321 @@
+"""Testbench side of lane_logic under cocotb: clocks, the word loop, the register port and checks."""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
+
+from wolim import codes
+
+ROOT = Path(__file__).resolve().parent.parent
+WORD_NS = 4
+REF_NS = 25
+DEVICE = 0x2A
+HALF_BIT = 8
+
+REG = {
+    "control": 0x00, "prbs": 0x01, "ctle": 0x02, "fb": 0x03, "os": 0x04, "kp": 0x05, "ki": 0x06,
+    "phase_offset": 0x07, "status": 0x08, "cause": 0x09, "state": 0x0A, "errors_low": 0x0B,
+    "errors_high": 0x0C, "applied_offset": 0x0D, "data_code": 0x0E, "train_width": 0x0F,
+}
+WRITABLE = ("control", "prbs", "ctle", "fb", "os", "kp", "ki", "phase_offset")
+
+CAUSE = {
+    "none": 0, "no_clock": 1, "cal_timeout": 2, "offset_range": 3, "cal_signal": 4,
+    "no_signal": 5, "no_lock": 6, "no_sync": 7, "train_timeout": 8, "train_fail": 9,
+}
+STATE = {
+    "bias": 0, "cal": 1, "acquire": 2, "sync": 3, "train": 4, "recal": 5, "reacquire": 6,
+    "ready": 7, "error": 8, "manual": 9,
+}
+OUTPUTS = ("cal", "ctle", "fb", "os", "sgnid", "sgnqd", "td", "sgnie", "sgnqe", "te", "sda_oe",
+           "clk_125", "word", "pattern", "ready", "error")
+
+PI_LOOKUP = {}
+for _code in range(codes.PI_CODES):
+    _sgn_i, _sgn_q, _cells = codes.pi_controls(_code)
+    _bits = codes.thermometer(_cells, codes.PI_CELLS)
+    PI_LOOKUP[(_sgn_i, _sgn_q, sum(b << k for k, b in enumerate(_bits)))] = _code
+CTLE_LOOKUP = {sum(b << k for k, b in enumerate(codes.ctle_bits(c))): c for c in range(codes.CTLE_CODES)}
+
+
+def word_source_class():
+    """The model's word source, or the bench's own stand-in while the model has none."""
+    try:
+        from wolim.model.words import WordSource
+        return WordSource, "wolim.model.words"
+    except ImportError:
+        sys.path.insert(0, str(ROOT / "tests" / "logic"))
+        from standin_words import WordSource
+        return WordSource, "stand-in"
+
+
+def load_params(path=None):
+    path = Path(path or os.environ.get("LOGIC_PARAMS", ROOT / "tests/cases/params_synthetic.json"))
+    with open(path) as handle:
+        return json.load(handle)
+
+
+def corner_params(corner):
+    path = ROOT / f"tests/cases/params_{corner}.json"
+    if path.exists():
+        return load_params(path), path.name
+    return load_params(ROOT / "tests/cases/params_synthetic.json"), "params_synthetic.json"
+
+
+def best_os(params, ctle):
+    row = params["os_pins_mv"][ctle]
+    return min(range(64), key=lambda k: abs(params["offset_pins_mv"] + row[k]))
+
+
+class Checks:
+    """Named pass/fail checks of one case, written out for the bench when the case ends."""
+
+    def __init__(self, dut, case):
+        self.dut = dut
+        self.case = case
+        self.items = []
+        self.figures = {}
+
+    def check(self, name, ok, detail=""):
+        ok = bool(ok)
+        self.items.append({"name": name, "ok": ok, "detail": str(detail)})
+        self.dut._log.info("%s %s %s", "PASS" if ok else "FAIL", name, detail)
+        return ok
+
+    def figure(self, name, value):
+        self.figures[name] = value
+
+    def finish(self):
+        folder = os.environ.get("LOGIC_RESULTS")
+        if folder:
+            Path(folder).mkdir(parents=True, exist_ok=True)
+            with open(Path(folder) / f"{self.case}.json", "w") as handle:
+                json.dump({"case": self.case, "checks": self.items, "figures": self.figures}, handle)
+        failed = [item["name"] for item in self.items if not item["ok"]]
+        assert not failed, f"failed checks: {failed}"
+        assert self.items, "case made no checks"
+
+
+def resolved(signal):
+    return signal.value.is_resolvable
+
+
+class Lane:
+    def __init__(self, dut, source=None):
+        self.dut = dut
+        self.source = source
+        self.words = 0
+        self.bad_controls = 0
+        self.word_hook = None
+        self.sda_master = 1
+        self.running = False
+
+    # Clocks and reset
+    async def start(self, word_clock=True, reset_cycles=10):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.dout.value = 0
+        dut.eout.value = 0
+        dut.scl.value = 1
+        dut.sda_in.value = 1
+        dut.clk_word.value = 0
+        cocotb.start_soon(Clock(dut.clk_ref, REF_NS, unit="ns").start())
+        if word_clock:
+            self.word_clock = cocotb.start_soon(Clock(dut.clk_word, WORD_NS, unit="ns").start())
+        await ClockCycles(dut.clk_ref, reset_cycles)
+        dut.rst_n.value = 1
+        if word_clock:
+            self.running = True
+            cocotb.start_soon(self.word_loop())
+
+    # Codes seen at the pins
+    def controls(self):
+        dut = self.dut
+        try:
+            ctle = CTLE_LOOKUP.get(int(dut.ctle.value))
+            data = PI_LOOKUP.get((int(dut.sgnid.value), int(dut.sgnqd.value), int(dut.td.value)))
+            edge = PI_LOOKUP.get((int(dut.sgnie.value), int(dut.sgnqe.value), int(dut.te.value)))
+            return ctle, int(dut.fb.value), int(dut.os.value), int(dut.cal.value), data, edge
+        except ValueError:
+            return None
+
+    async def word_loop(self):
+        dut = self.dut
+        last = (3, 1, 32, 0, 0, 8)
+        while self.running:
+            await FallingEdge(dut.clk_word)
+            now = self.controls()
+            if now is None or None in now:
+                self.bad_controls += 1
+                now = last
+            last = now
+            if self.source is not None:
+                dout, eout = self.source.next_word(*now)
+                dut.dout.value = dout
+                dut.eout.value = eout
+            self.words += 1
+            if self.word_hook is not None:
+                self.word_hook(self)
+
+    async def updates(self, count):
+        await ClockCycles(self.dut.clk_125, count)
+
+    async def ref_cycles(self, count):
+        await ClockCycles(self.dut.clk_ref, count)
+
+    # Register port
+    def _drive_sda(self):
+        bus = self.sda_master and not int(self.dut.sda_oe.value)
+        self.dut.sda_in.value = int(bus)
+        return bus
+
+    async def _scl(self, level):
+        self.dut.scl.value = level
+        await self.ref_cycles(HALF_BIT)
+
+    async def _bit_out(self, bit):
+        await self.ref_cycles(HALF_BIT // 2)
+        self.sda_master = bit
+        self._drive_sda()
+        await self.ref_cycles(HALF_BIT // 2)
+        self._drive_sda()
+        self.dut.scl.value = 1
+        await self.ref_cycles(HALF_BIT // 2)
+        bus = self._drive_sda()
+        await self.ref_cycles(HALF_BIT // 2)
+        self.dut.scl.value = 0
+        return bus
+
+    async def i2c_start(self):
+        await self.ref_cycles(HALF_BIT // 2)
+        self.sda_master = 1
+        self._drive_sda()
+        await self.ref_cycles(HALF_BIT // 2)
+        self._drive_sda()
+        self.dut.scl.value = 1
+        await self.ref_cycles(HALF_BIT)
+        self.sda_master = 0
+        self._drive_sda()
+        await self.ref_cycles(HALF_BIT)
+        self.dut.scl.value = 0
+
+    async def i2c_stop(self):
+        await self.ref_cycles(HALF_BIT // 2)
+        self.sda_master = 0
+        self._drive_sda()
+        await self.ref_cycles(HALF_BIT // 2)
+        self._drive_sda()
+        self.dut.scl.value = 1
+        await self.ref_cycles(HALF_BIT)
+        self.sda_master = 1
+        self._drive_sda()
+        await self.ref_cycles(HALF_BIT)
+
+    async def i2c_byte(self, value, bits=8):
+        for k in range(bits):
+            await self._bit_out((value >> (7 - k)) & 1)
+        if bits < 8:
+            return None
+        acked = not await self._bit_out(1)
+        return acked
+
+    async def i2c_read_byte(self, ack):
+        value = 0
+        for _ in range(8):
+            value = (value << 1) | int(await self._bit_out(1))
+        await self._bit_out(0 if ack else 1)
+        return value
+
+    async def write(self, register, value, device=DEVICE):
+        register = REG.get(register, register)
+        await self.i2c_start()
+        acks = [await self.i2c_byte(device << 1)]
+        acks.append(await self.i2c_byte(register))
+        acks.append(await self.i2c_byte(value & 0xFF))
+        await self.i2c_stop()
+        return all(acks)
+
+    async def read(self, register, count=1, device=DEVICE):
+        register = REG.get(register, register)
+        await self.i2c_start()
+        ok = await self.i2c_byte(device << 1)
+        ok = await self.i2c_byte(register) and ok
+        await self.i2c_start()
+        ok = await self.i2c_byte((device << 1) | 1) and ok
+        values = [await self.i2c_read_byte(k < count - 1) for k in range(count)]
+        await self.i2c_stop()
+        if not ok:
+            return None
+        return values[0] if count == 1 else values
+
+    async def read_signed(self, register):
+        value = await self.read(register)
+        return None if value is None else value - 256 * (value >> 7)
+
+    # Sequencer
+    async def wait_done(self, limit_updates):
+        """Wait for ready or error on the pins, at most LIMIT_UPDATES clk_125 cycles."""
+        dut = self.dut
+        for _ in range(limit_updates // 64):
+            await ClockCycles(dut.clk_125, 64)
+            if int(dut.ready.value) or int(dut.error.value):
+                break
+        await self.ref_cycles(8)
+        return int(dut.ready.value), int(dut.error.value)
+
+    def pins_codes(self):
+        now = self.controls()
+        return {"ctle": now[0], "fb": now[1], "os": now[2], "data_code": now[4], "edge_code": now[5]}
+
+
+class Recorder:
+    """Per-update records of the loop and the training results, taken on clk_125."""
+
+    def __init__(self, dut, keep=512):
+        self.dut = dut
+        self.keep = keep
+        self.phase = []
+        self.training = []
+        self.freq_moves_while_offset = 0
+        self.offset_trace = []
+        self.running = True
+
+    async def run(self):
+        dut = self.dut
+        last_freq = None
+        last_applied = 0
+        while self.running:
+            await RisingEdge(dut.clk_125)
+            await Timer(1, unit="ps")
+            phase = int(dut.u_cdr.phase.value)
+            self.phase.append(phase / 1024.0)
+            if len(self.phase) > 2 * self.keep:
+                del self.phase[: self.keep]
+            freq = dut.u_cdr.freq.value.to_signed()
+            applied = dut.u_cdr.applied_offset.value.to_signed()
+            if last_freq is not None and last_applied != 0 and freq != last_freq:
+                self.freq_moves_while_offset += 1
+            self.offset_trace.append(applied)
+            if len(self.offset_trace) > 4096:
+                del self.offset_trace[:2048]
+            last_freq, last_applied = freq, applied
+            if int(dut.u_train.result_valid.value):
+                self.training.append({
+                    "ctle": int(dut.u_train.result_ctle.value),
+                    "fb": int(dut.u_train.result_fb.value),
+                    "offset": dut.u_train.result_offset.value.to_signed(),
+                    "errors": int(dut.u_train.result_errors.value),
+                })
+
+    def training_table(self, width=4):
+        table = {}
+        for row in self.training:
+            if abs(row["offset"]) == width:
+                key = f"{row['ctle']},{row['fb']}"
+                table.setdefault(key, {})["plus" if row["offset"] > 0 else "minus"] = row["errors"]
+        return table
