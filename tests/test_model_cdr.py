@@ -21,6 +21,13 @@ def test_integer_loop_steps_as_the_rtl():
     assert loop.phase == (1 << 15) - 256 - 1
     assert loop.code == 0
 
+    # the integral reaches the phase one update after its vote
+    loop = cdr.Loop(kp=0, ki=64)
+    loop.update(+1)
+    assert (loop.phase, loop.freq) == (0, 64)
+    loop.update(0)
+    assert (loop.phase, loop.freq) == (1, 64)
+
     # the integral holds while a phase offset is applied
     loop = cdr.Loop(kp=1, ki=5)
     loop.update(+1, offset=3)
@@ -93,3 +100,12 @@ def test_jitter_tolerance_is_bounded_and_falls_with_loss():
     assert 0.4 <= wide <= cdr.JTOL_HIGH_UIPP
     closed = cdr.jtol_1mhz_uipp(PARAMS, 0, 1, steps=3, updates=500, settle=300, loss_db=30.0)
     assert closed == 0.0
+
+
+def test_frequency_register_saturates():
+    loop = cdr.Loop(kp=0, ki=255, freq=(1 << 19) - 100)
+    loop.update(+1)
+    assert loop.freq == (1 << 19) - 1
+    loop = cdr.Loop(kp=0, ki=255, freq=-(1 << 19) + 100)
+    loop.update(-1)
+    assert loop.freq == -(1 << 19) + 1

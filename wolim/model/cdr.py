@@ -17,7 +17,7 @@ UPDATE_BITS = 16
 CODES = 32
 FRACTION_BITS = 10
 PHASE_MASK = (1 << 15) - 1
-FREQ_BITS = 20
+FREQ_LIMIT = (1 << 19) - 1
 HALF_CODE = 1 << (FRACTION_BITS - 1)
 
 # conditions of the cdr_ber row
@@ -44,18 +44,15 @@ class Loop:
         self.freq = int(freq)
 
     def update(self, vote, offset=0):
+        # the phase step takes the frequency register before this update's vote reaches it
+        step = vote * (self.kp << 2) + (self.freq >> 6)
         if offset == 0:
-            self.freq = wrap_signed(self.freq + vote * self.ki, FREQ_BITS)
-        self.phase = (self.phase + vote * (self.kp << 2) + (self.freq >> 6)) & PHASE_MASK
+            self.freq = min(max(self.freq + vote * self.ki, -FREQ_LIMIT), FREQ_LIMIT)
+        self.phase = (self.phase + step) & PHASE_MASK
 
     @property
     def code(self):
         return ((self.phase + HALF_CODE) >> FRACTION_BITS) % CODES
-
-
-def wrap_signed(value, bits):
-    half = 1 << (bits - 1)
-    return ((value + half) % (1 << bits)) - half
 
 
 def vote(data, edge, previous_data, previous_edge):
