@@ -38,9 +38,20 @@ XM2 outp gn sn vss sg13_lv_nmos w=64u l=0.13u ng=8
 XRL1 vdd outn vss rppd w=4u l=4.4u
 XRL2 vdd outp vss rppd w=4u l=4.4u
 
+* tail bias
+* The tails run from their own wide unit, 12 um at 50 uA, whose vdss is 0.17 V at ss_hot
+* against 0.29 V for the lane's 2 um unit (operating point of the kit model). With the 2 um
+* unit the tails sat 38 mV above vdss at ss_hot.
+XMB1 pmirror vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+* 6.25 uA/um, vsg 0.67 V at ss_hot from the pmos table
+XMB2 pmirror pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XMB3 vtail pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+* 4.2 uA/um, gm/ID 11.5 from the nmos ss_hot table
+XMB4 vtail vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2
+
 * tails, 20 units of 50 uA each
-XMT1 sp vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=20
-XMT2 sn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=20
+XMT1 sp vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=20
+XMT2 sn vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=20
 
 * degeneration
 * The base resistor alone (code 6) is 1400 ohm. Each leg brings the total down by a factor
