@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup test lane bench tables channel plots sweep-codes signoff clean
+.PHONY: setup test lane bench tables channel plots model-plots sweep-codes signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -23,6 +23,9 @@ channel:
 
 plots:
 	$(PYTHON) -m wolim.plots_channel
+
+model-plots:
+	$(PYTHON) -m wolim.model.plots tests/cases/params_tt.json doc/bathtub_tt.png
 
 sweep-codes:
 	signoff sim signoff/wolim.toml codes --corner $(CORNER)
