@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from wolim import handoff
 from wolim.model import budget, cdr, frontend, load_params, pulse
 
 CHOICE_FB = 1
@@ -32,6 +33,8 @@ def figures(params, ctle=None, fb=None, seed=1):
     estimate = cdr.estimate(params, ctle, fb, curve=curve, seed=seed)
     jtol = cdr.jtol_1mhz_uipp(params, ctle, fb, seed=seed)
     height, width, centre = pulse.lane_eye(params, ctle, fb)
+    lock = cdr.simulate(params, ctle, fb, ppm=0.0, sj_uipp=0.0, updates=handoff.WINDOW, seed=seed)
+    code = handoff.hand_off(lock.phase_codes, params["pi_delay_ps"]).code
     timing = budget.timing_budget(params, width, estimate["peak_phase_error_ps"])
     return {
         "ctle": ctle,
@@ -42,6 +45,8 @@ def figures(params, ctle=None, fb=None, seed=1):
         "jtol_1mhz_uipp": jtol,
         "statistical_eye_width_ui": eye_width_ui(*curve),
         "la_eye": {"height_mv": height * 1e3, "width_ui": width, "centre_ui": centre},
+        "handoff_code": code,
+        "sample_offset_ui": pulse.sampling_offset_ui(params, code, centre),
         "noise_pins_mv": [frontend.noise_pins_mv(params, code) for code in range(7)],
         "noise_slicer_pins_mv": [frontend.noise_pins_mv(params, code, fb) for code in range(7)],
     }
@@ -77,6 +82,8 @@ def lines(params, result):
         f"la_eye_width_ui = {result['la_eye']['width_ui']:.3f}",
         f"la_eye_centre_ui = {result['la_eye']['centre_ui']:.3f}",
         f"timing_margin_ps = {timing['margin_ps']:.1f}",
+        f"handoff_code = {result['handoff_code']}",
+        f"sample_offset_ui = {result['sample_offset_ui']:.3f}",
     ]
     for code in range(7):
         text.append(f"noise_pins_mv_c{code} = {result['noise_pins_mv'][code]:.3f}")
