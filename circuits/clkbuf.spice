@@ -1,12 +1,21 @@
 * CML to CMOS clock buffer: two CML gain stages, AC-coupled self-biased inverters, cross-coupled drivers
 .subckt clkbuf inp inn clk clkb vbn vdd vss
 
+* tail bias
+* The tails run from their own wide unit, 12 um at 50 uA, whose vdss is 0.17 V at ss_hot against
+* 0.29 V for the lane's 2 um unit (operating point of the kit model). 4.2 uA/um, gm/ID 11.5 from
+* the nmos ss_hot table; the pmos at 6.25 uA/um needs 0.67 V at ss_hot.
+XMB1 pmirror vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+XMB2 pmirror pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XMB3 vtail pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XMB4 vtail vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2
+
 * input stage
 XMa fp inn csa vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMb fn inp csa vss sg13_lv_nmos w=4u l=0.13u ng=2
 * 12.5 uA/um at balance, gm/ID 11.5 and vgs 0.57 from the nmos tt table; small, so that
 * a second buffer on the same interpolator adds only a few fF
-XMta csa vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=2
+XMta csa vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=2
 * two tail units, 100 uA
 XRa vdd fp vss rppd w=0.5u l=11.4u
 XRb vdd fn vss rppd w=0.5u l=11.4u
@@ -17,7 +26,7 @@ XMc ap0 fn csb vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMd an0 fp csb vss sg13_lv_nmos w=8u l=0.13u ng=4
 * 12.5 uA/um at balance, gm/ID 11.5 from the nmos tt table, switched fully by 0.25 V,
 * which the first stage gives at the lowest interpolator swing
-XMtb csb vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=4
+XMtb csb vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=4
 * four tail units, 200 uA
 XRc vdd ap0 vss rppd w=0.5u l=7.6u
 XRd vdd an0 vss rppd w=0.5u l=7.6u
