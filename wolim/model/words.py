@@ -11,6 +11,7 @@ PHASE_STEPS = 256
 TAIL_SHARE = 1e-3
 MAX_TAPS = 192
 NORMAL_BLOCK = 1 << 16
+RAMP_BITS = 1 << 10
 WEIGHTS = 1 << np.arange(WORD_BITS)
 PATTERNS = ("prbs7", "prbs15", "silent")
 
@@ -63,6 +64,7 @@ class WordSource:
         self._windows = {}
         self._normals = np.empty(0)
         self._drawn = 0
+        self.ramp = np.arange(RAMP_BITS)
 
         edge = lane.CLOCK_EDGE_20_80 / 0.6
         self.data_clock = edge / 2 + self.params["pi_delay_ps"] * 1e-12
@@ -109,18 +111,10 @@ class WordSource:
 
     # Decisions
 
-    def signal_mv(self, ctle, fb, times):
-        """Pin-referred linear signal at the limiter input at lane-deck TIMES, mV."""
-        rows, first, _, _ = self.table(ctle, fb)
-        position = (np.asarray(times) - lane.LEAD_IN) / UI
-        whole = np.floor(position)
-        index = ((position - whole) * PHASE_STEPS).astype(np.int64)
-        newest = (whole.astype(np.int64) - first) % self.period
-        return np.einsum("ij,ij->i", rows[index], self.windows(rows.shape[1])[newest])
-
     def clock_times(self, count):
         """Nominal sample instants of the next COUNT bits with ppm and SJ, before the PI delay."""
-        nominal = (self.bit + np.arange(count)) * UI
+        ramp = self.ramp[:count] if count <= RAMP_BITS else np.arange(count)
+        nominal = (self.bit + ramp) * UI
         times = nominal * (1 + self.ppm * 1e-6)
         if self.sj_amplitude_s:
             times += self.sj_amplitude_s * np.sin(2 * np.pi * self.sj_hz * nominal)
@@ -132,27 +126,36 @@ class WordSource:
         lag = np.mod(self.edge_clock[edge_codes] - data_clock, lane.CLOCK_PERIOD)
         return data_clock + self.params["slicer_sample_delay_ps"] * 1e-12, lag
 
+    def decide(self, ctle, fb, os, cal, count, data_delay, edge_lag):
+        """Data and edge decisions of the next COUNT bits (2 COUNT booleans) and the data instants."""
+        data_time = self.clock_times(count) + data_delay
+        times = np.concatenate((data_time, data_time + edge_lag))
+        rows, first, noise, offset = self.table(ctle, fb)
+        if self.rj_s:
+            times += self.rj_s * self.gaussian(2 * count)
+
+        values = offset + self.params["os_pins_mv"][ctle, os] + self.input_offset_mv
+        if not cal:
+            position = (times - lane.LEAD_IN) / UI
+            whole = np.floor(position)
+            index = ((position - whole) * PHASE_STEPS).astype(np.int64)
+            newest = (whole.astype(np.int64) - first) % self.period
+            values = values + np.einsum("ij,ij->i", rows[index], self.windows(rows.shape[1])[newest])
+        if noise:
+            values = values + noise * self.gaussian(2 * count)
+        self.bit += count
+        return np.broadcast_to(values > 0, (2 * count,)), data_time
+
     def next_bits(self, ctle, fb, os, cal, data_codes, edge_codes):
         """(data bits, edge bits, data sample instants without RJ) for the next len(DATA_CODES) bits,
         each sampled with its own codes."""
         count = len(data_codes)
-        data_delay, edge_lag = self.delays(data_codes, edge_codes)
-        data_time = self.clock_times(count) + data_delay
-        times = np.concatenate((data_time, data_time + edge_lag))
-        if self.rj_s:
-            times += self.rj_s * self.gaussian(2 * count)
-
-        _, _, noise, offset = self.table(ctle, fb)
-        values = offset + self.params["os_pins_mv"][ctle][os] + self.input_offset_mv
-        if not cal:
-            values = values + self.signal_mv(ctle, fb, times)
-        if noise:
-            values = values + noise * self.gaussian(2 * count)
-        self.bit += count
-        decided = np.broadcast_to(values > 0, (2 * count,))
+        data_delay, edge_lag = self.delays(np.asarray(data_codes), np.asarray(edge_codes))
+        decided, data_time = self.decide(ctle, fb, os, cal, count, data_delay, edge_lag)
         return decided[:count], decided[count:], data_time
 
     def next_word(self, ctle, fb, os, cal, data_code, edge_code):
         """(dout, eout) of the next 4 ns, sampled with the codes given in this call."""
-        data, edge, _ = self.next_bits(ctle, fb, os, cal, [data_code] * WORD_BITS, [edge_code] * WORD_BITS)
-        return int(data @ WEIGHTS), int(edge @ WEIGHTS)
+        data_delay, edge_lag = self.delays(data_code, edge_code)
+        decided, _ = self.decide(ctle, fb, os, cal, WORD_BITS, data_delay, edge_lag)
+        return int(decided[:WORD_BITS] @ WEIGHTS), int(decided[WORD_BITS:] @ WEIGHTS)
