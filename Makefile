@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup test lane bench tables channel plots model-plots sweep-codes signoff clean
+.PHONY: setup test lane bench tables channel plots model-plots sweep-codes crossed signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -29,6 +29,19 @@ model-plots:
 
 sweep-codes:
 	signoff sim signoff/wolim.toml codes --corner $(CORNER)
+
+CROSSED_BENCHES ?= ctle demux pi
+CROSSED_CORNERS ?= ss_cold ff_hot tt_wcs tt_bcs
+
+# every bench at every crossed corner, then fail if any run failed
+crossed:
+	@status=0; \
+	for bench in $(CROSSED_BENCHES); do \
+	  for corner in $(CROSSED_CORNERS); do \
+	    signoff sim benches/crossed.toml $$bench --corner $$corner || status=1; \
+	  done; \
+	done; \
+	exit $$status
 
 signoff:
 	signoff run signoff/wolim.toml
