@@ -30,12 +30,13 @@ XMCI5N ctle5b ctle5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * scale reference
 * The full scale must follow the CTLE's DC gain, which falls as legs switch off, so
 * each asserted ctle bit adds one leg current to the DAC's reference and each released
-* bit moves it to the dump reference. A leg is 1.35 uA at tt against the bias block
-* (1.17 uA ss_hot, 1.55 uA ff_cold). Its spread over corners follows the first stage's
+* bit moves it to the dump reference. A leg is 1.37 uA at tt against the bias block
+* (1.20 uA ss_hot, 1.58 uA ff_cold). Its spread over corners follows the first stage's
 * gm, 8.6 to 10.9 mS, so the range referred to the input holds.
 * base of 9 legs, always to the DAC reference
 XMRB rb vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 m=9
-XMRBS pa vdd rb vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* 4 um keeps the 9 legs' 12 uA from costing XMRB its headroom
+XMRBS pa vdd rb vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * legs
 XMRL0 rl0 vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1
@@ -58,11 +59,11 @@ XMSA5 pa ctle5 rl5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMSB5 pb ctle5b rl5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * reference mirrors, 1:1
-* vsg 0.7 V at 20 uA, which leaves the legs 0.4 V at ss_hot
-XMPA pa pa vdd vdd sg13_lv_pmos w=8u l=2u ng=1
-XMPAO na pa vdd vdd sg13_lv_pmos w=8u l=2u ng=1
-XMPB pb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=1
-XMPBO nb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+* vsg 0.63 V at 20 uA, which leaves the legs 0.49 V at ss_hot, 140 mV above their vdss
+XMPA pa pa vdd vdd sg13_lv_pmos w=16u l=2u ng=1
+XMPAO na pa vdd vdd sg13_lv_pmos w=16u l=2u ng=1
+XMPB pb pb vdd vdd sg13_lv_pmos w=16u l=2u ng=1
+XMPBO nb pb vdd vdd sg13_lv_pmos w=16u l=2u ng=1
 
 * cell diodes
 * A cell is w=4u l=2u. The diode is 3 cells, so the 63 cells carry 21 times the
