@@ -7,6 +7,7 @@ from wolim.model import cdr, frontend, load_params
 from wolim.model.words import WordSource
 
 PARAMS = load_params(model_synthetic.params())
+UI_PS = 500.0
 QUIET = {"rj_ps": 0.0, "noise_mv": 0.0}
 
 
@@ -100,3 +101,22 @@ def test_bad_arguments_fail():
         WordSource(PARAMS, rj_ps=-1.0)
     with pytest.raises(ValueError, match="pi_delay_ps"):
         WordSource(model_synthetic.params(pi_delay_ps=[0.0] * 32))
+
+
+def test_code_wrap_moves_the_clock_by_one_step():
+    for direction in (+1, -1):
+        source = WordSource(PARAMS, **QUIET)
+        codes = np.repeat([(20 + direction * k) % 32 for k in range(64)], 8)
+        _, _, times = source.next_bits(5, 1, 32, 0, codes, (codes + 8) % 32)
+        spacing = np.diff(times) / UI_PS * 1e12
+        assert np.all(np.abs(spacing - 1.0) < 0.1)
+        assert times[-1] - times[0] == pytest.approx((codes.size - 1) * lane.UI + direction * 63.0 / 32 * 1e-9,
+                                                     abs=5e-12)
+
+    # and back again lands on the same instant
+    source = WordSource(PARAMS, **QUIET)
+    first, _ = source.delays(31, 7)
+    second, _ = source.delays(0, 8)
+    assert second - first == pytest.approx((PARAMS["pi_delay_ps"][0] + 1000 - PARAMS["pi_delay_ps"][31]) * 1e-12)
+    third, _ = source.delays(31, 7)
+    assert third == pytest.approx(first)

@@ -13,6 +13,7 @@ MAX_TAPS = 192
 NORMAL_BLOCK = 1 << 16
 RAMP_BITS = 1 << 10
 WEIGHTS = 1 << np.arange(WORD_BITS)
+CODES = 32
 PATTERNS = ("prbs7", "prbs15", "silent")
 
 
@@ -65,6 +66,7 @@ class WordSource:
         self._normals = np.empty(0)
         self._drawn = 0
         self.ramp = np.arange(RAMP_BITS)
+        self.code_position = None
 
         edge = lane.CLOCK_EDGE_20_80 / 0.6
         self.data_clock = edge / 2 + self.params["pi_delay_ps"] * 1e-12
@@ -121,9 +123,25 @@ class WordSource:
         return times
 
     def delays(self, data_codes, edge_codes):
-        """Data sampling delay after the bit's clock instant and the edge sample's lag behind it, s."""
-        data_clock = self.data_clock[data_codes]
-        lag = np.mod(self.edge_clock[edge_codes] - data_clock, lane.CLOCK_PERIOD)
+        """Data sampling delay after the bit's clock instant and the edge sample's lag behind it, s.
+
+        The data code is followed round the shortest way between steps, and every wrap past code 31
+        adds a clock period, so that a step from 31 to 0 moves the clock by one PI step and not
+        back by almost a period.
+        """
+        codes = np.asarray(data_codes)
+        if self.code_position is None:
+            self.code_position = int(codes.flat[0])
+        if codes.ndim == 0:
+            self.code_position += (int(codes) - self.code_position + CODES // 2) % CODES - CODES // 2
+            wraps = self.code_position // CODES
+        else:
+            steps = (np.diff(np.append(self.code_position, codes)) + CODES // 2) % CODES - CODES // 2
+            positions = self.code_position + np.cumsum(steps)
+            self.code_position = int(positions[-1])
+            wraps = np.floor_divide(positions, CODES)
+        data_clock = self.data_clock[codes] + wraps * lane.CLOCK_PERIOD
+        lag = np.mod(self.edge_clock[edge_codes] - self.data_clock[codes], lane.CLOCK_PERIOD)
         return data_clock + self.params["slicer_sample_delay_ps"] * 1e-12, lag
 
     def decide(self, ctle, fb, os, cal, count, data_delay, edge_lag):
