@@ -45,7 +45,7 @@ def plot_bathtub(params_path, path):
     name = pathlib.Path(params_path).name
     axes.set_title(f"Model estimate, {name}, CTLE {ctle}, fb {fb}: {width:.2f} UI at 1e-12\n"
                    f"{frontend.NOISE_PINS_MV:g} mV rms pin noise (white to {frontend.NOISE_BAND_HZ / 1e9:g} GHz), "
-                   f"{budget.RESIDUAL_OFFSET_MV:g} mV offset, random data", fontsize=9)
+                   f"{budget.RJ_PS:g} ps rms RJ, {budget.RESIDUAL_OFFSET_MV:g} mV offset, random data", fontsize=9)
     figure.tight_layout()
 
     figure.canvas.draw()
