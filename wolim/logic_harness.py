@@ -2,8 +2,9 @@
 
 import json
 import os
-import sys
 from pathlib import Path
+
+import numpy as np
 
 import cocotb
 from cocotb.clock import Clock
@@ -15,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 WORD_NS = 4
 REF_NS = 25
 DEVICE = 0x2A
-HALF_BIT = 8
+HALF_BIT = 4
 
 REG = {
     "control": 0x00, "prbs": 0x01, "ctle": 0x02, "fb": 0x03, "os": 0x04, "kp": 0x05, "ki": 0x06,
@@ -41,17 +42,6 @@ for _code in range(codes.PI_CODES):
     _bits = codes.thermometer(_cells, codes.PI_CELLS)
     PI_LOOKUP[(_sgn_i, _sgn_q, sum(b << k for k, b in enumerate(_bits)))] = _code
 CTLE_LOOKUP = {sum(b << k for k, b in enumerate(codes.ctle_bits(c))): c for c in range(codes.CTLE_CODES)}
-
-
-def word_source_class():
-    """The model's word source, or the bench's own stand-in while the model has none."""
-    try:
-        from wolim.model.words import WordSource
-        return WordSource, "wolim.model.words"
-    except ImportError:
-        sys.path.insert(0, str(ROOT / "tests" / "logic"))
-        from standin_words import WordSource
-        return WordSource, "stand-in"
 
 
 def load_params(path=None):
@@ -101,26 +91,52 @@ class Checks:
         assert self.items, "case made no checks"
 
 
-def resolved(signal):
-    return signal.value.is_resolvable
+WEIGHTS = 1 << np.arange(8)
+
+
+class Fields:
+    """Fields of a packed value, taken from the most significant end."""
+
+    def __init__(self, value, width):
+        self.value = value
+        self.left = width
+
+    def take(self, width):
+        self.left -= width
+        return (self.value >> self.left) & ((1 << width) - 1)
+
+
+def signed(value, width):
+    return value - (1 << width) if value >> (width - 1) else value
 
 
 class Lane:
-    def __init__(self, dut, source=None):
+    def __init__(self, dut, source=None, recorder=None):
         self.dut = dut
+        self.core = dut.lane
         self.source = source
-        self.words = 0
+        # the model's sixteen-bit call gives the same bits as two next_word calls
+        self.pair = getattr(source, "next_bits", None)
+        self.recorder = recorder
+        self.updates_run = 0
         self.bad_controls = 0
-        self.word_hook = None
         self.sda_master = 1
         self.running = False
 
     # Clocks and reset
-    async def start(self, word_clock=True, reset_cycles=10):
+    def start_source(self):
+        """Feed model words from the next clk_125 edge on."""
+        self.dut.direct.value = 0
+        self.running = True
+        cocotb.start_soon(self.update_loop())
+
+    async def start(self, word_clock=True, reset_cycles=10, feed=True):
         dut = self.dut
         dut.rst_n.value = 0
-        dut.dout.value = 0
-        dut.eout.value = 0
+        dut.words.value = 0
+        dut.direct.value = int(self.source is None)
+        dut.dout_direct.value = 0
+        dut.eout_direct.value = 0
         dut.scl.value = 1
         dut.sda_in.value = 1
         dut.clk_word.value = 0
@@ -129,38 +145,46 @@ class Lane:
             self.word_clock = cocotb.start_soon(Clock(dut.clk_word, WORD_NS, unit="ns").start())
         await ClockCycles(dut.clk_ref, reset_cycles)
         dut.rst_n.value = 1
-        if word_clock:
-            self.running = True
-            cocotb.start_soon(self.word_loop())
+        if word_clock and feed and self.source is not None:
+            self.start_source()
 
     # Codes seen at the pins
     def controls(self):
-        dut = self.dut
+        """(ctle, fb, os, cal, data code, edge code) from the pins; None for a code outside the maps."""
         try:
-            ctle = CTLE_LOOKUP.get(int(dut.ctle.value))
-            data = PI_LOOKUP.get((int(dut.sgnid.value), int(dut.sgnqd.value), int(dut.td.value)))
-            edge = PI_LOOKUP.get((int(dut.sgnie.value), int(dut.sgnqe.value), int(dut.te.value)))
-            return ctle, int(dut.fb.value), int(dut.os.value), int(dut.cal.value), data, edge
+            value = int(self.dut.controls.value)
         except ValueError:
             return None
+        field = Fields(value, 35)
+        cal, ctle, fb, os = field.take(1), field.take(6), field.take(2), field.take(6)
+        data = (field.take(1), field.take(1), field.take(8))
+        edge = (field.take(1), field.take(1), field.take(8))
+        return CTLE_LOOKUP.get(ctle), fb, os, cal, PI_LOOKUP.get(data), PI_LOOKUP.get(edge)
 
-    async def word_loop(self):
+    async def update_loop(self):
+        """Both words of the next clk_125 cycle from the codes the last edge set."""
         dut = self.dut
         last = (3, 1, 32, 0, 0, 8)
         while self.running:
-            await FallingEdge(dut.clk_word)
+            await RisingEdge(dut.clk_125)
+            await Timer(1, unit="ps")
             now = self.controls()
             if now is None or None in now:
                 self.bad_controls += 1
                 now = last
             last = now
-            if self.source is not None:
-                dout, eout = self.source.next_word(*now)
-                dut.dout.value = dout
-                dut.eout.value = eout
-            self.words += 1
-            if self.word_hook is not None:
-                self.word_hook(self)
+            if self.pair is not None:
+                ctle, fb, os, cal, data, edge = now
+                dout, eout, _ = self.pair(ctle, fb, os, cal, [data] * 16, [edge] * 16)
+                first = (int(dout[:8] @ WEIGHTS), int(eout[:8] @ WEIGHTS))
+                second = (int(dout[8:] @ WEIGHTS), int(eout[8:] @ WEIGHTS))
+            else:
+                first = self.source.next_word(*now)
+                second = self.source.next_word(*now)
+            dut.words.value = first[0] | first[1] << 8 | second[0] << 16 | second[1] << 24
+            self.updates_run += 1
+            if self.recorder is not None:
+                self.recorder.sample()
 
     async def updates(self, count):
         await ClockCycles(self.dut.clk_125, count)
@@ -274,43 +298,36 @@ class Lane:
 
 
 class Recorder:
-    """Per-update records of the loop and the training results, taken on clk_125."""
+    """Per-update records of the loop and the training results, sampled just after each clk_125 edge."""
 
-    def __init__(self, dut, keep=512):
+    def __init__(self, dut, keep=1024):
         self.dut = dut
+        self.freqs = []
         self.keep = keep
         self.phase = []
         self.training = []
         self.freq_moves_while_offset = 0
         self.offset_trace = []
-        self.running = True
+        self.last = None
 
-    async def run(self):
-        dut = self.dut
-        last_freq = None
-        last_applied = 0
-        while self.running:
-            await RisingEdge(dut.clk_125)
-            await Timer(1, unit="ps")
-            phase = int(dut.u_cdr.phase.value)
-            self.phase.append(phase / 1024.0)
-            if len(self.phase) > 2 * self.keep:
-                del self.phase[: self.keep]
-            freq = dut.u_cdr.freq.value.to_signed()
-            applied = dut.u_cdr.applied_offset.value.to_signed()
-            if last_freq is not None and last_applied != 0 and freq != last_freq:
-                self.freq_moves_while_offset += 1
-            self.offset_trace.append(applied)
-            if len(self.offset_trace) > 4096:
-                del self.offset_trace[:2048]
-            last_freq, last_applied = freq, applied
-            if int(dut.u_train.result_valid.value):
-                self.training.append({
-                    "ctle": int(dut.u_train.result_ctle.value),
-                    "fb": int(dut.u_train.result_fb.value),
-                    "offset": dut.u_train.result_offset.value.to_signed(),
-                    "errors": int(dut.u_train.result_errors.value),
-                })
+    def sample(self):
+        field = Fields(int(self.dut.monitor.value), 62)
+        phase, freq, applied = field.take(15), signed(field.take(20), 20), signed(field.take(4), 4)
+        valid = field.take(1)
+        self.phase.append(phase / 1024.0)
+        if len(self.phase) > 2 * self.keep:
+            del self.phase[: self.keep]
+        if self.last is not None and self.last[1] != 0 and freq != self.last[0]:
+            self.freq_moves_while_offset += 1
+        self.last = (freq, applied)
+        self.freqs.append(freq)
+        self.offset_trace.append(applied)
+        if len(self.offset_trace) > 4096:
+            del self.offset_trace[:2048]
+            del self.freqs[:2048]
+        if valid:
+            ctle, fb, offset, errors = field.take(3), field.take(2), signed(field.take(4), 4), field.take(13)
+            self.training.append({"ctle": ctle, "fb": fb, "offset": offset, "errors": errors})
 
     def training_table(self, width=4):
         table = {}
@@ -319,3 +336,46 @@ class Recorder:
                 key = f"{row['ctle']},{row['fb']}"
                 table.setdefault(key, {})["plus" if row["offset"] > 0 else "minus"] = row["errors"]
         return table
+
+
+BRING_UP_UPDATES = 80000
+
+
+async def run_bring_up(dut, source, limit_updates=BRING_UP_UPDATES, hold_updates=0):
+    """Reset, let the sequencer run on SOURCE until ready or error, and read the outcome."""
+    recorder = Recorder(dut)
+    lane = Lane(dut, source, recorder)
+    await lane.start()
+    states = []
+    ever_ready = False
+    for _ in range(limit_updates // 16):
+        await ClockCycles(dut.clk_125, 16)
+        state = int(dut.lane.u_sequencer.state.value)
+        if not states or states[-1][0] != state:
+            states.append((state, int(dut.lane.u_sequencer.os_good.value)))
+        ever_ready = ever_ready or int(dut.ready.value) == 1
+        if int(dut.ready.value) or int(dut.error.value):
+            break
+    if int(dut.ready.value) and hold_updates:
+        await ClockCycles(dut.clk_125, hold_updates)
+    await lane.ref_cycles(16)
+    status = await lane.read("status")
+    outcome = {
+        "ready": int(dut.ready.value),
+        "error": int(dut.error.value),
+        "ever_ready": ever_ready,
+        "cause": await lane.read("cause"),
+        "state": await lane.read("state"),
+        "status": status,
+        "tie_broken": None if status is None else (status >> 3) & 1,
+        "train_width": await lane.read("train_width"),
+        "codes": lane.pins_codes(),
+        "states": states,
+        "phase_trace": recorder.phase[-max(256, hold_updates):],
+        "training": recorder.training_table(4),
+        "training_rows": recorder.training,
+        "bad_controls": lane.bad_controls,
+        "updates": lane.updates_run,
+    }
+    lane.running = False
+    return outcome

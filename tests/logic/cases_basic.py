@@ -124,7 +124,7 @@ async def pi_decode(dut):
     wrong = []
     for code in range(codes.PI_CODES):
         await RisingEdge(dut.clk_125)
-        dut.u_cdr.phase.value = code * 1024
+        dut.lane.u_cdr.phase.value = code * 1024
         await lane.updates(2)
         await Timer(1, unit="ns")
         for name, pins, expected in (("data", ("sgnid", "sgnqd", "td"), code),
@@ -153,16 +153,16 @@ async def vote_pairing(dut):
     await lane.start()
     await manual_mode(lane)
     for name, edges, sign in (("late", 0xAA, -1), ("early", 0x55, 1)):
-        dut.dout.value = 0x55
-        dut.eout.value = edges
+        dut.dout_direct.value = 0x55
+        dut.eout_direct.value = edges
         await lane.updates(4)
-        start = int(dut.u_cdr.phase.value)
+        start = int(dut.lane.u_cdr.phase.value)
         votes = []
         for _ in range(16):
             await RisingEdge(dut.clk_125)
             await Timer(1, unit="ps")
-            votes.append(dut.u_cdr.vote.value.to_signed())
-        moved = (int(dut.u_cdr.phase.value) - start) % 32768
+            votes.append(dut.lane.u_cdr.vote.value.to_signed())
+        moved = (int(dut.lane.u_cdr.phase.value) - start) % 32768
         moved = moved - 32768 if moved >= 16384 else moved
         checks.check(f"edge with the {'next' if sign < 0 else 'earlier'} bit votes {name}",
                      all(v == sign for v in votes), votes)
@@ -179,24 +179,24 @@ async def loop_latency(dut):
     await manual_mode(lane, kp=255)
     worst = 0
     for position in (0, 1, 0, 1):
-        dut.dout.value = 0
-        dut.eout.value = 0
+        dut.dout_direct.value = 0
+        dut.eout_direct.value = 0
         await lane.updates(6)
         await RisingEdge(dut.clk_125)
         for _ in range(position):
             await FallingEdge(dut.clk_word)
         await FallingEdge(dut.clk_word)
         code = lane.controls()[4]
-        dut.dout.value = 0x55
-        dut.eout.value = 0x55
+        dut.dout_direct.value = 0x55
+        dut.eout_direct.value = 0x55
         cycles = 0
         while lane.controls()[4] == code and cycles < 10:
             await RisingEdge(dut.clk_125)
             cycles += 1
             await Timer(1, unit="ps")
         worst = max(worst, cycles)
-        dut.dout.value = 0
-        dut.eout.value = 0
+        dut.dout_direct.value = 0
+        dut.eout_direct.value = 0
     checks.figure("latency_cycles", worst)
     checks.check("dout change to PI code within 3 clk_125 cycles", worst <= 3, f"{worst} cycles")
     checks.finish()

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl"
 CASES = ROOT / "tests" / "logic"
 MODULES = ("cases_basic", "cases_loop", "cases_bringup")
-TOP = "lane_logic"
+TOP = "lane_bench"
 JOBS = 2
 
 
@@ -21,7 +21,7 @@ def sources():
     found = sorted(RTL.glob("*.sv"))
     if not found:
         raise FileNotFoundError(f"no RTL under {RTL}")
-    return found
+    return found + [CASES / "lane_bench.sv"]
 
 
 def build(folder):
@@ -36,7 +36,7 @@ def run_module(runner, folder, module, testcase=None, extra=None):
     environment = {"LOGIC_RESULTS": str(results), "PYTHONPATH": os.pathsep.join(
         [str(CASES), str(ROOT), os.environ.get("PYTHONPATH", "")])}
     environment.update(extra or {})
-    runner.test(test_module=module, hdl_toplevel=TOP, build_dir=folder / "sim", test_dir=CASES,
+    runner.test(test_module=module, hdl_toplevel=TOP, build_dir=folder / "sim", test_dir=folder,
                 results_xml=str(folder / f"{module}.xml"), extra_env=environment, testcase=testcase,
                 log_file=folder / f"{module}.log", seed=1)
     return folder / f"{module}.xml"
