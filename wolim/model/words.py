@@ -8,7 +8,7 @@ from wolim.model import frontend, load_params, pulse
 UI = lane.UI
 WORD_BITS = lane.WORD_BITS
 PHASE_STEPS = 256
-TAIL_SHARE = 1e-3
+TAIL_SHARE = 2e-4
 MAX_TAPS = 192
 NORMAL_BLOCK = 1 << 16
 RAMP_BITS = 1 << 10
