@@ -27,6 +27,12 @@ plots:
 model-plots:
 	$(PYTHON) -m wolim.model.plots tests/cases/params_tt.json doc/bathtub_tt.png
 
+logic:
+	$(PYTHON) -m wolim.benches.logic
+
+training-plot:
+	$(PYTHON) -m wolim.plots_training
+
 sweep-codes:
 	signoff sim signoff/wolim.toml codes --corner $(CORNER)
 
