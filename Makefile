@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup test lane bench tables channel plots model-plots sweep-codes crossed signoff clean
+.PHONY: setup test lane bench tables channel plots model-plots sweep-codes crossed signoff clean logic training-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
