@@ -1,21 +1,112 @@
-# Limiting amplifier tail headroom at ss_hot
+# CML tail headroom at ss_hot
 
-## What fails
+Every CML tail in the lane is an NMOS mirror of vbn. The bias block holds vbn with a 2 um by 0.5 um
+unit at 50 uA, and each block now mirrors vbn once more into its own wide unit (12 um by 0.5 um at
+50 uA, net vtail inside the block) from which its tails are drawn. The limiting amplifier, the CTLE,
+both phase interpolators and the three clock buffers do this. Their ports did not change.
 
-With the CTLE in front at code 0, inputs shorted and the offset DAC at code 31, the second and third
-stages' tails sit at 0.22 V and 0.24 V at ss_hot against the model's saturation voltage (vdss) of
-0.29 V, and the first stage's at 0.29 V. The design review asks for vdss plus 50 mV. At tt the tails
-sit at 0.36, 0.28 and 0.30 V against 0.25 V. The amplifier then draws 3.9 mA at ss_hot against
-4.5 mA at tt, and its tail output resistance is low (schematic operating point, ss_hot and tt).
+The rule we hold the tails to is a DC one. At ss_hot, with the CTLE at code 0 (highest DC gain, and
+so the largest offset DAC current), offset DAC codes 0, 31 and 63 and every fb code, each tail's vds
+must be at least the kit model's vdss plus 50 mV.
+
+## What failed
+
+The amplifier's second and third stage tails sat at 0.22 and 0.24 V against a vdss of 0.29 V, and the
+amplifier drew 3.9 mA at ss_hot against 4.5 mA at tt. A check of the other blocks at the same
+condition found the fb units, the CTLE tails, both PI stages, the clock buffer and the offset DAC's
+reference base leg short as well.
+
+| Tail | vds (V) | vdss (V) | vds - vdss (mV) |
+|---|---|---|---|
+| LA stage 1 (xmt1) | 0.287 | 0.286 | 1 |
+| LA stage 2 (xmt2) | 0.224 | 0.286 | -62 |
+| LA stage 3 (xmt3) | 0.243 | 0.286 | -43 |
+| LA fb units (worst, fb code 3) | 0.173 | 0.279 | -107 |
+| CTLE | 0.323 | 0.286 | 38 |
+| offset DAC base leg (xmrb) | 0.338 | 0.352 | -15 |
+| PI shaping stage | 0.232 | 0.286 | -54 |
+| PI cells | 0.218 | 0.286 | -68 |
+| clock buffer, second stage | 0.269 | 0.286 | -17 |
+
+These come from a standalone schematic operating point at ss_hot of the pads, CTLE, amplifier, offset
+DAC, one PI at code 4 with its clock inputs balanced and one clock buffer, worst over the codes above
+(circuits at commit bdc0927).
 
 ## Cause
 
-A tail unit (w = 2 um, l = 0.5 um at 50 uA) has a soft knee near 0.25 V (90 % of its current at
-0.3 V, 83 % at 0.2 V in a tt sweep). The internal nodes sit 0.39 V below vdd for gain, so the next
-pair's sources sit at about 0.75 V less a gate-source voltage of 0.55 to 0.6 V.
+The 2 um unit runs at 25 uA/um, and at ss_hot its vdss is 0.29 V. A pair's source sits one
+gate-source voltage (0.55 to 0.6 V at ss_hot) below the previous stage's common mode, which is itself
+0.37 V below a 1.14 V supply. That leaves 0.22 to 0.25 V. Lowering the drops or the pairs' density
+buys the headroom back only at the cost of gain or bandwidth, because each stage's gain-bandwidth is
+set by the pair's fT.
 
-## Status
+Note that the starved tails also hid part of the problem. Once a tail saturates it draws its full
+current, which raises the load drop and lowers the next stage's sources again, so the drops had to be
+sized for the full current at ss_hot.
 
-Not fixed. Raising stage 2 and 3 sources by about 0.1 V at ss_hot needs longer input pairs
-(L = 0.18 um saves about 50 mV at the same gm/ID) or smaller drops, and either costs about 15 % of
-bandwidth or 2 dB of gain, which the tt targets cannot spare in this topology.
+## Fix
+
+A sweep of the unit at ss_hot with 50 uA gave these saturation voltages (diode-connected device, kit
+model operating point):
+
+| Unit w by l (um) | vgs (V) | vdss (V) |
+|---|---|---|
+| 2 by 0.5 | 0.62 | 0.29 |
+| 4 by 0.5 | 0.51 | 0.23 |
+| 6 by 0.5 | 0.45 | 0.20 |
+| 12 by 0.5 | 0.37 | 0.17 |
+
+We took 12 by 0.5 um. Because the tails no longer match the bias block's unit, each block carries a
+short mirror (a 2 um unit from vbn, a pmos pair and a 12 um diode), which costs 0.1 mA a block. The
+rest was done inside the blocks:
+
+- In the amplifier, the stage-1 load went from 392 to 360 ohm and the stage-2 load from 508 to
+  486 ohm. The fb and cross-coupled pairs moved from 0.13 to 0.26 um length at about the same gm, which
+  lifts their common sources by 0.1 V.
+- In the PI cells, the code switches went from 3 to 4 um.
+- In the offset DAC, the base leg's series switch went from 0.5 to 4 um and the reference pmos
+  mirrors from 8 to 16 um. The DAC's full scale rose by 2 to 3 % because its legs now saturate.
+
+| Tail | vds - vdss at ss_hot (mV) |
+|---|---|
+| LA stage 1 | 110 |
+| LA stage 2 | 73 |
+| LA stage 3 | 67 |
+| LA fb units | 120 |
+| CTLE | 150 |
+| offset DAC cells | 198 |
+| offset DAC reference legs | 142 |
+| PI shaping stage | 56 |
+| PI cells | 53 |
+| clock buffer | 91 |
+
+The same operating point on the present circuits gives these. Diode-connected devices are not listed
+(the DAC's dump diode carries no current at CTLE code 0).
+
+## Amplifier figures
+
+Schematic AC and DC runs of the amplifier alone, driven at the CTLE's output common mode, loaded by
+four slicers and its offset DAC at code 32. Gain and bandwidth are at fb code 0, and the swing is the
+limiting output for a ±0.3 V input.
+
+| Corner | Gain before (dB) | Gain now (dB) | Bandwidth before (GHz) | Bandwidth now (GHz) | Swing now (mVppd) | Output common mode now (V) |
+|---|---|---|---|---|---|---|
+| tt | 31.4 | 31.5 | 1.64 | 1.68 | 1494 | 0.86 |
+| ss_hot | 30.6 | 30.1 | 1.61 | 1.64 | 1441 | 0.81 |
+| ff_cold | 32.4 | 33.4 | 1.58 | 1.66 | 1553 | 0.90 |
+
+At fb code 3 the bandwidth is 2.27 GHz at tt and 2.09 GHz at ss_hot. The output common mode fell by
+20 mV at tt because the third stage now draws its full current.
+
+## Benches after the fix
+
+The lane runs are schematic and use the codes of the committed code sweep (CTLE 6, fb 0, offset 32,
+PI 5 at tt and 1 at ss_hot), so they show that the lane still works with the new blocks. They do not
+use codes found by the logic on the model.
+
+| Bench | Corner | Figures | CPU |
+|---|---|---|---|
+| ctle | ss_hot | boost span 7.40 dB, smallest step 1.12 dB, 1.90 mA | 8 s |
+| ctle | tt | boost span 7.12 dB, smallest step 1.00 dB, 2.19 mA | 11 s |
+| lane | tt | 0 errors in 136 bits, eye 1451 mV and 0.899 UI, 8.8 pJ/bit, sample offset 0.008 UI | 484 s |
+| lane | ss_hot | 0 errors in 136 bits, eye 1395 mV and 0.899 UI, 7.3 pJ/bit, sample offset -0.011 UI | 450 s |
