@@ -31,7 +31,7 @@ def la_transfer(fb, freq):
 
 
 def params(**changes):
-    """A JSON-ready parameter set; CHANGES replace keys."""
+    """A JSON-ready parameter set, with CHANGES replacing keys."""
     vin = np.linspace(-0.3, 0.3, 121)
     steps = [1.5 * ctle_dc(3) / ctle_dc(c) for c in range(7)]
     os_pins = [[(k - 32) * step for k in range(64)] for step in steps]

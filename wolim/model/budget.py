@@ -25,7 +25,7 @@ def voltage_budget(params, code, fb=1, pattern="prbs7", noise_mv=frontend.NOISE_
                    residual_offset_mv=RESIDUAL_OFFSET_MV, sections=channel.SECTIONS):
     """Linear eye at the LA input referred to the pins against what 1e-12 needs, all in mV.
 
-    The inner eye is the peak-distortion height less twice the pattern's baseline wander; the
+    The inner eye is the peak-distortion height less twice the pattern's baseline wander. The
     noise is white pin noise through the CTLE (frontend.noise_pins_mv).
     """
     time, volts = pulse.pulse_response(params, code, sections=sections, pins=True)

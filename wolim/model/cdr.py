@@ -196,7 +196,7 @@ def estimate(params, ctle, fb, *, curve=None, **conditions):
 def jtol_1mhz_uipp(params, ctle, fb, *, steps=JTOL_STEPS, high=JTOL_HIGH_UIPP, updates=JTOL_UPDATES,
                    target=TARGET_LOG10_BER, **conditions):
     """Largest 1 MHz SJ, UIpp, whose CDR estimate stays at or below TARGET, by STEPS of bisection
-    between 0 and HIGH; the other conditions as in estimate (200 ppm, 3 ps RJ, 2 mV noise)."""
+    between 0 and HIGH. The other conditions are those of estimate (200 ppm, 3 ps RJ, 2 mV noise)."""
     params = load_params(params)
     curve = eye_curve(params, ctle, fb, noise_mv=conditions.get("noise_mv", frontend.NOISE_PINS_MV),
                       rj_ps=conditions.get("rj_ps", budget.RJ_PS), loss_db=conditions.get("loss_db"))

@@ -62,7 +62,7 @@ def la_shape(params, fb, freq_hz):
 
 
 def limiter(params, fb, vin_v):
-    """Static limiting curve of the LA at feedback code FB; inputs past the measured span hold its ends."""
+    """Static limiting curve of the LA at feedback code FB, held at its ends past the measured span."""
     return np.interp(vin_v, params["la_dc_vin_v"], params["la_dc_vout_v"][fb])
 
 

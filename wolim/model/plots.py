@@ -17,7 +17,7 @@ FLOOR = -40.0
 
 
 def plot_bathtub(params_path, path):
-    """Write the bathtub of the chosen codes to PATH; returns (ctle, fb, width at 1e-12 in UI)."""
+    """Write the bathtub of the chosen codes to PATH and return (ctle, fb, width at 1e-12 in UI)."""
     params = load_params(params_path)
     ctle, fb = report.choose_codes(params)
     time, volts = pulse.pulse_response(params, ctle, fb, pins=True)

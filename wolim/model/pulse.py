@@ -45,7 +45,7 @@ def chain(params, code, fb=None, sections=channel.SECTIONS):
 
 
 def pulse_of(transfer):
-    """Response to one bit of +AMPLITUDE_V sent at time 0 through TRANSFER; returns (time, volts)."""
+    """(time, volts) of one bit of +AMPLITUDE_V sent at time 0 through TRANSFER."""
     # launch on a whole sample so that rolling it back to time 0 is exact
     shift = int(np.ceil(channel.PULSE_DELAY_S / DT))
     time, response = channel.pulse_response(UI, DT, delay_s=shift * DT, window_s=WINDOW_UI * UI,
@@ -54,7 +54,7 @@ def pulse_of(transfer):
 
 
 def pulse_response(params, code, fb=None, sections=channel.SECTIONS, pins=False):
-    """Response to one bit of +AMPLITUDE_V sent at time 0; returns (time, volts).
+    """(time, volts) of one bit of +AMPLITUDE_V sent at time 0 through the chain.
 
     Volts are at the LA input scale (through the LA's normalised linear part when FB is given),
     or referred to the pins by the CTLE's DC gain when PINS is true.
@@ -176,7 +176,7 @@ def _isi_histogram(others, bins):
 def log10_ber_at(h, noise_v, offset_v=0.0, loss_v=0.0, exact=EXACT_CURSORS):
     """log10 BER of one slicer from cursors H (main at PRE_UI), random data, Gaussian noise.
 
-    The EXACT largest other cursors are summed over every bit pattern; the rest and LOSS_V
+    The EXACT largest other cursors are summed over every bit pattern. The rest and LOSS_V
     (baseline wander, half the slicer sensitivity) come off the main cursor as worst cases.
     The slicer's offset OFFSET_V moves the threshold, so ones and zeros see it with opposite signs.
     """
@@ -197,7 +197,7 @@ def log10_ber_at(h, noise_v, offset_v=0.0, loss_v=0.0, exact=EXACT_CURSORS):
 
 
 def statistical_eye(time, volts, noise_v, offset_v=0.0, loss_v=0.0, span_ui=SPAN_UI, count=EYE_PHASES):
-    """(phase_ui, log10_ber) over one UI centred on the pulse peak; phases in the lane deck's time.
+    """(phase_ui, log10_ber) over one UI centred on the pulse peak, phases in the lane deck's time.
 
     Assumes random data, Gaussian noise of NOISE_V rms at the decision, a fixed offset and no jitter.
     """
@@ -255,7 +255,7 @@ def offset_la_input_v(params, code, fb, os=32):
 
 def lane_eye(params, code, fb, os=32, nbits=None, sections=channel.SECTIONS):
     """(height_v, width_ui, centre_ui) of the model's LA output measured as the lane bench measures
-    the transistors' (from SETTLE to the end of the sent bits); centre is the phase after SETTLE."""
+    the transistors' (from SETTLE to the end of the sent bits). The centre is a phase after SETTLE."""
     time, volts, bits = lane_waveform(params, code, fb, os, nbits, sections)
     stop = lane.LEAD_IN + bits.size * UI
     return measure.eye_opening(time, volts, UI, lane.SETTLE, stop)

@@ -25,7 +25,7 @@ class WordSource:
     pin-referred linear signal at the limiter input (the LA's own delay and bandwidth included),
     plus the chain offset, the offset DAC, INPUT_OFFSET_MV and Gaussian noise. NOISE_MV is white
     pin noise over frontend.NOISE_BAND_HZ passed through the CTLE and the LA's linear part.
-    PPM, SJ and RJ act on the sampling clock; positive PPM makes its period longer.
+    PPM, SJ and RJ act on the sampling clock, and a positive PPM makes its period longer.
     """
 
     def __init__(self, params, *, loss_db=None, ppm=0.0, sj_uipp=0.0, sj_hz=1e6, rj_ps=3.0,
@@ -96,7 +96,7 @@ class WordSource:
         return self._tables[key]
 
     def windows(self, taps):
-        """Pattern windows of TAPS levels in time order; window s ends with bit s (modulo the period)."""
+        """Pattern windows of TAPS levels in time order, window s ending with bit s (modulo the period)."""
         if taps not in self._windows:
             extended = self.levels[(np.arange(self.period + taps - 1) - (taps - 1)) % self.period]
             self._windows[taps] = np.lib.stride_tricks.sliding_window_view(extended, taps)
