@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from wolim.handoff import HandOffError, hand_off
+from wolim.handoff import HandOffError, front_end_codes, hand_off
 
 EVEN_TABLE = 17.0 + 31.25 * np.arange(32)
 DITHER = np.array([-0.6, -0.3, 0.0, 0.3, 0.6, 0.3, 0.0, -0.3])
@@ -102,3 +102,36 @@ def test_garbled_trace_fails(trace):
 def test_bad_table_fails(table):
     with pytest.raises(ValueError):
         hand_off(dithering(12.4), table)
+
+
+READY = {"ready": True, "cause": 0, "ctle": 4, "fb": 1, "os": 35, "phase_trace": [12.0] * 256}
+
+
+def test_front_end_codes():
+    assert front_end_codes(READY) == {"ctle": 4, "fb": 1, "os": 35}
+    assert front_end_codes(dict(READY, ctle=6.0, fb=0, os=63)) == {"ctle": 6, "fb": 0, "os": 63}
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"ready": False, "cause": 3}, "ready"),
+    ({"ready": 0}, "ready"),
+    ({"ctle": None}, "no ctle"),
+    ({"os": None}, "no os"),
+    ({"ctle": 7}, "outside"),
+    ({"fb": -1}, "outside"),
+    ({"os": 64}, "outside"),
+    ({"os": 31.5}, "outside"),
+    ({"fb": True}, "outside"),
+])
+def test_front_end_codes_refused(change, message):
+    with pytest.raises(HandOffError, match=message):
+        front_end_codes(dict(READY, **change))
+
+
+def test_front_end_codes_missing_key():
+    result = dict(READY)
+    del result["fb"]
+    with pytest.raises(HandOffError, match="no fb"):
+        front_end_codes(result)
+    with pytest.raises(HandOffError, match="ready"):
+        front_end_codes({})

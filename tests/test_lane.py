@@ -66,13 +66,74 @@ def test_words_without_clock_fail():
         lane.words(wave, 1.2, start=0.0)
 
 
-def test_sampling_offset_sign():
+def clock_wave(late_ui):
+    """clkd rising LATE_UI after the phase 0.5 UI from SETTLE, every second UI, with clkdb opposite."""
     t = np.linspace(0, 60e-9, 60001)
-    # data clock rising 0.1 UI after the eye centre at 0.5 UI
-    late = ((t - lane.SETTLE) / lane.UI - 0.6) % 2.0 < 1.0
-    wave = {"x": t, "clkd": np.where(late, 1.2, 0.0)}
+    high = ((t - lane.SETTLE) / lane.UI - 0.5 - late_ui) % 2.0 < 1.0
+    return {"x": t, "clkd": np.where(high, 1.2, 0.0), "clkdb": np.where(high, 0.0, 1.2)}
+
+
+def test_sampling_offset_sign():
+    wave = clock_wave(0.1)
     assert lane.sampling_offset(wave, 1.2, 0.5) == pytest.approx(0.1, abs=0.01)
     assert lane.sampling_offset(wave, 1.2, 0.7) == pytest.approx(-0.1, abs=0.01)
+    assert lane.sampling_offset(clock_wave(-0.2), 1.2, 0.5) == pytest.approx(-0.2, abs=0.01)
+
+
+def test_sampling_offset_adds_the_slicer_delay():
+    wave = clock_wave(0.1)
+    # 25 ps of slicer delay is 0.05 UI more lateness
+    assert lane.sampling_offset(wave, 1.2, 0.5, 25e-12) == pytest.approx(0.15, abs=0.01)
+    assert lane.sampling_offset(wave, 1.2, 0.5, -100e-12) == pytest.approx(-0.1, abs=0.01)
+    # half a UI away wraps to the far side of the eye, never beyond it
+    assert abs(lane.sampling_offset(wave, 1.2, 0.1)) <= 0.5
+
+
+def test_sampling_offset_averages_both_data_clocks():
+    wave = clock_wave(0.1)
+    # clkdb rising 20 ps later than clkd falling: dat1 samples 0.04 UI later, the mean 0.02 UI
+    shifted = np.interp(wave["x"] - 20e-12, wave["x"], wave["clkdb"])
+    wave["clkdb"] = shifted
+    assert lane.sampling_offset(wave, 1.2, 0.5) == pytest.approx(0.12, abs=0.01)
+
+
+def test_sampling_offset_without_clock_fails():
+    wave = clock_wave(0.1)
+    del wave["clkdb"]
+    with pytest.raises(KeyError):
+        lane.sampling_offset(wave, 1.2, 0.5)
+    wave = clock_wave(0.1)
+    wave["clkd"] = np.zeros_like(wave["x"])
+    with pytest.raises(ValueError):
+        lane.sampling_offset(wave, 1.2, 0.5)
+
+
+def test_table_phase_matches_the_waveform():
+    crossing = lane.CLOCK_EDGE_20_80 / 0.6 / 2
+    delay = 430e-12
+    t = np.linspace(0, 60e-9, 120001)
+    # clkd rises DELAY after each crossing of the I source, clkdb half a period later
+    high = ((t - crossing - delay) / lane.CLOCK_PERIOD) % 1.0 < 0.5
+    wave = {"x": t, "clkd": np.where(high, 1.2, 0.0), "clkdb": np.where(high, 0.0, 1.2)}
+    measured = lane.sampling_phase(wave, 1.2, 20e-12)
+    assert lane.table_sampling_phase(delay, 20e-12) == pytest.approx(measured, abs=0.005)
+    # one PI code later is 31.25 ps, 0.0625 UI
+    later = lane.table_sampling_phase(delay + 31.25e-12, 20e-12)
+    assert lane.phase_difference(later, measured) == pytest.approx(0.0625, abs=0.005)
+    assert lane.phase_difference(measured, later) == pytest.approx(-0.0625, abs=0.005)
+
+
+def test_eye_agreement():
+    assert lane.eye_agreement_pct(0.180, 0.200) == pytest.approx(10.0)
+    assert lane.eye_agreement_pct(0.200, 0.180) == pytest.approx(11.111, abs=0.001)
+    assert lane.eye_agreement_pct(0.400, 0.200) == pytest.approx(100.0)
+    assert lane.eye_agreement_pct(-0.050, 0.200) == pytest.approx(125.0)
+
+
+@pytest.mark.parametrize("model, transistor", [(0.2, 0.0), (0.2, -0.01), (float("nan"), 0.2), (0.2, None)])
+def test_eye_agreement_needs_an_open_transistor_eye(model, transistor):
+    with pytest.raises((ValueError, TypeError)):
+        lane.eye_agreement_pct(model, transistor)
 
 
 def test_edge_schedule_windows():
@@ -83,12 +144,3 @@ def test_edge_schedule_windows():
     late, early = windows
     assert early[2] - late[3] == pytest.approx(lane_bench.PAIRING_GAP)
     assert schedule[1][0] == pytest.approx(late[3])
-
-
-def test_missing_codes_fail(tmp_path, monkeypatch):
-    monkeypatch.setattr(lane, "CODES_DIR", tmp_path)
-    with pytest.raises(Exception, match="no lane codes"):
-        lane.load_codes("nocorner")
-    (tmp_path / "tt.toml").write_text("[codes]\nctle = 3\n")
-    with pytest.raises(Exception, match="needs"):
-        lane.load_codes("tt")

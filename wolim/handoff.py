@@ -96,3 +96,21 @@ def hand_off(trace, pi_delay_ps):
 
     return HandOff(code=code, mean=mean, minimum=float(mean + deviation.min()),
                    maximum=float(mean + deviation.max()), drift=drift)
+
+
+CODE_COUNTS = {"ctle": 7, "fb": 4, "os": 64}
+
+
+def front_end_codes(result):
+    """CTLE, feedback and offset codes of a bring-up that reached ready."""
+    if not result.get("ready"):
+        raise HandOffError(f"the bring-up did not reach ready (cause {result.get('cause')!r})")
+    chosen = {}
+    for name, count in CODE_COUNTS.items():
+        value = result.get(name)
+        if value is None:
+            raise HandOffError(f"the bring-up gave no {name} code")
+        if isinstance(value, bool) or not float(value).is_integer() or not 0 <= value < count:
+            raise HandOffError(f"the bring-up gave {name} code {value!r}, outside 0 to {count - 1}")
+        chosen[name] = int(value)
+    return chosen

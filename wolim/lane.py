@@ -2,14 +2,12 @@
 
 import os
 import pathlib
-import tomllib
 
 import numpy as np
 
 from wolim import channel, codes, measure, ngspice, prbs
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CODES_DIR = ROOT / "benches" / "codes"
 
 BIT_RATE = 2e9
 UI = 1.0 / BIT_RATE
@@ -41,19 +39,6 @@ MAX_STEP = 20e-12
 def bits_for_words(count):
     """PRBS bits to send so that COUNT whole words leave the lane after SETTLE."""
     return int(np.ceil((SETTLE - LEAD_IN + PIPELINE + count * WORD_TIME) / UI))
-
-
-def load_codes(corner):
-    path = CODES_DIR / f"{corner}.toml"
-    if not path.exists():
-        raise ngspice.SimulationError(f"no lane codes for corner {corner}: {path} is missing")
-    with path.open("rb") as handle:
-        table = tomllib.load(handle)
-    chosen = table.get("codes")
-    need = ("ctle", "fb", "os", "pi")
-    if chosen is None or any(key not in chosen for key in need):
-        raise ngspice.SimulationError(f"{path}: [codes] needs {', '.join(need)}")
-    return {key: int(chosen[key]) for key in need}
 
 
 def source_pwl(bits, swing, edge, ui, lead_in):
@@ -199,7 +184,7 @@ def lane_deck(env, chosen, nbits, edge_schedule=None, title="lane"):
 
 
 def lane_vectors():
-    names = ["v(xlane.laoutp)-v(xlane.laoutn)", "v(clk_word)", "v(xlane.clkd)", "i(vdd)"]
+    names = ["v(xlane.laoutp)-v(xlane.laoutn)", "v(clk_word)", "v(xlane.clkd)", "v(xlane.clkdb)", "i(vdd)"]
     names += [f"v(dout{k})" for k in range(WORD_BITS)]
     names += [f"v(eout{k})" for k in range(WORD_BITS)]
     return names
@@ -213,16 +198,49 @@ def run_lane(env, chosen, nbits, name, edge_schedule=None):
     return read_lane(folder / "lane.dat"), stop
 
 
-def sampling_offset(wave, vdd, centre):
-    """Data clock phase against the eye centre at the LA output, in UI, positive when late."""
-    edges = measure.rising_edges(wave["x"], wave["clkd"], vdd / 2)
+def sampling_phase(wave, vdd, sample_delay=0.0):
+    """Mean data sampling instant of the lane as a phase in UI, folded from SETTLE like the eye.
+
+    dat0 samples on clkd and dat1 on clkdb, so the rising edges of both count. SAMPLE_DELAY
+    is the slicer's effective sampling instant less its clock pin's crossing.
+    """
+    edges = [measure.rising_edges(wave["x"], wave[name], vdd / 2) for name in ("clkd", "clkdb")]
+    edges = np.concatenate(edges) + sample_delay
     edges = edges[edges > SETTLE]
-    phase = np.angle(np.mean(np.exp(2j * np.pi * (edges - SETTLE) / UI))) / (2 * np.pi)
-    return (phase - centre + 0.5) % 1.0 - 0.5
+    if edges.size == 0:
+        raise ValueError("no data clock edge after settling")
+    return float(np.angle(np.mean(np.exp(2j * np.pi * (edges - SETTLE) / UI))) / (2 * np.pi) % 1.0)
+
+
+def table_sampling_phase(pi_delay, sample_delay=0.0):
+    """Sampling phase, as sampling_phase gives it, of a data PI delay measured from the I source's crossing."""
+    crossing = CLOCK_EDGE_20_80 / 0.6 / 2
+    return float((crossing + pi_delay + sample_delay - SETTLE) / UI % 1.0)
+
+
+def phase_difference(later, earlier):
+    """LATER less EARLIER in UI, folded into [-0.5, 0.5)."""
+    return float((later - earlier + 0.5) % 1.0 - 0.5)
+
+
+def sampling_offset(wave, vdd, centre, sample_delay=0.0):
+    """Data sampling instant against the eye centre at the LA output, in UI, positive when late."""
+    return phase_difference(sampling_phase(wave, vdd, sample_delay), centre)
+
+
+def eye_agreement_pct(model_height, transistor_height):
+    """Model against transistor eye height, as a share of the transistor's."""
+    model_height = float(model_height)
+    transistor_height = float(transistor_height)
+    if not (np.isfinite(model_height) and np.isfinite(transistor_height)):
+        raise ValueError("eye heights must be finite")
+    if transistor_height <= 0:
+        raise ValueError(f"the transistor eye is closed ({transistor_height * 1e3:.1f} mV), so no agreement can be taken")
+    return 100.0 * abs(model_height - transistor_height) / transistor_height
 
 
 def read_lane(path):
-    names = ["la", "clk_word", "clkd", "ivdd"]
+    names = ["la", "clk_word", "clkd", "clkdb", "ivdd"]
     names += [f"dout{k}" for k in range(WORD_BITS)] + [f"eout{k}" for k in range(WORD_BITS)]
     wave = ngspice.read_wrdata(path, names)
     # ngspice counts a source's current into its positive node

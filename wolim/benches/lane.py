@@ -1,8 +1,10 @@
-"""Lane bench: PRBS7 through the channel and every transistor block, compared bit by bit."""
+"""Lane bench: the logic's codes from the model, then PRBS7 through every transistor block."""
 
+import resource
 import sys
 
-from wolim import lane, measure, ngspice, plots, prbs
+from wolim import blocks, handoff, lane, logic, measure, ngspice, plots, prbs
+from wolim.model import load_params, pulse
 
 LANE_WORDS = 17
 PAIRING_WORDS = 5
@@ -10,6 +12,25 @@ PAIRING_GAP = 2 * lane.WORD_TIME
 # edge PI code against the data code c: late (c + 12) samples the bit after the edge and
 # early (c + 4) the bit before it
 PAIRING = (("late", 12, True), ("early", 4, False))
+BRING_UP_SEED = 1
+
+
+class CpuClock:
+    """CPU seconds of this process and its finished children, lap by lap."""
+
+    def __init__(self):
+        self.start = self.last = self.total()
+
+    @staticmethod
+    def total():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def lap(self):
+        now = self.total()
+        spent, self.last = now - self.last, now
+        return spent
 
 
 def edge_schedule(chosen):
@@ -45,22 +66,55 @@ def pairing(wave, vdd, windows):
     print(f"pairing_errors = {total}")
 
 
+def find_codes(env, clock):
+    """Block simulations, the model, and the logic's bring-up on it; returns (params, codes)."""
+    measured = blocks.measure(env, env["dir"] / "blocks")
+    params = load_params(measured)
+    print(f"cpu_blocks_s = {clock.lap():.0f}")
+
+    # the runner writes its parameters as JSON, so it takes the plain lists
+    result = logic.bring_up(measured, env["dir"] / "bring_up", seed=BRING_UP_SEED)
+    print(f"ready = {int(bool(result.get('ready')))}")
+    chosen = handoff.front_end_codes(result)
+    handed = handoff.hand_off(result.get("phase_trace"), params["pi_delay_ps"])
+    chosen["pi"] = handed.code
+    print(f"cpu_bring_up_s = {clock.lap():.0f}")
+
+    for name in ("ctle", "fb", "os", "pi"):
+        print(f"{name}_code = {chosen[name]}")
+    print(f"phase_mean_code = {handed.mean:.2f}")
+    print(f"phase_min_code = {handed.minimum:.2f}")
+    print(f"phase_max_code = {handed.maximum:.2f}")
+    print(f"phase_drift_code = {handed.drift:+.2f}")
+    return params, chosen
+
+
+def model_eye(params, chosen, nbits, start, stop):
+    """The model's LA-output eye for the lane's PRBS7 in the deck's timing, measured as the transistors' is."""
+    time, volts, _ = pulse.lane_waveform(params, chosen["ctle"], chosen["fb"], chosen["os"], nbits)
+    return measure.eye_opening(time, volts, lane.UI, start, stop)
+
+
 def main(argv):
+    clock = CpuClock()
     if argv[:1] == ["--stand-in"]:
         named = {"all": lane.BLOCKS, "none": ()}
         standins = named[argv[1]] if argv[1] in named else argv[1].split(",")
         env = lane.standin_env(argv[2], standins)
     else:
         env = ngspice.bench_env()
-    chosen = lane.load_codes(env["corner"])
+    params, chosen = find_codes(env, clock)
+
     schedule, windows = edge_schedule(chosen)
-    wave, _ = lane.run_lane(env, chosen, lane.bits_for_words(LANE_WORDS), "lane", edge_schedule=schedule)
+    nbits = lane.bits_for_words(LANE_WORDS)
+    wave, _ = lane.run_lane(env, chosen, nbits, "lane", edge_schedule=schedule)
+    print(f"cpu_lane_s = {clock.lap():.0f}")
 
     # bits
     times, dout, eout = lane.words(wave, env["vdd"])
     received = dout.reshape(-1)
     reference = prbs.prbs7(127, seed=lane.PRBS_SEED)
-    shift, inverted = measure.align_bits(received, reference, periodic=True)
+    _, inverted = measure.align_bits(received, reference, periodic=True)
     errors, compared = measure.count_errors(received, reference, periodic=True)
     if inverted:
         errors = compared
@@ -74,7 +128,23 @@ def main(argv):
     print(f"eye_width_ui = {width:.3f}")
     plots.plot_eye(wave["x"], wave["la"], lane.UI, lane.SETTLE, env["dir"] / "eye.png",
                    f"LA output, {env['corner']}, schematic, {compared} bits")
-    print(f"sample_offset_ui = {lane.sampling_offset(wave, env['vdd'], centre):.3f}")
+
+    # sampling instant against the eye centre
+    sample_delay = params["slicer_sample_delay_ps"] * 1e-12
+    instant = lane.sampling_phase(wave, env["vdd"], sample_delay)
+    offset = lane.phase_difference(instant, centre)
+    print(f"sample_offset_ui = {abs(offset):.3f}")
+    print(f"sample_offset_signed_ui = {offset:+.3f}")
+
+    # model against transistors
+    model_height, model_width, model_centre = model_eye(params, chosen, nbits, lane.SETTLE, times[-1])
+    model_instant = lane.table_sampling_phase(params["pi_delay_ps"][chosen["pi"]] * 1e-12, sample_delay)
+    print(f"model_eye_height_mv = {model_height * 1e3:.1f}")
+    print(f"model_eye_width_ui = {model_width:.3f}")
+    print(f"eye_agreement_pct = {lane.eye_agreement_pct(model_height, height):.1f}")
+    print(f"model_sample_offset_ui = {lane.phase_difference(model_instant, model_centre):+.3f}")
+    print(f"eye_centre_error_ui = {lane.phase_difference(model_centre, centre):+.3f}")
+    print(f"sample_instant_error_ui = {lane.phase_difference(model_instant, instant):+.3f}")
 
     # energy over the compared window
     start = times[0] - lane.WORD_TIME
@@ -83,12 +153,17 @@ def main(argv):
 
     # word pairing on transistors
     pairing(wave, env["vdd"], windows)
+    print(f"cpu_s = {clock.total() - clock.start:.0f}")
     return 0
 
 
-if __name__ == "__main__":
+def run(argv):
     try:
-        sys.exit(main(sys.argv[1:]))
-    except (ngspice.SimulationError, ValueError) as error:
+        return main(argv)
+    except (ngspice.SimulationError, logic.BringUpError, handoff.HandOffError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(run(sys.argv[1:]))
