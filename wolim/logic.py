@@ -28,14 +28,14 @@ def bring_up(params, folder, *, seed=1, loss_db=None):
     if result.exists():
         result.unlink()
 
-    runner = logic_bench.build(folder)
+    logic_bench.build(folder)
     environment = {
         "BRING_UP_PARAMS": str(params_path),
         "BRING_UP_RESULT": str(result),
         "BRING_UP_SEED": str(int(seed)),
         "BRING_UP_LOSS_DB": "" if loss_db is None else repr(float(loss_db)),
     }
-    logic_bench.run_module(runner, folder, "wolim.logic_bringup", extra=environment)
+    logic_bench.run_module(folder, "wolim.logic_bringup", extra=environment, test_dir=logic_bench.ROOT)
     if not result.exists():
         raise BringUpError(f"the bring-up run left no result; see {folder / 'wolim.logic_bringup.log'}")
     outcome = json.loads(result.read_text())

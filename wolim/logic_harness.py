@@ -57,9 +57,17 @@ def corner_params(corner):
     return load_params(ROOT / "tests/cases/params_synthetic.json"), "params_synthetic.json"
 
 
-def best_os(params, ctle):
+def best_os(params, ctle, input_offset_mv=0.0):
+    """The offset code that balances the model's chain at CTLE code CTLE."""
+    from wolim.model.frontend import chain_offset_pins_mv
+    offset = chain_offset_pins_mv(load_model_params(params), ctle) + input_offset_mv
     row = params["os_pins_mv"][ctle]
-    return min(range(64), key=lambda k: abs(params["offset_pins_mv"] + row[k]))
+    return min(range(64), key=lambda k: abs(offset + row[k]))
+
+
+def load_model_params(params):
+    from wolim.model import load_params as model_load_params
+    return model_load_params(params)
 
 
 class Checks:
@@ -140,9 +148,9 @@ class Lane:
         dut.scl.value = 1
         dut.sda_in.value = 1
         dut.clk_word.value = 0
-        cocotb.start_soon(Clock(dut.clk_ref, REF_NS, unit="ns").start())
+        cocotb.start_soon(Clock(dut.clk_ref, REF_NS, unit="ns", impl="gpi").start())
         if word_clock:
-            self.word_clock = cocotb.start_soon(Clock(dut.clk_word, WORD_NS, unit="ns").start())
+            self.word_clock = cocotb.start_soon(Clock(dut.clk_word, WORD_NS, unit="ns", impl="gpi").start())
         await ClockCycles(dut.clk_ref, reset_cycles)
         dut.rst_n.value = 1
         if word_clock and feed and self.source is not None:
@@ -165,9 +173,11 @@ class Lane:
         """Both words of the next clk_125 cycle from the codes the last edge set."""
         dut = self.dut
         last = (3, 1, 32, 0, 0, 8)
+        await RisingEdge(dut.clk_125)
+        await Timer(1, unit="ps")
+
+        # clk_125 runs at a fixed period, so one timer a cycle keeps us just after its edge
         while self.running:
-            await RisingEdge(dut.clk_125)
-            await Timer(1, unit="ps")
             now = self.controls()
             if now is None or None in now:
                 self.bad_controls += 1
@@ -185,6 +195,7 @@ class Lane:
             self.updates_run += 1
             if self.recorder is not None:
                 self.recorder.sample()
+            await Timer(2 * WORD_NS, unit="ns")
 
     async def updates(self, count):
         await ClockCycles(self.dut.clk_125, count)
@@ -341,7 +352,7 @@ class Recorder:
 BRING_UP_UPDATES = 80000
 
 
-async def run_bring_up(dut, source, limit_updates=BRING_UP_UPDATES, hold_updates=0):
+async def run_bring_up(dut, source, limit_updates=BRING_UP_UPDATES, hold_updates=0, stop_state=None):
     """Reset, let the sequencer run on SOURCE until ready or error, and read the outcome."""
     recorder = Recorder(dut)
     lane = Lane(dut, source, recorder)
@@ -354,7 +365,7 @@ async def run_bring_up(dut, source, limit_updates=BRING_UP_UPDATES, hold_updates
         if not states or states[-1][0] != state:
             states.append((state, int(dut.lane.u_sequencer.os_good.value)))
         ever_ready = ever_ready or int(dut.ready.value) == 1
-        if int(dut.ready.value) or int(dut.error.value):
+        if int(dut.ready.value) or int(dut.error.value) or state == stop_state:
             break
     if int(dut.ready.value) and hold_updates:
         await ClockCycles(dut.clk_125, hold_updates)

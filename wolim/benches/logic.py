@@ -12,7 +12,7 @@ from cocotb_tools.runner import get_runner
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl"
 CASES = ROOT / "tests" / "logic"
-MODULES = ("cases_basic", "cases_loop", "cases_bringup")
+MODULES = ("cases_training", "cases_bringup", "cases_loop", "cases_basic")
 TOP = "lane_bench"
 JOBS = 2
 
@@ -25,18 +25,16 @@ def sources():
 
 
 def build(folder):
-    runner = get_runner("icarus")
-    runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / "sim", always=True,
+    get_runner("icarus").build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / "sim", always=True,
                  timescale=("1ns", "1ps"), build_args=["-g2012"], log_file=folder / "build.log")
-    return runner
 
 
-def run_module(runner, folder, module, testcase=None, extra=None):
-    results = folder / "results"
-    environment = {"LOGIC_RESULTS": str(results), "PYTHONPATH": os.pathsep.join(
-        [str(CASES), str(ROOT), os.environ.get("PYTHONPATH", "")])}
+def run_module(folder, module, testcase=None, extra=None, test_dir=CASES):
+    environment = {"LOGIC_RESULTS": str(folder / "results")}
     environment.update(extra or {})
-    runner.test(test_module=module, hdl_toplevel=TOP, build_dir=folder / "sim", test_dir=folder,
+    # a runner of its own for each module, because the cases run side by side
+    get_runner("icarus").test(test_module=module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
+                              timescale=("1ns", "1ps"), build_dir=folder / "sim", test_dir=test_dir,
                 results_xml=str(folder / f"{module}.xml"), extra_env=environment, testcase=testcase,
                 log_file=folder / f"{module}.log", seed=1)
     return folder / f"{module}.xml"
@@ -83,9 +81,9 @@ def main():
     for old in (folder / "results").glob("*.json"):
         old.unlink()
     started = time.process_time()
-    runner = build(folder)
+    build(folder)
     with ThreadPoolExecutor(JOBS) as pool:
-        list(pool.map(lambda module: run_module(runner, folder, module), MODULES))
+        list(pool.map(lambda module: run_module(folder, module), MODULES))
     failures, cases, failing = collect(folder, MODULES)
     for name in failing:
         print(f"failing case: {name}")
