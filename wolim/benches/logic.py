@@ -87,8 +87,8 @@ def main():
     failures, cases, failing = collect(folder, MODULES)
     for name in failing:
         print(f"failing case: {name}")
-    print(f"logic.cases = {cases}")
-    print(f"logic.failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"failures = {failures}")
     children = os.times()
     print(f"cpu seconds: {children.children_user + children.children_system + time.process_time() - started:.0f}")
     return 0
