@@ -1,58 +1,387 @@
 Lane logic
 ==========
 
-The logic is not built yet. This page holds the rules that its modules must follow, so that the
-design review's cases are in place when the RTL is written. Each module is listed in signoff/pending.
+The lane logic turns the demultiplexer words into a 16-bit word at 125 MHz, steers the two phase
+interpolators, and brings the lane up by itself after reset. It is synthesizable SystemVerilog
+under rtl/, one module a file, with ``lane_logic`` at the top. Every flop has an asynchronous
+reset, and the design has no latches and no initial blocks.
 
-The logic runs on clk_word (250 MHz) for the 8:16 gearbox and on clk_125 for the data path. The
-register target and the sequencer's watchdog run on clk_ref, a 40 MHz clock from the chip, so that a
-lane without its reference current or quadrature clocks still reports a cause code.
+Two clock trees meet in it. clk_word (250 MHz) comes from the lane's own divider, and we divide it
+by two to get clk_125, on which the data path runs. clk_ref (40 MHz) comes from the chip and does
+not pass through the lane, so the register port and the sequencer's watchdog keep working when the
+lane has no bias or no quadrature clock. Single signals cross through two-flop synchronizers, and
+slowly changing buses through a synchronizer that only takes a value seen twice in a row.
 
-Word timing
------------
-
-The demultiplexers change dout and eout about 0.6 ns after clk_word falls (the load edge is the
-clkd falling edge that follows, plus the output register's delay), and the gearbox captures them on
-clk_word rising, about 1.4 ns later. In each word dout[0] is the earliest bit and eout[j] is the edge sample between
-dout[j] and dout[j+1]. eout[7] lies between dout[7] and the next word's dout[0]. The flow takes its
-input delays for these ports from demultiplexer runs at the slow and fast corners, not from a guess.
-
-Rules per module
-----------------
+Modules
+-------
 
 .. list-table::
    :header-rows: 1
    :widths: 18 82
 
    * - Module
-     - Rule
+     - Function
+   * - gearbox
+     - Divides clk_word by two into clk_125 and pairs two words into ``data[15:0]`` and
+       ``edges[15:0]``, the earlier word in bits 0 to 7. The pair is loaded on the clk_word edge where
+       clk_125 falls, half a clk_125 period before the data path samples it.
    * - cdr
-     - Votes, the proportional update and the PI decode are one registered clk_125 stage after the
-       gearbox, so a dout change reaches a new PI code within three clk_125 cycles. The phase offset for
-       training and scans moves the data code only, saturates at -8 to +7 codes whatever is written, and
-       freezes the integral path while it is not zero. A change of the applied offset ramps by one code
-       per clk_125 update, also on the return to zero, because a jump of eight codes moves the data clock
-       by 250 ps at once and can put a runt pulse on the clock that runs the logic. Errors are counted
-       only after the ramp has arrived.
+     - Alexander votes over 16 bits, second-order bang-bang filter, phase offset ramp, lock
+       detector and the interpolator decode, all in one registered clk_125 stage.
    * - prbs
-     - The checker declares loss of sync on a run longer than its pattern allows (7 for PRBS7, 15 for
-       PRBS15) or on too few transitions, because an all-zeros input satisfies its recursion. A polarity
-       bit inverts the data.
+     - PRBS7 and PRBS15 generator (``pattern`` port) and self-synchronising checker with a 16-bit
+       error counter and a polarity bit.
    * - offset_cal
-     - With cal asserted, the search counts the ones of both data slicers over the 6-bit offset code. It
-       reports failure when the code saturates, and a signal at the input when the ones fraction does
-       not run from below 10 % to above 90 % over the codes.
+     - Sweep of the 6-bit offset code with the input isolated, counting the ones of the data slicers.
    * - train
-     - For each CTLE code and feedback code it counts checker errors at phase offsets of +4 and -4
-       codes and keeps the pair with the fewest. Ties widen the offset one code at a time up to 7 codes,
-       and a tie left then ends with a cause code.
+     - Search over the 7 CTLE codes and 4 feedback codes by checker errors at a phase offset either
+       side of the recovered centre.
    * - sequencer
-     - Every wait has a time-out on clk_ref that ends in an error state with a cause code and keeps the
-       last good codes.
-   * - margin_scan
-     - While the offset code is moved away from its trimmed value, CDR votes are ignored and the phase
-       advances at the held integral frequency for a short counting burst. The trimmed code is then
-       restored and the loop relocks before the next burst, because a moved threshold shifts rising and
-       falling crossings in opposite directions and leaves the loop without a restoring force.
+     - Bring-up state machine on clk_125, watchdog, lane-clock watch, error and cause on clk_ref.
    * - regs
-     - An I2C-style target on clk_ref with a lane-clock-alive bit.
+     - I2C-style register target on clk_ref.
+   * - synchronizer, bus_sync, reset_sync
+     - Clock-domain crossings and per-domain reset release.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Dir
+     - Use
+   * - clk_word, dout[7:0], eout[7:0]
+     - in
+     - Word clock and words from the demultiplexers. ``dout[j]`` is the j-th bit in time and
+       ``eout[j]`` the edge sample between ``dout[j]`` and ``dout[j+1]``.
+   * - clk_ref, rst_n
+     - in
+     - Chip reference clock and the asynchronous reset, active low.
+   * - cal, ctle[5:0], fb[1:0], os[5:0]
+     - out
+     - Front-end controls. ``ctle`` is the leg enable of ``wolim.codes.ctle_bits`` (code k turns
+       6 - k legs on), ``os`` is binary.
+   * - sgnid, sgnqd, td[7:0]
+     - out
+     - Data interpolator, decoded as ``wolim.codes.pi_controls`` with ``td`` a thermometer.
+   * - sgnie, sgnqe, te[7:0]
+     - out
+     - Edge interpolator, the same decode at code + 8.
+   * - scl, sda_in, sda_oe
+     - in, in, out
+     - Register port. ``sda_oe`` pulls SDA low.
+   * - clk_125, word[15:0], pattern[15:0]
+     - out
+     - Recovered word for the chip and the generator's pattern, both on clk_125.
+   * - ready, error
+     - out
+     - Sequencer outcome on clk_ref.
+
+Clock recovery
+--------------
+
+Each update takes the 16 data and 16 edge bits and the last data and edge bit of the previous
+update. Where ``d[j]`` differs from ``d[j+1]`` there is a transition, and the edge sample votes
+early when it equals ``d[j]`` and late when it equals ``d[j+1]``. The net vote is the sign of early
+minus late. An early vote raises the code, because a higher code means a later clock.
+
+The phase accumulator is 15 bits, 5 code bits above 10 fraction bits, and wraps over the 32 codes.
+The frequency register is signed 20 bits in units of 2^-16 code per update. Every update adds
+``vote * (kp << 2) + (freq >>> 6)`` to the phase, using the frequency before this update's vote,
+and then ``vote * ki`` to the frequency, which saturates at its range. The data code is
+``((phase + 512) >> 10) + applied offset`` and the edge code is the rounded phase + 8, both modulo
+32. The votes, both sums and the decode are one register stage after the gearbox, so a change of
+dout reaches the interpolator pins within 3 clk_125 cycles. The logic bench's loop_latency case
+measures 2 cycles on the RTL.
+
+The phase offset register is saturated to -8 .. +7 codes. The applied offset then moves one code an
+update toward it, also on the way back to zero, and while it is not zero the frequency register is
+held. The offset moves the data clock only, so the edge samples keep the loop centred during
+training.
+
+The lock detector counts transitions and the net vote over windows of 64 updates. A window is good
+when it holds at least 128 transitions and the net vote lies within ±24, and two good windows in a
+row set ``locked``. A window with fewer transitions sets ``no_signal``.
+
+PRBS checker
+------------
+
+The checker predicts every bit from the received bits 7 and 6 (PRBS7) or 15 and 14 (PRBS15) before
+it, after the polarity bit has been applied. It enters sync after 4 updates without a mismatch or
+a long run. It leaves sync on a run of more equal bits than the pattern holds (8 for PRBS7, 16 for
+PRBS15), and on a window of 16 updates with fewer than 64 transitions or more than 64 mismatches.
+An all-zeros input satisfies the recursion, which is why the run and transition rules are there.
+The error counter adds mismatches only while in sync and saturates at 65535.
+
+Offset calibration
+------------------
+
+With ``cal`` asserted the slicers see only the chain offset, because the CTLE opens its input and
+ties its gates to the common mode. We step ``os`` from 0 to 63, skip 4 updates after each step and
+count the ones of the 16 data bits over the next 32 updates (512 bits). A higher code gives more
+ones. The result is whichever of the two codes around the first crossing of 50 % lies nearer to
+half. The sweep fails as saturated when the count is already above half at code 0 or never gets
+there, and as a signal at the input when it never runs from below 10 % to above 90 %. A live far
+end that leaks past the switches gives a flat count near half and trips the second rule. One sweep
+takes 2304 updates (18.4 µs).
+
+Training
+--------
+
+For each pair, in the order CTLE code then feedback code, training sets the codes, moves the data
+clock to +4 codes, waits for the ramp to arrive and 64 updates more, and counts checker errors over
+128 updates (2048 bits). It then does the same at -4 codes with 8 updates of settling. Every update
+spent out of sync counts as 16 errors, so a pair that never syncs scores 2048 at each offset.
+
+The pairs with the lowest sum are tied. When more than one is left, we measure the tied pairs again
+one code wider, up to 7 codes. A tie still left at 7 codes is broken by a fixed rule: the pairs are
+listed in order of CTLE code and then feedback code, and the middle one wins (the lower middle for
+an even count). ``tie_broken`` is then set in the status register. On an open eye several CTLE codes
+can count zero errors even at 7 codes, and the middle of that set keeps away from both ends of the
+good range. Training fails only when no pair counts fewer than 64 errors at +4 and -4 codes
+together. Widening is cheap
+when few pairs tie, and a full pass over 28 pairs takes about 9700 updates (78 µs).
+
+Sequencer
+---------
+
+After reset the sequencer waits for the bias to settle, then runs offset calibration at CTLE code 3
+and feedback code 1, acquires the CDR, waits for PRBS sync, trains, calibrates again at the trained
+codes and acquires again before it asserts ``ready``. It keeps the last good codes, so a failure
+leaves the lane on the codes it had before the failing step. The CDR votes are off during
+calibration, and on from acquisition onwards.
+
+The watchdog on clk_ref restarts its count whenever the state changes. A state that outlasts its
+time-out ends in the error state with the cause below, and the cause stays readable over the port
+even if clk_125 has stopped. The lane clock counts as alive while a divided clk_125 toggles within
+every 16 clk_ref cycles. After the bias wait, a dead lane clock ends in cause 1 from any state but
+manual.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 40 20 18
+
+   * - State
+     - Name
+     - Leaves when
+     - Time-out (clk_ref cycles)
+     - Cause on time-out
+   * - 0
+     - bias
+     - 200 clk_ref cycles after reset, with the lane clock alive
+     - none
+     - 1
+   * - 1
+     - cal
+     - the sweep ends
+     - 2048 (51.2 µs)
+     - 2
+   * - 2
+     - acquire
+     - ``locked``
+     - 4096 (102.4 µs)
+     - 5 or 6
+   * - 3
+     - sync
+     - the checker is in sync
+     - 1024 (25.6 µs)
+     - 7
+   * - 4
+     - train
+     - training ends
+     - 32768 (819 µs)
+     - 8
+   * - 5
+     - recal
+     - the sweep ends
+     - 2048
+     - 2
+   * - 6
+     - reacquire
+     - ``locked``
+     - 4096
+     - 5 or 6
+   * - 7
+     - ready
+     - never
+     - none
+     -
+   * - 8
+     - error
+     - never
+     - none
+     -
+   * - 9
+     - manual
+     - the manual bit is cleared, then bias
+     - none
+     -
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 70
+
+   * - Cause
+     - Name
+     - Meaning
+   * - 0
+     - none
+     - No error.
+   * - 1
+     - no_clock
+     - The lane clock stopped or never started.
+   * - 2
+     - cal_timeout
+     - A calibration sweep did not end in time.
+   * - 3
+     - offset_range
+     - The calibration saturated and some code counted below 10 % or above 90 % ones, so the offset
+       lies beyond the DAC's range.
+   * - 4
+     - cal_signal
+     - The calibration failed and no code counted below 10 % or above 90 %, so a signal reaches
+       the slicers with ``cal`` asserted.
+   * - 5
+     - no_signal
+     - Acquisition timed out and the last lock window saw too few transitions (a silent far end).
+   * - 6
+     - no_lock
+     - Acquisition timed out with transitions present.
+   * - 7
+     - no_sync
+     - The checker found no pattern in time.
+   * - 8
+     - train_timeout
+     - Training did not end in time.
+   * - 9
+     - train_fail
+     - Every pair failed.
+
+Manual mode (control bit 0) stops the sequence, puts the codes from the code registers on the pins
+and runs the CDR. Clearing the bit restarts the sequence from bias. Entering manual mode also clears
+a watchdog error.
+
+Registers
+---------
+
+The target answers at 7-bit address 0x2A. A write transaction carries the register pointer and at
+most one data byte, and the byte is stored at the STOP. A START or STOP inside a byte, a second data
+byte or another address leaves every register as it was. A read returns consecutive registers from
+the pointer. SCL must stay at least 4 clk_ref cycles in each level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 8 10 54
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Content
+   * - 0x00
+     - control
+     - rw
+     - 0
+     - bit 0 manual mode
+   * - 0x01
+     - prbs
+     - rw
+     - 0
+     - bit 0 PRBS15 (else PRBS7), bit 1 inverted polarity
+   * - 0x02
+     - ctle
+     - rw
+     - 3
+     - write: manual CTLE code (values above 6 are stored as 6); read: code at the pins
+   * - 0x03
+     - fb
+     - rw
+     - 1
+     - write: manual feedback code; read: code at the pins
+   * - 0x04
+     - os
+     - rw
+     - 32
+     - write: manual offset code; read: code at the pins
+   * - 0x05
+     - kp
+     - rw
+     - 64
+     - proportional gain, 2^-8 code a vote
+   * - 0x06
+     - ki
+     - rw
+     - 2
+     - integral gain, 2^-16 code per update a vote
+   * - 0x07
+     - phase_offset
+     - rw
+     - 0
+     - data phase offset in codes, two's complement, saturated to -8 .. +7 where it is applied
+   * - 0x08
+     - status
+     - ro
+     - 0
+     - bit 0 ready, 1 error, 2 lane clock alive, 3 tie broken, 4 CDR locked, 5 checker in sync
+   * - 0x09
+     - cause
+     - ro
+     - 0
+     - cause code
+   * - 0x0A
+     - state
+     - ro
+     - 0
+     - sequencer state
+   * - 0x0B
+     - errors_low
+     - ro
+     - 0
+     - checker errors, bits 7:0; reading it latches bits 15:8, writing it clears the counter
+   * - 0x0C
+     - errors_high
+     - ro
+     - 0
+     - checker errors, bits 15:8 as latched
+   * - 0x0D
+     - applied_offset
+     - ro
+     - 0
+     - applied phase offset, two's complement
+   * - 0x0E
+     - data_code
+     - ro
+     - 0
+     - data interpolator code
+   * - 0x0F
+     - train_width
+     - ro
+     - 4
+     - widest offset the last training used
+
+Word timing
+-----------
+
+The demultiplexers change dout and eout about 0.6 ns after clk_word falls, and the gearbox captures
+them on clk_word rising, about 1.4 ns later. The flow takes its input delays for these ports from
+demultiplexer runs at the slow and fast corners, not from a guess.
+
+Testbench
+---------
+
+The logic bench (``python3 -m wolim.benches.logic``, bench logic) runs the cocotb cases of
+tests/logic on Icarus through a small wrapper, tests/logic/lane_bench.sv, which takes both words of
+the next clk_125 cycle from the harness at once. The harness (wolim/logic_harness.py) reads the
+pins after every clk_125 edge, turns them back into codes with ``wolim.codes`` and asks
+``wolim.model.words.WordSource`` for the next 16 bits with the lane's pairing, so the loops close
+around the model. The parameters come from tests/cases/params_<corner>.json, or from the synthetic
+set tests/cases/params_synthetic.json where a corner has none yet. Every case is bounded by counts
+of updates. The bench prints ``logic.cases`` and ``logic.failures`` (failed checks) and names each
+failing case.
+
+``wolim.logic.bring_up(params, folder, seed=1, loss_db=None)`` runs one bring-up at 0 ppm without
+jitter for other benches and returns the codes, the last 512 phase updates after ready and the
+training table. ``make training-plot`` draws that table at tt into doc/training_tt.png.
