@@ -1,0 +1,706 @@
+"""Block simulations that give the model its parameters at one corner."""
+
+import pathlib
+
+import numpy as np
+
+from wolim import codes
+from wolim.measure import rising_edges
+from wolim.ngspice import SimulationError, include, read_wrdata, run
+
+FORMAT = 1
+FREQ_HZ = np.geomspace(1e6, 20e9, 121)
+AC_SWEEP = "ac dec 40 1e6 2e10"
+LA_DC_VIN_V = np.linspace(-0.3, 0.3, 121)
+LA_SWEEP_V = 0.34
+LA_SWEEP_STEP_V = 0.005
+
+MID_CTLE = 3
+LOAD_FB = 1
+MID_OS = 32
+OS_CODES = 1 << codes.OS_BITS
+REFERENCE = "50u"
+SOURCE_OHMS = 50
+COUPLING = "100n"
+SLICER_LOADS = 4
+
+# The servo holds the LA output at 0 V by moving the pin voltage, with a gain of 100 and at most
+# 0.2 V either way. A residual above 2 mV at the LA output means it ran out of range.
+SERVO_V = 0.2
+SERVO_GAIN = 100.0
+SERVO_RESIDUAL_V = 2e-3
+
+
+# Deck parts
+
+def pins(bits):
+    return " ".join("hi" if bit else "0" for bit in bits)
+
+
+def header_lines(title, env):
+    return [
+        title,
+        include(env["header"]),
+        include(env["netlist"]),
+        "",
+        "* supply, reference and logic high",
+        "vsupply vdd 0 {vdd}",
+        f"iref vdd iref {REFERENCE}",
+        "xbias iref vbn vdd 0 bias",
+        "vhi hi 0 {vdd}",
+        "",
+    ]
+
+
+def chain_lines(name, ctle_code, fb_code, os_pins):
+    """CTLE, limiting amplifier and offset DAC from pad{name}p/n to lao{name}p/n."""
+    ctle = pins(codes.ctle_bits(ctle_code))
+    fb = pins(codes.binary(fb_code, 2))
+    return [
+        f"xctle{name} pad{name}p pad{name}n ctl{name}p ctl{name}n {ctle} 0 vbn vdd 0 ctle",
+        f"xla{name} ctl{name}p ctl{name}n lao{name}p lao{name}n {fb} dac{name}p dac{name}n vbn vdd 0 la",
+        f"xosdac{name} dac{name}p dac{name}n {os_pins} {ctle} vbn vdd 0 osdac",
+    ]
+
+
+def source_lines(name):
+    """Pads driven from 50 ohm a side through the coupling capacitors, 1 V differential open circuit."""
+    return [
+        f"vsrc{name}p src{name}p 0 dc 0 ac 0.5",
+        f"vsrc{name}n src{name}n 0 dc 0 ac 0.5 180",
+        f"rsrc{name}p src{name}p cpl{name}p {SOURCE_OHMS}",
+        f"rsrc{name}n src{name}n cpl{name}n {SOURCE_OHMS}",
+        f"ccpl{name}p cpl{name}p pad{name}p {COUPLING}",
+        f"ccpl{name}n cpl{name}n pad{name}n {COUPLING}",
+        f"xpad{name}p pad{name}p vdd 0 rx_pad",
+        f"xpad{name}n pad{name}n vdd 0 rx_pad",
+    ]
+
+
+def slicer_load_lines(name, vdd):
+    """Four slicers held in precharge; their output latches start from a set state."""
+    lines = []
+    for k in range(SLICER_LOADS):
+        lines.append(f"xsl{name}_{k} lao{name}p lao{name}n 0 q{name}_{k} qb{name}_{k} vdd 0 slicer")
+        lines.append(f".nodeset v(q{name}_{k})={vdd} v(qb{name}_{k})=0")
+    return lines
+
+
+def diff(node, name):
+    return f"(v({node}{name}p) - v({node}{name}n))"
+
+
+# AC transfers
+
+def ac_deck(env):
+    os_mid = pins(codes.binary(MID_OS, codes.OS_BITS))
+    lines = header_lines("* blocks ac: pads, CTLE and limiting amplifier transfers", env)
+    lines += [
+        "* CTLE codes, limiting amplifier at fb 1 as load",
+    ]
+    for code in range(codes.CTLE_CODES):
+        name = f"c{code}"
+        lines += source_lines(name) + chain_lines(name, code, LOAD_FB, os_mid) + [""]
+    lines += ["* fb codes at CTLE code 3, four slicers as load"]
+    for fb in range(codes.FB_CODES):
+        name = f"f{fb}"
+        lines += source_lines(name) + chain_lines(name, MID_CTLE, fb, os_mid)
+        lines += slicer_load_lines(name, env["vdd"]) + [""]
+
+    vectors = []
+    control = [".control", AC_SWEEP]
+
+    def ratio(label, numerator):
+        control.append(f"let {label}_re = real({numerator})")
+        control.append(f"let {label}_im = imag({numerator})")
+        vectors.extend([f"{label}_re", f"{label}_im"])
+
+    ratio("pads", f"{diff('pad', f'c{MID_CTLE}')} / 0.5")
+    for code in range(codes.CTLE_CODES):
+        ratio(f"ctle{code}", f"{diff('ctl', f'c{code}')} / {diff('pad', f'c{code}')}")
+    for fb in range(codes.FB_CODES):
+        ratio(f"la{fb}", f"{diff('lao', f'f{fb}')} / {diff('ctl', f'f{fb}')}")
+    control += [f"wrdata ac.txt {' '.join(vectors)}", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n", vectors
+
+
+def on_grid(freq, values):
+    """Complex VALUES on FREQ, interpolated in log frequency onto FREQ_HZ."""
+    if freq[0] > FREQ_HZ[0] * (1 + 1e-9) or freq[-1] < FREQ_HZ[-1] * (1 - 1e-9):
+        raise SimulationError(f"AC sweep {freq[0]:g} to {freq[-1]:g} Hz does not cover the grid")
+    log_f = np.log(freq)
+    grid = np.log(FREQ_HZ)
+    return np.interp(grid, log_f, values.real) + 1j * np.interp(grid, log_f, values.imag)
+
+
+def read_ac(path, vectors):
+    data = read_wrdata(path, vectors)
+    if not all(np.all(np.isfinite(data[name])) for name in ["x", *vectors]):
+        raise SimulationError(f"{path}: values that are not finite")
+    freq = data["x"]
+
+    def transfer(label):
+        return on_grid(freq, data[f"{label}_re"] + 1j * data[f"{label}_im"])
+
+    return {
+        "pads": transfer("pads"),
+        "ctle": np.array([transfer(f"ctle{code}") for code in range(codes.CTLE_CODES)]),
+        "la": np.array([transfer(f"la{fb}") for fb in range(codes.FB_CODES)]),
+    }
+
+
+def ac_transfers(env, folder):
+    deck, vectors = ac_deck(env)
+    run(deck, folder, "ac")
+    return read_ac(pathlib.Path(folder) / "ac.txt", vectors)
+
+
+# DC transfers
+
+# Servo chains: the whole chain at the mid codes for the offset, the limiting amplifier with its DAC
+# at CTLE code 0, whose DAC current is the largest, at five os codes for the DAC's conversion, and
+# the whole chain at both ends of the DAC at CTLE code 6 to check the table
+CONVERSION_CTLE = 0
+CONVERSION_OS = (0, 16, 32, 48, 63)
+CHECK_CTLE = 6
+CHECK_OS = (0, 63)
+
+
+def servo_lines(name, centre, plus, minus):
+    """u{name} drives the LA output to 0 V; the input is CENTRE plus and minus half of it."""
+    return [
+        f"bu{name} u{name} 0 v = {SERVO_V} * tanh({-SERVO_GAIN / SERVO_V} * {diff('lao', name)})",
+        f"bp{name} {plus} 0 v = {centre} + v(u{name}) / 2",
+        f"bn{name} {minus} 0 v = {centre} - v(u{name}) / 2",
+    ]
+
+
+def servo_deck(env):
+    mid = pins(codes.binary(MID_OS, codes.OS_BITS))
+    fb = pins(codes.binary(LOAD_FB, 2))
+    lines = header_lines("* blocks servo: chain offset and the DAC's conversion to the LA input", env)
+
+    lines += ["* whole chain at the mid codes"]
+    lines += servo_lines("t", "v(xctlet.vcm)", "padtp", "padtn")
+    lines += chain_lines("t", MID_CTLE, LOAD_FB, mid) + [""]
+    la_cm = "((v(ctltp) + v(ctltn)) / 2)"
+
+    ctle = pins(codes.ctle_bits(CONVERSION_CTLE))
+    for code in CONVERSION_OS:
+        name = f"k{code}"
+        lines += [f"* limiting amplifier and DAC at os {code}"]
+        lines += servo_lines(name, la_cm, f"ctl{name}p", f"ctl{name}n")
+        lines += [
+            f"xla{name} ctl{name}p ctl{name}n lao{name}p lao{name}n {fb} dac{name}p dac{name}n vbn vdd 0 la",
+            f"xosdac{name} dac{name}p dac{name}n {pins(codes.binary(code, codes.OS_BITS))} {ctle} vbn vdd 0 osdac",
+            "",
+        ]
+
+    for code in CHECK_OS:
+        name = f"e{code}"
+        lines += [f"* whole chain at CTLE code {CHECK_CTLE} and os {code}"]
+        lines += servo_lines(name, f"v(xctle{name}.vcm)", f"pad{name}p", f"pad{name}n")
+        lines += chain_lines(name, CHECK_CTLE, LOAD_FB, pins(codes.binary(code, codes.OS_BITS))) + [""]
+
+    values = {
+        "trip": "v(ut)",
+        "residual": diff("lao", "t"),
+        "ctle_cm": la_cm,
+        "la_cm": "(v(laotp) + v(laotn)) / 2",
+        "dac_v": "(v(dactp) + v(dactn)) / 2",
+    }
+    for code in CONVERSION_OS:
+        values[f"trip{code}"] = f"v(uk{code})"
+        values[f"residual{code}"] = diff("lao", f"k{code}")
+    for code in CHECK_OS:
+        values[f"check{code}"] = f"v(ue{code})"
+    lines += [".control", "op"]
+    lines += [f"let {key} = {expression}" for key, expression in values.items()]
+    lines += [f"print {' '.join(values)} > servo.txt", ".endc", ".end"]
+    return "\n".join(lines) + "\n", list(values)
+
+
+def dac_deck(env, held_v):
+    """DACs alone at every CTLE code, outputs held at HELD_V, the os code swept 0 to 63."""
+    lines = header_lines("* blocks dac: offset DAC output currents at every CTLE code", env)
+    lines += ["* os code, decoded from net code", "vcode code 0 dc 32"]
+    for bit in range(codes.OS_BITS):
+        low, high = 1 << bit, 1 << (bit + 1)
+        lines.append(f"bos{bit} os{bit} 0 v = {{vdd}} * (floor((v(code) + 0.5) / {low})"
+                     f" - 2 * floor((v(code) + 0.5) / {high}))")
+    os_swept = " ".join(f"os{bit}" for bit in range(codes.OS_BITS))
+    lines += ["", f"* outputs held at {held_v:.4f} V, the first stage's balanced level"]
+    for code in range(codes.CTLE_CODES):
+        lines += [
+            f"vhd{code}p dacd{code}p 0 {held_v:.6f}",
+            f"vhd{code}n dacd{code}n 0 {held_v:.6f}",
+            f"xosdacd{code} dacd{code}p dacd{code}n {os_swept} {pins(codes.ctle_bits(code))} vbn vdd 0 osdac",
+        ]
+    lines += ["", ".control", f"dc vcode 0 {OS_CODES - 1} 1"]
+    vectors = []
+    for code in range(codes.CTLE_CODES):
+        # a source's current flows into its positive node, so this is the current sunk from osn less osp
+        lines.append(f"let i{code} = i(vhd{code}n) - i(vhd{code}p)")
+        vectors.append(f"i{code}")
+    lines += [f"wrdata dac.txt {' '.join(vectors)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def curve_deck(env, centre_v):
+    """Limiting amplifiers at every fb code, driven differentially about CENTRE_V."""
+    mid = pins(codes.binary(MID_OS, codes.OS_BITS))
+    lines = header_lines("* blocks curves: limiting amplifier DC transfer at every fb code", env)
+    lines += [f"* inputs about {centre_v:.4f} V, the CTLE's output common mode", "vlin lin 0 0"]
+    for fb_code in range(codes.FB_CODES):
+        name = f"m{fb_code}"
+        lines += [
+            f"bi{name}p ctl{name}p 0 v = {centre_v:.6f} + v(lin) / 2",
+            f"bi{name}n ctl{name}n 0 v = {centre_v:.6f} - v(lin) / 2",
+        ]
+        lines += chain_lines(name, MID_CTLE, fb_code, mid)[1:]
+    lines += ["", ".control", f"dc vlin {-LA_SWEEP_V} {LA_SWEEP_V + LA_SWEEP_STEP_V / 2} {LA_SWEEP_STEP_V}"]
+    vectors = []
+    for fb_code in range(codes.FB_CODES):
+        lines.append(f"let o{fb_code} = {diff('lao', f'm{fb_code}')}")
+        vectors.append(f"o{fb_code}")
+    lines += [f"wrdata curves.txt {' '.join(vectors)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+# Slicer
+
+CLOCK_PERIOD_PS = 1000.0
+CLOCK_EDGE_PS = 30.0
+CLOCK_OHMS = 100
+SLICER_SOURCE_OHMS = 390      # the LA output stage's load
+INPUT_EDGE_PS = 2.0
+FIRST_CLOCK_PS = 1000.0
+DECISION_PS = 450.0
+
+# offset: a staircase of one level a cycle, up in one copy and down in the other
+OFFSET_SPAN_MV = 3.0
+OFFSET_CYCLES = 13
+
+# sampling: in cycle n the input steps from -b to +a at STEP_START_PS + n * STEP_PS after the clock
+# source's edge starts; the decision flips where the share a / (a + b) of the sampling weight lies
+# before the step
+STEP_START_PS = -12.0
+STEP_PS = 8.0
+STEP_CYCLES = 13
+STEP_AMPLITUDES_MV = {"early": (8.0, 72.0), "centre": (40.0, 40.0), "late": (72.0, 8.0)}
+
+# sensitivity: inputs of + + - - + + about the offset, resolved within the half period of the clock
+SENSITIVITY_MV = (0.5, 1.0, 1.5, 2.0, 3.0, 5.0)
+SENSITIVITY_SIGNS = (1, 1, -1, -1, 1, 1)
+WINDOW_PS = CLOCK_PERIOD_PS / 2
+
+
+def cycle_start(n):
+    return FIRST_CLOCK_PS + n * CLOCK_PERIOD_PS
+
+
+def held_levels(levels_mv):
+    """Each cycle's level, changed in the middle of the precharge before it."""
+    times = [0.0] + [cycle_start(n) - CLOCK_PERIOD_PS / 4 for n in range(1, len(levels_mv))]
+    return list(levels_mv), times
+
+
+def step_levels(plus_mv, minus_mv, cycles):
+    """-b through the precharge, +a from the cycle's step time until the next precharge."""
+    levels, times = [-minus_mv], [0.0]
+    for n in range(cycles):
+        levels += [plus_mv, -minus_mv]
+        times += [cycle_start(n) + STEP_START_PS + n * STEP_PS, cycle_start(n) + 0.75 * CLOCK_PERIOD_PS]
+    return levels, times
+
+
+def staircase(rising):
+    ramp = np.linspace(-OFFSET_SPAN_MV, OFFSET_SPAN_MV, OFFSET_CYCLES)
+    return held_levels(ramp if rising else ramp[::-1])
+
+
+def slicer_copy_lines(name, levels_mv, times_ps, common_v):
+    points = [(0.0, levels_mv[0])]
+    for level, time in zip(levels_mv[1:], times_ps[1:]):
+        points += [(time, points[-1][1]), (time + INPUT_EDGE_PS, level)]
+    plus = " ".join(f"{t:.2f}p {common_v + v * 5e-4:.7f}" for t, v in points)
+    minus = " ".join(f"{t:.2f}p {common_v - v * 5e-4:.7f}" for t, v in points)
+    return [
+        f"vi{name}p si{name}p 0 pwl({plus})",
+        f"vi{name}n si{name}n 0 pwl({minus})",
+        f"ri{name}p si{name}p in{name}p {SLICER_SOURCE_OHMS}",
+        f"ri{name}n si{name}n in{name}n {SLICER_SOURCE_OHMS}",
+        f"xs{name} in{name}p in{name}n clk{name} q{name} qb{name} vdd 0 slicer",
+        f"rc{name} clks clk{name} {CLOCK_OHMS}",
+        f"cq{name} q{name} 0 5f",
+        f"cqb{name} qb{name} 0 5f",
+    ]
+
+
+def slicer_deck(env, common_v, copies, cycles, title):
+    """COPIES maps a name to its (levels, times); one clock source drives every copy through 100 ohm."""
+    lines = [
+        f"* blocks slicer: {title}",
+        include(env["header"]),
+        include(env["netlist"]),
+        "",
+        "vsupply vdd 0 {vdd}",
+        f"vclk clks 0 pulse(0 {{vdd}} {FIRST_CLOCK_PS:.1f}p {CLOCK_EDGE_PS:.1f}p {CLOCK_EDGE_PS:.1f}p "
+        f"{CLOCK_PERIOD_PS / 2 - CLOCK_EDGE_PS:.1f}p {CLOCK_PERIOD_PS:.1f}p)",
+        "",
+    ]
+    vectors = []
+    for name, (levels, times) in copies.items():
+        lines += slicer_copy_lines(name, levels, times, common_v) + [""]
+        vectors += [f"v(clk{name})", f"v(xs{name}.sn)-v(xs{name}.sp)"]
+    stop = cycle_start(cycles - 1) + CLOCK_PERIOD_PS / 2
+    lines += [".control", f"tran 5p {stop:.1f}p 0 20p", f"wrdata slicer.txt {' '.join(vectors)}", ".endc", ".end"]
+    names = [f"{kind}_{name}" for name in copies for kind in ("clk", "split")]
+    return "\n".join(lines) + "\n", names
+
+
+def clock_crossings(t, clock, vdd, cycles):
+    """Rising half-supply crossings of a slicer's clock pin, one a cycle."""
+    edges = rising_edges(t, clock, vdd / 2)
+    if edges.size != cycles:
+        raise SimulationError(f"slicer clock rises {edges.size} times in {cycles} cycles")
+    return edges
+
+
+def decisions(t, split, edges):
+    """1 where sn ends above sp (q high) DECISION_PS after each clock edge."""
+    return (np.interp(edges + DECISION_PS * 1e-12, t, split) > 0).astype(int)
+
+
+def threshold(levels, ones):
+    """Level at which a staircase's decisions turn over, from its count of ones.
+
+    The slicer can alternate near its threshold, because each decision leaves a little charge that
+    favours the other one next time, so we count ones rather than look for the first change.
+    """
+    levels = np.asarray(levels, dtype=float)
+    ones = np.asarray(ones)
+    step = np.diff(levels)
+    if levels.size < 3 or not (np.all(step > 0) or np.all(step < 0)) or np.ptp(step) > 1e-9 * np.abs(step).max():
+        raise ValueError("staircase levels must be evenly spaced and monotonic")
+    count = int(ones.sum())
+    if step[0] < 0:
+        count = ones.size - count
+    if count in (0, ones.size):
+        raise SimulationError("the staircase never crosses the slicer's threshold")
+    low = min(levels[0], levels[-1])
+    return low + (ones.size - count - 0.5) * abs(step[0])
+
+
+def flip_time(step_times, ones):
+    """Step time at which the decision turns from 1 (step early) to 0 (step late), by counting ones."""
+    step_times = np.asarray(step_times, dtype=float)
+    ones = np.asarray(ones)
+    spacing = np.diff(step_times)
+    if step_times.size < 3 or np.any(spacing <= 0) or np.ptp(spacing) > 1e-9 * spacing.max():
+        raise ValueError("step times must be evenly spaced and rising")
+    count = int(ones.sum())
+    if count in (0, ones.size):
+        raise SimulationError("the decision never changes over the swept step times")
+    return step_times[0] + (count - 0.5) * spacing[0]
+
+
+def resolve_times(t, split, edges, signs, vdd):
+    """Time from each clock edge until sn - sp reaches half the supply in the input's direction (inf if never)."""
+    out = []
+    for edge, sign in zip(edges, signs):
+        window = np.flatnonzero((t > edge) & (t < edge + CLOCK_PERIOD_PS / 2 * 1e-12))
+        reached = window[sign * split[window] > vdd / 2]
+        if reached.size == 0 or reached[0] == 0:
+            out.append(np.inf)
+            continue
+        k = reached[0]
+        before, after = sign * split[k - 1], sign * split[k]
+        out.append(t[k - 1] + (vdd / 2 - before) / (after - before) * (t[k] - t[k - 1]) - edge)
+    return np.array(out)
+
+
+def sensitivity(amplitudes_mv, worst_ps, window_ps):
+    """Smallest input that resolves within WINDOW_PS, interpolated in log amplitude.
+
+    When every amplitude resolves, the smallest one is returned, so the figure is an upper bound.
+    """
+    amplitudes = np.asarray(amplitudes_mv, dtype=float)
+    worst = np.asarray(worst_ps, dtype=float)
+    if amplitudes.size < 2 or np.any(np.diff(amplitudes) <= 0):
+        raise ValueError("amplitudes must rise")
+    passing = worst <= window_ps
+    if not passing[-1]:
+        raise SimulationError(f"even {amplitudes[-1]:g} mV does not resolve within {window_ps:g} ps")
+    first = int(np.flatnonzero(~passing)[-1]) + 1 if np.any(~passing) else 0
+    if np.any(~passing[first:]):
+        raise SimulationError("resolve time does not fall as the input grows")
+    if first == 0:
+        return float(amplitudes[0])
+    low, high = first - 1, first
+    if not np.isfinite(worst[low]):
+        return float(amplitudes[high])
+    share = (worst[low] - window_ps) / (worst[low] - worst[high])
+    return float(np.exp(np.log(amplitudes[low]) + share * np.log(amplitudes[high] / amplitudes[low])))
+
+
+def read_slicer(folder, names):
+    data = read_wrdata(pathlib.Path(folder) / "slicer.txt", names)
+    if not all(np.all(np.isfinite(values)) for values in data.values()):
+        raise SimulationError(f"{folder}: slicer values that are not finite")
+    return data
+
+
+def slicer_figures(env, folder, common_v):
+    folder = pathlib.Path(folder)
+    vdd = env["vdd"]
+
+    # offset and sampling instant
+    copies = {"up": staircase(True), "down": staircase(False)}
+    for label, (plus, minus) in STEP_AMPLITUDES_MV.items():
+        copies[label] = step_levels(plus, minus, STEP_CYCLES)
+    cycles = max(OFFSET_CYCLES, STEP_CYCLES)
+    deck, names = slicer_deck(env, common_v, copies, cycles, "offset and sampling instant")
+    run(deck, folder / "timing", "slicer")
+    data = read_slicer(folder / "timing", names)
+    t = data["x"]
+
+    thresholds = []
+    for label in ("up", "down"):
+        edges = clock_crossings(t, data[f"clk_{label}"], vdd, cycles)
+        levels = copies[label][0][:OFFSET_CYCLES]
+        thresholds.append(threshold(levels, decisions(t, data[f"split_{label}"], edges[:OFFSET_CYCLES])))
+    offset_mv = -float(np.mean(thresholds))
+
+    flips = {}
+    clock_ps = []
+    for label in STEP_AMPLITUDES_MV:
+        edges = clock_crossings(t, data[f"clk_{label}"], vdd, cycles)
+        starts = np.array([cycle_start(n) for n in range(STEP_CYCLES)]) * 1e-12
+        clock_ps.append(np.mean(edges[:STEP_CYCLES] - starts) * 1e12)
+        steps = STEP_START_PS + STEP_PS * np.arange(STEP_CYCLES)
+        flips[label] = flip_time(steps, decisions(t, data[f"split_{label}"], edges[:STEP_CYCLES]))
+    clock_edge_ps = float(np.mean(clock_ps))
+
+    # sensitivity about the measured threshold
+    copies = {}
+    for index, amplitude in enumerate(SENSITIVITY_MV):
+        levels = [-offset_mv + sign * amplitude for sign in SENSITIVITY_SIGNS]
+        copies[f"a{index}"] = held_levels(levels)
+    cycles = len(SENSITIVITY_SIGNS)
+    deck, names = slicer_deck(env, common_v, copies, cycles, "resolve time against input")
+    run(deck, folder / "sensitivity", "slicer")
+    data = read_slicer(folder / "sensitivity", names)
+    t = data["x"]
+    worst = []
+    for index in range(len(SENSITIVITY_MV)):
+        edges = clock_crossings(t, data[f"clk_a{index}"], vdd, cycles)
+        times = resolve_times(t, data[f"split_a{index}"], edges, SENSITIVITY_SIGNS, vdd)
+        worst.append(times[1:].max() * 1e12)
+
+    return {
+        "slicer_offset_mv": offset_mv,
+        "slicer_sensitivity_mv": sensitivity(SENSITIVITY_MV, worst, WINDOW_PS),
+        "slicer_aperture_ps": flips["late"] - flips["early"],
+        "slicer_sample_delay_ps": flips["centre"] - clock_edge_ps,
+        "slicer_resolve_ps": dict(zip(SENSITIVITY_MV, worst)),
+    }
+
+
+# Readers and reductions
+
+def read_values(path, names):
+    """NAME = VALUE lines that ngspice printed; every name must be there once, finite."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing simulation output {path}")
+    found = {}
+    for line in path.read_text().splitlines():
+        if "=" not in line:
+            continue
+        key, _, text = line.partition("=")
+        key = key.strip()
+        if key in found:
+            raise SimulationError(f"{path}: {key} printed twice")
+        try:
+            found[key] = float(text.split(",")[0])
+        except ValueError as err:
+            raise SimulationError(f"{path}: {line.strip()!r} is not a number") from err
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"{path}: no value for {', '.join(missing)}")
+    if not all(np.isfinite(found[name]) for name in names):
+        raise SimulationError(f"{path}: values that are not finite")
+    return {name: found[name] for name in names}
+
+
+def centred_curve(vin, vout, grid):
+    """VOUT against VIN moved along VIN so that it crosses 0 V at 0, sampled on GRID."""
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if vin.size != vout.size or vin.size < 3 or np.any(np.diff(vin) <= 0):
+        raise ValueError("limiting curve needs rising inputs and one output a point")
+    if not np.all(np.isfinite(vout)):
+        raise ValueError("limiting curve holds values that are not finite")
+    sign = np.sign(vout)
+    change = np.flatnonzero(sign[:-1] != sign[1:])
+    if change.size != 1 or vout[0] >= 0:
+        raise ValueError("limiting curve must rise through 0 V exactly once")
+    k = change[0]
+    crossing = vin[k] - vout[k] * (vin[k + 1] - vin[k]) / (vout[k + 1] - vout[k])
+    if crossing + grid.min() < vin[0] or crossing + grid.max() > vin[-1]:
+        raise ValueError(f"limiting curve offset {crossing * 1e3:.1f} mV leaves the sweep too short")
+    return np.interp(grid + crossing, vin, vout), crossing
+
+
+def dac_conversion(currents_a, shifts_v):
+    """Fit of the LA input shift against the DAC's differential current, a x + c x^2 + b x^3.
+
+    Returns the coefficients and the largest residual at the fitted points.
+    """
+    x = np.asarray(currents_a, dtype=float)
+    y = np.asarray(shifts_v, dtype=float)
+    if x.size != y.size or x.size < 4:
+        raise ValueError("the DAC conversion needs four points or more")
+    scale = np.abs(x).max()
+    if scale == 0:
+        raise ValueError("the DAC currents do not move")
+    basis = np.column_stack([x / scale, (x / scale) ** 2, (x / scale) ** 3])
+    coefficients, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    residual = float(np.abs(basis @ coefficients - y).max())
+    return (coefficients, scale), residual
+
+
+def convert(fit, currents_a):
+    (coefficients, scale) = fit
+    x = np.asarray(currents_a, dtype=float) / scale
+    return coefficients[0] * x + coefficients[1] * x ** 2 + coefficients[2] * x ** 3
+
+
+def dac_figures(table_mv):
+    """Range (half of max less min) and largest adjacent step of each row of an os table."""
+    table = np.asarray(table_mv, dtype=float)
+    if table.ndim != 2 or table.shape[1] != OS_CODES:
+        raise ValueError(f"os table must have {OS_CODES} codes a row")
+    if not np.all(np.isfinite(table)):
+        raise ValueError("os table holds values that are not finite")
+    span = (table.max(axis=1) - table.min(axis=1)) / 2
+    step = np.abs(np.diff(table, axis=1)).max(axis=1)
+    return span, step
+
+
+PI_KEYS = ("pi_delay_ps", "pi_edge_delay_ps", "pi_duty_error_ps", "pi_skew_ps", "loop_delay_ns")
+
+
+def pi_timing(env, folder):
+    """PI table, duty error, skew and loop delay from the pi bench's own decks."""
+    from wolim.benches import pi
+
+    if not hasattr(pi, "measure_pi"):
+        raise SimulationError("the pi bench provides no measure_pi for the model's PI table")
+    figures = pi.measure_pi(env, pathlib.Path(folder))
+    missing = [key for key in PI_KEYS if key not in figures]
+    if missing:
+        raise SimulationError(f"the pi bench gave no {', '.join(missing)}")
+    return {key: figures[key] for key in PI_KEYS}
+
+
+# Measurement
+
+def measure(env, folder):
+    """Every model parameter at the corner of ENV, from block simulations run in FOLDER."""
+    params, _ = measure_with_checks(env, folder)
+    return params
+
+
+def measure_with_checks(env, folder):
+    """The parameters and the figures that check them (DAC fit and table, common modes)."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = env["vdd"]
+
+    # small-signal transfers
+    ac = ac_transfers(env, folder / "ac")
+    ctle_dc = ac["ctle"][:, 0].real
+    if np.any(ctle_dc <= 0):
+        raise SimulationError("CTLE DC gain is not positive at every code")
+
+    # offset and the DAC's conversion
+    deck, names = servo_deck(env)
+    run(deck, folder / "servo", "servo")
+    servo = read_values(folder / "servo" / "servo.txt", names)
+    residuals = [servo["residual"]] + [servo[f"residual{code}"] for code in CONVERSION_OS]
+    if max(abs(value) for value in residuals) > SERVO_RESIDUAL_V:
+        raise SimulationError("a servo ran out of range; the LA output was not held at 0 V")
+    chain_gain = abs(ac["ctle"][MID_CTLE][0]) * abs(ac["la"][LOAD_FB][0])
+    la_gain = abs(ac["la"][LOAD_FB][0])
+    trip_v = servo["trip"] - servo["residual"] / chain_gain
+
+    # DAC currents
+    deck, names = dac_deck(env, servo["dac_v"])
+    run(deck, folder / "dac", "dac")
+    currents = read_wrdata(folder / "dac" / "dac.txt", names)
+    if currents["x"].size != OS_CODES:
+        raise SimulationError(f"DAC sweep holds {currents['x'].size} codes, not {OS_CODES}")
+    current = np.array([currents[name] for name in names])
+    shift_a = current - current[:, [MID_OS]]
+
+    la_trip = {code: servo[f"trip{code}"] - servo[f"residual{code}"] / la_gain for code in CONVERSION_OS}
+    fit, fit_residual = dac_conversion(
+        [shift_a[CONVERSION_CTLE][code] for code in CONVERSION_OS],
+        [la_trip[code] - la_trip[MID_OS] for code in CONVERSION_OS])
+    os_pins_mv = -convert(fit, shift_a) / ctle_dc[:, None] * 1e3
+    if not np.all(np.diff(os_pins_mv, axis=1) > 0):
+        raise SimulationError("the offset DAC is not monotonic in the pins' shift")
+    span, step = dac_figures(os_pins_mv)
+    table_scale = os_pins_mv[CHECK_CTLE][CHECK_OS[-1]] - os_pins_mv[CHECK_CTLE][CHECK_OS[0]]
+    chain_scale = (servo[f"check{CHECK_OS[0]}"] - servo[f"check{CHECK_OS[-1]}"]) * 1e3
+
+    # limiting curves
+    deck, names = curve_deck(env, servo["ctle_cm"])
+    run(deck, folder / "curves", "curves")
+    curves = read_wrdata(folder / "curves" / "curves.txt", names)
+    la_dc = []
+    for name in names:
+        try:
+            centred, _ = centred_curve(curves["x"], curves[name], LA_DC_VIN_V)
+        except ValueError as err:
+            raise SimulationError(f"limiting curve {name}: {err}") from err
+        la_dc.append(centred)
+
+    # slicer
+    slicer = slicer_figures(env, folder / "slicer", servo["la_cm"])
+    offset_mv = -trip_v * 1e3 + slicer["slicer_offset_mv"] / chain_gain
+
+    params = {
+        "format": FORMAT,
+        "corner": env["corner"],
+        "vdd": float(vdd),
+        "temp": float(env["temp"]),
+        "generator": env.get("generator", "wolim.blocks.measure"),
+        "freq_hz": FREQ_HZ.tolist(),
+        "pads_re": ac["pads"].real.tolist(),
+        "pads_im": ac["pads"].imag.tolist(),
+        "ctle_re": ac["ctle"].real.tolist(),
+        "ctle_im": ac["ctle"].imag.tolist(),
+        "la_re": ac["la"].real.tolist(),
+        "la_im": ac["la"].imag.tolist(),
+        "la_dc_vin_v": LA_DC_VIN_V.tolist(),
+        "la_dc_vout_v": np.array(la_dc).tolist(),
+        "offset_pins_mv": float(offset_mv),
+        "os_pins_mv": os_pins_mv.tolist(),
+        "osdac_range_mv": span.tolist(),
+        "osdac_step_mv": step.tolist(),
+        "slicer_offset_mv": float(slicer["slicer_offset_mv"]),
+        "slicer_sensitivity_mv": float(slicer["slicer_sensitivity_mv"]),
+        "slicer_aperture_ps": float(slicer["slicer_aperture_ps"]),
+        "slicer_sample_delay_ps": float(slicer["slicer_sample_delay_ps"]),
+    }
+    params.update(pi_timing(env, folder / "pi"))
+    checks = {
+        "osdac_fit_error_mv": fit_residual * 1e3 / ctle_dc[CONVERSION_CTLE],
+        "osdac_check_error_mv": table_scale - chain_scale,
+        "la_input_cm_v": servo["ctle_cm"],
+        "la_output_cm_v": servo["la_cm"],
+    }
+    return params, checks
