@@ -1,0 +1,43 @@
+"""Model bench: block simulations at the corner, then the model's figures and CDR estimate."""
+
+import json
+import sys
+
+from wolim import blocks, ngspice
+from wolim.model import report
+
+
+def main():
+    env = ngspice.bench_env()
+    env["generator"] = f"signoff sim signoff/wolim.toml model --corner {env['corner']}"
+    params, checks = blocks.measure_with_checks(env, env["dir"] / "blocks")
+    (env["dir"] / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+
+    # model
+    result = report.figures(params)
+    for line in report.lines(params, result):
+        print(line)
+
+    # offset DAC, worst code
+    print(f"osdac_range_min_mv = {min(params['osdac_range_mv']):.2f}")
+    print(f"osdac_step_max_mv = {max(params['osdac_step_mv']):.3f}")
+    print(f"osdac_check_error_mv = {checks['osdac_check_error_mv']:.3f}")
+    print(f"osdac_fit_error_mv = {checks['osdac_fit_error_mv']:.4f}")
+
+    # blocks
+    print(f"offset_pins_mv = {params['offset_pins_mv']:.3f}")
+    print(f"measured_loop_delay_ns = {params['loop_delay_ns']:.3f}")
+    for key in ("slicer_offset_mv", "slicer_sensitivity_mv", "slicer_aperture_ps", "slicer_sample_delay_ps",
+                "pi_duty_error_ps", "pi_skew_ps"):
+        print(f"{key} = {params[key]:.2f}")
+    print(f"la_input_cm_v = {checks['la_input_cm_v']:.4f}")
+    print(f"la_output_cm_v = {checks['la_output_cm_v']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
