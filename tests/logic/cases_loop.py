@@ -11,7 +11,7 @@ CTLE = 5
 FB = 1
 ACQUIRE_UPDATES = 800
 MEASURE_UPDATES = 1000
-PPM_UPDATES = 9000
+PPM_UPDATES = 24000
 
 
 async def manual_lane(dut, **source_options):
