@@ -1,9 +1,8 @@
-// Equalizer training. We visit every CTLE and feedback pair, move the data clock to +4 and then
-// -4 codes from the recovered centre, and add up checker errors at both offsets, counting every
+// Equalizer training. For every CTLE and feedback pair we move the data clock to +4 and then -4
+// codes from the recovered centre and add up the checker errors at both offsets, counting each
 // update spent out of sync as 16 errors. The pairs with the fewest errors are measured again one
 // code wider until one is left or the offset reaches 7 codes, where the middle pair of the tied
-// set wins and tie_broken is raised. Only when no pair stays under FAIL_ERRORS at 4 codes does
-// the search end with fail.
+// set wins and tie_broken is raised; only when no pair stays under FAIL_ERRORS does it fail.
 module train #(
     parameter int SETTLE      = 64,
     parameter int FLIP_SETTLE = 8,

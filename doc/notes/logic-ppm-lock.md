@@ -10,7 +10,7 @@ On the lane the clock edge only moves by one code step. The word source now foll
 round the wrap, and both cases count 0 errors.
 
 The same runs showed the integral at only 0.035 of the 0.051 code per update that 200 ppm needs
-after 9000 updates. With ki = 2 and kp = 64 the integral settles with a time constant of about
-65536 / (4 ki kp / 64) = 8192 updates, because the proportional path carries the residual drift
-with a vote bias of r / 0.25. The cases now run 24000 updates (about three time constants) before
+after 9000 updates. The proportional path carries the residual drift with a net vote bias of
+256 r / kp, so the integral settles with a time constant of 256 kp / ki updates, 8192 at the reset
+gains. The cases now run 24000 updates (about three time constants) before
 they measure, and read 0.048 and 0.049 code per update (logic bench, synthetic parameters).
