@@ -181,7 +181,7 @@ module lane_logic (
         end
     end
 
-    // Thermometer legs: code k turns on 6 - k legs, lowest first
+    // Code k turns on the lowest 6 - k legs
     always_comb begin
         for (int k = 0; k < 6; k++) ctle[k] = (3'(k) < 3'd6 - ctle_code);
     end

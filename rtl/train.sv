@@ -2,7 +2,7 @@
 // codes from the recovered centre and add up the checker errors at both offsets, counting each
 // update spent out of sync as 16 errors. The pairs with the fewest errors are measured again one
 // code wider until one is left or the offset reaches 7 codes, where the middle pair of the tied
-// set wins and tie_broken is raised; only when no pair stays under FAIL_ERRORS does it fail.
+// set wins and tie_broken is raised. Only when no pair stays under FAIL_ERRORS does it fail.
 module train #(
     parameter int SETTLE      = 64,
     parameter int FLIP_SETTLE = 8,

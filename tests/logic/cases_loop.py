@@ -90,7 +90,7 @@ async def lock_with_offset(dut, ppm):
     samples = lane.recorder.freqs[-MEASURE_UPDATES:]
     freq = sum(samples) / len(samples) / 65536.0
 
-    # 16 UI an update and 16 codes a UI; a longer sampling period needs a falling code
+    # 16 UI an update and 16 codes a UI, and a longer sampling period needs a falling code
     expected = -ppm * 1e-6 * 16 * 16
     checks.figure("freq_codes_per_update", freq)
     checks.check("integral tracks the offset", abs(freq - expected) < 0.2 * abs(expected),
