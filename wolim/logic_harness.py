@@ -8,7 +8,7 @@ import numpy as np
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, RisingEdge, Timer
 
 from wolim import codes
 
@@ -209,10 +209,6 @@ class Lane:
         self.dut.sda_in.value = int(bus)
         return bus
 
-    async def _scl(self, level):
-        self.dut.scl.value = level
-        await self.ref_cycles(HALF_BIT)
-
     async def _bit_out(self, bit):
         await self.ref_cycles(HALF_BIT // 2)
         self.sda_master = bit
@@ -291,17 +287,6 @@ class Lane:
     async def read_signed(self, register):
         value = await self.read(register)
         return None if value is None else value - 256 * (value >> 7)
-
-    # Sequencer
-    async def wait_done(self, limit_updates):
-        """Wait for ready or error on the pins, at most LIMIT_UPDATES clk_125 cycles."""
-        dut = self.dut
-        for _ in range(limit_updates // 64):
-            await ClockCycles(dut.clk_125, 64)
-            if int(dut.ready.value) or int(dut.error.value):
-                break
-        await self.ref_cycles(8)
-        return int(dut.ready.value), int(dut.error.value)
 
     def pins_codes(self):
         now = self.controls()

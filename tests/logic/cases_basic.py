@@ -1,11 +1,10 @@
 """Reset, register port, interpolator decode, vote pairing and loop latency."""
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 
 from wolim import codes
-from wolim.logic_harness import CAUSE, OUTPUTS, REG, STATE, WRITABLE, Checks, Lane, PI_LOOKUP
+from wolim.logic_harness import OUTPUTS, REG, WRITABLE, Checks, Lane
 
 
 def unresolved_outputs(dut):
