@@ -85,11 +85,51 @@ def test_control_levels_follow_the_code_map():
 def test_edge_controls_run_eight_codes_ahead():
     names, lines = pi.control_sources("e", 8)
     assert names[:2] == ["sgnie", "sgnqe"]
-    first = {line.split()[0]: line.split("PWL(")[1].split()[1] for line in lines}
+    first = {line.split()[0]: line.split("PWL(")[1].split()[1] for line in lines if "PWL(" in line}
     # code 8: signs (0, 1) with all eight cells on Q
     assert first["Vsgnie"] == "{vdd*0}"
     assert first["Vsgnqe"] == "{vdd*1}"
     assert first["Vte7"] == "{vdd*1}"
+
+
+def test_loop_step_holds_the_old_codes_until_the_register_fires():
+    # data 24 -> 0: sgn_q rises and every cell leaves Q; edge 0 -> 8: sgn_i falls and every cell goes to Q
+    _, data_lines = pi.control_sources("d", 0)
+    _, edge_lines = pi.control_sources("e", 8)
+    offsets = {line.split()[0]: line.split("*(")[1].split(")")[0]
+               for line in data_lines + edge_lines if line.startswith("B")}
+    assert offsets["Bsgnqd"] == "-1"
+    assert all(offsets[f"Btd{k}"] == "1" for k in range(8))
+    assert offsets["Bsgnie"] == "1"
+    assert all(offsets[f"Bte{k}"] == "-1" for k in range(8))
+    assert "Bsgnid" not in offsets and "Bsgnqe" not in offsets
+    assert pi.loop_pin() == ("sgnqd", 0, 1)
+    register = "\n".join(pi.loop_register())
+    assert "[clk4 arm]" in register
+    assert sum(line.startswith("Aloop") and line.endswith("loopreg") for line in pi.loop_register()) == pi.LOOP_EDGES
+
+
+def test_loop_pattern_crosses_between_the_two_phases():
+    (old0, old1), (new0, new1) = pi.loop_bits()
+    assert (old0, new0) == (0, 1)
+    assert (old1, new1) == (1, 0)
+    line = pi.slicer_inputs()[0]
+    points = line.split("PWL(")[1].rstrip(")").split()
+    times = np.array([float(x.rstrip("p")) for x in points[0::2]])
+    levels = np.array([float(x) for x in points[1::2]])
+    centre = np.mean(pi.SLICER_INPUT_V)
+    crossings = measure_crossings(times, levels - centre)
+    inside = crossings[crossings < pi.LOOP_END_NS * 1e3 - 300]
+    assert np.allclose((inside - pi.LOOP_CROSSING_PS) % pi.UI_PS, 0.0, atol=0.5)
+    assert levels[-1] == pytest.approx(pi.SLICER_INPUT_V[0])
+    # just after a crossing the pattern reads what data_bit says
+    after = inside[2] + pi.DATA_EDGE_PS
+    assert (np.interp(after, times, levels) > centre) == bool(pi.data_bit(after))
+
+
+def measure_crossings(t, v):
+    index = np.flatnonzero(np.sign(v[1:]) != np.sign(v[:-1]))
+    return t[index] + (0 - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
 def test_source_edge_and_quadrature():
@@ -189,3 +229,111 @@ def test_wrap():
     assert pi.wrap(990.0) == pytest.approx(-10.0)
     assert pi.wrap(-995.0) == pytest.approx(5.0)
     assert pi.wrap(12.0) == pytest.approx(12.0)
+
+
+def test_unwrap_rises_over_one_period():
+    table = (650.0 + np.arange(PI_CODES) * 31.25) % 1000.0
+    table[5] += 3.0
+    unwrapped = pi.unwrap(table)
+    assert unwrapped[0] == pytest.approx(650.0)
+    assert np.all(np.diff(unwrapped) > 0)
+    assert unwrapped[-1] == pytest.approx(650.0 + 31 * 31.25)
+    assert unwrapped[5] == pytest.approx(650.0 + 5 * 31.25 + 3.0)
+
+
+# Loop delay
+
+def loop_waveforms(step_ns=5.0, change_ns=11.3, before=(0, 1), after=(1, 0), pin_rises=True):
+    """The loop pin stepping at STEP_NS and every dout pin moving from BEFORE to AFTER at CHANGE_NS."""
+    t = np.arange(0.0, 20e-9, 5e-12)
+    wave = {"x": t}
+    ramp = np.clip((t - step_ns * 1e-9) / 50e-12 + 0.5, 0, 1)
+    wave["sgnqd"] = VDD * (ramp if pin_rises else 1 - ramp)
+    move = np.clip((t - change_ns * 1e-9) / 40e-12 + 0.5, 0, 1)
+    for name in pi.DOUT:
+        old, new = (before[0], after[0]) if name.startswith("d0") else (before[1], after[1])
+        wave[name] = VDD * (old + (new - old) * move)
+    return wave
+
+
+def test_loop_delay_known_answer():
+    assert pi.loop_delay(loop_waveforms(5.0, 11.3), VDD) == pytest.approx(6.3, abs=0.01)
+    assert pi.loop_delay(loop_waveforms(3.2, 6.4), VDD) == pytest.approx(3.2, abs=0.01)
+
+
+def test_loop_delay_takes_the_first_pin_to_change():
+    wave = loop_waveforms(5.0, 11.3)
+    t = wave["x"]
+    wave["d12"] = np.where(t < 9.0e-9, VDD, np.where(t < 9.04e-9, VDD * (9.04e-9 - t) / 0.04e-9, 0.0))
+    assert pi.loop_delay(wave, VDD) == pytest.approx(4.02, abs=0.02)
+
+
+def test_loop_delay_refuses_a_change_before_the_step():
+    with pytest.raises(SimulationError):
+        pi.loop_delay(loop_waveforms(5.0, 4.0), VDD)
+
+
+def test_loop_delay_refuses_a_swapped_pin_edge():
+    with pytest.raises((SimulationError, ValueError)):
+        pi.loop_delay(loop_waveforms(5.0, 11.3, pin_rises=False), VDD)
+
+
+def test_loop_delay_refuses_the_wrong_bits():
+    with pytest.raises(SimulationError):
+        pi.loop_delay(loop_waveforms(5.0, 11.3, before=(1, 0), after=(0, 1)), VDD)
+
+
+def test_loop_delay_refuses_a_dout_that_never_changes():
+    with pytest.raises(SimulationError):
+        pi.loop_delay(loop_waveforms(5.0, 30.0), VDD)
+
+
+def test_loop_delay_refuses_a_missing_probe():
+    wave = loop_waveforms()
+    del wave["d03"]
+    with pytest.raises(SimulationError):
+        pi.loop_delay(wave, VDD)
+
+
+def test_loop_margin_sign():
+    table = pi.unwrap((600.0 + np.arange(PI_CODES) * 31.25) % 1000.0)
+    expected = min(pi.LOOP_CROSSING_PS - (table[pi.LOOP_FROM] - 1000.0 + pi.SAMPLE_DELAY_PS),
+                   table[0] + pi.SAMPLE_DELAY_PS - pi.LOOP_CROSSING_PS)
+    assert pi.loop_margin_ps(table) == pytest.approx(expected)
+    late = pi.unwrap((900.0 + np.arange(PI_CODES) * 31.25) % 1000.0)
+    assert pi.loop_margin_ps(late) < 0
+
+
+# The whole measurement on made-up waveforms
+
+def test_measure_pi_returns_the_parameter_keys(tmp_path, monkeypatch):
+    steps = np.full(PI_CODES, 31.25)
+    steps[[6, 22]] = [38.0, 24.5]
+    data = delays_from(steps, first=650.0)
+    edge = data + 3.0
+    wave = waveforms(data, edge)
+    loop = loop_waveforms(5.0, 11.3)
+    names = pi.probe_names()
+    t = wave["x"]
+    for name in names:
+        if name in loop:
+            wave[name] = np.interp(t, loop["x"], loop[name])
+        elif name not in wave:
+            wave[name] = np.full(t.size, 1e-3)
+    monkeypatch.setattr(pi, "run", lambda deck, folder, name: "")
+    monkeypatch.setattr(pi, "read_wrdata", lambda path, probe_names: wave)
+    env = {"header": ".param vdd=1.2", "netlist": "* cells", "vdd": VDD}
+
+    figures = pi.measure_pi(env, tmp_path)
+    for key in ("pi_delay_ps", "pi_edge_delay_ps", "pi_duty_error_ps", "pi_skew_ps", "loop_delay_ns",
+                "pi_max_step_ps", "pi_min_step_ps"):
+        assert key in figures
+    assert len(figures["pi_delay_ps"]) == PI_CODES
+    assert figures["pi_delay_ps"][0] == pytest.approx(650.0, abs=0.5)
+    assert figures["pi_delay_ps"][-1] == pytest.approx(650.0 + np.sum(steps[:-1]), abs=0.5)
+    assert figures["pi_edge_delay_ps"][9] - figures["pi_delay_ps"][9] == pytest.approx(3.0, abs=0.5)
+    assert figures["pi_skew_ps"] == pytest.approx(3.0, abs=0.5)
+    assert figures["pi_max_step_ps"] == pytest.approx(38.0, abs=0.5)
+    assert figures["pi_min_step_ps"] == pytest.approx(24.5, abs=0.5)
+    assert figures["loop_delay_ns"] == pytest.approx(6.3, abs=0.01)
+    assert (tmp_path / "pi_codes.csv").read_text().count("\n") == PI_CODES + 1

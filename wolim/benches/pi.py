@@ -1,11 +1,7 @@
-"""Phase interpolator bench: both interpolators on shared quadrature lines, with their clock buffers and loads.
-
-One transient steps the data interpolator through codes 0 to 31, the edge one at code + 8, and times the
-slicer clock pins against the I source. Each code is held two periods plus one code step, so that the clock
-edge timed for every code sits at the same place after its code change.
-"""
+"""Phase interpolator bench: both interpolators on shared quadrature lines, with their clock buffers and loads."""
 
 import argparse
+import pathlib
 import sys
 
 import numpy as np
@@ -15,9 +11,11 @@ from wolim.codes import PI_CELLS, PI_CODES, pi_controls, thermometer
 from wolim.ngspice import SimulationError, bench_env, include, read_wrdata, run
 
 PERIOD_PS = 1000.0
+UI_PS = PERIOD_PS / 2
 STEP_PS = PERIOD_PS / PI_CODES
-FIRST_HOLD_NS = 10.17
+FIRST_HOLD_NS = 15.17
 HOLD_NS = (2 * PERIOD_PS + STEP_PS) * 1e-3
+SIGN_HOLD_NS = PERIOD_PS * 1e-3
 SETTLED_NS = 0.75
 WINDOW_NS = (-0.78, 0.22)
 TIME_STEP_PS = 10.0
@@ -29,9 +27,25 @@ QUADRATURE_PS = 250.0
 CONTROL_EDGE_PS = 50.0
 SLICER_INPUT_V = (0.82, 0.78)
 
+# Loop step
+# The codes move from LOOP_FROM to 0 on the third rising edge of clk4, because the first words out of the
+# demultiplexers still carry power-up bits. Eight codes leave room for the pattern's crossing between the
+# old and new sampling instants at every corner, and code 0 then settles for LOOP_SETTLE_NS at least.
+LOOP_FROM = 24
+LOOP_EDGES = 3
+REGISTER_DELAY_PS = 100.0
+LOOP_SETTLE_NS = 2.5
+LOOP_CROSSING_PS = 560.0
+LOOP_MARGIN_PS = 60.0
+LOOP_END_NS = 24.0
+SAMPLE_DELAY_PS = 20.0
+DATA_SWING_V = 0.25
+DATA_EDGE_PS = 120.0
+
 PROBES = ("srci", "clkd", "clkdb", "clke", "clkeb", "dclk", "dclkb")
 SUPPLIES = ("vpid", "vpie", "vbufd", "vbufe", "vbufg")
 BUFFERS = (("clkd", "clkdb"), ("clke", "clkeb"), ("dclk", "dclkb"))
+DOUT = ("d00", "d01", "d02", "d03", "d10", "d11", "d12", "d13")
 
 
 # Code schedule
@@ -44,7 +58,7 @@ def hold_ns(code):
     """
     if code == 0:
         return FIRST_HOLD_NS
-    return HOLD_NS + (PERIOD_PS * 1e-3 if code % PI_CELLS == 0 else 0.0)
+    return HOLD_NS + (SIGN_HOLD_NS if code % PI_CELLS == 0 else 0.0)
 
 
 def code_start_ns(code):
@@ -61,10 +75,27 @@ def control_levels(code):
     return [sgn_i, sgn_q] + thermometer(on_q, PI_CELLS)
 
 
+def control_names(suffix):
+    return [f"sgni{suffix}", f"sgnq{suffix}"] + [f"t{suffix}{k}" for k in range(PI_CELLS)]
+
+
+def loop_pin():
+    """The first data control pin that the loop step moves, with its level before and after."""
+    before, after = control_levels(LOOP_FROM), control_levels(0)
+    for name, old, new in zip(control_names("d"), before, after):
+        if old != new:
+            return name, old, new
+    raise ValueError(f"codes {LOOP_FROM} and 0 drive the same control levels")
+
+
 def control_sources(suffix, offset):
-    """PWL sources for one interpolator's control pins, stepping through the codes plus OFFSET."""
-    names = [f"sgni{suffix}", f"sgnq{suffix}"] + [f"t{suffix}{k}" for k in range(PI_CELLS)]
+    """Sources for one interpolator's control pins: the sweep through the codes plus OFFSET, and the loop step.
+
+    Until the registered step (node loopstep) a pin that differs sits at its level for LOOP_FROM + OFFSET.
+    """
+    names = control_names(suffix)
     levels = [control_levels(code + offset) for code in range(PI_CODES)]
+    before = control_levels(LOOP_FROM + offset)
     edge = CONTROL_EDGE_PS * 1e-3
     lines = []
     for bit, name in enumerate(names):
@@ -75,8 +106,33 @@ def control_sources(suffix, offset):
             start = code_start_ns(code)
             points.append(f"{start:.5f}n {{vdd*{levels[code - 1][bit]}}}")
             points.append(f"{start + edge:.5f}n {{vdd*{levels[code][bit]}}}")
-        lines.append(f"V{name} {name} vss PWL({' '.join(points)})")
+        if before[bit] == levels[0][bit]:
+            lines.append(f"V{name} {name} vss PWL({' '.join(points)})")
+        else:
+            lines.append(f"V{name} {name}_sweep vss PWL({' '.join(points)})")
+            offset_level = before[bit] - levels[0][bit]
+            lines.append(f"B{name} {name} {name}_sweep V={{vdd}}*({offset_level})*(1-v(loopstep))")
     return names, lines
+
+
+def loop_register():
+    """The loop step as the logic's registered outputs drive it: a shift register on clk4, LOOP_EDGES long.
+
+    The divider has no reset, so clk4's phase is known only inside the run; digital flops clocked by clk4
+    put the step at the same place in the word as the logic would.
+    """
+    stages = [f"loop{k}" for k in range(LOOP_EDGES)]
+    inputs = ["arm_d"] + stages[:-1]
+    return [
+        "Varm arm vss {vdd}",
+        "Aloopin [clk4 arm] [clk4_d arm_d] loopin",
+        *(f"Aloop{k} {d} clk4_d null null {q} {q}b loopreg" for k, (d, q) in enumerate(zip(inputs, stages))),
+        f"Aloopout [{stages[-1]}] [loopstep] loopout",
+        ".model loopin adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+        f".model loopreg d_dff(clk_delay={REGISTER_DELAY_PS:.0f}p rise_delay=1p fall_delay=1p)",
+        f".model loopout dac_bridge(out_low=0 out_high=1 t_rise={CONTROL_EDGE_PS:.0f}p "
+        f"t_fall={CONTROL_EDGE_PS:.0f}p)",
+    ]
 
 
 # Deck
@@ -97,6 +153,36 @@ def source_line(name, delay_ps, rising, edge_ps):
         f"Vsrc{name} src{name} vss PWL({points}) r=0 td={delay_ps:.3f}p",
         f"Rsrc{name} src{name} {name} 100",
     ]
+
+
+def data_bit(time_ps):
+    """Bit of the loop pattern at TIME_PS: ones for half a period from each LOOP_CROSSING_PS."""
+    return int((time_ps - LOOP_CROSSING_PS) % PERIOD_PS < UI_PS)
+
+
+def slicer_inputs():
+    """Slicer inputs: the loop pattern, one bit a UI, until LOOP_END_NS, then the steady input of the sweep."""
+    mid = sum(SLICER_INPUT_V) / 2
+    steady = (SLICER_INPUT_V[0] - mid) * 2
+    crossings = np.arange(LOOP_CROSSING_PS - PERIOD_PS, LOOP_END_NS * 1e3, UI_PS)
+    crossings = crossings[crossings > DATA_EDGE_PS]
+    level = data_bit(crossings[0] - 1.0) * 2 - 1
+    points = [(0.0, level * DATA_SWING_V)]
+    for crossing in crossings:
+        points.append((crossing - DATA_EDGE_PS / 2, level * DATA_SWING_V))
+        level = -level
+        points.append((crossing + DATA_EDGE_PS / 2, level * DATA_SWING_V))
+    end = crossings[-1] + UI_PS / 2
+    points += [(end, level * DATA_SWING_V), (end + DATA_EDGE_PS, steady)]
+    lines = []
+    for name, sign in (("slp", 1), ("sln", -1)):
+        text = " ".join(f"{t:.1f}p {mid + sign * v / 2:.4f}" for t, v in points)
+        lines.append(f"V{name} {name} vss PWL({text})")
+    return lines
+
+
+def probe_names():
+    return list(PROBES) + [loop_pin()[0]] + list(DOUT) + [f"i{name}" for name in SUPPLIES]
 
 
 def deck(header, netlist, edge_ps=SOURCE_EDGE_PS):
@@ -126,6 +212,9 @@ def deck(header, netlist, edge_ps=SOURCE_EDGE_PS):
         *data_lines,
         *edge_lines,
         "",
+        "* loop step register on clk4",
+        *loop_register(),
+        "",
         "* interpolators and buffers",
         f"xpid ip in qp qn {' '.join(data_names)} pidp pidn vbn vpid vss pi",
         f"xpie ip in qp qn {' '.join(edge_names)} piep pien vbn vpie vss pi",
@@ -133,9 +222,8 @@ def deck(header, netlist, edge_ps=SOURCE_EDGE_PS):
         "xbufe piep pien clke clkeb vbn vbufe vss clkbuf",
         "xbufg pidp pidn dclk dclkb vbn vbufg vss clkbuf",
         "",
-        "* slicers on a steady input",
-        f"Vslp slp vss {SLICER_INPUT_V[0]}",
-        f"Vsln sln vss {SLICER_INPUT_V[1]}",
+        "* slicers",
+        *slicer_inputs(),
         "xsd0 slp sln clkd dat0 dat0b vdd vss slicer",
         "xsd1 slp sln clkdb dat1 dat1b vdd vss slicer",
         "xse0 slp sln clke edg0 edg0b vdd vss slicer",
@@ -151,7 +239,7 @@ def deck(header, netlist, edge_ps=SOURCE_EDGE_PS):
         ".control",
         f"tran {TIME_STEP_PS:.0f}p {stop_ns():.5f}n",
         "let srci = v(srcip) - v(srcin)",
-        "wrdata pi.txt srci " + " ".join(f"v({name})" for name in PROBES[1:])
+        "wrdata pi.txt srci " + " ".join(f"v({name})" for name in probe_names()[1:-len(SUPPLIES)])
         + " " + " ".join(f"i(vm{name})" for name in SUPPLIES),
         ".endc",
         ".end",
@@ -213,6 +301,13 @@ def wrap(delta_ps):
     return (delta_ps + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2
 
 
+def unwrap(delays_ps):
+    """Delays by code, code 0 within one period and each later code within half a period of its nominal step."""
+    first = delays_ps[0] % PERIOD_PS
+    nominal = first + np.arange(PI_CODES) * STEP_PS
+    return nominal + wrap(np.asarray(delays_ps) - nominal)
+
+
 def measure_run(data, vdd):
     """Delays against the I source (data and digital by data code, edge by its own code), worst duty and skew."""
     t = data["x"]
@@ -230,6 +325,104 @@ def measure_run(data, vdd):
     return delays, duty, skew
 
 
+def loop_bits():
+    """Bits that dat0 and dat1 read at LOOP_FROM and at code 0: ((dat0, dat1) before, (dat0, dat1) after)."""
+    before, after = LOOP_CROSSING_PS - 1.0, LOOP_CROSSING_PS + 1.0
+    return (data_bit(before), data_bit(before + UI_PS)), (data_bit(after), data_bit(after + UI_PS))
+
+
+def loop_margin_ps(data_delays):
+    """Least distance of the pattern's crossing from the dat0 sampling instants at LOOP_FROM and at code 0.
+
+    A negative margin means the crossing does not lie between the two instants.
+    """
+    before = data_delays[LOOP_FROM] + SAMPLE_DELAY_PS
+    after = data_delays[0] + SAMPLE_DELAY_PS
+    return float(min(wrap(LOOP_CROSSING_PS - before), wrap(after - LOOP_CROSSING_PS)))
+
+
+def loop_delay(data, vdd):
+    """Time in ns from the loop step at the control pins to the first dout change that it causes.
+
+    The pattern crosses halfway between the sampling instants of LOOP_FROM and code 0, so every dat0 bit
+    flips one way and every dat1 bit the other once the new phase samples. Every dout pin must hold the
+    old phase's bit when the step reaches the pins and the new phase's bit after its first change.
+    """
+    name, old, new = loop_pin()
+    missing = [probe for probe in ("x", name) + DOUT if probe not in data]
+    if missing:
+        raise SimulationError("loop run lacks " + ", ".join(missing))
+    t = data["x"]
+    pin = data[name] if new > old else -data[name]
+    steps = measure.rising_edges(t, pin, vdd / 2 if new > old else -vdd / 2)
+    step = steps[0]
+    if step > (FIRST_HOLD_NS - LOOP_SETTLE_NS) * 1e-9:
+        raise SimulationError(f"the loop step reaches {name} at {step * 1e9:.3f} ns, too late for code 0 "
+                              f"to settle")
+    (old0, old1), (new0, new1) = loop_bits()
+    first = np.inf
+    for pin_name in DOUT:
+        before, after = (old0, new0) if pin_name.startswith("d0") else (old1, new1)
+        level = np.interp(step, t, data[pin_name]) > vdd / 2
+        if level != before:
+            raise SimulationError(f"{pin_name} reads {int(level)} when the loop step reaches the pins, "
+                                  f"not the old phase's {before}")
+        changes = measure.crossings(t, data[pin_name], vdd / 2)
+        changes = changes[changes > step]
+        if changes.size == 0 or changes[0] > LOOP_END_NS * 1e-9:
+            raise SimulationError(f"{pin_name} does not change between the loop step and {LOOP_END_NS} ns")
+        settled = np.interp(min(changes[0] + 0.2e-9, t[-1]), t, data[pin_name]) > vdd / 2
+        if settled != after:
+            raise SimulationError(f"{pin_name} changes to {int(settled)} after the loop step, not to the new "
+                                  f"phase's {after}")
+        first = min(first, changes[0])
+    return (first - step) * 1e9
+
+
+def measure_pi(env, folder, edge_ps=SOURCE_EDGE_PS):
+    """Run the pi bench in FOLDER at the corner of ENV and return its figures.
+
+    The keys follow the model's parameter set (pi_delay_ps, pi_edge_delay_ps, pi_duty_error_ps,
+    pi_skew_ps, loop_delay_ns), plus the steps and the buffers' own figures.
+    """
+    folder = pathlib.Path(folder)
+    run(deck(include(env["header"]), include(env["netlist"]), edge_ps), folder, "pi")
+    data = read_wrdata(folder / "pi.txt", probe_names())
+
+    delays, duty, skew = measure_run(data, env["vdd"])
+    data_delays, edge_delays = unwrap(delays["clkd"]), unwrap(delays["clke"])
+    steps = measure.pi_steps(data_delays, PERIOD_PS)
+    margin = loop_margin_ps(data_delays)
+    if margin < LOOP_MARGIN_PS:
+        raise SimulationError(f"the loop pattern crosses {margin:.0f} ps from a sampling instant, "
+                              f"closer than {LOOP_MARGIN_PS:.0f} ps")
+    settled = FIRST_HOLD_NS
+    currents = {label: measure.mean_current_ma(data["x"], data["i" + name], settled)
+                for label, name in (("pi_data", "vpid"), ("pi_edge", "vpie"), ("clkbuf_data", "vbufd"),
+                                    ("clkbuf_edge", "vbufe"), ("clkbuf_digital", "vbufg"))}
+
+    with (folder / "pi_codes.csv").open("w") as table:
+        table.write("code,data_delay_ps,edge_delay_ps,step_ps\n")
+        for code in range(PI_CODES):
+            table.write(f"{code},{data_delays[code]:.2f},{edge_delays[code]:.2f},{steps[code]:.2f}\n")
+
+    return {
+        "pi_delay_ps": [float(x) for x in data_delays],
+        "pi_edge_delay_ps": [float(x) for x in edge_delays],
+        "pi_duty_error_ps": float(max(duty["clkd"], duty["clke"])),
+        "pi_skew_ps": float(np.abs(wrap(edge_delays - data_delays)).max()),
+        "loop_delay_ns": float(loop_delay(data, env["vdd"])),
+        "pi_step_ps": [float(x) for x in steps],
+        "pi_max_step_ps": float(steps.max()),
+        "pi_min_step_ps": float(steps.min()),
+        "clk_skew_ps": float(max(skew["clkd"], skew["clke"])),
+        "digital_duty_error_ps": float(duty["dclk"]),
+        "digital_clk_skew_ps": float(skew["dclk"]),
+        "loop_margin_ps": float(margin),
+        "current_ma": {label: float(value) for label, value in currents.items()},
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="phase interpolator bench")
     parser.add_argument("--edge-ps", type=float, default=SOURCE_EDGE_PS,
@@ -237,33 +430,25 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     env = bench_env()
-    folder = env["dir"] / "pi"
-    run(deck(include(env["header"]), include(env["netlist"]), args.edge_ps), folder, "pi")
-    names = list(PROBES) + [f"i{name}" for name in SUPPLIES]
-    data = read_wrdata(folder / "pi.txt", names)
+    figures = measure_pi(env, env["dir"] / "pi", args.edge_ps)
 
-    delays, duty, skew = measure_run(data, env["vdd"])
-    steps = measure.pi_steps(delays["clkd"], PERIOD_PS)
-    slicer_skew = np.abs(wrap(delays["clke"] - delays["clkd"]))
-
-    with (folder / "pi_codes.csv").open("w") as table:
-        table.write("code,data_delay_ps,edge_delay_ps,step_ps\n")
-        for code in range(PI_CODES):
-            table.write(f"{code},{delays['clkd'][code]:.2f},{delays['clke'][code]:.2f},{steps[code]:.2f}\n")
-
-    print(f"max_step_ps = {steps.max():.2f}")
-    print(f"min_step_ps = {steps.min():.2f}")
-    print(f"skew_ps = {slicer_skew.max():.2f}")
-    print(f"duty_error_ps = {max(duty['clkd'], duty['clke']):.2f}")
-    print(f"clk_skew_ps = {max(skew['clkd'], skew['clke']):.2f}")
-    print(f"digital_duty_error_ps = {duty['dclk']:.2f}")
-    print(f"digital_clk_skew_ps = {skew['dclk']:.2f}")
-    settled = FIRST_HOLD_NS
-    for label, name in (("pi_data", "vpid"), ("pi_edge", "vpie"), ("clkbuf_data", "vbufd"),
-                        ("clkbuf_edge", "vbufe"), ("clkbuf_digital", "vbufg")):
-        print(f"{label}_current_ma = {measure.mean_current_ma(data['x'], data['i' + name], settled):.3f}")
+    print(f"max_step_ps = {figures['pi_max_step_ps']:.2f}")
+    print(f"min_step_ps = {figures['pi_min_step_ps']:.2f}")
+    print(f"skew_ps = {figures['pi_skew_ps']:.2f}")
+    print(f"duty_error_ps = {figures['pi_duty_error_ps']:.2f}")
+    print(f"clk_skew_ps = {figures['clk_skew_ps']:.2f}")
+    print(f"digital_duty_error_ps = {figures['digital_duty_error_ps']:.2f}")
+    print(f"digital_clk_skew_ps = {figures['digital_clk_skew_ps']:.2f}")
+    print(f"loop_delay_ns = {figures['loop_delay_ns']:.3f}")
+    print(f"loop_margin_ps = {figures['loop_margin_ps']:.1f}")
+    for label, value in figures["current_ma"].items():
+        print(f"{label}_current_ma = {value:.3f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError) as err:
+        print(f"pi bench failed: {err}", file=sys.stderr)
+        sys.exit(1)
