@@ -1,0 +1,702 @@
+"""Offset bench: trim search on transistor-derived ones fractions and the residual offset at the pins.
+
+Every transient at every one of the 64 offset codes would cost minutes, so each mismatch sample is
+measured in three ngspice runs and the RTL search runs on what they give:
+
+1. DC. With cal asserted, a sweep of the offset code gives the limiting amplifier's output at each
+   code. With cal released, a sweep of a current injected at the pads gives the output against the
+   pin voltage at code 32. At the highest-gain CTLE code, operating points at offset codes 0, 31 and
+   63 give every CML tail's headroom.
+2. Transient, with the four slicers clocked as in the lane. While the far end's first bit is still
+   in the channel the pins are quiet, so cal is released and a triangle injected at the pads sweeps
+   the amplifier output through every slicer's threshold; each slicer's threshold is the output level
+   at its sampling instants that separates its ones from its zeros. Then cal is asserted at the code
+   nearest the crossing and the far end's PRBS7 arrives; the output's departure from its DC level at
+   the data slicers' sampling instants is the leakage through the open cal switches.
+3. DC at the trimmed code, cal released: the pin sweep again.
+
+The ones of a data slicer at code k and sampling instant n are then (output at code k) + (leakage at
+n) above its threshold, since the leakage is small enough to pass the amplifier linearly near the
+crossing. Those words drive rtl/offset_cal.sv in Icarus, and each slicer's threshold referred to the
+pins is where the DC pin sweep reaches it, at the trimmed code and at code 32.
+"""
+
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from wolim import channel, codes, lane, measure, prbs
+from wolim.ngspice import SimulationError, bench_env, include, read_wrdata, run
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+HARNESS = ROOT / "benches" / "offset_cal_tb.sv"
+RTL = ROOT / "rtl" / "offset_cal.sv"
+
+# codes the trim is measured at
+# CTLE code 6 has the lowest DC gain, so the DAC step and the slicers' own offsets are largest at
+# the pins there, and it is the code the lane trains to on the nominal channel.
+CTLE_CODE = 6
+FB_CODE = 0
+MID_CODE = 32
+HEADROOM_CTLE_CODE = 0
+HEADROOM_OS_CODES = (0, 31, 63)
+HEADROOM_NEED = 0.05
+
+SLICERS = ("dat0", "dat1", "edg0", "edg1")
+DATA_SLICERS = ("dat0", "dat1")
+# first rising edge of each slicer clock at its pin, as in the lane (edge clocks 250 ps after data)
+CLOCK_PHASE = {"dat0": 1.0e-9, "dat1": 1.5e-9, "edg0": 1.25e-9, "edg1": 1.75e-9}
+CLOCK_PIN = {"dat0": "clkd", "dat1": "clkdb", "edg0": "clke", "edg1": "clkeb"}
+CLOCK_EDGE_20_80 = 40e-12
+CLOCK_OHMS = 100.0
+CLOCK_PERIOD = 1e-9
+APERTURE = 20e-12
+
+# pin sweep, a current injected at the pads
+SWEEP_STEP = 10e-6
+SWEEP_LIMIT = 1.2e-3
+
+# slicer ramp, at the amplifier's output through its load resistance and wire
+LA_OUTPUT_OHMS = 389.0
+LA_OUTPUT_CAP = 17e-15
+RAMP_SPAN = 0.045
+RAMP_START = 1.1e-9
+# apex an eighth of a period after a data clock edge, so the rising and falling halves sample
+# between each other's levels at all four slicer phases
+RAMP_APEX = 9.125e-9
+RAMP_STOP = 17.1e-9
+MAX_STEP = 20e-12
+
+# leakage window, after the far end's first bits have crossed the channel
+FAR_END_LEAD_IN = 0.5e-9
+LEAK_DELAY = 0.5e-9
+LEAK_BITS = 12
+LEAK_MAX_STEP = 25e-12
+
+
+
+# Measurement
+
+def slicer_threshold(levels, decisions):
+    """Level that best separates a slicer's zeros from its ones; returns (threshold, overlap).
+
+    OVERLAP is how far the levels of ones reach below the levels of zeros (0 when they are apart).
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != decisions.shape or levels.size == 0:
+        raise ValueError("levels and decisions must be equal, non-empty 1-D arrays")
+    if not np.all(np.isfinite(levels)):
+        raise ValueError("levels hold NaN or infinite values")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise ValueError("decisions hold values other than 0 and 1")
+    ones = levels[decisions == 1]
+    zeros = levels[decisions == 0]
+    if ones.size < 2 or zeros.size < 2:
+        raise ValueError(f"the ramp gave {ones.size} ones and {zeros.size} zeros; it must cross the threshold")
+    if zeros.max() < ones.min():
+        return 0.5 * (zeros.max() + ones.min()), 0.0
+
+    # overlapping decisions: cut where the fewest fall on the wrong side
+    order = np.sort(levels)
+    cuts = np.concatenate(([order[0] - 1e-6], 0.5 * (order[1:] + order[:-1]), [order[-1] + 1e-6]))
+    wrong = [np.count_nonzero(zeros > cut) + np.count_nonzero(ones < cut) for cut in cuts]
+    best = cuts[np.flatnonzero(wrong == np.min(wrong))]
+    return 0.5 * (best[0] + best[-1]), float(zeros.max() - ones.min())
+
+
+def level_crossing(x, y, level):
+    """X at which Y, rising with X, first reaches LEVEL, by linear interpolation."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise ValueError("x and y must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("x or y holds NaN or infinite values")
+    if not np.all(np.diff(x) > 0):
+        raise ValueError("x must rise")
+    if not y[0] < level <= y[-1]:
+        raise ValueError(f"level {level:.4g} lies outside the swept range {y[0]:.4g} .. {y[-1]:.4g}")
+    k = int(np.flatnonzero(y >= level)[0])
+    return float(x[k - 1] + (level - y[k - 1]) * (x[k] - x[k - 1]) / (y[k] - y[k - 1]))
+
+
+def sample(t, v, instants):
+    t = np.asarray(t, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0 or instants.min() < t[0] or instants.max() > t[-1]:
+        raise ValueError("sampling instants outside the waveform")
+    return np.interp(instants, t, v)
+
+
+def ones_fraction(levels, threshold):
+    """Share of LEVELS above THRESHOLD."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size == 0 or not np.all(np.isfinite(levels)):
+        raise ValueError("levels must be a non-empty finite 1-D array")
+    return float(np.count_nonzero(levels > threshold)) / levels.size
+
+
+def decision_words(la_by_code, leakage, thresholds):
+    """16-bit words of the two data slicers at each offset code, bit 0 earliest.
+
+    LA_BY_CODE holds the amplifier's DC output at codes 0..63, LEAKAGE the leakage at the sampling
+    instants of dat0 and dat1 (two equal arrays, dat1 half a period after dat0) and THRESHOLDS the
+    two slicers' thresholds. Each code gets as many words as there are instants, which uses every
+    instant eight times.
+    """
+    la_by_code = np.asarray(la_by_code, dtype=float)
+    if la_by_code.shape != (2 ** codes.OS_BITS,) or not np.all(np.isfinite(la_by_code)):
+        raise ValueError(f"need {2 ** codes.OS_BITS} finite amplifier levels, one a code")
+    first, second = (np.asarray(part, dtype=float) for part in leakage)
+    if first.ndim != 1 or first.shape != second.shape or first.size == 0:
+        raise ValueError("leakage needs two equal, non-empty arrays")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ValueError("leakage holds NaN or infinite values")
+    count = first.size
+    table = []
+    for level in la_by_code:
+        bits = np.empty(2 * count, dtype=int)
+        bits[0::2] = level + first > thresholds[0]
+        bits[1::2] = level + second > thresholds[1]
+        words = []
+        for w in range(count):
+            chunk = np.take(bits, np.arange(16 * w, 16 * w + 16), mode="wrap")
+            words.append(int(np.dot(chunk, 1 << np.arange(16))))
+        table.append(words)
+    return table
+
+
+def worst_magnitude(values):
+    """(name, value) of the entry of VALUES, a dict, with the largest magnitude."""
+    if not values:
+        raise ValueError("no values to compare")
+    for name, value in values.items():
+        if value is None or not np.isfinite(value):
+            raise ValueError(f"{name} has no finite value")
+    name = max(values, key=lambda key: abs(values[key]))
+    return name, values[name]
+
+
+def tail_margins(vds, vdss, names, need=HEADROOM_NEED):
+    """Headroom margin VDS - (VDSS + NEED) of every tail in NAMES; a missing tail raises."""
+    margins = {}
+    for name in names:
+        if name not in vds or name not in vdss:
+            raise ValueError(f"tail {name} was not measured")
+        if not (np.isfinite(vds[name]) and np.isfinite(vdss[name])):
+            raise ValueError(f"tail {name} has no finite operating point")
+        if vdss[name] <= 0:
+            raise ValueError(f"tail {name} reports a saturation voltage of {vdss[name]:.3g} V")
+        margins[name] = vds[name] - vdss[name] - need
+    return margins
+
+
+def lowest(values):
+    """(name, value) of the entry of VALUES, a dict, with the lowest value."""
+    if not values:
+        raise ValueError("no values to compare")
+    for name, value in values.items():
+        if value is None or not np.isfinite(value):
+            raise ValueError(f"{name} has no finite value")
+    name = min(values, key=values.get)
+    return name, values[name]
+
+
+# Tails
+
+# Every current source that feeds a CML pair or the DAC's steering, and the DAC's reference legs,
+# by instance. Diodes are left out because one that carries no current reads below its vdss.
+# The check fails if one of them is gone from the netlist, so a renamed tail is renamed here too.
+TAILS = {
+    "ctle": ("xmt1", "xmt2"),
+    "la": ("xmt1", "xmt2", "xmt3", "xmu10", "xmu11", "xmu20", "xmu21"),
+    "osdac": ("xmc0", "xmc1", "xmc2", "xmc3", "xmc4", "xmc5", "xmdp", "xmdn",
+              "xmrb", "xmrl0", "xmrl1", "xmrl2", "xmrl3", "xmrl4", "xmrl5"),
+}
+INSTANCE = {"ctle": "xctle", "la": "xla", "osdac": "xosdac"}
+DEVICE = {"nmos": "nsg13_lv_nmos"}
+
+
+def tail_names():
+    return [f"{block}.{device}" for block, devices in TAILS.items() for device in devices]
+
+
+def tail_vector(name, quantity):
+    block, device = name.split(".")
+    return f"@n.{INSTANCE[block]}.{device}.{DEVICE['nmos']}[{quantity}]"
+
+
+def tails_in_netlist(netlist_text):
+    """Check that every tail in TAILS is an NMOS of its block in the cell netlist."""
+    blocks = {}
+    current = None
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            blocks[current] = {}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0].lower().startswith("x") and len(words) >= 6:
+            blocks[current][words[0].lower()] = words[5].lower()
+    for name in tail_names():
+        block, device = name.split(".")
+        if block not in blocks:
+            raise ValueError(f"block {block} is not in the cell netlist")
+        if blocks[block].get(device) != "sg13_lv_nmos":
+            raise ValueError(f"tail {name} is not an sg13_lv_nmos in the cell netlist")
+
+
+# Decks
+
+def clock_lines(vdd):
+    edge = CLOCK_EDGE_20_80 / 0.6
+    width = CLOCK_PERIOD / 2 - edge
+    lines = []
+    for slicer in SLICERS:
+        pin = CLOCK_PIN[slicer]
+        start = CLOCK_PHASE[slicer] - edge / 2
+        lines += [
+            f"vs{pin} s{pin} 0 pulse(0 {vdd} {start:.4e} {edge:.4e} {edge:.4e} {width:.4e} {CLOCK_PERIOD:.1e})",
+            f"r{pin} s{pin} {pin} {CLOCK_OHMS}",
+        ]
+    return lines
+
+
+def slicer_lines(vdd):
+    return [f"x{s} inp inn {CLOCK_PIN[s]} {s} {s}b vdd 0 slicer" for s in SLICERS] + [
+        *(f"cw_{s} {s} 0 3f" for s in SLICERS),
+        *(f".nodeset v({s})=0 v({s}b)={vdd}" for s in SLICERS),
+    ]
+
+
+def front_end_lines():
+    return [
+        "xpadp padp vdd 0 rx_pad",
+        "xpadn padn vdd 0 rx_pad",
+        "xctle padp padn ctlep ctlen ctle0 ctle1 ctle2 ctle3 ctle4 ctle5 cal vbn vdd 0 ctle",
+        "xla ctlep ctlen inp inn fb0 fb1 osp osn vbn vdd 0 la",
+        "xosdac osp osn os0 os1 os2 os3 os4 os5 ctle0 ctle1 ctle2 ctle3 ctle4 ctle5 vbn vdd 0 osdac",
+        "xbias iref vbn vdd 0 bias",
+    ]
+
+
+def code_bits_lines(vdd):
+    """Offset code pins decoded from the voltage on node code, one volt a code."""
+    lines = ["vcode code 0 0"]
+    for bit in range(codes.OS_BITS):
+        lines.append(f"bos{bit} os{bit} 0 v = {vdd} * (floor(v(code) / {2 ** bit} + 0.01)"
+                     f" - 2 * floor(v(code) / {2 ** (bit + 1)} + 0.01))")
+    return lines
+
+
+def ctle_alters(code, vdd):
+    return [f"alter vctle{leg} = {vdd if bit else 0}" for leg, bit in enumerate(codes.ctle_bits(code))]
+
+
+def leak_timing():
+    """Start and stop of the leakage window: the far end's first bits have crossed the channel."""
+    start = FAR_END_LEAD_IN + channel.delay() + LEAK_DELAY
+    return start, start + LEAK_BITS * lane.UI
+
+
+def front_end_deck(env, control, title, loads=False):
+    """The front end with the far end sending PRBS7, cal asserted and code 32, then CONTROL.
+
+    DC analyses see the far end at its mean level. ngspice draws each device's mismatch in netlist
+    order, so the front end comes first and draws the same in every run of a sample; the reference
+    state checks it. The slicers of the leakage run (LOADS) follow it unclocked, as a load only, and
+    the slicer run draws its own.
+    """
+    vdd = env["vdd"]
+    _, stop = leak_timing()
+    bits = prbs.prbs7(int(np.ceil(stop / lane.UI)), seed=lane.PRBS_SEED)
+    data = lane.source_pwl(bits, lane.SOURCE_SWING, lane.SOURCE_EDGE, lane.UI, FAR_END_LEAD_IN)
+    lines = [
+        f"* offset bench: {title}",
+        include(env["header"]),
+        include(env["netlist"]),
+        f".include {ROOT / 'benches' / 'channel.spice'}",
+        "",
+        *front_end_lines(),
+        "",
+    ]
+    if loads:
+        lines += slicer_lines(vdd) + [f"v{CLOCK_PIN[s]} {CLOCK_PIN[s]} 0 0" for s in SLICERS] + [""]
+    lines += [
+        *lane.far_end_lines(data, vdd),
+        *lane.control_lines("ctle", codes.ctle_bits(CTLE_CODE), vdd),
+        *lane.control_lines("fb", codes.binary(FB_CODE, 2), vdd),
+        *code_bits_lines(vdd),
+        f"vcal cal 0 {vdd}",
+        "iinj padn padp 0",
+        "",
+        ".control",
+        *reference_lines(),
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# devices whose drawn threshold shift identifies the sample
+FINGERPRINT = ("xctle.xm1", "xctle.xm2", "xctle.xmt1", "xctle.xmt2", "xla.xm1a", "xla.xm1b", "xosdac.xmc5")
+
+
+def reference_lines():
+    """Operating point of the reference state (cal asserted, code 32), the sample's fingerprint."""
+    devices = " ".join(f"@n.{path}.{DEVICE['nmos']}[delvto]" for path in FINGERPRINT)
+    return [
+        "* reference state",
+        f"alter vcode = {MID_CODE}",
+        "op",
+        f"print v(inp) v(inn) {devices}",
+    ]
+
+
+def pin_sweep_lines(name):
+    return [
+        "alter vcal = 0",
+        f"dc iinj {-SWEEP_LIMIT:.4e} {SWEEP_LIMIT:.4e} {SWEEP_STEP:.4e}",
+        f"wrdata {name} v(padp)-v(padn) v(inp)-v(inn)",
+    ]
+
+
+def sweep_deck(env, headroom):
+    control = [
+        "* code sweep, cal asserted",
+        f"dc vcode 0 {2 ** codes.OS_BITS - 1} 1",
+        "wrdata codes.dat v(inp)-v(inn)",
+        "* pin sweep at code 32, cal released",
+        f"alter vcode = {MID_CODE}",
+        *pin_sweep_lines("pins_mid.dat"),
+    ]
+    if not headroom:
+        return front_end_deck(env, control, "DC sweeps")
+    control += [
+        "* tail headroom at the highest-gain CTLE code, cal asserted",
+        f"alter vcal = {env['vdd']}",
+        *ctle_alters(HEADROOM_CTLE_CODE, env["vdd"]),
+    ]
+    for code in HEADROOM_OS_CODES:
+        control += [f"alter vcode = {code}", "op"]
+        for name in tail_names():
+            control.append(f"echo headroom {code} {name} $&{tail_vector(name, 'vds')} $&{tail_vector(name, 'vdss')}")
+    return front_end_deck(env, control, "DC sweeps and tail headroom")
+
+
+def leak_deck(env, code):
+    """Far end live, cal asserted at CODE. A run of its own, because a transient that follows the
+    DC sweeps in one ngspice session took many times longer.
+    """
+    _, stop = leak_timing()
+    control = [
+        "* leakage with the far end live, cal asserted",
+        f"alter vcode = {code}",
+        f"tran 5p {stop:.4e} 0 {LEAK_MAX_STEP:.1e}",
+        "wrdata leak.dat v(inp)-v(inn) v(padp)-v(padn)",
+    ]
+    return front_end_deck(env, control, "leakage through the open cal switches", loads=True)
+
+
+def trimmed_deck(env, code):
+    control = [
+        "* pin sweep at the trimmed code, cal released",
+        f"alter vcode = {code}",
+        *pin_sweep_lines("pins_trim.dat"),
+    ]
+    return front_end_deck(env, control, "pin sweep at the trimmed code")
+
+
+def ramp_points(reference, span):
+    """PWL points (time, differential volts) of the slicer ramp: REFERENCE, then a triangle."""
+    half = RAMP_APEX - RAMP_START
+    return [
+        (0.0, reference), (RAMP_START - 0.3e-9, reference), (RAMP_START, -span),
+        (RAMP_APEX, span), (RAMP_APEX + half, -span),
+    ]
+
+
+def slicer_deck(env, reference):
+    """The slicers alone, clocked as in the lane, on a ramp through the amplifier's output resistance.
+
+    The ramp sits at the common mode of the amplifier's output in the reference state.
+    """
+    vdd = env["vdd"]
+    inp, inn = reference["v(inp)"], reference["v(inn)"]
+    common = 0.5 * (inp + inn)
+    points = ramp_points(inp - inn, RAMP_SPAN)
+    positive = " ".join(f"{t:.4e} {common + v / 2:.7f}" for t, v in points)
+    negative = " ".join(f"{t:.4e} {common - v / 2:.7f}" for t, v in points)
+    lines = [
+        "* offset bench: slicer thresholds",
+        include(env["header"]),
+        include(env["netlist"]),
+        "",
+        *slicer_lines(vdd),
+        *clock_lines(vdd),
+        "",
+        f"vdd vdd 0 {vdd}",
+        f"vrp srp 0 pwl({positive})",
+        f"vrn srn 0 pwl({negative})",
+        f"rrp srp inp {LA_OUTPUT_OHMS}",
+        f"rrn srn inn {LA_OUTPUT_OHMS}",
+        f"cwp inp 0 {LA_OUTPUT_CAP:.1e}",
+        f"cwn inn 0 {LA_OUTPUT_CAP:.1e}",
+        "",
+        ".control",
+        f"tran 2p {RAMP_STOP + CLOCK_PERIOD:.4e} 0 {MAX_STEP:.0e}",
+        "wrdata slicers.dat v(srp)-v(srn) " + " ".join(f"v({s})" for s in SLICERS)
+        + " " + " ".join(f"v({CLOCK_PIN[s]})" for s in SLICERS),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+SLICER_NAMES = ["ramp"] + list(SLICERS) + [f"clock_{s}" for s in SLICERS]
+
+
+# Log reading
+
+def reference_state(log):
+    """{vector: value} printed at the reference state; each must be printed exactly once."""
+    wanted = ["v(inp)", "v(inn)"] + [f"@n.{path}.{DEVICE['nmos']}[delvto]" for path in FINGERPRINT]
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0] in wanted:
+            if words[0] in found:
+                raise SimulationError(f"{words[0]} was printed twice")
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError as err:
+                raise SimulationError(f"garbled reference line: {line.strip()}") from err
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise SimulationError("the reference state lacks " + ", ".join(missing))
+    return found
+
+
+def headroom_points(log):
+    """{os code: (vds, vdss) by tail} from the echo lines of the sweep run."""
+    points = {code: ({}, {}) for code in HEADROOM_OS_CODES}
+    for line in log.splitlines():
+        if not line.startswith("headroom "):
+            continue
+        words = line.split()
+        if len(words) != 5:
+            raise SimulationError(f"garbled headroom line: {line.strip()}")
+        try:
+            code = int(words[1])
+            points[code][0][words[2]] = float(words[3])
+            points[code][1][words[2]] = float(words[4])
+        except (KeyError, ValueError) as err:
+            raise SimulationError(f"garbled headroom line: {line.strip()}") from err
+    return points
+
+
+def pin_sweep(path):
+    """(injected current, pin voltage, amplifier output) of a DC pin sweep."""
+    data = read_wrdata(path, ["pins", "la"])
+    return data["x"], data["pins"], data["la"]
+
+
+# Runs
+
+def slicer_samples(wave, vdd, slicer, start, stop):
+    """(ramp levels, decisions) of SLICER's evaluations that start in [START, STOP).
+
+    Each decision is read late in its period, while the output latch holds it.
+    """
+    edges = measure.rising_edges(wave["x"], wave[f"clock_{slicer}"], vdd / 2)
+    edges = edges[(edges >= start) & (edges < stop)]
+    if edges.size == 0:
+        raise SimulationError(f"{slicer}: no clock edge between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    levels = sample(wave["x"], wave["ramp"], edges + APERTURE)
+    decisions = measure.sample_bits(wave["x"], wave[slicer], edges + 0.9 * CLOCK_PERIOD, vdd / 2)
+    return levels, decisions
+
+
+def data_instants():
+    """Sampling instants of dat0 in the leakage window; dat1 samples half a period later."""
+    start, stop = leak_timing()
+    first = CLOCK_PHASE["dat0"] + APERTURE
+    count = int((stop - start) / CLOCK_PERIOD)
+    n0 = int(np.ceil((start - first) / CLOCK_PERIOD))
+    return first + CLOCK_PERIOD * (n0 + np.arange(count))
+
+
+def run_icarus(folder, table):
+    """Run offset_cal on the word table in Icarus; returns the harness's figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    words = folder / "words.hex"
+    with words.open("w") as handle:
+        for row in table:
+            handle.write(" ".join(f"{w:04x}" for w in row) + "\n")
+    binary = folder / "offset_cal.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary), f"-Ptb.WORDS={len(table[0])}",
+               "-y", str(RTL.parent), "-Y", ".sv", str(HARNESS), str(RTL)]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    result = subprocess.run(["vvp", "-n", str(binary), f"+words={words}"], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / "vvp.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"vvp exited {result.returncode}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return harness_figures(result.stdout)
+
+
+HARNESS_KEYS = ("os", "fail_saturated", "fail_signal", "reached_low", "reached_high", "cycles")
+
+
+def harness_figures(text):
+    """The figures offset_cal's harness printed; a timeout, an error or a missing figure raises."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("offset_cal error") or line.startswith("offset_cal timeout"):
+            raise SimulationError(line.strip())
+        match = re.fullmatch(r"offset_cal (\w+) = (\d+)", line.strip())
+        if match and match.group(1) in HARNESS_KEYS:
+            if match.group(1) in found:
+                raise SimulationError(f"the harness printed {match.group(1)} twice")
+            found[match.group(1)] = int(match.group(2))
+    missing = [key for key in HARNESS_KEYS if key not in found]
+    if missing:
+        raise SimulationError("the harness did not print " + ", ".join(missing))
+    return found
+
+
+def same_sample(reference, other, what):
+    """Every fingerprint device must have drawn the same threshold shift, and the state must repeat."""
+    for name, value in reference.items():
+        if name.startswith("@n.") and other[name] != value:
+            raise SimulationError(f"{what} does not hold the sample's mismatch ({name} {other[name]} against {value})")
+        if name.startswith("v(") and abs(other[name] - value) > 1e-6:
+            raise SimulationError(f"{what} starts from another operating point ({name} {other[name]} against {value})")
+
+
+def pin_thresholds(pins, la, thresholds):
+    """Pin voltage at which each slicer's threshold is reached on a DC pin sweep."""
+    return {name: level_crossing(pins, la, level) for name, level in thresholds.items()}
+
+
+def main():
+    started = time.process_time()
+    env = bench_env()
+    vdd = env["vdd"]
+    netlist = env["netlist"]
+    tails_in_netlist(pathlib.Path(netlist).read_text() if "\n" not in netlist.strip() else netlist)
+    folder = env["dir"]
+
+    # DC sweeps, and tail headroom in the nominal run
+    # Headroom needs no mismatch, so sample runs leave it out to keep within their CPU time.
+    nominal = not env["seed"]
+    log = run(sweep_deck(env, headroom=nominal), folder / "sweeps", "sweeps")
+    reference = reference_state(log)
+    la_by_code = read_wrdata(folder / "sweeps" / "codes.dat", ["la"])["la"]
+    if la_by_code.size != 2 ** codes.OS_BITS:
+        raise SimulationError(f"the code sweep gave {la_by_code.size} points")
+    _, pins_mid, la_mid = pin_sweep(folder / "sweeps" / "pins_mid.dat")
+    if nominal:
+        points = headroom_points(log)
+        margins = {}
+        for code in HEADROOM_OS_CODES:
+            for name, margin in tail_margins(*points[code], tail_names()).items():
+                margins[f"{name} at os {code}"] = margin
+        worst_tail, worst_margin = lowest(margins)
+
+    # leakage at the code nearest the crossing
+    near_code = int(np.argmin(np.abs(la_by_code)))
+    log = run(leak_deck(env, near_code), folder / "leak", "leak")
+    same_sample(reference, reference_state(log), "the leakage run")
+    leak = read_wrdata(folder / "leak" / "leak.dat", ["la", "pins"])
+
+    # slicer thresholds
+    run(slicer_deck(env, reference), folder / "slicers", "slicers")
+    wave = read_wrdata(folder / "slicers" / "slicers.dat", SLICER_NAMES)
+    thresholds, overlaps = {}, {}
+    for slicer in SLICERS:
+        levels, decisions = slicer_samples(wave, vdd, slicer, RAMP_START, RAMP_STOP)
+        thresholds[slicer], overlaps[slicer] = slicer_threshold(levels, decisions)
+
+    # ones at every code, and the search
+    instants = data_instants()
+    leakage = [sample(leak["x"], leak["la"], instants) - la_by_code[near_code],
+               sample(leak["x"], leak["la"], instants + CLOCK_PERIOD / 2) - la_by_code[near_code]]
+    table = decision_words(la_by_code, leakage, [thresholds[s] for s in DATA_SLICERS])
+    search = run_icarus(folder / "icarus", table)
+    trimmed = search["os"]
+
+    # pin thresholds at code 32 and at the trimmed code
+    log = run(trimmed_deck(env, trimmed), folder / "trimmed", "trimmed")
+    same_sample(reference, reference_state(log), "the trimmed-code run")
+    _, pins_trim, la_trim = pin_sweep(folder / "trimmed" / "pins_trim.dat")
+    untrimmed = pin_thresholds(pins_mid, la_mid, thresholds)
+    after = pin_thresholds(pins_trim, la_trim, thresholds)
+
+    # leakage referred to the pins by the amplifier's gain at the crossing
+    window = (leak["x"] >= leak_timing()[0]) & (leak["x"] <= leak_timing()[1])
+    swing = leak["la"][window] - la_by_code[near_code]
+    k = int(np.argmin(np.abs(la_mid)))
+    gain = (la_mid[k + 1] - la_mid[k - 1]) / (pins_mid[k + 1] - pins_mid[k - 1])
+    if gain <= 0:
+        raise SimulationError("the pin sweep at code 32 does not rise through zero")
+
+    # figures: an offset is minus the pin voltage that balances the slicer, positive reading high
+    worst_after, residual = worst_magnitude({s: -v for s, v in after.items()})
+    worst_before, before = worst_magnitude({s: -v for s, v in untrimmed.items()})
+    print(f"# CTLE code {CTLE_CODE}, fb code {FB_CODE}, seed {env['seed'] or 'none'}")
+    for slicer in SLICERS:
+        print(f"# {slicer}: threshold {thresholds[slicer] * 1e3:+.2f} mV at the amplifier output "
+              f"(ramp overlap {overlaps[slicer] * 1e3:.2f} mV), offset at the pins "
+              f"{-untrimmed[slicer] * 1e3:+.3f} mV at code {MID_CODE}, {-after[slicer] * 1e3:+.3f} mV at code {trimmed}")
+    fractions = [0.5 * sum(ones_fraction(la_by_code[k] + part, thresholds[s])
+                           for part, s in zip(leakage, DATA_SLICERS)) for k in range(la_by_code.size)]
+    print("# ones fraction by code: " + " ".join(f"{f:.2f}" for f in fractions))
+    print(f"# search: code {trimmed} after {search['cycles']} cycles, reached below 10 % "
+          f"{search['reached_low']}, above 90 % {search['reached_high']}")
+    print(f"# leakage: peak {np.max(np.abs(swing)) * 1e3:.2f} mV at the amplifier output over "
+          f"{LEAK_BITS} bits, gain {gain:.1f} from the pins")
+    if nominal:
+        print(f"# worst tail: {worst_tail} at CTLE code {HEADROOM_CTLE_CODE}")
+    print(f"residual_mv = {abs(residual) * 1e3:.3f}")
+    print(f"untrimmed_mv = {abs(before) * 1e3:.3f}")
+    print(f"trimmed_code = {trimmed}")
+    print(f"leakage_uv = {np.max(np.abs(swing)) / gain * 1e6:.3f}")
+    for slicer in SLICERS:
+        print(f"{slicer}_mv = {-after[slicer] * 1e3:.3f}")
+        print(f"{slicer}_untrimmed_mv = {-untrimmed[slicer] * 1e3:.3f}")
+    if nominal:
+        print(f"tail_margin_mv = {worst_margin * 1e3:.1f}")
+    print(f"cpu_s = {time.process_time() - started + children_cpu():.1f}")
+
+    if search["fail_saturated"] or search["fail_signal"]:
+        raise SimulationError(f"offset_cal reports saturated {search['fail_saturated']}, "
+                              f"signal {search['fail_signal']}")
+    return 0
+
+
+def children_cpu():
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError) as err:
+        print(f"offset bench failed: {err}", file=sys.stderr)
+        sys.exit(1)
