@@ -45,43 +45,62 @@ module cdr #(
     endfunction
 
     // Alexander votes
-    logic        last_data;
-    logic        last_edge;
-    logic [16:0] bits;
-    logic [15:0] samples;
-    logic [4:0]  early;
-    logic [4:0]  late;
+    logic              last_data;
+    logic              last_edge;
+    logic [16:0]       bits;
+    logic [15:0]       samples;
+    logic [4:0]        transitions_now;
+    logic [4:0]        transitions_last;
+    logic [4:0]        early;
+    logic [4:0]        late;
+    logic [15:0]       moved;
+    logic [15:0]       early_bits;
     logic signed [1:0] vote_now;
 
-    assign bits    = {data, last_data};
-    assign samples = {edges[14:0], last_edge};
+    assign bits       = {data, last_data};
+    assign samples    = {edges[14:0], last_edge};
+    assign moved      = bits[16:1] ^ bits[15:0];
+    assign early_bits = moved & ~(samples ^ bits[15:0]);
+
+    ones_count u_moved (.bits(moved), .count(transitions_now));
+    ones_count u_early (.bits(early_bits), .count(early));
+    ones_count u_late (.bits(moved & ~early_bits), .count(late));
 
     always_comb begin
-        early = '0;
-        late  = '0;
-        for (int j = 0; j < 16; j++) begin
-            if (bits[j] != bits[j+1]) begin
-                if (samples[j] == bits[j]) early = early + 1'b1;
-                else late = late + 1'b1;
-            end
-        end
-        if (!enable) vote_now = 2'sd0;
+        if (!enable || early == late) vote_now = 2'sd0;
         else if (early > late) vote_now = 2'sd1;
-        else if (early < late) vote_now = -2'sd1;
-        else vote_now = 2'sd0;
+        else vote_now = -2'sd1;
     end
 
     // Loop filter
+    // We form the three possible phases and their decodes while the votes are still being
+    // counted and let the vote pick one at the end, which keeps the vote tree and the phase
+    // adder side by side instead of in series within the single clk_125 stage.
     logic signed [3:0]  target;
     logic signed [3:0]  offset_next;
-    logic signed [20:0] freq_sum;
-    logic signed [19:0] freq_next;
-    logic signed [15:0] step;
+    logic [14:0]        drift;
+    logic [14:0]        hold;
+    logic [14:0]        raised;
+    logic [14:0]        lowered;
+    logic [29:0]        hold_decode;
+    logic [29:0]        raised_decode;
+    logic [29:0]        lowered_decode;
     logic [14:0]        phase_next;
-    logic [14:0]        rounded;
-    logic [4:0]         code_next;
-    logic [4:0]         data_code_next;
-    logic [4:0]         edge_code_next;
+    logic [29:0]        decode_next;
+    logic signed [20:0] freq_up;
+    logic signed [20:0] freq_down;
+    logic signed [19:0] freq_next;
+
+    // {data code, edge code, data controls, edge controls} of a candidate phase
+    function automatic logic [29:0] decode_phase(input logic [14:0] candidate, input logic signed [3:0] shift);
+        logic [4:0] code;
+        logic [4:0] data_code_of;
+        logic [4:0] edge_code_of;
+        code = candidate[14:10] + {4'd0, candidate[9]};
+        data_code_of = code + {shift[3], shift};
+        edge_code_of = code + 5'd8;
+        decode_phase = {data_code_of, edge_code_of, pi_decode(data_code_of), pi_decode(edge_code_of)};
+    endfunction
 
     always_comb begin
         if (offset > 8'sd7) target = 4'sd7;
@@ -92,24 +111,27 @@ module cdr #(
         else if (applied_offset > target) offset_next = applied_offset - 4'sd1;
         else offset_next = applied_offset;
 
-        freq_sum = 21'(freq);
-        if (applied_offset == 4'sd0) begin
-            if (vote_now == 2'sd1) freq_sum = freq_sum + 21'($signed({1'b0, ki}));
-            else if (vote_now == -2'sd1) freq_sum = freq_sum - 21'($signed({1'b0, ki}));
-        end
-        if (freq_sum > 21'(FREQ_MAX)) freq_next = FREQ_MAX;
-        else if (freq_sum < 21'(FREQ_MIN)) freq_next = FREQ_MIN;
-        else freq_next = freq_sum[19:0];
+        drift   = {freq[19], freq[19:6]};
+        hold    = phase + drift;
+        raised  = hold + {3'd0, kp, 2'b00};
+        lowered = hold - {3'd0, kp, 2'b00};
+        hold_decode    = decode_phase(hold, offset_next);
+        raised_decode  = decode_phase(raised, offset_next);
+        lowered_decode = decode_phase(lowered, offset_next);
 
-        step = {{2{freq[19]}}, freq[19:6]};
-        if (vote_now == 2'sd1) step = step + 16'({kp, 2'b00});
-        else if (vote_now == -2'sd1) step = step - 16'({kp, 2'b00});
+        case (vote_now)
+            2'sd1:   begin phase_next = raised;  decode_next = raised_decode;  end
+            -2'sd1:  begin phase_next = lowered; decode_next = lowered_decode; end
+            default: begin phase_next = hold;    decode_next = hold_decode;    end
+        endcase
 
-        phase_next     = phase + step[14:0];
-        rounded        = phase_next + 15'd512;
-        code_next      = rounded[14:10];
-        data_code_next = code_next + {offset_next[3], offset_next};
-        edge_code_next = code_next + 5'd8;
+        freq_up   = 21'(freq) + 21'($signed({1'b0, ki}));
+        freq_down = 21'(freq) - 21'($signed({1'b0, ki}));
+        freq_next = freq;
+        if (applied_offset == 4'sd0 && vote_now == 2'sd1)
+            freq_next = (freq_up > 21'(FREQ_MAX)) ? FREQ_MAX : freq_up[19:0];
+        else if (applied_offset == 4'sd0 && vote_now == -2'sd1)
+            freq_next = (freq_down < 21'(FREQ_MIN)) ? FREQ_MIN : freq_down[19:0];
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -124,21 +146,22 @@ module cdr #(
             {sgnid, sgnqd, td} <= pi_decode(5'd0);
             {sgnie, sgnqe, te} <= pi_decode(5'd8);
             vote           <= '0;
+            transitions_last <= '0;
         end else begin
             last_data      <= data[15];
             last_edge      <= edges[15];
             phase          <= phase_next;
             freq           <= freq_next;
             applied_offset <= offset_next;
-            data_code      <= data_code_next;
-            edge_code      <= edge_code_next;
-            {sgnid, sgnqd, td} <= pi_decode(data_code_next);
-            {sgnie, sgnqe, te} <= pi_decode(edge_code_next);
+            {data_code, edge_code, sgnid, sgnqd, td, sgnie, sgnqe, te} <= decode_next;
             vote           <= vote_now;
+            transitions_last <= enable ? transitions_now : 5'd0;
         end
     end
 
     // Lock detector
+    // It works on the registered vote and transition count, one update late, to stay off the
+    // vote-to-phase path.
     logic [WINDOW_BITS-1:0]   window_count;
     logic [WINDOW_BITS+4:0]   transitions;
     logic signed [WINDOW_BITS+1:0] net;
@@ -149,8 +172,8 @@ module cdr #(
     logic                     active;
 
     always_comb begin
-        transitions_next = transitions + (WINDOW_BITS+5)'(early) + (WINDOW_BITS+5)'(late);
-        net_next = net + vote_now;
+        transitions_next = transitions + (WINDOW_BITS+5)'(transitions_last);
+        net_next = net + vote;
         balanced = (net_next <= (WINDOW_BITS+2)'(LOCK_WINDOW * 3 / 8))
                 && (net_next >= -(WINDOW_BITS+2)'(LOCK_WINDOW * 3 / 8));
         active = transitions_next >= (WINDOW_BITS+5)'(2 * LOCK_WINDOW);

@@ -39,11 +39,9 @@ module offset_cal #(
     logic [4:0]              ones_now;
     logic [COUNT_BITS-1:0]   ones_next;
 
-    always_comb begin
-        ones_now = '0;
-        for (int j = 0; j < 16; j++) ones_now = ones_now + 5'(data[j]);
-        ones_next = ones + COUNT_BITS'(ones_now);
-    end
+    ones_count u_ones (.bits(data), .count(ones_now));
+
+    assign ones_next = ones + COUNT_BITS'(ones_now);
 
     assign busy = (state != IDLE);
 

@@ -51,6 +51,7 @@ module prbs #(
     logic [14:0] history;
     logic [30:0] received;
     logic [15:0] wrong;
+    logic [4:0]  wrong_count;
     logic [15:0] changes;
     logic        long_run;
     logic [4:0]  transitions;
@@ -58,8 +59,6 @@ module prbs #(
     always_comb begin
         received = {data ^ {16{invert}}, history};
         long_run = 1'b0;
-        mismatches = '0;
-        transitions = '0;
         for (int j = 0; j < 16; j++) begin
             if (long_pattern) begin
                 wrong[j] = received[15+j] ^ received[j] ^ received[j+1];
@@ -69,10 +68,11 @@ module prbs #(
                 if (received[8+j +: 8] == '0 || received[8+j +: 8] == '1) long_run = 1'b1;
             end
             changes[j] = received[15+j] ^ received[14+j];
-            mismatches = mismatches + 5'(wrong[j]);
-            transitions = transitions + 5'(changes[j]);
         end
     end
+
+    ones_count u_wrong (.bits(wrong), .count(wrong_count));
+    ones_count u_changes (.bits(changes), .count(transitions));
 
     logic [$clog2(SYNC_UPDATES+1)-1:0] good_updates;
     logic [WINDOW_BITS-1:0] window_count;
@@ -83,7 +83,7 @@ module prbs #(
     logic [16:0]            errors_next;
 
     assign transitions_next = window_transitions + COUNT_BITS'(transitions);
-    assign mismatches_next  = window_mismatches + COUNT_BITS'(mismatches);
+    assign mismatches_next  = window_mismatches + COUNT_BITS'(wrong_count);
     assign errors_next      = {1'b0, errors} + 17'(mismatches);
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -95,14 +95,16 @@ module prbs #(
             window_transitions <= '0;
             window_mismatches  <= '0;
             errors             <= '0;
+            mismatches         <= '0;
         end else begin
-            history <= received[30:16];
+            history    <= received[30:16];
+            mismatches <= wrong_count;
 
             if (!in_sync) begin
                 window_count       <= '0;
                 window_transitions <= '0;
                 window_mismatches  <= '0;
-                if (mismatches != '0 || long_run) begin
+                if (wrong_count != '0 || long_run) begin
                     good_updates <= '0;
                 end else if (good_updates == ($clog2(SYNC_UPDATES+1))'(SYNC_UPDATES - 1)) begin
                     good_updates <= '0;

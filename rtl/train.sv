@@ -51,6 +51,7 @@ module train #(
     logic [TIMER_BITS-1:0]   timer;
     logic [12:0]             count;
     logic [12:0]             plus_errors;
+    logic [4:0]              tied_now;
     logic [4:0]              tied_count;
     logic [4:0]              middle;
     logic [4:0]              seen;
@@ -60,10 +61,10 @@ module train #(
     always_comb begin
         count_next = count + (in_sync ? 13'(mismatches) : 13'd16);
         total      = plus_errors + count;
-        tied_count = '0;
-        for (int p = 0; p < PAIRS; p++) tied_count = tied_count + 5'(tied[p]);
         middle = (tied_count - 5'd1) >> 1;
     end
+
+    ones_count #(.WIDTH(PAIRS)) u_tied (.bits(tied), .count(tied_now));
 
     assign busy = (state != IDLE);
 
@@ -82,6 +83,7 @@ module train #(
             count         <= '0;
             plus_errors   <= '0;
             seen          <= '0;
+            tied_count    <= '0;
             ctle          <= 3'd3;
             fb            <= 2'd1;
             offset        <= '0;
@@ -97,6 +99,9 @@ module train #(
         end else begin
             done         <= 1'b0;
             result_valid <= 1'b0;
+
+            // the tied set changes only in EVALUATE, two cycles before PASS_END reads its size
+            tied_count <= tied_now;
 
             case (state)
                 IDLE: if (start) begin
