@@ -23,8 +23,8 @@ Modules
      - Function
    * - gearbox
      - Divides clk_word by two into clk_125 and pairs two words into ``data[15:0]`` and
-       ``edges[15:0]``, the earlier word in bits 0 to 7. The pair is loaded on the clk_word edge where
-       clk_125 falls, half a clk_125 period before the data path samples it.
+       ``edges[15:0]``, the earlier word in bits 0 to 7. The pair is formed on the clk_word edge where
+       clk_125 falls and registered on clk_125, so the data path after it has a whole period.
    * - cdr
      - Alexander votes over 16 bits, second-order bang-bang filter, phase offset ramp, lock
        detector and the interpolator decode, all in one registered clk_125 stage.
@@ -93,16 +93,19 @@ The frequency register is signed 20 bits in units of 2^-16 code per update. Ever
 ``vote * (kp << 2) + (freq >>> 6)`` to the phase, using the frequency before this update's vote,
 and then ``vote * ki`` to the frequency, which saturates at its range. The data code is
 ``((phase + 512) >> 10) + applied offset`` and the edge code is the rounded phase + 8, both modulo
-32. The votes, both sums and the decode are one register stage after the gearbox, so a change of
-dout reaches the interpolator pins within 3 clk_125 cycles. The logic bench's loop_latency case
-measures 2 cycles on the RTL.
+32. The votes, both sums and the decode are one register stage after the gearbox register, so a
+change of dout reaches the interpolator pins in 2 or 3 clk_125 cycles, depending on which word of
+the pair it falls in. To fit that stage into 8 ns at the slow corner, we count early and late votes
+with adder trees and form the three possible phases (vote +1, 0 and -1) with their decodes beside
+the vote, which then only selects one of them.
 
 The phase offset register is saturated to -8 .. +7 codes. The applied offset then moves one code an
 update toward it, also on the way back to zero, and while it is not zero the frequency register is
 held. The offset moves the data clock only, so the edge samples keep the loop centred during
 training.
 
-The lock detector counts transitions and the net vote over windows of 64 updates. A window is good
+The lock detector counts transitions and the net vote over windows of 64 updates, from the
+registered vote one update late. A window is good
 when it holds at least 128 transitions and the net vote lies within ±24, and two good windows in a
 row set ``locked``. A window with fewer transitions sets ``no_signal``.
 
@@ -114,7 +117,8 @@ it, after the polarity bit has been applied. It enters sync after 4 updates with
 a long run. It leaves sync on a run of more equal bits than the pattern holds (8 for PRBS7, 16 for
 PRBS15), and on a window of 16 updates with fewer than 64 transitions or more than 64 mismatches.
 An all-zeros input satisfies the recursion, which is why the run and transition rules are there.
-The error counter adds mismatches only while in sync and saturates at 65535.
+The error counter adds the mismatches of each update one update later, only while in sync, and
+saturates at 65535.
 
 Offset calibration
 ------------------
