@@ -49,6 +49,13 @@ crossed:
 	done; \
 	exit $$status
 
+# model parameter sets for the tests, from the model bench at each corner, two corners at a time
+cases:
+	signoff sim signoff/wolim.toml model --corner tt,ss_hot,ff_cold -j 2 --out build/cases
+	for corner in tt ss_hot ff_cold; do \
+		cp build/cases/spec/model/$$corner/params.json tests/cases/params_$$corner.json || exit 1; \
+	done
+
 signoff:
 	signoff run signoff/wolim.toml
 

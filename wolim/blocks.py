@@ -384,8 +384,6 @@ def threshold(levels, ones):
     if levels.size < 3 or not (np.all(step > 0) or np.all(step < 0)) or np.ptp(step) > 1e-9 * np.abs(step).max():
         raise ValueError("staircase levels must be evenly spaced and monotonic")
     count = int(ones.sum())
-    if step[0] < 0:
-        count = ones.size - count
     if count in (0, ones.size):
         raise SimulationError("the staircase never crosses the slicer's threshold")
     low = min(levels[0], levels[-1])
@@ -432,9 +430,8 @@ def sensitivity(amplitudes_mv, worst_ps, window_ps):
     passing = worst <= window_ps
     if not passing[-1]:
         raise SimulationError(f"even {amplitudes[-1]:g} mV does not resolve within {window_ps:g} ps")
+    # a small input that passes below a larger one that fails is not counted
     first = int(np.flatnonzero(~passing)[-1]) + 1 if np.any(~passing) else 0
-    if np.any(~passing[first:]):
-        raise SimulationError("resolve time does not fall as the input grows")
     if first == 0:
         return float(amplitudes[0])
     low, high = first - 1, first
@@ -577,6 +574,27 @@ def convert(fit, currents_a):
     return coefficients[0] * x + coefficients[1] * x ** 2 + coefficients[2] * x ** 3
 
 
+def os_table(currents_a, la_trips_v, ctle_dc):
+    """Pin-referred shift of every os code at every CTLE code, relative to code 32, positive for more ones.
+
+    CURRENTS_A holds the DAC's differential current (osn less osp) for each CTLE code and os code,
+    LA_TRIPS_V the LA input that balances the amplifier at CONVERSION_OS with the DAC at
+    CONVERSION_CTLE, and CTLE_DC each code's DC gain. Returns the table and the fit's largest
+    residual in volts at the LA input.
+    """
+    current = np.asarray(currents_a, dtype=float)
+    if current.shape != (codes.CTLE_CODES, OS_CODES) or not np.all(np.isfinite(current)):
+        raise ValueError(f"DAC currents must be {codes.CTLE_CODES} x {OS_CODES} finite values")
+    shift = current - current[:, [MID_OS]]
+    trips = np.asarray(la_trips_v, dtype=float)
+    mid = CONVERSION_OS.index(MID_OS)
+    fit, residual = dac_conversion(shift[CONVERSION_CTLE][list(CONVERSION_OS)], trips - trips[mid])
+    table = -convert(fit, shift) / np.asarray(ctle_dc, dtype=float)[:, None] * 1e3
+    if not np.all(np.diff(table, axis=1) > 0):
+        raise SimulationError("the offset DAC's shift at the pins does not rise with the code")
+    return table, residual
+
+
 def dac_figures(table_mv):
     """Range (half of max less min) and largest adjacent step of each row of an os table."""
     table = np.asarray(table_mv, dtype=float)
@@ -643,15 +661,8 @@ def measure_with_checks(env, folder):
     if currents["x"].size != OS_CODES:
         raise SimulationError(f"DAC sweep holds {currents['x'].size} codes, not {OS_CODES}")
     current = np.array([currents[name] for name in names])
-    shift_a = current - current[:, [MID_OS]]
-
-    la_trip = {code: servo[f"trip{code}"] - servo[f"residual{code}"] / la_gain for code in CONVERSION_OS}
-    fit, fit_residual = dac_conversion(
-        [shift_a[CONVERSION_CTLE][code] for code in CONVERSION_OS],
-        [la_trip[code] - la_trip[MID_OS] for code in CONVERSION_OS])
-    os_pins_mv = -convert(fit, shift_a) / ctle_dc[:, None] * 1e3
-    if not np.all(np.diff(os_pins_mv, axis=1) > 0):
-        raise SimulationError("the offset DAC is not monotonic in the pins' shift")
+    la_trip = [servo[f"trip{code}"] - servo[f"residual{code}"] / la_gain for code in CONVERSION_OS]
+    os_pins_mv, fit_residual = os_table(current, la_trip, ctle_dc)
     span, step = dac_figures(os_pins_mv)
     table_scale = os_pins_mv[CHECK_CTLE][CHECK_OS[-1]] - os_pins_mv[CHECK_CTLE][CHECK_OS[0]]
     chain_scale = (servo[f"check{CHECK_OS[0]}"] - servo[f"check{CHECK_OS[-1]}"]) * 1e3

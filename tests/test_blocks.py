@@ -1,0 +1,236 @@
+import numpy as np
+import pytest
+
+from wolim import blocks
+from wolim.codes import CTLE_CODES
+from wolim.ngspice import SimulationError
+
+OS = np.arange(blocks.OS_CODES)
+
+
+# Offset DAC table
+
+def test_range_is_half_the_span_and_step_the_largest():
+    table = np.array([(OS - 32) * step for step in (1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0)])
+    span, step = blocks.dac_figures(table)
+    assert span == pytest.approx(31.5 * np.array([1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0]))
+    assert step == pytest.approx([1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0])
+
+
+@pytest.mark.parametrize("where", [1, 62])
+def test_largest_step_found_at_either_end(where):
+    row = np.cumsum(np.r_[0.0, np.full(63, 1.0)])
+    row[where:] += 2.0
+    span, step = blocks.dac_figures(np.tile(row, (CTLE_CODES, 1)))
+    assert step == pytest.approx(np.full(CTLE_CODES, 3.0))
+    assert span == pytest.approx(np.full(CTLE_CODES, 32.5))
+
+
+def test_table_of_wrong_width_or_nan_fails():
+    with pytest.raises(ValueError):
+        blocks.dac_figures(np.zeros((CTLE_CODES, 63)))
+    table = np.tile(OS * 1.0, (CTLE_CODES, 1))
+    table[3, 5] = np.nan
+    with pytest.raises(ValueError):
+        blocks.dac_figures(table)
+
+
+def linear_case(ohms=100.0, gains=(1.0, 0.9, 0.8, 0.7, 0.6, 0.5, 0.4)):
+    # 1 uA a code into the first stage, balanced at the LA input by -ohms * current
+    currents = np.tile((OS - 32) * 1e-6, (CTLE_CODES, 1)) + 3e-4
+    trips = [-ohms * (code - 32) * 1e-6 + 0.002 for code in blocks.CONVERSION_OS]
+    return currents, trips, np.array(gains)
+
+
+def test_os_table_sign_scale_and_reference():
+    currents, trips, gains = linear_case()
+    table, residual = blocks.os_table(currents, trips, gains)
+    assert residual < 1e-12
+    assert table[:, blocks.MID_OS] == pytest.approx(np.zeros(CTLE_CODES), abs=1e-12)
+    # a higher code gives more ones, 0.1 mV a code at the LA input, divided by the CTLE's gain
+    assert table[0, 63] == pytest.approx(3.1, rel=1e-6)
+    assert table[6, 0] == pytest.approx(-3.2 / 0.4, rel=1e-6)
+
+
+def test_os_table_fits_a_compressing_stage():
+    currents, _, gains = linear_case()
+    x = np.array([(code - 32) * 1e-6 for code in blocks.CONVERSION_OS])
+    trips = -100.0 * x - 2e7 * x ** 3
+    table, residual = blocks.os_table(currents, trips, gains)
+    assert residual < 1e-9
+    shift = -22e-6
+    assert table[0, 10] == pytest.approx(-(-100.0 * shift - 2e7 * shift ** 3) * 1e3, rel=1e-6)
+
+
+def test_os_table_that_falls_with_the_code_fails():
+    currents, trips, gains = linear_case(ohms=-100.0)
+    with pytest.raises(SimulationError):
+        blocks.os_table(currents, trips, gains)
+
+
+# Limiting curve
+
+@pytest.mark.parametrize("offset", [0.012, -0.012])
+def test_limiting_curve_offset_removed_along_the_input(offset):
+    vin = np.arange(-0.34, 0.3425, 0.005)
+    vout = 0.4 * np.tanh((vin - offset) / 0.02)
+    curve, crossing = blocks.centred_curve(vin, vout, blocks.LA_DC_VIN_V)
+    assert crossing == pytest.approx(offset, abs=2e-4)
+    assert curve == pytest.approx(0.4 * np.tanh(blocks.LA_DC_VIN_V / 0.02), abs=0.02)
+    assert curve[0] == pytest.approx(-0.4, abs=1e-3) and curve[-1] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_limiting_curve_that_does_not_rise_once_fails():
+    vin = np.linspace(-0.34, 0.34, 137)
+    for vout in (-np.tanh(vin / 0.02), np.tanh(vin / 0.02) + 2.0, np.sin(vin * 40.0)):
+        with pytest.raises(ValueError):
+            blocks.centred_curve(vin, vout, blocks.LA_DC_VIN_V)
+
+
+def test_limiting_curve_offset_too_large_for_the_sweep_fails():
+    vin = np.linspace(-0.34, 0.34, 137)
+    with pytest.raises(ValueError):
+        blocks.centred_curve(vin, np.tanh((vin - 0.06) / 0.02), blocks.LA_DC_VIN_V)
+
+
+# Slicer
+
+def test_threshold_from_either_staircase():
+    rising = np.linspace(-3.0, 3.0, 13)
+    ones = (rising > 0.7).astype(int)
+    assert blocks.threshold(rising, ones) == pytest.approx(0.75)
+    falling = rising[::-1]
+    assert blocks.threshold(falling, (falling > 0.7).astype(int)) == pytest.approx(0.75)
+    below = (rising > -0.7).astype(int)
+    assert blocks.threshold(rising, below) == pytest.approx(-0.75)
+
+
+def test_threshold_of_an_alternating_region_is_its_centre():
+    rising = np.linspace(-3.0, 3.0, 13)
+    ones = np.array([0, 0, 0, 0, 1, 0, 1, 0, 1, 1, 1, 1, 1])
+    assert blocks.threshold(rising, ones) == pytest.approx(-0.25)
+
+
+def test_threshold_never_crossed_fails():
+    rising = np.linspace(-3.0, 3.0, 13)
+    with pytest.raises(SimulationError):
+        blocks.threshold(rising, np.ones(13, dtype=int))
+    with pytest.raises(ValueError):
+        blocks.threshold(rising[[0, 1, 3, 4]], np.array([0, 0, 1, 1]))
+
+
+def test_flip_time_counts_the_early_ones():
+    steps = -12.0 + 8.0 * np.arange(13)
+    assert blocks.flip_time(steps, (steps < 30.0).astype(int)) == pytest.approx(32.0)
+    assert blocks.flip_time(steps, (steps < 10.0).astype(int)) == pytest.approx(8.0)
+    with pytest.raises(SimulationError):
+        blocks.flip_time(steps, np.zeros(13, dtype=int))
+
+
+def test_aperture_and_delay_from_flips():
+    # early, centre and late flips 20 ps apart about a sampling instant 40 ps after the clock source
+    steps = -12.0 + 8.0 * np.arange(13)
+    early = blocks.flip_time(steps, (steps < 22.0).astype(int))
+    late = blocks.flip_time(steps, (steps < 54.0).astype(int))
+    assert late - early == pytest.approx(32.0)
+
+
+def test_decisions_read_sn_above_sp_as_one():
+    t = np.linspace(0, 2e-9, 2001)
+    split = np.where(t < 1e-9, 0.5, -0.5)
+    edges = np.array([0.1e-9, 1.1e-9])
+    assert list(blocks.decisions(t, split, edges)) == [1, 0]
+
+
+def test_resolve_time_interpolated_and_wrong_sign_never_resolves():
+    t = np.linspace(0, 1e-9, 101)
+    split = np.clip((t - 0.1e-9) * 4e9, 0.0, 1.2)
+    times = blocks.resolve_times(t, split, np.array([0.1e-9, 0.1e-9]), [1, -1], 1.2)
+    assert times[0] == pytest.approx(0.15e-9, rel=1e-6)
+    assert np.isinf(times[1])
+
+
+def test_sensitivity_interpolates_in_log_amplitude():
+    amplitudes = np.array([0.5, 1.0, 2.0, 4.0])
+    worst = 300.0 - 50.0 * np.log(amplitudes)
+    expected = np.exp((300.0 - 250.0) / 50.0)
+    assert blocks.sensitivity(amplitudes, worst, 250.0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_sensitivity_bounds_and_failures():
+    amplitudes = [1.0, 2.0, 3.0]
+    assert blocks.sensitivity(amplitudes, [100.0, 90.0, 80.0], 250.0) == 1.0
+    assert blocks.sensitivity(amplitudes, [np.inf, 200.0, 150.0], 250.0) == 2.0
+    with pytest.raises(SimulationError):
+        blocks.sensitivity(amplitudes, [np.inf, np.inf, 300.0], 250.0)
+    between = np.exp(np.log(2.0) + 0.25 * np.log(1.5))
+    assert blocks.sensitivity(amplitudes, [200.0, 300.0, 100.0], 250.0) == pytest.approx(between)
+
+
+# Simulation output
+
+def test_printed_values_read_and_checked(tmp_path):
+    path = tmp_path / "servo.txt"
+    path.write_text("trip = -1.0e-03\nla_cm = 8.7e-01\n")
+    assert blocks.read_values(path, ["trip", "la_cm"]) == {"trip": -1e-3, "la_cm": 0.87}
+    with pytest.raises(SimulationError):
+        blocks.read_values(path, ["trip", "residual"])
+    path.write_text("trip = nan\n")
+    with pytest.raises(SimulationError):
+        blocks.read_values(path, ["trip"])
+    path.write_text("trip = oops\n")
+    with pytest.raises(SimulationError):
+        blocks.read_values(path, ["trip"])
+    with pytest.raises(SimulationError):
+        blocks.read_values(tmp_path / "none.txt", ["trip"])
+
+
+def write_ac(path, freq, columns):
+    data = []
+    for values in columns:
+        data += [freq, values]
+    np.savetxt(path, np.column_stack(data))
+
+
+def test_ac_transfer_on_the_grid(tmp_path):
+    _, vectors = blocks.ac_deck({"header": "h.spice", "netlist": "n.spice", "vdd": 1.2})
+    freq = np.geomspace(1e6, 2e10, 173)
+    pole = 1.0 / (1.0 + 1j * freq / 1e9)
+    columns = []
+    for name in vectors:
+        columns.append(pole.real if name.endswith("_re") else pole.imag)
+    write_ac(tmp_path / "ac.txt", freq, columns)
+    result = blocks.read_ac(tmp_path / "ac.txt", vectors)
+    expected = 1.0 / (1.0 + 1j * blocks.FREQ_HZ / 1e9)
+    assert result["ctle"].shape == (CTLE_CODES, blocks.FREQ_HZ.size)
+    assert np.abs(result["la"][3] - expected).max() < 2e-3
+    assert np.abs(result["pads"] - expected).max() < 2e-3
+
+
+def test_ac_sweep_short_or_garbled_fails(tmp_path):
+    _, vectors = blocks.ac_deck({"header": "h.spice", "netlist": "n.spice", "vdd": 1.2})
+    freq = np.geomspace(1e6, 1e10, 161)
+    write_ac(tmp_path / "ac.txt", freq, [np.ones(freq.size)] * len(vectors))
+    with pytest.raises(SimulationError):
+        blocks.read_ac(tmp_path / "ac.txt", vectors)
+    freq = np.geomspace(1e6, 2e10, 173)
+    write_ac(tmp_path / "ac.txt", freq, [np.ones(freq.size)] * (len(vectors) - 1))
+    with pytest.raises(SimulationError):
+        blocks.read_ac(tmp_path / "ac.txt", vectors)
+    values = [np.ones(freq.size)] * len(vectors)
+    values[2] = np.full(freq.size, np.nan)
+    write_ac(tmp_path / "ac.txt", freq, values)
+    with pytest.raises(SimulationError):
+        blocks.read_ac(tmp_path / "ac.txt", vectors)
+
+
+def test_pi_figures_missing_a_key_fail(monkeypatch, tmp_path):
+    from wolim.benches import pi
+
+    full = {key: 1.0 for key in blocks.PI_KEYS}
+    monkeypatch.setattr(pi, "measure_pi", lambda env, folder: dict(full, extra=2.0), raising=False)
+    assert blocks.pi_timing({}, tmp_path) == full
+    partial = {key: 1.0 for key in blocks.PI_KEYS[:-1]}
+    monkeypatch.setattr(pi, "measure_pi", lambda env, folder: partial, raising=False)
+    with pytest.raises(SimulationError):
+        blocks.pi_timing({}, tmp_path)
