@@ -42,6 +42,8 @@ Modules
      - I2C-style register target on clk_ref.
    * - synchronizer, bus_sync, reset_sync
      - Clock-domain crossings and per-domain reset release.
+   * - ones_count
+     - Number of ones in a vector, summed as a balanced tree.
 
 Ports
 -----
