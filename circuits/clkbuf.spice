@@ -34,31 +34,33 @@ XRd vdd an0 vss rppd w=0.5u l=7.6u
 * need the 0.2 V that this leaves after the coupling to reach both rails
 
 * trip-point replica
-XMrp trip trip vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMrn trip trip vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMrp trip trip vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMrn trip trip vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * same devices as the first stage, so its bias sits at their switching point
 
 * coupling and bias
 XCp ap0 ap cap_cmim w=5.8u l=5.8u
 XCn an0 an cap_cmim w=5.8u l=5.8u
-* 50 fF against about 3 fF of first-stage gate (2 fF/um from the inverter table)
+* 50 fF against about 6 fF of first-stage gate (2 fF/um from the inverter table)
 XRp trip ap vss rppd w=0.5u l=9.5u
 XRn trip an vss rppd w=0.5u l=9.5u
 * 5 kohm, 0.3 ns with the coupling capacitor, corner 530 MHz
 
 * first stage
-XM1pp b1p ap vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XM1pn b1p ap vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM1np b1n an vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XM1nn b1n an vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* half the inverter table's 1u/2u cell (FO4 67 ps at tt, 92 ps at ss_hot), gain about 5 at its trip point
+XM1pp b1p ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM1pn b1p ap vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM1np b1n an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM1nn b1n an vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* the inverter table's 1u/2u cell (FO4 67 ps at tt, 92 ps at ss_hot), gain about 5 at its trip point.
+* A half cell, which we had first, barely turns on at ss, 1.14 V and -20 C and could not swing its
+* output within a half period there, so clk's duty-cycle error reached 95 ps.
 
 * second stage
 XM2pp b2p b1p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XM2pn b2p b1p vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XM2np b2n b1n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XM2nn b2n b1n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* fan-out 2
+* same size as the first stage
 
 * third stage
 XM3pp b3p b2p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
