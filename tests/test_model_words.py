@@ -104,8 +104,9 @@ def test_bad_arguments_fail():
 
 
 def test_code_wrap_moves_the_clock_by_one_step():
+    even = load_params(model_synthetic.params(pi_duty_error_ps=0.0))
     for direction in (+1, -1):
-        source = WordSource(PARAMS, **QUIET)
+        source = WordSource(even, **QUIET)
         codes = np.repeat([(20 + direction * k) % 32 for k in range(64)], 8)
         _, _, times = source.next_bits(5, 1, 32, 0, codes, (codes + 8) % 32)
         spacing = np.diff(times) / UI_PS * 1e12
@@ -120,3 +121,10 @@ def test_code_wrap_moves_the_clock_by_one_step():
     assert second - first == pytest.approx((PARAMS["pi_delay_ps"][0] + 1000 - PARAMS["pi_delay_ps"][31]) * 1e-12)
     third, _ = source.delays(31, 7)
     assert third == pytest.approx(first)
+
+
+def test_falling_clock_edges_lag_by_the_duty_error():
+    source = WordSource(model_synthetic.params(pi_duty_error_ps=12.0), **QUIET)
+    _, _, times = source.next_bits(5, 1, 32, 0, [10] * 8, [18] * 8)
+    spacing = np.diff(times) * 1e12
+    assert np.allclose(spacing, [512.0, 488.0] * 3 + [512.0])

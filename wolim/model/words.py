@@ -68,6 +68,9 @@ class WordSource:
         self.ramp = np.arange(RAMP_BITS)
         self.code_position = None
 
+        # the odd bits are sampled on the falling clock edges, which we take to lag by the worst duty error
+        self.duty_s = self.params["pi_duty_error_ps"] * 1e-12
+
         edge = lane.CLOCK_EDGE_20_80 / 0.6
         self.data_clock = edge / 2 + self.params["pi_delay_ps"] * 1e-12
         self.edge_clock = edge / 2 + self.params["pi_edge_delay_ps"] * 1e-12
@@ -114,10 +117,10 @@ class WordSource:
     # Decisions
 
     def clock_times(self, count):
-        """Nominal sample instants of the next COUNT bits with ppm and SJ, before the PI delay."""
+        """Nominal sample instants of the next COUNT bits with ppm, SJ and duty error, before the PI delay."""
         ramp = self.ramp[:count] if count <= RAMP_BITS else np.arange(count)
         nominal = (self.bit + ramp) * UI
-        times = nominal * (1 + self.ppm * 1e-6)
+        times = nominal * (1 + self.ppm * 1e-6) + self.duty_s * ((self.bit + ramp) % 2)
         if self.sj_amplitude_s:
             times += self.sj_amplitude_s * np.sin(2 * np.pi * self.sj_hz * nominal)
         return times
