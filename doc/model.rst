@@ -160,7 +160,8 @@ the lane deck's instants. The data sample of bit n lies at
 
 where t\ :sub:`edge`/2 is the I clock's crossing, and its edge sample lies
 (pi_edge_delay_ps[e] − pi_delay_ps[d]) mod 1 ns later. The data code is followed round the shortest way
-between steps, so a step from 31 to 0 moves the clock by one PI step. The decision is the sign of the
+between steps, so a step from 31 to 0 moves the clock by one PI step. The bits taken on the falling
+clock edges (dat1 and edg1) lag by pi_duty_error_ps, the worst duty error of the pi bench. The decision is the sign of the
 signal plus the chain offset, the offset DAC's shift, any input offset and Gaussian noise. The chain
 offset was measured at CTLE code 3 and is scaled to other codes by the DC gains, because it arises
 after the CTLE. With cal asserted the far end is not seen.
