@@ -1,25 +1,4 @@
-"""Offset bench: trim search on transistor-derived ones fractions and the residual offset at the pins.
-
-Every transient at every one of the 64 offset codes would cost minutes, so each mismatch sample is
-measured in three ngspice runs and the RTL search runs on what they give:
-
-1. DC. With cal asserted, a sweep of the offset code gives the limiting amplifier's output at each
-   code. With cal released, a sweep of a current injected at the pads gives the output against the
-   pin voltage at code 32. At the highest-gain CTLE code, operating points at offset codes 0, 31 and
-   63 give every CML tail's headroom.
-2. Transient, with the four slicers clocked as in the lane. While the far end's first bit is still
-   in the channel the pins are quiet, so cal is released and a triangle injected at the pads sweeps
-   the amplifier output through every slicer's threshold; each slicer's threshold is the output level
-   at its sampling instants that separates its ones from its zeros. Then cal is asserted at the code
-   nearest the crossing and the far end's PRBS7 arrives; the output's departure from its DC level at
-   the data slicers' sampling instants is the leakage through the open cal switches.
-3. DC at the trimmed code, cal released: the pin sweep again.
-
-The ones of a data slicer at code k and sampling instant n are then (output at code k) + (leakage at
-n) above its threshold, since the leakage is small enough to pass the amplifier linearly near the
-crossing. Those words drive rtl/offset_cal.sv in Icarus, and each slicer's threshold referred to the
-pins is where the DC pin sweep reaches it, at the trimmed code and at code 32.
-"""
+"""Offset bench: trim search on transistor-derived ones, residual offset at the pins, tail headroom."""
 
 import pathlib
 import re
@@ -37,10 +16,10 @@ HARNESS = ROOT / "benches" / "offset_cal_tb.sv"
 RTL = ROOT / "rtl" / "offset_cal.sv"
 
 # codes the trim is measured at
-# CTLE code 6 has the lowest DC gain, so the DAC step and the slicers' own offsets are largest at
-# the pins there, and it is the code the lane trains to on the nominal channel.
+# Training picks CTLE code 6 and fb code 1 on the nominal channel. Code 6 also has the lowest DC
+# gain, so the DAC step and the slicers' own offsets are largest at the pins there.
 CTLE_CODE = 6
-FB_CODE = 0
+FB_CODE = 1
 MID_CODE = 32
 HEADROOM_CTLE_CODE = 0
 HEADROOM_OS_CODES = (0, 31, 63)
@@ -65,18 +44,17 @@ LA_OUTPUT_OHMS = 389.0
 LA_OUTPUT_CAP = 17e-15
 RAMP_SPAN = 0.045
 RAMP_START = 1.1e-9
-# apex an eighth of a period after a data clock edge, so the rising and falling halves sample
-# between each other's levels at all four slicer phases
-RAMP_APEX = 9.125e-9
+# apex an eighth of a period after a data slicer's sampling instant, so the rising and falling
+# halves sample a quarter of the way between each other's levels at all four slicer phases
+RAMP_APEX = 9.125e-9 + APERTURE
 RAMP_STOP = 17.1e-9
 MAX_STEP = 20e-12
 
 # leakage window, after the far end's first bits have crossed the channel
 FAR_END_LEAD_IN = 0.5e-9
 LEAK_DELAY = 0.5e-9
-LEAK_BITS = 12
-LEAK_MAX_STEP = 25e-12
-
+LEAK_BITS = 10
+LEAK_MAX_STEP = 50e-12
 
 
 # Measurement
@@ -632,6 +610,11 @@ def main():
         thresholds[slicer], overlaps[slicer] = slicer_threshold(levels, decisions)
 
     # ones at every code, and the search
+    # A transient at each of the 64 codes would cost minutes, so the ones are derived instead. With
+    # cal asserted, data slicer i reads one at code k and instant n when the amplifier's DC output at
+    # code k plus the leakage of the live far end at n lies above its threshold. The leakage is taken
+    # at the code nearest the crossing, where the amplifier is linear, and the far codes read all
+    # zeros or all ones whatever it adds.
     instants = data_instants()
     leakage = [sample(leak["x"], leak["la"], instants) - la_by_code[near_code],
                sample(leak["x"], leak["la"], instants + CLOCK_PERIOD / 2) - la_by_code[near_code]]

@@ -1,0 +1,87 @@
+Offset calibration bench
+========================
+
+The offset bench runs the RTL trim search, ``offset_cal``, on ones counts that come from the
+transistor front end, and then measures what is left of the offset at the pins. It runs once per
+corner and mismatch sample, at CTLE code 6 and fb code 1. Code 6 has the lowest DC gain, so both
+the offset DAC's step and the slicers' own offsets are largest there once referred to the pins.
+
+How a sample is measured
+------------------------
+
+A transient at each of the 64 offset codes would take minutes, so we measure the pieces of the
+ones count separately and put them together in Python.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Run
+     - What it gives
+   * - DC sweeps
+     - With cal asserted, the limiting amplifier's differential output at every offset code. With cal
+       released, the output against the pin voltage at code 32, from a current injected at the pads.
+   * - Leakage
+     - A transient with the far end sending PRBS7 through the channel, cal asserted at the code
+       nearest the crossing. The amplifier output's departure from its DC level at the data slicers'
+       sampling instants is what the live link adds through the open cal switches.
+   * - Slicers
+     - The four slicers, clocked as in the lane, on a slow triangle at the amplifier's output common
+       mode, driven through the amplifier's load resistance. Each slicer's threshold is the ramp level
+       that separates its ones from its zeros.
+   * - Trimmed code
+     - The pin sweep again at the code the search returned.
+
+At code k and sampling instant n, a data slicer reads one when the DC output at code k plus the
+leakage at n lies above its threshold. This gives 16-bit words for every code, with dat0 and dat1
+interleaved and bit 0 earliest, and a small SystemVerilog harness (``benches/offset_cal_tb.sv``)
+feeds them to ``offset_cal`` in Icarus, closing the loop through the module's own ``os`` output.
+A slicer's offset at the pins is minus the pin voltage at which the pin sweep reaches its threshold,
+so a positive offset reads high with the pins at rest.
+
+ngspice draws each device's mismatch in netlist order. The front end therefore comes first in
+every front-end deck, and each run prints the threshold shifts drawn for a few of its devices,
+which must repeat exactly. The slicer run holds only the slicers and draws its own; in the
+leakage run they are an unclocked load.
+
+The bench fails when a simulation fails, when a run does not repeat the sample's mismatch, when a
+slicer's threshold lies outside its ramp, or when ``offset_cal`` reports a saturated code or a
+signal at the input.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``offset.residual_mv``
+     - Largest offset magnitude of the four slicers at the pins, at the trimmed code.
+   * - ``offset.untrimmed_mv``
+     - The same at code 32.
+   * - ``offset.trimmed_code``
+     - Code returned by ``offset_cal``.
+   * - ``offset.leakage_uv``
+     - Peak leakage of the live far end over the window, referred to the pins by the gain at the
+       crossing.
+   * - ``offset.dat0_mv`` .. ``offset.edg1_mv``
+     - Each slicer's offset at the pins after trim, and ``*_untrimmed_mv`` at code 32.
+   * - ``offset.tail_margin_mv``
+     - Least drain voltage above vdss plus 50 mV over the front end's CML tails and offset DAC
+       current sources, at CTLE code 0 and offset codes 0, 31 and 63. Only the nominal run prints
+       it, because it needs no mismatch.
+
+Limits of the method
+--------------------
+
+Simulated slicers are noiseless, so the ones fraction jumps from 0 to 1 between two codes and the
+search cannot tell which of them lies nearer the balance point. It takes the upper one, which leaves
+up to one DAC step of residual, always reading high. On silicon the circuit's own noise spreads
+that step over a few codes and the search lands within about half a step. The residual figure
+therefore includes up to one full step.
+
+A slicer decides once a period, so its threshold is known only to the gap between the ramp levels
+it sampled. With the rising and falling halves interleaved the largest gap is about 8 mV at the
+amplifier output, which puts a threshold within about 4 mV there, or 0.3 mV at the pins.
