@@ -301,3 +301,12 @@ def test_search_reports_a_signal_at_the_input(tmp_path):
 def test_search_reports_saturation(tmp_path):
     figures = offset.run_icarus(tmp_path, fraction_table(np.zeros(64)))
     assert figures["fail_saturated"] == 1
+
+
+@pytest.mark.parametrize("flags", [(1, 0), (0, 1), (1, 1)])
+def test_a_failed_search_fails_the_bench(flags):
+    figures = offset.harness_figures(HARNESS_OUTPUT)
+    figures["fail_saturated"], figures["fail_signal"] = flags
+    with pytest.raises(SimulationError):
+        offset.check_search(figures)
+    offset.check_search(offset.harness_figures(HARNESS_OUTPUT))

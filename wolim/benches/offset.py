@@ -556,6 +556,13 @@ def harness_figures(text):
     return found
 
 
+def check_search(figures):
+    """Raise when offset_cal reports a saturated code or a signal at the input."""
+    if figures["fail_saturated"] or figures["fail_signal"]:
+        raise SimulationError(f"offset_cal reports a saturated code ({figures['fail_saturated']}) or a "
+                              f"signal at the input ({figures['fail_signal']}) and returns code {figures['os']}")
+
+
 def same_sample(reference, other, what):
     """Every fingerprint device must have drawn the same threshold shift, and the state must repeat."""
     for name, value in reference.items():
@@ -621,6 +628,9 @@ def main():
     table = decision_words(la_by_code, leakage, [thresholds[s] for s in DATA_SLICERS])
     search = run_icarus(folder / "icarus", table)
     trimmed = search["os"]
+    print(f"# search: code {trimmed} after {search['cycles']} cycles, reached below 10 % "
+          f"{search['reached_low']}, above 90 % {search['reached_high']}")
+    check_search(search)
 
     # pin thresholds at code 32 and at the trimmed code
     log = run(trimmed_deck(env, trimmed), folder / "trimmed", "trimmed")
@@ -648,8 +658,6 @@ def main():
     fractions = [0.5 * sum(ones_fraction(la_by_code[k] + part, thresholds[s])
                            for part, s in zip(leakage, DATA_SLICERS)) for k in range(la_by_code.size)]
     print("# ones fraction by code: " + " ".join(f"{f:.2f}" for f in fractions))
-    print(f"# search: code {trimmed} after {search['cycles']} cycles, reached below 10 % "
-          f"{search['reached_low']}, above 90 % {search['reached_high']}")
     print(f"# leakage: peak {np.max(np.abs(swing)) * 1e3:.2f} mV at the amplifier output over "
           f"{LEAK_BITS} bits, gain {gain:.1f} from the pins")
     if nominal:
@@ -665,9 +673,6 @@ def main():
         print(f"tail_margin_mv = {worst_margin * 1e3:.1f}")
     print(f"cpu_s = {time.process_time() - started + children_cpu():.1f}")
 
-    if search["fail_saturated"] or search["fail_signal"]:
-        raise SimulationError(f"offset_cal reports saturated {search['fail_saturated']}, "
-                              f"signal {search['fail_signal']}")
     return 0
 
 
