@@ -109,27 +109,19 @@ def test_loop_step_holds_the_old_codes_until_the_register_fires():
     assert sum(line.startswith("Aloop") and line.endswith("loopreg") for line in pi.loop_register()) == pi.LOOP_EDGES
 
 
-def test_loop_pattern_crosses_between_the_two_phases():
+def test_loop_pattern_follows_clkd_two_periods_late():
     (old0, old1), (new0, new1) = pi.loop_bits()
     assert (old0, new0) == (0, 1)
     assert (old1, new1) == (1, 0)
-    line = pi.slicer_inputs()[0]
-    points = line.split("PWL(")[1].rstrip(")").split()
-    times = np.array([float(x.rstrip("p")) for x in points[0::2]])
-    levels = np.array([float(x) for x in points[1::2]])
-    centre = np.mean(pi.SLICER_INPUT_V)
-    crossings = measure_crossings(times, levels - centre)
-    inside = crossings[crossings < pi.LOOP_END_NS * 1e3 - 300]
-    assert np.allclose((inside - pi.LOOP_CROSSING_PS) % pi.UI_PS, 0.0, atol=0.5)
-    assert levels[-1] == pytest.approx(pi.SLICER_INPUT_V[0])
-    # just after a crossing the pattern reads what data_bit says
-    after = inside[2] + pi.DATA_EDGE_PS
-    assert (np.interp(after, times, levels) > centre) == bool(pi.data_bit(after))
-
-
-def measure_crossings(t, v):
-    index = np.flatnonzero(np.sign(v[1:]) != np.sign(v[:-1]))
-    return t[index] + (0 - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    lines = {line.split()[0]: line for line in pi.slicer_inputs()}
+    assert lines["Epattern"].split()[3:5] == ["clkd", "vss"]
+    delay_ps = float(lines["Tpattern"].split("td=")[1].rstrip("n")) * 1e3
+    shape_ps = float(lines["Cshape"].split()[-1].rstrip("f"))
+    # the shaping RC (1 kohm) reaches half swing ln 2 time constants after the line's output
+    crossing_ps = delay_ps + shape_ps * np.log(2)
+    assert crossing_ps == pytest.approx(2 * pi.PERIOD_PS + pi.PATTERN_OFFSET_PS, abs=0.1)
+    assert "v(window)" in lines["Bslp"] and "v(window)" in lines["Bsln"]
+    assert f"{pi.LOOP_END_NS:.3f}n 1" in lines["Vwindow"]
 
 
 def test_source_edge_and_quadrature():
@@ -268,6 +260,14 @@ def test_loop_delay_takes_the_first_pin_to_change():
     assert pi.loop_delay(wave, VDD) == pytest.approx(4.02, abs=0.02)
 
 
+def test_loop_delay_counts_a_word_that_changes_in_part():
+    wave = loop_waveforms(5.0, 30.0)
+    late = loop_waveforms(5.0, 9.1)
+    for name in ("d02", "d03", "d13"):
+        wave[name] = late[name]
+    assert pi.loop_delay(wave, VDD) == pytest.approx(4.1, abs=0.01)
+
+
 def test_loop_delay_refuses_a_change_before_the_step():
     with pytest.raises(SimulationError):
         pi.loop_delay(loop_waveforms(5.0, 4.0), VDD)
@@ -295,13 +295,13 @@ def test_loop_delay_refuses_a_missing_probe():
         pi.loop_delay(wave, VDD)
 
 
-def test_loop_margin_sign():
+def test_loop_margin_from_the_step_size():
     table = pi.unwrap((600.0 + np.arange(PI_CODES) * 31.25) % 1000.0)
-    expected = min(pi.LOOP_CROSSING_PS - (table[pi.LOOP_FROM] - 1000.0 + pi.SAMPLE_DELAY_PS),
-                   table[0] + pi.SAMPLE_DELAY_PS - pi.LOOP_CROSSING_PS)
+    expected = min(pi.PATTERN_OFFSET_PS - pi.SAMPLE_DELAY_PS, 250.0 + pi.SAMPLE_DELAY_PS - pi.PATTERN_OFFSET_PS)
     assert pi.loop_margin_ps(table) == pytest.approx(expected)
-    late = pi.unwrap((900.0 + np.arange(PI_CODES) * 31.25) % 1000.0)
-    assert pi.loop_margin_ps(late) < 0
+    short = table.copy()
+    short[0] = short[pi.LOOP_FROM] - 1000.0 + 100.0
+    assert pi.loop_margin_ps(short) < 0
 
 
 # The whole measurement on made-up waveforms

@@ -13,7 +13,7 @@ from wolim.ngspice import SimulationError, bench_env, include, read_wrdata, run
 PERIOD_PS = 1000.0
 UI_PS = PERIOD_PS / 2
 STEP_PS = PERIOD_PS / PI_CODES
-FIRST_HOLD_NS = 15.17
+FIRST_HOLD_NS = 17.17
 HOLD_NS = (2 * PERIOD_PS + STEP_PS) * 1e-3
 SIGN_HOLD_NS = PERIOD_PS * 1e-3
 SETTLED_NS = 0.75
@@ -29,18 +29,22 @@ SLICER_INPUT_V = (0.82, 0.78)
 
 # Loop step
 # The codes move from LOOP_FROM to 0 on the third rising edge of clk4, because the first words out of the
-# demultiplexers still carry power-up bits. Eight codes leave room for the pattern's crossing between the
-# old and new sampling instants at every corner, and code 0 then settles for LOOP_SETTLE_NS at least.
+# demultiplexers still carry power-up bits. Code 0 then settles for LOOP_SETTLE_NS at least.
 LOOP_FROM = 24
 LOOP_EDGES = 3
 REGISTER_DELAY_PS = 100.0
-LOOP_SETTLE_NS = 2.5
-LOOP_CROSSING_PS = 560.0
+LOOP_SETTLE_NS = 4.0
 LOOP_MARGIN_PS = 60.0
 LOOP_END_NS = 24.0
 SAMPLE_DELAY_PS = 20.0
-DATA_SWING_V = 0.25
-DATA_EDGE_PS = 120.0
+
+# Slicer pattern
+# The slicers see clkd itself, delayed by two periods and PATTERN_OFFSET_PS, so the pattern's crossings
+# follow the clock at every corner and keep the old phase for two periods after the step.
+PATTERN_PERIODS = 2
+PATTERN_OFFSET_PS = 135.0
+PATTERN_SWING_V = 0.25
+PATTERN_EDGE_PS = 120.0
 
 PROBES = ("srci", "clkd", "clkdb", "clke", "clkeb", "dclk", "dclkb")
 SUPPLIES = ("vpid", "vpie", "vbufd", "vbufe", "vbufg")
@@ -155,29 +159,29 @@ def source_line(name, delay_ps, rising, edge_ps):
     ]
 
 
-def data_bit(time_ps):
-    """Bit of the loop pattern at TIME_PS: ones for half a period from each LOOP_CROSSING_PS."""
-    return int((time_ps - LOOP_CROSSING_PS) % PERIOD_PS < UI_PS)
-
-
 def slicer_inputs():
-    """Slicer inputs: the loop pattern, one bit a UI, until LOOP_END_NS, then the steady input of the sweep."""
+    """Slicer inputs: clkd delayed as a bit pattern until LOOP_END_NS, then the steady input of the sweep.
+
+    A high clkd after the delay is a one. The line is ideal and matched, and the sense is a controlled
+    source, so clkd carries no extra load.
+    """
     mid = sum(SLICER_INPUT_V) / 2
-    steady = (SLICER_INPUT_V[0] - mid) * 2
-    crossings = np.arange(LOOP_CROSSING_PS - PERIOD_PS, LOOP_END_NS * 1e3, UI_PS)
-    crossings = crossings[crossings > DATA_EDGE_PS]
-    level = data_bit(crossings[0] - 1.0) * 2 - 1
-    points = [(0.0, level * DATA_SWING_V)]
-    for crossing in crossings:
-        points.append((crossing - DATA_EDGE_PS / 2, level * DATA_SWING_V))
-        level = -level
-        points.append((crossing + DATA_EDGE_PS / 2, level * DATA_SWING_V))
-    end = crossings[-1] + UI_PS / 2
-    points += [(end, level * DATA_SWING_V), (end + DATA_EDGE_PS, steady)]
-    lines = []
+    steady = SLICER_INPUT_V[0] - SLICER_INPUT_V[1]
+    shape_ps = PATTERN_EDGE_PS / 2.2
+    delay_ns = (PATTERN_PERIODS * PERIOD_PS + PATTERN_OFFSET_PS - shape_ps * np.log(2)) * 1e-3
+    end = LOOP_END_NS
+    pattern = f"{PATTERN_SWING_V}*(2*v(pattern)/{{vdd}}-1)"
+    lines = [
+        "Epattern patternin vss clkd vss 1",
+        f"Tpattern patternin vss patternout vss z0=50 td={delay_ns:.5f}n",
+        "Rpattern patternout vss 50",
+        "Rshape patternout pattern 1k",
+        f"Cshape pattern vss {shape_ps:.1f}f",
+        f"Vwindow window vss PWL(0 1 {end:.3f}n 1 {end + PATTERN_EDGE_PS * 1e-3:.3f}n 0)",
+    ]
     for name, sign in (("slp", 1), ("sln", -1)):
-        text = " ".join(f"{t:.1f}p {mid + sign * v / 2:.4f}" for t, v in points)
-        lines.append(f"V{name} {name} vss PWL({text})")
+        lines.append(f"B{name} {name} vss V={mid:.3f}{'+' if sign > 0 else '-'}"
+                     f"0.5*(v(window)*{pattern}+(1-v(window))*{steady:.3f})")
     return lines
 
 
@@ -326,27 +330,29 @@ def measure_run(data, vdd):
 
 
 def loop_bits():
-    """Bits that dat0 and dat1 read at LOOP_FROM and at code 0: ((dat0, dat1) before, (dat0, dat1) after)."""
-    before, after = LOOP_CROSSING_PS - 1.0, LOOP_CROSSING_PS + 1.0
-    return (data_bit(before), data_bit(before + UI_PS)), (data_bit(after), data_bit(after + UI_PS))
+    """Bits that dat0 and dat1 read before and after the loop step: ((dat0, dat1) before, (dat0, dat1) after).
+
+    dat0 samples just ahead of the pattern's rising crossing at the old phase and just after it at the new
+    one; dat1 does the same at the falling crossing.
+    """
+    return (0, 1), (1, 0)
 
 
 def loop_margin_ps(data_delays):
-    """Least distance of the pattern's crossing from the dat0 sampling instants at LOOP_FROM and at code 0.
+    """Least distance of the pattern's crossing from the dat0 sampling instants before and after the loop step.
 
     A negative margin means the crossing does not lie between the two instants.
     """
-    before = data_delays[LOOP_FROM] + SAMPLE_DELAY_PS
-    after = data_delays[0] + SAMPLE_DELAY_PS
-    return float(min(wrap(LOOP_CROSSING_PS - before), wrap(after - LOOP_CROSSING_PS)))
+    step = wrap(data_delays[0] - data_delays[LOOP_FROM])
+    return float(min(PATTERN_OFFSET_PS - SAMPLE_DELAY_PS, step + SAMPLE_DELAY_PS - PATTERN_OFFSET_PS))
 
 
 def loop_delay(data, vdd):
     """Time in ns from the loop step at the control pins to the first dout change that it causes.
 
-    The pattern crosses halfway between the sampling instants of LOOP_FROM and code 0, so every dat0 bit
-    flips one way and every dat1 bit the other once the new phase samples. Every dout pin must hold the
-    old phase's bit when the step reaches the pins and the new phase's bit after its first change.
+    For two periods after the step the pattern still follows the old phase, so the first samples of the
+    new phase read the other bit. Every dout pin must hold the old phase's bit when the step reaches the
+    pins, and the first pin to change after it must change to the new phase's bit.
     """
     name, old, new = loop_pin()
     missing = [probe for probe in ("x", name) + DOUT if probe not in data]
@@ -359,23 +365,27 @@ def loop_delay(data, vdd):
     if step > (FIRST_HOLD_NS - LOOP_SETTLE_NS) * 1e-9:
         raise SimulationError(f"the loop step reaches {name} at {step * 1e9:.3f} ns, too late for code 0 "
                               f"to settle")
+
     (old0, old1), (new0, new1) = loop_bits()
-    first = np.inf
+    first, first_pin = np.inf, None
     for pin_name in DOUT:
-        before, after = (old0, new0) if pin_name.startswith("d0") else (old1, new1)
+        before = old0 if pin_name.startswith("d0") else old1
         level = np.interp(step, t, data[pin_name]) > vdd / 2
         if level != before:
             raise SimulationError(f"{pin_name} reads {int(level)} when the loop step reaches the pins, "
                                   f"not the old phase's {before}")
         changes = measure.crossings(t, data[pin_name], vdd / 2)
         changes = changes[changes > step]
-        if changes.size == 0 or changes[0] > LOOP_END_NS * 1e-9:
-            raise SimulationError(f"{pin_name} does not change between the loop step and {LOOP_END_NS} ns")
-        settled = np.interp(min(changes[0] + 0.2e-9, t[-1]), t, data[pin_name]) > vdd / 2
-        if settled != after:
-            raise SimulationError(f"{pin_name} changes to {int(settled)} after the loop step, not to the new "
-                                  f"phase's {after}")
-        first = min(first, changes[0])
+        if changes.size and changes[0] < first:
+            first, first_pin = changes[0], pin_name
+    if first_pin is None or first > LOOP_END_NS * 1e-9:
+        raise SimulationError(f"no dout pin changes between the loop step and {LOOP_END_NS} ns")
+
+    after = new0 if first_pin.startswith("d0") else new1
+    settled = np.interp(min(first + 0.2e-9, t[-1]), t, data[first_pin]) > vdd / 2
+    if settled != after:
+        raise SimulationError(f"{first_pin} changes to {int(settled)} after the loop step, not to the new "
+                              f"phase's {after}")
     return (first - step) * 1e9
 
 
