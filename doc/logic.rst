@@ -156,7 +156,9 @@ Sequencer
 
 After reset the sequencer waits for the bias to settle, then runs offset calibration at CTLE code 3
 and feedback code 1, acquires the CDR, waits for PRBS sync, trains, calibrates again at the trained
-codes and acquires again before it asserts ``ready``. It keeps the last good codes, so a failure
+codes and acquires again before it asserts ``ready``. A long channel can leave code 3 without an
+open eye, so while the checker finds no pattern the sequencer raises the CTLE code by one every 512
+updates, up to code 6. It keeps the last good codes, so a failure
 leaves the lane on the codes it had before the failing step. The CDR votes are off during
 calibration, and on from acquisition onwards.
 

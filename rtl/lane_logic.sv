@@ -139,9 +139,9 @@ module lane_logic (
     // Sequencer
     logic [3:0] state, state_ref, cause;
     logic       cal_active, lane_alive;
-    logic [2:0] ctle_good;
-    logic [1:0] fb_good;
-    logic [5:0] os_good;
+    logic [2:0] ctle_hold;
+    logic [1:0] fb_hold;
+    logic [5:0] os_hold;
 
     sequencer u_sequencer (
         .clk_125(clk_125), .rst_125_n(rst_125_n), .clk_ref(clk_ref), .rst_ref_n(rst_ref_n),
@@ -152,7 +152,7 @@ module lane_logic (
         .train_busy(train_busy), .train_done(train_done), .train_fail(train_fail),
         .train_ctle(train_ctle), .train_fb(train_fb), .state(state), .cal_start(cal_start),
         .train_start(train_start), .cal_active(cal_active), .training(training),
-        .cdr_enable(cdr_enable), .ctle_good(ctle_good), .fb_good(fb_good), .os_good(os_good),
+        .cdr_enable(cdr_enable), .ctle_hold(ctle_hold), .fb_hold(fb_hold), .os_hold(os_hold),
         .lane_alive(lane_alive), .ready(ready), .error(error), .cause(cause), .state_ref(state_ref)
     );
 
@@ -174,9 +174,9 @@ module lane_logic (
                 fb_code   <= manual_fb;
                 os_code   <= manual_os;
             end else begin
-                ctle_code <= training ? train_ctle : ctle_good;
-                fb_code   <= training ? train_fb : fb_good;
-                os_code   <= cal_active ? cal_os : os_good;
+                ctle_code <= training ? train_ctle : ctle_hold;
+                fb_code   <= training ? train_fb : fb_hold;
+                os_code   <= cal_active ? cal_os : os_hold;
             end
         end
     end

@@ -8,7 +8,8 @@ module sequencer #(
     parameter int ACQUIRE_TIMEOUT = 4096,
     parameter int SYNC_TIMEOUT    = 1024,
     parameter int TRAIN_TIMEOUT   = 32768,
-    parameter int ALIVE_LIMIT     = 15
+    parameter int ALIVE_LIMIT     = 15,
+    parameter int SYNC_STEP       = 512
 ) (
     input  logic       clk_125,
     input  logic       rst_125_n,
@@ -38,9 +39,9 @@ module sequencer #(
     output logic       cal_active,
     output logic       training,
     output logic       cdr_enable,
-    output logic [2:0] ctle_good,
-    output logic [1:0] fb_good,
-    output logic [5:0] os_good,
+    output logic [2:0] ctle_hold,
+    output logic [1:0] fb_hold,
+    output logic [5:0] os_hold,
 
     // clk_ref side
     output logic       lane_alive,
@@ -67,6 +68,9 @@ module sequencer #(
     logic [2:0] heartbeat;
     logic       cal_failed;
     logic [3:0] cal_cause;
+    logic [2:0] ctle_good;
+    logic [2:0] ctle_try;
+    logic [9:0] sync_wait;
 
     synchronizer u_go_sync (.clk(clk_125), .rst_n(rst_125_n), .in(go_ref), .out(go));
     synchronizer u_abort_sync (.clk(clk_125), .rst_n(rst_125_n), .in(error_ref), .out(abort));
@@ -74,6 +78,7 @@ module sequencer #(
     assign cal_failed = cal_fail_saturated || cal_fail_signal;
     assign cal_cause  = (cal_reached_low || cal_reached_high) ? CAUSE_OFFSET_RANGE : CAUSE_CAL_SIGNAL;
     assign cal_active = (state == CAL) || (state == RECAL);
+    assign ctle_hold  = (state == SYNC) ? ctle_try : ctle_good;
     assign training   = (state == TRAIN);
     assign cdr_enable = (state == ACQUIRE) || (state == SYNC) || (state == TRAIN)
                      || (state == REACQUIRE) || (state == READY) || (state == MANUAL);
@@ -86,8 +91,10 @@ module sequencer #(
             cal_start   <= 1'b0;
             train_start <= 1'b0;
             ctle_good   <= 3'd3;
-            fb_good     <= 2'd1;
-            os_good     <= 6'd32;
+            ctle_try    <= 3'd3;
+            sync_wait   <= '0;
+            fb_hold     <= 2'd1;
+            os_hold     <= 6'd32;
             heartbeat   <= '0;
         end else begin
             cal_start   <= 1'b0;
@@ -111,16 +118,28 @@ module sequencer #(
                             state     <= ERROR;
                             cause_125 <= cal_cause;
                         end else begin
-                            os_good <= cal_os;
+                            os_hold <= cal_os;
                             state   <= (state == CAL) ? ACQUIRE : REACQUIRE;
                         end
                     end
 
-                    ACQUIRE: if (cdr_locked) state <= SYNC;
+                    ACQUIRE: if (cdr_locked) begin
+                        state     <= SYNC;
+                        ctle_try  <= ctle_good;
+                        sync_wait <= '0;
+                    end
 
+                    // A lossy channel can leave the starting CTLE code without an open eye, so
+                    // while the checker finds no pattern we raise the code every SYNC_STEP updates.
                     SYNC: if (prbs_in_sync) begin
+                        ctle_good   <= ctle_try;
                         state       <= TRAIN;
                         train_start <= 1'b1;
+                    end else if (sync_wait == 10'(SYNC_STEP - 1)) begin
+                        sync_wait <= '0;
+                        if (ctle_try != 3'd6) ctle_try <= ctle_try + 1'b1;
+                    end else begin
+                        sync_wait <= sync_wait + 1'b1;
                     end
 
                     TRAIN: if (train_done) begin
@@ -129,7 +148,7 @@ module sequencer #(
                             cause_125 <= CAUSE_TRAIN_FAIL;
                         end else begin
                             ctle_good <= train_ctle;
-                            fb_good   <= train_fb;
+                            fb_hold   <= train_fb;
                             state     <= RECAL;
                             cal_start <= 1'b1;
                         end

@@ -132,6 +132,13 @@ class Lane:
         self.running = False
 
     # Clocks and reset
+    def stop(self):
+        """Stop the clocks and the word feed, so that a later run in the same test starts clean."""
+        self.running = False
+        for clock in self.clocks:
+            clock.cancel()
+        self.clocks = []
+
     def start_source(self):
         """Feed model words from the next clk_125 edge on."""
         self.dut.direct.value = 0
@@ -148,9 +155,10 @@ class Lane:
         dut.scl.value = 1
         dut.sda_in.value = 1
         dut.clk_word.value = 0
-        cocotb.start_soon(Clock(dut.clk_ref, REF_NS, unit="ns", impl="gpi").start())
+        self.clocks = [cocotb.start_soon(Clock(dut.clk_ref, REF_NS, unit="ns", impl="gpi").start())]
         if word_clock:
             self.word_clock = cocotb.start_soon(Clock(dut.clk_word, WORD_NS, unit="ns", impl="gpi").start())
+            self.clocks.append(self.word_clock)
         await ClockCycles(dut.clk_ref, reset_cycles)
         dut.rst_n.value = 1
         if word_clock and feed and self.source is not None:
@@ -348,7 +356,7 @@ async def run_bring_up(dut, source, limit_updates=BRING_UP_UPDATES, hold_updates
         await ClockCycles(dut.clk_125, 16)
         state = int(dut.lane.u_sequencer.state.value)
         if not states or states[-1][0] != state:
-            states.append((state, int(dut.lane.u_sequencer.os_good.value)))
+            states.append((state, int(dut.lane.u_sequencer.os_hold.value)))
         ever_ready = ever_ready or int(dut.ready.value) == 1
         if int(dut.ready.value) or int(dut.error.value) or state == stop_state:
             break
@@ -373,5 +381,5 @@ async def run_bring_up(dut, source, limit_updates=BRING_UP_UPDATES, hold_updates
         "bad_controls": lane.bad_controls,
         "updates": lane.updates_run,
     }
-    lane.running = False
+    lane.stop()
     return outcome
