@@ -1,5 +1,7 @@
 """Model figures of one corner, as the model bench prints them."""
 
+import sys
+
 import numpy as np
 
 from wolim import channel, handoff
@@ -120,3 +122,18 @@ def lines(params, result):
         text.append(f"osdac_step_mv_c{code} = {params['osdac_step_mv'][code]:.3f}")
     return text
 
+
+
+def main(argv):
+    for path in argv:
+        params = load_params(path)
+        print("\n".join(lines(params, figures(params))))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except ValueError as error:
+        print(f"model report failed: {error}", file=sys.stderr)
+        sys.exit(1)
