@@ -234,3 +234,11 @@ def test_pi_figures_missing_a_key_fail(monkeypatch, tmp_path):
     monkeypatch.setattr(pi, "measure_pi", lambda env, folder: partial, raising=False)
     with pytest.raises(SimulationError):
         blocks.pi_timing({}, tmp_path)
+
+
+def test_slicer_clock_with_a_missing_edge_fails():
+    t = np.linspace(0, 3e-9, 3001)
+    clock = np.where((t % 1e-9) < 0.5e-9, 1.2, 0.0)
+    assert blocks.clock_crossings(t, clock, 1.2, 2).size == 2
+    with pytest.raises(SimulationError):
+        blocks.clock_crossings(t, clock, 1.2, 3)

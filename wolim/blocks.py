@@ -95,9 +95,7 @@ def diff(node, name):
 def ac_deck(env):
     os_mid = pins(codes.binary(MID_OS, codes.OS_BITS))
     lines = header_lines("* blocks ac: pads, CTLE and limiting amplifier transfers", env)
-    lines += [
-        "* CTLE codes, limiting amplifier at fb 1 as load",
-    ]
+    lines += ["* CTLE codes, limiting amplifier at fb 1 as load"]
     for code in range(codes.CTLE_CODES):
         name = f"c{code}"
         lines += source_lines(name) + chain_lines(name, code, LOAD_FB, os_mid) + [""]
@@ -183,13 +181,13 @@ def servo_deck(env):
     lines += ["* whole chain at the mid codes"]
     lines += servo_lines("t", "v(xctlet.vcm)", "padtp", "padtn")
     lines += chain_lines("t", MID_CTLE, LOAD_FB, mid) + [""]
-    la_cm = "((v(ctltp) + v(ctltn)) / 2)"
+    la_input = "((v(ctltp) + v(ctltn)) / 2)"
 
     ctle = pins(codes.ctle_bits(CONVERSION_CTLE))
     for code in CONVERSION_OS:
         name = f"k{code}"
         lines += [f"* limiting amplifier and DAC at os {code}"]
-        lines += servo_lines(name, la_cm, f"ctl{name}p", f"ctl{name}n")
+        lines += servo_lines(name, la_input, f"ctl{name}p", f"ctl{name}n")
         lines += [
             f"xla{name} ctl{name}p ctl{name}n lao{name}p lao{name}n {fb} dac{name}p dac{name}n vbn vdd 0 la",
             f"xosdac{name} dac{name}p dac{name}n {pins(codes.binary(code, codes.OS_BITS))} {ctle} vbn vdd 0 osdac",
@@ -205,8 +203,8 @@ def servo_deck(env):
     values = {
         "trip": "v(ut)",
         "residual": diff("lao", "t"),
-        "ctle_cm": la_cm,
-        "la_cm": "(v(laotp) + v(laotn)) / 2",
+        "la_input_cm": la_input,
+        "la_output_cm": "(v(laotp) + v(laotn)) / 2",
         "dac_v": "(v(dactp) + v(dactn)) / 2",
     }
     for code in CONVERSION_OS:
@@ -323,8 +321,8 @@ def slicer_copy_lines(name, levels_mv, times_ps, common_v):
     points = [(0.0, levels_mv[0])]
     for level, time in zip(levels_mv[1:], times_ps[1:]):
         points += [(time, points[-1][1]), (time + INPUT_EDGE_PS, level)]
-    plus = " ".join(f"{t:.2f}p {common_v + v * 5e-4:.7f}" for t, v in points)
-    minus = " ".join(f"{t:.2f}p {common_v - v * 5e-4:.7f}" for t, v in points)
+    plus = " ".join(f"{t:.2f}p {common_v + v / 2000:.7f}" for t, v in points)
+    minus = " ".join(f"{t:.2f}p {common_v - v / 2000:.7f}" for t, v in points)
     return [
         f"vi{name}p si{name}p 0 pwl({plus})",
         f"vi{name}n si{name}n 0 pwl({minus})",
@@ -668,7 +666,7 @@ def measure_with_checks(env, folder):
     chain_scale = (servo[f"check{CHECK_OS[0]}"] - servo[f"check{CHECK_OS[-1]}"]) * 1e3
 
     # limiting curves
-    deck, names = curve_deck(env, servo["ctle_cm"])
+    deck, names = curve_deck(env, servo["la_input_cm"])
     run(deck, folder / "curves", "curves")
     curves = read_wrdata(folder / "curves" / "curves.txt", names)
     la_dc = []
@@ -680,7 +678,7 @@ def measure_with_checks(env, folder):
         la_dc.append(centred)
 
     # slicer
-    slicer = slicer_figures(env, folder / "slicer", servo["la_cm"])
+    slicer = slicer_figures(env, folder / "slicer", servo["la_output_cm"])
     offset_mv = -trip_v * 1e3 + slicer["slicer_offset_mv"] / chain_gain
 
     params = {
@@ -711,7 +709,7 @@ def measure_with_checks(env, folder):
     checks = {
         "osdac_fit_error_mv": fit_residual * 1e3 / ctle_dc[CONVERSION_CTLE],
         "osdac_check_error_mv": table_scale - chain_scale,
-        "la_input_cm_v": servo["ctle_cm"],
-        "la_output_cm_v": servo["la_cm"],
+        "la_input_cm_v": servo["la_input_cm"],
+        "la_output_cm_v": servo["la_output_cm"],
     }
     return params, checks
