@@ -165,3 +165,39 @@ clock edges (dat1 and edg1) lag by pi_duty_error_ps, the worst duty error of the
 signal plus the chain offset, the offset DAC's shift, any input offset and Gaussian noise. The chain
 offset was measured at CTLE code 3 and is scaled to other codes by the DC gains, because it arises
 after the CTLE. With cal asserted the far end is not seen.
+
+Results
+-------
+
+The figures below are model estimates from ``python3 -m wolim.model.report`` on the committed
+parameter sets (``tests/cases/params_<corner>.json``, made by the model bench from the schematic
+netlists). They assume the 2 mV of white pin noise to 10 GHz, 3 ps rms RJ, 0.4 UIpp of 1 MHz SJ,
+200 ppm and a 5 mV residual offset, and the CDR figures come from 64000 simulated bits (seed 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - codes chosen (CTLE, fb)
+     - 6, 1
+   * - cdr_log10_ber
+     - -118.0
+   * - CDR peak phase error
+     - 101 ps
+   * - total loop delay
+     - 30.71 ns
+   * - jitter tolerance at 1 MHz
+     - 0.89 UIpp
+   * - inner eye at the pins, Q
+     - 186 mV, 16.7
+   * - noise at the LA input, pin referred
+     - 5.57 mV
+   * - statistical eye width at 1e-12
+     - 0.73 UI
+   * - LA output eye (model waveform)
+     - 1460 mV, 0.917 UI
+   * - timing margin
+     - 231 ps
+
+.. image:: bathtub_tt.png
