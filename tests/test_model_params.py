@@ -1,4 +1,5 @@
 import json
+import pathlib
 
 import numpy as np
 import pytest
@@ -70,3 +71,11 @@ def test_garbled_sets_fail(tmp_path):
         load_params(path)
     with pytest.raises(ValueError, match="cannot read"):
         load_params(tmp_path / "params_none.json")
+
+
+@pytest.mark.parametrize("path", sorted(pathlib.Path(__file__).parent.glob("cases/params_*.json")),
+                         ids=lambda path: path.name)
+def test_committed_sets_load(path):
+    params = load_params(path)
+    assert params["freq_hz"][0] <= 1e6 and params["freq_hz"][-1] >= 20e9
+    assert np.all(np.diff(params["pi_delay_ps"]) > 0)
