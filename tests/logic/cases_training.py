@@ -59,3 +59,29 @@ async def training_channels(dut):
                  None not in codes and codes[0] <= codes[1] <= codes[2], codes)
     checks.check("8 dB channel does not take the top code", codes[0] is not None and codes[0] < 6, codes)
     checks.finish()
+
+
+@cocotb.test()
+async def training_tie_rule(dut):
+    checks = Checks(dut, "training_tie_rule")
+    params, name = corner_params("tt")
+
+    # without noise or random jitter a short channel leaves several pairs clean at 7 codes
+    source = WordSource(params, loss_db=3.0, noise_mv=0.0, rj_ps=0.0)
+    outcome = await run_bring_up(dut, source)
+    widest = [row for row in outcome["training_rows"] if abs(row["offset"]) == 7]
+    totals = {}
+    for row in widest:
+        key = (row["ctle"], row["fb"])
+        totals[key] = totals.get(key, 0) + row["errors"]
+    least = min(totals.values()) if totals else None
+    tied = sorted(key for key, total in totals.items() if total == least)
+    middle = tied[(len(tied) - 1) // 2] if tied else None
+    chosen = (outcome["codes"]["ctle"], outcome["codes"]["fb"])
+    checks.figure("tied_at_7", tied)
+    checks.figure("codes", outcome["codes"])
+    checks.check("reaches ready", outcome["ready"] == 1, outcome["cause"])
+    checks.check("a tie is left at 7 codes", len(tied) > 1, tied)
+    checks.check("tie-broken bit over the port", outcome["tie_broken"] == 1, outcome["status"])
+    checks.check("middle pair of the tied set chosen", chosen == middle, f"{chosen} against {middle}")
+    checks.finish()
