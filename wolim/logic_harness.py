@@ -44,13 +44,13 @@ for _code in range(codes.PI_CODES):
 CTLE_LOOKUP = {sum(b << k for k, b in enumerate(codes.ctle_bits(c))): c for c in range(codes.CTLE_CODES)}
 
 
-def load_params(path=None):
-    path = Path(path or os.environ.get("LOGIC_PARAMS", ROOT / "tests/cases/params_synthetic.json"))
+def load_params(path):
     with open(path) as handle:
         return json.load(handle)
 
 
 def corner_params(corner):
+    """The corner's parameter set, or the synthetic one while the corner has none."""
     path = ROOT / f"tests/cases/params_{corner}.json"
     if path.exists():
         return load_params(path), path.name

@@ -4,7 +4,7 @@ import cocotb
 from cocotb.triggers import ClockCycles, RisingEdge, Timer
 
 from wolim import prbs
-from wolim.logic_harness import Checks, Lane, Recorder, best_os, load_params
+from wolim.logic_harness import Checks, Lane, Recorder, best_os, corner_params
 from wolim.model.words import WordSource
 
 CTLE = 5
@@ -15,7 +15,7 @@ PPM_UPDATES = 24000
 
 
 async def manual_lane(dut, **source_options):
-    params = load_params()
+    params, _ = corner_params("tt")
     lane = Lane(dut, WordSource(params, **source_options), Recorder(dut))
     await lane.start(feed=False)
     await lane.write("ctle", CTLE)
