@@ -179,25 +179,36 @@ netlists). They assume the 2 mV of white pin noise to 10 GHz, 3 ps rms RJ, 0.4 U
 
    * - Figure
      - tt
+     - ff_cold
    * - codes chosen (CTLE, fb)
+     - 6, 1
      - 6, 1
    * - cdr_log10_ber
      - -118.0
+     - -70.7
    * - CDR peak phase error
      - 101 ps
+     - 100 ps
    * - total loop delay
      - 30.71 ns
+     - 30.66 ns
    * - jitter tolerance at 1 MHz
      - 0.89 UIpp
+     - 0.88 UIpp
    * - inner eye at the pins, Q
      - 186 mV, 16.7
+     - 145 mV, 12.6
    * - noise at the LA input, pin referred
      - 5.57 mV
+     - 5.75 mV
    * - statistical eye width at 1e-12
      - 0.73 UI
+     - 0.65 UI
    * - LA output eye (model waveform)
      - 1460 mV, 0.917 UI
+     - 1525 mV, 0.868 UI
    * - timing margin
      - 231 ps
+     - 212 ps
 
 .. image:: bathtub_tt.png
