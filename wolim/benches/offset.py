@@ -290,8 +290,8 @@ def front_end_deck(env, control, title, loads=False):
 
     DC analyses see the far end at its mean level. ngspice draws each device's mismatch in netlist
     order, so the front end comes first and draws the same in every run of a sample; the reference
-    state checks it. The slicers of the leakage run (LOADS) follow it unclocked, as a load only, and
-    the slicer run draws its own.
+    state checks it. The slicers of the leakage run (LOADS) follow it as a load only, and the slicer
+    run draws its own.
     """
     vdd = env["vdd"]
     _, stop = leak_timing()
@@ -307,7 +307,11 @@ def front_end_deck(env, control, title, loads=False):
         "",
     ]
     if loads:
-        lines += slicer_lines(vdd) + [f"v{CLOCK_PIN[s]} {CLOCK_PIN[s]} 0 0" for s in SLICERS] + [""]
+        # A precharged StrongARM leaves its tail node on leakage currents alone, and at the default
+        # abstol of 1 pA some samples took twenty times longer; 100 pA moves the amplifier output
+        # by well under a microvolt.
+        lines += slicer_lines(vdd) + [f"v{CLOCK_PIN[s]} {CLOCK_PIN[s]} 0 0" for s in SLICERS]
+        lines += [".options abstol=1e-10", ""]
     lines += [
         *lane.far_end_lines(data, vdd),
         *lane.control_lines("ctle", codes.ctle_bits(CTLE_CODE), vdd),
