@@ -77,10 +77,10 @@ Limits of the method
 --------------------
 
 Simulated slicers are noiseless, so the ones fraction jumps from 0 to 1 between two codes and the
-search cannot tell which of them lies nearer the balance point. It takes the upper one, which leaves
-up to one DAC step of residual, always reading high. On silicon the circuit's own noise spreads
-that step over a few codes and the search lands within about half a step. The residual figure
-therefore includes up to one full step.
+search cannot tell which of them lies nearer the balance point. It takes the upper one, which adds
+up to one DAC step of offset reading high, about 2 mV at the pins. On silicon the circuit's own
+noise spreads that step over a few codes and the search lands within about half a step, so the
+residual figure is pessimistic by up to half a step.
 
 A slicer decides once a period, so its threshold is known only to the gap between the ramp levels
 it sampled. With the rising and falling halves interleaved the largest gap is about 8 mV at the
