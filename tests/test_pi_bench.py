@@ -114,12 +114,11 @@ def test_loop_pattern_follows_clkd_two_periods_late():
     assert (old0, new0) == (0, 1)
     assert (old1, new1) == (1, 0)
     lines = {line.split()[0]: line for line in pi.slicer_inputs()}
-    assert lines["Epattern"].split()[3:5] == ["clkd", "vss"]
-    delay_ps = float(lines["Tpattern"].split("td=")[1].rstrip("n")) * 1e3
-    shape_ps = float(lines["Cshape"].split()[-1].rstrip("f"))
-    # the shaping RC (1 kohm) reaches half swing ln 2 time constants after the line's output
-    crossing_ps = delay_ps + shape_ps * np.log(2)
-    assert crossing_ps == pytest.approx(2 * pi.PERIOD_PS + pi.PATTERN_OFFSET_PS, abs=0.1)
+    assert lines["Apatternin"].startswith("Apatternin [clkd window]")
+    buffer = next(line for line in pi.slicer_inputs() if "d_buffer" in line)
+    delay_ps = float(buffer.split("rise_delay=")[1].split("n")[0]) * 1e3
+    # the bridge's ramp reaches half swing half an edge after the delayed event
+    assert delay_ps + pi.PATTERN_EDGE_PS / 2 == pytest.approx(2 * pi.PERIOD_PS + pi.PATTERN_OFFSET_PS, abs=0.1)
     assert "v(window)" in lines["Bslp"] and "v(window)" in lines["Bsln"]
     assert f"{pi.LOOP_END_NS:.3f}n 1" in lines["Vwindow"]
 

@@ -162,22 +162,25 @@ def source_line(name, delay_ps, rising, edge_ps):
 def slicer_inputs():
     """Slicer inputs: clkd delayed as a bit pattern until LOOP_END_NS, then the steady input of the sweep.
 
-    A high clkd after the delay is a one. The line is ideal and matched, and the sense is a controlled
-    source, so clkd carries no extra load.
+    A high clkd after the delay is a one. The delay is a digital buffer behind a bridge that only senses
+    clkd, and the pattern stops at LOOP_END_NS, because an analog delay line made the whole run
+    take half as many time points again.
     """
     mid = sum(SLICER_INPUT_V) / 2
     steady = SLICER_INPUT_V[0] - SLICER_INPUT_V[1]
-    shape_ps = PATTERN_EDGE_PS / 2.2
-    delay_ns = (PATTERN_PERIODS * PERIOD_PS + PATTERN_OFFSET_PS - shape_ps * np.log(2)) * 1e-3
+    delay_ns = (PATTERN_PERIODS * PERIOD_PS + PATTERN_OFFSET_PS - PATTERN_EDGE_PS / 2) * 1e-3
     end = LOOP_END_NS
-    pattern = f"{PATTERN_SWING_V}*(2*v(pattern)/{{vdd}}-1)"
+    pattern = f"{PATTERN_SWING_V}*(2*v(pattern)-1)"
     lines = [
-        "Epattern patternin vss clkd vss 1",
-        f"Tpattern patternin vss patternout vss z0=50 td={delay_ns:.5f}n",
-        "Rpattern patternout vss 50",
-        "Rshape patternout pattern 1k",
-        f"Cshape pattern vss {shape_ps:.1f}f",
         f"Vwindow window vss PWL(0 1 {end:.3f}n 1 {end + PATTERN_EDGE_PS * 1e-3:.3f}n 0)",
+        "Apatternin [clkd window] [clkd_d window_d] loopin",
+        "Apatterngate [clkd_d window_d] pattern_g patterngate",
+        "Apatterndelay pattern_g pattern_d patterndelay",
+        "Apatternout [pattern_d] [pattern] patternout",
+        ".model patterngate d_and(rise_delay=1p fall_delay=1p)",
+        f".model patterndelay d_buffer(rise_delay={delay_ns:.5f}n fall_delay={delay_ns:.5f}n)",
+        f".model patternout dac_bridge(out_low=0 out_high=1 t_rise={PATTERN_EDGE_PS:.0f}p "
+        f"t_fall={PATTERN_EDGE_PS:.0f}p)",
     ]
     for name, sign in (("slp", 1), ("sln", -1)):
         lines.append(f"B{name} {name} vss V={mid:.3f}{'+' if sign > 0 else '-'}"
