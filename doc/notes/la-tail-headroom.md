@@ -101,12 +101,20 @@ At fb code 3 the bandwidth is 2.27 GHz at tt and 2.09 GHz at ss_hot. The output 
 ## Benches after the fix
 
 The lane runs are schematic and use the codes of the committed code sweep (CTLE 6, fb 0, offset 32,
-PI 5 at tt and 1 at ss_hot), so they show that the lane still works with the new blocks. They do not
-use codes found by the logic on the model.
+PI 5 at tt, 1 at ss_hot and 8 at ff_cold), so they show that the lane still works with the new blocks.
+They do not use codes found by the logic on the model. The circuits column gives the last commit of
+circuits/ that the run saw.
 
-| Bench | Corner | Figures | CPU |
-|---|---|---|---|
-| ctle | ss_hot | boost span 7.40 dB, smallest step 1.12 dB, 1.90 mA | 8 s |
-| ctle | tt | boost span 7.12 dB, smallest step 1.00 dB, 2.19 mA | 11 s |
-| lane | tt | 0 errors in 136 bits, eye 1451 mV and 0.899 UI, 8.8 pJ/bit, sample offset 0.008 UI | 484 s |
-| lane | ss_hot | 0 errors in 136 bits, eye 1395 mV and 0.899 UI, 7.3 pJ/bit, sample offset -0.011 UI | 450 s |
+| Bench | Corner | Circuits | Figures | CPU (s) |
+|---|---|---|---|---|
+| ctle | ss_hot | 023cb73 | boost span 7.40 dB, smallest step 1.12 dB, 1.90 mA | 8 |
+| ctle | tt | 023cb73 | boost span 7.12 dB, smallest step 1.00 dB, 2.19 mA | 11 |
+| lane | tt | 9cd10e7 | 0 errors in 136 bits, eye 1451 mV and 0.899 UI, 8.8 pJ/bit, sample offset 0.008 UI | 484 |
+| lane | ss_hot | 7ed2fef | 0 errors in 136 bits, eye 1395 mV and 0.899 UI, 7.3 pJ/bit, sample offset -0.011 UI | 450 |
+| lane | ff_cold | 7ed2fef | 0 errors in 144 bits, eye 1492 mV and 0.845 UI, 10.7 pJ/bit, sample offset -0.004 UI | 555 |
+| pi | ss_hot | 1656e73 | largest step 40.5 ps, smallest 17.4 ps, data-to-edge skew 5.6 ps, duty error 12.7 ps | 657 |
+| lane | ss_hot | 1656e73 | 0 errors in 136 bits, eye 1374 mV and 0.900 UI, 7.3 pJ/bit, sample offset -0.149 UI | 848 |
+
+The clock buffer change in 1656e73 (see the note on crossed corners) makes the data clock 73 ps earlier
+at ss_hot, and the committed PI code of ss_hot was chosen before it. This is why the last lane run
+samples 0.149 UI from the eye centre. Its errors, eye height and width hold.
