@@ -36,8 +36,8 @@ CLOCK_PERIOD = 1e-9
 APERTURE = 20e-12
 
 # pin sweep, a current injected at the pads
-SWEEP_STEP = 10e-6
-SWEEP_LIMIT = 1.2e-3
+SWEEP_STEP = 20e-6
+SWEEP_LIMIT = 0.8e-3
 
 # slicer ramp, at the amplifier's output through its load resistance and wire
 LA_OUTPUT_OHMS = 389.0
@@ -197,7 +197,7 @@ TAILS = {
               "xmrb", "xmrl0", "xmrl1", "xmrl2", "xmrl3", "xmrl4", "xmrl5"),
 }
 INSTANCE = {"ctle": "xctle", "la": "xla", "osdac": "xosdac"}
-DEVICE = {"nmos": "nsg13_lv_nmos"}
+NMOS = "nsg13_lv_nmos"
 
 
 def tail_names():
@@ -206,7 +206,7 @@ def tail_names():
 
 def tail_vector(name, quantity):
     block, device = name.split(".")
-    return f"@n.{INSTANCE[block]}.{device}.{DEVICE['nmos']}[{quantity}]"
+    return f"@n.{INSTANCE[block]}.{device}.{NMOS}[{quantity}]"
 
 
 def tails_in_netlist(netlist_text):
@@ -336,7 +336,7 @@ FINGERPRINT = ("xctle.xm1", "xctle.xm2", "xctle.xmt1", "xctle.xmt2", "xla.xm1a",
 
 def reference_lines():
     """Operating point of the reference state (cal asserted, code 32), the sample's fingerprint."""
-    devices = " ".join(f"@n.{path}.{DEVICE['nmos']}[delvto]" for path in FINGERPRINT)
+    devices = " ".join(f"@n.{path}.{NMOS}[delvto]" for path in FINGERPRINT)
     return [
         "* reference state",
         f"alter vcode = {MID_CODE}",
@@ -453,7 +453,7 @@ SLICER_NAMES = ["ramp"] + list(SLICERS) + [f"clock_{s}" for s in SLICERS]
 
 def reference_state(log):
     """{vector: value} printed at the reference state; each must be printed exactly once."""
-    wanted = ["v(inp)", "v(inn)"] + [f"@n.{path}.{DEVICE['nmos']}[delvto]" for path in FINGERPRINT]
+    wanted = ["v(inp)", "v(inn)"] + [f"@n.{path}.{NMOS}[delvto]" for path in FINGERPRINT]
     found = {}
     for line in log.splitlines():
         words = line.split()
