@@ -23,18 +23,19 @@ takes 373 CPU-s (`signoff sim signoff/wolim.toml lane --corner tt`).
 
 The lane bench now finds its own codes. It runs the block simulations for the model, the logic's
 bring-up on the model in Icarus, and then the transistor lane on the codes that the bring-up found.
-The budget for the whole of it is 600 CPU-s a corner. At tt the first run took 1116 CPU-s
-(`signoff sim signoff/wolim.toml lane --corner tt`, schematic), printed by the bench itself:
+The budget for the whole of it is 600 CPU-s a corner. The first runs took 1116 CPU-s at tt and 1188
+at ss_hot (`signoff sim signoff/wolim.toml lane --corner tt`, then `--corner ss_hot`, schematic), as
+printed by the bench itself:
 
-| Step | CPU-s |
-|---|---|
-| block simulations | 629 |
-| bring-up in Icarus | 44 |
-| lane transient | 442 |
+| Step | tt (CPU-s) | ss_hot (CPU-s) |
+|---|---|---|
+| block simulations | 629 | 712 |
+| bring-up in Icarus | 44 | 31 |
+| lane transient | 442 | 445 |
 
 The block simulations other than the PI table take about 35 s wall. The PI table is one 81 ns
 transient of both interpolators with their buffers, slicers, demultiplexers and divider, and it takes
-about 590 CPU-s, which is the pi bench's own excess (see the note on the pi bench's CPU time). The
+about 590 CPU-s at tt, which is the pi bench's own excess (see the note on the pi bench's CPU time). The
 lane transient is 95 ns as before. It took 442 CPU-s here against 373 in v0.1, and a scratch run of the
 same deck before the v0.2 block changes took 438 on this busy machine, so we put most of the
 difference down to load. We keep its 136 compared bits.
