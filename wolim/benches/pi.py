@@ -11,7 +11,6 @@ from wolim.codes import PI_CELLS, PI_CODES, pi_controls, thermometer
 from wolim.ngspice import SimulationError, bench_env, include, read_wrdata, run
 
 PERIOD_PS = 1000.0
-UI_PS = PERIOD_PS / 2
 STEP_PS = PERIOD_PS / PI_CODES
 FIRST_HOLD_NS = 17.17
 HOLD_NS = (2 * PERIOD_PS + STEP_PS) * 1e-3
