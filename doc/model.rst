@@ -170,8 +170,8 @@ Results
 -------
 
 The figures below are model estimates from ``python3 -m wolim.model.report`` on the committed
-parameter sets (``tests/cases/params_<corner>.json``, made by the model bench from the schematic
-netlists). They assume the 2 mV of white pin noise to 10 GHz, 3 ps rms RJ, 0.4 UIpp of 1 MHz SJ,
+parameter sets (``tests/cases/params_<corner>.json`` as committed in d584efd for tt, 9931d96 for ss_hot
+and 891dc4a for ff_cold, made by the model bench from the schematic netlists). They assume the 2 mV of white pin noise to 10 GHz, 3 ps rms RJ, 0.4 UIpp of 1 MHz SJ,
 200 ppm and a 5 mV residual offset, and the CDR figures come from 64000 simulated bits (seed 1).
 
 .. list-table::
@@ -179,36 +179,47 @@ netlists). They assume the 2 mV of white pin noise to 10 GHz, 3 ps rms RJ, 0.4 U
 
    * - Figure
      - tt
+     - ss_hot
      - ff_cold
    * - codes chosen (CTLE, fb)
      - 6, 1
+     - 6, 3
      - 6, 1
    * - cdr_log10_ber
      - -118.0
+     - -133.5
      - -70.7
    * - CDR peak phase error
      - 101 ps
+     - 104 ps
      - 100 ps
    * - total loop delay
      - 30.71 ns
      - 30.66 ns
+     - 30.66 ns
    * - jitter tolerance at 1 MHz
      - 0.89 UIpp
+     - 0.92 UIpp
      - 0.88 UIpp
    * - inner eye at the pins, Q
      - 186 mV, 16.7
+     - 223 mV, 21.0
      - 145 mV, 12.6
    * - noise at the LA input, pin referred
      - 5.57 mV
+     - 5.32 mV
      - 5.75 mV
    * - statistical eye width at 1e-12
      - 0.73 UI
+     - 0.77 UI
      - 0.65 UI
    * - LA output eye (model waveform)
      - 1460 mV, 0.917 UI
+     - 1393 mV, 0.937 UI
      - 1525 mV, 0.868 UI
    * - timing margin
      - 231 ps
+     - 232 ps
      - 212 ps
 
 .. image:: bathtub_tt.png
