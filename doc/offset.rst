@@ -73,12 +73,51 @@ Figures
        current sources, at CTLE code 0 and offset codes 0, 31 and 63. Only the nominal run prints
        it, because it needs no mismatch.
 
+Results
+-------
+
+Schematic runs of ``signoff sim signoff/wolim.toml offset`` at tt with 30 samples and at ss_hot
+with 10 samples, each corner's nominal run included, with the CTLE and limiting amplifier after
+their tail change for the slow corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Residual offset after trim, worst slicer and sample
+     - 3.50 mV
+     - 2.13 mV
+   * - Offset before trim, worst slicer and sample
+     - 20.9 mV
+     - 15.9 mV
+   * - Trimmed codes
+     - 24 to 41
+     - 27 to 39
+   * - DAC step at the trimmed code, at the pins
+     - 1.90 to 2.38 mV
+     - 1.90 to 2.20 mV
+   * - Leakage of the live far end at the pins, peak
+     - 6.4 uV
+     - 4.1 uV
+   * - Tail margin, nominal run
+     - 88.3 mV
+     - 17.4 mV
+   * - CPU time a sample
+     - 15 to 24 s
+     - 14 to 22 s
+
+The worst tail at ss_hot is the third amplifier stage's at offset code 31 (0.238 V against a vdss
+of 0.170 V), where the amplifier sits balanced. At codes 0 and 63 it has 99 mV.
+
 Limits of the method
 --------------------
 
 Simulated slicers are noiseless, so the ones fraction jumps from 0 to 1 between two codes and the
 search cannot tell which of them lies nearer the balance point. It takes the upper one, which adds
-up to one DAC step of offset reading high, about 2 mV at the pins. On silicon the circuit's own
+up to one DAC step of offset reading high. On silicon the circuit's own
 noise spreads that step over a few codes and the search lands within about half a step, so the
 residual figure is pessimistic by up to half a step.
 
