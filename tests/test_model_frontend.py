@@ -70,3 +70,14 @@ def test_chain_offset_follows_the_ctle_gain():
     assert frontend.chain_offset_pins_mv(params, 3) == pytest.approx(3.0)
     ratio = model_synthetic.ctle_dc(3) / model_synthetic.ctle_dc(6)
     assert frontend.chain_offset_pins_mv(params, 6) == pytest.approx(3.0 * ratio, rel=1e-3)
+
+
+def test_limiting_delay_is_a_pure_delay():
+    plain = load_params(model_synthetic.params())
+    slowed = load_params(model_synthetic.params(la_limit_delay_ps=[0.0, 0.0, 0.0, 30.0]))
+    freq = np.array([1e8, 1e9, 3e9])
+    ratio = frontend.la_shape(slowed, 3, freq) / frontend.la_shape(plain, 3, freq)
+    assert np.allclose(ratio, np.exp(-2j * np.pi * freq * 30e-12))
+    assert np.allclose(frontend.la_shape(slowed, 2, freq), frontend.la_shape(plain, 2, freq))
+    with pytest.raises(ValueError, match="la_limit_delay_ps"):
+        load_params(model_synthetic.params(la_limit_delay_ps=[1.0, 2.0]))

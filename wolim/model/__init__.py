@@ -118,6 +118,11 @@ def load_params(path_or_dict):
     params["osdac_range_mv"] = _array(raw, "osdac_range_mv", (CTLE_CODES,))
     params["osdac_step_mv"] = _array(raw, "osdac_step_mv", (CTLE_CODES,))
 
+    # optional, the LA's extra delay in limiting over its small-signal phase, per fb code
+    params["la_limit_delay_ps"] = None
+    if raw.get("la_limit_delay_ps") is not None:
+        params["la_limit_delay_ps"] = _array(raw, "la_limit_delay_ps", (FB_CODES,))
+
     # interpolator tables
     for key in ("pi_delay_ps", "pi_edge_delay_ps"):
         table = _array(raw, key, (PI_CODES,))

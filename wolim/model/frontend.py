@@ -57,8 +57,15 @@ def la_dc_gain(params, fb):
 
 
 def la_shape(params, fb, freq_hz):
-    """LA transfer normalised to unit gain at the lowest measured frequency, for the Wiener model."""
-    return la(params, fb, freq_hz) / la_dc_gain(params, fb)
+    """LA transfer normalised to unit gain at the lowest measured frequency, for the Wiener model.
+
+    A limiting LA is slower than its small-signal phase says, so the extra delay that the block
+    simulations measured in limiting (la_limit_delay_ps, when present) is added as a pure delay.
+    """
+    shape = la(params, fb, freq_hz) / la_dc_gain(params, fb)
+    if params.get("la_limit_delay_ps") is not None:
+        shape = shape * np.exp(-2j * np.pi * np.asarray(freq_hz) * params["la_limit_delay_ps"][fb] * 1e-12)
+    return shape
 
 
 def limiter(params, fb, vin_v):

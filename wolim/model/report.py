@@ -105,6 +105,10 @@ def lines(params, result):
         f"statistical_eye_width_ui = {result['statistical_eye_width_ui']:.3f}",
         f"timing_margin_ps = {timing['margin_ps']:.1f}",
     ]
+    if params["la_limit_delay_ps"] is None:
+        text.append("# LA delay in limiting: not in the params, so the LA output keeps its small-signal timing")
+    else:
+        text.append(f"# LA delay in limiting: {params['la_limit_delay_ps'][result['fb']]:.1f} ps added at fb {result['fb']}")
     text += [f"# {note}" for note in result["notes"]]
     eye = result["la_eye"]
     if eye["height_mv"] is not None:
