@@ -28,7 +28,9 @@ exact. Above 20 GHz they fall as 1/f, which changes nothing because the channel 
 The LA is a Wiener model: its small-signal transfer normalised to unit DC gain, then the measured
 limiting curve of its feedback code. The model's LA-output waveform uses the lane deck's PRBS7, seed and
 timing, and is measured with ``measure.eye_opening`` over the same window as the transistor lane, so
-the two eye heights compare directly.
+the two eye heights compare directly. A limiting LA is slower than its small-signal phase, by 17 to
+32 ps on the schematic, and a static curve cannot add that delay. When the parameters carry
+``la_limit_delay_ps`` (one value per fb code), it is added to the normalised transfer as a pure delay.
 
 Noise
 -----
