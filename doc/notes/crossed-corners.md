@@ -31,7 +31,8 @@ printed by any of these benches, so we add standalone operating-point and AC run
 | tt_bcs | 6.72 | 0.88 | 0.920 | 2.20 | 11 |
 
 The specification asks for a span of 5 dB or more and a monotonic boost (smallest step 0.1 dB or
-more). Every crossing holds both.
+more). Every crossing holds both. A second run on the final circuits (commit 1656e73) gave the same
+figures.
 
 ### Slicer, demux4 and div4, demux bench
 

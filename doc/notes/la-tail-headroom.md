@@ -107,8 +107,8 @@ circuits/ that the run saw.
 
 | Bench | Corner | Circuits | Figures | CPU (s) |
 |---|---|---|---|---|
-| ctle | ss_hot | 023cb73 | boost span 7.40 dB, smallest step 1.12 dB, 1.90 mA | 8 |
-| ctle | tt | 023cb73 | boost span 7.12 dB, smallest step 1.00 dB, 2.19 mA | 11 |
+| ctle | ss_hot | 1656e73 | boost span 7.40 dB, smallest step 1.12 dB, 1.90 mA | 10 |
+| ctle | tt | 1656e73 | boost span 7.12 dB, smallest step 1.00 dB, 2.19 mA | 12 |
 | lane | tt | 9cd10e7 | 0 errors in 136 bits, eye 1451 mV and 0.899 UI, 8.8 pJ/bit, sample offset 0.008 UI | 484 |
 | lane | ss_hot | 7ed2fef | 0 errors in 136 bits, eye 1395 mV and 0.899 UI, 7.3 pJ/bit, sample offset -0.011 UI | 450 |
 | lane | ff_cold | 7ed2fef | 0 errors in 144 bits, eye 1492 mV and 0.845 UI, 10.7 pJ/bit, sample offset -0.004 UI | 555 |
@@ -116,6 +116,7 @@ circuits/ that the run saw.
 | lane | ss_hot | 1656e73 | 0 errors in 136 bits, eye 1374 mV and 0.900 UI, 7.3 pJ/bit, sample offset -0.149 UI | 848 |
 | pi | tt | 1656e73 | largest step 37.9 ps, smallest 21.9 ps, data-to-edge skew 4.0 ps, duty error 17.0 ps, clk to clkb skew 16.2 ps | 743 |
 | lane | tt | 1656e73 | 0 errors in 136 bits, eye 1393 mV and 0.899 UI, 8.8 pJ/bit, sample offset -0.066 UI | 435 |
+| lane | ff_cold | 1656e73 | 0 errors in 144 bits, eye 1442 mV and 0.844 UI, 10.8 pJ/bit, sample offset -0.042 UI | 540 |
 
 The clock buffer change in 1656e73 (see the note on crossed corners) makes the data clock 73 ps earlier
 at ss_hot, and the committed PI code of ss_hot was chosen before it. This is why the last lane run
