@@ -112,7 +112,8 @@ circuits/ that the run saw.
 | lane | tt | 9cd10e7 | 0 errors in 136 bits, eye 1451 mV and 0.899 UI, 8.8 pJ/bit, sample offset 0.008 UI | 484 |
 | lane | ss_hot | 7ed2fef | 0 errors in 136 bits, eye 1395 mV and 0.899 UI, 7.3 pJ/bit, sample offset -0.011 UI | 450 |
 | lane | ff_cold | 7ed2fef | 0 errors in 144 bits, eye 1492 mV and 0.845 UI, 10.7 pJ/bit, sample offset -0.004 UI | 555 |
-| pi | ss_hot | 1656e73 | largest step 40.5 ps, smallest 17.4 ps, data-to-edge skew 5.6 ps, duty error 12.7 ps | 657 |
+| pi | ss_hot | 1656e73 | largest step 40.5 ps, smallest 17.4 ps, data-to-edge skew 5.6 ps, duty error 12.7 ps, clk to clkb skew 9.2 ps | 657 |
+| pi | ff_cold | 1656e73 | largest step 37.5 ps, smallest 23.2 ps, data-to-edge skew 3.3 ps, duty error 13.8 ps, clk to clkb skew 13.2 ps | 857 |
 | lane | ss_hot | 1656e73 | 0 errors in 136 bits, eye 1374 mV and 0.900 UI, 7.3 pJ/bit, sample offset -0.149 UI | 848 |
 | pi | tt | 1656e73 | largest step 37.9 ps, smallest 21.9 ps, data-to-edge skew 4.0 ps, duty error 17.0 ps, clk to clkb skew 16.2 ps | 743 |
 | lane | tt | 1656e73 | 0 errors in 136 bits, eye 1393 mV and 0.899 UI, 8.8 pJ/bit, sample offset -0.066 UI | 435 |
@@ -125,7 +126,8 @@ samples 0.149 UI from the eye centre. Its errors, eye height and width hold.
 ## Clock buffer duty cycle at tt
 
 The clock buffer's duty error at tt rose from 7.7 ps (pi bench before these changes) to 17.0 ps, and
-its clk to clkb skew to 16.2 ps, against design targets of 15 and 10 ps. Standalone runs of one PI
+its clk to clkb skew to 16.2 ps at tt and 13.2 ps at ff_cold, against design targets of 15 and 10 ps.
+The data and edge buffers had held the skew to 7.3 ps or less. Standalone runs of one PI
 and its buffer at code 4 pin it on the buffer's wide tails: with its tails back on vbn and everything
 else as now, the high phase is 507 ps at tt against 514 ps. Neither a 0.6 pF capacitor on the local
 tail gate, 8 % less tail current nor a shorter tail unit of the same shape moved it by more than 2 ps,
