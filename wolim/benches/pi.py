@@ -12,7 +12,7 @@ from wolim.ngspice import SimulationError, bench_env, include, read_wrdata, run
 
 PERIOD_PS = 1000.0
 STEP_PS = PERIOD_PS / PI_CODES
-FIRST_HOLD_NS = 17.17
+FIRST_HOLD_NS = 21.17
 HOLD_NS = (2 * PERIOD_PS + STEP_PS) * 1e-3
 SIGN_HOLD_NS = PERIOD_PS * 1e-3
 SETTLED_NS = 0.75
@@ -27,14 +27,14 @@ CONTROL_EDGE_PS = 50.0
 SLICER_INPUT_V = (0.82, 0.78)
 
 # Loop step
-# The codes move from LOOP_FROM to 0 on the third rising edge of clk4, because the first words out of the
+# The codes move from LOOP_FROM to 0 on the fourth rising edge of clk4, because the first words out of the
 # demultiplexers still carry power-up bits. Code 0 then settles for LOOP_SETTLE_NS at least.
 LOOP_FROM = 24
-LOOP_EDGES = 3
+LOOP_EDGES = 4
 REGISTER_DELAY_PS = 100.0
 LOOP_SETTLE_NS = 4.0
 LOOP_MARGIN_PS = 60.0
-LOOP_END_NS = 24.0
+LOOP_END_NS = 28.0
 SAMPLE_DELAY_PS = 20.0
 
 # Slicer pattern
