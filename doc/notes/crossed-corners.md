@@ -58,6 +58,7 @@ versions where we ran both.
 | ff_hot | half-size first inverter | bench failed | | | | | | | 553 |
 | tt_wcs | half-size first inverter | 39.4 | 19.3 | 4.5 | 15.6 | 12.7 | 14.0 | 16.1 | 619 |
 | tt_bcs | half-size first inverter | 38.0 | 21.3 | 4.4 | 19.4 | 18.2 | 17.3 | 21.9 | 604 |
+| tt_bcs | full-size first inverter | 37.9 | 22.0 | 4.0 | 19.2 | 18.5 | 17.2 | 22.3 | 598 |
 
 The specification allows 50 ps for the largest step and asks for a monotonic code (smallest step
 1 ps or more). The project's row holds the data-to-edge skew to 10 ps, and the design targets give the clock
@@ -118,6 +119,8 @@ What stays unmet at the crossings:
 
 - clk to clkb skew is 13.0 ps at ss_cold for the data and edge buffers and 18.4 ps for the digital
   buffer, against the design target of 10 ps. The digital buffer misses it at ss_hot as well (13.7 ps).
-- At tt_bcs with the old buffer, duty error and skew were 19.4 and 18.2 ps, and at tt_wcs 15.6 and
-  12.7 ps. These crossings have not been rerun with the new buffer.
+- At tt_bcs the duty error is 19.2 ps and the clk to clkb skew 18.5 ps with the new buffer, much as
+  with the old one, against 15 and 10 ps. At tt_wcs the old buffer gave 15.6 and 12.7 ps. The
+  buffer misses both targets at tt as well (17.0 and 16.2 ps, see the tail headroom note).
+- ff_hot and tt_wcs have not been rerun with the new buffer and the current pi bench.
 - The amplifier's small-signal gain is under 30 dB at tt_bcs and ff_hot (above).
