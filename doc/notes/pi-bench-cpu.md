@@ -26,8 +26,8 @@ the figures by more than a fraction of a ps:
 - Newton iterations per time point stay near 3.7. Looser abstol and vntol, trtol = 1 and Gear
   integration saved no iterations.
 
-The loop delay adds 7 ns of run for code 0 to settle after the loop step, and its digital bridges add
-about 8 % more time points per ns.
+The loop delay adds 11 ns of run, to wait for a whole word of the old phase and for code 0 to settle,
+and its digital bridges add about 8 % more time points per ns.
 
 ## Trials
 

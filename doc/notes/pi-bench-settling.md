@@ -21,10 +21,10 @@ to reach a steady duty cycle.
 
 Every code is now held two periods plus one code step (2.031 ns), so that the timed edge sits at the
 same place after each code change, about 1.5 ns after it. Codes 8, 16 and 24 get one more period. Code
-0 was held 10.17 ns, and since the run first times the loop delay it is held 17.17 ns. In a scratch
+0 was held 10.17 ns, and since the run first times the loop delay it is held 21.17 ns. In a scratch
 sweep at tt (with an earlier buffer), steps taken this way agreed with steps from 4 ns holds within
 about 2 ps.
 
-This costs CPU time. The run lasts about 83 ns, and the four demux4 and the div4 hold about 70 % of the
+This costs CPU time. The run lasts about 87 ns, and the four demux4 and the div4 hold about 70 % of the
 bench's transistors, so one corner takes about 2.5 times the 120 CPU-s planned (the pi bench's CPU time
 has its own note). The same bench with capacitors in place of those cells took 55 to 70 CPU-s.
