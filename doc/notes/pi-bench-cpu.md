@@ -6,7 +6,7 @@ The pi bench should take 120 CPU-s a corner, because a planted fault reruns it a
 model's PI table comes from the same kind of run. It takes four to five times that on this machine,
 which was loaded with other runs (load 6 to 9 on 8 threads). With the present cells at tt, the v0.1
 bench took 462 CPU-s and 10 000 time points, and the present bench, which also times the loop delay,
-589 CPU-s and 11 871 time points (`/usr/bin/time signoff sim signoff/wolim.toml pi --corner tt`,
+591 CPU-s and 12 463 time points (`/usr/bin/time signoff sim signoff/wolim.toml pi --corner tt`,
 schematic). The present bench keeps the v0.1 time step and hold times, and its delays agree with those
 of the v0.1 bench within 0.14 ps at every code.
 
