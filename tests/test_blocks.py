@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -242,3 +244,108 @@ def test_slicer_clock_with_a_missing_edge_fails():
     assert blocks.clock_crossings(t, clock, 1.2, 2).size == 2
     with pytest.raises(SimulationError):
         blocks.clock_crossings(t, clock, 1.2, 3)
+
+
+# LA delay in limiting
+
+def step_wave(delay_ps=0.0, dt=1e-12, stop=6e-9):
+    t = np.arange(0.0, stop, dt)
+    times, levels = zip(*blocks.limit_step_points())
+    return t, np.interp(t - delay_ps * 1e-12, times, levels)
+
+
+def limiting(vin):
+    return 0.4 * np.tanh(vin / 0.02)
+
+
+def test_crossing_delay_of_a_delayed_limiting_output():
+    t, vin = step_wave()
+    _, moved = step_wave(30.0)
+    delays = blocks.crossing_delays(t, vin, limiting(moved))
+    assert delays.size == blocks.LIMIT_EDGES
+    assert delays * 1e12 == pytest.approx(np.full(blocks.LIMIT_EDGES, 30.0), abs=0.05)
+
+
+def test_crossing_delay_of_an_inverted_or_missing_output_fails():
+    t, vin = step_wave()
+    _, moved = step_wave(30.0)
+    with pytest.raises(SimulationError):
+        blocks.crossing_delays(t, vin, -limiting(moved))
+    stuck = limiting(np.where(t < 3e-9, moved, -0.15))
+    with pytest.raises(SimulationError):
+        blocks.crossing_delays(t, vin, stuck)
+    # an output edge that lags past the next input edge is not paired with it
+    _, late = step_wave(1100.0)
+    with pytest.raises(SimulationError):
+        blocks.crossing_delays(t, vin, limiting(late))
+
+
+def test_crossing_delay_needs_a_rising_input():
+    t, vin = step_wave()
+    with pytest.raises(SimulationError):
+        blocks.crossing_delays(t, -vin, limiting(-vin))
+    with pytest.raises(SimulationError):
+        blocks.crossing_delays(t, np.full(t.size, -0.15), limiting(vin))
+    with pytest.raises(ValueError):
+        blocks.crossing_delays(t, vin[:-1], limiting(vin))
+
+
+def delay_transfer(delay_ps, gain=5.0):
+    # a zero-phase roll-off keeps the edge's crossing and leaves nothing for the model's extrapolation past 20 GHz
+    f = blocks.FREQ_HZ
+    return gain * np.exp(-((f / 8e9) ** 2)) * np.exp(-2j * np.pi * f * delay_ps * 1e-12)
+
+
+@pytest.mark.parametrize("delay_ps", [40.0, 80.0])
+def test_small_signal_output_is_delayed_not_advanced(delay_ps):
+    t, vin = step_wave(dt=1e-12, stop=blocks.LIMIT_GRID_PS * 1e-12)
+    out = blocks.through_transfer(t, vin, blocks.FREQ_HZ, delay_transfer(delay_ps))
+    delays = blocks.crossing_delays(t, vin, out)
+    assert delays * 1e12 == pytest.approx(np.full(blocks.LIMIT_EDGES, delay_ps), abs=0.5)
+    assert out.max() == pytest.approx(0.15, abs=0.01)
+
+
+def test_small_signal_output_needs_a_closed_uniform_input():
+    t, vin = step_wave()
+    with pytest.raises(ValueError):
+        blocks.through_transfer(t, np.where(t > 5.9e-9, 0.15, vin), blocks.FREQ_HZ, delay_transfer(40.0))
+    with pytest.raises(ValueError):
+        blocks.through_transfer(t ** 1.01, vin, blocks.FREQ_HZ, delay_transfer(40.0))
+
+
+def fake_limit_run(transistor_ps):
+    def fake(deck, folder, name):
+        times, levels = zip(*blocks.limit_step_points())
+        t = np.arange(0.0, 5.2e-9, 2e-12)
+        columns = [np.interp(t, times, levels)]
+        columns += [limiting(np.interp(t - delay * 1e-12, times, levels)) for delay in transistor_ps]
+        data = []
+        for values in columns:
+            data += [t, values]
+        np.savetxt(pathlib.Path(folder) / "limit.txt", np.column_stack(data))
+    return fake
+
+
+def test_limit_delay_is_transistor_less_small_signal(monkeypatch, tmp_path):
+    transistor = [50.0, 60.0, 70.0, 95.0]
+    monkeypatch.setattr(blocks, "run", fake_limit_run(transistor))
+    la = np.array([delay_transfer(40.0, gain) for gain in (10.0, 8.0, 6.0, 4.0)])
+    extra, slow, fast = blocks.limit_delays({"header": "h", "netlist": "n"}, tmp_path, la, 0.89)
+    assert slow == pytest.approx(transistor, abs=0.3)
+    assert fast == pytest.approx(np.full(4, 40.0), abs=0.5)
+    assert extra == pytest.approx([10.0, 20.0, 30.0, 55.0], abs=0.6)
+
+
+def test_limit_delay_without_simulation_output_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "run", lambda deck, folder, name: None)
+    la = np.array([delay_transfer(40.0)] * 4)
+    with pytest.raises(SimulationError):
+        blocks.limit_delays({"header": "h", "netlist": "n"}, tmp_path, la, 0.89)
+
+
+def test_limit_deck_drives_every_fb_code_with_loads():
+    deck, names, points = blocks.limit_deck({"header": "h.spice", "netlist": "n.spice", "vdd": 1.2}, 0.89)
+    assert names == ["step", "out0", "out1", "out2", "out3"]
+    assert deck.count(" slicer\n") == 4 * blocks.SLICER_LOADS
+    assert deck.count(" la\n") == 4
+    assert points[0][1] == points[-1][1] == pytest.approx(-0.15)

@@ -6,6 +6,7 @@ import numpy as np
 
 from wolim import codes
 from wolim.measure import rising_edges
+from wolim.model import frontend
 from wolim.ngspice import SimulationError, include, read_wrdata, run
 
 FORMAT = 1
@@ -502,6 +503,165 @@ def slicer_figures(env, folder, common_v):
     }
 
 
+# LA delay in limiting
+
+LIMIT_STEP_MV = 150.0
+LIMIT_EDGE_PS = 100.0
+LIMIT_EDGES = 4
+LIMIT_START_PS = 500.0
+LIMIT_TAIL_PS = 500.0
+LIMIT_GRID_PS = 16384
+
+# The input edges come 1031.25 ps apart, so that they fall 31.25 ps later each time against the
+# slicer clocks, whose edges are 250 ps apart. The slicers' kickback then averages over the edges.
+LIMIT_HOLD_PS = 1031.25
+
+
+def limit_step_points():
+    """(seconds, volts) corners of the differential input, low at the start and at the end."""
+    level = LIMIT_STEP_MV * 1e-3
+    points = [(0.0, -level)]
+    for k in range(LIMIT_EDGES):
+        start = (LIMIT_START_PS + k * LIMIT_HOLD_PS) * 1e-12
+        sign = 1 if k % 2 == 0 else -1
+        points += [(start, -sign * level), (start + LIMIT_EDGE_PS * 1e-12, sign * level)]
+    return points
+
+
+def limit_deck(env, centre_v):
+    """Limiting amplifiers at every fb code on one step input, each loaded by four clocked slicers."""
+    mid = pins(codes.binary(MID_OS, codes.OS_BITS))
+    lines = header_lines("* blocks limit: LA crossing delay for a large step at every fb code", env)
+    points = limit_step_points()
+    stop = points[-1][0] + LIMIT_TAIL_PS * 1e-12
+    lines += [
+        f"* +-{LIMIT_STEP_MV:g} mV differential about {centre_v:.4f} V, the CTLE's output common mode",
+        "vstep step 0 pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")",
+        "",
+        "* slicer clocks a quarter period apart, as the data and edge clocks of the lane",
+    ]
+    edge = CLOCK_EDGE_PS
+    width = CLOCK_PERIOD_PS / 2 - edge
+    for k in range(SLICER_LOADS):
+        delay = k * CLOCK_PERIOD_PS / SLICER_LOADS
+        lines.append(f"vclk{k} clks{k} 0 pulse(0 {{vdd}} {delay:.1f}p {edge:.1f}p {edge:.1f}p "
+                     f"{width:.1f}p {CLOCK_PERIOD_PS:.1f}p)")
+    lines.append("")
+
+    vectors = ["v(step)"]
+    for fb in range(codes.FB_CODES):
+        name = f"d{fb}"
+        lines += [
+            f"* fb code {fb}",
+            f"bi{name}p ctl{name}p 0 v = {centre_v:.6f} + v(step) / 2",
+            f"bi{name}n ctl{name}n 0 v = {centre_v:.6f} - v(step) / 2",
+        ]
+        lines += chain_lines(name, MID_CTLE, fb, mid)[1:]
+        for k in range(SLICER_LOADS):
+            lines += [
+                f"rclk{name}_{k} clks{k} clk{name}_{k} {CLOCK_OHMS}",
+                f"xsl{name}_{k} lao{name}p lao{name}n clk{name}_{k} q{name}_{k} qb{name}_{k} vdd 0 slicer",
+            ]
+        lines.append("")
+        vectors.append(diff("lao", name))
+
+    # The 20 ps step limit takes half the time of 5 ps and moves the delays by less than 0.5 ps.
+    lines += [".control", f"tran 2p {stop:.6e} 0 20p", f"wrdata limit.txt {' '.join(vectors)}", ".endc", ".end"]
+    names = ["step"] + [f"out{fb}" for fb in range(codes.FB_CODES)]
+    return "\n".join(lines) + "\n", names, points
+
+
+def zero_crossings(t, v):
+    """(times, directions) at which V crosses 0 V, +1 for a rising crossing."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("a waveform needs one value a time point and two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform holds values that are not finite")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("waveform times must rise")
+    high = v > 0
+    index = np.flatnonzero(high[1:] != high[:-1])
+    times = t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    return times, np.where(high[index + 1], 1, -1)
+
+
+def crossing_delays(t, vin, vout):
+    """Output crossing less input crossing, seconds, for every edge of VIN.
+
+    The input must start low and alternate. Each input edge must be followed by exactly one output
+    crossing in the same direction before the next input edge, so that an inverted or missing output
+    edge fails rather than pairing with the wrong input edge.
+    """
+    edges, rising = zero_crossings(t, vin)
+    if edges.size == 0:
+        raise SimulationError("the step input never crosses 0 V")
+    if rising[0] != 1 or np.any(rising[1:] == rising[:-1]):
+        raise SimulationError("the step input must rise first and then alternate")
+    crossings, directions = zero_crossings(t, vout)
+    if np.any(crossings < edges[0]):
+        raise SimulationError("the LA output crosses 0 V before its input moves")
+
+    bounds = np.append(edges[1:], np.inf)
+    delays = []
+    for k, (edge, bound) in enumerate(zip(edges, bounds)):
+        inside = (crossings > edge) & (crossings < bound)
+        if np.count_nonzero(inside) != 1 or directions[inside][0] != rising[k]:
+            raise SimulationError(f"input edge {k} is not followed by exactly one output crossing in its direction")
+        delays.append(crossings[inside][0] - edge)
+    return np.array(delays)
+
+
+def through_transfer(t, vin, freq_hz, transfer):
+    """VIN on the uniform time grid T through TRANSFER, normalised to unit gain at its first point.
+
+    The transfer is taken as the model takes it, so the result is the model's small-signal LA output.
+    VIN must end at the level it starts from, because the convolution wraps round the grid.
+    """
+    t = np.asarray(t, dtype=float)
+    vin = np.asarray(vin, dtype=float)
+    step = np.diff(t)
+    if t.shape != vin.shape or t.size < 4 or np.any(step <= 0) or np.ptp(step) > 1e-6 * step.mean():
+        raise ValueError("the input must sit on a uniform rising time grid")
+    if abs(vin[-1] - vin[0]) > 1e-9:
+        raise ValueError("the input must end at the level it starts from")
+    transfer = np.asarray(transfer)
+    freq = np.fft.rfftfreq(t.size, step.mean())
+    shape = frontend.interpolate(freq_hz, transfer.real, transfer.imag, freq) / abs(transfer[0])
+    return vin[0] + np.fft.irfft(np.fft.rfft(vin - vin[0]) * shape, t.size)
+
+
+def limit_delays(env, folder, la, centre_v):
+    """Extra crossing delay of the transistor LA over its small-signal transfer, ps, per fb code.
+
+    Rising and falling edges are averaged, so the LA's own offset drops out.
+    """
+    folder = pathlib.Path(folder)
+    deck, names, points = limit_deck(env, centre_v)
+    run(deck, folder, "limit")
+    data = read_wrdata(folder / "limit.txt", names)
+    t = data["x"]
+
+    grid = np.arange(LIMIT_GRID_PS) * 1e-12
+    if grid[-1] < t[-1]:
+        raise SimulationError("the small-signal grid is shorter than the transient")
+    corner_times, corner_levels = zip(*points)
+    step = np.interp(grid, corner_times, corner_levels)
+
+    transistor, small_signal = [], []
+    for fb in range(codes.FB_CODES):
+        slow = crossing_delays(t, data["step"], data[f"out{fb}"])
+        fast = crossing_delays(grid, step, through_transfer(grid, step, FREQ_HZ, la[fb]))
+        if slow.size != LIMIT_EDGES or fast.size != LIMIT_EDGES:
+            raise SimulationError(f"fb {fb}: {slow.size} and {fast.size} edges found, not {LIMIT_EDGES}")
+        transistor.append(slow.mean() * 1e12)
+        small_signal.append(fast.mean() * 1e12)
+    transistor = np.array(transistor)
+    small_signal = np.array(small_signal)
+    return transistor - small_signal, transistor, small_signal
+
+
 # Readers and reductions
 
 def read_values(path, names):
@@ -679,6 +839,9 @@ def measure_with_checks(env, folder):
 
     # slicer
     slicer = slicer_figures(env, folder / "slicer", servo["la_output_cm"])
+
+    # LA delay in limiting
+    limit_ps, transistor_ps, small_signal_ps = limit_delays(env, folder / "limit", ac["la"], servo["la_input_cm"])
     offset_mv = -trip_v * 1e3 + slicer["slicer_offset_mv"] / chain_gain
 
     params = {
@@ -704,6 +867,7 @@ def measure_with_checks(env, folder):
         "slicer_sensitivity_mv": float(slicer["slicer_sensitivity_mv"]),
         "slicer_aperture_ps": float(slicer["slicer_aperture_ps"]),
         "slicer_sample_delay_ps": float(slicer["slicer_sample_delay_ps"]),
+        "la_limit_delay_ps": limit_ps.tolist(),
     }
     params.update(pi_timing(env, folder / "pi"))
     checks = {
@@ -711,5 +875,7 @@ def measure_with_checks(env, folder):
         "osdac_check_error_mv": table_scale - chain_scale,
         "la_input_cm_v": servo["la_input_cm"],
         "la_output_cm_v": servo["la_output_cm"],
+        "la_limit_transistor_ps": transistor_ps.tolist(),
+        "la_limit_small_signal_ps": small_signal_ps.tolist(),
     }
     return params, checks
