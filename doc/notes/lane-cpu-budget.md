@@ -23,15 +23,15 @@ takes 373 CPU-s (`signoff sim signoff/wolim.toml lane --corner tt`).
 
 The lane bench now finds its own codes. It runs the block simulations for the model, the logic's
 bring-up on the model in Icarus, and then the transistor lane on the codes that the bring-up found.
-The budget for the whole of it is 600 CPU-s a corner. The first runs took 1116 CPU-s at tt and 1188
-at ss_hot (`signoff sim signoff/wolim.toml lane --corner tt`, then `--corner ss_hot`, schematic), as
+The budget for the whole of it is 600 CPU-s a corner. The first runs took 1116 CPU-s at tt, 1188
+at ss_hot and 1160 at ff_cold (`signoff sim signoff/wolim.toml lane --corner CORNER`, schematic), as
 printed by the bench itself:
 
-| Step | tt (CPU-s) | ss_hot (CPU-s) |
-|---|---|---|
-| block simulations | 629 | 712 |
-| bring-up in Icarus | 44 | 31 |
-| lane transient | 442 | 445 |
+| Step | tt (CPU-s) | ss_hot (CPU-s) | ff_cold (CPU-s) |
+|---|---|---|---|
+| block simulations | 629 | 712 | 660 |
+| bring-up in Icarus | 44 | 31 | 22 |
+| lane transient | 442 | 445 | 477 |
 
 The block simulations other than the PI table take about 35 s wall. The PI table is one 81 ns
 transient of both interpolators with their buffers, slicers, demultiplexers and divider, and it takes
