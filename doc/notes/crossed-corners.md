@@ -56,7 +56,9 @@ versions where we ran both.
 | ss_cold | half-size first inverter | 43.5 | 9.7 | 14.1 | 95.2 | 103.6 | 97.4 | 107.4 | 517 |
 | ss_cold | full-size first inverter | 40.7 | 15.2 | 6.9 | 10.1 | 13.0 | 12.1 | 18.4 | 672 |
 | ff_hot | half-size first inverter | bench failed | | | | | | | 553 |
+| ff_hot | full-size first inverter | 37.0 | 23.1 | 3.5 | 11.0 | 9.5 | 9.2 | 13.2 | 571 |
 | tt_wcs | half-size first inverter | 39.4 | 19.3 | 4.5 | 15.6 | 12.7 | 14.0 | 16.1 | 619 |
+| tt_wcs | full-size first inverter | 38.3 | 21.2 | 4.3 | 15.3 | 13.2 | 13.2 | 17.0 | 588 |
 | tt_bcs | half-size first inverter | 38.0 | 21.3 | 4.4 | 19.4 | 18.2 | 17.3 | 21.9 | 604 |
 | tt_bcs | full-size first inverter | 37.9 | 22.0 | 4.0 | 19.2 | 18.5 | 17.2 | 22.3 | 598 |
 
@@ -122,5 +124,7 @@ What stays unmet at the crossings:
 - At tt_bcs the duty error is 19.2 ps and the clk to clkb skew 18.5 ps with the new buffer, much as
   with the old one, against 15 and 10 ps. At tt_wcs the old buffer gave 15.6 and 12.7 ps. The
   buffer misses both targets at tt as well (17.0 and 16.2 ps, see the tail headroom note).
-- ff_hot and tt_wcs have not been rerun with the new buffer and the current pi bench.
+- With the new buffer and the current pi bench (loop delay 6.64 and 6.65 ns), ff_hot passes every
+  PI figure but the digital buffer's 13.2 ps skew, and tt_wcs reads 15.3 ps of duty error and 13.2 ps
+  of skew (`signoff sim benches/crossed.toml pi --corner ff_hot`, then `tt_wcs`, schematic).
 - The amplifier's small-signal gain is under 30 dB at tt_bcs and ff_hot (above).
