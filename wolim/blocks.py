@@ -565,7 +565,7 @@ def limit_deck(env, centre_v):
         lines.append("")
         vectors.append(diff("lao", name))
 
-    # The 20 ps step limit takes half the time of 5 ps and moves the delays by less than 0.5 ps.
+    # The 20 ps step limit takes less than half the time of 5 ps and moves the delays by less than 0.5 ps.
     lines += [".control", f"tran 2p {stop:.6e} 0 20p", f"wrdata limit.txt {' '.join(vectors)}", ".endc", ".end"]
     names = ["step"] + [f"out{fb}" for fb in range(codes.FB_CODES)]
     return "\n".join(lines) + "\n", names, points
