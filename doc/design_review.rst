@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had only the requirements and the plan. Eleven
-faults (R1 to R11) came out of the first review and four cases (S1 to S4) out of a second reading. Each
-one is listed below with its failing case, its severity, the fix taken and the test or run that covers
-it. Where that test belongs to a part that is not built yet, signoff/pending carries it under its own key
-and the rule is written into the description of that part (see the logic description in doc/logic.rst).
+faults (R1 to R11) came out of the first review and four cases (S1 to S4) out of a second reading. The
+first release was then read as a design review (T1 to T5), and so was the plan of the second (T6 to T9).
+Each finding is listed below with its failing case, its severity, the fix taken and the test or run that
+covers it. Where that test belongs to a part that is not built yet, signoff/pending carries it under its
+own key. Figures come from the schematic unless a row says model.
 
 .. list-table::
    :header-rows: 1
@@ -30,14 +31,19 @@ and the rule is written into the description of that part (see the logic descrip
      - With cal asserted, series switches open the path from the termination to the CTLE gates and shunt
        switches tie the gates to VCM. The calibration logic reports a signal at the input when the ones
        fraction does not sweep from below 10 % to above 90 %.
-     - The T-switch is in the CTLE. The offset bench with a live far end and the logic case with live
-       data are pending (offset_bench, logic_bench).
+     - Offset bench with the far end sending PRBS7 through the channel while cal is asserted: at most
+       6.4 uV of it reaches the pins, and the residual is 3.50 mV worst over 30 samples at tt (row
+       offset_residual) and 2.13 mV over 10 at ss_hot (row offset_residual_slow). Logic bench cases
+       offset_cal_live_far_end and offset_beyond_range (cause 3).
    * - R3
      - Five to six updates between a vote and a new PI code give a dither of about three codes, which
        uses up the timing margin.
      - puts cdr_ber at risk
-     - Votes, proportional update and PI decode sit in one registered clk_125 stage.
-     - Pending with the logic and the model (logic_bench, model_bench).
+     - Votes, proportional update and PI decode sit in one registered clk_125 stage after the gearbox
+       register.
+     - Logic bench case loop_latency: a dout change reaches the PI pins in 3 clk_125 cycles. The model
+       bench uses those cycles plus the measured path delay and prints the peak phase error at every
+       corner (about 95 to 105 ps, the PI's own steps and duty error included; row cdr_ber).
    * - R4
      - Retimed data and divider edges change on the same clock edge, so bits land in either word.
      - breaks prbs_typical
@@ -50,26 +56,30 @@ and the rule is written into the description of that part (see the logic descrip
        pairing never locks.
      - breaks the product in use
      - eout[j] is the edge between dout[j] and dout[j+1].
-     - Lane pairing runs at tt with the edge PI at c + 12 and at c + 4 (row lane_pairing). The vote check
-       through the RTL phase detector is pending (logic_bench).
+     - Lane pairing runs at tt with the edge PI at c + 12 and at c + 4 (row lane_pairing), and the logic
+       bench case vote_pairing feeds late and early words through the RTL's phase detector.
    * - R6
      - A silent far end gives all zeros, which the self-synchronising checker accepts, so training ties
        at zero errors and the sequencer reaches ready on a dead link.
      - breaks the product in use
      - Loss of sync on long runs or too few transitions, a polarity bit, and a bounded tie widening that
        ends with a cause code.
-     - Pending (logic_bench).
+     - Logic bench cases silent_far_end_minus_2mv and silent_far_end_plus_2mv end in cause 5 and never
+       reach ready. PRBS7 and PRBS15 cases run with either polarity.
    * - R7
      - Without the reference current or the quadrature clocks the lane clock stops, and a sequencer and
        register port on that clock freeze without a cause.
      - breaks the product in use
      - Registers and the watchdog run on clk_ref, with a lane-clock-alive bit.
-     - Pending (logic_bench).
+     - Logic bench cases lane_clock_stopped and lane_clock_never_started read cause 1 over the register
+       port, and the reset test also runs with clk_word held low.
    * - R8
      - Phase offsets beyond +8 codes pair the edge sample with the next crossing, and the integral winds.
      - costs margin
      - The offset saturates at -8 to +7 codes and freezes the integral path.
-     - Pending (logic_bench, and a hold-margin run of slicer and retime flop at +7 codes at ff_cold).
+     - Logic bench case phase_offset_scan writes -16 to +15 over the port and checks the applied offset
+       and an unchanged integral. The hold-margin run of slicer and retime flop at +7 codes at ff_cold is
+       pending (review_r8_hold_margin).
    * - R9
      - The data clock drives the retime flops, demultiplexers and divider while the edge clock drives
        only slicers, which skews the two by 11 to 35 ps.
@@ -80,14 +90,17 @@ and the rule is written into the description of that part (see the logic descrip
      - Input noise counted after the limiter makes the voltage budget meaningless.
      - model gives false verdicts
      - The voltage budget sits on the linear eye at the LA input, referred to the pins.
-     - Pending (model_bench, with a unit test of a 40 mV eye and 2 mV rms noise giving Q = 10).
+     - The model bench prints the inner eye at the pins and its Q at every corner (186 mV and 16.7 at
+       tt, model). The unit test test_forty_mv_eye_with_two_mv_noise gives Q = 10.
    * - R11
      - A fixed offset DAC cannot span 40 mV at every CTLE code and corner, and an NMOS DAC pulls the
        first stage's common mode down.
      - breaks the specification's range
      - The DAC is sized from the first stage's gm, takes its current from that stage's tail and scales
        its full scale with the CTLE code.
-     - Pending (offset_bench DC check at ss_hot, model_bench range and step at every CTLE code).
+     - Offset bench DC check at ss_hot, highest-gain CTLE code, DAC codes 0, 31 and 63 (row
+       tail_headroom, 17.4 mV to spare). The model bench prints the DAC's range and step at the pins for
+       all seven CTLE codes (rows osdac_range and osdac_step, 47.0 mV and 2.15 mV worst at tt).
    * - S1
      - With the planned captures a word holds the edge before dout[0] and lacks the one after dout[7],
        so half of the CDR votes would be wrong.
@@ -101,7 +114,8 @@ and the rule is written into the description of that part (see the logic descrip
      - breaks the product in use
      - The applied phase offset ramps by one code per clk_125 update, also on its return to zero, and
        errors are counted only after it has arrived.
-     - Pending (logic_bench, and a ramp run of PI, clock buffer and divider).
+     - Logic bench case phase_offset_ramp, also back to zero. The transistor run of the ramp through PI,
+       clock buffer and divider is pending (review_s2_ramp_run).
    * - S3
      - No edge is agreed on which dout and eout change, so words may mix old and new bits behind the
        clock tree.
@@ -118,3 +132,68 @@ and the rule is written into the description of that part (see the logic descrip
      - With the offset code moved, CDR votes are ignored and the phase advances at the held integral
        frequency for a short counting burst, then the trimmed code is restored and the loop relocks.
      - Pending (margin_scan, scan_bench).
+   * - T1
+     - Every CTLE code from 2 up counts zero errors at the training offsets on the nominal channel, and
+       a tie left at the widest offset stopped a healthy link in its error state.
+     - breaks the product in use
+     - A tie left at 7 codes goes to the middle of the tied pairs, ordered by CTLE code and then
+       feedback code, and sets status bit 3. Training fails only when no pair counts fewer than 64
+       errors.
+     - Logic bench cases training_tt, training_ss_hot and training_ff_cold reach ready with cause 0 on
+       the model of each corner, and training_tie_rule shows the rule on a 3 dB channel.
+   * - T2
+     - The recorded sweeps pick the top CTLE code at every corner, so a training stuck at the top code
+       would pass every bench.
+     - hides a logic fault
+     - None in the circuit.
+     - Logic bench case training_channels: 8, 14 and 20 dB channels on the model take CTLE codes 5, 6
+       and 6.
+   * - T3
+     - The second and third LA tails sat at 0.22 and 0.24 V at ss_hot, below their saturation voltage.
+     - costs margin
+     - Every CML block mirrors vbn into its own wide tail unit (12/0.5 um at 50 uA, vdss 0.17 V at
+       ss_hot), and the LA's internal drops are smaller.
+     - Offset bench row tail_headroom at ss_hot: the worst tail (xla.xmt3) sits 17.4 mV above vdss plus
+       50 mV.
+   * - T4
+     - demux4 had a net named eq, which ngspice reads as an operator in vector expressions.
+     - tool trap
+     - The net is renamed enq.
+     - demux bench at ss_hot and ff_cold, and the lane bench.
+   * - T5
+     - Only the eye height was compared between model and transistors, so a model timing error would
+       make the CDR sample off centre unnoticed.
+     - model gives false verdicts
+     - The lane bench prints the distance of the transistor eye centre from its sampling instant.
+     - Row sample_offset holds it at 0.1 UI or less at every corner. The model's LA carries its measured
+       extra delay in limiting (la_limit_delay_ps), which moved its eye centre 19 ps later at tt.
+   * - T6
+     - Peak distortion on the AC-coupled pulse closes every eye, because the coupling capacitor's tail
+       cancels the main cursor.
+     - breaks cdr_ber and eye_agreement
+     - Peak distortion runs on the pulse without the coupling capacitor over 256 UI, with the change at
+       512 UI printed (0.09 % of the main cursor), plus a baseline-wander term for the pattern. A
+       closed eye prints a negative height and a log10 BER up to 0.
+     - test_ac_coupled_first_order_channel_against_closed_form, test_closed_eye_gives_figures_not_exceptions,
+       and the planted CTLE MIM fault, which takes cdr_log10_ber from -133.5 to -4.1 at ss_hot.
+   * - T7
+     - The data PI code was a snapshot of a dithering loop.
+     - breaks T5 and sometimes prbs_corners
+     - The hand-off averages the last 256 updates of the phase accumulator at 0 ppm and no sinusoidal
+       jitter, takes the code nearest the mean delay of the applied codes, and refuses a drift of more
+       than one code between the first and last quarter of the window.
+     - tests/test_handoff.py on code traces, and the lane bench at every corner, which prints the
+       code with its minimum, maximum and mean.
+   * - T8
+     - The CDR estimate counted only the RTL's three cycles of loop delay.
+     - costs margin
+     - The pi bench times a registered PI code step to the first dout change in its own run, and the
+       model adds it to the RTL's cycles.
+     - The model bench prints the total loop delay at every corner (30.65 ns at tt, 3 x 8 ns plus
+       6.65 ns measured), and the CDR estimate uses that figure.
+   * - T9
+     - The 2 mV of input noise never passed through the CTLE's boost.
+     - costs margin
+     - The noise is white at the pins to 10 GHz and passes through each code's measured transfer.
+     - test_white_noise_through_one_zero_one_pole_ctle matches the closed form within 2 %. The model
+       bench prints the noise per code (2.39 mV at code 0 to 5.57 mV at code 6, tt, pin referred).
