@@ -30,5 +30,8 @@ large signal at its output.
 The model takes an optional parameter `la_limit_delay_ps` (one value per fb code) and adds it to
 the LA's normalised transfer as a pure delay, so the word source, the statistical eye and the
 LA-output waveform all move with it. With 32 ps at ss_hot (CTLE 5, fb 3) the model's eye centre moves
-0.064 UI later. The parameter sets do not carry the key yet, so the model bench prints that the LA
-keeps its small-signal timing. The block simulations need a measurement of this delay per fb code.
+0.064 UI later. The block simulations now measure the delay per fb code (see the note on the LA's
+limiting delay in the block measurements), and the parameter sets from `make cases` carry it: 17 to
+21 ps at fb 1 and 31 to 32 ps at fb 3 over the three corners (model bench, schematic). At tt the
+model's eye centre moved 0.037 UI later and its predicted sampling offset halved. About 11 ps of the
+gap to the transistors remains, most likely the CTLE in large signal.
