@@ -136,8 +136,8 @@ own key. Figures come from the schematic unless a row says model.
      - Every CTLE code from 2 up counts zero errors at the training offsets on the nominal channel, and
        a tie left at the widest offset stopped a healthy link in its error state.
      - breaks the product in use
-     - A tie left at 7 codes goes to the middle of the tied pairs, ordered by CTLE code and then
-       feedback code, and sets status bit 3. Training fails only when no pair counts fewer than 64
+     - A tie left at 7 codes goes to the tied pair with the lowest CTLE code and then the lowest
+       feedback code, the least boost and so the least noise, and sets status bit 3. Training fails only when no pair counts fewer than 64
        errors.
      - Logic bench cases training_tt, training_ss_hot and training_ff_cold reach ready with cause 0 on
        the model of each corner, and training_tie_rule shows the rule on a 3 dB channel.

@@ -142,12 +142,16 @@ clock to +4 codes, waits for the ramp to arrive and 64 updates more, and counts 
 128 updates (2048 bits). It then does the same at -4 codes with 8 updates of settling. Every update
 spent out of sync counts as 16 errors, so a pair that never syncs scores 2048 at each offset.
 
-The pairs with the lowest sum are tied. When more than one is left, we measure the tied pairs again
-one code wider, up to 7 codes. A tie still left at 7 codes is broken by a fixed rule: the pairs are
-listed in order of CTLE code and then feedback code, and the middle one wins (the lower middle for
-an even count). ``tie_broken`` is then set in the status register. On an open eye several CTLE codes
-can count zero errors even at 7 codes, and the middle of that set keeps away from both ends of the
-good range. Training fails only when no pair counts fewer than 64 errors at +4 and -4 codes
+The pairs whose sum is at most twice the lowest sum plus 16 errors are tied (``TIE_MARGIN``),
+because near the eye edge the counts scatter with the loop's dither and a small difference ranks
+nothing. When more than one is left, we measure the tied pairs again one code wider, up to 7 codes. A tie still left at 7 codes is broken by a fixed rule: the pair with
+the lowest CTLE code wins, and among its feedback codes the lowest. ``tie_broken`` is then set in the
+status register. On an open eye several CTLE codes can count zero errors even at 7 codes, and every
+one of them keeps an eye wider than 7 codes either side. The lowest one has the least boost, so it
+adds the least noise (the model puts 2.4 mV at code 0 against 5.6 mV at code 6, pin referred, at tt)
+and does not over-equalize a short channel. A middle-of-the-set rule and an exact tie both took the top
+code on the 8 dB channel once the model carried the amplifier's delay in limiting, where the counts
+at 7 codes ran from 239 to 2004 errors with the order changing from run to run. Training fails only when no pair counts fewer than 64 errors at +4 and -4 codes
 together. Widening is cheap
 when few pairs tie, and a full pass over 28 pairs takes about 9700 updates (78 µs).
 

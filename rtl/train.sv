@@ -1,13 +1,16 @@
 // Equalizer training. For every CTLE and feedback pair we move the data clock to +4 and then -4
 // codes from the recovered centre and add up the checker errors at both offsets, counting each
-// update spent out of sync as 16 errors. The pairs with the fewest errors are measured again one
-// code wider until one is left or the offset reaches 7 codes, where the middle pair of the tied
-// set wins and tie_broken is raised. Only when no pair stays under FAIL_ERRORS does it fail.
+// update spent out of sync as 16 errors. Pairs within twice the fewest errors plus TIE_MARGIN count
+// as tied, because near the eye edge the counts scatter with the loop's dither, and the tied pairs are
+// measured again one code wider until one is left or the offset reaches 7 codes. There the tied pair
+// with the lowest CTLE code (then the lowest feedback code) wins and tie_broken is raised. Only when
+// no pair stays under FAIL_ERRORS does it fail.
 module train #(
     parameter int SETTLE      = 64,
     parameter int FLIP_SETTLE = 8,
     parameter int WINDOW      = 128,
     parameter int FAIL_ERRORS = 64,
+    parameter int TIE_MARGIN  = 16,
     parameter int START_WIDTH = 4,
     parameter int MAX_WIDTH   = 7
 ) (
@@ -36,7 +39,8 @@ module train #(
     localparam int TIMER_BITS = $clog2(SETTLE + WINDOW + 1);
 
     typedef enum logic [3:0] {
-        IDLE, APPLY, MOVE, SETTLING, COUNTING, EVALUATE, NEXT, PASS_END, SCAN, FINISH
+        IDLE, APPLY, MOVE, SETTLING, COUNTING, EVALUATE, NEXT, GROUP, GROUP_SETTLE, PASS_END, SCAN,
+        FINISH
     } state_t;
 
     state_t                  state;
@@ -53,15 +57,18 @@ module train #(
     logic [12:0]             plus_errors;
     logic [4:0]              tied_now;
     logic [4:0]              tied_count;
-    logic [4:0]              middle;
-    logic [4:0]              seen;
     logic [12:0]             count_next;
     logic [12:0]             total;
+    logic [12:0]             totals [PAIRS];
+    logic [13:0]             tie_limit;
+    logic [PAIRS-1:0]        near;
 
     always_comb begin
         count_next = count + (in_sync ? 13'(mismatches) : 13'd16);
         total      = plus_errors + count;
-        middle = (tied_count - 5'd1) >> 1;
+        tie_limit  = {best, 1'b0} + 14'(TIE_MARGIN);
+        for (int index = 0; index < PAIRS; index++)
+            near[index] = candidates[index] && ({1'b0, totals[index]} <= tie_limit);
     end
 
     ones_count #(.WIDTH(PAIRS)) u_tied (.bits(tied), .count(tied_now));
@@ -82,8 +89,8 @@ module train #(
             timer         <= '0;
             count         <= '0;
             plus_errors   <= '0;
-            seen          <= '0;
             tied_count    <= '0;
+            for (int index = 0; index < PAIRS; index++) totals[index] <= '0;
             ctle          <= 3'd3;
             fb            <= 2'd1;
             offset        <= '0;
@@ -100,7 +107,7 @@ module train #(
             done         <= 1'b0;
             result_valid <= 1'b0;
 
-            // the tied set changes only in EVALUATE, two cycles before PASS_END reads its size
+            // the tied set changes only in GROUP, two cycles before PASS_END reads its size
             tied_count <= tied_now;
 
             case (state)
@@ -163,12 +170,8 @@ module train #(
                 end
 
                 EVALUATE: begin
-                    if (first_in_pass || total < best) begin
-                        best <= total;
-                        tied <= PAIRS'(1) << pair;
-                    end else if (total == best) begin
-                        tied <= tied | (PAIRS'(1) << pair);
-                    end
+                    totals[pair] <= total;
+                    if (first_in_pass || total < best) best <= total;
                     first_in_pass <= 1'b0;
                     if (width == 3'(START_WIDTH) && total < 13'(FAIL_ERRORS)) any_pass <= 1'b1;
                     state <= NEXT;
@@ -176,15 +179,21 @@ module train #(
 
                 NEXT: begin
                     if (pair == 5'(PAIRS - 1)) begin
-                        state <= PASS_END;
+                        state <= GROUP;
                     end else begin
                         pair <= pair + 1'b1;
                         if (candidates[pair + 1'b1]) state <= APPLY;
                     end
                 end
 
+                GROUP: begin
+                    tied  <= near;
+                    state <= GROUP_SETTLE;
+                end
+
+                GROUP_SETTLE: state <= PASS_END;
+
                 PASS_END: begin
-                    seen <= '0;
                     pair <= '0;
                     if (!any_pass) begin
                         fail  <= 1'b1;
@@ -201,17 +210,15 @@ module train #(
                     end
                 end
 
-                // middle member of the tied set
+                // first member of the tied set: least boost, so least noise gain
                 SCAN: begin
                     if (tied[pair]) begin
-                        seen <= seen + 1'b1;
-                        if (seen == middle) begin
-                            ctle  <= pair[4:2];
-                            fb    <= pair[1:0];
-                            state <= FINISH;
-                        end
+                        ctle  <= pair[4:2];
+                        fb    <= pair[1:0];
+                        state <= FINISH;
+                    end else begin
+                        pair <= pair + 1'b1;
                     end
-                    if (!(tied[pair] && seen == middle)) pair <= pair + 1'b1;
                 end
 
                 FINISH: begin

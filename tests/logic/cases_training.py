@@ -5,6 +5,9 @@ import cocotb
 from wolim.logic_harness import CAUSE, STATE, Checks, best_os, corner_params, run_bring_up
 from wolim.model.words import WordSource
 
+# train's TIE_MARGIN
+TIE_MARGIN = 16
+
 
 async def training_case(dut, corner):
     checks = Checks(dut, f"training_{corner}")
@@ -75,13 +78,14 @@ async def training_tie_rule(dut):
         key = (row["ctle"], row["fb"])
         totals[key] = totals.get(key, 0) + row["errors"]
     least = min(totals.values()) if totals else None
-    tied = sorted(key for key, total in totals.items() if total == least)
-    middle = tied[(len(tied) - 1) // 2] if tied else None
+    tied = sorted(key for key, total in totals.items() if total <= 2 * least + TIE_MARGIN)
+    first = tied[0] if tied else None
     chosen = (outcome["codes"]["ctle"], outcome["codes"]["fb"])
     checks.figure("tied_at_7", tied)
     checks.figure("codes", outcome["codes"])
     checks.check("reaches ready", outcome["ready"] == 1, outcome["cause"])
     checks.check("a tie is left at 7 codes", len(tied) > 1, tied)
     checks.check("tie-broken bit over the port", outcome["tie_broken"] == 1, outcome["status"])
-    checks.check("middle pair of the tied set chosen", chosen == middle, f"{chosen} against {middle}")
+    checks.check("lowest CTLE, then feedback code of the tied set chosen", chosen == first,
+                 f"{chosen} against {first}")
     checks.finish()
