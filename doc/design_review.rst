@@ -136,8 +136,9 @@ own key. Figures come from the schematic unless a row says model.
      - Every CTLE code from 2 up counts zero errors at the training offsets on the nominal channel, and
        a tie left at the widest offset stopped a healthy link in its error state.
      - breaks the product in use
-     - A tie left at 7 codes goes to the tied pair with the lowest CTLE code and then the lowest
-       feedback code, the least boost and so the least noise, and sets status bit 3. Training fails only when no pair counts fewer than 64
+     - Sums within twice the least plus 16 errors tie. A tie left at 7 codes goes to the tied pair with
+       the lowest CTLE code and then the lowest feedback code, the least boost and so the least noise,
+       and sets status bit 3. Training fails only when no pair counts fewer than 64
        errors.
      - Logic bench cases training_tt, training_ss_hot and training_ff_cold reach ready with cause 0 on
        the model of each corner, and training_tie_rule shows the rule on a 3 dB channel.
@@ -146,8 +147,8 @@ own key. Figures come from the schematic unless a row says model.
        would pass every bench.
      - hides a logic fault
      - None in the circuit.
-     - Logic bench case training_channels: 8, 14 and 20 dB channels on the model take CTLE codes 5, 6
-       and 6.
+     - Logic bench case training_channels: 8, 14 and 20 dB channels on the tt model take CTLE codes 1,
+       6 and 6.
    * - T3
      - The second and third LA tails sat at 0.22 and 0.24 V at ss_hot, below their saturation voltage.
      - costs margin
