@@ -8,9 +8,13 @@ MIM capacitor, followed by a three-stage CML limiting amplifier whose active-fee
 for bandwidth, and a 6-bit offset DAC on the amplifier's first stage. Four 1:4 demultiplexers and a
 divider hand 8 data and 8 edge bits to the logic at 250 MHz.
 
-This is release v0.1: every block of the data path is a hand-written ngspice subcircuit in transistors,
-and the lane carries PRBS7 through the 14 dB channel at the typical corner. The logic, the model, the
-drawn CTLE and the margin scan come in later releases and are listed in `signoff/pending`.
+This is release v0.2. Every block of the data path is a hand-written ngspice subcircuit in transistors,
+and the lane's own SystemVerilog logic calibrates the offset, trains the CTLE and feedback codes and
+locks its CDR on a Python model whose parameters come from block simulations at the same corner. The
+transistor lane then carries PRBS7 through the 14 dB channel on the codes that the logic found, at the
+typical, slow and fast corners, and the model's eye is compared with the transistors'. The drawn CTLE,
+the stock flow of the logic, the margin scan and the datasheet come in later releases and are listed
+in `signoff/pending`.
 
 ## Block diagram
 
@@ -30,72 +34,116 @@ drawn CTLE and the margin scan come in later releases and are listed in `signoff
 
 ## Results
 
-All figures come from the schematic netlists of `circuits/` (no block is drawn yet) or from the channel
-model, and were made by the benches named in the last column under `signoff` (`signoff run
-signoff/wolim.toml`, or `signoff sim signoff/wolim.toml BENCH --corner CORNER` for the corners that a row
-does not judge). The lane runs use the codes of `benches/codes/`, swept on the front end at each corner;
-the offset DAC sits at mid-scale (code 32), untrimmed.
+Every figure below comes from the schematic netlists of `circuits/` (no block is drawn yet), from the
+channel model, from the Python model on parameters that the block simulations of the same corner
+measured, or from the RTL in Icarus on model words, as the View column says. Each was made by the run
+in the last column (`signoff sim signoff/wolim.toml BENCH --corner CORNER`, which `signoff run` repeats
+at every corner a row names). The lane runs use the codes that the logic found on the model of their
+own corner in the same bench run. Model figures are estimates that assume 2 mV rms of white noise at
+the pins to 10 GHz, 3 ps rms of random jitter, 0.4 UIpp of 1 MHz sinusoidal jitter, 200 ppm of
+frequency offset and a 5 mV residual offset.
 
 | Figure | Value | Corner | View | Run |
 |---|---|---|---|---|
 | channel loss at 1 GHz, 50 ohm ports | 14.30 dB (model 14.26 dB) | none | channel netlist | channel bench |
 | channel pulse against the model's | 0.37 % of the peak | none | channel netlist | channel bench |
+| codes of the bring-up on the model (CTLE, feedback, offset, data PI) | 6, 0, 31, 21; 5, 2, 31, 2; 6, 3, 31, 23 | tt, ss_hot, ff_cold | RTL on model words | lane bench |
+| phase accumulator over the last 256 updates, mean (min, max) | 21.13 (20.33, 21.83); 2.31 (1.48, 2.98); 22.87 (21.86, 23.94) codes | tt, ss_hot, ff_cold | RTL on model words | lane bench |
 | PRBS7 errors, bits compared | 0 of 136 | tt, ss_hot, ff_cold | schematic | lane bench |
-| eye height at the LA output | 1336, 1334, 1315 mV | tt, ss_hot, ff_cold | schematic | lane bench |
-| eye width at the LA output | 0.91, 0.90, 0.86 UI | tt, ss_hot, ff_cold | schematic | lane bench |
-| energy per bit, reference included | 7.91 pJ/bit (6.72, 9.21) | tt (ss_hot, ff_cold) | schematic | lane bench |
-| edge samples mispaired (c + 12, c + 4) | 0 of 23 and 20 transitions | tt | schematic | lane bench |
-| CTLE boost span, smallest step | 7.70 dB, 1.11 dB | ss_hot | schematic | ctle bench |
-| PI largest step, wrap included | 39.0, 41.4, 37.7 ps | tt, ss_hot, ff_cold | schematic | pi bench |
-| PI smallest step | 20.7, 17.3, 22.6 ps | tt, ss_hot, ff_cold | schematic | pi bench |
-| data-to-edge clock skew at the slicers | 4.0, 7.1, 3.1 ps | tt, ss_hot, ff_cold | schematic | pi bench |
-| retime and demultiplexer errors, clk4 skewed 100 ps either way | 0 of 128, 0 of 144 bits | ss_hot, ff_cold | schematic | demux bench |
-| lane bench CPU time | 373 CPU-s | tt | schematic | `signoff sim ... lane --corner tt` |
+| eye height at the LA output | 1395, 1323, 1410 mV | tt, ss_hot, ff_cold | schematic | lane bench |
+| eye width at the LA output | 0.898, 0.890, 0.851 UI | tt, ss_hot, ff_cold | schematic | lane bench |
+| eye height at the LA output, model | 1464, 1402, 1512 mV | tt, ss_hot, ff_cold | model | lane bench |
+| model against transistors, eye height | 4.9, 6.0, 7.3 % | tt, ss_hot, ff_cold | model and schematic | lane bench |
+| transistor eye centre from the sampling instant | 0.031, 0.027, 0.018 UI | tt, ss_hot, ff_cold | schematic | lane bench |
+| energy per bit, reference included | 8.84 pJ/bit (7.31, 10.78) | tt (ss_hot, ff_cold) | schematic | lane bench |
+| edge samples mispaired (c + 12, c + 4) | 0 of 23 and 20 transitions | tt, ss_hot, ff_cold | schematic | lane bench |
+| lane bench CPU time | 1130, 1059, 1268 CPU-s | tt, ss_hot, ff_cold | | lane bench, three corners side by side |
+| CTLE boost span, smallest step | 7.40 dB, 1.12 dB | ss_hot | schematic | ctle bench |
+| PI largest step, wrap included | 37.6, 40.6, 37.3 ps | tt, ss_hot, ff_cold | schematic | pi bench |
+| PI smallest step | 22.1, 17.5, 23.2 ps | tt, ss_hot, ff_cold | schematic | pi bench |
+| data-to-edge clock skew at the slicers | 4.2, 5.6, 3.3 ps | tt, ss_hot, ff_cold | schematic | pi bench |
+| PI code step to the first dout change | 6.65, 6.66, 6.64 ns | tt, ss_hot, ff_cold | schematic | pi bench |
+| retime and demultiplexer errors, clk4 skewed 100 ps either way | 0 of 128 bits | ss_hot | schematic | demux bench |
+| residual offset at the pins after trim, worst slicer | 3.50 mV worst of 30 samples, 2.13 mV worst of 10 | tt, ss_hot | schematic, mismatch | offset bench |
+| offset at the pins before trim, worst slicer | 20.9 mV, 15.9 mV worst | tt, ss_hot | schematic, mismatch | offset bench |
+| least CML tail drain above vdss + 50 mV, CTLE code 0 | 17.4 mV (xla.xmt3) | ss_hot | schematic | offset bench |
+| estimated log10 BER of the CDR | -120.8, -137.0, -80.6 | tt, ss_hot, ff_cold | model | model bench |
+| CDR peak phase error, PI steps included | 99.3, 104.5, 85.4 ps | tt, ss_hot, ff_cold | model | model bench |
+| total loop delay (3 updates of 8 ns plus the PI-to-dout delay) | 30.65, 30.66, 30.64 ns | tt, ss_hot, ff_cold | model | model bench |
+| largest 1 MHz jitter for 1e-12 | 0.91, 0.92, 0.88 UIpp | tt, ss_hot, ff_cold | model | model bench |
+| inner eye at the pins, Q | 186 mV, 16.7; 223 mV, 21.0; 145 mV, 12.6 | tt, ss_hot, ff_cold | model | model bench |
+| input noise referred to the pins, CTLE code 0 to 6 | 2.39 to 5.57 mV rms | tt | model | model bench |
+| offset DAC range and largest step at the pins, worst CTLE code | 47.0 and 2.15 mV; 47.3 and 2.12 mV; 46.6 and 2.17 mV | tt, ss_hot, ff_cold | schematic | model bench |
+| logic bench cases, failed checks | 31 cases, 0 failures | none | RTL on model words | logic bench |
+| codes trained at the nominal channel (CTLE, feedback) | 6 and 0, 5 and 2, 6 and 1 | tt, ss_hot, ff_cold models | RTL on model words | logic bench |
+| CTLE code trained at 8, 14 and 20 dB | 1, 6, 6 | tt model | RTL on model words | logic bench |
+| lock at +200 and -200 ppm with 0.4 UIpp at 1 MHz | 0 errors in 16000 bits each | tt model | RTL on model words | logic bench |
+| dout change to a new PI code | 3 clk_125 cycles | none | RTL | logic bench |
 
 A run of 136 bits shows that the lane carries data at these corners. It proves no low error rate, and
-ngspice adds no device noise in a transient.
+ngspice adds no device noise in a transient. The error rate of the CDR is an estimate of the model
+under the noise and jitter named above.
 
-Known shortfalls of this first cut are listed in `signoff/pending` with their figures: a 10 mV input
-takes 278 ps to resolve in the slicer at ss_hot against the plan's 200 ps, and two LA tails are short of
-headroom at ss_hot. The figures behind them are in the design notes under `doc/notes/`.
+The pi bench takes about 590 CPU-s a corner, and the model and lane benches run the same deck for the
+PI table, so they take about 650 to 840 and 1000 to 1200 CPU-s a corner against the plan's 150 and
+600. These shortfalls, the clock buffers' duty error and skew, and the slicer's resolve time are
+listed in `signoff/pending` with their figures, and the runs behind them are in the design notes
+under `doc/notes/`, which also hold the runs at the crossed corners outside the locked ones.
 
-The eye below is the LA output of the lane bench at tt, and the loss plot comes from the channel
-model and its netlist (`make plots`).
+The eye below is the LA output of the lane bench at tt on the codes the logic found, the bathtub is the model's at tt,
+the training trace shows the errors counted at both offsets for every CTLE and feedback code in a
+bring-up on the tt model (`make training-plot`), and the loss plot comes from the channel model and its
+netlist (`make plots`).
 
 ![LA output eye at tt](doc/eye_lane_tt.png)
+
+![Model bathtub at tt](doc/bathtub_tt.png)
+
+![Training trace at tt](doc/training_tt.png)
 
 ![Channel insertion loss](doc/channel_loss.png)
 
 ## Getting started
 
-The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice and the `signoff` command must be installed. Two
-commands set up a fresh machine. The first runs the lane at the typical corner, the second passes the
-tests.
+The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice, Icarus Verilog and the `signoff` command must be
+installed; `make setup` installs the Python packages, cocotb among them. Two commands set up a fresh
+machine. The first runs the lane at the typical corner, the second passes the tests.
 
 ```
 make setup lane
 make setup test
 ```
 
-`make bench BENCH=pi CORNER=ss_hot` runs one bench at one corner, and `make sweep-codes CORNER=tt`
-repeats the recorded code sweep of a corner.
+Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make bench BENCH=pi CORNER=ss_hot` | one bench at one corner |
+| `make logic` | the logic bench (RTL in Icarus around the model) |
+| `make cases` | the model bench at tt, ss_hot and ff_cold, writing the parameter sets in `tests/cases/` |
+| `make model-plots`, `make training-plot` | the model's bathtub and the training trace from `tests/cases/params_tt.json` |
+| `make crossed` | the ctle, demux and pi benches at the crossed corners of `benches/crossed.toml`, outside CI |
+| `make sweep-codes CORNER=tt` | the front-end code sweep of v0.1, kept as a record; no row reads it |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine. Its configuration is
 `signoff/wolim.toml`, which includes the specification's locked limits in `signoff/wolim.limits.toml`.
-`signoff run signoff/wolim.toml` runs every bench at every corner and judges every row, and its last
-line gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is listed in `signoff/pending`, which CI prints after each run. `.ci/run` is the whole of CI.
+`signoff run signoff/wolim.toml` runs every bench at every corner, judges every row and plants the
+three faults of `tests/faults/`, and its last line gives the verdict. Only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints after
+each run. `.ci/run` is the whole of CI.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one leaf block a file, and rx_lane.spice, the level above |
-| benches/ | ngspice decks, the channel netlist, the codes of each corner, behavioural stand-ins |
-| wolim/ | channel model and netlist generator, measurements, the command benches |
+| rtl/ | the lane logic in SystemVerilog, one module a file, top `lane_logic` |
+| benches/ | ngspice decks, the channel netlist, the crossed-corner configuration, the offset search harness, behavioural stand-ins and the v0.1 code records |
+| wolim/ | channel model, block measurements, hand-off, measurements and the command benches |
+| wolim/model/ | the lane model: front end, pulse and eye, budgets, CDR and word source |
 | tables/ | gm/ID, fT, gm/gds and FO4 tables generated from the kit |
-| tests/ | pytest; tests/cases for inputs written here, tests/fixtures for files from elsewhere |
+| tests/ | pytest; tests/logic holds the cocotb cases, tests/cases the parameter sets written here, tests/faults the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, logic rules, design notes and plots |
+| doc/ | design review, logic, model and offset descriptions, design notes and plots |
