@@ -230,10 +230,13 @@ def test_pi_figures_missing_a_key_fail(monkeypatch, tmp_path):
     from wolim.benches import pi
 
     full = {key: 1.0 for key in blocks.PI_KEYS}
-    monkeypatch.setattr(pi, "measure_pi", lambda env, folder: dict(full, extra=2.0), raising=False)
+    swept = []
+    monkeypatch.setattr(pi, "measure_pi", lambda env, folder, codes: swept.append(codes) or dict(full, extra=2.0),
+                        raising=False)
     assert blocks.pi_timing({}, tmp_path) == full
+    assert swept == [pi.PI_CELLS]
     partial = {key: 1.0 for key in blocks.PI_KEYS[:-1]}
-    monkeypatch.setattr(pi, "measure_pi", lambda env, folder: partial, raising=False)
+    monkeypatch.setattr(pi, "measure_pi", lambda env, folder, codes: partial, raising=False)
     with pytest.raises(SimulationError):
         blocks.pi_timing({}, tmp_path)
 

@@ -336,3 +336,65 @@ def test_measure_pi_returns_the_parameter_keys(tmp_path, monkeypatch):
     assert figures["pi_min_step_ps"] == pytest.approx(24.5, abs=0.5)
     assert figures["loop_delay_ns"] == pytest.approx(6.3, abs=0.01)
     assert (tmp_path / "pi_codes.csv").read_text().count("\n") == PI_CODES + 1
+
+
+# Quadrant sweep
+
+def test_quadrant_table_adds_quarter_periods():
+    measured = np.full(PI_CODES, np.nan)
+    measured[:8] = 700.0 + np.array([0.0, 27.0, 58.0, 95.0, 132.0, 165.0, 191.0, 213.0])
+    table = pi.quadrant_table(measured)
+    assert table[8] == pytest.approx(950.0)
+    assert table[9] == pytest.approx(977.0)
+    assert table[16] == pytest.approx(200.0)
+    assert table[31] == pytest.approx((913.0 + 750.0) % 1000.0)
+
+
+def test_quadrant_table_from_the_edge_codes():
+    measured = np.full(PI_CODES, np.nan)
+    measured[8:16] = 100.0 + 31.25 * np.arange(8)
+    table = pi.quadrant_table(measured)
+    assert table[0] == pytest.approx(850.0)
+    assert table[7] == pytest.approx((850.0 + 7 * 31.25) % 1000.0)
+    assert table[24] == pytest.approx(600.0)
+
+
+def test_quadrant_table_keeps_a_full_sweep():
+    measured = delays_from(np.full(PI_CODES, 31.25)) % 1000.0
+    measured[20] += 3.0
+    assert np.allclose(pi.quadrant_table(measured), measured)
+
+
+def test_quadrant_table_refuses_a_missing_quadrant_class():
+    measured = np.full(PI_CODES, np.nan)
+    measured[:7] = 100.0
+    with pytest.raises(ValueError, match="code 7"):
+        pi.quadrant_table(measured)
+    with pytest.raises(ValueError, match="32 delays"):
+        pi.quadrant_table(np.zeros(8))
+
+
+@pytest.mark.parametrize("code, error", [(13, 2.5), (30, -4.0)])
+def test_quadrant_error_finds_the_straying_code(code, error):
+    delays = delays_from(np.full(PI_CODES, 31.25))
+    delays[code] += error
+    assert pi.quadrant_error_ps(delays) == pytest.approx(abs(error))
+    assert pi.quadrant_error_ps(delays % 1000.0) == pytest.approx(abs(error))
+
+
+def test_quadrant_error_refuses_gaps():
+    delays = delays_from(np.full(PI_CODES, 31.25))
+    delays[3] = np.nan
+    with pytest.raises(ValueError):
+        pi.quadrant_error_ps(delays)
+
+
+def test_quadrant_sweep_stops_after_eight_codes():
+    assert pi.stop_ns(8) == pytest.approx(pi.code_start_ns(8) + pi.WINDOW_NS[1] + 0.05)
+    assert pi.stop_ns(8) < 0.5 * pi.stop_ns()
+    names, lines = pi.control_sources("d", 0, 8)
+    assert len(names) == 10
+    wave = waveforms(delays_from(np.full(PI_CODES, 31.25)), delays_from(np.full(PI_CODES, 31.25)) + 1.0)
+    delays, _, _ = pi.measure_run(wave, VDD, 8)
+    assert np.all(np.isfinite(delays["clkd"][:8])) and np.all(np.isnan(delays["clkd"][8:]))
+    assert np.all(np.isfinite(delays["clke"][8:16])) and np.isnan(delays["clke"][0])

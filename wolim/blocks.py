@@ -769,12 +769,16 @@ PI_KEYS = ("pi_delay_ps", "pi_edge_delay_ps", "pi_duty_error_ps", "pi_skew_ps", 
 
 
 def pi_timing(env, folder):
-    """PI table, duty error, skew and loop delay from the pi bench's own decks."""
+    """PI table, duty error, skew and loop delay from the pi bench's own deck, swept over the first quadrant.
+
+    The other quadrants follow from it by whole quarter periods. The pi bench sweeps all 32 codes and
+    prints how far they stray from that rule (quadrant_error_ps).
+    """
     from wolim.benches import pi
 
     if not hasattr(pi, "measure_pi"):
         raise SimulationError("the pi bench provides no measure_pi for the model's PI table")
-    figures = pi.measure_pi(env, pathlib.Path(folder))
+    figures = pi.measure_pi(env, pathlib.Path(folder), codes=pi.PI_CELLS)
     missing = [key for key in PI_KEYS if key not in figures]
     if missing:
         raise SimulationError(f"the pi bench gave no {', '.join(missing)}")

@@ -68,8 +68,8 @@ def code_start_ns(code):
     return sum(hold_ns(c) for c in range(code))
 
 
-def stop_ns():
-    return code_start_ns(PI_CODES) + WINDOW_NS[1] + 0.05
+def stop_ns(codes=PI_CODES):
+    return code_start_ns(codes) + WINDOW_NS[1] + 0.05
 
 
 def control_levels(code):
@@ -91,19 +91,19 @@ def loop_pin():
     raise ValueError(f"codes {LOOP_FROM} and 0 drive the same control levels")
 
 
-def control_sources(suffix, offset):
-    """Sources for one interpolator's control pins: the sweep through the codes plus OFFSET, and the loop step.
+def control_sources(suffix, offset, codes=PI_CODES):
+    """Sources for one interpolator's control pins: the sweep through CODES codes plus OFFSET, and the loop step.
 
     Until the registered step (node loopstep) a pin that differs sits at its level for LOOP_FROM + OFFSET.
     """
     names = control_names(suffix)
-    levels = [control_levels(code + offset) for code in range(PI_CODES)]
+    levels = [control_levels(code + offset) for code in range(codes)]
     before = control_levels(LOOP_FROM + offset)
     edge = CONTROL_EDGE_PS * 1e-3
     lines = []
     for bit, name in enumerate(names):
         points = [f"0 {{vdd*{levels[0][bit]}}}"]
-        for code in range(1, PI_CODES):
+        for code in range(1, codes):
             if levels[code][bit] == levels[code - 1][bit]:
                 continue
             start = code_start_ns(code)
@@ -191,9 +191,9 @@ def probe_names():
     return list(PROBES) + [loop_pin()[0]] + list(DOUT) + [f"i{name}" for name in SUPPLIES]
 
 
-def deck(header, netlist, edge_ps=SOURCE_EDGE_PS):
-    data_names, data_lines = control_sources("d", 0)
-    edge_names, edge_lines = control_sources("e", PI_CELLS)
+def deck(header, netlist, edge_ps=SOURCE_EDGE_PS, time_step_ps=TIME_STEP_PS, codes=PI_CODES):
+    data_names, data_lines = control_sources("d", 0, codes)
+    edge_names, edge_lines = control_sources("e", PI_CELLS, codes)
     lines = [
         "* pi bench",
         header,
@@ -243,7 +243,7 @@ def deck(header, netlist, edge_ps=SOURCE_EDGE_PS):
         "xdme1 edg1 dclk dclk dclkb clk2 clk4 e10 e11 e12 e13 vdd vss demux4",
         "",
         ".control",
-        f"tran {TIME_STEP_PS:.0f}p {stop_ns():.5f}n",
+        f"tran {time_step_ps:.0f}p {stop_ns(codes):.5f}n",
         "let srci = v(srcip) - v(srcin)",
         "wrdata pi.txt srci " + " ".join(f"v({name})" for name in probe_names()[1:-len(SUPPLIES)])
         + " " + " ".join(f"i(vm{name})" for name in SUPPLIES),
@@ -314,15 +314,49 @@ def unwrap(delays_ps):
     return nominal + wrap(np.asarray(delays_ps) - nominal)
 
 
-def measure_run(data, vdd):
-    """Delays against the I source (data and digital by data code, edge by its own code), worst duty and skew."""
+def quadrant_table(delays_ps):
+    """All 32 delays from the codes measured (finite entries), by a quarter period for every quadrant.
+
+    A quadrant further on gives the interpolator the same weights on quadrature inputs a quarter
+    period later, so its delay is a quarter period longer. The pi bench's full sweep holds this to
+    within its quadrant error (quadrant_error_ps).
+    """
+    delays = np.asarray(delays_ps, dtype=float)
+    if delays.shape != (PI_CODES,):
+        raise ValueError(f"expected {PI_CODES} delays, got shape {delays.shape}")
+    table = np.full(PI_CODES, np.nan)
+    for code in range(PI_CODES):
+        bases = [code - quadrant * PI_CELLS for quadrant in range(PI_CODES // PI_CELLS)]
+        known = [(base, (code - base) // PI_CELLS) for base in bases if np.isfinite(delays[base % PI_CODES])]
+        if not known:
+            raise ValueError(f"no measured code in the quadrant class of code {code}")
+        base, quadrants = known[0]
+        table[code] = (delays[base % PI_CODES] + quadrants * PERIOD_PS / 4) % PERIOD_PS
+    return table
+
+
+def quadrant_error_ps(delays_ps):
+    """Largest distance of a code's delay from that of the same code in the first quadrant plus whole quarter periods."""
+    delays = np.asarray(delays_ps, dtype=float)
+    if delays.shape != (PI_CODES,) or not np.all(np.isfinite(delays)):
+        raise ValueError(f"expected {PI_CODES} finite delays")
+    codes = np.arange(PI_CODES)
+    first = delays[codes % PI_CELLS]
+    return float(np.abs(wrap(delays - first - (codes // PI_CELLS) * PERIOD_PS / 4)).max())
+
+
+def measure_run(data, vdd, codes=PI_CODES):
+    """Delays against the I source (data and digital by data code, edge by its own code), worst duty and skew.
+
+    Codes that the run did not reach are NaN.
+    """
     t = data["x"]
     reference = measure.rising_edges(t, data["srci"], 0.0)[0]
     edges = clock_edges(t, data, vdd)
-    delays = {clk: np.zeros(PI_CODES) for clk, _ in BUFFERS}
+    delays = {clk: np.full(PI_CODES, np.nan) for clk, _ in BUFFERS}
     duty = {clk: 0.0 for clk, _ in BUFFERS}
     skew = {clk: 0.0 for clk, _ in BUFFERS}
-    for code in range(PI_CODES):
+    for code in range(codes):
         for clk, (rise, duty_ps, skew_ps) in code_timing(edges, code).items():
             index = (code + PI_CELLS) % PI_CODES if clk == "clke" else code
             delays[clk][index] = ((rise - reference) * 1e12) % PERIOD_PS
@@ -391,18 +425,21 @@ def loop_delay(data, vdd):
     return (first - step) * 1e9
 
 
-def measure_pi(env, folder, edge_ps=SOURCE_EDGE_PS):
+def measure_pi(env, folder, edge_ps=SOURCE_EDGE_PS, time_step_ps=TIME_STEP_PS, codes=PI_CODES):
     """Run the pi bench in FOLDER at the corner of ENV and return its figures.
 
     The keys follow the model's parameter set (pi_delay_ps, pi_edge_delay_ps, pi_duty_error_ps,
-    pi_skew_ps, loop_delay_ns), plus the steps and the buffers' own figures.
+    pi_skew_ps, loop_delay_ns), plus the steps and the buffers' own figures. With CODES = PI_CELLS
+    the run sweeps the first quadrant only and the tables come from quadrant_table.
     """
+    if codes not in (PI_CELLS, PI_CODES):
+        raise ValueError(f"the sweep covers {PI_CELLS} or {PI_CODES} codes, not {codes}")
     folder = pathlib.Path(folder)
-    run(deck(include(env["header"]), include(env["netlist"]), edge_ps), folder, "pi")
+    run(deck(include(env["header"]), include(env["netlist"]), edge_ps, time_step_ps, codes), folder, "pi")
     data = read_wrdata(folder / "pi.txt", probe_names())
 
-    delays, duty, skew = measure_run(data, env["vdd"])
-    data_delays, edge_delays = unwrap(delays["clkd"]), unwrap(delays["clke"])
+    delays, duty, skew = measure_run(data, env["vdd"], codes)
+    data_delays, edge_delays = (unwrap(quadrant_table(delays[clk])) for clk in ("clkd", "clke"))
     steps = measure.pi_steps(data_delays, PERIOD_PS)
     margin = loop_margin_ps(data_delays)
     if margin < LOOP_MARGIN_PS:
@@ -418,7 +455,7 @@ def measure_pi(env, folder, edge_ps=SOURCE_EDGE_PS):
         for code in range(PI_CODES):
             table.write(f"{code},{data_delays[code]:.2f},{edge_delays[code]:.2f},{steps[code]:.2f}\n")
 
-    return {
+    figures = {
         "pi_delay_ps": [float(x) for x in data_delays],
         "pi_edge_delay_ps": [float(x) for x in edge_delays],
         "pi_duty_error_ps": float(max(duty["clkd"], duty["clke"])),
@@ -431,18 +468,24 @@ def measure_pi(env, folder, edge_ps=SOURCE_EDGE_PS):
         "digital_duty_error_ps": float(duty["dclk"]),
         "digital_clk_skew_ps": float(skew["dclk"]),
         "loop_margin_ps": float(margin),
+
         "current_ma": {label: float(value) for label, value in currents.items()},
     }
+    if codes == PI_CODES:
+        figures["quadrant_error_ps"] = max(quadrant_error_ps(data_delays), quadrant_error_ps(edge_delays))
+    return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="phase interpolator bench")
     parser.add_argument("--edge-ps", type=float, default=SOURCE_EDGE_PS,
                         help="20-80 %% edge of the quadrature sources in ps")
+    parser.add_argument("--time-step-ps", type=float, default=TIME_STEP_PS,
+                        help="largest time step of the transient in ps")
     args = parser.parse_args(argv)
 
     env = bench_env()
-    figures = measure_pi(env, env["dir"] / "pi", args.edge_ps)
+    figures = measure_pi(env, env["dir"] / "pi", args.edge_ps, args.time_step_ps)
 
     print(f"max_step_ps = {figures['pi_max_step_ps']:.2f}")
     print(f"min_step_ps = {figures['pi_min_step_ps']:.2f}")
@@ -453,6 +496,7 @@ def main(argv=None):
     print(f"digital_clk_skew_ps = {figures['digital_clk_skew_ps']:.2f}")
     print(f"loop_delay_ns = {figures['loop_delay_ns']:.3f}")
     print(f"loop_margin_ps = {figures['loop_margin_ps']:.1f}")
+    print(f"quadrant_error_ps = {figures['quadrant_error_ps']:.2f}")
     for label, value in figures["current_ma"].items():
         print(f"{label}_current_ma = {value:.3f}")
     return 0
