@@ -8,10 +8,12 @@ FREQ = np.logspace(6, 10, 81)
 
 
 def write_gains(folder, boosts_db, dc_db):
-    # each code rises from its DC gain to DC + boost at 1 GHz and stays there
+    # each code rises from its DC gain to DC + boost at 1 GHz, stays there to 3 GHz and then falls
+    # at 40 dB a decade, which puts its 3 dB bandwidth at 3.56 GHz
     rows = []
+    roll_off = 40 * np.log10(np.maximum(FREQ / 3e9, 1.0))
     for boost, dc in zip(boosts_db, dc_db):
-        rows.append(np.where(FREQ < 1e9, dc + boost * np.log10(FREQ / 1e6) / 3, dc + boost))
+        rows.append(np.where(FREQ < 1e9, dc + boost * np.log10(FREQ / 1e6) / 3, dc + boost) - roll_off)
     columns = []
     for row in rows:
         columns += [FREQ, row]
@@ -36,6 +38,7 @@ def test_known_figures(tmp_path):
     for code in range(CTLE_CODES):
         assert values[f"boost_db_code{code}"] == pytest.approx(boosts[code], abs=1e-6)
         assert values[f"dc_gain_db_code{code}"] == pytest.approx(dc[code], abs=1e-6)
+        assert values[f"bandwidth_ghz_code{code}"] == pytest.approx(3.56, abs=0.02)
     assert values["out_cm_v"] == pytest.approx(0.91)
     assert values["current_ma"] == pytest.approx(1.93)
 

@@ -519,3 +519,26 @@ def test_mean_current_without_samples_fails():
     t = np.linspace(0.0, 10e-9, 11)
     with pytest.raises(ValueError):
         measure.mean_current_ma(t, np.ones_like(t), 20.0)
+
+
+def test_upper_bandwidth_of_a_single_pole():
+    freq = np.logspace(6, 10, 401)
+    gain = 20 * np.log10(np.abs(1 / (1 + 1j * freq / 2e9)))
+    assert measure.upper_bandwidth_hz(freq, gain) == pytest.approx(2e9, rel=0.01)
+
+
+def test_upper_bandwidth_measured_from_the_peak():
+    freq = np.logspace(6, 10, 401)
+    response = (1 + 1j * freq / 3e8) / ((1 + 1j * freq / 1.2e9) * (1 + 1j * freq / 4e9))
+    gain = 20 * np.log10(np.abs(response))
+    found = measure.upper_bandwidth_hz(freq, gain)
+    assert np.interp(np.log(found), np.log(freq), gain) == pytest.approx(gain.max() - 3.0, abs=0.05)
+    assert 4e9 < found < 1e10
+
+
+def test_upper_bandwidth_beyond_the_sweep_fails():
+    freq = np.logspace(6, 9, 31)
+    with pytest.raises(ValueError, match="stays within"):
+        measure.upper_bandwidth_hz(freq, np.zeros(31))
+    with pytest.raises(ValueError):
+        measure.upper_bandwidth_hz(freq, np.zeros(30))

@@ -238,6 +238,23 @@ def ctle_boost(freq_hz, gains_db, f_boost_hz=1e9):
     return boost, span, float(np.min(np.diff(boost) * direction))
 
 
+def upper_bandwidth_hz(freq_hz, gain_db, drop_db=3.0):
+    """Highest frequency at which GAIN_DB still lies within DROP_DB of its peak, by log interpolation."""
+    freq = _floats(freq_hz, "frequency")
+    gain = _floats(gain_db, "gain")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequencies must be positive and strictly increasing")
+    if gain.size != freq.size:
+        raise ValueError(f"the gain has {gain.size} points, the axis has {freq.size}")
+    level = gain.max() - drop_db
+    above = np.nonzero(gain >= level)[0]
+    last = above[-1]
+    if last == freq.size - 1:
+        raise ValueError(f"the gain stays within {drop_db:g} dB of its peak up to {freq[-1]:g} Hz")
+    fraction = (gain[last] - level) / (gain[last] - gain[last + 1])
+    return float(np.exp(np.log(freq[last]) + fraction * (np.log(freq[last + 1]) - np.log(freq[last]))))
+
+
 # Supply energy
 
 def energy_pj_per_bit(t, supply_current_a, vdd, t0, t1, bit_rate=2e9):

@@ -48,6 +48,8 @@ def figures(folder):
         out[f"boost_db_code{code}"] = boost[code]
     for code in range(CTLE_CODES):
         out[f"dc_gain_db_code{code}"] = gains[code, 0]
+    for code in range(CTLE_CODES):
+        out[f"bandwidth_ghz_code{code}"] = measure.upper_bandwidth_hz(freq, gains[code]) * 1e-9
     out.update(read_operating_point(folder))
     return out
 
