@@ -191,7 +191,7 @@ def probe_names():
     return list(PROBES) + [loop_pin()[0]] + list(DOUT) + [f"i{name}" for name in SUPPLIES]
 
 
-def deck(header, netlist, edge_ps=SOURCE_EDGE_PS, time_step_ps=TIME_STEP_PS, codes=PI_CODES):
+def deck(header, netlist, edge_ps=SOURCE_EDGE_PS, codes=PI_CODES):
     data_names, data_lines = control_sources("d", 0, codes)
     edge_names, edge_lines = control_sources("e", PI_CELLS, codes)
     lines = [
@@ -243,7 +243,7 @@ def deck(header, netlist, edge_ps=SOURCE_EDGE_PS, time_step_ps=TIME_STEP_PS, cod
         "xdme1 edg1 dclk dclk dclkb clk2 clk4 e10 e11 e12 e13 vdd vss demux4",
         "",
         ".control",
-        f"tran {time_step_ps:.0f}p {stop_ns(codes):.5f}n",
+        f"tran {TIME_STEP_PS:.0f}p {stop_ns(codes):.5f}n",
         "let srci = v(srcip) - v(srcin)",
         "wrdata pi.txt srci " + " ".join(f"v({name})" for name in probe_names()[1:-len(SUPPLIES)])
         + " " + " ".join(f"i(vm{name})" for name in SUPPLIES),
@@ -425,7 +425,7 @@ def loop_delay(data, vdd):
     return (first - step) * 1e9
 
 
-def measure_pi(env, folder, edge_ps=SOURCE_EDGE_PS, time_step_ps=TIME_STEP_PS, codes=PI_CODES):
+def measure_pi(env, folder, edge_ps=SOURCE_EDGE_PS, codes=PI_CODES):
     """Run the pi bench in FOLDER at the corner of ENV and return its figures.
 
     The keys follow the model's parameter set (pi_delay_ps, pi_edge_delay_ps, pi_duty_error_ps,
@@ -435,7 +435,7 @@ def measure_pi(env, folder, edge_ps=SOURCE_EDGE_PS, time_step_ps=TIME_STEP_PS, c
     if codes not in (PI_CELLS, PI_CODES):
         raise ValueError(f"the sweep covers {PI_CELLS} or {PI_CODES} codes, not {codes}")
     folder = pathlib.Path(folder)
-    run(deck(include(env["header"]), include(env["netlist"]), edge_ps, time_step_ps, codes), folder, "pi")
+    run(deck(include(env["header"]), include(env["netlist"]), edge_ps, codes), folder, "pi")
     data = read_wrdata(folder / "pi.txt", probe_names())
 
     delays, duty, skew = measure_run(data, env["vdd"], codes)
@@ -480,12 +480,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="phase interpolator bench")
     parser.add_argument("--edge-ps", type=float, default=SOURCE_EDGE_PS,
                         help="20-80 %% edge of the quadrature sources in ps")
-    parser.add_argument("--time-step-ps", type=float, default=TIME_STEP_PS,
-                        help="largest time step of the transient in ps")
     args = parser.parse_args(argv)
 
     env = bench_env()
-    figures = measure_pi(env, env["dir"] / "pi", args.edge_ps, args.time_step_ps)
+    figures = measure_pi(env, env["dir"] / "pi", args.edge_ps)
 
     print(f"max_step_ps = {figures['pi_max_step_ps']:.2f}")
     print(f"min_step_ps = {figures['pi_min_step_ps']:.2f}")
