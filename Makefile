@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup test lane bench tables channel plots model-plots sweep-codes crossed signoff clean logic training-plot
+.PHONY: setup test lane bench tables channel plots model-plots sweep-codes crossed signoff clean logic training-plot layout layout-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -9,10 +9,10 @@ setup:
 test:
 	$(PYTHON) -m pytest -q
 
-lane:
+lane: layout
 	signoff sim signoff/wolim.toml lane --corner $(CORNER)
 
-bench:
+bench: layout
 	signoff sim signoff/wolim.toml $(BENCH) --corner $(CORNER)
 
 tables:
@@ -33,14 +33,14 @@ logic:
 training-plot:
 	$(PYTHON) -m wolim.plots_training
 
-sweep-codes:
+sweep-codes: layout
 	signoff sim signoff/wolim.toml codes --corner $(CORNER)
 
 CROSSED_BENCHES ?= ctle demux pi
 CROSSED_CORNERS ?= ss_cold ff_hot tt_wcs tt_bcs
 
 # every bench at every crossed corner, then fail if any run failed
-crossed:
+crossed: layout
 	@status=0; \
 	for bench in $(CROSSED_BENCHES); do \
 	  for corner in $(CROSSED_CORNERS); do \
@@ -50,13 +50,19 @@ crossed:
 	exit $$status
 
 # model parameter sets for the tests, from the model bench at each corner, two corners at a time
-cases:
+cases: layout
 	signoff sim signoff/wolim.toml model --corner tt,ss_hot,ff_cold -j 2 --out build/cases
 	for corner in tt ss_hot ff_cold; do \
 		cp build/cases/spec/model/$$corner/params.json tests/cases/params_$$corner.json || exit 1; \
 	done
 
-signoff:
+layout:
+	$(PYTHON) layout/ctle.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py
+
+signoff: layout
 	signoff run signoff/wolim.toml
 
 clean:

@@ -88,15 +88,4 @@ XRG5A sp g5a vss rppd w=1u l=2.71u
 XMG5 g5a ctle5 g5b vss sg13_lv_nmos w=8.5u l=0.13u ng=2
 XRG5B g5b sn vss rppd w=1u l=2.71u
 
-* wire loads
-* outputs 50 um to the limiting amplifier, pads 40 um to the termination, VCM 60 um
-cw_outp outp vss 8.5f
-cw_outn outn vss 8.5f
-cw_inp inp vss 7f
-cw_inn inn vss 7f
-cw_gp gp vss 4f
-cw_gn gn vss 4f
-cw_sp sp vss 5.5f
-cw_sn sn vss 5.5f
-cw_vcm vcm vss 10f
 .ends ctle
