@@ -78,8 +78,11 @@ own key. Figures come from the schematic unless a row says model.
      - costs margin
      - The offset saturates at -8 to +7 codes and freezes the integral path.
      - Logic bench case phase_offset_scan writes -16 to +15 over the port and checks the applied offset
-       and an unchanged integral. The hold-margin run of slicer and retime flop at +7 codes at ff_cold is
-       pending (review_r8_hold_margin).
+       and an unchanged integral. The hold bench runs both PIs, their clock buffers, the slicers, the
+       divider and the demultiplexers with the data code 7 above the centre (codes 15 and 16, row
+       hold_margin, schematic). At ss_hot, the tightest corner, edg0 changes 145.7 ps after dclk rises
+       at the first retime flop's r1 pin, whose hold time there is 125 ps, so 20.7 ps remain (28.2 ps
+       at tt and 24.8 ps at ff_cold).
    * - R9
      - The data clock drives the retime flops, demultiplexers and divider while the edge clock drives
        only slicers, which skews the two by 11 to 35 ps.
@@ -114,8 +117,13 @@ own key. Figures come from the schematic unless a row says model.
      - breaks the product in use
      - The applied phase offset ramps by one code per clk_125 update, also on its return to zero, and
        errors are counted only after it has arrived.
-     - Logic bench case phase_offset_ramp, also back to zero. The transistor run of the ramp through PI,
-       clock buffer and divider is pending (review_s2_ramp_run).
+     - Logic bench case phase_offset_ramp, also back to zero. The ramp bench steps the data PI eight
+       codes up and back, one code every 8 ns, through its clock buffers into the data slicers, the
+       divider and the four demultiplexers (rows ramp_min_pulse and ramp_divider_slips at ss_hot,
+       schematic). The
+       narrowest clock phase is 451.8 ps at tt, 457.4 ps at ss_hot and 454.2 ps at ff_cold, against the
+       200 ps that the first retime flop and the divider need at ss_hot, and the divider keeps its count
+       at every corner.
    * - S3
      - No edge is agreed on which dout and eout change, so words may mix old and new bits behind the
        clock tree.
