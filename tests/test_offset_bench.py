@@ -181,20 +181,51 @@ def circuits_text():
 
 
 def test_every_tail_is_in_the_circuits():
-    offset.tails_in_netlist(circuits_text())
+    instances = offset.tails_in_netlist(circuits_text())
+    assert instances["la.xmt3"] == "xmt3"
+    assert instances["ctle.xmt2"] == "xmt2"
+
+
+EXTRACTED_CTLE = """.subckt ctle inp inn outp outn ctle0 ctle1 ctle2 ctle3 ctle4 ctle5 cal vbn vdd vss
+X4 vss vtail sn vss sg13_lv_nmos w=6u l=0.5u
+X5 sp vtail vss vss sg13_lv_nmos w=6u l=0.5u
+X6 vss vtail sp vss sg13_lv_nmos w=6u l=0.5u
+X9 sn vtail vss vss sg13_lv_nmos w=6u l=0.5u
+X11 sn vtail vss vss sg13_lv_nmos w=6u l=0.5u
+.ends
+"""
+
+
+def extracted_text(ctle=EXTRACTED_CTLE):
+    others = "\n".join((ROOT / "circuits" / f"{block}.spice").read_text() for block in ("la", "osdac"))
+    return ctle + others
+
+
+def test_an_extracted_tail_is_found_by_its_nodes():
+    instances = offset.tails_in_netlist(extracted_text())
+    assert instances["ctle.xmt1"] == "x5"
+    assert instances["ctle.xmt2"] == "x9"
+    assert instances["la.xmt1"] == "xmt1"
+
+
+def test_an_extracted_tail_with_no_finger_in_place_fails():
+    text = extracted_text(EXTRACTED_CTLE.replace("X5 sp vtail vss", "X5 vss vtail sp"))
+    with pytest.raises(ValueError, match="ctle.xmt1 has no NMOS on sp vtail vss vss"):
+        offset.tails_in_netlist(text)
 
 
 def test_a_renamed_tail_fails():
     text = circuits_text().replace("XMT3 t3 ", "XMTAIL3 t3 ")
     assert text != circuits_text()
     with pytest.raises(ValueError, match="la.xmt3"):
-        offset.tails_in_netlist(text)
+        offset.tails_in_netlist(text, text)
     with pytest.raises(ValueError, match="not in the cell netlist"):
         offset.tails_in_netlist((ROOT / "circuits" / "ctle.spice").read_text())
 
 
 def test_tail_vector_names_the_device():
-    assert offset.tail_vector("la.xmt2", "vdss") == "@n.xla.xmt2.nsg13_lv_nmos[vdss]"
+    assert offset.tail_vector("la.xmt2", {"la.xmt2": "xmt2"}, "vdss") == "@n.xla.xmt2.nsg13_lv_nmos[vdss]"
+    assert offset.tail_vector("ctle.xmt1", {"ctle.xmt1": "x5"}, "vds") == "@n.xctle.x5.nsg13_lv_nmos[vds]"
 
 
 # Logs

@@ -204,32 +204,59 @@ def tail_names():
     return [f"{block}.{device}" for block, devices in TAILS.items() for device in devices]
 
 
-def tail_vector(name, quantity):
-    block, device = name.split(".")
-    return f"@n.{INSTANCE[block]}.{device}.{NMOS}[{quantity}]"
+def tail_vector(name, instances, quantity):
+    block, _ = name.split(".")
+    return f"@n.{INSTANCE[block]}.{instances[name]}.{NMOS}[{quantity}]"
 
 
-def tails_in_netlist(netlist_text):
-    """Check that every tail in TAILS is an NMOS of its block in the cell netlist."""
+def subckt_devices(netlist_text):
+    """{block: {instance: (nodes, model)}} from the X lines of every subckt, names in lower case."""
     blocks = {}
     current = None
     for line in netlist_text.splitlines():
-        words = line.split()
+        words = line.lower().split()
         if not words:
             continue
-        if words[0].lower() == ".subckt":
-            current = words[1].lower()
+        if words[0] == ".subckt":
+            current = words[1]
             blocks[current] = {}
-        elif words[0].lower() == ".ends":
+        elif words[0] == ".ends":
             current = None
-        elif current is not None and words[0].lower().startswith("x") and len(words) >= 6:
-            blocks[current][words[0].lower()] = words[5].lower()
+        elif current is not None and words[0].startswith("x") and len(words) >= 6:
+            blocks[current][words[0]] = (tuple(words[1:5]), words[5])
+    return blocks
+
+
+def tails_in_netlist(netlist_text, schematic_text=None):
+    """{tail: instance} for every tail in TAILS, each an NMOS of its block in the cell netlist.
+
+    A drawn block's extracted netlist renumbers its devices. There the tail is the first NMOS whose
+    drain, gate, source and bulk are those of the schematic's device, which is one finger of the tail
+    with the tail's own drain voltage and saturation voltage.
+    """
+    blocks = subckt_devices(netlist_text)
+    schematic = None
+    instances = {}
     for name in tail_names():
         block, device = name.split(".")
         if block not in blocks:
             raise ValueError(f"block {block} is not in the cell netlist")
-        if blocks[block].get(device) != "sg13_lv_nmos":
-            raise ValueError(f"tail {name} is not an sg13_lv_nmos in the cell netlist")
+        if device in blocks[block]:
+            if blocks[block][device][1] != "sg13_lv_nmos":
+                raise ValueError(f"tail {name} is not an sg13_lv_nmos in the cell netlist")
+            instances[name] = device
+            continue
+        if schematic is None:
+            schematic = subckt_devices(schematic_text if schematic_text is not None else "\n".join(
+                (ROOT / "circuits" / f"{cell}.spice").read_text() for cell in TAILS))
+        wanted = schematic.get(block, {}).get(device)
+        if wanted is None or wanted[1] != "sg13_lv_nmos":
+            raise ValueError(f"tail {name} is not an sg13_lv_nmos in the cell netlist or its schematic")
+        found = [instance for instance, entry in blocks[block].items() if entry == wanted]
+        if not found:
+            raise ValueError(f"tail {name} has no NMOS on {' '.join(wanted[0])} in the cell netlist")
+        instances[name] = found[0]
+    return instances
 
 
 # Decks
@@ -353,7 +380,7 @@ def pin_sweep_lines(name):
     ]
 
 
-def sweep_deck(env, headroom):
+def sweep_deck(env, instances=None):
     control = [
         "* code sweep, cal asserted",
         f"dc vcode 0 {2 ** codes.OS_BITS - 1} 1",
@@ -362,7 +389,7 @@ def sweep_deck(env, headroom):
         f"alter vcode = {MID_CODE}",
         *pin_sweep_lines("pins_mid.dat"),
     ]
-    if not headroom:
+    if not instances:
         return front_end_deck(env, control, "DC sweeps")
     control += [
         "* tail headroom at the highest-gain CTLE code, cal asserted",
@@ -372,7 +399,8 @@ def sweep_deck(env, headroom):
     for code in HEADROOM_OS_CODES:
         control += [f"alter vcode = {code}", "op"]
         for name in tail_names():
-            control.append(f"echo headroom {code} {name} $&{tail_vector(name, 'vds')} $&{tail_vector(name, 'vdss')}")
+            control.append(f"echo headroom {code} {name} $&{tail_vector(name, instances, 'vds')} "
+                           f"$&{tail_vector(name, instances, 'vdss')}")
     return front_end_deck(env, control, "DC sweeps and tail headroom")
 
 
@@ -586,13 +614,13 @@ def main():
     env = bench_env()
     vdd = env["vdd"]
     netlist = env["netlist"]
-    tails_in_netlist(pathlib.Path(netlist).read_text() if "\n" not in netlist.strip() else netlist)
+    instances = tails_in_netlist(pathlib.Path(netlist).read_text() if "\n" not in netlist.strip() else netlist)
     folder = env["dir"]
 
     # DC sweeps, and tail headroom in the nominal run
     # Headroom needs no mismatch, so sample runs leave it out to keep within their CPU time.
     nominal = not env["seed"]
-    log = run(sweep_deck(env, headroom=nominal), folder / "sweeps", "sweeps")
+    log = run(sweep_deck(env, instances if nominal else None), folder / "sweeps", "sweeps")
     reference = reference_state(log)
     la_by_code = read_wrdata(folder / "sweeps" / "codes.dat", ["la"])["la"]
     if la_by_code.size != 2 ** codes.OS_BITS:
