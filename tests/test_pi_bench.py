@@ -11,9 +11,9 @@ LATENCY = 0.4e-9
 EDGE = 20e-12
 
 
-def code_at(times):
+def code_at(times, loop=True):
     """The code held at each of TIMES, LATENCY earlier, as the clock pins see it."""
-    starts = np.array([pi.code_start_ns(c) for c in range(PI_CODES)]) * 1e-9
+    starts = np.array([pi.code_start_ns(c, loop) for c in range(PI_CODES)]) * 1e-9
     return np.clip(np.searchsorted(starts, np.asarray(times) - LATENCY, side="right") - 1, 0, PI_CODES - 1)
 
 
@@ -30,22 +30,22 @@ def clock(t, rises, falls):
     return VDD * level
 
 
-def buffer_edges(delays_ps, duty_ps, skew_ps):
+def buffer_edges(delays_ps, duty_ps, skew_ps, loop=True):
     """Edges of clk and clkb for the given delay, low-phase error and clkb lag of each code."""
     delays_ps = np.asarray(delays_ps)
-    start = np.arange(int(pi.stop_ns()) + 2) * 1e-9
-    codes = code_at(start + delays_ps.mean() * 1e-12)
+    start = np.arange(int(pi.stop_ns(loop=loop)) + 2) * 1e-9
+    codes = code_at(start + delays_ps.mean() * 1e-12, loop)
     rises = start + delays_ps[codes] * 1e-12
-    codes = code_at(rises)
+    codes = code_at(rises, loop)
     rises = start + delays_ps[codes] * 1e-12
     falls = rises - (500.0 + np.asarray(duty_ps)[codes]) * 1e-12
     lag = np.asarray(skew_ps)[codes] * 1e-12
     return (rises, falls), (falls + lag, rises + lag)
 
 
-def waveforms(data_delays, edge_delays, duty=None, skew=None):
+def waveforms(data_delays, edge_delays, duty=None, skew=None, loop=True):
     """Bench probes for given delays by code; the edge clock is indexed by its own code c + 8."""
-    t = np.arange(0.0, pi.stop_ns() * 1e-9, STEP)
+    t = np.arange(0.0, pi.stop_ns(loop=loop) * 1e-9, STEP)
     zero = np.zeros(PI_CODES)
     duty = duty or {}
     skew = skew or {}
@@ -54,7 +54,7 @@ def waveforms(data_delays, edge_delays, duty=None, skew=None):
     for clk, clkb, delays in (("clkd", "clkdb", data_delays), ("clke", "clkeb", edge_by_run),
                               ("dclk", "dclkb", data_delays)):
         (rises, falls), (rises_b, falls_b) = buffer_edges(
-            delays, duty.get(clk, zero), skew.get(clk, zero))
+            delays, duty.get(clk, zero), skew.get(clk, zero), loop)
         wave[clk] = clock(t, rises, falls)
         wave[clkb] = clock(t, rises_b, falls_b)
     return wave
@@ -398,3 +398,36 @@ def test_quadrant_sweep_stops_after_eight_codes():
     delays, _, _ = pi.measure_run(wave, VDD, 8)
     assert np.all(np.isfinite(delays["clkd"][:8])) and np.all(np.isnan(delays["clkd"][8:]))
     assert np.all(np.isfinite(delays["clke"][8:16])) and np.isnan(delays["clke"][0])
+
+
+# Sweep without the loop step
+
+def test_sweep_without_loop_settles_ten_ns_and_drops_the_register():
+    assert pi.code_start_ns(1, loop=False) == pytest.approx(pi.SWEEP_FIRST_HOLD_NS)
+    assert pi.stop_ns(loop=True) - pi.stop_ns(loop=False) == pytest.approx(pi.FIRST_HOLD_NS - pi.SWEEP_FIRST_HOLD_NS)
+    text = pi.deck(".param vdd=1.2", "* cells", loop=False)
+    assert "Aloop" not in text and "loopstep" not in text and "Apattern" not in text
+    assert text.count(" demux4\n") == 4
+    assert "Vslp slp vss 0.820" in text and "Vsln sln vss 0.780" in text
+    assert "d00" not in pi.probe_names(loop=False)
+
+
+def test_measure_pi_without_loop(tmp_path, monkeypatch):
+    steps = np.full(PI_CODES, 31.25)
+    steps[[6, 22]] = [38.0, 24.5]
+    data = delays_from(steps, first=650.0)
+    wave = waveforms(data, data + 3.0, loop=False)
+    for name in pi.probe_names(loop=False):
+        wave.setdefault(name, np.full(wave["x"].size, 1e-3))
+    decks = []
+    monkeypatch.setattr(pi, "run", lambda deck, folder, name: decks.append(deck) or "")
+    monkeypatch.setattr(pi, "read_wrdata", lambda path, probe_names: wave)
+    env = {"header": ".param vdd=1.2", "netlist": "* cells", "vdd": VDD}
+
+    figures = pi.measure_pi(env, tmp_path, loop=False)
+    assert "loop_delay_ns" not in figures
+    assert figures["pi_max_step_ps"] == pytest.approx(38.0, abs=0.5)
+    assert figures["pi_min_step_ps"] == pytest.approx(24.5, abs=0.5)
+    assert figures["pi_skew_ps"] == pytest.approx(3.0, abs=0.5)
+    assert figures["quadrant_error_ps"] == pytest.approx(38.0 - 31.25, abs=0.5)
+    assert "Aloop" not in decks[0]

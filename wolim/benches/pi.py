@@ -13,6 +13,7 @@ from wolim.ngspice import SimulationError, bench_env, include, read_wrdata, run
 PERIOD_PS = 1000.0
 STEP_PS = PERIOD_PS / PI_CODES
 FIRST_HOLD_NS = 21.17
+SWEEP_FIRST_HOLD_NS = 10.17
 HOLD_NS = (2 * PERIOD_PS + STEP_PS) * 1e-3
 SIGN_HOLD_NS = PERIOD_PS * 1e-3
 SETTLED_NS = 0.75
@@ -53,23 +54,24 @@ DOUT = ("d00", "d01", "d02", "d03", "d10", "d11", "d12", "d13")
 
 # Code schedule
 
-def hold_ns(code):
+def hold_ns(code, loop=True):
     """How long CODE is held.
 
     A sign flips at codes 8, 16 and 24 while its input carries no weight, and its shaping stage still
     kicks the outputs through the idle pairs' gate-drain capacitance, so those codes get a period more.
+    Code 0 settles the buffers, and with LOOP it also waits for the loop step.
     """
     if code == 0:
-        return FIRST_HOLD_NS
+        return FIRST_HOLD_NS if loop else SWEEP_FIRST_HOLD_NS
     return HOLD_NS + (SIGN_HOLD_NS if code % PI_CELLS == 0 else 0.0)
 
 
-def code_start_ns(code):
-    return sum(hold_ns(c) for c in range(code))
+def code_start_ns(code, loop=True):
+    return sum(hold_ns(c, loop) for c in range(code))
 
 
-def stop_ns(codes=PI_CODES):
-    return code_start_ns(codes) + WINDOW_NS[1] + 0.05
+def stop_ns(codes=PI_CODES, loop=True):
+    return code_start_ns(codes, loop) + WINDOW_NS[1] + 0.05
 
 
 def control_levels(code):
@@ -91,10 +93,11 @@ def loop_pin():
     raise ValueError(f"codes {LOOP_FROM} and 0 drive the same control levels")
 
 
-def control_sources(suffix, offset, codes=PI_CODES):
+def control_sources(suffix, offset, codes=PI_CODES, loop=True):
     """Sources for one interpolator's control pins: the sweep through CODES codes plus OFFSET, and the loop step.
 
-    Until the registered step (node loopstep) a pin that differs sits at its level for LOOP_FROM + OFFSET.
+    With LOOP, until the registered step (node loopstep) a pin that differs sits at its level for
+    LOOP_FROM + OFFSET.
     """
     names = control_names(suffix)
     levels = [control_levels(code + offset) for code in range(codes)]
@@ -106,10 +109,10 @@ def control_sources(suffix, offset, codes=PI_CODES):
         for code in range(1, codes):
             if levels[code][bit] == levels[code - 1][bit]:
                 continue
-            start = code_start_ns(code)
+            start = code_start_ns(code, loop)
             points.append(f"{start:.5f}n {{vdd*{levels[code - 1][bit]}}}")
             points.append(f"{start + edge:.5f}n {{vdd*{levels[code][bit]}}}")
-        if before[bit] == levels[0][bit]:
+        if not loop or before[bit] == levels[0][bit]:
             lines.append(f"V{name} {name} vss PWL({' '.join(points)})")
         else:
             lines.append(f"V{name} {name}_sweep vss PWL({' '.join(points)})")
@@ -187,13 +190,21 @@ def slicer_inputs():
     return lines
 
 
-def probe_names():
-    return list(PROBES) + [loop_pin()[0]] + list(DOUT) + [f"i{name}" for name in SUPPLIES]
+def steady_slicer_inputs():
+    """The sweep's steady slicer input alone, for a run without the loop step."""
+    mid = sum(SLICER_INPUT_V) / 2
+    steady = SLICER_INPUT_V[0] - SLICER_INPUT_V[1]
+    return [f"V{name} {name} vss {mid + sign * steady / 2:.3f}" for name, sign in (("slp", 1), ("sln", -1))]
 
 
-def deck(header, netlist, edge_ps=SOURCE_EDGE_PS, codes=PI_CODES):
-    data_names, data_lines = control_sources("d", 0, codes)
-    edge_names, edge_lines = control_sources("e", PI_CELLS, codes)
+def probe_names(loop=True):
+    loop_probes = [loop_pin()[0]] + list(DOUT) if loop else []
+    return list(PROBES) + loop_probes + [f"i{name}" for name in SUPPLIES]
+
+
+def deck(header, netlist, edge_ps=SOURCE_EDGE_PS, codes=PI_CODES, loop=True):
+    data_names, data_lines = control_sources("d", 0, codes, loop)
+    edge_names, edge_lines = control_sources("e", PI_CELLS, codes, loop)
     lines = [
         "* pi bench",
         header,
@@ -218,9 +229,7 @@ def deck(header, netlist, edge_ps=SOURCE_EDGE_PS, codes=PI_CODES):
         *data_lines,
         *edge_lines,
         "",
-        "* loop step register on clk4",
-        *loop_register(),
-        "",
+        *(["* loop step register on clk4", *loop_register(), ""] if loop else []),
         "* interpolators and buffers",
         f"xpid ip in qp qn {' '.join(data_names)} pidp pidn vbn vpid vss pi",
         f"xpie ip in qp qn {' '.join(edge_names)} piep pien vbn vpie vss pi",
@@ -229,7 +238,7 @@ def deck(header, netlist, edge_ps=SOURCE_EDGE_PS, codes=PI_CODES):
         "xbufg pidp pidn dclk dclkb vbn vbufg vss clkbuf",
         "",
         "* slicers",
-        *slicer_inputs(),
+        *(slicer_inputs() if loop else steady_slicer_inputs()),
         "xsd0 slp sln clkd dat0 dat0b vdd vss slicer",
         "xsd1 slp sln clkdb dat1 dat1b vdd vss slicer",
         "xse0 slp sln clke edg0 edg0b vdd vss slicer",
@@ -243,9 +252,9 @@ def deck(header, netlist, edge_ps=SOURCE_EDGE_PS, codes=PI_CODES):
         "xdme1 edg1 dclk dclk dclkb clk2 clk4 e10 e11 e12 e13 vdd vss demux4",
         "",
         ".control",
-        f"tran {TIME_STEP_PS:.0f}p {stop_ns(codes):.5f}n",
+        f"tran {TIME_STEP_PS:.0f}p {stop_ns(codes, loop):.5f}n",
         "let srci = v(srcip) - v(srcin)",
-        "wrdata pi.txt srci " + " ".join(f"v({name})" for name in probe_names()[1:-len(SUPPLIES)])
+        "wrdata pi.txt srci " + " ".join(f"v({name})" for name in probe_names(loop)[1:-len(SUPPLIES)])
         + " " + " ".join(f"i(vm{name})" for name in SUPPLIES),
         ".endc",
         ".end",
@@ -272,15 +281,15 @@ def nearest(times, target):
     return best
 
 
-def code_timing(edges, code):
+def code_timing(edges, code, loop=True):
     """Clock figures of one code: for each buffer the rising edge of clk, the low-phase error and the clk to clkb skew.
 
     The rising edge is taken from one period that ends 0.22 ns after the hold, which the next code cannot
     reach yet because it needs more than that to pass the interpolator and the buffer. The low phase that
     ends at this edge gives duty and skew, and it must start SETTLED_NS after the code change.
     """
-    start = code_start_ns(code) * 1e-9
-    end = start + hold_ns(code) * 1e-9
+    start = code_start_ns(code, loop) * 1e-9
+    end = start + hold_ns(code, loop) * 1e-9
     first, last = (end + WINDOW_NS[0] * 1e-9, end + WINDOW_NS[1] * 1e-9)
     figures = {}
     for clk, clkb in BUFFERS:
@@ -345,7 +354,7 @@ def quadrant_error_ps(delays_ps):
     return float(np.abs(wrap(delays - first - (codes // PI_CELLS) * PERIOD_PS / 4)).max())
 
 
-def measure_run(data, vdd, codes=PI_CODES):
+def measure_run(data, vdd, codes=PI_CODES, loop=True):
     """Delays against the I source (data and digital by data code, edge by its own code), worst duty and skew.
 
     Codes that the run did not reach are NaN.
@@ -357,7 +366,7 @@ def measure_run(data, vdd, codes=PI_CODES):
     duty = {clk: 0.0 for clk, _ in BUFFERS}
     skew = {clk: 0.0 for clk, _ in BUFFERS}
     for code in range(codes):
-        for clk, (rise, duty_ps, skew_ps) in code_timing(edges, code).items():
+        for clk, (rise, duty_ps, skew_ps) in code_timing(edges, code, loop).items():
             index = (code + PI_CELLS) % PI_CODES if clk == "clke" else code
             delays[clk][index] = ((rise - reference) * 1e12) % PERIOD_PS
             duty[clk] = max(duty[clk], duty_ps)
@@ -425,27 +434,23 @@ def loop_delay(data, vdd):
     return (first - step) * 1e9
 
 
-def measure_pi(env, folder, edge_ps=SOURCE_EDGE_PS, codes=PI_CODES):
+def measure_pi(env, folder, edge_ps=SOURCE_EDGE_PS, codes=PI_CODES, loop=True):
     """Run the pi bench in FOLDER at the corner of ENV and return its figures.
 
     The keys follow the model's parameter set (pi_delay_ps, pi_edge_delay_ps, pi_duty_error_ps,
-    pi_skew_ps, loop_delay_ns), plus the steps and the buffers' own figures. With CODES = PI_CELLS
-    the run sweeps the first quadrant only and the tables come from quadrant_table.
+    pi_skew_ps and, with LOOP, loop_delay_ns), plus the steps and the buffers' own figures. With
+    CODES = PI_CELLS the run sweeps the first quadrant only and the tables come from quadrant_table.
     """
     if codes not in (PI_CELLS, PI_CODES):
         raise ValueError(f"the sweep covers {PI_CELLS} or {PI_CODES} codes, not {codes}")
     folder = pathlib.Path(folder)
-    run(deck(include(env["header"]), include(env["netlist"]), edge_ps, codes), folder, "pi")
-    data = read_wrdata(folder / "pi.txt", probe_names())
+    run(deck(include(env["header"]), include(env["netlist"]), edge_ps, codes, loop), folder, "pi")
+    data = read_wrdata(folder / "pi.txt", probe_names(loop))
 
-    delays, duty, skew = measure_run(data, env["vdd"], codes)
+    delays, duty, skew = measure_run(data, env["vdd"], codes, loop)
     data_delays, edge_delays = (unwrap(quadrant_table(delays[clk])) for clk in ("clkd", "clke"))
     steps = measure.pi_steps(data_delays, PERIOD_PS)
-    margin = loop_margin_ps(data_delays)
-    if margin < LOOP_MARGIN_PS:
-        raise SimulationError(f"the loop pattern crosses {margin:.0f} ps from a sampling instant, "
-                              f"closer than {LOOP_MARGIN_PS:.0f} ps")
-    settled = FIRST_HOLD_NS
+    settled = hold_ns(0, loop)
     currents = {label: measure.mean_current_ma(data["x"], data["i" + name], settled)
                 for label, name in (("pi_data", "vpid"), ("pi_edge", "vpie"), ("clkbuf_data", "vbufd"),
                                     ("clkbuf_edge", "vbufe"), ("clkbuf_digital", "vbufg"))}
@@ -460,17 +465,21 @@ def measure_pi(env, folder, edge_ps=SOURCE_EDGE_PS, codes=PI_CODES):
         "pi_edge_delay_ps": [float(x) for x in edge_delays],
         "pi_duty_error_ps": float(max(duty["clkd"], duty["clke"])),
         "pi_skew_ps": float(np.abs(wrap(edge_delays - data_delays)).max()),
-        "loop_delay_ns": float(loop_delay(data, env["vdd"])),
         "pi_step_ps": [float(x) for x in steps],
         "pi_max_step_ps": float(steps.max()),
         "pi_min_step_ps": float(steps.min()),
         "clk_skew_ps": float(max(skew["clkd"], skew["clke"])),
         "digital_duty_error_ps": float(duty["dclk"]),
         "digital_clk_skew_ps": float(skew["dclk"]),
-        "loop_margin_ps": float(margin),
-
         "current_ma": {label: float(value) for label, value in currents.items()},
     }
+    if loop:
+        margin = loop_margin_ps(data_delays)
+        if margin < LOOP_MARGIN_PS:
+            raise SimulationError(f"the loop pattern crosses {margin:.0f} ps from a sampling instant, "
+                                  f"closer than {LOOP_MARGIN_PS:.0f} ps")
+        figures["loop_margin_ps"] = float(margin)
+        figures["loop_delay_ns"] = float(loop_delay(data, env["vdd"]))
     if codes == PI_CODES:
         figures["quadrant_error_ps"] = max(quadrant_error_ps(data_delays), quadrant_error_ps(edge_delays))
     return figures
@@ -483,7 +492,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     env = bench_env()
-    figures = measure_pi(env, env["dir"] / "pi", args.edge_ps)
+    # The model's run times the loop delay, so this sweep leaves the loop step out and settles
+    # code 0 for 10 ns instead of 21.
+    figures = measure_pi(env, env["dir"] / "pi", args.edge_ps, loop=False)
 
     print(f"max_step_ps = {figures['pi_max_step_ps']:.2f}")
     print(f"min_step_ps = {figures['pi_min_step_ps']:.2f}")
@@ -492,8 +503,6 @@ def main(argv=None):
     print(f"clk_skew_ps = {figures['clk_skew_ps']:.2f}")
     print(f"digital_duty_error_ps = {figures['digital_duty_error_ps']:.2f}")
     print(f"digital_clk_skew_ps = {figures['digital_clk_skew_ps']:.2f}")
-    print(f"loop_delay_ns = {figures['loop_delay_ns']:.3f}")
-    print(f"loop_margin_ps = {figures['loop_margin_ps']:.1f}")
     print(f"quadrant_error_ps = {figures['quadrant_error_ps']:.2f}")
     for label, value in figures["current_ma"].items():
         print(f"{label}_current_ma = {value:.3f}")
