@@ -357,8 +357,9 @@ def front_end_deck(env, control, title, loads=False):
     return "\n".join(lines)
 
 
-# devices whose drawn threshold shift identifies the sample
-FINGERPRINT = ("xctle.xm1", "xctle.xm2", "xctle.xmt1", "xctle.xmt2", "xla.xm1a", "xla.xm1b", "xosdac.xmc5")
+# Devices whose drawn threshold shift identifies the sample. They sit in schematic blocks, because
+# the drawn CTLE's extracted netlist renumbers its devices.
+FINGERPRINT = ("xla.xm1a", "xla.xm1b", "xla.xmt1", "xla.xmt2", "xosdac.xmc5", "xosdac.xmdp")
 
 
 def reference_lines():
