@@ -77,7 +77,7 @@ def stand_ins(monkeypatch, tmp_path, result, late_ui=0.05, model_swing=0.9):
     monkeypatch.setattr(lane_bench, "load_params", lambda values: values)
     monkeypatch.setattr(lane_bench, "pulse", SimpleNamespace(lane_waveform=lane_waveform))
     monkeypatch.setattr(lane_bench.logic, "bring_up", lambda values, folder, seed: result)
-    env = {"dir": tmp_path, "corner": "tt", "vdd": 1.2}
+    env = {"dir": tmp_path, "corner": "tt", "vdd": 1.2, "netlist": "* ctle, extracted\n.subckt ctle a\n.ends\n"}
     monkeypatch.setattr(lane_bench.ngspice, "bench_env", lambda: env)
     runs = []
 

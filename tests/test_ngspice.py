@@ -50,3 +50,16 @@ def test_bench_env_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ngspice.SimulationError):
         ngspice.bench_env()
+
+
+def test_extracted_cells_by_their_comment(tmp_path):
+    text = "* The cells of bench lane\n* ctle, extracted by Magic\n.subckt ctle a b\n.ends\n* la\n.subckt la a b\n.ends\n"
+    assert ngspice.extracted_cells(text) == ["ctle"]
+    assert ngspice.view(text) == "schematic, extracted ctle"
+    assert ngspice.view("* la\n.subckt la a b\n.ends\n") == "schematic"
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    assert ngspice.netlist_text(str(path)) == text
+    assert ngspice.netlist_text(text) == text
+    with pytest.raises(OSError):
+        ngspice.netlist_text(str(tmp_path / "missing.spice"))

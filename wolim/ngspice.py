@@ -107,6 +107,32 @@ def include(text):
     return text
 
 
+def netlist_text(value):
+    """The text of a netlist that signoff hands over as a path or as deck text."""
+    if "\n" not in value.strip() and not value.lstrip().startswith("."):
+        return pathlib.Path(value.strip()).read_text()
+    return value
+
+
+def extracted_cells(netlist_text):
+    """Cells that the netlist carries as extracted from their layout, by the comment line before each."""
+    cells = []
+    previous = ""
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and "extracted" in previous.lower():
+            cells.append(words[1])
+        if line.strip():
+            previous = line
+    return cells
+
+
+def view(netlist_text):
+    """The view a run simulates: the schematic, with any extracted cells named."""
+    cells = extracted_cells(netlist_text)
+    return "schematic" + (f", extracted {' '.join(cells)}" if cells else "")
+
+
 def bench_env():
     """The corner's header, cell netlist and run folder that signoff hands a command bench."""
     keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")

@@ -38,7 +38,7 @@ def plot_eye(t, v, ui, t_start, path, title):
     axes.axhline(0.0, color="grey", linewidth=0.5)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("differential voltage (V)")
-    axes.set_title(f"{title}: height {height * 1e3:.0f} mV, width {width:.2f} UI", fontsize=10)
+    axes.set_title(f"{title}: height {height * 1e3:.0f} mV, width {width:.2f} UI", fontsize=9)
     figure.tight_layout()
 
     # A 64-colour palette keeps noisy eyes well under 100 kB

@@ -127,7 +127,7 @@ def main(argv):
     print(f"eye_height_mv = {height * 1e3:.1f}")
     print(f"eye_width_ui = {width:.3f}")
     plots.plot_eye(wave["x"], wave["la"], lane.UI, lane.SETTLE, env["dir"] / "eye.png",
-                   f"LA output, {env['corner']}, schematic, {compared} bits")
+                   f"LA output, {env['corner']}, {ngspice.view(ngspice.netlist_text(env['netlist']))}, {compared} bits")
 
     # sampling instant against the eye centre
     sample_delay = params["slicer_sample_delay_ps"] * 1e-12

@@ -9,7 +9,7 @@ import time
 import numpy as np
 
 from wolim import channel, codes, lane, measure, prbs
-from wolim.ngspice import SimulationError, bench_env, include, read_wrdata, run
+from wolim.ngspice import SimulationError, bench_env, include, netlist_text, read_wrdata, run
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 HARNESS = ROOT / "benches" / "offset_cal_tb.sv"
@@ -615,7 +615,7 @@ def main():
     env = bench_env()
     vdd = env["vdd"]
     netlist = env["netlist"]
-    instances = tails_in_netlist(pathlib.Path(netlist).read_text() if "\n" not in netlist.strip() else netlist)
+    instances = tails_in_netlist(netlist_text(netlist))
     folder = env["dir"]
 
     # DC sweeps, and tail headroom in the nominal run
