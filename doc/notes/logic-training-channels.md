@@ -23,3 +23,7 @@ twice the least plus 16 errors as tied and breaks a tie left at 7 codes to the l
 case then chooses codes 1, 6 and 6 for 8, 14 and 20 dB. On this design the model's eye at 8 dB still
 widens slightly up to code 6 (0.72 UI at code 0 to 0.86 UI at 1e-12), so the lower code costs eye
 width there and buys less noise gain.
+
+With the parameter sets taken on the extracted CTLE and the quarter-sweep PI table (`make cases`),
+the case chooses codes 4, 5 and 6 for 8, 14 and 20 dB (`make logic`), and every run still reaches
+ready with no cause code.
