@@ -4,6 +4,7 @@ Design review
 The plan was reviewed before design work by readers who had only the requirements and the plan. Eleven
 faults (R1 to R11) came out of the first review and four cases (S1 to S4) out of a second reading. The
 first release was then read as a design review (T1 to T5), and so was the plan of the second (T6 to T9).
+The extracted CTLE of the third release was compared with its schematic (L1 and L2).
 Each finding is listed below with its failing case, its severity, the fix taken and the test or run that
 covers it. Where that test belongs to a part that is not built yet, signoff/pending carries it under its
 own key. Figures come from the schematic unless a row says model.
@@ -155,8 +156,8 @@ own key. Figures come from the schematic unless a row says model.
        would pass every bench.
      - hides a logic fault
      - None in the circuit.
-     - Logic bench case training_channels: 8, 14 and 20 dB channels on the tt model take CTLE codes 1,
-       6 and 6.
+     - Logic bench case training_channels: 8, 14 and 20 dB channels on the tt model take CTLE codes 4,
+       5 and 6.
    * - T3
      - The second and third LA tails sat at 0.22 and 0.24 V at ss_hot, below their saturation voltage.
      - costs margin
@@ -196,8 +197,8 @@ own key. Figures come from the schematic unless a row says model.
    * - T8
      - The CDR estimate counted only the RTL's three cycles of loop delay.
      - costs margin
-     - The pi bench times a registered PI code step to the first dout change in its own run, and the
-       model adds it to the RTL's cycles.
+     - The pi deck, as the model and lane benches run it for the PI table, times a registered PI code
+       step to the first dout change, and the model adds it to the RTL's cycles.
      - The model bench prints the total loop delay at every corner (30.65 ns at tt, 3 x 8 ns plus
        6.65 ns measured), and the CDR estimate uses that figure.
    * - T9
@@ -206,3 +207,20 @@ own key. Figures come from the schematic unless a row says model.
      - The noise is white at the pins to 10 GHz and passes through each code's measured transfer.
      - test_white_noise_through_one_zero_one_pole_ctle matches the closed form within 2 %. The model
        bench prints the noise per code (2.39 mV at code 0 to 5.57 mV at code 6, tt, pin referred).
+   * - L1
+     - The drawn CTLE has 3.0 fF of wiring capacitance from each pad to its gate across the open series
+       cal switch (inp to gp, inn to gn), which the schematic lacked. With cal asserted, the live far
+       end's leakage at the pins grows from 6.4 uV to 0.78 to 0.85 mV at tt and 1.27 to 1.40 mV at
+       ss_hot.
+     - costs margin
+     - None needed. The shunt switches still hold the gates at VCM, and the trim absorbs the rest.
+     - Offset bench on the extracted CTLE (rows offset_residual and offset_residual_slow, 2.64 mV worst
+       of 30 samples at tt and 2.31 mV worst of 10 at ss_hot against 5 mV), which prints the leakage.
+   * - L2
+     - sp and sn carry about 80 fF of wiring capacitance each, which lowers the degeneration zero and
+       the bandwidth.
+     - none
+     - None needed. The boost rises by 0.14 to 0.28 dB a code, the span from 7.40 to 7.53 dB and the
+       smallest step from 1.12 to 1.16 dB at ss_hot, and the bandwidth falls by about 7 %.
+     - ctle bench on the extracted CTLE (rows ctle_boost_span and ctle_monotonic), and the CTLE's own
+       configuration (row boost_span at tt, ss_hot and ff_cold).

@@ -163,10 +163,16 @@ the lane deck's instants. The data sample of bit n lies at
 where t\ :sub:`edge`/2 is the I clock's crossing, and its edge sample lies
 (pi_edge_delay_ps[e] − pi_delay_ps[d]) mod 1 ns later. The data code is followed round the shortest way
 between steps, so a step from 31 to 0 moves the clock by one PI step. The bits taken on the falling
-clock edges (dat1 and edg1) lag by pi_duty_error_ps, the worst duty error of the pi bench. The decision is the sign of the
+clock edges (dat1 and edg1) lag by pi_duty_error_ps, the worst duty error of the first quadrant. The decision is the sign of the
 signal plus the chain offset, the offset DAC's shift, any input offset and Gaussian noise. The chain
 offset was measured at CTLE code 3 and is scaled to other codes by the DC gains, because it arises
 after the CTLE. With cal asserted the far end is not seen.
+
+The PI tables come from the pi bench's deck swept over codes 0 to 7 only, with the edge PI at 8 to 15.
+A code eight steps on gives the interpolator the same weights on inputs a quarter period later, so
+its delay is taken as a quarter period longer. The pi bench sweeps all 32 codes and prints how far
+they stray from this (row pi_quadrant, 0.43, 1.40 and 0.29 ps at tt, ss_hot and ff_cold). The quarter sweep
+takes about 250 CPU-s a corner against about 500 for the whole one.
 
 Results
 -------

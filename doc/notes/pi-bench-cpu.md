@@ -44,7 +44,19 @@ and a skew of 4.00 ps with 10 000 time points.
 In the 14 ns cut, the step limit gave these Newton iterations: 6701 at 10 ps, 4631 at 20 ps and 4063
 at 40 ps.
 
-## Status
+## Later cuts
+
+Two cuts came later, and neither changes the full sweep's figures by more than 0.3 ps.
+
+- The model's PI table is swept over codes 0 to 7 alone (with the edge PI at 8 to 15), and the other
+  quadrants are taken a quarter period later each. At tt the quarter sweep's table agrees with the
+  full sweep within 0.35 ps and takes 248 CPU-s against 509. The pi bench prints the full sweep's
+  distance from this rule as quadrant_error_ps (0.43, 1.40 and 0.29 ps at tt, ss_hot and ff_cold).
+- The pi bench no longer times the loop delay, which the model's run does, so code 0 settles for
+  10.17 ns again. At ss_hot the bench took 399 CPU-s against about 510, and its steps, skew and duty
+  errors moved by 0.07 ps at most, and by 0.3 ps at most at tt and ff_cold
+  (`signoff sim signoff/wolim.toml pi --corner CORNER`, schematic).
+
 
 Open. The bench is kept at the accuracy of v0.1. Reaching 120 CPU-s would take a cheaper deck of the
 same loads, for example the demultiplexers' and divider's clock input stages alone for the code table
