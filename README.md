@@ -8,13 +8,14 @@ MIM capacitor, followed by a three-stage CML limiting amplifier whose active-fee
 for bandwidth, and a 6-bit offset DAC on the amplifier's first stage. Four 1:4 demultiplexers and a
 divider hand 8 data and 8 edge bits to the logic at 250 MHz.
 
-This is release v0.2. Every block of the data path is a hand-written ngspice subcircuit in transistors,
-and the lane's own SystemVerilog logic calibrates the offset, trains the CTLE and feedback codes and
-locks its CDR on a Python model whose parameters come from block simulations at the same corner. The
-transistor lane then carries PRBS7 through the 14 dB channel on the codes that the logic found, at the
-typical, slow and fast corners, and the model's eye is compared with the transistors'. The drawn CTLE,
-the stock flow of the logic, the margin scan and the datasheet come in later releases and are listed
-in `signoff/pending`.
+This is release v0.3. Every block of the data path is a hand-written ngspice subcircuit in transistors,
+and the CTLE with its termination, cal switches and degeneration legs is also drawn, by one gdstk script
+on the PDK's own device cells. Every bench that includes the CTLE simulates its extracted netlist. The
+lane's own SystemVerilog logic calibrates the offset, trains the CTLE and feedback codes and locks its
+CDR on a Python model whose parameters come from block simulations at the same corner. The transistor
+lane then carries PRBS7 through the 14 dB channel on the codes that the logic found, at the typical,
+slow and fast corners, and the model's eye is compared with the transistors'. The stock flow of the
+logic, the margin scan and the datasheet come in a later release and are listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -34,66 +35,72 @@ in `signoff/pending`.
 
 ## Results
 
-Every figure below comes from the schematic netlists of `circuits/` (no block is drawn yet), from the
-channel model, from the Python model on parameters that the block simulations of the same corner
-measured, or from the RTL in Icarus on model words, as the View column says. Each was made by the run
-in the last column (`signoff sim signoff/wolim.toml BENCH --corner CORNER`, which `signoff run` repeats
-at every corner a row names). The lane runs use the codes that the logic found on the model of their
-own corner in the same bench run. Model figures are estimates that assume 2 mV rms of white noise at
-the pins to 10 GHz, 3 ps rms of random jitter, 0.4 UIpp of 1 MHz sinusoidal jitter, 200 ppm of
-frequency offset and a 5 mV residual offset.
+Every figure below comes from the netlists of `circuits/`, with the CTLE extracted from its layout
+(capacitance only) in every bench that includes it, from the channel model, from the Python model on
+parameters that the block simulations of the same corner measured, or from the RTL in Icarus on model
+words, as the View column says. The pi, demux, hold and ramp benches hold no CTLE, so their view is the
+schematic. Each figure was made by the run in the last column (`signoff sim signoff/wolim.toml BENCH
+--corner CORNER`, which `signoff run` repeats at every corner a row names), in the runs of this release
+unless the column says v0.2. The lane runs use the codes that the logic found on the model of their own
+corner in the same bench run. Model figures are estimates that assume 2 mV rms of white noise at the
+pins to 10 GHz, 3 ps rms of random jitter, 0.4 UIpp of 1 MHz sinusoidal jitter, 200 ppm of frequency
+offset and a 5 mV residual offset.
 
 | Figure | Value | Corner | View | Run |
 |---|---|---|---|---|
-| channel loss at 1 GHz, 50 ohm ports | 14.30 dB (model 14.26 dB) | none | channel netlist | channel bench |
-| channel pulse against the model's | 0.37 % of the peak | none | channel netlist | channel bench |
-| codes of the bring-up on the model (CTLE, feedback, offset, data PI) | 6, 0, 31, 21; 5, 2, 31, 2; 6, 3, 31, 23 | tt, ss_hot, ff_cold | RTL on model words | lane bench |
-| phase accumulator over the last 256 updates, mean (min, max) | 21.13 (20.33, 21.83); 2.31 (1.48, 2.98); 22.87 (21.86, 23.94) codes | tt, ss_hot, ff_cold | RTL on model words | lane bench |
-| PRBS7 errors, bits compared | 0 of 136 | tt, ss_hot, ff_cold | schematic | lane bench |
-| eye height at the LA output | 1395, 1323, 1410 mV | tt, ss_hot, ff_cold | schematic | lane bench |
-| eye width at the LA output | 0.898, 0.890, 0.851 UI | tt, ss_hot, ff_cold | schematic | lane bench |
-| eye height at the LA output, model | 1464, 1402, 1512 mV | tt, ss_hot, ff_cold | model | lane bench |
-| model against transistors, eye height | 4.9, 6.0, 7.3 % | tt, ss_hot, ff_cold | model and schematic | lane bench |
-| transistor eye centre from the sampling instant | 0.031, 0.027, 0.018 UI | tt, ss_hot, ff_cold | schematic | lane bench |
-| energy per bit, reference included | 8.84 pJ/bit (7.31, 10.78) | tt (ss_hot, ff_cold) | schematic | lane bench |
-| edge samples mispaired (c + 12, c + 4) | 0 of 23 and 20 transitions | tt, ss_hot, ff_cold | schematic | lane bench |
-| lane bench CPU time | 1130, 1059, 1268 CPU-s | tt, ss_hot, ff_cold | | lane bench, three corners side by side |
-| CTLE boost span, smallest step | 7.40 dB, 1.12 dB | ss_hot | schematic | ctle bench |
-| PI largest step, wrap included | 37.6, 40.6, 37.3 ps | tt, ss_hot, ff_cold | schematic | pi bench |
-| PI smallest step | 22.1, 17.5, 23.2 ps | tt, ss_hot, ff_cold | schematic | pi bench |
-| data-to-edge clock skew at the slicers | 4.2, 5.6, 3.3 ps | tt, ss_hot, ff_cold | schematic | pi bench |
-| PI code step to the first dout change | 6.65, 6.66, 6.64 ns | tt, ss_hot, ff_cold | schematic | pi bench |
-| retime and demultiplexer errors, clk4 skewed 100 ps either way | 0 of 128 bits | ss_hot | schematic | demux bench |
-| residual offset at the pins after trim, worst slicer | 3.50 mV worst of 30 samples, 2.13 mV worst of 10 | tt, ss_hot | schematic, mismatch | offset bench |
-| offset at the pins before trim, worst slicer | 20.9 mV, 15.9 mV worst | tt, ss_hot | schematic, mismatch | offset bench |
-| least CML tail drain above vdss + 50 mV, CTLE code 0 | 17.4 mV (xla.xmt3) | ss_hot | schematic | offset bench |
-| estimated log10 BER of the CDR | -120.8, -137.0, -80.6 | tt, ss_hot, ff_cold | model | model bench |
-| CDR peak phase error, PI steps included | 99.3, 104.5, 85.4 ps | tt, ss_hot, ff_cold | model | model bench |
+| channel loss at 1 GHz, 50 ohm ports | 14.30 dB (model 14.26 dB) | none | channel netlist | channel bench, v0.2 |
+| channel pulse against the model's | 0.37 % of the peak | none | channel netlist | channel bench, v0.2 |
+| codes of the bring-up on the model (CTLE, feedback, offset, data PI) | 5, 2, 31, 21; 5, 0, 31, 18; 6, 1, 31, 7 | tt, ss_hot, ff_cold | RTL on model words | lane bench |
+| phase accumulator over the last 256 updates, mean (min, max) | 21.49 (21.00, 22.25); 18.54 (17.93, 19.18); 7.44 (6.60, 8.23) codes | tt, ss_hot, ff_cold | RTL on model words | lane bench |
+| PRBS7 errors, bits compared | 0 of 136, 0 of 136, 0 of 144 | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| eye height at the LA output | 1370, 1355, 1451 mV | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| eye width at the LA output | 0.878, 0.887, 0.877 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| eye height at the LA output, model | 1461, 1414, 1528 mV | tt, ss_hot, ff_cold | model | lane bench |
+| model against transistors, eye height | 6.7, 4.3, 5.3 % | tt, ss_hot, ff_cold | model and extracted CTLE | lane bench |
+| transistor eye centre from the sampling instant | 0.046, 0.065, 0.049 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| energy per bit, reference included | 8.84 pJ/bit (7.32, 10.79) | tt (ss_hot, ff_cold) | extracted CTLE | lane bench |
+| edge samples mispaired (c + 12, c + 4) | 0 of 23 and 20 transitions (19 at ff_cold) | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| lane bench CPU time | 981, 756, 952 CPU-s | tt, ss_hot, ff_cold | | lane bench, three corners side by side |
+| CTLE boost span, smallest step | 7.53 dB, 1.16 dB (schematic 7.40, 1.12 dB) | ss_hot | extracted CTLE | ctle bench |
+| CTLE boost span alone | 7.32, 7.53, 6.92 dB | tt, ss_hot, ff_cold | extracted CTLE | ctle bench of `signoff/ctle.toml` |
+| CTLE cell area, wiring capacitance | 6358.6 um2, 377.7 fF | none | layout | `signoff run signoff/ctle.toml` (pex) |
+| PI largest step, wrap included | 37.5, 40.6, 37.6 ps | tt, ss_hot, ff_cold | schematic | pi bench |
+| PI smallest step | 22.2, 17.5, 23.5 ps | tt, ss_hot, ff_cold | schematic | pi bench |
+| PI delay off the quarter-period quadrant rule | 0.43, 1.40, 0.29 ps | tt, ss_hot, ff_cold | schematic | pi bench |
+| data-to-edge clock skew at the slicers | 4.3, 5.7, 3.4 ps | tt, ss_hot, ff_cold | schematic | pi bench |
+| retime and demultiplexer errors, clk4 skewed 100 ps either way | 0 of 128 bits | ss_hot | schematic | demux bench, v0.2 |
+| edge capture hold margin with the data clock 7 codes up | 28.2, 20.7, 24.8 ps | tt, ss_hot, ff_cold | schematic | hold bench |
+| narrowest clock phase in a phase-offset ramp, divider slips | 457.4 ps, 0 | ss_hot | schematic | ramp bench |
+| residual offset at the pins after trim, worst slicer | 2.64 mV worst of 30 samples, 2.31 mV worst of 10 | tt, ss_hot | extracted CTLE, mismatch | offset bench |
+| offset at the pins before trim, worst slicer | 23.7 mV, 24.0 mV worst | tt, ss_hot | extracted CTLE, mismatch | offset bench |
+| least CML tail drain above vdss + 50 mV, CTLE code 0 | 17.4 mV (xla.xmt3) | ss_hot | extracted CTLE | offset bench |
+| estimated log10 BER of the CDR | -103.2, -130.1, -83.6 | tt, ss_hot, ff_cold | model | model bench |
+| CDR peak phase error, PI steps included | 95.4, 97.8, 102.2 ps | tt, ss_hot, ff_cold | model | model bench |
 | total loop delay (3 updates of 8 ns plus the PI-to-dout delay) | 30.65, 30.66, 30.64 ns | tt, ss_hot, ff_cold | model | model bench |
-| largest 1 MHz jitter for 1e-12 | 0.91, 0.92, 0.88 UIpp | tt, ss_hot, ff_cold | model | model bench |
-| inner eye at the pins, Q | 186 mV, 16.7; 223 mV, 21.0; 145 mV, 12.6 | tt, ss_hot, ff_cold | model | model bench |
-| input noise referred to the pins, CTLE code 0 to 6 | 2.39 to 5.57 mV rms | tt | model | model bench |
-| offset DAC range and largest step at the pins, worst CTLE code | 47.0 and 2.15 mV; 47.3 and 2.12 mV; 46.6 and 2.17 mV | tt, ss_hot, ff_cold | schematic | model bench |
+| largest 1 MHz jitter for 1e-12 | 0.92, 0.91, 0.89 UIpp | tt, ss_hot, ff_cold | model | model bench |
+| inner eye at the pins, Q | 197 mV, 18.2; 229 mV, 22.4; 165 mV, 14.6 | tt, ss_hot, ff_cold | model | model bench |
+| input noise referred to the pins, CTLE code 0 to 6 | 2.32 to 5.41 mV rms | tt | model | model bench |
+| offset DAC range and largest step at the pins, worst CTLE code | 47.1 and 2.15 mV; 47.4 and 2.12 mV; 46.7 and 2.18 mV | tt, ss_hot, ff_cold | extracted CTLE | model bench |
 | logic bench cases, failed checks | 31 cases, 0 failures | none | RTL on model words | logic bench |
-| codes trained at the nominal channel (CTLE, feedback) | 6 and 0, 5 and 2, 6 and 1 | tt, ss_hot, ff_cold models | RTL on model words | logic bench |
-| CTLE code trained at 8, 14 and 20 dB | 1, 6, 6 | tt model | RTL on model words | logic bench |
-| lock at +200 and -200 ppm with 0.4 UIpp at 1 MHz | 0 errors in 16000 bits each | tt model | RTL on model words | logic bench |
+| codes trained at the nominal channel (CTLE, feedback) | 5 and 2, 5 and 0, 6 and 1 | tt, ss_hot, ff_cold models | RTL on model words | logic bench |
+| CTLE code trained at 8, 14 and 20 dB | 4, 5, 6 | tt model | RTL on model words | logic bench |
 | dout change to a new PI code | 3 clk_125 cycles | none | RTL | logic bench |
 
 A run of 136 bits shows that the lane carries data at these corners. It proves no low error rate, and
 ngspice adds no device noise in a transient. The error rate of the CDR is an estimate of the model
 under the noise and jitter named above.
 
-The pi bench takes about 590 CPU-s a corner, and the model and lane benches run the same deck for the
-PI table, so they take about 650 to 840 and 1000 to 1200 CPU-s a corner against the plan's 150 and
-600. These shortfalls, the clock buffers' duty error and skew, and the slicer's resolve time are
-listed in `signoff/pending` with their figures, and the runs behind them are in the design notes
-under `doc/notes/`, which also hold the runs at the crossed corners outside the locked ones.
+The pi bench takes about 400 CPU-s a corner against the plan's 120. The model and lane benches sweep
+the same deck over the first quadrant for the PI table (about 250 CPU-s), so they take about 300 and
+760 to 980 CPU-s a corner against the plan's 150 and 600. These shortfalls, the clock buffers' duty
+error and skew, and the slicer's resolve time are listed in `signoff/pending` with their figures, and
+the runs behind them are in the design notes under `doc/notes/`, which also hold the runs at the
+crossed corners outside the locked ones.
 
-The eye below is the LA output of the lane bench at tt on the codes the logic found, the bathtub is the model's at tt,
-the training trace shows the errors counted at both offsets for every CTLE and feedback code in a
-bring-up on the tt model (`make training-plot`), and the loss plot comes from the channel model and its
-netlist (`make plots`).
+The eye below is the LA output of the lane bench at tt on the codes the logic found, the bathtub is the
+model's at tt, the training trace shows the errors counted at both offsets for every CTLE and feedback
+code in a bring-up on the tt model (`make training-plot`), and the loss plot comes from the channel
+model and its netlist (`make plots`).
 
 ![LA output eye at tt](doc/eye_lane_tt.png)
 
@@ -102,6 +109,16 @@ netlist (`make plots`).
 ![Training trace at tt](doc/training_tt.png)
 
 ![Channel insertion loss](doc/channel_loss.png)
+
+## CTLE layout
+
+`layout/ctle.py` draws the CTLE cell, 163 by 39 um (6358.6 um2), from the PDK's PCells, with the sizes
+read from `circuits/ctle.spice`. `make layout` writes `build/gds/ctle.gds`, and `signoff/ctle.toml`
+holds it to zero DRC errors, an LVS match and its boost row on the extracted netlist at every corner.
+The picture is drawn by `layout/plot.py` (`make layout-plot`). The floorplan, the comparison of the
+schematic and the extracted CTLE, and the wiring capacitance by net are in `doc/ctle_layout.rst`.
+
+![CTLE layout](doc/ctle_layout.png)
 
 ## Getting started
 
@@ -118,6 +135,8 @@ Other targets:
 
 | Target | What it runs |
 |---|---|
+| `make layout` | the CTLE layout, `build/gds/ctle.gds`; the lane and bench targets make it first |
+| `make layout-plot` | `doc/ctle_layout.png` from that layout |
 | `make bench BENCH=pi CORNER=ss_hot` | one bench at one corner |
 | `make logic` | the logic bench (RTL in Icarus around the model) |
 | `make cases` | the model bench at tt, ss_hot and ff_cold, writing the parameter sets in `tests/cases/` |
@@ -127,18 +146,21 @@ Other targets:
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. Its configuration is
+The project needs `signoff`, the sign-off command installed on the machine. The lane's configuration is
 `signoff/wolim.toml`, which includes the specification's locked limits in `signoff/wolim.limits.toml`.
 `signoff run signoff/wolim.toml` runs every bench at every corner, judges every row and plants the
-three faults of `tests/faults/`, and its last line gives the verdict. Only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints after
-each run. `.ci/run` is the whole of CI.
+CTLE MIM, PI cell and CDR sign faults of `tests/faults/`. `signoff/ctle.toml` is the drawn CTLE's own
+configuration: DRC, LVS, extraction, its boost row and the fault that leaves a switch leg unconnected.
+The last line of each run gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`, which CI prints after each run. `.ci/run` is the
+whole of CI: it installs what it needs, runs the tests, draws the CTLE and runs both configurations.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one leaf block a file, and rx_lane.spice, the level above |
+| layout/ | the CTLE layout script and its plot |
 | rtl/ | the lane logic in SystemVerilog, one module a file, top `lane_logic` |
 | benches/ | ngspice decks, the channel netlist, the crossed-corner configuration, the offset search harness, behavioural stand-ins and the v0.1 code records |
 | wolim/ | channel model, block measurements, hand-off, measurements and the command benches |
@@ -146,4 +168,4 @@ each run. `.ci/run` is the whole of CI.
 | tables/ | gm/ID, fT, gm/gds and FO4 tables generated from the kit |
 | tests/ | pytest; tests/logic holds the cocotb cases, tests/cases the parameter sets written here, tests/faults the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, logic, model and offset descriptions, design notes and plots |
+| doc/ | design review, CTLE layout, logic, model and offset descriptions, design notes and plots |
