@@ -542,3 +542,19 @@ def test_upper_bandwidth_beyond_the_sweep_fails():
         measure.upper_bandwidth_hz(freq, np.zeros(31))
     with pytest.raises(ValueError):
         measure.upper_bandwidth_hz(freq, np.zeros(30))
+
+
+def test_circular_mean_across_the_wrap():
+    assert measure.circular_mean([990.0, 20.0], 1000.0) == pytest.approx(5.0)
+    assert measure.circular_mean([20.0, 990.0], 1000.0) == pytest.approx(5.0)
+    assert measure.circular_mean([0.2, 0.4], 1.0) == pytest.approx(0.3)
+    assert measure.circular_mean([-0.1], 1.0) == pytest.approx(0.9)
+
+
+def test_circular_mean_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.circular_mean([], 1.0)
+    with pytest.raises(ValueError):
+        measure.circular_mean([0.1], 0.0)
+    with pytest.raises(ValueError):
+        measure.circular_mean([np.nan], 1.0)

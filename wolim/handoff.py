@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from wolim.measure import circular_mean
+
 PI_CODES = 32
 PERIOD_PS = 1000.0
 WINDOW = 256
@@ -21,12 +23,6 @@ class HandOff:
     minimum: float
     maximum: float
     drift: float
-
-
-def circular_mean(values, period):
-    angle = 2 * np.pi * np.asarray(values, dtype=float) / period
-    mean = np.angle(np.mean(np.exp(1j * angle))) * period / (2 * np.pi)
-    return float(mean % period)
 
 
 def wrapped(difference, period):

@@ -209,7 +209,7 @@ def sampling_phase(wave, vdd, sample_delay=0.0):
     edges = edges[edges > SETTLE]
     if edges.size == 0:
         raise ValueError("no data clock edge after settling")
-    return float(np.angle(np.mean(np.exp(2j * np.pi * (edges - SETTLE) / UI))) / (2 * np.pi) % 1.0)
+    return measure.circular_mean((edges - SETTLE) / UI, 1.0)
 
 
 def table_sampling_phase(pi_delay, sample_delay=0.0):

@@ -238,6 +238,18 @@ def ctle_boost(freq_hz, gains_db, f_boost_hz=1e9):
     return boost, span, float(np.min(np.diff(boost) * direction))
 
 
+def circular_mean(values, period):
+    """Mean of VALUES on a circle of PERIOD, in [0, period)."""
+    values = _floats(values, "values")
+    period = _scalar(period, "period")
+    if period <= 0:
+        raise ValueError("period must be positive")
+    if values.size == 0:
+        raise ValueError("no values to average")
+    angle = 2 * np.pi * values / period
+    return float(np.angle(np.mean(np.exp(1j * angle))) * period / (2 * np.pi) % period)
+
+
 def upper_bandwidth_hz(freq_hz, gain_db, drop_db=3.0):
     """Highest frequency at which GAIN_DB still lies within DROP_DB of its peak, by log interpolation."""
     freq = _floats(freq_hz, "frequency")

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import special
 
-from wolim import channel, lane
+from wolim import channel, lane, measure
 from wolim.model import budget, frontend, load_params, pulse, words
 
 KP_DEFAULT = 64
@@ -140,8 +140,7 @@ def simulate(params, ctle, fb, *, os=32, kp=KP_DEFAULT, ki=KI_DEFAULT, ppm=PPM, 
 
 def tracking_error_ui(sample_ui):
     """Sampling phase against its circular mean, UI, in -0.5 .. 0.5."""
-    mean = np.angle(np.mean(np.exp(2j * np.pi * sample_ui))) / (2 * np.pi)
-    return (sample_ui - mean + 0.5) % 1.0 - 0.5
+    return (sample_ui - measure.circular_mean(sample_ui, 1.0) + 0.5) % 1.0 - 0.5
 
 
 # BER estimate
@@ -183,7 +182,7 @@ def estimate(params, ctle, fb, *, curve=None, **conditions):
                           rj_ps=conditions.get("rj_ps", budget.RJ_PS), loss_db=conditions.get("loss_db"))
     trace = simulate(params, ctle, fb, **conditions)
     error = tracking_error_ui(trace.sample_ui)
-    mean = np.angle(np.mean(np.exp(2j * np.pi * trace.sample_ui))) / (2 * np.pi) % 1.0
+    mean = measure.circular_mean(trace.sample_ui, 1.0)
     return {
         "cdr_log10_ber": combined_log10_ber(trace.sample_ui, *curve),
         "peak_phase_error_ps": float(np.max(np.abs(error)) * lane.UI * 1e12),
