@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup test lane bench tables channel plots model-plots sweep-codes crossed signoff clean logic training-plot layout layout-plot
+.PHONY: setup test lane bench tables channel plots model-plots sweep-codes crossed signoff clean logic training-plot layout layout-plot extracted
 
 setup:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -9,10 +9,10 @@ setup:
 test:
 	$(PYTHON) -m pytest -q
 
-lane: layout
+lane: extracted
 	signoff sim signoff/wolim.toml lane --corner $(CORNER)
 
-bench: layout
+bench: extracted
 	signoff sim signoff/wolim.toml $(BENCH) --corner $(CORNER)
 
 tables:
@@ -33,14 +33,14 @@ logic:
 training-plot:
 	$(PYTHON) -m wolim.plots_training
 
-sweep-codes: layout
+sweep-codes: extracted
 	signoff sim signoff/wolim.toml codes --corner $(CORNER)
 
 CROSSED_BENCHES ?= ctle demux pi
 CROSSED_CORNERS ?= ss_cold ff_hot tt_wcs tt_bcs
 
 # every bench at every crossed corner, then fail if any run failed
-crossed: layout
+crossed: extracted
 	@status=0; \
 	for bench in $(CROSSED_BENCHES); do \
 	  for corner in $(CROSSED_CORNERS); do \
@@ -50,7 +50,7 @@ crossed: layout
 	exit $$status
 
 # model parameter sets for the tests, from the model bench at each corner, two corners at a time
-cases: layout
+cases: extracted
 	signoff sim signoff/wolim.toml model --corner tt,ss_hot,ff_cold -j 2 --out build/cases
 	for corner in tt ss_hot ff_cold; do \
 		cp build/cases/spec/model/$$corner/params.json tests/cases/params_$$corner.json || exit 1; \
@@ -59,10 +59,15 @@ cases: layout
 layout:
 	$(PYTHON) layout/ctle.py
 
+# Magic's extraction of the drawn CTLE with its parallel fingers merged, which the lane's benches simulate
+extracted: layout
+	signoff extract signoff/ctle.toml ctle
+	$(PYTHON) -m wolim.merge build/extracted/ctle.spice build/extracted/ctle_merged.spice
+
 layout-plot: layout
 	$(PYTHON) layout/plot.py
 
-signoff: layout
+signoff: extracted
 	signoff run signoff/wolim.toml
 
 clean:

@@ -57,6 +57,8 @@ def test_extracted_cells_by_their_comment(tmp_path):
     assert ngspice.extracted_cells(text) == ["ctle"]
     assert ngspice.view(text) == "schematic, extracted ctle"
     assert ngspice.view("* la\n.subckt la a b\n.ends\n") == "schematic"
+    project = "* The cells of bench lane\n* ctle, extracted by the project\n* ctle\n.subckt ctle a\n.ends\n* la\n.subckt la a\n.ends\n"
+    assert ngspice.extracted_cells(project) == ["ctle"]
     path = tmp_path / "cells.spice"
     path.write_text(text)
     assert ngspice.netlist_text(str(path)) == text

@@ -115,15 +115,19 @@ def netlist_text(value):
 
 
 def extracted_cells(netlist_text):
-    """Cells that the netlist carries as extracted from their layout, by the comment line before each."""
+    """Cells that the netlist carries as extracted from their layout, by the comment lines before each."""
     cells = []
-    previous = ""
+    comments = []
     for line in netlist_text.splitlines():
         words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and "extracted" in previous.lower():
+        if not words:
+            continue
+        if words[0].startswith("*"):
+            comments.append(line.lower())
+            continue
+        if words[0].lower() == ".subckt" and len(words) >= 2 and any("extracted" in c for c in comments):
             cells.append(words[1])
-        if line.strip():
-            previous = line
+        comments = []
     return cells
 
 
