@@ -87,8 +87,21 @@ deck, an LVS match and its extraction, capacitance only. It then runs the CTLE b
 extracted netlist at tt, ss_hot and ff_cold with the boost span row. The bench drives the CTLE from
 50 ohm through the pads and loads it with the limiting amplifier and offset DAC, as in the lane.
 The planted fault ``tests/faults/layout_leg.patch`` leaves leg 2 off the sp strap and must fail
-LVS. In ``signoff/wolim.toml`` the ctle cell has the same layout, so the ctle, model, offset, lane
-and code-sweep benches all simulate the extracted netlist.
+LVS.
+
+In ``signoff/wolim.toml`` the ctle cell has the same layout, so the ctle, model, offset, lane and
+code-sweep benches all simulate its extraction. Magic extracts each finger of each unit as a device
+of its own, 127 MOS devices where the schematic has 17 instances, and an offset sample took 26 to
+43 CPU-s at tt on that netlist against 15 to 24 on the schematic. ``make extracted`` therefore runs
+``signoff extract`` and then ``python3 -m wolim.merge``, which merges the fingers that share all four
+nets and their sizes into one device with their count as m (26 devices). The kit scales its mismatch
+with the square root of m times the area, so a merged device draws the spread of its fingers
+together. Everything else, the wiring capacitance included, is left as extracted, and signoff
+checks the merged netlist against the schematic and against Magic's capacitance. The CTLE bench at
+ss_hot gives the same boost at every code to the fourth decimal on both netlists, and the lane bench
+the same codes, errors and eye at all three corners. An offset sample then took 17 to 33 CPU-s at tt.
+The lane transient showed no clear change on the loaded machine (415 to 625 CPU-s a corner before
+the merge, 521 to 600 after).
 
 Schematic and extracted CTLE at ss_hot
 --------------------------------------

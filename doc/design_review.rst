@@ -210,12 +210,12 @@ own key. Figures come from the schematic unless a row says model.
    * - L1
      - The drawn CTLE has 3.0 fF of wiring capacitance from each pad to its gate across the open series
        cal switch (inp to gp, inn to gn), which the schematic lacked. With cal asserted, the live far
-       end's leakage at the pins grows from 6.4 uV to 0.78 to 0.85 mV at tt and 1.27 to 1.40 mV at
+       end's leakage at the pins grows from 6.4 uV to 0.78 to 0.86 mV at tt and 1.29 to 1.41 mV at
        ss_hot.
      - costs margin
      - None needed. The shunt switches still hold the gates at VCM, and the trim absorbs the rest.
-     - Offset bench on the extracted CTLE (rows offset_residual and offset_residual_slow, 2.64 mV worst
-       of 30 samples at tt and 2.31 mV worst of 10 at ss_hot against 5 mV), which prints the leakage.
+     - Offset bench on the extracted CTLE (rows offset_residual and offset_residual_slow, 3.26 mV worst
+       of 30 samples at tt and 2.62 mV worst of 10 at ss_hot against 5 mV), which prints the leakage.
    * - L2
      - sp and sn carry about 80 fF of wiring capacitance each, which lowers the degeneration zero and
        the bandwidth.

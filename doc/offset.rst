@@ -77,8 +77,9 @@ Results
 -------
 
 Runs of ``signoff sim signoff/wolim.toml offset --corner tt,ss_hot`` with 30 samples at each corner
-and each corner's nominal run, on the extracted CTLE and the schematics of the other blocks. The rows
-take all 30 samples at tt and the first 10 at ss_hot, whose worst residual is 2.31 mV (sample 7).
+and each corner's nominal run, on the extracted CTLE (parallel fingers merged) and the schematics of
+the other blocks. The rows take all 30 samples at tt and the first 10 at ss_hot, whose worst residual
+is also the worst of the 30.
 
 .. list-table::
    :header-rows: 1
@@ -88,28 +89,28 @@ take all 30 samples at tt and the first 10 at ss_hot, whose worst residual is 2.
      - tt
      - ss_hot
    * - Residual offset after trim, worst slicer and sample
-     - 2.64 mV
-     - 2.31 mV
+     - 3.26 mV
+     - 2.62 mV
    * - Offset before trim, worst slicer and sample
-     - 23.7 mV
-     - 24.0 mV
+     - 25.3 mV
+     - 26.6 mV
    * - Trimmed codes
-     - 21 to 44
-     - 20 to 43
+     - 26 to 44
+     - 26 to 44
    * - Leakage of the live far end at the pins, peak
-     - 782 to 852 uV
-     - 1275 to 1398 uV
+     - 779 to 863 uV
+     - 1290 to 1409 uV
    * - Tail margin, nominal run
      - 88.3 mV
      - 17.4 mV
    * - CPU time a sample
-     - 26 to 43 s
-     - 22 to 35 s
+     - 17 to 33 s
+     - 22 to 30 s
 
 The leakage was 6.4 uV at tt and 4.1 uV at ss_hot on the schematic. The drawn CTLE has 3.0 fF of
 wiring capacitance from each pad to its gate across the open series switch (inp to gp, inn to gn),
 which the schematic did not have. The shunt switches hold the gates at VCM through about 270 ohm, so
-the coupled data reaches the gates divided down, and the residual stays at half the 5 mV limit.
+the coupled data reaches the gates divided down, and the residual stays within the 5 mV limit.
 
 The worst tail at ss_hot is the third amplifier stage's at offset code 31 (0.238 V against a vdss
 of 0.170 V), where the amplifier sits balanced. At codes 0 and 63 it has 99 mV.

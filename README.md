@@ -36,15 +36,15 @@ logic, the margin scan and the datasheet come in a later release and are listed 
 ## Results
 
 Every figure below comes from the netlists of `circuits/`, with the CTLE extracted from its layout
-(capacitance only) in every bench that includes it, from the channel model, from the Python model on
-parameters that the block simulations of the same corner measured, or from the RTL in Icarus on model
-words, as the View column says. The pi, demux, hold and ramp benches hold no CTLE, so their view is the
-schematic. Each figure was made by the run in the last column (`signoff sim signoff/wolim.toml BENCH
---corner CORNER`, which `signoff run` repeats at every corner a row names), in the runs of this release
-unless the column says v0.2. The lane runs use the codes that the logic found on the model of their own
-corner in the same bench run. Model figures are estimates that assume 2 mV rms of white noise at the
-pins to 10 GHz, 3 ps rms of random jitter, 0.4 UIpp of 1 MHz sinusoidal jitter, 200 ppm of frequency
-offset and a 5 mV residual offset.
+(capacitance only, parallel fingers merged) in every bench that includes it, from the channel model,
+from the Python model on parameters that the block simulations of the same corner measured, or from the
+RTL in Icarus on model words, as the View column says. The pi, demux, hold and ramp benches hold no
+CTLE, so their view is the schematic. Each figure was made by the run in the last column (`signoff sim
+signoff/wolim.toml BENCH --corner CORNER`, which `signoff run` repeats at every corner a row names), in
+the runs of this release unless the column says v0.2. The lane runs use the codes that the logic found
+on the model of their own corner in the same bench run. Model figures are estimates that assume 2 mV
+rms of white noise at the pins to 10 GHz, 3 ps rms of random jitter, 0.4 UIpp of 1 MHz sinusoidal
+jitter, 200 ppm of frequency offset and a 5 mV residual offset.
 
 | Figure | Value | Corner | View | Run |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ offset and a 5 mV residual offset.
 | transistor eye centre from the sampling instant | 0.046, 0.065, 0.049 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
 | energy per bit, reference included | 8.84 pJ/bit (7.32, 10.79) | tt (ss_hot, ff_cold) | extracted CTLE | lane bench |
 | edge samples mispaired (c + 12, c + 4) | 0 of 23 and 20 transitions (19 at ff_cold) | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| lane bench CPU time | 981, 756, 952 CPU-s | tt, ss_hot, ff_cold | | lane bench, three corners side by side |
+| lane bench CPU time | 970, 906, 1013 CPU-s | tt, ss_hot, ff_cold | | lane bench, three corners side by side |
 | CTLE boost span, smallest step | 7.53 dB, 1.16 dB (schematic 7.40, 1.12 dB) | ss_hot | extracted CTLE | ctle bench |
 | CTLE boost span alone | 7.32, 7.53, 6.92 dB | tt, ss_hot, ff_cold | extracted CTLE | ctle bench of `signoff/ctle.toml` |
 | CTLE cell area, wiring capacitance | 6358.6 um2, 377.7 fF | none | layout | `signoff run signoff/ctle.toml` (pex) |
@@ -71,8 +71,8 @@ offset and a 5 mV residual offset.
 | retime and demultiplexer errors, clk4 skewed 100 ps either way | 0 of 128 bits | ss_hot | schematic | demux bench, v0.2 |
 | edge capture hold margin with the data clock 7 codes up | 28.2, 20.7, 24.8 ps | tt, ss_hot, ff_cold | schematic | hold bench |
 | narrowest clock phase in a phase-offset ramp, divider slips | 457.4 ps, 0 | ss_hot | schematic | ramp bench |
-| residual offset at the pins after trim, worst slicer | 2.64 mV worst of 30 samples, 2.31 mV worst of 10 | tt, ss_hot | extracted CTLE, mismatch | offset bench |
-| offset at the pins before trim, worst slicer | 23.7 mV, 24.0 mV worst | tt, ss_hot | extracted CTLE, mismatch | offset bench |
+| residual offset at the pins after trim, worst slicer | 3.26 mV worst of 30 samples, 2.62 mV worst of 10 | tt, ss_hot | extracted CTLE, mismatch | offset bench |
+| offset at the pins before trim, worst slicer | 25.3 mV, 26.6 mV worst | tt, ss_hot | extracted CTLE, mismatch | offset bench |
 | least CML tail drain above vdss + 50 mV, CTLE code 0 | 17.4 mV (xla.xmt3) | ss_hot | extracted CTLE | offset bench |
 | estimated log10 BER of the CDR | -103.2, -130.1, -83.6 | tt, ss_hot, ff_cold | model | model bench |
 | CDR peak phase error, PI steps included | 95.4, 97.8, 102.2 ps | tt, ss_hot, ff_cold | model | model bench |
@@ -92,7 +92,7 @@ under the noise and jitter named above.
 
 The pi bench takes about 400 CPU-s a corner against the plan's 120. The model and lane benches sweep
 the same deck over the first quadrant for the PI table (about 250 CPU-s), so they take about 300 and
-760 to 980 CPU-s a corner against the plan's 150 and 600. These shortfalls, the clock buffers' duty
+900 to 1010 CPU-s a corner against the plan's 150 and 600. These shortfalls, the clock buffers' duty
 error and skew, and the slicer's resolve time are listed in `signoff/pending` with their figures, and
 the runs behind them are in the design notes under `doc/notes/`, which also hold the runs at the
 crossed corners outside the locked ones.
@@ -115,6 +115,8 @@ model and its netlist (`make plots`).
 `layout/ctle.py` draws the CTLE cell, 163 by 39 um (6358.6 um2), from the PDK's PCells, with the sizes
 read from `circuits/ctle.spice`. `make layout` writes `build/gds/ctle.gds`, and `signoff/ctle.toml`
 holds it to zero DRC errors, an LVS match and its boost row on the extracted netlist at every corner.
+`make extracted` writes the extraction with each device's parallel fingers merged, which the lane's
+benches simulate.
 The picture is drawn by `layout/plot.py` (`make layout-plot`). The floorplan, the comparison of the
 schematic and the extracted CTLE, and the wiring capacitance by net are in `doc/ctle_layout.rst`.
 
@@ -135,7 +137,8 @@ Other targets:
 
 | Target | What it runs |
 |---|---|
-| `make layout` | the CTLE layout, `build/gds/ctle.gds`; the lane and bench targets make it first |
+| `make layout` | the CTLE layout, `build/gds/ctle.gds` |
+| `make extracted` | its extraction with parallel fingers merged, `build/extracted/ctle_merged.spice`; the lane and bench targets make it first |
 | `make layout-plot` | `doc/ctle_layout.png` from that layout |
 | `make bench BENCH=pi CORNER=ss_hot` | one bench at one corner |
 | `make logic` | the logic bench (RTL in Icarus around the model) |
