@@ -15,8 +15,9 @@ corner with every core busy. And signoff runs each fault's row at all its corner
 fault when there are three faults, so the pi_cells fault runs the pi bench twice in a row (about
 400 CPU-s each) and the ctle_mim fault runs the model bench twice in a row.
 
-In the run at c0d58b8 the spec group also waited for the ramp bench, which signoff started last,
-after the lanes had finished.
+In the runs at c0d58b8 and a645e63 the spec group also waited for the ramp bench. signoff starts the
+runs in the order of the rows, the locked ones first, and the ramp's rows came last, so the ramp
+started after the lanes and ended about 290 s after them.
 
 ## Attempts
 
@@ -25,6 +26,8 @@ after the lanes had finished.
 | The model's PI table from a first-quadrant sweep, with the other quadrants a quarter period later each (row pi_quadrant holds the rule on the full sweep to 3 ps) | model bench 650 to 840 CPU-s down to about 300, lane bench 1059 to 1268 down to 760 to 980 |
 | The pi bench leaves the loop step to the model's run and settles code 0 for 10 ns | pi bench about 510 CPU-s down to about 400 at ss_hot |
 | The lane's benches simulate the CTLE's extraction with parallel fingers merged, and the benches are listed longest first | offset sample 26 to 43 CPU-s down to 17 to 33 at tt; no clear change on the lane transient |
+| The same, measured by CI at a645e63 | 2283 s in all: spec group 1261 s, faults 937 s |
+| The ramp's and hold's rows first among the project's rows | not measured before the closing run |
 
 ## Status
 
