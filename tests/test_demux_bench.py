@@ -203,3 +203,11 @@ def test_data_bits_sit_a_quarter_ui_after_their_clock():
         centre = demux.FIRST_CLOCK_PS + demux.APERTURE_PS + demux.CENTRE_PS + n * demux.UI_PS
         level = np.interp(centre, times, values)
         assert level == pytest.approx((bit - 0.5) * demux.DATA_SWING_VPPD)
+
+
+def test_search_run_that_ends_before_the_last_capture_fails():
+    data = setup_data(-60.0)
+    end = data["x"] < (demux.FIRST_CLOCK_PS + demux.PERIOD_PS * (demux.setup_offsets_ps().size + 0.5)) * 1e-12
+    short = {name: wave[end] for name, wave in data.items()}
+    with pytest.raises(SimulationError, match="ends before the last capture"):
+        demux.setup_time_ps(short, VDD)

@@ -221,16 +221,16 @@ def setup_offsets_ps():
     return SETUP_START_PS - SETUP_STEP_PS * np.arange(SETUP_STEPS)
 
 
-def setup_deck(header, netlist, vdd):
-    """One demux4 whose d toggles once a period, SETUP_START_PS before r1 rises and then later each time."""
+def search_deck(header, netlist, vdd, changes_ps, name):
+    """One demux4 whose d toggles once a period, CHANGES_PS after each r1 rising edge (negative: before it)."""
     points = [(0.0, 0.0)]
-    for c, offset in enumerate(setup_offsets_ps()):
-        change = FIRST_CLOCK_PS + (c + 1) * PERIOD_PS - offset
+    for c, change_ps in enumerate(changes_ps):
+        change = FIRST_CLOCK_PS + (c + 1) * PERIOD_PS + change_ps
         old, new = (c % 2) * vdd, ((c + 1) % 2) * vdd
         points += [(change - DATA_OUT_EDGE_PS / 2, old), (change + DATA_OUT_EDGE_PS / 2, new)]
-    stop_ns = (FIRST_CLOCK_PS + (SETUP_STEPS + 1.5) * PERIOD_PS) * 1e-3
+    stop_ns = (FIRST_CLOCK_PS + (len(changes_ps) + 1.5) * PERIOD_PS) * 1e-3
     lines = [
-        "* demux setup search",
+        f"* demux {name} search",
         header,
         netlist,
         "",
@@ -248,24 +248,36 @@ def setup_deck(header, netlist, vdd):
         ".control",
         f"tran 5p {stop_ns:.2f}n 0 50p",
         "linearize",
-        "wrdata setup.txt v(xdut.t1) v(clk)",
+        f"wrdata {name}.txt v(xdut.t1) v(clk)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def setup_time_ps(data, vdd):
-    """Latest data change before the r1 rising edge (at the pin) that the first flop still takes."""
+def search_taken(data, vdd, count, name):
+    """Whether the first flop took each of the COUNT data changes of a search run at the r1 edge after it."""
     t = data["x"]
     clock = measure.rising_edges(t, data["clk"], vdd / 2)
-    offsets = setup_offsets_ps()
-    nominal = (FIRST_CLOCK_PS + PERIOD_PS * (np.arange(offsets.size) + 1)) * 1e-12
+    nominal = (FIRST_CLOCK_PS + PERIOD_PS * (np.arange(count) + 1)) * 1e-12
     nearest = clock[np.argmin(np.abs(clock[None, :] - nominal[:, None]), axis=1)]
     if np.any(np.abs(nearest - nominal) > 0.1 * PERIOD_PS * 1e-12):
-        raise SimulationError("setup run: r1 does not rise once a period")
+        raise SimulationError(f"{name} run: r1 does not rise once a period")
     looks = nearest + 0.8 * PERIOD_PS * 1e-12
-    taken = measure.sample_bits(t, data["t1"], looks, vdd / 2) == (np.arange(offsets.size) + 1) % 2
+    if looks[-1] > t[-1]:
+        raise SimulationError(f"{name} run: the run ends before the last capture")
+    return measure.sample_bits(t, data["t1"], looks, vdd / 2) == (np.arange(count) + 1) % 2
+
+
+def setup_deck(header, netlist, vdd):
+    """The search with d changing SETUP_START_PS before r1 rises and then later each time."""
+    return search_deck(header, netlist, vdd, -setup_offsets_ps(), "setup")
+
+
+def setup_time_ps(data, vdd):
+    """Latest data change before the r1 rising edge (at the pin) that the first flop still takes."""
+    offsets = setup_offsets_ps()
+    taken = search_taken(data, vdd, offsets.size, "setup")
     if not taken[0]:
         raise SimulationError(f"setup run: the flop misses data {offsets[0]:.0f} ps ahead of its clock")
     if taken.all():

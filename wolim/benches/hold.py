@@ -134,55 +134,14 @@ def hold_offsets_ps():
 
 
 def hold_deck(header, netlist, vdd):
-    """One demux4 whose d toggles once a period, HOLD_START_PS after r1 rises and then earlier each time."""
-    first = demux.FIRST_CLOCK_PS
-    points = [(0.0, 0.0)]
-    for c, offset in enumerate(hold_offsets_ps()):
-        change = first + (c + 1) * PERIOD_PS + offset
-        old, new = (c % 2) * vdd, ((c + 1) % 2) * vdd
-        points += [(change - demux.DATA_OUT_EDGE_PS / 2, old), (change + demux.DATA_OUT_EDGE_PS / 2, new)]
-    stop_ns = (first + (HOLD_STEPS + 1.5) * PERIOD_PS) * 1e-3
-    lines = [
-        "* demux hold search",
-        header,
-        netlist,
-        "",
-        "Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
-        f"Vd srcd vss PWL({' '.join(f'{t:.1f}p {v:.4f}' for t, v in points)})",
-        f"Rd srcd d {demux.CLOCK_OHMS}",
-        "cw_d d vss 5f",
-        *demux.clock_source("clk", first, vdd),
-        *demux.clock_source("clkb", first + PERIOD_PS / 2, vdd),
-        "Vclk2 clk2 vss 0",
-        "Vclk4 clk4 vss 0",
-        "xdut d clk clk clkb clk2 clk4 q0 q1 q2 q3 vdd vss demux4",
-        "",
-        ".control",
-        f"tran 5p {stop_ns:.2f}n 0 50p",
-        "linearize",
-        "wrdata hold.txt v(xdut.t1) v(clk)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    """The demux bench's search with d changing HOLD_START_PS after r1 rises and then earlier each time."""
+    return demux.search_deck(header, netlist, vdd, hold_offsets_ps(), "hold")
 
-
-# Measurements
 
 def hold_time_ps(data, vdd):
     """Earliest data change after the r1 rising edge (at the pin) that the first flop does not take."""
-    t = data["x"]
-    clock = measure.rising_edges(t, data["clk"], vdd / 2)
     offsets = hold_offsets_ps()
-    nominal = (demux.FIRST_CLOCK_PS + PERIOD_PS * (np.arange(offsets.size) + 1)) * 1e-12
-    nearest = clock[np.argmin(np.abs(clock[None, :] - nominal[:, None]), axis=1)]
-    if np.any(np.abs(nearest - nominal) > 0.1 * PERIOD_PS * 1e-12):
-        raise SimulationError("hold run: r1 does not rise once a period")
-    looks = nearest + 0.8 * PERIOD_PS * 1e-12
-    if looks[-1] > t[-1]:
-        raise SimulationError("hold run: the run ends before the last capture")
-    taken = measure.sample_bits(t, data["t1"], looks, vdd / 2) == (np.arange(offsets.size) + 1) % 2
+    taken = demux.search_taken(data, vdd, offsets.size, "hold")
     if taken[0]:
         raise SimulationError(f"hold run: the flop takes data changed {offsets[0]:.0f} ps after its clock")
     if not taken.any():
@@ -190,6 +149,8 @@ def hold_time_ps(data, vdd):
                               f"after its clock")
     return float(offsets[np.argmax(taken) - 1])
 
+
+# Measurements
 
 def capture_pairs(launch, capture, changes, period_ps=PERIOD_PS):
     """For each output change, its launching clock edge and the capture edge that must still see the old bit.
