@@ -161,6 +161,12 @@ def source_line(name, delay_ps, rising, edge_ps):
     ]
 
 
+def quadrature_sources(edge_ps=SOURCE_EDGE_PS):
+    """The four quadrature source lines, I at 0 and Q a quarter period later."""
+    return [*source_line("ip", 0.0, True, edge_ps), *source_line("in", 0.0, False, edge_ps),
+            *source_line("qp", QUADRATURE_PS, True, edge_ps), *source_line("qn", QUADRATURE_PS, False, edge_ps)]
+
+
 def slicer_inputs():
     """Slicer inputs: clkd delayed as a bit pattern until LOOP_END_NS, then the steady input of the sweep.
 
@@ -220,10 +226,7 @@ def deck(header, netlist, edge_ps=SOURCE_EDGE_PS, codes=PI_CODES, loop=True):
         "xbias iref vbn vdd vss bias",
         "",
         "* quadrature source lines",
-        *source_line("ip", 0.0, True, edge_ps),
-        *source_line("in", 0.0, False, edge_ps),
-        *source_line("qp", QUADRATURE_PS, True, edge_ps),
-        *source_line("qn", QUADRATURE_PS, False, edge_ps),
+        *quadrature_sources(edge_ps),
         "",
         "* codes, data at c and edge at c + 8",
         *data_lines,
