@@ -41,6 +41,8 @@ def test_other_lines_pass_unchanged_in_order():
 def test_garbled_or_empty_netlist_fails():
     with pytest.raises(ValueError, match="unreadable"):
         merge.merge(["X0 a b c d sg13_lv_nmos w=1u l 0.13u"])
+    with pytest.raises(ValueError, match="continuation"):
+        merge.merge(["X0 a b c d sg13_lv_nmos w=1u", "+ l=0.13u"])
     with pytest.raises(ValueError, match="no MOS"):
         merge.merge(["X4 sp sn vss rppd l=5.18u w=1u"])
 

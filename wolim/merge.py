@@ -31,6 +31,8 @@ def merge(lines):
     before = 0
     for number, line in enumerate(lines, 1):
         words = line.split()
+        if words and words[0].startswith("+"):
+            raise ValueError(f"line {number}: continuation lines are not read: {line.strip()}")
         is_mos = len(words) >= 6 and words[0][0] in "xX" and words[5].lower() in MOS
         if not is_mos:
             out.append(line)
