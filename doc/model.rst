@@ -177,10 +177,15 @@ takes about 250 CPU-s a corner against about 500 for the whole one.
 Results
 -------
 
-The figures below are model estimates from ``python3 -m wolim.model.report`` on the committed
-parameter sets (``tests/cases/params_<corner>.json`` as committed in d584efd for tt, 9931d96 for ss_hot
-and 891dc4a for ff_cold, made by the model bench from the schematic netlists). They assume the 2 mV of white pin noise to 10 GHz, 3 ps rms RJ, 0.4 UIpp of 1 MHz SJ,
-200 ppm and a 5 mV residual offset, and the CDR figures come from 64000 simulated bits (seed 1).
+The figures below are model estimates from ``python3 -m wolim.model.report
+tests/cases/params_<corner>.json`` on the parameter sets committed in e2d51c0, which the model bench made
+from the block netlists with the CTLE extracted. The model bench of the release v0.3 CI run (commit
+7ee08ee) printed the same BER, peak phase error and jitter tolerance. They assume the 2 mV of white pin
+noise to 10 GHz, 3 ps rms RJ, 0.4 UIpp of 1 MHz SJ, 200 ppm and a 5 mV residual offset, and the CDR
+figures come from 64000 simulated bits (seed 1). The codes are the model's own choice (the CTLE code
+with the largest voltage margin at feedback code 1, then the feedback code with the widest statistical
+eye), which is not always the pair that the logic's training takes (5, 2 at tt, 5, 0 at ss_hot and 6, 1 at
+ff_cold in the same CI run).
 
 .. list-table::
    :header-rows: 1
@@ -190,44 +195,44 @@ and 891dc4a for ff_cold, made by the model bench from the schematic netlists). T
      - ss_hot
      - ff_cold
    * - codes chosen (CTLE, fb)
-     - 6, 1
+     - 6, 3
      - 6, 3
      - 6, 1
    * - cdr_log10_ber
-     - -118.0
-     - -133.5
-     - -70.7
+     - -103.2
+     - -130.1
+     - -83.6
    * - CDR peak phase error
-     - 101 ps
-     - 104 ps
-     - 100 ps
+     - 95.4 ps
+     - 97.8 ps
+     - 102.2 ps
    * - total loop delay
-     - 30.71 ns
+     - 30.65 ns
      - 30.66 ns
-     - 30.66 ns
+     - 30.64 ns
    * - jitter tolerance at 1 MHz
-     - 0.89 UIpp
      - 0.92 UIpp
-     - 0.88 UIpp
+     - 0.91 UIpp
+     - 0.89 UIpp
    * - inner eye at the pins, Q
-     - 186 mV, 16.7
-     - 223 mV, 21.0
-     - 145 mV, 12.6
+     - 197 mV, 18.2
+     - 229 mV, 22.4
+     - 165 mV, 14.6
    * - noise at the LA input, pin referred
-     - 5.57 mV
-     - 5.32 mV
-     - 5.75 mV
+     - 5.41 mV
+     - 5.12 mV
+     - 5.65 mV
    * - statistical eye width at 1e-12
-     - 0.73 UI
+     - 0.74 UI
      - 0.77 UI
-     - 0.65 UI
+     - 0.68 UI
    * - LA output eye (model waveform)
-     - 1460 mV, 0.917 UI
-     - 1393 mV, 0.937 UI
-     - 1525 mV, 0.868 UI
+     - 1451 mV, 0.929 UI
+     - 1396 mV, 0.934 UI
+     - 1528 mV, 0.889 UI
    * - timing margin
-     - 231 ps
-     - 232 ps
-     - 212 ps
+     - 244 ps
+     - 236 ps
+     - 222 ps
 
 .. image:: bathtub_tt.png
