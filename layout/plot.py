@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 
-def main(gds=ROOT / "build/gds/ctle.gds", png=ROOT / "doc/ctle_layout.png", width=1400):
+def main(gds=ROOT / "build/gds/ctle.gds", png=ROOT / "doc/ctle_layout.png", width=1000):
     if not gds.exists():
         sys.exit(f"no layout at {gds}: run make layout first")
     view = lay.LayoutView()
