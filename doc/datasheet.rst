@@ -1,0 +1,880 @@
+Wolim receive lane datasheet
+============================
+
+Wolim is a 2 Gb/s NRZ receive lane on IHP SG13G2 1.2 V CMOS for detector front-end link chips. It
+takes the signal of an optical receiver module whose ROSA has a TIA and no limiting amplifier, after
+a lossy board channel, recovers clock and data, and hands a 16-bit word to the chip at 125 MHz. It
+brings itself up after reset and can test its own link with a PRBS7 or PRBS15 checker.
+
+The IP has two parts. ``rx_lane`` is the analog macro, every block of it in transistors
+(circuits/rx_lane.spice and its leaf blocks), and ``lane_logic`` is synthesizable SystemVerilog
+(rtl/, top ``lane_logic``). On the chip the two are placed side by side, and their control and word
+ports are connected by name, as the pin table shows.
+
+The front end is a limiting one. A source-degenerated CTLE sets its boost with an rppd resistor, six
+NMOS switch legs (seven thermometer codes) and a MIM capacitor, behind a 100 ohm rppd termination
+and PMOS switches that isolate the input for offset calibration. A three-stage CML limiting
+amplifier (LA) follows, whose 2-bit active-feedback code trades gain for bandwidth, and a 6-bit
+offset DAC acts on its first stage. Four half-rate StrongARM slicers take data and edge samples on
+clocks from two identical CML phase interpolators (PI), which are fed quadrature 1 GHz clocks and
+have 32 codes a period. The edge PI runs at the data code plus 8. Four 1:4 demultiplexers and a
+divider hand 8 data and 8 edge bits to the logic at 250 MHz.
+
+The logic pairs two words into 16 bits at 125 MHz and runs a second-order bang-bang CDR on them. It
+calibrates the offset with the input isolated, trains the CTLE and feedback codes by checker errors
+at a phase offset either side of the recovered centre, and watches every step with time-outs. The
+CTLE is drawn and every figure of a bench that holds the CTLE comes from its extracted netlist. The
+other blocks are simulated from their schematics with estimated wire loads.
+
+Block diagram
+-------------
+
+::
+
+                         rx_lane (vdd 1.2 V)
+  padp, padn --> rx_pad x2 --> ctle ----------> la, 3 stages --> slicer x4 ----------> demux4 x4 --> dout[7:0]
+  (100 nF on     200 fF/pin   100 ohm, cal      fb 2 bits        dat0 dat1 edg0 edg1    retime, 1:4   eout[7:0]
+   the board)                 7 codes           ^ osdac 6 bits                          div4     --> clk_word
+  ip, in, qp, qn --> pi (data, code c)     --> clkbuf --> clkd, clkdb --> dat0, dat1
+  1 GHz I and Q  \-> pi (edge, code c + 8) --> clkbuf --> clke, clkeb --> edg0, edg1
+                  \  pi (data)             --> clkbuf --> dclk, dclkb --> retime, demux4, div4
+  iref, 50 uA --> bias --> vbn to every CML tail
+
+                         lane_logic
+  clk_word, dout, eout --> gearbox, 16 bits on clk_125 --> CDR, PRBS checker, offset calibration, training
+  sequencer and CDR --> cal, ctle[5:0], fb[1:0], os[5:0], data and edge PI controls --> rx_lane
+  chip side: clk_ref (40 MHz), rst_n, scl, sda_in, sda_oe, clk_125, word[15:0], pattern[15:0], ready, error
+
+Operation
+---------
+
+After ``rst_n`` is released the sequencer waits for the bias to settle and then runs without help
+from the chip: offset calibration at CTLE code 3 and feedback code 1, CDR acquisition, PRBS sync,
+training of the CTLE and feedback codes, a second calibration at the trained codes and a second
+acquisition. It then asserts ``ready``, and ``word[15:0]`` carries the recovered bits on ``clk_125``
+with bit 0 the earliest. A step that outlasts its time-out asserts ``error`` and leaves a cause code
+in the register block, and the lane keeps the last good codes. The far end must send PRBS7 (or
+PRBS15 with register 0x01 set) during bring-up, because training counts checker errors. Manual mode
+puts the codes of the register block on the pins instead. The states, time-outs and causes are in the
+Lane logic description (sections Sequencer and Registers).
+
+Pins
+----
+
+rx_lane
+~~~~~~~
+
+Control inputs take CMOS levels (0 or vdd), and every one of them is driven by ``lane_logic``. The
+PI controls change on clk_125 as the CDR moves, and the front-end controls only between steps of the
+bring-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 22 48
+
+   * - Pin
+     - Dir
+     - Connects to
+     - Function
+   * - padp, padn
+     - in
+     - board channel, through 100 nF coupling capacitors
+     - Differential data input. 100 ohm differential termination to an internal common mode of
+       0.8 vdd, and about 200 fF to vss a pin (pad metal and ESD diodes).
+   * - ip, in, qp, qn
+     - in
+     - chip's quadrature clock source
+     - 1 GHz I and Q clocks, differential, Q a quarter period after I (see the operating conditions).
+   * - iref
+     - in
+     - 50 uA reference current
+     - Sunk to vss by a diode-connected NMOS in the bias block, which sets every CML tail through vbn.
+   * - vdd, vss
+     - supply
+     -
+     - 1.2 V supply and ground.
+   * - cal
+     - in
+     - lane_logic ``cal``
+     - High isolates the CTLE input and ties its gates to the common mode, for offset calibration.
+   * - ctle0 to ctle5
+     - in
+     - lane_logic ``ctle[5:0]``
+     - CTLE leg enables. Code k turns 6 - k legs on, so the boost rises with the code.
+   * - fb0, fb1
+     - in
+     - lane_logic ``fb[1:0]``
+     - LA active-feedback code, binary.
+   * - os0 to os5
+     - in
+     - lane_logic ``os[5:0]``
+     - Offset DAC code, binary. Code 32 is the centre, and a higher code gives more ones.
+   * - sgnid, sgnqd, td0 to td7
+     - in
+     - lane_logic ``sgnid``, ``sgnqd``, ``td[7:0]``
+     - Data PI control, I and Q signs and a thermometer of the cells on Q.
+   * - sgnie, sgnqe, te0 to te7
+     - in
+     - lane_logic ``sgnie``, ``sgnqe``, ``te[7:0]``
+     - Edge PI control, the same decode at the data code plus 8.
+   * - dout0 to dout7
+     - out
+     - lane_logic ``dout[7:0]``
+     - Data bits, ``dout[j]`` the j-th in time.
+   * - eout0 to eout7
+     - out
+     - lane_logic ``eout[7:0]``
+     - Edge samples, ``eout[j]`` between ``dout[j]`` and ``dout[j+1]``.
+   * - clk_word
+     - out
+     - lane_logic ``clk_word``
+     - 250 MHz word clock from the divider. dout and eout change about 0.6 ns after it falls.
+
+lane_logic, chip side
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Dir
+     - Function
+   * - clk_ref
+     - in
+     - 40 MHz reference clock from the chip. It runs the register port and the sequencer's watchdog,
+       which keep working when the lane has no bias or no quadrature clock.
+   * - rst_n
+     - in
+     - Asynchronous reset, active low.
+   * - scl, sda_in, sda_oe
+     - in, in, out
+     - I2C-style register port. ``sda_oe`` pulls SDA low.
+   * - clk_125
+     - out
+     - 125 MHz word clock, clk_word divided by two.
+   * - word[15:0]
+     - out
+     - Recovered bits on clk_125, bit 0 the earliest.
+   * - pattern[15:0]
+     - out
+     - PRBS generator output on clk_125.
+   * - ready, error
+     - out
+     - Outcome of the bring-up, on clk_ref.
+
+Registers
+---------
+
+The register target answers at 7-bit address 0x2A. A write transaction carries the register
+pointer and at most one data byte, and the byte is stored at the STOP. A START or STOP inside a
+byte, a second data byte or another address leaves every register as it was. A read returns
+consecutive registers from the pointer. SCL must stay at least 4 clk_ref cycles in each level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 8 10 54
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Content
+   * - 0x00
+     - control
+     - rw
+     - 0
+     - bit 0 manual mode
+   * - 0x01
+     - prbs
+     - rw
+     - 0
+     - bit 0 PRBS15 (else PRBS7), bit 1 inverted polarity
+   * - 0x02
+     - ctle
+     - rw
+     - 3
+     - write: manual CTLE code (values above 6 are stored as 6); read: code at the pins
+   * - 0x03
+     - fb
+     - rw
+     - 1
+     - write: manual feedback code; read: code at the pins
+   * - 0x04
+     - os
+     - rw
+     - 32
+     - write: manual offset code; read: code at the pins
+   * - 0x05
+     - kp
+     - rw
+     - 64
+     - proportional gain, 2^-8 code a vote
+   * - 0x06
+     - ki
+     - rw
+     - 2
+     - integral gain, 2^-16 code per update a vote
+   * - 0x07
+     - phase_offset
+     - rw
+     - 0
+     - data phase offset in codes, two's complement, saturated to -8 .. +7 where it is applied
+   * - 0x08
+     - status
+     - ro
+     - 0
+     - bit 0 ready, 1 error, 2 lane clock alive, 3 tie broken, 4 CDR locked, 5 checker in sync
+   * - 0x09
+     - cause
+     - ro
+     - 0
+     - cause code
+   * - 0x0A
+     - state
+     - ro
+     - 0
+     - sequencer state
+   * - 0x0B
+     - errors_low
+     - ro
+     - 0
+     - checker errors, bits 7:0; reading it latches bits 15:8, writing it clears the counter
+   * - 0x0C
+     - errors_high
+     - ro
+     - 0
+     - checker errors, bits 15:8 as latched
+   * - 0x0D
+     - applied_offset
+     - ro
+     - 0
+     - applied phase offset, two's complement
+   * - 0x0E
+     - data_code
+     - ro
+     - 0
+     - data interpolator code
+   * - 0x0F
+     - train_width
+     - ro
+     - 4
+     - widest offset the last training used
+
+Operating conditions
+--------------------
+
+The benches drive the lane under the conditions below. The channel is the project's own model of a
+board, and no compliance with a standard is claimed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Condition
+     - Value
+   * - Supply, vdd
+     - 1.14 to 1.26 V (1.2 V ± 5 %)
+   * - Temperature
+     - -20 to 85 C
+   * - Corners
+     - tt (1.2 V, 27 C), ss_hot (ss devices, 1.14 V, 85 C, wcs resistors, capacitors and HBT) and
+       ff_cold (ff devices, 1.26 V, -20 C, bcs)
+   * - Data rate
+     - 2 Gb/s NRZ, UI 500 ps
+   * - Frequency offset, far end to quadrature clock
+     - up to ±200 ppm (model estimate and logic bench, RTL on model words)
+   * - Far end
+     - 50 ohm a side, 400 mVppd into a matched load, 80 ps edges (0 to 100 %), PRBS7 in the transistor
+       runs
+   * - Channel
+     - RLGC model with skin and dielectric loss: 2 cm module edge connector, 2 m thin coax, 72 cm FR4
+       trace, 100 nF coupling capacitors at the receiver, 14.30 dB at 1 GHz between 50 ohm ports
+   * - Pad and ESD capacitance
+     - 200 fF a pin
+   * - Reference current
+     - 50 uA into iref
+   * - Quadrature clock
+     - 1 GHz, I and Q differential with Q 250 ps after I, 400 mVppd (200 mV a line) around 0.9 V,
+       100 ps edges (20 to 80 %), 100 ohm source a line
+   * - clk_ref
+     - 40 MHz
+
+.. figure:: channel_loss.png
+
+   Insertion loss of the channel between 50 ohm ports, pads excluded, from the channel model and
+   from its netlist in an ngspice AC run (``make plots``, ``python3 -m wolim.plots_channel``). The
+   channel bench of the CI run of release v0.3 (commit 7ee08ee) measured 14.30 dB at 1 GHz on the
+   netlist.
+
+The transistor lane was run on the 14 dB channel only. On the tt model the logic also brings the
+lane up on channels scaled to 8 and 20 dB (logic bench).
+
+Electrical characteristics
+--------------------------
+
+Every figure in this section comes from the CI run of release v0.3 (commit 7ee08ee, ``.ci/run`` on a
+clean clone) unless its row names another run. The circuits, models and benches of the data path
+have not changed since that run. The Bench column names the bench (``signoff sim signoff/wolim.toml
+BENCH --corner CORNER`` repeats one run), and the View column says what was simulated. "Extracted
+CTLE" means the CTLE's extraction from its layout (capacitance only, parallel fingers merged) with
+every other block from its schematic. Limits are the specification's unless marked as a project row.
+
+Link on transistors
+~~~~~~~~~~~~~~~~~~~
+
+The lane bench measures the blocks at its corner, runs the logic's bring-up on the model built from
+those measurements, and then simulates the whole transistor lane carrying PRBS7 through the channel
+on the codes that the logic found. A run of 136 or 144 bits shows that the lane carries data at the
+corner. It proves no low error rate, and ngspice adds no device noise in a transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 12 16 12 8
+
+   * - Characteristic
+     - Value
+     - Corner
+     - Limit
+     - View
+     - Bench
+   * - PRBS7 bit errors, bits compared
+     - 0 of 136, 0 of 136, 0 of 144
+     - tt, ss_hot, ff_cold
+     - 0 errors in at least 127 bits
+     - extracted CTLE
+     - lane
+   * - Eye height at the LA output, differential
+     - 1370, 1355, 1451 mV
+     - tt, ss_hot, ff_cold
+     - at least 200 mV at ss_hot
+     - extracted CTLE
+     - lane
+   * - Eye width at the LA output
+     - 0.878, 0.887, 0.877 UI
+     - tt, ss_hot, ff_cold
+     - at least 0.55 UI at ss_hot
+     - extracted CTLE
+     - lane
+   * - Eye height at the LA output, model
+     - 1461, 1414, 1528 mV
+     - tt, ss_hot, ff_cold
+     -
+     - model
+     - lane
+   * - Model against transistors, eye height
+     - 6.7, 4.3, 5.3 %
+     - tt, ss_hot, ff_cold
+     - at most 20 %
+     - model and extracted CTLE
+     - lane
+   * - Eye centre from the data sampling instant
+     - 0.046, 0.065, 0.049 UI
+     - tt, ss_hot, ff_cold
+     - at most 0.1 UI (project row)
+     - extracted CTLE
+     - lane
+   * - Edge samples paired with the wrong data bit, edge PI at c + 12 and at c + 4
+     - 0 of 23 and 0 of 20, 0 of 23 and 0 of 20, 0 of 23 and 0 of 19 transitions
+     - tt, ss_hot, ff_cold
+     - 0 at tt (project row)
+     - extracted CTLE
+     - lane
+   * - Energy per bit, clock buffers, PIs, demultiplexers and reference current included
+     - 8.84, 7.32, 10.79 pJ/bit (17.7, 14.6, 21.6 mW at 2 Gb/s)
+     - tt, ss_hot, ff_cold
+     - at most 24 pJ/bit at tt (stretch goal 14)
+     - extracted CTLE
+     - lane
+   * - Codes found by the logic on the model (CTLE, feedback, offset, data PI)
+     - 5, 2, 31, 21; 5, 0, 31, 18; 6, 1, 31, 7
+     - tt, ss_hot, ff_cold
+     -
+     - RTL on model words
+     - lane
+   * - CDR phase over the last 256 updates of the bring-up, mean (least, greatest)
+     - 21.49 (21.00, 22.25), 18.54 (17.93, 19.18), 7.44 (6.60, 8.23) codes
+     - tt, ss_hot, ff_cold
+     -
+     - RTL on model words
+     - lane
+
+.. figure:: eye_lane_tt.png
+
+   Differential eye at the LA output, lane bench at tt, CI run of release v0.3 (commit 7ee08ee).
+   Extracted CTLE with the other blocks from their schematics, 136 bits on the codes that the logic
+   found on the tt model. The red line is the data sampling instant.
+
+.. figure:: eye_lane_ss_hot.png
+
+   The same at ss_hot, 136 bits, from the same run.
+
+.. figure:: eye_lane_ff_cold.png
+
+   The same at ff_cold, 144 bits, from the same run.
+
+Front end
+~~~~~~~~~
+
+The ctle bench drives the CTLE from 50 ohm through the pads and loads it with the LA and offset DAC,
+as in the lane. Boost is the gain at 1 GHz over the DC gain, and the bandwidth is the highest
+frequency at which the gain lies within 3 dB of its peak. The offset bench runs the RTL trim search
+on ones counts from the transistor front end with mismatch, at CTLE code 6 and feedback code 1,
+where the DAC step and the slicer offsets are largest at the pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 12 16 12 8
+
+   * - Characteristic
+     - Value
+     - Corner
+     - Limit
+     - View
+     - Bench
+   * - CTLE boost span, lowest to highest code
+     - 7.53 dB
+     - ss_hot
+     - at least 5 dB
+     - extracted CTLE
+     - ctle
+   * - CTLE boost span, CTLE's own configuration
+     - 6.92 to 7.53 dB, least at ff_cold
+     - tt, ss_hot, ff_cold
+     - at least 5 dB
+     - extracted CTLE
+     - ctle bench of signoff/ctle.toml
+   * - Smallest boost step between adjacent codes
+     - 1.16 dB
+     - ss_hot
+     - at least 0.1 dB (monotonic over seven codes)
+     - extracted CTLE
+     - ctle
+   * - Boost, codes 0 to 6
+     - 4.00 to 11.53 dB
+     - ss_hot
+     -
+     - extracted CTLE
+     - ctle
+   * - DC gain, codes 0 to 6
+     - 0.09 to -6.91 dB
+     - ss_hot
+     -
+     - extracted CTLE
+     - ctle
+   * - Bandwidth, codes 0 to 6
+     - 3.11 to 2.99 GHz
+     - ss_hot
+     -
+     - extracted CTLE
+     - ctle
+   * - Offset at the pins after trim, worst slicer
+     - 3.26 mV (worst of 30 samples), 2.62 mV (worst of 10)
+     - tt, ss_hot
+     - at most 5 mV
+     - extracted CTLE, mismatch
+     - offset
+   * - Offset at the pins before trim (code 32), worst slicer
+     - 25.3 mV (worst of 30 samples), 26.6 mV (worst of 10)
+     - tt, ss_hot
+     - printed, no limit
+     - extracted CTLE, mismatch
+     - offset
+   * - Trimmed offset codes
+     - 26 to 44, 27 to 44
+     - tt, ss_hot
+     -
+     - extracted CTLE, mismatch
+     - offset
+   * - Live far end at the pins with cal asserted, peak
+     - 779 to 863 uV, 1290 to 1370 uV
+     - tt, ss_hot
+     -
+     - extracted CTLE, mismatch
+     - offset
+   * - Offset DAC range at the pins, half the span, least over the CTLE codes
+     - 47.1, 47.4, 46.7 mV
+     - tt, ss_hot, ff_cold
+     - at least 40 mV (span ±40 mV)
+     - extracted CTLE
+     - model
+   * - Offset DAC largest step at the pins, over all codes
+     - 2.15, 2.12, 2.18 mV
+     - tt, ss_hot, ff_cold
+     - at most 3 mV (project row)
+     - extracted CTLE
+     - model
+   * - Least CML tail drain voltage above vdss + 50 mV (third LA stage, offset code 31, CTLE code 0)
+     - 17.4 mV
+     - ss_hot
+     - at least 0 (project row)
+     - extracted CTLE
+     - offset
+
+The offset bench's slicers are noiseless, so its trim search can land a whole DAC step from the
+balance point where silicon would land within about half a step. The residual figures are
+therefore pessimistic by up to half a step.
+
+Clocks and word path
+~~~~~~~~~~~~~~~~~~~~
+
+The pi, hold, ramp and demux benches hold no CTLE, so their view is the schematic. The pi bench
+drives both PIs from the same quadrature source lines through their clock buffers into the slicers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 12 16 12 8
+
+   * - Characteristic
+     - Value
+     - Corner
+     - Limit
+     - View
+     - Bench
+   * - PI largest step, wrap from code 31 to 0 included
+     - 37.5, 40.6, 37.6 ps
+     - tt, ss_hot, ff_cold
+     - at most 50 ps
+     - schematic
+     - pi
+   * - PI smallest step
+     - 22.2, 17.5, 23.5 ps
+     - tt, ss_hot, ff_cold
+     - at least 1 ps (monotonic)
+     - schematic
+     - pi
+   * - PI delay off the quarter-period quadrant rule
+     - 0.43, 1.40, 0.29 ps
+     - tt, ss_hot, ff_cold
+     - at most 3 ps (project row)
+     - schematic
+     - pi
+   * - Data-to-edge clock skew at the slicer clock pins
+     - 4.3, 5.7, 3.4 ps
+     - tt, ss_hot, ff_cold
+     - at most 10 ps (project row)
+     - schematic
+     - pi
+   * - Data and edge clock buffers, duty-cycle error
+     - 17.0, 12.8, 13.9 ps
+     - tt, ss_hot, ff_cold
+     - design target 15 ps, missed at tt
+     - schematic
+     - pi
+   * - Data and edge clock buffers, clk to clkb skew
+     - 16.0, 9.2, 13.2 ps
+     - tt, ss_hot, ff_cold
+     - design target 10 ps, missed at tt and ff_cold
+     - schematic
+     - pi
+   * - Digital clock buffer, duty-cycle error
+     - 15.4, 9.6, 12.8 ps
+     - tt, ss_hot, ff_cold
+     - design target 15 ps, missed at tt
+     - schematic
+     - pi
+   * - Digital clock buffer, clk to clkb skew
+     - 19.8, 13.6, 16.3 ps
+     - tt, ss_hot, ff_cold
+     - design target 10 ps, missed
+     - schematic
+     - pi
+   * - Supply current of one PI, of one clock buffer
+     - 2.01 and 0.64 mA, 1.74 and 0.55 mA, 2.35 and 0.76 mA
+     - tt, ss_hot, ff_cold
+     -
+     - schematic
+     - pi
+   * - Edge capture hold margin, data clock 7 codes above the centre
+     - 28.2, 20.7, 24.8 ps
+     - tt, ss_hot, ff_cold
+     - at least 0 (project row)
+     - schematic
+     - hold
+   * - Narrowest clock phase while the data code ramps 8 codes up and back, divider slips
+     - 457.4 ps, 0
+     - ss_hot
+     - at least 200 ps, 0 slips (project rows)
+     - schematic
+     - ramp
+   * - Retime, demultiplexer and divider errors, clk4 skewed 100 ps either way
+     - 0 of 128 bits, 0 of 144 bits
+     - ss_hot, ff_cold
+     - 0 errors in at least 96 bits (project rows)
+     - schematic
+     - demux
+   * - Setup margin of edg1 at its first retime flop
+     - 158.8, 195.4 ps
+     - ss_hot, ff_cold
+     -
+     - schematic
+     - demux
+
+CDR and error rate, model estimates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench measures the blocks at its corner and runs the lane model on those parameters.
+Every figure it gives is an estimate. It assumes 2 mV rms of white noise at the pins from 0 to
+10 GHz, 3 ps rms of random jitter, 0.4 UIpp of 1 MHz sinusoidal jitter, a 200 ppm frequency offset,
+a 5 mV residual offset, random data and the baseline wander of PRBS7. The CDR runs with kp 64 and
+ki 2 over 64000 simulated bits (seed 1). The model picks its own codes. It takes the CTLE code with
+the largest voltage margin at feedback code 1 and then the feedback code with the widest statistical
+eye, which gave CTLE 6 with feedback 3 at tt and ss_hot and CTLE 6 with feedback 1 at ff_cold. Note
+that these are not the codes the logic trains (see the link table above), so the estimates describe
+the front end at the model's choice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 12 16 12 8
+
+   * - Characteristic
+     - Value
+     - Corner
+     - Limit
+     - View
+     - Bench
+   * - Estimated log10 BER of the CDR
+     - -103.2, -130.1, -83.6
+     - tt, ss_hot, ff_cold
+     - at most -12
+     - model
+     - model
+   * - Largest 1 MHz sinusoidal jitter at an estimated 1e-12
+     - 0.92, 0.91, 0.89 UIpp
+     - tt, ss_hot, ff_cold
+     -
+     - model
+     - model
+   * - CDR peak phase error, PI steps included
+     - 95.4, 97.8, 102.2 ps
+     - tt, ss_hot, ff_cold
+     -
+     - model
+     - model
+   * - Total loop delay, 3 updates of 8 ns and the PI-to-dout delay
+     - 30.65, 30.66, 30.64 ns
+     - tt, ss_hot, ff_cold
+     -
+     - model
+     - model
+   * - Statistical eye width at 1e-12
+     - 0.74, 0.77, 0.68 UI
+     - tt, ss_hot, ff_cold
+     -
+     - model
+     - model
+   * - Inner eye at the pins, Q
+     - 197 mV, 18.2; 229 mV, 22.4; 165 mV, 14.6
+     - tt, ss_hot, ff_cold
+     -
+     - model
+     - model
+   * - Voltage margin at the pins
+     - 111, 147, 76 mV
+     - tt, ss_hot, ff_cold
+     -
+     - model
+     - model
+   * - Timing margin
+     - 244, 236, 222 ps
+     - tt, ss_hot, ff_cold
+     -
+     - model
+     - model
+   * - Assumed pin noise through CTLE codes 0 to 6, referred to the pins
+     - 2.32 to 5.41 mV rms
+     - tt
+     -
+     - model
+     - model
+
+.. figure:: bathtub_tt.png
+
+   Bathtub of the model at tt, CTLE 6 and feedback 3, with and without 3 ps rms of random jitter
+   (``make model-plots``). It is drawn from the tt parameter set in tests/cases, which the model
+   bench wrote on the extracted CTLE and which agrees with the set of the v0.3 CI run's model bench
+   at tt to within one part in 10^7. The estimate assumes 2 mV rms of pin noise to 10 GHz, a 5 mV
+   offset and random data, and no sinusoidal jitter.
+
+Logic on model words
+~~~~~~~~~~~~~~~~~~~~
+
+The logic bench runs the RTL in Icarus around the model's word source, with the loops closed
+through the model. It reads the committed parameter sets of tests/cases, written by the model bench
+on the extracted CTLE, which agree with the sets of the v0.3 CI run to within a few parts in 10^6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 12 16 12 8
+
+   * - Characteristic
+     - Value
+     - Corner
+     - Limit
+     - View
+     - Bench
+   * - Logic bench cases, failed checks
+     - 31 cases, 0 failures
+     - none
+     - at least 10 cases, 0 failures
+     - RTL on model words
+     - logic
+   * - Codes trained on the 14 dB channel (CTLE, feedback)
+     - 5 and 2, 5 and 0, 6 and 1
+     - tt, ss_hot, ff_cold models
+     -
+     - RTL on model words
+     - logic
+   * - CTLE code trained on 8, 14 and 20 dB channels
+     - 4, 5, 6
+     - tt model
+     -
+     - RTL on model words
+     - logic
+   * - Checker errors at +200 and -200 ppm with 0.4 UIpp of 1 MHz jitter
+     - 0 in 16000 bits each
+     - tt model
+     -
+     - RTL on model words
+     - logic
+   * - dout change to a new PI code at the pins
+     - 3 clk_125 cycles
+     - none
+     -
+     - RTL
+     - logic
+
+.. figure:: training_tt.png
+
+   Training trace of a bring-up on the tt model (``make training-plot``, tests/cases parameter set
+   at tt, RTL on model words). The bars are the checker errors in 2048 bits at +4 and -4 codes for
+   every CTLE and feedback pair, with 0.5 added for the log scale. The tied pairs were measured
+   again up to 7 codes, and training chose CTLE 5 and feedback 2, the codes of the lane bench of
+   the v0.3 CI run at tt.
+
+CTLE layout
+~~~~~~~~~~~
+
+The CTLE with its termination, common-mode reference, cal switches and degeneration legs is drawn
+from the PDK's own device cells by layout/ctle.py (``make layout``). These figures come from
+``signoff run signoff/ctle.toml`` in the CI run of release v0.3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Characteristic
+     - Value
+     - Check
+   * - Cell size
+     - 163 by 39 um, 6358.6 um2
+     - lvs
+   * - Wiring capacitance, all nets
+     - 377.7 fF
+     - pex
+   * - DRC
+     - no violation
+     - drc
+   * - LVS
+     - 41 devices and 14 ports match
+     - lvs
+
+.. figure:: ctle_layout.png
+
+   CTLE layout drawn from build/gds/ctle.gds by layout/plot.py (``make layout-plot``). The layout
+   script has not changed since release v0.3.
+
+Logic implementation
+--------------------
+
+The logic goes through the PDK's stock OpenROAD flow by one short script, which the flow bench
+runs. It is timed at the stock flow's two Liberty corners, slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C), which enclose the lane's supply and temperature range, with a 5 % on-chip-variation derate
+on cells and nets. The clocks are clk_word at 4 ns, clk_125 at 8 ns, which the gearbox divides from
+clk_word, and clk_ref at 25 ns. clk_ref is asynchronous to both lane clocks, because every signal
+between the two clock trees passes a synchronizer. The input delays of dout and eout come from
+demultiplexer runs at ss_hot (latest change) and ff_cold (earliest change), as the Lane logic
+description explains (section Word timing).
+
+The flow bench prints the routing and design-rule violations, the worst setup and hold slack over
+both Liberty corners, the derate that the timing applied, the cell count and the core area. The rows
+flow_violations, flow_setup_slack, flow_hold_slack and flow_derate hold it to no violation, no
+negative slack and a derate of at least 5 %.
+
+Margin scan
+-----------
+
+The built-in margin scan measures the lane's eye in place, with the link running, from PRBS
+checker errors. Once the lane is ready, a register write starts it. For every point it sets the
+data clock's phase offset, from -8 to +7 PI codes, through the CDR's offset ramp, and the offset
+code around the trimmed code, and it counts checker errors over a fixed burst once the offset has
+arrived. A point passes when its burst counts no error, and the pass map is read over the register
+port. At the end the phase offset ramps back to zero and the trimmed code is restored.
+
+Moving the offset code also moves the edge slicers' threshold, which would leave the CDR without a
+restoring force. While the offset code is away from the trimmed code, the CDR votes are therefore
+ignored and the phase advances at the held integral frequency for one short burst, and then the
+trimmed code returns and the loop relocks before the next burst. At the trimmed code the loop stays
+closed, because the phase offset moves the data clock only. The registers, the abort rules and the
+cause codes of the scan are in the Lane logic description.
+
+The scan bench runs the block simulations and the model at tt, then the RTL scan in Icarus on the
+model's words, and compares the scan's eye width in PI codes with the model's at the same
+criterion. A burst without errors resolves a BER contour near one over its bit count, so the model's
+width is taken at that contour from its statistical eye and the CDR's phase spread. The stretch row
+scan_agreement asks for the two widths to lie within 2 PI codes of each other at tt.
+
+.. figure:: margin_scan_tt.png
+
+   Pass map of the margin scan at tt over the model's eye contour, scan bench at tt (RTL in Icarus on
+   model words).
+
+Unmet design targets
+--------------------
+
+The figures below miss a design target of the project. No row of the specification is among
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Target
+     - Figure
+     - Run
+   * - Slicer decision on 10 mV within 200 ps
+     - 278 ps at ss_hot (190 ps at tt, 136 ps at ff_cold). The settled edge path keeps 158.8 ps of
+       setup margin at ss_hot.
+     - standalone transients of one slicer, schematic, design runs outside CI (design note Slicer
+       resolve time at ss_hot); demux bench of the v0.3 CI run
+   * - Data and edge clock buffers, duty-cycle error at most 15 ps and clk to clkb skew at most 10 ps
+     - 17.0 ps and 16.0 ps at tt, 13.2 ps of skew at ff_cold. The data-to-edge skew at the slicers
+       stays at 5.7 ps or less.
+     - pi bench, schematic, v0.3 CI run
+   * - Digital clock buffer, the same targets
+     - 15.4 ps of duty error at tt, clk to clkb skew 19.8, 13.6 and 16.3 ps at tt, ss_hot and ff_cold
+     - pi bench, schematic, v0.3 CI run
+   * - Clock buffers and LA gain at the crossed corners, outside tt, ss_hot and ff_cold
+     - Data and edge clock buffers up to 19.2 ps of duty error and 18.5 ps of skew, digital buffer up
+       to 22.3 ps of skew (tt with bcs passives). LA gain 29.5 dB (tt, bcs) and 28.4 dB (ff, 1.14 V,
+       85 C) against 30 dB. The ctle, demux and pi rows held at all four crossings, and the lane was
+       not run there.
+     - ``make crossed`` and standalone runs, schematic, outside CI (design note Crossed corners)
+   * - Bench CPU time: pi 120, model 150, lane 600 and ramp 200 CPU-s a corner, logic 300 CPU-s
+     - pi about 400, model about 300, lane 866 to 981 and ramp 331 to 382 CPU-s a corner, logic
+       434 CPU-s
+     - v0.3 CI run for the lane and logic benches; design runs for the others (design notes Pi
+       bench CPU time, Lane bench over its CPU budget, Phase offset ramp on transistors)
+   * - Whole CI within 30 minutes
+     - 2141 s for ``signoff/wolim.toml`` alone (spec group 1144 s, faults 997 s), before setup,
+       tests and the CTLE's configuration
+     - v0.3 CI run (design note CI time)
+
+Limits of the figures
+---------------------
+
+The transistor lane ran 136 to 144 bits a corner at tt, ss_hot and ff_cold, without device mismatch
+and only on the 14 dB channel. Mismatch was simulated in the offset bench alone (30 samples
+at tt, 10 at ss_hot). The CTLE is the only drawn block, and the other blocks carry estimated wire
+loads. Every error rate in this datasheet is a model estimate under the noise and jitter named with
+it.
