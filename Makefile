@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup test lane bench tables channel plots model-plots sweep-codes crossed signoff clean logic training-plot layout layout-plot extracted
+.PHONY: setup test lane bench tables channel plots model-plots sweep-codes crossed signoff clean logic training-plot scan-plot layout layout-plot extracted
 
 setup:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -32,6 +32,9 @@ logic:
 
 training-plot:
 	$(PYTHON) -m wolim.plots_training
+
+scan-plot:
+	$(PYTHON) -m wolim.plots_scan
 
 sweep-codes: extracted
 	signoff sim signoff/wolim.toml codes --corner $(CORNER)

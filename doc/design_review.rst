@@ -138,9 +138,14 @@ own key. Figures come from the schematic unless a row says model.
      - Stepping the offset DAC in a margin scan also moves the edge slicers' threshold, which leaves the
        CDR without a restoring force.
      - costs margin
-     - With the offset code moved, CDR votes are ignored and the phase advances at the held integral
-       frequency for a short counting burst, then the trimmed code is restored and the loop relocks.
-     - Pending (margin_scan, scan_bench).
+     - From the moment a scan point is applied until its data have passed, the CDR votes are ignored
+       and the phase advances at the held integral frequency over a 1024-bit burst. Then the trimmed
+       code and offset 0 come back and the loop relocks for 16 updates. Points at the trimmed code
+       are measured the same way, because a data clock near the eye's edge spoils the votes too.
+     - Logic bench cases scan_nominal_tt (no vote reached the loop while a point was applied, map
+       open in the middle and closed at the edges), scan_register_write and scan_lane_clock_stopped.
+       Scan bench at tt: width 13 codes against the 13.5 that the model expects (row
+       scan_agreement, model).
    * - T1
      - Every CTLE code from 2 up counts zero errors at the training offsets on the nominal channel, and
        a tie left at the widest offset stopped a healthy link in its error state.

@@ -38,6 +38,9 @@ Modules
        side of the recovered centre.
    * - sequencer
      - Bring-up state machine on clk_125, watchdog, lane-clock watch, error and cause on clk_ref.
+   * - margin_scan
+     - Map of checker bursts over data phase offset and offset code, with its request, time-out and
+       map readout on clk_ref.
    * - regs
      - I2C-style register target on clk_ref.
    * - synchronizer, bus_sync, reset_sync
@@ -276,13 +279,81 @@ Manual mode (control bit 0) stops the sequence, puts the codes from the code reg
 and runs the CDR. Clearing the bit restarts the sequence from bias. Entering manual mode also clears
 a watchdog error.
 
+Margin scan
+-----------
+
+The margin scan maps the eye that the data slicers see while the far end sends the checker's pattern
+(PRBS7 or PRBS15). It visits 16 data phase offsets (-8 to +7 codes, one UI) against 15 offset codes
+4 codes apart and centred on the trimmed code (about ±60 mV at the pins at tt), 240 points in all. A
+point passes when the checker stays in sync and counts no mismatch over a burst of 64 updates (1024
+bits), so the edge of the open region is a BER contour near 1e-3.
+
+A write of 1 to bit 0 of scan_control starts a scan when the sequencer is ready or in manual mode.
+The scan takes the offset code at the pins as the trimmed code and works column by column from -8
+codes, and within a column from the lowest offset code up. Each point goes through four steps:
+
+1. The CDR votes are switched off, the offset code is set and the applied phase offset moves to the
+   column's value through the CDR's ramp, one code an update.
+2. Once the ramp has arrived, 6 updates pass so that every word the checker sees was taken at the
+   point.
+3. The burst is counted.
+4. The trimmed code comes back and the offset ramps back to 0. 6 updates later the votes are on
+   again, and the loop relocks for 16 updates before the next point.
+
+A scan takes about 26 000 updates (210 µs). It ends with the phase offset at 0, the trimmed code on
+the pins and the loop running as before, and scan_status then reads done. To read the map, write 0
+to map_pointer and read 30 bytes from map_data in one burst. Point i of the visiting order, with i
+= 15 × column + row, column 0 at -8 codes and row 0 at the trimmed code less 28, is bit i mod 8 of
+byte i div 8. The map holds a whole scan only after a scan that ended with cause 0. A row whose code
+would fall outside 0 to 63 is not measured, reads as failing and sets the clipped bit, which happens
+only for a trimmed code below 28 or above 35.
+
+While a point is applied, the CDR votes are ignored and the phase advances at the frequency
+register's held value, which still follows a frequency offset. The offset DAC sits on the
+amplifier's first stage, so a moved offset code shifts the edge slicers' threshold as much as the
+data slicers', and the edge samples no longer balance at the crossing. A data clock moved toward the
+eye's edge also spoils the votes, because each vote compares the edge sample with the data bits on
+either side of it. Points at the trimmed code are therefore measured with the votes off as well.
+The votes stay off for at most about 95 updates (0.76 µs) a point.
+
+A write to any register during a scan aborts it, and the write itself is stored. The trimmed code
+comes back at once, the offset ramps back to 0, the votes come back 6 updates after it has arrived,
+and the scan ends with cause 2. The other causes below end a scan in the same way, except that with
+the lane clock stopped nothing on clk_125 moves. The clk_ref side then ends the request as soon as the
+lane clock no longer counts as alive, and the cause reads over the port, but the map cannot be read
+until the lane clock runs again. A start while the lane clock is dead ends at once with cause 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 76
+
+   * - Cause
+     - Name
+     - Meaning
+   * - 0
+     - none
+     - The scan visited every point.
+   * - 1
+     - no_clock
+     - The lane clock stopped or was not running at the start.
+   * - 2
+     - aborted
+     - A register write came during the scan.
+   * - 3
+     - not_ready
+     - The sequencer was neither ready nor in manual mode at the start, or left that state.
+   * - 4
+     - timeout
+     - The scan did not end within 16384 clk_ref cycles (410 µs).
+
 Registers
 ---------
 
 The target answers at 7-bit address 0x2A. A write transaction carries the register pointer and at
 most one data byte, and the byte is stored at the STOP. A START or STOP inside a byte, a second data
 byte or another address leaves every register as it was. A read returns consecutive registers from
-the pointer. SCL must stay at least 4 clk_ref cycles in each level.
+the pointer, except that a burst read from map_data stays at that address. SCL must stay at least 4
+clk_ref cycles in each level.
 
 .. list-table::
    :header-rows: 1
@@ -373,6 +444,36 @@ the pointer. SCL must stay at least 4 clk_ref cycles in each level.
      - ro
      - 4
      - widest offset the last training used
+   * - 0x10
+     - scan_control
+     - wo
+     - 0
+     - writing 1 to bit 0 starts a margin scan; reads 0
+   * - 0x11
+     - scan_status
+     - ro
+     - 0
+     - bit 0 busy, 1 done, 2 clipped
+   * - 0x12
+     - scan_cause
+     - ro
+     - 0
+     - cause code of the last scan
+   * - 0x13
+     - scan_trim
+     - ro
+     - 32
+     - offset code the last scan was centred on
+   * - 0x14
+     - map_pointer
+     - rw
+     - 0
+     - map byte that map_data returns, 0 to 29
+   * - 0x15
+     - map_data
+     - ro
+     - 0
+     - map byte at map_pointer; every byte read advances map_pointer
 
 Word timing
 -----------
@@ -397,3 +498,70 @@ failing case.
 ``wolim.logic.bring_up(params, folder, seed=1, loss_db=None)`` runs one bring-up at 0 ppm without
 jitter for other benches and returns the codes, the last 512 phase updates after ready and the
 training table. ``make training-plot`` draws that table at tt into doc/training_tt.png.
+
+The cases of tests/logic/cases_scan.py run the margin scan in manual mode on the tt model (CTLE code
+5, feedback code 1). One scans the whole map and checks that no vote reached the loop while a point
+was applied, that the map is open in the middle and closed at the edges (at most a third of the rows
+pass at -8 or at +7 codes), and that the trimmed code and offset 0 are back at the end. The other
+two stop the lane clock during a scan and cut a scan short with a write while a point stands at -8
+codes and a moved offset code.
+
+Scan bench
+----------
+
+The scan bench (``python3 -m wolim.benches.scan``, bench scan) measures the blocks at its corner as
+the model bench does, brings the RTL up in Icarus on WordSource words of that model (0 ppm, no SJ,
+seed 1) and runs one scan. ``wolim.logic.margin_scan`` does the Icarus part and ``wolim.margin``
+the rest. The scan's width is the number of passing phase offsets on the trimmed row, in PI codes,
+and its height the number of passing rows at offset 0 times 4, in offset DAC codes.
+
+The model's width is taken at the scan's own criterion. With the votes off, the data code stays
+where the loop left it for the whole burst, so the chance of a clean burst at a point is exp(-1024
+BER) averaged over the code histogram of the model's loop (``wolim.model.cdr.simulate`` on the same
+codes at 0 ppm). The BER is the statistical eye at that code's sampling phase with the point's
+threshold offset, taken over the lane's PRBS7 in place of random data, because near its edge a
+random-data eye closes on patterns that the checker never sees. On the tt model at CTLE code 6 and
+feedback code 1, one code inside the eye's edge, PRBS7 gives 8e-5 and random data 4e-3. A point that
+is clean half of the time at a single code lies on the contour at a BER of 0.69/1024, near 1/bits.
+The model's width is the number of passing offsets that the scan can expect, the sum of these
+chances along the trimmed row, and its height likewise. The scan takes each point once, at whatever
+code the relock left, so points near the edge pass by chance and the scan's width scatters by about
+one code (0.87 codes rms at tt) around the model's. Row scan_agreement holds the difference to 2
+codes at tt.
+
+``signoff sim signoff/wolim.toml scan --corner tt`` (blocks from the schematic, the CTLE from its
+extracted layout) gave these figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - tt
+     - Note
+   * - codes from the bring-up (CTLE, fb, trimmed offset)
+     - 5, 2, 31
+     -
+   * - width_codes, model_width_codes
+     - 13, 13.53
+     - the model expects a pass 42 % of the time at -7 codes and 34 % at +7
+   * - width_error_codes
+     - 0.53
+     - row scan_agreement, at most 2
+   * - random_data_width_codes
+     - 12.90
+     - the model's width on random data, for comparison
+   * - height_codes, model_height_codes
+     - 60, 60
+     - every row passes at offset 0, so the DAC's span limits both
+   * - scan_updates, bring_up_updates
+     - 26 221, 34 833
+     -
+   * - CPU seconds: blocks, RTL, model
+     - 295, 52, 3
+     -
+
+``make scan-plot`` (``wolim.plots_scan``) runs the same RTL scan on tests/cases/params_tt.json and
+draws its map over the model's contour of a clean burst half of the time into doc/margin_scan_tt.png.
+
+.. image:: margin_scan_tt.png

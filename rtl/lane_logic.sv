@@ -1,7 +1,7 @@
 // Logic of one receive lane. The gearbox divides clk_word and pairs two words into a 16-bit
-// update on clk_125, where the CDR, PRBS checker, offset calibration, training and the lane side
-// of the sequencer run. The register target and the sequencer's watchdog run on clk_ref, and
-// every signal between the two clock trees passes a synchronizer.
+// update on clk_125, where the CDR, PRBS checker, offset calibration, training, the margin scan
+// and the lane side of the sequencer run. The register target, the sequencer's watchdog and the
+// scan's request run on clk_ref, and every signal between the two clock trees passes a synchronizer.
 module lane_logic (
     input  logic        clk_word,
     input  logic        clk_ref,
@@ -85,10 +85,20 @@ module lane_logic (
     logic signed [1:0] cdr_vote;
     logic [4:0]        edge_code;
     logic              training;
+    logic              scanning, scan_os_moved, scan_votes_off;
+    logic signed [3:0] scan_offset;
+    logic [5:0]        scan_os;
+    logic signed [7:0] other_offset;
+
+    // the scan's choice is registered, so the CDR's single stage still sees one mux before it
+    always_ff @(posedge clk_125 or negedge rst_125_n) begin
+        if (!rst_125_n) other_offset <= '0;
+        else other_offset <= scanning ? 8'(scan_offset) : phase_offset;
+    end
 
     cdr u_cdr (
-        .clk(clk_125), .rst_n(rst_125_n), .enable(cdr_enable), .data(data), .edges(edges),
-        .kp(kp), .ki(ki), .offset(training ? {{4{train_offset[3]}}, train_offset} : phase_offset),
+        .clk(clk_125), .rst_n(rst_125_n), .enable(cdr_enable && !scan_votes_off), .data(data),
+        .edges(edges), .kp(kp), .ki(ki), .offset(training ? {{4{train_offset[3]}}, train_offset} : other_offset),
         .phase(cdr_phase), .freq(cdr_freq), .applied_offset(applied_offset),
         .data_code(data_code), .edge_code(edge_code),
         .sgnid(sgnid), .sgnqd(sgnqd), .td(td), .sgnie(sgnie), .sgnqe(sgnqe), .te(te),
@@ -156,10 +166,29 @@ module lane_logic (
         .lane_alive(lane_alive), .ready(ready), .error(error), .cause(cause), .state_ref(state_ref)
     );
 
+    // Margin scan
+    localparam logic [3:0] READY_STATE = 4'd7, MANUAL_STATE = 4'd9;
+
+    logic       written, scan_start, scan_busy, scan_done, scan_clipped;
+    logic [2:0] scan_cause;
+    logic [5:0] scan_trim;
+    logic [4:0] map_pointer;
+    logic [7:0] map_byte;
+    logic [5:0] os_code;
+
+    margin_scan u_margin_scan (
+        .clk_125(clk_125), .rst_125_n(rst_125_n), .clk_ref(clk_ref), .rst_ref_n(rst_ref_n),
+        .allowed(state == READY_STATE || state == MANUAL_STATE), .os_code(os_code),
+        .applied_offset(applied_offset), .in_sync(in_sync), .mismatches(mismatches),
+        .scanning(scanning), .offset(scan_offset), .os_moved(scan_os_moved), .os(scan_os),
+        .votes_off(scan_votes_off), .written(written), .start(scan_start), .lane_alive(lane_alive),
+        .map_pointer(map_pointer), .busy(scan_busy), .done(scan_done), .clipped(scan_clipped),
+        .cause(scan_cause), .trim(scan_trim), .map_byte(map_byte)
+    );
+
     // Analog controls
     logic [2:0] ctle_code;
     logic [1:0] fb_code;
-    logic [5:0] os_code;
 
     always_ff @(posedge clk_125 or negedge rst_125_n) begin
         if (!rst_125_n) begin
@@ -172,11 +201,12 @@ module lane_logic (
             if (manual) begin
                 ctle_code <= manual_ctle;
                 fb_code   <= manual_fb;
-                os_code   <= manual_os;
+                os_code   <= scan_os_moved ? scan_os : manual_os;
             end else begin
                 ctle_code <= training ? train_ctle : ctle_hold;
                 fb_code   <= training ? train_fb : fb_hold;
-                os_code   <= cal_active ? cal_os : os_hold;
+                if (scan_os_moved) os_code <= scan_os;
+                else os_code <= cal_active ? cal_os : os_hold;
             end
         end
     end
@@ -207,11 +237,13 @@ module lane_logic (
         .manual(manual_ref), .long_pattern(long_ref), .invert(invert_ref),
         .manual_ctle(manual_ctle_ref), .manual_fb(manual_fb_ref), .manual_os(manual_os_ref),
         .kp(kp_ref), .ki(ki_ref), .phase_offset(offset_ref), .clear_toggle(clear_ref),
+        .written(written), .scan_start(scan_start), .map_pointer(map_pointer),
         .ready(ready), .error(error), .lane_alive(lane_alive), .tie_broken(status_ref[23]),
         .locked(status_ref[25]), .in_sync(status_ref[24]), .cause(cause), .state(state_ref),
         .errors(errors_ref), .applied_offset(status_ref[22:19]), .data_code(status_ref[18:14]),
         .ctle(status_ref[13:11]), .fb(status_ref[10:9]), .os(status_ref[8:3]),
-        .train_width(status_ref[2:0])
+        .train_width(status_ref[2:0]), .scan_busy(scan_busy), .scan_done(scan_done),
+        .scan_clipped(scan_clipped), .scan_cause(scan_cause), .scan_trim(scan_trim), .map_byte(map_byte)
     );
 
 endmodule

@@ -1,7 +1,8 @@
 // I2C-style register target on clk_ref. SCL and SDA are oversampled, so the bus must run well
 // below clk_ref/8. A write carries the register pointer and at most one data byte, and the byte
 // is stored only at a STOP on a byte boundary, so a transaction cut short by a START, a STOP or
-// a further byte changes no register. Reads return consecutive registers from the pointer.
+// a further byte changes no register. Reads return consecutive registers from the pointer, except
+// that a burst from the scan map's data register stays there and steps the map pointer instead.
 module regs #(
     parameter logic [6:0] DEVICE = 7'h2A,
     parameter logic [7:0] KP_RESET = 8'd64,
@@ -23,6 +24,9 @@ module regs #(
     output logic [7:0]  ki,
     output logic [7:0]  phase_offset,
     output logic        clear_toggle,
+    output logic        written,
+    output logic        scan_start,
+    output logic [4:0]  map_pointer,
 
     input  logic        ready,
     input  logic        error,
@@ -38,8 +42,16 @@ module regs #(
     input  logic [2:0]  ctle,
     input  logic [1:0]  fb,
     input  logic [5:0]  os,
-    input  logic [2:0]  train_width
+    input  logic [2:0]  train_width,
+    input  logic        scan_busy,
+    input  logic        scan_done,
+    input  logic        scan_clipped,
+    input  logic [2:0]  scan_cause,
+    input  logic [5:0]  scan_trim,
+    input  logic [7:0]  map_byte
 );
+
+    localparam logic [7:0] SCAN_CONTROL = 8'h10, MAP_POINTER = 8'h14, MAP_DATA = 8'h15;
 
     // Bus sampling
     logic scl_meta, scl_now, scl_last;
@@ -84,6 +96,11 @@ module regs #(
             8'h0D:   read_value = {{4{applied_offset[3]}}, applied_offset};
             8'h0E:   read_value = {3'd0, data_code};
             8'h0F:   read_value = {5'd0, train_width};
+            8'h11:   read_value = {5'd0, scan_clipped, scan_done, scan_busy};
+            8'h12:   read_value = {5'd0, scan_cause};
+            8'h13:   read_value = {2'd0, scan_trim};
+            MAP_POINTER: read_value = {3'd0, map_pointer};
+            MAP_DATA: read_value = map_byte;
             default: read_value = 8'h00;
         endcase
     end
@@ -98,6 +115,21 @@ module regs #(
     logic       acking;
     logic       staged;
     logic [7:0] staged_value;
+    logic       store;
+
+    // the STOP's own clock counts as one bit read low
+    assign store = stop_seen && phase == WRITE && staged
+                && (bit_count == 4'd0 || (bit_count == 4'd1 && !shift[0]));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            written    <= 1'b0;
+            scan_start <= 1'b0;
+        end else begin
+            written    <= store;
+            scan_start <= store && pointer == SCAN_CONTROL && staged_value[0];
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -121,6 +153,7 @@ module regs #(
             ki           <= KI_RESET;
             phase_offset <= '0;
             clear_toggle <= 1'b0;
+            map_pointer  <= '0;
         end else if (start_seen) begin
             phase     <= ADDRESS;
             bit_count <= '0;
@@ -128,8 +161,7 @@ module regs #(
             staged    <= 1'b0;
             sda_oe    <= 1'b0;
         end else if (stop_seen) begin
-            // the STOP's own clock counts as one bit read low
-            if (phase == WRITE && staged && (bit_count == 4'd0 || (bit_count == 4'd1 && !shift[0]))) begin
+            if (store) begin
                 case (pointer)
                     8'h00: manual <= staged_value[0];
                     8'h01: {invert, long_pattern} <= staged_value[1:0];
@@ -140,6 +172,7 @@ module regs #(
                     8'h06: ki <= staged_value;
                     8'h07: phase_offset <= staged_value;
                     8'h0B: clear_toggle <= !clear_toggle;
+                    MAP_POINTER: map_pointer <= staged_value[4:0];
                     default: ;
                 endcase
             end
@@ -153,8 +186,8 @@ module regs #(
                     if (sda_now) begin
                         phase <= IDLE;
                     end else begin
-                        pointer <= pointer + 1'b1;
-                        phase   <= READ;
+                        if (pointer != MAP_DATA) pointer <= pointer + 1'b1;
+                        phase <= READ;
                     end
                 end else if (phase != READ) begin
                     shift     <= {shift[6:0], sda_now};
@@ -174,6 +207,7 @@ module regs #(
                         shift     <= {read_value[6:0], 1'b0};
                         bit_count <= 4'd1;
                         if (pointer == 8'h0B) errors_high <= errors[15:8];
+                        if (pointer == MAP_DATA) map_pointer <= map_pointer + 1'b1;
                     end
                 end else begin
                     case (phase)
@@ -216,6 +250,7 @@ module regs #(
                                 shift     <= {read_value[6:0], 1'b0};
                                 bit_count <= 4'd1;
                                 if (pointer == 8'h0B) errors_high <= errors[15:8];
+                        if (pointer == MAP_DATA) map_pointer <= map_pointer + 1'b1;
                             end else if (bit_count == 4'd8) begin
                                 sda_oe    <= 1'b0;
                                 bit_count <= '0;

@@ -22,6 +22,8 @@ REG = {
     "control": 0x00, "prbs": 0x01, "ctle": 0x02, "fb": 0x03, "os": 0x04, "kp": 0x05, "ki": 0x06,
     "phase_offset": 0x07, "status": 0x08, "cause": 0x09, "state": 0x0A, "errors_low": 0x0B,
     "errors_high": 0x0C, "applied_offset": 0x0D, "data_code": 0x0E, "train_width": 0x0F,
+    "scan_control": 0x10, "scan_status": 0x11, "scan_cause": 0x12, "scan_trim": 0x13,
+    "map_pointer": 0x14, "map_data": 0x15,
 }
 WRITABLE = ("control", "prbs", "ctle", "fb", "os", "kp", "ki", "phase_offset")
 
@@ -29,6 +31,7 @@ CAUSE = {
     "none": 0, "no_clock": 1, "cal_timeout": 2, "offset_range": 3, "cal_signal": 4,
     "no_signal": 5, "no_lock": 6, "no_sync": 7, "train_timeout": 8, "train_fail": 9,
 }
+SCAN_CAUSE = {"none": 0, "no_clock": 1, "aborted": 2, "not_ready": 3, "timeout": 4}
 STATE = {
     "bias": 0, "cal": 1, "acquire": 2, "sync": 3, "train": 4, "recal": 5, "reacquire": 6,
     "ready": 7, "error": 8, "manual": 9,
@@ -345,8 +348,12 @@ class Recorder:
 BRING_UP_UPDATES = 80000
 
 
-async def run_bring_up(dut, source, limit_updates=BRING_UP_UPDATES, hold_updates=0, stop_state=None):
-    """Reset, let the sequencer run on SOURCE until ready or error, and read the outcome."""
+async def run_bring_up(dut, source, limit_updates=BRING_UP_UPDATES, hold_updates=0, stop_state=None,
+                       keep_running=False):
+    """Reset, let the sequencer run on SOURCE until ready or error, and read the outcome.
+
+    With KEEP_RUNNING the clocks and the word feed go on, and the outcome holds the Lane as "lane".
+    """
     recorder = Recorder(dut)
     lane = Lane(dut, source, recorder)
     await lane.start()
@@ -381,5 +388,57 @@ async def run_bring_up(dut, source, limit_updates=BRING_UP_UPDATES, hold_updates
         "bad_controls": lane.bad_controls,
         "updates": lane.updates_run,
     }
-    lane.stop()
+    if keep_running:
+        outcome["lane"] = lane
+    else:
+        lane.stop()
     return outcome
+
+
+# Margin scan
+
+SCAN_UPDATES = 30000
+SCAN_POLL = 64
+
+
+def scan_geometry(dut):
+    """The margin scan's counts as elaborated in the design under test."""
+    scan = dut.lane.u_margin_scan
+    names = ("ROWS", "OS_STEP", "ARRIVAL", "BURST", "RELOCK")
+    return {name.lower(): int(getattr(scan, name).value) for name in names}
+
+
+async def wait_scan(lane, limit_updates=SCAN_UPDATES):
+    """Updates until the scan reads as ended on clk_ref, or None after LIMIT_UPDATES.
+
+    We poll the register's source inside the design, because a bus read takes about 140 updates.
+    """
+    scan = lane.dut.lane.u_margin_scan
+    waited = 0
+    while waited < limit_updates:
+        await ClockCycles(lane.dut.clk_125, SCAN_POLL)
+        waited += SCAN_POLL
+        if int(scan.done.value) and not int(scan.busy.value):
+            return waited
+    return None
+
+
+async def scan_result(lane):
+    """Status, cause and trimmed code of the last scan as read over the port."""
+    status = await lane.read("scan_status")
+    return {
+        "status": status,
+        "busy": None if status is None else status & 1,
+        "done": None if status is None else (status >> 1) & 1,
+        "clipped": None if status is None else (status >> 2) & 1,
+        "cause": await lane.read("scan_cause"),
+        "trim": await lane.read("scan_trim"),
+    }
+
+
+async def read_map(lane, rows):
+    """The map bytes of a scan with ROWS rows, read in one burst from the map's data register."""
+    count = (16 * rows + 7) // 8
+    await lane.write("map_pointer", 0)
+    values = await lane.read("map_data", count=count)
+    return None if values is None else list(values)

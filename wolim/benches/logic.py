@@ -12,7 +12,7 @@ from cocotb_tools.runner import get_runner
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl"
 CASES = ROOT / "tests" / "logic"
-MODULES = ("cases_training", "cases_bringup", "cases_loop", "cases_basic")
+MODULES = ("cases_training", "cases_bringup", "cases_loop", "cases_scan", "cases_basic")
 TOP = "lane_bench"
 JOBS = 2
 
