@@ -169,7 +169,8 @@ Registers
 The register target answers at 7-bit address 0x2A. A write transaction carries the register
 pointer and at most one data byte, and the byte is stored at the STOP. A START or STOP inside a
 byte, a second data byte or another address leaves every register as it was. A read returns
-consecutive registers from the pointer. SCL must stay at least 4 clk_ref cycles in each level.
+consecutive registers from the pointer, except that a burst read from map_data stays at that
+address. SCL must stay at least 4 clk_ref cycles in each level.
 
 .. list-table::
    :header-rows: 1
@@ -260,6 +261,36 @@ consecutive registers from the pointer. SCL must stay at least 4 clk_ref cycles 
      - ro
      - 4
      - widest offset the last training used
+   * - 0x10
+     - scan_control
+     - wo
+     - 0
+     - writing 1 to bit 0 starts a margin scan; reads 0
+   * - 0x11
+     - scan_status
+     - ro
+     - 0
+     - bit 0 busy, 1 done, 2 clipped
+   * - 0x12
+     - scan_cause
+     - ro
+     - 0
+     - cause code of the last scan
+   * - 0x13
+     - scan_trim
+     - ro
+     - 32
+     - offset code the last scan was centred on
+   * - 0x14
+     - map_pointer
+     - rw
+     - 0
+     - map byte that map_data returns, 0 to 29
+   * - 0x15
+     - map_data
+     - ro
+     - 0
+     - map byte at map_pointer; every byte read advances map_pointer
 
 Operating conditions
 --------------------
@@ -812,22 +843,67 @@ arrived. A point passes when its burst counts no error, and the pass map is read
 port. At the end the phase offset ramps back to zero and the trimmed code is restored.
 
 Moving the offset code also moves the edge slicers' threshold, which would leave the CDR without a
-restoring force. While the offset code is away from the trimmed code, the CDR votes are therefore
-ignored and the phase advances at the held integral frequency for one short burst, and then the
-trimmed code returns and the loop relocks before the next burst. At the trimmed code the loop stays
-closed, because the phase offset moves the data clock only. The registers, the abort rules and the
-cause codes of the scan are in the Lane logic description.
+restoring force, and a data clock near the eye's edge spoils the votes as well. From the moment a
+point is applied until its data have passed, the CDR votes are therefore ignored and the phase
+advances at the held integral frequency over one 1024-bit burst. Then the trimmed code and offset 0
+come back and the loop relocks for 16 updates before the next point. The map has 16 columns (phase
+offsets -8 to +7) and 15 rows (the trimmed code less 28 to plus 28 in steps of 4), and a whole scan
+takes about 26 000 updates (210 µs). The registers, the abort rules and the cause codes of the scan
+are in the Lane logic description.
 
-The scan bench runs the block simulations and the model at tt, then the RTL scan in Icarus on the
-model's words, and compares the scan's eye width in PI codes with the model's at the same
-criterion. A burst without errors resolves a BER contour near one over its bit count, so the model's
-width is taken at that contour from its statistical eye and the CDR's phase spread. The stretch row
+The scan bench (``signoff sim signoff/wolim.toml scan --corner tt``, the CTLE extracted) runs the
+block simulations and the model at tt, then the bring-up and the RTL scan in
+Icarus on the model's words, and compares the scan's eye width in PI codes with the model's. The
+model's width is the expected number of phase offsets whose 1024-bit burst is clean, from its
+statistical eye over the lane's PRBS7 and the spread of its own loop's codes. The stretch row
 scan_agreement asks for the two widths to lie within 2 PI codes of each other at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 10 14 22
+
+   * - Figure
+     - Value
+     - Corner
+     - Limit
+     - View, run
+   * - codes of the bring-up (CTLE, feedback, trimmed offset)
+     - 5, 2, 31
+     - tt
+     -
+     - RTL on model words, scan bench
+   * - scan eye width at the trimmed code
+     - 13 codes (0.81 UI)
+     - tt
+     -
+     - RTL on model words, scan bench
+   * - model eye width, same criterion
+     - 13.53 codes
+     - tt
+     -
+     - model (estimate), scan bench
+   * - scan width against the model's (scan_agreement)
+     - 0.53 codes
+     - tt
+     - 2 codes at most (stretch)
+     - RTL and model, scan bench
+   * - scan eye height
+     - 60 offset codes, every row open at phase offset 0
+     - tt
+     -
+     - RTL on model words, scan bench
+
+The height is the span of the scan's rows, because every row passes at the centre. The outer rows lie
+28 codes from the trimmed one, about ±58 mV at the pins with the DAC's 2.08 mV step at CTLE code 5
+(model bench figure at tt), well inside the inner eye. The model's figures are estimates with 2 mV
+rms of white pin noise to 10 GHz, 3 ps rms of random jitter and 0 ppm, no sinusoidal jitter, PRBS7
+and seed 1. A point at the eye's edge passes or fails by chance in a single burst, so the scan's width
+scatters by about 0.9 codes rms about the model's.
 
 .. figure:: margin_scan_tt.png
 
-   Pass map of the margin scan at tt over the model's eye contour, scan bench at tt (RTL in Icarus on
-   model words).
+   Pass map of the margin scan at tt over the model's contour of a clean burst half the time, drawn by
+   ``make scan-plot`` from the committed tt parameter set (RTL in Icarus on model words, model).
 
 Unmet design targets
 --------------------
