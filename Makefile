@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup test lane bench tables channel plots model-plots sweep-codes crossed signoff clean logic training-plot scan-plot layout layout-plot extracted
+.PHONY: setup test lane bench tables channel plots model-plots sweep-codes crossed signoff clean logic training-plot scan-plot layout layout-plot extracted flow
 
 setup:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -32,6 +32,10 @@ logic:
 
 training-plot:
 	$(PYTHON) -m wolim.plots_training
+
+# the stock OpenROAD flow of the logic, run in build/flow
+flow:
+	flow/run.sh build/flow
 
 scan-plot:
 	$(PYTHON) -m wolim.plots_scan

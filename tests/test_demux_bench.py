@@ -211,3 +211,50 @@ def test_search_run_that_ends_before_the_last_capture_fails():
     short = {name: wave[end] for name, wave in data.items()}
     with pytest.raises(SimulationError, match="ends before the last capture"):
         demux.setup_time_ps(short, VDD)
+
+
+# Word delay from clk4 falling
+
+def word_data(changes, pin="edg0q2"):
+    """clk4 at 250 MHz rising at 1 ns + k * 4 ns, so falling at 3 ns + k * 4 ns; PIN toggles at CHANGES."""
+    t = np.arange(0, 30e-9, STEP)
+    data = {"x": t, "clk4": square(t, 4e-9, 1e-9)}
+    for name in demux.WORD_PINS:
+        data[name] = np.zeros(t.size)
+    data[pin] = steps(t, changes, 0)
+    return data
+
+
+def test_word_delay_known():
+    data = word_data([15.6e-9, 19.9e-9])
+    data["dat1q0"] = steps(data["x"], [23.75e-9], 1)
+    assert demux.word_delays_ns(data, VDD) == pytest.approx((0.6, 0.9), abs=0.01)
+
+
+def test_word_delay_counts_from_the_falling_edge():
+    # changes 0.6 ns after clk4 rises lie 2.6 ns after the fall before them
+    assert demux.word_delays_ns(word_data([13.6e-9, 17.6e-9]), VDD) == pytest.approx((2.6, 2.6), abs=0.01)
+
+
+def test_word_delay_ignores_changes_before_settling():
+    data = word_data([7.1e-9, 15.6e-9])
+    assert demux.word_delays_ns(data, VDD) == pytest.approx((0.6, 0.6), abs=0.01)
+
+
+def test_word_delay_needs_a_change():
+    with pytest.raises(SimulationError):
+        demux.word_delays_ns(word_data([5.5e-9]), VDD)
+
+
+def test_word_delay_needs_every_pin():
+    data = word_data([15.6e-9])
+    del data["dat0q3"]
+    with pytest.raises(SimulationError):
+        demux.word_delays_ns(data, VDD)
+
+
+def test_word_delay_needs_clk4():
+    data = word_data([15.6e-9])
+    del data["clk4"]
+    with pytest.raises(SimulationError):
+        demux.word_delays_ns(data, VDD)

@@ -4,6 +4,8 @@ The divider's clock, and with it clk2 and clk4, runs 100 ps late for the first h
 100 ps early for the second. Each bit is placed so that its data slicer samples it 125 ps before its
 centre and the next edge slicer 125 ps after, so every eout bit has a defined value to check. A short
 second run finds the setup time of the first retime flop, which turns the edg1 arrival into a margin.
+The main run also gives the delay from clk4 falling to the word pins, which the logic's flow takes
+as the input delays of dout and eout.
 """
 
 import sys
@@ -217,6 +219,29 @@ def arrival_slack_ps(data, vdd):
     return float(np.min(following - changes) * 1e12)
 
 
+def word_delays_ns(data, vdd):
+    """Earliest and latest change of any dout or eout pin after the clk4 falling edge before it.
+
+    clk4 is the net that the lane gives the logic as clk_word. Changes before settling, or before the
+    first clk4 fall, are left out. Both divider skews of the run are included.
+    """
+    missing = [name for name in ["x", "clk4"] + WORD_PINS if name not in data]
+    if missing:
+        raise SimulationError("word delay needs " + ", ".join(missing))
+    t = data["x"]
+    falls = measure.rising_edges(t, -data["clk4"], -vdd / 2, hysteresis=0.1 * vdd)
+    delays = []
+    for pin in WORD_PINS:
+        changes = measure.crossings(t, data[pin], vdd / 2)
+        changes = changes[(changes > SETTLE_NS * 1e-9) & (changes > falls[0])]
+        before = falls[np.searchsorted(falls, changes) - 1]
+        delays.append(changes - before)
+    delays = np.concatenate(delays)
+    if delays.size == 0:
+        raise SimulationError("no dout or eout pin changes after settling")
+    return float(delays.min() * 1e9), float(delays.max() * 1e9)
+
+
 def setup_offsets_ps():
     return SETUP_START_PS - SETUP_STEP_PS * np.arange(SETUP_STEPS)
 
@@ -311,6 +336,7 @@ def main():
     run(setup_deck(header, netlist, vdd), folder, "setup")
     setup = setup_time_ps(read_wrdata(folder / "setup.txt", ["t1", "clk"]), vdd)
     slack = arrival_slack_ps(data, vdd)
+    earliest, latest = word_delays_ns(data, vdd)
     currents = [measure.mean_current_ma(data["x"], data[f"i{s}"], SETTLE_NS) for s in SUPPLIES]
 
     print(f"errors = {errors}")
@@ -318,6 +344,8 @@ def main():
     print(f"edg1_slack_ps = {slack:.1f}")
     print(f"edg1_setup_ps = {setup:.1f}")
     print(f"edg1_margin_ps = {slack - setup:.1f}")
+    print(f"word_delay_min_ns = {earliest:.3f}")
+    print(f"word_delay_max_ns = {latest:.3f}")
     print(f"slicer_current_ma = {currents[0] / len(SLICERS):.4f}")
     print(f"demux4_current_ma = {currents[1] / 4:.4f}")
     print(f"div4_current_ma = {currents[2]:.4f}")

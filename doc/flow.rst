@@ -1,0 +1,242 @@
+Logic flow
+==========
+
+The lane logic (``lane_logic`` and every other file of rtl/) is placed and routed by the stock
+OpenROAD-flow-scripts flow on the kit's ihp-sg13g2 platform. ``flow/run.sh [FOLDER]`` copies flow/
+and rtl/ into the run folder (build/flow by default, which is what ``make flow`` uses) and runs the
+flow's ``finish`` target there, so nothing is written into the tracked tree. Synthesis reads the
+SystemVerilog through the flow's own slang front end, so no conversion step is needed. The flow
+times and repairs the design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
+in one session and reports after its final extraction. Its ``make lvs`` fails as installed, and
+nothing here uses it.
+
+Settings
+--------
+
+flow/config.mk sets the following beside the platform's defaults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Setting
+     - Value
+     - Why
+   * - CORNERS
+     - slow fast
+     - The platform's SLOW_LIB_FILES and FAST_LIB_FILES, so that every repair sees both corners.
+   * - HOLD_SLACK_MARGIN
+     - 0.05 ns
+     - Hold repair aims a little above zero.
+   * - SYNTH_HDL_FRONTEND
+     - slang
+     - Reads the SystemVerilog of rtl/ as it is.
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 45 %, 0.6
+     -
+   * - CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT
+     - 1, 1
+     - Pin access. Without the padding detailed routing took about twice as long (note "Detailed
+       routing time of the logic").
+   * - MAKE_TRACKS
+     - flow/tracks.tcl
+     - Metal1 to Metal5 on the cells' 0.48 um by 0.42 um grid.
+   * - FASTROUTE_TCL
+     - flow/fastroute.tcl
+     - 30 % of each signal layer held back in global routing.
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 um
+     - The Liberty fanout limit of 8 also binds the clock trees.
+   * - PRE_SYNTH_TCL
+     - flow/clock_root.tcl
+     - Puts the root buffer of clk_125 in (note "Root of the clk_125 tree in the stock flow").
+   * - POST_GLOBAL_ROUTE_TCL
+     - flow/fanout.tcl
+     - Repairs the design again after the antenna diodes of global routing (note "Fanout of 10
+       after the global router's antenna repair").
+   * - FILL_CELLS
+     - sg13g2_fill_1, _2, _4, _8
+     - No decaps.
+   * - POST_FINAL_REPORT_TCL
+     - flow/corners.tcl
+     - Writes the worst setup and hold slack of each corner to 6_corners.rpt.
+   * - NUM_CORES, OR_SEED
+     - 4, 11
+     - Four cores at most, and a fixed seed for the detailed router.
+
+Clocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 65
+
+   * - Clock
+     - Period
+     - Source
+   * - clk_word
+     - 4.0 ns
+     - Port clk_word, from the lane's divider.
+   * - clk_125
+     - 8.0 ns
+     - Generated, clk_word divided by two, on the output of clk_125_root. The flow inserts this
+       buffer between the gearbox's divider register and the clock pins it drives, because a clock
+       created on the register's own output is known to stop the clock tree builder.
+   * - clk_ref
+     - 25.0 ns
+     - Port clk_ref, from the chip.
+
+clk_ref is asynchronous to clk_word and clk_125, because every signal between them passes a two-flop
+or a bus synchronizer. The SDC applies a 5 % derate, early and late, on cell and net delays
+(``set_timing_derate``), so the flow's own timing and repair carry it.
+
+Port constraints
+----------------
+
+Delays on clk_125 count from its edge at clk_125_root, and the input delays of dout and eout from
+clk_word falling at our clk_word port. Every output drives 20 fF. dout and eout are driven by an
+sg13g2_inv_1, because the demux4 output flop ends in an inverter of 0.3 um nmos and 0.5 um pmos,
+and the other inputs by an sg13g2_buf_4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 10 10 44
+
+   * - Ports
+     - Clock
+     - Max
+     - Min
+     - Reason
+   * - dout[7:0], eout[7:0]
+     - clk_word falling
+     - 0.736 ns
+     - 0.426 ns
+     - Latest and earliest change of any dout or eout pin after clk4 falls in the demux bench,
+       schematic: ``word_delay_max_ns`` of ``signoff sim signoff/wolim.toml demux --corner ss_hot``
+       and ``word_delay_min_ns`` of the same at ff_cold. The bench's divider runs 100 ps late and
+       then 100 ps early, so the spread is wider than in the lane.
+   * - rst_n, scl, sda_in
+     - none
+     - 4.0 ns
+     - none
+     - Asynchronous and synchronized, so only the route to the first flop is bounded
+       (``set_max_delay -ignore_clock_latency``, no hold).
+   * - cal, ctle[5:0], fb[1:0], os[5:0]
+     - clk_125
+     - 0.0 ns
+     - 0.0 ns
+     - Levels into the front end. Every count waits at least 4 updates after a code changes.
+   * - sgnid, sgnqd, td[7:0], sgnie, sgnqe, te[7:0]
+     - clk_125
+     - 4.0 ns
+     - 0.0 ns
+     - Levels into the interpolators. Their delay adds to the CDR loop delay. The latest, te[2],
+       changes 2.76 ns after clk_word at the port at the slow corner, and the model adds that to its
+       loop delay.
+   * - word[15:0], pattern[15:0]
+     - clk_125
+     - 4.0 ns
+     - 0.0 ns
+     - The chip takes them on the next edge of the clk_125 port and gets half of the period.
+   * - sda_oe, ready, error
+     - clk_ref
+     - 12.5 ns
+     - 0.0 ns
+     - Levels for the SDA pad and the chip, half a period.
+   * - clk_125
+     -
+     -
+     -
+     - Leaves as the chip's word clock and takes no delay.
+
+Exceptions
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Exception
+     - Reason
+   * - ``set_multicycle_path -hold 1`` from the gearbox's pair registers to its data and edges
+       registers
+     - A pair is formed only on the clk_word edges where clk_125 falls, so the pair that the
+       clk_125 registers take changes again one clk_word period after their edge, not at it.
+   * - ``set_false_path -hold`` from rst_word_n's register to clk_125
+     - The release may land on a clk_125 edge at the gearbox's data and edges registers and at
+       clk_125's reset synchronizer. That is harmless, because everything after them stays in reset
+       until rst_125_n releases two clk_125 edges later. Recovery is still checked.
+
+The note "Hold and removal between clk_word and clk_125 in the stock flow" explains both. The second
+goes away if the gearbox's clk_125 registers are reset from rst_125_n.
+
+Flow bench
+----------
+
+The flow bench (``python3 -m wolim.benches.flow``, bench flow, no corners) runs flow/run.sh in
+``$SIGNOFF_DIR/flow`` and reads the reports of the run. Any missing report, line it can't parse or
+failed step fails the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Read from
+   * - violations
+     - The sum of the routing violations and the design-rule violations below.
+   * - routing_violations
+     - Violations in the detailed router's DRC report (5_route_drc.rpt), which must agree with the
+       last count in its log.
+   * - slew_violations, capacitance_violations, fanout_violations
+     - The max slew, max capacitance and max fanout violation counts of the final report
+       (6_finish.rpt), after the final extraction.
+   * - setup_slack_ns, hold_slack_ns
+     - The worst of the two corners in 6_corners.rpt, also printed per corner.
+   * - derate_pct
+     - The smallest margin of the global ``set_timing_derate`` lines in the flow's final SDC
+       (6_final.sdc, written by OpenSTA and read by the final report), over early and late, cell and
+       net, clock and data, rise and fall.
+   * - cells, cell_area_um2, core_area_um2
+     - The final report's metrics, fill cells left out.
+   * - wall_s, cpu_s
+     - Wall time of flow/run.sh and the CPU time of it and its children.
+
+Results
+-------
+
+All figures come from one run of the flow bench on rtl/ with the margin scan, ``signoff sim
+signoff/wolim.toml flow --corner tt --out /tmp/flow/signoff`` (the corner name is nominal, the flow
+times its own slow and fast corners), after the final extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - violations (routing, slew, capacitance, fanout)
+     - 0 (0, 0, 0, 0)
+   * - worst setup slack, slow and fast corner
+     - 0.844 ns, 1.182 ns
+   * - worst hold slack, slow and fast corner
+     - 0.151 ns, 0.062 ns
+   * - derate, early and late
+     - 5 %
+   * - cells, fill left out
+     - 10752
+   * - cell area, core area
+     - 197898 um2, 386235 um2
+   * - wall time and CPU time on 4 cores
+     - 542 s, 1433 s
+
+The rows flow_violations, flow_setup_slack, flow_hold_slack and flow_derate were met in that run.
+OpenSTA on the run's 6_final.odb and SPEF, with both corners loaded as in the flow, gives the words
+from the demultiplexers 1.03 ns of setup slack at the slow corner and 1.18 ns at the fast one, and
+2.41 ns of hold slack at both.
+
+The interpolator controls reach their pins later than the pi deck steps them. The deck steps them
+100 ps after clk4 rises and times the loop from the pins, while in the routed logic te[2] changes
+2.76 ns after clk_word rises at our port at the slow corner, and sgnie 0.99 ns after it at the fast
+corner (OpenSTA on the run's 6_final.odb and SPEF). The model adds the slow corner's 2.76 ns to its
+total loop delay at every corner (design review F1).

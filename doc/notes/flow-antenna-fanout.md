@@ -1,0 +1,20 @@
+# Fanout of 10 after the global router's antenna repair
+
+## What failed
+
+The first complete run of the stock flow ended with one design-rule violation in the final report:
+max fanout 10 against the Liberty limit of 8 on the output of clk_125's reset synchronizer
+(u_reset_125), which drives the buffer tree of rst_125_n.
+
+## Cause
+
+Its net runs to eight buffers spread over the core. The global router's antenna repair put two
+sg13g2_antennanp diodes on it (ANTENNA_1 and ANTENNA_2 in 5_1_grt.odb) after the last repair of the
+design, and the timer counts each diode as a load.
+
+## Fix
+
+flow/fanout.tcl, the flow's POST_GLOBAL_ROUTE_TCL, repairs the design once more after the antenna
+repair, legalizes and routes the changed nets again. Diodes that the detailed router adds later are
+not covered. The flow bench would show them as fanout violations, and none were added in the runs
+since.
