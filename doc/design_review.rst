@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had only the requirements and the plan. Eleven
 faults (R1 to R11) came out of the first review and four cases (S1 to S4) out of a second reading. The
 first release was then read as a design review (T1 to T5), and so was the plan of the second (T6 to T9).
-The extracted CTLE of the third release was compared with its schematic (L1 and L2).
+The extracted CTLE of the third release was compared with its schematic (L1 and L2), and the routed
+logic of the fourth with the model's timing (F1).
 Each finding is listed below with its failing case, its severity, the fix taken and the test or run that
 covers it. Where that test belongs to a part that is not built yet, signoff/pending carries it under its
 own key. Figures come from the schematic unless a row says model.
@@ -132,8 +133,11 @@ own key. Figures come from the schematic unless a row says model.
      - dout and eout change about 0.6 ns after clk_word falls and are captured on clk_word rising.
        The demultiplexer's load enable is itself registered on the digital clock, because a
        decoded enable changed only 100 to 300 ps before its load edge at ss_hot.
-     - The demux bench and lane words. Input delays of the flow from demultiplexer runs at the slow and
-       fast corners are pending (flow_bench).
+     - The demux bench and lane words. The flow's input delays of dout and eout are the demux bench's
+       latest change after clk_word falls at ss_hot (0.736 ns, word_delay_max_ns) and earliest at
+       ff_cold (0.426 ns, word_delay_min_ns), schematic. In the flow bench's routed logic the words
+       keep 1.03 ns of setup slack and 2.41 ns of hold slack at the slow corner (OpenSTA on its final
+       results), and rows flow_setup_slack and flow_hold_slack hold.
    * - S4
      - Stepping the offset DAC in a margin scan also moves the edge slicers' threshold, which leaves the
        CDR without a restoring force.
@@ -229,3 +233,14 @@ own key. Figures come from the schematic unless a row says model.
        smallest step from 1.12 to 1.16 dB at ss_hot, and the bandwidth falls by about 7 %.
      - ctle bench on the extracted CTLE (rows ctle_boost_span and ctle_monotonic), and the CTLE's own
        configuration (row boost_span at tt, ss_hot and ff_cold).
+   * - F1
+     - The model's loop delay started the measured path at the interpolator pins as the pi deck steps
+       them, 0.1 ns after clk_word, but the routed logic drives its latest interpolator pin (te[2])
+       2.76 ns after clk_word at its port at the slow Liberty corner, so the CDR estimate was
+       optimistic.
+     - costs margin
+     - The model adds the slow corner's 2.76 ns to the loop delay at every corner.
+     - OpenSTA on the flow bench's final results for the clock to pin delay, and the model bench,
+       which prints the total loop delay
+       (33.41 ns at tt, model); the peak phase error at tt grows from 95.4 to 100.9 ps and cdr_ber
+       still holds at every corner.

@@ -111,8 +111,10 @@ step of vote × (kp << 2) + (freq >>> 6) using the frequency before this update'
 ((phase + 512) >> 10) mod 32. The defaults are kp = 64 and ki = 2.
 
 The simulation runs the loop on the word source. The votes of an update act on the PI a total loop
-delay after the update's last data sample, and that delay is 3 × 8 ns plus the measured time from a
-PI code step to the first dout change (``loop_delay_ns``). Because the delay is applied to each bit's
+delay after the update's last data sample. That delay is 3 × 8 ns, plus 2.76 ns from clk_word at the
+logic's port to its latest interpolator pin (te[2] in the routed logic at the slow Liberty corner with
+5 % derate, flow bench), plus the measured time from a PI code step at the pins to the first dout
+change (``loop_delay_ns``). We add the slow corner's 2.76 ns at every corner. Because the delay is applied to each bit's
 sampling instant, a fraction of an update is kept, and the 8 ns spread of the vote window comes on
 top. The frequency register starts at the value that cancels the frequency offset, as it stands after
 acquisition. The run has 1000 updates to settle and 4000 that are recorded (64000 bits, seed 1).
@@ -179,8 +181,8 @@ Results
 
 The figures below are model estimates from ``python3 -m wolim.model.report
 tests/cases/params_<corner>.json`` on the parameter sets committed in e2d51c0, which the model bench made
-from the block netlists with the CTLE extracted. The model bench of the release v0.3 CI run (commit
-7ee08ee) printed the same BER, peak phase error and jitter tolerance. They assume the 2 mV of white pin
+from the block netlists with the CTLE extracted. The CDR figures include the logic's 2.76 ns to the
+interpolator pins, which the model bench of the release v0.3 CI run did not. They assume the 2 mV of white pin
 noise to 10 GHz, 3 ps rms RJ, 0.4 UIpp of 1 MHz SJ, 200 ppm and a 5 mV residual offset, and the CDR
 figures come from 64000 simulated bits (seed 1). The codes are the model's own choice (the CTLE code
 with the largest voltage margin at feedback code 1, then the feedback code with the widest statistical
@@ -199,20 +201,20 @@ ff_cold in the same CI run).
      - 6, 3
      - 6, 1
    * - cdr_log10_ber
-     - -103.2
-     - -130.1
-     - -83.6
+     - -111.2
+     - -136.1
+     - -82.5
    * - CDR peak phase error
-     - 95.4 ps
-     - 97.8 ps
-     - 102.2 ps
+     - 100.9 ps
+     - 103.5 ps
+     - 103.1 ps
    * - total loop delay
-     - 30.65 ns
-     - 30.66 ns
-     - 30.64 ns
+     - 33.41 ns
+     - 33.42 ns
+     - 33.40 ns
    * - jitter tolerance at 1 MHz
-     - 0.92 UIpp
-     - 0.91 UIpp
+     - 0.89 UIpp
+     - 0.89 UIpp
      - 0.89 UIpp
    * - inner eye at the pins, Q
      - 197 mV, 18.2
@@ -231,8 +233,8 @@ ff_cold in the same CI run).
      - 1396 mV, 0.934 UI
      - 1528 mV, 0.889 UI
    * - timing margin
-     - 244 ps
-     - 236 ps
-     - 222 ps
+     - 238 ps
+     - 231 ps
+     - 221 ps
 
 .. image:: bathtub_tt.png

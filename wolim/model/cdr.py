@@ -11,6 +11,10 @@ from wolim.model import budget, frontend, load_params, pulse, words
 KP_DEFAULT = 64
 KI_DEFAULT = 2
 RTL_CYCLES = 3
+# The routed logic drives its latest interpolator pin (te[2]) 2.76 ns after clk_word at its port, at the
+# slow Liberty corner with 5 % derate (flow bench). The pi deck's loop step starts at the pins, so we add
+# this to every corner, which overstates it at tt and ff_cold.
+LOGIC_PIN_NS = 2.76
 
 UPDATE_NS = 8.0
 UPDATE_BITS = 16
@@ -71,8 +75,9 @@ def vote(data, edge, previous_data, previous_edge):
 
 
 def total_delay_ns(params):
-    """From a PI code step to the code step its votes cause: the RTL's cycles and the measured path."""
-    return RTL_CYCLES * UPDATE_NS + params["loop_delay_ns"]
+    """From a PI code step to the code step its votes cause: the RTL's cycles, the logic's clock to
+    interpolator pin delay and the measured path."""
+    return RTL_CYCLES * UPDATE_NS + LOGIC_PIN_NS + params["loop_delay_ns"]
 
 
 def steady_freq(ppm):

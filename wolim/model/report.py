@@ -87,7 +87,7 @@ def lines(params, result):
         f"through each code's transfer, {budget.RJ_PS} ps rms RJ, {cdr.SJ_UIPP} UIpp SJ at {cdr.SJ_HZ / 1e6:g} MHz, "
         f"{cdr.PPM:g} ppm, residual offset {budget.RESIDUAL_OFFSET_MV} mV, random data, PRBS7 baseline wander",
         f"# CDR: kp {cdr.KP_DEFAULT}, ki {cdr.KI_DEFAULT}, loop delay {cdr.RTL_CYCLES} x {cdr.UPDATE_NS:g} ns "
-        f"+ {params['loop_delay_ns']:.2f} ns measured, {estimate['bits']} bits simulated (seed {result['seed']}), "
+        f"+ {cdr.LOGIC_PIN_NS:g} ns logic to pins + {params['loop_delay_ns']:.2f} ns measured, {estimate['bits']} bits simulated (seed {result['seed']}), "
         f"the BER is the statistical eye averaged over the loop's sampling phases",
         f"ctle = {result['ctle']}",
         f"fb = {result['fb']}",
