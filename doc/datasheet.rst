@@ -830,7 +830,48 @@ description explains (section Word timing).
 The flow bench prints the routing and design-rule violations, the worst setup and hold slack over
 both Liberty corners, the derate that the timing applied, the cell count and the core area. The rows
 flow_violations, flow_setup_slack, flow_hold_slack and flow_derate hold it to no violation, no
-negative slack and a derate of at least 5 %.
+negative slack and a derate of at least 5 %. The settings, the constraints and their reasons are in
+the Logic flow description.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 22 16 22
+
+   * - Figure
+     - Value
+     - Limit
+     - Run
+   * - routing and design-rule violations after the final step
+     - 0
+     - 0
+     - flow bench
+   * - worst setup slack, slow and fast corner
+     - 0.844 ns, 1.182 ns
+     - 0 ns at least
+     - flow bench
+   * - worst hold slack, slow and fast corner
+     - 0.151 ns, 0.062 ns
+     - 0 ns at least
+     - flow bench
+   * - on-chip-variation derate, early and late
+     - 5 %
+     - 5 % at least
+     - flow bench
+   * - input delay of dout and eout after clk_word falls, max and min
+     - 0.736 ns (ss_hot), 0.426 ns (ff_cold)
+     -
+     - demux bench, schematic
+   * - clk_word to the latest interpolator pin (te[2]), slow corner
+     - 2.76 ns
+     -
+     - OpenSTA on the flow bench's final results
+   * - cells without fill, cell area, core area
+     - 10752, 197898 um2, 386235 um2
+     -
+     - flow bench
+
+The flow figures come from ``signoff sim signoff/wolim.toml flow`` on the RTL with the margin scan,
+routed and extracted by the flow.
 
 Margin scan
 -----------

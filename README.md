@@ -8,14 +8,16 @@ MIM capacitor, followed by a three-stage CML limiting amplifier whose active-fee
 for bandwidth, and a 6-bit offset DAC on the amplifier's first stage. Four 1:4 demultiplexers and a
 divider hand 8 data and 8 edge bits to the logic at 250 MHz.
 
-This is release v0.3. Every block of the data path is a hand-written ngspice subcircuit in transistors,
+This is release v1.0. Every block of the data path is a hand-written ngspice subcircuit in transistors,
 and the CTLE with its termination, cal switches and degeneration legs is also drawn, by one gdstk script
 on the PDK's own device cells. Every bench that includes the CTLE simulates its extracted netlist. The
 lane's own SystemVerilog logic calibrates the offset, trains the CTLE and feedback codes and locks its
 CDR on a Python model whose parameters come from block simulations at the same corner. The transistor
 lane then carries PRBS7 through the 14 dB channel on the codes that the logic found, at the typical,
-slow and fast corners, and the model's eye is compared with the transistors'. The stock flow of the
-logic, the margin scan and the datasheet come in a later release and are listed in `signoff/pending`.
+slow and fast corners, and the model's eye is compared with the transistors'. The logic goes through
+the PDK's stock OpenROAD flow at the slow and fast Liberty corners, and its built-in margin scan maps
+the eye from checker errors and is compared with the model's eye. The datasheet is
+`doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -145,6 +147,8 @@ Other targets:
 | `make cases` | the model bench at tt, ss_hot and ff_cold, writing the parameter sets in `tests/cases/` |
 | `make model-plots`, `make training-plot` | the model's bathtub and the training trace from `tests/cases/params_tt.json` |
 | `make crossed` | the ctle, demux and pi benches at the crossed corners of `benches/crossed.toml`, outside CI |
+| `make flow` | the stock OpenROAD flow of the logic in `build/flow` (about 9 minutes on 4 cores) |
+| `make scan-plot` | `doc/margin_scan_tt.png`, the RTL margin scan on the tt model over the model's eye |
 | `make sweep-codes CORNER=tt` | the front-end code sweep of v0.1, kept as a record; no row reads it |
 
 ## Sign-off
@@ -152,7 +156,8 @@ Other targets:
 The project needs `signoff`, the sign-off command installed on the machine. The lane's configuration is
 `signoff/wolim.toml`, which includes the specification's locked limits in `signoff/wolim.limits.toml`.
 `signoff run signoff/wolim.toml` runs every bench at every corner, judges every row and plants the
-CTLE MIM, PI cell and CDR sign faults of `tests/faults/`. `signoff/ctle.toml` is the drawn CTLE's own
+CTLE MIM, PI cell and CDR sign faults of `tests/faults/`. Its flow bench runs the stock flow once, at
+the flow's own slow and fast Liberty corners. `signoff/ctle.toml` is the drawn CTLE's own
 configuration: DRC, LVS, extraction, its boost row and the fault that leaves a switch leg unconnected.
 The last line of each run gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, which CI prints after each run. `.ci/run` is the
@@ -164,6 +169,7 @@ whole of CI: it installs what it needs, runs the tests, draws the CTLE and runs 
 |---|---|
 | circuits/ | one leaf block a file, and rx_lane.spice, the level above |
 | layout/ | the CTLE layout script and its plot |
+| flow/ | the stock OpenROAD flow script of the logic, its settings and its constraints |
 | rtl/ | the lane logic in SystemVerilog, one module a file, top `lane_logic` |
 | benches/ | ngspice decks, the channel netlist, the crossed-corner configuration, the offset search harness, behavioural stand-ins and the v0.1 code records |
 | wolim/ | channel model, block measurements, hand-off, measurements and the command benches |
@@ -171,4 +177,4 @@ whole of CI: it installs what it needs, runs the tests, draws the CTLE and runs 
 | tables/ | gm/ID, fT, gm/gds and FO4 tables generated from the kit |
 | tests/ | pytest; tests/logic holds the cocotb cases, tests/cases the parameter sets written here, tests/faults the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, CTLE layout, logic, model and offset descriptions, design notes and plots |
+| doc/ | datasheet, design review, CTLE layout, logic, flow, model and offset descriptions, design notes and plots |
