@@ -76,17 +76,24 @@ jitter, 200 ppm of frequency offset and a 5 mV residual offset.
 | residual offset at the pins after trim, worst slicer | 3.26 mV worst of 30 samples, 2.62 mV worst of 10 | tt, ss_hot | extracted CTLE, mismatch | offset bench |
 | offset at the pins before trim, worst slicer | 25.3 mV, 26.6 mV worst | tt, ss_hot | extracted CTLE, mismatch | offset bench |
 | least CML tail drain above vdss + 50 mV, CTLE code 0 | 17.4 mV (xla.xmt3) | ss_hot | extracted CTLE | offset bench |
-| estimated log10 BER of the CDR | -103.2, -130.1, -83.6 | tt, ss_hot, ff_cold | model | model bench |
-| CDR peak phase error, PI steps included | 95.4, 97.8, 102.2 ps | tt, ss_hot, ff_cold | model | model bench |
-| total loop delay (3 updates of 8 ns plus the PI-to-dout delay) | 30.65, 30.66, 30.64 ns | tt, ss_hot, ff_cold | model | model bench |
-| largest 1 MHz jitter for 1e-12 | 0.92, 0.91, 0.89 UIpp | tt, ss_hot, ff_cold | model | model bench |
+| estimated log10 BER of the CDR | -111.2, -136.1, -82.5 | tt, ss_hot, ff_cold | model | model bench |
+| CDR peak phase error, PI steps included | 100.9, 103.5, 103.1 ps | tt, ss_hot, ff_cold | model | model bench |
+| total loop delay (3 updates of 8 ns, 2.76 ns from the logic to its pins, the PI-to-dout delay) | 33.41, 33.42, 33.40 ns | tt, ss_hot, ff_cold | model | model bench |
+| largest 1 MHz jitter for 1e-12 | 0.89, 0.89, 0.89 UIpp | tt, ss_hot, ff_cold | model | model bench |
 | inner eye at the pins, Q | 197 mV, 18.2; 229 mV, 22.4; 165 mV, 14.6 | tt, ss_hot, ff_cold | model | model bench |
 | input noise referred to the pins, CTLE code 0 to 6 | 2.32 to 5.41 mV rms | tt | model | model bench |
 | offset DAC range and largest step at the pins, worst CTLE code | 47.1 and 2.15 mV; 47.4 and 2.12 mV; 46.7 and 2.18 mV | tt, ss_hot, ff_cold | extracted CTLE | model bench |
-| logic bench cases, failed checks | 31 cases, 0 failures | none | RTL on model words | logic bench |
+| logic bench cases, failed checks | 34 cases, 0 failures | none | RTL on model words | logic bench |
 | codes trained at the nominal channel (CTLE, feedback) | 5 and 2, 5 and 0, 6 and 1 | tt, ss_hot, ff_cold models | RTL on model words | logic bench |
 | CTLE code trained at 8, 14 and 20 dB | 4, 5, 6 | tt model | RTL on model words | logic bench |
 | dout change to a new PI code | 3 clk_125 cycles | none | RTL | logic bench |
+| margin scan eye width at the trimmed code, model's width at the same criterion | 13 codes, 13.53 codes | tt | RTL on model words, model | scan bench |
+| margin scan width against the model's (stretch row scan_agreement, 2 codes at most) | 0.53 codes | tt | RTL and model | scan bench |
+| margin scan eye height (every row open at the centre, the scan's span) | 60 offset codes | tt | RTL on model words | scan bench |
+| routing and design-rule violations of the logic after the stock flow | 0 | slow and fast Liberty | routed logic | flow bench |
+| worst setup and hold slack of the logic, 5 % derate | 0.844 and 0.151 ns; 1.182 and 0.062 ns | slow; fast Liberty | routed logic | flow bench |
+| logic cells without fill, core area | 10752, 386235 um2 | none | routed logic | flow bench |
+| dout and eout change after clk_word falls, latest and earliest | 0.736 ns, 0.426 ns | ss_hot, ff_cold | schematic | demux bench |
 
 A run of 136 bits shows that the lane carries data at these corners. It proves no low error rate, and
 ngspice adds no device noise in a transient. The error rate of the CDR is an estimate of the model
@@ -99,18 +106,25 @@ error and skew, and the slicer's resolve time are listed in `signoff/pending` wi
 the runs behind them are in the design notes under `doc/notes/`, which also hold the runs at the
 crossed corners outside the locked ones.
 
-The eye below is the LA output of the lane bench at tt on the codes the logic found, the bathtub is the
-model's at tt, the training trace shows the errors counted at both offsets for every CTLE and feedback
+The eyes below are the LA output of the lane bench at tt, ss_hot and ff_cold on the codes the logic
+found, in the CI run of release v0.3 (commit 7ee08ee). The bathtub is the model's at tt, the training trace shows the errors counted at both offsets for every CTLE and feedback
 code in a bring-up on the tt model (`make training-plot`), and the loss plot comes from the channel
-model and its netlist (`make plots`).
+model and its netlist (`make plots`). The margin scan's pass map at tt, from the RTL scan on the tt
+model's words, lies over the model's contour of a clean 1024-bit burst (`make scan-plot`).
 
 ![LA output eye at tt](doc/eye_lane_tt.png)
+
+![LA output eye at ss_hot](doc/eye_lane_ss_hot.png)
+
+![LA output eye at ff_cold](doc/eye_lane_ff_cold.png)
 
 ![Model bathtub at tt](doc/bathtub_tt.png)
 
 ![Training trace at tt](doc/training_tt.png)
 
 ![Channel insertion loss](doc/channel_loss.png)
+
+![Margin scan at tt over the model's eye](doc/margin_scan_tt.png)
 
 ## CTLE layout
 
