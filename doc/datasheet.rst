@@ -652,7 +652,11 @@ ki 2 over 64000 simulated bits (seed 1). The model picks its own codes. It takes
 the largest voltage margin at feedback code 1 and then the feedback code with the widest statistical
 eye, which gave CTLE 6 with feedback 3 at tt and ss_hot and CTLE 6 with feedback 1 at ff_cold. Note
 that these are not the codes the logic trains (see the link table above), so the estimates describe
-the front end at the model's choice.
+the front end at the model's choice. The BER, jitter tolerance, peak phase error and loop delay
+below include the logic's 2.76 ns from clk_word to its latest interpolator pin (design review F1).
+They come from the model bench of this release (``signoff sim signoff/wolim.toml model --corner tt``
+and ``python3 -m wolim.model.report`` on the committed parameter sets at ss_hot and ff_cold, which
+the v0.3 CI run's model bench wrote), and the other figures of the table from the v0.3 CI run.
 
 .. list-table::
    :header-rows: 1
@@ -665,25 +669,26 @@ the front end at the model's choice.
      - View
      - Bench
    * - Estimated log10 BER of the CDR
-     - -103.2, -130.1, -83.6
+     - -111.2, -136.1, -82.5
      - tt, ss_hot, ff_cold
      - at most -12
      - model
      - model
    * - Largest 1 MHz sinusoidal jitter at an estimated 1e-12
-     - 0.92, 0.91, 0.89 UIpp
+     - 0.89, 0.89, 0.89 UIpp
      - tt, ss_hot, ff_cold
      -
      - model
      - model
    * - CDR peak phase error, PI steps included
-     - 95.4, 97.8, 102.2 ps
+     - 100.9, 103.5, 103.1 ps
      - tt, ss_hot, ff_cold
      -
      - model
      - model
-   * - Total loop delay, 3 updates of 8 ns and the PI-to-dout delay
-     - 30.65, 30.66, 30.64 ns
+   * - Total loop delay: 3 updates of 8 ns, 2.76 ns from the logic to its pins, and the PI-to-dout
+       delay
+     - 33.41, 33.42, 33.40 ns
      - tt, ss_hot, ff_cold
      -
      - model
