@@ -9,6 +9,9 @@ if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
     exit 1
 fi
 
+# Yosys's abc can hang with TERM unset and a long TMPDIR, as a CI runner may have them
+export TMPDIR=/tmp
+
 # a fresh copy of the sources, so nothing runs from the tracked tree
 rm -rf "$out/design" "$out/logs" "$out/objects" "$out/reports" "$out/results"
 mkdir -p "$out/design/rtl"
