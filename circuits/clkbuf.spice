@@ -39,12 +39,16 @@ XMrn trip trip vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * same devices as the first stage, so its bias sits at their switching point
 
 * coupling and bias
-XCp ap0 ap cap_cmim w=5.8u l=5.8u
-XCn an0 an cap_cmim w=5.8u l=5.8u
-* 50 fF against about 6 fF of first-stage gate (2 fF/um from the inverter table)
-XRp trip ap vss rppd w=0.5u l=9.5u
-XRn trip an vss rppd w=0.5u l=9.5u
-* 5 kohm, 0.3 ns with the coupling capacitor, corner 530 MHz
+XCp ap0 ap cap_cmim w=4.1u l=4.1u
+XCn an0 an cap_cmim w=4.1u l=4.1u
+* 25 fF against about 7 fF of first-stage gate and wire (2 fF/um from the inverter table)
+XRp trip ap vss rppd w=0.5u l=19u
+XRn trip an vss rppd w=0.5u l=19u
+* 10 kohm, 0.3 ns with the coupling capacitor, corner 500 MHz. The time constant must stay this
+* short, because a code step leaves a baseline shift on each coupling node that has to die out
+* within the code (at 20 kohm and 50 fF the PI's quadrant error reached 3.2 ps at ss_hot). At
+* 5 kohm and 50 fF the network loaded the limiting stage at 1 GHz, and ap0 swung 17 % less at
+* ss_hot.
 
 * first stage
 XM1pp b1p ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -54,6 +58,16 @@ XM1nn b1n an vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * the inverter table's 1u/2u cell (FO4 67 ps at tt, 92 ps at ss_hot), gain about 5 at its trip point.
 * A half cell, which we had first, barely turns on at ss, 1.14 V and -20 C and could not swing its
 * output within a half period there, so clk's duty-cycle error reached 95 ps.
+
+* first-stage keepers
+* The limiting stage's tail current ripples at twice the clock frequency, so ap and an carry the
+* same common-mode ripple, and each chain alone would switch away from the differential crossing.
+* Cross-coupled at the first inverters, the two chains switch together. 0.6u/0.3u is a third of
+* the table's cell, which the 0.4 V that reaches the inverters at ss_hot still flips.
+XMk1pp b1n b1p vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMk1pn b1n b1p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMk1np b1p b1n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMk1nn b1p b1n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * second stage
 XM2pp b2p b1p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -83,6 +97,15 @@ XM4np clkb b3n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XM4nn clkb b3n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * fan-out 2; drives a slicer clock pin (about 10 fF) or the digital loads (about 20 fF of
 * demux4 and div4 clock inverters) plus route
+
+* output keepers
+* dclk drives about 12 fF more gate than dclkb (the div4, the larger clk inverters of the demux4
+* and two more retime inputs), which delays it by some 6 ps at ss_hot. Twice the table's cell,
+* half the driver, takes about a third of that out.
+XMkopp clkb clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMkopn clkb clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMkonp clk clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMkonn clk clkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * estimated wire loads
 * coupling nodes 5 um, outputs 30 um with one via
