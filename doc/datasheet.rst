@@ -335,7 +335,7 @@ board, and no compliance with a standard is claimed.
 
    Insertion loss of the channel between 50 ohm ports, pads excluded, from the channel model and
    from its netlist in an ngspice AC run (``make plots``, ``python3 -m wolim.plots_channel``). The
-   channel bench of the CI run of release v0.3 (commit 7ee08ee) measured 14.30 dB at 1 GHz on the
+   channel bench of the CI run of release v1.0 (commit 37896de) measured 14.30 dB at 1 GHz on the
    netlist.
 
 The transistor lane was run on the 14 dB channel only. On the tt model the logic also brings the
@@ -344,19 +344,19 @@ lane up on channels scaled to 8 and 20 dB (logic bench).
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the CI run of release v0.3 (commit 7ee08ee, ``.ci/run`` on a
-clean clone) unless its row names another run. The circuits, models and benches of the data path
-have not changed since that run. The Bench column names the bench (``signoff sim signoff/wolim.toml
-BENCH --corner CORNER`` repeats one run), and the View column says what was simulated. "Extracted
-CTLE" means the CTLE's extraction from its layout (capacitance only, parallel fingers merged) with
-every other block from its schematic. Limits are the specification's unless marked as a project row.
+Every figure in this section comes from the CI run of release v1.0 (commit 37896de, ``.ci/run`` on a
+clean clone) unless its row names another run. The Bench column names the bench (``signoff sim
+signoff/wolim.toml BENCH --corner CORNER`` repeats one run), and the View column says what was
+simulated. "Extracted CTLE" means the CTLE's extraction from its layout (capacitance only, parallel
+fingers merged) with every other block from its schematic. Limits are the specification's unless
+marked as a project row.
 
 Link on transistors
 ~~~~~~~~~~~~~~~~~~~
 
 The lane bench measures the blocks at its corner, runs the logic's bring-up on the model built from
 those measurements, and then simulates the whole transistor lane carrying PRBS7 through the channel
-on the codes that the logic found. A run of 136 or 144 bits shows that the lane carries data at the
+on the codes that the logic found. A run of 136 bits shows that the lane carries data at the
 corner. It proves no low error rate, and ngspice adds no device noise in a transient.
 
 .. list-table::
@@ -370,37 +370,37 @@ corner. It proves no low error rate, and ngspice adds no device noise in a trans
      - View
      - Bench
    * - PRBS7 bit errors, bits compared
-     - 0 of 136, 0 of 136, 0 of 144
+     - 0 of 136, 0 of 136, 0 of 136
      - tt, ss_hot, ff_cold
      - 0 errors in at least 127 bits
      - extracted CTLE
      - lane
    * - Eye height at the LA output, differential
-     - 1370, 1355, 1451 mV
+     - 1408, 1379, 1449 mV
      - tt, ss_hot, ff_cold
      - at least 200 mV at ss_hot
      - extracted CTLE
      - lane
    * - Eye width at the LA output
-     - 0.878, 0.887, 0.877 UI
+     - 0.897, 0.886, 0.877 UI
      - tt, ss_hot, ff_cold
      - at least 0.55 UI at ss_hot
      - extracted CTLE
      - lane
    * - Eye height at the LA output, model
-     - 1461, 1414, 1528 mV
+     - 1463, 1414, 1528 mV
      - tt, ss_hot, ff_cold
      -
      - model
      - lane
    * - Model against transistors, eye height
-     - 6.7, 4.3, 5.3 %
+     - 3.9, 2.5, 5.5 %
      - tt, ss_hot, ff_cold
      - at most 20 %
      - model and extracted CTLE
      - lane
    * - Eye centre from the data sampling instant
-     - 0.046, 0.065, 0.049 UI
+     - 0.063, 0.009, 0.011 UI
      - tt, ss_hot, ff_cold
      - at most 0.1 UI (project row)
      - extracted CTLE
@@ -412,19 +412,19 @@ corner. It proves no low error rate, and ngspice adds no device noise in a trans
      - extracted CTLE
      - lane
    * - Energy per bit, clock buffers, PIs, demultiplexers and reference current included
-     - 8.84, 7.32, 10.79 pJ/bit (17.7, 14.6, 21.6 mW at 2 Gb/s)
+     - 9.00, 7.46, 10.98 pJ/bit (18.0, 14.9, 22.0 mW at 2 Gb/s)
      - tt, ss_hot, ff_cold
      - at most 24 pJ/bit at tt (stretch goal 14)
      - extracted CTLE
      - lane
    * - Codes found by the logic on the model (CTLE, feedback, offset, data PI)
-     - 5, 2, 31, 21; 5, 0, 31, 18; 6, 1, 31, 7
+     - 6, 1, 31, 3; 5, 0, 31, 1; 6, 1, 31, 6
      - tt, ss_hot, ff_cold
      -
      - RTL on model words
      - lane
    * - CDR phase over the last 256 updates of the bring-up, mean (least, greatest)
-     - 21.49 (21.00, 22.25), 18.54 (17.93, 19.18), 7.44 (6.60, 8.23) codes
+     - 3.62 (3.00, 4.25), 0.64 (0.00, 1.25), 5.52 (4.77, 6.26) codes
      - tt, ss_hot, ff_cold
      -
      - RTL on model words
@@ -432,7 +432,7 @@ corner. It proves no low error rate, and ngspice adds no device noise in a trans
 
 .. figure:: eye_lane_tt.png
 
-   Differential eye at the LA output, lane bench at tt, CI run of release v0.3 (commit 7ee08ee).
+   Differential eye at the LA output, lane bench at tt, CI run of release v1.0 (commit 37896de).
    Extracted CTLE with the other blocks from their schematics, 136 bits on the codes that the logic
    found on the tt model. The red line is the data sampling instant.
 
@@ -442,7 +442,7 @@ corner. It proves no low error rate, and ngspice adds no device noise in a trans
 
 .. figure:: eye_lane_ff_cold.png
 
-   The same at ff_cold, 144 bits, from the same run.
+   The same at ff_cold, 136 bits, from the same run.
 
 Front end
 ~~~~~~~~~
@@ -474,7 +474,7 @@ where the DAC step and the slicer offsets are largest at the pins.
      - tt, ss_hot, ff_cold
      - at least 5 dB
      - extracted CTLE
-     - ctle bench of signoff/ctle.toml
+     - ctle bench of signoff/ctle.toml, v0.3 CI run
    * - Smallest boost step between adjacent codes
      - 1.16 dB
      - ss_hot
@@ -563,67 +563,67 @@ drives both PIs from the same quadrature source lines through their clock buffer
      - View
      - Bench
    * - PI largest step, wrap from code 31 to 0 included
-     - 37.5, 40.6, 37.6 ps
+     - 39.2, 43.1, 37.7 ps
      - tt, ss_hot, ff_cold
      - at most 50 ps
      - schematic
      - pi
    * - PI smallest step
-     - 22.2, 17.5, 23.5 ps
+     - 20.1, 14.4, 22.2 ps
      - tt, ss_hot, ff_cold
      - at least 1 ps (monotonic)
      - schematic
      - pi
    * - PI delay off the quarter-period quadrant rule
-     - 0.43, 1.40, 0.29 ps
+     - 0.33, 1.40, 0.31 ps
      - tt, ss_hot, ff_cold
      - at most 3 ps (project row)
      - schematic
      - pi
    * - Data-to-edge clock skew at the slicer clock pins
-     - 4.3, 5.7, 3.4 ps
+     - 4.1, 6.2, 3.2 ps
      - tt, ss_hot, ff_cold
      - at most 10 ps (project row)
      - schematic
      - pi
    * - Data and edge clock buffers, duty-cycle error
-     - 17.0, 12.8, 13.9 ps
+     - 3.3, 6.1, 1.8 ps
      - tt, ss_hot, ff_cold
-     - design target 15 ps, missed at tt
+     - design target 15 ps
      - schematic
      - pi
    * - Data and edge clock buffers, clk to clkb skew
-     - 16.0, 9.2, 13.2 ps
+     - 0.8, 1.3, 1.3 ps
      - tt, ss_hot, ff_cold
-     - design target 10 ps, missed at tt and ff_cold
+     - design target 10 ps
      - schematic
      - pi
    * - Digital clock buffer, duty-cycle error
-     - 15.4, 9.6, 12.8 ps
+     - 1.3, 3.2, 1.2 ps
      - tt, ss_hot, ff_cold
-     - design target 15 ps, missed at tt
+     - design target 15 ps
      - schematic
      - pi
    * - Digital clock buffer, clk to clkb skew
-     - 19.8, 13.6, 16.3 ps
+     - 3.4, 6.6, 3.0 ps
      - tt, ss_hot, ff_cold
-     - design target 10 ps, missed
+     - design target 10 ps
      - schematic
      - pi
    * - Supply current of one PI, of one clock buffer
-     - 2.01 and 0.64 mA, 1.74 and 0.55 mA, 2.35 and 0.76 mA
+     - 2.01 and 0.73 mA, 1.74 and 0.63 mA, 2.35 and 0.85 mA
      - tt, ss_hot, ff_cold
      -
      - schematic
      - pi
    * - Edge capture hold margin, data clock 7 codes above the centre
-     - 28.2, 20.7, 24.8 ps
+     - 28.4, 21.8, 24.1 ps
      - tt, ss_hot, ff_cold
      - at least 0 (project row)
      - schematic
      - hold
    * - Narrowest clock phase while the data code ramps 8 codes up and back, divider slips
-     - 457.4 ps, 0
+     - 462.9 ps, 0
      - ss_hot
      - at least 200 ps, 0 slips (project rows)
      - schematic
@@ -651,12 +651,11 @@ a 5 mV residual offset, random data and the baseline wander of PRBS7. The CDR ru
 ki 2 over 64000 simulated bits (seed 1). The model picks its own codes. It takes the CTLE code with
 the largest voltage margin at feedback code 1 and then the feedback code with the widest statistical
 eye, which gave CTLE 6 with feedback 3 at tt and ss_hot and CTLE 6 with feedback 1 at ff_cold. Note
-that these are not the codes the logic trains (see the link table above), so the estimates describe
-the front end at the model's choice. The BER, jitter tolerance, peak phase error and loop delay
-below include the logic's 2.76 ns from clk_word to its latest interpolator pin (design review F1).
-They come from the model bench of this release (``signoff sim signoff/wolim.toml model --corner tt``
-and ``python3 -m wolim.model.report`` on the committed parameter sets at ss_hot and ff_cold, which
-the v0.3 CI run's model bench wrote), and the other figures of the table from the v0.3 CI run.
+that these are not always the codes the logic trains (see the link table above), so the estimates
+describe the front end at the model's choice. The BER, jitter tolerance, peak phase error and loop
+delay below include the logic's 2.76 ns from clk_word to its latest interpolator pin (design review
+F1). The model bench of the v1.0 CI run wrote the parameter sets committed in tests/cases, and
+``python3 -m wolim.model.report tests/cases/params_<corner>.json`` repeats its figures exactly.
 
 .. list-table::
    :header-rows: 1
@@ -669,26 +668,26 @@ the v0.3 CI run's model bench wrote), and the other figures of the table from th
      - View
      - Bench
    * - Estimated log10 BER of the CDR
-     - -111.2, -136.1, -82.5
+     - -119.6, -133.9, -95.7
      - tt, ss_hot, ff_cold
      - at most -12
      - model
      - model
    * - Largest 1 MHz sinusoidal jitter at an estimated 1e-12
-     - 0.89, 0.89, 0.89 UIpp
+     - 0.92, 0.91, 0.89 UIpp
      - tt, ss_hot, ff_cold
      -
      - model
      - model
    * - CDR peak phase error, PI steps included
-     - 100.9, 103.5, 103.1 ps
+     - 95.0, 105.1, 92.9 ps
      - tt, ss_hot, ff_cold
      -
      - model
      - model
    * - Total loop delay: 3 updates of 8 ns, 2.76 ns from the logic to its pins, and the PI-to-dout
        delay
-     - 33.41, 33.42, 33.40 ns
+     - 33.45, 33.46, 33.43 ns
      - tt, ss_hot, ff_cold
      -
      - model
@@ -712,7 +711,7 @@ the v0.3 CI run's model bench wrote), and the other figures of the table from th
      - model
      - model
    * - Timing margin
-     - 244, 236, 222 ps
+     - 257, 232, 242 ps
      - tt, ss_hot, ff_cold
      -
      - model
@@ -727,17 +726,18 @@ the v0.3 CI run's model bench wrote), and the other figures of the table from th
 .. figure:: bathtub_tt.png
 
    Bathtub of the model at tt, CTLE 6 and feedback 3, with and without 3 ps rms of random jitter
-   (``make model-plots``). It is drawn from the tt parameter set in tests/cases, which the model
-   bench wrote on the extracted CTLE and which agrees with the set of the v0.3 CI run's model bench
-   at tt to within one part in 10^7. The estimate assumes 2 mV rms of pin noise to 10 GHz, a 5 mV
-   offset and random data, and no sinusoidal jitter.
+   (``make model-plots``), drawn from the tt parameter set of commit 37896de (the picture is the same
+   as the one drawn from the earlier set of e2d51c0, before the clock buffer change). Its width at
+   1e-12, 0.74 UI, is the statistical eye width that the model bench of the v1.0 CI run printed at
+   tt. The estimate assumes 2 mV rms of pin noise to 10 GHz, a 5 mV offset and random data, and no
+   sinusoidal jitter.
 
 Logic on model words
 ~~~~~~~~~~~~~~~~~~~~
 
 The logic bench runs the RTL in Icarus around the model's word source, with the loops closed
-through the model. It reads the committed parameter sets of tests/cases, written by the model bench
-on the extracted CTLE, which agree with the sets of the v0.3 CI run to within a few parts in 10^6.
+through the model. It reads the committed parameter sets of tests/cases, which are exactly the sets
+that the model bench of the v1.0 CI run wrote on the extracted CTLE.
 
 .. list-table::
    :header-rows: 1
@@ -750,19 +750,19 @@ on the extracted CTLE, which agree with the sets of the v0.3 CI run to within a 
      - View
      - Bench
    * - Logic bench cases, failed checks
-     - 31 cases, 0 failures
+     - 34 cases, 0 failures
      - none
      - at least 10 cases, 0 failures
      - RTL on model words
      - logic
    * - Codes trained on the 14 dB channel (CTLE, feedback)
-     - 5 and 2, 5 and 0, 6 and 1
+     - 6 and 1, 5 and 0, 6 and 1
      - tt, ss_hot, ff_cold models
      -
      - RTL on model words
      - logic
    * - CTLE code trained on 8, 14 and 20 dB channels
-     - 4, 5, 6
+     - 5, 5, 6
      - tt model
      -
      - RTL on model words
@@ -785,8 +785,8 @@ on the extracted CTLE, which agree with the sets of the v0.3 CI run to within a 
    Training trace of a bring-up on the tt model (``make training-plot``, tests/cases parameter set
    at tt, RTL on model words). The bars are the checker errors in 2048 bits at +4 and -4 codes for
    every CTLE and feedback pair, with 0.5 added for the log scale. The tied pairs were measured
-   again up to 7 codes, and training chose CTLE 5 and feedback 2, the codes of the lane bench of
-   the v0.3 CI run at tt.
+   again up to 7 codes, and training chose CTLE 6 and feedback 1, the codes of the lane bench of
+   the v1.0 CI run at tt.
 
 CTLE layout
 ~~~~~~~~~~~
@@ -875,8 +875,8 @@ the Logic flow description.
      -
      - flow bench
 
-The flow figures come from ``signoff sim signoff/wolim.toml flow`` on the RTL with the margin scan,
-routed and extracted by the flow.
+The flow figures come from the flow bench (``signoff sim signoff/wolim.toml flow``) of the CI run of
+release v1.0 (commit 37896de), on the RTL with the margin scan, routed and extracted by the flow.
 
 Margin scan
 -----------
@@ -902,7 +902,8 @@ block simulations and the model at tt, then the bring-up and the RTL scan in
 Icarus on the model's words, and compares the scan's eye width in PI codes with the model's. The
 model's width is the expected number of phase offsets whose 1024-bit burst is clean, from its
 statistical eye over the lane's PRBS7 and the spread of its own loop's codes. The stretch row
-scan_agreement asks for the two widths to lie within 2 PI codes of each other at tt.
+scan_agreement asks for the two widths to lie within 2 PI codes of each other at tt. The figures
+below come from the scan bench of the CI run of release v1.0 (commit 37896de).
 
 .. list-table::
    :header-rows: 1
@@ -914,7 +915,7 @@ scan_agreement asks for the two widths to lie within 2 PI codes of each other at
      - Limit
      - View, run
    * - codes of the bring-up (CTLE, feedback, trimmed offset)
-     - 5, 2, 31
+     - 6, 1, 31
      - tt
      -
      - RTL on model words, scan bench
@@ -924,12 +925,12 @@ scan_agreement asks for the two widths to lie within 2 PI codes of each other at
      -
      - RTL on model words, scan bench
    * - model eye width, same criterion
-     - 13.53 codes
+     - 14.00 codes
      - tt
      -
      - model (estimate), scan bench
    * - scan width against the model's (scan_agreement)
-     - 0.53 codes
+     - 1.00 codes
      - tt
      - 2 codes at most (stretch)
      - RTL and model, scan bench
@@ -940,7 +941,7 @@ scan_agreement asks for the two widths to lie within 2 PI codes of each other at
      - RTL on model words, scan bench
 
 The height is the span of the scan's rows, because every row passes at the centre. The outer rows lie
-28 codes from the trimmed one, about ±58 mV at the pins with the DAC's 2.08 mV step at CTLE code 5
+28 codes from the trimmed one, about ±60 mV at the pins with the DAC's 2.15 mV step at CTLE code 6
 (model bench figure at tt), well inside the inner eye. The model's figures are estimates with 2 mV
 rms of white pin noise to 10 GHz, 3 ps rms of random jitter and 0 ppm, no sinusoidal jitter, PRBS7
 and seed 1. A point at the eye's edge passes or fails by chance in a single burst, so the scan's width
@@ -968,25 +969,20 @@ them.
      - 278 ps at ss_hot (190 ps at tt, 136 ps at ff_cold). The settled edge path keeps 158.8 ps of
        setup margin at ss_hot.
      - standalone transients of one slicer, schematic, design runs outside CI (design note Slicer
-       resolve time at ss_hot); demux bench of the v0.3 CI run
-   * - Data and edge clock buffers, duty-cycle error at most 15 ps and clk to clkb skew at most 10 ps
-     - 17.0 ps and 16.0 ps at tt, 13.2 ps of skew at ff_cold. The data-to-edge skew at the slicers
-       stays at 5.7 ps or less.
-     - pi bench, schematic, v0.3 CI run
-   * - Digital clock buffer, the same targets
-     - 15.4 ps of duty error at tt, clk to clkb skew 19.8, 13.6 and 16.3 ps at tt, ss_hot and ff_cold
-     - pi bench, schematic, v0.3 CI run
+       resolve time at ss_hot); demux bench of the v1.0 CI run
    * - Clock buffers and LA gain at the crossed corners, outside tt, ss_hot and ff_cold
      - Data and edge clock buffers up to 19.2 ps of duty error and 18.5 ps of skew, digital buffer up
-       to 22.3 ps of skew (tt with bcs passives). LA gain 29.5 dB (tt, bcs) and 28.4 dB (ff, 1.14 V,
-       85 C) against 30 dB. The ctle, demux and pi rows held at all four crossings, and the lane was
-       not run there.
+       to 22.3 ps of skew (tt with bcs passives), with the clock buffer as it was before its last
+       change. The pi bench has not been run at the crossings since. LA gain 29.5 dB (tt, bcs) and
+       28.4 dB (ff, 1.14 V, 85 C) against 30 dB. The ctle, demux and pi rows held at all four
+       crossings, and the lane was not run there.
      - ``make crossed`` and standalone runs, schematic, outside CI (design note Crossed corners)
-   * - Bench CPU time: pi 120, model 150, lane 600 and ramp 200 CPU-s a corner, logic 300 CPU-s
-     - pi about 400, model about 300, lane 866 to 981 and ramp 331 to 382 CPU-s a corner, logic
-       434 CPU-s
-     - v0.3 CI run for the lane and logic benches; design runs for the others (design notes Pi
-       bench CPU time, Lane bench over its CPU budget, Phase offset ramp on transistors)
+   * - Bench CPU time: pi 120, model 150, lane 600, ramp 200 and scan 200 CPU-s a corner, logic
+       300 CPU-s
+     - pi about 400, model about 300, lane 906 to 1029, ramp 331 to 382 and scan 432 CPU-s a
+       corner, logic 446 CPU-s
+     - v1.0 CI run for the lane, scan and logic benches; design runs for the others (design notes Pi
+       bench CPU time, Phase offset ramp on transistors)
    * - Whole CI within 30 minutes
      - 2141 s for ``signoff/wolim.toml`` alone (spec group 1144 s, faults 997 s), before setup,
        tests and the CTLE's configuration
@@ -995,7 +991,7 @@ them.
 Limits of the figures
 ---------------------
 
-The transistor lane ran 136 to 144 bits a corner at tt, ss_hot and ff_cold, without device mismatch
+The transistor lane ran 136 bits a corner at tt, ss_hot and ff_cold, without device mismatch
 and only on the 14 dB channel. Mismatch was simulated in the offset bench alone (30 samples
 at tt, 10 at ss_hot). The CTLE is the only drawn block, and the other blocks carry estimated wire
 loads. Every error rate in this datasheet is a model estimate under the noise and jitter named with

@@ -45,7 +45,8 @@ own key. Figures come from the schematic unless a row says model.
        register.
      - Logic bench case loop_latency: a dout change reaches the PI pins in 3 clk_125 cycles. The model
        bench uses those cycles plus the measured path delay and prints the peak phase error at every
-       corner (about 95 to 105 ps, the PI's own steps and duty error included; row cdr_ber).
+       corner (93 to 105 ps in the CI run of release v1.0, commit 37896de, the PI's own steps and duty
+       error included; row cdr_ber).
    * - R4
      - Retimed data and divider edges change on the same clock edge, so bits land in either word.
      - breaks prbs_typical
@@ -82,9 +83,9 @@ own key. Figures come from the schematic unless a row says model.
      - Logic bench case phase_offset_scan writes -16 to +15 over the port and checks the applied offset
        and an unchanged integral. The hold bench runs both PIs, their clock buffers, the slicers, the
        divider and the demultiplexers with the data code 7 above the centre (codes 15 and 16, row
-       hold_margin, schematic). At ss_hot, the tightest corner, edg0 changes 145.7 ps after dclk rises
-       at the first retime flop's r1 pin, whose hold time there is 125 ps, so 20.7 ps remain (28.2 ps
-       at tt and 24.8 ps at ff_cold).
+       hold_margin, schematic). In the CI run of release v1.0 (commit 37896de), at ss_hot, the
+       tightest corner, edg0 changes 146.8 ps after dclk rises at the first retime flop's r1 pin,
+       whose hold time there is 125 ps, so 21.8 ps remain (28.4 ps at tt and 24.1 ps at ff_cold).
    * - R9
      - The data clock drives the retime flops, demultiplexers and divider while the edge clock drives
        only slicers, which skews the two by 11 to 35 ps.
@@ -95,8 +96,9 @@ own key. Figures come from the schematic unless a row says model.
      - Input noise counted after the limiter makes the voltage budget meaningless.
      - model gives false verdicts
      - The voltage budget sits on the linear eye at the LA input, referred to the pins.
-     - The model bench prints the inner eye at the pins and its Q at every corner (186 mV and 16.7 at
-       tt, model). The unit test test_forty_mv_eye_with_two_mv_noise gives Q = 10.
+     - The model bench prints the inner eye at the pins and its Q at every corner (197 mV and 18.2 at
+       tt in the CI run of release v1.0, commit 37896de, model). The unit test
+       test_forty_mv_eye_with_two_mv_noise gives Q = 10.
    * - R11
      - A fixed offset DAC cannot span 40 mV at every CTLE code and corner, and an NMOS DAC pulls the
        first stage's common mode down.
@@ -105,7 +107,8 @@ own key. Figures come from the schematic unless a row says model.
        its full scale with the CTLE code.
      - Offset bench DC check at ss_hot, highest-gain CTLE code, DAC codes 0, 31 and 63 (row
        tail_headroom, 17.4 mV to spare). The model bench prints the DAC's range and step at the pins for
-       all seven CTLE codes (rows osdac_range and osdac_step, 47.0 mV and 2.15 mV worst at tt).
+       all seven CTLE codes (rows osdac_range and osdac_step, 47.1 mV and 2.15 mV worst at tt in the
+       CI run of release v1.0, commit 37896de).
    * - S1
      - With the planned captures a word holds the edge before dout[0] and lacks the one after dout[7],
        so half of the CDR votes would be wrong.
@@ -122,10 +125,11 @@ own key. Figures come from the schematic unless a row says model.
      - Logic bench case phase_offset_ramp, also back to zero. The ramp bench steps the data PI eight
        codes up and back, one code every 8 ns, through its clock buffers into the data slicers, the
        divider and the four demultiplexers (rows ramp_min_pulse and ramp_divider_slips at ss_hot,
-       schematic). The
-       narrowest clock phase is 451.8 ps at tt, 457.4 ps at ss_hot and 454.2 ps at ff_cold, against the
-       200 ps that the first retime flop and the divider need at ss_hot, and the divider keeps its count
-       at every corner.
+       schematic). In the CI run of release v1.0 (commit 37896de) the narrowest clock phase at ss_hot
+       is 462.9 ps against the 200 ps that the first retime flop and the divider need there, and the
+       divider keeps its count. Design runs with the clock buffer before its last change gave
+       451.8 ps at tt and 454.2 ps at ff_cold, also without a slip (design note Phase offset ramp on
+       transistors).
    * - S3
      - No edge is agreed on which dout and eout change, so words may mix old and new bits behind the
        clock tree.
@@ -148,8 +152,8 @@ own key. Figures come from the schematic unless a row says model.
        are measured the same way, because a data clock near the eye's edge spoils the votes too.
      - Logic bench cases scan_nominal_tt (no vote reached the loop while a point was applied, map
        open in the middle and closed at the edges), scan_register_write and scan_lane_clock_stopped.
-       Scan bench at tt: width 13 codes against the 13.5 that the model expects (row
-       scan_agreement, model).
+       Scan bench at tt in the CI run of release v1.0 (commit 37896de): width 13 codes against the
+       14.0 that the model expects (row scan_agreement, model).
    * - T1
      - Every CTLE code from 2 up counts zero errors at the training offsets on the nominal channel, and
        a tie left at the widest offset stopped a healthy link in its error state.
@@ -165,8 +169,8 @@ own key. Figures come from the schematic unless a row says model.
        would pass every bench.
      - hides a logic fault
      - None in the circuit.
-     - Logic bench case training_channels: 8, 14 and 20 dB channels on the tt model take CTLE codes 4,
-       5 and 6.
+     - Logic bench case training_channels: 8, 14 and 20 dB channels on the tt model take CTLE codes 5,
+       5 and 6 in the CI run of release v1.0 (commit 37896de).
    * - T3
      - The second and third LA tails sat at 0.22 and 0.24 V at ss_hot, below their saturation voltage.
      - costs margin
@@ -208,14 +212,16 @@ own key. Figures come from the schematic unless a row says model.
      - costs margin
      - The pi deck, as the model and lane benches run it for the PI table, times a registered PI code
        step to the first dout change, and the model adds it to the RTL's cycles.
-     - The model bench prints the total loop delay at every corner (30.65 ns at tt, 3 x 8 ns plus
-       6.65 ns measured), and the CDR estimate uses that figure.
+     - The model bench prints the total loop delay at every corner, and the CDR estimate uses that
+       figure. In the CI run of release v1.0 (commit 37896de) it is 33.45 ns at tt: 3 x 8 ns, the
+       2.76 ns of F1 and 6.69 ns measured.
    * - T9
      - The 2 mV of input noise never passed through the CTLE's boost.
      - costs margin
      - The noise is white at the pins to 10 GHz and passes through each code's measured transfer.
      - test_white_noise_through_one_zero_one_pole_ctle matches the closed form within 2 %. The model
-       bench prints the noise per code (2.39 mV at code 0 to 5.57 mV at code 6, tt, pin referred).
+       bench prints the noise per code (2.32 mV at code 0 to 5.41 mV at code 6, tt, pin referred, in
+       the CI run of release v1.0, commit 37896de).
    * - L1
      - The drawn CTLE has 3.0 fF of wiring capacitance from each pad to its gate across the open series
        cal switch (inp to gp, inn to gn), which the schematic lacked. With cal asserted, the live far
@@ -241,6 +247,7 @@ own key. Figures come from the schematic unless a row says model.
      - costs margin
      - The model adds the slow corner's 2.76 ns to the loop delay at every corner.
      - OpenSTA on the flow bench's final results for the clock to pin delay, and the model bench,
-       which prints the total loop delay
-       (33.41 ns at tt, model); the peak phase error at tt grows from 95.4 to 100.9 ps and cdr_ber
-       still holds at every corner.
+       which prints the total loop delay. On the parameter sets of release v0.3 the peak phase error
+       at tt grew from 95.4 to 100.9 ps with the added delay. In the CI run of release v1.0 (commit
+       37896de) the total loop delay is 33.45 ns at tt (model), and cdr_ber holds at every corner
+       (worst -95.7, at ff_cold).

@@ -145,18 +145,19 @@ clock to +4 codes, waits for the ramp to arrive and 64 updates more, and counts 
 128 updates (2048 bits). It then does the same at -4 codes with 8 updates of settling. Every update
 spent out of sync counts as 16 errors, so a pair that never syncs scores 2048 at each offset.
 
-The pairs whose sum is at most twice the lowest sum plus 16 errors are tied (``TIE_MARGIN``),
-because near the eye edge the counts scatter with the loop's dither and a small difference ranks
-nothing. When more than one is left, we measure the tied pairs again one code wider, up to 7 codes. A tie still left at 7 codes is broken by a fixed rule: the pair with
-the lowest CTLE code wins, and among its feedback codes the lowest. ``tie_broken`` is then set in the
-status register. On an open eye several CTLE codes can count zero errors even at 7 codes, and every
-one of them keeps an eye wider than 7 codes either side. The lowest one has the least boost, so it
-adds the least noise (the model puts 2.4 mV at code 0 against 5.6 mV at code 6, pin referred, at tt)
-and does not over-equalize a short channel. A middle-of-the-set rule and an exact tie both took the top
-code on the 8 dB channel once the model carried the amplifier's delay in limiting, where the counts
-at 7 codes ran from 239 to 2004 errors with the order changing from run to run. Training fails only when no pair counts fewer than 64 errors at +4 and -4 codes
-together. Widening is cheap
-when few pairs tie, and a full pass over 28 pairs takes about 9700 updates (78 µs).
+The pairs whose sum is at most twice the lowest sum plus 16 errors are tied (``TIE_MARGIN``), because
+near the eye edge the counts scatter with the loop's dither and a small difference ranks nothing. When
+more than one is left, we measure the tied pairs again one code wider, up to 7 codes. A tie still left
+at 7 codes is broken by a fixed rule: the pair with the lowest CTLE code wins, and among its feedback
+codes the lowest. ``tie_broken`` is then set in the status register. On an open eye several CTLE codes
+can count zero errors even at 7 codes, and every one of them keeps an eye wider than 7 codes either
+side. The lowest one has the least boost, so it adds the least noise (the model bench of the CI run of
+release v1.0 puts 2.3 mV at code 0 against 5.4 mV at code 6, pin referred, at tt) and does not
+over-equalize a short channel. A middle-of-the-set rule and an exact tie both took the top code on the
+8 dB channel once the model carried the amplifier's delay in limiting, where the counts at 7 codes ran
+from 239 to 2004 errors with the order changing from run to run. Training fails only when no pair
+counts fewer than 64 errors at +4 and -4 codes together. Widening is cheap when few pairs tie, and a
+full pass over 28 pairs takes about 9700 updates (78 µs).
 
 Sequencer
 ---------
@@ -529,8 +530,8 @@ code the relock left, so points near the edge pass by chance and the scan's widt
 one code (0.87 codes rms at tt) around the model's. Row scan_agreement holds the difference to 2
 codes at tt.
 
-``signoff sim signoff/wolim.toml scan --corner tt`` (blocks from the schematic, the CTLE from its
-extracted layout) gave these figures:
+In the CI run of release v1.0 (commit 37896de), ``signoff sim signoff/wolim.toml scan --corner tt``
+(blocks from the schematic, the CTLE from its extracted layout) gave these figures:
 
 .. list-table::
    :header-rows: 1
@@ -540,25 +541,25 @@ extracted layout) gave these figures:
      - tt
      - Note
    * - codes from the bring-up (CTLE, fb, trimmed offset)
-     - 5, 2, 31
+     - 6, 1, 31
      -
    * - width_codes, model_width_codes
-     - 13, 13.53
-     - the model expects a pass 42 % of the time at -7 codes and 34 % at +7
+     - 13, 14.00
+     - the model's expected count of clean offsets on the trimmed row
    * - width_error_codes
-     - 0.53
+     - 1.00
      - row scan_agreement, at most 2
    * - random_data_width_codes
-     - 12.90
+     - 14.00
      - the model's width on random data, for comparison
    * - height_codes, model_height_codes
      - 60, 60
      - every row passes at offset 0, so the DAC's span limits both
    * - scan_updates, bring_up_updates
-     - 26 221, 34 833
+     - 26 221, 37 633
      -
    * - CPU seconds: blocks, RTL, model
-     - 295, 52, 3
+     - 364, 65, 3
      -
 
 ``make scan-plot`` (``wolim.plots_scan``) runs the same RTL scan on tests/cases/params_tt.json and

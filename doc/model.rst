@@ -171,23 +171,25 @@ offset was measured at CTLE code 3 and is scaled to other codes by the DC gains,
 after the CTLE. With cal asserted the far end is not seen.
 
 The PI tables come from the pi bench's deck swept over codes 0 to 7 only, with the edge PI at 8 to 15.
-A code eight steps on gives the interpolator the same weights on inputs a quarter period later, so
-its delay is taken as a quarter period longer. The pi bench sweeps all 32 codes and prints how far
-they stray from this (row pi_quadrant, 0.43, 1.40 and 0.29 ps at tt, ss_hot and ff_cold). The quarter sweep
-takes about 250 CPU-s a corner against about 500 for the whole one.
+A code eight steps on gives the interpolator the same weights on inputs a quarter period later, so its
+delay is taken as a quarter period longer. The pi bench sweeps all 32 codes and prints how far they
+stray from this (row pi_quadrant, 0.33, 1.40 and 0.31 ps at tt, ss_hot and ff_cold in the CI run of
+release v1.0, commit 37896de). The quarter sweep takes about 250 CPU-s a corner against about 500 for
+the whole one.
 
 Results
 -------
 
 The figures below are model estimates from ``python3 -m wolim.model.report
-tests/cases/params_<corner>.json`` on the parameter sets committed in e2d51c0, which the model bench made
-from the block netlists with the CTLE extracted. The CDR figures include the logic's 2.76 ns to the
-interpolator pins, which the model bench of the release v0.3 CI run did not. They assume the 2 mV of white pin
-noise to 10 GHz, 3 ps rms RJ, 0.4 UIpp of 1 MHz SJ, 200 ppm and a 5 mV residual offset, and the CDR
-figures come from 64000 simulated bits (seed 1). The codes are the model's own choice (the CTLE code
-with the largest voltage margin at feedback code 1, then the feedback code with the widest statistical
-eye), which is not always the pair that the logic's training takes (5, 2 at tt, 5, 0 at ss_hot and 6, 1 at
-ff_cold in the same CI run).
+tests/cases/params_<corner>.json`` on the parameter sets committed in 37896de. The model bench of the
+CI run of release v1.0 (commit 37896de) wrote those sets from the block netlists with the CTLE
+extracted, and the report gives exactly the figures that bench printed. The CDR figures include the
+logic's 2.76 ns to the interpolator pins. They assume the 2 mV of white pin noise to 10 GHz, 3 ps rms
+RJ, 0.4 UIpp of 1 MHz SJ, 200 ppm and a 5 mV residual offset, and the CDR figures come from 64000
+simulated bits (seed 1). The codes are the model's own choice (the CTLE code with the largest voltage
+margin at feedback code 1, then the feedback code with the widest statistical eye), which is not
+always the pair that the logic's training takes (6, 1 at tt, 5, 0 at ss_hot and 6, 1 at ff_cold in the
+lane bench of the same CI run).
 
 .. list-table::
    :header-rows: 1
@@ -201,20 +203,20 @@ ff_cold in the same CI run).
      - 6, 3
      - 6, 1
    * - cdr_log10_ber
-     - -111.2
-     - -136.1
-     - -82.5
+     - -119.6
+     - -133.9
+     - -95.7
    * - CDR peak phase error
-     - 100.9 ps
-     - 103.5 ps
-     - 103.1 ps
+     - 95.0 ps
+     - 105.1 ps
+     - 92.9 ps
    * - total loop delay
-     - 33.41 ns
-     - 33.42 ns
-     - 33.40 ns
+     - 33.45 ns
+     - 33.46 ns
+     - 33.43 ns
    * - jitter tolerance at 1 MHz
-     - 0.89 UIpp
-     - 0.89 UIpp
+     - 0.92 UIpp
+     - 0.91 UIpp
      - 0.89 UIpp
    * - inner eye at the pins, Q
      - 197 mV, 18.2
@@ -233,8 +235,8 @@ ff_cold in the same CI run).
      - 1396 mV, 0.934 UI
      - 1528 mV, 0.889 UI
    * - timing margin
-     - 238 ps
-     - 231 ps
-     - 221 ps
+     - 257 ps
+     - 232 ps
+     - 242 ps
 
 .. image:: bathtub_tt.png

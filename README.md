@@ -43,7 +43,8 @@ from the Python model on parameters that the block simulations of the same corne
 RTL in Icarus on model words, as the View column says. The pi, demux, hold and ramp benches hold no
 CTLE, so their view is the schematic. Each figure was made by the run in the last column (`signoff sim
 signoff/wolim.toml BENCH --corner CORNER`, which `signoff run` repeats at every corner a row names), in
-the runs of this release unless the column says v0.2. The lane runs use the codes that the logic found
+the CI run of release v1.0 (commit 37896de, `.ci/run` on a clean clone) unless the column names an
+earlier release. The lane runs use the codes that the logic found
 on the model of their own corner in the same bench run. Model figures are estimates that assume 2 mV
 rms of white noise at the pins to 10 GHz, 3 ps rms of random jitter, 0.4 UIpp of 1 MHz sinusoidal
 jitter, 200 ppm of frequency offset and a 5 mV residual offset.
@@ -51,44 +52,44 @@ jitter, 200 ppm of frequency offset and a 5 mV residual offset.
 | Figure | Value | Corner | View | Run |
 |---|---|---|---|---|
 | channel loss at 1 GHz, 50 ohm ports | 14.30 dB (model 14.26 dB) | none | channel netlist | channel bench, v0.2 |
-| channel pulse against the model's | 0.37 % of the peak | none | channel netlist | channel bench, v0.2 |
-| codes of the bring-up on the model (CTLE, feedback, offset, data PI) | 5, 2, 31, 21; 5, 0, 31, 18; 6, 1, 31, 7 | tt, ss_hot, ff_cold | RTL on model words | lane bench |
-| phase accumulator over the last 256 updates, mean (min, max) | 21.49 (21.00, 22.25); 18.54 (17.93, 19.18); 7.44 (6.60, 8.23) codes | tt, ss_hot, ff_cold | RTL on model words | lane bench |
-| PRBS7 errors, bits compared | 0 of 136, 0 of 136, 0 of 144 | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| eye height at the LA output | 1370, 1355, 1451 mV | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| eye width at the LA output | 0.878, 0.887, 0.877 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| eye height at the LA output, model | 1461, 1414, 1528 mV | tt, ss_hot, ff_cold | model | lane bench |
-| model against transistors, eye height | 6.7, 4.3, 5.3 % | tt, ss_hot, ff_cold | model and extracted CTLE | lane bench |
-| transistor eye centre from the sampling instant | 0.046, 0.065, 0.049 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| energy per bit, reference included | 8.84 pJ/bit (7.32, 10.79) | tt (ss_hot, ff_cold) | extracted CTLE | lane bench |
+| channel pulse against the model's | 0.37 % of the peak | none | channel netlist | channel bench |
+| codes of the bring-up on the model (CTLE, feedback, offset, data PI) | 6, 1, 31, 3; 5, 0, 31, 1; 6, 1, 31, 6 | tt, ss_hot, ff_cold | RTL on model words | lane bench |
+| phase accumulator over the last 256 updates, mean (min, max) | 3.62 (3.00, 4.25); 0.64 (0.00, 1.25); 5.52 (4.77, 6.26) codes | tt, ss_hot, ff_cold | RTL on model words | lane bench |
+| PRBS7 errors, bits compared | 0 of 136, 0 of 136, 0 of 136 | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| eye height at the LA output | 1408, 1379, 1449 mV | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| eye width at the LA output | 0.897, 0.886, 0.877 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| eye height at the LA output, model | 1463, 1414, 1528 mV | tt, ss_hot, ff_cold | model | lane bench |
+| model against transistors, eye height | 3.9, 2.5, 5.5 % | tt, ss_hot, ff_cold | model and extracted CTLE | lane bench |
+| transistor eye centre from the sampling instant | 0.063, 0.009, 0.011 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| energy per bit, reference included | 9.00 pJ/bit (7.46, 10.98) | tt (ss_hot, ff_cold) | extracted CTLE | lane bench |
 | edge samples mispaired (c + 12, c + 4) | 0 of 23 and 20 transitions (19 at ff_cold) | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| lane bench CPU time | 970, 906, 1013 CPU-s | tt, ss_hot, ff_cold | | lane bench, three corners side by side |
+| lane bench CPU time | 932, 906, 1029 CPU-s | tt, ss_hot, ff_cold | | lane bench, three corners side by side |
 | CTLE boost span, smallest step | 7.53 dB, 1.16 dB (schematic 7.40, 1.12 dB) | ss_hot | extracted CTLE | ctle bench |
-| CTLE boost span alone | 7.32, 7.53, 6.92 dB | tt, ss_hot, ff_cold | extracted CTLE | ctle bench of `signoff/ctle.toml` |
-| CTLE cell area, wiring capacitance | 6358.6 um2, 377.7 fF | none | layout | `signoff run signoff/ctle.toml` (pex) |
-| PI largest step, wrap included | 37.5, 40.6, 37.6 ps | tt, ss_hot, ff_cold | schematic | pi bench |
-| PI smallest step | 22.2, 17.5, 23.5 ps | tt, ss_hot, ff_cold | schematic | pi bench |
-| PI delay off the quarter-period quadrant rule | 0.43, 1.40, 0.29 ps | tt, ss_hot, ff_cold | schematic | pi bench |
-| data-to-edge clock skew at the slicers | 4.3, 5.7, 3.4 ps | tt, ss_hot, ff_cold | schematic | pi bench |
-| retime and demultiplexer errors, clk4 skewed 100 ps either way | 0 of 128 bits | ss_hot | schematic | demux bench, v0.2 |
-| edge capture hold margin with the data clock 7 codes up | 28.2, 20.7, 24.8 ps | tt, ss_hot, ff_cold | schematic | hold bench |
-| narrowest clock phase in a phase-offset ramp, divider slips | 457.4 ps, 0 | ss_hot | schematic | ramp bench |
+| CTLE boost span alone | 7.32, 7.53, 6.92 dB | tt, ss_hot, ff_cold | extracted CTLE | ctle bench of `signoff/ctle.toml`, v0.3 |
+| CTLE cell area, wiring capacitance | 6358.6 um2, 377.7 fF | none | layout | `signoff run signoff/ctle.toml` (pex), v0.3 |
+| PI largest step, wrap included | 39.2, 43.1, 37.7 ps | tt, ss_hot, ff_cold | schematic | pi bench |
+| PI smallest step | 20.1, 14.4, 22.2 ps | tt, ss_hot, ff_cold | schematic | pi bench |
+| PI delay off the quarter-period quadrant rule | 0.33, 1.40, 0.31 ps | tt, ss_hot, ff_cold | schematic | pi bench |
+| data-to-edge clock skew at the slicers | 4.1, 6.2, 3.2 ps | tt, ss_hot, ff_cold | schematic | pi bench |
+| retime and demultiplexer errors, clk4 skewed 100 ps either way | 0 of 128 bits | ss_hot | schematic | demux bench |
+| edge capture hold margin with the data clock 7 codes up | 28.4, 21.8, 24.1 ps | tt, ss_hot, ff_cold | schematic | hold bench |
+| narrowest clock phase in a phase-offset ramp, divider slips | 462.9 ps, 0 | ss_hot | schematic | ramp bench |
 | residual offset at the pins after trim, worst slicer | 3.26 mV worst of 30 samples, 2.62 mV worst of 10 | tt, ss_hot | extracted CTLE, mismatch | offset bench |
 | offset at the pins before trim, worst slicer | 25.3 mV, 26.6 mV worst | tt, ss_hot | extracted CTLE, mismatch | offset bench |
 | least CML tail drain above vdss + 50 mV, CTLE code 0 | 17.4 mV (xla.xmt3) | ss_hot | extracted CTLE | offset bench |
-| estimated log10 BER of the CDR | -111.2, -136.1, -82.5 | tt, ss_hot, ff_cold | model | model bench |
-| CDR peak phase error, PI steps included | 100.9, 103.5, 103.1 ps | tt, ss_hot, ff_cold | model | model bench |
-| total loop delay (3 updates of 8 ns, 2.76 ns from the logic to its pins, the PI-to-dout delay) | 33.41, 33.42, 33.40 ns | tt, ss_hot, ff_cold | model | model bench |
-| largest 1 MHz jitter for 1e-12 | 0.89, 0.89, 0.89 UIpp | tt, ss_hot, ff_cold | model | model bench |
+| estimated log10 BER of the CDR | -119.6, -133.9, -95.7 | tt, ss_hot, ff_cold | model | model bench |
+| CDR peak phase error, PI steps included | 95.0, 105.1, 92.9 ps | tt, ss_hot, ff_cold | model | model bench |
+| total loop delay (3 updates of 8 ns, 2.76 ns from the logic to its pins, the PI-to-dout delay) | 33.45, 33.46, 33.43 ns | tt, ss_hot, ff_cold | model | model bench |
+| largest 1 MHz jitter for 1e-12 | 0.92, 0.91, 0.89 UIpp | tt, ss_hot, ff_cold | model | model bench |
 | inner eye at the pins, Q | 197 mV, 18.2; 229 mV, 22.4; 165 mV, 14.6 | tt, ss_hot, ff_cold | model | model bench |
 | input noise referred to the pins, CTLE code 0 to 6 | 2.32 to 5.41 mV rms | tt | model | model bench |
 | offset DAC range and largest step at the pins, worst CTLE code | 47.1 and 2.15 mV; 47.4 and 2.12 mV; 46.7 and 2.18 mV | tt, ss_hot, ff_cold | extracted CTLE | model bench |
 | logic bench cases, failed checks | 34 cases, 0 failures | none | RTL on model words | logic bench |
-| codes trained at the nominal channel (CTLE, feedback) | 5 and 2, 5 and 0, 6 and 1 | tt, ss_hot, ff_cold models | RTL on model words | logic bench |
-| CTLE code trained at 8, 14 and 20 dB | 4, 5, 6 | tt model | RTL on model words | logic bench |
+| codes trained at the nominal channel (CTLE, feedback) | 6 and 1, 5 and 0, 6 and 1 | tt, ss_hot, ff_cold models | RTL on model words | logic bench |
+| CTLE code trained at 8, 14 and 20 dB | 5, 5, 6 | tt model | RTL on model words | logic bench |
 | dout change to a new PI code | 3 clk_125 cycles | none | RTL | logic bench |
-| margin scan eye width at the trimmed code, model's width at the same criterion | 13 codes, 13.53 codes | tt | RTL on model words, model | scan bench |
-| margin scan width against the model's (stretch row scan_agreement, 2 codes at most) | 0.53 codes | tt | RTL and model | scan bench |
+| margin scan eye width at the trimmed code, model's width at the same criterion | 13 codes, 14.00 codes | tt | RTL on model words, model | scan bench |
+| margin scan width against the model's (stretch row scan_agreement, 2 codes at most) | 1.00 codes | tt | RTL and model | scan bench |
 | margin scan eye height (every row open at the centre, the scan's span) | 60 offset codes | tt | RTL on model words | scan bench |
 | routing and design-rule violations of the logic after the stock flow | 0 | slow and fast Liberty | routed logic | flow bench |
 | worst setup and hold slack of the logic, 5 % derate | 0.844 and 0.151 ns; 1.182 and 0.062 ns | slow; fast Liberty | routed logic | flow bench |
@@ -101,14 +102,14 @@ under the noise and jitter named above.
 
 The pi bench takes about 400 CPU-s a corner against the plan's 120. The model and lane benches sweep
 the same deck over the first quadrant for the PI table (about 250 CPU-s), so they take about 300 and
-900 to 1010 CPU-s a corner against the plan's 150 and 600. These shortfalls, the clock buffers' duty
-error and skew, and the slicer's resolve time are listed in `signoff/pending` with their figures, and
-the runs behind them are in the design notes under `doc/notes/`, which also hold the runs at the
-crossed corners outside the locked ones.
+900 to 1030 CPU-s a corner against the plan's 150 and 600. These shortfalls and the slicer's resolve time
+are listed in `signoff/pending` with their figures, and the runs behind them are in the design notes
+under `doc/notes/`, which also hold the runs at the crossed corners outside the locked ones.
 
 The eyes below are the LA output of the lane bench at tt, ss_hot and ff_cold on the codes the logic
-found, in the CI run of release v0.3 (commit 7ee08ee). The bathtub is the model's at tt, the training trace shows the errors counted at both offsets for every CTLE and feedback
-code in a bring-up on the tt model (`make training-plot`), and the loss plot comes from the channel
+found, in the CI run of release v1.0 (commit 37896de). The bathtub is the model's at tt (`make
+model-plots`), drawn from the tt parameter set of commit 37896de. The training trace shows the errors counted at both offsets for every CTLE and
+feedback code in a bring-up on the tt model (`make training-plot`), and the loss plot comes from the channel
 model and its netlist (`make plots`). The margin scan's pass map at tt, from the RTL scan on the tt
 model's words, lies over the model's contour of a clean 1024-bit burst (`make scan-plot`).
 
