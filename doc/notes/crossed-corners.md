@@ -18,6 +18,9 @@ Every figure below is from the schematic.
 
 ## Results
 
+The pi bench figures below were taken with the clock buffer before its duty and skew change, and the
+crossings have not been run again since (clock buffer duty and skew note).
+
 Each bench ran once a corner through `make crossed`. The amplifier and the tail headroom are not
 printed by any of these benches, so we add standalone operating-point and AC runs of our own for them at the same corners.
 

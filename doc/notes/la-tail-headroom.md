@@ -133,3 +133,8 @@ else as now, the high phase is 507 ps at tt against 514 ps. Neither a 0.6 pF cap
 tail gate, 8 % less tail current nor a shorter tail unit of the same shape moved it by more than 2 ps,
 so the cause is not yet known. The tails stay on the wide unit because the DC check needs it (the
 buffer's second stage sat 17 mV below vdss at ss_hot on vbn).
+
+The cause was found later: the limiting stage's wide tail lets its current ripple at twice the clock
+frequency, and the common-mode ripple that this leaves on both outputs moves each inverter chain's
+edges. Keepers that cross-couple the two chains and a shorter coupling network bring the duty error
+and the skew within target (clock buffer duty and skew note).
