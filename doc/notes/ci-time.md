@@ -28,6 +28,14 @@ started after the lanes and ended about 290 s after them.
 | The lane's benches simulate the CTLE's extraction with parallel fingers merged, and the benches are listed longest first | offset sample 26 to 43 CPU-s down to 17 to 33 at tt; no clear change on the lane transient |
 | The same, measured by CI at a645e63 | 2283 s in all: spec group 1261 s, faults 937 s |
 | The ramp's and hold's rows first among the project's rows | not measured before the closing run |
+| The same, measured by the closing CI run of release v0.3 at 7ee08ee | 2228 s in all: spec group 1144 s, faults 996 s |
+
+## Release v1.0
+
+The flow bench and the scan bench came with v1.0. In the CI run at 37896de the flow took 720 s of wall
+time and 1593 CPU-s on its four cores, and the scan bench 432 CPU-s. The spec group took 1640 s and
+the whole run 3218 s. Its fault phase took 1490 s, because a release run of the same configuration
+was started beside it on the same 8 cores, so that figure is not comparable with the earlier ones.
 
 ## Status
 
