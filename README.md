@@ -178,6 +178,17 @@ The last line of each run gives the verdict. Only SIGNOFF PASS is signed off. SI
 everything that failed is listed in `signoff/pending`, which CI prints after each run. `.ci/run` is the
 whole of CI: it installs what it needs, runs the tests, draws the CTLE and runs both configurations.
 
+Release v1.0 was judged by `signoff run signoff/wolim.toml --release` on a clean clone of commit
+37896de, after `make extracted`. It took 2964 s on 8 cores, and its last line was:
+
+```
+SIGNOFF PASS wolim: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+The plan targets that the lane still misses (the slicer's resolve time, the interpolator's 40 ps step
+at ss_hot, the crossed corners and the CPU budgets) are not rows of the specification. They stay in
+`signoff/pending` with their figures and the attempts made.
+
 ## Repository
 
 | Folder | Contents |
