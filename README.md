@@ -65,8 +65,8 @@ jitter, 200 ppm of frequency offset and a 5 mV residual offset.
 | edge samples mispaired (c + 12, c + 4) | 0 of 23 and 20 transitions (19 at ff_cold) | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
 | lane bench CPU time | 932, 906, 1029 CPU-s | tt, ss_hot, ff_cold | | lane bench, three corners side by side |
 | CTLE boost span, smallest step | 7.53 dB, 1.16 dB (schematic 7.40, 1.12 dB) | ss_hot | extracted CTLE | ctle bench |
-| CTLE boost span alone | 7.32, 7.53, 6.92 dB | tt, ss_hot, ff_cold | extracted CTLE | ctle bench of `signoff/ctle.toml`, v0.3 |
-| CTLE cell area, wiring capacitance | 6358.6 um2, 377.7 fF | none | layout | `signoff run signoff/ctle.toml` (pex), v0.3 |
+| CTLE boost span alone | 7.32, 7.53, 6.92 dB | tt, ss_hot, ff_cold | extracted CTLE | ctle bench of `signoff/ctle.toml` |
+| CTLE cell area, wiring capacitance | 6358.6 um2, 377.7 fF | none | layout | `signoff run signoff/ctle.toml` (pex) |
 | PI largest step, wrap included | 39.2, 43.1, 37.7 ps | tt, ss_hot, ff_cold | schematic | pi bench |
 | PI smallest step | 20.1, 14.4, 22.2 ps | tt, ss_hot, ff_cold | schematic | pi bench |
 | PI delay off the quarter-period quadrant rule | 0.33, 1.40, 0.31 ps | tt, ss_hot, ff_cold | schematic | pi bench |
