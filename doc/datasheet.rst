@@ -470,11 +470,11 @@ where the DAC step and the slicer offsets are largest at the pins.
      - extracted CTLE
      - ctle
    * - CTLE boost span, CTLE's own configuration
-     - 6.92 to 7.53 dB, least at ff_cold
+     - 7.32, 7.53, 6.92 dB
      - tt, ss_hot, ff_cold
      - at least 5 dB
      - extracted CTLE
-     - ctle bench of signoff/ctle.toml, v0.3 CI run
+     - ctle bench of signoff/ctle.toml
    * - Smallest boost step between adjacent codes
      - 1.16 dB
      - ss_hot
@@ -793,7 +793,7 @@ CTLE layout
 
 The CTLE with its termination, common-mode reference, cal switches and degeneration legs is drawn
 from the PDK's own device cells by layout/ctle.py (``make layout``). These figures come from
-``signoff run signoff/ctle.toml`` in the CI run of release v0.3.
+``signoff run signoff/ctle.toml`` in the CI run of release v1.0 (commit 37896de).
 
 .. list-table::
    :header-rows: 1
@@ -984,9 +984,9 @@ them.
      - v1.0 CI run for the lane, scan and logic benches; design runs for the others (design notes Pi
        bench CPU time, Phase offset ramp on transistors)
    * - Whole CI within 30 minutes
-     - 2141 s for ``signoff/wolim.toml`` alone (spec group 1144 s, faults 997 s), before setup,
-       tests and the CTLE's configuration
-     - v0.3 CI run (design note CI time)
+     - 3218 s in all (spec group 1640 s with the new flow and scan benches; faults 1490 s, with a
+       release run of the same configuration beside them)
+     - v1.0 CI run (design note CI time)
 
 Limits of the figures
 ---------------------
