@@ -42,8 +42,13 @@ def plot_eye(t, v, ui, t_start, path, title):
     figure.tight_layout()
 
     # A 64-colour palette keeps noisy eyes well under 100 kB
+    save_png(figure, path, colors=64)
+    return height, width, centre
+
+
+def save_png(figure, path, colors=32):
+    """Write FIGURE to PATH as a PNG with a palette of COLORS, and close it."""
     figure.canvas.draw()
     image = Image.fromarray(np.asarray(figure.canvas.buffer_rgba())).convert("RGB")
     plt.close(figure)
-    image.quantize(colors=64).save(path, format="PNG", optimize=True)
-    return height, width, centre
+    image.quantize(colors=colors).save(path, format="PNG", optimize=True)

@@ -5,11 +5,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
-from PIL import Image  # noqa: E402
 
 from wolim import margin  # noqa: E402
 from wolim.logic import margin_scan  # noqa: E402
 from wolim.logic_harness import ROOT, corner_params  # noqa: E402
+from wolim.plots import save_png  # noqa: E402
 
 OUTPUT = ROOT / "doc" / "margin_scan_tt.png"
 GENERATOR = "make scan-plot"
@@ -50,10 +50,7 @@ def main():
                    f"fb {scan['fb']}\nwidth {result['width_codes']:.0f} codes, model {result['model_width_codes']:.1f} "
                    f"expected; {bits}-bit bursts, PRBS7, 0 ppm, seed {SEED}", fontsize=8)
     figure.tight_layout()
-    figure.canvas.draw()
-    image = Image.fromarray(np.asarray(figure.canvas.buffer_rgba())).convert("RGB")
-    plt.close(figure)
-    image.quantize(colors=32).save(OUTPUT, format="PNG", optimize=True)
+    save_png(figure, OUTPUT)
     print(f"wrote {OUTPUT.relative_to(ROOT)}: width {result['width_codes']:.0f} codes, "
           f"model {result['model_width_codes']:.2f}")
 

@@ -9,9 +9,9 @@ matplotlib.use("Agg")
 
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
-from PIL import Image  # noqa: E402
 
 from wolim.model import budget, cdr, frontend, load_params, pulse, report  # noqa: E402
+from wolim.plots import save_png  # noqa: E402
 
 FLOOR = -40.0
 
@@ -47,11 +47,7 @@ def plot_bathtub(params_path, path):
                    f"{frontend.NOISE_PINS_MV:g} mV rms pin noise (white to {frontend.NOISE_BAND_HZ / 1e9:g} GHz), "
                    f"{budget.RJ_PS:g} ps rms RJ, {budget.RESIDUAL_OFFSET_MV:g} mV offset, random data", fontsize=9)
     figure.tight_layout()
-
-    figure.canvas.draw()
-    image = Image.fromarray(np.asarray(figure.canvas.buffer_rgba())).convert("RGB")
-    plt.close(figure)
-    image.quantize(colors=32).save(path, format="PNG", optimize=True)
+    save_png(figure, path)
     return ctle, fb, width
 
 
