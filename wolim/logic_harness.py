@@ -10,7 +10,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, RisingEdge, Timer
 
-from wolim import codes
+from wolim import codes, margin
 
 ROOT = Path(__file__).resolve().parent.parent
 WORD_NS = 4
@@ -438,7 +438,7 @@ async def scan_result(lane):
 
 async def read_map(lane, rows):
     """The map bytes of a scan with ROWS rows, read in one burst from the map's data register."""
-    count = (16 * rows + 7) // 8
+    count = margin.map_bytes(rows)
     await lane.write("map_pointer", 0)
     values = await lane.read("map_data", count=count)
     return None if values is None else list(values)

@@ -16,6 +16,11 @@ OS_CODES = 64
 HISTOGRAM_UPDATES = 4000
 
 
+def map_bytes(rows, columns=COLUMNS):
+    """Bytes that hold a map of ROWS x COLUMNS points, one bit a point."""
+    return (rows * columns + 7) // 8
+
+
 def decode(data, rows, columns=COLUMNS):
     """Pass map indexed [row, column] from the map bytes.
 
@@ -28,8 +33,8 @@ def decode(data, rows, columns=COLUMNS):
         raise ValueError("no map bytes")
     points = rows * columns
     values = list(data)
-    if len(values) != (points + 7) // 8:
-        raise ValueError(f"a map of {rows} x {columns} points takes {(points + 7) // 8} bytes, not {len(values)}")
+    if len(values) != map_bytes(rows, columns):
+        raise ValueError(f"a map of {rows} x {columns} points takes {map_bytes(rows, columns)} bytes, not {len(values)}")
     for value in values:
         if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= 255:
             raise ValueError(f"map byte {value!r} is not a byte")

@@ -96,7 +96,7 @@ async def scan_nominal_tt(dut):
     lane.running = False
     data = await read_map(lane, geometry["rows"])
     checks.check("map read over the port", data is not None)
-    passes = margin.decode(data or [0] * 30, geometry["rows"])
+    passes = margin.decode(data or [0] * margin.map_bytes(geometry["rows"]), geometry["rows"])
     centre = geometry["rows"] // 2
     middle = passes[centre - 2:centre + 3, -margin.FIRST_OFFSET - 3:-margin.FIRST_OFFSET + 4]
     width = margin.width_codes(passes)
