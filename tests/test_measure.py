@@ -135,9 +135,15 @@ def nrz(levels, ui, jitter, half_edge=40e-12, step=2e-12, rng=None):
     return grid, np.interp(grid, times, values)
 
 
-def eye_case(weak="first", late="first", rng=None):
-    """40 bits of PRBS7 with one weak one (0.22 V), one weak zero (-0.26 V) and edges spread -20 to +35 ps."""
-    bits = prbs7(40)
+EYE_BITS = prbs7(40)
+
+
+def eye_case(weak="first", late="first", rng=None, wrong=()):
+    """40 bits of PRBS7 with one weak one (0.22 V), one weak zero (-0.26 V) and edges spread -20 to +35 ps.
+
+    The bits at WRONG are received at the full swing of the other level.
+    """
+    bits = EYE_BITS
     levels = np.where(bits == 1, 0.30, -0.30)
     inside = np.arange(39)
     ones, zeros = inside[bits[:39] == 1], inside[bits[:39] == 0]
@@ -148,6 +154,7 @@ def eye_case(weak="first", late="first", rng=None):
     edges = np.flatnonzero(bits[1:] != bits[:-1])
     early, last = (edges[0], edges[-1]) if late == "first" else (edges[-1], edges[0])
     jitter[early], jitter[last] = 35e-12, -20e-12
+    levels[list(wrong)] = np.where(bits[list(wrong)] == 1, -0.30, 0.30)
     return nrz(levels, UI, jitter, rng=rng)
 
 
@@ -155,7 +162,7 @@ def eye_case(weak="first", late="first", rng=None):
 @pytest.mark.parametrize("late", ["first", "last"])
 def test_eye_known_opening(weak, late):
     t, v = eye_case(weak, late)
-    height, width, centre = measure.eye_opening(t, v, UI, 0.3 * UI)
+    height, width, centre = measure.eye_opening(t, v, UI, 0.3 * UI, sent=EYE_BITS)
     assert height == pytest.approx(0.48, abs=1e-3)
     assert width == pytest.approx(1 - 55 / 500, abs=2e-3)
     assert centre == pytest.approx(0.2 + 0.015, abs=2e-3)
@@ -163,7 +170,7 @@ def test_eye_known_opening(weak, late):
 
 def test_eye_crossings_wrap_round_the_fold():
     t, v = eye_case()
-    height, width, centre = measure.eye_opening(t, v, UI, 0.0)
+    height, width, centre = measure.eye_opening(t, v, UI, 0.0, sent=EYE_BITS)
     assert height == pytest.approx(0.48, abs=1e-3)
     assert width == pytest.approx(0.89, abs=2e-3)
     assert centre == pytest.approx(0.515, abs=2e-3)
@@ -171,7 +178,7 @@ def test_eye_crossings_wrap_round_the_fold():
 
 def test_eye_on_uneven_grid():
     t, v = eye_case(rng=np.random.default_rng(11))
-    height, width, centre = measure.eye_opening(t, v, UI, 0.3 * UI)
+    height, width, centre = measure.eye_opening(t, v, UI, 0.3 * UI, sent=EYE_BITS)
     assert height == pytest.approx(0.48, abs=2e-3)
     assert width == pytest.approx(0.89, abs=2e-3)
     assert centre == pytest.approx(0.215, abs=2e-3)
@@ -183,18 +190,78 @@ def test_eye_stop_excludes_late_edges():
     jitter = np.zeros(39)
     jitter[np.flatnonzero(bits[1:] != bits[:-1])[-1]] = 100e-12
     t, v = nrz(levels, UI, jitter)
-    _, width, _ = measure.eye_opening(t, v, UI, 0.3 * UI, t_stop=30 * UI)
+    _, width, _ = measure.eye_opening(t, v, UI, 0.3 * UI, t_stop=30 * UI, sent=bits)
     assert width == pytest.approx(1.0)
-    _, width, _ = measure.eye_opening(t, v, UI, 0.3 * UI)
+    _, width, _ = measure.eye_opening(t, v, UI, 0.3 * UI, sent=bits)
     assert width == pytest.approx(0.8, abs=2e-3)
 
 
 def test_worst_of_two_eyes():
-    first = measure.eye_opening(*eye_case("first", "first"), UI, 0.3 * UI)
+    first = measure.eye_opening(*eye_case("first", "first"), UI, 0.3 * UI, sent=EYE_BITS)
     t, v = eye_case("last", "last")
-    second = measure.eye_opening(t, 0.5 * v, UI, 0.3 * UI)
+    second = measure.eye_opening(t, 0.5 * v, UI, 0.3 * UI, sent=EYE_BITS)
     for eyes in ((first, second), (second, first)):
         assert min(e[0] for e in eyes) == pytest.approx(0.24, abs=1e-3)
+
+
+def test_one_bit_wrong_at_full_swing_closes_the_eye():
+    ones = np.flatnonzero(EYE_BITS[:39] == 1)
+    zeros = np.flatnonzero(EYE_BITS[:39] == 0)
+    # a one received at -0.30 V lies below the weak zero (-0.26 V), a zero at +0.30 V above the weak one (0.22 V)
+    for wrong, expected in ((ones[5], -0.04), (zeros[5], -0.08)):
+        t, v = eye_case(wrong=[wrong])
+        height, width, _ = measure.eye_opening(t, v, UI, 0.3 * UI, sent=EYE_BITS)
+        assert height == pytest.approx(expected, abs=1e-3)
+        assert width == 0.0
+
+
+def test_eye_sorted_by_sent_bits_at_their_shift():
+    sent = prbs7(60, seed=0x35)
+    received = sent[7:47]
+    t, v = nrz(np.where(received == 1, 0.3, -0.3), UI, np.zeros(39))
+    height, width, centre = measure.eye_opening(t, v, UI, 0.3 * UI, sent=sent)
+    assert (height, width) == (pytest.approx(0.6), pytest.approx(1.0))
+    assert centre == pytest.approx(0.2, abs=2e-3)
+
+    # the window's bits are not inside what was sent, so the eye is closed
+    other = np.random.default_rng(5).integers(0, 2, 60)
+    height, width, _ = measure.eye_opening(t, v, UI, 0.3 * UI, sent=other)
+    assert height <= 0 and width == 0.0
+
+
+def test_inverted_eye_is_closed():
+    t, v = eye_case()
+    height, width, _ = measure.eye_opening(t, -v, UI, 0.3 * UI, sent=EYE_BITS)
+    assert height == pytest.approx(-0.60, abs=1e-3)
+    assert width == 0.0
+
+
+def test_rms_difference_at_the_centres():
+    bits = prbs7(40)
+    t, v = nrz(np.where(bits == 1, 0.3, -0.3), UI, np.zeros(39))
+    assert measure.rms_difference(t, v, t, 0.5 * v, UI, 0.0, None, 0.5) == pytest.approx(0.15)
+    assert measure.rms_difference(t, 0.5 * v, t, v, UI, 0.0, None, 0.5) == pytest.approx(0.15)
+    assert measure.rms_difference(t, v, t, v + 0.01, UI, 0.0, None, 0.5) == pytest.approx(0.01)
+
+    # the other waveform a whole UI late differs by 0.6 V where the bits change
+    changes = np.count_nonzero(bits[1:] != bits[:-1])
+    late = np.interp(t - UI, t, v)
+    expected = 0.6 * np.sqrt(changes / 39)
+    assert measure.rms_difference(t, late, t, v, UI, UI, None, 0.5) == pytest.approx(expected, rel=1e-6)
+
+
+def test_rms_difference_garbled():
+    t, v = eye_case()
+    with pytest.raises(ValueError, match="does not cover"):
+        measure.rms_difference(t, v, t[: t.size // 2], v[: t.size // 2], UI, 0.0, None, 0.5)
+    with pytest.raises(ValueError, match="outside 0 to 1"):
+        measure.rms_difference(t, v, t, v, UI, 0.0, None, 1.2)
+    bad = v.copy()
+    bad[10] = np.nan
+    with pytest.raises(ValueError):
+        measure.rms_difference(t, v, t, bad, UI, 0.0, None, 0.5)
+    with pytest.raises(ValueError):
+        measure.rms_difference(t, v, t, v, UI, 0.0, 5 * UI, 0.5)
 
 
 def test_fold_eye_grid():
@@ -207,36 +274,44 @@ def test_fold_eye_grid():
 def test_eye_garbled():
     t, v = eye_case()
     with pytest.raises(ValueError, match="fewer than 8"):
-        measure.eye_opening(t, v, UI, 0.0, t_stop=7.5 * UI)
+        measure.eye_opening(t, v, UI, 0.0, t_stop=7.5 * UI, sent=EYE_BITS)
     with pytest.raises(ValueError):
-        measure.eye_opening(t[:-1], v, UI, 0.0)
+        measure.eye_opening(t[:-1], v, UI, 0.0, sent=EYE_BITS)
     bad = v.copy()
     bad[100] = np.nan
     with pytest.raises(ValueError):
-        measure.eye_opening(t, bad, UI, 0.0)
+        measure.eye_opening(t, bad, UI, 0.0, sent=EYE_BITS)
     with pytest.raises(ValueError, match="never crosses"):
-        measure.eye_opening(t, np.abs(v) + 0.01, UI, 0.0)
+        measure.eye_opening(t, np.abs(v) + 0.01, UI, 0.0, sent=EYE_BITS)
     with pytest.raises(ValueError):
-        measure.eye_opening(t[::-1], v, UI, 0.0)
+        measure.eye_opening(t[::-1], v, UI, 0.0, sent=EYE_BITS)
     with pytest.raises(ValueError):
-        measure.eye_opening(t, v, 0.0, 0.0)
+        measure.eye_opening(t, v, 0.0, 0.0, sent=EYE_BITS)
     with pytest.raises(ValueError):
-        measure.eye_opening(t, v, UI, -1e-9)
+        measure.eye_opening(t, v, UI, -1e-9, sent=EYE_BITS)
     with pytest.raises(ValueError):
-        measure.eye_opening(t, v, UI, 0.0, t_stop=t[-1] + 1e-9)
+        measure.eye_opening(t, v, UI, 0.0, t_stop=t[-1] + 1e-9, sent=EYE_BITS)
+    with pytest.raises(ValueError, match="fewer than the"):
+        measure.eye_opening(t, v, UI, 0.0, sent=EYE_BITS[:30])
+    with pytest.raises(ValueError, match="other than 0 and 1"):
+        measure.eye_opening(t, v, UI, 0.0, sent=2 * EYE_BITS)
+    with pytest.raises(ValueError):
+        measure.eye_opening(t, v, UI, 0.0, sent=[])
+    with pytest.raises(TypeError):
+        measure.eye_opening(t, v, UI, 0.0)
 
 
 def test_eye_with_one_level():
     t = np.linspace(0, 20 * UI, 2001)
     v = np.clip((t - 0.2 * UI) / (0.1 * UI), -1, 1) * 0.3
     with pytest.raises(ValueError, match="one level"):
-        measure.eye_opening(t, v, UI, 0.0)
+        measure.eye_opening(t, v, UI, 0.0, sent=np.ones(20, dtype=int))
 
 
 def test_plot_eye(tmp_path):
     t, v = eye_case()
     path = tmp_path / "eye.png"
-    height, width, _ = plot_eye(t, v, UI, 0.3 * UI, path, "LA output")
+    height, width, _ = plot_eye(t, v, UI, 0.3 * UI, path, "LA output", EYE_BITS)
     data = path.read_bytes()
     assert data[:8] == b"\x89PNG\r\n\x1a\n"
     assert int.from_bytes(data[16:20], "big") == 600
@@ -251,7 +326,7 @@ def test_plot_of_a_long_noisy_eye_stays_small(tmp_path):
     levels = np.where(bits == 1, 0.3, -0.3)
     t, v = nrz(levels, UI, rng.normal(0.0, 8e-12, 399))
     path = tmp_path / "noisy.png"
-    plot_eye(t, v + rng.normal(0.0, 0.05, v.size), UI, 0.0, path, "noisy")
+    plot_eye(t, v + rng.normal(0.0, 0.05, v.size), UI, 0.0, path, "noisy", bits)
     assert path.stat().st_size < 100_000
 
 

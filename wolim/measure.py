@@ -167,29 +167,77 @@ def fold_eye(t, v, ui, t_start, t_stop=None, points=EYE_POINTS_PER_UI):
     return phase, np.interp(grid, t, v)
 
 
-def eye_opening(t, v, ui, t_start, t_stop=None):
-    """Return (height_v, width_ui, centre_phase_ui) of the eye folded from t_start."""
+def _aligned_sent(decided, sent):
+    """The run of SENT, no inversion, that agrees with the DECIDED bits at most places."""
+    if sent.size < decided.size:
+        raise ValueError(f"{sent.size} bits sent, fewer than the {decided.size} UI of the eye window")
+    score = signal.correlate(2.0 * sent - 1.0, 2.0 * decided - 1.0, mode="valid")
+    shift = int(np.argmax(np.rint(score)))
+    return sent[shift:shift + decided.size]
+
+
+def _inner_height(samples, bits):
+    ones = samples[bits == 1]
+    zeros = samples[bits == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise ValueError("eye centre sees one level only")
+    return float(ones.min() - zeros.max())
+
+
+def centre_samples(t, v, ui, t_start, count, centre):
+    """V at the phase CENTRE of each of COUNT whole UI from T_START."""
+    return np.interp(t_start + (np.arange(count) + centre) * ui, t, v)
+
+
+def eye_opening(t, v, ui, t_start, t_stop=None, *, sent):
+    """Return (height_v, width_ui, centre_phase_ui) of the eye folded from t_start.
+
+    Each UI is sorted by its bit in SENT, the bits in the order sent, matched to the window at
+    the whole-bit shift where most agree (never inverted). The eye is the widest crossing-free
+    arc on which every UI lies on the side of its sent bit. Where no arc does, a bit was received
+    wrong: the width is 0 and the height, taken at the widest arc, is zero or negative.
+    """
     t, v = _waveform(t, v)
     ui, t_start, t_stop, count = _window(t, ui, t_start, t_stop)
+    sent = _bits(sent, "sent")
 
-    # Widest crossing-free arc of the phase circle
+    # Crossing-free arcs of the phase circle, widest first
     times = crossings(t, v)
     times = times[(times >= t_start) & (times <= t_stop)]
     if times.size == 0:
         raise ValueError("waveform never crosses zero inside the eye window")
     phases = np.sort(np.mod((times - t_start) / ui, 1.0))
     gaps = np.diff(np.append(phases, phases[0] + 1.0))
-    widest = int(np.argmax(gaps))
-    width = float(gaps[widest])
-    centre = float(np.mod(phases[widest] + width / 2, 1.0))
+    order = np.argsort(-gaps, kind="stable")
 
-    # Inner levels at the centre, each bit decided by its sign there
-    samples = np.interp(t_start + (np.arange(count) + centre) * ui, t, v)
-    ones = samples[samples > 0]
-    zeros = samples[samples <= 0]
-    if ones.size == 0 or zeros.size == 0:
-        raise ValueError("eye centre sees one level only")
-    return float(ones.min() - zeros.max()), width, centre
+    # First arc whose every UI agrees with its sent bit
+    widest = None
+    for index in order:
+        centre = float(np.mod(phases[index] + gaps[index] / 2, 1.0))
+        samples = centre_samples(t, v, ui, t_start, count, centre)
+        decided = (samples > 0).astype(np.int8)
+        bits = _aligned_sent(decided, sent)
+        if widest is None:
+            widest = (samples, bits, centre)
+        if np.array_equal(decided, bits):
+            return _inner_height(samples, bits), float(gaps[index]), centre
+    samples, bits, centre = widest
+    return min(_inner_height(samples, bits), 0.0), 0.0, centre
+
+
+def rms_difference(t, v, t_other, v_other, ui, t_start, t_stop, centre):
+    """Rms of V less V_OTHER at the phase CENTRE of every whole UI of the window."""
+    t, v = _waveform(t, v)
+    t_other, v_other = _waveform(t_other, v_other)
+    ui, t_start, t_stop, count = _window(t, ui, t_start, t_stop)
+    centre = _scalar(centre, "centre")
+    if not 0 <= centre < 1:
+        raise ValueError(f"centre phase {centre:g} lies outside 0 to 1 UI")
+    instants = t_start + (np.arange(count) + centre) * ui
+    if instants[0] < t_other[0] or instants[-1] > t_other[-1]:
+        raise ValueError("the second waveform does not cover the eye window")
+    difference = np.interp(instants, t, v) - np.interp(instants, t_other, v_other)
+    return float(np.sqrt(np.mean(difference ** 2)))
 
 
 # Phase interpolator

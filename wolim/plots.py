@@ -14,9 +14,12 @@ from wolim import measure  # noqa: E402
 MAX_TRACES = 300
 
 
-def plot_eye(t, v, ui, t_start, path, title):
-    """Write a two-UI eye diagram of V to PATH and return (height_v, width_ui, centre_phase_ui)."""
-    height, width, centre = measure.eye_opening(t, v, ui, t_start)
+def plot_eye(t, v, ui, t_start, path, title, sent):
+    """Write a two-UI eye diagram of V to PATH and return (height_v, width_ui, centre_phase_ui).
+
+    SENT holds the bits sent, which measure.eye_opening sorts the UI by.
+    """
+    height, width, centre = measure.eye_opening(t, v, ui, t_start, sent=sent)
 
     # Traces run from one eye centre to the centre two UI later, so a whole eye sits in the middle
     phase, traces = measure.fold_eye(t, v, ui, t_start + centre * ui)

@@ -2,7 +2,7 @@
 
 import sys
 
-from wolim import lane, measure, ngspice
+from wolim import lane, measure, ngspice, prbs
 
 RECORD_DIR = lane.ROOT / "benches" / "codes"
 
@@ -12,11 +12,11 @@ LANE_PROBE_BITS = 96
 
 
 def frontend_eye(env, chosen, name):
-    deck, _, stop = lane.frontend_deck(env, chosen, SWEEP_BITS, title=name)
+    deck, bits, stop = lane.frontend_deck(env, chosen, SWEEP_BITS, title=name)
     folder = env["dir"] / name
     ngspice.run(deck, folder, name)
     wave = ngspice.read_wrdata(folder / "frontend.dat", ["la"])
-    return measure.eye_opening(wave["x"], wave["la"], lane.UI, lane.SETTLE, stop - 1e-9)
+    return measure.eye_opening(wave["x"], wave["la"], lane.UI, lane.SETTLE, stop - 1e-9, sent=bits)
 
 
 def score(height, width):
@@ -51,7 +51,8 @@ def main():
 
     # data PI code from the sampling offset of one lane run at code 0
     wave, _ = lane.run_lane(env, chosen, LANE_PROBE_BITS, "pi_probe")
-    _, _, centre = measure.eye_opening(wave["x"], wave["la"], lane.UI, lane.SETTLE, wave["x"][-1] - 1e-9)
+    sent = prbs.prbs7(LANE_PROBE_BITS, seed=lane.PRBS_SEED)
+    _, _, centre = measure.eye_opening(wave["x"], wave["la"], lane.UI, lane.SETTLE, wave["x"][-1] - 1e-9, sent=sent)
     offset_ui = lane.sampling_offset(wave, env["vdd"], centre)
     codes_per_ui = lane.UI / (lane.CLOCK_PERIOD / 32)
     chosen["pi"] = int(round(-offset_ui * codes_per_ui)) % 32

@@ -91,8 +91,8 @@ def find_codes(env, clock):
 
 def model_eye(params, chosen, nbits, start, stop):
     """The model's LA-output eye for the lane's PRBS7 in the deck's timing, measured as the transistors' is."""
-    time, volts, _ = pulse.lane_waveform(params, chosen["ctle"], chosen["fb"], chosen["os"], nbits)
-    return measure.eye_opening(time, volts, lane.UI, start, stop)
+    time, volts, bits = pulse.lane_waveform(params, chosen["ctle"], chosen["fb"], chosen["os"], nbits)
+    return measure.eye_opening(time, volts, lane.UI, start, stop, sent=bits)
 
 
 def main(argv):
@@ -123,11 +123,13 @@ def main(argv):
     print(f"inverted = {int(inverted)}")
 
     # eye at the limiting-amplifier output
-    height, width, centre = measure.eye_opening(wave["x"], wave["la"], lane.UI, lane.SETTLE, times[-1])
+    sent = prbs.prbs7(nbits, seed=lane.PRBS_SEED)
+    height, width, centre = measure.eye_opening(wave["x"], wave["la"], lane.UI, lane.SETTLE, times[-1], sent=sent)
     print(f"eye_height_mv = {height * 1e3:.1f}")
     print(f"eye_width_ui = {width:.3f}")
     plots.plot_eye(wave["x"], wave["la"], lane.UI, lane.SETTLE, env["dir"] / "eye.png",
-                   f"LA output, {env['corner']}, {ngspice.view(ngspice.netlist_text(env['netlist']))}, {compared} bits")
+                   f"LA output, {env['corner']}, {ngspice.view(ngspice.netlist_text(env['netlist']))}, {compared} bits",
+                   sent)
 
     # sampling instant against the eye centre
     sample_delay = params["slicer_sample_delay_ps"] * 1e-12

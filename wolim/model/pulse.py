@@ -258,7 +258,7 @@ def lane_eye(params, code, fb, os=32, nbits=None, sections=channel.SECTIONS):
     the transistors' (from SETTLE to the end of the sent bits). The centre is a phase after SETTLE."""
     time, volts, bits = lane_waveform(params, code, fb, os, nbits, sections)
     stop = lane.LEAD_IN + bits.size * UI
-    return measure.eye_opening(time, volts, UI, lane.SETTLE, stop)
+    return measure.eye_opening(time, volts, UI, lane.SETTLE, stop, sent=bits)
 
 
 def clock_edge_s(params, data_code):
