@@ -144,3 +144,28 @@ def test_edge_schedule_windows():
     late, early = windows
     assert early[2] - late[3] == pytest.approx(lane_bench.PAIRING_GAP)
     assert schedule[1][0] == pytest.approx(late[3])
+
+
+def test_front_end_deck_probes_the_la_input():
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
+    chosen = {"ctle": 6, "fb": 1, "os": 31}
+    deck, bits, _ = lane.frontend_deck(env, chosen, 40, probes=("la_in", "la"))
+    assert "wrdata frontend.dat v(ctlep)-v(ctlen) v(laoutp)-v(laoutn)" in deck
+    assert "xla ctlep ctlen laoutp laoutn" in deck
+    assert bits.size == 40
+    deck, _, _ = lane.frontend_deck(env, chosen, 40)
+    assert "wrdata frontend.dat v(laoutp)-v(laoutn)\n" in deck
+    for probes in ((), ("la", "ctle")):
+        with pytest.raises(ValueError, match="no front-end probe"):
+            lane.frontend_deck(env, chosen, 40, probes=probes)
+
+
+def test_lane_writes_the_la_input_beside_the_output(tmp_path):
+    names = lane.lane_vectors()
+    assert names[:2] == ["v(xlane.laoutp)-v(xlane.laoutn)", "v(xlane.ctlep)-v(xlane.ctlen)"]
+    columns = np.arange(2.0 * len(names))
+    table = np.vstack([columns, columns + 1.0])
+    table[:, 0::2] = [[0.0], [1e-12]]
+    np.savetxt(tmp_path / "lane.dat", table)
+    wave = lane.read_lane(tmp_path / "lane.dat")
+    assert wave["la"][0] == 1.0 and wave["la_in"][0] == 3.0 and wave["idd"][0] == -11.0

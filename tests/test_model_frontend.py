@@ -81,3 +81,40 @@ def test_limiting_delay_is_a_pure_delay():
     assert np.allclose(frontend.la_shape(slowed, 2, freq), frontend.la_shape(plain, 2, freq))
     with pytest.raises(ValueError, match="la_limit_delay_ps"):
         load_params(model_synthetic.params(la_limit_delay_ps=[1.0, 2.0]))
+
+
+def synthetic_transfers():
+    raw = model_synthetic.params()
+    pads = np.array(raw["pads_re"]) + 1j * np.array(raw["pads_im"])
+    ctle = np.array(raw["ctle_re"]) + 1j * np.array(raw["ctle_im"])
+    la = np.array(raw["la_re"]) + 1j * np.array(raw["la_im"])
+    return model_synthetic.FREQ, pads, ctle, la
+
+
+def test_linear_params_give_the_full_set_transfers():
+    freq, pads, ctle, la = synthetic_transfers()
+    linear = frontend.linear_params(freq, pads, ctle, la)
+    full = load_params(model_synthetic.params())
+    grid = np.array([1e7, 1e9, 5e9])
+    assert np.allclose(frontend.ctle(linear, 4, grid), frontend.ctle(full, 4, grid))
+    assert np.allclose(frontend.pads(linear, grid), frontend.pads(full, grid))
+    assert frontend.ctle_dc_gain(linear, 6) == pytest.approx(model_synthetic.ctle_dc(6), rel=1e-3)
+
+
+@pytest.mark.parametrize("change", ["freq", "ctle_rows", "la_zero", "pads_nan", "ctle_text"])
+def test_linear_params_garbled(change):
+    freq, pads, ctle, la = synthetic_transfers()
+    if change == "freq":
+        freq = freq[::-1]
+    elif change == "ctle_rows":
+        ctle = ctle[:6]
+    elif change == "la_zero":
+        la = la.copy()
+        la[2, 10] = 0
+    elif change == "pads_nan":
+        pads = pads.copy()
+        pads[3] = np.nan
+    with pytest.raises((ValueError, TypeError)):
+        if change == "ctle_text":
+            frontend.linear_params(freq, pads, [["a"] * freq.size] * 7, la)
+        frontend.linear_params(freq, pads, ctle, la)

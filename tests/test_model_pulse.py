@@ -138,3 +138,34 @@ def test_lane_waveform_is_limited_and_open():
     height, width, centre = pulse.lane_eye(params, 5, 1)
     assert 0.4 < height < 2 * model_synthetic.LA_LIMIT_V
     assert 0.5 < width < 1.0
+
+
+def test_sent_waveform_is_the_pulse_at_the_lane_timing():
+    params = load_params(model_synthetic.params())
+    bits = prbs.prbs7(60, seed=lane.PRBS_SEED)
+    time, volts = pulse.sent_waveform(params, 4, bits)
+    flipped = bits.copy()
+    flipped[10] ^= 1
+    _, other = pulse.sent_waveform(params, 4, flipped)
+
+    # flipping bit 10 adds twice the pulse, launched 10 UI after the lead-in, with the sign of the new bit
+    pulse_time, pulse_volts = pulse.pulse_response(params, 4)
+    launch = lane.LEAD_IN + 10 * UI
+    expected = 2 * np.interp(time - launch, pulse_time, pulse_volts, left=0.0)
+    sign = 1 if flipped[10] else -1
+    assert np.max(np.abs(sign * (other - volts) - expected)) < 1e-3 * np.max(pulse_volts)
+    assert time[-1] >= lane.LEAD_IN + 60 * UI + 1e-9 - pulse.DT
+
+
+def test_sent_waveform_settles_at_the_dc_gain():
+    params = load_params(model_synthetic.params())
+    time, volts = pulse.sent_waveform(params, 2, np.ones(400, dtype=int))
+    assert volts[-1] == pytest.approx(A * pulse.dc_gain(params, 2), rel=2e-3)
+    assert abs(volts[int(lane.LEAD_IN / pulse.DT) - 1]) < 1e-3 * A
+
+
+@pytest.mark.parametrize("bits", [[], [0, 2, 1], [[0, 1], [1, 0]]])
+def test_sent_waveform_garbled(bits):
+    params = load_params(model_synthetic.params())
+    with pytest.raises(ValueError):
+        pulse.sent_waveform(params, 2, bits)

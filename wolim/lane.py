@@ -184,7 +184,8 @@ def lane_deck(env, chosen, nbits, edge_schedule=None, title="lane"):
 
 
 def lane_vectors():
-    names = ["v(xlane.laoutp)-v(xlane.laoutn)", "v(clk_word)", "v(xlane.clkd)", "v(xlane.clkdb)", "i(vdd)"]
+    names = ["v(xlane.laoutp)-v(xlane.laoutn)", "v(xlane.ctlep)-v(xlane.ctlen)", "v(clk_word)",
+             "v(xlane.clkd)", "v(xlane.clkdb)", "i(vdd)"]
     names += [f"v(dout{k})" for k in range(WORD_BITS)]
     names += [f"v(eout{k})" for k in range(WORD_BITS)]
     return names
@@ -240,7 +241,7 @@ def eye_agreement_pct(model_height, transistor_height):
 
 
 def read_lane(path):
-    names = ["la", "clk_word", "clkd", "clkdb", "ivdd"]
+    names = ["la", "la_in", "clk_word", "clkd", "clkdb", "ivdd"]
     names += [f"dout{k}" for k in range(WORD_BITS)] + [f"eout{k}" for k in range(WORD_BITS)]
     wave = ngspice.read_wrdata(path, names)
     # ngspice counts a source's current into its positive node
@@ -277,8 +278,17 @@ def pairing_errors(dout, eout, follows_next):
     return errors, checked
 
 
-def frontend_deck(env, chosen, nbits, title="frontend"):
-    """Channel, pads, CTLE, limiting amplifier and offset DAC, loaded by four idle slicers."""
+FRONTEND_PROBES = {"la": "v(laoutp)-v(laoutn)", "la_in": "v(ctlep)-v(ctlen)"}
+
+
+def frontend_deck(env, chosen, nbits, title="frontend", probes=("la",)):
+    """Channel, pads, CTLE, limiting amplifier and offset DAC, loaded by four clocked slicers.
+
+    frontend.dat holds the PROBES (names of FRONTEND_PROBES) in their order.
+    """
+    unknown = [name for name in probes if name not in FRONTEND_PROBES]
+    if unknown or not probes:
+        raise ValueError(f"no front-end probe {', '.join(unknown) or 'given'}")
     vdd = env["vdd"]
     bits = prbs.prbs7(nbits, seed=PRBS_SEED)
     stop = LEAD_IN + nbits * UI + 1e-9
@@ -313,7 +323,7 @@ def frontend_deck(env, chosen, nbits, title="frontend"):
         "",
         ".control",
         f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}",
-        "wrdata frontend.dat v(laoutp)-v(laoutn)",
+        "wrdata frontend.dat " + " ".join(FRONTEND_PROBES[name] for name in probes),
         ".endc",
         ".end",
         "",

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from wolim.model import CTLE_CODES, FB_CODES
+
 NOISE_PINS_MV = 2.0
 NOISE_BAND_HZ = 10e9
 NOISE_POINTS = 4001
@@ -32,6 +34,28 @@ def interpolate(freq_hz, re, im, grid_hz):
     result_magnitude = np.where(above, magnitude[-1] - np.log(np.maximum(grid, freq[-1]) / freq[-1]),
                                 result_magnitude)
     return np.exp(result_magnitude + 1j * result_phase)
+
+
+def linear_params(freq_hz, pads, ctle, la):
+    """Parameters holding only the measured transfers, enough for the linear chain and its pulse.
+
+    PADS is one complex transfer on FREQ_HZ, CTLE one a CTLE code and LA one a feedback code.
+    """
+    freq = np.asarray(freq_hz, dtype=float)
+    if freq.ndim != 1 or freq.size < 2 or not np.all(np.isfinite(freq)) or freq[0] <= 0 \
+            or np.any(np.diff(freq) <= 0):
+        raise ValueError("transfers: frequencies must be positive and strictly increasing")
+    params = {"freq_hz": freq}
+    for key, value, rows in (("pads", pads, None), ("ctle", ctle, CTLE_CODES), ("la", la, FB_CODES)):
+        array = np.asarray(value, dtype=complex)
+        shape = (freq.size,) if rows is None else (rows, freq.size)
+        if array.shape != shape:
+            raise ValueError(f"transfers: {key} has shape {array.shape}, expected {shape}")
+        if not np.all(np.isfinite(array)) or np.any(array == 0):
+            raise ValueError(f"transfers: {key} holds a zero or non-finite value")
+        params[f"{key}_re"] = array.real
+        params[f"{key}_im"] = array.imag
+    return params
 
 
 def pads(params, freq_hz):

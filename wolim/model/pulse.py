@@ -226,22 +226,33 @@ def with_jitter(phase_ui, log10_ber, rj_ui):
 
 # LA output waveform in the lane deck's timing
 
+def sent_waveform(params, code, bits, fb=None, sections=channel.SECTIONS):
+    """(time, volts) of BITS sent as the lane deck sends them, through the linear chain.
+
+    Volts are at the LA input, or after the LA's normalised linear part given FB: the pulse
+    response convolved with the bits, from the deck's time 0 to 1 ns after the last bit.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be a non-empty 1-D array of 0 and 1")
+    stop = lane.LEAD_IN + bits.size * UI + 1e-9
+    count = int(np.ceil(stop / DT)) + 1
+    time = np.arange(count) * DT
+
+    _, volts = pulse_response(params, code, fb, sections)
+    first = int(round(lane.LEAD_IN / DT))
+    impulses = np.zeros(count)
+    impulses[first + POINTS_PER_UI * np.arange(bits.size)] = 2.0 * bits - 1.0
+    return time, signal.fftconvolve(impulses, volts[:count])[:count]
+
+
 def lane_waveform(params, code, fb, os=32, nbits=None, sections=channel.SECTIONS):
     """(time, LA output volts, bits) for the lane deck's PRBS7, source and timing.
 
     Wiener model: the LA's normalised linear part, the chain offset at OS, then the limiting curve.
     """
     bits = pattern_bits("prbs7", nbits)
-    stop = lane.LEAD_IN + bits.size * UI + 1e-9
-    count = int(np.ceil(stop / DT)) + 1
-    time = np.arange(count) * DT
-
-    pulse_time, volts = pulse_response(params, code, fb, sections)
-    first = int(round(lane.LEAD_IN / DT))
-    impulses = np.zeros(count)
-    impulses[first + POINTS_PER_UI * np.arange(bits.size)] = 2.0 * bits - 1.0
-    linear = signal.fftconvolve(impulses, volts[:count])[:count]
-
+    time, linear = sent_waveform(params, code, bits, fb, sections)
     offset = offset_la_input_v(params, code, fb, os)
     return time, frontend.limiter(params, fb, linear + offset), bits
 
