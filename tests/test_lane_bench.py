@@ -13,8 +13,12 @@ SAMPLE_DELAY_PS = 10.0
 TABLE_PS = 17.0 + 31.25 * np.arange(32)
 
 
+CTLE_DC = 2.0
+
+
 def params():
-    return {"pi_delay_ps": list(TABLE_PS), "slicer_sample_delay_ps": SAMPLE_DELAY_PS}
+    return {"pi_delay_ps": list(TABLE_PS), "slicer_sample_delay_ps": SAMPLE_DELAY_PS,
+            "ctle_re": [[CTLE_DC]] * 7, "ctle_im": [[0.0]] * 7}
 
 
 def bring_up_result(**change):
@@ -45,7 +49,7 @@ def lane_wave(nbits, late_ui, windows):
     stop = lane.LEAD_IN + nbits * UI + 1e-9
     time = np.arange(0.0, stop, STEP)
     bits = prbs.prbs7(nbits, seed=lane.PRBS_SEED)
-    wave = {"x": time, "la": la_wave(time, bits)}
+    wave = {"x": time, "la": la_wave(time, bits), "la_in": la_wave(time, bits, 0.5)}
 
     centre = lane.LEAD_IN + LA_DELAY + UI / 2
     rising = centre + late_ui * UI - SAMPLE_DELAY_PS * 1e-12
@@ -76,6 +80,12 @@ def stand_ins(monkeypatch, tmp_path, result, late_ui=0.05, model_swing=0.9):
 
     monkeypatch.setattr(lane_bench, "load_params", lambda values: values)
     monkeypatch.setattr(lane_bench, "pulse", SimpleNamespace(lane_waveform=lane_waveform))
+
+    def sent_waveform(values, ctle, bits):
+        time = np.arange(0.0, lane.LEAD_IN + len(bits) * UI + 1e-9, STEP)
+        return time, la_wave(time, bits, 0.45)
+
+    monkeypatch.setattr(lane_bench.linear, "pulse", SimpleNamespace(sent_waveform=sent_waveform))
     monkeypatch.setattr(lane_bench.logic, "bring_up", lambda values, folder, seed: result)
     env = {"dir": tmp_path, "corner": "tt", "vdd": 1.2, "netlist": "* ctle, extracted\n.subckt ctle a\n.ends\n"}
     monkeypatch.setattr(lane_bench.ngspice, "bench_env", lambda: env)
@@ -121,6 +131,14 @@ def test_bench_on_stand_ins(monkeypatch, tmp_path, capsys):
     assert printed["sample_offset_ui"] == pytest.approx(0.05, abs=0.01)
     assert printed["sample_offset_signed_ui"] == pytest.approx(0.05, abs=0.01)
     assert printed["eye_centre_error_ui"] == pytest.approx(0.0, abs=0.01)
+
+    # linear signal at the LA input, 500 and 450 mV there, referred to the pins by a CTLE gain of 2
+    assert printed["linear_eye_mv"] == pytest.approx(250.0, abs=0.5)
+    assert printed["model_linear_eye_mv"] == pytest.approx(225.0, abs=0.5)
+    assert printed["linear_agreement_pct"] == pytest.approx(10.0, abs=0.2)
+    assert printed["linear_rms_diff_mv"] == pytest.approx(12.5, abs=0.5)
+    # from SETTLE to the last clk_word edge at 93 ns
+    assert printed["linear_bits"] == int((93e-9 - lane.SETTLE) / UI)
 
     # code 12 of the table puts the model's sampling instant at 392 ps plus the slicer's 10 ps
     model_instant = lane.table_sampling_phase(392e-12, 10e-12)

@@ -3,7 +3,7 @@
 import resource
 import sys
 
-from wolim import blocks, handoff, lane, logic, measure, ngspice, plots, prbs
+from wolim import blocks, handoff, lane, linear, logic, measure, ngspice, plots, prbs
 from wolim.model import load_params, pulse
 
 LANE_WORDS = 17
@@ -147,6 +147,9 @@ def main(argv):
     print(f"model_sample_offset_ui = {lane.phase_difference(model_instant, model_centre):+.3f}")
     print(f"eye_centre_error_ui = {lane.phase_difference(model_centre, centre):+.3f}")
     print(f"sample_instant_error_ui = {lane.phase_difference(model_instant, instant):+.3f}")
+
+    # model against transistors on the linear signal at the LA input
+    linear.print_figures(linear.compare(params, chosen["ctle"], wave["x"], wave["la_in"], sent, lane.SETTLE, times[-1]))
 
     # energy over the compared window
     start = times[0] - lane.WORD_TIME
