@@ -114,7 +114,7 @@ def bench(monkeypatch, tmp_path, corner="ss_hot", scale=1.1, failure=None):
         params = frontend.linear_params(model_synthetic.FREQ, *synthetic_ac().values())
         sent = prbs.prbs7(nbits, seed=lane.PRBS_SEED)
         time, volts = pulse.sent_waveform(params, chosen["ctle"], sent)
-        return {"x": time, "la_in": scale * volts}, sent, time[-1]
+        return {"x": time, "la_in": scale * volts}, sent
 
     monkeypatch.setattr(frontend_bench, "transient", transient)
     return runs

@@ -184,7 +184,7 @@ def _inner_height(samples, bits):
     return float(ones.min() - zeros.max())
 
 
-def centre_samples(t, v, ui, t_start, count, centre):
+def _centre_samples(t, v, ui, t_start, count, centre):
     """V at the phase CENTRE of each of COUNT whole UI from T_START."""
     return np.interp(t_start + (np.arange(count) + centre) * ui, t, v)
 
@@ -214,7 +214,7 @@ def eye_opening(t, v, ui, t_start, t_stop=None, *, sent):
     widest = None
     for index in order:
         centre = float(np.mod(phases[index] + gaps[index] / 2, 1.0))
-        samples = centre_samples(t, v, ui, t_start, count, centre)
+        samples = _centre_samples(t, v, ui, t_start, count, centre)
         decided = (samples > 0).astype(np.int8)
         bits = _aligned_sent(decided, sent)
         if widest is None:

@@ -22,11 +22,11 @@ def corner_codes(corner):
 
 
 def transient(env, chosen, nbits):
-    """The front-end deck probed at the LA input; returns the waveform, the bits sent and the stop time."""
-    deck, sent, stop = lane.frontend_deck(env, chosen, nbits, probes=("la_in",))
+    """The front-end deck probed at the LA input; returns the waveform and the bits sent."""
+    deck, sent, _ = lane.frontend_deck(env, chosen, nbits, probes=("la_in",))
     folder = env["dir"] / "frontend"
     ngspice.run(deck, folder, "frontend")
-    return ngspice.read_wrdata(folder / "frontend.dat", ["la_in"]), sent, stop
+    return ngspice.read_wrdata(folder / "frontend.dat", ["la_in"]), sent
 
 
 def main():
@@ -43,10 +43,11 @@ def main():
 
     # transistors
     nbits = lane.bits_for_words(LANE_WORDS)
-    wave, sent, _ = transient(env, chosen, nbits)
+    wave, sent = transient(env, chosen, nbits)
     print(f"bits = {sent.size}")
     print(f"cpu_frontend_s = {clock.lap():.0f}")
 
+    # model against transistors, up to the end of the last bit at the far end
     stop = lane.LEAD_IN + nbits * lane.UI
     linear.print_figures(linear.compare(params, chosen["ctle"], wave["x"], wave["la_in"], sent, lane.SETTLE, stop))
     print(f"cpu_s = {clock.total() - clock.start:.0f}")
