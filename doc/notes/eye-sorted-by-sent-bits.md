@@ -27,6 +27,8 @@ received at +0.30 V it gives −0.08 V. An error-free eye gives the same figures
 widest arc agrees with the sent bits.
 
 The lane bench (transistor and model eyes at the LA output, and its eye plot), the model's LA-output
-eye, the code sweep and the new front-end bench pass the bits sent. The whole pytest suite passes,
-and the front-end bench at tt, ss_hot and ff_cold measured open eyes at the LA input through the new
-function (see the note on the model's linear agreement).
+eye, the code sweep and the new front-end bench pass the bits sent. The whole pytest suite passes.
+The lane bench at tt gives 1408.1 mV and 0.897 UI on transistors and 1462.8 mV on the model, as in
+the v1.0 CI run, and the front-end bench at tt, ss_hot and ff_cold measured open eyes at the LA input
+through the new function (see the note on the model's linear agreement). The code sweep, a make
+target of 60 minutes, was not rerun, so its recorded eyes still come from the old measurement.

@@ -35,6 +35,11 @@ extracted CTLE, 184 bits simulated and 148 compared. Figures are referred to the
 | ss_hot | 243.58 | 244.46 | 0.4 | 2.38 | 137 |
 | ff_cold | 202.17 | 200.77 | 0.7 | 1.04 | 125 |
 
+The lane bench at tt (`signoff sim`, 1230 CPU-s on a shared machine) trained CTLE, feedback and offset
+codes 6, 1 and 31 and received 136 bits without error. On the same transistor run it gives 233.39 mV
+at the LA input against the model's 232.78 mV over 144 UI, an agreement of 0.3 % and a rms difference
+of 1.19 mV. The lane bench was not run at ss_hot or ff_cold.
+
 A planted model fault, which reads the CTLE's measured transfer at half its value, was applied to a
 copy of the project and its front-end bench was run at tt (`signoff sim` on the copy, 111 CPU-s). The
 model's eye fell to 116.39 mV against 233.35 mV on transistors, an agreement of 50.1 % with a rms
