@@ -2,20 +2,21 @@
 .subckt clkbuf inp inn clk clkb vbn vdd vss
 
 * tail bias
-* The tails run from their own wide unit, 12 um at 50 uA, whose vdss is 0.17 V at ss_hot against
-* 0.29 V for the lane's 2 um unit (operating point of the kit model). 4.2 uA/um, gm/ID 11.5 from
-* the nmos ss_hot table; the pmos at 6.25 uA/um needs 0.67 V at ss_hot.
+* The tails run from their own wide unit, 24 um at 50 uA, whose vdss is 0.153 V at ss_hot against
+* 0.172 V for a 12 um unit and 0.29 V for the lane's 2 um unit (operating point of the kit model).
+* 1.9 uA/um, gm/ID 15 from the nmos ss_hot table; the pmos at 6.25 uA/um needs 0.67 V at ss_hot.
 XMB1 pmirror vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 XMB2 pmirror pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 XMB3 vtail pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XMB4 vtail vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2
+XMB4 vtail vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4
 
 * input stage
-XMa fp inn csa vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMb fn inp csa vss sg13_lv_nmos w=4u l=0.13u ng=2
-* 12.5 uA/um at balance, gm/ID 11.5 and vgs 0.57 from the nmos tt table; small, so that
-* a second buffer on the same interpolator adds only a few fF
-XMta csa vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=2
+XMa fp inn csa vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMb fn inp csa vss sg13_lv_nmos w=6u l=0.13u ng=2
+* 8.3 uA/um at balance, gm/ID 13.2 and vgs 0.53 from the nmos tt table. The 4 um pair's 0.57 V
+* left its tail at ss_hot too little above vdss under the interpolator's 0.82 V common mode, and
+* 6 um still keeps the second buffer on the same interpolator to a few fF.
+XMta csa vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=2
 * two tail units, 100 uA
 XRa vdd fp vss rppd w=0.5u l=11.4u
 XRb vdd fn vss rppd w=0.5u l=11.4u
@@ -26,7 +27,7 @@ XMc ap0 fn csb vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMd an0 fp csb vss sg13_lv_nmos w=8u l=0.13u ng=4
 * 12.5 uA/um at balance, gm/ID 11.5 from the nmos tt table, switched fully by 0.25 V,
 * which the first stage gives at the lowest interpolator swing
-XMtb csb vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=4
+XMtb csb vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=4
 * four tail units, 200 uA
 XRc vdd ap0 vss rppd w=0.5u l=7.6u
 XRd vdd an0 vss rppd w=0.5u l=7.6u

@@ -25,13 +25,13 @@ XMt7p tb7 t7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMt7n tb7 t7 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * tail bias
-* The tails run from their own wide unit, 12 um at 50 uA, whose vdss is 0.17 V at ss_hot against
-* 0.29 V for the lane's 2 um unit (operating point of the kit model). 4.2 uA/um, gm/ID 11.5 from
-* the nmos ss_hot table; the pmos at 6.25 uA/um needs 0.67 V at ss_hot.
+* The tails run from their own wide unit, 24 um at 50 uA, whose vdss is 0.153 V at ss_hot against
+* 0.172 V for a 12 um unit and 0.29 V for the lane's 2 um unit (operating point of the kit model).
+* 1.9 uA/um, gm/ID 15 from the nmos ss_hot table; the pmos at 6.25 uA/um needs 0.67 V at ss_hot.
 XMB1 pmirror vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 XMB2 pmirror pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 XMB3 vtail pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XMB4 vtail vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2
+XMB4 vtail vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4
 
 * I shaping stage
 * The straight and crossed pairs share the loads, and the sign switch picks one of them.
@@ -40,10 +40,10 @@ XMib sip in csi_s vss sg13_lv_nmos w=16u l=0.13u ng=4
 XMic sip ip csi_x vss sg13_lv_nmos w=16u l=0.13u ng=4
 XMid sin in csi_x vss sg13_lv_nmos w=16u l=0.13u ng=4
 * 12.5 uA/um at balance, gm/ID 11.5 and vgs 0.57 from the nmos tt table, gain 2.8, so 200 mV switches it
-XMis csi_s sgn_i taili vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMix csi_x sgn_ib taili vss sg13_lv_nmos w=6u l=0.13u ng=2
-* triode at vgs 0.9, about 50 mV at 400 uA
-XMit taili vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=8
+XMis csi_s sgn_i taili vss sg13_lv_nmos w=12u l=0.13u ng=4
+XMix csi_x sgn_ib taili vss sg13_lv_nmos w=12u l=0.13u ng=4
+* triode at vgs 0.88, 53 mV at 360 uA at ss_hot, where the 6 um switch dropped 96 mV
+XMit taili vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=8
 * eight tail units, 400 uA
 XRip vdd sip vss rppd w=1u l=4.5u
 XRin vdd sin vss rppd w=1u l=4.5u
@@ -62,10 +62,10 @@ XMqb sqp qn csq_s vss sg13_lv_nmos w=16u l=0.13u ng=4
 XMqc sqp qp csq_x vss sg13_lv_nmos w=16u l=0.13u ng=4
 XMqd sqn qn csq_x vss sg13_lv_nmos w=16u l=0.13u ng=4
 * 12.5 uA/um at balance, gm/ID 11.5 and vgs 0.57 from the nmos tt table, gain 2.8, so 200 mV switches it
-XMqs csq_s sgn_q tailq vss sg13_lv_nmos w=6u l=0.13u ng=2
-XMqx csq_x sgn_qb tailq vss sg13_lv_nmos w=6u l=0.13u ng=2
-* triode at vgs 0.9, about 50 mV at 400 uA
-XMqt tailq vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=8
+XMqs csq_s sgn_q tailq vss sg13_lv_nmos w=12u l=0.13u ng=4
+XMqx csq_x sgn_qb tailq vss sg13_lv_nmos w=12u l=0.13u ng=4
+* triode at vgs 0.88, 53 mV at 360 uA at ss_hot, where the 6 um switch dropped 96 mV
+XMqt tailq vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=8
 * eight tail units, 400 uA
 XRqp vdd sqp vss rppd w=1u l=4.5u
 XRqn vdd sqn vss rppd w=1u l=4.5u
@@ -78,65 +78,66 @@ XCq2 gqp gqn cap_cmim w=4u l=4u
 * 2 kohm and 24 fF across plus eight pair gates, second pole near 200 ps
 
 * steering cells, t high puts the cell on Q
-* pairs 4u: 75 uA a side, 18.8 uA/um, gm/ID 10.4 and vgs 0.60 from the nmos tt table
-* switches 4u: triode at vgs 0.8, about 45 mV at 150 uA, which keeps the tails 50 mV above vdss at ss_hot
+* pairs 6u: 75 uA a side, 12.5 uA/um, gm/ID 11.7 and vgs 0.57 from the nmos tt table, 37 mV less
+* vgs at ss_hot than the 4 um pair, which the tails below them need for headroom
+* switches 8u: triode at vgs 0.88, 29 mV at 135 uA at ss_hot
 * tails: three units, 150 uA
-XM0ia outn gip ci0 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM0ib outp gin ci0 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM0qa outn gqp cq0 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM0qb outp gqn cq0 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM0si ci0 tb0 tail0 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM0sq cq0 t0 tail0 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM0t tail0 vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=3
-XM1ia outn gip ci1 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM1ib outp gin ci1 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM1qa outn gqp cq1 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM1qb outp gqn cq1 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM1si ci1 tb1 tail1 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1sq cq1 t1 tail1 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1t tail1 vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=3
-XM2ia outn gip ci2 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM2ib outp gin ci2 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM2qa outn gqp cq2 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM2qb outp gqn cq2 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM2si ci2 tb2 tail2 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM2sq cq2 t2 tail2 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM2t tail2 vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=3
-XM3ia outn gip ci3 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM3ib outp gin ci3 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM3qa outn gqp cq3 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM3qb outp gqn cq3 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM3si ci3 tb3 tail3 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM3sq cq3 t3 tail3 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM3t tail3 vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=3
-XM4ia outn gip ci4 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM4ib outp gin ci4 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM4qa outn gqp cq4 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM4qb outp gqn cq4 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM4si ci4 tb4 tail4 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM4sq cq4 t4 tail4 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM4t tail4 vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=3
-XM5ia outn gip ci5 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM5ib outp gin ci5 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM5qa outn gqp cq5 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM5qb outp gqn cq5 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM5si ci5 tb5 tail5 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM5sq cq5 t5 tail5 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM5t tail5 vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=3
-XM6ia outn gip ci6 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM6ib outp gin ci6 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM6qa outn gqp cq6 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM6qb outp gqn cq6 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM6si ci6 tb6 tail6 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM6sq cq6 t6 tail6 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM6t tail6 vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=3
-XM7ia outn gip ci7 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM7ib outp gin ci7 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM7qa outn gqp cq7 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM7qb outp gqn cq7 vss sg13_lv_nmos w=4u l=0.13u ng=4
-XM7si ci7 tb7 tail7 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM7sq cq7 t7 tail7 vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM7t tail7 vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=3
+XM0ia outn gip ci0 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM0ib outp gin ci0 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM0qa outn gqp cq0 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM0qb outp gqn cq0 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM0si ci0 tb0 tail0 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM0sq cq0 t0 tail0 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM0t tail0 vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
+XM1ia outn gip ci1 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM1ib outp gin ci1 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM1qa outn gqp cq1 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM1qb outp gqn cq1 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM1si ci1 tb1 tail1 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM1sq cq1 t1 tail1 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM1t tail1 vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
+XM2ia outn gip ci2 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM2ib outp gin ci2 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM2qa outn gqp cq2 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM2qb outp gqn cq2 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM2si ci2 tb2 tail2 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM2sq cq2 t2 tail2 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM2t tail2 vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
+XM3ia outn gip ci3 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM3ib outp gin ci3 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM3qa outn gqp cq3 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM3qb outp gqn cq3 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM3si ci3 tb3 tail3 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM3sq cq3 t3 tail3 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM3t tail3 vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
+XM4ia outn gip ci4 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM4ib outp gin ci4 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM4qa outn gqp cq4 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM4qb outp gqn cq4 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM4si ci4 tb4 tail4 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM4sq cq4 t4 tail4 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM4t tail4 vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
+XM5ia outn gip ci5 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM5ib outp gin ci5 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM5qa outn gqp cq5 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM5qb outp gqn cq5 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM5si ci5 tb5 tail5 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM5sq cq5 t5 tail5 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM5t tail5 vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
+XM6ia outn gip ci6 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM6ib outp gin ci6 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM6qa outn gqp cq6 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM6qb outp gqn cq6 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM6si ci6 tb6 tail6 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM6sq cq6 t6 tail6 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM6t tail6 vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
+XM7ia outn gip ci7 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM7ib outp gin ci7 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM7qa outn gqp cq7 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM7qb outp gqn cq7 vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM7si ci7 tb7 tail7 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM7sq cq7 t7 tail7 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM7t tail7 vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
 
 * output loads
 XRop vdd outp vss rppd w=1u l=1.8u
