@@ -2,8 +2,8 @@
 .subckt clkbuf inp inn clk clkb vbn vdd vss
 
 * tail bias
-* The tails run from their own wide unit, 24 um at 50 uA, whose vdss is 0.153 V at ss_hot against
-* 0.172 V for a 12 um unit and 0.29 V for the lane's 2 um unit (operating point of the kit model).
+* The tails run from their own wide unit, 24 um at 50 uA, whose vdss at ss_hot is 0.153 V against
+* 0.175 V for a 12 um unit and 0.29 V for the lane's 2 um unit (operating point of the kit model).
 * 1.9 uA/um, gm/ID 15 from the nmos ss_hot table; the pmos at 6.25 uA/um needs 0.67 V at ss_hot.
 XMB1 pmirror vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 XMB2 pmirror pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2

@@ -25,8 +25,8 @@ XMt7p tb7 t7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMt7n tb7 t7 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * tail bias
-* The tails run from their own wide unit, 24 um at 50 uA, whose vdss is 0.153 V at ss_hot against
-* 0.172 V for a 12 um unit and 0.29 V for the lane's 2 um unit (operating point of the kit model).
+* The tails run from their own wide unit, 24 um at 50 uA, whose vdss at ss_hot is 0.153 V against
+* 0.175 V for a 12 um unit and 0.29 V for the lane's 2 um unit (operating point of the kit model).
 * 1.9 uA/um, gm/ID 15 from the nmos ss_hot table; the pmos at 6.25 uA/um needs 0.67 V at ss_hot.
 XMB1 pmirror vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 XMB2 pmirror pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
@@ -42,7 +42,7 @@ XMid sin in csi_x vss sg13_lv_nmos w=16u l=0.13u ng=4
 * 12.5 uA/um at balance, gm/ID 11.5 and vgs 0.57 from the nmos tt table, gain 2.8, so 200 mV switches it
 XMis csi_s sgn_i taili vss sg13_lv_nmos w=12u l=0.13u ng=4
 XMix csi_x sgn_ib taili vss sg13_lv_nmos w=12u l=0.13u ng=4
-* triode at vgs 0.88, 53 mV at 360 uA at ss_hot, where the 6 um switch dropped 96 mV
+* triode at vgs 0.88, 52 mV at 360 uA at ss_hot, where the 6 um switch dropped 100 mV
 XMit taili vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=8
 * eight tail units, 400 uA
 XRip vdd sip vss rppd w=1u l=4.5u
@@ -64,7 +64,7 @@ XMqd sqn qn csq_x vss sg13_lv_nmos w=16u l=0.13u ng=4
 * 12.5 uA/um at balance, gm/ID 11.5 and vgs 0.57 from the nmos tt table, gain 2.8, so 200 mV switches it
 XMqs csq_s sgn_q tailq vss sg13_lv_nmos w=12u l=0.13u ng=4
 XMqx csq_x sgn_qb tailq vss sg13_lv_nmos w=12u l=0.13u ng=4
-* triode at vgs 0.88, 53 mV at 360 uA at ss_hot, where the 6 um switch dropped 96 mV
+* triode at vgs 0.88, 52 mV at 360 uA at ss_hot, where the 6 um switch dropped 100 mV
 XMqt tailq vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=8
 * eight tail units, 400 uA
 XRqp vdd sqp vss rppd w=1u l=4.5u
