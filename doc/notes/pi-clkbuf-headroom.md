@@ -107,6 +107,23 @@ not rerun on the circuits before it.
 The phase offset ramp note gives 457.4 ps and 331 CPU-s for the ramp bench at ss_hot before this
 change. We did not look into the longer run.
 
+## Step target
+
+The largest step at ss_hot (42.89 ps) still misses the 40 ps design target. While choosing the fix we
+also tried the shaping stage's load, each time with its capacitor scaled to keep the first pole. These
+are scratch sweeps of the first quadrant with the pi bench's measurement at ss_hot (the other quadrants
+taken by the quadrant rule), with the rule's current in the tails, outside signoff. The same sweep on
+the circuits before the change, at the bench's own 50 uA, gave 43.06 ps.
+
+| Shaping load | Gate swing | Largest step (ps) | Smallest step (ps) | Data-to-edge skew (ps) | Cell tail margin (mV) |
+|---|---|---|---|---|---|
+| 1.2 kohm, 96 fF (this change) | as before | 42.24 | 17.56 | 7.52 | 53.4 |
+| 1.0 kohm, 116 fF | 17 % less | 43.21 | 15.87 | 8.46 | 80 |
+| 1.3 kohm, 89 fF | 8 % more | 42.08 | 18.00 | 7.39 | 39.2 |
+
+Neither moves the step by more than 1 ps, so the load stays at 1.2 kohm. The cell tail margin is the
+operating point's at ss_hot with the rule's current.
+
 ## Open point on the tail currents
 
 Each block's tails mirror its local diode, whose drain sits at its own vgs while the tails' drains
