@@ -121,8 +121,9 @@ the circuits before the change, at the bench's own 50 uA, gave 43.06 ps.
 | 1.0 kohm, 116 fF | 17 % less | 43.21 | 15.87 | 8.46 | 80 |
 | 1.3 kohm, 89 fF | 8 % more | 42.08 | 18.00 | 7.39 | 39.2 |
 
-Neither moves the step by more than 1 ps, so the load stays at 1.2 kohm. The cell tail margin is the
-operating point's at ss_hot with the rule's current.
+Neither moves the step by more than 1 ps, so the load stays at 1.2 kohm. The sweeps and the cell tail
+margins (operating point at ss_hot) had the reference scaled by 1.175 to 1.18, which puts the cells
+within 3 % of the rule's current.
 
 ## Open point on the tail currents
 
