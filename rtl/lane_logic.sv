@@ -67,7 +67,7 @@ module lane_logic (
         .in({manual_ref, long_ref, invert_ref, manual_ctle_ref, manual_fb_ref, manual_os_ref}),
         .out({manual, long_pattern, invert, manual_ctle, manual_fb, manual_os})
     );
-    bus_sync #(.WIDTH(16), .RESET_VALUE({8'd64, 8'd2})) u_gain_sync (
+    bus_sync #(.WIDTH(16), .RESET_VALUE({8'd32, 8'd2})) u_gain_sync (
         .clk(clk_125), .rst_n(rst_125_n), .in({kp_ref, ki_ref}), .out({kp, ki})
     );
     bus_sync #(.WIDTH(8)) u_offset_sync (
@@ -139,7 +139,7 @@ module lane_logic (
     logic [1:0] train_fb;
 
     train u_train (
-        .clk(clk_125), .rst_n(rst_125_n), .start(train_start), .mismatches(mismatches),
+        .clk(clk_125), .rst_n(rst_125_n), .start(train_start), .active(training), .mismatches(mismatches),
         .in_sync(in_sync), .applied_offset(applied_offset), .ctle(train_ctle), .fb(train_fb),
         .offset(train_offset), .busy(train_busy), .done(train_done), .fail(train_fail),
         .tie_broken(tie_broken), .width(train_width),

@@ -4,6 +4,7 @@
 // error and its cause, so a lane whose clock has stopped still ends in a readable error state.
 module sequencer #(
     parameter int BIAS_SETTLE     = 200,
+    parameter int BIAS_TIMEOUT    = 2048,
     parameter int CAL_TIMEOUT     = 2048,
     parameter int ACQUIRE_TIMEOUT = 4096,
     parameter int SYNC_TIMEOUT    = 1024,
@@ -58,7 +59,8 @@ module sequencer #(
     localparam logic [3:0] CAUSE_NONE = 4'd0, CAUSE_NO_CLOCK = 4'd1, CAUSE_CAL_TIMEOUT = 4'd2,
                            CAUSE_OFFSET_RANGE = 4'd3, CAUSE_CAL_SIGNAL = 4'd4,
                            CAUSE_NO_SIGNAL = 4'd5, CAUSE_NO_LOCK = 4'd6, CAUSE_NO_SYNC = 4'd7,
-                           CAUSE_TRAIN_TIMEOUT = 4'd8, CAUSE_TRAIN_FAIL = 4'd9;
+                           CAUSE_TRAIN_TIMEOUT = 4'd8, CAUSE_TRAIN_FAIL = 4'd9,
+                           CAUSE_BIAS_TIMEOUT = 4'd10;
 
     logic       go;
     logic       go_ref;
@@ -207,6 +209,7 @@ module sequencer #(
 
     always_comb begin
         case (state_ref)
+            BIAS:               limit = 16'(BIAS_TIMEOUT);
             CAL, RECAL:         limit = 16'(CAL_TIMEOUT);
             ACQUIRE, REACQUIRE: limit = 16'(ACQUIRE_TIMEOUT);
             SYNC:               limit = 16'(SYNC_TIMEOUT);
@@ -245,6 +248,7 @@ module sequencer #(
                 end else if (timed_out) begin
                     error_ref <= 1'b1;
                     case (state_ref)
+                        BIAS:               cause_ref <= CAUSE_BIAS_TIMEOUT;
                         CAL, RECAL:         cause_ref <= CAUSE_CAL_TIMEOUT;
                         ACQUIRE, REACQUIRE: cause_ref <= no_signal_ref ? CAUSE_NO_SIGNAL : CAUSE_NO_LOCK;
                         SYNC:               cause_ref <= CAUSE_NO_SYNC;

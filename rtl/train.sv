@@ -17,6 +17,7 @@ module train #(
     input  logic              clk,
     input  logic              rst_n,
     input  logic              start,
+    input  logic              active,
     input  logic [4:0]        mismatches,
     input  logic              in_sync,
     input  logic signed [3:0] applied_offset,
@@ -110,7 +111,13 @@ module train #(
             // the tied set changes only in GROUP, two cycles before PASS_END reads its size
             tied_count <= tied_now;
 
-            case (state)
+            // The sequencer can leave TRAIN at any point (manual mode, a watchdog error), and the
+            // CDR then stops taking our offset. We drop back to idle at once so that nothing waits
+            // for an offset that will never arrive.
+            if (!active) begin
+                state  <= IDLE;
+                offset <= '0;
+            end else case (state)
                 IDLE: if (start) begin
                     state         <= APPLY;
                     pair          <= '0;

@@ -29,7 +29,7 @@ WRITABLE = ("control", "prbs", "ctle", "fb", "os", "kp", "ki", "phase_offset")
 
 CAUSE = {
     "none": 0, "no_clock": 1, "cal_timeout": 2, "offset_range": 3, "cal_signal": 4,
-    "no_signal": 5, "no_lock": 6, "no_sync": 7, "train_timeout": 8, "train_fail": 9,
+    "no_signal": 5, "no_lock": 6, "no_sync": 7, "train_timeout": 8, "train_fail": 9, "bias_timeout": 10,
 }
 SCAN_CAUSE = {"none": 0, "no_clock": 1, "aborted": 2, "not_ready": 3, "timeout": 4}
 STATE = {
