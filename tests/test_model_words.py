@@ -58,14 +58,51 @@ def test_polarity_inverts_the_words():
 
 def test_cal_and_silent_see_only_the_offsets():
     code = centred_code()
-    for cal, pattern in ((1, "prbs7"), (0, "silent")):
+    for cal, pattern, leak in ((1, "prbs7", 0.0), (0, "silent", 0.0), (1, "silent", 10.0)):
+        quiet = dict(QUIET, pattern=pattern, cal_leak_mv=leak)
         for offset, ones in ((-3.0, 0), (3.0, 1)):
-            dout, eout = run(WordSource(PARAMS, pattern=pattern, input_offset_mv=offset, **QUIET), 4, code, cal=cal)
+            dout, eout = run(WordSource(PARAMS, input_offset_mv=offset, **quiet), 4, code, cal=cal)
             assert np.all(dout == ones) and np.all(eout == ones)
-        dout, _ = run(WordSource(PARAMS, pattern=pattern, **QUIET), 4, code, cal=cal, os=63)
+        dout, _ = run(WordSource(PARAMS, **quiet), 4, code, cal=cal, os=63)
         assert np.all(dout == 1)
-        dout, _ = run(WordSource(PARAMS, pattern=pattern, **QUIET), 4, code, cal=cal, os=0)
+        dout, _ = run(WordSource(PARAMS, **quiet), 4, code, cal=cal, os=0)
         assert np.all(dout == 0)
+
+
+def balancing_offset(ctle=5, os=32):
+    return -frontend.chain_offset_pins_mv(PARAMS, ctle) - PARAMS["os_pins_mv"][ctle, os]
+
+
+def test_cal_leak_is_the_signal_scaled_to_its_peak():
+    # with cal, a leak of L mV and a threshold at share * L must read as the live signal does with
+    # its threshold at share of the pulse peak, bit for bit
+    code = centred_code()
+    leak = 10.0
+    peak = WordSource(PARAMS).table(5, 1)[4]
+    balance = balancing_offset()
+    words = []
+    for share in (0.0, 0.5, 1.0):
+        leaking, _ = run(WordSource(PARAMS, input_offset_mv=balance - share * leak, cal_leak_mv=leak, **QUIET),
+                         40, code, cal=1)
+        live, _ = run(WordSource(PARAMS, input_offset_mv=balance - share * peak, **QUIET), 40, code)
+        assert np.array_equal(leaking, live), share
+        words.append(leaking)
+
+    # the leak follows the sent bits, and halving or doubling it would move some bits
+    errors, _ = measure.count_errors(words[0].reshape(-1), prbs.prbs7(127, seed=lane.PRBS_SEED), periodic=True)
+    assert errors == 0
+    assert not np.array_equal(words[1], words[2])
+
+
+def test_cal_leak_of_the_default_size():
+    # 0.8 mV of leak moves a threshold 0.5 mV away on about half of the bits, and not at 2 mV
+    code = centred_code()
+    balance = balancing_offset()
+    for away, lowest, highest in ((0.5, 0.3, 0.7), (2.0, 0.0, 0.0)):
+        for sign in (-1, 1):
+            dout, _ = run(WordSource(PARAMS, input_offset_mv=balance + sign * away, **QUIET), 40, code, cal=1)
+            ones = dout.mean() if sign < 0 else 1.0 - dout.mean()
+            assert lowest <= ones <= highest, (away, sign, dout.mean())
 
 
 def test_noise_splits_a_silent_input_by_its_offset():
@@ -83,7 +120,7 @@ def test_channel_scaled_to_a_loss(loss):
     sections = channel.scaled_to_loss(loss)
     assert channel.loss_db(1e9, sections) == pytest.approx(loss, abs=1e-6)
     source = WordSource(PARAMS, loss_db=loss, **QUIET)
-    rows, _, _, _ = source.table(3, 1)
+    rows = source.table(3, 1)[0]
     assert rows.shape[1] > 8
 
 
@@ -97,6 +134,10 @@ def test_more_loss_lowers_the_main_cursor():
 def test_bad_arguments_fail():
     with pytest.raises(ValueError, match="pattern"):
         WordSource(PARAMS, pattern="prbs31")
+    with pytest.raises(ValueError, match="cal_leak_mv"):
+        WordSource(PARAMS, cal_leak_mv=-1.0)
+    with pytest.raises(ValueError, match="cal_leak_mv"):
+        WordSource(PARAMS, cal_leak_mv=float("nan"))
     with pytest.raises(ValueError):
         WordSource(PARAMS, rj_ps=-1.0)
     with pytest.raises(ValueError, match="pi_delay_ps"):

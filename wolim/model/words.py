@@ -16,6 +16,10 @@ WEIGHTS = 1 << np.arange(WORD_BITS)
 CODES = 32
 PATTERNS = ("prbs7", "prbs15", "silent")
 
+# Peak of the live far end at the pins with cal asserted, from the offset bench at tt on the extracted
+# CTLE (779 to 863 uV over its 30 samples in the v1.0 results)
+CAL_LEAK_MV = 0.8
+
 
 class WordSource:
     """dout and eout words of the four slicers, as the demultiplexers hand them to the logic.
@@ -26,20 +30,24 @@ class WordSource:
     plus the chain offset, the offset DAC, INPUT_OFFSET_MV and Gaussian noise. NOISE_MV is white
     pin noise over frontend.NOISE_BAND_HZ passed through the CTLE and the LA's linear part.
     PPM, SJ and RJ act on the sampling clock, and a positive PPM makes its period longer.
+    With cal asserted the far end still leaks through the open switches: the slicers then see the
+    same pin-referred signal scaled so that its largest pulse peaks at CAL_LEAK_MV.
     """
 
     def __init__(self, params, *, loss_db=None, ppm=0.0, sj_uipp=0.0, sj_hz=1e6, rj_ps=3.0,
-                 noise_mv=2.0, pattern="prbs7", invert=False, input_offset_mv=0.0, seed=1):
+                 noise_mv=2.0, pattern="prbs7", invert=False, input_offset_mv=0.0, cal_leak_mv=CAL_LEAK_MV,
+                 seed=1):
         self.params = load_params(params)
         self.sections = channel.SECTIONS if loss_db is None else channel.scaled_to_loss(loss_db)
         if pattern not in PATTERNS:
             raise ValueError(f"pattern must be one of {', '.join(PATTERNS)}, not {pattern!r}")
         for name, value in (("ppm", ppm), ("sj_uipp", sj_uipp), ("sj_hz", sj_hz), ("rj_ps", rj_ps),
-                            ("noise_mv", noise_mv), ("input_offset_mv", input_offset_mv)):
+                            ("noise_mv", noise_mv), ("input_offset_mv", input_offset_mv),
+                            ("cal_leak_mv", cal_leak_mv)):
             if not np.isfinite(value):
                 raise ValueError(f"{name} must be finite")
-        if sj_uipp < 0 or sj_hz <= 0 or rj_ps < 0 or noise_mv < 0:
-            raise ValueError("sj_uipp, rj_ps and noise_mv must not be negative, and sj_hz must be positive")
+        if sj_uipp < 0 or sj_hz <= 0 or rj_ps < 0 or noise_mv < 0 or cal_leak_mv < 0:
+            raise ValueError("sj_uipp, rj_ps, noise_mv and cal_leak_mv must not be negative, and sj_hz must be positive")
 
         if pattern == "prbs7":
             bits = prbs.prbs7(127, seed=lane.PRBS_SEED)
@@ -59,6 +67,7 @@ class WordSource:
         self.rj_s = rj_ps * 1e-12
         self.noise_mv = float(noise_mv)
         self.input_offset_mv = float(input_offset_mv)
+        self.cal_leak_mv = float(cal_leak_mv)
         self.rng = np.random.default_rng(seed)
         self.bit = 0
         self._tables = {}
@@ -78,7 +87,7 @@ class WordSource:
     # Per-(ctle, fb) precompute
 
     def table(self, ctle, fb):
-        """(rows, first tap, noise mV, offset mV at os 32) for CTLE code CTLE and feedback code FB.
+        """(rows, first tap, noise mV, offset mV, pulse peak mV) for CTLE code CTLE and feedback code FB.
 
         Row i holds the pulse at m UI + i UI / PHASE_STEPS for the taps m from the first tap on,
         last tap first, so that a row lines up with a window of the pattern in time order.
@@ -95,7 +104,7 @@ class WordSource:
             phase = (np.arange(PHASE_STEPS + 1) + 0.5) / PHASE_STEPS * UI
             rows = np.interp(taps[None, ::-1] * UI + phase[:, None], time, volts)
             noise = frontend.noise_pins_mv(self.params, ctle, fb, noise_mv=self.noise_mv) if self.noise_mv else 0.0
-            self._tables[key] = (rows, first, noise, frontend.chain_offset_pins_mv(self.params, ctle))
+            self._tables[key] = (rows, first, noise, frontend.chain_offset_pins_mv(self.params, ctle), peak)
         return self._tables[key]
 
     def windows(self, taps):
@@ -151,17 +160,18 @@ class WordSource:
         """Data and edge decisions of the next COUNT bits (2 COUNT booleans) and the data instants."""
         data_time = self.clock_times(count) + data_delay
         times = np.concatenate((data_time, data_time + edge_lag))
-        rows, first, noise, offset = self.table(ctle, fb)
+        rows, first, noise, offset, peak = self.table(ctle, fb)
         if self.rj_s:
             times += self.rj_s * self.gaussian(2 * count)
 
         values = offset + self.params["os_pins_mv"][ctle, os] + self.input_offset_mv
-        if not cal:
+        if not cal or self.cal_leak_mv:
             position = (times - lane.LEAD_IN) / UI
             whole = np.floor(position)
             index = ((position - whole) * PHASE_STEPS).astype(np.int64)
             newest = (whole.astype(np.int64) - first) % self.period
-            values = values + np.einsum("ij,ij->i", rows[index], self.windows(rows.shape[1])[newest])
+            signal = np.einsum("ij,ij->i", rows[index], self.windows(rows.shape[1])[newest])
+            values = values + (signal * (self.cal_leak_mv / peak) if cal else signal)
         if noise:
             values = values + noise * self.gaussian(2 * count)
         self.bit += count
