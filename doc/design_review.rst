@@ -36,7 +36,13 @@ own key. Figures come from the schematic unless a row says model.
      - Offset bench with the far end sending PRBS7 through the channel while cal is asserted: at most
        6.4 uV of it reaches the pins, and the residual is 3.50 mV worst over 30 samples at tt (row
        offset_residual) and 2.13 mV over 10 at ss_hot (row offset_residual_slow). Logic bench cases
-       offset_cal_live_far_end and offset_beyond_range (cause 3).
+       offset_cal_live_far_end and offset_beyond_range (cause 3) cover the calibration and its range
+       rule only. Until release v1.1 the model's words carried no far-end signal while cal was
+       asserted, so no case could fail the signal rule. Since v1.1 the words carry the leakage that
+       the offset bench measures on the extracted CTLE at tt (0.8 mV), and case
+       offset_cal_signal_at_input raises it until every code reads between 10 and 90 % ones and
+       expects cause 4. A mutant of offset_cal that never reports the signal fails that case (note
+       "Calibration rule for a signal at the input").
    * - R3
      - Five to six updates between a vote and a new PI code give a dither of about three codes, which
        uses up the timing margin.
