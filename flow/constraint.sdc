@@ -18,9 +18,9 @@ create_generated_clock -name clk_125 -source [get_ports clk_word] -divide_by 2 $
 set_clock_groups -name lane_and_ref -asynchronous -group [get_clocks {clk_word clk_125}] \
     -group [get_clocks clk_ref]
 
-# The gearbox forms a pair only on the clk_word edges where clk_125 falls, so the pair that the
-# clk_125 registers take changes again one clk_word period after their edge, not at it.
-set_multicycle_path -hold 1 -from [get_cells u_gearbox.pair_*] \
+# The gearbox holds the earlier word only on the clk_word edges where clk_125 falls, so the held word
+# that the clk_125 registers take changes again one clk_word period after their edge, not at it.
+set_multicycle_path -hold 1 -from [get_cells u_gearbox.first_*] \
     -to [get_cells {u_gearbox.data* u_gearbox.edges*}]
 
 # rst_word_n also resets clk_125 registers, the gearbox's data and edges registers and clk_125's
@@ -36,7 +36,8 @@ set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late 1.05 -net_delay
 
 # Words from the demultiplexers
-# dout and eout change after clk_word falls and are taken on its next rising edge. The delays run
+# dout and eout change after clk_word falls and are taken on its next rising edge, the earlier word of
+# a pair by clk_word registers and the later one by the clk_125 registers behind the divider. The delays run
 # from clk_word falling at our clk_word port to the earliest and latest change of any dout or eout
 # pin, in the demux bench on the schematic (python3 -m wolim.benches.demux), whose divider runs
 # 100 ps late and then 100 ps early, so the spread is wider than in the lane:

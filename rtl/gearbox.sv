@@ -1,6 +1,7 @@
-// Two clk_word words into one clk_125 word. We divide clk_word by two here, pair the words on the
-// clk_word edge where clk_125 falls, and register the pair on clk_125, so the data path gets a
-// whole clk_125 period and the divided clock never races its own data.
+// Two clk_word words into one clk_125 word. We divide clk_word by two here, hold the earlier word on
+// the clk_word edge where clk_125 falls, and take it with the later word straight from the pins on
+// the next rising edge of clk_125, so a dout change reaches the clk_125 register within one cycle and
+// the data path behind it still gets a whole clk_125 period.
 module gearbox (
     input  logic        clk_word,
     input  logic        rst_n,
@@ -11,26 +12,19 @@ module gearbox (
     output logic [15:0] edges
 );
 
-    logic [7:0]  first_data;
-    logic [7:0]  first_edges;
-    logic [15:0] pair_data;
-    logic [15:0] pair_edges;
+    logic [7:0] first_data;
+    logic [7:0] first_edges;
 
     always_ff @(posedge clk_word or negedge rst_n) begin
         if (!rst_n) begin
             clk_125     <= 1'b0;
             first_data  <= '0;
             first_edges <= '0;
-            pair_data   <= '0;
-            pair_edges  <= '0;
         end else begin
             clk_125 <= ~clk_125;
-            if (!clk_125) begin
+            if (clk_125) begin
                 first_data  <= dout;
                 first_edges <= eout;
-            end else begin
-                pair_data  <= {dout, first_data};
-                pair_edges <= {eout, first_edges};
             end
         end
     end
@@ -40,8 +34,8 @@ module gearbox (
             data  <= '0;
             edges <= '0;
         end else begin
-            data  <= pair_data;
-            edges <= pair_edges;
+            data  <= {dout, first_data};
+            edges <= {eout, first_edges};
         end
     end
 

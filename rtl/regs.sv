@@ -5,7 +5,7 @@
 // that a burst from the scan map's data register stays there and steps the map pointer instead.
 module regs #(
     parameter logic [6:0] DEVICE = 7'h2A,
-    parameter logic [7:0] KP_RESET = 8'd64,
+    parameter logic [7:0] KP_RESET = 8'd32,
     parameter logic [7:0] KI_RESET = 8'd2
 ) (
     input  logic        clk,

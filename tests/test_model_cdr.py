@@ -61,7 +61,7 @@ def test_votes_early_and_late():
 def test_steady_frequency_of_200_ppm():
     # 200e-6 * 16 UI * 16 codes/UI * 2^16
     assert cdr.steady_freq(200.0) == -3355
-    assert cdr.total_delay_ns(PARAMS) == pytest.approx(24.0 + 2.76 + 6.0)
+    assert cdr.total_delay_ns(PARAMS) == pytest.approx(16.0 + 2.76 + 6.0)
 
 
 def best_phase():

@@ -46,7 +46,7 @@ async def register_reset_values(dut):
         from wolim.model import cdr as model_cdr
         kp_default, ki_default, origin = model_cdr.KP_DEFAULT, model_cdr.KI_DEFAULT, "wolim.model.cdr"
     except (ImportError, AttributeError):
-        kp_default, ki_default, origin = 64, 2, "loop constants of the CDR as agreed (model not built)"
+        kp_default, ki_default, origin = 32, 2, "loop constants of the CDR as agreed (model not built)"
     kp = await lane.read("kp")
     ki = await lane.read("ki")
     checks.check("kp reset value", kp == kp_default, f"{kp} against {kp_default} from {origin}")
@@ -197,5 +197,5 @@ async def loop_latency(dut):
         dut.dout_direct.value = 0
         dut.eout_direct.value = 0
     checks.figure("latency_cycles", worst)
-    checks.check("dout change to PI code within 3 clk_125 cycles", worst <= 3, f"{worst} cycles")
+    checks.check("dout change to PI code within 2 clk_125 cycles", worst == 2, f"{worst} cycles")
     checks.finish()

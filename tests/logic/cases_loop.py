@@ -85,6 +85,10 @@ async def lock_with_offset(dut, ppm):
     case = f"lock_ppm_{'plus' if ppm > 0 else 'minus'}_200_sj"
     checks = Checks(dut, case)
     lane = await manual_lane(dut, ppm=ppm, sj_uipp=0.4, sj_hz=1e6)
+
+    # the integral must pull in from zero with the reset gains, not from a value left by bring-up
+    start = dut.lane.u_cdr.freq.value.to_signed()
+    checks.check("integral starts from zero", start == 0, start)
     await lane.updates(PPM_UPDATES)
     errors, held = await error_count(lane, MEASURE_UPDATES)
     samples = lane.recorder.freqs[-MEASURE_UPDATES:]

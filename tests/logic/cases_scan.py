@@ -167,7 +167,7 @@ async def scan_register_write(dut):
     checks.check("phase offset back at 0 over the port", await lane.read_signed("applied_offset") == 0)
     checks.check("no vote before the trimmed code and offset 0 were back", watch.votes_while_moved(trim) == 0,
                  f"{watch.votes_while_moved(trim)} votes")
-    await lane.write("kp", 64)
+    await lane.write("kp", 32)
     await lane.updates(SETTLE_UPDATES)
     checks.check("checker clean after the abort", await checker_clean(lane, SETTLE_UPDATES))
     checks.finish()

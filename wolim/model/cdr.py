@@ -8,9 +8,9 @@ from scipy import special
 from wolim import channel, lane, measure
 from wolim.model import budget, frontend, load_params, pulse, words
 
-KP_DEFAULT = 64
+KP_DEFAULT = 32
 KI_DEFAULT = 2
-RTL_CYCLES = 3
+RTL_CYCLES = 2
 # The routed logic drives its latest interpolator pin (te[2]) 2.76 ns after clk_word at its port, at the
 # slow Liberty corner with 5 % derate (flow bench). The pi deck's loop step starts at the pins, so we add
 # this to every corner, which overstates it at tt and ff_cold.
