@@ -4,7 +4,9 @@
 // as tied, because near the eye edge the counts scatter with the loop's dither, and the tied pairs are
 // measured again one code wider until one is left or the offset reaches 7 codes. There the tied pair
 // with the lowest CTLE code (then the lowest feedback code) wins and tie_broken is raised. Only when
-// no pair stays under FAIL_ERRORS does it fail.
+// no pair stays under FAIL_ERRORS does it fail. A pair's total t is tied when t <= 2 best + TIE_MARGIN,
+// which is ceil((t - TIE_MARGIN) / 2) <= best, so we keep that halved figure of each pair and the
+// running best, and the tied set comes out exactly as with the whole totals.
 module train #(
     parameter int SETTLE      = 64,
     parameter int FLIP_SETTLE = 8,
@@ -33,11 +35,13 @@ module train #(
     output logic [2:0]        result_ctle,
     output logic [1:0]        result_fb,
     output logic signed [3:0] result_offset,
-    output logic [12:0]       result_errors
+    output logic [$clog2(2 * 16 * WINDOW + 1)-1:0] result_errors
 );
 
     localparam int PAIRS = 28;
     localparam int TIMER_BITS = $clog2(SETTLE + WINDOW + 1);
+    localparam int TOTAL_BITS = $clog2(2 * 16 * WINDOW + 1);
+    localparam int HALF_BITS = $clog2(16 * WINDOW - TIE_MARGIN / 2 + 1);
 
     typedef enum logic [3:0] {
         IDLE, APPLY, MOVE, SETTLING, COUNTING, EVALUATE, NEXT, GROUP, GROUP_SETTLE, PASS_END, SCAN,
@@ -48,28 +52,28 @@ module train #(
     logic [4:0]              pair;
     logic [PAIRS-1:0]        candidates;
     logic [PAIRS-1:0]        tied;
-    logic [12:0]             best;
+    logic [TOTAL_BITS-1:0]   best;
     logic                    first_in_pass;
     logic                    any_pass;
     logic                    minus_side;
     logic                    changed_codes;
     logic [TIMER_BITS-1:0]   timer;
-    logic [12:0]             count;
-    logic [12:0]             plus_errors;
+    logic [TOTAL_BITS-1:0]   count;
+    logic [TOTAL_BITS-1:0]   plus_errors;
     logic [4:0]              tied_now;
     logic [4:0]              tied_count;
-    logic [12:0]             count_next;
-    logic [12:0]             total;
-    logic [12:0]             totals [PAIRS];
-    logic [13:0]             tie_limit;
+    logic [TOTAL_BITS-1:0]   count_next;
+    logic [TOTAL_BITS-1:0]   total;
+    logic [HALF_BITS-1:0]    half;
+    logic [HALF_BITS-1:0]    halves [PAIRS];
     logic [PAIRS-1:0]        near;
 
     always_comb begin
-        count_next = count + (in_sync ? 13'(mismatches) : 13'd16);
+        count_next = count + (in_sync ? TOTAL_BITS'(mismatches) : TOTAL_BITS'(16));
         total      = plus_errors + count;
-        tie_limit  = {best, 1'b0} + 14'(TIE_MARGIN);
+        half       = (total > TOTAL_BITS'(TIE_MARGIN)) ? HALF_BITS'((total - TOTAL_BITS'(TIE_MARGIN - 1)) >> 1) : '0;
         for (int index = 0; index < PAIRS; index++)
-            near[index] = candidates[index] && ({1'b0, totals[index]} <= tie_limit);
+            near[index] = candidates[index] && (TOTAL_BITS'(halves[index]) <= best);
     end
 
     ones_count #(.WIDTH(PAIRS)) u_tied (.bits(tied), .count(tied_now));
@@ -91,7 +95,7 @@ module train #(
             count         <= '0;
             plus_errors   <= '0;
             tied_count    <= '0;
-            for (int index = 0; index < PAIRS; index++) totals[index] <= '0;
+            for (int index = 0; index < PAIRS; index++) halves[index] <= '0;
             ctle          <= 3'd3;
             fb            <= 2'd1;
             offset        <= '0;
@@ -177,10 +181,10 @@ module train #(
                 end
 
                 EVALUATE: begin
-                    totals[pair] <= total;
+                    halves[pair] <= half;
                     if (first_in_pass || total < best) best <= total;
                     first_in_pass <= 1'b0;
-                    if (width == 3'(START_WIDTH) && total < 13'(FAIL_ERRORS)) any_pass <= 1'b1;
+                    if (width == 3'(START_WIDTH) && total < TOTAL_BITS'(FAIL_ERRORS)) any_pass <= 1'b1;
                     state <= NEXT;
                 end
 
