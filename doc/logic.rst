@@ -23,8 +23,9 @@ Modules
      - Function
    * - gearbox
      - Divides clk_word by two into clk_125 and pairs two words into ``data[15:0]`` and
-       ``edges[15:0]``, the earlier word in bits 0 to 7. The pair is formed on the clk_word edge where
-       clk_125 falls and registered on clk_125, so the data path after it has a whole period.
+       ``edges[15:0]``, the earlier word in bits 0 to 7. The earlier word is held on the clk_word edge
+       where clk_125 falls, and the clk_125 register takes it with the later word straight from the
+       pins, so the data path after it has a whole period.
    * - cdr
      - Alexander votes over 16 bits, second-order bang-bang filter, phase offset ramp, lock
        detector and the interpolator decode, all in one registered clk_125 stage.
@@ -99,8 +100,10 @@ The frequency register is signed 20 bits in units of 2^-16 code per update. Ever
 and then ``vote * ki`` to the frequency, which saturates at its range. The data code is
 ``((phase + 512) >> 10) + applied offset`` and the edge code is the rounded phase + 8, both modulo
 32. The votes, both sums and the decode are one register stage after the gearbox register, so a
-change of dout reaches the interpolator pins in 2 or 3 clk_125 cycles, depending on which word of
-the pair it falls in. To fit that stage into 8 ns at the slow corner, we count early and late votes
+change of dout reaches the interpolator pins in 2 clk_125 cycles, whichever word of the pair it
+falls in. Release v1.0 formed the pair on clk_word and registered it once more on clk_125, which took
+3 cycles for the earlier word. We took that stage out, because the loop's jitter tolerance near 5 MHz
+needs the shorter delay together with the lower proportional gain of 32. To fit that stage into 8 ns at the slow corner, we count early and late votes
 with adder trees and form the three possible phases (vote +1, 0 and -1) with their decodes beside
 the vote, which then only selects one of them.
 
@@ -146,7 +149,9 @@ clock to +4 codes, waits for the ramp to arrive and 64 updates more, and counts 
 spent out of sync counts as 16 errors, so a pair that never syncs scores 2048 at each offset.
 
 The pairs whose sum is at most twice the lowest sum plus 16 errors are tied (``TIE_MARGIN``), because
-near the eye edge the counts scatter with the loop's dither and a small difference ranks nothing. When
+near the eye edge the counts scatter with the loop's dither and a small difference ranks nothing.
+The logic does not keep the sums. For a sum t the rule reads ceil((t - 16) / 2) <= lowest sum, so it
+keeps that 11-bit figure for each pair and the running lowest sum, and finds the same tied set. When
 more than one is left, we measure the tied pairs again one code wider, up to 7 codes. A tie still left
 at 7 codes is broken by a fixed rule: the pair with the lowest CTLE code wins, and among its feedback
 codes the lowest. ``tie_broken`` is then set in the status register. On an open eye several CTLE codes
@@ -170,6 +175,11 @@ updates, up to code 6. It keeps the last good codes, so a failure
 leaves the lane on the codes it had before the failing step. The CDR votes are off during
 calibration, and on from acquisition onwards.
 
+Training runs only while the sequencer is in the train state. When the sequencer leaves it early
+(manual mode, a watchdog error), training drops back to idle with its phase offset at 0 at once,
+because the CDR no longer takes that offset and a training left waiting for it would hold the next
+bring-up in bias.
+
 The watchdog on clk_ref restarts its count whenever the state changes. A state that outlasts its
 time-out ends in the error state with the cause below, and the cause stays readable over the port
 even if clk_125 has stopped. The lane clock counts as alive while a divided clk_125 toggles within
@@ -187,9 +197,10 @@ manual.
      - Cause on time-out
    * - 0
      - bias
-     - 200 clk_ref cycles after reset, with the lane clock alive
-     - none
-     - 1
+     - 200 clk_ref cycles after reset, with the lane clock alive and no calibration or training
+       running
+     - 2048 (51.2 µs)
+     - 10, or 1 for a dead lane clock
    * - 1
      - cal
      - the sweep ends
@@ -275,6 +286,10 @@ manual.
    * - 9
      - train_fail
      - Every pair failed.
+   * - 10
+     - bias_timeout
+     - The sequencer stayed in bias, with the lane clock alive, because a calibration or training
+       did not stop.
 
 Manual mode (control bit 0) stops the sequence, puts the codes from the code registers on the pins
 and runs the CDR. Clearing the bit restarts the sequence from bias. Entering manual mode also clears
@@ -393,7 +408,7 @@ clk_ref cycles in each level.
    * - 0x05
      - kp
      - rw
-     - 64
+     - 32
      - proportional gain, 2^-8 code a vote
    * - 0x06
      - ki
@@ -495,6 +510,21 @@ around the model. The parameters come from tests/cases/params_<corner>.json, or 
 set tests/cases/params_synthetic.json where a corner has none yet. Every case is bounded by counts
 of updates. The bench prints ``logic.cases`` and ``logic.failures`` (failed checks) and names each
 failing case.
+
+With ``cal`` asserted the words still carry a little of the far end, because WordSource adds the
+live signal scaled to a peak of 0.8 mV at the pins (``cal_leak_mv``). That is the leakage through the
+open cal switches that the offset bench measures at tt on the extracted CTLE. The case
+offset_cal_signal_at_input raises the leak in steps of 1.25 until every offset code reads between 10
+and 90 % ones on the model (55.5 mV on the tt model), checks that the sweep then crosses half well
+inside the codes, and expects cause 4. The cases manual_during_training and
+word_clock_stopped_during_training leave training halfway, the first by manual mode set and cleared,
+the second by stopping clk_word until the watchdog reads cause 1 and then setting and clearing manual
+mode, and both expect a fresh bring-up to ready with cause 0.
+
+The ±200 ppm lock cases start from the reset gains with the frequency register at 0 and check that
+it is 0. That is the hardest start, because until the integral has caught up, the proportional path
+alone follows the offset and the jitter, and at the gain of 32 it can step the phase by at most
+0.125 code an update against the 0.051 that 200 ppm needs.
 
 ``wolim.logic.bring_up(params, folder, seed=1, loss_db=None)`` runs one bring-up at 0 ppm without
 jitter for other benches and returns the codes, the last 512 phase updates after ready and the
