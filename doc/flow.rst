@@ -94,7 +94,10 @@ Port constraints
 ----------------
 
 Delays on clk_125 count from its edge at clk_125_root, and the input delays of dout and eout from
-clk_word falling at our clk_word port. Every output drives 20 fF. dout and eout are driven by an
+clk_word falling at our clk_word port. Since release v1.1 the later word of a pair goes from the pins
+straight into the gearbox's clk_125 registers, which take it on the clk_word edge after it changes
+plus the insertion delay of the clk_125 tree, so the demultiplexers' earliest change must come after
+that delay for hold. Every output drives 20 fF. dout and eout are driven by an
 sg13g2_inv_1, because the demux4 output flop ends in an inverter of 0.3 um nmos and 0.5 um pmos,
 and the other inputs by an sg13g2_buf_4.
 
@@ -130,9 +133,9 @@ and the other inputs by an sg13g2_buf_4.
      - clk_125
      - 4.0 ns
      - 0.0 ns
-     - Levels into the interpolators. Their delay adds to the CDR loop delay. The latest, te[2],
-       changes 2.76 ns after clk_word at the port at the slow corner, and the model adds that to its
-       loop delay.
+     - Levels into the interpolators. Their delay adds to the CDR loop delay. The latest changes
+       2.74 ns after clk_word at the port at the slow corner (sgnqd, v1.1 run), and the model adds
+       2.76 ns to its loop delay.
    * - word[15:0], pattern[15:0]
      - clk_125
      - 4.0 ns
@@ -158,10 +161,10 @@ Exceptions
 
    * - Exception
      - Reason
-   * - ``set_multicycle_path -hold 1`` from the gearbox's pair registers to its data and edges
-       registers
-     - A pair is formed only on the clk_word edges where clk_125 falls, so the pair that the
-       clk_125 registers take changes again one clk_word period after their edge, not at it.
+   * - ``set_multicycle_path -hold 1`` from the gearbox's first_data and first_edges registers to
+       its data and edges registers
+     - The earlier word is held only on the clk_word edges where clk_125 falls, so the held word
+       that the clk_125 registers take changes again one clk_word period after their edge, not at it.
    * - ``set_false_path -hold`` from rst_word_n's register to clk_125
      - The release may land on a clk_125 edge at the gearbox's data and edges registers and at
        clk_125's reset synchronizer. That is harmless, because everything after them stays in reset
@@ -205,38 +208,63 @@ failed step fails the bench.
 Results
 -------
 
-All figures come from one run of the flow bench on rtl/ with the margin scan, ``signoff sim
-signoff/wolim.toml flow --corner tt --out /tmp/flow/signoff`` (the corner name is nominal, the flow
-times its own slow and fast corners), after the final extraction.
+All figures come from one run of the flow bench on the rtl/ of release v1.1 (loop latency of 2
+clk_125 cycles, kp 32, the training's halved totals and the sequencer's bias time-out), ``signoff sim
+signoff/wolim.toml flow --corner tt --out build/flow_signoff`` (the corner name is nominal, the flow
+times its own slow and fast corners), after the final extraction. The figures of release v1.0 are
+beside them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 50
+   :widths: 40 30 30
 
    * - Figure
-     - Value
+     - v1.1
+     - v1.0
    * - violations (routing, slew, capacitance, fanout)
      - 0 (0, 0, 0, 0)
+     - 0 (0, 0, 0, 0)
    * - worst setup slack, slow and fast corner
+     - 0.784 ns, 1.181 ns
      - 0.844 ns, 1.182 ns
    * - worst hold slack, slow and fast corner
+     - 0.182 ns, 0.073 ns
      - 0.151 ns, 0.062 ns
    * - derate, early and late
      - 5 %
+     - 5 %
+   * - flip-flops after synthesis
+     - 1731
+     - 1819
+   * - cell area after synthesis
+     - 174408 um2
+     -
    * - cells, fill left out
+     - 10726
      - 10752
    * - cell area, core area
+     - 194180 um2, 385640 um2
      - 197898 um2, 386235 um2
    * - wall time and CPU time on 4 cores
+     - 2169 s, 3360 s
      - 542 s, 1433 s
+
+The v1.1 run shared the machine with other simulations (a load of about 11 on 8 cores), which is
+why its wall and CPU times are so much longer. Its detailed routing alone took about 22 minutes.
 
 The rows flow_violations, flow_setup_slack, flow_hold_slack and flow_derate were met in that run.
 OpenSTA on the run's 6_final.odb and SPEF, with both corners loaded as in the flow, gives the words
-from the demultiplexers 1.03 ns of setup slack at the slow corner and 1.18 ns at the fast one, and
-2.41 ns of hold slack at both.
+from the demultiplexers 1.02 ns of setup slack at the slow corner and 1.18 ns at the fast one, both
+into the clk_word registers that hold the earlier word. The later word, which goes straight into the
+clk_125 registers, has 2.20 and 1.93 ns of setup slack and 0.48 and 0.93 ns of hold slack at the slow
+and fast corners. Its hold margin is the smaller one at the slow corner, because the clk_125 tree
+delays the capturing edge there most. In release v1.0 the words had 2.41 ns of hold slack at both
+corners, all into clk_word registers.
 
 The interpolator controls reach their pins later than the pi deck steps them. The deck steps them
-100 ps after clk4 rises and times the loop from the pins, while in the routed logic te[2] changes
-2.76 ns after clk_word rises at our port at the slow corner, and sgnie 0.99 ns after it at the fast
-corner (OpenSTA on the run's 6_final.odb and SPEF). The model adds the slow corner's 2.76 ns to its
-total loop delay at every corner (design review F1).
+100 ps after clk4 rises and times the loop from the pins, while in the routed logic of release
+v1.0 te[2] changed 2.76 ns after clk_word rises at our port at the slow corner, and sgnie 0.99 ns
+after it at the fast corner (OpenSTA on that run's 6_final.odb and SPEF). The model adds the slow
+corner's 2.76 ns to its total loop delay at every corner (design review F1). In the v1.1 run the
+latest pin is sgnqd, 2.74 ns after clk_word at the slow corner and 1.83 ns at the fast one, so the
+model's figure still covers it.
