@@ -36,4 +36,13 @@ state now: 2048 clk_ref cycles (51.2 µs) end in cause 10 (bias_timeout), which 
 2304 updates (737 clk_ref cycles) that a calibration left running needs to end by itself. A dead
 lane clock in bias still gives cause 1 first.
 
-With the fix both cases reach ready with cause 0 (runs listed in the logic bench results below).
+## Runs after the fix
+
+Both cases, run alone in Icarus on the fixed RTL, reach ready with cause 0.
+
+| Case | ready | cause | state | train busy | updates from clearing manual mode to ready | CPU-s |
+|---|---|---|---|---|---|---|
+| manual_during_training | 1 | 0 | 7 (ready) | 0 | 31 840 | 92 |
+| word_clock_stopped_during_training | 1 | 0 | 7 (ready) | 0 | 31 840 | 77 |
+
+The whole logic bench with both cases is recorded in the logic document.
