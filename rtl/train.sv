@@ -72,6 +72,10 @@ module train #(
         count_next = count + (in_sync ? TOTAL_BITS'(mismatches) : TOTAL_BITS'(16));
         total      = plus_errors + count;
         half       = (total > TOTAL_BITS'(TIE_MARGIN)) ? HALF_BITS'((total - TOTAL_BITS'(TIE_MARGIN - 1)) >> 1) : '0;
+    end
+
+    // apart from the counts, so that a simulator re-evaluates the pairs only when they change
+    always_comb begin
         for (int index = 0; index < PAIRS; index++)
             near[index] = candidates[index] && (TOTAL_BITS'(halves[index]) <= best);
     end

@@ -169,3 +169,14 @@ def test_falling_clock_edges_lag_by_the_duty_error():
     _, _, times = source.next_bits(5, 1, 32, 0, [10] * 8, [18] * 8)
     spacing = np.diff(times) * 1e12
     assert np.allclose(spacing, [512.0, 488.0] * 3 + [512.0])
+
+
+def test_bits_at_one_code_equal_bits_with_a_code_each():
+    # the harness's call with one code for all 16 bits must give exactly the bits of the per-bit call
+    options = dict(ppm=150.0, sj_uipp=0.3, seed=5)
+    each, at_once = WordSource(PARAMS, **options), WordSource(PARAMS, **options)
+    for data, edge, cal in ((3, 11, 0), (31, 7, 0), (0, 8, 1), (1, 9, 0), (30, 6, 0)):
+        first = each.next_bits(5, 1, 32, cal, [data] * 16, [edge] * 16)
+        second = at_once.next_bits_at(5, 1, 32, cal, data, edge, 16)
+        for a, b in zip(first, second):
+            assert np.array_equal(a, b)

@@ -127,7 +127,7 @@ class Lane:
         self.core = dut.lane
         self.source = source
         # the model's sixteen-bit call gives the same bits as two next_word calls
-        self.pair = getattr(source, "next_bits", None)
+        self.pair = getattr(source, "next_bits_at", None)
         self.recorder = recorder
         self.updates_run = 0
         self.bad_controls = 0
@@ -196,7 +196,7 @@ class Lane:
             last = now
             if self.pair is not None:
                 ctle, fb, os, cal, data, edge = now
-                dout, eout, _ = self.pair(ctle, fb, os, cal, [data] * 16, [edge] * 16)
+                dout, eout, _ = self.pair(ctle, fb, os, cal, data, edge, 16)
                 first = (int(dout[:8] @ WEIGHTS), int(eout[:8] @ WEIGHTS))
                 second = (int(dout[8:] @ WEIGHTS), int(eout[8:] @ WEIGHTS))
             else:

@@ -185,6 +185,12 @@ class WordSource:
         decided, data_time = self.decide(ctle, fb, os, cal, count, data_delay, edge_lag)
         return decided[:count], decided[count:], data_time
 
+    def next_bits_at(self, ctle, fb, os, cal, data_code, edge_code, count):
+        """next_bits for COUNT bits that all take the same data and edge code, without the per-bit arrays."""
+        data_delay, edge_lag = self.delays(data_code, edge_code)
+        decided, data_time = self.decide(ctle, fb, os, cal, count, data_delay, edge_lag)
+        return decided[:count], decided[count:], data_time
+
     def next_word(self, ctle, fb, os, cal, data_code, edge_code):
         """(dout, eout) of the next 4 ns, sampled with the codes given in this call."""
         data_delay, edge_lag = self.delays(data_code, edge_code)
