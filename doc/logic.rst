@@ -537,12 +537,13 @@ pass at -8 or at +7 codes), and that the trimmed code and offset 0 are back at t
 two stop the lane clock during a scan and cut a scan short with a write while a point stands at -8
 codes and a moved offset code.
 
-A design run of the whole bench on release v1.1, one case module at a time (``JOBS`` set to 1),
-gave the figures below. The machine was shared with other simulations at a load of 11 to 15 on 8
+Two design runs of the whole bench on release v1.1, one case module at a time (``JOBS`` set to 1),
+gave the figures below, the second after the harness stopped building per-bit code arrays, which
+leaves every bit the same. The machine was shared with other simulations at a load of 5 to 15 on 8
 cores, which slows every case. On the same machine, case training_tt took 72 CPU-s on the RTL and
 cases of release v1.0 (301 µs simulated) and 66 to 75 CPU-s on those of v1.1 (290 µs simulated), so
-most of the rise over the 446 CPU-s of the v1.0 CI run comes from the load, and 155 CPU-s from the
-three new cases.
+most of the rise over the 446 CPU-s of the v1.0 CI run comes from the load, and 155 to 177 CPU-s
+from the three new cases.
 
 .. list-table::
    :header-rows: 1
@@ -563,9 +564,9 @@ three new cases.
    * - leak that keeps every code within 10 to 90 % ones, tt model
      - 55.5 mV
    * - CPU time, whole bench
-     - 994 s
+     - 994 s and 1099 s
    * - CPU time, training module (5 cases) and the cases leaving training (2 cases)
-     - 466 s and 142 s
+     - 466 and 142 s, then 513 and 164 s
 
 Scan bench
 ----------
