@@ -542,7 +542,7 @@ gave the figures below, the second after the harness stopped building per-bit co
 leaves every bit the same. The machine was shared with other simulations at a load of 5 to 15 on 8
 cores, which slows every case. On the same machine, case training_tt took 72 CPU-s on the RTL and
 cases of release v1.0 (301 µs simulated) and 66 to 75 CPU-s on those of v1.1 (290 µs simulated), so
-most of the rise over the 446 CPU-s of the v1.0 CI run comes from the load, and 155 to 177 CPU-s
+most of the rise over the 446 CPU-s of the v1.0 CI run comes from the load, and 155 to 183 CPU-s
 from the three new cases.
 
 .. list-table::
