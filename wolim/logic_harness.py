@@ -29,7 +29,7 @@ WRITABLE = ("control", "prbs", "ctle", "fb", "os", "kp", "ki", "phase_offset")
 
 CAUSE = {
     "none": 0, "no_clock": 1, "cal_timeout": 2, "offset_range": 3, "cal_signal": 4,
-    "no_signal": 5, "no_lock": 6, "no_sync": 7, "train_timeout": 8, "train_fail": 9,
+    "no_signal": 5, "no_lock": 6, "no_sync": 7, "train_timeout": 8, "train_fail": 9, "bias_timeout": 10,
 }
 SCAN_CAUSE = {"none": 0, "no_clock": 1, "aborted": 2, "not_ready": 3, "timeout": 4}
 STATE = {
@@ -127,7 +127,7 @@ class Lane:
         self.core = dut.lane
         self.source = source
         # the model's sixteen-bit call gives the same bits as two next_word calls
-        self.pair = getattr(source, "next_bits", None)
+        self.pair = getattr(source, "next_bits_at", None)
         self.recorder = recorder
         self.updates_run = 0
         self.bad_controls = 0
@@ -196,7 +196,7 @@ class Lane:
             last = now
             if self.pair is not None:
                 ctle, fb, os, cal, data, edge = now
-                dout, eout, _ = self.pair(ctle, fb, os, cal, [data] * 16, [edge] * 16)
+                dout, eout, _ = self.pair(ctle, fb, os, cal, data, edge, 16)
                 first = (int(dout[:8] @ WEIGHTS), int(eout[:8] @ WEIGHTS))
                 second = (int(dout[8:] @ WEIGHTS), int(eout[8:] @ WEIGHTS))
             else:
