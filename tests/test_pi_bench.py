@@ -143,7 +143,7 @@ def test_deck_uses_the_real_loads():
     assert text.count(" div4\n") == 1
     assert text.count(" clkbuf\n") == 3
     assert text.count(" pi\n") == 2
-    assert "Iref vdd iref 50u" in text
+    assert "fref vdd iref vrefsense 1" in text
     assert text.count(" 100\n") == 4
     assert "xdmd0 dat0 dclkb dclk dclkb" in text
 

@@ -4,7 +4,7 @@ import pathlib
 
 import numpy as np
 
-from wolim import codes
+from wolim import codes, reference
 from wolim.measure import rising_edges
 from wolim.model import frontend
 from wolim.ngspice import SimulationError, include, read_wrdata, run
@@ -20,7 +20,6 @@ MID_CTLE = 3
 LOAD_FB = 1
 MID_OS = 32
 OS_CODES = 1 << codes.OS_BITS
-REFERENCE = "50u"
 SOURCE_OHMS = 50
 COUPLING = "100n"
 SLICER_LOADS = 4
@@ -46,7 +45,7 @@ def header_lines(title, env):
         "",
         "* supply, reference and logic high",
         "vsupply vdd 0 {vdd}",
-        f"iref vdd iref {REFERENCE}",
+        *reference.lines(),
         "xbias iref vbn vdd 0 bias",
         "vhi hi 0 {vdd}",
         "",

@@ -5,7 +5,7 @@ import pathlib
 
 import numpy as np
 
-from wolim import channel, codes, measure, ngspice, prbs
+from wolim import channel, codes, measure, ngspice, prbs, reference
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -26,7 +26,6 @@ CLOCK_CM = 0.9
 CLOCK_EDGE_20_80 = 100e-12
 CLOCK_OHMS = 100.0
 
-IREF = 50e-6
 WORD_BITS = 8
 WORD_TIME = WORD_BITS * UI
 # words that leave the demultiplexers before the channel, the CTLE's common mode and the
@@ -76,7 +75,7 @@ def far_end_lines(data, vdd):
     """Supply, reference, far-end source and channel into padp/padn."""
     return [
         f"vdd vdd 0 {vdd}",
-        f"iref vdd iref {IREF}",
+        *reference.lines(),
         "",
         "* far end, 50 ohm a side",
         f"vfarp farp 0 pwl({pwl_text(data, 1.0)})",

@@ -3,6 +3,7 @@
 import sys
 
 from wolim.codes import CTLE_CODES, CTLE_LEGS, binary, ctle_bits
+from wolim import reference
 from wolim.ngspice import ROOT
 
 DECK = ROOT / "benches" / "ctle.sp"
@@ -14,7 +15,6 @@ LOAD_OS_CODE = 32
 OFFSET_BITS = " ".join(f"os{k}" for k in range(6))
 SOURCE_OHMS = 50
 COUPLING = "100n"
-REFERENCE = "50u"
 SWEEP = "ac dec 20 1e6 1e10"
 GAINS_FILE = "ctle_gains.txt"
 OPERATING_FILE = "ctle_op.txt"
@@ -55,7 +55,8 @@ def deck_text():
         "",
         "* supply, reference and cal",
         "vsupply vdd 0 {vdd}",
-        f"iref vdd iref {REFERENCE}",
+        "* values from wolim/reference.py",
+        *reference.lines(),
         "xbias iref vbn vdd 0 bias",
         "vcal cal 0 0",
         f"vfb0 fb0 0 {level(fb[0])}",

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from wolim import measure
+from wolim import measure, reference
 from wolim.benches import demux, pi
 from wolim.codes import PI_CODES
 from wolim.ngspice import SimulationError, bench_env, include, read_wrdata, run
@@ -84,7 +84,7 @@ def deck(header, netlist, data_code, edge_code):
         "",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
-        "Iref vdd iref 50u",
+        *reference.lines(),
         "xbias iref vbn vdd vss bias",
         "",
         "* quadrature source lines",

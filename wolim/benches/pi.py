@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from wolim import measure
+from wolim import measure, reference
 from wolim.codes import PI_CELLS, PI_CODES, pi_controls, thermometer
 from wolim.ngspice import SimulationError, bench_env, include, read_wrdata, run
 
@@ -222,7 +222,7 @@ def deck(header, netlist, edge_ps=SOURCE_EDGE_PS, codes=PI_CODES, loop=True):
         *(f"Vm{name} vdd {name} 0" for name in SUPPLIES),
         "",
         "* bias",
-        "Iref vdd iref 50u",
+        *reference.lines(),
         "xbias iref vbn vdd vss bias",
         "",
         "* quadrature source lines",
