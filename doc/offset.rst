@@ -68,10 +68,6 @@ Figures
        crossing.
    * - ``offset.dat0_mv`` .. ``offset.edg1_mv``
      - Each slicer's offset at the pins after trim, and ``*_untrimmed_mv`` at code 32.
-   * - ``offset.tail_margin_mv``
-     - Least drain voltage above vdss plus 50 mV over the front end's CML tails and offset DAC
-       current sources, at CTLE code 0 and offset codes 0, 31 and 63. Only the nominal run prints
-       it, because it needs no mismatch.
 
 Results
 -------
@@ -100,9 +96,6 @@ is also the worst of the 30.
    * - Leakage of the live far end at the pins, peak
      - 779 to 863 uV
      - 1290 to 1409 uV
-   * - Tail margin, nominal run
-     - 88.3 mV
-     - 17.4 mV
    * - CPU time a sample
      - 17 to 33 s
      - 22 to 30 s
@@ -112,8 +105,8 @@ wiring capacitance from each pad to its gate across the open series switch (inp 
 which the schematic did not have. The shunt switches hold the gates at VCM through about 270 ohm, so
 the coupled data reaches the gates divided down, and the residual stays within the 5 mV limit.
 
-The worst tail at ss_hot is the third amplifier stage's at offset code 31 (0.238 V against a vdss
-of 0.170 V), where the amplifier sits balanced. At codes 0 and 63 it has 99 mV.
+The tails' headroom is no longer measured here. The bias bench measures it once, over every CML
+tail of the lane, in the same operating points as the tails' currents.
 
 Limits of the method
 --------------------

@@ -1,5 +1,3 @@
-import math
-import pathlib
 import shutil
 
 import numpy as np
@@ -7,8 +5,6 @@ import pytest
 
 from wolim.benches import offset
 from wolim.ngspice import SimulationError
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 # Slicer threshold from a ramp
@@ -153,81 +149,6 @@ def test_worst_magnitude_refuses(values):
         offset.worst_magnitude(values)
 
 
-def test_tail_margin_known_answer():
-    margins = offset.tail_margins({"la.xmt2": 0.35, "la.xmt3": 0.22}, {"la.xmt2": 0.25, "la.xmt3": 0.29},
-                                  ["la.xmt2", "la.xmt3"])
-    assert margins["la.xmt2"] == pytest.approx(0.05)
-    assert margins["la.xmt3"] == pytest.approx(-0.12)
-
-
-def test_lowest_margin_in_both_orders():
-    assert offset.lowest({"a": 0.02, "b": -0.01}) == ("b", -0.01)
-    assert offset.lowest({"b": -0.01, "a": 0.02}) == ("b", -0.01)
-    with pytest.raises(ValueError):
-        offset.lowest({})
-
-
-def test_tail_margin_refuses_a_missing_tail():
-    with pytest.raises(ValueError):
-        offset.tail_margins({"la.xmt2": 0.35}, {"la.xmt2": 0.25}, ["la.xmt2", "la.xmt3"])
-    with pytest.raises(ValueError):
-        offset.tail_margins({"la.xmt2": 0.35}, {"la.xmt2": 0.0}, ["la.xmt2"])
-    with pytest.raises(ValueError):
-        offset.tail_margins({"la.xmt2": math.nan}, {"la.xmt2": 0.25}, ["la.xmt2"])
-
-
-def circuits_text():
-    return "\n".join((ROOT / "circuits" / f"{block}.spice").read_text() for block in ("ctle", "la", "osdac"))
-
-
-def test_every_tail_is_in_the_circuits():
-    instances = offset.tails_in_netlist(circuits_text())
-    assert instances["la.xmt3"] == "xmt3"
-    assert instances["ctle.xmt2"] == "xmt2"
-
-
-EXTRACTED_CTLE = """.subckt ctle inp inn outp outn ctle0 ctle1 ctle2 ctle3 ctle4 ctle5 cal vbn vdd vss
-X4 vss vtail sn vss sg13_lv_nmos w=6u l=0.5u
-X5 sp vtail vss vss sg13_lv_nmos w=6u l=0.5u
-X6 vss vtail sp vss sg13_lv_nmos w=6u l=0.5u
-X9 sn vtail vss vss sg13_lv_nmos w=6u l=0.5u
-X11 sn vtail vss vss sg13_lv_nmos w=6u l=0.5u
-.ends
-"""
-
-
-def extracted_text(ctle=EXTRACTED_CTLE):
-    others = "\n".join((ROOT / "circuits" / f"{block}.spice").read_text() for block in ("la", "osdac"))
-    return ctle + others
-
-
-def test_an_extracted_tail_is_found_by_its_nodes():
-    instances = offset.tails_in_netlist(extracted_text())
-    assert instances["ctle.xmt1"] == "x5"
-    assert instances["ctle.xmt2"] == "x9"
-    assert instances["la.xmt1"] == "xmt1"
-
-
-def test_an_extracted_tail_with_no_finger_in_place_fails():
-    text = extracted_text(EXTRACTED_CTLE.replace("X5 sp vtail vss", "X5 vss vtail sp"))
-    with pytest.raises(ValueError, match="ctle.xmt1 has no NMOS on sp vtail vss vss"):
-        offset.tails_in_netlist(text)
-
-
-def test_a_renamed_tail_fails():
-    text = circuits_text().replace("XMT3 t3 ", "XMTAIL3 t3 ")
-    assert text != circuits_text()
-    with pytest.raises(ValueError, match="la.xmt3"):
-        offset.tails_in_netlist(text, text)
-    with pytest.raises(ValueError, match="not in the cell netlist"):
-        offset.tails_in_netlist((ROOT / "circuits" / "ctle.spice").read_text())
-
-
-def test_tail_vector_names_the_device():
-    assert offset.tail_vector("la.xmt2", {"la.xmt2": "xmt2"}, "vdss") == "@n.xla.xmt2.nsg13_lv_nmos[vdss]"
-    assert offset.tail_vector("ctle.xmt1", {"ctle.xmt1": "x5"}, "vds") == "@n.xctle.x5.nsg13_lv_nmos[vds]"
-
-
 # Logs
 
 REFERENCE_LOG = """
@@ -259,17 +180,6 @@ def test_same_sample_catches_another_draw():
     other[f"@n.{offset.FINGERPRINT[0]}.nsg13_lv_nmos[delvto]"] += 1e-6
     with pytest.raises(SimulationError):
         offset.same_sample(state, other, "a rerun")
-
-
-def test_headroom_lines():
-    log = "headroom 31 la.xmt2 0.25 0.17\nheadroom 0 la.xmt2 0.26 0.17\n"
-    points = offset.headroom_points(log)
-    assert points[31][0]["la.xmt2"] == pytest.approx(0.25)
-    assert points[0][1]["la.xmt2"] == pytest.approx(0.17)
-    with pytest.raises(SimulationError):
-        offset.headroom_points("headroom 31 la.xmt2 0.25\n")
-    with pytest.raises(SimulationError):
-        offset.headroom_points("headroom 7 la.xmt2 0.25 0.17\n")
 
 
 HARNESS_OUTPUT = """offset_cal os = 29

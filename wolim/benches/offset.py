@@ -1,4 +1,4 @@
-"""Offset bench: trim search on transistor-derived ones, residual offset at the pins, tail headroom."""
+"""Offset bench: trim search on transistor-derived ones, residual offset at the pins."""
 
 import pathlib
 import re
@@ -9,7 +9,8 @@ import time
 import numpy as np
 
 from wolim import channel, codes, lane, measure, prbs
-from wolim.ngspice import SimulationError, bench_env, include, netlist_text, read_wrdata, run
+from wolim.tails import NMOS, worst_magnitude
+from wolim.ngspice import SimulationError, bench_env, include, read_wrdata, run
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 HARNESS = ROOT / "benches" / "offset_cal_tb.sv"
@@ -21,9 +22,6 @@ RTL = ROOT / "rtl" / "offset_cal.sv"
 CTLE_CODE = 6
 FB_CODE = 1
 MID_CODE = 32
-HEADROOM_CTLE_CODE = 0
-HEADROOM_OS_CODES = (0, 31, 63)
-HEADROOM_NEED = 0.05
 
 SLICERS = ("dat0", "dat1", "edg0", "edg1")
 DATA_SLICERS = ("dat0", "dat1")
@@ -149,116 +147,6 @@ def decision_words(la_by_code, leakage, thresholds):
     return table
 
 
-def worst_magnitude(values):
-    """(name, value) of the entry of VALUES, a dict, with the largest magnitude."""
-    if not values:
-        raise ValueError("no values to compare")
-    for name, value in values.items():
-        if value is None or not np.isfinite(value):
-            raise ValueError(f"{name} has no finite value")
-    name = max(values, key=lambda key: abs(values[key]))
-    return name, values[name]
-
-
-def tail_margins(vds, vdss, names, need=HEADROOM_NEED):
-    """Headroom margin VDS - (VDSS + NEED) of every tail in NAMES; a missing tail raises."""
-    margins = {}
-    for name in names:
-        if name not in vds or name not in vdss:
-            raise ValueError(f"tail {name} was not measured")
-        if not (np.isfinite(vds[name]) and np.isfinite(vdss[name])):
-            raise ValueError(f"tail {name} has no finite operating point")
-        if vdss[name] <= 0:
-            raise ValueError(f"tail {name} reports a saturation voltage of {vdss[name]:.3g} V")
-        margins[name] = vds[name] - vdss[name] - need
-    return margins
-
-
-def lowest(values):
-    """(name, value) of the entry of VALUES, a dict, with the lowest value."""
-    if not values:
-        raise ValueError("no values to compare")
-    for name, value in values.items():
-        if value is None or not np.isfinite(value):
-            raise ValueError(f"{name} has no finite value")
-    name = min(values, key=values.get)
-    return name, values[name]
-
-
-# Tails
-
-# Every current source that feeds a CML pair or the DAC's steering, and the DAC's reference legs,
-# by instance. Diodes are left out because one that carries no current reads below its vdss.
-# The check fails if one of them is gone from the netlist, so a renamed tail is renamed here too.
-TAILS = {
-    "ctle": ("xmt1", "xmt2"),
-    "la": ("xmt1", "xmt2", "xmt3", "xmu10", "xmu11", "xmu20", "xmu21"),
-    "osdac": ("xmc0", "xmc1", "xmc2", "xmc3", "xmc4", "xmc5", "xmdp", "xmdn",
-              "xmrb", "xmrl0", "xmrl1", "xmrl2", "xmrl3", "xmrl4", "xmrl5"),
-}
-INSTANCE = {"ctle": "xctle", "la": "xla", "osdac": "xosdac"}
-NMOS = "nsg13_lv_nmos"
-
-
-def tail_names():
-    return [f"{block}.{device}" for block, devices in TAILS.items() for device in devices]
-
-
-def tail_vector(name, instances, quantity):
-    block, _ = name.split(".")
-    return f"@n.{INSTANCE[block]}.{instances[name]}.{NMOS}[{quantity}]"
-
-
-def subckt_devices(netlist_text):
-    """{block: {instance: (nodes, model)}} from the X lines of every subckt, names in lower case."""
-    blocks = {}
-    current = None
-    for line in netlist_text.splitlines():
-        words = line.lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt":
-            current = words[1]
-            blocks[current] = {}
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None and words[0].startswith("x") and len(words) >= 6:
-            blocks[current][words[0]] = (tuple(words[1:5]), words[5])
-    return blocks
-
-
-def tails_in_netlist(netlist_text, schematic_text=None):
-    """{tail: instance} for every tail in TAILS, each an NMOS of its block in the cell netlist.
-
-    A drawn block's extracted netlist renumbers its devices. There the tail is the first NMOS whose
-    drain, gate, source and bulk are those of the schematic's device, which is one finger of the tail
-    with the tail's own drain voltage and saturation voltage.
-    """
-    blocks = subckt_devices(netlist_text)
-    schematic = None
-    instances = {}
-    for name in tail_names():
-        block, device = name.split(".")
-        if block not in blocks:
-            raise ValueError(f"block {block} is not in the cell netlist")
-        if device in blocks[block]:
-            if blocks[block][device][1] != "sg13_lv_nmos":
-                raise ValueError(f"tail {name} is not an sg13_lv_nmos in the cell netlist")
-            instances[name] = device
-            continue
-        if schematic is None:
-            schematic = subckt_devices(schematic_text if schematic_text is not None else "\n".join(
-                (ROOT / "circuits" / f"{cell}.spice").read_text() for cell in TAILS))
-        wanted = schematic.get(block, {}).get(device)
-        if wanted is None or wanted[1] != "sg13_lv_nmos":
-            raise ValueError(f"tail {name} is not an sg13_lv_nmos in the cell netlist or its schematic")
-        found = [instance for instance, entry in blocks[block].items() if entry == wanted]
-        if not found:
-            raise ValueError(f"tail {name} has no NMOS on {' '.join(wanted[0])} in the cell netlist")
-        instances[name] = found[0]
-    return instances
-
-
 # Decks
 
 def clock_lines(vdd):
@@ -300,10 +188,6 @@ def code_bits_lines(vdd):
         lines.append(f"bos{bit} os{bit} 0 v = {vdd} * (floor(v(code) / {2 ** bit} + 0.01)"
                      f" - 2 * floor(v(code) / {2 ** (bit + 1)} + 0.01))")
     return lines
-
-
-def ctle_alters(code, vdd):
-    return [f"alter vctle{leg} = {vdd if bit else 0}" for leg, bit in enumerate(codes.ctle_bits(code))]
 
 
 def leak_timing():
@@ -381,7 +265,7 @@ def pin_sweep_lines(name):
     ]
 
 
-def sweep_deck(env, instances=None):
+def sweep_deck(env):
     control = [
         "* code sweep, cal asserted",
         f"dc vcode 0 {2 ** codes.OS_BITS - 1} 1",
@@ -390,19 +274,7 @@ def sweep_deck(env, instances=None):
         f"alter vcode = {MID_CODE}",
         *pin_sweep_lines("pins_mid.dat"),
     ]
-    if not instances:
-        return front_end_deck(env, control, "DC sweeps")
-    control += [
-        "* tail headroom at the highest-gain CTLE code, cal asserted",
-        f"alter vcal = {env['vdd']}",
-        *ctle_alters(HEADROOM_CTLE_CODE, env["vdd"]),
-    ]
-    for code in HEADROOM_OS_CODES:
-        control += [f"alter vcode = {code}", "op"]
-        for name in tail_names():
-            control.append(f"echo headroom {code} {name} $&{tail_vector(name, instances, 'vds')} "
-                           f"$&{tail_vector(name, instances, 'vdss')}")
-    return front_end_deck(env, control, "DC sweeps and tail headroom")
+    return front_end_deck(env, control, "DC sweeps")
 
 
 def leak_deck(env, code):
@@ -497,24 +369,6 @@ def reference_state(log):
     if missing:
         raise SimulationError("the reference state lacks " + ", ".join(missing))
     return found
-
-
-def headroom_points(log):
-    """{os code: (vds, vdss) by tail} from the echo lines of the sweep run."""
-    points = {code: ({}, {}) for code in HEADROOM_OS_CODES}
-    for line in log.splitlines():
-        if not line.startswith("headroom "):
-            continue
-        words = line.split()
-        if len(words) != 5:
-            raise SimulationError(f"garbled headroom line: {line.strip()}")
-        try:
-            code = int(words[1])
-            points[code][0][words[2]] = float(words[3])
-            points[code][1][words[2]] = float(words[4])
-        except (KeyError, ValueError) as err:
-            raise SimulationError(f"garbled headroom line: {line.strip()}") from err
-    return points
 
 
 def pin_sweep(path):
@@ -615,25 +469,15 @@ def main():
     env = bench_env()
     vdd = env["vdd"]
     netlist = env["netlist"]
-    instances = tails_in_netlist(netlist_text(netlist))
     folder = env["dir"]
 
-    # DC sweeps, and tail headroom in the nominal run
-    # Headroom needs no mismatch, so sample runs leave it out to keep within their CPU time.
-    nominal = not env["seed"]
-    log = run(sweep_deck(env, instances if nominal else None), folder / "sweeps", "sweeps")
+    # DC sweeps
+    log = run(sweep_deck(env), folder / "sweeps", "sweeps")
     reference = reference_state(log)
     la_by_code = read_wrdata(folder / "sweeps" / "codes.dat", ["la"])["la"]
     if la_by_code.size != 2 ** codes.OS_BITS:
         raise SimulationError(f"the code sweep gave {la_by_code.size} points")
     _, pins_mid, la_mid = pin_sweep(folder / "sweeps" / "pins_mid.dat")
-    if nominal:
-        points = headroom_points(log)
-        margins = {}
-        for code in HEADROOM_OS_CODES:
-            for name, margin in tail_margins(*points[code], tail_names()).items():
-                margins[f"{name} at os {code}"] = margin
-        worst_tail, worst_margin = lowest(margins)
 
     # leakage at the code nearest the crossing
     near_code = int(np.argmin(np.abs(la_by_code)))
@@ -693,8 +537,6 @@ def main():
     print("# ones fraction by code: " + " ".join(f"{f:.2f}" for f in fractions))
     print(f"# leakage: peak {np.max(np.abs(swing)) * 1e3:.2f} mV at the amplifier output over "
           f"{LEAK_BITS} bits, gain {gain:.1f} from the pins")
-    if nominal:
-        print(f"# worst tail: {worst_tail} at CTLE code {HEADROOM_CTLE_CODE}")
     print(f"residual_mv = {abs(residual) * 1e3:.3f}")
     print(f"untrimmed_mv = {abs(before) * 1e3:.3f}")
     print(f"trimmed_code = {trimmed}")
@@ -702,8 +544,6 @@ def main():
     for slicer in SLICERS:
         print(f"{slicer}_mv = {-after[slicer] * 1e3:.3f}")
         print(f"{slicer}_untrimmed_mv = {-untrimmed[slicer] * 1e3:.3f}")
-    if nominal:
-        print(f"tail_margin_mv = {worst_margin * 1e3:.1f}")
     print(f"cpu_s = {time.process_time() - started + children_cpu():.1f}")
 
     return 0
