@@ -8,15 +8,24 @@ XMI1P fb1b fb1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMI1N fb1b fb1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * tail bias
-* The tails run from their own wide unit, 12 um at 50 uA, because the lane's 2 um unit needs
-* 0.29 V at ss_hot and the second stage's sources sit near 0.25 V there. The wide unit's vdss
-* is 0.17 V at ss_hot (operating point of the kit model), 4.2 uA/um and gm/ID 11.5 from the
-* nmos ss_hot table.
+* Every tail is a multiple of a 48 um by 2 um unit at one reference current, 0.94 uA/um, whose vdss
+* is 0.17 V at ss_hot. At 2 um its current moves 5 % per 0.1 V of drain voltage against 7 % for
+* the earlier 12 um by 0.5 um unit. The unit's diode XMB4 sits under a cascode whose gate is a
+* replica of the second stage's input common mode, so its drain follows the tails' drains over
+* supply and temperature instead of sitting at its own vgs (bias mirrors note).
 XMB1 pmirror vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-* 6.25 uA/um, vsg 0.67 V at ss_hot from the pmos table, leaving XMB1 0.47 V
-XMB2 pmirror pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XMB3 vtail pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XMB4 vtail vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2
+* long pmos, 1.6 uA/um and vsg 0.64 V at ss_hot, so that the unequal drains of XMB2 and XMB3 cost
+* under a percent
+XMB2 pmirror pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=8
+XMB3 vtail pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=8
+* common-mode replica
+* one reference current through 4.5 kohm of rppd, a 0.22 V drop, which centres the diode's drain
+* among the three stages' tails at ss_hot
+XMC1 vcm vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+XRC vdd vcm vss rppd w=0.5u l=8.3u
+* replica pair device, 10 uA/um as the stage 2 pair
+XMR vtail vcm rtail vss sg13_lv_nmos w=5u l=0.13u ng=1
+XMB4 rtail vtail vss vss sg13_lv_nmos w=48u l=2u ng=8
 
 * stage 1
 * osp and osn are this stage's loads. The offset DAC sinks a constant 0.46 mA from them,
@@ -24,20 +33,20 @@ XMB4 vtail vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2
 * 10 uA/um at 0.75 mA a side, gm/ID 12.3, vgs 0.55 V, fT 13 GHz from the nmos tt table
 XM1A osn inp t1 vss sg13_lv_nmos w=75u l=0.13u ng=18
 XM1B osp inn t1 vss sg13_lv_nmos w=75u l=0.13u ng=18
-* 360 ohm carries 1.0 mA a side (tail, fb units and DAC), a 0.36 V drop that leaves the
-* second stage's tail 70 mV above its vdss at ss_hot
-XR1A vdd osn vss rppd w=4u l=5.33u
-XR1B vdd osp vss rppd w=4u l=5.33u
-XMT1 t1 vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=30
+* 325 ohm carries 1.0 mA a side (tail, fb units and DAC), a 0.33 V drop that leaves the
+* second stage's tail about 30 mV above its vdss plus 50 mV at ss_hot (tail headroom note)
+XR1A vdd osn vss rppd w=4u l=4.8u
+XR1B vdd osp vss rppd w=4u l=4.8u
+XMT1 t1 vtail vss vss sg13_lv_nmos w=48u l=2u ng=8 m=30
 
 * stage 2
 * same density and gm/ID as stage 1
 XM2A o2n osp t2 vss sg13_lv_nmos w=75u l=0.13u ng=18
 XM2B o2p osn t2 vss sg13_lv_nmos w=75u l=0.13u ng=18
-* 486 ohm at 0.74 mA a side (tail and fb units), a 0.36 V drop
-XR2A vdd o2n vss rppd w=4u l=7.3u
-XR2B vdd o2p vss rppd w=4u l=7.3u
-XMT2 t2 vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=30
+* 440 ohm at 0.74 mA a side (tail and fb units), a 0.33 V drop
+XR2A vdd o2n vss rppd w=4u l=6.6u
+XR2B vdd o2p vss rppd w=4u l=6.6u
+XMT2 t2 vtail vss vss sg13_lv_nmos w=48u l=2u ng=8 m=30
 
 * stage 3
 * 10 uA/um at 0.9 mA a side, as stage 1
@@ -46,7 +55,7 @@ XM3B outp o2n t3 vss sg13_lv_nmos w=90u l=0.13u ng=22
 * 389 ohm at 0.86 mA a side puts the output common mode 0.34 V below vdd
 XR3A vdd outn vss rppd w=4u l=5.86u
 XR3B vdd outp vss rppd w=4u l=5.86u
-XMT3 t3 vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=36
+XMT3 t3 vtail vss vss sg13_lv_nmos w=48u l=2u ng=8 m=36
 
 * neutralization
 * Cross-coupled MIM capacitors of 0.85 fF per um of pair width, 1.8 times the pair's
@@ -64,8 +73,8 @@ XCN3B outn o2n cap_cmim w=7.14u l=7.14u
 * Each fb unit current goes either to a pair that feeds the next stage's output back
 * (less gain, more bandwidth) or to a cross-coupled pair on the same loads (more gain,
 * less bandwidth). The load current, and so the common mode, does not move with the code.
-* The fb lsb is a quarter tail unit, 12.5 uA, so code 3 puts 37.5 uA in the feedback
-* pair and code 0 the same in the cross-coupled pair.
+* The fb lsb is a quarter tail unit, 12.5 uA, two of the unit's eight fingers, so code 3
+* puts 37.5 uA in the feedback pair and code 0 the same in the cross-coupled pair.
 * The feedback and cross-coupled pairs are 0.26 um long, because at 0.13 um their common
 * sources left the fb units below vdss at ss_hot.
 * 9.4 uA/um a side at code 3, gm/ID 11.8 and vgs 0.46 V from the nmos tt table, about the
@@ -75,10 +84,10 @@ XMF1B osn o2n f1 vss sg13_lv_nmos w=2u l=0.26u ng=1
 * 6.3 uA/um a side at code 0, gm/ID 13.4, gm 0.25 mS, 0.09 of 1/360 ohm, far from latching
 XMX1A osp osn x1 vss sg13_lv_nmos w=3u l=0.26u ng=1
 XMX1B osn osp x1 vss sg13_lv_nmos w=3u l=0.26u ng=1
-XMU10 u10 vtail vss vss sg13_lv_nmos w=3u l=0.5u ng=1 m=1
+XMU10 u10 vtail vss vss sg13_lv_nmos w=12u l=2u ng=2 m=1
 XMS10F f1 fb0 u10 vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMS10X x1 fb0b u10 vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMU11 u11 vtail vss vss sg13_lv_nmos w=3u l=0.5u ng=1 m=2
+XMU11 u11 vtail vss vss sg13_lv_nmos w=12u l=2u ng=2 m=2
 XMS11F f1 fb1 u11 vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMS11X x1 fb1b u11 vss sg13_lv_nmos w=2u l=0.13u ng=1
 
@@ -86,10 +95,10 @@ XMF2A o2p outp f2 vss sg13_lv_nmos w=2u l=0.26u ng=1
 XMF2B o2n outn f2 vss sg13_lv_nmos w=2u l=0.26u ng=1
 XMX2A o2p o2n x2 vss sg13_lv_nmos w=3u l=0.26u ng=1
 XMX2B o2n o2p x2 vss sg13_lv_nmos w=3u l=0.26u ng=1
-XMU20 u20 vtail vss vss sg13_lv_nmos w=3u l=0.5u ng=1 m=1
+XMU20 u20 vtail vss vss sg13_lv_nmos w=12u l=2u ng=2 m=1
 XMS20F f2 fb0 u20 vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMS20X x2 fb0b u20 vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMU21 u21 vtail vss vss sg13_lv_nmos w=3u l=0.5u ng=1 m=2
+XMU21 u21 vtail vss vss sg13_lv_nmos w=12u l=2u ng=2 m=2
 XMS21F f2 fb1 u21 vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMS21X x2 fb1b u21 vss sg13_lv_nmos w=2u l=0.13u ng=1
 
