@@ -1,0 +1,47 @@
+# Front-end tail headroom with exact tail currents
+
+The design target is 25 mV or more above vdss plus 50 mV at every front-end tail (CTLE, LA stages
+and fb units, offset DAC) at ss_hot, in the same run in which every tail carries its rule current.
+The bias bench measures both over every CML tail of the lane, at CTLE code 0, offset codes 0, 31
+and 63 and fb codes 0 to 3.
+
+## What failed
+
+With the v1.0 circuits the front end's least margin at ss_hot was 44.4 mV (LA stage 3), but only
+because the tails were starved. LA stage 3 carried 13.4 % less than its rule (bias bench, extracted
+CTLE, commit 1b0f786). Raised to the rule, its load drops grow and the margin falls, which the design
+review found too (finding W1).
+
+## Cause
+
+At ss_hot a stage's tail sits at the supply, less its load drop (0.36 V), less the next pair's
+gate-source voltage (about 0.55 V). That leaves 0.23 to 0.29 V against a vdss of 0.17 V for the
+tail unit, and the supply is the lowest of the three corners. Once the bias rule holds the currents,
+the drops are the same at every corner, so only the supply and the pairs' vgs move.
+
+## Attempts
+
+| Attempt | LA stage 2 | LA stage 3 | least front-end tail | LA worst current error |
+|---|---|---|---|---|
+| 12 um by 0.5 um tails, loads as v1.0, bias amplifier (schematic) | +0.0 mV | -5.8 mV | stage 3 | +8.5 % (ff_cold) |
+| 1. 48 um by 2 um tails, stage 1 and 2 loads 10 % lower (325 and 440 ohm) | +28.6 mV | +12.9 mV | stage 3, 12.9 mV | +8.7 % (ff_cold), fb +17.0 % |
+| 2. as 1 with 96 um by 2 um tails | +42.0 mV | +26.5 mV | stage 3, 26.5 mV | +11.7 % (ff_cold), fb +23 % |
+
+Attempt 1 is the design as committed (bias bench, extracted CTLE, circuits at commit 51c0259). The
+other front-end tails have room: CTLE 101.9 mV, LA stage 1 58.0 mV, fb units 34.8 mV and the DAC's
+legs 95.2 mV. Attempt 2 meets the 25 mV target but moves the tail currents further from the rule,
+because a unit at lower current density is more sensitive to its drain voltage and its lower gate
+voltage leaves the LA's replica cascode no room (bias mirrors note). Its figures are from schematic
+design runs.
+
+Lower loads cost gain. The plan's 30 dB of LA gain and 1.5 GHz of bandwidth leave little to spend
+(31.4 dB and 1.64 GHz at tt in the v1.0 design), so we did not cut the loads further. The remaining
+levers are a lower vgs for the second and third stages' pairs (wider pairs at lower density, more
+input capacitance for the stage before) and the per-block regulation of the tail gate that the bias
+mirrors note proposes, which would let the tails use a denser unit without the matching cost.
+
+## Lane least margin
+
+The least margin over the whole lane at ss_hot is the PI cell tail's, 6.6 mV (xpid.xm0t), with the
+PI shaper tail at 8.7 mV and the clock buffer at 45.6 mV. Those blocks were not changed here. The
+project row tail_headroom (0 mV or more at ss_hot) holds.
