@@ -34,8 +34,19 @@ because a unit at lower current density is more sensitive to its drain voltage a
 voltage leaves the LA's replica cascode no room (bias mirrors note). Its figures are from schematic
 design runs.
 
-Lower loads cost gain. The plan's 30 dB of LA gain and 1.5 GHz of bandwidth leave little to spend
-(31.4 dB and 1.64 GHz at tt in the v1.0 design), so we did not cut the loads further. The remaining
+Lower loads cost gain, but the tails now carry their full current at ss_hot, which gives it back
+there. A schematic AC run of pads, CTLE at code 0 and the LA at fb code 0 with its DAC at the
+balancing code and four slicers as load (design runs, bench reference in both) gave these figures.
+
+| LA, fb code 0 | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| v1.0 design, DC gain and bandwidth | 31.45 dB, 1.68 GHz | 29.00 dB, 1.58 GHz | 34.56 dB, 1.70 GHz |
+| attempt 1, DC gain and bandwidth | 31.01 dB, 1.78 GHz | 29.87 dB, 1.72 GHz | 32.76 dB, 1.75 GHz |
+
+The model bench at ss_hot agrees (29.87 dB DC, 30.00 dB peak, 1.73 GHz at fb code 0, from its
+parameters). The plan's 30 dB is missed at ss_hot by 0.13 dB at DC, as the v1.0 design missed it by
+1.0 dB under the same reference, and the 1.5 GHz holds. So there is nothing left to spend, and we did
+not cut the loads further. The remaining
 levers are a lower vgs for the second and third stages' pairs (wider pairs at lower density, more
 input capacitance for the stage before) and the per-block regulation of the tail gate that the bias
 mirrors note proposes, which would let the tails use a denser unit without the matching cost.
