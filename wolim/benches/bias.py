@@ -5,7 +5,7 @@ import sys
 import time
 
 from wolim import codes, reference, tails
-from wolim.ngspice import SimulationError, bench_env, include, netlist_text, run
+from wolim.ngspice import SimulationError, bench_env, include, netlist_text, run, view
 
 # operating points
 # CTLE code 0 has the highest DC gain and so the largest DAC current. The clocks sit at their common
@@ -222,6 +222,7 @@ def main():
     (error_tail, error), (margin_tail, margin) = figures(results, names)
 
     reference_a = [ref for ref, *_ in results.values()][0]
+    print(f"# {env['corner']}, {view(text)}, DC operating points")
     print(f"# reference {reference_a * 1e6:.2f} uA, CTLE code {CTLE_CODE}, {len(results)} points "
           f"(os {' '.join(map(str, OS_CODES))}, fb {' '.join(map(str, FB_CODES))}, "
           f"data PI {' '.join(map(str, PI_CODES))}, edge PI {EDGE_OFFSET} later)")
