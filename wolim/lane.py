@@ -71,11 +71,11 @@ def clock_pulse(delay, polarity):
     return f"pulse({first} {second} {delay:.4e} {edge:.4e} {edge:.4e} {width:.4e} {CLOCK_PERIOD:.4e})"
 
 
-def far_end_lines(data, vdd):
+def far_end_lines(data, vdd, with_reference=True):
     """Supply, reference, far-end source and channel into padp/padn."""
     return [
         f"vdd vdd 0 {vdd}",
-        *reference.lines(),
+        *(reference.lines() if with_reference else []),
         "",
         "* far end, 50 ohm a side",
         f"vfarp farp 0 pwl({pwl_text(data, 1.0)})",

@@ -9,6 +9,7 @@ import time
 import numpy as np
 
 from wolim import channel, codes, lane, measure, prbs
+from wolim.reference import lines as reference_source
 from wolim.tails import NMOS, worst_magnitude
 from wolim.ngspice import SimulationError, bench_env, include, read_wrdata, run
 
@@ -200,9 +201,9 @@ def front_end_deck(env, control, title, loads=False):
     """The front end with the far end sending PRBS7, cal asserted and code 32, then CONTROL.
 
     DC analyses see the far end at its mean level. ngspice draws each device's mismatch in netlist
-    order, so the front end comes first and draws the same in every run of a sample; the reference
-    state checks it. The slicers of the leakage run (LOADS) follow it as a load only, and the slicer
-    run draws its own.
+    order, so the front end and the reference's rppd come first and draw the same in every run of a
+    sample; the reference state checks it. The slicers of the leakage run (LOADS) follow them as a
+    load only, and the slicer run draws its own.
     """
     vdd = env["vdd"]
     _, stop = leak_timing()
@@ -215,6 +216,7 @@ def front_end_deck(env, control, title, loads=False):
         f".include {ROOT / 'benches' / 'channel.spice'}",
         "",
         *front_end_lines(),
+        *reference_source(),
         "",
     ]
     if loads:
@@ -224,7 +226,7 @@ def front_end_deck(env, control, title, loads=False):
         lines += slicer_lines(vdd) + [f"v{CLOCK_PIN[s]} {CLOCK_PIN[s]} 0 0" for s in SLICERS]
         lines += [".options abstol=1e-10", ""]
     lines += [
-        *lane.far_end_lines(data, vdd),
+        *lane.far_end_lines(data, vdd, with_reference=False),
         *lane.control_lines("ctle", codes.ctle_bits(CTLE_CODE), vdd),
         *lane.control_lines("fb", codes.binary(FB_CODE, 2), vdd),
         *code_bits_lines(vdd),
