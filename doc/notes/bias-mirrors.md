@@ -102,3 +102,19 @@ gate line from a comparison of the unit's drain with a replica of the tails' dra
 pole has to be the gate line, which carries about 75 pF of tail gates in the LA, so the unit's drain
 needs a low impedance, for instance the source of the replica pair itself with the current compared
 at its drain through a level-shifting follower. We did not build it in this release.
+
+## Other rows with these circuits
+
+These runs hold the bias block and LA of commit 51c0259 and the extracted CTLE.
+
+| Bench, corner | Figures | CPU-s |
+|---|---|---|
+| model, ss_hot | offset DAC range 44.92 mV (least over CTLE codes), step 2.012 mV (largest), cdr log10 BER -135.6 | not recorded |
+| ctle, ss_hot | boost span 7.53 dB, smallest step 1.16 dB, bandwidth 3.05 to 3.17 GHz | 61 |
+| offset, tt, 30 samples | residual 0.44 to 2.40 mV at the pins, all samples | 1416 |
+| lane, ss_hot | 0 errors in 136 bits, eye 1434.9 mV and 0.891 UI at the LA output, model agreement 2.5 %, pairing errors 0 | 1399 |
+
+The lane run under signoff sim stopped at its 30-minute limit on a machine loaded to about 9 runs on
+8 cores, so the figures above come from the same bench command run by hand on the header and cell
+netlist that signoff had written for it. The offset figure is a schematic run of every block but the
+CTLE.
