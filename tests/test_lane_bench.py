@@ -3,7 +3,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from wolim import lane, prbs
+from wolim import bring_up, lane, prbs
 from wolim.benches import lane as lane_bench
 
 UI = lane.UI
@@ -67,14 +67,14 @@ def lane_wave(nbits, late_ui, windows):
 
 
 def stand_ins(monkeypatch, tmp_path, result, late_ui=0.05, model_swing=0.9):
-    monkeypatch.setattr(lane_bench, "blocks", SimpleNamespace(measure=lambda env, folder: params()))
+    monkeypatch.setattr(bring_up, "blocks", SimpleNamespace(measure=lambda env, folder: params()))
 
     def lane_waveform(values, ctle, fb, os, nbits):
         bits = prbs.prbs7(nbits, seed=lane.PRBS_SEED)
         time = np.arange(0.0, lane.LEAD_IN + nbits * UI + 1e-9, STEP)
         return time, la_wave(time, bits, model_swing), bits
 
-    monkeypatch.setattr(lane_bench, "load_params", lambda values: values)
+    monkeypatch.setattr(bring_up, "load_params", lambda values: values)
     monkeypatch.setattr(lane_bench, "pulse", SimpleNamespace(lane_waveform=lane_waveform))
     monkeypatch.setattr(lane_bench.logic, "bring_up", lambda values, folder, seed: result)
     env = {"dir": tmp_path, "corner": "tt", "vdd": 1.2, "netlist": "* ctle, extracted\n.subckt ctle a\n.ends\n"}

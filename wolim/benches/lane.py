@@ -3,8 +3,9 @@
 import resource
 import sys
 
-from wolim import blocks, handoff, lane, logic, measure, ngspice, plots, prbs
-from wolim.model import load_params, pulse
+from wolim import handoff, lane, logic, measure, ngspice, plots, prbs
+from wolim.bring_up import find_codes
+from wolim.model import pulse
 
 LANE_WORDS = 17
 PAIRING_WORDS = 5
@@ -12,7 +13,6 @@ PAIRING_GAP = 2 * lane.WORD_TIME
 # edge PI code against the data code c: late (c + 12) samples the bit after the edge and
 # early (c + 4) the bit before it
 PAIRING = (("late", 12, True), ("early", 4, False))
-BRING_UP_SEED = 1
 
 
 class CpuClock:
@@ -64,29 +64,6 @@ def pairing(wave, vdd, windows):
         print(f"pairing_{label}_errors = {wrong}")
         total += wrong
     print(f"pairing_errors = {total}")
-
-
-def find_codes(env, clock):
-    """Block simulations, the model, and the logic's bring-up on it; returns (params, codes)."""
-    measured = blocks.measure(env, env["dir"] / "blocks")
-    params = load_params(measured)
-    print(f"cpu_blocks_s = {clock.lap():.0f}")
-
-    # the runner writes its parameters as JSON, so it takes the plain lists
-    result = logic.bring_up(measured, env["dir"] / "bring_up", seed=BRING_UP_SEED)
-    print(f"ready = {int(bool(result.get('ready')))}")
-    chosen = handoff.front_end_codes(result)
-    handed = handoff.hand_off(result.get("phase_trace"), params["pi_delay_ps"])
-    chosen["pi"] = handed.code
-    print(f"cpu_bring_up_s = {clock.lap():.0f}")
-
-    for name in ("ctle", "fb", "os", "pi"):
-        print(f"{name}_code = {chosen[name]}")
-    print(f"phase_mean_code = {handed.mean:.2f}")
-    print(f"phase_min_code = {handed.minimum:.2f}")
-    print(f"phase_max_code = {handed.maximum:.2f}")
-    print(f"phase_drift_code = {handed.drift:+.2f}")
-    return params, chosen
 
 
 def model_eye(params, chosen, nbits, start, stop):
