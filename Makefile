@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup test lane bench tables channel plots model-plots sweep-codes crossed signoff clean logic training-plot scan-plot layout layout-plot extracted flow
+.PHONY: setup test lane bench tables channel plots model-plots sweep-codes crossed signoff clean logic training-plot scan-plot layout layout-plot extracted flow jtol
 
 setup:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -26,6 +26,10 @@ plots:
 
 model-plots:
 	$(PYTHON) -m wolim.model.plots tests/cases/params_tt.json doc/bathtub_tt.png
+
+# the model's jitter tolerance on the parameter sets of tests/cases, three corners, four seeds, two processes
+jtol:
+	$(PYTHON) -m wolim.model.jtol tests/cases doc/jtol.txt doc/jtol.png
 
 logic:
 	$(PYTHON) -m wolim.benches.logic

@@ -61,7 +61,7 @@ def test_votes_early_and_late():
 def test_steady_frequency_of_200_ppm():
     # 200e-6 * 16 UI * 16 codes/UI * 2^16
     assert cdr.steady_freq(200.0) == -3355
-    assert cdr.total_delay_ns(PARAMS) == pytest.approx(24.0 + 2.76 + 6.0)
+    assert cdr.total_delay_ns(PARAMS) == pytest.approx(2 * 8.0 + 2.76 + 6.0)
 
 
 def best_phase():
@@ -109,3 +109,57 @@ def test_frequency_register_saturates():
     loop = cdr.Loop(kp=0, ki=255, freq=-(1 << 19) + 100)
     loop.update(-1)
     assert loop.freq == -(1 << 19) + 1
+
+
+def test_loop_constants_of_the_rtl():
+    assert (cdr.KP_DEFAULT, cdr.KI_DEFAULT, cdr.RTL_CYCLES) == (32, 2, 2)
+
+
+def threshold_estimates(monkeypatch, limit_uipp):
+    """cdr.estimate stood in by a BER that crosses 1e-12 at LIMIT_UIPP; returns the amplitudes tried."""
+    tried = []
+
+    def estimate(params, ctle, fb, *, curve=None, sj_uipp=0.0, **conditions):
+        tried.append(sj_uipp)
+        return {"cdr_log10_ber": -12.0 + 10.0 * (sj_uipp - limit_uipp)}
+
+    monkeypatch.setattr(cdr, "estimate", estimate)
+    return tried
+
+
+def test_tolerance_doubles_its_bracket_up_to_the_ceiling(monkeypatch):
+    curve = (np.array([0.0, 0.5]), np.array([-20.0, -20.0]))
+    threshold_estimates(monkeypatch, 3.0)
+    found = cdr.tolerance_uipp(PARAMS, 5, 1, high=1.0, ceiling=64.0, steps=7, curve=curve)
+    assert 3.0 - 2.0 / 2 ** 7 <= found <= 3.0
+
+    # without a ceiling the bracket stays at HIGH, as the 1 MHz search has it
+    assert cdr.tolerance_uipp(PARAMS, 5, 1, high=2.0, steps=7, curve=curve) == 2.0
+    threshold_estimates(monkeypatch, 100.0)
+    assert cdr.tolerance_uipp(PARAMS, 5, 1, high=1.0, ceiling=64.0, curve=curve) == 64.0
+    threshold_estimates(monkeypatch, -1.0)
+    assert cdr.tolerance_uipp(PARAMS, 5, 1, high=1.0, ceiling=64.0, curve=curve) == 0.0
+
+
+def test_tail_samples_counts_the_instants_that_carry_the_estimate():
+    phase = np.linspace(0.0, 1.0, 101)
+    log10_ber = -30.0 + 27.0 * (phase >= 0.895)
+    # one instant where the eye gives 1e-3, the rest at 1e-30
+    one = np.concatenate(([0.9], np.full(99, 0.5)))
+    assert cdr.tail_samples(one, phase, log10_ber) == 1
+    # ten alike, so nine carry 90 %
+    ten = np.concatenate((np.full(10, 0.9), np.full(90, 0.5)))
+    assert cdr.tail_samples(ten, phase, log10_ber) == 9
+    # one at 1e-3 and one at half that: both are needed, in either order
+    log10_half = np.where(phase >= 0.795, np.log10(0.5e-3), -30.0)
+    log10_half[phase >= 0.895] = -3.0
+    assert cdr.tail_samples(np.array([0.9, 0.8, 0.5]), phase, log10_half) == 2
+    assert cdr.tail_samples(np.array([0.8, 0.9, 0.5]), phase, log10_half) == 2
+
+
+def test_the_offset_code_reaches_the_slicers():
+    # os 0 sits 32 steps of 2.1 mV below the synthetic set's trim at CTLE 5, which closes its eye
+    trimmed = cdr.estimate(PARAMS, 5, 1, os=32, updates=300, settle=300)
+    shifted = cdr.estimate(PARAMS, 5, 1, os=0, updates=300, settle=300)
+    assert trimmed["cdr_log10_ber"] < -12
+    assert shifted["cdr_log10_ber"] > -6

@@ -1,22 +1,30 @@
-"""Model bench: block simulations at the corner, then the model's figures and CDR estimate."""
+"""Model bench: block simulations at the corner, the logic's codes on the model, then its figures and CDR estimate."""
 
 import json
 import sys
 
-from wolim import blocks, ngspice
+from wolim import blocks, handoff, logic, ngspice
+from wolim.benches.lane import CpuClock
+from wolim.bring_up import codes_on
 from wolim.model import report
 
 
 def main():
+    clock = CpuClock()
     env = ngspice.bench_env()
     env["generator"] = f"signoff sim signoff/wolim.toml model --corner {env['corner']}"
     params, checks = blocks.measure_with_checks(env, env["dir"] / "blocks")
     (env["dir"] / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+    print(f"cpu_blocks_s = {clock.lap():.0f}")
 
-    # model
-    result = report.figures(params)
+    # codes as the lane bench finds them
+    _, codes = codes_on(params, env["dir"] / "bring_up", clock)
+
+    # model at those codes
+    result = report.figures(params, codes)
     for line in report.lines(params, result):
         print(line)
+    print(f"cpu_model_s = {clock.lap():.0f}")
 
     # offset DAC, worst code
     print(f"osdac_range_min_mv = {min(params['osdac_range_mv']):.2f}")
@@ -32,12 +40,13 @@ def main():
         print(f"{key} = {params[key]:.2f}")
     print(f"la_input_cm_v = {checks['la_input_cm_v']:.4f}")
     print(f"la_output_cm_v = {checks['la_output_cm_v']:.4f}")
+    print(f"cpu_s = {clock.total() - clock.start:.0f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, ValueError) as error:
+    except (ngspice.SimulationError, logic.BringUpError, handoff.HandOffError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

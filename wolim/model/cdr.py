@@ -8,9 +8,9 @@ from scipy import special
 from wolim import channel, lane, measure
 from wolim.model import budget, frontend, load_params, pulse, words
 
-KP_DEFAULT = 64
+KP_DEFAULT = 32
 KI_DEFAULT = 2
-RTL_CYCLES = 3
+RTL_CYCLES = 2
 # The routed logic drives its latest interpolator pin (te[2]) 2.76 ns after clk_word at its port, at the
 # slow Liberty corner with 5 % derate (flow bench). The pi deck's loop step starts at the pins, so we add
 # this to every corner, which overstates it at tt and ff_cold.
@@ -194,17 +194,35 @@ def estimate(params, ctle, fb, *, curve=None, **conditions):
         "mean_sample_ui": float(mean),
         "total_delay_ns": trace.delay_ns,
         "bits": int(trace.sample_ui.size),
+        "tail_samples": tail_samples(trace.sample_ui, *curve),
     }
 
 
-def jtol_1mhz_uipp(params, ctle, fb, *, steps=JTOL_STEPS, high=JTOL_HIGH_UIPP, updates=JTOL_UPDATES,
-                   target=TARGET_LOG10_BER, **conditions):
-    """Largest 1 MHz SJ, UIpp, whose CDR estimate stays at or below TARGET, by STEPS of bisection
-    between 0 and HIGH. The other conditions are those of estimate (200 ppm, 3 ps RJ, 2 mV noise)."""
+def tail_samples(sample_ui, phase_ui, log10_ber, share=0.9):
+    """Fewest sampling instants whose BER on the statistical eye carries SHARE of their sum.
+
+    The estimate rests on these few instants, so a small count means the phase-error histogram is
+    too short to say how often the loop strays that far.
+    """
+    order = np.argsort(phase_ui)
+    at_samples = np.interp(sample_ui, phase_ui[order], log10_ber[order], period=1.0)
+    weights = np.sort(10.0 ** (at_samples - at_samples.max()))[::-1]
+    return int(np.searchsorted(np.cumsum(weights), share * weights.sum()) + 1)
+
+
+def tolerance_uipp(params, ctle, fb, *, sj_hz=SJ_HZ, steps=JTOL_STEPS, high=JTOL_HIGH_UIPP, ceiling=None,
+                   updates=JTOL_UPDATES, target=TARGET_LOG10_BER, curve=None, **conditions):
+    """Largest SJ at SJ_HZ, UIpp, whose CDR estimate stays at or below TARGET.
+
+    While HIGH passes and stays below CEILING (HIGH when not given) the bracket doubles, then STEPS
+    of bisection narrow it. The other conditions are those of estimate (200 ppm, 3 ps RJ, 2 mV noise).
+    """
     params = load_params(params)
-    curve = eye_curve(params, ctle, fb, noise_mv=conditions.get("noise_mv", frontend.NOISE_PINS_MV),
-                      rj_ps=conditions.get("rj_ps", budget.RJ_PS), loss_db=conditions.get("loss_db"))
-    conditions = {**conditions, "sj_hz": SJ_HZ, "updates": updates}
+    if curve is None:
+        curve = eye_curve(params, ctle, fb, noise_mv=conditions.get("noise_mv", frontend.NOISE_PINS_MV),
+                          rj_ps=conditions.get("rj_ps", budget.RJ_PS), loss_db=conditions.get("loss_db"))
+    conditions = {**conditions, "sj_hz": sj_hz, "updates": updates}
+    ceiling = high if ceiling is None else ceiling
 
     def passes(amplitude):
         result = estimate(params, ctle, fb, curve=curve, sj_uipp=amplitude, **conditions)
@@ -213,8 +231,13 @@ def jtol_1mhz_uipp(params, ctle, fb, *, steps=JTOL_STEPS, high=JTOL_HIGH_UIPP, u
     low = 0.0
     if not passes(low):
         return 0.0
-    if passes(high):
-        return high
+
+    # bracket
+    while passes(high):
+        if high >= ceiling:
+            return high
+        low, high = high, min(2 * high, ceiling)
+
     for _ in range(steps):
         middle = (low + high) / 2
         if passes(middle):
@@ -222,3 +245,9 @@ def jtol_1mhz_uipp(params, ctle, fb, *, steps=JTOL_STEPS, high=JTOL_HIGH_UIPP, u
         else:
             high = middle
     return low
+
+
+def jtol_1mhz_uipp(params, ctle, fb, **conditions):
+    """Largest 1 MHz SJ, UIpp, whose CDR estimate stays at or below 1e-12, by seven steps of bisection
+    between 0 and 2 UIpp (tolerance_uipp)."""
+    return tolerance_uipp(params, ctle, fb, **{**conditions, "sj_hz": SJ_HZ})

@@ -1,5 +1,6 @@
 """Bathtub of the model's statistical eye at one corner."""
 
+import json
 import pathlib
 import sys
 
@@ -16,10 +17,9 @@ from wolim.plots import save_png  # noqa: E402
 FLOOR = -40.0
 
 
-def plot_bathtub(params_path, path):
-    """Write the bathtub of the chosen codes to PATH and return (ctle, fb, width at 1e-12 in UI)."""
+def plot_bathtub(params_path, path, ctle, fb):
+    """Write the bathtub at codes CTLE and FB to PATH and return the width at 1e-12 in UI."""
     params = load_params(params_path)
-    ctle, fb = report.choose_codes(params)
     time, volts = pulse.pulse_response(params, ctle, fb, pins=True)
     noise = frontend.noise_pins_mv(params, ctle, fb) * 1e-3
     loss = pulse.wander_v(params, ctle, pins=True) + budget.sensitivity_pins_mv(params, ctle, fb) / 2 * 1e-3
@@ -48,12 +48,21 @@ def plot_bathtub(params_path, path):
                    f"{budget.RJ_PS:g} ps rms RJ, {budget.RESIDUAL_OFFSET_MV:g} mV offset, random data", fontsize=9)
     figure.tight_layout()
     save_png(figure, path)
-    return ctle, fb, width
+    return width
 
 
 def main(argv):
+    from wolim.benches.lane import CpuClock
+    from wolim.bring_up import codes_on
+
     params_path, path = argv
-    ctle, fb, width = plot_bathtub(params_path, path)
+    try:
+        measured = json.loads(pathlib.Path(params_path).read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{params_path} is not JSON: {error}") from error
+    _, codes = codes_on(measured, pathlib.Path("build/bathtub") / pathlib.Path(params_path).stem, CpuClock())
+    ctle, fb = codes["ctle"], codes["fb"]
+    width = plot_bathtub(params_path, path, ctle, fb)
     print(f"{path}: CTLE {ctle}, fb {fb}, width {width:.3f} UI at 1e-12 (model estimate)")
     return 0
 
@@ -61,6 +70,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (OSError, ValueError) as error:
+    except (OSError, ValueError, RuntimeError) as error:
         print(f"model plots failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,274 @@
+"""Jitter tolerance of the model's CDR against the frequency of sinusoidal jitter."""
+
+import json
+import math
+import multiprocessing
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+from wolim.model import budget, cdr, frontend, load_params
+
+SWEEP_HZ = (1e5, 2e5, 3e5, 5e5, 1e6, 2e6, 3e6, 5e6, 1e7, 2e7, 3e7, 5e7)
+ROW_HZ = (1e6, 2e6, 3e6, 5e6, 1e7, 2e7, 5e7)
+SEEDS = (1, 2, 3, 4)
+CORNERS = ("tt", "ss_hot", "ff_cold")
+ROW_UIPP = cdr.SJ_UIPP
+TARGET_UIPP = 0.5
+SWEEP_HIGH_UIPP = 1.0
+SWEEP_CEILING_UIPP = 64.0
+SWEEP_STEPS = 7
+# an estimate carried by fewer sampled instants than this rests on the histogram's last few points
+RESOLVED_SAMPLES = 10
+PROCESSES = 2
+COLUMNS = ("corner", "sj_mhz", "tolerance_uipp", "worst_seed", "bits", "tail_samples")
+
+
+def worst_ber(points):
+    """The point with the highest log10 BER; the first of equals."""
+    if not points:
+        raise ValueError("no jitter tolerance points to pick from")
+    return max(points, key=lambda point: point["log10_ber"])
+
+
+def least_tolerance(points):
+    """The point with the smallest tolerance; the first of equals."""
+    if not points:
+        raise ValueError("no jitter tolerance points to pick from")
+    return min(points, key=lambda point: point["tolerance_uipp"])
+
+
+def sweep_updates(sj_hz):
+    """Recorded updates at SJ_HZ: the 1 MHz search's count, or two SJ periods where that is longer."""
+    return max(cdr.JTOL_UPDATES, math.ceil(2 / sj_hz / (cdr.UPDATE_NS * 1e-9)))
+
+
+# CI row
+
+def row(params, codes, *, amplitude=ROW_UIPP, frequencies=ROW_HZ, seeds=SEEDS, updates=cdr.JTOL_UPDATES,
+        settle=cdr.SETTLE_UPDATES, loss_db=None):
+    """CDR estimates with AMPLITUDE UIpp of SJ at each of FREQUENCIES on each of SEEDS, at the codes given.
+
+    Returns the points (sj_hz, seed, log10_ber, bits, tail_samples) and the worst of them.
+    """
+    params = load_params(params)
+    ctle, fb = codes["ctle"], codes["fb"]
+    curve = cdr.eye_curve(params, ctle, fb, loss_db=loss_db)
+    points = []
+    for sj_hz in frequencies:
+        for seed in seeds:
+            result = cdr.estimate(params, ctle, fb, os=codes["os"], curve=curve, sj_uipp=amplitude, sj_hz=sj_hz,
+                                  seed=seed, updates=updates, settle=settle, loss_db=loss_db)
+            points.append({"sj_hz": sj_hz, "seed": seed, "log10_ber": result["cdr_log10_ber"],
+                           "bits": result["bits"], "tail_samples": result["tail_samples"]})
+    return {"points": points, "worst": worst_ber(points), "amplitude_uipp": amplitude}
+
+
+def row_lines(figures):
+    """Printable lines of the row: its worst, the worst of the seeds at each frequency, and the bits."""
+    points = figures["points"]
+    worst = figures["worst"]
+    text = [
+        f"# jitter tolerance row: {figures['amplitude_uipp']:g} UIpp SJ at "
+        + ", ".join(f"{sj_hz / 1e6:g}" for sj_hz in dict.fromkeys(p["sj_hz"] for p in points))
+        + f" MHz, seeds {' '.join(str(s) for s in dict.fromkeys(p['seed'] for p in points))}, "
+        f"{points[0]['bits']} bits simulated each, worst at {worst['sj_hz'] / 1e6:g} MHz seed {worst['seed']}",
+        f"jtol_log10_ber = {worst['log10_ber']:.2f}",
+        f"jtol_worst_mhz = {worst['sj_hz'] / 1e6:g}",
+    ]
+    for sj_hz in dict.fromkeys(p["sj_hz"] for p in points):
+        at = worst_ber([p for p in points if p["sj_hz"] == sj_hz])
+        text.append(f"jtol_log10_ber_{sj_hz / 1e6:g}mhz = {at['log10_ber']:.2f}")
+    text.append(f"jtol_bits = {sum(p['bits'] for p in points)}")
+    return text
+
+
+# Sweep
+
+_loaded = {}
+
+
+def _tolerance(task):
+    """Largest SJ at one frequency and seed, with the bits and tail samples of the estimate there."""
+    path, codes, sj_hz, seed = task
+    if path not in _loaded:
+        params = load_params(path)
+        _loaded[path] = (params, cdr.eye_curve(params, codes["ctle"], codes["fb"]))
+    params, curve = _loaded[path]
+    conditions = {"os": codes["os"], "seed": seed, "updates": sweep_updates(sj_hz)}
+    amplitude = cdr.tolerance_uipp(params, codes["ctle"], codes["fb"], sj_hz=sj_hz, high=SWEEP_HIGH_UIPP,
+                                   ceiling=SWEEP_CEILING_UIPP, steps=SWEEP_STEPS, curve=curve, **conditions)
+    result = cdr.estimate(params, codes["ctle"], codes["fb"], curve=curve, sj_hz=sj_hz, sj_uipp=amplitude,
+                          **conditions)
+    return {"sj_hz": sj_hz, "seed": seed, "tolerance_uipp": amplitude, "bits": result["bits"],
+            "tail_samples": result["tail_samples"]}
+
+
+def sweep(cases, frequencies=SWEEP_HZ, seeds=SEEDS, processes=PROCESSES):
+    """Tolerance, worst of SEEDS, at each of FREQUENCIES for each (corner, params path, codes) of CASES.
+
+    Returns rows of COLUMNS in the order of CASES and FREQUENCIES.
+    """
+    tasks = [(str(path), codes, sj_hz, seed) for _, path, codes in cases for sj_hz in frequencies for seed in seeds]
+    with multiprocessing.Pool(processes) as pool:
+        results = pool.map(_tolerance, tasks, chunksize=1)
+
+    rows = []
+    for index, (corner, _, _) in enumerate(cases):
+        for position, sj_hz in enumerate(frequencies):
+            first = (index * len(frequencies) + position) * len(seeds)
+            worst = least_tolerance(results[first:first + len(seeds)])
+            rows.append({"corner": corner, "sj_mhz": sj_hz / 1e6, "tolerance_uipp": worst["tolerance_uipp"],
+                         "worst_seed": worst["seed"], "bits": worst["bits"], "tail_samples": worst["tail_samples"]})
+    return rows
+
+
+# Table
+
+def write_table(path, rows, header):
+    lines = [f"# {line}" for line in header] + [" ".join(COLUMNS)]
+    for row_ in rows:
+        lines.append(f"{row_['corner']} {row_['sj_mhz']:g} {row_['tolerance_uipp']:.4f} {row_['worst_seed']} "
+                     f"{row_['bits']} {row_['tail_samples']}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_table(path):
+    """Rows of a table written by write_table; ValueError on anything else."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"jitter tolerance table: cannot read {path}: {error}") from error
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or lines[0].split() != list(COLUMNS):
+        raise ValueError(f"jitter tolerance table {path}: the first line is not the column names")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(COLUMNS):
+            raise ValueError(f"jitter tolerance table {path}: line {number} has {len(fields)} fields")
+        try:
+            row_ = {"corner": fields[0], "sj_mhz": float(fields[1]), "tolerance_uipp": float(fields[2]),
+                    "worst_seed": int(fields[3]), "bits": int(fields[4]), "tail_samples": int(fields[5])}
+        except ValueError as error:
+            raise ValueError(f"jitter tolerance table {path}: line {number}: {error}") from error
+        if not (row_["sj_mhz"] > 0 and np.isfinite(row_["sj_mhz"]) and 0 <= row_["tolerance_uipp"] < np.inf
+                and row_["bits"] > 0 and row_["tail_samples"] > 0):
+            raise ValueError(f"jitter tolerance table {path}: line {number} holds a value out of range")
+        rows.append(row_)
+    if not rows:
+        raise ValueError(f"jitter tolerance table {path}: no rows")
+    return rows
+
+
+def summary(rows, low_hz=ROW_HZ[0], high_hz=ROW_HZ[-1]):
+    """Least tolerance of each corner from LOW_HZ to HIGH_HZ: {corner: row}."""
+    least = {}
+    for row_ in rows:
+        if low_hz <= row_["sj_mhz"] * 1e6 <= high_hz:
+            if row_["corner"] not in least or row_["tolerance_uipp"] < least[row_["corner"]]["tolerance_uipp"]:
+                least[row_["corner"]] = row_
+    return least
+
+
+# Plot
+
+def plot(rows, path, title):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from wolim.plots import save_png
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner, color in zip(CORNERS, ("tab:blue", "tab:red", "tab:green")):
+        mine = sorted((r for r in rows if r["corner"] == corner), key=lambda r: r["sj_mhz"])
+        if not mine:
+            continue
+        frequency = [r["sj_mhz"] for r in mine]
+        axes.plot(frequency, [r["tolerance_uipp"] for r in mine], color=color, linewidth=1.2, label=corner)
+        short = [r for r in mine if r["tail_samples"] < RESOLVED_SAMPLES]
+        axes.plot([r["sj_mhz"] for r in short], [r["tolerance_uipp"] for r in short], "o", color=color,
+                  markerfacecolor="none", markersize=5)
+    axes.plot([1.0], [ROW_UIPP], "k*", markersize=9, label=f"specification, {ROW_UIPP:g} UIpp at 1 MHz")
+    axes.axhline(TARGET_UIPP, color="tab:grey", linewidth=0.8, linestyle="--", label=f"target {TARGET_UIPP:g} UIpp")
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.set_xlabel("sinusoidal jitter frequency (MHz)")
+    axes.set_ylabel("largest SJ at an estimated 1e-12 (UIpp)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="upper right", fontsize=8)
+    axes.set_title(title, fontsize=8)
+    figure.tight_layout()
+    save_png(figure, path)
+
+
+# Run
+
+def commit_of(path):
+    """Short hash of the last commit that changed PATH."""
+    result = subprocess.run(["git", "log", "-1", "--format=%h", "--", str(path)], capture_output=True, text=True)
+    if result.returncode != 0 or not result.stdout.strip():
+        raise ValueError(f"no commit holds {path}")
+    return result.stdout.strip()
+
+
+def model_commit():
+    """Short hash of HEAD, marked when the model's files differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--", "wolim"], capture_output=True, text=True)
+    if head.returncode != 0 or status.returncode != 0:
+        raise ValueError("the model's commit cannot be read")
+    return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
+
+
+def main(argv):
+    from wolim.benches.lane import CpuClock
+    from wolim.bring_up import codes_on
+
+    cases_folder, table_path, png_path = (pathlib.Path(value) for value in argv)
+    clock = CpuClock()
+    cases = []
+    for corner in CORNERS:
+        path = cases_folder / f"params_{corner}.json"
+        try:
+            measured = json.loads(path.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise ValueError(f"cannot read {path}: {error}") from error
+        print(f"# {corner}")
+        _, codes = codes_on(measured, pathlib.Path("build/jtol") / corner, clock)
+        cases.append((corner, path, codes))
+    rows = sweep(cases)
+
+    commits = ", ".join(f"{corner} {commit_of(path)}" for corner, path, _ in cases)
+    header = [
+        f"generated by python3 -m wolim.model.jtol {' '.join(argv)} (make jtol); model estimate, model at "
+        f"{model_commit()}, parameter sets in {cases_folder} of the commits {commits}",
+        f"codes from the logic's bring-up on each set: "
+        + ", ".join(f"{corner} CTLE {c['ctle']} fb {c['fb']} os {c['os']}" for corner, _, c in cases),
+        f"CDR kp {cdr.KP_DEFAULT}, ki {cdr.KI_DEFAULT}, {cdr.RTL_CYCLES} RTL cycles; {cdr.PPM:g} ppm, "
+        f"{budget.RJ_PS:g} ps rms RJ, {frontend.NOISE_PINS_MV:g} mV rms pin noise; largest SJ with an estimated "
+        f"log10 BER of {cdr.TARGET_LOG10_BER:g} or less, worst of seeds {' '.join(str(s) for s in SEEDS)}",
+        f"bits are those of the worst seed's run at its tolerance; tail_samples counts the sampled instants "
+        f"that carry 90 % of that estimate, and below {RESOLVED_SAMPLES} the histogram is too short to resolve 1e-12",
+    ]
+    write_table(table_path, rows, header)
+    plot(rows, png_path, f"Model estimate, kp {cdr.KP_DEFAULT}, {cdr.RTL_CYCLES} RTL cycles, {cdr.PPM:g} ppm, "
+                         f"{budget.RJ_PS:g} ps RJ, {frontend.NOISE_PINS_MV:g} mV noise, worst of "
+                         f"{len(SEEDS)} seeds\nparameter sets {commits}; open circles rest on fewer than "
+                         f"{RESOLVED_SAMPLES} sampled instants")
+    for corner, least in summary(rows).items():
+        print(f"{corner}: least tolerance {least['tolerance_uipp']:.3f} UIpp at {least['sj_mhz']:g} MHz (1 to 50 MHz)")
+    print(f"cpu_s = {clock.total() - clock.start:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (ValueError, RuntimeError) as error:
+        print(f"jitter tolerance sweep failed: {error}", file=sys.stderr)
+        sys.exit(1)
