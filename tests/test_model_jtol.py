@@ -51,7 +51,8 @@ def test_row_takes_the_worst_point_and_worsens_with_amplitude():
 
 
 def stand_in_tolerance(task):
-    _, codes, sj_hz, seed = task
+    _, codes, sj_hz, seed, loop = task
+    assert loop == {"kp": 24, "cycles": 3}
     # seed 3 is the worst at 1 MHz and seed 1 at 10 MHz, so both orders of the seeds are met
     worst = {1e6: 3, 1e7: 1}[sj_hz]
     return {"sj_hz": sj_hz, "seed": seed, "tolerance_uipp": 0.5 if seed == worst else 0.7 + 0.01 * seed,
@@ -61,7 +62,7 @@ def stand_in_tolerance(task):
 def test_sweep_keeps_the_worst_seed_of_each_point(monkeypatch):
     monkeypatch.setattr(jtol, "_tolerance", stand_in_tolerance)
     cases = [("tt", "a.json", CODES), ("ss_hot", "b.json", CODES)]
-    rows = jtol.sweep(cases, frequencies=(1e6, 1e7), seeds=(1, 2, 3, 4), processes=1)
+    rows = jtol.sweep(cases, frequencies=(1e6, 1e7), seeds=(1, 2, 3, 4), processes=1, kp=24, cycles=3)
     assert [(r["corner"], r["sj_mhz"], r["worst_seed"]) for r in rows] == [
         ("tt", 1.0, 3), ("tt", 10.0, 1), ("ss_hot", 1.0, 3), ("ss_hot", 10.0, 1)]
     assert all(r["tolerance_uipp"] == 0.5 for r in rows)
@@ -114,3 +115,16 @@ def test_a_garbled_table_fails(tmp_path, text, message):
 def test_a_missing_table_fails(tmp_path):
     with pytest.raises(ValueError, match="cannot read"):
         jtol.read_table(tmp_path / "none.txt")
+
+
+def test_the_loop_reaches_the_simulation():
+    assert cdr.total_delay_ns(PARAMS, cycles=3) - cdr.total_delay_ns(PARAMS) == 8.0
+    slow = cdr.simulate(PARAMS, 5, 1, cycles=3, updates=10, settle=0)
+    assert slow.delay_ns == cdr.total_delay_ns(PARAMS, cycles=3)
+
+
+@pytest.mark.parametrize("argv", [["a", "b"], ["a", "b", "c", "--frequencies", "1,x"],
+                                  ["a", "b", "c", "--corners", "ss_cold"], ["a", "b", "c", "--frequencies", "0"]])
+def test_bad_arguments_fail(argv):
+    with pytest.raises((ValueError, SystemExit)):
+        jtol.arguments(argv)

@@ -74,10 +74,10 @@ def vote(data, edge, previous_data, previous_edge):
     return (early > late) - (early < late)
 
 
-def total_delay_ns(params):
-    """From a PI code step to the code step its votes cause: the RTL's cycles, the logic's clock to
+def total_delay_ns(params, cycles=RTL_CYCLES):
+    """From a PI code step to the code step its votes cause: the RTL's CYCLES, the logic's clock to
     interpolator pin delay and the measured path."""
-    return RTL_CYCLES * UPDATE_NS + LOGIC_PIN_NS + params["loop_delay_ns"]
+    return cycles * UPDATE_NS + LOGIC_PIN_NS + params["loop_delay_ns"]
 
 
 def steady_freq(ppm):
@@ -97,7 +97,7 @@ class Trace:
     delay_ns: float
 
 
-def simulate(params, ctle, fb, *, os=32, kp=KP_DEFAULT, ki=KI_DEFAULT, ppm=PPM, sj_uipp=SJ_UIPP,
+def simulate(params, ctle, fb, *, os=32, kp=KP_DEFAULT, ki=KI_DEFAULT, cycles=RTL_CYCLES, ppm=PPM, sj_uipp=SJ_UIPP,
              sj_hz=SJ_HZ, rj_ps=budget.RJ_PS, noise_mv=frontend.NOISE_PINS_MV, updates=UPDATES,
              settle=SETTLE_UPDATES, seed=1, loss_db=None, start_code=0, start_freq=None, vote_sign=1):
     """Run the loop for SETTLE + UPDATES updates on a PRBS7 word source.
@@ -113,7 +113,7 @@ def simulate(params, ctle, fb, *, os=32, kp=KP_DEFAULT, ki=KI_DEFAULT, ppm=PPM, 
                               rj_ps=rj_ps, noise_mv=noise_mv, seed=seed)
     freq = steady_freq(ppm) if start_freq is None else start_freq
     loop = Loop(kp, ki, start_code, freq)
-    delay_ns = total_delay_ns(params)
+    delay_ns = total_delay_ns(params, cycles)
     delay_bits = delay_ns * 1e-9 / lane.UI
 
     total = settle + updates
