@@ -108,10 +108,10 @@ CDR
 ``cdr.Loop`` is the RTL's loop in integer arithmetic: a 15-bit phase with 10 fraction bits, a
 frequency register in 2\ :sup:`-16` code per update that saturates at ±(2\ :sup:`19` − 1), a phase
 step of vote × (kp << 2) + (freq >>> 6) using the frequency before this update's vote, and code =
-((phase + 512) >> 10) mod 32. The defaults are kp = 64 and ki = 2.
+((phase + 512) >> 10) mod 32. The defaults are kp = 32 and ki = 2.
 
 The simulation runs the loop on the word source. The votes of an update act on the PI a total loop
-delay after the update's last data sample. That delay is 3 × 8 ns, plus 2.76 ns from clk_word at the
+delay after the update's last data sample. That delay is 2 × 8 ns, plus 2.76 ns from clk_word at the
 logic's port to its latest interpolator pin (te[2] in the routed logic at the slow Liberty corner with
 5 % derate, flow bench), plus the measured time from a PI code step at the pins to the first dout
 change (``loop_delay_ns``). We add the slow corner's 2.76 ns at every corner. Because the delay is applied to each bit's
@@ -119,38 +119,119 @@ sampling instant, a fraction of an update is kept, and the 8 ns spread of the vo
 top. The frequency register starts at the value that cancels the frequency offset, as it stands after
 acquisition. The run has 1000 updates to settle and 4000 that are recorded (64000 bits, seed 1).
 
+Every CDR figure is taken at the codes that the logic's bring-up finds on the model of the same
+corner, exactly as the lane bench finds them (``wolim.bring_up``): the RTL sequencer runs in Icarus on
+the word source at 0 ppm with no SJ, and the data PI code is handed over from the mean of its phase
+accumulator. The loop simulation uses the CTLE, feedback and offset codes of that bring-up, so the
+trimmed offset is part of every decision. The model bench prints the codes as ``ctle_code``,
+``fb_code``, ``os_code`` and ``pi_code``, the names that the lane bench uses.
+
 ``cdr_log10_ber`` averages the statistical eye with 3 ps rms RJ over the data sampling instants of
 the recorded bits, under 0.4 UIpp of 1 MHz SJ, 200 ppm and 2 mV of noise. The peak phase error is the
 largest distance of a sampling instant from their mean, random jitter excluded, and includes the PI's
 own steps. ``jtol_1mhz_uipp`` is the largest 1 MHz SJ for which the estimate stays at 1e-12 or below,
 found by seven bisection steps between 0 and 2 UIpp on runs of 2000 recorded updates.
 
-The table shows how kp trades dither against slew, from ``cdr.estimate`` and ``cdr.jtol_1mhz_uipp``
-on the synthetic parameters of ``tests/model_synthetic.py`` (CTLE 6, fb 3, ki 2, seed 1, total loop delay
-35 ns).
+Jitter tolerance
+----------------
 
-.. list-table::
+A bang-bang loop with a long delay overshoots. Each vote moves the phase by kp × 4 / 1024 codes,
+and the votes that would stop it arrive a loop delay later, so the loop dithers around the eye
+centre with a period of a few loop delays. Sinusoidal jitter near that period adds to the dither,
+and the tolerance dips between about 3 and 50 MHz, well below its 1 MHz value. Above about 20 MHz
+the loop no longer follows the jitter at all, and the whole amplitude appears as phase error on top
+of the dither. The loop peaking note has the runs that led to the present gains.
+
+``jtol.row`` gives the project row ``jtol_ber``. It runs the CDR estimate with 0.4 UIpp of SJ at 1,
+2, 3, 5, 10, 20 and 50 MHz on seeds 1 to 4, each run with 1000 updates to settle and 2000 recorded
+(32000 bits), and the model bench prints the worst log10 BER of the 28 runs as ``jtol_log10_ber``,
+with the worst seed's figure at each frequency. The row costs 37 CPU-s a corner when run alone
+(tt). Runs of 1000 recorded updates would halve that, but at tt they moved the worst figure from
+-36.1 to -44.5, so the estimate no longer resolved its worst excursion and we kept 2000.
+
+``make jtol`` sweeps the tolerance from 100 kHz to 50 MHz at 12 frequencies on the three parameter
+sets of ``tests/cases``, at the codes of the bring-up on each set, on seeds 1 to 4, with two
+processes. At each point the largest amplitude at an estimated 1e-12 is found by doubling from
+1 UIpp while it passes, then by seven bisection steps, with 2000 recorded updates or two SJ periods
+where those are longer. The curve takes the worst seed. The run writes ``doc/jtol.txt`` and draws
+``doc/jtol.png``. It took 2125 CPU-s, bring-ups included.
+
+The estimate averages the statistical eye over the sampling instants of one run, so it knows only
+the excursions that the run made. For every point the table counts the sampled instants that carry
+90 % of the estimate at the tolerance found. Where that count is below 10, the estimate rests on the
+last few points of the phase-error histogram, and the histogram is too short to resolve 1e-12. This
+holds for 25 of the 36 points, drawn as open circles. Their tolerance is only as good as the
+assumption that the loop's largest excursion in 32000 bits is its largest at 1e-12.
+
+.. list-table:: Least tolerance from 1 to 50 MHz, model estimate (make jtol)
    :header-rows: 1
 
-   * - kp
-     - log10 BER
-     - peak phase error
-     - jitter tolerance at 1 MHz
-   * - 48
-     - -41.5
-     - 74 ps
-     - 0.67 UIpp
-   * - 64
-     - -33.2
-     - 89 ps
-     - 0.84 UIpp
-   * - 80
-     - -25.7
-     - 103 ps
-     - 0.92 UIpp
+   * - Corner
+     - Codes (CTLE, fb, os)
+     - 1 MHz
+     - Least from 1 to 50 MHz
+   * - tt
+     - 6, 1, 31
+     - 0.648 UIpp
+     - 0.547 UIpp at 3 and 50 MHz
+   * - ss_hot
+     - 5, 0, 31
+     - 0.563 UIpp
+     - 0.477 UIpp at 50 MHz, 0.492 UIpp at 5 MHz
+   * - ff_cold
+     - 6, 1, 31
+     - 0.602 UIpp
+     - 0.523 UIpp at 3 and 50 MHz
 
-A kp of 48 gives less dither but barely outruns the 5 ps per update slope of 0.4 UIpp SJ at 1 MHz,
-so we keep 64. The integral gain changes none of these figures by more than the run-to-run spread.
+.. figure:: jtol.png
+
+   Largest sinusoidal jitter at an estimated 1e-12 against its frequency, model estimate from
+   ``make jtol`` (``doc/jtol.txt``) on the parameter sets of commit 37896de, with kp 32, ki 2 and two
+   RTL cycles, 200 ppm, 3 ps rms RJ and 2 mV rms pin noise, worst of seeds 1 to 4 at 32000 or 40000
+   bits a run. Open circles mark points whose estimate rests on fewer than 10 sampled instants, where
+   the phase-error histogram is too short to resolve 1e-12. The star is the specification's point.
+
+The design target is 0.5 UIpp from 1 to 50 MHz. It holds at tt and ff_cold and is missed at ss_hot
+at 5 MHz (0.492 UIpp) and 50 MHz (0.477 UIpp). At 50 MHz the jitter's period of 20 ns is shorter than
+the 25.5 ns loop delay, so the loop passes it whole. The statistical eye at ss_hot is 0.719 UI wide
+at 1e-12, and the loop's own dither with 200 ppm and no SJ reaches 48 to 50 ps (about 0.1 UI) on
+either side of its mean over the four seeds. That leaves about 0.52 UIpp, and the sinusoid dwells at
+its peaks where the dither's largest steps land, which gives the 0.48 UIpp found. A lower kp or a
+shorter delay shrinks the dither, as the table below shows.
+
+.. list-table:: Loop gain and delay at ss_hot, least of seeds 1 to 4, model estimate
+   :header-rows: 1
+
+   * - Loop
+     - 1 MHz
+     - 3 MHz
+     - 5 MHz
+     - 50 MHz
+   * - kp 64, 3 cycles (release v1.0)
+     - 0.859
+     - 0.414
+     - 0.359
+     - 0.508
+   * - kp 32, 2 cycles (present)
+     - 0.563
+     - 0.523
+     - 0.492
+     - 0.477
+   * - kp 24, 2 cycles
+     - 0.586
+     - 0.508
+     - 0.500
+     - 0.492
+   * - kp 32, 1 cycle
+     - 0.594
+     - 0.531
+     - 0.539
+     - 0.500
+
+The figures are UIpp from ``python3 -m wolim.model.jtol`` with ``--kp``, ``--cycles``,
+``--frequencies 1,3,5,50`` and ``--corners ss_hot`` (the v1.0 loop at all three corners) on the same
+parameter sets and codes. One RTL cycle would need the votes, the proportional update and the PI
+decode in the same clk_125 cycle as the gearbox's output, which the logic does not do.
 
 Word source
 -----------
@@ -180,16 +261,15 @@ the whole one.
 Results
 -------
 
-The figures below are model estimates from ``python3 -m wolim.model.report
-tests/cases/params_<corner>.json`` on the parameter sets committed in 37896de. The model bench of the
-CI run of release v1.0 (commit 37896de) wrote those sets from the block netlists with the CTLE
-extracted, and the report gives exactly the figures that bench printed. The CDR figures include the
-logic's 2.76 ns to the interpolator pins. They assume the 2 mV of white pin noise to 10 GHz, 3 ps rms
-RJ, 0.4 UIpp of 1 MHz SJ, 200 ppm and a 5 mV residual offset, and the CDR figures come from 64000
-simulated bits (seed 1). The codes are the model's own choice (the CTLE code with the largest voltage
-margin at feedback code 1, then the feedback code with the widest statistical eye), which is not
-always the pair that the logic's training takes (6, 1 at tt, 5, 0 at ss_hot and 6, 1 at ff_cold in the
-lane bench of the same CI run).
+The figures below are model estimates printed by the model bench of this branch
+(``signoff sim signoff/wolim.toml model --corner CORNER``, blocks as schematics with the CTLE
+extracted), at commit 3ddbf7e for ss_hot and ff_cold and 99963fe for tt, whose model computes the
+same. Each run measured its own parameter set and ran the logic's bring-up on it. The codes it found
+are those of the lane bench in the CI run of release v1.0. The CDR figures include the logic's
+2.76 ns to the interpolator pins and assume 2 mV of white pin noise to 10 GHz, 3 ps rms RJ, 0.4 UIpp
+of 1 MHz SJ, 200 ppm and a 5 mV residual offset. The CDR figures come from 64000 simulated bits
+(seed 1), and the jitter tolerance row from 28 runs of 32000 bits. On the committed parameter sets
+of 37896de, ``jtol.row`` gives the same row figures at tt and ss_hot (-36.14 and -30.80).
 
 .. list-table::
    :header-rows: 1
@@ -198,45 +278,62 @@ lane bench of the same CI run).
      - tt
      - ss_hot
      - ff_cold
-   * - codes chosen (CTLE, fb)
-     - 6, 3
-     - 6, 3
-     - 6, 1
+   * - codes of the bring-up (CTLE, fb, os, data PI)
+     - 6, 1, 31, 3
+     - 5, 0, 31, 1
+     - 6, 1, 31, 6
    * - cdr_log10_ber
-     - -119.6
-     - -133.9
-     - -95.7
+     - -121.0
+     - -82.7
+     - -97.2
    * - CDR peak phase error
-     - 95.0 ps
-     - 105.1 ps
-     - 92.9 ps
+     - 87.6 ps
+     - 112.6 ps
+     - 91.5 ps
    * - total loop delay
-     - 33.45 ns
-     - 33.46 ns
-     - 33.43 ns
-   * - jitter tolerance at 1 MHz
-     - 0.92 UIpp
-     - 0.91 UIpp
-     - 0.89 UIpp
+     - 25.45 ns
+     - 25.46 ns
+     - 25.43 ns
+   * - jitter tolerance at 1 MHz, seed 1
+     - 0.64 UIpp
+     - 0.59 UIpp
+     - 0.59 UIpp
+   * - jtol_log10_ber, worst frequency
+     - -36.1 at 5 MHz
+     - -30.8 at 5 MHz
+     - -27.9 at 3 MHz
    * - inner eye at the pins, Q
      - 197 mV, 18.2
-     - 229 mV, 22.4
+     - 207 mV, 23.1
      - 165 mV, 14.6
    * - noise at the LA input, pin referred
      - 5.41 mV
-     - 5.12 mV
+     - 4.47 mV
      - 5.65 mV
    * - statistical eye width at 1e-12
-     - 0.74 UI
-     - 0.77 UI
+     - 0.73 UI
+     - 0.72 UI
      - 0.68 UI
    * - LA output eye (model waveform)
-     - 1451 mV, 0.929 UI
-     - 1396 mV, 0.934 UI
+     - 1463 mV, 0.925 UI
+     - 1414 mV, 0.912 UI
      - 1528 mV, 0.889 UI
    * - timing margin
-     - 257 ps
-     - 232 ps
-     - 242 ps
+     - 262 ps
+     - 214 ps
+     - 244 ps
+   * - bench CPU time (blocks, bring-up, model)
+     - 630 CPU-s (493, 88, 50)
+     - 605 CPU-s (486, 80, 39)
+     - 654 CPU-s (561, 57, 36)
 
-.. image:: bathtub_tt.png
+The bench CPU times were taken on a shared machine under a load of about 12 on 8 cores, and the
+whole bench took about 300 CPU-s a corner in the CI run of release v1.0 (297 at ss_hot). The model's
+figures, the jitter tolerance row included, take 36 to 50 CPU-s and the bring-up 57 to 88.
+
+.. figure:: bathtub_tt.png
+
+   Bathtub of the statistical eye at tt, at the bring-up's codes CTLE 6 and fb 1, with and without
+   3 ps rms RJ (``make model-plots``, model estimate on the tt parameter set of commit 37896de). It is
+   0.73 UI wide at 1e-12 with 2 mV rms pin noise to 10 GHz, a 5 mV offset, random data and no
+   sinusoidal jitter.
