@@ -60,7 +60,11 @@ with `--kp`, `--cycles`, `--frequencies 1,3,5,50` and `--corners ss_hot` (attemp
 | 2. kp 24, two cycles | 0.586 | 0.508 | 0.500 | 0.492 |
 | 3. kp 32, one cycle | 0.594 | 0.531 | 0.539 | 0.500 |
 
-A lower gain helps at 5 and 50 MHz and costs a little at 3 MHz, where the loop must still slew. One
+A lower gain helps at 5 and 50 MHz and costs a little at 3 MHz, where the loop must still slew. It
+also slows acquisition. From a zero integral with ±200 ppm and 0.4 UIpp at 1 MHz, over 6000 updates
+after the first 200 (`cdr.estimate` with start_freq=0, ss_hot, seed 1), kp 24 gives log10 BER -9.3
+and -13.1, against -30.0 and -47.1 at kp 32 and -3.7 and -4.9 at kp 16, because the proportional path
+must carry the whole offset while the integral charges (256 kp / ki updates). One
 cycle reaches 0.5 UIpp at all four frequencies with no margin at 50 MHz, but it would need the
 votes, the proportional update and the PI decode in the same clk_125 cycle as the gearbox's output.
 We keep kp 32 with two cycles, which the logic also takes, and hold the target open.
