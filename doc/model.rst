@@ -114,9 +114,9 @@ The simulation runs the loop on the word source. The votes of an update act on t
 delay after the update's last data sample. That delay is 2 × 8 ns, plus 2.76 ns from clk_word at the
 logic's port to its latest interpolator pin (te[2] in the routed logic at the slow Liberty corner with
 5 % derate, flow bench), plus the measured time from a PI code step at the pins to the first dout
-change (``loop_delay_ns``). We add the slow corner's 2.76 ns at every corner. Because the delay is applied to each bit's
-sampling instant, a fraction of an update is kept, and the 8 ns spread of the vote window comes on
-top. The frequency register starts at the value that cancels the frequency offset, as it stands after
+change (``loop_delay_ns``). We add the slow corner's 2.76 ns at every corner. Because the delay is
+applied to each bit's sampling instant, a fraction of an update is kept, and the 8 ns spread of the
+vote window comes on top. The frequency register starts at the value that cancels the frequency offset, as it stands after
 acquisition. The run has 1000 updates to settle and 4000 that are recorded (64000 bits, seed 1).
 
 Every CDR figure is taken at the codes that the logic's bring-up finds on the model of the same
@@ -145,22 +145,23 @@ of the dither. The loop peaking note has the runs that led to the present gains.
 ``jtol.row`` gives the project row ``jtol_ber``. It runs the CDR estimate with 0.4 UIpp of SJ at 1,
 2, 3, 5, 10, 20 and 50 MHz on seeds 1 to 4, each run with 1000 updates to settle and 2000 recorded
 (32000 bits), and the model bench prints the worst log10 BER of the 28 runs as ``jtol_log10_ber``,
-with the worst seed's figure at each frequency. The row costs 37 CPU-s a corner when run alone
-(tt). Runs of 1000 recorded updates would halve that, but at tt they moved the worst figure from
--36.1 to -44.5, so the estimate no longer resolved its worst excursion and we kept 2000.
+with the worst seed's figure at each frequency. The row costs 32 to 37 CPU-s a corner when run
+alone (ss_hot and tt). Runs of 1000 recorded updates would halve that, but at tt they moved the
+worst figure from -36.1 to -44.5, so the estimate no longer resolved its worst excursion and we
+kept 2000.
 
 ``make jtol`` sweeps the tolerance from 100 kHz to 50 MHz at 12 frequencies on the three parameter
 sets of ``tests/cases``, at the codes of the bring-up on each set, on seeds 1 to 4, with two
 processes. At each point the largest amplitude at an estimated 1e-12 is found by doubling from
 1 UIpp while it passes, then by seven bisection steps, with 2000 recorded updates or two SJ periods
 where those are longer. The curve takes the worst seed. The run writes ``doc/jtol.txt`` and draws
-``doc/jtol.png``. It took 2125 CPU-s, bring-ups included.
+``doc/jtol.png``. Its run at commit a60f87c took 1866 CPU-s, bring-ups included.
 
 The estimate averages the statistical eye over the sampling instants of one run, so it knows only
 the excursions that the run made. For every point the table counts the sampled instants that carry
 90 % of the estimate at the tolerance found. Where that count is below 10, the estimate rests on the
 last few points of the phase-error histogram, and the histogram is too short to resolve 1e-12. This
-holds for 25 of the 36 points, drawn as open circles. Their tolerance is only as good as the
+holds for 24 of the 36 points, drawn as open circles. Their tolerance is only as good as the
 assumption that the loop's largest excursion in 32000 bits is its largest at 1e-12.
 
 .. list-table:: Least tolerance from 1 to 50 MHz, model estimate (make jtol)
@@ -181,23 +182,23 @@ assumption that the loop's largest excursion in 32000 bits is its largest at 1e-
    * - ff_cold
      - 6, 1, 31
      - 0.602 UIpp
-     - 0.523 UIpp at 3 and 50 MHz
+     - 0.523 UIpp at 3, 5 and 50 MHz
 
 .. figure:: jtol.png
 
    Largest sinusoidal jitter at an estimated 1e-12 against its frequency, model estimate from
-   ``make jtol`` (``doc/jtol.txt``) on the parameter sets of commit 37896de, with kp 32, ki 2 and two
-   RTL cycles, 200 ppm, 3 ps rms RJ and 2 mV rms pin noise, worst of seeds 1 to 4 at 32000 or 40000
-   bits a run. Open circles mark points whose estimate rests on fewer than 10 sampled instants, where
+   ``make jtol`` (``doc/jtol.txt``) at commit a60f87c on the parameter sets of commit 37896de, with
+   kp 32, ki 2 and two RTL cycles, 200 ppm, 3 ps rms RJ and 2 mV rms pin noise, worst of seeds 1 to 4
+   at 32000 or 40000 bits a run. Open circles mark points whose estimate rests on fewer than 10 sampled instants, where
    the phase-error histogram is too short to resolve 1e-12. The star is the specification's point.
 
 The design target is 0.5 UIpp from 1 to 50 MHz. It holds at tt and ff_cold and is missed at ss_hot
 at 5 MHz (0.492 UIpp) and 50 MHz (0.477 UIpp). At 50 MHz the jitter's period of 20 ns is shorter than
 the 25.5 ns loop delay, so the loop passes it whole. The statistical eye at ss_hot is 0.719 UI wide
 at 1e-12, and the loop's own dither with 200 ppm and no SJ reaches 48 to 50 ps (about 0.1 UI) on
-either side of its mean over the four seeds. That leaves about 0.52 UIpp, and the sinusoid dwells at
-its peaks where the dither's largest steps land, which gives the 0.48 UIpp found. A lower kp or a
-shorter delay shrinks the dither, as the table below shows.
+either side of its mean over the four seeds. That leaves about 0.52 UIpp. The sinusoid dwells at its
+peaks, where the dither's largest excursions add to it, and the sweep finds 0.48 UIpp. A lower kp or
+a shorter delay shrinks the dither, as the table below shows.
 
 .. list-table:: Loop gain and delay at ss_hot, least of seeds 1 to 4, model estimate
    :header-rows: 1
@@ -231,7 +232,8 @@ shorter delay shrinks the dither, as the table below shows.
 The figures are UIpp from ``python3 -m wolim.model.jtol`` with ``--kp``, ``--cycles``,
 ``--frequencies 1,3,5,50`` and ``--corners ss_hot`` (the v1.0 loop at all three corners) on the same
 parameter sets and codes. One RTL cycle would need the votes, the proportional update and the PI
-decode in the same clk_125 cycle as the gearbox's output, which the logic does not do.
+decode in the same clk_125 cycle as the gearbox's output, which the logic does not do. A kp of 24
+acquires 200 ppm from a zero integral much more slowly than 32 (loop peaking note), so we keep 32.
 
 Word source
 -----------
