@@ -18,12 +18,20 @@ def main():
     print(f"cpu_blocks_s = {clock.lap():.0f}")
 
     # codes as the lane bench finds them
-    _, codes = codes_on(params, env["dir"] / "bring_up", clock)
+    try:
+        _, codes = codes_on(params, env["dir"] / "bring_up", clock)
+    except handoff.HandOffError as error:
+        codes = None
+        reason = str(error)
 
     # model at those codes
-    result = report.figures(params, codes)
-    for line in report.lines(params, result):
-        print(line)
+    if codes is None:
+        for line in report.no_codes_lines(reason):
+            print(line)
+    else:
+        result = report.figures(params, codes)
+        for line in report.lines(params, result):
+            print(line)
     print(f"cpu_model_s = {clock.lap():.0f}")
 
     # offset DAC, worst code
@@ -44,9 +52,13 @@ def main():
     return 0
 
 
-if __name__ == "__main__":
+def run():
     try:
-        sys.exit(main())
+        return main()
     except (ngspice.SimulationError, logic.BringUpError, handoff.HandOffError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(run())

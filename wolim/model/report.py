@@ -116,6 +116,20 @@ def lines(params, result):
     return text
 
 
+def no_codes_lines(reason):
+    """Figures of a lane that the logic's bring-up could not hand over.
+
+    Such a lane carries no data, so its CDR figures print a log10 BER of 0 and fail, rather than go
+    unmeasured.
+    """
+    return [
+        f"# no codes from the logic's bring-up: {reason}",
+        "# the lane carries no data, so the CDR figures print a log10 BER of 0",
+        "cdr_log10_ber = 0.00",
+        "jtol_log10_ber = 0.00",
+    ]
+
+
 def main(argv):
     from wolim.benches.lane import CpuClock
     from wolim.bring_up import codes_on
