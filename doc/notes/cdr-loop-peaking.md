@@ -64,10 +64,15 @@ A lower gain helps at 5 and 50 MHz and costs a little at 3 MHz, where the loop m
 also slows acquisition. From a zero integral with ±200 ppm and 0.4 UIpp at 1 MHz, over 6000 updates
 after the first 200 (`cdr.estimate` with start_freq=0, ss_hot, seed 1), kp 24 gives log10 BER -9.3
 and -13.1, against -30.0 and -47.1 at kp 32 and -3.7 and -4.9 at kp 16, because the proportional path
-must carry the whole offset while the integral charges (256 kp / ki updates). One
-cycle reaches 0.5 UIpp at all four frequencies with no margin at 50 MHz, but it would need the
-votes, the proportional update and the PI decode in the same clk_125 cycle as the gearbox's output.
-We keep kp 32 with two cycles, which the logic also takes, and hold the target open.
+must carry the whole offset while the integral charges (256 kp / ki updates).
+
+One cycle reaches 0.5 UIpp at all four frequencies with no margin at 50 MHz. Swept at the row's seven
+frequencies on all three parameter sets (`--kp 32 --cycles 1 --frequencies 1,2,3,5,10,20,50`,
+commit 2c6ba13), kp 32 with one cycle holds 0.5 UIpp or more everywhere from 1 to 50 MHz, least
+0.539 UIpp at tt (10 MHz), 0.500 at ss_hot (50 MHz) and 0.523 at ff_cold (10 and 50 MHz). It would
+need the votes, the proportional update and the PI decode in the same clk_125 cycle as the
+gearbox's output. We keep kp 32 with two cycles, which the logic also takes, and hold the target
+open.
 
 At 50 MHz the jitter's period, 20 ns, is shorter than the 25.5 ns loop delay. The statistical eye at
 ss_hot is 0.719 UI wide at 1e-12, and the loop's dither with 200 ppm and no jitter reaches 48 to
