@@ -124,7 +124,11 @@ corner, exactly as the lane bench finds them (``wolim.bring_up``): the RTL seque
 the word source at 0 ppm with no SJ, and the data PI code is handed over from the mean of its phase
 accumulator. The loop simulation uses the CTLE, feedback and offset codes of that bring-up, so the
 trimmed offset is part of every decision. The model bench prints the codes as ``ctle_code``,
-``fb_code``, ``os_code`` and ``pi_code``, the names that the lane bench uses.
+``fb_code``, ``os_code`` and ``pi_code``, the names that the lane bench uses. A bring-up that hands
+over no codes (it does not reach ready, gives a code out of range or its phase drifts) leaves a lane
+that carries no data. The bench then prints a log10 BER of 0 for ``cdr_log10_ber`` and
+``jtol_log10_ber``, so both rows fail with a value, and a bring-up that leaves no result at all
+stops the bench.
 
 ``cdr_log10_ber`` averages the statistical eye with 3 ps rms RJ over the data sampling instants of
 the recorded bits, under 0.4 UIpp of 1 MHz SJ, 200 ppm and 2 mV of noise. The peak phase error is the
