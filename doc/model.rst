@@ -269,7 +269,7 @@ the whole one.
 Results
 -------
 
-The figures below are model estimates printed by the model bench of this branch
+The figures below are model estimates printed by model bench runs
 (``signoff sim signoff/wolim.toml model --corner CORNER``, blocks as schematics with the CTLE
 extracted), at commit 3ddbf7e for ss_hot and ff_cold and 99963fe for tt, whose model computes the
 same. Each run measured its own parameter set and ran the logic's bring-up on it. The codes it found

@@ -26,14 +26,15 @@ A bang-bang loop moves its phase by a fixed step, kp × 4 / 1024 codes an update
 at kp 64), whichever way the votes go. The votes that would reverse it arrive one loop delay later,
 about four updates at 33.45 ns, so the loop overshoots by several steps and dithers with a period of
 a few loop delays. Jitter whose period lies near that of the dither adds to it, and the loop then
-amplifies the jitter instead of following it. The dip sits between 3 and 10 MHz. At 50 MHz the
+amplifies the jitter instead of following it. The dip sits near 3 to 5 MHz. At 50 MHz the
 jitter is faster than the loop and passes whole, so the limit there is the eye at 1e-12 less the
 dither.
 
 ## Fix
 
 The proportional gain is halved to kp 32 and the logic's latency cut from three clk_125 cycles to
-two, which gives 25.45 ns in all. Both shrink the overshoot. With this loop `make jtol` gives
+two, which gives 25.45 ns in all. Both shrink the overshoot. With this loop `make jtol` at commit
+a60f87c gives
 (model estimate, least from 1 to 50 MHz, worst of seeds 1 to 4):
 
 | Corner | 1 MHz | Least from 1 to 50 MHz |
@@ -43,8 +44,9 @@ two, which gives 25.45 ns in all. Both shrink the overshoot. With this loop `mak
 | ff_cold | 0.602 | 0.523 at 3, 5 and 50 MHz |
 
 The project row jtol_ber (worst log10 BER with 0.4 UIpp at 1, 2, 3, 5, 10, 20 and 50 MHz, four
-seeds) reads -36.14, -30.80 and -27.94 at tt, ss_hot and ff_cold in the model bench of this branch
-(`signoff sim signoff/wolim.toml model --corner CORNER`), and the specification's row cdr_ber reads
+seeds) reads -36.14, -30.80 and -27.94 at tt, ss_hot and ff_cold in model bench runs
+(`signoff sim signoff/wolim.toml model --corner CORNER` at commit 99963fe for tt and 3ddbf7e for the
+others), and the specification's row cdr_ber reads
 -121.03, -82.71 and -97.20 in the same runs.
 
 ## Attempts at the 0.5 UIpp target at ss_hot
