@@ -19,6 +19,7 @@ bench does, because there it has no transistor run to make.
 A lane that the logic can't bring up carries no data. When the hand-off is refused (not ready, a code
 out of range, a drifting phase), the model bench prints the reason and a log10 BER of 0 for
 cdr_log10_ber and jtol_log10_ber, and goes on to the offset DAC and block figures. A bring-up that
-leaves no result at all still stops the bench. The same copy at commit 9566326 then printed
-cdr_log10_ber = 0 and jtol_log10_ber = 0 at ss_hot, and both rows were missed with a value
-(osdac_range and osdac_step held). The other two corners of the fault were not run.
+leaves no result at all still stops the bench. The same copy at commit 9566326 then printed ready = 0,
+cdr_log10_ber = 0 and jtol_log10_ber = 0 at ss_hot, tt and ff_cold (cause 9 at ss_hot and ff_cold),
+and both rows were missed with a value at every corner while osdac_range and osdac_step held. These
+were `signoff sim` runs of the patched copy, not the fault phase of `signoff run`.
