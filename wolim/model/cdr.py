@@ -74,10 +74,10 @@ def vote(data, edge, previous_data, previous_edge):
     return (early > late) - (early < late)
 
 
-def total_delay_ns(params):
-    """From a PI code step to the code step its votes cause: the RTL's cycles, the logic's clock to
+def total_delay_ns(params, cycles=RTL_CYCLES):
+    """From a PI code step to the code step its votes cause: the RTL's CYCLES, the logic's clock to
     interpolator pin delay and the measured path."""
-    return RTL_CYCLES * UPDATE_NS + LOGIC_PIN_NS + params["loop_delay_ns"]
+    return cycles * UPDATE_NS + LOGIC_PIN_NS + params["loop_delay_ns"]
 
 
 def steady_freq(ppm):
@@ -97,7 +97,7 @@ class Trace:
     delay_ns: float
 
 
-def simulate(params, ctle, fb, *, os=32, kp=KP_DEFAULT, ki=KI_DEFAULT, ppm=PPM, sj_uipp=SJ_UIPP,
+def simulate(params, ctle, fb, *, os=32, kp=KP_DEFAULT, ki=KI_DEFAULT, cycles=RTL_CYCLES, ppm=PPM, sj_uipp=SJ_UIPP,
              sj_hz=SJ_HZ, rj_ps=budget.RJ_PS, noise_mv=frontend.NOISE_PINS_MV, updates=UPDATES,
              settle=SETTLE_UPDATES, seed=1, loss_db=None, start_code=0, start_freq=None, vote_sign=1):
     """Run the loop for SETTLE + UPDATES updates on a PRBS7 word source.
@@ -113,7 +113,7 @@ def simulate(params, ctle, fb, *, os=32, kp=KP_DEFAULT, ki=KI_DEFAULT, ppm=PPM, 
                               rj_ps=rj_ps, noise_mv=noise_mv, seed=seed)
     freq = steady_freq(ppm) if start_freq is None else start_freq
     loop = Loop(kp, ki, start_code, freq)
-    delay_ns = total_delay_ns(params)
+    delay_ns = total_delay_ns(params, cycles)
     delay_bits = delay_ns * 1e-9 / lane.UI
 
     total = settle + updates
@@ -194,17 +194,35 @@ def estimate(params, ctle, fb, *, curve=None, **conditions):
         "mean_sample_ui": float(mean),
         "total_delay_ns": trace.delay_ns,
         "bits": int(trace.sample_ui.size),
+        "tail_samples": tail_samples(trace.sample_ui, *curve),
     }
 
 
-def jtol_1mhz_uipp(params, ctle, fb, *, steps=JTOL_STEPS, high=JTOL_HIGH_UIPP, updates=JTOL_UPDATES,
-                   target=TARGET_LOG10_BER, **conditions):
-    """Largest 1 MHz SJ, UIpp, whose CDR estimate stays at or below TARGET, by STEPS of bisection
-    between 0 and HIGH. The other conditions are those of estimate (200 ppm, 3 ps RJ, 2 mV noise)."""
+def tail_samples(sample_ui, phase_ui, log10_ber, share=0.9):
+    """Fewest sampling instants whose BER on the statistical eye carries SHARE of their sum.
+
+    The estimate rests on these few instants, so a small count means the phase-error histogram is
+    too short to say how often the loop strays that far.
+    """
+    order = np.argsort(phase_ui)
+    at_samples = np.interp(sample_ui, phase_ui[order], log10_ber[order], period=1.0)
+    weights = np.sort(10.0 ** (at_samples - at_samples.max()))[::-1]
+    return int(np.searchsorted(np.cumsum(weights), share * weights.sum()) + 1)
+
+
+def tolerance_uipp(params, ctle, fb, *, sj_hz=SJ_HZ, steps=JTOL_STEPS, high=JTOL_HIGH_UIPP, ceiling=None,
+                   updates=JTOL_UPDATES, target=TARGET_LOG10_BER, curve=None, **conditions):
+    """Largest SJ at SJ_HZ, UIpp, whose CDR estimate stays at or below TARGET.
+
+    While HIGH passes and stays below CEILING (HIGH when not given) the bracket doubles, then STEPS
+    of bisection narrow it. The other conditions are those of estimate (200 ppm, 3 ps RJ, 2 mV noise).
+    """
     params = load_params(params)
-    curve = eye_curve(params, ctle, fb, noise_mv=conditions.get("noise_mv", frontend.NOISE_PINS_MV),
-                      rj_ps=conditions.get("rj_ps", budget.RJ_PS), loss_db=conditions.get("loss_db"))
-    conditions = {**conditions, "sj_hz": SJ_HZ, "updates": updates}
+    if curve is None:
+        curve = eye_curve(params, ctle, fb, noise_mv=conditions.get("noise_mv", frontend.NOISE_PINS_MV),
+                          rj_ps=conditions.get("rj_ps", budget.RJ_PS), loss_db=conditions.get("loss_db"))
+    conditions = {**conditions, "sj_hz": sj_hz, "updates": updates}
+    ceiling = high if ceiling is None else ceiling
 
     def passes(amplitude):
         result = estimate(params, ctle, fb, curve=curve, sj_uipp=amplitude, **conditions)
@@ -213,8 +231,13 @@ def jtol_1mhz_uipp(params, ctle, fb, *, steps=JTOL_STEPS, high=JTOL_HIGH_UIPP, u
     low = 0.0
     if not passes(low):
         return 0.0
-    if passes(high):
-        return high
+
+    # bracket
+    while passes(high):
+        if high >= ceiling:
+            return high
+        low, high = high, min(2 * high, ceiling)
+
     for _ in range(steps):
         middle = (low + high) / 2
         if passes(middle):
@@ -222,3 +245,9 @@ def jtol_1mhz_uipp(params, ctle, fb, *, steps=JTOL_STEPS, high=JTOL_HIGH_UIPP, u
         else:
             high = middle
     return low
+
+
+def jtol_1mhz_uipp(params, ctle, fb, **conditions):
+    """Largest 1 MHz SJ, UIpp, whose CDR estimate stays at or below 1e-12, by seven steps of bisection
+    between 0 and 2 UIpp (tolerance_uipp)."""
+    return tolerance_uipp(params, ctle, fb, **{**conditions, "sj_hz": SJ_HZ})
