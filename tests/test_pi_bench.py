@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -9,6 +11,8 @@ VDD = 1.2
 STEP = 1e-12
 LATENCY = 0.4e-9
 EDGE = 20e-12
+CIRCUITS = pathlib.Path(__file__).resolve().parent.parent / "circuits"
+CELLS = "".join((CIRCUITS / f"{name}.spice").read_text() for name in ("demux4", "div4"))
 
 
 def code_at(times, loop=True):
@@ -146,6 +150,27 @@ def test_deck_uses_the_real_loads():
     assert "Iref vdd iref 50u" in text
     assert text.count(" 100\n") == 4
     assert "xdmd0 dat0 dclkb dclk dclkb" in text
+
+
+def test_cut_sweep_keeps_only_clock_inputs_of_demultiplexers_and_divider():
+    text = pi.deck(".param vdd=1.2", "* cells", loop=False, stand_ins=pi.cut_cells(CELLS))
+    assert text.count("vss demux4_clock\n") == 4
+    assert text.count("vss div4_clock\n") == 1
+    assert text.count(" demux4\n") == 0 and text.count(" slicer\n") == 4 and text.count(" clkbuf\n") == 3
+    assert ".subckt demux4_clock d r1 clk clkb" in text and ".subckt div4_clock clk clk2 clk4" in text
+
+
+def test_cut_loop_run_keeps_the_data_path():
+    text = pi.deck(".param vdd=1.2", "* cells", stand_ins=pi.cut_cells(CELLS))
+    assert "xdmd0 dat0 dclkb dclk dclkb clk2 clk4 d00 d01 d02 d03 vdd vss demux4\n" in text
+    assert "xdmd1 dat1 dclk dclk dclkb clk2 clk4 d10 d11 d12 d13 vdd vss demux4\n" in text
+    assert "xdiv dclk clk2 clk4 vdd vss div4\n" in text
+    assert text.count("vss demux4_clock\n") == 2
+
+
+def test_cut_cells_fail_without_the_schematics():
+    with pytest.raises(SimulationError, match="stand-ins"):
+        pi.cut_cells("* cells\n.subckt slicer inp inn clk q qb vdd vss\n.ends\n")
 
 
 def test_include_takes_path_or_text():
@@ -319,11 +344,13 @@ def test_measure_pi_returns_the_parameter_keys(tmp_path, monkeypatch):
             wave[name] = np.interp(t, loop["x"], loop[name])
         elif name not in wave:
             wave[name] = np.full(t.size, 1e-3)
-    monkeypatch.setattr(pi, "run", lambda deck, folder, name: "")
+    decks = []
+    monkeypatch.setattr(pi, "run", lambda deck, folder, name: decks.append(deck) or "")
     monkeypatch.setattr(pi, "read_wrdata", lambda path, probe_names: wave)
-    env = {"header": ".param vdd=1.2", "netlist": "* cells", "vdd": VDD}
+    env = {"header": ".param vdd=1.2", "netlist": CELLS, "vdd": VDD}
 
     figures = pi.measure_pi(env, tmp_path)
+    assert decks[0].count("vss demux4_clock\n") == 2
     for key in ("pi_delay_ps", "pi_edge_delay_ps", "pi_duty_error_ps", "pi_skew_ps", "loop_delay_ns",
                 "pi_max_step_ps", "pi_min_step_ps"):
         assert key in figures
@@ -422,9 +449,12 @@ def test_measure_pi_without_loop(tmp_path, monkeypatch):
     decks = []
     monkeypatch.setattr(pi, "run", lambda deck, folder, name: decks.append(deck) or "")
     monkeypatch.setattr(pi, "read_wrdata", lambda path, probe_names: wave)
-    env = {"header": ".param vdd=1.2", "netlist": "* cells", "vdd": VDD}
+    env = {"header": ".param vdd=1.2", "netlist": CELLS, "vdd": VDD}
 
     figures = pi.measure_pi(env, tmp_path, loop=False)
+    assert decks[0].count("vss demux4_clock\n") == 4
+    pi.measure_pi(env, tmp_path, loop=False, full=True)
+    assert "vss demux4_clock" not in decks[1] and decks[1].count("vss demux4\n") == 4
     assert "loop_delay_ns" not in figures
     assert figures["pi_max_step_ps"] == pytest.approx(38.0, abs=0.5)
     assert figures["pi_min_step_ps"] == pytest.approx(24.5, abs=0.5)

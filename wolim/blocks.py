@@ -772,7 +772,8 @@ def pi_timing(env, folder):
     """PI table, duty error, skew and loop delay from the pi bench's own deck, swept over the first quadrant.
 
     The other quadrants follow from it by whole quarter periods. The pi bench sweeps all 32 codes and
-    prints how far they stray from that rule (quadrant_error_ps).
+    prints how far they stray from that rule (quadrant_error_ps). The loop step reads the data words,
+    so only the edge demultiplexers are cut to their clock inputs in this run.
     """
     from wolim.benches import pi
 

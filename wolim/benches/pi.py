@@ -6,9 +6,9 @@ import sys
 
 import numpy as np
 
-from wolim import measure
+from wolim import clock_loads, measure
 from wolim.codes import PI_CELLS, PI_CODES, pi_controls, thermometer
-from wolim.ngspice import SimulationError, bench_env, include, read_wrdata, run
+from wolim.ngspice import SimulationError, bench_env, include, netlist_text, read_wrdata, run
 
 PERIOD_PS = 1000.0
 STEP_PS = PERIOD_PS / PI_CODES
@@ -208,7 +208,22 @@ def probe_names(loop=True):
     return list(PROBES) + loop_probes + [f"i{name}" for name in SUPPLIES]
 
 
-def deck(header, netlist, edge_ps=SOURCE_EDGE_PS, codes=PI_CODES, loop=True):
+def cut_cells(netlist):
+    """Clock-input stand-ins of the demultiplexer and divider, from the schematics in NETLIST."""
+    try:
+        return "".join(clock_loads.clock_load(netlist_text(netlist), cell) for cell in ("demux4", "div4"))
+    except (OSError, ValueError) as err:
+        raise SimulationError(f"no clock-input stand-ins: {err}") from err
+
+
+def deck(header, netlist, edge_ps=SOURCE_EDGE_PS, codes=PI_CODES, loop=True, stand_ins=""):
+    """The pi deck. With STAND_INS, the cells whose outputs the run does not read keep only their clock inputs.
+
+    The sweep reads no demultiplexer or divider output, and the loop step reads the data demultiplexers'
+    words on the divider's clocks, so with LOOP only the edge demultiplexers are cut.
+    """
+    cut = clock_loads.SUFFIX if stand_ins else ""
+    data_cut = "" if loop else cut
     data_names, data_lines = control_sources("d", 0, codes, loop)
     edge_names, edge_lines = control_sources("e", PI_CELLS, codes, loop)
     lines = [
@@ -248,11 +263,12 @@ def deck(header, netlist, edge_ps=SOURCE_EDGE_PS, codes=PI_CODES, loop=True):
         "xse1 slp sln clkeb edg1 edg1b vdd vss slicer",
         "",
         "* retime, demultiplexers and divider on the digital buffer",
-        "xdiv dclk clk2 clk4 vdd vss div4",
-        "xdmd0 dat0 dclkb dclk dclkb clk2 clk4 d00 d01 d02 d03 vdd vss demux4",
-        "xdmd1 dat1 dclk dclk dclkb clk2 clk4 d10 d11 d12 d13 vdd vss demux4",
-        "xdme0 edg0 dclk dclk dclkb clk2 clk4 e00 e01 e02 e03 vdd vss demux4",
-        "xdme1 edg1 dclk dclk dclkb clk2 clk4 e10 e11 e12 e13 vdd vss demux4",
+        *([stand_ins] if stand_ins else []),
+        f"xdiv dclk clk2 clk4 vdd vss div4{data_cut}",
+        f"xdmd0 dat0 dclkb dclk dclkb clk2 clk4 d00 d01 d02 d03 vdd vss demux4{data_cut}",
+        f"xdmd1 dat1 dclk dclk dclkb clk2 clk4 d10 d11 d12 d13 vdd vss demux4{data_cut}",
+        f"xdme0 edg0 dclk dclk dclkb clk2 clk4 e00 e01 e02 e03 vdd vss demux4{cut}",
+        f"xdme1 edg1 dclk dclk dclkb clk2 clk4 e10 e11 e12 e13 vdd vss demux4{cut}",
         "",
         ".control",
         f"tran {TIME_STEP_PS:.0f}p {stop_ns(codes, loop):.5f}n",
@@ -437,17 +453,19 @@ def loop_delay(data, vdd):
     return (first - step) * 1e9
 
 
-def measure_pi(env, folder, edge_ps=SOURCE_EDGE_PS, codes=PI_CODES, loop=True):
+def measure_pi(env, folder, edge_ps=SOURCE_EDGE_PS, codes=PI_CODES, loop=True, full=False):
     """Run the pi bench in FOLDER at the corner of ENV and return its figures.
 
     The keys follow the model's parameter set (pi_delay_ps, pi_edge_delay_ps, pi_duty_error_ps,
     pi_skew_ps and, with LOOP, loop_delay_ns), plus the steps and the buffers' own figures. With
     CODES = PI_CELLS the run sweeps the first quadrant only and the tables come from quadrant_table.
+    The deck cuts the cells whose outputs it does not read down to their clock inputs, unless FULL.
     """
     if codes not in (PI_CELLS, PI_CODES):
         raise ValueError(f"the sweep covers {PI_CELLS} or {PI_CODES} codes, not {codes}")
     folder = pathlib.Path(folder)
-    run(deck(include(env["header"]), include(env["netlist"]), edge_ps, codes, loop), folder, "pi")
+    stand_ins = "" if full else cut_cells(env["netlist"])
+    run(deck(include(env["header"]), include(env["netlist"]), edge_ps, codes, loop, stand_ins), folder, "pi")
     data = read_wrdata(folder / "pi.txt", probe_names(loop))
 
     delays, duty, skew = measure_run(data, env["vdd"], codes, loop)
@@ -496,7 +514,8 @@ def main(argv=None):
 
     env = bench_env()
     # The model's run times the loop delay, so this sweep leaves the loop step out and settles
-    # code 0 for 10 ns instead of 21.
+    # code 0 for 10 ns instead of 21. With no word read, the demultiplexers and the divider are
+    # cut to their clock inputs (make pi-deck-check compares this deck with the whole one).
     figures = measure_pi(env, env["dir"] / "pi", args.edge_ps, loop=False)
 
     print(f"max_step_ps = {figures['pi_max_step_ps']:.2f}")
