@@ -63,13 +63,15 @@ cases: extracted
 		cp build/cases/spec/model/$$corner/params.json tests/cases/params_$$corner.json || exit 1; \
 	done
 
-# the pi sweep on the whole deck and on the cut deck at each corner, with the largest differences
+# the pi bench's sweep and the model's run on the whole deck and on the cut deck at each corner,
+# with the largest differences
 PI_DECK_CORNERS ?= tt,ss_hot,ff_cold
 PI_DECK_JOBS ?= 2
 
 .PHONY: pi-deck-check
 pi-deck-check:
-	signoff sim signoff/wolim.toml pi_deck --corner $(PI_DECK_CORNERS) -j $(PI_DECK_JOBS) --out build/pi-deck
+	signoff sim signoff/wolim.toml pi_deck_sweep --corner $(PI_DECK_CORNERS) -j $(PI_DECK_JOBS) --out build/pi-deck-sweep
+	signoff sim signoff/wolim.toml pi_deck_model --corner $(PI_DECK_CORNERS) -j $(PI_DECK_JOBS) --out build/pi-deck-model
 
 layout:
 	$(PYTHON) layout/ctle.py

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 SUPPLIES = ("vdd", "vss", "0")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 CLOCK_PINS = {"demux4": ("r1", "clk", "clkb"), "div4": ("clk",)}
+DIVIDED_CLOCKS = ("clk2", "clk4")
 SUFFIX = "_clock"
 
 

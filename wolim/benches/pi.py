@@ -208,10 +208,16 @@ def probe_names(loop=True):
     return list(PROBES) + loop_probes + [f"i{name}" for name in SUPPLIES]
 
 
-def cut_cells(netlist):
-    """Clock-input stand-ins of the demultiplexer and divider, from the schematics in NETLIST."""
+def cut_cells(netlist, loop=False):
+    """Clock-input stand-ins of the demultiplexer and divider, from the schematics in NETLIST.
+
+    With LOOP the divider runs whole, so the demultiplexer's stand-in also keeps its enable gates on
+    clk2 and clk4, which load the divider's outputs.
+    """
+    pins = clock_loads.CLOCK_PINS["demux4"] + (clock_loads.DIVIDED_CLOCKS if loop else ())
     try:
-        return "".join(clock_loads.clock_load(netlist_text(netlist), cell) for cell in ("demux4", "div4"))
+        text = netlist_text(netlist)
+        return clock_loads.clock_load(text, "demux4", pins) + ("" if loop else clock_loads.clock_load(text, "div4"))
     except (OSError, ValueError) as err:
         raise SimulationError(f"no clock-input stand-ins: {err}") from err
 
@@ -464,7 +470,7 @@ def measure_pi(env, folder, edge_ps=SOURCE_EDGE_PS, codes=PI_CODES, loop=True, f
     if codes not in (PI_CELLS, PI_CODES):
         raise ValueError(f"the sweep covers {PI_CELLS} or {PI_CODES} codes, not {codes}")
     folder = pathlib.Path(folder)
-    stand_ins = "" if full else cut_cells(env["netlist"])
+    stand_ins = "" if full else cut_cells(env["netlist"], loop)
     run(deck(include(env["header"]), include(env["netlist"]), edge_ps, codes, loop, stand_ins), folder, "pi")
     data = read_wrdata(folder / "pi.txt", probe_names(loop))
 

@@ -1,5 +1,6 @@
 """Pi deck check: the pi bench's sweep and the model's run, each on the whole deck and on the cut deck."""
 
+import argparse
 import resource
 import sys
 
@@ -14,7 +15,7 @@ SCALARS = ("pi_max_step_ps", "pi_min_step_ps", *BUFFER_FIGURES, "quadrant_error_
 MODEL_SCALARS = (*BUFFER_FIGURES, "loop_delay_ns")
 
 # The pi bench's sweep and the model's first-quadrant run with the loop step
-RUNS = (("sweep", {"loop": False}, SCALARS), ("model", {"loop": True, "codes": pi.PI_CELLS}, MODEL_SCALARS))
+RUNS = {"sweep": ({"loop": False}, SCALARS), "model": ({"loop": True, "codes": pi.PI_CELLS}, MODEL_SCALARS)}
 
 
 def children_cpu_s():
@@ -47,26 +48,27 @@ def differences(full, cut, scalars=SCALARS):
     return result
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="pi deck check")
+    parser.add_argument("run", choices=sorted(RUNS), help="the pi bench's sweep or the model's run")
+    args = parser.parse_args(argv)
+    options, scalars = RUNS[args.run]
+
     env = bench_env()
-    largest = 0.0
-    for run, options, scalars in RUNS:
-        figures, cpu = {}, {}
-        for deck, full in (("cut", False), ("full", True)):
-            start = children_cpu_s()
-            figures[deck] = pi.measure_pi(env, env["dir"] / f"{run}_{deck}", full=full, **options)
-            cpu[deck] = children_cpu_s() - start
+    figures, cpu = {}, {}
+    for deck, full in (("cut", False), ("full", True)):
+        start = children_cpu_s()
+        figures[deck] = pi.measure_pi(env, env["dir"] / deck, full=full, **options)
+        cpu[deck] = children_cpu_s() - start
 
-        result = differences(figures["full"], figures["cut"], scalars)
-        for key, value in result.items():
-            print(f"{run}_{key} = {value:.3f}")
-        for deck in ("full", "cut"):
-            print(f"{run}_{deck}_cpu_s = {cpu[deck]:.0f}")
-        largest = max(largest, result["delay_difference_ps"])
-
-    if largest > LIMIT_PS:
-        print(f"pi deck check failed: the decks' delays differ by {largest:.3f} ps, more than {LIMIT_PS} ps",
-              file=sys.stderr)
+    result = differences(figures["full"], figures["cut"], scalars)
+    for key, value in result.items():
+        print(f"{key} = {value:.3f}")
+    for deck in ("full", "cut"):
+        print(f"{deck}_cpu_s = {cpu[deck]:.0f}")
+    if result["delay_difference_ps"] > LIMIT_PS:
+        print(f"pi deck check failed: the decks' delays differ by {result['delay_difference_ps']:.3f} ps, "
+              f"more than {LIMIT_PS} ps", file=sys.stderr)
         return 1
     return 0
 
