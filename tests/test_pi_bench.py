@@ -168,6 +168,13 @@ def test_cut_loop_run_keeps_the_data_path():
     assert text.count("vss demux4_clock\n") == 2
 
 
+def test_stand_ins_keep_the_enable_gates_only_where_the_divider_runs():
+    sweep, loop = pi.cut_cells(CELLS), pi.cut_cells(CELLS, loop=True)
+    assert "xm21 " not in sweep and "xm24 " not in sweep
+    assert "xm21 na clk2 vdd vdd" in loop and "xm24 nx clk4 vss vss" in loop
+    assert ".subckt div4_clock" in sweep and ".subckt div4_clock" not in loop
+
+
 def test_cut_cells_fail_without_the_schematics():
     with pytest.raises(SimulationError, match="stand-ins"):
         pi.cut_cells("* cells\n.subckt slicer inp inn clk q qb vdd vss\n.ends\n")
