@@ -29,7 +29,7 @@ started after the lanes and ended about 290 s after them.
 | The same, measured by CI at a645e63 | 2283 s in all: spec group 1261 s, faults 937 s |
 | The ramp's and hold's rows first among the project's rows | not measured before the closing run |
 | The same, measured by the closing CI run of release v0.3 at 7ee08ee | 2228 s in all: spec group 1144 s, faults 996 s |
-| The pi deck cuts the demultiplexers and the divider to their clock inputs wherever the run reads no word, and the model's run cuts only the edge demultiplexers (pi bench CPU note) | the pi bench's sweep 707 to 718 down to 192 to 232 CPU-s and the model's PI run 363 to 448 down to 225 to 343 CPU-s, both decks in the same job on a machine at a load of 7 to 13; on that machine the pi bench took 242 CPU-s and the model bench 406 CPU-s at ss_hot |
+| The pi deck cuts the demultiplexers and the divider to their clock inputs wherever the run reads no word, and the model's run cuts only the edge demultiplexers (pi bench CPU note) | the pi bench's sweep 707 to 764 down to 186 to 219 CPU-s and the model's PI run 363 to 448 down to 225 to 343 CPU-s, both decks in the same job on a machine at a load of 7 to 13; on that machine the pi bench took 242 CPU-s and the model bench 406 CPU-s at ss_hot |
 | The tests and `signoff/ctle.toml` run beside `signoff/wolim.toml`, after the extraction | about 100 s less (estimate, not measured) |
 
 ## Release v1.0
@@ -45,19 +45,19 @@ We have not run the whole of CI on this change. The estimate below takes the fig
 run and scales each bench by the ratio of the cut deck's CPU time to the whole deck's, measured in the
 same job at each corner (`make pi-deck-check` and `signoff sim signoff/wolim.toml BENCH --corner
 CORNER`, schematic). Those runs shared the machine with other runs at a load of 7 to 13, so we use only
-their ratios, 0.27 to 0.32 for the pi bench's sweep and 0.62 to 0.77 for the model's PI run. The
+their ratios, 0.25 to 0.29 for the pi bench's sweep (0.33 for the whole bench at ss_hot) and 0.62 to 0.77 for the model's PI run. The
 lane and scan benches run the same PI run as the model bench, and we did not rerun them.
 
 | Part | Earlier CI runs | Estimate |
 |---|---|---|
-| pi bench, a corner | about 400 CPU-s | about 125 CPU-s |
+| pi bench, a corner | about 400 CPU-s | about 100 to 130 CPU-s |
 | model bench, a corner | about 300 CPU-s, 250 of them the PI run | about 205 to 245 CPU-s |
 | lane bench, a corner | 906 to 1029 CPU-s at 37896de | about 810 to 970 CPU-s |
 | scan bench | 432 CPU-s at 37896de | about 340 to 370 CPU-s |
-| spec group | 1640 s at 37896de | about 1450 to 1490 s (1250 to 1500 CPU-s less on 8 cores) |
+| spec group | 1640 s at 37896de | about 1440 to 1490 s (1250 to 1600 CPU-s less on 8 cores) |
 | faults | 937 and 996 s at a645e63 and 7ee08ee | about 450 to 550 s, set by the ctle_mim fault's build and two model runs, or by the logic bench (446 CPU-s) |
 | setup, tests, extraction and `signoff/ctle.toml` | about 70 s | about 40 s before the configurations start |
-| whole run | 3218 s at 37896de, its faults beside a release run | about 1950 to 2080 s |
+| whole run | 3218 s at 37896de, its faults beside a release run | about 1940 to 2080 s |
 
 The pi_cells fault still aims at the pi bench, the only bench that holds pi_monotonic, and ctle_mim at
 the model bench, the only one that holds cdr_ber, and both benches now run the cut deck. With the
@@ -71,6 +71,6 @@ offset runs, and the longest of those (the ramp) already starts first among them
 
 ## Status
 
-Open, listed in signoff/pending as ci_time. The estimate stays 150 to 280 s above the 30-minute aim.
+Open, listed in signoff/pending as ci_time. The estimate stays 140 to 280 s above the 30-minute aim.
 The spec group is now set by the lane benches, whose transient the pi deck does not touch, and by the
 flow (720 s of wall time on four cores), whose rows come last among the locked rows.

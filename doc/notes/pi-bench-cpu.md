@@ -74,15 +74,16 @@ demultiplexers (937 transistors). Their stand-ins also keep the enable gates on 
 load the divider's outputs.
 
 We first kept the flops' clock gates behind the first inverters as well (36 transistors a demux4, their
-data nodes tied to vss). In a scratch run at tt its sweep agreed with the whole deck within 0.002 ps
-and took 295 CPU-s against 717. Without the clock gates the delays agree within 0.002 ps too, the digital buffer's duty
-error and skew move by 0.013 and 0.023 ps, and the sweep takes 232 CPU-s, so we kept the smaller cut.
+data nodes tied to vss). In a scratch run at tt that sweep agreed with the whole deck within 0.002 ps
+and took 295 CPU-s against 717. Without the clock gates the delays agree within 0.002 ps too and the
+digital buffer's duty error and skew move by 0.013 and 0.023 ps, at 186 to 232 CPU-s for the sweep at
+tt, so we kept the smaller cut.
 
 `make pi-deck-check` runs the pi bench's sweep and the model's run on the whole deck and on the cut
 deck at tt, ss_hot and ff_cold and prints how far apart they are (benches pi_deck_sweep and
 pi_deck_model of `signoff/wolim.toml`, schematic). A bench fails when a delay of the two decks differs by
 more than 0.5 ps. It must be rerun whenever the interpolator, the clock buffer, the demultiplexer or
-the divider changes. The runs below had this machine at a load of 8 to 13 on 8 cores, beside other
+the divider changes. The runs below had this machine at a load of 7 to 13 on 8 cores, beside other
 runs, so their CPU times run high against an idle machine.
 
 The table gives the largest differences, cut deck less whole deck, in ps. Every other figure of the
@@ -92,17 +93,19 @@ The model run's loop delay is given in ps too.
 
 | Corner | Sweep delays | Sweep digital duty error, skew | Sweep CPU-s, whole and cut | Model run delays | Model run loop delay | Model run CPU-s, whole and cut |
 |---|---|---|---|---|---|---|
-| tt | 0.002 | 0.013, -0.023 | 715, 232 | 0.002 | 0.011 | 443, 296 |
-| ss_hot | 0.001 | -0.013, -0.031 | 718, 225 | 0.001 | 0.020 | 363, 225 |
+| tt | 0.002 | 0.013, -0.023 | 733, 186 | 0.002 | 0.011 | 443, 296 |
+| ss_hot | 0.001 | -0.013, -0.031 | 764, 219 | 0.001 | 0.020 | 363, 225 |
 | ff_cold | 0.003 | 0.007, -0.005 | 707, 192 | 0.044 | -26.5 | 448, 343 |
 
-The sweeps at tt and ss_hot ran at 66370ac, in a single check bench that was later split in two, and
-the sweep at ff_cold and the model runs at 8ba6745. The sweep's deck is the same at both commits. A
-first model run at ss_hot, whose edge demultiplexers had no enable gates, gave the same delays, but
-the loop step reached the control pins 8.3 ps earlier and the loop delay moved by 8.4 ps. The loop
-register samples clk4 through a bridge at the simulator's time points, so a slightly faster clk4 on
-the lighter divider output can move the step by a whole time point. With the enable gates the step
-lands where it does in the whole deck.
+The sweeps at tt and ss_hot ran at cc1eeee, and the sweep at ff_cold and the model runs at 8ba6745,
+whose pi deck is the same. An earlier run at 66370ac, with both runs in one check bench, gave the same
+sweep differences at tt and ss_hot (715 and 718 CPU-s for the whole deck, 232 and 225 for the cut one).
+
+A first model run at ss_hot, whose edge demultiplexers had no enable gates, gave the same delays, but
+the loop step reached the control pins 8.3 ps earlier and the loop delay moved by 8.4 ps. We put this
+down to the loop register, which samples clk4 through a bridge at the simulator's time points, so that a
+slightly faster clk4 on the lighter divider output moves the step by a whole time point. With the enable
+gates the step lands where it does in the whole deck.
 
 At ff_cold the resetless divider came up in its other state on the cut deck. The loop step reached the
 pins 2.000 ns earlier (14.67 against 16.67 ns) and the first dout change 2.026 ns earlier, so the loop
@@ -112,16 +115,18 @@ between power-up states (6.636 ns at ff_cold with the step at 13.63 ns), so the 
 cycles and 2.76 ns of logic delay, where 26 ps is 0.08 % of the total loop delay.
 
 The pi bench itself took 242 CPU-s at ss_hot on the cut deck (`signoff sim signoff/wolim.toml pi
---corner ss_hot` at 61611b5, schematic, same load), against 399 for the whole deck in the earlier
-design run above.
-It printed the same steps, skew and quadrant error as the v1.0 CI run (43.14, 14.41, 6.17 and 1.40 ps).
+--corner ss_hot` at 61611b5, schematic, same load), against 399 for the whole deck in the earlier design
+run above. It printed the same steps, skew and quadrant error as the v1.0 CI run (43.14, 14.41, 6.17 and
+1.40 ps).
+
 With the pi_cells fault's patch applied to a copy of 66370ac, the pi bench on the cut deck gave a
-smallest step of 0.03 ps at ss_hot and failed pi_monotonic (and pi_max_step and pi_quadrant), in
-254 CPU-s.
+smallest step of 0.03 ps at ss_hot and failed pi_monotonic (and pi_max_step and pi_quadrant), in 254
+CPU-s.
 
 ## Status
 
-Open. In the same job the cut sweep takes 0.27 to 0.32 of the whole deck's CPU time, which would put
-the pi bench at about 125 CPU-s a corner on the machine that gave 399 for the whole deck, against 120.
-We have not measured it on an idle machine. What is left is the two interpolators, the three clock
-buffers and the four slicers, which the bench must keep.
+Open. In the same job the cut sweep takes 0.25 to 0.29 of the whole deck's CPU time, and the pi bench
+took 242 CPU-s at ss_hot against 718 to 764 for the whole sweep in other jobs. That puts the bench at
+about 100 to 130 CPU-s a corner on the machine that gave 399 for the whole deck, against 120. We have
+not measured it on an idle machine, and CI will give the figure. What is left is the two interpolators,
+the three clock buffers and the four slicers, which the bench must keep.
