@@ -45,8 +45,13 @@ We have not run the whole of CI on this change. The estimate below takes the fig
 run and scales each bench by the ratio of the cut deck's CPU time to the whole deck's, measured in the
 same job at each corner (`make pi-deck-check` and `signoff sim signoff/wolim.toml BENCH --corner
 CORNER`, schematic). Those runs shared the machine with other runs at a load of 7 to 13, so we use only
-their ratios, 0.25 to 0.29 for the pi bench's sweep (0.33 for the whole bench at ss_hot) and 0.62 to 0.77 for the model's PI run. The
-lane and scan benches run the same PI run as the model bench, and we did not rerun them.
+their ratios, 0.25 to 0.29 for the pi bench's sweep (0.33 for the whole bench at ss_hot) and 0.62 to
+0.77 for the model's PI run. The lane and scan benches run the same PI run as the model bench. Later,
+on the same machine at tt, the scan bench took 562 CPU-s (block simulations 404,
+bring-up and scan in Icarus 150, model 7) and the lane bench 1218 CPU-s (block simulations 411,
+bring-up 88, lane transient 718, no error in 136 bits, at aafb827). Their Icarus and transient parts,
+which the pi deck does not touch, took 1.3 to 2.3 times their v1.0 figures there, so these totals say
+little about CI, and the estimate scales the v1.0 figures instead.
 
 | Part | Earlier CI runs | Estimate |
 |---|---|---|
