@@ -30,8 +30,46 @@ XMt7n tb7 t7 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * 1.9 uA/um, gm/ID 15 from the nmos ss_hot table; the pmos at 6.25 uA/um needs 0.67 V at ss_hot.
 XMB1 pmirror vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 XMB2 pmirror pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XMB3 vtail pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XMB4 vtail vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4
+
+* local references
+* A tail copies its unit only where their drains sit alike, and the tails' drains sit one pair vgs and
+* one switch drop below the clocks' common mode, 0.26 V at ss_hot to 0.41 V at ff_cold. So each unit
+* sits under a one-unit replica of its tails' switch and pair, the pair's gates on the pairs' own
+* inputs, and its gate hangs from the top of the stack through a level shift. The shift is a quarter
+* unit in rppd, 0.33 V at every corner, which holds the top at 0.64 to 0.66 V, where both the replica
+* pair and XMB3 stay in saturation. Its current comes in by its own pmos and leaves by its own vbn
+* device, so only their mismatch reaches the unit. No tail is cascoded.
+
+* shaping stage reference
+XMB3 topi pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XMRia topi ip repsi vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMRib topi in repsi vss sg13_lv_nmos w=2u l=0.13u ng=1
+* an eighth of a shaping pair, 25 uA a side at 12.5 uA/um
+XMRis repsi vdd repi vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+* an eighth of a sign switch
+XMB4 repi vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4
+* one tail unit
+XMSi topi pmirror vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XRSi topi vtail vss rppd w=0.5u l=50u
+XMKi vtail vbn vss vss sg13_lv_nmos w=1u l=1.2u ng=1
+* a quarter of XMB2 and a quarter of XMB1, 12.5 uA. The 1 by 1.2 um sink matches the pmos within
+* 1 % at the three corners with its drain at 0.31 V, where a 0.5 by 0.5 um one sank 17 % less.
+* 50 um of rppd: 60 um left XMB3 3 % short at ss_hot, and below 50 um the replica pair's drain
+* falls far enough below the pairs' that the tails run 3 % above the rule at ff_cold.
+
+* cell reference
+XMB5 topc pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XMRca topc gip repsc vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMRcb topc gin repsc vss sg13_lv_nmos w=2u l=0.13u ng=1
+* a third of a cell pair, 25 uA a side at 12.5 uA/um
+XMRcs repsc vdd repc vss sg13_lv_nmos w=2.67u l=0.13u ng=1
+* a third of a cell switch
+XMB6 repc vtailc vss vss sg13_lv_nmos w=24u l=0.5u ng=4
+* one tail unit
+XMSc topc pmirror vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XRSc topc vtailc vss rppd w=0.5u l=50u
+XMKc vtailc vbn vss vss sg13_lv_nmos w=1u l=1.2u ng=1
+* as XMSi, XRSi and XMKi
 
 * I shaping stage
 * The straight and crossed pairs share the loads, and the sign switch picks one of them.
@@ -88,56 +126,56 @@ XM0qa outn gqp cq0 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM0qb outp gqn cq0 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM0si ci0 tb0 tail0 vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM0sq cq0 t0 tail0 vss sg13_lv_nmos w=8u l=0.13u ng=4
-XM0t tail0 vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
+XM0t tail0 vtailc vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
 XM1ia outn gip ci1 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM1ib outp gin ci1 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM1qa outn gqp cq1 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM1qb outp gqn cq1 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM1si ci1 tb1 tail1 vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM1sq cq1 t1 tail1 vss sg13_lv_nmos w=8u l=0.13u ng=4
-XM1t tail1 vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
+XM1t tail1 vtailc vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
 XM2ia outn gip ci2 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM2ib outp gin ci2 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM2qa outn gqp cq2 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM2qb outp gqn cq2 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM2si ci2 tb2 tail2 vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM2sq cq2 t2 tail2 vss sg13_lv_nmos w=8u l=0.13u ng=4
-XM2t tail2 vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
+XM2t tail2 vtailc vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
 XM3ia outn gip ci3 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM3ib outp gin ci3 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM3qa outn gqp cq3 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM3qb outp gqn cq3 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM3si ci3 tb3 tail3 vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM3sq cq3 t3 tail3 vss sg13_lv_nmos w=8u l=0.13u ng=4
-XM3t tail3 vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
+XM3t tail3 vtailc vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
 XM4ia outn gip ci4 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM4ib outp gin ci4 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM4qa outn gqp cq4 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM4qb outp gqn cq4 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM4si ci4 tb4 tail4 vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM4sq cq4 t4 tail4 vss sg13_lv_nmos w=8u l=0.13u ng=4
-XM4t tail4 vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
+XM4t tail4 vtailc vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
 XM5ia outn gip ci5 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM5ib outp gin ci5 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM5qa outn gqp cq5 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM5qb outp gqn cq5 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM5si ci5 tb5 tail5 vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM5sq cq5 t5 tail5 vss sg13_lv_nmos w=8u l=0.13u ng=4
-XM5t tail5 vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
+XM5t tail5 vtailc vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
 XM6ia outn gip ci6 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM6ib outp gin ci6 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM6qa outn gqp cq6 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM6qb outp gqn cq6 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM6si ci6 tb6 tail6 vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM6sq cq6 t6 tail6 vss sg13_lv_nmos w=8u l=0.13u ng=4
-XM6t tail6 vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
+XM6t tail6 vtailc vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
 XM7ia outn gip ci7 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM7ib outp gin ci7 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM7qa outn gqp cq7 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM7qb outp gqn cq7 vss sg13_lv_nmos w=6u l=0.13u ng=4
 XM7si ci7 tb7 tail7 vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM7sq cq7 t7 tail7 vss sg13_lv_nmos w=8u l=0.13u ng=4
-XM7t tail7 vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
+XM7t tail7 vtailc vss vss sg13_lv_nmos w=24u l=0.5u ng=4 m=3
 
 * output loads
 XRop vdd outp vss rppd w=1u l=1.8u
