@@ -9,20 +9,24 @@ XMB1 pmirror vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 XMB2 pmirror pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
 * local reference
-* As in the interpolator, the unit sits under a one-unit replica of the limiting pair, its gates on
-* the pair's own inputs, and its gate hangs from the top of the stack through a quarter-unit level
-* shift in rppd (0.33 V), so its drain follows the tails' drains over the corners.
+* As in the interpolator, the unit sits under a one-unit replica of the input pair, its gates on the
+* buffer's inputs, and its gate hangs from the top of the stack through a quarter-unit level shift in
+* rppd (0.33 V), so its drain follows the tails' drains over the corners.
 XMB3 top pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XMRa top fn rep vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMRb top fp rep vss sg13_lv_nmos w=2u l=0.13u ng=1
-* a quarter of the limiting pair, 25 uA a side at 12.5 uA/um. The input stage's tail sits 20 to
-* 35 mV above the limiting stage's, which costs it under 3 %, so one reference serves both.
+XMRa top inn rep vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMRb top inp rep vss sg13_lv_nmos w=3u l=0.13u ng=1
+* half the input pair, 25 uA a side at 8.3 uA/um. The limiting stage's tail sits 20 to 35 mV below
+* the input stage's, which costs it under 4 %, so one reference serves both. A replica on fn and fp,
+* the limiting pair's own inputs, latched at start-up with the tails full on and fn and fp at 0.08 V,
+* because those nodes hang from the input stage's load.
 XMB4 rep vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4
 * one tail unit
 XMS top pmirror vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 XRS top vtail vss rppd w=0.5u l=50u
 XMK vtail vbn vss vss sg13_lv_nmos w=1u l=1.2u ng=1
 * a quarter of XMB2 and a quarter of XMB1, 12.5 uA, as in the interpolator
+XCS top vtail cap_cmim w=26u l=26u
+* 1 pF across the shift, as in the interpolator
 
 * input stage
 XMa fp inn csa vss sg13_lv_nmos w=6u l=0.13u ng=2

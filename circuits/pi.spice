@@ -42,9 +42,12 @@ XMB2 pmirror pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
 * shaping stage reference
 XMB3 topi pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XMRia topi ip repsi vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMRib topi in repsi vss sg13_lv_nmos w=2u l=0.13u ng=1
-* an eighth of a shaping pair, 25 uA a side at 12.5 uA/um
+XMRia topi ip repsi vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMRib topi in repsi vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMRqa topi qp repsi vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMRqb topi qn repsi vss sg13_lv_nmos w=1u l=0.13u ng=1
+* an eighth of a shaping pair, 4 um at 12.5 uA/um, split over the four clock lines so that I and Q
+* carry the same load. On ip and in alone it moved the PI's quadrant error at ss_hot to 6.3 ps.
 XMRis repsi vdd repi vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 * an eighth of a sign switch
 XMB4 repi vtail vss vss sg13_lv_nmos w=24u l=0.5u ng=4
@@ -56,12 +59,18 @@ XMKi vtail vbn vss vss sg13_lv_nmos w=1u l=1.2u ng=1
 * 1 % at the three corners with its drain at 0.31 V, where a 0.5 by 0.5 um one sank 17 % less.
 * 50 um of rppd: 60 um left XMB3 3 % short at ss_hot, and below 50 um the replica pair's drain
 * falls far enough below the pairs' that the tails run 3 % above the rule at ff_cold.
+XCSi topi vtail cap_cmim w=26u l=26u
+* 1 pF across the shift makes the unit a diode above 1/(2 pi 26 kohm 1 pF), 6 MHz, so the gate line
+* recovers from the sign flips' kicks as fast as a diode-connected unit would. Without it the flips
+* left the PI's quadrant error at ss_hot at 5.0 ps.
 
 * cell reference
 XMB5 topc pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XMRca topc gip repsc vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMRcb topc gin repsc vss sg13_lv_nmos w=2u l=0.13u ng=1
-* a third of a cell pair, 25 uA a side at 12.5 uA/um
+XMRca topc gip repsc vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMRcb topc gin repsc vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMRcc topc gqp repsc vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMRcd topc gqn repsc vss sg13_lv_nmos w=1u l=0.13u ng=1
+* a third of a cell pair, 4 um at 12.5 uA/um, split over the four shaped lines like the one above
 XMRcs repsc vdd repc vss sg13_lv_nmos w=2.67u l=0.13u ng=1
 * a third of a cell switch
 XMB6 repc vtailc vss vss sg13_lv_nmos w=24u l=0.5u ng=4
@@ -70,6 +79,8 @@ XMSc topc pmirror vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 XRSc topc vtailc vss rppd w=0.5u l=50u
 XMKc vtailc vbn vss vss sg13_lv_nmos w=1u l=1.2u ng=1
 * as XMSi, XRSi and XMKi
+XCSc topc vtailc cap_cmim w=26u l=26u
+* as XCSi
 
 * I shaping stage
 * The straight and crossed pairs share the loads, and the sign switch picks one of them.

@@ -142,3 +142,6 @@ buffer, so the bias block alone cannot bring every tail within 5 % of the rule a
 ff_cold the unit runs in weak inversion, where the drain voltage moves the current most. A 48 by 1 um
 unit narrowed the spread only to 14 % (0.963 to 1.102). A replica of the tails' drain voltage at the
 local diode would remove it, and it is not part of this change.
+
+The note "Tail currents of the interpolator and clock buffer" gives the replica references that
+now remove this spread.
