@@ -60,9 +60,9 @@ XMKi vtail vbn vss vss sg13_lv_nmos w=1u l=1.2u ng=1
 * 50 um of rppd: 60 um left XMB3 3 % short at ss_hot, and below 50 um the replica pair's drain
 * falls far enough below the pairs' that the tails run 3 % above the rule at ff_cold.
 XCSi topi vtail cap_cmim w=26u l=26u
-* 1 pF across the shift makes the unit a diode above 1/(2 pi 26 kohm 1 pF), 6 MHz, so the gate line
-* recovers from the sign flips' kicks as fast as a diode-connected unit would. Without it the flips
-* left the PI's quadrant error at ss_hot at 5.0 ps.
+* 1 pF across the shift makes the unit a diode above 1/(2 pi 26 kohm 1 pF), 6 MHz, which holds the
+* gate line harder against the sign flips' kicks. It took the PI's quadrant error at ss_hot from 5.0
+* to 3.5 ps.
 
 * cell reference
 XMB5 topc pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
