@@ -88,6 +88,7 @@ with two runs side by side.
 | Corner | Run | Largest step (ps) | Smallest step (ps) | Skew (ps) | Quadrant error (ps) | Duty error (ps) | clk to clkb skew (ps) | PI current (mA) | Data buffer current (mA) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | before | 39.22 | 20.75 | 5.07 | 0.36 | 2.84 | 1.05 | 2.132 | 0.734 |
+| tt | after | 39.27 | 21.18 | 6.41 | 0.34 | 3.31 | 1.05 | 2.193 | 0.736 |
 | ss_hot | before | 42.89 | 16.02 | 7.57 | 1.67 | 5.49 | 1.79 | 1.844 | 0.637 |
 | ss_hot | after | 42.51 | 14.95 | 8.70 | 3.53 | 5.48 | 1.91 | 1.952 | 0.646 |
 | ff_cold | before | 38.01 | 22.29 | 4.21 | 0.41 | 1.85 | 1.45 | 2.495 | 0.864 |
@@ -95,9 +96,8 @@ with two runs side by side.
 
 The quadrant error at ss_hot, 3.53 ps, misses its 3 ps row. It sits at the sign flips: the data
 interpolator's codes 8 and 16 lie 2.4 and 2.6 ps early against code 0, the edge interpolator's code 16
-3.5 ps early, and every other code is within 1.0 ps. Every other row holds at ss_hot and ff_cold. The
-tt run on the final circuits had not finished when this note was written, and the hold bench was not
-run.
+3.5 ps early, and every other code is within 1.0 ps. Every other row holds at the three corners. The
+hold bench was not run.
 
 ## Attempts
 
