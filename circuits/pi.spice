@@ -81,6 +81,11 @@ XMKc vtailc vbn vss vss sg13_lv_nmos w=1u l=1.2u ng=1
 * as XMSi, XRSi and XMKi
 XCSc topc vtailc cap_cmim w=26u l=26u
 * as XCSi
+* gate line decoupling
+* 2 pF from each gate line to ground takes the sign flips' kicks through the tails' gate-drain
+* capacitance, which the 26 kohm shift alone let through to the cells' current.
+XCDi vtail vss cap_cmim w=36.5u l=36.5u
+XCDc vtailc vss cap_cmim w=36.5u l=36.5u
 
 * I shaping stage
 * The straight and crossed pairs share the loads, and the sign switch picks one of them.

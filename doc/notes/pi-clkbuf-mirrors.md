@@ -150,6 +150,12 @@ at 0.77 V. The replica now sits on the buffer's inputs, which its own tails do n
 | replicas on all four lines, no bypass | ss_hot | 4.96 |
 | replicas on all four lines, 1 pF bypass (final) | ss_hot | 3.53 |
 
-Three attempts, so the quadrant row at ss_hot stays open. The bypass took the sign flips' error from
-5.0 to 3.5 ps. A larger bypass, or a shift of a whole unit in a quarter of the resistance, would hold
-the lines harder against the flips, and neither has been tried.
+| replicas on all four lines, 1 pF bypass and 2 pF from each gate line to ground (final) | ss_hot | 1.78 |
+
+A fourth attempt decouples each gate line to ground with 2 pF of MIM (XCDi, XCDc). The kick through
+the tails' gate-drain capacitance then lands on the capacitor instead of moving the cells' current,
+and the quadrant error at ss_hot fell to 1.78 ps, under the 3 ps of row pi_quadrant again. The same
+run (`signoff sim signoff/wolim.toml pi --corner ss_hot`, schematic, the cut pi deck) gave a largest
+step of 42.54 ps, a smallest of 16.66 ps, a data-to-edge skew of 8.81 ps, a duty error of 5.44 ps and
+a clk to clkb skew of 1.58 ps. The capacitors change no operating point, so the bias bench's figures
+above stand. tt and ff_cold were not rerun with them before the release's CI run.
