@@ -56,3 +56,10 @@ mirrors note proposes, which would let the tails use a denser unit without the m
 The least margin over the whole lane at ss_hot is the PI cell tail's, 6.6 mV (xpid.xm0t), with the
 PI shaper tail at 8.7 mV and the clock buffer at 45.6 mV. Those blocks were not changed here. The
 project row tail_headroom (0 mV or more at ss_hot) holds.
+
+The PI and clock buffer tails were then reworked for headroom and for their own mirrors (notes on the
+headroom and the tail currents of the interpolator and clock buffer). With them the least margin over
+the lane at ss_hot is LA stage 3's 12.9 mV, and the PI cells keep 53.4 mV, the PI shapers 56.2 mV
+and the clock buffers 45.9 mV (bias bench, schematic runs on those circuits). The 25 mV design target
+stays open at LA stage 3 and is listed in signoff/pending.
+
