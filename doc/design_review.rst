@@ -5,7 +5,8 @@ The plan was reviewed before design work by readers who had only the requirement
 faults (R1 to R11) came out of the first review and four cases (S1 to S4) out of a second reading. The
 first release was then read as a design review (T1 to T5), and so was the plan of the second (T6 to T9).
 The extracted CTLE of the third release was compared with its schematic (L1 and L2), and the routed
-logic of the fourth with the model's timing (F1).
+logic of the fourth with the model's timing (F1). Release v1.0 was then read as a design review (V1 to
+V8), and the plan of its repairs once more (W1 to W4).
 Each finding is listed below with its failing case, its severity, the fix taken and the test or run that
 covers it. Where that test belongs to a part that is not built yet, signoff/pending carries it under its
 own key. Figures come from the schematic unless a row says model.
@@ -48,11 +49,11 @@ own key. Figures come from the schematic unless a row says model.
        uses up the timing margin.
      - puts cdr_ber at risk
      - Votes, proportional update and PI decode sit in one registered clk_125 stage after the gearbox
-       register.
-     - Logic bench case loop_latency: a dout change reaches the PI pins in 3 clk_125 cycles. The model
-       bench uses those cycles plus the measured path delay and prints the peak phase error at every
-       corner (93 to 105 ps in the CI run of release v1.0, commit 37896de, the PI's own steps and duty
-       error included; row cdr_ber).
+       register. Since release v1.1 that register takes the later word straight from the pins (V5).
+     - Logic bench case loop_latency: a dout change reaches the PI pins in 2 clk_125 cycles (3 before
+       release v1.1). The model bench uses those cycles plus the measured path delay and prints the
+       peak phase error at every corner (93 to 105 ps in the CI run of release v1.0, commit 37896de,
+       with 3 cycles, the PI's own steps and duty error included; row cdr_ber).
    * - R4
      - Retimed data and divider edges change on the same clock edge, so bits land in either word.
      - breaks prbs_typical
@@ -257,3 +258,101 @@ own key. Figures come from the schematic unless a row says model.
        at tt grew from 95.4 to 100.9 ps with the added delay. In the CI run of release v1.0 (commit
        37896de) the total loop delay is 33.45 ns at tt (model), and cdr_ber holds at every corner
        (worst -95.7, at ff_cold).
+   * - V1
+     - Tail currents drifted with the corner under an exact 50 uA reference (44 uA a unit at ss_hot, 60
+       at ff_cold), because three simple mirrors in a row worked at unequal drain voltages. LA stage 3
+       carried 1.50 mA instead of 1.8 mA at ss_hot, a PI cell 123 uA instead of 150 uA.
+     - costs margin
+     - The bias follows one rule: a current that tracks 1/R of rppd, as a bandgap voltage over rppd
+       gives (50 uA at tt). The bias block holds its vbn unit at the drain voltage of each block's
+       input mirror with a small amplifier. The LA tails moved to long units under a common-mode
+       replica, and the PI and clock buffers' local units sit under a replica of their tails' switch
+       and pair. The CTLE's drawn mirror and the LA's feedback units still miss the rule at ff_cold.
+     - bias bench, row tail_current at every corner (listed in signoff/pending while unmet, with the
+       attempts in the bias mirrors note).
+   * - V2
+     - The published least tail headroom (17.4 mV, LA stage 3) was not the lane's least. The PI cell
+       tail sat 2.7 mV and the PI shaper tail 6.4 mV above vdss + 50 mV at ss_hot, and no bench
+       checked the PI or clock-buffer tails.
+     - a published figure was untrue
+     - Wider PI and clock-buffer tails, switches and pairs, lower LA loads and longer LA units. The
+       bias bench holds every CML tail of the lane in one DC run at every PI quadrant.
+     - bias bench, row tail_headroom at ss_hot over every CML tail, in the same run as tail_current.
+       The 25 mV design target is met everywhere but LA stage 3 (signoff/pending).
+   * - V3
+     - The eye-height agreement was taken after the limiter, where halving the model's CTLE transfer
+       moved the model's eye by only 11 %, inside the 20 % row.
+     - the model's validation was weaker than published
+     - The front-end bench compares the model's pulse response at the LA input, convolved with the
+       bits sent, with the transistors' signal there, referred to the pins, at fixed codes. The lane
+       bench prints the same comparison at its trained codes.
+     - row linear_agreement at every corner (frontend bench), and the planted fault model_ctle_gain,
+       which halves the model's CTLE transfer and took the tt figure from 0.2 to 50.1 %.
+   * - V4
+     - The model bench published its figures at codes of its own choosing (CTLE 6 and fb 3 at ss_hot,
+       where the logic trains 5 and 0).
+     - published figures described an unused operating point
+     - The model bench runs the logic's bring-up on its own parameters in Icarus and evaluates every
+       figure at the codes found.
+     - The model and lane benches print the same ctle_code, fb_code, os_code and pi_code at every
+       corner.
+   * - V5
+     - The bang-bang loop peaked near 3 to 5 MHz with 33.45 ns of loop delay: 0.4 UIpp at 5 MHz gave
+       log10 BER -12.0 to -9.1 at ss_hot, and the specification's row named only 1 MHz.
+     - costs margin
+     - kp 32 in place of 64, and the gearbox's clk_125 register takes the later word straight from
+       the pins, so a dout change reaches the PI pins in 2 clk_125 cycles instead of 3.
+     - row jtol_ber on the model bench (0.4 UIpp at 1 to 50 MHz, four seeds) at every corner, and
+       ``make jtol`` with doc/jtol.png. The 0.5 UIpp design target stays open at ss_hot
+       (signoff/pending).
+   * - V6
+     - The eye measurement sorted the samples by their own sign, so a bit received wrong at full swing
+       left the eye open.
+     - the eye rows could not see an error
+     - Each UI is sorted by its aligned sent bit, so a disagreeing bit closes the eye.
+     - test_one_bit_wrong_at_full_swing_closes_the_eye.
+   * - V7
+     - With manual mode set during TRAIN and then cleared, train waited in MOVE for an offset the CDR no
+       longer received, and BIAS waited for train with no time-out, until rst_n.
+     - breaks the product in use
+     - train returns to idle with zero offset whenever the sequencer is not in TRAIN, and BIAS has a
+       time-out with cause 10.
+     - logic bench cases manual_during_training and word_clock_stopped_during_training, which both
+       reach ready with cause 0 and both hang on the v1.0 RTL (sequencer note).
+   * - V8
+     - The calibration's signal-at-input rule (cause 4) had no case that could fail it, because the
+       model's words carried no far-end signal while cal was asserted.
+     - a published test covered nothing
+     - The word source leaks the far end at 0.8 mV while cal is asserted, the offset bench's figure.
+     - logic bench case offset_cal_signal_at_input, which expects cause 4. A mutant of offset_cal that
+       never reports the cause fails it (calibration signal rule note).
+   * - W1
+     - V1 and V2 could not both hold at a constant current: raised to nominal at ss_hot, the tails'
+       load drops grow and every tail loses 61 to 81 mV. Cascoded tails need about 0.40 V where 0.16
+       to 0.26 V is there.
+     - breaks a row either way
+     - The 1/R rule keeps every load drop constant, and no tail is cascoded.
+     - the bias bench, which prints both rows in one run a corner.
+   * - W2
+     - The jitter-tolerance row failed on the v1.0 loop, and neither gain nor latency alone reached
+       0.5 UIpp; kp 16 loses the 200 ppm lock.
+     - breaks a row that v1.1 adds
+     - kp 32 with one clk_125 cycle fewer, checked against the flow's slack. The row takes the worst
+       of four seeds.
+     - ``make jtol`` at every corner on four seeds, and the logic bench's +-200 ppm lock cases, which
+       start from a zero integral.
+   * - W3
+     - CI could not reach 30 minutes with the full pi deck in every PI table and the pi_cells fault
+       running the full pi bench twice in a row.
+     - breaks the CI gate
+     - A pi deck whose demultiplexers and divider keep only their clock inputs serves the pi bench and
+       the PI table, within 0.044 ps of the full deck at every code and corner. The tests and
+       signoff/ctle.toml run beside signoff/wolim.toml.
+     - ``make pi-deck-check`` (recorded in the pi bench CPU note), and .ci/run on a clean clone with
+       its time recorded in the CI time note.
+   * - W4
+     - A transistor waveform committed for the V3 comparison would break the specification, and a
+       fault on the lane bench would cost about 2 x 970 s.
+     - breaks a rule or the CI gate
+     - The V3 row sits on the short front-end bench, and its fault is aimed there.
+     - the model_ctle_gain fault on the frontend bench.
