@@ -38,7 +38,7 @@ Block diagram
   ip, in, qp, qn --> pi (data, code c)     --> clkbuf --> clkd, clkdb --> dat0, dat1
   1 GHz I and Q  \-> pi (edge, code c + 8) --> clkbuf --> clke, clkeb --> edg0, edg1
                   \  pi (data)             --> clkbuf --> dclk, dclkb --> retime, demux4, div4
-  iref, 50 uA --> bias --> vbn to every CML tail
+  iref, 50 uA at tt --> bias --> vbn to every CML tail
 
                          lane_logic
   clk_word, dout, eout --> gearbox, 16 bits on clk_125 --> CDR, PRBS checker, offset calibration, training
@@ -87,8 +87,8 @@ bring-up.
      - 1 GHz I and Q clocks, differential, Q a quarter period after I (see the operating conditions).
    * - iref
      - in
-     - 50 uA reference current
-     - Sunk to vss by a diode-connected NMOS in the bias block, which sets every CML tail through vbn.
+     - reference current, 50 uA at tt, tracking 1/R of rppd
+     - Sunk to vss by the bias block's reference unit, whose gate (vbn) sets every CML tail.
    * - vdd, vss
      - supply
      -
@@ -324,12 +324,21 @@ board, and no compliance with a standard is claimed.
    * - Pad and ESD capacitance
      - 200 fF a pin
    * - Reference current
-     - 50 uA into iref
+     - 0.6 V over 2 by 92.6 um of the PDK's rppd into iref: 50.0 uA at tt, 45.0 uA at ss_hot and
+       55.9 uA at ff_cold
    * - Quadrature clock
      - 1 GHz, I and Q differential with Q 250 ps after I, 400 mVppd (200 mV a line) around 0.9 V,
        100 ps edges (20 to 80 %), 100 ohm source a line
    * - clk_ref
      - 40 MHz
+
+The lane expects the chip's reference to track 1/R of rppd, as a bandgap voltage over an rppd
+resistor gives. Every CML load drop in the lane is a tail current through an rppd load, so with this
+rule the drops are the same at every corner. A constant current would raise them by about 10 % at
+ss_hot and take the tails closer to triode. The benches model the chip's reference as 0.6 V over
+2 by 92.6 um of rppd, copied into iref. The pin sinks the current at 0.48 V (ss_hot), 0.57 V (tt) and
+0.66 V (ff_cold). The bias block holds its reference unit at the drain voltage that each block's own
+input mirror sees, and every block mirrors vbn into its tails.
 
 .. figure:: channel_loss.png
 
