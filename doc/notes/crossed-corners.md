@@ -105,6 +105,30 @@ to 3, PI at code 4 with balanced inputs). Worst vds minus vdss in each block, in
 
 Every tail keeps the 50 mV that we hold it to at ss_hot.
 
+### The lane, lane bench (release v1.1)
+
+`make crossed` now runs the lane bench at the four crossings too. The runs below were made on the
+v1.1 circuits before the release's CI run (`signoff sim benches/crossed.toml lane --corner
+ss_cold,ff_hot,tt_wcs,tt_bcs -j 4`, schematic blocks with the extracted CTLE, four runs side by side
+beside other jobs). Each compared 136 bits of PRBS7 on the codes that the logic found on the model of
+its own crossing.
+
+| Corner | Codes (CTLE, fb, os, PI) | Errors in 136 bits | LA eye (mV, UI) | Model eye (mV), agreement | Linear agreement | Energy (pJ/bit) | CPU-s |
+|---|---|---|---|---|---|---|---|
+| ss_cold | no run | | | | | | |
+| ff_hot | 6, 3, 31, 20 | 0 | 1240.9, 0.889 | 1291.6, 4.1 % | 0.8 % | 9.91 | 1183 |
+| tt_wcs | 5, 2, 31, 2 | 0 | 1473.2, 0.895 | 1516.1, 2.9 % | 0.1 % | 8.65 | 1194 |
+| tt_bcs | 6, 3, 31, 19 | 0 | 1411.7, 0.886 | 1448.9, 2.6 % | 0.8 % | 10.17 | 1225 |
+
+At ss_cold the bench stopped in its first block simulation: the DC operating point of the servo deck
+(pads, CTLE, LA, offset DAC and slicers with the bias block) did not converge, with ngspice naming the
+iref node after gmin and source stepping failed. The bias block alone, with the reference and one
+block's input mirror as its load, settles at ss_cold (iref 0.468 V against its replica's 0.464 V,
+vbn 0.611 V, 45.8 uA). So the regulated bias block solves there, and what fails is the simulator's
+search for the whole front end's operating point through its high-gain loop. This stays open (listed
+under crossed_corners in signoff/pending). An initial condition for vbn in the benches, or a lower
+loop gain in the bias amplifier, are the next things to try, and neither has been run.
+
 ## What failed and what was done
 
 At ss_cold the clock buffers fell apart. The duty error reached 95 ps and clk to clkb 104 ps, and the
