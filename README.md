@@ -161,7 +161,9 @@ Other targets:
 | `make logic` | the logic bench (RTL in Icarus around the model) |
 | `make cases` | the model bench at tt, ss_hot and ff_cold, writing the parameter sets in `tests/cases/` |
 | `make model-plots`, `make training-plot` | the model's bathtub and the training trace from `tests/cases/params_tt.json` |
-| `make crossed` | the ctle, demux and pi benches at the crossed corners of `benches/crossed.toml`, outside CI |
+| `make crossed` | the ctle, demux, pi and lane benches at the crossed corners of `benches/crossed.toml`, outside CI |
+| `make jtol` | the model's jitter tolerance from 100 kHz to 50 MHz at every corner on four seeds, `doc/jtol.txt` and `doc/jtol.png`, outside CI |
+| `make pi-deck-check` | the cut pi deck against the whole deck at tt, ss_hot and ff_cold, outside CI; rerun it whenever the PI, clock buffer, demux4 or div4 changes |
 | `make flow` | the stock OpenROAD flow of the logic in `build/flow` (about 9 minutes on 4 cores) |
 | `make scan-plot` | `doc/margin_scan_tt.png`, the RTL margin scan on the tt model over the model's eye |
 | `make sweep-codes CORNER=tt` | the front-end code sweep of v0.1, kept as a record; no row reads it |
@@ -171,12 +173,13 @@ Other targets:
 The project needs `signoff`, the sign-off command installed on the machine. The lane's configuration is
 `signoff/wolim.toml`, which includes the specification's locked limits in `signoff/wolim.limits.toml`.
 `signoff run signoff/wolim.toml` runs every bench at every corner, judges every row and plants the
-CTLE MIM, PI cell and CDR sign faults of `tests/faults/`. Its flow bench runs the stock flow once, at
+CTLE MIM, PI cell, CDR sign and model CTLE gain faults of `tests/faults/`. Its flow bench runs the stock flow once, at
 the flow's own slow and fast Liberty corners. `signoff/ctle.toml` is the drawn CTLE's own
 configuration: DRC, LVS, extraction, its boost row and the fault that leaves a switch leg unconnected.
 The last line of each run gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, which CI prints after each run. `.ci/run` is the
-whole of CI: it installs what it needs, runs the tests, draws the CTLE and runs both configurations.
+whole of CI: it installs what it needs, draws the CTLE, and runs the tests and `signoff/ctle.toml` beside
+`signoff/wolim.toml`, keeping every exit code.
 
 Release v1.0 was judged by `signoff run signoff/wolim.toml --release` on a clean clone of commit
 37896de, after `make extracted`. It took 2964 s on 8 cores, and its last line was:
