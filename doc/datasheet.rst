@@ -209,7 +209,7 @@ address. SCL must stay at least 4 clk_ref cycles in each level.
    * - 0x05
      - kp
      - rw
-     - 64
+     - 32
      - proportional gain, 2^-8 code a vote
    * - 0x06
      - ki
@@ -344,7 +344,7 @@ input mirror sees, and every block mirrors vbn into its tails.
 
    Insertion loss of the channel between 50 ohm ports, pads excluded, from the channel model and
    from its netlist in an ngspice AC run (``make plots``, ``python3 -m wolim.plots_channel``). The
-   channel bench of the CI run of release v1.0 (commit 37896de) measured 14.30 dB at 1 GHz on the
+   channel bench of the CI run of release v1.1 (commit 6b14819) measured 14.30 dB at 1 GHz on the
    netlist.
 
 The transistor lane was run on the 14 dB channel only. On the tt model the logic also brings the
@@ -353,8 +353,8 @@ lane up on channels scaled to 8 and 20 dB (logic bench).
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the CI run of release v1.0 (commit 37896de, ``.ci/run`` on a
-clean clone) unless its row names another run. The Bench column names the bench (``signoff sim
+Every figure in this section comes from the CI run of release v1.1 (commit 6b14819, ``.ci/run`` on a
+clean clone) unless its row or caption names another run. The Bench column names the bench (``signoff sim
 signoff/wolim.toml BENCH --corner CORNER`` repeats one run), and the View column says what was
 simulated. "Extracted CTLE" means the CTLE's extraction from its layout (capacitance only, parallel
 fingers merged) with every other block from its schematic. Limits are the specification's unless
@@ -385,55 +385,56 @@ corner. It proves no low error rate, and ngspice adds no device noise in a trans
      - extracted CTLE
      - lane
    * - Eye height at the LA output, differential
-     - 1408, 1379, 1449 mV
+     - 1471, 1434, 1510 mV
      - tt, ss_hot, ff_cold
      - at least 200 mV at ss_hot
      - extracted CTLE
      - lane
    * - Eye width at the LA output
-     - 0.897, 0.886, 0.877 UI
+     - 0.882, 0.894, 0.882 UI
      - tt, ss_hot, ff_cold
      - at least 0.55 UI at ss_hot
      - extracted CTLE
      - lane
    * - Eye height at the LA output, model
-     - 1463, 1414, 1528 mV
+     - 1511, 1465, 1561 mV
      - tt, ss_hot, ff_cold
      -
      - model
      - lane
    * - Model against transistors, eye height
-     - 3.9, 2.5, 5.5 %
+     - 2.7, 2.1, 3.4 %
      - tt, ss_hot, ff_cold
      - at most 20 %
      - model and extracted CTLE
      - lane
    * - Eye centre from the data sampling instant
-     - 0.063, 0.009, 0.011 UI
+     - 0.018, 0.001, 0.013 UI
      - tt, ss_hot, ff_cold
      - at most 0.1 UI (project row)
      - extracted CTLE
      - lane
    * - Edge samples paired with the wrong data bit, edge PI at c + 12 and at c + 4
-     - 0 of 23 and 0 of 20, 0 of 23 and 0 of 20, 0 of 23 and 0 of 19 transitions
+     - 0 of 23 and 0 of 20, 0 of 24 and 0 of 21, 0 of 23 and 0 of 20 transitions
      - tt, ss_hot, ff_cold
      - 0 at tt (project row)
      - extracted CTLE
      - lane
    * - Energy per bit, clock buffers, PIs, demultiplexers and reference current included
-     - 9.00, 7.46, 10.98 pJ/bit (18.0, 14.9, 22.0 mW at 2 Gb/s)
+     - 9.34, 7.81, 11.28 pJ/bit (18.7, 15.6, 22.6 mW at 2 Gb/s)
      - tt, ss_hot, ff_cold
      - at most 24 pJ/bit at tt (stretch goal 14)
      - extracted CTLE
      - lane
-   * - Codes found by the logic on the model (CTLE, feedback, offset, data PI)
-     - 6, 1, 31, 3; 5, 0, 31, 1; 6, 1, 31, 6
+   * - Codes found by the logic on the model (CTLE, feedback, offset, data PI), the same in the
+       model bench at each corner
+     - 5, 0, 31, 19; 6, 2, 31, 15; 6, 0, 31, 21
      - tt, ss_hot, ff_cold
      -
      - RTL on model words
-     - lane
+     - lane, model
    * - CDR phase over the last 256 updates of the bring-up, mean (least, greatest)
-     - 3.62 (3.00, 4.25), 0.64 (0.00, 1.25), 5.52 (4.77, 6.26) codes
+     - 19.28 (18.46, 19.71), 14.52 (14.29, 14.91), 20.59 (20.28, 20.91) codes
      - tt, ss_hot, ff_cold
      -
      - RTL on model words
@@ -441,9 +442,10 @@ corner. It proves no low error rate, and ngspice adds no device noise in a trans
 
 .. figure:: eye_lane_tt.png
 
-   Differential eye at the LA output, lane bench at tt, CI run of release v1.0 (commit 37896de).
-   Extracted CTLE with the other blocks from their schematics, 136 bits on the codes that the logic
-   found on the tt model. The red line is the data sampling instant.
+   Differential eye at the LA output, lane bench at tt, CI run of release v1.0 (commit 37896de), on
+   the v1.0 circuits. Extracted CTLE with the other blocks from their schematics, 136 bits on the
+   codes that the logic found on the tt model. The red line is the data sampling instant. The table
+   above gives the eyes of the v1.1 run.
 
 .. figure:: eye_lane_ss_hot.png
 
@@ -460,7 +462,10 @@ The ctle bench drives the CTLE from 50 ohm through the pads and loads it with th
 as in the lane. Boost is the gain at 1 GHz over the DC gain, and the bandwidth is the highest
 frequency at which the gain lies within 3 dB of its peak. The offset bench runs the RTL trim search
 on ones counts from the transistor front end with mismatch, at CTLE code 6 and feedback code 1,
-where the DAC step and the slicer offsets are largest at the pins.
+where the DAC step and the slicer offsets are largest at the pins. The front-end bench compares the
+linear signal at the LA input, referred to the pins, between the model and the transistor front end
+on the same 148 bits of PRBS7, at the codes of the v1.0 bring-up (CTLE, feedback and offset 6, 1 and
+31 at tt and ff_cold, 5, 0 and 31 at ss_hot).
 
 .. list-table::
    :header-rows: 1
@@ -479,7 +484,7 @@ where the DAC step and the slicer offsets are largest at the pins.
      - extracted CTLE
      - ctle
    * - CTLE boost span, CTLE's own configuration
-     - 7.32, 7.53, 6.92 dB
+     - 7.32, 7.53, 6.90 dB
      - tt, ss_hot, ff_cold
      - at least 5 dB
      - extracted CTLE
@@ -491,69 +496,148 @@ where the DAC step and the slicer offsets are largest at the pins.
      - extracted CTLE
      - ctle
    * - Boost, codes 0 to 6
-     - 4.00 to 11.53 dB
+     - 3.89 to 11.43 dB
      - ss_hot
      -
      - extracted CTLE
      - ctle
    * - DC gain, codes 0 to 6
-     - 0.09 to -6.91 dB
+     - 0.06 to -6.94 dB
      - ss_hot
      -
      - extracted CTLE
      - ctle
    * - Bandwidth, codes 0 to 6
-     - 3.11 to 2.99 GHz
+     - 3.17 to 3.05 GHz
      - ss_hot
      -
      - extracted CTLE
      - ctle
    * - Offset at the pins after trim, worst slicer
-     - 3.26 mV (worst of 30 samples), 2.62 mV (worst of 10)
+     - 2.40 mV (worst of 30 samples), 2.51 mV (worst of 10)
      - tt, ss_hot
      - at most 5 mV
      - extracted CTLE, mismatch
      - offset
    * - Offset at the pins before trim (code 32), worst slicer
-     - 25.3 mV (worst of 30 samples), 26.6 mV (worst of 10)
+     - 17.9 mV (worst of 30 samples), 18.9 mV (worst of 10)
      - tt, ss_hot
      - printed, no limit
      - extracted CTLE, mismatch
      - offset
    * - Trimmed offset codes
-     - 26 to 44, 27 to 44
+     - 23 to 40, 23 to 37
      - tt, ss_hot
      -
      - extracted CTLE, mismatch
      - offset
    * - Live far end at the pins with cal asserted, peak
-     - 779 to 863 uV, 1290 to 1370 uV
+     - 784 to 863 uV, 1305 to 1343 uV
      - tt, ss_hot
      -
      - extracted CTLE, mismatch
      - offset
    * - Offset DAC range at the pins, half the span, least over the CTLE codes
-     - 47.1, 47.4, 46.7 mV
+     - 45.7, 44.9, 46.2 mV
      - tt, ss_hot, ff_cold
      - at least 40 mV (span ±40 mV)
      - extracted CTLE
      - model
    * - Offset DAC largest step at the pins, over all codes
-     - 2.15, 2.12, 2.18 mV
+     - 2.09, 2.01, 2.15 mV
      - tt, ss_hot, ff_cold
      - at most 3 mV (project row)
      - extracted CTLE
      - model
+   * - Linear eye at the LA input referred to the pins, transistors and model
+     - 233.6 and 232.8 mV, 244.5 and 245.3 mV, 201.9 and 200.4 mV
+     - tt, ss_hot, ff_cold
+     -
+     - extracted CTLE, model
+     - frontend
+   * - Model against transistors, linear eye height
+     - 0.4, 0.3, 0.8 %
+     - tt, ss_hot, ff_cold
+     - at most 20 %
+     - model and extracted CTLE
+     - frontend
+   * - Model against transistors, rms difference of the linear signal
+     - 1.31, 2.85, 1.01 mV
+     - tt, ss_hot, ff_cold
+     -
+     - model and extracted CTLE
+     - frontend
    * - Least CML tail drain voltage above vdss + 50 mV (third LA stage, offset code 31, CTLE code 0)
-     - 17.4 mV
+     - 12.9 mV
      - ss_hot
      - at least 0 (project row)
      - extracted CTLE
-     - offset
+     - bias
+   * - Worst CML tail current off its units times the reference, all at the LA's feedback unit
+       xla.xmu20
+     - 12.68, 9.72, 16.98 %
+     - tt, ss_hot, ff_cold
+     - at most 5 % (not met)
+     - extracted CTLE
+     - bias
 
 The offset bench's slicers are noiseless, so its trim search can land a whole DAC step from the
 balance point where silicon would land within about half a step. The residual figures are
 therefore pessimistic by up to half a step.
+
+The bias rule asks every CML tail to carry its units times the reference current of the corner within
+5 %. The bias bench solves the DC operating point of the whole lane at 12 points (offset codes 0, 31
+and 63, feedback codes 0 to 3, data PI codes 0 to 28 in steps of 4, the edge PI 8 codes later) at CTLE
+code 0, with the reference of the corner (49.99, 44.97 and 55.92 uA). The table gives, for each group
+of tails, the worst current error and the least drain voltage above vdss + 50 mV over those points.
+The feedback units of the LA, the CTLE at ff_cold and the offset DAC cells at ff_cold miss the 5 %,
+and the third LA stage at ss_hot has the least headroom of the lane.
+
+.. list-table:: Tail current error and headroom, bias bench, extracted CTLE
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Tails
+     - tt
+     - ss_hot
+     - ff_cold
+   * - CTLE (xctle.xmt1, xmt2)
+     - +2.11 %, 173.8 mV
+     - -3.01 %, 101.9 mV
+     - +8.21 %, 245.2 mV
+   * - LA stages (xla.xmt1 to xmt3), worst at stage 3
+     - +5.36 %, 94.2 mV
+     - +2.77 %, 12.9 mV
+     - +8.68 %, 169.8 mV
+   * - LA feedback units (xla.xmu10 to xmu21), worst at xmu20
+     - +12.68 %, 118.9 mV
+     - +9.72 %, 34.8 mV
+     - +16.98 %, 196.7 mV
+   * - Offset DAC cells (xosdac.xmc0 to xmc5)
+     - +5.62 %, 261.8 mV
+     - -2.19 %, 151.1 mV
+     - +14.43 %, 367.0 mV
+   * - Offset DAC reference and load units (xosdac.xmrb, xmrl0 to xmrl5)
+     - -0.07 %, 212.3 mV
+     - -3.71 %, 95.2 mV
+     - +4.04 %, 326.3 mV
+   * - PI shapers, data and edge (xmit, xmqt)
+     - +2.09 %, 100.4 mV
+     - +1.11 %, 56.2 mV
+     - +3.37 %, 139.9 mV
+   * - PI cells, data and edge (xm0t to xm7t)
+     - +0.25 %, 138.6 mV
+     - -0.84 %, 53.4 mV
+     - +1.72 %, 222.5 mV
+   * - Clock buffers, data, edge and digital (xmta, xmtb)
+     - -1.59 %, 128.9 mV
+     - -3.32 %, 45.9 mV
+     - +1.65 %, 211.9 mV
+
+The offset DAC's switch pair (xosdac.xmdp, xmdn) carries no tail unit and keeps 496.5 mV or more. The
+bench took 49.5, 73.1 and 36.8 CPU-s at tt, ss_hot and ff_cold. The attempts at the rule are in the
+design notes Bias mirrors and the reference rule and the note on the tail currents of the
+interpolator and clock buffer.
 
 Clocks and word path
 ~~~~~~~~~~~~~~~~~~~~
@@ -572,67 +656,67 @@ drives both PIs from the same quadrature source lines through their clock buffer
      - View
      - Bench
    * - PI largest step, wrap from code 31 to 0 included
-     - 39.2, 43.1, 37.7 ps
+     - 39.3, 42.5, 38.2 ps
      - tt, ss_hot, ff_cold
      - at most 50 ps
      - schematic
      - pi
    * - PI smallest step
-     - 20.1, 14.4, 22.2 ps
+     - 21.1, 16.7, 22.9 ps
      - tt, ss_hot, ff_cold
      - at least 1 ps (monotonic)
      - schematic
      - pi
    * - PI delay off the quarter-period quadrant rule
-     - 0.33, 1.40, 0.31 ps
+     - 0.36, 1.78, 0.37 ps
      - tt, ss_hot, ff_cold
      - at most 3 ps (project row)
      - schematic
      - pi
    * - Data-to-edge clock skew at the slicer clock pins
-     - 4.1, 6.2, 3.2 ps
+     - 6.4, 8.8, 5.4 ps
      - tt, ss_hot, ff_cold
      - at most 10 ps (project row)
      - schematic
      - pi
    * - Data and edge clock buffers, duty-cycle error
-     - 3.3, 6.1, 1.8 ps
+     - 3.3, 5.4, 2.3 ps
      - tt, ss_hot, ff_cold
      - design target 15 ps
      - schematic
      - pi
    * - Data and edge clock buffers, clk to clkb skew
-     - 0.8, 1.3, 1.3 ps
+     - 1.0, 1.6, 1.7 ps
      - tt, ss_hot, ff_cold
      - design target 10 ps
      - schematic
      - pi
    * - Digital clock buffer, duty-cycle error
-     - 1.3, 3.2, 1.2 ps
+     - 1.2, 3.2, 1.9 ps
      - tt, ss_hot, ff_cold
      - design target 15 ps
      - schematic
      - pi
    * - Digital clock buffer, clk to clkb skew
-     - 3.4, 6.6, 3.0 ps
+     - 3.4, 6.7, 3.5 ps
      - tt, ss_hot, ff_cold
      - design target 10 ps
      - schematic
      - pi
    * - Supply current of one PI, of one clock buffer
-     - 2.01 and 0.73 mA, 1.74 and 0.63 mA, 2.35 and 0.85 mA
+     - 2.19 and 0.74 mA, 1.95 and 0.65 mA, 2.49 and 0.86 mA
      - tt, ss_hot, ff_cold
      -
      - schematic
      - pi
    * - Edge capture hold margin, data clock 7 codes above the centre
-     - 28.4, 21.8, 24.1 ps
+     - 27.1, 21.4, 23.0 ps
      - tt, ss_hot, ff_cold
      - at least 0 (project row)
      - schematic
      - hold
    * - Narrowest clock phase while the data code ramps 8 codes up and back, divider slips
-     - 462.9 ps, 0
+     - 462.2 ps, 0
      - ss_hot
      - at least 200 ps, 0 slips (project rows)
      - schematic
@@ -653,18 +737,18 @@ drives both PIs from the same quadrature source lines through their clock buffer
 CDR and error rate, model estimates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench measures the blocks at its corner and runs the lane model on those parameters.
-Every figure it gives is an estimate. It assumes 2 mV rms of white noise at the pins from 0 to
-10 GHz, 3 ps rms of random jitter, 0.4 UIpp of 1 MHz sinusoidal jitter, a 200 ppm frequency offset,
-a 5 mV residual offset, random data and the baseline wander of PRBS7. The CDR runs with kp 64 and
-ki 2 over 64000 simulated bits (seed 1). The model picks its own codes. It takes the CTLE code with
-the largest voltage margin at feedback code 1 and then the feedback code with the widest statistical
-eye, which gave CTLE 6 with feedback 3 at tt and ss_hot and CTLE 6 with feedback 1 at ff_cold. Note
-that these are not always the codes the logic trains (see the link table above), so the estimates
-describe the front end at the model's choice. The BER, jitter tolerance, peak phase error and loop
-delay below include the logic's 2.76 ns from clk_word to its latest interpolator pin (design review
-F1). The model bench of the v1.0 CI run wrote the parameter sets committed in tests/cases, and
-``python3 -m wolim.model.report tests/cases/params_<corner>.json`` repeats its figures exactly.
+The model bench measures the blocks at its corner, runs the logic's bring-up on the model built from
+those measurements, and runs the lane model at the codes that the bring-up found, which are the lane
+bench's codes at each corner (see the link table above). Every figure it gives is an estimate. It
+assumes 2 mV rms of white noise at the pins from 0 to 10 GHz, 3 ps rms of random jitter, 0.4 UIpp of
+1 MHz sinusoidal jitter, a 200 ppm frequency offset, a 5 mV residual offset, random data and the
+baseline wander of PRBS7. The CDR runs with kp 32 and ki 2, with its votes reaching the interpolator
+pins two RTL cycles after their update, over 64000 simulated bits (seed 1). The jitter tolerance row
+takes the worst of 28 runs of 32000 bits (0.4 UIpp at 1, 2, 3, 5, 10, 20 and 50 MHz on seeds 1 to 4).
+The BER, jitter tolerance, peak phase error and loop delay below include the logic's 2.76 ns from
+clk_word to its latest interpolator pin (design review F1). The model bench of this CI run wrote
+parameter sets equal to those committed in tests/cases at commit fdc2590, which the logic bench and
+``make jtol`` read.
 
 .. list-table::
    :header-rows: 1
@@ -677,50 +761,62 @@ F1). The model bench of the v1.0 CI run wrote the parameter sets committed in te
      - View
      - Bench
    * - Estimated log10 BER of the CDR
-     - -119.6, -133.9, -95.7
+     - -101.3, -92.7, -107.5
      - tt, ss_hot, ff_cold
      - at most -12
      - model
      - model
-   * - Largest 1 MHz sinusoidal jitter at an estimated 1e-12
-     - 0.92, 0.91, 0.89 UIpp
+   * - Estimated log10 BER with 0.4 UIpp sinusoidal jitter from 1 to 50 MHz, worst, at its frequency
+     - -26.2 at 5 MHz, -37.8 at 5 MHz, -30.3 at 3 MHz
+     - tt, ss_hot, ff_cold
+     - at most -12
+     - model
+     - model
+   * - Largest 1 MHz sinusoidal jitter at an estimated 1e-12, seed 1
+     - 0.61, 0.64, 0.61 UIpp
      - tt, ss_hot, ff_cold
      -
      - model
      - model
+   * - Least sinusoidal jitter at an estimated 1e-12 from 1 to 50 MHz, worst of seeds 1 to 4
+     - 0.484, 0.539, 0.492 UIpp, each at 5 MHz
+     - tt, ss_hot, ff_cold
+     - design target 0.5 UIpp
+     - model
+     - ``make jtol``, outside CI
    * - CDR peak phase error, PI steps included
-     - 95.0, 105.1, 92.9 ps
+     - 96.3, 112.4, 87.8 ps
      - tt, ss_hot, ff_cold
      -
      - model
      - model
-   * - Total loop delay: 3 updates of 8 ns, 2.76 ns from the logic to its pins, and the PI-to-dout
+   * - Total loop delay: 2 updates of 8 ns, 2.76 ns from the logic to its pins, and the PI-to-dout
        delay
-     - 33.45, 33.46, 33.43 ns
+     - 25.44, 25.46, 25.42 ns
      - tt, ss_hot, ff_cold
      -
      - model
      - model
    * - Statistical eye width at 1e-12
-     - 0.74, 0.77, 0.68 UI
+     - 0.68, 0.76, 0.66 UI
      - tt, ss_hot, ff_cold
      -
      - model
      - model
    * - Inner eye at the pins, Q
-     - 197 mV, 18.2; 229 mV, 22.4; 165 mV, 14.6
+     - 174 mV, 18.4; 230 mV, 22.5; 163 mV, 14.4
      - tt, ss_hot, ff_cold
      -
      - model
      - model
    * - Voltage margin at the pins
-     - 111, 147, 76 mV
+     - 97, 148, 74 mV
      - tt, ss_hot, ff_cold
      -
      - model
      - model
    * - Timing margin
-     - 257, 232, 242 ps
+     - 234, 215, 250 ps
      - tt, ss_hot, ff_cold
      -
      - model
@@ -732,21 +828,29 @@ F1). The model bench of the v1.0 CI run wrote the parameter sets committed in te
      - model
      - model
 
+.. figure:: jtol.png
+
+   Largest sinusoidal jitter at an estimated 1e-12 against its frequency, model estimate from
+   ``make jtol`` at commit 6b14819 on the parameter sets of that commit (``doc/jtol.txt``), at the
+   codes of the bring-up on each set, with kp 32, ki 2 and two RTL cycles, 200 ppm, 3 ps rms RJ and
+   2 mV rms pin noise, worst of seeds 1 to 4 at 32000 or 40000 bits a run. Open circles mark points
+   whose estimate rests on fewer than 10 sampled instants (25 of the 36), where the phase-error
+   histogram is too short to resolve 1e-12. The star is the specification's point.
+
 .. figure:: bathtub_tt.png
 
-   Bathtub of the model at tt, CTLE 6 and feedback 3, with and without 3 ps rms of random jitter
-   (``make model-plots``), drawn from the tt parameter set of commit 37896de (the picture is the same
-   as the one drawn from the earlier set of e2d51c0, before the clock buffer change). Its width at
-   1e-12, 0.74 UI, is the statistical eye width that the model bench of the v1.0 CI run printed at
-   tt. The estimate assumes 2 mV rms of pin noise to 10 GHz, a 5 mV offset and random data, and no
+   Bathtub of the model at tt, CTLE 5 and feedback 0, the codes of the bring-up on the set, with and
+   without 3 ps rms of random jitter (``make model-plots``), drawn at commit d93a400 from the tt
+   parameter set of commit fdc2590, which the model bench of the v1.1 CI run wrote again unchanged.
+   Its width at 1e-12, 0.68 UI, is the statistical eye width that this model bench printed at tt. The estimate assumes 2 mV rms of pin noise to 10 GHz, a 5 mV offset and random data, and no
    sinusoidal jitter.
 
 Logic on model words
 ~~~~~~~~~~~~~~~~~~~~
 
 The logic bench runs the RTL in Icarus around the model's word source, with the loops closed
-through the model. It reads the committed parameter sets of tests/cases, which are exactly the sets
-that the model bench of the v1.0 CI run wrote on the extracted CTLE.
+through the model. It reads the committed parameter sets of tests/cases (commit fdc2590), which
+are exactly the sets that the model bench of the v1.1 CI run wrote on the extracted CTLE.
 
 .. list-table::
    :header-rows: 1
@@ -759,19 +863,13 @@ that the model bench of the v1.0 CI run wrote on the extracted CTLE.
      - View
      - Bench
    * - Logic bench cases, failed checks
-     - 34 cases, 0 failures
+     - 37 cases, 0 failures
      - none
      - at least 10 cases, 0 failures
      - RTL on model words
      - logic
-   * - Codes trained on the 14 dB channel (CTLE, feedback)
-     - 6 and 1, 5 and 0, 6 and 1
-     - tt, ss_hot, ff_cold models
-     -
-     - RTL on model words
-     - logic
    * - CTLE code trained on 8, 14 and 20 dB channels
-     - 5, 5, 6
+     - 4, 5, 6
      - tt model
      -
      - RTL on model words
@@ -783,7 +881,7 @@ that the model bench of the v1.0 CI run wrote on the extracted CTLE.
      - RTL on model words
      - logic
    * - dout change to a new PI code at the pins
-     - 3 clk_125 cycles
+     - 2 clk_125 cycles
      - none
      -
      - RTL
@@ -794,15 +892,15 @@ that the model bench of the v1.0 CI run wrote on the extracted CTLE.
    Training trace of a bring-up on the tt model (``make training-plot``, tests/cases parameter set
    at tt, RTL on model words). The bars are the checker errors in 2048 bits at +4 and -4 codes for
    every CTLE and feedback pair, with 0.5 added for the log scale. The tied pairs were measured
-   again up to 7 codes, and training chose CTLE 6 and feedback 1, the codes of the lane bench of
-   the v1.0 CI run at tt.
+   again up to 7 codes, and training chose CTLE 5 and feedback 0, the codes of the lane bench of
+   the v1.1 CI run at tt. Drawn at commit d93a400 from the parameter set of commit fdc2590.
 
 CTLE layout
 ~~~~~~~~~~~
 
 The CTLE with its termination, common-mode reference, cal switches and degeneration legs is drawn
 from the PDK's own device cells by layout/ctle.py (``make layout``). These figures come from
-``signoff run signoff/ctle.toml`` in the CI run of release v1.0 (commit 37896de).
+``signoff run signoff/ctle.toml`` in the CI run of release v1.1 (commit 6b14819).
 
 .. list-table::
    :header-rows: 1
@@ -912,7 +1010,7 @@ Icarus on the model's words, and compares the scan's eye width in PI codes with 
 model's width is the expected number of phase offsets whose 1024-bit burst is clean, from its
 statistical eye over the lane's PRBS7 and the spread of its own loop's codes. The stretch row
 scan_agreement asks for the two widths to lie within 2 PI codes of each other at tt. The figures
-below come from the scan bench of the CI run of release v1.0 (commit 37896de).
+below come from the scan bench of the CI run of release v1.1 (commit 6b14819).
 
 .. list-table::
    :header-rows: 1
@@ -924,22 +1022,22 @@ below come from the scan bench of the CI run of release v1.0 (commit 37896de).
      - Limit
      - View, run
    * - codes of the bring-up (CTLE, feedback, trimmed offset)
-     - 6, 1, 31
+     - 5, 0, 31
      - tt
      -
      - RTL on model words, scan bench
    * - scan eye width at the trimmed code
-     - 13 codes (0.81 UI)
+     - 14 codes (0.88 UI)
      - tt
      -
      - RTL on model words, scan bench
    * - model eye width, same criterion
-     - 14.00 codes
+     - 14.24 codes
      - tt
      -
      - model (estimate), scan bench
    * - scan width against the model's (scan_agreement)
-     - 1.00 codes
+     - 0.24 codes
      - tt
      - 2 codes at most (stretch)
      - RTL and model, scan bench
@@ -950,8 +1048,8 @@ below come from the scan bench of the CI run of release v1.0 (commit 37896de).
      - RTL on model words, scan bench
 
 The height is the span of the scan's rows, because every row passes at the centre. The outer rows lie
-28 codes from the trimmed one, about ±60 mV at the pins with the DAC's 2.15 mV step at CTLE code 6
-(model bench figure at tt), well inside the inner eye. The model's figures are estimates with 2 mV
+28 codes from the trimmed one, about ±56 mV at the pins with the DAC's 2.02 mV largest step at CTLE
+code 5 (model bench figure at tt), well inside the inner eye. The model's figures are estimates with 2 mV
 rms of white pin noise to 10 GHz, 3 ps rms of random jitter and 0 ppm, no sinusoidal jitter, PRBS7
 and seed 1. A point at the eye's edge passes or fails by chance in a single burst, so the scan's width
 scatters by about 0.9 codes rms about the model's.
@@ -959,13 +1057,15 @@ scatters by about 0.9 codes rms about the model's.
 .. figure:: margin_scan_tt.png
 
    Pass map of the margin scan at tt over the model's contour of a clean burst half the time, drawn by
-   ``make scan-plot`` from the committed tt parameter set (RTL in Icarus on model words, model).
+   ``make scan-plot`` at commit d93a400 from the committed tt parameter set of commit fdc2590 (RTL in
+   Icarus on model words, model).
 
 Unmet design targets
 --------------------
 
-The figures below miss a design target of the project. No row of the specification is among
-them.
+The figures below miss a target of the project, and each is listed in signoff/pending with the
+attempts made. One row of the specification is among them, the tail current rule (tail_current),
+which the CI run of release v1.1 fails at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -974,24 +1074,50 @@ them.
    * - Target
      - Figure
      - Run
+   * - Every CML tail within 5 % of its units times the reference (specification row tail_current)
+     - 12.68 % at tt, 9.72 % at ss_hot and 16.98 % at ff_cold, each at the LA's feedback unit
+       xla.xmu20. The CTLE (+8.21 %) and the offset DAC cells (+14.43 %) miss it at ff_cold too,
+       while the LA stages keep within 8.7 % and the PIs and clock buffers within 3.4 %.
+     - bias bench, extracted CTLE, v1.1 CI run (design notes Bias mirrors and the reference rule,
+       Tail currents of the interpolator and clock buffer)
+   * - CML tail drain at least 25 mV above vdss + 50 mV at ss_hot
+     - 12.9 mV at the third LA stage. The PI cells keep 53.4 mV, the PI shapers 56.2 mV and the
+       clock buffers 45.9 mV. The project row tail_headroom (0 mV or more) holds.
+     - bias bench, extracted CTLE, v1.1 CI run (design note Front-end tail headroom with exact
+       tail currents)
    * - Slicer decision on 10 mV within 200 ps
      - 278 ps at ss_hot (190 ps at tt, 136 ps at ff_cold). The settled edge path keeps 158.8 ps of
        setup margin at ss_hot.
      - standalone transients of one slicer, schematic, design runs outside CI (design note Slicer
-       resolve time at ss_hot); demux bench of the v1.0 CI run
+       resolve time at ss_hot); demux bench of the v1.1 CI run
+   * - PI largest step within 40 ps at every corner
+     - 42.54 ps at ss_hot (39.29 ps at tt, 38.18 ps at ff_cold). The specification's row
+       pi_max_step (50 ps) holds.
+     - pi bench, schematic, v1.1 CI run (design notes Headroom of the interpolator and clock
+       buffer tails, Clock buffer duty error and clk to clkb skew)
+   * - Sinusoidal jitter tolerance of 0.5 UIpp at an estimated 1e-12 from 1 to 50 MHz
+     - 0.484 UIpp at tt and 0.492 UIpp at ff_cold, both at 5 MHz. It holds at ss_hot (least 0.539
+       UIpp, at 5 MHz). Most points rest on fewer than 10 sampled instants, too short a histogram to
+       resolve 1e-12. The row jtol_ber at 0.4 UIpp holds at every corner.
+     - ``make jtol`` at commit 6b14819, model estimate, worst of four seeds (design note Jitter tolerance dip from the CDR's
+       loop delay)
    * - Clock buffers and LA gain at the crossed corners, outside tt, ss_hot and ff_cold
-     - Data and edge clock buffers up to 19.2 ps of duty error and 18.5 ps of skew, digital buffer up
-       to 22.3 ps of skew (tt with bcs passives), with the clock buffer as it was before its last
-       change. The pi bench has not been run at the crossings since. LA gain 29.5 dB (tt, bcs) and
-       28.4 dB (ff, 1.14 V, 85 C) against 30 dB. The ctle, demux and pi rows held at all four
-       crossings, and the lane was not run there.
-     - ``make crossed`` and standalone runs, schematic, outside CI (design note Crossed corners)
-   * - Bench CPU time: pi 120, model 150, lane 600, ramp 200 and scan 200 CPU-s a corner, logic
-       300 CPU-s
-     - pi about 400, model about 300, lane 906 to 1029, ramp 331 to 382 and scan 432 CPU-s a
-       corner, logic 446 CPU-s
-     - v1.0 CI run for the lane, scan and logic benches; design runs for the others (design notes Pi
-       bench CPU time, Phase offset ramp on transistors)
+     - LA gain 29.5 dB (tt, bcs) and 28.4 dB (ff, 1.14 V, 85 C) against 30 dB. The clock buffers
+       missed 15 ps of duty error and 10 ps of skew there (up to 19.2 and 18.5 ps) before their
+       redesign, and the pi bench has not been rerun at the crossings since. The ctle, demux and pi
+       rows held at all four crossings. The lane carried 136 bits of PRBS7 with 0 errors at ff,
+       1.14 V, 85 C and at tt with wcs and with bcs passives, and stopped at ss, 1.14 V, -20 C, where
+       the DC operating point of its front-end servo deck did not converge.
+     - ``make crossed`` and standalone runs, schematic and extracted CTLE, design runs outside CI
+       (design note Crossed corners)
+   * - Bench CPU time: pi 120, model 150, lane 600, ramp 200, scan 200 and front-end 60 CPU-s a
+       corner, logic 300 CPU-s
+     - lane 1317 to 1446, model 592 to 742, front-end 107 to 286, scan 605 and logic 1092 CPU-s, with
+       the benches side by side on 8 cores. The pi bench takes about 400 and the ramp bench 331 to
+       382 CPU-s a corner.
+     - v1.1 CI run for the lane, model, front-end, scan and logic benches; design runs for the pi
+       and ramp benches, which print no CPU time (design notes Pi bench CPU time, Phase offset ramp
+       on transistors)
    * - Whole CI within 30 minutes
      - 3218 s in all (spec group 1640 s with the new flow and scan benches; faults 1490 s, with a
        release run of the same configuration beside them)

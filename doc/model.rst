@@ -159,13 +159,14 @@ sets of ``tests/cases``, at the codes of the bring-up on each set, on seeds 1 to
 processes. At each point the largest amplitude at an estimated 1e-12 is found by doubling from
 1 UIpp while it passes, then by seven bisection steps, with 2000 recorded updates or two SJ periods
 where those are longer. The curve takes the worst seed. The run writes ``doc/jtol.txt`` and draws
-``doc/jtol.png``. Its run at commit a60f87c took 1866 CPU-s, bring-ups included.
+``doc/jtol.png``. Its run at commit a60f87c took 1866 CPU-s, bring-ups included, and the run at
+commit 6b14819 that gives the figures below recorded no CPU time.
 
 The estimate averages the statistical eye over the sampling instants of one run, so it knows only
 the excursions that the run made. For every point the table counts the sampled instants that carry
 90 % of the estimate at the tolerance found. Where that count is below 10, the estimate rests on the
 last few points of the phase-error histogram, and the histogram is too short to resolve 1e-12. This
-holds for 24 of the 36 points, drawn as open circles. Their tolerance is only as good as the
+holds for 25 of the 36 points in the run at commit 6b14819, drawn as open circles. Their tolerance is only as good as the
 assumption that the loop's largest excursion in 32000 bits is its largest at 1e-12.
 
 .. list-table:: Least tolerance from 1 to 50 MHz, model estimate (make jtol)
@@ -176,33 +177,32 @@ assumption that the loop's largest excursion in 32000 bits is its largest at 1e-
      - 1 MHz
      - Least from 1 to 50 MHz
    * - tt
-     - 6, 1, 31
-     - 0.648 UIpp
-     - 0.547 UIpp at 3 and 50 MHz
-   * - ss_hot
      - 5, 0, 31
-     - 0.563 UIpp
-     - 0.477 UIpp at 50 MHz, 0.492 UIpp at 5 MHz
+     - 0.617 UIpp
+     - 0.484 UIpp at 5 MHz
+   * - ss_hot
+     - 6, 2, 31
+     - 0.625 UIpp
+     - 0.539 UIpp at 5 MHz
    * - ff_cold
-     - 6, 1, 31
-     - 0.602 UIpp
-     - 0.523 UIpp at 3, 5 and 50 MHz
+     - 6, 0, 31
+     - 0.609 UIpp
+     - 0.492 UIpp at 5 MHz
 
 .. figure:: jtol.png
 
    Largest sinusoidal jitter at an estimated 1e-12 against its frequency, model estimate from
-   ``make jtol`` (``doc/jtol.txt``) at commit a60f87c on the parameter sets of commit 37896de, with
+   ``make jtol`` (``doc/jtol.txt``) at commit 6b14819 on the parameter sets of commit fdc2590, with
    kp 32, ki 2 and two RTL cycles, 200 ppm, 3 ps rms RJ and 2 mV rms pin noise, worst of seeds 1 to 4
    at 32000 or 40000 bits a run. Open circles mark points whose estimate rests on fewer than 10 sampled instants, where
    the phase-error histogram is too short to resolve 1e-12. The star is the specification's point.
 
-The design target is 0.5 UIpp from 1 to 50 MHz. It holds at tt and ff_cold and is missed at ss_hot
-at 5 MHz (0.492 UIpp) and 50 MHz (0.477 UIpp). At 50 MHz the jitter's period of 20 ns is shorter than
-the 25.5 ns loop delay, so the loop passes it whole. The statistical eye at ss_hot is 0.719 UI wide
-at 1e-12, and the loop's own dither with 200 ppm and no SJ reaches 48 to 50 ps (about 0.1 UI) on
-either side of its mean over the four seeds. That leaves about 0.52 UIpp. The sinusoid dwells at its
-peaks, where the dither's largest excursions add to it, and the sweep finds 0.48 UIpp. A lower kp or
-a shorter delay shrinks the dither, as the table below shows.
+The design target is 0.5 UIpp from 1 to 50 MHz. On the parameter sets of this release it holds at
+ss_hot and is missed at 5 MHz at tt (0.484 UIpp) and ff_cold (0.492 UIpp). The loop dithers around
+its mean with 200 ppm and no SJ, and a sinusoid near the dither's period dwells at its peaks, where
+the dither's largest excursions add to it. A lower kp or a shorter delay shrinks the dither. The
+table below was swept on the parameter sets of release v1.0 (commit 37896de), where the present loop
+missed the target at ss_hot instead, and at its codes then (CTLE 5, fb 0, os 31).
 
 .. list-table:: Loop gain and delay at ss_hot, least of seeds 1 to 4, model estimate
    :header-rows: 1
@@ -234,10 +234,10 @@ a shorter delay shrinks the dither, as the table below shows.
      - 0.500
 
 The figures are UIpp from ``python3 -m wolim.model.jtol`` with ``--kp``, ``--cycles``,
-``--frequencies 1,3,5,50`` and ``--corners ss_hot`` (the v1.0 loop at all three corners) on the same
+``--frequencies 1,3,5,50`` and ``--corners ss_hot`` (the v1.0 loop at all three corners) on the v1.0
 parameter sets and codes. One RTL cycle would need the votes, the proportional update and the PI
 decode in the same clk_125 cycle as the gearbox's output, which the logic does not do. Swept at 1,
-2, 3, 5, 10, 20 and 50 MHz on all three sets, kp 32 with one cycle holds 0.5 UIpp everywhere, least
+2, 3, 5, 10, 20 and 50 MHz on all three v1.0 sets, kp 32 with one cycle holds 0.5 UIpp everywhere, least
 0.500 UIpp at ss_hot and 50 MHz (loop peaking note). A kp of 24
 acquires 200 ppm from a zero integral much more slowly than 32 (loop peaking note), so we keep 32.
 
@@ -262,22 +262,22 @@ after the CTLE. With cal asserted the far end is not seen.
 The PI tables come from the pi bench's deck swept over codes 0 to 7 only, with the edge PI at 8 to 15.
 A code eight steps on gives the interpolator the same weights on inputs a quarter period later, so its
 delay is taken as a quarter period longer. The pi bench sweeps all 32 codes and prints how far they
-stray from this (row pi_quadrant, 0.33, 1.40 and 0.31 ps at tt, ss_hot and ff_cold in the CI run of
-release v1.0, commit 37896de). The quarter sweep takes about 250 CPU-s a corner against about 500 for
+stray from this (row pi_quadrant, 0.36, 1.78 and 0.37 ps at tt, ss_hot and ff_cold in the CI run of
+release v1.1, commit 6b14819, schematic). The quarter sweep takes about 250 CPU-s a corner against about 500 for
 the whole one.
 
 Results
 -------
 
-The figures below are model estimates printed by model bench runs
+The figures below are model estimates printed by the model bench
 (``signoff sim signoff/wolim.toml model --corner CORNER``, blocks as schematics with the CTLE
-extracted), at commit 3ddbf7e for ss_hot and ff_cold and 99963fe for tt, whose model computes the
-same. Each run measured its own parameter set and ran the logic's bring-up on it. The codes it found
-are those of the lane bench in the CI run of release v1.0. The CDR figures include the logic's
-2.76 ns to the interpolator pins and assume 2 mV of white pin noise to 10 GHz, 3 ps rms RJ, 0.4 UIpp
-of 1 MHz SJ, 200 ppm and a 5 mV residual offset. The CDR figures come from 64000 simulated bits
-(seed 1), and the jitter tolerance row from 28 runs of 32000 bits. On the committed parameter sets
-of 37896de, ``jtol.row`` gives the same row figures at tt and ss_hot (-36.14 and -30.80).
+extracted) in the CI run of release v1.1 (commit 6b14819, ``.ci/run`` on a clean clone). Each run
+measured its own parameter set and ran the logic's bring-up on it. The codes it found are those of
+the lane bench in the same CI run at every corner, and its parameter sets equal those committed in
+tests/cases at commit fdc2590. The CDR figures include the logic's 2.76 ns to the interpolator pins
+and assume 2 mV of white pin noise to 10 GHz, 3 ps rms RJ, 0.4 UIpp of 1 MHz SJ, 200 ppm and a 5 mV
+residual offset. They come from 64000 simulated bits (seed 1), and the jitter tolerance row from 28
+runs of 32000 bits (896000 bits in all).
 
 .. list-table::
    :header-rows: 1
@@ -287,61 +287,65 @@ of 37896de, ``jtol.row`` gives the same row figures at tt and ss_hot (-36.14 and
      - ss_hot
      - ff_cold
    * - codes of the bring-up (CTLE, fb, os, data PI)
-     - 6, 1, 31, 3
-     - 5, 0, 31, 1
-     - 6, 1, 31, 6
+     - 5, 0, 31, 19
+     - 6, 2, 31, 15
+     - 6, 0, 31, 21
    * - cdr_log10_ber
-     - -121.0
-     - -82.7
-     - -97.2
+     - -101.3
+     - -92.7
+     - -107.5
    * - CDR peak phase error
-     - 87.6 ps
-     - 112.6 ps
-     - 91.5 ps
+     - 96.3 ps
+     - 112.4 ps
+     - 87.8 ps
    * - total loop delay
-     - 25.45 ns
+     - 25.44 ns
      - 25.46 ns
-     - 25.43 ns
+     - 25.42 ns
+   * - measured PI-to-dout delay in it
+     - 6.68 ns
+     - 6.70 ns
+     - 6.66 ns
    * - jitter tolerance at 1 MHz, seed 1
+     - 0.61 UIpp
      - 0.64 UIpp
-     - 0.59 UIpp
-     - 0.59 UIpp
+     - 0.61 UIpp
    * - jtol_log10_ber, worst frequency
-     - -36.1 at 5 MHz
-     - -30.8 at 5 MHz
-     - -27.9 at 3 MHz
+     - -26.2 at 5 MHz
+     - -37.8 at 5 MHz
+     - -30.3 at 3 MHz
    * - inner eye at the pins, Q
-     - 197 mV, 18.2
-     - 207 mV, 23.1
-     - 165 mV, 14.6
+     - 174 mV, 18.4
+     - 230 mV, 22.5
+     - 163 mV, 14.4
    * - noise at the LA input, pin referred
-     - 5.41 mV
-     - 4.47 mV
-     - 5.65 mV
+     - 4.72 mV
+     - 5.11 mV
+     - 5.66 mV
    * - statistical eye width at 1e-12
-     - 0.73 UI
-     - 0.72 UI
      - 0.68 UI
+     - 0.76 UI
+     - 0.66 UI
    * - LA output eye (model waveform)
-     - 1463 mV, 0.925 UI
-     - 1414 mV, 0.912 UI
-     - 1528 mV, 0.889 UI
+     - 1511 mV, 0.890 UI
+     - 1464 mV, 0.932 UI
+     - 1561 mV, 0.883 UI
    * - timing margin
-     - 262 ps
-     - 214 ps
-     - 244 ps
+     - 234 ps
+     - 215 ps
+     - 250 ps
    * - bench CPU time (blocks, bring-up, model)
-     - 630 CPU-s (493, 88, 50)
-     - 605 CPU-s (486, 80, 39)
-     - 654 CPU-s (561, 57, 36)
+     - 592 CPU-s (485, 71, 36)
+     - 742 CPU-s (608, 83, 51)
+     - 608 CPU-s (503, 56, 49)
 
-The bench CPU times were taken on a shared machine under a load of about 12 on 8 cores, and the
-whole bench took about 300 CPU-s a corner in the CI run of release v1.0 (297 at ss_hot). The model's
-figures, the jitter tolerance row included, take 36 to 50 CPU-s and the bring-up 57 to 88.
+The benches of the CI run ran side by side on 8 cores, so their CPU times run high against an idle
+machine. The model's figures, the jitter tolerance row included, take 36 to 51 CPU-s a corner and the
+bring-up 56 to 83.
 
 .. figure:: bathtub_tt.png
 
-   Bathtub of the statistical eye at tt, at the bring-up's codes CTLE 6 and fb 1, with and without
-   3 ps rms RJ (``make model-plots``, model estimate on the tt parameter set of commit 37896de). It is
-   0.73 UI wide at 1e-12 with 2 mV rms pin noise to 10 GHz, a 5 mV offset, random data and no
-   sinusoidal jitter.
+   Bathtub of the statistical eye at tt, at the bring-up's codes CTLE 5 and fb 0, with and without
+   3 ps rms RJ (``make model-plots`` at commit d93a400, model estimate on the tt parameter set of
+   commit fdc2590). It is 0.68 UI wide at 1e-12 with 2 mV rms pin noise to 10 GHz, a 5 mV offset,
+   random data and no sinusoidal jitter.

@@ -8,7 +8,7 @@ MIM capacitor, followed by a three-stage CML limiting amplifier whose active-fee
 for bandwidth, and a 6-bit offset DAC on the amplifier's first stage. Four 1:4 demultiplexers and a
 divider hand 8 data and 8 edge bits to the logic at 250 MHz.
 
-This is release v1.0. Every block of the data path is a hand-written ngspice subcircuit in transistors,
+This is release v1.1. Every block of the data path is a hand-written ngspice subcircuit in transistors,
 and the CTLE with its termination, cal switches and degeneration legs is also drawn, by one gdstk script
 on the PDK's own device cells. Every bench that includes the CTLE simulates its extracted netlist. The
 lane's own SystemVerilog logic calibrates the offset, trains the CTLE and feedback codes and locks its
@@ -16,8 +16,10 @@ CDR on a Python model whose parameters come from block simulations at the same c
 lane then carries PRBS7 through the 14 dB channel on the codes that the logic found, at the typical,
 slow and fast corners, and the model's eye is compared with the transistors'. The logic goes through
 the PDK's stock OpenROAD flow at the slow and fast Liberty corners, and its built-in margin scan maps
-the eye from checker errors and is compared with the model's eye. The datasheet is
-`doc/datasheet.rst`.
+the eye from checker errors and is compared with the model's eye. Release v1.1 adds a bias bench,
+which holds every CML tail of the lane to its units times a reference that tracks 1/R of rppd, and a
+front-end bench, which compares the model's linear eye at the LA input with the transistors'. The
+datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -43,75 +45,91 @@ from the Python model on parameters that the block simulations of the same corne
 RTL in Icarus on model words, as the View column says. The pi, demux, hold and ramp benches hold no
 CTLE, so their view is the schematic. Each figure was made by the run in the last column (`signoff sim
 signoff/wolim.toml BENCH --corner CORNER`, which `signoff run` repeats at every corner a row names), in
-the CI run of release v1.0 (commit 37896de, `.ci/run` on a clean clone) unless the column names an
-earlier release. The lane runs use the codes that the logic found
-on the model of their own corner in the same bench run. Model figures are estimates that assume 2 mV
-rms of white noise at the pins to 10 GHz, 3 ps rms of random jitter, 0.4 UIpp of 1 MHz sinusoidal
-jitter, 200 ppm of frequency offset and a 5 mV residual offset.
+the CI run of release v1.1 (commit 6b14819, `.ci/run` on a clean clone) unless the column names
+another run. The lane and model runs use the codes that the logic found on the model of their own
+corner in the same bench run, and the front-end bench uses the codes of the v1.0 bring-up. Model
+figures are estimates that assume 2 mV rms of white noise at the pins to 10 GHz, 3 ps rms of random
+jitter, 0.4 UIpp of 1 MHz sinusoidal jitter, 200 ppm of frequency offset and a 5 mV residual offset.
 
 | Figure | Value | Corner | View | Run |
 |---|---|---|---|---|
-| channel loss at 1 GHz, 50 ohm ports | 14.30 dB (model 14.26 dB) | none | channel netlist | channel bench, v0.2 |
+| channel loss at 1 GHz, 50 ohm ports | 14.30 dB (model 14.26 dB, v0.2) | none | channel netlist | channel bench |
 | channel pulse against the model's | 0.37 % of the peak | none | channel netlist | channel bench |
-| codes of the bring-up on the model (CTLE, feedback, offset, data PI) | 6, 1, 31, 3; 5, 0, 31, 1; 6, 1, 31, 6 | tt, ss_hot, ff_cold | RTL on model words | lane bench |
-| phase accumulator over the last 256 updates, mean (min, max) | 3.62 (3.00, 4.25); 0.64 (0.00, 1.25); 5.52 (4.77, 6.26) codes | tt, ss_hot, ff_cold | RTL on model words | lane bench |
+| codes of the bring-up on the model (CTLE, feedback, offset, data PI) | 5, 0, 31, 19; 6, 2, 31, 15; 6, 0, 31, 21 | tt, ss_hot, ff_cold | RTL on model words | lane bench and model bench, equal at each corner |
+| phase accumulator over the last 256 updates, mean (min, max) | 19.28 (18.46, 19.71); 14.52 (14.29, 14.91); 20.59 (20.28, 20.91) codes | tt, ss_hot, ff_cold | RTL on model words | lane bench |
 | PRBS7 errors, bits compared | 0 of 136, 0 of 136, 0 of 136 | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| eye height at the LA output | 1408, 1379, 1449 mV | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| eye width at the LA output | 0.897, 0.886, 0.877 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| eye height at the LA output, model | 1463, 1414, 1528 mV | tt, ss_hot, ff_cold | model | lane bench |
-| model against transistors, eye height | 3.9, 2.5, 5.5 % | tt, ss_hot, ff_cold | model and extracted CTLE | lane bench |
-| transistor eye centre from the sampling instant | 0.063, 0.009, 0.011 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| energy per bit, reference included | 9.00 pJ/bit (7.46, 10.98) | tt (ss_hot, ff_cold) | extracted CTLE | lane bench |
-| edge samples mispaired (c + 12, c + 4) | 0 of 23 and 20 transitions (19 at ff_cold) | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| lane bench CPU time | 932, 906, 1029 CPU-s | tt, ss_hot, ff_cold | | lane bench, three corners side by side |
-| CTLE boost span, smallest step | 7.53 dB, 1.16 dB (schematic 7.40, 1.12 dB) | ss_hot | extracted CTLE | ctle bench |
-| CTLE boost span alone | 7.32, 7.53, 6.92 dB | tt, ss_hot, ff_cold | extracted CTLE | ctle bench of `signoff/ctle.toml` |
-| CTLE cell area, wiring capacitance | 6358.6 um2, 377.7 fF | none | layout | `signoff run signoff/ctle.toml` (pex) |
-| PI largest step, wrap included | 39.2, 43.1, 37.7 ps | tt, ss_hot, ff_cold | schematic | pi bench |
-| PI smallest step | 20.1, 14.4, 22.2 ps | tt, ss_hot, ff_cold | schematic | pi bench |
-| PI delay off the quarter-period quadrant rule | 0.33, 1.40, 0.31 ps | tt, ss_hot, ff_cold | schematic | pi bench |
-| data-to-edge clock skew at the slicers | 4.1, 6.2, 3.2 ps | tt, ss_hot, ff_cold | schematic | pi bench |
-| retime and demultiplexer errors, clk4 skewed 100 ps either way | 0 of 128 bits | ss_hot | schematic | demux bench |
-| edge capture hold margin with the data clock 7 codes up | 28.4, 21.8, 24.1 ps | tt, ss_hot, ff_cold | schematic | hold bench |
-| narrowest clock phase in a phase-offset ramp, divider slips | 462.9 ps, 0 | ss_hot | schematic | ramp bench |
-| residual offset at the pins after trim, worst slicer | 3.26 mV worst of 30 samples, 2.62 mV worst of 10 | tt, ss_hot | extracted CTLE, mismatch | offset bench |
-| offset at the pins before trim, worst slicer | 25.3 mV, 26.6 mV worst | tt, ss_hot | extracted CTLE, mismatch | offset bench |
-| least CML tail drain above vdss + 50 mV, CTLE code 0 | 17.4 mV (xla.xmt3) | ss_hot | extracted CTLE | offset bench |
-| estimated log10 BER of the CDR | -119.6, -133.9, -95.7 | tt, ss_hot, ff_cold | model | model bench |
-| CDR peak phase error, PI steps included | 95.0, 105.1, 92.9 ps | tt, ss_hot, ff_cold | model | model bench |
-| total loop delay (3 updates of 8 ns, 2.76 ns from the logic to its pins, the PI-to-dout delay) | 33.45, 33.46, 33.43 ns | tt, ss_hot, ff_cold | model | model bench |
-| largest 1 MHz jitter for 1e-12 | 0.92, 0.91, 0.89 UIpp | tt, ss_hot, ff_cold | model | model bench |
-| inner eye at the pins, Q | 197 mV, 18.2; 229 mV, 22.4; 165 mV, 14.6 | tt, ss_hot, ff_cold | model | model bench |
+| eye height at the LA output | 1471, 1434, 1510 mV | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| eye width at the LA output | 0.882, 0.894, 0.882 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| eye height at the LA output, model | 1511, 1465, 1561 mV | tt, ss_hot, ff_cold | model | lane bench |
+| model against transistors, eye height | 2.7, 2.1, 3.4 % | tt, ss_hot, ff_cold | model and extracted CTLE | lane bench |
+| transistor eye centre from the sampling instant | 0.018, 0.001, 0.013 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| energy per bit, reference included | 9.34 pJ/bit (7.81, 11.28) | tt (ss_hot, ff_cold) | extracted CTLE | lane bench |
+| edge samples mispaired (c + 12, c + 4) | 0 of 23 and 20 transitions (24 and 21 at ss_hot) | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| linear eye at the LA input referred to the pins, transistors and model | 233.6 and 232.8 mV; 244.5 and 245.3 mV; 201.9 and 200.4 mV | tt, ss_hot, ff_cold | extracted CTLE, model | front-end bench, 148 bits |
+| model against transistors, linear eye height and rms difference | 0.4 % and 1.31 mV; 0.3 % and 2.85 mV; 0.8 % and 1.01 mV | tt, ss_hot, ff_cold | model and extracted CTLE | front-end bench |
+| CTLE boost span, smallest step | 7.53 dB, 1.16 dB (schematic 7.40, 1.12 dB, CTLE layout description) | ss_hot | extracted CTLE | ctle bench |
+| CTLE boost span alone | 7.32, 7.53, 6.90 dB | tt, ss_hot, ff_cold | extracted CTLE | ctle bench of `signoff/ctle.toml` |
+| CTLE cell area, wiring capacitance | 6358.6 um2, 377.7 fF | none | layout | `signoff run signoff/ctle.toml` (lvs, pex) |
+| PI largest step, wrap included | 39.3, 42.5, 38.2 ps | tt, ss_hot, ff_cold | schematic | pi bench |
+| PI smallest step | 21.1, 16.7, 22.9 ps | tt, ss_hot, ff_cold | schematic | pi bench |
+| PI delay off the quarter-period quadrant rule | 0.36, 1.78, 0.37 ps | tt, ss_hot, ff_cold | schematic | pi bench |
+| data-to-edge clock skew at the slicers | 6.4, 8.8, 5.4 ps | tt, ss_hot, ff_cold | schematic | pi bench |
+| cut pi deck against the whole deck, largest delay difference in the pi sweep and in the model's run | 0.002 and 0.002 ps; 0.001 and 0.001 ps; 0.003 and 0.044 ps | tt, ss_hot, ff_cold | schematic | `make pi-deck-check` outside CI, at cc1eeee and 8ba6745 (pi bench CPU note) |
+| retime and demultiplexer errors, clk4 skewed 100 ps either way | 0 of 128 bits, 0 of 144 bits | ss_hot, ff_cold | schematic | demux bench |
+| edge capture hold margin with the data clock 7 codes up | 27.1, 21.4, 23.0 ps | tt, ss_hot, ff_cold | schematic | hold bench |
+| narrowest clock phase in a phase-offset ramp, divider slips | 462.2 ps, 0 | ss_hot | schematic | ramp bench |
+| residual offset at the pins after trim, worst slicer | 2.40 mV worst of 30 samples, 2.51 mV worst of 10 | tt, ss_hot | extracted CTLE, mismatch | offset bench |
+| offset at the pins before trim, worst slicer | 17.9 mV, 18.9 mV worst | tt, ss_hot | extracted CTLE, mismatch | offset bench |
+| worst CML tail current off its units times the reference (limit 5 %) | 12.68 %, 9.72 %, 16.98 %, each at the LA's feedback unit xla.xmu20 | tt, ss_hot, ff_cold | extracted CTLE | bias bench |
+| least CML tail drain above vdss + 50 mV, CTLE code 0 | 12.9 mV (xla.xmt3) | ss_hot | extracted CTLE | bias bench |
+| estimated log10 BER of the CDR, 64000 bits simulated | -101.3, -92.7, -107.5 | tt, ss_hot, ff_cold | model | model bench |
+| jtol_log10_ber, 0.4 UIpp from 1 to 50 MHz, worst of 28 runs of 32000 bits, at its frequency | -26.2 at 5 MHz, -37.8 at 5 MHz, -30.3 at 3 MHz | tt, ss_hot, ff_cold | model | model bench |
+| CDR peak phase error, PI steps included | 96.3, 112.4, 87.8 ps | tt, ss_hot, ff_cold | model | model bench |
+| total loop delay (2 updates of 8 ns, 2.76 ns from the logic to its pins, the PI-to-dout delay) | 25.44, 25.46, 25.42 ns | tt, ss_hot, ff_cold | model | model bench |
+| largest 1 MHz jitter for 1e-12, seed 1 | 0.61, 0.64, 0.61 UIpp | tt, ss_hot, ff_cold | model | model bench |
+| least jitter tolerance at 1e-12 from 1 to 50 MHz, worst of four seeds | 0.484, 0.539, 0.492 UIpp, each at 5 MHz | tt, ss_hot, ff_cold | model | `make jtol` on the parameter sets of this commit, outside CI |
+| inner eye at the pins, Q | 174 mV, 18.4; 230 mV, 22.5; 163 mV, 14.4 | tt, ss_hot, ff_cold | model | model bench |
 | input noise referred to the pins, CTLE code 0 to 6 | 2.32 to 5.41 mV rms | tt | model | model bench |
-| offset DAC range and largest step at the pins, worst CTLE code | 47.1 and 2.15 mV; 47.4 and 2.12 mV; 46.7 and 2.18 mV | tt, ss_hot, ff_cold | extracted CTLE | model bench |
-| logic bench cases, failed checks | 34 cases, 0 failures | none | RTL on model words | logic bench |
-| codes trained at the nominal channel (CTLE, feedback) | 6 and 1, 5 and 0, 6 and 1 | tt, ss_hot, ff_cold models | RTL on model words | logic bench |
-| CTLE code trained at 8, 14 and 20 dB | 5, 5, 6 | tt model | RTL on model words | logic bench |
-| dout change to a new PI code | 3 clk_125 cycles | none | RTL | logic bench |
-| margin scan eye width at the trimmed code, model's width at the same criterion | 13 codes, 14.00 codes | tt | RTL on model words, model | scan bench |
-| margin scan width against the model's (stretch row scan_agreement, 2 codes at most) | 1.00 codes | tt | RTL and model | scan bench |
+| offset DAC range and largest step at the pins, worst CTLE code | 45.7 and 2.09 mV; 44.9 and 2.01 mV; 46.2 and 2.15 mV | tt, ss_hot, ff_cold | extracted CTLE | model bench |
+| logic bench cases, failed checks | 37 cases, 0 failures | none | RTL on model words | logic bench |
+| CTLE code trained at 8, 14 and 20 dB | 4, 5, 6 | tt model | RTL on model words | logic bench |
+| dout change to a new PI code | 2 clk_125 cycles | none | RTL | logic bench |
+| margin scan eye width at the trimmed code, model's width at the same criterion | 14 codes, 14.24 codes | tt | RTL on model words, model | scan bench |
+| margin scan width against the model's (stretch row scan_agreement, 2 codes at most) | 0.24 codes | tt | RTL and model | scan bench |
 | margin scan eye height (every row open at the centre, the scan's span) | 60 offset codes | tt | RTL on model words | scan bench |
-| routing and design-rule violations of the logic after the stock flow | 0 | slow and fast Liberty | routed logic | flow bench |
-| worst setup and hold slack of the logic, 5 % derate | 0.844 and 0.151 ns; 1.182 and 0.062 ns | slow; fast Liberty | routed logic | flow bench |
-| logic cells without fill, core area | 10752, 386235 um2 | none | routed logic | flow bench |
+| routing and design-rule violations of the logic after the stock flow | 0 | slow and fast Liberty | routed logic | flow bench, v1.0 CI run (37896de) |
+| worst setup and hold slack of the logic, 5 % derate | 0.844 and 0.151 ns; 1.182 and 0.062 ns | slow; fast Liberty | routed logic | flow bench, v1.0 CI run (37896de) |
+| logic cells without fill, core area | 10752, 386235 um2 | none | routed logic | flow bench, v1.0 CI run (37896de) |
 | dout and eout change after clk_word falls, latest and earliest | 0.736 ns, 0.426 ns | ss_hot, ff_cold | schematic | demux bench |
 
 A run of 136 bits shows that the lane carries data at these corners. It proves no low error rate, and
-ngspice adds no device noise in a transient. The error rate of the CDR is an estimate of the model
-under the noise and jitter named above.
+ngspice adds no device noise in a transient. The error rates of the CDR are estimates of the model
+under the noise and jitter named above. The tail current row misses the specification's 5 % at every
+corner and is listed in `signoff/pending`. The pi deck check was run before the v1.1 changes to the
+interpolator and clock buffer, and the note records no run on this commit.
 
-The pi bench takes about 400 CPU-s a corner against the plan's 120. The model and lane benches sweep
-the same deck over the first quadrant for the PI table (about 250 CPU-s), so they take about 300 and
-900 to 1030 CPU-s a corner against the plan's 150 and 600. These shortfalls and the slicer's resolve time
-are listed in `signoff/pending` with their figures, and the runs behind them are in the design notes
-under `doc/notes/`, which also hold the runs at the crossed corners outside the locked ones.
+In this CI run the benches ran side by side on 8 cores. The lane bench took 1317, 1440 and 1446 CPU-s
+at tt, ss_hot and ff_cold against the plan's 600 (block simulations 501 to 634, bring-up 79 to 85 and
+the lane transient 719 to 854). The model bench took 592, 742 and 608 CPU-s against 150, the
+front-end bench 129, 286 and 107 against 60, the scan bench 605 against 200 and the logic bench 1092
+against 300. The bias bench took 37 to 73 CPU-s a corner and the offset bench 34 to 73 a sample. The
+pi, demux, hold and ramp benches print no CPU time. In design runs the pi bench took about 400 CPU-s a
+corner on the whole deck against the plan's 120 (pi bench CPU note). These shortfalls and the slicer's
+resolve time are listed in `signoff/pending` with their figures, and the runs behind them are in the
+design notes under `doc/notes/`, which also hold the runs at the crossed corners outside the locked
+ones.
 
 The eyes below are the LA output of the lane bench at tt, ss_hot and ff_cold on the codes the logic
 found, in the CI run of release v1.0 (commit 37896de). The bathtub is the model's at tt (`make
-model-plots`), drawn from the tt parameter set of commit 37896de. The training trace shows the errors counted at both offsets for every CTLE and
-feedback code in a bring-up on the tt model (`make training-plot`), and the loss plot comes from the channel
-model and its netlist (`make plots`). The margin scan's pass map at tt, from the RTL scan on the tt
-model's words, lies over the model's contour of a clean 1024-bit burst (`make scan-plot`).
+model-plots`), and the training trace shows the errors counted at both offsets for every CTLE and
+feedback code in a bring-up on the tt model (`make training-plot`). Both were drawn at commit d93a400
+from the tt parameter set in `tests/cases`, which the model bench of the v1.1 CI run wrote again
+unchanged. The loss plot comes from the channel model and its netlist (`make plots`). The margin
+scan's pass map at tt, from the RTL scan on the tt model's words, lies over the model's contour of a
+clean 1024-bit burst (`make scan-plot`, same parameter set). The jitter tolerance is the model's from
+`make jtol` at commit 6b14819 on the parameter sets of that commit (`doc/jtol.txt`), worst of four
+seeds at 32000 or 40000 bits a run, with 200 ppm, 3 ps rms of random jitter and 2 mV rms of pin
+noise. Open circles mark points whose estimate rests on fewer than 10 sampled instants.
 
 ![LA output eye at tt](doc/eye_lane_tt.png)
 
@@ -126,6 +144,8 @@ model's words, lies over the model's contour of a clean 1024-bit burst (`make sc
 ![Channel insertion loss](doc/channel_loss.png)
 
 ![Margin scan at tt over the model's eye](doc/margin_scan_tt.png)
+
+![Jitter tolerance, model](doc/jtol.png)
 
 ## CTLE layout
 
