@@ -354,10 +354,10 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from the CI run of release v1.1 (commit 6b14819, ``.ci/run`` on a
-clean clone) unless its row or caption names another run. The Bench column names the bench (``signoff sim
-signoff/wolim.toml BENCH --corner CORNER`` repeats one run), and the View column says what was
-simulated. "Extracted CTLE" means the CTLE's extraction from its layout (capacitance only, parallel
-fingers merged) with every other block from its schematic. Limits are the specification's unless
+clean clone) unless its row or caption names another run. The Bench column names the bench
+(``signoff sim signoff/wolim.toml BENCH --corner CORNER`` repeats one run), and the View column says
+what was simulated. "Extracted CTLE" means the CTLE's extraction from its layout (capacitance only,
+parallel fingers merged) with every other block from its schematic. Limits are the specification's unless
 marked as a project row.
 
 Link on transistors
@@ -590,8 +590,8 @@ The bias rule asks every CML tail to carry its units times the reference current
 and 63, feedback codes 0 to 3, data PI codes 0 to 28 in steps of 4, the edge PI 8 codes later) at CTLE
 code 0, with the reference of the corner (49.99, 44.97 and 55.92 uA). The table gives, for each group
 of tails, the worst current error and the least drain voltage above vdss + 50 mV over those points.
-The feedback units of the LA, the CTLE at ff_cold and the offset DAC cells at ff_cold miss the 5 %,
-and the third LA stage at ss_hot has the least headroom of the lane.
+The LA's feedback units miss the 5 % at every corner, the LA stages and the offset DAC cells at tt
+and ff_cold, and the CTLE at ff_cold. The third LA stage at ss_hot has the least headroom of the lane.
 
 .. list-table:: Tail current error and headroom, bias bench, extracted CTLE
    :header-rows: 1
@@ -842,7 +842,8 @@ parameter sets equal to those committed in tests/cases at commit fdc2590, which 
    Bathtub of the model at tt, CTLE 5 and feedback 0, the codes of the bring-up on the set, with and
    without 3 ps rms of random jitter (``make model-plots``), drawn at commit d93a400 from the tt
    parameter set of commit fdc2590, which the model bench of the v1.1 CI run wrote again unchanged.
-   Its width at 1e-12, 0.68 UI, is the statistical eye width that this model bench printed at tt. The estimate assumes 2 mV rms of pin noise to 10 GHz, a 5 mV offset and random data, and no
+   Its width at 1e-12, 0.68 UI, is the statistical eye width that this model bench printed at tt.
+   The estimate assumes 2 mV rms of pin noise to 10 GHz, a 5 mV offset and random data, and no
    sinusoidal jitter.
 
 Logic on model words
@@ -958,11 +959,11 @@ the Logic flow description.
      - 0
      - flow bench
    * - worst setup slack, slow and fast corner
-     - 0.844 ns, 1.182 ns
+     - 0.784 ns, 1.181 ns
      - 0 ns at least
      - flow bench
    * - worst hold slack, slow and fast corner
-     - 0.151 ns, 0.062 ns
+     - 0.182 ns, 0.073 ns
      - 0 ns at least
      - flow bench
    * - on-chip-variation derate, early and late
@@ -976,14 +977,15 @@ the Logic flow description.
    * - clk_word to the latest interpolator pin (te[2]), slow corner
      - 2.76 ns
      -
-     - OpenSTA on the flow bench's final results
+     - OpenSTA on the final results of the flow bench of the v1.0 CI run (commit 37896de)
    * - cells without fill, cell area, core area
-     - 10752, 197898 um2, 386235 um2
+     - 10726, 194183 um2, 385640 um2
      -
      - flow bench
 
 The flow figures come from the flow bench (``signoff sim signoff/wolim.toml flow``) of the CI run of
-release v1.0 (commit 37896de), on the RTL with the margin scan, routed and extracted by the flow.
+release v1.1 (commit 6b14819), on the RTL with the margin scan, routed and extracted by the flow,
+unless their row names another run. The flow bench took 3432 CPU-s on four cores.
 
 Margin scan
 -----------
@@ -1049,8 +1051,8 @@ below come from the scan bench of the CI run of release v1.1 (commit 6b14819).
 
 The height is the span of the scan's rows, because every row passes at the centre. The outer rows lie
 28 codes from the trimmed one, about ±56 mV at the pins with the DAC's 2.02 mV largest step at CTLE
-code 5 (model bench figure at tt), well inside the inner eye. The model's figures are estimates with 2 mV
-rms of white pin noise to 10 GHz, 3 ps rms of random jitter and 0 ppm, no sinusoidal jitter, PRBS7
+code 5 (model bench figure at tt), well inside the inner eye. The model's figures are estimates with
+2 mV rms of white pin noise to 10 GHz, 3 ps rms of random jitter and 0 ppm, no sinusoidal jitter, PRBS7
 and seed 1. A point at the eye's edge passes or fails by chance in a single burst, so the scan's width
 scatters by about 0.9 codes rms about the model's.
 
@@ -1065,7 +1067,7 @@ Unmet design targets
 
 The figures below miss a target of the project, and each is listed in signoff/pending with the
 attempts made. One row of the specification is among them, the tail current rule (tail_current),
-which the CI run of release v1.1 fails at every corner.
+whose figures in the CI run of release v1.1 exceed its 5 % at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -1099,8 +1101,8 @@ which the CI run of release v1.1 fails at every corner.
      - 0.484 UIpp at tt and 0.492 UIpp at ff_cold, both at 5 MHz. It holds at ss_hot (least 0.539
        UIpp, at 5 MHz). Most points rest on fewer than 10 sampled instants, too short a histogram to
        resolve 1e-12. The row jtol_ber at 0.4 UIpp holds at every corner.
-     - ``make jtol`` at commit 6b14819, model estimate, worst of four seeds (design note Jitter tolerance dip from the CDR's
-       loop delay)
+     - ``make jtol`` at commit 6b14819, model estimate, worst of four seeds (design note Jitter
+       tolerance dip from the CDR's loop delay)
    * - Clock buffers and LA gain at the crossed corners, outside tt, ss_hot and ff_cold
      - LA gain 29.5 dB (tt, bcs) and 28.4 dB (ff, 1.14 V, 85 C) against 30 dB. The clock buffers
        missed 15 ps of duty error and 10 ps of skew there (up to 19.2 and 18.5 ps) before their

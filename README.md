@@ -97,9 +97,9 @@ jitter, 0.4 UIpp of 1 MHz sinusoidal jitter, 200 ppm of frequency offset and a 5
 | margin scan eye width at the trimmed code, model's width at the same criterion | 14 codes, 14.24 codes | tt | RTL on model words, model | scan bench |
 | margin scan width against the model's (stretch row scan_agreement, 2 codes at most) | 0.24 codes | tt | RTL and model | scan bench |
 | margin scan eye height (every row open at the centre, the scan's span) | 60 offset codes | tt | RTL on model words | scan bench |
-| routing and design-rule violations of the logic after the stock flow | 0 | slow and fast Liberty | routed logic | flow bench, v1.0 CI run (37896de) |
-| worst setup and hold slack of the logic, 5 % derate | 0.844 and 0.151 ns; 1.182 and 0.062 ns | slow; fast Liberty | routed logic | flow bench, v1.0 CI run (37896de) |
-| logic cells without fill, core area | 10752, 386235 um2 | none | routed logic | flow bench, v1.0 CI run (37896de) |
+| routing and design-rule violations of the logic after the stock flow | 0 | slow and fast Liberty | routed logic | flow bench |
+| worst setup and hold slack of the logic, 5 % derate | 0.784 and 0.182 ns; 1.181 and 0.073 ns | slow; fast Liberty | routed logic | flow bench |
+| logic cells without fill, cell area, core area | 10726, 194183 um2, 385640 um2 | none | routed logic | flow bench |
 | dout and eout change after clk_word falls, latest and earliest | 0.736 ns, 0.426 ns | ss_hot, ff_cold | schematic | demux bench |
 
 A run of 136 bits shows that the lane carries data at these corners. It proves no low error rate, and
@@ -112,7 +112,7 @@ In this CI run the benches ran side by side on 8 cores. The lane bench took 1317
 at tt, ss_hot and ff_cold against the plan's 600 (block simulations 501 to 634, bring-up 79 to 85 and
 the lane transient 719 to 854). The model bench took 592, 742 and 608 CPU-s against 150, the
 front-end bench 129, 286 and 107 against 60, the scan bench 605 against 200 and the logic bench 1092
-against 300. The bias bench took 37 to 73 CPU-s a corner and the offset bench 34 to 73 a sample. The
+against 300. The flow bench took 3432 CPU-s on its four cores. The bias bench took 37 to 73 CPU-s a corner and the offset bench 34 to 73 a sample. The
 pi, demux, hold and ramp benches print no CPU time. In design runs the pi bench took about 400 CPU-s a
 corner on the whole deck against the plan's 120 (pi bench CPU note). These shortfalls and the slicer's
 resolve time are listed in `signoff/pending` with their figures, and the runs behind them are in the
