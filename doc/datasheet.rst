@@ -1115,15 +1115,15 @@ whose figures in the CI run of release v1.1 exceed its 5 % at every corner.
    * - Bench CPU time: pi 120, model 150, lane 600, ramp 200, scan 200 and front-end 60 CPU-s a
        corner, logic 300 CPU-s
      - lane 1317 to 1446, model 592 to 742, front-end 107 to 286, scan 605 and logic 1092 CPU-s, with
-       the benches side by side on 8 cores. The pi bench takes about 400 and the ramp bench 331 to
+       the benches side by side on 8 cores. The pi bench took 242 CPU-s at ss_hot on the cut deck in a loaded design run, and the ramp bench 331 to
        382 CPU-s a corner.
      - v1.1 CI run for the lane, model, front-end, scan and logic benches; design runs for the pi
        and ramp benches, which print no CPU time (design notes Pi bench CPU time, Phase offset ramp
        on transistors)
    * - Whole CI within 30 minutes
-     - 3218 s in all (spec group 1640 s with the new flow and scan benches; faults 1490 s, with a
-       release run of the same configuration beside them)
-     - v1.0 CI run (design note CI time)
+     - 3635 s in all (spec group 2653 s, set by the flow, which starts last among the locked rows;
+       four faults 956 s)
+     - v1.1 CI run at 6b14819 (design note CI time)
 
 Limits of the figures
 ---------------------

@@ -76,6 +76,30 @@ offset runs, and the longest of those (the ramp) already starts first among them
 
 ## Status
 
-Open, listed in signoff/pending as ci_time. The estimate stays 140 to 280 s above the 30-minute aim.
-The spec group is now set by the lane benches, whose transient the pi deck does not touch, and by the
-flow (720 s of wall time on four cores), whose rows come last among the locked rows.
+Open, listed in signoff/pending as ci_time. The v1.1 CI run took 3635 s against the 30-minute aim. The
+spec group is set by the flow, which starts after the lane, pi, offset, model, scan and logic runs, and
+by the lane benches, whose block simulations and transient grew with the v1.1 circuits.
+
+## Release v1.1, measured
+
+The CI run of release v1.1 (commit 6b14819, `.ci/run` on a clean clone with an empty HOME) took
+3635 s in all. The spec group of `signoff/wolim.toml` took 2653 s and its four faults 956 s (each caught).
+The tests and `signoff/ctle.toml` ran beside it and ended within its first minutes.
+
+The estimate above missed for three reasons, read off the run folders' start times and each bench's
+printed CPU time.
+
+- The lane benches ran from 00:24 to 00:52, 1317 to 1446 CPU-s a corner, against 906 to 1029 in the
+  v1.0 CI run. Their block simulations took 501 to 634 CPU-s and their transients 719 to 854. The
+  v1.1 circuits hold more devices in every run (the bias block's amplifier, the interpolators' and
+  clock buffers' local references with their replicas and decoupling capacitors), and the cut pi deck
+  did not make up for them.
+- The flow started only at 00:46, 22 minutes into the spec group, because signoff starts runs in the
+  order of the locked rows, and the flow's rows come last. It ran until about 01:08 on four cores.
+- The 30 offset samples at tt took 39 to 73 CPU-s each, against 17 to 33 at release v0.3, and held
+  the cores from about 00:30 to 00:34.
+
+The spec group's end was set by the flow. Moving the flow's run ahead of the offset samples and the
+model benches would need a change in the order of the locked rows, which the project does not edit,
+so the next levers are the lane's own time (fewer block simulations, which the model and scan benches
+repeat too) and a flow run on fewer cells.
