@@ -280,6 +280,18 @@ def pairing_errors(dout, eout, follows_next):
 FRONTEND_PROBES = {"la": "v(laoutp)-v(laoutn)", "la_in": "v(ctlep)-v(ctlen)"}
 
 
+def front_end_instances():
+    """Pads, CTLE, LA, offset DAC and bias block, connected as in rx_lane."""
+    return [
+        "xpadp padp vdd 0 rx_pad",
+        "xpadn padn vdd 0 rx_pad",
+        "xctle padp padn ctlep ctlen ctle0 ctle1 ctle2 ctle3 ctle4 ctle5 cal vbn vdd 0 ctle",
+        "xla ctlep ctlen laoutp laoutn fb0 fb1 osp osn vbn vdd 0 la",
+        "xosdac osp osn os0 os1 os2 os3 os4 os5 ctle0 ctle1 ctle2 ctle3 ctle4 ctle5 vbn vdd 0 osdac",
+        "xbias iref vbn vdd 0 bias",
+    ]
+
+
 def frontend_deck(env, chosen, nbits, title="frontend", probes=("la",)):
     """Channel, pads, CTLE, limiting amplifier and offset DAC, loaded by four clocked slicers.
 
@@ -310,12 +322,7 @@ def frontend_deck(env, chosen, nbits, title="frontend", probes=("la",)):
         f"vclkb clkbs 0 pulse({vdd} 0 0 {edge:.1e} {edge:.1e} {width:.3e} {CLOCK_PERIOD:.1e})",
         f"rclk clks clk {CLOCK_OHMS}",
         f"rclkb clkbs clkb {CLOCK_OHMS}",
-        "xpadp padp vdd 0 rx_pad",
-        "xpadn padn vdd 0 rx_pad",
-        "xctle padp padn ctlep ctlen ctle0 ctle1 ctle2 ctle3 ctle4 ctle5 cal vbn vdd 0 ctle",
-        "xla ctlep ctlen laoutp laoutn fb0 fb1 osp osn vbn vdd 0 la",
-        "xosdac osp osn os0 os1 os2 os3 os4 os5 ctle0 ctle1 ctle2 ctle3 ctle4 ctle5 vbn vdd 0 osdac",
-        "xbias iref vbn vdd 0 bias",
+        *front_end_instances(),
     ]
     lines += [f"xload{k} laoutp laoutn {('clk', 'clkb')[k % 2]} q{k} qb{k} vdd 0 slicer" for k in range(4)]
     lines += [

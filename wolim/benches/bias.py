@@ -4,7 +4,7 @@ import resource
 import sys
 import time
 
-from wolim import codes, reference, tails
+from wolim import codes, lane, reference, tails
 from wolim.ngspice import SimulationError, bench_env, include, netlist_text, run, view
 
 # operating points
@@ -41,12 +41,7 @@ def block_lines():
     cost the operating point some ten seconds of gmin stepping.
     """
     return [
-        "xpadp padp vdd 0 rx_pad",
-        "xpadn padn vdd 0 rx_pad",
-        "xctle padp padn ctlep ctlen ctle0 ctle1 ctle2 ctle3 ctle4 ctle5 cal vbn vdd 0 ctle",
-        "xla ctlep ctlen laoutp laoutn fb0 fb1 osp osn vbn vdd 0 la",
-        "xosdac osp osn os0 os1 os2 os3 os4 os5 ctle0 ctle1 ctle2 ctle3 ctle4 ctle5 vbn vdd 0 osdac",
-        "xbias iref vbn vdd 0 bias",
+        *lane.front_end_instances(),
         "xpid ip in qp qn sgnid sgnqd td0 td1 td2 td3 td4 td5 td6 td7 pidp pidn vbn vdd 0 pi",
         "xpie ip in qp qn sgnie sgnqe te0 te1 te2 te3 te4 te5 te6 te7 piep pien vbn vdd 0 pi",
         "xbufd pidp pidn clkd clkdb vbn vdd 0 clkbuf",
