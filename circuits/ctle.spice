@@ -45,9 +45,31 @@ XRL2 vdd outp vss rppd w=4u l=4.4u
 XMB1 pmirror vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 * 6.25 uA/um, vsg 0.67 V at ss_hot from the pmos table
 XMB2 pmirror pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XMB3 vtail pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-* 4.2 uA/um, gm/ID 11.5 from the nmos ss_hot table
-XMB4 vtail vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2
+XMB3 top pmirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+
+* tail reference
+* A tail copies its unit only where their drains sit alike, and the tails' drains sit on sp and sn,
+* one pair vgs below the input common mode, 0.32 V at ss_hot to 0.44 V at ff_cold. As a diode the
+* unit sat at its own vgs, 0.38 to 0.35 V, and the tails carried -3.0 to +8.2 % against the rule.
+* So the unit sits under a one-unit replica of the pair, with its gates on gp and gn, and its gate
+* hangs from the top of the stack through a level shift, as in the interpolator. No tail is cascoded.
+XMRP top gp rep vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+XMRN top gn rep vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+* a twentieth of a pair side, 3.2 um at 15.6 uA/um, split over gp and gn so that both inputs carry
+* the same load and the differential signal cancels in it
+XMB4 rep vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2
+* one tail unit, 4.2 uA/um, gm/ID 11.5 from the nmos ss_hot table
+XMBS top pmirror vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XRBSA top shift vss rppd w=0.5u l=25u
+XRBSB shift vtail vss rppd w=0.5u l=25u
+XMBK vtail vbn vss vss sg13_lv_nmos w=1u l=1.2u ng=1
+* a quarter of XMB2 and a quarter of XMB1, 12.5 uA, through 50 um of rppd in two halves that
+* stand side by side. The shift is 0.33 V at every corner, because the current tracks 1/R of rppd,
+* and holds the top of the stack at 0.68 to 0.71 V, where the replica and XMB3 stay in saturation.
+* The sink is the interpolator's 1 by 1.2 um device, which matches the quarter pmos within 1 %.
+* 40 um of rppd put the tails at +1.8, +0.7 and +3.3 % (tt, ss_hot, ff_cold) and 60 um at -1.1,
+* -2.8 and +0.6 %. The tails' 2 pF of gate holds the line, and a 20 mV supply step settles in
+* 20 ns with no ringing at ss_hot and ff_cold, so the shift needs no capacitor across it.
 
 * tails, 20 units of 50 uA each
 XMT1 sp vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=20

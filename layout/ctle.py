@@ -374,43 +374,98 @@ def draw(devices):
         rect("Metal4", x_gp - 0.3, s * (y_pass - 0.4), x_back + 0.3, s * (y_pass + 0.4))
         drop(x_back, s * (y_gp - 0.4), s * (y_gp + 0.4), "Metal3", "Metal4", 0.3)
 
-    # tail bias unit, its PMOS mirror in an NWell above and its NMOS in a ptap ring below
+    # tail bias unit, its PMOS mirror in an NWell above and its NMOS in a ptap ring below, with the
+    # replica pair mirrored about the axis in the same ring and the level shift standing beside it
     # The 1.6 um gap keeps the corners of the two ptap rings a legal pSD notch apart.
     x_d = box[2] + 1.6
     xmb1, xmb2, xmb3, xmb4 = (devices[f"XMB{k}"] for k in range(1, 5))
     mb2 = Mos(xmb2, x_d + 1.2, 9.0)
     mb3 = Mos(xmb3, mb2.activ[2] + 0.8, 9.0)
+    mbs = Mos(devices["XMBS"], mb3.activ[2] + 0.8, 9.0)
     mb1 = Mos(xmb1, x_d + 1.2, -7.0 - xmb1.w / xmb1.ng, gate="above")
-    mb4 = Mos(xmb4, mb3.activ[0], -7.0 - xmb4.w / xmb4.ng, gate="above")
-    ntap = tap("ntap1", mb2.activ[0], mb2.activ[3] + 1.2, mb3.activ[2], mb2.activ[3] + 2.2)
-    rect("NWell", x_d + 0.4, mb2.gate[1] - 0.7, mb3.activ[2] + 0.8, ntap[3] + 0.5)
-    for mos, y_tie in ((mb2, ntap[1]), (mb3, ntap[1]), (mb1, mb4.activ[1] - 0.7), (mb4, mb4.activ[1] - 0.7)):
+    xmbk = devices["XMBK"]
+    mbk = Mos(xmbk, mb1.activ[2] + 0.6, -7.0 - xmbk.w / xmbk.ng, gate="above")
+    mb4 = Mos(xmb4, mbk.activ[2] + 0.8, -7.0 - xmb4.w / xmb4.ng, gate="above")
+    ntap = tap("ntap1", mb2.activ[0], mb2.activ[3] + 1.2, mbs.activ[2], mb2.activ[3] + 2.2)
+    rect("NWell", x_d + 0.4, mb2.gate[1] - 0.7, mbs.activ[2] + 0.8, ntap[3] + 0.5)
+    y_vss = mb4.activ[1] - 0.7
+    for mos, y_tie in ((mb2, ntap[1]), (mb3, ntap[1]), (mbs, ntap[1]), (mb1, y_vss), (mbk, y_vss), (mb4, y_vss)):
         for i in mos.sources:
             vwire("Metal1", mos.strips[i], mos.activ[1 if y_tie < 0 else 3], y_tie, 0.16)
     drop((ntap[0] + ntap[2]) / 2, ntap[1], ntap[3], "Metal1", "Metal3")
     vwire("Metal3", (ntap[0] + ntap[2]) / 2, ntap[1], top_edge)
-    rect("Metal1", mb2.gate[0], mb2.gate[1], mb3.gate[2], mb2.gate[3])
-    x_pm, x_vt = mb2.strips[1], mb3.strips[1]
-    bands = ((mb2, 0.4, 1.4), (mb3, 0.4, 1.4), (mb1, 0.4, xmb1.w / xmb1.ng - 0.4), (mb4, 2.6, 3.6))
-    for mos, y0, y1 in bands:
-        mos.strap([1], mos.activ[1] + y0, mos.activ[1] + y1, x1=max(mos.strips[1], x_pm) + 0.145)
-        drop(x_pm if mos in (mb1, mb2) else x_vt, mos.activ[1] + y0, mos.activ[1] + y1, "Metal2", "Metal3", 0.145)
+    rect("Metal1", mb2.gate[0], mb2.gate[1], mbs.gate[2], mb2.gate[3])
+
+    # pmirror from XMB1 up to the diode
+    x_pm = mb2.strips[1]
+    for mos, y0, y1 in ((mb2, 0.4, 1.4), (mb1, 0.4, xmb1.w / xmb1.ng - 0.4)):
+        mos.strap([1], mos.activ[1] + y0, mos.activ[1] + y1)
+        drop(x_pm, mos.activ[1] + y0, mos.activ[1] + y1, "Metal2", "Metal3", 0.145)
     mb2.tie(mb2.activ[1] + 0.4, mb2.activ[1] + 1.4)
-    mb4.tie(mb4.activ[1] + 2.6, mb4.activ[1] + 3.6)
     vwire("Metal3", x_pm, mb1.activ[1] + 0.4, mb2.activ[1] + 1.4, 0.3)
-    vwire("Metal3", x_vt, mb4.activ[1] + 2.6, mb3.activ[1] + 1.4, 0.3)
     x_vbn = x_d + 0.5
-    rect("Metal1", x_vbn - 0.25, mb1.gate[1], mb1.gate[2], mb1.gate[3])
+    rect("Metal1", x_vbn - 0.25, mb1.gate[1], mbk.gate[2], mb1.gate[3])
     drop(x_vbn, mb1.gate[1], mb1.gate[3], "Metal1", "Metal3")
     vwire("Metal3", x_vbn, bottom_edge, mb1.gate[3])
     label("vbn", "Metal3", x_vbn, bottom_edge + 0.3)
-    box = ring(x_d, mb4.activ[1] - 0.7, mb4.activ[2] + 0.6, mb1.gate[3] + 0.6)
+
+    # replica pair, XMRP on gp above the axis and XMRN on gn below, its gates straight up to Metal4
+    # The top of the stack comes down and rep goes down on one Metal3 column over XMB4's drain.
+    x_top = mb4.strips[1]
+    xmrp = devices["XMRP"]
+    wr = xmrp.w / xmrp.ng
+    mrp = Mos(xmrp, x_top - 1.5, 0.5, gate="above")
+    mrn = Mos(devices["XMRN"], x_top - 1.5, -0.5 - wr, gate="below")
+    for strip in mrp.strips:
+        rect("Metal1", strip - 0.08, -0.5, strip + 0.08, 0.5)
+    for s, mos in ((1, mrp), (-1, mrn)):
+        drop((mos.gate[0] + mos.gate[2]) / 2, mos.gate[1], mos.gate[3], "Metal1", "Metal4", 0.3)
+    mrp.strap([1], 1.0, 1.6, x1=x_top + 0.25)
+    drop(x_top, 1.0, 1.6, "Metal2", "Metal3")
+    mrn.strap([0], -1.6, -1.0, x1=x_top + 0.25)
+    drop(x_top, -1.6, -1.0, "Metal2", "Metal3")
+    y_band = mb3.activ[1] + 0.4, mb3.activ[1] + 1.4
+    mb3.strap([1], *y_band)
+    mbs.strap([1], *y_band, x0=mb3.strips[1] - 0.145)
+    drop(x_top, *y_band, "Metal2", "Metal3")
+    vwire("Metal3", x_top, 1.0, y_band[1])
+    y_rep = mb4.activ[1] + 2.6, mb4.activ[1] + 3.6
+    mb4.strap([1], *y_rep)
+    drop(x_top, *y_rep, "Metal2", "Metal3")
+    vwire("Metal3", x_top, y_rep[0], -1.0)
+
+    # vtail from XMB4's gate and the shift sink's drain up to the axis, left of the replica pair
+    x_vtl = x_pm + 0.9
+    mbk.strap(mbk.drains, mbk.activ[1] + 0.2, mbk.activ[3] - 0.2, x0=x_vtl - 0.25)
+    drop(x_vtl, mbk.activ[1] + 0.2, mbk.activ[3] - 0.2, "Metal2", "Metal3")
+    stack(mb4.gate[0], mb4.gate[1], mb4.gate[0] + 0.6, mb4.gate[3], "Metal1", "Metal2")
+    rect("Metal2", x_vtl - 0.25, mb4.gate[1], mb4.gate[0] + 0.6, mb4.gate[3])
+    drop(x_vtl, mb4.gate[1], mb4.gate[3], "Metal2", "Metal3")
+    vwire("Metal3", x_vtl, mbk.activ[1] + 0.2, 0.3)
+    drop(x_vtl, -0.3, 0.3, "Metal3", "Metal4")
+    box = ring(x_d, y_vss, mb4.activ[2] + 0.6, mrp.gate[3] + 0.6)
     rect("Metal1", box[0], bottom_edge, box[2], box[1])
+
+    # level shift: two rppd halves side by side, joined at the bottom, top at the left and vtail at the right
+    x_shift, shifts = box[2] + 0.8, []
+    for name in ("XRBSA", "XRBSB"):
+        res = devices[name]
+        part = Part("rppd", x_shift, y_band[0] + 0.22 - res.l, w=res.w, l=res.l)
+        shifts.append(sorted(part.boxes("Metal1"), key=lambda b: b[1]))
+        x_shift += res.w + 1.1
+    (a_low, a_high), (b_low, b_high) = shifts
+    rect("Metal1", a_low[0], a_low[1], b_low[2], a_low[3])
+    stack(*a_high, "Metal1", "Metal2")
+    rect("Metal2", mbs.strips[1], y_band[0], a_high[2], y_band[1])
+    x_vtr = (b_high[0] + b_high[2]) / 2
+    stack(*b_high, "Metal1", "Metal3")
+    vwire("Metal3", x_vtr, -0.3, b_high[3])
+    drop(x_vtr, -0.3, 0.3, "Metal3", "Metal4")
 
     # tails: XMT1 (sp) and XMT2 (sn) units in a checkerboard of four rows, gates towards the axis
     xmt = devices["XMT1"]
     wf, columns = xmt.w / xmt.ng, (devices["XMT1"].m + devices["XMT2"].m) // 4
-    x_t = box[2] + 1.8
+    x_t = x_shift + 1.5
     x_vtt = x_t + 0.45
     rows = (1.0, 2.2 + wf)
     # sp nearest the gate, so that the pair's sp and sn straps can run in over the inner rows
@@ -444,8 +499,7 @@ def draw(devices):
     for s, x_net in ((1, x_sp), (-1, x_sn)):
         rect("Metal4", xk + 0.2, s * y_sp, x_net + 0.4, s * (y_sp + 1.0))
         drop(x_net, s * y_sp, s * (y_sp + 1.0), "Metal3", "Metal4", 0.4)
-    rect("Metal4", x_vt - 0.25, -0.3, x_vtt + 0.25, 0.3)
-    drop(x_vt, -0.3, 0.3, "Metal3", "Metal4", 0.15)
+    rect("Metal4", x_vtl - 0.25, -0.3, x_vtt + 0.25, 0.3)
     drop(x_vtt, -0.3, 0.3, "Metal3", "Metal4")
     box = ring(x_t, -rows[1] - wf - 0.7, x_sn + 0.8, rows[1] + wf + 0.7)
     for y0, y1 in spans["vss"]:

@@ -36,8 +36,10 @@ def test_known_sizes():
 
 def test_the_ctle_schematic():
     devices = layout.read_devices((ROOT / "circuits" / "ctle.spice").read_text())
-    assert len(devices) == 41
+    assert len(devices) == 47
     assert (devices["XMT2"].w, devices["XMT2"].m) == (12, 20)
+    assert devices["XMB4"].nodes == ["rep", "vtail", "vss", "vss"]
+    assert (devices["XRBSB"].nodes, devices["XRBSB"].l) == (["shift", "vtail", "vss"], 25)
     assert devices["XRG0A"].nodes == ["sp", "g0a", "vss"]
 
 
