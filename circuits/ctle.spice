@@ -68,8 +68,8 @@ XMBK vtail vbn vss vss sg13_lv_nmos w=1u l=1.2u ng=1
 * and holds the top of the stack at 0.68 to 0.71 V, where the replica and XMB3 stay in saturation.
 * The sink is the interpolator's 1 by 1.2 um device, which matches the quarter pmos within 1 %.
 * 40 um of rppd put the tails at +1.8, +0.7 and +3.3 % (tt, ss_hot, ff_cold) and 60 um at -1.1,
-* -2.8 and +0.6 %. The tails' 2 pF of gate holds the line, and a 20 mV supply step settles in
-* 20 ns with no ringing at ss_hot and ff_cold, so the shift needs no capacitor across it.
+* -2.8 and +0.6 %. The tails' 1.3 pF of gate holds the line: after a 20 mV supply step it moves
+* under 1 mV and is back within 0.2 mV in 15 ns at every corner, so the shift has no capacitor.
 
 * tails, 20 units of 50 uA each
 XMT1 sp vtail vss vss sg13_lv_nmos w=12u l=0.5u ng=2 m=20

@@ -389,7 +389,8 @@ def draw(devices):
     ntap = tap("ntap1", mb2.activ[0], mb2.activ[3] + 1.2, mbs.activ[2], mb2.activ[3] + 2.2)
     rect("NWell", x_d + 0.4, mb2.gate[1] - 0.7, mbs.activ[2] + 0.8, ntap[3] + 0.5)
     y_vss = mb4.activ[1] - 0.7
-    for mos, y_tie in ((mb2, ntap[1]), (mb3, ntap[1]), (mbs, ntap[1]), (mb1, y_vss), (mbk, y_vss), (mb4, y_vss)):
+    ties = [(mos, ntap[1]) for mos in (mb2, mb3, mbs)] + [(mos, y_vss) for mos in (mb1, mbk, mb4)]
+    for mos, y_tie in ties:
         for i in mos.sources:
             vwire("Metal1", mos.strips[i], mos.activ[1 if y_tie < 0 else 3], y_tie, 0.16)
     drop((ntap[0] + ntap[2]) / 2, ntap[1], ntap[3], "Metal1", "Metal3")
@@ -409,8 +410,9 @@ def draw(devices):
     vwire("Metal3", x_vbn, bottom_edge, mb1.gate[3])
     label("vbn", "Metal3", x_vbn, bottom_edge + 0.3)
 
-    # replica pair, XMRP on gp above the axis and XMRN on gn below, its gates straight up to Metal4
-    # The top of the stack comes down and rep goes down on one Metal3 column over XMB4's drain.
+    # replica pair, XMRP on gp above the axis and XMRN on gn below
+    # Each gate rises through a via stack onto its input's Metal4 line. top and rep share one Metal3
+    # column over XMB4's drain, top above the axis and rep below it.
     x_top = mb4.strips[1]
     xmrp = devices["XMRP"]
     wr = xmrp.w / xmrp.ng
@@ -446,7 +448,7 @@ def draw(devices):
     box = ring(x_d, y_vss, mb4.activ[2] + 0.6, mrp.gate[3] + 0.6)
     rect("Metal1", box[0], bottom_edge, box[2], box[1])
 
-    # level shift: two rppd halves side by side, joined at the bottom, top at the left and vtail at the right
+    # level shift: two rppd halves side by side, joined at the bottom, top on the left, vtail on the right
     x_shift, shifts = box[2] + 0.8, []
     for name in ("XRBSA", "XRBSB"):
         res = devices[name]
