@@ -23,8 +23,8 @@ of the schematic (CTLE, pads, bias block and the bench's reference) the two volt
 | ss_hot | 0.379 V | 0.322 V | -3.02 % |
 | ff_cold | 0.349 V | 0.431 V | +8.21 % |
 
-A 12 um by 0.5 um unit moves about 7 % per 0.1 V of drain voltage here. No tail may be cascoded,
-and a cascode over the diode could only put its drain below its gate, where ff_cold needs it above.
+A 12 um by 0.5 um unit moves about 7 % per 0.1 V of drain voltage here. No tail may be cascoded, and
+a cascode over the diode could only put its drain below its gate, where ff_cold needs it above.
 
 ## Fix
 
@@ -47,8 +47,8 @@ The two shift halves stand upright to the right of the ring. The cell grew from 
 width (6358.6 to 6565.3 um2), and its wiring capacitance from 377.7 to 393.9 fF.
 
 The gate line is now a loop, loaded by the tails' gates (1.3 pF at the operating point). A scratch
-transient of the same circuit as above, supply ramped from 0 in 20 ns and stepped by 20 mV at 300
-ns, brought vtail within 1 mV of its operating point 74 to 152 ns after the start, after an
+transient of the same circuit as above, supply ramped from 0 in 20 ns and stepped by 20 mV at
+300 ns, brought vtail within 1 mV of its operating point 74 to 152 ns after the start, after an
 overshoot of 20 to 23 mV. After the step vtail moved at most 0.94 mV and was back within 0.2 mV in
 11 to 14 ns, at tt, ss_hot and ff_cold. The shift therefore has no capacitor across it, unlike the
 interpolator's.
@@ -65,13 +65,27 @@ Bias bench, `signoff sim signoff/wolim.toml bias --corner CORNER`, extracted CTL
 
 Both tails now hold the rule at the three corners. The row tail_current still fails on other blocks:
 the worst tail over the lane is 12.68 % at tt, 9.72 % at ss_hot and 16.98 % at ff_cold, all on the
-LA's fb units, which this change does not touch. Row tail_headroom, 12.8 mV at ss_hot, is set by
-another block and did not move.
+LA's fb units, which this change does not touch. Row tail_headroom is still set by LA stage 3 at
+ss_hot, 12.8 mV against 12.9 mV before.
+
+The LA's first stage moved with the CTLE's output common mode, which is its input. The CTLE now
+draws 4.9 % less at ff_cold, so its load drop is smaller and the output common mode rises from
+0.9304 to 0.9494 V there (0.8919 to 0.8970 V at tt, and down from 0.8498 to 0.8435 V at ss_hot, ctle
+bench). The first stage's tails sit higher with it and carry more.
+
+| LA stage 1 (xla.xmt1) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| before, note on bias mirrors (ff_cold: schematic run at commit 0b98d91) | +3.9 % | +1.9 % | +7.05 % |
+| after, bias bench above | +4.13 % | +1.68 % | +7.86 % |
+
+The first stage already missed the rule at ff_cold and misses it by 0.8 points more. Stage 2 moved
+the other way at ff_cold (+6.57 to +6.48 %), and the LA's fb units, stage 3 and the offset DAC moved
+by 0.03 % or less.
 
 ## Attempt
 
-The length of the shift was chosen from scratch operating points of the schematic as above, with
-one resistor of each length.
+The length of the shift was chosen from scratch operating points of the schematic as above, with one
+resistor of each length.
 
 | Shift | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -82,8 +96,8 @@ one resistor of each length.
 | 70 um | -2.99 % | -5.51 % | -0.93 % |
 
 The replica's source sits 40 to 45 mV below sp at 50 um, because its drain at the top of the stack
-lies 0.13 to 0.26 V below the pair's drains (drain-induced barrier lowering at 0.13 um) and its 1.6
-um fingers are narrower than the pair's 8 um. That alone would leave the tails about 3 % high. A
+lies 0.13 to 0.26 V below the pair's drains (drain-induced barrier lowering at 0.13 um) and its
+1.6 um fingers are narrower than the pair's 8 um. That alone would leave the tails about 3 % high. A
 longer shift lifts the top above XMB2's drain (0.48 to 0.65 V), which leaves XMB3 short and the
 tails low. 50 um balances the two, as it did in the interpolator. Two halves of 25 um give the same
 figures within 0.05 %.
