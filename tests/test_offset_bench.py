@@ -149,6 +149,71 @@ def test_worst_magnitude_refuses(values):
         offset.worst_magnitude(values)
 
 
+# Graded code sweep
+
+def pwl_value(line, x):
+    """Value of the first pwl(...) of a B-source line at X, with the line's leading factor."""
+    factor_text, _, rest = line.partition("v = ")[2].partition("pwl(")
+    factor = float(factor_text.strip(" *")) if factor_text.strip(" *") else 1.0
+    numbers = [float(word) for word in rest.rstrip(")").split(",")[1:]]
+    xs, ys = numbers[0::2], numbers[1::2]
+    return factor * np.interp(x, xs, ys)
+
+
+def test_code_pins_follow_the_code_bit_by_bit():
+    lines = [line for line in offset.code_bits_lines(1.2) if line.startswith("bos")]
+    assert len(lines) == 6
+    assert [pwl_value(line, 5) for line in lines] == pytest.approx([1.2, 0, 1.2, 0, 0, 0])
+    assert [pwl_value(line, 48) for line in lines] == pytest.approx([0, 0, 0, 0, 1.2, 1.2])
+    assert pwl_value(lines[5], 31.5) == pytest.approx(0.6)
+
+
+def test_graded_positions_spend_more_steps_on_higher_bits():
+    positions = offset.graded_positions()
+    assert positions[:5] == [0, 4, 12, 16, 32]
+    assert positions[32] - positions[31] == offset.GRADED_STEPS[5]
+    assert positions[8] - positions[7] == offset.GRADED_STEPS[3]
+    assert len(positions) == 64 and np.all(np.diff(positions) > 0)
+
+
+def test_graded_sweep_drives_the_code_node():
+    deck = offset.sweep_deck({"header": "h.spice", "netlist": "n.spice", "vdd": 1.2})
+    positions = offset.graded_positions()
+    (mapping,) = [line for line in deck.splitlines() if line.startswith("bswept")]
+    assert pwl_value(mapping, positions[33]) == pytest.approx(33)
+    assert pwl_value(mapping, (positions[31] + positions[32]) / 2) == pytest.approx(31.5)
+    assert f"dc vsweep 0 {positions[-1]} 1" in deck
+    assert "vcode code swept 0" in deck
+    leak = offset.leak_deck({"header": "h.spice", "netlist": "n.spice", "vdd": 1.2}, 30)
+    assert "vcode code 0 0" in leak and "vsweep" not in leak
+
+
+def graded_columns():
+    positions = offset.graded_positions()
+    sweep = np.arange(positions[-1] + 1)
+    code = np.interp(sweep, positions, np.arange(64))
+    return code, 0.01 * code - 0.3
+
+
+def test_whole_codes_picked_from_the_graded_sweep():
+    code, la = graded_columns()
+    picked = offset.codes_at_whole_codes(code, la)
+    assert picked == pytest.approx(0.01 * np.arange(64) - 0.3)
+
+
+@pytest.mark.parametrize("damage", ["short", "lengths", "order"])
+def test_whole_codes_refuse_a_broken_sweep(damage):
+    code, la = graded_columns()
+    if damage == "short":
+        code, la = code[:-1], la[:-1]
+    elif damage == "lengths":
+        la = la[:-3]
+    else:
+        code = code[::-1].copy()
+    with pytest.raises(SimulationError):
+        offset.codes_at_whole_codes(code, la)
+
+
 # Logs
 
 REFERENCE_LOG = """

@@ -182,13 +182,51 @@ def front_end_lines():
     ]
 
 
-def code_bits_lines(vdd):
-    """Offset code pins decoded from the voltage on node code, one volt a code."""
-    lines = ["vcode code 0 0"]
+def code_bits_lines(vdd, graded=False):
+    """Offset code pins decoded from the voltage on node code, one volt a code.
+
+    Between two codes each pin moves in a straight line, so that the graded code sweep can take a
+    large step of the DAC's current in small parts. At whole codes the pins sit at 0 V or vdd. With
+    GRADED, vcode sits on top of the graded sweep's code node, which is 0 V until the sweep runs.
+    """
+    if graded:
+        positions = graded_positions()
+        points = ", ".join(f"{position}, {code}" for code, position in enumerate(positions))
+        lines = ["vcode code swept 0", "vsweep sweep 0 0", f"bswept swept 0 v = pwl(v(sweep), {points})"]
+    else:
+        lines = ["vcode code 0 0"]
     for bit in range(codes.OS_BITS):
-        lines.append(f"bos{bit} os{bit} 0 v = {vdd} * (floor(v(code) / {2 ** bit} + 0.01)"
-                     f" - 2 * floor(v(code) / {2 ** (bit + 1)} + 0.01))")
+        points = ", ".join(f"{code}, {code >> bit & 1}" for code in range(2 ** codes.OS_BITS))
+        lines.append(f"bos{bit} os{bit} 0 v = {vdd} * pwl(v(code), {points})")
     return lines
+
+
+# Sweep steps that the graded code sweep spends on the change to each code, by the highest bit that
+# changes there. In single DC steps, every change of bit 2 or above lost Newton's convergence and
+# restarted the operating point with gmin stepping, which took most of the sample's sweep time.
+GRADED_STEPS = {0: 4, 1: 8, 2: 16, 3: 48, 4: 96, 5: 128}
+
+
+def graded_positions():
+    """Position of every code on the graded sweep, in sweep steps; code 0 sits at 0."""
+    positions = [0]
+    for code in range(1, 2 ** codes.OS_BITS):
+        highest = (code ^ (code - 1)).bit_length() - 1
+        positions.append(positions[-1] + GRADED_STEPS[highest])
+    return positions
+
+
+def codes_at_whole_codes(code, la):
+    """The amplifier output at each whole code of the graded sweep, from its code and output columns."""
+    code = np.asarray(code, dtype=float)
+    la = np.asarray(la, dtype=float)
+    if code.shape != la.shape or code.ndim != 1:
+        raise SimulationError("the code sweep's columns differ in length")
+    whole = np.flatnonzero(np.abs(code - np.round(code)) < 1e-6)
+    found = np.round(code[whole]).astype(int)
+    if not np.array_equal(found, np.arange(2 ** codes.OS_BITS)):
+        raise SimulationError(f"the code sweep passed {found.size} whole codes, not 0 to {2 ** codes.OS_BITS - 1} in order")
+    return la[whole]
 
 
 def leak_timing():
@@ -197,7 +235,7 @@ def leak_timing():
     return start, start + LEAK_BITS * lane.UI
 
 
-def front_end_deck(env, control, title, loads=False):
+def front_end_deck(env, control, title, loads=False, graded=False):
     """The front end with the far end sending PRBS7, cal asserted and code 32, then CONTROL.
 
     DC analyses see the far end at its mean level. ngspice draws each device's mismatch in netlist
@@ -229,7 +267,7 @@ def front_end_deck(env, control, title, loads=False):
         *lane.far_end_lines(data, vdd, with_reference=False),
         *lane.control_lines("ctle", codes.ctle_bits(CTLE_CODE), vdd),
         *lane.control_lines("fb", codes.binary(FB_CODE, 2), vdd),
-        *code_bits_lines(vdd),
+        *code_bits_lines(vdd, graded),
         f"vcal cal 0 {vdd}",
         "iinj padn padp 0",
         "",
@@ -270,13 +308,14 @@ def pin_sweep_lines(name):
 def sweep_deck(env):
     control = [
         "* code sweep, cal asserted",
-        f"dc vcode 0 {2 ** codes.OS_BITS - 1} 1",
-        "wrdata codes.dat v(inp)-v(inn)",
+        "alter vcode = 0",
+        f"dc vsweep 0 {graded_positions()[-1]} 1",
+        "wrdata codes.dat v(code) v(inp)-v(inn)",
         "* pin sweep at code 32, cal released",
         f"alter vcode = {MID_CODE}",
         *pin_sweep_lines("pins_mid.dat"),
     ]
-    return front_end_deck(env, control, "DC sweeps")
+    return front_end_deck(env, control, "DC sweeps", graded=True)
 
 
 def leak_deck(env, code):
@@ -476,9 +515,8 @@ def main():
     # DC sweeps
     log = run(sweep_deck(env), folder / "sweeps", "sweeps")
     reference = reference_state(log)
-    la_by_code = read_wrdata(folder / "sweeps" / "codes.dat", ["la"])["la"]
-    if la_by_code.size != 2 ** codes.OS_BITS:
-        raise SimulationError(f"the code sweep gave {la_by_code.size} points")
+    sweep = read_wrdata(folder / "sweeps" / "codes.dat", ["code", "la"])
+    la_by_code = codes_at_whole_codes(sweep["code"], sweep["la"])
     _, pins_mid, la_mid = pin_sweep(folder / "sweeps" / "pins_mid.dat")
 
     # leakage at the code nearest the crossing
