@@ -32,6 +32,13 @@ ones count separately and put them together in Python.
    * - Trimmed code
      - The pin sweep again at the code the search returned.
 
+The code sweep is graded. Between two codes the offset pins move in a straight line, and the sweep
+spends 4 DC steps on a change of bit 0, 8 on bit 1, 16 on bit 2, 48 on bit 3, 96 on bit 4 and 128 on
+bit 5, 896 steps in all, of which the 64 at whole codes are kept. In single steps of one code, every
+change of bit 2 or above lost Newton's convergence and restarted the operating point from scratch,
+which took most of the sweep's time. At whole codes the two sweeps agree within 34 uV at the
+amplifier output, inside the solver's tolerance, and samples 1 to 3 at tt give the same figures.
+
 At code k and sampling instant n, a data slicer reads one when the DC output at code k plus the
 leakage at n lies above its threshold. This gives 16-bit words for every code, with dat0 and dat1
 interleaved and bit 0 earliest, and a small SystemVerilog harness (``benches/offset_cal_tb.sv``)
