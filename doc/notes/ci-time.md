@@ -103,3 +103,55 @@ The spec group's end was set by the flow. Moving the flow's run ahead of the off
 model benches would need a change in the order of the locked rows, which the project does not edit,
 so the next levers are the lane's own time (fewer block simulations, which the model and scan benches
 repeat too) and a flow run on fewer cells.
+
+## Shared block simulations, not adopted
+
+At one corner the lane, model and scan benches run the same eight block simulations with the same
+decks, 483 to 634 CPU-s in each bench in the v1.1 CI run. A store keyed by a hash of each deck and of
+every file that it reads, which a later bench of the same corner would copy instead of simulating,
+took the model bench at tt from about 600 to 140 CPU-s after a lane run in a design run on a branch.
+We did not adopt it, because the sign-off's rules of use have each bench measure its own blocks and
+share no results with another. The model and scan benches keep their own block simulations.
+
+## Offset samples
+
+In the v1.1 CI run an offset sample took 39 to 73 CPU-s at tt, against 17 to 33 at release v0.3. On
+this machine the bench of release v0.3 (`git archive 7ee08ee`, `make extracted`, `signoff sim
+signoff/wolim.toml offset --corner tt --samples 3`) took 40.2, 38.7 and 46.0 CPU-s for samples 1 to 3,
+and the present bench 45.9, 42.0 and 50.7. The v1.1 circuits therefore add about a tenth, and most of
+the difference between the two CI figures lies in the machines and their load.
+
+A sample makes four ngspice runs. Sample 1 at tt, run alone with `rusage`, spent its time as follows.
+
+| Run | Before (CPU-s, Newton iterations) | After (CPU-s, Newton iterations) |
+|---|---|---|
+| DC sweeps (reference state, code sweep, pin sweep) | 20.2, 9291 | 12.3, 5942 |
+| leakage transient | 12.4, 2975 | unchanged |
+| slicer thresholds | 11.5, 9220 | unchanged |
+| pin sweep at the trimmed code | 3.4 | unchanged |
+
+The code sweep held 8230 of the first run's iterations. A change of one code that moves bit 2 or
+above of the offset DAC lost Newton's convergence from the previous point, and ngspice then solved
+the operating point again from scratch with gmin stepping, about 470 iterations each time, 16 times
+a sweep. Options gave little: noopiter saved about 2 s, and itl2 from 20 to 500, gminfactor,
+gminsteps, srcsteps and abstol saved nothing or cost more. A Gray-code order changes as many high
+bits, and uniform ramps of 2 to 10 steps a code still restarted at bit 3 and above. We made the
+sweep graded instead: the offset pins move
+in a straight line between codes, and the sweep spends more DC steps on the higher bits (4, 8, 16,
+48, 96 and 128 steps for bits 0 to 5), keeping the 64 points at whole codes. Two restarts remain.
+At whole codes the two sweeps agree within 34 uV at the amplifier output, the solver's tolerance on
+a point that the old sweep had reached by a restart.
+
+| Sample at tt | Residual before, after (mV) | Trimmed code before, after | CPU-s before, after |
+|---|---|---|---|
+| 1 | 1.213, 1.213 | 30, 30 | 45.9, 31.7 |
+| 2 | 1.058, 1.058 | 33, 33 | 42.0, 36.1 |
+| 3 | 1.069, 1.069 | 32, 32 | 50.7, 38.3 |
+
+Every slicer's offset before and after trim printed the same. The leakage figure moved by 0.3 uV at
+most (815.026 against 814.725 uV in sample 3), because it is taken against the code sweep's point at
+the same code. Both sets ran with `signoff sim signoff/wolim.toml offset --corner tt --samples 3`
+(extracted CTLE, schematic of the other blocks), before at 0b98d91 and after at e449847. Samples 1
+and 2 at ss_hot (`--corner ss_hot --samples 2`) printed the same residuals (1.419 and 1.673 mV),
+trimmed codes and offsets before and after, and took 42.2 and 39.8 CPU-s against 48.0 and 44.9. The
+leakage and slicer transients, which now hold most of a sample, were left as they are.
