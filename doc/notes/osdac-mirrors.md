@@ -85,10 +85,14 @@ before, and 158 ns after it at ff_cold. The equalizer training waits 64 cycles o
 | Bench, corner | Figures | CPU-s |
 |---|---|---|
 | model, ff_cold | offset DAC range 40.71 mV (least, CTLE code 0; 46.19 mV before), largest step 1.826 mV, LA input and output common modes 0.930 and 0.880 V | 624 |
+| model, ss_hot | offset DAC range 45.39 mV (least, CTLE code 0; 44.92 mV before), largest step 1.964 mV, smallest 1.419 mV, cdr log10 BER -92.55, LA input and output common modes 0.850 and 0.786 V | 779 |
 | frontend, ff_cold | linear agreement 0.8 %, linear eye 201.9 mV against the model's 200.4 mV, 148 bits | 137 |
+| offset, tt, no mismatch samples (`--samples 0`) | residual 0.914 mV at trimmed code 32 (1.002 mV with the circuits of commit 0b98d91) | 52 |
 
 The range at ff_cold fell by the 14 % that the cells carried above the rule there and the 4 %
-of the legs, and it now clears its 40 mV row by 0.71 mV. The DAC's smaller current lifts the LA's
+of the legs, and it now clears its 40 mV row by 0.71 mV. At ss_hot every one of the 64 codes at
+each of the 7 CTLE codes steps up by 1.42 to 1.96 mV, so the conversion stays monotonic there. The
+model bench was not run at tt, and the offset bench was not run with its mismatch samples. The DAC's smaller current lifts the LA's
 first-stage common mode (osp and osn at offset code 31, scratch sweep) by 4 to 7 mV at tt, by at
 most 1 mV at ss_hot and by 10 to 12 mV at ff_cold, to 0.865, 0.815 and 0.915 V.
 
