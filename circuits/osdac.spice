@@ -83,14 +83,14 @@ XMQA ta vdd xa vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=3
 * scales to 3 cells. One minimum device runs less dense than it, so the dumps' drains sit up
 * to 0.09 V below their unit's at CTLE code 6.
 XMQB tb vdd xb vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-* 0.33 to 0.41 V of shift at 5.5 uA puts the tops at 0.64 to 0.75 V, where the replicas sit
-* near their switches' saturation and XMPAO 0.1 to 0.23 V above the pmos diode's drain. A
-* larger shift costs XMPAO its current at ss_hot (2 % at 0.45 V), a smaller one leaves the
-* replica in triode at ff_cold.
+* 0.35 to 0.38 V of shift at 4.9 uA puts the top at 0.64 to 0.75 V, where the replica sits
+* near its switches' saturation and XMPAO's drain within 0.23 V of the pmos diode's. A larger
+* shift costs XMPAO its current at ss_hot (2 % at 0.45 V), a smaller one leaves the replica in
+* triode at ff_cold.
 XMFA vdd ta na vss sg13_lv_nmos w=2u l=0.5u ng=1
 * 1 um, 0.06 V more shift than XMFA, keeps the dump's replica out of triode at one released leg
 XMFB vdd tb nb vss sg13_lv_nmos w=1u l=0.5u ng=1
-* 5.5 uA; a leg's 1.4 uA slewed the gate lines down at 0.3 mV/ns
+* 4.9 uA at tt; a leg's 1.4 uA slewed the gate lines down at 0.3 mV/ns
 XMKA na vbn vss vss sg13_lv_nmos w=1u l=4u ng=1
 XMKB nb vbn vss vss sg13_lv_nmos w=1u l=4u ng=1
 * 2 pF across each follower damps the loop, which rang for 100 ns after a CTLE code step

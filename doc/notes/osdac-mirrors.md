@@ -4,8 +4,8 @@ The offset DAC's legs, cells and dumps must carry their share of the bias rule w
 ss_hot and ff_cold. The bias bench, `signoff sim signoff/wolim.toml bias --corner CORNER`, checks
 them at CTLE code 0, where every leg goes to the cells and the dumps carry nothing. Its figures
 below are runs with the extracted CTLE and every other block from its schematic. The sweeps over
-CTLE codes 0 to 6 are scratch operating points outside signoff of the pads, CTLE, LA, offset DAC
-and bias block, connected as in rx_lane, with the bench's reference, at offset code 31.
+CTLE codes 0 to 6 are scratch operating points outside signoff of the pads, CTLE, LA, offset DAC and
+bias block, connected as in rx_lane, with the bench's reference, at offset codes 0, 31 and 63.
 
 ## What failed
 
@@ -17,28 +17,30 @@ With the circuits of commit 0b98d91 the bias bench gave these worst errors.
 | base and legs (xmrb, xmrl0 to xmrl5) | -0.07 % | -3.70 % | +4.04 % |
 | CPU-s of the run | 58.8 | 91.5 | 29.1 |
 
-The sweep found the cells up to +10.9 % at tt and +20.6 % at ff_cold at CTLE code 6, and the
-dumps up to +42 % at ff_cold at CTLE code 1.
+The sweep found the cells up to +10.9 % at tt and +20.6 % at ff_cold at CTLE code 6, and the dumps
+up to +42 % at ff_cold at CTLE code 1 (offset code 31).
 
 ## Cause
 
-There were two. The cells copied a diode-connected unit whose drain sat at its gate, 0.31 to
-0.36 V, while the cells' drains sit one switch vgs below the supply, 0.39 V at ss_hot to 0.63 V at
-ff_cold. The pmos copy that feeds the unit (XMPAO) had its drain at the same low voltage. A leg,
-0.5 um by 8 um on vbn, carries a share of the lane's 2 um by 0.5 um unit that moves with the
-corner, 3.7 % low at ss_hot and 4.0 % high at ff_cold, because narrow and short devices change
-their threshold differently over process and temperature. The legs' error adds to every cell's.
+There were two. The cells copied a diode-connected unit whose drain sat at its gate, 0.31 to 0.36 V,
+while the cells' drains sit one switch vgs below the supply, 0.39 V at ss_hot to 0.63 V at ff_cold.
+The pmos copy that feeds the unit (XMPAO) had its drain at the same low voltage. A leg, 0.5 um by 8
+um on vbn, carries a share of the lane's 2 um by 0.5 um unit that moves with the corner, 3.7 % low
+at ss_hot and 4.0 % high at ff_cold. We take the cause to be its narrow width, because the share of
+a 1 um wide leg moves by under 0.5 % over the three corners (table below). The legs' error adds to
+every cell's.
 
 ## Fix
 
 Each unit (XMNA, XMNB) now sits under a replica of its cells' switch, three 0.15 um switch units
 with the gate at vdd for the cells, one for the dumps. Its gate hangs from the top of that stack
-through an nmos follower (XMFA, XMFB) whose 5.5 uA comes from vdd and leaves by its own vbn device
-(XMKA, XMKB), so no shift current reaches the unit. The shift is 0.33 to 0.41 V, which puts the
-top at 0.64 to 0.75 V and the unit's drain within 50 mV of the cells'. No cell is cascoded. A 2 pF
-capacitor across each follower damps the loop. The legs are now 1 um by 17 um, which carries
-1/36.5 of the unit within 0.4 % at the three corners, so the rule's leg (1/36.5 of a unit) and
-the bookkeeping in the tail list are unchanged.
+through an nmos follower (XMFA, XMFB) whose current, 4.9 uA at tt and 4.3 to 5.5 uA over the
+corners, comes from vdd and leaves by its own vbn device (XMKA, XMKB), so no shift current reaches
+the unit. The shift is 0.35 to 0.38 V for the cells, which puts their top at 0.64 to 0.75 V and the
+unit's drain within 60 mV of the cells'. The dumps' follower is narrower and shifts 0.37 to 0.42 V.
+No cell is cascoded. A 2 pF capacitor across each follower damps the loop. The legs are now 1 um by
+17 um, which carries 1/36.5 of the unit within 0.4 % at the three corners, so the rule's leg (1/36.5
+of a unit) and the bookkeeping in the tail list are unchanged.
 
 | Leg | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -46,12 +48,12 @@ the bookkeeping in the tail list are unchanged.
 | 1 by 16 um | +6.1 % | +5.7 % | +5.8 % |
 | 1 by 17 um (now) | +0.4 % | +0.1 % | -0.1 % |
 
-The leg figures are scratch operating points of the bias block and one leg with its drain at
-0.58, 0.50 and 0.66 V.
+The leg figures are scratch operating points of the bias block and one leg with its drain at 0.58,
+0.50 and 0.66 V.
 
 ## Result
 
-Bias bench, commit f3fdfe1, CTLE code 0.
+Bias bench, circuits of commit f3fdfe1 (later commits change only comments), CTLE code 0.
 
 | Tail | tt | ss_hot | ff_cold | Least margin at ss_hot |
 |---|---|---|---|---|
@@ -62,23 +64,25 @@ Bias bench, commit f3fdfe1, CTLE code 0.
 | worst tail of the lane | 12.67 % (xla.xmu20) | 9.72 % (xla.xmu20) | 16.97 % (xla.xmu20) | |
 | CPU-s of the run | 62.0 | 58.4 | 38.5 | |
 
-Every offset DAC tail holds the rule in the bench. The row tail_current still fails on the LA's
-fb units. The least margin of the lane at ss_hot is 13.0 mV on xla.xmt3, as before.
+Every offset DAC tail holds the rule in the bench. The row tail_current still fails on the LA's fb
+units. The least margin of the lane at ss_hot is 13.0 mV on xla.xmt3 (12.9 mV before).
 
-Over the other CTLE codes (scratch sweep) the cells lie between -1.2 % and +3.1 %, the largest at
-ff_cold and CTLE code 6. The dumps lie between -4.8 % (ss_hot, code 6) and +6.0 % (ff_cold, code 1),
-so they miss the rule at ff_cold with one leg released. Their series device (1 um for 32 cells) has
-no replica in whole minimum devices, and one minimum device runs less dense than it. A series
-device of 32 minimum units under a 3-unit replica would match, but it adds 3.8 um of drain to each
-of osp and osn, and we did not take that step in this change.
+Over every CTLE code (scratch sweep) the cells lie between -1.2 % and +3.1 %, the largest at ff_cold
+and CTLE code 6, and the base and legs between -0.1 % and +0.7 %. The dumps lie between -4.9 %
+(ss_hot, code 6) and +6.2 % (ff_cold, code 1), so they miss the rule at ff_cold with one leg
+released. Their series device (1 um for 32 cells) has no replica in whole minimum devices, and one
+minimum device runs less dense than it. A series device of 32 minimum units under a 3-unit replica
+would match, but it adds 3.8 um of drain to each of osp and osn, and we did not take that step in
+this change.
 
-A scratch transient at ss_hot and ff_cold (supply ramp from 0 in 20 ns, CTLE code 0 to 3 at
-300 ns, offset code 0 to 63 and back) shows the cells' current settled to 1 % in 184 ns after the
-ramp and in 133 ns after the CTLE step at ss_hot (135 and 79 ns at ff_cold), against 178 and 70 ns
-before at ss_hot. After an offset code step the gate line settles within 1 ns. Without the 2 pF capacitors
-the lines rang for about 100 ns after the CTLE step. The dumps, which start from no current at
-CTLE code 0, reach 90 % of their current 266 ns after the CTLE step at ss_hot, 83 ns later than
-before, and 158 ns after it at ff_cold. The equalizer training waits 64 cycles of its clock after it changes the codes.
+A scratch transient at ss_hot and ff_cold (supply ramp from 0 in 20 ns, CTLE code 0 to 3 at 300 ns,
+offset code 0 to 63 and back) shows the cells' current settled to 1 % in 184 ns after the ramp and
+in 133 ns after the CTLE step at ss_hot (135 and 79 ns at ff_cold), against 178 and 70 ns before at
+ss_hot. After an offset code step the gate line settles within 1 ns. Without the 2 pF capacitors the
+lines rang for about 100 ns after the CTLE step. The dumps, which start from no current at CTLE code
+0, reach 90 % of their current 266 ns after the CTLE step at ss_hot, 83 ns later than before, and
+158 ns after it at ff_cold. The equalizer training waits 64 cycles of its clock after it changes the
+codes.
 
 ## Other rows with these circuits
 
@@ -89,12 +93,12 @@ before, and 158 ns after it at ff_cold. The equalizer training waits 64 cycles o
 | frontend, ff_cold | linear agreement 0.8 %, linear eye 201.9 mV against the model's 200.4 mV, 148 bits | 137 |
 | offset, tt, no mismatch samples (`--samples 0`) | residual 0.914 mV at trimmed code 32 (1.002 mV with the circuits of commit 0b98d91) | 52 |
 
-The range at ff_cold fell by the 14 % that the cells carried above the rule there and the 4 %
-of the legs, and it now clears its 40 mV row by 0.71 mV. At ss_hot every one of the 64 codes at
-each of the 7 CTLE codes steps up by 1.42 to 1.96 mV, so the conversion stays monotonic there. The
-model bench was not run at tt, and the offset bench was not run with its mismatch samples. The DAC's smaller current lifts the LA's
-first-stage common mode (osp and osn at offset code 31, scratch sweep) by 4 to 7 mV at tt, by at
-most 1 mV at ss_hot and by 10 to 12 mV at ff_cold, to 0.865, 0.815 and 0.915 V.
+The range at ff_cold fell by the 14 % that the cells carried above the rule there and the 4 % of the
+legs, and it now clears its 40 mV row by 0.71 mV. At ss_hot every one of the 64 codes at each of the
+7 CTLE codes steps up by 1.42 to 1.96 mV, so the conversion stays monotonic there. The model bench
+was not run at tt, and the offset bench was not run with its mismatch samples. The DAC's smaller
+current lifts the LA's first-stage common mode (osp and osn at offset code 31, scratch sweep) by 4
+to 7 mV at tt, by at most 1 mV at ss_hot and by 10 to 12 mV at ff_cold, to 0.865, 0.815 and 0.915 V.
 
 We also tried the dumps' series devices as 32 minimum units under a 3-unit replica. With the
 follower sized for them (0.5 by 1 um) they lay between -1.3 % and +7.7 %, again worst at ff_cold
@@ -105,8 +109,8 @@ current, split evenly between osp and osn, so we kept the smaller device.
 
 ## Attempts
 
-Worst cell error at CTLE codes 0, 3 and 6 (scratch sweep, offset code 31). An ideal voltage
-source in place of the follower set the shift in the first three rows, at CTLE codes 0 and 6 only.
+Worst cell error at CTLE codes 0, 3 and 6 (scratch sweep, offset code 31). An ideal voltage source
+in place of the follower set the shift in the first three rows, at CTLE codes 0 and 6 only.
 
 | Circuit | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -114,14 +118,14 @@ source in place of the follower set the shift in the first three rows, at CTLE c
 | ideal shift 0.45 V, old legs | -1.0 % | -5.5 % | +5.1 % |
 | ideal shift 0.55 V, old legs | -2.4 % | -8.4 % | +3.9 % |
 | follower 1 by 1 um, leg-sized sink (1.4 uA), new legs | +1.6 % | -0.9 % | +3.6 % |
-| follower 1 by 0.5 um, 5.5 uA sink | +0.8 % | -1.9 % | +2.0 % |
-| follower 2 by 0.5 um, 5.5 uA sink (now) | +1.3 % | -1.0 % | +3.1 % |
+| follower 1 by 0.5 um, 4.9 uA sink | +0.8 % | -1.9 % | +2.0 % |
+| follower 2 by 0.5 um, 4.9 uA sink (now) | +1.3 % | -1.0 % | +3.1 % |
 
 1. A shift alone, with the old legs, could not hold both extreme corners: a larger shift lifts the
    replica switch out of triode at ff_cold but leaves XMPAO too little drain voltage at ss_hot,
    where it lost 1.9 % at 0.45 V and 4.8 % at 0.55 V. The legs' own 3.7 % and 4.0 % left no room.
 2. A leg-sized sink for the follower slewed the gate line down at 0.3 mV/ns and took 240 ns to
-   settle after start-up. The 5.5 uA sink settled faster but rang, which the 2 pF capacitors damp.
-3. A 32 by 4 um pmos mirror moved every cell error by -0.3 to -0.6 % and did not help at ss_hot.
-   The 1 by 0.5 um follower gave the smallest spread, but its cells run 0.6 % lower at ff_cold and
-   CTLE code 0, where the offset DAC range has the least room, so we kept the 2 by 0.5 um one.
+   settle after start-up. The 4.9 uA sink settled faster but rang, which the 2 pF capacitors damp.
+3. A 32 by 4 um pmos mirror moved every cell error by -0.3 to -0.6 % and did not help at ss_hot. The
+   1 by 0.5 um follower gave the smallest spread, but its cells run 0.6 % lower at ff_cold and CTLE
+   code 0, where the offset DAC range has the least room, so we kept the 2 by 0.5 um one.
