@@ -72,8 +72,7 @@ and CTLE code 6, and the base and legs between -0.1 % and +0.7 %. The dumps lie 
 (ss_hot, code 6) and +6.2 % (ff_cold, code 1), so they miss the rule at ff_cold with one leg
 released. Their series device (1 um for 32 cells) has no replica in whole minimum devices, and one
 minimum device runs less dense than it. A series device of 32 minimum units under a 3-unit replica
-would match, but it adds 3.8 um of drain to each of osp and osn, and we did not take that step in
-this change.
+matches the density but did no better (below).
 
 A scratch transient at ss_hot and ff_cold (supply ramp from 0 in 20 ns, CTLE code 0 to 3 at 300 ns,
 offset code 0 to 63 and back) shows the cells' current settled to 1 % in 184 ns after the ramp and
@@ -105,7 +104,8 @@ follower sized for them (0.5 by 1 um) they lay between -1.3 % and +7.7 %, again 
 with one leg released, where the dump unit runs in weak inversion and its gate, and with it the
 replica's top, falls while the dumps' drains rise. A shift that does not follow the gate would be
 needed there, for instance a regulation loop on the unit's drain. The dumps carry only common-mode
-current, split evenly between osp and osn, so we kept the smaller device.
+current, split evenly between osp and osn, so we kept the 1 um series device, which also keeps 3.8
+um of drain off each of osp and osn.
 
 ## Attempts
 
