@@ -61,7 +61,7 @@ XMSA5 pa ctle5 rl5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMSB5 pb ctle5b rl5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * reference mirrors, 1:1
-* vsg 0.63 V at 20 uA, which leaves the legs 0.49 V at ss_hot, 140 mV above their vdss
+* vsg 0.63 V at 20 uA, which leaves the legs 0.49 V at ss_hot, 128 mV above their vdss
 XMPA pa pa vdd vdd sg13_lv_pmos w=16u l=2u ng=1
 XMPAO ta pa vdd vdd sg13_lv_pmos w=16u l=2u ng=1
 XMPB pb pb vdd vdd sg13_lv_pmos w=16u l=2u ng=1
@@ -88,7 +88,8 @@ XMQB tb vdd xb vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 * shift costs XMPAO its current at ss_hot (2 % at 0.45 V), a smaller one leaves the replica in
 * triode at ff_cold.
 XMFA vdd ta na vss sg13_lv_nmos w=2u l=0.5u ng=1
-* 1 um, 0.06 V more shift than XMFA, keeps the dump's replica out of triode at one released leg
+* 1 um, 0.06 V more shift than XMFA, for one released leg, where the dump unit's gate falls to
+* 0.19 V and its replica reaches triode at ff_cold (dumps 6 % high)
 XMFB vdd tb nb vss sg13_lv_nmos w=1u l=0.5u ng=1
 * 4.9 uA at tt; a leg's 1.4 uA slewed the gate lines down at 0.3 mV/ns
 XMKA na vbn vss vss sg13_lv_nmos w=1u l=4u ng=1
