@@ -87,17 +87,23 @@ codes.
 
 | Bench, corner | Figures | CPU-s |
 |---|---|---|
+| model, tt | offset DAC range 43.30 mV (least, CTLE code 0; 45.71 mV before), largest step 1.900 mV (2.087 mV before), smallest 1.354 mV, cdr log10 BER -91.83 (-101.29 before), CDR peak phase error 102.0 ps (96.3 ps before), inner eye at the pins 173.67 mV (173.65 mV before) | 615 (555 before) |
 | model, ff_cold | offset DAC range 40.71 mV (least, CTLE code 0; 46.19 mV before), largest step 1.826 mV, LA input and output common modes 0.930 and 0.880 V | 624 |
 | model, ss_hot | offset DAC range 45.39 mV (least, CTLE code 0; 44.92 mV before), largest step 1.964 mV, smallest 1.419 mV, cdr log10 BER -92.55, LA input and output common modes 0.850 and 0.786 V | 779 |
 | frontend, ff_cold | linear agreement 0.8 %, linear eye 201.9 mV against the model's 200.4 mV, 148 bits | 137 |
 | offset, tt, no mismatch samples (`--samples 0`) | residual 0.914 mV at trimmed code 32 (1.002 mV with the circuits of commit 0b98d91) | 52 |
 
 The range at ff_cold fell by the 14 % that the cells carried above the rule there and the 4 % of the
-legs, and it now clears its 40 mV row by 0.71 mV. At ss_hot every one of the 64 codes at each of the
-7 CTLE codes steps up by 1.42 to 1.96 mV, so the conversion stays monotonic there. The model bench
-was not run at tt, and the offset bench was not run with its mismatch samples. The DAC's smaller
-current lifts the LA's first-stage common mode (osp and osn at offset code 31, scratch sweep) by 4
-to 7 mV at tt, by at most 1 mV at ss_hot and by 10 to 12 mV at ff_cold, to 0.865, 0.815 and 0.915 V.
+legs, and it now clears its 40 mV row by 0.71 mV. At tt and ss_hot every one of the 64 codes at each
+of the 7 CTLE codes steps up, by 1.35 mV or more, so the conversion stays monotonic there. The
+smallest step at ff_cold was not read. The model bench ran at tt, ss_hot and ff_cold, and at tt also
+on the circuits of commit 0b98d91 for the figures marked before there. The CDR's estimated error
+rate at tt moved by 9.5 decades while the eye at the pins stayed within 0.02 mV. We take the cause
+to be the bring-up's codes and phase trace, from which the model's CDR run starts; the trace's mean
+moved from 19.28 to 19.16 codes. The estimate stays 80 decades inside its row. The offset bench was
+not run with its mismatch samples. The DAC's smaller current lifts the LA's first-stage common mode
+(osp and osn at offset code 31, scratch sweep) by 4 to 7 mV at tt, by at most 1 mV at ss_hot and by
+10 to 12 mV at ff_cold, to 0.865, 0.815 and 0.915 V.
 
 We also tried the dumps' series devices as 32 minimum units under a 3-unit replica. With the
 follower sized for them (0.5 by 1 um) they lay between -1.3 % and +7.7 %, again worst at ff_cold
