@@ -99,7 +99,7 @@ of the 7 CTLE codes steps up, by 1.35 mV or more, so the conversion stays monoto
 smallest step at ff_cold was not read. The model bench ran at tt, ss_hot and ff_cold, and at tt also
 on the circuits of commit 0b98d91 for the figures marked before there. The CDR's estimated error
 rate at tt moved by 9.5 decades while the eye at the pins stayed within 0.02 mV. We take the cause
-to be the bring-up's codes and phase trace, from which the model's CDR run starts; the trace's mean
+to be the bring-up's codes and phase trace, from which the model's CDR run starts. The trace's mean
 moved from 19.28 to 19.16 codes. The estimate stays 80 decades inside its row. The offset bench was
 not run with its mismatch samples. The DAC's smaller current lifts the LA's first-stage common mode
 (osp and osn at offset code 31, scratch sweep) by 4 to 7 mV at tt, by at most 1 mV at ss_hot and by
