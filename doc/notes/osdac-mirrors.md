@@ -87,9 +87,9 @@ codes.
 
 | Bench, corner | Figures | CPU-s |
 |---|---|---|
-| model, tt | offset DAC range 43.30 mV (least, CTLE code 0; 45.71 mV before), largest step 1.900 mV (2.087 mV before), smallest 1.354 mV, cdr log10 BER -91.83 (-101.29 before), CDR peak phase error 102.0 ps (96.3 ps before), inner eye at the pins 173.67 mV (173.65 mV before) | 615 (555 before) |
-| model, ff_cold | offset DAC range 40.71 mV (least, CTLE code 0; 46.19 mV before), largest step 1.826 mV, LA input and output common modes 0.930 and 0.880 V | 624 |
-| model, ss_hot | offset DAC range 45.39 mV (least, CTLE code 0; 44.92 mV before), largest step 1.964 mV, smallest 1.419 mV, cdr log10 BER -92.55, LA input and output common modes 0.850 and 0.786 V | 779 |
+| model, tt | offset DAC range 43.30 mV (least, CTLE code 0, 45.71 mV before), largest step 1.900 mV (2.087 mV before), smallest 1.354 mV, cdr log10 BER -91.83 (-101.29 before), CDR peak phase error 102.0 ps (96.3 ps before), inner eye at the pins 173.67 mV (173.65 mV before) | 615 (555 before) |
+| model, ff_cold | offset DAC range 40.71 mV (least, CTLE code 0, against 46.19 mV in the v1.1 CI run), largest step 1.826 mV, LA input and output common modes 0.930 and 0.880 V | 624 |
+| model, ss_hot | offset DAC range 45.39 mV (least, CTLE code 0, against 44.92 mV in the v1.1 CI run), largest step 1.964 mV, smallest 1.419 mV, cdr log10 BER -92.55, LA input and output common modes 0.850 and 0.786 V | 779 |
 | frontend, ff_cold | linear agreement 0.8 %, linear eye 201.9 mV against the model's 200.4 mV, 148 bits | 137 |
 | offset, tt, no mismatch samples (`--samples 0`) | residual 0.914 mV at trimmed code 32 (1.002 mV with the circuits of commit 0b98d91) | 52 |
 
