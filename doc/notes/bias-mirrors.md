@@ -118,3 +118,118 @@ The lane run under signoff sim stopped at its 30-minute limit on a machine loade
 8 cores, so the figures above come from the same bench command run by hand on the header and cell
 netlist that signoff had written for it. The offset figure is a schematic run of every block but the
 CTLE.
+
+## Local references in the LA
+
+### What failed
+
+The LA of commit 51c0259 missed the rule at every corner, most at the fb units (bias bench, extracted
+CTLE, commit 0b98d91, 59, 90 and 43 CPU-s at tt, ss_hot and ff_cold).
+
+| Tail | tt | ss_hot | ff_cold | Least margin at ss_hot |
+|---|---|---|---|---|
+| LA stage 1 (xmt1) | +3.93 % | +1.93 % | +7.09 % | 58.0 mV |
+| LA stage 2 (xmt2) | +3.11 % | +0.82 % | +6.57 % | 28.6 mV |
+| LA stage 3 (xmt3) | +5.36 % | +2.77 % | +8.68 % | 12.9 mV |
+| LA fb unit xmu10 | +10.74 % | +7.64 % | +15.23 % | 44.5 mV |
+| LA fb unit xmu11 | +9.15 % | +5.93 % | +13.74 % | 46.6 mV |
+| LA fb unit xmu20 | +12.68 % | +9.72 % | +16.98 % | 34.8 mV |
+| LA fb unit xmu21 | +12.66 % | +9.67 % | +16.94 % | 36.8 mV |
+
+### Cause
+
+The unit's diode sat under a cascode whose gate was the common-mode replica, and the cascode's drain
+was the diode's own gate. At ff_cold that put the cascode in triode (0.02 V across it), and the diode's
+drain sat at 0.28 V against the stage tails' 0.35 to 0.42 V, which cost the stages 5 to 9 %. The fb
+units sit higher still, at the sources of their pairs, 0.38 to 0.60 V at ff_cold. There the unit's
+current moves 5 % per 0.1 V, which gave the fb units 7 to 17 % over the twelve points. Their drains
+also span 0.2 V with the codes, because a pair's common source follows the larger of its gates, and at
+offset codes 0 and 63 the whole amplifier is switched to one side. Even a unit at the middle of that
+span would leave a 12 um by 2 um fb unit about 5 % off at both ends.
+
+### Fix
+
+The LA now has two gate lines, each under a local reference in the pattern of the interpolator's
+(note on the tail currents of the interpolator and clock buffer). Each reference unit sits under a
+replica of the stack above its tails, and its gate hangs from the top of the stack through a level
+shift, a quarter unit in rppd. The shift current enters by its own pmos and leaves by its own vbn
+device, and 1 pF lies across the shift. No tail is cascoded and no tail or instance name changed.
+
+| Line | Reference unit | Replica above it | Shift | Tails on it |
+|---|---|---|---|---|
+| vtail | one 48 um by 2 um unit (XMB4) | a 4 um stage pair device (XMR) | 50 um of rppd, 0.33 V | xmt1, xmt2, xmt3 |
+| vtailfb (new) | four fb lsbs, 36 um by 6 um each (XMB6) | four lsb switches, 4 um (XMRS), and a 5.33 um by 0.26 um fb pair device (XMRF) | 70 um of rppd, 0.45 V | xmu10, xmu11, xmu20, xmu21 |
+
+Both replica devices have their gates on one common-mode replica, a reference current through 9.7 um
+of rppd (0.28 V below vdd at tt), rather than on the stages' own lines. A replica on a stage's own
+input would see that stage's tail current through the previous load, a positive feedback that latched
+the earlier amplifier loop (attempt 2 above). The fb units moved from 12 um by 2 um to a unit of their
+own, 36 um by 6 um at a quarter of the reference current. Its current moves 6.9 % from 0.38 to 0.60 V
+of drain at ff_cold against 9.5 % for the old unit (kit model), and its vdss is the same 0.17 V at
+ss_hot. The fb reference holds four lsbs so that the shift's mismatch (up to 3 % of 12.5 uA at ff_cold)
+lands a quarter on the unit. The LA draws 5.53, 4.95 and 6.23 mA at tt, ss_hot and ff_cold against
+5.64, 4.95 and 6.54 mA before (operating point at CTLE code 3, offset code 31, fb code 1), because the
+tails no longer run high. The fb reference and the two shift currents add 75 uA at tt.
+
+### Result
+
+Worst error over the bench's twelve points and least margin at ss_hot of every LA tail (bias bench,
+extracted CTLE, circuits at commit 7e442be).
+
+| Tail | tt | ss_hot | ff_cold | Least margin at ss_hot |
+|---|---|---|---|---|
+| LA stage 1 (xmt1) | -0.23 % | +0.30 % | -0.68 % | 60.0 mV |
+| LA stage 2 (xmt2) | -1.00 % | -0.96 % | -0.89 % | 34.2 mV |
+| LA stage 3 (xmt3) | +1.80 % | -1.70 % | +2.20 % | 19.2 mV |
+| LA fb unit xmu10 | -2.72 % | -2.70 % | +2.47 % | 53.5 mV |
+| LA fb unit xmu11 | -2.66 % | -2.63 % | -2.37 % | 55.6 mV |
+| LA fb unit xmu20 | +3.09 % | +3.11 % | +3.42 % | 43.6 mV |
+| LA fb unit xmu21 | +3.09 % | +3.10 % | +3.42 % | 45.6 mV |
+| CPU-s of the run | 59.6 | 69.1 | 38.1 | |
+
+Every LA tail now holds the rule at the three corners, within 3.42 %. The least margin of the lane at
+ss_hot is still xla.xmt3 and rose from 12.9 to 19.2 mV, because the tail no longer runs 2.8 % high.
+The same runs give the other blocks' tails as follows, none of which this change touches.
+
+| Tail | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| CTLE (drawn) | +2.11 % | -3.01 % | +8.21 % |
+| offset DAC legs | -0.07 % | -3.71 % | +4.04 % |
+| offset DAC cells | +5.65 % | -2.18 % | +14.49 % |
+| PI shapers | +2.09 % | +1.11 % | +3.37 % |
+| PI cells | +0.25 % | -0.84 % | +1.72 % |
+| clock buffers | -1.59 % | -3.32 % | +1.65 % |
+| worst, all tails | 5.65 % (xosdac.xmc2) | 3.71 % (xosdac.xmrl0) | 14.49 % (xosdac.xmc1) |
+
+The row tail_current now fails only at tt and ff_cold, on the offset DAC cells and at ff_cold the
+CTLE.
+
+### Steps
+
+The sizes came from scratch operating points outside signoff: the bench's pads, CTLE (extracted), LA,
+offset DAC and bias block, its reference and its twelve offset and fb points, with the PIs and clock
+buffers left out because they share only the supply and vbn with the front end. At the present circuit
+these points give the bias bench's LA figures to the hundredth of a percent.
+
+| Step | Worst LA tail, tt | ss_hot | ff_cold |
+|---|---|---|---|
+| stage replica 5 um under a 50 um shift, common mode 12.5 um; fb reference one 24 um by 4 um lsb under a 1.33 um pair device and a 50 um shift, its own common mode 8.3 um | not run | 4.76 % | 4.23 % |
+| common mode 10 um; fb reference four lsbs; fb shift 70 um | 4.37 % | 4.49 % | 3.98 % |
+| fb common mode 9.4 um | 3.67 % | 3.79 % | 3.58 % |
+| fb units 36 um by 6 um | 3.21 % | 3.17 % | 3.24 % |
+| one common mode for both replicas, 9.7 um | 3.09 % | 3.11 % | 3.42 % |
+| stage replica 4 um (final) | 3.09 % | 3.11 % | 3.42 % |
+
+In the first step the fb replica pair sat in triode at ff_cold (0.11 V across it under the 50 um
+shift), and the shift's pmos and sink differed by 3 % there, which landed whole on a one-lsb unit. The
+last step moved only the stage tails, from -2.48 to +1.50 % to -1.70 to +2.20 % over the corners.
+
+### Start-up
+
+A scratch transient of the same front end (offset code 31, fb code 1, supply ramped from 0 in 20 ns,
+a 20 mV supply step at 1.4 us) shows both lines reaching their operating points with no ringing, vtail from below and vtailfb
+with 0.12 mV of overshoot. The
+new vtail settles within 2 mV in 0.80 us at ss_hot and 0.47 us at ff_cold, against 0.56 and 0.37 us
+before, because the 75 pF of tail gates now charges through the 26 kohm shift. vtailfb settles in
+0.23 and 0.13 us. The supply step moves each gate line by less than 0.6 mV, as it moved the old vtail
+by 0.5 mV.
