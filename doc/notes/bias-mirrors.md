@@ -233,3 +233,39 @@ new vtail settles within 2 mV in 0.80 us at ss_hot and 0.47 us at ff_cold, again
 before, because the 75 pF of tail gates now charges through the 26 kohm shift. vtailfb settles in
 0.23 and 0.13 us. The supply step moves each gate line by less than 0.6 mV, as it moved the old vtail
 by 0.5 mV.
+
+### Other rows with these circuits
+
+| Bench, corner | Figures | CPU-s |
+|---|---|---|
+| frontend, ss_hot | linear eye 244.44 mV, model 245.22 mV, agreement 0.3 %, rms difference 2.66 mV (v1.1 CI run 244.5, 245.3 mV, 0.3 %, 2.85 mV) | 211 |
+| frontend, ff_cold | linear eye 201.93 mV, model 200.38 mV, agreement 0.8 %, rms difference 0.99 mV (v1.1 CI run 201.9, 200.4 mV, 0.8 %, 1.01 mV) | 156 |
+| model, ss_hot | bring-up codes 6, 2, 31, 15 as in the v1.1 CI run, cdr log10 BER -103.27 (-92.7), jtol log10 BER -38.31 (-37.8), offset DAC range 45.47 mV (44.9) and largest step 2.037 mV (2.01), LA input and output common mode 0.8498 and 0.7907 V | 607 |
+
+The frontend bench's figures sit at the LA input, so they show only that the LA's input did not
+change. The LA's own gain and bandwidth come from the AC transfers that the frontend and model benches
+build the model from, run here from the frontend bench's AC deck at each corner with the old and the new
+LA (schematic LA, extracted CTLE, four slicers as load, CTLE code 3).
+
+| fb code | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| 0 | 31.01 dB, 1.77 GHz | 30.35 dB, 1.74 GHz | 29.87 dB, 1.75 GHz | 29.60 dB, 1.73 GHz | 32.76 dB, 1.74 GHz | 31.55 dB, 1.69 GHz |
+| 1 | 28.69 dB, 2.10 GHz | 28.16 dB, 2.04 GHz | 27.86 dB, 1.99 GHz | 27.66 dB, 1.97 GHz | 30.05 dB, 2.16 GHz | 29.07 dB, 2.08 GHz |
+| 2 | 27.38 dB, 2.28 GHz | 26.90 dB, 2.22 GHz | 26.69 dB, 2.13 GHz | 26.52 dB, 2.11 GHz | 28.58 dB, 2.40 GHz | 27.69 dB, 2.29 GHz |
+| 3 | 26.20 dB, 2.43 GHz | 25.76 dB, 2.37 GHz | 25.62 dB, 2.26 GHz | 25.47 dB, 2.23 GHz | 27.27 dB, 2.59 GHz | 26.44 dB, 2.47 GHz |
+
+The gain falls by 0.2 to 0.3 dB at ss_hot, 0.4 to 0.7 dB at tt and 0.8 to 1.2 dB at ff_cold, the
+bandwidth by 20 to 120 MHz, because the tails no longer run 4 to 17 % above the rule at tt and ff_cold.
+The spread of the gain over the corners at fb code 0 shrinks from 2.9 to 2.0 dB.
+
+The common modes move up with the smaller load currents (operating point at CTLE code 3, offset code 31,
+fb code 1).
+
+| Node | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| stage 1 output (osp, osn), the offset DAC's outputs | 0.8598 V | 0.8704 V | 0.8130 V | 0.8173 V | 0.9020 V | 0.9219 V |
+| LA output, the slicers' input | 0.8351 V | 0.8479 V | 0.7858 V | 0.7907 V | 0.8801 V | 0.9043 V |
+
+The LA input is the CTLE's output and does not move. The offset DAC cells, whose drains sit on the
+stage 1 output, read +14.49 % at ff_cold in the bias bench against +14.43 % in the v1.1 CI run. The
+offset bench was not run.
