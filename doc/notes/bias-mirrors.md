@@ -240,6 +240,7 @@ by 0.5 mV.
 |---|---|---|
 | frontend, ss_hot | linear eye 244.44 mV, model 245.22 mV, agreement 0.3 %, rms difference 2.66 mV (v1.1 CI run 244.5, 245.3 mV, 0.3 %, 2.85 mV) | 211 |
 | frontend, ff_cold | linear eye 201.93 mV, model 200.38 mV, agreement 0.8 %, rms difference 0.99 mV (v1.1 CI run 201.9, 200.4 mV, 0.8 %, 1.01 mV) | 156 |
+| lane, ff_cold | bring-up codes 6, 0, 31, 5 (v1.1 CI run 6, 0, 31, 21), 0 errors in 136 bits, eye at the LA output 1422.4 mV and 0.883 UI (1510 mV, 0.882 UI), model eye 1464.7 mV (1561 mV), agreement 3 % (3.4 %), sample offset 0.014 UI, pairing errors 0, energy 11.09 pJ/bit (11.28) | 1441 |
 | model, ss_hot | bring-up codes 6, 2, 31, 15 as in the v1.1 CI run, cdr log10 BER -103.27 (-92.7), jtol log10 BER -38.31 (-37.8), offset DAC range 45.47 mV (44.9) and largest step 2.037 mV (2.01), LA input and output common mode 0.8498 and 0.7907 V | 607 |
 
 The frontend bench's figures sit at the LA input, so they show only that the LA's input did not
@@ -256,7 +257,9 @@ LA (schematic LA, extracted CTLE, four slicers as load, CTLE code 3).
 
 The gain falls by 0.2 to 0.3 dB at ss_hot, 0.4 to 0.7 dB at tt and 0.8 to 1.2 dB at ff_cold, the
 bandwidth by 20 to 120 MHz, because the tails no longer run 4 to 17 % above the rule at tt and ff_cold.
-The spread of the gain over the corners at fb code 0 shrinks from 2.9 to 2.0 dB.
+The spread of the gain over the corners at fb code 0 shrinks from 2.9 to 2.0 dB. The LA output's eye
+at ff_cold is 88 mV lower in the lane bench, 1422.4 mV, because the third stage's tail carries about 6 % less,
+and the model's eye fell with it.
 
 The common modes move up with the smaller load currents (operating point at CTLE code 3, offset code 31,
 fb code 1).
