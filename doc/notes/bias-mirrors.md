@@ -124,7 +124,7 @@ CTLE.
 ### What failed
 
 The LA of commit 51c0259 missed the rule at every corner, most at the fb units (bias bench, extracted
-CTLE, commit 0b98d91, 59, 90 and 43 CPU-s at tt, ss_hot and ff_cold).
+CTLE, run at commit 0b98d91 with the same LA, 59, 90 and 43 CPU-s at tt, ss_hot and ff_cold).
 
 | Tail | tt | ss_hot | ff_cold | Least margin at ss_hot |
 |---|---|---|---|---|
@@ -161,9 +161,10 @@ device, and 1 pF lies across the shift. No tail is cascoded and no tail or insta
 | vtailfb (new) | four fb lsbs, 36 um by 6 um each (XMB6) | four lsb switches, 4 um (XMRS), and a 5.33 um by 0.26 um fb pair device (XMRF) | 70 um of rppd, 0.45 V | xmu10, xmu11, xmu20, xmu21 |
 
 Both replica devices have their gates on one common-mode replica, a reference current through 9.7 um
-of rppd (0.28 V below vdd at tt), rather than on the stages' own lines. A replica on a stage's own
-input would see that stage's tail current through the previous load, a positive feedback that latched
-the earlier amplifier loop (attempt 2 above). The fb units moved from 12 um by 2 um to a unit of their
+of rppd (0.28 V below vdd at tt), rather than on the stages' own lines. A replica on the inputs of
+stage 2 or 3 would see the previous stage's tail, which hangs on the same gate line, through that
+stage's load, a positive feedback like the one that latched the earlier amplifier loop (attempt 2
+above). The fb units moved from 12 um by 2 um to a unit of their
 own, 36 um by 6 um at a quarter of the reference current. Its current moves 6.9 % from 0.38 to 0.60 V
 of drain at ff_cold against 9.5 % for the old unit (kit model), and its vdss is the same 0.17 V at
 ss_hot. The fb reference holds four lsbs so that the shift's mismatch (up to 3 % of 12.5 uA at ff_cold)
@@ -226,13 +227,12 @@ last step moved only the stage tails, from -2.48 to +1.50 % to -1.70 to +2.20 % 
 
 ### Start-up
 
-A scratch transient of the same front end (offset code 31, fb code 1, supply ramped from 0 in 20 ns,
-a 20 mV supply step at 1.4 us) shows both lines reaching their operating points with no ringing, vtail from below and vtailfb
-with 0.12 mV of overshoot. The
-new vtail settles within 2 mV in 0.80 us at ss_hot and 0.47 us at ff_cold, against 0.56 and 0.37 us
-before, because the 75 pF of tail gates now charges through the 26 kohm shift. vtailfb settles in
-0.23 and 0.13 us. The supply step moves each gate line by less than 0.6 mV, as it moved the old vtail
-by 0.5 mV.
+A scratch transient of the same front end (offset code 31, fb code 1, supply ramped from 0 in 20 ns, a
+20 mV supply step at 1.4 us) shows both lines reaching their operating points with no ringing, vtail
+from below and vtailfb with 0.12 mV of overshoot. The new vtail settles within 2 mV in 0.80 us at
+ss_hot and 0.47 us at ff_cold, against 0.56 and 0.37 us before, because the 75 pF of tail gates now
+charges through the 26 kohm shift. vtailfb settles in 0.23 and 0.13 us. The supply step moves each
+gate line by less than 0.6 mV, as it moved the old vtail by 0.5 mV.
 
 ### Other rows with these circuits
 
@@ -258,8 +258,8 @@ LA (schematic LA, extracted CTLE, four slicers as load, CTLE code 3).
 The gain falls by 0.2 to 0.3 dB at ss_hot, 0.4 to 0.7 dB at tt and 0.8 to 1.2 dB at ff_cold, the
 bandwidth by 20 to 120 MHz, because the tails no longer run 4 to 17 % above the rule at tt and ff_cold.
 The spread of the gain over the corners at fb code 0 shrinks from 2.9 to 2.0 dB. The LA output's eye
-at ff_cold is 88 mV lower in the lane bench, 1422.4 mV, because the third stage's tail carries about 6 % less,
-and the model's eye fell with it.
+at ff_cold is 88 mV lower in the lane bench, 1422.4 mV, because the third stage's tail carries about
+6 % less, and the model's eye fell with it.
 
 The common modes move up with the smaller load currents (operating point at CTLE code 3, offset code 31,
 fb code 1).
