@@ -240,6 +240,7 @@ gate line by less than 0.6 mV, as it moved the old vtail by 0.5 mV.
 |---|---|---|
 | frontend, ss_hot | linear eye 244.44 mV, model 245.22 mV, agreement 0.3 %, rms difference 2.66 mV (v1.1 CI run 244.5, 245.3 mV, 0.3 %, 2.85 mV) | 211 |
 | frontend, ff_cold | linear eye 201.93 mV, model 200.38 mV, agreement 0.8 %, rms difference 0.99 mV (v1.1 CI run 201.9, 200.4 mV, 0.8 %, 1.01 mV) | 156 |
+| lane, tt | bring-up codes 5, 1, 31, 3 (v1.1 CI run 5, 0, 31, 19), 0 errors in 136 bits, eye at the LA output 1421.8 mV and 0.882 UI (1471 mV, 0.882 UI), model eye 1455.5 mV (1511 mV), agreement 2.4 % (2.7 %), sample offset 0.023 UI (0.018), pairing errors 0, energy 9.27 pJ/bit (9.34) | 1270 |
 | lane, ff_cold | bring-up codes 6, 0, 31, 5 (v1.1 CI run 6, 0, 31, 21), 0 errors in 136 bits, eye at the LA output 1422.4 mV and 0.883 UI (1510 mV, 0.882 UI), model eye 1464.7 mV (1561 mV), agreement 3 % (3.4 %), sample offset 0.014 UI, pairing errors 0, energy 11.09 pJ/bit (11.28) | 1441 |
 | model, ss_hot | bring-up codes 6, 2, 31, 15 as in the v1.1 CI run, cdr log10 BER -103.27 (-92.7), jtol log10 BER -38.31 (-37.8), offset DAC range 45.47 mV (44.9) and largest step 2.037 mV (2.01), LA input and output common mode 0.8498 and 0.7907 V | 607 |
 | model, tt | bring-up codes 5, 1, 31, 3 (v1.1 CI run 5, 0, 31, 19), cdr log10 BER -104.93 (-101.3), jtol log10 BER -26.42 at 5 MHz (-26.2), offset DAC range 47.18 mV (45.7) and largest step 2.155 mV (2.09), inner eye at the pins 173.65 mV, Q 18.45 (174 mV, 18.4), LA input and output common mode 0.8919 and 0.8479 V | 533 |
