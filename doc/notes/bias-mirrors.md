@@ -265,8 +265,8 @@ LA (schematic LA, extracted CTLE, four slicers as load, CTLE code 3).
 The gain falls by 0.2 to 0.3 dB at ss_hot, 0.4 to 0.7 dB at tt and 0.8 to 1.2 dB at ff_cold, the
 bandwidth by 20 to 120 MHz, because the tails no longer run 4 to 17 % above the rule at tt and ff_cold.
 The spread of the gain over the corners at fb code 0 shrinks from 2.9 to 2.0 dB. The LA output's eye
-at ff_cold is 88 mV lower in the lane bench, 1422.4 mV, because the third stage's tail carries about
-6 % less, and the model's eye fell with it.
+in the lane bench is 49 mV lower at tt (1421.8 mV) and 88 mV lower at ff_cold (1422.4 mV), because the
+third stage's tail carries about 4 and 6 % less, and the model's eye fell with it.
 
 The common modes move up with the smaller load currents (operating point at CTLE code 3, offset code 31,
 fb code 1).
