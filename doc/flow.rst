@@ -57,12 +57,19 @@ flow/config.mk sets the following beside the platform's defaults.
    * - FILL_CELLS
      - sg13g2_fill_1, _2, _4, _8
      - No decaps.
+   * - SKIP_REPORT_METRICS, PRE_FINAL_REPORT_TCL
+     - 1, flow/metrics.tcl
+     - The metrics reports of the steps before the final one are skipped, because no figure reads
+       them, and flow/metrics.tcl turns them on again for the final report. This saves about a
+       minute (CI time note).
    * - POST_FINAL_REPORT_TCL
      - flow/corners.tcl
      - Writes the worst setup and hold slack of each corner to 6_corners.rpt.
    * - NUM_CORES, OR_SEED
-     - 4, 11
-     - Four cores at most, and a fixed seed for the detailed router.
+     - 4 or FLOW_CORES, 11
+     - Four threads unless the environment's FLOW_CORES gives another count, and a fixed seed for
+       the detailed router. signoff counts the flow bench as one run of one core, so the extra
+       threads come on top of its other runs (CI time note).
 
 Clocks
 ------

@@ -14,7 +14,8 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
-export NUM_CORES = 4
+# Four threads unless FLOW_CORES names another count
+export NUM_CORES = $(or $(FLOW_CORES),4)
 export OR_SEED = 11
 
 # Floorplan and placement
@@ -37,6 +38,10 @@ export POST_GLOBAL_ROUTE_TCL = $(here)/fanout.tcl
 
 # Fill without decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+
+# Metrics reports of the final step only
+export SKIP_REPORT_METRICS = 1
+export PRE_FINAL_REPORT_TCL = $(here)/metrics.tcl
 
 # Slack at each corner after the final step
 export POST_FINAL_REPORT_TCL = $(here)/corners.tcl
