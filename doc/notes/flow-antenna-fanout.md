@@ -16,5 +16,9 @@ design, and the timer counts each diode as a load.
 
 flow/fanout.tcl, the flow's POST_GLOBAL_ROUTE_TCL, repairs the design once more after the antenna
 repair, legalizes and routes the changed nets again. Diodes that the detailed router adds later are
-not covered. The flow bench would show them as fanout violations, and none were added in the runs
-since.
+not covered. The flow bench would show them as fanout violations.
+
+On the rtl/ of release v1.1 the global router's antenna repair puts in three jumpers and no diodes,
+and the antenna check after detailed routing puts a diode on each of u_margin_scan.map_byte_125[5]
+and u_sequencer.u_status_sync.meta[1] and routes again. The final report still shows no fanout
+violation (`FLOW_CORES=3 signoff sim signoff/wolim.toml flow` at b82b8c6, CI time note).
