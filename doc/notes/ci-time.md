@@ -103,3 +103,70 @@ The spec group's end was set by the flow. Moving the flow's run ahead of the off
 model benches would need a change in the order of the locked rows, which the project does not edit,
 so the next levers are the lane's own time (fewer block simulations, which the model and scan benches
 repeat too) and a flow run on fewer cells.
+
+## The flow bench's own time
+
+The flow bench asks for more cores than signoff gives it. signoff runs the bench runs side by side
+on all cores, one core each, while the flow runs OpenROAD with NUM_CORES threads (four). In CI its detailed routing therefore runs three threads on top of eight other runs for as
+long as those last. Since this change FLOW_CORES in the environment sets the thread count, and four
+stays the default.
+
+We timed each step of the flow from its own logs. Both runs below are of the same logic (the rtl/ of
+release v1.1) with three threads, the first with flow/run.sh on a copy at 0b98d91, the second with
+`FLOW_CORES=3 signoff sim signoff/wolim.toml flow` at b82b8c6, which holds the change below. Other
+design runs shared the
+machine, at a load of 1.8 to 7.3 (mean 5.8) and 3.9 to 5.9 (mean 5.0).
+
+| Step | 0b98d91 | b82b8c6 |
+|---|---|---|
+| synthesis | 58 s, 57 CPU-s | 56 s, 56 CPU-s |
+| floorplan | 17 s, 19 CPU-s | 10 s, 13 CPU-s |
+| placement | 114 s, 174 CPU-s | 79 s, 124 CPU-s |
+| clock tree | 37 s, 63 CPU-s | 19 s, 29 CPU-s |
+| global routing | 81 s, 186 CPU-s | 85 s, 195 CPU-s |
+| detailed routing | 1044 s, 2840 CPU-s | 1023 s, 2856 CPU-s |
+| fill | 3 s, 3 CPU-s | 3 s, 3 CPU-s |
+| final report | 61 s, 82 CPU-s | 63 s, 85 CPU-s |
+| GDS | 7 s, 7 CPU-s | 6 s, 6 CPU-s |
+| whole run (bench's wall_s, cpu_s) | 1473 s, 3483 CPU-s | 1397 s, 3423 CPU-s |
+
+Detailed routing takes three quarters of the wall time and more than four fifths of the CPU time.
+The router needs five passes over the whole die (3009, 603, 550, 7 and 0 violations after them), and
+the first three cost 560 to 760 CPU-s each whatever their count. After routing, the flow's antenna
+check finds two nets over the limit (u_margin_scan.map_byte_125[5] and
+u_sequencer.u_status_sync.meta[1]), puts a diode on each and routes again, which costs about 180 s
+and 500 CPU-s more. The figures of both runs are the same as in the v1.1 CI run (no violation, setup
+slack 0.784 and 1.181 ns, hold slack 0.182 and 0.073 ns at the slow and fast corners, 10726 cells).
+
+The change skips the metrics reports of every step before the final one (SKIP_REPORT_METRICS, turned
+on again by flow/metrics.tcl for the final report, whose 6_finish.rpt and metrics the bench reads).
+It saved 57 s of wall time and 82 CPU-s up to global routing, and 76 s and 60 CPU-s in the whole
+run. The detailed router went through the same passes with the same counts in both runs, so their
+21 s difference is the machine's.
+
+| Attempt | Result |
+|---|---|
+| Core utilization 35 % and placement density 0.5 against 45 % and 0.6 | first pass 2827 violations and 670 CPU-s against 3009 and 732, wire length 398 against 374 mm, stopped after the first pass |
+| Vias anywhere in the cells' Metal1 pins (VIA_IN_PIN_MIN_LAYER and VIA_IN_PIN_MAX_LAYER) | pin access stops with DRT-0073, no access point for A of an sg13g2_nand4_1 |
+| Antenna repair after global routing with a 20 % ratio margin, to put the two diodes in before the detailed routing | no further net found, because on the global route map_byte_125[5] has a Metal2 ratio of 344 against 12648 allowed, so the run was stopped |
+| 50 % in place of 30 % of each signal layer held back in global routing (flow/fastroute.tcl) | not run, because the flow applies that file at the floorplan only, and the rerun we started from the clock tree still held back 30 % |
+| The synthesis's area script (ABC_AREA) | synthesis 28 s against 55 s, 10415 cells against 10436, first pass 2815 violations and 772 CPU-s, stopped after the first pass and not taken, since the router took no less |
+
+Leaving out the GDS or the final report's IR drop analysis would save about 6 s and 17 s. We left
+them in, because the IR drop analysis also fails the flow on a broken power grid and the GDS is the
+flow's product. The next lever is the logic's size: the training's stored halves hold 308
+flip-flops, the scan map 240, and each bit of a bus synchronizer four.
+
+| Threads (FLOW_CORES) | Run at b82b8c6 | Wall time | CPU time | Load seen |
+|---|---|---|---|---|
+| 2 | `FLOW_CORES=2 signoff sim signoff/wolim.toml flow` | 1688 s | 3079 CPU-s | 2.4 to 5.0, mean 3.5 |
+| 3 | `FLOW_CORES=3 signoff sim signoff/wolim.toml flow` | 1397 s | 3423 CPU-s | 3.9 to 5.9, mean 5.0 |
+| 4 | not run here | | | |
+
+Both runs met the flow's four rows with the same figures. Two threads in place of three added 291 s
+of wall time, nearly all of it in detailed routing (1316 against 1023 s), and took 344 CPU-s less at
+a lower load. With four threads the v1.1 CI run took 1344 s and 3432 CPU-s beside eight other runs,
+and the flow document's v1.1 run 2169 s and 3360 CPU-s at a load of about 11. With one thread, which
+is what signoff counts, a run would take about its CPU time, near 3400 s (estimate, not run). The
+flow starts last in the spec group and sets its end, when most other runs are done, so its wall
+time counts more than its CPU time, and we kept four threads.
