@@ -43,7 +43,9 @@ flow/config.mk sets the following beside the platform's defaults.
      - Metal1 to Metal5 on the cells' 0.48 um by 0.42 um grid.
    * - FASTROUTE_TCL
      - flow/fastroute.tcl
-     - 30 % of each signal layer held back in global routing.
+     - Half of each signal layer held back in global routing. The flow applies it at the
+       floorplan. Against 30 % it spreads the routes and cut detailed routing by about a
+       quarter (CI time note).
    * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
      - 8, 100 um
      - The Liberty fanout limit of 8 also binds the clock trees.
@@ -260,6 +262,11 @@ The v1.1 run shared the machine with other simulations (a load of about 11 on 8 
 why its wall and CPU times are so much longer. Its detailed routing alone took about 22 minutes.
 
 The rows flow_violations, flow_setup_slack, flow_hold_slack and flow_derate were met in that run.
+With half of each signal layer held back in global routing, a design run of flow/run.sh on three
+threads (b82b8c6 with that change) met them too, with no violation, setup slack of 0.834 and
+1.180 ns, hold slack of 0.179 and 0.072 ns at the slow and fast corners and 10713 cells. Its
+latest interpolator control was sgnie, 2.73 ns after clk_word at the slow corner and 1.83 ns at
+the fast one.
 OpenSTA on the run's 6_final.odb and SPEF, with both corners loaded as in the flow, gives the words
 from the demultiplexers 1.02 ns of setup slack at the slow corner and 1.18 ns at the fast one, both
 into the clk_word registers that hold the earlier word. The later word, which goes straight into the

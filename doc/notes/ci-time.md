@@ -141,7 +141,8 @@ slack 0.784 and 1.181 ns, hold slack 0.182 and 0.073 ns at the slow and fast cor
 The change skips the metrics reports of every step before the final one (SKIP_REPORT_METRICS, turned
 on again by flow/metrics.tcl for the final report, whose 6_finish.rpt and metrics the bench reads).
 It saved 57 s of wall time and 82 CPU-s up to global routing, and 76 s and 60 CPU-s in the whole
-run. The detailed router went through the same passes with the same counts in both runs, so their
+run. Holding back half of each routing layer in global routing (the attempts below) then cut the
+whole run to 1106 s and 2637 CPU-s, a quarter less than at 0b98d91. The detailed router went through the same passes with the same counts in both runs, so their
 21 s difference is the machine's.
 
 | Attempt | Result |
@@ -149,13 +150,16 @@ run. The detailed router went through the same passes with the same counts in bo
 | Core utilization 35 % and placement density 0.5 against 45 % and 0.6 | first pass 2827 violations and 670 CPU-s against 3009 and 732, wire length 398 against 374 mm, stopped after the first pass |
 | Vias anywhere in the cells' Metal1 pins (VIA_IN_PIN_MIN_LAYER and VIA_IN_PIN_MAX_LAYER) | pin access stops with DRT-0073, no access point for A of an sg13g2_nand4_1 |
 | Antenna repair after global routing with a 20 % ratio margin, to put the two diodes in before the detailed routing | no further net found, because on the global route map_byte_125[5] has a Metal2 ratio of 344 against 12648 allowed, so the run was stopped |
-| 50 % in place of 30 % of each signal layer held back in global routing (flow/fastroute.tcl) | not run, because the flow applies that file at the floorplan only, and the rerun we started from the clock tree still held back 30 % |
+| 50 % in place of 30 % of each signal layer held back in global routing (flow/fastroute.tcl), a whole run from synthesis at three threads | Metal4 takes 4 % of its capacity against 1 %, first pass 2478 violations, 637 CPU-s and 219 s against 3009, 762 CPU-s and 270 s in the run at b82b8c6, then 517, 389, 2 and 0, and no antenna diode after routing, so no second route. Detailed routing 737 s and 2087 CPU-s, the whole run 1106 s and 2637 CPU-s at a load of 1.2 to 5.0 (mean 3.2), every row met (setup slack 0.834 ns, hold 0.072 ns, 10713 cells). Taken. A first rerun from the clock tree still held back 30 %, because the flow applies that file at the floorplan only |
 | The synthesis's area script (ABC_AREA) | synthesis 28 s against 55 s, 10415 cells against 10436, first pass 2815 violations and 772 CPU-s, stopped after the first pass and not taken, since the router took no less |
 
 Leaving out the GDS or the final report's IR drop analysis would save about 6 s and 17 s. We left
 them in, because the IR drop analysis also fails the flow on a broken power grid and the GDS is the
 flow's product. The next lever is the logic's size: the training's stored halves hold 308
 flip-flops, the scan map 240, and each bit of a bus synchronizer four.
+
+The thread counts below were run at b82b8c6, before that last change, which shortens detailed
+routing at every count.
 
 | Threads (FLOW_CORES) | Run at b82b8c6 | Wall time | CPU time | Load seen |
 |---|---|---|---|---|
