@@ -21,4 +21,6 @@ not covered. The flow bench would show them as fanout violations.
 On the rtl/ of release v1.1 the global router's antenna repair puts in three jumpers and no diodes,
 and the antenna check after detailed routing puts a diode on each of u_margin_scan.map_byte_125[5]
 and u_sequencer.u_status_sync.meta[1] and routes again. The final report still shows no fanout
-violation (`FLOW_CORES=3 signoff sim signoff/wolim.toml flow` at b82b8c6, CI time note).
+violation (`FLOW_CORES=3 signoff sim signoff/wolim.toml flow` at b82b8c6, CI time note). With
+half of each signal layer held back in global routing (dbb76cf) the check after detailed routing
+found no net over the limit in a design run on three threads.
