@@ -135,3 +135,17 @@ in place of the follower set the shift in the first three rows, at CTLE codes 0 
 3. A 32 by 4 um pmos mirror moved every cell error by -0.3 to -0.6 % and did not help at ss_hot. The
    1 by 0.5 um follower gave the smallest spread, but its cells run 0.6 % lower at ff_cold and CTLE
    code 0, where the offset DAC range has the least room, so we kept the 2 by 0.5 um one.
+## Withdrawn from the lane
+
+The CI run on a clean clone of f640a3d, which held these DAC references with the LA's local
+references and the CTLE's replica mirror, stopped the lane bench at ff_cold at its 30-minute limit.
+Its block simulations and bring-up had ended after 10 minutes, and the lane transient then ran for
+20 minutes without ending. The lane benches at tt and ss_hot, the 40 offset samples and the model
+benches passed in the same run. The lane deck of that run, cut to 0.5 ns of transient and run on its
+own, had not ended after 10 CPU minutes, while the same deck with the earlier DAC took 19 CPU-s, and
+5 ns of it took 70 CPU-s with the earlier DAC. The DAC alone with the bias block, CTLE code 6 and
+offset code 31 at ff_cold ran 5 ns in 1.4 CPU-s with flat gate lines, so the stall needs the lane
+around it, and we have not found its cause. We withdrew the change, so the lane holds the earlier DAC
+(cells at +5.6 % at tt and +14.5 % at ff_cold in the bias bench), and row tail_current is unmet at the
+DAC's cells. The next step is to find which node holds the transient's step down at ff_cold, for
+instance by a transient of the lane deck with the followers' capacitors left out.
