@@ -344,7 +344,7 @@ input mirror sees, and every block mirrors vbn into its tails.
 
    Insertion loss of the channel between 50 ohm ports, pads excluded, from the channel model and
    from its netlist in an ngspice AC run (``make plots``, ``python3 -m wolim.plots_channel``). The
-   channel bench of the CI run of release v1.1 (commit 6b14819) measured 14.30 dB at 1 GHz on the
+   channel bench of the CI run at commit 33e9292 measured 14.30 dB at 1 GHz on the
    netlist.
 
 The transistor lane was run on the 14 dB channel only. On the tt model the logic also brings the
@@ -353,7 +353,7 @@ lane up on channels scaled to 8 and 20 dB (logic bench).
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the CI run of release v1.1 (commit 6b14819, ``.ci/run`` on a
+Every figure in this section comes from the CI run at commit 33e9292 (version 1.1.0, ``.ci/run`` on a
 clean clone) unless its row or caption names another run. The Bench column names the bench
 (``signoff sim signoff/wolim.toml BENCH --corner CORNER`` repeats one run), and the View column says
 what was simulated. "Extracted CTLE" means the CTLE's extraction from its layout (capacitance only,
@@ -385,56 +385,56 @@ corner. It proves no low error rate, and ngspice adds no device noise in a trans
      - extracted CTLE
      - lane
    * - Eye height at the LA output, differential
-     - 1471, 1434, 1510 mV
+     - 1427.5, 1414.5, 1387.4 mV
      - tt, ss_hot, ff_cold
      - at least 200 mV at ss_hot
      - extracted CTLE
      - lane
    * - Eye width at the LA output
-     - 0.882, 0.894, 0.882 UI
+     - 0.881, 0.896, 0.823 UI
      - tt, ss_hot, ff_cold
      - at least 0.55 UI at ss_hot
      - extracted CTLE
      - lane
    * - Eye height at the LA output, model
-     - 1511, 1465, 1561 mV
+     - 1450.4, 1441.8, 1445.2 mV
      - tt, ss_hot, ff_cold
      -
      - model
      - lane
    * - Model against transistors, eye height
-     - 2.7, 2.1, 3.4 %
+     - 1.6, 1.9, 4.2 %
      - tt, ss_hot, ff_cold
      - at most 20 %
      - model and extracted CTLE
      - lane
    * - Eye centre from the data sampling instant
-     - 0.018, 0.001, 0.013 UI
+     - 0.012, 0.002, 0.015 UI
      - tt, ss_hot, ff_cold
      - at most 0.1 UI (project row)
      - extracted CTLE
      - lane
    * - Edge samples paired with the wrong data bit, edge PI at c + 12 and at c + 4
-     - 0 of 23 and 0 of 20, 0 of 24 and 0 of 21, 0 of 23 and 0 of 20 transitions
+     - 0 of 23 and 0 of 20, 0 of 24 and 0 of 21, 0 of 23 and 0 of 19 transitions
      - tt, ss_hot, ff_cold
      - 0 at tt (project row)
      - extracted CTLE
      - lane
    * - Energy per bit, clock buffers, PIs, demultiplexers and reference current included
-     - 9.34, 7.81, 11.28 pJ/bit (18.7, 15.6, 22.6 mW at 2 Gb/s)
+     - 9.25, 7.83, 11.01 pJ/bit (18.5, 15.7, 22.0 mW at 2 Gb/s)
      - tt, ss_hot, ff_cold
      - at most 24 pJ/bit at tt (stretch goal 14)
      - extracted CTLE
      - lane
    * - Codes found by the logic on the model (CTLE, feedback, offset, data PI), the same in the
        model bench at each corner
-     - 5, 0, 31, 19; 6, 2, 31, 15; 6, 0, 31, 21
+     - 5, 2, 31, 19; 5, 3, 31, 15; 5, 2, 31, 5
      - tt, ss_hot, ff_cold
      -
      - RTL on model words
      - lane, model
    * - CDR phase over the last 256 updates of the bring-up, mean (least, greatest)
-     - 19.28 (18.46, 19.71), 14.52 (14.29, 14.91), 20.59 (20.28, 20.91) codes
+     - 19.07 (18.38, 19.63), 14.88 (14.34, 15.72), 5.31 (4.75, 5.63) codes
      - tt, ss_hot, ff_cold
      -
      - RTL on model words
@@ -478,13 +478,13 @@ on the same 148 bits of PRBS7, at the codes of the v1.0 bring-up (CTLE, feedback
      - View
      - Bench
    * - CTLE boost span, lowest to highest code
-     - 7.53 dB
+     - 7.52 dB
      - ss_hot
      - at least 5 dB
      - extracted CTLE
      - ctle
    * - CTLE boost span, CTLE's own configuration
-     - 7.32, 7.53, 6.90 dB
+     - 7.33, 7.52, 6.96 dB
      - tt, ss_hot, ff_cold
      - at least 5 dB
      - extracted CTLE
@@ -514,13 +514,13 @@ on the same 148 bits of PRBS7, at the codes of the v1.0 bring-up (CTLE, feedback
      - extracted CTLE
      - ctle
    * - Offset at the pins after trim, worst slicer
-     - 2.40 mV (worst of 30 samples), 2.51 mV (worst of 10)
+     - 3.07 mV (worst of 30 samples), 1.80 mV (worst of 10)
      - tt, ss_hot
      - at most 5 mV
      - extracted CTLE, mismatch
      - offset
    * - Offset at the pins before trim (code 32), worst slicer
-     - 17.9 mV (worst of 30 samples), 18.9 mV (worst of 10)
+     - 23.4 mV (worst of 30 samples), 14.7 mV (worst of 10)
      - tt, ss_hot
      - printed, no limit
      - extracted CTLE, mismatch
@@ -538,44 +538,44 @@ on the same 148 bits of PRBS7, at the codes of the v1.0 bring-up (CTLE, feedback
      - extracted CTLE, mismatch
      - offset
    * - Offset DAC range at the pins, half the span, least over the CTLE codes
-     - 45.7, 44.9, 46.2 mV
+     - 47.3, 45.3, 49.4 mV
      - tt, ss_hot, ff_cold
      - at least 40 mV (span ±40 mV)
      - extracted CTLE
      - model
    * - Offset DAC largest step at the pins, over all codes
-     - 2.09, 2.01, 2.15 mV
+     - 2.16, 2.03, 2.31 mV
      - tt, ss_hot, ff_cold
      - at most 3 mV (project row)
      - extracted CTLE
      - model
    * - Linear eye at the LA input referred to the pins, transistors and model
-     - 233.6 and 232.8 mV, 244.5 and 245.3 mV, 201.9 and 200.4 mV
+     - 234.2 and 233.4 mV, 243.6 and 244.5 mV, 203.4 and 202.0 mV
      - tt, ss_hot, ff_cold
      -
      - extracted CTLE, model
      - frontend
    * - Model against transistors, linear eye height
-     - 0.4, 0.3, 0.8 %
+     - 0.3, 0.4, 0.7 %
      - tt, ss_hot, ff_cold
      - at most 20 %
      - model and extracted CTLE
      - frontend
    * - Model against transistors, rms difference of the linear signal
-     - 1.31, 2.85, 1.01 mV
+     - 1.23, 2.57, 0.97 mV
      - tt, ss_hot, ff_cold
      -
      - model and extracted CTLE
      - frontend
-   * - Least CML tail drain voltage above vdss + 50 mV (third LA stage, offset code 31, CTLE code 0)
-     - 12.9 mV
+   * - Least CML tail drain voltage above vdss + 50 mV (third LA stage, CTLE code 0)
+     - 19.1 mV
      - ss_hot
      - at least 0 (project row)
      - extracted CTLE
      - bias
-   * - Worst CML tail current off its units times the reference, all at the LA's feedback unit
-       xla.xmu20
-     - 12.68, 9.72, 16.98 %
+   * - Worst CML tail current off its units times the reference, at the offset DAC's cells at tt
+       and ff_cold and its leg xosdac.xmrl0 at ss_hot
+     - 5.64, 3.71, 14.49 %
      - tt, ss_hot, ff_cold
      - at most 5 % (not met)
      - extracted CTLE
@@ -590,8 +590,9 @@ The bias rule asks every CML tail to carry its units times the reference current
 and 63, feedback codes 0 to 3, data PI codes 0 to 28 in steps of 4, the edge PI 8 codes later) at CTLE
 code 0, with the reference of the corner (49.99, 44.97 and 55.92 uA). The table gives, for each group
 of tails, the worst current error and the least drain voltage above vdss + 50 mV over those points.
-The LA's feedback units miss the 5 % at every corner, the LA stages and the offset DAC cells at tt
-and ff_cold, and the CTLE at ff_cold. The third LA stage at ss_hot has the least headroom of the lane.
+The offset DAC's cells miss the 5 % at tt and ff_cold. Every other tail holds it at every corner,
+under a local reference that sits below a replica of its tails' pair or switch. The third LA stage at
+ss_hot has the least headroom of the lane.
 
 .. list-table:: Tail current error and headroom, bias bench, extracted CTLE
    :header-rows: 1
@@ -602,21 +603,21 @@ and ff_cold, and the CTLE at ff_cold. The third LA stage at ss_hot has the least
      - ss_hot
      - ff_cold
    * - CTLE (xctle.xmt1, xmt2)
-     - +2.11 %, 173.8 mV
-     - -3.01 %, 101.9 mV
-     - +8.21 %, 245.2 mV
+     - +0.43 %, 176.0 mV
+     - -0.92 %, 99.1 mV
+     - +1.97 %, 252.7 mV
    * - LA stages (xla.xmt1 to xmt3), worst at stage 3
-     - +5.36 %, 94.2 mV
-     - +2.77 %, 12.9 mV
-     - +8.68 %, 169.8 mV
+     - +1.80 %, 109.8 mV
+     - -1.71 %, 19.1 mV
+     - +2.19 %, 198.9 mV
    * - LA feedback units (xla.xmu10 to xmu21), worst at xmu20
-     - +12.68 %, 118.9 mV
-     - +9.72 %, 34.8 mV
-     - +16.98 %, 196.7 mV
+     - +3.09 %, 137.2 mV
+     - +3.11 %, 43.6 mV
+     - +3.42 %, 228.2 mV
    * - Offset DAC cells (xosdac.xmc0 to xmc5)
-     - +5.62 %, 261.8 mV
-     - -2.19 %, 151.1 mV
-     - +14.43 %, 367.0 mV
+     - +5.64 %, 262.6 mV
+     - -2.18 %, 151.5 mV
+     - +14.49 %, 368.9 mV
    * - Offset DAC reference and load units (xosdac.xmrb, xmrl0 to xmrl5)
      - -0.07 %, 212.3 mV
      - -3.71 %, 95.2 mV
@@ -634,10 +635,10 @@ and ff_cold, and the CTLE at ff_cold. The third LA stage at ss_hot has the least
      - -3.32 %, 45.9 mV
      - +1.65 %, 211.9 mV
 
-The offset DAC's switch pair (xosdac.xmdp, xmdn) carries no tail unit and keeps 496.5 mV or more. The
-bench took 49.5, 73.1 and 36.8 CPU-s at tt, ss_hot and ff_cold. The attempts at the rule are in the
-design notes Bias mirrors and the reference rule and the note on the tail currents of the
-interpolator and clock buffer.
+The offset DAC's switch pair (xosdac.xmdp, xmdn) carries no tail unit and keeps 497.2 mV or more. The
+bench took 63.9, 77.0 and 38.6 CPU-s at tt, ss_hot and ff_cold. The attempts at the rule are in the
+design notes Bias mirrors and the reference rule, The CTLE's tail mirror, Offset DAC tails and the
+bias rule, and the note on the tail currents of the interpolator and clock buffer.
 
 Clocks and word path
 ~~~~~~~~~~~~~~~~~~~~
@@ -761,19 +762,19 @@ parameter sets equal to those committed in tests/cases at commit fdc2590, which 
      - View
      - Bench
    * - Estimated log10 BER of the CDR
-     - -101.3, -92.7, -107.5
+     - -94.0, -81.6, -57.1
      - tt, ss_hot, ff_cold
      - at most -12
      - model
      - model
    * - Estimated log10 BER with 0.4 UIpp sinusoidal jitter from 1 to 50 MHz, worst, at its frequency
-     - -26.2 at 5 MHz, -37.8 at 5 MHz, -30.3 at 3 MHz
+     - -25.4 at 5 MHz, -35.1 at 5 MHz, -14.0 at 5 MHz
      - tt, ss_hot, ff_cold
      - at most -12
      - model
      - model
    * - Largest 1 MHz sinusoidal jitter at an estimated 1e-12, seed 1
-     - 0.61, 0.64, 0.61 UIpp
+     - 0.63, 0.63, 0.56 UIpp
      - tt, ss_hot, ff_cold
      -
      - model
@@ -785,7 +786,7 @@ parameter sets equal to those committed in tests/cases at commit fdc2590, which 
      - model
      - ``make jtol``, outside CI
    * - CDR peak phase error, PI steps included
-     - 96.3, 112.4, 87.8 ps
+     - 96.5, 115.2, 89.2 ps
      - tt, ss_hot, ff_cold
      -
      - model
@@ -804,7 +805,7 @@ parameter sets equal to those committed in tests/cases at commit fdc2590, which 
      - model
      - model
    * - Inner eye at the pins, Q
-     - 174 mV, 18.4; 230 mV, 22.5; 163 mV, 14.4
+     - 174 mV, 18.6; 208 mV, 23.3; 123 mV, 12.7
      - tt, ss_hot, ff_cold
      -
      - model
@@ -822,7 +823,7 @@ parameter sets equal to those committed in tests/cases at commit fdc2590, which 
      - model
      - model
    * - Assumed pin noise through CTLE codes 0 to 6, referred to the pins
-     - 2.32 to 5.41 mV rms
+     - 2.30 to 5.37 mV rms
      - tt
      -
      - model
@@ -831,7 +832,8 @@ parameter sets equal to those committed in tests/cases at commit fdc2590, which 
 .. figure:: jtol.png
 
    Largest sinusoidal jitter at an estimated 1e-12 against its frequency, model estimate from
-   ``make jtol`` at commit 6b14819 on the parameter sets of that commit (``doc/jtol.txt``), at the
+   ``make jtol`` at commit 6b14819 on the parameter sets of that commit (``doc/jtol.txt``), before the
+   LA's local references, which ``make jtol`` has not been rerun on, at the
    codes of the bring-up on each set, with kp 32, ki 2 and two RTL cycles, 200 ppm, 3 ps rms RJ and
    2 mV rms pin noise, worst of seeds 1 to 4 at 32000 or 40000 bits a run. Open circles mark points
    whose estimate rests on fewer than 10 sampled instants (25 of the 36), where the phase-error
@@ -841,7 +843,9 @@ parameter sets equal to those committed in tests/cases at commit fdc2590, which 
 
    Bathtub of the model at tt, CTLE 5 and feedback 0, the codes of the bring-up on the set, with and
    without 3 ps rms of random jitter (``make model-plots``), drawn at commit d93a400 from the tt
-   parameter set of commit fdc2590, which the model bench of the v1.1 CI run wrote again unchanged.
+   parameter set of commit fdc2590, which the model bench of the CI run at 6b14819 wrote again
+   unchanged. The LA's local references have moved the sets since (the CI run at 33e9292 wrote
+   others), and the plot was not drawn again.
    Its width at 1e-12, 0.68 UI, is the statistical eye width that this model bench printed at tt.
    The estimate assumes 2 mV rms of pin noise to 10 GHz, a 5 mV offset and random data, and no
    sinusoidal jitter.
@@ -851,7 +855,9 @@ Logic on model words
 
 The logic bench runs the RTL in Icarus around the model's word source, with the loops closed
 through the model. It reads the committed parameter sets of tests/cases (commit fdc2590), which
-are exactly the sets that the model bench of the v1.1 CI run wrote on the extracted CTLE.
+are the sets that the model bench of the CI run at 6b14819 wrote on the extracted CTLE. The LA's
+local references have moved the sets since, and the committed ones were not written again
+(signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -894,14 +900,14 @@ are exactly the sets that the model bench of the v1.1 CI run wrote on the extrac
    at tt, RTL on model words). The bars are the checker errors in 2048 bits at +4 and -4 codes for
    every CTLE and feedback pair, with 0.5 added for the log scale. The tied pairs were measured
    again up to 7 codes, and training chose CTLE 5 and feedback 0, the codes of the lane bench of
-   the v1.1 CI run at tt. Drawn at commit d93a400 from the parameter set of commit fdc2590.
+   the CI run at 6b14819 at tt (CTLE 5 and feedback 2 in the CI run at 33e9292). Drawn at commit d93a400 from the parameter set of commit fdc2590.
 
 CTLE layout
 ~~~~~~~~~~~
 
 The CTLE with its termination, common-mode reference, cal switches and degeneration legs is drawn
 from the PDK's own device cells by layout/ctle.py (``make layout``). These figures come from
-``signoff run signoff/ctle.toml`` in the CI run of release v1.1 (commit 6b14819).
+``signoff run signoff/ctle.toml`` in the CI run at commit 33e9292.
 
 .. list-table::
    :header-rows: 1
@@ -911,10 +917,10 @@ from the PDK's own device cells by layout/ctle.py (``make layout``). These figur
      - Value
      - Check
    * - Cell size
-     - 163 by 39 um, 6358.6 um2
+     - 168 by 39 um, 6565.3 um2
      - lvs
    * - Wiring capacitance, all nets
-     - 377.7 fF
+     - 393.9 fF
      - pex
    * - DRC
      - no violation
@@ -959,11 +965,11 @@ the Logic flow description.
      - 0
      - flow bench
    * - worst setup slack, slow and fast corner
-     - 0.784 ns, 1.181 ns
+     - 0.834 ns, 1.180 ns
      - 0 ns at least
      - flow bench
    * - worst hold slack, slow and fast corner
-     - 0.182 ns, 0.073 ns
+     - 0.179 ns, 0.072 ns
      - 0 ns at least
      - flow bench
    * - on-chip-variation derate, early and late
@@ -979,13 +985,13 @@ the Logic flow description.
      -
      - OpenSTA on the final results of the flow bench of the v1.0 CI run (commit 37896de)
    * - cells without fill, cell area, core area
-     - 10726, 194183 um2, 385640 um2
+     - 10713, 194077 um2, 385640 um2
      -
      - flow bench
 
 The flow figures come from the flow bench (``signoff sim signoff/wolim.toml flow``) of the CI run of
-release v1.1 (commit 6b14819), on the RTL with the margin scan, routed and extracted by the flow,
-unless their row names another run. The flow bench took 3432 CPU-s on four cores.
+the CI run at commit 33e9292, on the RTL with the margin scan, routed and extracted by the flow,
+unless their row names another run. The flow bench took 2521 CPU-s on four threads.
 
 Margin scan
 -----------
@@ -1012,7 +1018,7 @@ Icarus on the model's words, and compares the scan's eye width in PI codes with 
 model's width is the expected number of phase offsets whose 1024-bit burst is clean, from its
 statistical eye over the lane's PRBS7 and the spread of its own loop's codes. The stretch row
 scan_agreement asks for the two widths to lie within 2 PI codes of each other at tt. The figures
-below come from the scan bench of the CI run of release v1.1 (commit 6b14819).
+below come from the scan bench of the CI run at commit 33e9292.
 
 .. list-table::
    :header-rows: 1
@@ -1024,7 +1030,7 @@ below come from the scan bench of the CI run of release v1.1 (commit 6b14819).
      - Limit
      - View, run
    * - codes of the bring-up (CTLE, feedback, trimmed offset)
-     - 5, 0, 31
+     - 5, 2, 31
      - tt
      -
      - RTL on model words, scan bench
@@ -1034,12 +1040,12 @@ below come from the scan bench of the CI run of release v1.1 (commit 6b14819).
      -
      - RTL on model words, scan bench
    * - model eye width, same criterion
-     - 14.24 codes
+     - 14.27 codes
      - tt
      -
      - model (estimate), scan bench
    * - scan width against the model's (scan_agreement)
-     - 0.24 codes
+     - 0.27 codes
      - tt
      - 2 codes at most (stretch)
      - RTL and model, scan bench
@@ -1066,8 +1072,8 @@ Unmet design targets
 --------------------
 
 The figures below miss a target of the project, and each is listed in signoff/pending with the
-attempts made. One row of the specification is among them, the tail current rule (tail_current),
-whose figures in the CI run of release v1.1 exceed its 5 % at every corner.
+attempts made. One row of the project is among them, the tail current rule (tail_current), whose
+figures in the CI run at 33e9292 exceed its 5 % at tt and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -1077,30 +1083,33 @@ whose figures in the CI run of release v1.1 exceed its 5 % at every corner.
      - Figure
      - Run
    * - Every CML tail within 5 % of its units times the reference (specification row tail_current)
-     - 12.68 % at tt, 9.72 % at ss_hot and 16.98 % at ff_cold, each at the LA's feedback unit
-       xla.xmu20. The CTLE (+8.21 %) and the offset DAC cells (+14.43 %) miss it at ff_cold too,
-       while the LA stages keep within 8.7 % and the PIs and clock buffers within 3.4 %.
-     - bias bench, extracted CTLE, v1.1 CI run (design notes Bias mirrors and the reference rule,
-       Tail currents of the interpolator and clock buffer)
+     - 5.64 % at tt and 14.49 % at ff_cold, at the offset DAC's cells; 3.71 % at ss_hot. The CTLE
+       keeps within 2.0 %, the LA within 3.4 % and the PIs and clock buffers within 3.4 %. A replica
+       reference for the DAC's cells met the rule in the bias bench but stalled the lane's
+       transient at ff_cold and was withdrawn.
+     - bias bench, extracted CTLE, CI run at 33e9292 (design notes Bias mirrors and the reference
+       rule, The CTLE's tail mirror, Offset DAC tails and the bias rule)
    * - CML tail drain at least 25 mV above vdss + 50 mV at ss_hot
-     - 12.9 mV at the third LA stage. The PI cells keep 53.4 mV, the PI shapers 56.2 mV and the
+     - 19.1 mV at the third LA stage. The PI cells keep 53.4 mV, the PI shapers 56.2 mV and the
        clock buffers 45.9 mV. The project row tail_headroom (0 mV or more) holds.
-     - bias bench, extracted CTLE, v1.1 CI run (design note Front-end tail headroom with exact
+     - bias bench, extracted CTLE, CI run at 33e9292 (design note Front-end tail headroom with exact
        tail currents)
    * - Slicer decision on 10 mV within 200 ps
      - 278 ps at ss_hot (190 ps at tt, 136 ps at ff_cold). The settled edge path keeps 158.8 ps of
        setup margin at ss_hot.
      - standalone transients of one slicer, schematic, design runs outside CI (design note Slicer
-       resolve time at ss_hot); demux bench of the v1.1 CI run
+       resolve time at ss_hot); demux bench of the CI run at 33e9292
    * - PI largest step within 40 ps at every corner
      - 42.54 ps at ss_hot (39.29 ps at tt, 38.18 ps at ff_cold). The specification's row
        pi_max_step (50 ps) holds.
-     - pi bench, schematic, v1.1 CI run (design notes Headroom of the interpolator and clock
+     - pi bench, schematic, CI run at 33e9292 (design notes Headroom of the interpolator and clock
        buffer tails, Clock buffer duty error and clk to clkb skew)
    * - Sinusoidal jitter tolerance of 0.5 UIpp at an estimated 1e-12 from 1 to 50 MHz
      - 0.484 UIpp at tt and 0.492 UIpp at ff_cold, both at 5 MHz. It holds at ss_hot (least 0.539
        UIpp, at 5 MHz). Most points rest on fewer than 10 sampled instants, too short a histogram to
-       resolve 1e-12. The row jtol_ber at 0.4 UIpp holds at every corner.
+       resolve 1e-12. The row jtol_ber at 0.4 UIpp holds at every corner, at ff_cold by 2 decades
+       only in the CI run at 33e9292 (-14.0 at 5 MHz), so the tolerance there now lies below the
+       figure of ``make jtol``, which has not been rerun on this commit's sets.
      - ``make jtol`` at commit 6b14819, model estimate, worst of four seeds (design note Jitter
        tolerance dip from the CDR's loop delay)
    * - Clock buffers and LA gain at the crossed corners, outside tt, ss_hot and ff_cold
@@ -1114,16 +1123,16 @@ whose figures in the CI run of release v1.1 exceed its 5 % at every corner.
        (design note Crossed corners)
    * - Bench CPU time: pi 120, model 150, lane 600, ramp 200, scan 200 and front-end 60 CPU-s a
        corner, logic 300 CPU-s
-     - lane 1317 to 1446, model 592 to 742, front-end 107 to 286, scan 605 and logic 1092 CPU-s, with
+     - lane 1304 to 1530, model 571 to 588, front-end 161 to 227, scan 587 and logic 1039 CPU-s, with
        the benches side by side on 8 cores. The pi bench took 242 CPU-s at ss_hot on the cut deck in a loaded design run, and the ramp bench 331 to
        382 CPU-s a corner.
-     - v1.1 CI run for the lane, model, front-end, scan and logic benches; design runs for the pi
+     - CI run at 33e9292 for the lane, model, front-end, scan and logic benches; design runs for the pi
        and ramp benches, which print no CPU time (design notes Pi bench CPU time, Phase offset ramp
        on transistors)
    * - Whole CI within 30 minutes
-     - 3635 s in all (spec group 2653 s, set by the flow, which starts last among the locked rows;
-       four faults 956 s)
-     - v1.1 CI run at 6b14819 (design note CI time)
+     - 3333 s in all (spec group 2230 s, set by the flow, which starts last among the locked rows;
+       four faults 1077 s)
+     - CI run at 33e9292 (design note CI time)
 
 Limits of the figures
 ---------------------

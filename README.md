@@ -45,7 +45,7 @@ from the Python model on parameters that the block simulations of the same corne
 RTL in Icarus on model words, as the View column says. The pi, demux, hold and ramp benches hold no
 CTLE, so their view is the schematic. Each figure was made by the run in the last column (`signoff sim
 signoff/wolim.toml BENCH --corner CORNER`, which `signoff run` repeats at every corner a row names), in
-the CI run of release v1.1 (commit 6b14819, `.ci/run` on a clean clone) unless the column names
+the CI run at commit 33e9292 (version 1.1.0, `.ci/run` on a clean clone) unless the column names
 another run. The lane and model runs use the codes that the logic found on the model of their own
 corner in the same bench run, and the front-end bench uses the codes of the v1.0 bring-up. Model
 figures are estimates that assume 2 mV rms of white noise at the pins to 10 GHz, 3 ps rms of random
@@ -55,21 +55,21 @@ jitter, 0.4 UIpp of 1 MHz sinusoidal jitter, 200 ppm of frequency offset and a 5
 |---|---|---|---|---|
 | channel loss at 1 GHz, 50 ohm ports | 14.30 dB (model 14.26 dB, v0.2) | none | channel netlist | channel bench |
 | channel pulse against the model's | 0.37 % of the peak | none | channel netlist | channel bench |
-| codes of the bring-up on the model (CTLE, feedback, offset, data PI) | 5, 0, 31, 19; 6, 2, 31, 15; 6, 0, 31, 21 | tt, ss_hot, ff_cold | RTL on model words | lane bench and model bench, equal at each corner |
-| phase accumulator over the last 256 updates, mean (min, max) | 19.28 (18.46, 19.71); 14.52 (14.29, 14.91); 20.59 (20.28, 20.91) codes | tt, ss_hot, ff_cold | RTL on model words | lane bench |
+| codes of the bring-up on the model (CTLE, feedback, offset, data PI) | 5, 2, 31, 19; 5, 3, 31, 15; 5, 2, 31, 5 | tt, ss_hot, ff_cold | RTL on model words | lane bench and model bench, equal at each corner |
+| phase accumulator over the last 256 updates, mean (min, max) | 19.07 (18.38, 19.63); 14.88 (14.34, 15.72); 5.31 (4.75, 5.63) codes | tt, ss_hot, ff_cold | RTL on model words | lane bench |
 | PRBS7 errors, bits compared | 0 of 136, 0 of 136, 0 of 136 | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| eye height at the LA output | 1471, 1434, 1510 mV | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| eye width at the LA output | 0.882, 0.894, 0.882 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| eye height at the LA output, model | 1511, 1465, 1561 mV | tt, ss_hot, ff_cold | model | lane bench |
-| model against transistors, eye height | 2.7, 2.1, 3.4 % | tt, ss_hot, ff_cold | model and extracted CTLE | lane bench |
-| transistor eye centre from the sampling instant | 0.018, 0.001, 0.013 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| energy per bit, reference included | 9.34 pJ/bit (7.81, 11.28) | tt (ss_hot, ff_cold) | extracted CTLE | lane bench |
-| edge samples mispaired (c + 12, c + 4) | 0 of 23 and 20 transitions (24 and 21 at ss_hot) | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| linear eye at the LA input referred to the pins, transistors and model | 233.6 and 232.8 mV; 244.5 and 245.3 mV; 201.9 and 200.4 mV | tt, ss_hot, ff_cold | extracted CTLE, model | front-end bench, 148 bits |
-| model against transistors, linear eye height and rms difference | 0.4 % and 1.31 mV; 0.3 % and 2.85 mV; 0.8 % and 1.01 mV | tt, ss_hot, ff_cold | model and extracted CTLE | front-end bench |
-| CTLE boost span, smallest step | 7.53 dB, 1.16 dB (schematic 7.40, 1.12 dB, CTLE layout description) | ss_hot | extracted CTLE | ctle bench |
-| CTLE boost span alone | 7.32, 7.53, 6.90 dB | tt, ss_hot, ff_cold | extracted CTLE | ctle bench of `signoff/ctle.toml` |
-| CTLE cell area, wiring capacitance | 6358.6 um2, 377.7 fF | none | layout | `signoff run signoff/ctle.toml` (lvs, pex) |
+| eye height at the LA output | 1427.5, 1414.5, 1387.4 mV | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| eye width at the LA output | 0.881, 0.896, 0.823 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| eye height at the LA output, model | 1450.4, 1441.8, 1445.2 mV | tt, ss_hot, ff_cold | model | lane bench |
+| model against transistors, eye height | 1.6, 1.9, 4.2 % | tt, ss_hot, ff_cold | model and extracted CTLE | lane bench |
+| transistor eye centre from the sampling instant | 0.012, 0.002, 0.015 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| energy per bit, reference included | 9.25 pJ/bit (7.83, 11.01) | tt (ss_hot, ff_cold) | extracted CTLE | lane bench |
+| edge samples mispaired (c + 12, c + 4) | 0 of 23 and 20 transitions (24 and 21 at ss_hot, 23 and 19 at ff_cold) | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| linear eye at the LA input referred to the pins, transistors and model | 234.2 and 233.4 mV; 243.6 and 244.5 mV; 203.4 and 202.0 mV | tt, ss_hot, ff_cold | extracted CTLE, model | front-end bench, 148 bits |
+| model against transistors, linear eye height and rms difference | 0.3 % and 1.23 mV; 0.4 % and 2.57 mV; 0.7 % and 0.97 mV | tt, ss_hot, ff_cold | model and extracted CTLE | front-end bench |
+| CTLE boost span, smallest step | 7.52 dB, 1.16 dB (schematic 7.39, 1.12 dB, CTLE layout description) | ss_hot | extracted CTLE | ctle bench |
+| CTLE boost span alone | 7.33, 7.52, 6.96 dB | tt, ss_hot, ff_cold | extracted CTLE | ctle bench of `signoff/ctle.toml` |
+| CTLE cell area, wiring capacitance | 6565.3 um2, 393.9 fF | none | layout | `signoff run signoff/ctle.toml` (lvs, pex) |
 | PI largest step, wrap included | 39.3, 42.5, 38.2 ps | tt, ss_hot, ff_cold | schematic | pi bench |
 | PI smallest step | 21.1, 16.7, 22.9 ps | tt, ss_hot, ff_cold | schematic | pi bench |
 | PI delay off the quarter-period quadrant rule | 0.36, 1.78, 0.37 ps | tt, ss_hot, ff_cold | schematic | pi bench |
@@ -78,43 +78,44 @@ jitter, 0.4 UIpp of 1 MHz sinusoidal jitter, 200 ppm of frequency offset and a 5
 | retime and demultiplexer errors, clk4 skewed 100 ps either way | 0 of 128 bits, 0 of 144 bits | ss_hot, ff_cold | schematic | demux bench |
 | edge capture hold margin with the data clock 7 codes up | 27.1, 21.4, 23.0 ps | tt, ss_hot, ff_cold | schematic | hold bench |
 | narrowest clock phase in a phase-offset ramp, divider slips | 462.2 ps, 0 | ss_hot | schematic | ramp bench |
-| residual offset at the pins after trim, worst slicer | 2.40 mV worst of 30 samples, 2.51 mV worst of 10 | tt, ss_hot | extracted CTLE, mismatch | offset bench |
-| offset at the pins before trim, worst slicer | 17.9 mV, 18.9 mV worst | tt, ss_hot | extracted CTLE, mismatch | offset bench |
-| worst CML tail current off its units times the reference (limit 5 %) | 12.68 %, 9.72 %, 16.98 %, each at the LA's feedback unit xla.xmu20 | tt, ss_hot, ff_cold | extracted CTLE | bias bench |
-| least CML tail drain above vdss + 50 mV, CTLE code 0 | 12.9 mV (xla.xmt3) | ss_hot | extracted CTLE | bias bench |
-| estimated log10 BER of the CDR, 64000 bits simulated | -101.3, -92.7, -107.5 | tt, ss_hot, ff_cold | model | model bench |
-| jtol_log10_ber, 0.4 UIpp from 1 to 50 MHz, worst of 28 runs of 32000 bits, at its frequency | -26.2 at 5 MHz, -37.8 at 5 MHz, -30.3 at 3 MHz | tt, ss_hot, ff_cold | model | model bench |
-| CDR peak phase error, PI steps included | 96.3, 112.4, 87.8 ps | tt, ss_hot, ff_cold | model | model bench |
+| residual offset at the pins after trim, worst slicer | 3.07 mV worst of 30 samples, 1.80 mV worst of 10 | tt, ss_hot | extracted CTLE, mismatch | offset bench |
+| offset at the pins before trim, worst slicer | 23.4 mV, 14.7 mV worst | tt, ss_hot | extracted CTLE, mismatch | offset bench |
+| worst CML tail current off its units times the reference (limit 5 %) | 5.64 %, 3.71 %, 14.49 %, at the offset DAC's cells at tt and ff_cold and its leg xosdac.xmrl0 at ss_hot | tt, ss_hot, ff_cold | extracted CTLE | bias bench |
+| least CML tail drain above vdss + 50 mV, CTLE code 0 | 19.1 mV (xla.xmt3) | ss_hot | extracted CTLE | bias bench |
+| estimated log10 BER of the CDR, 64000 bits simulated | -94.0, -81.6, -57.1 | tt, ss_hot, ff_cold | model | model bench |
+| jtol_log10_ber, 0.4 UIpp from 1 to 50 MHz, worst of 28 runs of 32000 bits, at its frequency | -25.4 at 5 MHz, -35.1 at 5 MHz, -14.0 at 5 MHz | tt, ss_hot, ff_cold | model | model bench |
+| CDR peak phase error, PI steps included | 96.5, 115.2, 89.2 ps | tt, ss_hot, ff_cold | model | model bench |
 | total loop delay (2 updates of 8 ns, 2.76 ns from the logic to its pins, the PI-to-dout delay) | 25.44, 25.46, 25.42 ns | tt, ss_hot, ff_cold | model | model bench |
-| largest 1 MHz jitter for 1e-12, seed 1 | 0.61, 0.64, 0.61 UIpp | tt, ss_hot, ff_cold | model | model bench |
-| least jitter tolerance at 1e-12 from 1 to 50 MHz, worst of four seeds | 0.484, 0.539, 0.492 UIpp, each at 5 MHz | tt, ss_hot, ff_cold | model | `make jtol` on the parameter sets of this commit, outside CI |
-| inner eye at the pins, Q | 174 mV, 18.4; 230 mV, 22.5; 163 mV, 14.4 | tt, ss_hot, ff_cold | model | model bench |
-| input noise referred to the pins, CTLE code 0 to 6 | 2.32 to 5.41 mV rms | tt | model | model bench |
-| offset DAC range and largest step at the pins, worst CTLE code | 45.7 and 2.09 mV; 44.9 and 2.01 mV; 46.2 and 2.15 mV | tt, ss_hot, ff_cold | extracted CTLE | model bench |
+| largest 1 MHz jitter for 1e-12, seed 1 | 0.63, 0.63, 0.56 UIpp | tt, ss_hot, ff_cold | model | model bench |
+| least jitter tolerance at 1e-12 from 1 to 50 MHz, worst of four seeds | 0.484, 0.539, 0.492 UIpp, each at 5 MHz | tt, ss_hot, ff_cold | model | `make jtol` on the parameter sets of commit 6b14819, before the LA's local references, outside CI |
+| inner eye at the pins, Q | 174 mV, 18.6; 208 mV, 23.3; 123 mV, 12.7 | tt, ss_hot, ff_cold | model | model bench |
+| input noise referred to the pins, CTLE code 0 to 6 | 2.30 to 5.37 mV rms | tt | model | model bench |
+| offset DAC range and largest step at the pins, worst CTLE code | 47.3 and 2.16 mV; 45.3 and 2.03 mV; 49.4 and 2.31 mV | tt, ss_hot, ff_cold | extracted CTLE | model bench |
 | logic bench cases, failed checks | 37 cases, 0 failures | none | RTL on model words | logic bench |
 | CTLE code trained at 8, 14 and 20 dB | 4, 5, 6 | tt model | RTL on model words | logic bench |
 | dout change to a new PI code | 2 clk_125 cycles | none | RTL | logic bench |
-| margin scan eye width at the trimmed code, model's width at the same criterion | 14 codes, 14.24 codes | tt | RTL on model words, model | scan bench |
-| margin scan width against the model's (stretch row scan_agreement, 2 codes at most) | 0.24 codes | tt | RTL and model | scan bench |
+| margin scan eye width at the trimmed code, model's width at the same criterion | 14 codes, 14.27 codes | tt | RTL on model words, model | scan bench |
+| margin scan width against the model's (stretch row scan_agreement, 2 codes at most) | 0.27 codes | tt | RTL and model | scan bench |
 | margin scan eye height (every row open at the centre, the scan's span) | 60 offset codes | tt | RTL on model words | scan bench |
 | routing and design-rule violations of the logic after the stock flow | 0 | slow and fast Liberty | routed logic | flow bench |
-| worst setup and hold slack of the logic, 5 % derate | 0.784 and 0.182 ns; 1.181 and 0.073 ns | slow; fast Liberty | routed logic | flow bench |
-| logic cells without fill, cell area, core area | 10726, 194183 um2, 385640 um2 | none | routed logic | flow bench |
+| worst setup and hold slack of the logic, 5 % derate | 0.834 and 0.179 ns; 1.180 and 0.072 ns | slow; fast Liberty | routed logic | flow bench |
+| logic cells without fill, cell area, core area | 10713, 194077 um2, 385640 um2 | none | routed logic | flow bench |
 | dout and eout change after clk_word falls, latest and earliest | 0.736 ns, 0.426 ns | ss_hot, ff_cold | schematic | demux bench |
 
 A run of 136 bits shows that the lane carries data at these corners. It proves no low error rate, and
 ngspice adds no device noise in a transient. The error rates of the CDR are estimates of the model
-under the noise and jitter named above. The tail current row misses the specification's 5 % at every
-corner and is listed in `signoff/pending`. The pi deck check was run before the v1.1 changes to the
+under the noise and jitter named above. The tail current row misses its 5 % at the offset DAC's cells at
+tt and ff_cold and is listed in `signoff/pending`. The pi deck check was run before the v1.1 changes to the
 interpolator and clock buffer, and the note records no run on this commit.
 
-In this CI run the benches ran side by side on 8 cores. The lane bench took 1317, 1440 and 1446 CPU-s
-at tt, ss_hot and ff_cold against the plan's 600 (block simulations 501 to 634, bring-up 79 to 85 and
-the lane transient 719 to 854). The model bench took 592, 742 and 608 CPU-s against 150, the
-front-end bench 129, 286 and 107 against 60, the scan bench 605 against 200 and the logic bench 1092
-against 300. The flow bench took 3432 CPU-s on its four cores. The bias bench took 37 to 73 CPU-s a corner and the offset bench 34 to 73 a sample. The
-pi, demux, hold and ramp benches print no CPU time. In design runs the pi bench took about 400 CPU-s a
-corner on the whole deck against the plan's 120 (pi bench CPU note). These shortfalls and the slicer's
+In this CI run the benches ran side by side on 8 cores. The lane bench took 1304, 1346 and 1530 CPU-s
+at tt, ss_hot and ff_cold against the plan's 600 (block simulations 494 to 512, bring-up 70 to 82 and
+the lane transient 727 to 951), and the run at ff_cold took 1740 s of its 30-minute
+limit. The model bench took 585, 588 and 571 CPU-s against 150, the front-end bench 181, 227 and 161
+against 60, the scan bench 587 against 200 and the logic bench 1039 against 300. The flow bench took
+2521 CPU-s on its four threads. The bias bench took 39 to 77 CPU-s a corner and the offset bench 35 to
+91 a sample. The pi, demux, hold and ramp benches print no CPU time. In design runs the pi bench took
+about 400 CPU-s a corner on the whole deck against the plan's 120 (pi bench CPU note). These shortfalls and the slicer's
 resolve time are listed in `signoff/pending` with their figures, and the runs behind them are in the
 design notes under `doc/notes/`, which also hold the runs at the crossed corners outside the locked
 ones.
@@ -149,7 +150,7 @@ noise. Open circles mark points whose estimate rests on fewer than 10 sampled in
 
 ## CTLE layout
 
-`layout/ctle.py` draws the CTLE cell, 163 by 39 um (6358.6 um2), from the PDK's PCells, with the sizes
+`layout/ctle.py` draws the CTLE cell, 168 by 39 um (6565.3 um2), from the PDK's PCells, with the sizes
 read from `circuits/ctle.spice`. `make layout` writes `build/gds/ctle.gds`, and `signoff/ctle.toml`
 holds it to zero DRC errors, an LVS match and its boost row on the extracted netlist at every corner.
 `make extracted` writes the extraction with each device's parallel fingers merged, which the lane's
@@ -184,7 +185,7 @@ Other targets:
 | `make crossed` | the ctle, demux, pi and lane benches at the crossed corners of `benches/crossed.toml`, outside CI |
 | `make jtol` | the model's jitter tolerance from 100 kHz to 50 MHz at every corner on four seeds, `doc/jtol.txt` and `doc/jtol.png`, outside CI |
 | `make pi-deck-check` | the cut pi deck against the whole deck at tt, ss_hot and ff_cold, outside CI; rerun it whenever the PI, clock buffer, demux4 or div4 changes |
-| `make flow` | the stock OpenROAD flow of the logic in `build/flow` (about 9 minutes on 4 cores) |
+| `make flow` | the stock OpenROAD flow of the logic in `build/flow` (about 18 minutes on three threads beside other runs; FLOW_CORES sets the thread count, four by default) |
 | `make scan-plot` | `doc/margin_scan_tt.png`, the RTL margin scan on the tt model over the model's eye |
 | `make sweep-codes CORNER=tt` | the front-end code sweep of v0.1, kept as a record; no row reads it |
 
@@ -208,8 +209,10 @@ Release v1.0 was judged by `signoff run signoff/wolim.toml --release` on a clean
 SIGNOFF PASS wolim: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-The CI run of release v1.1 (`.ci/run` on a clean clone of commit 6b14819) took 3635 s on 8 cores. Its
-configurations ended as follows:
+The latest CI run (`.ci/run` on a clean clone of commit 33e9292, version 1.1.0, with an empty HOME)
+took 3333 s on 8 cores: 2230 s for the spec group of `signoff/wolim.toml` and 1077 s for its four
+faults, each caught, with the tests (694 passed) and `signoff/ctle.toml` beside it. Its configurations
+ended as follows:
 
 ```
 SIGNOFF PASS ctle: 6 passed; not applicable: lef, rebuilt, goals
@@ -217,9 +220,9 @@ SIGNOFF OPEN wolim (not signed off): 2 passed; open: spec; not applicable: logic
 ```
 
 The one spec item that failed is the project's row tail_current (every CML tail within 5 % of the
-bias rule), which the LA's feedback units, the CTLE's drawn mirror and the offset DAC cells miss at
-ff_cold. It is listed in `signoff/pending` with its figures and attempts, so release v1.1 is not
-signed off. Every row of the specification holds.
+bias rule), which the offset DAC's cells miss at tt and ff_cold. It is listed in `signoff/pending`
+with its figures and attempts, so this version is not signed off. Every row of the specification
+holds.
 
 The plan targets that the lane still misses (the slicer's resolve time, the interpolator's 40 ps step
 at ss_hot, the crossed corners and the CPU budgets) are not rows of the specification. They stay in

@@ -226,3 +226,21 @@ and the flow document's v1.1 run 2169 s and 3360 CPU-s at a load of about 11. Wi
 is what signoff counts, a run would take about its CPU time, near 3400 s (estimate, not run). The
 flow starts last in the spec group and sets its end, when most other runs are done, so its wall
 time counts more than its CPU time, and we kept four threads.
+
+## CI run at 33e9292
+
+The CI run on a clean clone of commit 33e9292 (the LA's and CTLE's local references, the graded
+offset sweep and the flow's cuts) took 3333 s in all: 2230 s for the spec group and 1077 s for the
+four faults. Read off the run folders, the lane benches ran from 05:52 to 06:21 (1304 to 1530 CPU-s,
+the one at ff_cold 1740 s of wall time against its 30-minute limit), the 40 offset samples took 35 to
+91 CPU-s each, and the flow started at 06:11, 20 minutes into the spec group, and ended at 06:29
+(2521 CPU-s on four threads), which set the spec group's end. The faults took longer than the 956 s of
+the v1.1 CI run because the ctle_mim fault's two rounds of the model bench started after the flow's
+end on a machine that the other faults had left.
+
+An earlier run the same day, on f640a3d with the offset DAC's replica references, took 3383 s and
+failed: its lane bench at ff_cold did not end within the bench's 30-minute limit (note on the offset
+DAC tails and the bias rule). The spec group of that run took 2196 s.
+
+The aim is still missed by about 25 minutes. The flow's late start and the lane benches' length,
+now near their limit at ff_cold, are the next levers.
