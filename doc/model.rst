@@ -271,10 +271,11 @@ Results
 
 The figures below are model estimates printed by the model bench
 (``signoff sim signoff/wolim.toml model --corner CORNER``, blocks as schematics with the CTLE
-extracted) in the CI run of release v1.1 (commit 6b14819, ``.ci/run`` on a clean clone). Each run
+extracted) in the CI run at commit 33e9292 (version 1.1.0, ``.ci/run`` on a clean clone). Each run
 measured its own parameter set and ran the logic's bring-up on it. The codes it found are those of
-the lane bench in the same CI run at every corner, and its parameter sets equal those committed in
-tests/cases at commit fdc2590. The CDR figures include the logic's 2.76 ns to the interpolator pins
+the lane bench in the same CI run at every corner. Since the LA's local references its parameter sets
+differ from those committed in tests/cases at commit fdc2590, which the logic bench reads
+(signoff/pending). The CDR figures include the logic's 2.76 ns to the interpolator pins
 and assume 2 mV of white pin noise to 10 GHz, 3 ps rms RJ, 0.4 UIpp of 1 MHz SJ, 200 ppm and a 5 mV
 residual offset. They come from 64000 simulated bits (seed 1), and the jitter tolerance row from 28
 runs of 32000 bits (896000 bits in all).
@@ -287,17 +288,17 @@ runs of 32000 bits (896000 bits in all).
      - ss_hot
      - ff_cold
    * - codes of the bring-up (CTLE, fb, os, data PI)
-     - 5, 0, 31, 19
-     - 6, 2, 31, 15
-     - 6, 0, 31, 21
+     - 5, 2, 31, 19
+     - 5, 3, 31, 15
+     - 5, 2, 31, 5
    * - cdr_log10_ber
-     - -101.3
-     - -92.7
-     - -107.5
+     - -94.0
+     - -81.6
+     - -57.1
    * - CDR peak phase error
-     - 96.3 ps
-     - 112.4 ps
-     - 87.8 ps
+     - 96.5 ps
+     - 115.2 ps
+     - 89.2 ps
    * - total loop delay
      - 25.44 ns
      - 25.46 ns
@@ -307,41 +308,43 @@ runs of 32000 bits (896000 bits in all).
      - 6.70 ns
      - 6.66 ns
    * - jitter tolerance at 1 MHz, seed 1
-     - 0.61 UIpp
-     - 0.64 UIpp
-     - 0.61 UIpp
+     - 0.63 UIpp
+     - 0.63 UIpp
+     - 0.56 UIpp
    * - jtol_log10_ber, worst frequency
-     - -26.2 at 5 MHz
-     - -37.8 at 5 MHz
-     - -30.3 at 3 MHz
+     - -25.4 at 5 MHz
+     - -35.1 at 5 MHz
+     - -14.0 at 5 MHz
    * - inner eye at the pins, Q
-     - 174 mV, 18.4
-     - 230 mV, 22.5
-     - 163 mV, 14.4
+     - 174 mV, 18.6
+     - 208 mV, 23.3
+     - 123 mV, 12.7
    * - noise at the LA input, pin referred
-     - 4.72 mV
-     - 5.11 mV
-     - 5.66 mV
+     - 4.68 mV
+     - 4.46 mV
+     - 4.85 mV
    * - statistical eye width at 1e-12
-     - 0.68 UI
-     - 0.76 UI
-     - 0.66 UI
+     - 0.69 UI
+     - 0.74 UI
+     - 0.60 UI
    * - LA output eye (model waveform)
-     - 1511 mV, 0.890 UI
-     - 1464 mV, 0.932 UI
-     - 1561 mV, 0.883 UI
+     - 1450 mV, 0.894 UI
+     - 1442 mV, 0.927 UI
+     - 1445 mV, 0.845 UI
    * - timing margin
-     - 234 ps
-     - 215 ps
-     - 250 ps
+     - 235 ps
+     - 210 ps
+     - 222 ps
    * - bench CPU time (blocks, bring-up, model)
-     - 592 CPU-s (485, 71, 36)
-     - 742 CPU-s (608, 83, 51)
-     - 608 CPU-s (503, 56, 49)
+     - 585 CPU-s (460, 82, 43)
+     - 588 CPU-s (476, 74, 38)
+     - 571 CPU-s (458, 69, 44)
 
 The benches of the CI run ran side by side on 8 cores, so their CPU times run high against an idle
-machine. The model's figures, the jitter tolerance row included, take 36 to 51 CPU-s a corner and the
-bring-up 56 to 83.
+machine. The model's figures, the jitter tolerance row included, take 38 to 44 CPU-s a corner and the
+bring-up 69 to 82. At ff_cold the LA's lower gain with its tails on the bias rule left the bring-up at
+CTLE 5 and feedback 2, and the inner eye and the jitter tolerance row there fell (-14.0 against the
+row's -12 at 0.4 UIpp and 5 MHz).
 
 .. figure:: bathtub_tt.png
 

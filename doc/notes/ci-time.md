@@ -234,9 +234,7 @@ offset sweep and the flow's cuts) took 3333 s in all: 2230 s for the spec group 
 four faults. Read off the run folders, the lane benches ran from 05:52 to 06:21 (1304 to 1530 CPU-s,
 the one at ff_cold 1740 s of wall time against its 30-minute limit), the 40 offset samples took 35 to
 91 CPU-s each, and the flow started at 06:11, 20 minutes into the spec group, and ended at 06:29
-(2521 CPU-s on four threads), which set the spec group's end. The faults took longer than the 956 s of
-the v1.1 CI run because the ctle_mim fault's two rounds of the model bench started after the flow's
-end on a machine that the other faults had left.
+(2521 CPU-s on four threads), which set the spec group's end. The faults took 1077 s against 956 s in the v1.1 CI run; we have not looked into the difference.
 
 An earlier run the same day, on f640a3d with the offset DAC's replica references, took 3383 s and
 failed: its lane bench at ff_cold did not end within the bench's 30-minute limit (note on the offset
