@@ -342,9 +342,9 @@ runs of 32000 bits (896000 bits in all).
 
 The benches of the CI run ran side by side on 8 cores, so their CPU times run high against an idle
 machine. The model's figures, the jitter tolerance row included, take 38 to 44 CPU-s a corner and the
-bring-up 69 to 82. At ff_cold the LA's lower gain with its tails on the bias rule left the bring-up at
-CTLE 5 and feedback 2, and the inner eye and the jitter tolerance row there fell (-14.0 against the
-row's -12 at 0.4 UIpp and 5 MHz).
+bring-up 69 to 82. With the LA's and CTLE's tails on the bias rule the bring-up at ff_cold chose CTLE 5
+and feedback 2 (6 and 0 before), and the inner eye and the jitter tolerance row there fell (-14.0
+against the row's -12 at 0.4 UIpp and 5 MHz).
 
 .. figure:: bathtub_tt.png
 
