@@ -33,18 +33,20 @@ XMCI5N ctle5b ctle5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * bit moves it to the dump reference. A leg is 1.37 uA at tt against the bias block
 * (1.20 uA ss_hot, 1.58 uA ff_cold). Its spread over corners follows the first stage's
 * gm, 8.6 to 10.9 mS, so the range referred to the input holds.
+* A leg is 1 um by 17 um, which carries 1/36.5 of the bias rule's unit within 0.4 % at tt, ss_hot
+* and ff_cold. The 0.5 um by 8 um leg it replaces ran 3.7 % low at ss_hot and 4.0 % high at ff_cold.
 * base of 9 legs, always to the DAC reference
-XMRB rb vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 m=9
+XMRB rb vbn vss vss sg13_lv_nmos w=1u l=17u ng=1 m=9
 * 4 um keeps the 9 legs' 12 uA from costing XMRB its headroom
 XMRBS pa vdd rb vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * legs
-XMRL0 rl0 vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1
-XMRL1 rl1 vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1
-XMRL2 rl2 vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1
-XMRL3 rl3 vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1
-XMRL4 rl4 vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1
-XMRL5 rl5 vbn vss vss sg13_lv_nmos w=0.5u l=8u ng=1
+XMRL0 rl0 vbn vss vss sg13_lv_nmos w=1u l=17u ng=1
+XMRL1 rl1 vbn vss vss sg13_lv_nmos w=1u l=17u ng=1
+XMRL2 rl2 vbn vss vss sg13_lv_nmos w=1u l=17u ng=1
+XMRL3 rl3 vbn vss vss sg13_lv_nmos w=1u l=17u ng=1
+XMRL4 rl4 vbn vss vss sg13_lv_nmos w=1u l=17u ng=1
+XMRL5 rl5 vbn vss vss sg13_lv_nmos w=1u l=17u ng=1
 XMSA0 pa ctle0 rl0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMSB0 pb ctle0b rl0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMSA1 pa ctle1 rl1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -59,18 +61,44 @@ XMSA5 pa ctle5 rl5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMSB5 pb ctle5b rl5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * reference mirrors, 1:1
-* vsg 0.63 V at 20 uA, which leaves the legs 0.49 V at ss_hot, 140 mV above their vdss
+* vsg 0.63 V at 20 uA, which leaves the legs 0.49 V at ss_hot, 128 mV above their vdss
 XMPA pa pa vdd vdd sg13_lv_pmos w=16u l=2u ng=1
-XMPAO na pa vdd vdd sg13_lv_pmos w=16u l=2u ng=1
+XMPAO ta pa vdd vdd sg13_lv_pmos w=16u l=2u ng=1
 XMPB pb pb vdd vdd sg13_lv_pmos w=16u l=2u ng=1
-XMPBO nb pb vdd vdd sg13_lv_pmos w=16u l=2u ng=1
+XMPBO tb pb vdd vdd sg13_lv_pmos w=16u l=2u ng=1
 
-* cell diodes
-* A cell is w=4u l=2u. The diode is 3 cells, so the 63 cells carry 21 times the
-* reference, 0.45 mA at tt with every leg on. Long cells keep the mirror error from
-* the cells' higher drain voltage near 3 %, equal for every bit.
-XMNA na na vss vss sg13_lv_nmos w=4u l=2u ng=1 m=3
-XMNB nb nb vss vss sg13_lv_nmos w=4u l=2u ng=1 m=3
+* cell references
+* A cell is w=4u l=2u. The reference unit is 3 cells, so the 63 cells carry 21 times the
+* reference, 0.45 mA at tt with every leg on. A cell copies its unit only where their drains
+* sit alike, and the cells' drains sit one switch vgs below the supply, 0.39 to 0.63 V over
+* the corners and CTLE codes, above the unit's gate (0.30 to 0.37 V). So each unit sits under
+* a replica of its cells' switch, gate at vdd, and its gate hangs from the top of that stack
+* through a follower. The follower's current comes from vdd and leaves by its own vbn device,
+* so none of it reaches the unit. No cell is cascoded.
+XMNA xa na vss vss sg13_lv_nmos w=4u l=2u ng=1 m=3
+XMNB xb nb vss vss sg13_lv_nmos w=4u l=2u ng=1 m=3
+* three switch units, the density of every steering switch
+XMQA ta vdd xa vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=3
+* The dump's series device carries 32 cells in 1 um, which no whole number of minimum devices
+* scales to 3 cells. One minimum device runs less dense than it, so the dumps' drains sit up
+* to 0.09 V below their unit's at CTLE code 6.
+XMQB tb vdd xb vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* 0.35 to 0.38 V of shift at 4.9 uA puts the top at 0.64 to 0.75 V, where the replica sits
+* near its switches' saturation and XMPAO's drain within 0.23 V of the pmos diode's. A larger
+* shift costs XMPAO its current at ss_hot (2 % at 0.45 V), a smaller one leaves the replica in
+* triode at ff_cold.
+XMFA vdd ta na vss sg13_lv_nmos w=2u l=0.5u ng=1
+* 1 um, 0.06 V more shift than XMFA, for one released leg, where the dump unit's gate falls to
+* 0.19 V and its replica reaches triode at ff_cold (dumps 6 % high)
+XMFB vdd tb nb vss sg13_lv_nmos w=1u l=0.5u ng=1
+* 4.9 uA at tt; a leg's 1.4 uA slewed the gate lines down at 0.3 mV/ns
+XMKA na vbn vss vss sg13_lv_nmos w=1u l=4u ng=1
+XMKB nb vbn vss vss sg13_lv_nmos w=1u l=4u ng=1
+* 2 pF across the cells' follower damps their loop, which rang for 100 ns after a CTLE code
+* step without it (gate line about 4 pF). The dumps' loop has none: with a capacitor across
+* each follower the lane's transient stalled at ff_cold at some codes (offset DAC tails note),
+* and without it the dumps settle sooner after a CTLE step.
+XCFA ta na cap_cmim w=36.5u l=36.5u
 
 * binary cells
 XMC0 c0 na vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1
