@@ -268,10 +268,10 @@ own key. Figures come from the schematic unless a row says model.
        input mirror with a small amplifier. Every block's local unit sits under a replica of its
        tails' switch or pair, with its gate hung from the top of that stack through a level shift:
        the CTLE (redrawn), the LA's stage tails and its feedback units on a gate line of their own,
-       the PIs and the clock buffers. The offset DAC's cells still copy a plain diode and miss the
-       rule at tt and ff_cold; a replica reference for them stalled the lane's transient at ff_cold.
-     - bias bench, row tail_current at every corner (listed in signoff/pending while unmet, with the
-       attempts in the bias mirrors note and the note on the offset DAC tails).
+       the offset DAC's cells and dumps, the PIs and the clock buffers. The DAC's dumps, which the
+       bench sees only at CTLE code 0, still miss the rule at ff_cold with one leg released.
+     - bias bench, row tail_current at every corner (3.08, 3.32 and 3.41 % at worst in design runs;
+       the dumps in signoff/pending, with the attempts in the note on the offset DAC tails).
    * - V2
      - The published least tail headroom (17.4 mV, LA stage 3) was not the lane's least. The PI cell
        tail sat 2.7 mV and the PI shaper tail 6.4 mV above vdss + 50 mV at ss_hot, and no bench

@@ -279,3 +279,6 @@ fb code 1).
 The LA input is the CTLE's output and does not move. The offset DAC cells, whose drains sit on the
 stage 1 output, read +14.49 % at ff_cold in the bias bench against +14.43 % in the v1.1 CI run. The
 offset bench was not run.
+
+The offset DAC's cells and dumps later moved to replica references of their own, which hold its cells
+within 1.25 % at ff_cold; see the note on the offset DAC tails and the bias rule.

@@ -135,17 +135,43 @@ in place of the follower set the shift in the first three rows, at CTLE codes 0 
 3. A 32 by 4 um pmos mirror moved every cell error by -0.3 to -0.6 % and did not help at ss_hot. The
    1 by 0.5 um follower gave the smallest spread, but its cells run 0.6 % lower at ff_cold and CTLE
    code 0, where the offset DAC range has the least room, so we kept the 2 by 0.5 um one.
-## Withdrawn from the lane
+## The lane's transient at ff_cold
 
-The CI run on a clean clone of f640a3d, which held these DAC references with the LA's local
-references and the CTLE's replica mirror, stopped the lane bench at ff_cold at its 30-minute limit.
-Its block simulations and bring-up had ended after 10 minutes, and the lane transient then ran for
-20 minutes without ending. The lane benches at tt and ss_hot, the 40 offset samples and the model
-benches passed in the same run. The lane deck of that run, cut to 0.5 ns of transient and run on its
-own, had not ended after 10 CPU minutes, while the same deck with the earlier DAC took 19 CPU-s, and
-5 ns of it took 70 CPU-s with the earlier DAC. The DAC alone with the bias block, CTLE code 6 and
-offset code 31 at ff_cold ran 5 ns in 1.4 CPU-s with flat gate lines, so the stall needs the lane
-around it, and we have not found its cause. We withdrew the change, so the lane holds the earlier DAC
-(cells at +5.6 % at tt and +14.5 % at ff_cold in the bias bench), and row tail_current is unmet at the
-DAC's cells. The next step is to find which node holds the transient's step down at ff_cold, for
-instance by a transient of the lane deck with the followers' capacitors left out.
+The CI run on a clean clone of f640a3d, which held these DAC references with a 2 pF capacitor across
+each follower, stopped the lane bench at ff_cold at its 30-minute limit. Its block simulations and
+bring-up had ended after 10 minutes (codes CTLE 6, fb 0, offset 31 and PI 5, the same as a later
+model bench at ff_cold on these circuits), and the lane transient then ran for 20 minutes without
+ending. We first withdrew the change (commit 33e9292).
+
+The cause lies in ngspice's time stepping, not in the circuit. We took the lane deck of the CI run at
+33e9292 at ff_cold, cut it to 0.5 ns, put these DAC references in and set the front-end codes by hand
+(scratch runs, one thread each, 200 s allowed).
+
+| DAC in the deck | Codes (CTLE, fb, offset) that stalled | Codes that ran, and their time |
+|---|---|---|
+| earlier DAC, diode references | none | 5, 2, 31 and 5, 2, 28 (21 s) |
+| capacitors across both followers | 6, 0, 31 and 5, 2, 28 | 17 others, 15 to 83 s |
+| the same, each capacitor behind 2 kohm of rppd | 6, 3, 31 | 4 others, 15 to 26 s |
+| capacitor on the cells' follower only | none | 28 (CTLE 0 to 6, fb 0 and 2, offset 28 and 31), 13 to 40 s |
+| capacitor on the dumps' follower only | none | 6, 0, 31 and 5, 2, 28 and 6, 3, 31, 20 to 26 s |
+| no capacitor | none | 5, 2, 31 and the same three, 15 to 23 s |
+
+In the deck that stalled at 5, 2, 28, every DAC node held its operating point within 1 uV over 0.5
+ns when the output step was 0.1 ps instead of the bench's 2 ps, and that run ended in seconds. The
+offset code moves only the LA's input, not the DAC's references, so the stall needs both capacitors
+and a particular state of the lane around them. We did not find what holds the time step down.
+
+The dumps' follower now has no capacitor. In the scratch transient of the Result section the dumps'
+gate line settled to 1 mV 126 ns after the CTLE step at tt, 161 ns at ss_hot and 91 ns at ff_cold
+(no capacitor on either follower there), with up to 38 mV of overshoot, against 291 ns at ff_cold
+with the capacitor. The cells' loop keeps its capacitor, and their current settles as before: 102 ns
+after the CTLE step at tt, 132 ns at ss_hot and 79 ns at ff_cold, and within 1.1 ns of an offset code
+step. In design runs of the bias bench on these circuits the worst tail of the lane is 3.08 % at tt,
+3.32 % at ss_hot and 3.41 % at ff_cold (LA feedback unit xla.xmu20 at ff_cold), and the DAC's cells
+lie within 1.25 % at ff_cold.
+
+With these circuits the lane bench at ff_cold (`signoff sim signoff/wolim.toml lane --corner ff_cold`,
+extracted CTLE, commit 965f9ca) ran its transient at the codes that had stalled, CTLE 6, fb 0, offset
+31 and PI 5, in 882 CPU-s (951 in the CI run at 33e9292 with the earlier DAC, at CTLE 5 and fb 2).
+It carried 136 bits with no error, with an eye of 1418.7 mV and 0.887 UI at the LA output, eye
+agreement 3.2 %, linear agreement 0.7 % and 10.97 pJ/bit, in 1423 CPU-s in all.
