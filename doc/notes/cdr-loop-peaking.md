@@ -86,3 +86,22 @@ Most of these estimates rest on fewer than 10 sampled instants at the tolerance 
 tail_samples), so the phase-error histogram of a 32000-bit run is too short to resolve 1e-12 there.
 The differences between the attempts, 0.008 to 0.05 UIpp, are of the order of the bisection's
 resolution (0.008 UIpp) and of the spread between seeds.
+
+## On the parameter sets of the offset DAC's and the LA's local references
+
+`make jtol` at commit 70bb20a, on the parameter sets that `make cases` wrote at commit 410bc4a
+(bring-up codes CTLE 5, fb 2, os 31 at tt, 5, 3, 31 at ss_hot and 6, 0, 31 at ff_cold), gives the
+loop 0.5 UIpp or more everywhere from 1 to 50 MHz (model estimate, worst of seeds 1 to 4,
+1832 CPU-s).
+
+| Corner | 1 MHz | Least from 1 to 50 MHz |
+|---|---|---|
+| tt | 0.602 | 0.508 at 3, 5 and 50 MHz |
+| ss_hot | 0.625 | 0.539 at 50 MHz |
+| ff_cold | 0.609 | 0.500 at 50 MHz |
+
+The loop is the same as before, so the target is now met by the parameter sets alone, at ff_cold with
+no margin against the bisection's step of 0.008 UIpp. 27 of the 36 points rest on fewer than 10
+sampled instants. The model bench's row jtol_ber at 0.4 UIpp reads -25.3, -35.2 and -27.8 on the
+same sets (`signoff sim signoff/wolim.toml model --corner tt,ss_hot,ff_cold`, the runs of `make
+cases`).

@@ -107,6 +107,21 @@ down to the loop register, which samples clk4 through a bridge at the simulator'
 slightly faster clk4 on the lighter divider output moves the step by a whole time point. With the enable
 gates the step lands where it does in the whole deck.
 
+### On the final circuits of release v1.1
+
+`make pi-deck-check` ran again at commit b89ef7b (2 jobs, 55.5 minutes on a machine shared with
+other runs), on the interpolator and clock buffer with their local references and gate lines. Every delay of the cut deck lies within 0.06 ps of the whole deck's at every code and
+corner, against the 0.5 ps that the benches allow.
+
+| Corner | Sweep delays | Sweep digital duty error, skew | Sweep CPU-s, whole and cut | Model run delays | Model run loop delay | Model run CPU-s, whole and cut |
+|---|---|---|---|---|---|---|
+| tt | 0.003 | 0.018, -0.014 | 666, 232 | 0.010 | 0.013 | 378, 288 |
+| ss_hot | 0.003 | -0.021, -0.032 | 659, 225 | 0.002 | 0.021 | 387, 263 |
+| ff_cold | 0.004 | 0.014, -0.010 | 687, 214 | 0.060 | 25.383 | 494, 379 |
+
+Every other figure of the sweep moved by 0.004 ps at most (quadrant error 0, largest step 0.001 ps).
+The model run's loop delay at ff_cold again differs by about 25 ps, for the reason given below.
+
 At ff_cold the resetless divider came up in its other state on the cut deck. The loop step reached the
 pins 2.000 ns earlier (14.67 against 16.67 ns) and the first dout change 2.026 ns earlier, so the loop
 delay came out 26.5 ps shorter (6.639 against 6.665 ns). The loop delay note saw the same spread
