@@ -76,7 +76,10 @@ XMPBO tb pb vdd vdd sg13_lv_pmos w=16u l=2u ng=1
 * through a follower. The follower's current comes from vdd and leaves by its own vbn device,
 * so none of it reaches the unit. No cell is cascoded.
 XMNA xa na vss vss sg13_lv_nmos w=4u l=2u ng=1 m=3
-XMNB xb nb vss vss sg13_lv_nmos w=4u l=2u ng=1 m=3
+* The dumps' unit and cells are 4 um long. Their drains sit up to 0.3 V above their unit's, one
+* switch below osp and osn, and at 2 um that moved their current from +6.1 % (one leg released,
+* ff_cold) to -4.8 % (six, ss_hot); at 4 um it stays within -3.8 and +4.6 %.
+XMNB xb nb vss vss sg13_lv_nmos w=4u l=4u ng=1 m=3
 * three switch units, the density of every steering switch
 XMQA ta vdd xa vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=3
 * The dump's series device carries 32 cells in 1 um, which no whole number of minimum devices
@@ -130,8 +133,8 @@ XMW5P osp os5b c5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32
 * sinks the same total and the first stage's common mode holds at every CTLE code.
 * Two halves of 32 cells stand for the array's 63, 1.6 % more at most.
 * The always-on series devices keep the cells' drain area off osp and osn.
-XMDP dp nb vss vss sg13_lv_nmos w=4u l=2u ng=1 m=32
-XMDN dn nb vss vss sg13_lv_nmos w=4u l=2u ng=1 m=32
+XMDP dp nb vss vss sg13_lv_nmos w=4u l=4u ng=1 m=32
+XMDN dn nb vss vss sg13_lv_nmos w=4u l=4u ng=1 m=32
 XMDSP osp vdd dp vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMDSN osn vdd dn vss sg13_lv_nmos w=1u l=0.13u ng=1
 
