@@ -77,8 +77,8 @@ XMPBO tb pb vdd vdd sg13_lv_pmos w=16u l=2u ng=1
 * so none of it reaches the unit. No cell is cascoded.
 XMNA xa na vss vss sg13_lv_nmos w=4u l=2u ng=1 m=3
 * The dumps' unit and cells are 4 um long. Their drains sit up to 0.3 V above their unit's, one
-* switch below osp and osn, and at 2 um that moved their current from +6.1 % (one leg released,
-* ff_cold) to -4.8 % (six, ss_hot); at 4 um it stays within -3.8 and +4.6 %.
+* switch below osp and osn, and at 2 um that moved their current from -4.9 % (six legs released,
+* ss_hot) to +6.3 % (one, ff_cold). At 4 um it stays within -3.8 and +4.6 %.
 XMNB xb nb vss vss sg13_lv_nmos w=4u l=4u ng=1 m=3
 * three switch units, the density of every steering switch
 XMQA ta vdd xa vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=3
