@@ -269,9 +269,11 @@ own key. Figures come from the schematic unless a row says model.
        tails' switch or pair, with its gate hung from the top of that stack through a level shift:
        the CTLE (redrawn), the LA's stage tails and its feedback units on a gate line of their own,
        the offset DAC's cells and dumps, the PIs and the clock buffers. The DAC's dumps, which the
-       bench sees only at CTLE code 0, still miss the rule at ff_cold with one leg released.
-     - bias bench, row tail_current at every corner (3.08, 3.32 and 3.41 % at worst in design runs;
-       the dumps in signoff/pending, with the attempts in the note on the offset DAC tails).
+       bench sees only at CTLE code 0, are 4 um long, which holds them within -3.8 and +4.6 % at
+       every CTLE code.
+     - bias bench, row tail_current at every corner (3.08, 3.32 and 3.41 % at worst in design runs),
+       and scratch operating points of the dumps over CTLE codes 1 to 6 (note on the offset DAC
+       tails).
    * - V2
      - The published least tail headroom (17.4 mV, LA stage 3) was not the lane's least. The PI cell
        tail sat 2.7 mV and the PI shaper tail 6.4 mV above vdss + 50 mV at ss_hot, and no bench

@@ -175,3 +175,29 @@ extracted CTLE, commit 965f9ca) ran its transient at the codes that had stalled,
 31 and PI 5, in 882 CPU-s (951 in the CI run at 33e9292 with the earlier DAC, at CTLE 5 and fb 2).
 It carried 136 bits with no error, with an eye of 1418.7 mV and 0.887 UI at the LA output, eye
 agreement 3.2 %, linear agreement 0.7 % and 10.97 pJ/bit, in 1423 CPU-s in all.
+
+## The dumps at every CTLE code
+
+The dumps missed the rule at ff_cold with one leg released, and the bias bench, at CTLE code 0, does
+not see them. Their drains sit one series device below osp and osn, up to 0.3 V above their unit's,
+and in cells 2 um long that difference moved their current with the number of released legs. Cells
+and unit 4 um long (the same 4 um width) halve that. Scratch operating points of the pads, CTLE
+(extracted), LA, offset DAC and bias block at CTLE codes 1 to 6 and offset codes 0, 31 and 63 give
+the dumps' current against their share of the rule:
+
+| Dump cells and unit | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 4 um by 2 um (before) | -4.38 to +1.79 % | -4.90 to +0.38 % | -3.69 to +6.29 % |
+| 4 um by 4 um (now) | -3.11 to +1.30 % | -3.75 to +0.38 % | -2.69 to +4.57 % |
+
+The lowest figure lies at CTLE code 6 (six legs released) and the highest at code 1 at every corner.
+The cells' currents do not move. The dumps' gate line carries twice the gate area, and in the scratch
+transient of the Result section it settled to 1 mV 280 ns after the CTLE step at tt, 294 ns at
+ss_hot and 177 ns at ff_cold, with up to 46 mV of overshoot, within the 64 clk_125 cycles (512 ns)
+that training waits after a code change. The bias bench's figures do not change (3.08, 3.32 and
+3.41 % at worst, commit 353c2a2). The lane deck cut to 0.5 ns, as above, ran at 24 code sets (CTLE
+6, 5, 3 and 1, fb 0, 2 and 3, offset 31 and 28) in 13 to 102 s each. The lane bench at ff_cold (`signoff sim signoff/wolim.toml lane --corner ff_cold`, extracted CTLE,
+commit 353c2a2) trained to CTLE 5, fb 2, offset 31 and PI 5 with these dumps, and carried 136 bits
+with no error, with an eye of 1388.7 mV and 0.823 UI at the LA output, eye agreement 4.1 % and 10.97
+pJ/bit, its transient in 782 CPU-s and 1262 CPU-s in all.
+
