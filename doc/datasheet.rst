@@ -780,7 +780,7 @@ parameter sets equal to those committed in tests/cases at commit fdc2590, which 
      - model
      - model
    * - Least sinusoidal jitter at an estimated 1e-12 from 1 to 50 MHz, worst of seeds 1 to 4
-     - 0.508 UIpp at 3, 5 and 50 MHz, 0.539 UIpp at 50 MHz, 0.500 UIpp at 50 MHz
+     - 0.508 UIpp at 3, 5 and 50 MHz, 0.539 UIpp at 5 and 50 MHz, 0.414 UIpp at 5 MHz
      - tt, ss_hot, ff_cold
      - design target 0.5 UIpp
      - model
@@ -832,17 +832,17 @@ parameter sets equal to those committed in tests/cases at commit fdc2590, which 
 .. figure:: jtol.png
 
    Largest sinusoidal jitter at an estimated 1e-12 against its frequency, model estimate from
-   ``make jtol`` at commit 70bb20a on the parameter sets of commit 410bc4a (``doc/jtol.txt``), at the
+   ``make jtol`` at commit b94aa87 on the parameter sets of commit 8577343 (``doc/jtol.txt``), at the
    codes of the bring-up on each set, with kp 32, ki 2 and two RTL cycles, 200 ppm, 3 ps rms RJ and
    2 mV rms pin noise, worst of seeds 1 to 4 at 32000 or 40000 bits a run. Open circles mark points
-   whose estimate rests on fewer than 10 sampled instants (27 of the 36), where the phase-error
+   whose estimate rests on fewer than 10 sampled instants (23 of the 36), where the phase-error
    histogram is too short to resolve 1e-12. The star is the specification's point.
 
 .. figure:: bathtub_tt.png
 
    Bathtub of the model at tt, CTLE 5 and feedback 2, the codes of the bring-up on the set, with and
-   without 3 ps rms of random jitter (``make model-plots``), drawn at commit 70bb20a from the tt
-   parameter set of commit 410bc4a, which ``make cases`` wrote.
+   without 3 ps rms of random jitter (``make model-plots``), drawn at commit b94aa87 from the tt
+   parameter set of commit 8577343, which ``make cases`` wrote.
    Its width at 1e-12, 0.69 UI, is the statistical eye width (0.688 UI) that the model bench of that
    run printed at tt.
    The estimate assumes 2 mV rms of pin noise to 10 GHz, a 5 mV offset and random data, and no
@@ -897,8 +897,8 @@ local references have moved the sets since, and the committed ones were not writ
    Training trace of a bring-up on the tt model (``make training-plot``, tests/cases parameter set
    at tt, RTL on model words). The bars are the checker errors in 2048 bits at +4 and -4 codes for
    every CTLE and feedback pair, with 0.5 added for the log scale. The tied pairs were measured
-   again up to 7 codes, and training chose CTLE 5 and feedback 2. Drawn at commit 70bb20a from the
-   parameter set of commit 410bc4a.
+   again up to 7 codes, and training chose CTLE 5 and feedback 2. Drawn at commit b94aa87 from the
+   parameter set of commit 8577343.
 
 CTLE layout
 ~~~~~~~~~~~
@@ -1063,7 +1063,7 @@ scatters by about 0.9 codes rms about the model's.
 .. figure:: margin_scan_tt.png
 
    Pass map of the margin scan at tt over the model's contour of a clean burst half the time, drawn by
-   ``make scan-plot`` at commit 70bb20a from the committed tt parameter set of commit 410bc4a (RTL in
+   ``make scan-plot`` at commit b94aa87 from the committed tt parameter set of commit 8577343 (RTL in
    Icarus on model words, model). The scan found 14 codes against the model's 14.25.
 
 Unmet design targets
@@ -1102,6 +1102,13 @@ figures in the CI run at 33e9292 exceed its 5 % at tt and ff_cold.
        pi_max_step (50 ps) holds.
      - pi bench, schematic, CI run at 33e9292 (design notes Headroom of the interpolator and clock
        buffer tails, Clock buffer duty error and clk to clkb skew)
+   * - Sinusoidal jitter tolerance of 0.5 UIpp at an estimated 1e-12 from 1 to 50 MHz
+     - 0.414 UIpp at ff_cold, at 5 MHz, where training took CTLE 5 and feedback 2 among pairs tied
+       at 7 codes. It holds at tt (0.508 UIpp) and ss_hot (0.539 UIpp). Most points rest on fewer
+       than 10 sampled instants, too short a histogram to resolve 1e-12. The row jtol_ber at 0.4
+       UIpp holds at every corner.
+     - ``make jtol`` at commit b94aa87, model estimate, worst of four seeds (design note Jitter
+       tolerance dip from the CDR's loop delay)
    * - Clock buffers and LA gain at the crossed corners, outside tt, ss_hot and ff_cold
      - LA gain 29.5 dB (tt, bcs) and 28.4 dB (ff, 1.14 V, 85 C) against 30 dB. The clock buffers
        missed 15 ps of duty error and 10 ps of skew there (up to 19.2 and 18.5 ps) before their

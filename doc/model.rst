@@ -159,14 +159,14 @@ sets of ``tests/cases``, at the codes of the bring-up on each set, on seeds 1 to
 processes. At each point the largest amplitude at an estimated 1e-12 is found by doubling from
 1 UIpp while it passes, then by seven bisection steps, with 2000 recorded updates or two SJ periods
 where those are longer. The curve takes the worst seed. The run writes ``doc/jtol.txt`` and draws
-``doc/jtol.png``. The run at commit 70bb20a that gives the figures below took 1832 CPU-s, bring-ups
-included, and 17.5 minutes on a machine shared with other runs.
+``doc/jtol.png``. The run at commit b94aa87 that gives the figures below took 1988 CPU-s, bring-ups
+included, and 18.5 minutes on a machine shared with other runs.
 
 The estimate averages the statistical eye over the sampling instants of one run, so it knows only
 the excursions that the run made. For every point the table counts the sampled instants that carry
 90 % of the estimate at the tolerance found. Where that count is below 10, the estimate rests on the
 last few points of the phase-error histogram, and the histogram is too short to resolve 1e-12. This
-holds for 27 of the 36 points in the run at commit 70bb20a, drawn as open circles. Their tolerance is only as good as the
+holds for 23 of the 36 points in the run at commit b94aa87, drawn as open circles. Their tolerance is only as good as the
 assumption that the loop's largest excursion in 32000 bits is its largest at 1e-12.
 
 .. list-table:: Least tolerance from 1 to 50 MHz, model estimate (make jtol)
@@ -183,24 +183,26 @@ assumption that the loop's largest excursion in 32000 bits is its largest at 1e-
    * - ss_hot
      - 5, 3, 31
      - 0.625 UIpp
-     - 0.539 UIpp at 50 MHz
+     - 0.539 UIpp at 5 and 50 MHz
    * - ff_cold
-     - 6, 0, 31
-     - 0.609 UIpp
-     - 0.500 UIpp at 50 MHz
+     - 5, 2, 31
+     - 0.563 UIpp
+     - 0.414 UIpp at 5 MHz
 
 .. figure:: jtol.png
 
    Largest sinusoidal jitter at an estimated 1e-12 against its frequency, model estimate from
-   ``make jtol`` (``doc/jtol.txt``) at commit 70bb20a on the parameter sets of commit 410bc4a, with
+   ``make jtol`` (``doc/jtol.txt``) at commit b94aa87 on the parameter sets of commit 8577343, with
    kp 32, ki 2 and two RTL cycles, 200 ppm, 3 ps rms RJ and 2 mV rms pin noise, worst of seeds 1 to 4
    at 32000 or 40000 bits a run. Open circles mark points whose estimate rests on fewer than 10 sampled instants, where
    the phase-error histogram is too short to resolve 1e-12. The star is the specification's point.
 
 The design target is 0.5 UIpp from 1 to 50 MHz. On the parameter sets of this release it holds at
-every corner, at ff_cold with no margin (0.500 UIpp at 50 MHz, against a bisection step of 0.008
-UIpp). On the sets of commit fdc2590, before the offset DAC's and the LA's local references, the same
-loop gave 0.484 UIpp at tt and 0.492 UIpp at ff_cold, both at 5 MHz. The loop dithers around
+tt and ss_hot and is missed at ff_cold, 0.414 UIpp at 5 MHz. There training took CTLE 5 and fb 2
+(880 errors at 7 codes), tied by its rule with CTLE 6 and fb 0 (597 errors) and chosen as the lower
+CTLE code, and the model's inner eye at the pins is 123.0 mV at those codes. On the sets of commit 410bc4a, one change of the offset DAC's
+dumps earlier, training took CTLE 6 and fb 0 at ff_cold, with 166.6 mV of inner eye, and the same
+loop gave 0.500 UIpp there (50 MHz). The loop dithers around
 its mean with 200 ppm and no SJ, and a sinusoid near the dither's period dwells at its peaks, where
 the dither's largest excursions add to it. A lower kp or a shorter delay shrinks the dither. The
 table below was swept on the parameter sets of release v1.0 (commit 37896de), where the present loop
@@ -351,6 +353,6 @@ against the row's -12 at 0.4 UIpp and 5 MHz).
 .. figure:: bathtub_tt.png
 
    Bathtub of the statistical eye at tt, at the bring-up's codes CTLE 5 and fb 2, with and without
-   3 ps rms RJ (``make model-plots`` at commit 70bb20a, model estimate on the tt parameter set of
-   commit 410bc4a). It is 0.69 UI wide at 1e-12 with 2 mV rms pin noise to 10 GHz, a 5 mV offset,
+   3 ps rms RJ (``make model-plots`` at commit b94aa87, model estimate on the tt parameter set of
+   commit 8577343). It is 0.69 UI wide at 1e-12 with 2 mV rms pin noise to 10 GHz, a 5 mV offset,
    random data and no sinusoidal jitter.

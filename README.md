@@ -87,7 +87,7 @@ jitter, 0.4 UIpp of 1 MHz sinusoidal jitter, 200 ppm of frequency offset and a 5
 | CDR peak phase error, PI steps included | 96.5, 115.2, 89.2 ps | tt, ss_hot, ff_cold | model | model bench |
 | total loop delay (2 updates of 8 ns, 2.76 ns from the logic to its pins, the PI-to-dout delay) | 25.44, 25.46, 25.42 ns | tt, ss_hot, ff_cold | model | model bench |
 | largest 1 MHz jitter for 1e-12, seed 1 | 0.63, 0.63, 0.56 UIpp | tt, ss_hot, ff_cold | model | model bench |
-| least jitter tolerance at 1e-12 from 1 to 50 MHz, worst of four seeds | 0.508 UIpp at 3, 5 and 50 MHz, 0.539 and 0.500 UIpp at 50 MHz | tt, ss_hot, ff_cold | model | `make jtol` at 70bb20a on the parameter sets of commit 410bc4a, outside CI |
+| least jitter tolerance at 1e-12 from 1 to 50 MHz, worst of four seeds | 0.508 UIpp at 3, 5 and 50 MHz, 0.539 UIpp at 5 and 50 MHz, 0.414 UIpp at 5 MHz | tt, ss_hot, ff_cold | model | `make jtol` at b94aa87 on the parameter sets of commit 8577343, outside CI |
 | inner eye at the pins, Q | 174 mV, 18.6; 208 mV, 23.3; 123 mV, 12.7 | tt, ss_hot, ff_cold | model | model bench |
 | input noise referred to the pins, CTLE code 0 to 6 | 2.30 to 5.37 mV rms | tt | model | model bench |
 | offset DAC range and largest step at the pins, worst CTLE code | 47.3 and 2.16 mV; 45.3 and 2.03 mV; 49.4 and 2.31 mV | tt, ss_hot, ff_cold | extracted CTLE | model bench |

@@ -89,19 +89,23 @@ resolution (0.008 UIpp) and of the spread between seeds.
 
 ## On the parameter sets of the offset DAC's and the LA's local references
 
-`make jtol` at commit 70bb20a, on the parameter sets that `make cases` wrote at commit 410bc4a
-(bring-up codes CTLE 5, fb 2, os 31 at tt, 5, 3, 31 at ss_hot and 6, 0, 31 at ff_cold), gives the
-loop 0.5 UIpp or more everywhere from 1 to 50 MHz (model estimate, worst of seeds 1 to 4,
-1832 CPU-s).
+`make jtol` ran twice on the loop above (kp 32, two RTL cycles; model estimate, worst of seeds 1 to
+4), each time on the parameter sets that `make cases` had just written.
 
-| Corner | 1 MHz | Least from 1 to 50 MHz |
-|---|---|---|
-| tt | 0.602 | 0.508 at 3, 5 and 50 MHz |
-| ss_hot | 0.625 | 0.539 at 50 MHz |
-| ff_cold | 0.609 | 0.500 at 50 MHz |
+| Parameter sets | Codes at ff_cold (CTLE, fb, os) | tt | ss_hot | ff_cold | CPU-s |
+|---|---|---|---|---|---|
+| commit 410bc4a, offset DAC dumps 2 um long | 6, 0, 31 | 0.508 at 3, 5 and 50 MHz | 0.539 at 50 MHz | 0.500 at 50 MHz | 1832 |
+| commit 8577343, dumps 4 um long (present) | 5, 2, 31 | 0.508 at 3, 5 and 50 MHz | 0.539 at 5 and 50 MHz | 0.414 at 5 MHz | 1988 |
 
-The loop is the same as before, so the target is now met by the parameter sets alone, at ff_cold with
-no margin against the bisection's step of 0.008 UIpp. 27 of the 36 points rest on fewer than 10
-sampled instants. The model bench's row jtol_ber at 0.4 UIpp reads -25.3, -35.2 and -27.8 on the
-same sets (`signoff sim signoff/wolim.toml model --corner tt,ss_hot,ff_cold`, the runs of `make
-cases`).
+The figures are the least tolerance from 1 to 50 MHz in UIpp. The codes at tt (5, 2, 31) and ss_hot
+(5, 3, 31) are the same in both. The longer dumps move the dumps' currents by up to 1.7 % and the
+LA's first-stage common mode by under 1 mV (scratch operating points in the note on the offset DAC
+tails), and that is enough to move training at ff_cold. At 7 codes its bring-up on the present set
+counted 597 errors at CTLE 6 with fb 0, 880 at CTLE 5 with fb 2 and 1202 at CTLE 6 with fb 3, all
+within twice the fewest plus 16, and took the lowest CTLE code, as its rule says (logic document,
+section Training). The model puts the inner eye at the pins at 123.0 mV there against 166.6 mV at
+CTLE 6 and fb 0, and the row jtol_ber at 0.4 UIpp reads -14.35 against -27.8 (runs of `make cases`).
+So the 0.5 UIpp target at ff_cold hangs on the tie rule, which ranks pairs only by error counts that
+scatter with the loop's dither. A rule that keeps the fewest errors where they differ by more than
+the scatter is the next step. 23 of the 36 points
+of the present run rest on fewer than 10 sampled instants.
