@@ -38,9 +38,10 @@ through an nmos follower (XMFA, XMFB) whose current, 4.9 uA at tt and 4.3 to 5.5
 corners, comes from vdd and leaves by its own vbn device (XMKA, XMKB), so no shift current reaches
 the unit. The shift is 0.35 to 0.38 V for the cells, which puts their top at 0.64 to 0.75 V and the
 unit's drain within 60 mV of the cells'. The dumps' follower is narrower and shifts 0.37 to 0.42 V.
-No cell is cascoded. A 2 pF capacitor across each follower damps the loop. The legs are now 1 um by
-17 um, which carries 1/36.5 of the unit within 0.4 % at the three corners, so the rule's leg (1/36.5
-of a unit) and the bookkeeping in the tail list are unchanged.
+No cell is cascoded. A 2 pF capacitor across each follower damps the loop (later only across the
+cells' follower, see The lane's transient at ff_cold). The legs are now 1 um by 17 um, which carries
+1/36.5 of the unit within 0.4 % at the three corners, so the rule's leg (1/36.5 of a unit) and the
+bookkeeping in the tail list are unchanged.
 
 | Leg | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -143,7 +144,7 @@ bring-up had ended after 10 minutes (codes CTLE 6, fb 0, offset 31 and PI 5, the
 model bench at ff_cold on these circuits), and the lane transient then ran for 20 minutes without
 ending. We first withdrew the change (commit 33e9292).
 
-The cause lies in ngspice's time stepping, not in the circuit. We took the lane deck of the CI run at
+We put the cause in ngspice's time stepping rather than in the circuit. We took the lane deck of the CI run at
 33e9292 at ff_cold, cut it to 0.5 ns, put these DAC references in and set the front-end codes by hand
 (scratch runs, one thread each, 200 s allowed).
 
@@ -154,7 +155,7 @@ The cause lies in ngspice's time stepping, not in the circuit. We took the lane 
 | the same, each capacitor behind 2 kohm of rppd | 6, 3, 31 | 4 others, 15 to 26 s |
 | capacitor on the cells' follower only | none | 28 (CTLE 0 to 6, fb 0 and 2, offset 28 and 31), 13 to 40 s |
 | capacitor on the dumps' follower only | none | 6, 0, 31 and 5, 2, 28 and 6, 3, 31, 20 to 26 s |
-| no capacitor | none | 5, 2, 31 and the same three, 15 to 23 s |
+| no capacitor | none | 5, 2, 31 and the same three, 15 to 23 s where timed |
 
 In the deck that stalled at 5, 2, 28, every DAC node held its operating point within 1 uV over 0.5
 ns when the output step was 0.1 ps instead of the bench's 2 ps, and that run ended in seconds. The
@@ -196,7 +197,9 @@ transient of the Result section it settled to 1 mV 280 ns after the CTLE step at
 ss_hot and 177 ns at ff_cold, with up to 46 mV of overshoot, within the 64 clk_125 cycles (512 ns)
 that training waits after a code change. The bias bench's figures do not change (3.08, 3.32 and
 3.41 % at worst, commit 353c2a2). The lane deck cut to 0.5 ns, as above, ran at 24 code sets (CTLE
-6, 5, 3 and 1, fb 0, 2 and 3, offset 31 and 28) in 13 to 102 s each. The lane bench at ff_cold (`signoff sim signoff/wolim.toml lane --corner ff_cold`, extracted CTLE,
+6, 5, 3 and 1, fb 0, 2 and 3, offset 31 and 28) in 13 to 102 s each.
+
+The lane bench at ff_cold (`signoff sim signoff/wolim.toml lane --corner ff_cold`, extracted CTLE,
 commit 353c2a2) trained to CTLE 5, fb 2, offset 31 and PI 5 with these dumps, and carried 136 bits
 with no error, with an eye of 1388.7 mV and 0.823 UI at the LA output, eye agreement 4.1 % and 10.97
 pJ/bit, its transient in 782 CPU-s and 1262 CPU-s in all.
