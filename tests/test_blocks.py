@@ -352,3 +352,102 @@ def test_limit_deck_drives_every_fb_code_with_loads():
     assert deck.count(" slicer\n") == 4 * blocks.SLICER_LOADS
     assert deck.count(" la\n") == 4
     assert points[0][1] == points[-1][1] == pytest.approx(-0.15)
+
+
+# Servo deck's initial guesses
+
+ENV = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.14}
+
+
+def test_servo_guess_deck_holds_vbn_and_frees_the_bias_block():
+    deck = blocks.servo_guess_deck(ENV, 0.611276)
+    assert f"xbias iref {blocks.OWN_VBN} vdd 0 bias" in deck
+    assert "vheld vbn 0 0.611276" in deck
+    assert "xbias iref vbn vdd 0 bias" not in deck
+    assert "wrnodev nodes.txt" in deck
+    assert "xlak63 " in deck and "xctlee0 " in deck
+
+
+def test_servo_deck_starts_from_the_guesses():
+    deck, names = blocks.servo_deck(ENV, {"vbn": 0.611276, "xbias.pr": 0.464067, "ut": -8.41e-4})
+    assert "xbias iref vbn vdd 0 bias" in deck
+    assert "vheld" not in deck
+    assert ".nodeset v(vbn)=0.611276" in deck
+    assert ".nodeset v(xbias.pr)=0.464067" in deck
+    assert ".nodeset v(ut)=-0.000841" in deck
+    assert deck.index(".nodeset") < deck.index(".control")
+    assert names[0] == "trip"
+    plain, _ = blocks.servo_deck(ENV)
+    assert ".nodeset" not in plain
+
+
+WRNODEV = """* Intermediate Transient Solution
+* Circuit: * blocks servo guess
+* Recorded at simulation time: 0
+.ic v(vdd) = 1.14
+.ic v(vbn) = 0.61128
+.ic v(xlak48.fb0b) = 1.77738e-09
+.ic v(ut) = -0.000841302
+"""
+
+
+def test_read_nodes_known_file(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(WRNODEV)
+    nodes = blocks.read_nodes(path)
+    assert nodes == {"vdd": 1.14, "vbn": 0.61128, "xlak48.fb0b": 1.77738e-09, "ut": -0.000841302}
+
+
+@pytest.mark.parametrize("text", [
+    WRNODEV + ".ic v(vbn) = 0.5\n",
+    WRNODEV + ".ic v(iref) = nan\n",
+    WRNODEV + ".ic v(iref) = oops\n",
+    WRNODEV + "vbn 0.61\n",
+    "* nothing\n",
+])
+def test_read_nodes_garbled_fails(tmp_path, text):
+    path = tmp_path / "nodes.txt"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        blocks.read_nodes(path)
+    with pytest.raises(SimulationError):
+        blocks.read_nodes(tmp_path / "none.txt")
+
+
+def fake_runs(monkeypatch, bias_text, nodes_text):
+    def run(deck, folder, name):
+        folder = pathlib.Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        if "wrnodev" in deck:
+            (folder / "nodes.txt").write_text(nodes_text)
+        else:
+            (folder / "bias.txt").write_text(bias_text)
+        return ""
+    monkeypatch.setattr(blocks, "run", run)
+
+
+BIAS_TEXT = "iref = 0.4679\nvbn = 0.6113\npr = 0.4641\ntail = 0.9840\nmid = 0.4809\n"
+
+
+def test_servo_guesses_drop_the_bias_blocks_own_vbn(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, BIAS_TEXT, WRNODEV + f".ic v({blocks.OWN_VBN}) = 0.6113\n")
+    guesses = blocks.servo_guesses(ENV, tmp_path)
+    assert blocks.OWN_VBN not in guesses
+    assert guesses["vbn"] == 0.61128
+
+
+@pytest.mark.parametrize("bias_text, own", [
+    (BIAS_TEXT, 0.7113),
+    (BIAS_TEXT.replace("tail = 0.9840", "tail = 1.1500"), 0.6113),
+    (BIAS_TEXT.replace("mid = 0.4809\n", ""), 0.6113),
+])
+def test_servo_guesses_fail_on_a_bad_bias_point(monkeypatch, tmp_path, bias_text, own):
+    fake_runs(monkeypatch, bias_text, WRNODEV + f".ic v({blocks.OWN_VBN}) = {own}\n")
+    with pytest.raises(SimulationError):
+        blocks.servo_guesses(ENV, tmp_path)
+
+
+def test_servo_guesses_without_the_own_vbn_fail(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, BIAS_TEXT, WRNODEV)
+    with pytest.raises(SimulationError):
+        blocks.servo_guesses(ENV, tmp_path)

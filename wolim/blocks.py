@@ -1,6 +1,7 @@
 """Block simulations that give the model its parameters at one corner."""
 
 import pathlib
+import re
 
 import numpy as np
 
@@ -37,7 +38,12 @@ def pins(bits):
     return " ".join("hi" if bit else "0" for bit in bits)
 
 
-def header_lines(title, env):
+def header_lines(title, env, held_vbn=None):
+    """With HELD_VBN the blocks' vbn is a source at that voltage and the bias block drives its own node."""
+    if held_vbn is None:
+        bias = ["xbias iref vbn vdd 0 bias"]
+    else:
+        bias = [f"xbias iref {OWN_VBN} vdd 0 bias", f"vheld vbn 0 {held_vbn:.6f}"]
     return [
         title,
         include(env["header"]),
@@ -46,7 +52,7 @@ def header_lines(title, env):
         "* supply, reference and logic high",
         "vsupply vdd 0 {vdd}",
         *reference.lines(),
-        "xbias iref vbn vdd 0 bias",
+        *bias,
         "vhi hi 0 {vdd}",
         "",
     ]
@@ -173,12 +179,11 @@ def servo_lines(name, centre, plus, minus):
     ]
 
 
-def servo_deck(env):
+def servo_chains():
+    """The servo deck's chains and the values that it prints."""
     mid = pins(codes.binary(MID_OS, codes.OS_BITS))
     fb = pins(codes.binary(LOAD_FB, 2))
-    lines = header_lines("* blocks servo: chain offset and the DAC's conversion to the LA input", env)
-
-    lines += ["* whole chain at the mid codes"]
+    lines = ["* whole chain at the mid codes"]
     lines += servo_lines("t", "v(xctlet.vcm)", "padtp", "padtn")
     lines += chain_lines("t", MID_CTLE, LOAD_FB, mid) + [""]
     la_input = "((v(ctltp) + v(ctltn)) / 2)"
@@ -212,10 +217,106 @@ def servo_deck(env):
         values[f"residual{code}"] = diff("lao", f"k{code}")
     for code in CHECK_OS:
         values[f"check{code}"] = f"v(ue{code})"
+    return lines, values
+
+
+def servo_deck(env, guesses=None):
+    """GUESSES, node voltages by name, start the operating point."""
+    lines = header_lines("* blocks servo: chain offset and the DAC's conversion to the LA input", env)
+    if guesses is not None:
+        lines += nodeset_lines(guesses) + [""]
+    chains, values = servo_chains()
+    lines += chains
     lines += [".control", "op"]
     lines += [f"let {key} = {expression}" for key, expression in values.items()]
     lines += [f"print {' '.join(values)} > servo.txt", ".endc", ".end"]
     return "\n".join(lines) + "\n", list(values)
+
+
+# Initial guesses of the servo deck
+
+# At ss_cold ngspice's gmin and source stepping failed on the servo deck, though the bias block alone
+# solves there and starts from a supply ramp, and the deck solves with vbn held at the block's own
+# vbn. Each stepping moves the bias block's loop far from its operating point, and the chains' servo
+# loops could not follow vbn. So the deck is first solved with vbn held there, and its node voltages
+# start the deck proper, which then solves directly.
+OWN_VBN = "vbnown"
+BIAS_NODES = {
+    "iref": "v(iref)",
+    "vbn": "v(vbn)",
+    "pr": "v(xbias.pr)",
+    "tail": "v(xbias.tail)",
+    "mid": "v(xbias.mid)",
+}
+
+
+def bias_deck(env):
+    lines = header_lines("* blocks bias: the bias block alone under the reference", env)
+    lines += [".control", "op"]
+    lines += [f"let {name} = {node}" for name, node in BIAS_NODES.items()]
+    lines += [f"print {' '.join(BIAS_NODES)} > bias.txt", ".endc", ".end"]
+    return "\n".join(lines) + "\n", list(BIAS_NODES)
+
+
+def bias_point(env, folder):
+    """The bias block's own node voltages; each must lie between the rails."""
+    deck, names = bias_deck(env)
+    run(deck, folder, "bias")
+    point = read_values(pathlib.Path(folder) / "bias.txt", names)
+    outside = [name for name, value in point.items() if not 0.0 < value < env["vdd"]]
+    if outside:
+        raise SimulationError(f"bias block outside the rails at {', '.join(outside)}")
+    return point
+
+
+def servo_guess_deck(env, vbn_v):
+    lines = header_lines("* blocks servo guess: the servo deck with vbn held at the bias block's own", env, vbn_v)
+    chains, _ = servo_chains()
+    lines += chains
+    lines += [".control", "op", "wrnodev nodes.txt", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_nodes(path):
+    """Node voltages from an ngspice wrnodev file, by node name."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing simulation output {path}")
+    nodes = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", line.strip())
+        if match is None:
+            raise SimulationError(f"{path}: {line.strip()!r} is not a node voltage")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError as err:
+            raise SimulationError(f"{path}: {line.strip()!r} is not a number") from err
+        if not np.isfinite(value) or name in nodes:
+            raise SimulationError(f"{path}: {line.strip()!r} is not finite or repeats a node")
+        nodes[name] = value
+    if not nodes:
+        raise SimulationError(f"{path}: no node voltages")
+    return nodes
+
+
+def nodeset_lines(guesses):
+    return [f".nodeset v({name})={value:.6g}" for name, value in guesses.items()]
+
+
+def servo_guesses(env, folder):
+    """Node voltages of the servo deck with vbn held at the bias block's own, to start the deck proper."""
+    folder = pathlib.Path(folder)
+    point = bias_point(env, folder / "bias")
+    run(servo_guess_deck(env, point["vbn"]), folder / "guess", "servo")
+    nodes = read_nodes(folder / "guess" / "nodes.txt")
+    if OWN_VBN not in nodes or "vbn" not in nodes:
+        raise SimulationError("the servo guess holds no vbn of the bias block")
+    if abs(nodes.pop(OWN_VBN) - point["vbn"]) > 1e-4:
+        raise SimulationError("the bias block's vbn differs between its own run and the servo guess")
+    return nodes
 
 
 def dac_deck(env, held_v):
@@ -806,7 +907,7 @@ def measure_with_checks(env, folder):
         raise SimulationError("CTLE DC gain is not positive at every code")
 
     # offset and the DAC's conversion
-    deck, names = servo_deck(env)
+    deck, names = servo_deck(env, servo_guesses(env, folder / "servo_guess"))
     run(deck, folder / "servo", "servo")
     servo = read_values(folder / "servo" / "servo.txt", names)
     residuals = [servo["residual"]] + [servo[f"residual{code}"] for code in CONVERSION_OS]
