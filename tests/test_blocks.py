@@ -426,7 +426,7 @@ def fake_runs(monkeypatch, bias_text, nodes_text):
     monkeypatch.setattr(blocks, "run", run)
 
 
-BIAS_TEXT = "iref = 0.4679\nvbn = 0.6113\npr = 0.4641\ntail = 0.9840\nmid = 0.4809\n"
+BIAS_TEXT = "iref = 0.4679\nvbn = 0.6113\n"
 
 
 def test_servo_guesses_drop_the_bias_blocks_own_vbn(monkeypatch, tmp_path):
@@ -438,8 +438,8 @@ def test_servo_guesses_drop_the_bias_blocks_own_vbn(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("bias_text, own", [
     (BIAS_TEXT, 0.7113),
-    (BIAS_TEXT.replace("tail = 0.9840", "tail = 1.1500"), 0.6113),
-    (BIAS_TEXT.replace("mid = 0.4809\n", ""), 0.6113),
+    (BIAS_TEXT.replace("iref = 0.4679", "iref = 1.1500"), 0.6113),
+    (BIAS_TEXT.replace("vbn = 0.6113\n", ""), 0.6113),
 ])
 def test_servo_guesses_fail_on_a_bad_bias_point(monkeypatch, tmp_path, bias_text, own):
     fake_runs(monkeypatch, bias_text, WRNODEV + f".ic v({blocks.OWN_VBN}) = {own}\n")

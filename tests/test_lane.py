@@ -169,3 +169,52 @@ def test_lane_writes_the_la_input_beside_the_output(tmp_path):
     np.savetxt(tmp_path / "lane.dat", table)
     wave = lane.read_lane(tmp_path / "lane.dat")
     assert wave["la"][0] == 1.0 and wave["la_in"][0] == 3.0 and wave["idd"][0] == -11.0
+
+
+# Initial guesses of the lane deck
+
+DECK = "* lane\nxlane padp padn rx_lane\n\n.control\ntran 2p 1e-8 0 2e-11\nwrdata lane.dat v(clk_word)\n.endc\n.end\n"
+
+
+def test_held_deck_holds_the_lanes_vbn_at_an_operating_point():
+    held = lane.held_deck(DECK, 0.611276)
+    assert "vheld xlane.vbn 0 0.611276" in held
+    assert "tran" not in held and "wrdata" not in held
+    assert held.index("vheld") < held.index(".control\nop\nwrnodev nodes.txt\n")
+    with pytest.raises(ValueError):
+        lane.held_deck("* lane\nxlane padp padn rx_lane\n.end\n", 0.6)
+
+
+def test_started_deck_sets_every_guess_before_the_transient():
+    started = lane.started_deck(DECK, {"xlane.vbn": 0.61128, "xlane.xla.vtail": 0.512345})
+    assert started.startswith("* lane\nxlane padp padn rx_lane\n")
+    assert ".nodeset v(xlane.vbn)=0.61128\n.nodeset v(xlane.xla.vtail)=0.512345\n" in started
+    assert started.index(".nodeset") < started.index(".control\ntran 2p 1e-8 0 2e-11\n")
+    assert "vheld" not in started
+    with pytest.raises(ValueError):
+        lane.started_deck(DECK, {})
+
+
+@pytest.mark.parametrize("held, fails", [(0.6113, False), (0.6213, True), (None, True)])
+def test_lane_guesses_need_the_held_vbn_in_the_lane(monkeypatch, tmp_path, held, fails):
+    from pathlib import Path
+    from wolim.ngspice import SimulationError
+
+    def run(deck, folder, name):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        if "wrnodev" in deck:
+            lines = [".ic v(vdd) = 1.14"] + ([f".ic v(xlane.vbn) = {held}"] if held is not None else [])
+            (folder / "nodes.txt").write_text("\n".join(lines) + "\n")
+        else:
+            (folder / "bias.txt").write_text("iref = 0.4679\nvbn = 0.6113\n")
+        return ""
+
+    monkeypatch.setattr(lane.blocks, "run", run)
+    monkeypatch.setattr(lane.ngspice, "run", run)
+    env = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.14}
+    if fails:
+        with pytest.raises(SimulationError):
+            lane.lane_guesses(env, DECK, tmp_path)
+    else:
+        assert lane.lane_guesses(env, DECK, tmp_path) == {"vdd": 1.14, "xlane.vbn": 0.6113}

@@ -235,19 +235,13 @@ def servo_deck(env, guesses=None):
 
 # Initial guesses of the servo deck
 
-# At ss_cold ngspice's gmin and source stepping failed on the servo deck, though the bias block alone
-# solves there and starts from a supply ramp, and the deck solves with vbn held at the block's own
-# vbn. Each stepping moves the bias block's loop far from its operating point, and the chains' servo
-# loops could not follow vbn. So the deck is first solved with vbn held there, and its node voltages
-# start the deck proper, which then solves directly.
+# At ss_cold ngspice's gmin and source stepping failed on the servo deck and on the lane deck, though
+# the bias block alone solves there and starts from a supply ramp, and both decks solve with vbn held
+# at the block's own vbn. Each stepping moves the bias block's loop far from its operating point, and
+# the blocks on vbn could not follow it. So a deck is first solved with vbn held there, and its node
+# voltages start the deck proper.
 OWN_VBN = "vbnown"
-BIAS_NODES = {
-    "iref": "v(iref)",
-    "vbn": "v(vbn)",
-    "pr": "v(xbias.pr)",
-    "tail": "v(xbias.tail)",
-    "mid": "v(xbias.mid)",
-}
+BIAS_NODES = {"iref": "v(iref)", "vbn": "v(vbn)"}
 
 
 def bias_deck(env):

@@ -5,7 +5,7 @@ import pathlib
 
 import numpy as np
 
-from wolim import channel, codes, measure, ngspice, prbs, reference
+from wolim import blocks, channel, codes, measure, ngspice, prbs, reference
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -190,11 +190,40 @@ def lane_vectors():
     return names
 
 
+def held_deck(deck, vbn_v):
+    """DECK with the lane's vbn held at VBN_V, cut to an operating point that writes its node voltages."""
+    head, control, _ = deck.partition(".control")
+    if not control:
+        raise ValueError("the lane deck has no control section")
+    return head + (f"* vbn held at the bias block's own\nvheld xlane.vbn 0 {vbn_v:.6f}\n\n"
+                   ".control\nop\nwrnodev nodes.txt\n.endc\n.end\n")
+
+
+def started_deck(deck, guesses):
+    """DECK with GUESSES, node voltages by name, as the initial guess of its operating point."""
+    head, control, rest = deck.partition(".control")
+    if not control or not guesses:
+        raise ValueError("a lane deck and its guesses are needed")
+    return head + "\n".join(blocks.nodeset_lines(guesses)) + "\n\n" + control + rest
+
+
+def lane_guesses(env, deck, folder):
+    """Node voltages of DECK with vbn held at the bias block's own (see blocks, initial guesses)."""
+    folder = pathlib.Path(folder)
+    point = blocks.bias_point(env, folder / "bias")
+    ngspice.run(held_deck(deck, point["vbn"]), folder, "held")
+    nodes = blocks.read_nodes(folder / "nodes.txt")
+    if abs(nodes.get("xlane.vbn", np.inf) - point["vbn"]) > 1e-5:
+        raise ngspice.SimulationError("the held source did not set the lane's vbn")
+    return nodes
+
+
 def run_lane(env, chosen, nbits, name, edge_schedule=None):
     """Run one lane deck in its own folder; returns the waveforms and the stop time."""
     deck, _, stop = lane_deck(env, chosen, nbits, edge_schedule=edge_schedule, title=name)
     folder = env["dir"] / name
-    ngspice.run(deck, folder, name)
+    guesses = lane_guesses(env, deck, folder / "guess")
+    ngspice.run(started_deck(deck, guesses), folder, name)
     return read_lane(folder / "lane.dat"), stop
 
 
