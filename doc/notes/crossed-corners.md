@@ -107,27 +107,93 @@ Every tail keeps the 50 mV that we hold it to at ss_hot.
 
 ### The lane, lane bench (release v1.1)
 
-`make crossed` now runs the lane bench at the four crossings too. The runs below were made on the
-v1.1 circuits before the release's CI run (`signoff sim benches/crossed.toml lane --corner
+`make crossed` now runs the lane bench at the four crossings too. The ff_hot, tt_wcs and tt_bcs rows
+come from runs on the v1.1 circuits before the release's CI run (`signoff sim benches/crossed.toml lane --corner
 ss_cold,ff_hot,tt_wcs,tt_bcs -j 4`, schematic blocks with the extracted CTLE, four runs side by side
 beside other jobs). Each compared 136 bits of PRBS7 on the codes that the logic found on the model of
 its own crossing.
 
 | Corner | Codes (CTLE, fb, os, PI) | Errors in 136 bits | LA eye (mV, UI) | Model eye (mV), agreement | Linear agreement | Energy (pJ/bit) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| ss_cold | no run | | | | | | |
+| ss_cold | 5, 0, 31, 14 | 0 | 1419.6, 0.893 | 1452.9, 2.3 % | 1.6 % | 7.66 | 1637 |
 | ff_hot | 6, 3, 31, 20 | 0 | 1240.9, 0.889 | 1291.6, 4.1 % | 0.8 % | 9.91 | 1183 |
 | tt_wcs | 5, 2, 31, 2 | 0 | 1473.2, 0.895 | 1516.1, 2.9 % | 0.1 % | 8.65 | 1194 |
 | tt_bcs | 6, 3, 31, 19 | 0 | 1411.7, 0.886 | 1448.9, 2.6 % | 0.8 % | 10.17 | 1225 |
 
-At ss_cold the bench stopped in its first block simulation: the DC operating point of the servo deck
-(pads, CTLE, LA, offset DAC and slicers with the bias block) did not converge, with ngspice naming the
-iref node after gmin and source stepping failed. The bias block alone, with the reference and one
-block's input mirror as its load, settles at ss_cold (iref 0.468 V against its replica's 0.464 V,
-vbn 0.611 V, 45.8 uA). So the regulated bias block solves there, and what fails is the simulator's
-search for the whole front end's operating point through its high-gain loop. This stays open (listed
-under crossed_corners in signoff/pending). An initial condition for vbn in the benches, or a lower
-loop gain in the bias amplifier, are the next things to try, and neither has been run.
+At ss_cold the bench first stopped in the operating point of its servo deck. The ss_cold row comes
+from a later run at commit 41b0fde (`signoff sim benches/crossed.toml lane --corner ss_cold`, the
+CTLE extracted and every other block schematic, beside one other lane run and other jobs), after the
+repair described in the next section. The other three rows are the earlier runs and were not run
+again. At ss_cold the edge samples were paired with 0 errors in 24 and 21 transitions, and the
+sampling instant sat 0.021 UI before the eye centre.
+
+## The lane's operating points at ss_cold
+
+### What failed
+
+The lane bench at ss_cold (`signoff sim benches/crossed.toml lane --corner ss_cold`, commit b89ef7b)
+stopped in the DC operating point of its block simulations' servo deck. That deck holds the whole
+chain at the mid codes, five LAs with their offset DACs at CTLE code 0 and the whole chain twice at
+CTLE code 6, each with a servo that holds its LA output at 0 V, and the bias block on vbn. ngspice's
+dynamic gmin stepping, true gmin stepping and source stepping failed, and its transient operating
+point ran for 32 CPU-min without an end before we stopped it. With the servo deck repaired alone
+(commit 1d74977), the bench got through the block simulations and the bring-up and then failed in
+the same way at the operating point of the lane transient, where the transient operating point
+ended with "timestep too small" and iref at nan.
+
+### Cause
+
+The bias block alone solves at ss_cold (iref 0.4679 V, vbn 0.6113 V, its replica's drain 0.4641 V).
+From a supply ramp of 0 to 1.14 V in 20 ns, with every node at 0 V, it reaches the same point within
+40 ns, so the circuit starts. Both decks solve by dynamic gmin stepping when a source holds vbn at
+the block's own 0.6113 V, and the servo deck's outputs then agree with those of the deck proper
+within 0.5 uV (trip -0.8413 mV). Of the servo deck's parts, the whole chain alone or with one LA and
+its DAC solves with the bias block on vbn, and the five LAs with their DACs do not, with the whole
+chain or without it.
+
+We take it that each stepping carries the bias loop far from its operating point, and that the
+blocks on vbn cannot follow it within a step. With equal shunts from each of the bias block's nodes
+to ground, the loop takes over between 100 and 300 kohm, where iref falls from 1.26 to 0.48 V and
+vbn rises from 0.55 to 0.61 V. The servo loops and the tails of every block on vbn move with it.
+
+### Fix
+
+The servo deck and the lane deck are now each solved first with vbn held at the bias block's own
+operating point, which a run of the bias block alone gives. In the servo deck the source drives the
+blocks' vbn and the bias block keeps a node of its own. In the lane deck the source sits on
+xlane.vbn. Every node voltage of that solution then starts the deck proper as a .nodeset. The
+figures still come from the deck with the bias block on vbn, since a nodeset only starts the search.
+In our runs of the ss_cold decks outside signoff, the held servo deck took 16 CPU-s and the deck
+proper then solved without stepping in 4 CPU-s. The held lane deck took 21 CPU-s, and the lane's
+transient then found its initial point without stepping. The bias block is unchanged, and so are
+the other decks that hold it. The ac, dac, curve and limit decks and the pi bench's deck solved at
+ss_cold in the runs below, and the ctle bench's deck in the runs at the crossings above.
+
+| Attempt | What it did |
+|---|---|
+| .nodeset of the bias block's five nodes from its own operating point, servo deck | the steppings ran again, and source stepping completed with the values to five digits (79 CPU-s) but failed with the same values to six, so we did not keep it |
+| iteration limits raised (itl1 1000, itl2 200), servo deck, as a diagnosis only | itl1 changed nothing, and with itl2 source stepping completed on the whole deck but failed on the cut deck of the whole chain and the five LAs |
+| each deck solved first with vbn held, then started from that solution (kept) | both decks solve at ss_cold, and the figures at tt are those of the CI run |
+
+ngspice's transient operating point is no fallback here. On the cut deck of the whole chain and the
+five LAs it ended "successfully" with the mid chain's servo at -25.7 mV against -0.84 mV.
+
+### Runs
+
+CPU-s are the bench's own cpu_s, or the shell's user and system time where it printed none. The
+CTLE is extracted and every other block schematic.
+
+| Bench, corner, commit | Figures | CPU-s |
+|---|---|---|
+| lane, ss_cold, b89ef7b | no operating point for the servo deck, stopped by hand after 32 CPU-min in the transient operating point | 2215 |
+| lane, ss_cold, 1d74977 | block simulations and bring-up ran (codes 5, 0, 31, 14), no operating point for the lane transient | 801 |
+| model, tt, 1d74977 | codes 5, 2, 31, 19, cdr log10 BER -94.03, jtol log10 BER -25.44 at 5 MHz, offset DAC range 47.31 mV and largest step 2.161 mV, inner eye at the pins 174.28 mV with Q 18.61, as in the CI run at 33e9292 | 466 |
+| lane, ss_cold, 41b0fde | codes 5, 0, 31, 14, 0 errors in 136 bits, LA eye 1419.6 mV and 0.893 UI, model eye 1452.9 mV (2.3 %), linear agreement 1.6 %, 7.66 pJ/bit, pairing 0 errors in 24 and 21 transitions | 1637 |
+| lane, tt, 41b0fde | codes 5, 2, 31, 19, 0 errors in 136 bits, LA eye 1427.5 mV and 0.881 UI, model eye 1450.4 mV (1.6 %), 9.25 pJ/bit, pairing 0 errors in 23 and 20 transitions, as in the CI run at 33e9292 | 1253 |
+
+The two held decks add about 20 CPU-s each to every run of the block simulations and of a lane
+transient, at every corner. The lane bench at tt took 1253 CPU-s against 1304 in the CI run, on a
+machine with other load.
 
 ## What failed and what was done
 
