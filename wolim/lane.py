@@ -195,6 +195,8 @@ def held_deck(deck, vbn_v):
     head, control, _ = deck.partition(".control")
     if not control:
         raise ValueError("the lane deck has no control section")
+    # ngspice flattens the lane's own vbn to the name xlane.vbn, so a source on that name drives it;
+    # were it a second node, wrnodev would list the name twice and read_nodes would fail
     return head + (f"* vbn held at the bias block's own\nvheld xlane.vbn 0 {vbn_v:.6f}\n\n"
                    ".control\nop\nwrnodev nodes.txt\n.endc\n.end\n")
 
