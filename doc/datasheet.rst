@@ -1113,9 +1113,9 @@ figures in the CI run at 33e9292 exceed its 5 % at tt and ff_cold.
      - LA gain 29.5 dB (tt, bcs) and 28.4 dB (ff, 1.14 V, 85 C) against 30 dB. The clock buffers
        missed 15 ps of duty error and 10 ps of skew there (up to 19.2 and 18.5 ps) before their
        redesign, and the pi bench has not been rerun at the crossings since. The ctle, demux and pi
-       rows held at all four crossings. The lane carried 136 bits of PRBS7 with 0 errors at ff,
-       1.14 V, 85 C and at tt with wcs and with bcs passives, and stopped at ss, 1.14 V, -20 C, where
-       the DC operating point of its front-end servo deck did not converge.
+       rows held at all four crossings. The lane carried 136 bits of PRBS7 with 0 errors at all four
+       crossings (ss, 1.14 V, -20 C in a design run at 41b0fde, eye 1419.6 mV and 0.893 UI at the LA
+       output).
      - ``make crossed`` and standalone runs, schematic and extracted CTLE, design runs outside CI
        (design note Crossed corners)
    * - Bench CPU time: pi 120, model 150, lane 600, ramp 200, scan 200 and front-end 60 CPU-s a
