@@ -344,7 +344,7 @@ input mirror sees, and every block mirrors vbn into its tails.
 
    Insertion loss of the channel between 50 ohm ports, pads excluded, from the channel model and
    from its netlist in an ngspice AC run (``make plots``, ``python3 -m wolim.plots_channel``). The
-   channel bench of the CI run at commit 33e9292 measured 14.30 dB at 1 GHz on the
+   channel bench of the CI run at commit 93edadb measured 14.30 dB at 1 GHz on the
    netlist.
 
 The transistor lane was run on the 14 dB channel only. On the tt model the logic also brings the
@@ -353,7 +353,7 @@ lane up on channels scaled to 8 and 20 dB (logic bench).
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the CI run at commit 33e9292 (version 1.1.0, ``.ci/run`` on a
+Every figure in this section comes from the CI run at commit 93edadb (version 1.1.0, ``.ci/run`` on a
 clean clone) unless its row or caption names another run. The Bench column names the bench
 (``signoff sim signoff/wolim.toml BENCH --corner CORNER`` repeats one run), and the View column says
 what was simulated. "Extracted CTLE" means the CTLE's extraction from its layout (capacitance only,
@@ -385,7 +385,7 @@ corner. It proves no low error rate, and ngspice adds no device noise in a trans
      - extracted CTLE
      - lane
    * - Eye height at the LA output, differential
-     - 1427.5, 1414.5, 1387.4 mV
+     - 1427.8, 1414.6, 1388.7 mV
      - tt, ss_hot, ff_cold
      - at least 200 mV at ss_hot
      - extracted CTLE
@@ -397,13 +397,13 @@ corner. It proves no low error rate, and ngspice adds no device noise in a trans
      - extracted CTLE
      - lane
    * - Eye height at the LA output, model
-     - 1450.4, 1441.8, 1445.2 mV
+     - 1450.3, 1441.8, 1445.2 mV
      - tt, ss_hot, ff_cold
      -
      - model
      - lane
    * - Model against transistors, eye height
-     - 1.6, 1.9, 4.2 %
+     - 1.6, 1.9, 4.1 %
      - tt, ss_hot, ff_cold
      - at most 20 %
      - model and extracted CTLE
@@ -421,7 +421,7 @@ corner. It proves no low error rate, and ngspice adds no device noise in a trans
      - extracted CTLE
      - lane
    * - Energy per bit, clock buffers, PIs, demultiplexers and reference current included
-     - 9.25, 7.83, 11.01 pJ/bit (18.5, 15.7, 22.0 mW at 2 Gb/s)
+     - 9.24, 7.83, 10.97 pJ/bit (18.5, 15.7, 21.9 mW at 2 Gb/s)
      - tt, ss_hot, ff_cold
      - at most 24 pJ/bit at tt (stretch goal 14)
      - extracted CTLE
@@ -434,7 +434,7 @@ corner. It proves no low error rate, and ngspice adds no device noise in a trans
      - RTL on model words
      - lane, model
    * - CDR phase over the last 256 updates of the bring-up, mean (least, greatest)
-     - 19.07 (18.38, 19.63), 14.88 (14.34, 15.72), 5.31 (4.75, 5.63) codes
+     - 19.07 (18.38, 19.63), 14.88 (14.34, 15.71), 5.39 (4.86, 5.73) codes
      - tt, ss_hot, ff_cold
      -
      - RTL on model words
@@ -514,37 +514,37 @@ on the same 148 bits of PRBS7, at the codes of the v1.0 bring-up (CTLE, feedback
      - extracted CTLE
      - ctle
    * - Offset at the pins after trim, worst slicer
-     - 3.07 mV (worst of 30 samples), 1.80 mV (worst of 10)
+     - 3.21 mV (worst of 30 samples), 2.04 mV (worst of 10)
      - tt, ss_hot
      - at most 5 mV
      - extracted CTLE, mismatch
      - offset
    * - Offset at the pins before trim (code 32), worst slicer
-     - 23.4 mV (worst of 30 samples), 14.7 mV (worst of 10)
+     - 24.1 mV (worst of 30 samples), 14.3 mV (worst of 10)
      - tt, ss_hot
      - printed, no limit
      - extracted CTLE, mismatch
      - offset
    * - Trimmed offset codes
-     - 23 to 40, 23 to 37
+     - 26 to 43, 27 to 39
      - tt, ss_hot
      -
      - extracted CTLE, mismatch
      - offset
    * - Live far end at the pins with cal asserted, peak
-     - 784 to 863 uV, 1305 to 1343 uV
+     - 780 to 837 uV, 1278 to 1346 uV
      - tt, ss_hot
      -
      - extracted CTLE, mismatch
      - offset
    * - Offset DAC range at the pins, half the span, least over the CTLE codes
-     - 47.3, 45.3, 49.4 mV
+     - 44.8, 45.8, 43.5 mV
      - tt, ss_hot, ff_cold
      - at least 40 mV (span ±40 mV)
      - extracted CTLE
      - model
    * - Offset DAC largest step at the pins, over all codes
-     - 2.16, 2.03, 2.31 mV
+     - 1.97, 1.98, 1.96 mV
      - tt, ss_hot, ff_cold
      - at most 3 mV (project row)
      - extracted CTLE
@@ -562,22 +562,22 @@ on the same 148 bits of PRBS7, at the codes of the v1.0 bring-up (CTLE, feedback
      - model and extracted CTLE
      - frontend
    * - Model against transistors, rms difference of the linear signal
-     - 1.23, 2.57, 0.97 mV
+     - 1.24, 2.57, 0.97 mV
      - tt, ss_hot, ff_cold
      -
      - model and extracted CTLE
      - frontend
    * - Least CML tail drain voltage above vdss + 50 mV (third LA stage, CTLE code 0)
-     - 19.1 mV
+     - 19.2 mV
      - ss_hot
      - at least 0 (project row)
      - extracted CTLE
      - bias
-   * - Worst CML tail current off its units times the reference, at the offset DAC's cells at tt
-       and ff_cold and its leg xosdac.xmrl0 at ss_hot
-     - 5.64, 3.71, 14.49 %
+   * - Worst CML tail current off its units times the reference, at the LA feedback unit xla.xmu20
+       at tt and ff_cold and the data clock buffer's tail xbufd.xmtb at ss_hot
+     - 3.08, 3.32, 3.41 %
      - tt, ss_hot, ff_cold
-     - at most 5 % (not met)
+     - at most 5 % (project row)
      - extracted CTLE
      - bias
 
@@ -590,8 +590,8 @@ The bias rule asks every CML tail to carry its units times the reference current
 and 63, feedback codes 0 to 3, data PI codes 0 to 28 in steps of 4, the edge PI 8 codes later) at CTLE
 code 0, with the reference of the corner (49.99, 44.97 and 55.92 uA). The table gives, for each group
 of tails, the worst current error and the least drain voltage above vdss + 50 mV over those points.
-The offset DAC's cells miss the 5 % at tt and ff_cold. Every other tail holds it at every corner,
-under a local reference that sits below a replica of its tails' pair or switch. The third LA stage at
+Every tail holds it at every corner, under a local reference that sits below a replica of its tails'
+pair or switch. The third LA stage at
 ss_hot has the least headroom of the lane.
 
 .. list-table:: Tail current error and headroom, bias bench, extracted CTLE
@@ -607,21 +607,21 @@ ss_hot has the least headroom of the lane.
      - -0.92 %, 99.1 mV
      - +1.97 %, 252.7 mV
    * - LA stages (xla.xmt1 to xmt3), worst at stage 3
-     - +1.80 %, 109.8 mV
-     - -1.71 %, 19.1 mV
-     - +2.19 %, 198.9 mV
+     - +1.61 %, 109.4 mV
+     - -1.70 %, 19.2 mV
+     - +1.85 %, 197.9 mV
    * - LA feedback units (xla.xmu10 to xmu21), worst at xmu20
-     - +3.09 %, 137.2 mV
+     - +3.08 %, 137.2 mV
      - +3.11 %, 43.6 mV
-     - +3.42 %, 228.2 mV
+     - +3.41 %, 228.2 mV
    * - Offset DAC cells (xosdac.xmc0 to xmc5)
-     - +5.64 %, 262.6 mV
-     - -2.18 %, 151.5 mV
-     - +14.49 %, 368.9 mV
+     - +0.22 %, 270.7 mV
+     - -1.19 %, 149.9 mV
+     - +1.25 %, 387.9 mV
    * - Offset DAC reference and load units (xosdac.xmrb, xmrl0 to xmrl5)
-     - -0.07 %, 212.3 mV
-     - -3.71 %, 95.2 mV
-     - +4.04 %, 326.3 mV
+     - +0.38 %, 205.8 mV
+     - +0.09 %, 77.6 mV
+     - -0.07 %, 331.4 mV
    * - PI shapers, data and edge (xmit, xmqt)
      - +2.09 %, 100.4 mV
      - +1.11 %, 56.2 mV
@@ -635,8 +635,10 @@ ss_hot has the least headroom of the lane.
      - -3.32 %, 45.9 mV
      - +1.65 %, 211.9 mV
 
-The offset DAC's switch pair (xosdac.xmdp, xmdn) carries no tail unit and keeps 497.2 mV or more. The
-bench took 63.9, 77.0 and 38.6 CPU-s at tt, ss_hot and ff_cold. The attempts at the rule are in the
+The offset DAC's dumps (xosdac.xmdp, xmdn) carry no current at CTLE code 0 and keep 504.1 mV or
+more. Over CTLE codes 1 to 6, where they carry the released legs, they lie between -3.8 and +4.6 % in
+scratch operating points (note on the offset DAC tails). The bench took 51.5, 55.0 and 49.2 CPU-s at
+tt, ss_hot and ff_cold. The attempts at the rule are in the
 design notes Bias mirrors and the reference rule, The CTLE's tail mirror, Offset DAC tails and the
 bias rule, and the note on the tail currents of the interpolator and clock buffer.
 
@@ -748,8 +750,9 @@ pins two RTL cycles after their update, over 64000 simulated bits (seed 1). The 
 takes the worst of 28 runs of 32000 bits (0.4 UIpp at 1, 2, 3, 5, 10, 20 and 50 MHz on seeds 1 to 4).
 The BER, jitter tolerance, peak phase error and loop delay below include the logic's 2.76 ns from
 clk_word to its latest interpolator pin (design review F1). The model bench of this CI run wrote
-parameter sets equal to those committed in tests/cases at commit fdc2590, which the logic bench and
-``make jtol`` read.
+parameter sets that agree with those committed in tests/cases at commit 8577343, which the logic
+bench and ``make jtol`` read, within a relative 2e-7 in every value (the servo's offset at the pins
+in its seventh digit), with the same bring-up codes.
 
 .. list-table::
    :header-rows: 1
@@ -762,13 +765,13 @@ parameter sets equal to those committed in tests/cases at commit fdc2590, which 
      - View
      - Bench
    * - Estimated log10 BER of the CDR
-     - -94.0, -81.6, -57.1
+     - -93.63, -81.55, -58.24
      - tt, ss_hot, ff_cold
      - at most -12
      - model
      - model
    * - Estimated log10 BER with 0.4 UIpp sinusoidal jitter from 1 to 50 MHz, worst, at its frequency
-     - -25.4 at 5 MHz, -35.1 at 5 MHz, -14.0 at 5 MHz
+     - -25.28 at 5 MHz, -35.22 at 5 MHz, -14.35 at 5 MHz
      - tt, ss_hot, ff_cold
      - at most -12
      - model
@@ -786,7 +789,7 @@ parameter sets equal to those committed in tests/cases at commit fdc2590, which 
      - model
      - ``make jtol``, outside CI
    * - CDR peak phase error, PI steps included
-     - 96.5, 115.2, 89.2 ps
+     - 97.0, 115.2, 88.5 ps
      - tt, ss_hot, ff_cold
      -
      - model
@@ -852,10 +855,9 @@ Logic on model words
 ~~~~~~~~~~~~~~~~~~~~
 
 The logic bench runs the RTL in Icarus around the model's word source, with the loops closed
-through the model. It reads the committed parameter sets of tests/cases (commit fdc2590), which
-are the sets that the model bench of the CI run at 6b14819 wrote on the extracted CTLE. The LA's
-local references have moved the sets since, and the committed ones were not written again
-(signoff/pending).
+through the model. It reads the committed parameter sets of tests/cases (commit 8577343), which
+``make cases`` wrote with the model bench on the extracted CTLE and which the model bench of this CI
+run wrote again to within a relative 2e-7.
 
 .. list-table::
    :header-rows: 1
@@ -874,7 +876,7 @@ local references have moved the sets since, and the committed ones were not writ
      - RTL on model words
      - logic
    * - CTLE code trained on 8, 14 and 20 dB channels
-     - 4, 5, 6
+     - 2, 6, 6
      - tt model
      -
      - RTL on model words
@@ -905,7 +907,7 @@ CTLE layout
 
 The CTLE with its termination, common-mode reference, cal switches and degeneration legs is drawn
 from the PDK's own device cells by layout/ctle.py (``make layout``). These figures come from
-``signoff run signoff/ctle.toml`` in the CI run at commit 33e9292.
+``signoff run signoff/ctle.toml`` in the CI run at commit 93edadb.
 
 .. list-table::
    :header-rows: 1
@@ -924,7 +926,7 @@ from the PDK's own device cells by layout/ctle.py (``make layout``). These figur
      - no violation
      - drc
    * - LVS
-     - 41 devices and 14 ports match
+     - 47 devices and 14 ports match
      - lvs
 
 .. figure:: ctle_layout.png
@@ -987,9 +989,9 @@ the Logic flow description.
      -
      - flow bench
 
-The flow figures come from the flow bench (``signoff sim signoff/wolim.toml flow``) of the CI run of
-the CI run at commit 33e9292, on the RTL with the margin scan, routed and extracted by the flow,
-unless their row names another run. The flow bench took 2521 CPU-s on four threads.
+The flow figures come from the flow bench (``signoff sim signoff/wolim.toml flow``) of the CI run at
+commit 93edadb, on the RTL with the margin scan, routed and extracted by the flow,
+unless their row names another run. The flow bench took 2412 CPU-s on four threads.
 
 Margin scan
 -----------
@@ -1016,7 +1018,7 @@ Icarus on the model's words, and compares the scan's eye width in PI codes with 
 model's width is the expected number of phase offsets whose 1024-bit burst is clean, from its
 statistical eye over the lane's PRBS7 and the spread of its own loop's codes. The stretch row
 scan_agreement asks for the two widths to lie within 2 PI codes of each other at tt. The figures
-below come from the scan bench of the CI run at commit 33e9292.
+below come from the scan bench of the CI run at commit 93edadb.
 
 .. list-table::
    :header-rows: 1
@@ -1038,12 +1040,12 @@ below come from the scan bench of the CI run at commit 33e9292.
      -
      - RTL on model words, scan bench
    * - model eye width, same criterion
-     - 14.27 codes
+     - 14.25 codes
      - tt
      -
      - model (estimate), scan bench
    * - scan width against the model's (scan_agreement)
-     - 0.27 codes
+     - 0.25 codes
      - tt
      - 2 codes at most (stretch)
      - RTL and model, scan bench
@@ -1054,7 +1056,7 @@ below come from the scan bench of the CI run at commit 33e9292.
      - RTL on model words, scan bench
 
 The height is the span of the scan's rows, because every row passes at the centre. The outer rows lie
-28 codes from the trimmed one, about ±56 mV at the pins with the DAC's 2.02 mV largest step at CTLE
+28 codes from the trimmed one, about ±54 mV at the pins with the DAC's 1.92 mV largest step at CTLE
 code 5 (model bench figure at tt), well inside the inner eye. The model's figures are estimates with
 2 mV rms of white pin noise to 10 GHz, 3 ps rms of random jitter and 0 ppm, no sinusoidal jitter, PRBS7
 and seed 1. A point at the eye's edge passes or fails by chance in a single burst, so the scan's width
@@ -1070,8 +1072,7 @@ Unmet design targets
 --------------------
 
 The figures below miss a target of the project, and each is listed in signoff/pending with the
-attempts made. One row of the project is among them, the tail current rule (tail_current), whose
-figures in the CI run at 33e9292 exceed its 5 % at tt and ff_cold.
+attempts made. No row of the specification or of the project is among them.
 
 .. list-table::
    :header-rows: 1
@@ -1080,27 +1081,20 @@ figures in the CI run at 33e9292 exceed its 5 % at tt and ff_cold.
    * - Target
      - Figure
      - Run
-   * - Every CML tail within 5 % of its units times the reference (specification row tail_current)
-     - 5.64 % at tt and 14.49 % at ff_cold, at the offset DAC's cells; 3.71 % at ss_hot. The CTLE
-       keeps within 2.0 %, the LA within 3.4 % and the PIs and clock buffers within 3.4 %. A replica
-       reference for the DAC's cells met the rule in the bias bench but stalled the lane's
-       transient at ff_cold and was withdrawn.
-     - bias bench, extracted CTLE, CI run at 33e9292 (design notes Bias mirrors and the reference
-       rule, The CTLE's tail mirror, Offset DAC tails and the bias rule)
    * - CML tail drain at least 25 mV above vdss + 50 mV at ss_hot
-     - 19.1 mV at the third LA stage. The PI cells keep 53.4 mV, the PI shapers 56.2 mV and the
+     - 19.2 mV at the third LA stage. The PI cells keep 53.4 mV, the PI shapers 56.2 mV and the
        clock buffers 45.9 mV. The project row tail_headroom (0 mV or more) holds.
-     - bias bench, extracted CTLE, CI run at 33e9292 (design note Front-end tail headroom with exact
+     - bias bench, extracted CTLE, CI run at 93edadb (design note Front-end tail headroom with exact
        tail currents)
    * - Slicer decision on 10 mV within 200 ps
      - 278 ps at ss_hot (190 ps at tt, 136 ps at ff_cold). The settled edge path keeps 158.8 ps of
        setup margin at ss_hot.
      - standalone transients of one slicer, schematic, design runs outside CI (design note Slicer
-       resolve time at ss_hot); demux bench of the CI run at 33e9292
+       resolve time at ss_hot); demux bench of the CI run at 93edadb
    * - PI largest step within 40 ps at every corner
      - 42.54 ps at ss_hot (39.29 ps at tt, 38.18 ps at ff_cold). The specification's row
        pi_max_step (50 ps) holds.
-     - pi bench, schematic, CI run at 33e9292 (design notes Headroom of the interpolator and clock
+     - pi bench, schematic, CI run at 93edadb (design notes Headroom of the interpolator and clock
        buffer tails, Clock buffer duty error and clk to clkb skew)
    * - Sinusoidal jitter tolerance of 0.5 UIpp at an estimated 1e-12 from 1 to 50 MHz
      - 0.414 UIpp at ff_cold, at 5 MHz, where training took CTLE 5 and feedback 2 among pairs tied
@@ -1120,16 +1114,16 @@ figures in the CI run at 33e9292 exceed its 5 % at tt and ff_cold.
        (design note Crossed corners)
    * - Bench CPU time: pi 120, model 150, lane 600, ramp 200, scan 200 and front-end 60 CPU-s a
        corner, logic 300 CPU-s
-     - lane 1304 to 1530, model 571 to 588, front-end 161 to 227, scan 587 and logic 1039 CPU-s, with
+     - lane 1181 to 1339, model 540 to 674, front-end 150 to 349, scan 543 and logic 956 CPU-s, with
        the benches side by side on 8 cores. The pi bench took 242 CPU-s at ss_hot on the cut deck in a loaded design run, and the ramp bench 331 to
        382 CPU-s a corner.
-     - CI run at 33e9292 for the lane, model, front-end, scan and logic benches; design runs for the pi
+     - CI run at 93edadb for the lane, model, front-end, scan and logic benches; design runs for the pi
        and ramp benches, which print no CPU time (design notes Pi bench CPU time, Phase offset ramp
        on transistors)
    * - Whole CI within 30 minutes
-     - 3333 s in all (spec group 2230 s, set by the flow, which starts last among the locked rows;
-       four faults 1077 s)
-     - CI run at 33e9292 (design note CI time)
+     - 2992 s in all (spec group 2078 s, set by the flow, which starts last among the locked rows;
+       four faults 890 s)
+     - CI run at 93edadb (design note CI time)
 
 Limits of the figures
 ---------------------

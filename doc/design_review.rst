@@ -271,7 +271,8 @@ own key. Figures come from the schematic unless a row says model.
        the offset DAC's cells and dumps, the PIs and the clock buffers. The DAC's dumps, which the
        bench sees only at CTLE code 0, are 4 um long, which holds them within -3.8 and +4.6 % at
        every CTLE code.
-     - bias bench, row tail_current at every corner (3.08, 3.32 and 3.41 % at worst in design runs),
+     - bias bench, row tail_current at every corner (3.08, 3.32 and 3.41 % at worst in the CI run at
+       93edadb),
        and scratch operating points of the dumps over CTLE codes 1 to 6 (note on the offset DAC
        tails).
    * - V2

@@ -275,11 +275,10 @@ Results
 
 The figures below are model estimates printed by the model bench
 (``signoff sim signoff/wolim.toml model --corner CORNER``, blocks as schematics with the CTLE
-extracted) in the CI run at commit 33e9292 (version 1.1.0, ``.ci/run`` on a clean clone). Each run
+extracted) in the CI run at commit 93edadb (version 1.1.0, ``.ci/run`` on a clean clone). Each run
 measured its own parameter set and ran the logic's bring-up on it. The codes it found are those of
-the lane bench in the same CI run at every corner. Since the LA's local references its parameter sets
-differ from those committed in tests/cases at commit fdc2590, which the logic bench reads
-(signoff/pending). The CDR figures include the logic's 2.76 ns to the interpolator pins
+the lane bench in the same CI run at every corner. Its parameter sets agree with those committed in
+tests/cases at commit 8577343, which the logic bench reads, within a relative 2e-7. The CDR figures include the logic's 2.76 ns to the interpolator pins
 and assume 2 mV of white pin noise to 10 GHz, 3 ps rms RJ, 0.4 UIpp of 1 MHz SJ, 200 ppm and a 5 mV
 residual offset. They come from 64000 simulated bits (seed 1), and the jitter tolerance row from 28
 runs of 32000 bits (896000 bits in all).
@@ -296,13 +295,13 @@ runs of 32000 bits (896000 bits in all).
      - 5, 3, 31, 15
      - 5, 2, 31, 5
    * - cdr_log10_ber
-     - -94.0
-     - -81.6
-     - -57.1
+     - -93.63
+     - -81.55
+     - -58.24
    * - CDR peak phase error
-     - 96.5 ps
+     - 97.0 ps
      - 115.2 ps
-     - 89.2 ps
+     - 88.5 ps
    * - total loop delay
      - 25.44 ns
      - 25.46 ns
@@ -316,9 +315,9 @@ runs of 32000 bits (896000 bits in all).
      - 0.63 UIpp
      - 0.56 UIpp
    * - jtol_log10_ber, worst frequency
-     - -25.4 at 5 MHz
-     - -35.1 at 5 MHz
-     - -14.0 at 5 MHz
+     - -25.28 at 5 MHz
+     - -35.22 at 5 MHz
+     - -14.35 at 5 MHz
    * - inner eye at the pins, Q
      - 174 mV, 18.6
      - 208 mV, 23.3
@@ -326,7 +325,7 @@ runs of 32000 bits (896000 bits in all).
    * - noise at the LA input, pin referred
      - 4.68 mV
      - 4.46 mV
-     - 4.85 mV
+     - 4.86 mV
    * - statistical eye width at 1e-12
      - 0.69 UI
      - 0.74 UI
@@ -334,21 +333,23 @@ runs of 32000 bits (896000 bits in all).
    * - LA output eye (model waveform)
      - 1450 mV, 0.894 UI
      - 1442 mV, 0.927 UI
-     - 1445 mV, 0.845 UI
+     - 1445 mV, 0.846 UI
    * - timing margin
      - 235 ps
      - 210 ps
-     - 222 ps
+     - 223 ps
    * - bench CPU time (blocks, bring-up, model)
-     - 585 CPU-s (460, 82, 43)
-     - 588 CPU-s (476, 74, 38)
-     - 571 CPU-s (458, 69, 44)
+     - 540 CPU-s (425, 71, 45)
+     - 674 CPU-s (568, 66, 40)
+     - 557 CPU-s (453, 61, 44)
 
 The benches of the CI run ran side by side on 8 cores, so their CPU times run high against an idle
-machine. The model's figures, the jitter tolerance row included, take 38 to 44 CPU-s a corner and the
-bring-up 69 to 82. With the LA's and CTLE's tails on the bias rule the bring-up at ff_cold chose CTLE 5
-and feedback 2 (6 and 0 before), and the inner eye and the jitter tolerance row there fell (-14.0
-against the row's -12 at 0.4 UIpp and 5 MHz).
+machine. The model's figures, the jitter tolerance row included, take 40 to 45 CPU-s a corner and the
+bring-up 61 to 71. At ff_cold the bring-up chose CTLE 5 and feedback 2, tied by training's rule with
+CTLE 6 and feedback 0 and taken as the lower CTLE code, and the inner eye and the jitter tolerance row
+there are the lowest of the three corners (-14.35 against the row's -12 at 0.4 UIpp and 5 MHz). With
+the offset DAC's dumps 2 um long the same bench took CTLE 6 and feedback 0 there, with 166.6 mV of
+inner eye and -27.8 (CDR loop peaking note).
 
 .. figure:: bathtub_tt.png
 

@@ -45,7 +45,7 @@ from the Python model on parameters that the block simulations of the same corne
 RTL in Icarus on model words, as the View column says. The pi, demux, hold and ramp benches hold no
 CTLE, so their view is the schematic. Each figure was made by the run in the last column (`signoff sim
 signoff/wolim.toml BENCH --corner CORNER`, which `signoff run` repeats at every corner a row names), in
-the CI run at commit 33e9292 (version 1.1.0, `.ci/run` on a clean clone) unless the column names
+the CI run at commit 93edadb (version 1.1.0, `.ci/run` on a clean clone) unless the column names
 another run. The lane and model runs use the codes that the logic found on the model of their own
 corner in the same bench run, and the front-end bench uses the codes of the v1.0 bring-up. Model
 figures are estimates that assume 2 mV rms of white noise at the pins to 10 GHz, 3 ps rms of random
@@ -56,17 +56,17 @@ jitter, 0.4 UIpp of 1 MHz sinusoidal jitter, 200 ppm of frequency offset and a 5
 | channel loss at 1 GHz, 50 ohm ports | 14.30 dB (model 14.26 dB, v0.2) | none | channel netlist | channel bench |
 | channel pulse against the model's | 0.37 % of the peak | none | channel netlist | channel bench |
 | codes of the bring-up on the model (CTLE, feedback, offset, data PI) | 5, 2, 31, 19; 5, 3, 31, 15; 5, 2, 31, 5 | tt, ss_hot, ff_cold | RTL on model words | lane bench and model bench, equal at each corner |
-| phase accumulator over the last 256 updates, mean (min, max) | 19.07 (18.38, 19.63); 14.88 (14.34, 15.72); 5.31 (4.75, 5.63) codes | tt, ss_hot, ff_cold | RTL on model words | lane bench |
+| phase accumulator over the last 256 updates, mean (min, max) | 19.07 (18.38, 19.63); 14.88 (14.34, 15.71); 5.39 (4.86, 5.73) codes | tt, ss_hot, ff_cold | RTL on model words | lane bench |
 | PRBS7 errors, bits compared | 0 of 136, 0 of 136, 0 of 136 | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| eye height at the LA output | 1427.5, 1414.5, 1387.4 mV | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| eye height at the LA output | 1427.8, 1414.6, 1388.7 mV | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
 | eye width at the LA output | 0.881, 0.896, 0.823 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| eye height at the LA output, model | 1450.4, 1441.8, 1445.2 mV | tt, ss_hot, ff_cold | model | lane bench |
-| model against transistors, eye height | 1.6, 1.9, 4.2 % | tt, ss_hot, ff_cold | model and extracted CTLE | lane bench |
+| eye height at the LA output, model | 1450.3, 1441.8, 1445.2 mV | tt, ss_hot, ff_cold | model | lane bench |
+| model against transistors, eye height | 1.6, 1.9, 4.1 % | tt, ss_hot, ff_cold | model and extracted CTLE | lane bench |
 | transistor eye centre from the sampling instant | 0.012, 0.002, 0.015 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| energy per bit, reference included | 9.25 pJ/bit (7.83, 11.01) | tt (ss_hot, ff_cold) | extracted CTLE | lane bench |
+| energy per bit, reference included | 9.24 pJ/bit (7.83, 10.97) | tt (ss_hot, ff_cold) | extracted CTLE | lane bench |
 | edge samples mispaired (c + 12, c + 4) | 0 of 23 and 20 transitions (24 and 21 at ss_hot, 23 and 19 at ff_cold) | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
 | linear eye at the LA input referred to the pins, transistors and model | 234.2 and 233.4 mV; 243.6 and 244.5 mV; 203.4 and 202.0 mV | tt, ss_hot, ff_cold | extracted CTLE, model | front-end bench, 148 bits |
-| model against transistors, linear eye height and rms difference | 0.3 % and 1.23 mV; 0.4 % and 2.57 mV; 0.7 % and 0.97 mV | tt, ss_hot, ff_cold | model and extracted CTLE | front-end bench |
+| model against transistors, linear eye height and rms difference | 0.3 % and 1.24 mV; 0.4 % and 2.57 mV; 0.7 % and 0.97 mV | tt, ss_hot, ff_cold | model and extracted CTLE | front-end bench |
 | CTLE boost span, smallest step | 7.52 dB, 1.16 dB (schematic 7.39, 1.12 dB, CTLE layout description) | ss_hot | extracted CTLE | ctle bench |
 | CTLE boost span alone | 7.33, 7.52, 6.96 dB | tt, ss_hot, ff_cold | extracted CTLE | ctle bench of `signoff/ctle.toml` |
 | CTLE cell area, wiring capacitance | 6565.3 um2, 393.9 fF | none | layout | `signoff run signoff/ctle.toml` (lvs, pex) |
@@ -78,24 +78,24 @@ jitter, 0.4 UIpp of 1 MHz sinusoidal jitter, 200 ppm of frequency offset and a 5
 | retime and demultiplexer errors, clk4 skewed 100 ps either way | 0 of 128 bits, 0 of 144 bits | ss_hot, ff_cold | schematic | demux bench |
 | edge capture hold margin with the data clock 7 codes up | 27.1, 21.4, 23.0 ps | tt, ss_hot, ff_cold | schematic | hold bench |
 | narrowest clock phase in a phase-offset ramp, divider slips | 462.2 ps, 0 | ss_hot | schematic | ramp bench |
-| residual offset at the pins after trim, worst slicer | 3.07 mV worst of 30 samples, 1.80 mV worst of 10 | tt, ss_hot | extracted CTLE, mismatch | offset bench |
-| offset at the pins before trim, worst slicer | 23.4 mV, 14.7 mV worst | tt, ss_hot | extracted CTLE, mismatch | offset bench |
-| worst CML tail current off its units times the reference (limit 5 %) | 5.64 %, 3.71 %, 14.49 %, at the offset DAC's cells at tt and ff_cold and its leg xosdac.xmrl0 at ss_hot | tt, ss_hot, ff_cold | extracted CTLE | bias bench |
-| least CML tail drain above vdss + 50 mV, CTLE code 0 | 19.1 mV (xla.xmt3) | ss_hot | extracted CTLE | bias bench |
-| estimated log10 BER of the CDR, 64000 bits simulated | -94.0, -81.6, -57.1 | tt, ss_hot, ff_cold | model | model bench |
-| jtol_log10_ber, 0.4 UIpp from 1 to 50 MHz, worst of 28 runs of 32000 bits, at its frequency | -25.4 at 5 MHz, -35.1 at 5 MHz, -14.0 at 5 MHz | tt, ss_hot, ff_cold | model | model bench |
-| CDR peak phase error, PI steps included | 96.5, 115.2, 89.2 ps | tt, ss_hot, ff_cold | model | model bench |
+| residual offset at the pins after trim, worst slicer | 3.21 mV worst of 30 samples, 2.04 mV worst of 10 | tt, ss_hot | extracted CTLE, mismatch | offset bench |
+| offset at the pins before trim, worst slicer | 24.1 mV, 14.3 mV worst | tt, ss_hot | extracted CTLE, mismatch | offset bench |
+| worst CML tail current off its units times the reference (limit 5 %) | 3.08 %, 3.32 %, 3.41 %, at the LA feedback unit xla.xmu20 at tt and ff_cold and the data clock buffer's tail xbufd.xmtb at ss_hot | tt, ss_hot, ff_cold | extracted CTLE | bias bench |
+| least CML tail drain above vdss + 50 mV, CTLE code 0 | 19.2 mV (xla.xmt3) | ss_hot | extracted CTLE | bias bench |
+| estimated log10 BER of the CDR, 64000 bits simulated | -93.63, -81.55, -58.24 | tt, ss_hot, ff_cold | model | model bench |
+| jtol_log10_ber, 0.4 UIpp from 1 to 50 MHz, worst of 28 runs of 32000 bits, at its frequency | -25.28 at 5 MHz, -35.22 at 5 MHz, -14.35 at 5 MHz | tt, ss_hot, ff_cold | model | model bench |
+| CDR peak phase error, PI steps included | 97.0, 115.2, 88.5 ps | tt, ss_hot, ff_cold | model | model bench |
 | total loop delay (2 updates of 8 ns, 2.76 ns from the logic to its pins, the PI-to-dout delay) | 25.44, 25.46, 25.42 ns | tt, ss_hot, ff_cold | model | model bench |
 | largest 1 MHz jitter for 1e-12, seed 1 | 0.63, 0.63, 0.56 UIpp | tt, ss_hot, ff_cold | model | model bench |
 | least jitter tolerance at 1e-12 from 1 to 50 MHz, worst of four seeds | 0.508 UIpp at 3, 5 and 50 MHz, 0.539 UIpp at 5 and 50 MHz, 0.414 UIpp at 5 MHz | tt, ss_hot, ff_cold | model | `make jtol` at b94aa87 on the parameter sets of commit 8577343, outside CI |
 | inner eye at the pins, Q | 174 mV, 18.6; 208 mV, 23.3; 123 mV, 12.7 | tt, ss_hot, ff_cold | model | model bench |
 | input noise referred to the pins, CTLE code 0 to 6 | 2.30 to 5.37 mV rms | tt | model | model bench |
-| offset DAC range and largest step at the pins, worst CTLE code | 47.3 and 2.16 mV; 45.3 and 2.03 mV; 49.4 and 2.31 mV | tt, ss_hot, ff_cold | extracted CTLE | model bench |
+| offset DAC range and largest step at the pins, worst CTLE code | 44.8 and 1.97 mV; 45.8 and 1.98 mV; 43.5 and 1.96 mV | tt, ss_hot, ff_cold | extracted CTLE | model bench |
 | logic bench cases, failed checks | 37 cases, 0 failures | none | RTL on model words | logic bench |
-| CTLE code trained at 8, 14 and 20 dB | 4, 5, 6 | tt model | RTL on model words | logic bench |
+| CTLE code trained at 8, 14 and 20 dB | 2, 6, 6 | tt model | RTL on model words | logic bench |
 | dout change to a new PI code | 2 clk_125 cycles | none | RTL | logic bench |
-| margin scan eye width at the trimmed code, model's width at the same criterion | 14 codes, 14.27 codes | tt | RTL on model words, model | scan bench |
-| margin scan width against the model's (stretch row scan_agreement, 2 codes at most) | 0.27 codes | tt | RTL and model | scan bench |
+| margin scan eye width at the trimmed code, model's width at the same criterion | 14 codes, 14.25 codes | tt | RTL on model words, model | scan bench |
+| margin scan width against the model's (stretch row scan_agreement, 2 codes at most) | 0.25 codes | tt | RTL and model | scan bench |
 | margin scan eye height (every row open at the centre, the scan's span) | 60 offset codes | tt | RTL on model words | scan bench |
 | routing and design-rule violations of the logic after the stock flow | 0 | slow and fast Liberty | routed logic | flow bench |
 | worst setup and hold slack of the logic, 5 % derate | 0.834 and 0.179 ns; 1.180 and 0.072 ns | slow; fast Liberty | routed logic | flow bench |
@@ -104,17 +104,15 @@ jitter, 0.4 UIpp of 1 MHz sinusoidal jitter, 200 ppm of frequency offset and a 5
 
 A run of 136 bits shows that the lane carries data at these corners. It proves no low error rate, and
 ngspice adds no device noise in a transient. The error rates of the CDR are estimates of the model
-under the noise and jitter named above. The tail current row misses its 5 % at the offset DAC's cells at
-tt and ff_cold and is listed in `signoff/pending`. The pi deck check was run before the v1.1 changes to the
-interpolator and clock buffer, and the note records no run on this commit.
+under the noise and jitter named above.
 
-In this CI run the benches ran side by side on 8 cores. The lane bench took 1304, 1346 and 1530 CPU-s
-at tt, ss_hot and ff_cold against the plan's 600 (block simulations 494 to 512, bring-up 70 to 82 and
-the lane transient 727 to 951), and the run at ff_cold took 1740 s of its 30-minute
-limit. The model bench took 585, 588 and 571 CPU-s against 150, the front-end bench 181, 227 and 161
-against 60, the scan bench 587 against 200 and the logic bench 1039 against 300. The flow bench took
-2521 CPU-s on its four threads. The bias bench took 39 to 77 CPU-s a corner and the offset bench 35 to
-91 a sample. The pi, demux, hold and ramp benches print no CPU time. In design runs the pi bench took
+In this CI run the benches ran side by side on 8 cores. The lane bench took 1181, 1339 and 1270 CPU-s
+at tt, ss_hot and ff_cold against the plan's 600 (block simulations 414 to 598, bring-up 58 to 83 and
+the lane transient 682 to 739), and the longest of them, at ss_hot, took 1497 s of its 30-minute
+limit. The model bench took 540, 674 and 557 CPU-s against 150, the front-end bench 151, 349 and 150
+against 60, the scan bench 543 against 200 and the logic bench 956 against 300. The flow bench took
+2412 CPU-s on its four threads. The bias bench took 49 to 55 CPU-s a corner and the offset bench 30 to
+90 a sample. The pi, demux, hold and ramp benches print no CPU time. In design runs the pi bench took
 about 400 CPU-s a corner on the whole deck against the plan's 120 (pi bench CPU note). These shortfalls and the slicer's
 resolve time are listed in `signoff/pending` with their figures, and the runs behind them are in the
 design notes under `doc/notes/`, which also hold the runs at the crossed corners outside the locked
@@ -123,12 +121,13 @@ ones.
 The eyes below are the LA output of the lane bench at tt, ss_hot and ff_cold on the codes the logic
 found, in the CI run of release v1.0 (commit 37896de). The bathtub is the model's at tt (`make
 model-plots`), and the training trace shows the errors counted at both offsets for every CTLE and
-feedback code in a bring-up on the tt model (`make training-plot`). Both were drawn at commit d93a400
-from the tt parameter set in `tests/cases`, which the model bench of the v1.1 CI run wrote again
-unchanged. The loss plot comes from the channel model and its netlist (`make plots`). The margin
+feedback code in a bring-up on the tt model (`make training-plot`). Both were drawn at commit b94aa87
+from the tt parameter set in `tests/cases` of commit 8577343, which `make cases` wrote and which the
+model bench of the CI run at 93edadb wrote again, every value within a relative 2e-7 and the codes
+equal. The loss plot comes from the channel model and its netlist (`make plots`). The margin
 scan's pass map at tt, from the RTL scan on the tt model's words, lies over the model's contour of a
 clean 1024-bit burst (`make scan-plot`, same parameter set). The jitter tolerance is the model's from
-`make jtol` at commit 6b14819 on the parameter sets of that commit (`doc/jtol.txt`), worst of four
+`make jtol` at commit b94aa87 on the parameter sets of commit 8577343 (`doc/jtol.txt`), worst of four
 seeds at 32000 or 40000 bits a run, with 200 ppm, 3 ps rms of random jitter and 2 mV rms of pin
 noise. Open circles mark points whose estimate rests on fewer than 10 sampled instants.
 
@@ -209,23 +208,20 @@ Release v1.0 was judged by `signoff run signoff/wolim.toml --release` on a clean
 SIGNOFF PASS wolim: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-The latest CI run (`.ci/run` on a clean clone of commit 33e9292, version 1.1.0, with an empty HOME)
-took 3333 s on 8 cores: 2230 s for the spec group of `signoff/wolim.toml` and 1077 s for its four
-faults, each caught, with the tests (694 passed) and `signoff/ctle.toml` beside it. Its configurations
-ended as follows:
+The latest CI run (`.ci/run` on a clean clone of commit 93edadb, version 1.1.0, with an empty HOME)
+took 2992 s on 8 cores: 2078 s for the spec group of `signoff/wolim.toml` (37 of 37 items) and 890 s
+for its four faults, each caught, with the tests (712 passed) and `signoff/ctle.toml` beside it. Its
+configurations ended as follows:
 
 ```
 SIGNOFF PASS ctle: 6 passed; not applicable: lef, rebuilt, goals
-SIGNOFF OPEN wolim (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS wolim: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-The one spec item that failed is the project's row tail_current (every CML tail within 5 % of the
-bias rule), which the offset DAC's cells miss at tt and ff_cold. It is listed in `signoff/pending`
-with its figures and attempts, so this version is not signed off. Every row of the specification
-holds.
-
-The plan targets that the lane still misses (the slicer's resolve time, the interpolator's 40 ps step
-at ss_hot, the crossed corners and the CPU budgets) are not rows of the specification. They stay in
+Every row of the specification and of the project holds. The plan targets that the lane still misses
+(the slicer's resolve time, the interpolator's 40 ps step at ss_hot, the 25 mV of tail headroom at
+LA stage 3, the 0.5 UIpp jitter tolerance at ff_cold, the crossed corners, the CPU budgets and CI
+within 30 minutes) are not rows of the specification. They stay in
 `signoff/pending` with their figures and the attempts made.
 
 ## Repository

@@ -242,3 +242,23 @@ DAC tails and the bias rule). The spec group of that run took 2196 s.
 
 The aim is still missed by about 25 minutes. The flow's late start and the lane benches' length,
 now near their limit at ff_cold, are the next levers.
+
+## CI run at 93edadb
+
+The CI run on a clean clone of commit 93edadb (the offset DAC's replica references with 4 um dumps,
+the parameter sets written again, and the servo and lane decks started from a solution with vbn held
+at the bias block's own) took 2992 s in all: 2078 s for the spec group, every item passed, and 890 s
+for the four faults, each caught. Read off the run folders, the lane benches ran from 09:50 to 10:15
+(1181 to 1339 CPU-s, the longest, at ss_hot, 1497 s of wall time), the 30 offset samples at tt ended
+at 09:59, and the flow started at 10:08, 18 minutes into the spec group, and ended at 10:25 (2412
+CPU-s on four threads), which again set the spec group's end. The lane bench at ff_cold took 1417 s
+of wall time against 1740 s in the CI run at 33e9292, its transient 739 against 951 CPU-s, at codes
+CTLE 5 and fb 2 in both runs.
+
+The faults ran from 10:25 to 10:40. The ctle_mim fault's model bench ran at tt and ss_hot side by
+side and then at ff_cold alone, 7.5 and 7.2 minutes, and set the phase's end. The other three faults
+had ended by 10:33.
+
+The aim is still missed by about 20 minutes. The flow's late start, which the order of the locked
+rows sets, and the ctle_mim fault's second round of the model bench are the next levers.
+
