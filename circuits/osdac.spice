@@ -76,9 +76,9 @@ XMPBO tb pb vdd vdd sg13_lv_pmos w=16u l=2u ng=1
 * through a follower. The follower's current comes from vdd and leaves by its own vbn device,
 * so none of it reaches the unit. No cell is cascoded.
 XMNA xa na vss vss sg13_lv_nmos w=4u l=2u ng=1 m=3
-* The dumps' unit and cells are 4 um long. Their drains sit up to 0.3 V above their unit's, one
-* switch below osp and osn, and at 2 um that moved their current from -4.9 % (six legs released,
-* ss_hot) to +6.3 % (one, ff_cold). At 4 um it stays within -3.8 and +4.6 %.
+* The dumps' unit and cells are 4 um long. The dumps' drains sit from 0.11 V below their unit's
+* (six legs released) to 0.06 V above it (one, ff_cold), and at 2 um that moved their current
+* from -4.9 % (ss_hot) to +6.3 % (ff_cold). At 4 um it stays within -3.8 and +4.6 %.
 XMNB xb nb vss vss sg13_lv_nmos w=4u l=4u ng=1 m=3
 * three switch units, the density of every steering switch
 XMQA ta vdd xa vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=3
@@ -92,7 +92,7 @@ XMQB tb vdd xb vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 * triode at ff_cold.
 XMFA vdd ta na vss sg13_lv_nmos w=2u l=0.5u ng=1
 * 1 um, 0.06 V more shift than XMFA, for one released leg, where the dump unit's gate falls to
-* 0.19 V and its replica reaches triode at ff_cold (dumps 6 % high)
+* 0.19 V and its replica reaches triode at ff_cold (dumps 6 % high with 2 um dumps)
 XMFB vdd tb nb vss sg13_lv_nmos w=1u l=0.5u ng=1
 * 4.9 uA at tt; a leg's 1.4 uA slewed the gate lines down at 0.3 mV/ns
 XMKA na vbn vss vss sg13_lv_nmos w=1u l=4u ng=1
@@ -100,7 +100,7 @@ XMKB nb vbn vss vss sg13_lv_nmos w=1u l=4u ng=1
 * 2 pF across the cells' follower damps their loop, which rang for 100 ns after a CTLE code
 * step without it (gate line about 4 pF). The dumps' loop has none: with a capacitor across
 * each follower the lane's transient stalled at ff_cold at some codes (offset DAC tails note),
-* and without it the dumps settle sooner after a CTLE step.
+* and without it the dumps' gate line settles within 300 ns of a CTLE step.
 XCFA ta na cap_cmim w=36.5u l=36.5u
 
 * binary cells

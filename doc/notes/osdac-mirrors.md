@@ -180,9 +180,10 @@ agreement 3.2 %, linear agreement 0.7 % and 10.97 pJ/bit, in 1423 CPU-s in all.
 ## The dumps at every CTLE code
 
 The dumps missed the rule at ff_cold with one leg released, and the bias bench, at CTLE code 0, does
-not see them. Their drains sit one series device below osp and osn, up to 0.3 V above their unit's,
-and in cells 2 um long that difference moved their current with the number of released legs. Cells
-and unit 4 um long (the same 4 um width) halve that. Scratch operating points of the pads, CTLE
+not see them. Their drains sit one series device below osp and osn, from 0.11 V below their unit's
+drain with six legs released to 0.06 V above it with one at ff_cold (scratch operating points, offset
+code 31), and in cells 2 um long that difference moved their current with the number of released
+legs. Cells and unit 4 um long (the same 4 um width) take about a quarter off it. Scratch operating points of the pads, CTLE
 (extracted), LA, offset DAC and bias block at CTLE codes 1 to 6 and offset codes 0, 31 and 63 give
 the dumps' current against their share of the rule:
 
