@@ -1,5 +1,7 @@
 """The chip's reference current as the benches feed it to the lane's iref pin."""
 
+import os
+
 # The lane expects a bandgap voltage over an rppd resistor of its own kit, so that every tail current
 # tracks 1/R of rppd and every load drop stays put over process and temperature. 0.6 V over 2 by
 # 92.6 um of rppd gives 50.0 uA at tt, 45.0 uA at ss_hot and 55.9 uA at ff_cold.
@@ -8,12 +10,32 @@ RESISTOR_W_UM = 2.0
 RESISTOR_L_UM = 92.6
 NOMINAL_A = 50e-6
 
+# The chip chooses the reference, and the lane is specified for 10 % either side of the rule.
+# WOLIM_REFERENCE_SCALE moves every bench's reference within that span, for runs outside CI.
+TOLERANCE = 0.10
+SCALE_VARIABLE = "WOLIM_REFERENCE_SCALE"
 
-def lines(pin="iref", supply="vdd", ground="0"):
+
+def scale():
+    """The reference's factor on the rule, 1 unless the environment sets it within the tolerance."""
+    text = os.environ.get(SCALE_VARIABLE, "").strip()
+    if not text:
+        return 1.0
+    try:
+        value = float(text)
+    except ValueError as err:
+        raise ValueError(f"{SCALE_VARIABLE}={text!r} is not a number") from err
+    if not 1 - TOLERANCE - 1e-9 <= value <= 1 + TOLERANCE + 1e-9:
+        raise ValueError(f"{SCALE_VARIABLE}={value} lies outside the reference's tolerance of {TOLERANCE:.0%}")
+    return value
+
+
+def lines(pin="iref", supply="vdd", ground="0", factor=None):
     """Bench lines that source the reference into PIN from SUPPLY; the chip's reference lies outside the IP."""
+    factor = scale() if factor is None else factor
     return [
         "* reference, bandgap over rppd",
-        f"vbandgap refbg {ground} {BANDGAP_V}",
+        f"vbandgap refbg {ground} {BANDGAP_V * factor:.6g}",
         "vrefsense refbg refr 0",
         f"xrref refr {ground} {ground} rppd w={RESISTOR_W_UM}u l={RESISTOR_L_UM}u",
         f"fref {supply} {pin} vrefsense 1",
