@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup test lane bench tables channel plots model-plots sweep-codes crossed signoff clean logic training-plot scan-plot layout layout-plot extracted flow jtol
+.PHONY: reference-ends setup test lane bench tables channel plots model-plots sweep-codes crossed signoff clean logic training-plot scan-plot layout layout-plot extracted flow jtol
 
 setup:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -58,6 +58,20 @@ crossed: extracted
 	    signoff sim benches/crossed.toml $$bench --corner $$corner || status=1; \
 	  done; \
 	done; \
+	exit $$status
+
+# the lane at ss_hot and ff_cold with the chip's reference at both ends of its tolerance, four runs
+# side by side, then fail if any run failed
+REFERENCE_ENDS ?= 0.9 1.1
+REFERENCE_CORNERS ?= ss_hot,ff_cold
+
+reference-ends: extracted
+	@pids=""; for factor in $(REFERENCE_ENDS); do \
+	  WOLIM_REFERENCE_SCALE=$$factor signoff sim signoff/wolim.toml lane --corner $(REFERENCE_CORNERS) -j 2 \
+	    --out build/reference-$$factor >build/reference-$$factor.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for factor in $(REFERENCE_ENDS); do tail -n 3 build/reference-$$factor.log; done; \
 	exit $$status
 
 # model parameter sets for the tests, from the model bench at each corner, two corners at a time

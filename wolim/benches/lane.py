@@ -5,6 +5,7 @@ import sys
 
 from wolim import handoff, lane, linear, logic, measure, ngspice, plots, prbs
 from wolim.bring_up import find_codes
+from wolim.reference import scale as reference_scale
 from wolim.model import pulse
 
 LANE_WORDS = 17
@@ -80,6 +81,7 @@ def main(argv):
         env = lane.standin_env(argv[2], standins)
     else:
         env = ngspice.bench_env()
+    print(f"reference_factor = {reference_scale():.3f}")
     params, chosen = find_codes(env, clock)
 
     schedule, windows = edge_schedule(chosen)
