@@ -340,6 +340,10 @@ ss_hot and take the tails closer to triode. The benches model the chip's referen
 0.66 V (ff_cold). The bias block holds its reference unit at the drain voltage that each block's own
 input mirror sees, and every block mirrors vbn into its tails.
 
+The chip chooses the reference, not the lane. The lane is specified for a reference within 10 % either
+side of the rule, and the loops and start-up benches run the bias block at both ends of that span
+(``make reference-ends`` runs the lane itself there, outside CI).
+
 .. figure:: channel_loss.png
 
    Insertion loss of the channel between 50 ohm ports, pads excluded, from the channel model and
