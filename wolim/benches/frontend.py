@@ -1,10 +1,11 @@
-"""Front-end bench: the model against the transistors on the linear signal at the LA input."""
+"""Front-end bench: the model against the transistors on the linear signal at the LA input, and the
+model's inner eye at the pins at the same codes."""
 
 import sys
 
 from wolim import blocks, lane, linear, ngspice
 from wolim.benches.lane import LANE_WORDS, CpuClock
-from wolim.model import frontend
+from wolim.model import budget, frontend
 
 # The bring-up's codes of the v1.0 CI run. The bench runs no bring-up, so the codes stay fixed
 # and the transient is the same from run to run.
@@ -40,6 +41,13 @@ def main():
     ac = blocks.ac_transfers(env, env["dir"] / "ac")
     params = frontend.linear_params(blocks.FREQ_HZ, ac["pads"], ac["ctle"], ac["la"])
     print(f"cpu_blocks_s = {clock.lap():.0f}")
+
+    # model's inner eye at the pins at these codes
+    # The voltage budget's eye is the linear one at the LA input, so the fb code does not enter it.
+    eye = budget.inner_eye_pins(params, chosen["ctle"])
+    print(f"model_inner_eye_pins_mv = {eye['inner_eye_mv']:.2f}")
+    print(f"model_baseline_wander_pins_mv = {eye['wander_mv']:.4f}")
+    print(f"model_peak_distortion_convergence_pct = {eye['convergence'] * 100:.3f}")
 
     # transistors
     nbits = lane.bits_for_words(LANE_WORDS)

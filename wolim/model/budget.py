@@ -1,7 +1,9 @@
 """Voltage and timing budgets of the lane at one set of codes."""
 
+import numpy as np
+
 from wolim import channel, lane, measure
-from wolim.model import frontend, pulse
+from wolim.model import CTLE_CODES, frontend, pulse
 
 Q_1E12 = 7.03
 RJ_PS = 3.0
@@ -21,31 +23,44 @@ def sensitivity_pins_mv(params, code, fb):
     return params["slicer_sensitivity_mv"] / gain
 
 
+def inner_eye_pins(params, code, pattern="prbs7", sections=channel.SECTIONS):
+    """Inner eye of the linear signal at the LA input referred to the pins, at CTLE code CODE.
+
+    The peak-distortion height less twice the pattern's baseline wander, in mV, with the phase and
+    convergence of the peak distortion. It needs only the transfers of pads and CTLE.
+    """
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CTLE_CODES:
+        raise ValueError(f"CTLE code {code!r} is not a whole number from 0 to {CTLE_CODES - 1}")
+    time, volts = pulse.pulse_response(params, code, sections=sections, pins=True)
+    height, phase, convergence = pulse.inner_eye(time, volts)
+    wander = pulse.wander_v(params, code, pattern, sections, pins=True)
+    return {
+        "inner_eye_mv": (height - 2 * wander) * 1e3,
+        "phase_ui": phase,
+        "convergence": convergence,
+        "wander_mv": wander * 1e3,
+    }
+
+
 def voltage_budget(params, code, fb=1, pattern="prbs7", noise_mv=frontend.NOISE_PINS_MV,
                    residual_offset_mv=RESIDUAL_OFFSET_MV, sections=channel.SECTIONS):
     """Linear eye at the LA input referred to the pins against what 1e-12 needs, all in mV.
 
-    The inner eye is the peak-distortion height less twice the pattern's baseline wander. The
-    noise is white pin noise through the CTLE (frontend.noise_pins_mv).
+    The inner eye is that of inner_eye_pins. The noise is white pin noise through the CTLE
+    (frontend.noise_pins_mv).
     """
-    time, volts = pulse.pulse_response(params, code, sections=sections, pins=True)
-    height, phase, convergence = pulse.inner_eye(time, volts)
-    wander = pulse.wander_v(params, code, pattern, sections, pins=True)
-    eye = (height - 2 * wander) * 1e3
+    eye = inner_eye_pins(params, code, pattern, sections)
     noise = frontend.noise_pins_mv(params, code, noise_mv=noise_mv)
     sensitivity = sensitivity_pins_mv(params, code, fb)
     needed = 2 * Q_1E12 * noise + 2 * residual_offset_mv + sensitivity
     return {
-        "inner_eye_mv": eye,
-        "phase_ui": phase,
-        "convergence": convergence,
-        "wander_mv": wander * 1e3,
+        **eye,
         "noise_mv": noise,
-        "q": q_factor(eye, noise),
+        "q": q_factor(eye["inner_eye_mv"], noise),
         "residual_offset_mv": residual_offset_mv,
         "sensitivity_mv": sensitivity,
         "needed_mv": needed,
-        "margin_mv": eye - needed,
+        "margin_mv": eye["inner_eye_mv"] - needed,
     }
 
 
