@@ -6,7 +6,7 @@ import pytest
 import model_synthetic
 from wolim import lane, linear, measure, prbs
 from wolim.benches import frontend as frontend_bench
-from wolim.model import frontend, load_params, pulse
+from wolim.model import budget, frontend, load_params, pulse
 
 UI = lane.UI
 NBITS = 60
@@ -100,10 +100,10 @@ def synthetic_ac():
     return {key: np.array(raw[f"{key}_re"]) + 1j * np.array(raw[f"{key}_im"]) for key in ("pads", "ctle", "la")}
 
 
-def bench(monkeypatch, tmp_path, corner="ss_hot", scale=1.1, failure=None):
+def bench(monkeypatch, tmp_path, corner="ss_hot", scale=1.1, failure=None, ac=None):
     env = {"dir": tmp_path, "corner": corner, "vdd": 1.2}
     monkeypatch.setattr(frontend_bench.ngspice, "bench_env", lambda: env)
-    monkeypatch.setattr(frontend_bench.blocks, "ac_transfers", lambda env, folder: synthetic_ac())
+    monkeypatch.setattr(frontend_bench.blocks, "ac_transfers", lambda env, folder: ac or synthetic_ac())
     monkeypatch.setattr(frontend_bench.blocks, "FREQ_HZ", model_synthetic.FREQ)
     runs = []
 
@@ -147,3 +147,25 @@ def test_bench_fails_with_its_simulation(monkeypatch, tmp_path, capsys):
     bench(monkeypatch, tmp_path, failure="frontend: timestep too small")
     assert frontend_bench.run() == 1
     assert "timestep too small" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("corner, code, fb", [("ss_hot", 5, 0), ("tt", 6, 1)])
+def test_bench_inner_eye_is_the_model_benchs(monkeypatch, tmp_path, capsys, corner, code, fb):
+    bench(monkeypatch, tmp_path, corner=corner)
+    assert frontend_bench.run() == 0
+    figures = printed(capsys.readouterr().out)
+    voltage = budget.voltage_budget(load_params(model_synthetic.params()), code, fb)
+    assert figures["model_inner_eye_pins_mv"] == pytest.approx(voltage["inner_eye_mv"], abs=0.006)
+    assert figures["model_baseline_wander_pins_mv"] == pytest.approx(voltage["wander_mv"], abs=6e-5)
+    assert figures["model_peak_distortion_convergence_pct"] < 1
+
+
+def test_bench_fails_on_a_garbled_transfer(monkeypatch, tmp_path, capsys):
+    ac = synthetic_ac()
+    ac["ctle"][5, 40] = np.nan
+    runs = bench(monkeypatch, tmp_path, ac=ac)
+    assert frontend_bench.run() == 1
+    out, err = capsys.readouterr()
+    assert "ctle holds a zero or non-finite value" in err
+    assert "model_inner_eye_pins_mv" not in out
+    assert runs == []

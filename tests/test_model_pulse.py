@@ -1,10 +1,12 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 from scipy import special
 
 import model_synthetic
 from wolim import channel, lane, prbs
-from wolim.model import budget, cdr, load_params, pulse
+from wolim.model import budget, cdr, frontend, load_params, pulse
 
 UI = lane.UI
 A = pulse.AMPLITUDE_V
@@ -105,6 +107,49 @@ def test_voltage_budget_adds_its_terms():
     assert result["q"] == pytest.approx(result["inner_eye_mv"] / 2 / result["noise_mv"])
     assert result["margin_mv"] == pytest.approx(result["inner_eye_mv"] - needed)
     assert result["convergence"] < 0.01
+
+
+def flat_params(pads_gain, ctle_gain):
+    """Transfers flat in frequency, CTLE code c at (c + 1) times CTLE_GAIN."""
+    freq = model_synthetic.FREQ
+    ctle = np.array([np.full(freq.size, ctle_gain * (code + 1), dtype=complex) for code in range(7)])
+    return frontend.linear_params(freq, np.full(freq.size, pads_gain, dtype=complex), ctle,
+                                  np.ones((4, freq.size), dtype=complex))
+
+
+SHORT_LINE = (replace(channel.COAX, length=1e-3),)
+
+
+@pytest.mark.parametrize("pads_gain", [1.0, 0.5])
+def test_inner_eye_of_a_flat_chain(pads_gain):
+    # a flat chain passes the source's 400 mV pulse unchanged, whatever the CTLE's gain at the pins
+    expected_wander = pulse.baseline_wander(pulse.pattern_bits("prbs7"), A * pads_gain,
+                                            pulse.coupling_tau_s(SHORT_LINE))
+    for ctle_gain, code in ((2.0, 0), (2.0, 6), (5.0, 3)):
+        result = budget.inner_eye_pins(flat_params(pads_gain, ctle_gain), code, sections=SHORT_LINE)
+        assert result["inner_eye_mv"] == pytest.approx(400.0 * pads_gain, rel=0.01)
+        assert result["wander_mv"] == pytest.approx(expected_wander * 1e3, rel=1e-3)
+        assert result["convergence"] < 1e-4
+
+
+def test_inverted_chain_has_no_inner_eye():
+    result = budget.inner_eye_pins(flat_params(-1.0, 2.0), 6, sections=SHORT_LINE)
+    assert result["inner_eye_mv"] <= 0
+
+
+def test_inner_eye_is_the_voltage_budgets():
+    params = load_params(model_synthetic.params())
+    eyes = [budget.inner_eye_pins(params, code)["inner_eye_mv"] for code in range(7)]
+    assert eyes[6] > eyes[0] + 10
+    for code in (0, 5):
+        for fb in (0, 3):
+            assert budget.voltage_budget(params, code, fb)["inner_eye_mv"] == eyes[code]
+
+
+@pytest.mark.parametrize("code", [-1, 7, 2.0, True, None])
+def test_inner_eye_of_a_garbled_code_fails(code):
+    with pytest.raises(ValueError, match="CTLE code"):
+        budget.inner_eye_pins(load_params(model_synthetic.params()), code)
 
 
 def test_closed_eye_gives_figures_not_exceptions():
