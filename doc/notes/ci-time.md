@@ -262,3 +262,49 @@ had ended by 10:33.
 The aim is still missed by about 20 minutes. The flow's late start, which the order of the locked
 rows sets, and the ctle_mim fault's second round of the model bench are the next levers.
 
+
+## The ctle_mim fault on the front-end bench
+
+The ctle_mim fault ran the model bench at every corner for the row cdr_ber. In the CI run at 93edadb
+that bench took 540 to 674 CPU-s a corner, and the fault's runs took 7.5 and 7.2 minutes in two rounds,
+which set the end of the fault phase. The fault now aims at a row of the front-end bench.
+
+The front-end bench prints the model's inner eye at the pins at its own fixed codes as
+model_inner_eye_pins_mv. It comes from the AC transfers of pads and CTLE that the bench already
+simulates for its linear comparison, through budget.inner_eye_pins, the function that gives the
+voltage budget of the model bench its inner eye: peak distortion of the pulse through the channel,
+pads and CTLE, less twice the PRBS7 baseline wander, referred to the pins. The fb code does not enter,
+since the voltage budget's eye is the linear one at the LA input. The row frontend_inner_eye holds it
+at 40 mV or more at every corner, the voltage budget's need, and the ctle_mim fault now fails that row.
+The row cdr_ber still runs in the spec group, but no planted fault checks it any more.
+
+Each run below is `signoff sim signoff/wolim.toml frontend --corner CORNER` on the tree of commit
+767a6ca, unpatched and on a copy with the fault's patch and `make extracted`, two runs at a time on a
+machine that other design runs shared (load about 5). The blocks are schematics with the CTLE
+extracted. The patched copy was run once at each corner by hand, not by the fault phase of
+`signoff run`.
+
+| Corner | CTLE, fb codes | Inner eye, unpatched (mV) | CPU-s | Inner eye, patched (mV) | CPU-s |
+|---|---|---|---|---|---|
+| tt | 6, 1 | 198.15 | 167 | 7.16 | 164 |
+| ss_hot | 5, 0 | 207.56 | 350 and 386 | 5.71 | 185 |
+| ff_cold | 6, 1 | 166.63 | 165 | -2.50 | 158 |
+
+On the patched copy the CTLE's boost at 1 GHz over DC fell from 3.9 to 11.4 dB over the seven codes to
+0.6 to 4.2 dB (the bench's AC transfers at ss_hot). The transistors' linear eye at the LA input stayed
+open (55.15, 60.85 and 45.12 mV at tt, ss_hot and ff_cold), so the bench ended normally and the row
+was missed by its figure. The row linear_agreement held there (5.6, 11.7 and 1.9 %).
+
+The figure agrees with the model bench where the codes are equal. In the CI run at 93edadb the model
+bench trained CTLE 5 at ss_hot and printed 208 mV, against 207.56 mV here. The parameter sets in
+tests/cases, which the model bench wrote, give 198.15, 207.56 and 166.63 mV through the same function at
+CTLE codes 6, 5 and 6, equal to the bench's figures in every printed digit. At tt and ff_cold the model
+bench trained CTLE 5, so its 174 and 123 mV belong to other codes.
+
+The fault's three runs now take 158 to 185 CPU-s each against 540 to 674 for the model bench. The
+unpatched bench at ss_hot takes longer, 257 and 284 CPU-s of its 350 and 386 in the AC deck, whose
+operating point fails both gmin steppings and is found by source stepping. The patched copy's deck
+finds it by gmin stepping in 96 CPU-s. The whole of CI has not been run on this change.
+
+The lane bench's limit went from 30 to 45 minutes. A lane run at ff_cold took 1740 s of its 30 minutes
+in the CI run at 33e9292, and a time-out fails CI whatever the design.
