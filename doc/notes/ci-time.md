@@ -275,7 +275,7 @@ simulates for its linear comparison, through budget.inner_eye_pins, the function
 voltage budget of the model bench its inner eye: peak distortion of the pulse through the channel,
 pads and CTLE, less twice the PRBS7 baseline wander, referred to the pins. The fb code does not enter,
 since the voltage budget's eye is the linear one at the LA input. The row frontend_inner_eye holds it
-at 40 mV or more at every corner, the voltage budget's need, and the ctle_mim fault now fails that row.
+at 40 mV or more at every corner, the plan's voltage budget, and the ctle_mim fault now fails that row.
 The row cdr_ber still runs in the spec group, but no planted fault checks it any more.
 
 Each run below is `signoff sim signoff/wolim.toml frontend --corner CORNER` on the tree of commit
@@ -295,16 +295,23 @@ On the patched copy the CTLE's boost at 1 GHz over DC fell from 3.9 to 11.4 dB o
 open (55.15, 60.85 and 45.12 mV at tt, ss_hot and ff_cold), so the bench ended normally and the row
 was missed by its figure. The row linear_agreement held there (5.6, 11.7 and 1.9 %).
 
-The figure agrees with the model bench where the codes are equal. In the CI run at 93edadb the model
-bench trained CTLE 5 at ss_hot and printed 208 mV, against 207.56 mV here. The parameter sets in
+The figure agrees with the model bench where the codes are equal. The model bench at ss_hot on the same
+tree (`signoff sim signoff/wolim.toml model --corner ss_hot`, 778 CPU-s) trained CTLE 5 and fb 3 and
+printed inner_eye_pins_mv = 207.56, the front-end bench's figure at CTLE 5 and fb 0. The parameter sets in
 tests/cases, which the model bench wrote, give 198.15, 207.56 and 166.63 mV through the same function at
 CTLE codes 6, 5 and 6, equal to the bench's figures in every printed digit. At tt and ff_cold the model
-bench trained CTLE 5, so its 174 and 123 mV belong to other codes.
+bench trained CTLE 5 in the CI run at 93edadb, so its 174 and 123 mV there belong to other codes.
+
+The row's 40 mV is the plan's voltage budget, which takes 2 mV rms of noise at the pins. The model
+bench's own need counts that noise through the CTLE's transfer, 4.46 mV referred to the pins at
+ss_hot, and came to 72.92 mV in the run above. The unpatched figures are more than twice that, and the
+patched ones lie far below 40 mV.
 
 The fault's three runs now take 158 to 185 CPU-s each against 540 to 674 for the model bench. The
 unpatched bench at ss_hot takes longer, 257 and 284 CPU-s of its 350 and 386 in the AC deck, whose
 operating point fails both gmin steppings and is found by source stepping. The patched copy's deck
-finds it by gmin stepping in 96 CPU-s. The whole of CI has not been run on this change.
+finds it by gmin stepping in 96 CPU-s. The model bench's AC deck at ss_hot, the same deck, went the
+same way in the run above. The whole of CI has not been run on this change.
 
 The lane bench's limit went from 30 to 45 minutes. A lane run at ff_cold took 1740 s of its 30 minutes
 in the CI run at 33e9292, and a time-out fails CI whatever the design.
