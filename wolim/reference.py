@@ -40,3 +40,40 @@ def lines(pin="iref", supply="vdd", ground="0", factor=None):
         f"xrref refr {ground} {ground} rppd w={RESISTOR_W_UM}u l={RESISTOR_L_UM}u",
         f"fref {supply} {pin} vrefsense 1",
     ]
+
+
+# Mirror
+# The chip's reference as it starts with the supply. An amplifier forces the bandgap voltage across
+# the rppd through the gate of a pmos, and its twin hands the same current to the pin. The bandgap and
+# the amplifier are behavioural and stay within the ramping supply. The bandgap follows the supply
+# less BANDGAP_DROP_V until it reaches its voltage. The amplifier is a transconductor of
+# AMPLIFIER_S whose current is limited to AMPLIFIER_A and whose output stays between the rails,
+# loaded by AMPLIFIER_F to the supply and AMPLIFIER_OHMS beside it (a DC gain of 1000).
+BANDGAP_DROP_V = 0.3
+AMPLIFIER_S = 10e-6
+AMPLIFIER_A = 5e-6
+AMPLIFIER_F = 2e-12
+AMPLIFIER_OHMS = 100e6
+RAIL_V = 0.1
+MIRROR_SENSE = "vrefsense"
+
+
+def mirror_lines(pin="iref", supply="vdd", ground="0", factor=None):
+    """Bench lines of the reference through a pmos mirror into PIN; MIRROR_SENSE carries the pin's current."""
+    factor = scale() if factor is None else factor
+    error = f"tanh({AMPLIFIER_S / AMPLIFIER_A:.6g}*(v(refr,{ground})-v(refbg,{ground})))"
+    raise_room = f"min(max(v({supply},refgate)/{RAIL_V},0),1)"
+    lower_room = f"min(max(v(refgate,{ground})/{RAIL_V},0),1)"
+    return [
+        "* reference, bandgap over rppd through a pmos mirror",
+        f"vbandgap refset {ground} {BANDGAP_V * factor:.6g}",
+        f"bbandgap refbg {ground} v=min(v(refset,{ground}),max(v({supply},{ground})-{BANDGAP_DROP_V},0))",
+        f"bamplifier {ground} refgate i={AMPLIFIER_A:.6g}*(max({error},0)*{raise_room}"
+        f"+min({error},0)*{lower_room})",
+        f"camplifier refgate {supply} {AMPLIFIER_F:.6g}",
+        f"ramplifier refgate {supply} {AMPLIFIER_OHMS:.6g}",
+        f"xmrefin refr refgate {supply} {supply} sg13_lv_pmos w=64u l=2u ng=8",
+        f"xrref refr {ground} {ground} rppd w={RESISTOR_W_UM}u l={RESISTOR_L_UM}u",
+        f"xmrefout refout refgate {supply} {supply} sg13_lv_pmos w=64u l=2u ng=8",
+        f"{MIRROR_SENSE} refout {pin} 0",
+    ]

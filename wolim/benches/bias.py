@@ -199,15 +199,21 @@ def per_tail(results, names):
     return table
 
 
-def main():
-    started = time.process_time()
-    env = bench_env()
-    text = netlist_text(env["netlist"])
+def lane_tails(text):
+    """{INSTANCE.DEVICE: (devices)} of every tail of the lane's CML blocks in the cell netlist TEXT."""
     by_block = tails.tails_in_netlist(text, blocks=sorted(set(tails.LANE_BLOCKS.values())))
     found = {}
     for instance, block in tails.LANE_BLOCKS.items():
         for device in tails.TAIL_UNITS[block]:
             found[f"{instance}.{device}"] = by_block[f"{block}.{device}"]
+    return found
+
+
+def main():
+    started = time.process_time()
+    env = bench_env()
+    text = netlist_text(env["netlist"])
+    found = lane_tails(text)
     names = list(found)
 
     log = run(deck(env, found), env["dir"] / "bias", "bias")
