@@ -47,7 +47,7 @@ scan-plot:
 sweep-codes: extracted
 	signoff sim signoff/wolim.toml codes --corner $(CORNER)
 
-CROSSED_BENCHES ?= ctle demux pi lane
+CROSSED_BENCHES ?= ctle demux pi lane startup
 CROSSED_CORNERS ?= ss_cold ff_hot tt_wcs tt_bcs
 
 # every bench at every crossed corner, then fail if any run failed
