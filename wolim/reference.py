@@ -49,6 +49,10 @@ def lines(pin="iref", supply="vdd", ground="0", factor=None):
 # less BANDGAP_DROP_V until it reaches its voltage. The amplifier is a transconductor of
 # AMPLIFIER_S whose current is limited to AMPLIFIER_A and whose output stays between the rails,
 # loaded by AMPLIFIER_F to the supply and AMPLIFIER_OHMS beside it (a DC gain of 1000).
+#
+# The mirror's pmos pair is 64 um by 2 um. At the rule its vdss is 0.17 to 0.21 V at tt, ss_hot,
+# ff_cold and ss_cold, so the pin's compliance ends about 0.2 V below vdd, and 2 um keeps the copy
+# within 4 % per volt of the pin (DC sweeps of the mirror alone into a source on the pin).
 BANDGAP_DROP_V = 0.3
 AMPLIFIER_S = 10e-6
 AMPLIFIER_A = 5e-6
