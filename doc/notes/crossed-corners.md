@@ -3,8 +3,8 @@
 The locked corners pair slow devices with heat and the lowest supply, and fast devices with cold and
 the highest supply. The specification's ranges (1.14 to 1.26 V, -20 to 85 C) also allow the crossings
 below, and we run each block's shortest bench there once. CI does not run them. They live in
-benches/crossed.toml, outside signoff/, which holds the four corners and the ctle, demux and pi benches
-and no limit rows. `make crossed` runs every bench at every crossing and fails if any run fails
+benches/crossed.toml, outside signoff/, which holds the four corners and the ctle, demux, pi, lane and
+startup benches and no limit rows. `make crossed` runs every bench at every crossing and fails if any run fails
 (`make crossed CROSSED_BENCHES=pi CROSSED_CORNERS=ss_cold` runs one).
 
 | Corner | Devices | Supply | Temperature | Resistors, capacitors, HBT |
@@ -126,6 +126,19 @@ CTLE extracted and every other block schematic, beside one other lane run and ot
 repair described in the next section. The other three rows are the earlier runs and were not run
 again. At ss_cold the edge samples were paired with 0 errors in 24 and 21 transitions, and the
 sampling instant sat 0.021 UI before the eye centre.
+
+### Start-up, startup bench
+
+The startup bench ran once, at ss_cold (`signoff sim benches/crossed.toml startup --corner ss_cold
+--out build/sim-crossed`, commit b52df8c, the CTLE extracted and every other block schematic). The
+ramps end in the deck's DC state, and the figure fails the 5 % that the startup_tails row holds at
+the sign-off corners, because the DC state itself misses the bias rule there (start-up note).
+
+| Corner | Worst tail (reference factor) | tail_error_pct | vbn at the rule (V) | Reference at the rule (uA) | Least headroom (mV) | CPU-s |
+|---|---|---|---|---|---|---|
+| ss_cold | xosdac.xmrb (0.9) | 30.39 | 0.6120 | 46.04 | -12.7, xla.xmt2 at 1.1 | 33.8 |
+
+The other three crossings were not run.
 
 ## The lane's operating points at ss_cold
 
