@@ -240,6 +240,10 @@ def servo_deck(env, guesses=None):
 # at the block's own vbn. Each stepping moves the bias block's loop far from its operating point, and
 # the blocks on vbn could not follow it. So a deck is first solved with vbn held there, and its node
 # voltages start the deck proper.
+#
+# The start-up bench brings the CML blocks and the bias block from a supply ramp with no node set to
+# one operating state, the same as their DC point, at tt, ss_hot, ff_cold and ss_cold. The held-vbn
+# guesses therefore only help the solver find that state and choose none of their own.
 OWN_VBN = "vbnown"
 BIAS_NODES = {"iref": "v(iref)", "vbn": "v(vbn)"}
 

@@ -209,6 +209,8 @@ def started_deck(deck, guesses):
     return head + "\n".join(blocks.nodeset_lines(guesses)) + "\n\n" + control + rest
 
 
+# The held vbn is a solver aid only. The start-up bench shows the CML blocks and the bias block
+# reaching a single operating state from a supply ramp with no node set.
 def lane_guesses(env, deck, folder):
     """Node voltages of DECK with vbn held at the bias block's own (see blocks, initial guesses)."""
     folder = pathlib.Path(folder)
