@@ -78,6 +78,32 @@ In a scratch run of the ss_hot deck that wrote the waveforms, the tails took mos
 between 5 and 7 us, with the supply at 0.57 to 0.80 V. vbn passed 0.629 V at 8 us, while the
 reference mirror was still short of headroom, and settled to 0.6086 V by 10.5 us.
 
+## With the bias block of 08049ee
+
+The bias block without the inner positive loop (commit 08049ee, merged as b2f9277) was run the same
+way, with `--out build/sim-startup-bias1` for tt, ss_hot and ff_cold and
+`--out build/sim-crossed-bias1` for ss_cold.
+
+| Corner | Worst at 1.0 | Worst at 0.9 | Worst at 1.1 | tail_error_pct | vbn at 1.0 (V) | Reference at 1.0 (uA) | CPU-s |
+|---|---|---|---|---|---|---|---|
+| tt | xpid.xmit +2.09 % | xpid.xmit +3.62 % | xbufd.xmtb -3.04 % | 3.62 | 0.5640 | 50.02 | 30.0 |
+| ss_hot | xbufd.xmtb -3.81 % | xpid.xmit +2.21 % | xbufd.xmtb -5.47 % | 5.47 | 0.6075 | 45.10 | 31.6 |
+| ff_cold | xpid.xmit +3.83 % | xpid.xmit +5.33 % | xpid.xmit +2.43 % | 5.33 | 0.5231 | 55.77 | 29.4 |
+| ss_cold | xosdac.xmrb +26.42 % | xosdac.xmrb +30.21 % | xosdac.xmrb +23.16 % | 30.21 | 0.6111 | 46.00 | 32.0 |
+
+Again every tail at the end of each ramp agrees with the DC point within 0.0002 %, and vbn within
+1 uV. The DC points now solve by dynamic gmin stepping alone at all four corners, ss_cold included.
+
+The row now fails at ss_hot and ff_cold, at the ends of the reference's tolerance. The drain target
+pt takes its current from its own rppd, so it stays put when the reference moves, while the blocks'
+input mirrors carry the reference itself. In DC operating points of the same decks, pt sat at
+0.4980 V at ss_hot whatever the reference, and the PI and clock buffer mirrors' drains at 0.4805,
+0.4960 and 0.4659 V at 1.0, 0.9 and 1.1 times the rule. At ff_cold pt sat at 0.6365 V and those
+drains at 0.6540, 0.6681 and 0.6406 V. The old replica drain carried the reference and followed it,
+which kept the same tails at -4.70 % (ss_hot, 1.1) and +4.52 % (ff_cold, 0.9). The fix belongs to the
+bias block, whose target would have to follow the pin's current without closing a second loop
+through vbn.
+
 ## What failed
 
 ### The ramp stopped at ss_cold
