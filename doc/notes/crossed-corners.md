@@ -129,16 +129,26 @@ sampling instant sat 0.021 UI before the eye centre.
 
 ### Start-up, startup bench
 
-The startup bench ran once, at ss_cold (`signoff sim benches/crossed.toml startup --corner ss_cold
---out build/sim-crossed`, commit b52df8c, the CTLE extracted and every other block schematic). The
-ramps end in the deck's DC state, and the figure fails the 5 % that the startup_tails row holds at
-the sign-off corners, because the DC state itself misses the bias rule there (start-up note).
+The startup bench ran at ss_cold on the present bias block (`signoff sim benches/crossed.toml
+startup --corner ss_cold --out build/sim-crossed`, commit b52df8c), and at all four crossings on the
+bias block of 08049ee (merged as b2f9277, `--corner ss_cold --out build/sim-crossed-bias1`, then
+`--corner ff_hot,tt_wcs,tt_bcs -j 2 --out build/sim-crossed-rest`). The CTLE is extracted and every
+other block schematic. The figure is the worst of the reference at 0.9, 1 and 1.1 times its rule,
+against the 5 % that the startup_tails row holds at the sign-off corners.
 
-| Corner | Worst tail (reference factor) | tail_error_pct | vbn at the rule (V) | Reference at the rule (uA) | Least headroom (mV) | CPU-s |
-|---|---|---|---|---|---|---|
-| ss_cold | xosdac.xmrb (0.9) | 30.39 | 0.6120 | 46.04 | -12.7, xla.xmt2 at 1.1 | 33.8 |
+| Corner | Bias block | Worst tail (reference factor) | tail_error_pct | vbn at the rule (V) | Reference at the rule (uA) | Least headroom (mV) | CPU-s |
+|---|---|---|---|---|---|---|---|
+| ss_cold | present | xosdac.xmrb (0.9) | 30.39 | 0.6120 | 46.04 | -12.7, xla.xmt2 at 1.1 | 33.8 |
+| ss_cold | 08049ee | xosdac.xmrb (0.9) | 30.21 | 0.6111 | 46.00 | -8.3, xla.xmt2 at 1.1 | 32.0 |
+| ff_hot | 08049ee | xosdac.xmrl0 (1.1) | 18.34 | 0.5295 | 54.97 | +40.5, xla.xmt3 at 1.1 | 34.7 |
+| tt_wcs | 08049ee | xosdac.xmc1 (0.9) | 4.90 | 0.5497 | 45.47 | +81.6, xla.xmt3 at 1.1 | 32.5 |
+| tt_bcs | 08049ee | xosdac.xmc5 (1.1) | 4.07 | 0.5807 | 55.58 | +59.1, xla.xmt3 at 1.1 | 30.6 |
 
-The other three crossings were not run.
+At ss_cold the ramps end in the deck's DC state with both bias blocks, and that state misses the bias
+rule (start-up note). At ff_hot the offset DAC's reference legs run 15.7 to 18.3 % low, the opposite
+of their 27 % high at ss_cold, which fits their 1 um by 17 um devices parting from the 2 um by
+0.5 um vbn unit at the crossings. We did not compare the ff_hot, tt_wcs and tt_bcs ramps with their
+DC points.
 
 ## The lane's operating points at ss_cold
 
