@@ -35,7 +35,7 @@ common-mode divider instead, which takes far longer than the bias (see below).
 
 ## Results
 
-Schematic blocks with the extracted CTLE, at commit b52df8c. tt ran with
+Schematic blocks with the extracted CTLE and the present bias block, at commit b52df8c. tt ran with
 `signoff sim signoff/wolim.toml startup --corner tt --out build/sim-startup-tt`, ss_hot and ff_cold
 with `--corner ss_hot,ff_cold -j 2 --out build/sim-startup`, and ss_cold with
 `signoff sim benches/crossed.toml startup --corner ss_cold --out build/sim-crossed`.
