@@ -18,7 +18,7 @@ XRT pt vss vss rppd w=1u l=43.5u
 * amplifier
 * pmos pair, because both inputs sit at 0.48 to 0.65 V. A quarter of the target's current in the
 * tail keeps it saturated at ss_hot, where the pair's sources reach 0.96 V. The tail hangs from pt
-* too, so it flows from the start of the supply ramp and lifts vbn from ground.
+* too, so it flows from the start of the supply ramp and needs nothing from vbn.
 XMP2 tail pt vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 XMP3 mid iref tail vdd sg13_lv_pmos w=8u l=0.5u ng=2
 XMP4 vbn pt tail vdd sg13_lv_pmos w=8u l=0.5u ng=2
@@ -31,6 +31,13 @@ XMN2 vbn mid vss vss sg13_lv_nmos w=1u l=1u ng=1
 * (1.5 fF/um2), and 6.3 kohm in series puts a zero under the vbn pole, 67 to 75 degrees of margin.
 XCC iref cz cap_cmim w=22u l=22u
 XRZ cz vbn vss rppd w=1u l=24u
+
+* start-up
+* With vbn at ground the pin rises, and this device lifts vbn until XM1 conducts. The operating
+* point solves at tt in the bias bench only with it, because the amplifier alone hands gmin and
+* source stepping a pin at several volts. In operation its gate sits at most 0.12 V above its source
+* and it carries no current that counts.
+XMS vdd iref vbn vss sg13_lv_nmos w=0.5u l=2u ng=1
 
 * wire loads
 * iref 100 um from its pin, vbn 200 um to the CML blocks
