@@ -144,6 +144,10 @@ startup --corner CORNER` at commit 7bf4188:
 | ff_cold | xpid.xmit +4.47 % | xpid.xmit +3.03 % | xla.xmt3 -2.60 % | 4.47 % | 0.5216 V | 32.7 |
 
 The row holds at all three corners. The first target gave 3.62, 5.47 and 5.33 % in the same bench.
+At ss_cold (`signoff sim benches/crossed.toml startup --corner ss_cold`, 26.3 CPU-s) vbn ends at
+0.6100 V at the rule, and the worst tail is still the offset DAC's reference leg xosdac.xmrb, +22.56
+to +29.55 % over the three factors, for the reason the start-up note gives (30.39 % on the old block
+and 30.21 % on the first target).
 The least headroom at 1.1 times the rule is still -22.0 mV at ss_hot (xla.xmt3), as the start-up
 note found with the old block, and no row reads it.
 
@@ -161,3 +165,11 @@ extracted CTLE.
 The v1.1 block gave 3.32 % (xbufd.xmtb) and 19.2 mV at ss_hot in the same bench (52.5 CPU-s), and
 the first target 3.09, 3.77 and 3.89 % with 21.3 mV at ss_hot. The least headroom at ss_hot fell by
 1.7 mV because the LA's stage 3 tail now runs 1.8 % high there.
+
+## Model bench
+
+The servo and lane decks start from the bias block's own operating point with vbn held there. The
+model bench runs the servo decks, and at tt on commit 7bf4188 (`signoff sim signoff/wolim.toml model
+--corner tt`, 556 CPU-s) it held every row: bring-up ready with codes 5, 2, 31 and 19, cdr log10 BER
+-93.57, jtol log10 BER -25.24 at 5 MHz, offset DAC range 44.82 mV and largest step 1.967 mV. The
+first target gave the same codes and figures within 0.1 in the log10 BERs and 0.01 mV.
