@@ -172,4 +172,11 @@ The servo and lane decks start from the bias block's own operating point with vb
 model bench runs the servo decks, and at tt on commit 7bf4188 (`signoff sim signoff/wolim.toml model
 --corner tt`, 556 CPU-s) it held every row: bring-up ready with codes 5, 2, 31 and 19, cdr log10 BER
 -93.57, jtol log10 BER -25.24 at 5 MHz, offset DAC range 44.82 mV and largest step 1.967 mV. The
-first target gave the same codes and figures within 0.1 in the log10 BERs and 0.01 mV.
+first target gave the same codes and figures within 0.1 in the log10 BERs and 0.01 mV. At ss_hot
+and ff_cold every row held as well:
+
+| Corner | Codes (CTLE, fb, os, PI) | cdr log10 BER | jtol log10 BER | Offset DAC range, largest step | CPU-s |
+|---|---|---|---|---|---|
+| tt | 5, 2, 31, 19 | -93.57 | -25.24 | 44.82 mV, 1.967 mV | 556 |
+| ss_hot | 6, 2, 31, 15 | -103.95 | -36.83 | 45.73 mV, 1.978 mV | 504 |
+| ff_cold | 6, 0, 31, 5 | -106.79 | -27.60 | 43.56 mV, 1.957 mV | 543 |
