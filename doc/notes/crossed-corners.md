@@ -3,8 +3,8 @@
 The locked corners pair slow devices with heat and the lowest supply, and fast devices with cold and
 the highest supply. The specification's ranges (1.14 to 1.26 V, -20 to 85 C) also allow the crossings
 below, and we run each block's shortest bench there once. CI does not run them. They live in
-benches/crossed.toml, outside signoff/, which holds the four corners and the ctle, demux and pi benches
-and no limit rows. `make crossed` runs every bench at every crossing and fails if any run fails
+benches/crossed.toml, outside signoff/, which holds the four corners and the ctle, demux, pi, lane and
+startup benches and no limit rows. `make crossed` runs every bench at every crossing and fails if any run fails
 (`make crossed CROSSED_BENCHES=pi CROSSED_CORNERS=ss_cold` runs one).
 
 | Corner | Devices | Supply | Temperature | Resistors, capacitors, HBT |
@@ -126,6 +126,29 @@ CTLE extracted and every other block schematic, beside one other lane run and ot
 repair described in the next section. The other three rows are the earlier runs and were not run
 again. At ss_cold the edge samples were paired with 0 errors in 24 and 21 transitions, and the
 sampling instant sat 0.021 UI before the eye centre.
+
+### Start-up, startup bench
+
+The startup bench ran at ss_cold on the present bias block (`signoff sim benches/crossed.toml
+startup --corner ss_cold --out build/sim-crossed`, commit b52df8c), and at all four crossings on the
+bias block of 08049ee (merged as b2f9277, `--corner ss_cold --out build/sim-crossed-bias1`, then
+`--corner ff_hot,tt_wcs,tt_bcs -j 2 --out build/sim-crossed-rest`). The CTLE is extracted and every
+other block schematic. The figure is the worst of the reference at 0.9, 1 and 1.1 times its rule,
+against the 5 % that the startup_tails row holds at the sign-off corners.
+
+| Corner | Bias block | Worst tail (reference factor) | tail_error_pct | vbn at the rule (V) | Reference at the rule (uA) | Least headroom (mV) | CPU-s |
+|---|---|---|---|---|---|---|---|
+| ss_cold | present | xosdac.xmrb (0.9) | 30.39 | 0.6120 | 46.04 | -12.7, xla.xmt2 at 1.1 | 33.8 |
+| ss_cold | 08049ee | xosdac.xmrb (0.9) | 30.21 | 0.6111 | 46.00 | -8.3, xla.xmt2 at 1.1 | 32.0 |
+| ff_hot | 08049ee | xosdac.xmrl0 (1.1) | 18.34 | 0.5295 | 54.97 | +40.5, xla.xmt3 at 1.1 | 34.7 |
+| tt_wcs | 08049ee | xosdac.xmc1 (0.9) | 4.90 | 0.5497 | 45.47 | +81.6, xla.xmt3 at 1.1 | 32.5 |
+| tt_bcs | 08049ee | xosdac.xmc5 (1.1) | 4.07 | 0.5807 | 55.58 | +59.1, xla.xmt3 at 1.1 | 30.6 |
+
+At ss_cold the ramps end in the deck's DC state with both bias blocks, and that state misses the bias
+rule (start-up note). At ff_hot the offset DAC's reference legs run 15.7 to 18.3 % low, the opposite
+of their 27 % high at ss_cold, which fits their 1 um by 17 um devices parting from the 2 um by
+0.5 um vbn unit at the crossings. We did not compare the ff_hot, tt_wcs and tt_bcs ramps with their
+DC points.
 
 ## The lane's operating points at ss_cold
 
