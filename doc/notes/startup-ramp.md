@@ -94,6 +94,11 @@ way, with `--out build/sim-startup-bias1` for tt, ss_hot and ff_cold and
 Again every tail at the end of each ramp agrees with the DC point within 0.0002 %, and vbn within
 1 uV. The DC points now solve by dynamic gmin stepping alone at all four corners, ss_cold included.
 
+With the start-up device put back (commit 6695dbe, merged as a395b7b, `--out build/sim-startup-bias2`
+and `--out build/sim-crossed-bias2`) every figure above came out the same to its last printed digit,
+CPU 35.4, 30.1, 30.2 and 31.2 s. The ramps again end in their DC points, within 0.0005 % on every
+tail and 1 uV on vbn, and the DC points again solve by dynamic gmin stepping alone.
+
 The row now fails at ss_hot and ff_cold, at the ends of the reference's tolerance. The drain target
 pt takes its current from its own rppd, so it stays put when the reference moves, while the blocks'
 input mirrors carry the reference itself. In DC operating points of the same decks, pt sat at
