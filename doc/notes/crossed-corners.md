@@ -132,7 +132,8 @@ sampling instant sat 0.021 UI before the eye centre.
 The startup bench ran at ss_cold on the present bias block (`signoff sim benches/crossed.toml
 startup --corner ss_cold --out build/sim-crossed`, commit b52df8c), and at all four crossings on the
 bias block of 08049ee (merged as b2f9277, `--corner ss_cold --out build/sim-crossed-bias1`, then
-`--corner ff_hot,tt_wcs,tt_bcs -j 2 --out build/sim-crossed-rest`). The CTLE is extracted and every
+`--corner ff_hot,tt_wcs,tt_bcs -j 2 --out build/sim-crossed-rest`), and again on the bias block of
+7bf4188 (merged as f9e44d0, `--out build/sim-crossed-bias3` and `--out build/sim-crossed-rest3`). The CTLE is extracted and every
 other block schematic. The figure is the worst of the reference at 0.9, 1 and 1.1 times its rule,
 against the 5 % that the startup_tails row holds at the sign-off corners.
 
@@ -143,10 +144,14 @@ against the 5 % that the startup_tails row holds at the sign-off corners.
 | ff_hot | 08049ee | xosdac.xmrl0 (1.1) | 18.34 | 0.5295 | 54.97 | +40.5, xla.xmt3 at 1.1 | 34.7 |
 | tt_wcs | 08049ee | xosdac.xmc1 (0.9) | 4.90 | 0.5497 | 45.47 | +81.6, xla.xmt3 at 1.1 | 32.5 |
 | tt_bcs | 08049ee | xosdac.xmc5 (1.1) | 4.07 | 0.5807 | 55.58 | +59.1, xla.xmt3 at 1.1 | 30.6 |
+| ss_cold | 7bf4188 | xosdac.xmrb (0.9) | 29.55 | 0.6100 | 45.95 | -5.5, xla.xmt2 at 1.1 | 27.5 |
+| ff_hot | 7bf4188 | xosdac.xmrl0 (1.1) | 17.47 | 0.5322 | 55.08 | +34.3, xla.xmt3 at 1.1 | 29.4 |
+| tt_wcs | 7bf4188 | xosdac.xmc1 (0.9) | 4.38 | 0.5486 | 45.42 | +84.6, xla.xmt3 at 1.1 | 25.8 |
+| tt_bcs | 7bf4188 | xpid.xmit (0.9) | 3.75 | 0.5818 | 55.63 | +56.3, xla.xmt3 at 1.1 | 27.1 |
 
-At ss_cold the ramps end in the deck's DC state with both bias blocks, and that state misses the bias
-rule (start-up note). At ff_hot the offset DAC's reference legs run 15.7 to 18.3 % low, the opposite
-of their 27 % high at ss_cold, which fits their 1 um by 17 um devices parting from the 2 um by
+At ss_cold the ramps end in the deck's DC state with every bias block, and that state misses the bias
+rule (start-up note). At ff_hot the offset DAC's reference legs run 14.7 to 18.3 % low, the opposite
+of their 22 to 30 % high at ss_cold, which fits their 1 um by 17 um devices parting from the 2 um by
 0.5 um vbn unit at the crossings. We did not compare the ff_hot, tt_wcs and tt_bcs ramps with their
 DC points.
 

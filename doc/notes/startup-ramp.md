@@ -99,7 +99,7 @@ and `--out build/sim-crossed-bias2`) every figure above came out the same to its
 CPU 35.4, 30.1, 30.2 and 31.2 s. The ramps again end in their DC points, within 0.0005 % on every
 tail and 1 uV on vbn, and the DC points again solve by dynamic gmin stepping alone.
 
-The row now fails at ss_hot and ff_cold, at the ends of the reference's tolerance. The drain target
+On this block the row failed at ss_hot and ff_cold, at the ends of the reference's tolerance. The drain target
 pt takes its current from its own rppd, so it stays put when the reference moves, while the blocks'
 input mirrors carry the reference itself. In DC operating points of the same decks, pt sat at
 0.4980 V at ss_hot whatever the reference, and the PI and clock buffer mirrors' drains at 0.4805,
@@ -108,6 +108,23 @@ drains at 0.6540, 0.6681 and 0.6406 V. The old replica drain carried the referen
 which kept the same tails at -4.70 % (ss_hot, 1.1) and +4.52 % (ff_cold, 0.9). The fix belongs to the
 bias block, whose target would have to follow the pin's current without closing a second loop
 through vbn.
+
+## With the drain target of 7bf4188
+
+The bias block's drain target now comes from a narrow pmos under a level shift of rppd (commit
+7bf4188, merged as f9e44d0), which spans the corners as the blocks' drains do. Runs as above, with
+`--out build/sim-startup-bias3` and `--out build/sim-crossed-bias3`.
+
+| Corner | Worst at 1.0 | Worst at 0.9 | Worst at 1.1 | tail_error_pct | vbn at 1.0 (V) | Reference at 1.0 (uA) | Least headroom (mV) | CPU-s |
+|---|---|---|---|---|---|---|---|---|
+| tt | xpid.xmit +2.06 % | xpid.xmit +3.59 % | xbufd.xmtb -3.07 % | 3.59 | 0.5640 | 50.02 | +71.3, xla.xmt3 at 1.1 | 27.2 |
+| ss_hot | xbufd.xmtb -3.02 % | xpid.xmit +3.11 % | xbufd.xmtb -4.74 % | 4.74 | 0.6095 | 45.16 | -22.0, xla.xmt3 at 1.1 | 26.5 |
+| ff_cold | xpid.xmit +3.03 % | xpid.xmit +4.47 % | xla.xmt3 -2.60 % | 4.47 | 0.5216 | 55.67 | +129.3, xpid.xmit at 1.1 | 22.5 |
+| ss_cold | xosdac.xmrb +25.80 % | xosdac.xmrb +29.55 % | xosdac.xmrb +22.56 % | 29.55 | 0.6100 | 45.95 | -5.5, xla.xmt2 at 1.1 | 27.5 |
+
+The row holds at tt, ss_hot and ff_cold again, with 0.26 % to spare at ss_hot. Every tail at the end
+of each ramp agrees with the DC point within 0.001 %, and vbn within 1 uV, and the DC points solve by
+dynamic gmin stepping alone at all four corners.
 
 ## What failed
 
