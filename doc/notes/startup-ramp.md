@@ -151,7 +151,7 @@ here, since the circuits were not ours to change.
 ### Headroom at 1.1 times the rule
 
 The least headroom at 1.1 times the rule is -22.3 mV at ss_hot (LA stage 3) and -12.7 mV at ss_cold
-(LA stage 2). The tail_headroom row is held at the rule only, while the lane is specified for a
+(LA stage 2) on the present bias block, and -22.0 and -5.5 mV on the block of 7bf4188. The tail_headroom row is held at the rule only, while the lane is specified for a
 reference within 10 % of it. No row reads this bench's headroom.
 
 ### The input common mode from a cold start
