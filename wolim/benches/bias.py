@@ -85,6 +85,23 @@ def probe_lines(label, found):
     return lines
 
 
+def source_lines(vdd, ctle_code=CTLE_CODE, factor=None):
+    """Supply, reference, clocks at their common mode and every control pin low but the CTLE's."""
+    return [
+        f"vdd vdd 0 {vdd}",
+        *reference.lines(factor=factor),
+        "",
+        "* clocks at their common mode through their source resistance",
+        *(f"v{pin} s{pin} 0 {CLOCK_CM}" for pin in ("ip", "in", "qp", "qn")),
+        *(f"r{pin} s{pin} {pin} {CLOCK_OHMS}" for pin in ("ip", "in", "qp", "qn")),
+        "",
+        "* controls",
+        *(f"vctle{k} ctle{k} 0 {vdd if bit else 0}" for k, bit in enumerate(codes.ctle_bits(ctle_code))),
+        "vcal cal 0 0",
+        *(f"v{pin} {pin} 0 0" for names in control_names().values() for pin in names),
+    ]
+
+
 def deck(env, found):
     """The lane's CML blocks with the reference, at every operating point in turn."""
     vdd = env["vdd"]
@@ -93,17 +110,7 @@ def deck(env, found):
         include(env["header"]),
         include(env["netlist"]),
         "",
-        f"vdd vdd 0 {vdd}",
-        *reference.lines(),
-        "",
-        "* clocks at their common mode through their source resistance",
-        *(f"v{pin} s{pin} 0 {CLOCK_CM}" for pin in ("ip", "in", "qp", "qn")),
-        *(f"r{pin} s{pin} {pin} {CLOCK_OHMS}" for pin in ("ip", "in", "qp", "qn")),
-        "",
-        "* controls",
-        *(f"vctle{k} ctle{k} 0 {vdd if bit else 0}" for k, bit in enumerate(codes.ctle_bits(CTLE_CODE))),
-        "vcal cal 0 0",
-        *(f"v{pin} {pin} 0 0" for names in control_names().values() for pin in names),
+        *source_lines(vdd),
         "",
         *block_lines(),
         "",
@@ -199,15 +206,21 @@ def per_tail(results, names):
     return table
 
 
-def main():
-    started = time.process_time()
-    env = bench_env()
-    text = netlist_text(env["netlist"])
+def lane_tails(text):
+    """{instance.device: (netlist instances)} of every tail in the lane's CML blocks."""
     by_block = tails.tails_in_netlist(text, blocks=sorted(set(tails.LANE_BLOCKS.values())))
     found = {}
     for instance, block in tails.LANE_BLOCKS.items():
         for device in tails.TAIL_UNITS[block]:
             found[f"{instance}.{device}"] = by_block[f"{block}.{device}"]
+    return found
+
+
+def main():
+    started = time.process_time()
+    env = bench_env()
+    text = netlist_text(env["netlist"])
+    found = lane_tails(text)
     names = list(found)
 
     log = run(deck(env, found), env["dir"] / "bias", "bias")
