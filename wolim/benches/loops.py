@@ -29,10 +29,11 @@ LOOPS = {
 }
 
 # The DAC's cells carry 9 legs and those asserted, its dumps those released, so both loops run at
-# every CTLE code. Every other loop sees the code only through the gate capacitance of the DAC's legs
-# on vbn, which the code does not move, so they run at code 1, the dump loop's least current.
+# CTLE codes 1 to 6. Code 0 releases no leg, so the dumps have no loop there. Every other loop sees
+# the code only through the gate capacitance of the DAC's legs on vbn, which the code does not move,
+# so they run at code 1, the dump loop's least current.
 CODE_LOOPS = {"xosdac.cells": "xmc0", "xosdac.dumps": "xmdp"}
-CODES = tuple(range(codes.CTLE_CODES))
+CODES = tuple(range(1, codes.CTLE_CODES))
 MAIN_CODE = 1
 REFERENCE_ENDS = (0.9, 1.1)
 
@@ -64,9 +65,13 @@ FB_CODE = 0
 PI_CODE = 0
 
 # settling
-# Each code is held 1.2 us, where the slowest tail of the v1.1 lane is final within 0.1 %.
+# Each code is held 1.0 us. With 1.2 us holds at ss_hot, every tail's current 1.0 us after a step lay
+# within 0.02 % of its value at 1.2 us and no settling time moved by 1 ns. A 5 ns step puts the
+# slowest step 9 ns later than a 2.5 ns step does, and no step more than 31 ns later. With 20 ns
+# the dump loop's ringing, under 1 mV on its gate line, escaped the truncation error control and
+# the times came out up to 140 ns long.
 STEP_START = 100e-9
-HOLD = 1.2e-6
+HOLD = 1.0e-6
 EDGE = 100e-12
 MAX_STEP = 5e-9
 SETTLE_BAND = 0.01
@@ -286,6 +291,8 @@ def read_ac(path, count):
     path = pathlib.Path(path)
     if not path.exists():
         raise SimulationError(f"missing simulation output {path}")
+    if not path.read_text().strip():
+        raise SimulationError(f"{path} is empty")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as err:
@@ -328,12 +335,18 @@ def crossings(x, y, level):
     return found
 
 
+# a loop gain within this of -180 degrees at the first frequency is negative at DC
+DC_TURN_DEG = 5.0
+
+
 def margins(frequency, gain):
     """Margins of loop gain GAIN: {margin_deg, crossover_hz, dc_db, dc_phase_deg, gain_margin_db, phase_cross_hz}.
 
     The margin is the least over every 0 dB crossing, phase interpolated in log frequency. The gain
-    margin is the least -|T| in dB where the phase crosses -180 degrees, None if it never does. A loop
-    with no crossing, or still above 0 dB at the last frequency, raises.
+    margin is the least -|T| in dB where the phase crosses -180 degrees, or at the first frequency
+    where it starts there (a loop with positive feedback at DC), None if neither. turns lists every
+    such (gain margin, frequency). A loop with no crossing, or still above 0 dB at the last
+    frequency, raises.
     """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -352,6 +365,9 @@ def margins(frequency, gain):
     result = {"margin_deg": least, "crossover_hz": crossover, "dc_db": db[0], "dc_phase_deg": phase[0],
               "gain_margin_db": None, "phase_cross_hz": None}
     turns = [(-np.interp(x, decades, db), 10 ** x) for _, x in crossings(decades, phase, -180.0)]
+    if abs(phase[0] + 180) < DC_TURN_DEG and not any(x == decades[0] for _, x in crossings(decades, phase, -180.0)):
+        turns.insert(0, (-db[0], frequency[0]))
+    result["turns"] = turns
     if turns:
         result["gain_margin_db"], result["phase_cross_hz"] = min(turns)
     return result
@@ -444,16 +460,29 @@ def settle_deck(env, found):
 def settle_figures(data, found):
     """{(step, tail): settle time}, skipping tails whose rule is no current after the step."""
     vectors = current_vectors(found)
-    order = steps()
     times = {}
-    for (label, start, end), after in zip(step_times(), order[1:]):
+    passed = set(skipped(found))
+    for label, start, end in step_times():
         for name, entries in vectors.items():
-            instance, device = name.split(".")
-            if tails.rule_units(tails.LANE_BLOCKS[instance], device, after) == 0:
+            if (label, name) in passed:
                 continue
             current = sum(data[vector] for vector in entries)
             times[(label, name)] = settle_time(data["x"], current, start, end)
     return times
+
+
+def skipped(found):
+    """(step, tail) of every tail whose rule is no current at the code after the step."""
+    return [(label, name) for (label, _, _), after in zip(step_times(), steps()[1:]) for name in found
+            if tails.rule_units(tails.LANE_BLOCKS[name.split(".")[0]], name.split(".")[1], after) == 0]
+
+
+def slowest(times):
+    """((step, tail), time) of the longest settling time in TIMES."""
+    if not times:
+        raise SimulationError("no tail was timed")
+    key = max(times, key=times.get)
+    return key, times[key]
 
 
 # Bench
@@ -470,11 +499,14 @@ def run_loops(env, text):
                 results[(name, code, factor)] = margins(frequency, gain)
             except SimulationError as err:
                 raise SimulationError(f"{name} at code {code}, reference {factor}: {err}") from err
-    for name in CODE_LOOPS:
-        for code in CODES:
-            if not has_loop(name, code):
-                results[(name, code, 1.0)] = None
+    results.update({key: None for key in absent()})
     return results
+
+
+def absent():
+    """(loop, code, factor) of every code at which a code loop carries no current."""
+    return [(name, code, 1.0) for name in CODE_LOOPS for code in range(codes.CTLE_CODES)
+            if not has_loop(name, code)]
 
 
 def point_text(name, code, factor):
@@ -488,11 +520,10 @@ def print_loops(results):
         if entry is None:
             print(f"# {point_text(name, code, factor)}: no loop (no current at this code)")
             continue
-        gain_margin = ("none" if entry["gain_margin_db"] is None else
-                       f"{entry['gain_margin_db']:.1f} dB at {entry['phase_cross_hz'] / 1e6:.3g} MHz")
+        gain_margin = ", ".join(f"{value:.1f} dB at {hertz / 1e6:.3g} MHz" for value, hertz in entry["turns"])
         print(f"# {point_text(name, code, factor)}: {entry['margin_deg']:.1f} deg at "
               f"{entry['crossover_hz'] / 1e6:.3g} MHz, DC {entry['dc_db']:.1f} dB at "
-              f"{entry['dc_phase_deg']:.0f} deg, gain margin {gain_margin}")
+              f"{entry['dc_phase_deg']:.0f} deg, gain margin {gain_margin or 'none'}")
 
 
 def main():
@@ -502,31 +533,32 @@ def main():
     print(f"# {env['corner']}, {view(text)}, every loop broken at a gate, {AC_SWEEP}")
     results = run_loops(env, text)
     print_loops(results)
-    (name, code, factor), entry = worst({key: value for key, value in results.items()})
+    (name, code, factor), entry = worst(results)
     for loop in LOOPS:
         least = worst({key: value for key, value in results.items() if key[0] == loop})[1]
         print(f"{loop.replace('.', '_')}_margin_deg = {least['margin_deg']:.1f}")
     print(f"phase_margin_deg = {entry['margin_deg']:.1f}")
     print(f"worst_loop = {name}")
-    print(f"worst_point = {point_text(name, code, factor).split(' ', 1)[1].replace(' ', '_')}")
+    print(f"worst_code = {code}")
+    print(f"worst_reference = {factor:g}")
 
     if env["corner"] == SETTLE_CORNER:
         found = bias.lane_tails(text)
-        log = run(settle_deck(env, found), env["dir"] / "settle", "settle")
+        run(settle_deck(env, found), env["dir"] / "settle", "settle")
         vectors = [vector for entries in current_vectors(found).values() for vector in entries]
         data = read_wrdata(env["dir"] / "settle" / "settle.dat", vectors)
         times = settle_figures(data, found)
-        (step, tail), slowest = max(times.items(), key=lambda item: item[1])
+        (step, tail), slowest_ns = slowest(times)
         for label, _, _ in step_times():
-            (_, name_at), value = max(((key, v) for key, v in times.items() if key[0] == label),
-                                      key=lambda item: item[1])
+            (_, name_at), value = slowest({key: v for key, v in times.items() if key[0] == label})
             print(f"# step {label}: slowest {name_at}, {value * 1e9:.0f} ns")
-        if slowest >= HOLD:
+        for label, name in skipped(found):
+            print(f"# {name} skipped after step {label}: its rule is no current at the code after it")
+        if slowest_ns >= HOLD:
             print(f"# {tail} is not settled by the end of step {step}, so the hold bounds its time")
-        print(f"settle_ns = {slowest * 1e9:.0f}")
+        print(f"settle_ns = {slowest_ns * 1e9:.0f}")
         print(f"settle_step = {step}")
         print(f"settle_tail = {tail}")
-        del log
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {time.process_time() - started + usage.ru_utime + usage.ru_stime:.1f}")
     return 0
