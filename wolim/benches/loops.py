@@ -526,12 +526,18 @@ def print_loops(results):
               f"{entry['dc_phase_deg']:.0f} deg, gain margin {gain_margin or 'none'}")
 
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     started = time.process_time()
     env = bench_env()
     text = netlist_text(env["netlist"])
     print(f"# {env['corner']}, {view(text)}, every loop broken at a gate, {AC_SWEEP}")
     results = run_loops(env, text)
+    print(f"# AC runs: {len(ac_runs())} in one ngspice run of {child_cpu():.1f} CPU-s")
     print_loops(results)
     (name, code, factor), entry = worst(results)
     for loop in LOOPS:
@@ -544,7 +550,9 @@ def main():
 
     if env["corner"] == SETTLE_CORNER:
         found = bias.lane_tails(text)
+        before = child_cpu()
         run(settle_deck(env, found), env["dir"] / "settle", "settle")
+        print(f"# code steps: one transient of {child_cpu() - before:.1f} CPU-s")
         vectors = [vector for entries in current_vectors(found).values() for vector in entries]
         data = read_wrdata(env["dir"] / "settle" / "settle.dat", vectors)
         times = settle_figures(data, found)
@@ -559,8 +567,7 @@ def main():
         print(f"settle_ns = {slowest_ns * 1e9:.0f}")
         print(f"settle_step = {step}")
         print(f"settle_tail = {tail}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {time.process_time() - started + usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {time.process_time() - started + child_cpu():.1f}")
     return 0
 
 
