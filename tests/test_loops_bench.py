@@ -270,3 +270,8 @@ def test_extracted_device_found_by_its_nets():
     extracted = NETLIST.replace("XMB4 rep vtail", "X32 rep vtail")
     lines = loops.broken_subckt(extracted, "clkbuf", [("xmb4", "vtail")]).splitlines()
     assert "X32 rep gate_xmb4 vss vss sg13_lv_nmos w=24u l=0.5u ng=4" in lines
+
+
+def test_probes_of_a_port_and_of_an_inner_net():
+    assert loops.probes("xbias.amplifier") == ("v(iref)", "v(xbias.gate_xmp3)")
+    assert loops.probes("xpie.cells") == ("v(xpie.vtailc)", "v(xpie.gate_xmb6)")

@@ -1,5 +1,6 @@
 """Loops bench: every bias loop of the lane broken at a gate, its margins over the codes, and its settling."""
 
+import functools
 import pathlib
 import resource
 import sys
@@ -39,7 +40,8 @@ REFERENCE_ENDS = (0.9, 1.1)
 
 # Loops broken and excited together in one AC run, every other loop closed. An injection reaches
 # another open loop's return only along a forward path from its gate. vbn feeds every block, a PI's
-# shaper feeds its cells and a PI's output feeds its buffers, so those never share a run.
+# shaper feeds its cells and a PI's output feeds its buffers, so those never share a run. Measured
+# one at a time at ss_hot, every local loop came within 0.1 degree and 0.1 dB of its group's run.
 GROUPS = (
     ("xctle.tail", "xosdac.cells", "xosdac.dumps", "xpid.shaper", "xbufe.tail"),
     ("xla.stage", "xpid.cells", "xpie.shaper"),
@@ -59,7 +61,7 @@ CLOSED_FARAD = 1e-21
 AC_SWEEP = "dec 10 1k 10g"
 
 # front-end and PI codes of every point
-# os code 32 balances the DAC, so the LA sits at its common mode instead of at one rail.
+# os code 32 splits the DAC's cells 32 to 31, so the LA sits near its common mode instead of at a rail.
 OS_CODE = 32
 FB_CODE = 0
 PI_CODE = 0
@@ -171,7 +173,11 @@ def breaks_by_block():
 
 
 def broken_block_lines():
-    """bias.block_lines() with every block on its broken copy and its injection pins."""
+    """bias.block_lines() with every block on its broken copy and its injection pins.
+
+    The slicers and the digital blocks draw nothing from vbn or from any reference line, so they
+    load no loop and are left out.
+    """
     broken = breaks_by_block()
     lines = []
     for line in bias.block_lines():
@@ -200,11 +206,23 @@ def break_lines(names, opened):
     return lines
 
 
+@functools.cache
+def top_net(instance, block, net):
+    """The deck's name of NET inside INSTANCE: the node on its pin where NET is a port of BLOCK."""
+    ports = subckt_lines(tails.schematic_text([block]), block)[0].lower().split()[2:]
+    if net not in ports:
+        return f"{instance}.{net}"
+    for line in bias.block_lines():
+        words = line.split()
+        if words[0] == instance:
+            return words[1 + ports.index(net)]
+    raise ValueError(f"instance {instance} is not in the deck")
+
+
 def probes(name):
     """ngspice vectors of the return (the driven gate line) and the injected gate of loop NAME."""
-    instance, _, device, net = LOOPS[name]
-    driven = net if instance == "xbias" and net == "iref" else f"{instance}.{net}"
-    return f"v({driven})", f"v({instance}.gate_{device})"
+    instance, block, device, net = LOOPS[name]
+    return f"v({top_net(instance, block, net)})", f"v({instance}.gate_{device})"
 
 
 # Points and runs
@@ -217,8 +235,13 @@ def has_loop(name, code):
 
 
 def ac_runs():
-    """(label, CTLE code, reference factor, loops) of every AC run, label CODE/FACTOR/GROUP."""
+    """(label, CTLE code, reference factor, loops) of every AC run, label CODE/FACTOR/GROUP.
+
+    The reference sits at its rule, or where WOLIM_REFERENCE_SCALE puts it, and at both ends of its
+    tolerance for the bias block's loop.
+    """
     runs = []
+    main = reference.scale()
     for code in CODES:
         for number, group in enumerate(GROUPS):
             if code == MAIN_CODE:
@@ -226,19 +249,15 @@ def ac_runs():
             else:
                 chosen = [name for name in group if name in CODE_LOOPS and has_loop(name, code)]
             if chosen:
-                runs.append((f"{code}/1.0/{number}", code, 1.0, chosen))
+                runs.append((f"{code}/{main:g}/{number}", code, main, chosen))
     for factor in REFERENCE_ENDS:
         runs.append((f"{MAIN_CODE}/{factor}/{len(GROUPS) - 1}", MAIN_CODE, factor, ["xbias.amplifier"]))
     return runs
 
 
-def level_lines(vdd, code=None, factor=None):
-    lines = []
-    if code is not None:
-        lines += [f"alter vctle{k} = {vdd if bit else 0}" for k, bit in enumerate(codes.ctle_bits(code))]
-    if factor is not None:
-        lines.append(f"alter vbandgap = {reference.BANDGAP_V * factor:.6g}")
-    return lines
+def level_lines(vdd, code, factor):
+    return [*(f"alter vctle{k} = {vdd if bit else 0}" for k, bit in enumerate(codes.ctle_bits(code))),
+            f"alter vbandgap = {reference.BANDGAP_V * factor:.6g}"]
 
 
 def file_name(label):
@@ -281,7 +300,6 @@ def ac_deck(env, text):
         lines += [f"ac {AC_SWEEP}", f"wrdata {file_name(label)} "
                   + " ".join(vector for name in names for vector in probes(name)), "destroy"]
         lines += [f"alter {injection(name)} acmag=0" for name in names]
-        lines += level_lines(vdd, MAIN_CODE, 1.0)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -505,7 +523,7 @@ def run_loops(env, text):
 
 def absent():
     """(loop, code, factor) of every code at which a code loop carries no current."""
-    return [(name, code, 1.0) for name in CODE_LOOPS for code in range(codes.CTLE_CODES)
+    return [(name, code, reference.scale()) for name in CODE_LOOPS for code in range(codes.CTLE_CODES)
             if not has_loop(name, code)]
 
 
