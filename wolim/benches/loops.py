@@ -40,8 +40,11 @@ REFERENCE_ENDS = (0.9, 1.1)
 
 # Loops broken and excited together in one AC run, every other loop closed. An injection reaches
 # another open loop's return only along a forward path from its gate. vbn feeds every block, a PI's
-# shaper feeds its cells and a PI's output feeds its buffers, so those never share a run. Measured
-# one at a time at ss_hot, every local loop came within 0.1 degree and 0.1 dB of its group's run.
+# shaper feeds its cells and a PI's output feeds its buffers, so those never share a run. The LA's
+# loops move osp and osn, which reach the dumps' gate line through the dump cells' drain capacitance:
+# with the fb loop in its run, the dump loop read 6.6 degrees at tt and code 3 against 9.2 alone. So
+# the LA never shares a run with the DAC. Measured one at a time at ss_hot, every local loop came
+# within 0.1 degree and 0.1 dB of its group's run.
 GROUPS = (
     ("xctle.tail", "xosdac.cells", "xosdac.dumps", "xpid.shaper", "xbufe.tail"),
     ("xla.stage", "xpid.cells", "xpie.shaper"),
