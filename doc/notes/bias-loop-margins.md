@@ -36,7 +36,9 @@ its inductor and capacitor. We first left every break open, and then vbn, with t
 floated below a few MHz and carried each injection into every block: the data clock buffer's loop
 showed a full turn of phase near 0.2 MHz. Loops that share no forward path are measured in one AC
 run. Run one at a time at ss_hot, the twelve local loops came within 0.1 degree and 0.1 dB of the
-grouped runs.
+grouped runs. The LA's loops never share a run with the offset DAC's: they move osp and osn, which
+reach the dumps' gate line through the dump cells' drain capacitance, and with the fb loop in its
+run the dump loop read 6.6 degrees at tt and code 3 against 9.2 alone.
 
 Every AC analysis starts from no guess, and ngspice reaches the operating point only by gmin
 stepping, about 3 CPU-s each. The bench therefore runs 11 AC sweeps (10 a decade, 1 kHz to 10 GHz):
@@ -90,9 +92,16 @@ be rerun on this bench.
 
 ## Runs
 
-The runs were made at tt, ss_hot and ff_cold on the schematic with the extracted CTLE. The AC run
-took 37 CPU-s at tt and 48 at ff_cold. At ss_hot the transient over 12.1 us added about 60 CPU-s,
-121 in all on a loaded machine. A time step of at most 5 ns kept every settling time within 31 ns
-of a 2.5 ns run and the slowest within 9 ns; with 20 ns the ringing of the dump loop, under a
-millivolt on its gate line, escaped the truncation error control and the times came out up to
-140 ns long.
+The runs were made at tt, ss_hot and ff_cold on the schematic with the extracted CTLE, on a machine
+shared with other runs. The AC runs took 41.2, 60.2 and 41.4 CPU-s at tt, ss_hot and ff_cold, and
+the transient at ss_hot (12.1 us, 2640 time points at 2.8 Newton iterations each, 6 ms a load of
+the models) 65.0 CPU-s, 125.4 in all against the plan's 100. The operating point of every analysis
+costs 3 to 5 CPU-s of gmin stepping: a guess from an earlier operating point helped only at that
+very point, and within 10 mV elsewhere ngspice still fell back to gmin stepping.
+
+A time step of at most 5 ns kept every settling time within 32 ns of a 2.5 ns run (slowest step
+674 ns against 691). With 10 or 20 ns the ringing of the dump loop, under a millivolt on its gate
+line, escaped the truncation error control and the times came out up to 100 to 140 ns long, with a
+tightened truncation tolerance (trtol 1) too. Holds of 1.2 us left every tail's current 1.0 us after
+a step within 0.02 % of its value at 1.2 us, and no settling time moved by 1 ns; 0.9 us moved them
+by up to 27 ns.
