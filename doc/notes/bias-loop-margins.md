@@ -96,8 +96,9 @@ The runs were made at tt, ss_hot and ff_cold on the schematic with the extracted
 shared with other runs. The AC runs took 41.2, 60.2 and 41.4 CPU-s at tt, ss_hot and ff_cold, and
 the transient at ss_hot (12.1 us, 2640 time points at 2.8 Newton iterations each, 6 ms a load of
 the models) 65.0 CPU-s, 125.4 in all against the plan's 100. The operating point of every analysis
-costs 3 to 5 CPU-s of gmin stepping: a guess from an earlier operating point helped only at that
-very point, and within 10 mV elsewhere ngspice still fell back to gmin stepping.
+costs 3 to 5 CPU-s of gmin stepping. A guess from an earlier operating point helped only at that
+very point: at another CTLE code, with the offset DAC left free and every other node within 4 mV of
+the guess, ngspice still fell back to gmin stepping.
 
 A time step of at most 5 ns kept every settling time within 32 ns of a 2.5 ns run (slowest step
 674 ns against 691). With 10 or 20 ns the ringing of the dump loop, under a millivolt on its gate
