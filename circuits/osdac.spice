@@ -94,14 +94,33 @@ XMFA vdd ta na vss sg13_lv_nmos w=2u l=0.5u ng=1
 * 1 um, 0.06 V more shift than XMFA, for one released leg, where the dump unit's gate falls to
 * 0.19 V and its replica reaches triode at ff_cold (dumps 6 % high with 2 um dumps)
 XMFB vdd tb nb vss sg13_lv_nmos w=1u l=0.5u ng=1
+
 * 4.9 uA at tt; a leg's 1.4 uA slewed the gate lines down at 0.3 mV/ns
 XMKA na vbn vss vss sg13_lv_nmos w=1u l=4u ng=1
 XMKB nb vbn vss vss sg13_lv_nmos w=1u l=4u ng=1
-* 2 pF across the cells' follower damps their loop, which rang for 100 ns after a CTLE code
-* step without it (gate line about 4 pF). The dumps' loop has none: with a capacitor across
-* each follower the lane's transient stalled at ff_cold at some codes (offset DAC tails note),
-* and without it the dumps' gate line settles within 300 ns of a CTLE step.
-XCFA ta na cap_cmim w=36.5u l=36.5u
+* The capacitor across the cells' follower damps their loop (gate line about 4 pF). 3.5 pF holds
+* 61 to 68 degrees over the corners and CTLE codes, where 2 pF held 54 to 61. The dumps' loop
+* has none: with a capacitor across each follower the lane's transient stalled at ff_cold at
+* some codes (offset DAC tails note).
+XCFA ta na cap_cmim w=48.3u l=48.3u
+
+* dump loop compensation
+* The dump loop's gain follows the released legs' current, 1.2 to 7.4 uA at ss_hot, so a lone
+* capacitor at tb either left too little margin at code 6 or settled too slowly at code 1. A series
+* zero gives the phase back where the loop crosses over, 3.3 to 12 MHz over the codes and corners.
+* 70 kohm at 260 ohm/sq, the zero at 4.5 MHz with XCZB
+XRZB tb zb vss rppd w=1u l=269.1u
+* 0.5 pF; 0.75 pF behind 50 kohm settled the step from code 2 to 1 in 370 ns at ss_hot, against 314
+XCZB cb vss cap_cmim w=18.26u l=18.26u
+* At code 0 no leg is released and tb falls to ground, so the capacitor leaves tb and waits on pa,
+* 0.52 to 0.70 V over the corners, near tb's 0.59 to 0.61 V with one leg released. Left on tb, it
+* kept the dumps off their current for 620 ns after the step from code 0 to 1 at ss_hot and for
+* 1030 ns after the step back.
+* The pmos carries at code 6, where tb sits 0.37 V under the nmos gate at ss_hot.
+XMZN zb ctle5b cb vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMZP zb ctle5 cb vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* precharge only, no current once charged
+XMZC cb ctle5 pa vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * binary cells
 XMC0 c0 na vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1
