@@ -86,16 +86,38 @@ Against the 512 ns that training waits after a code change, the step from 0 to 1
 
 The dump loop's gain and crossover scale with the released legs' current while nothing in it
 moves its second pole, as the review's finding X1 and its follow-up Y1 describe. The bias block
-drives its amplifier's tail and XMP4 from the replica drain pr, which forms a positive loop inside
-the outer one (finding X2). Both repairs are separate work on the offset DAC and the bias block, to
-be rerun on this bench.
+drove its amplifier's tail and XMP4 from the replica drain pr, which formed a positive loop inside
+the outer one (finding X2).
+
+## Fix
+
+The offset DAC now has a series zero at tb (70 kohm and 0.5 pF, the capacitor parked on pa at code
+0) and 3.5 pF across the cells' follower, and the bias block's amplifier compares the pin with a
+drain target set by rppd, compensated for every block on vbn. With both, the same bench gives these
+least margins, each with its crossover and DC loop gain.
+
+| Loop | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| xosdac.cells | 62.1° at 2.38 MHz, 40.6 dB (code 6) | 63.6° at 1.66 MHz, 40.5 dB (code 6) | 61.4° at 3.32 MHz, 34.7 dB (code 6) |
+| xosdac.dumps | 63.7° at 8.73 MHz, 41.6 dB (code 5) | 64.5° at 6.26 MHz, 39.9 dB (code 5) | 62.5° at 12.1 MHz, 39.7 dB (code 6) |
+| xbias.amplifier | 65.7° at 14 MHz, 58.4 dB (ref 0.9) | 67.6° at 9.81 MHz, 56.3 dB (ref 0.9) | 62.8° at 19.6 MHz, 59.8 dB (ref 0.9) |
+
+The other loops moved by 0.1 degree at most. The bias block's loop gain is now in phase at DC, so it
+has no gain margin to lose at low gain. The least margin, the cells' at code 6, holds the plan's 60
+degrees by 1.4 degrees at ff_cold. At ss_hot the code steps settled as below, the slowest tail a
+dump at every step but two.
+
+| Step | 0>1 | 1>2 | 2>3 | 3>4 | 4>5 | 5>6 | 6>5 | 5>4 | 4>3 | 3>2 | 2>1 | 1>0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ns | 275 | 214 | 175 | 151 | 132 | 134 | 160 | 178 | 202 | 238 | 315 | 82 |
 
 ## Runs
 
 The runs were made at tt, ss_hot and ff_cold on the schematic with the extracted CTLE, on a machine
-shared with other runs. The AC runs took 41.2, 60.2 and 41.4 CPU-s at tt, ss_hot and ff_cold, and
-the transient at ss_hot (12.1 us, 2640 time points at 2.8 Newton iterations each, 6 ms a load of
-the models) 65.0 CPU-s, 125.4 in all against the plan's 100. The operating point of every analysis
+shared with other runs. On the v1.1 circuits the AC runs took 41.2, 60.2 and 41.4 CPU-s at tt,
+ss_hot and ff_cold, and the transient at ss_hot (12.1 us, 2640 time points at 2.8 Newton iterations
+each, 6 ms a load of the models) 65.0 CPU-s, 125.4 in all against the plan's 100. With the fixes,
+on a busier machine, the bench took 60.3, 119.5 (55.3 and 64.0) and 66.2 CPU-s. The operating point of every analysis
 costs 3 to 5 CPU-s of gmin stepping. A guess from an earlier operating point helped only at that
 very point: at another CTLE code, with the offset DAC left free and every other node within 4 mV of
 the guess, ngspice still fell back to gmin stepping.
