@@ -275,3 +275,17 @@ def test_extracted_device_found_by_its_nets():
 def test_probes_of_a_port_and_of_an_inner_net():
     assert loops.probes("xbias.amplifier") == ("v(iref)", "v(xbias.gate_xmp3)")
     assert loops.probes("xpie.cells") == ("v(xpie.vtailc)", "v(xpie.gate_xmb6)")
+
+
+def test_break_lines_open_the_run_and_close_the_rest_once():
+    opened = {}
+    first = loops.break_lines(["xosdac.dumps"], opened)
+    assert f"alter l.xosdac.l_xmfb = {loops.BREAK_HENRY:g}" in first
+    assert f"alter c.xosdac.c_xmfb = {loops.INJECT_FARAD:g}" in first
+    assert f"alter l.xbias.l_xmp3 = {loops.CLOSED_HENRY:g}" in first
+    assert len(first) == 2 * len(loops.LOOPS)
+    second = loops.break_lines(["xbias.amplifier"], opened)
+    assert sorted(second) == sorted([
+        f"alter l.xosdac.l_xmfb = {loops.CLOSED_HENRY:g}", f"alter c.xosdac.c_xmfb = {loops.CLOSED_FARAD:g}",
+        f"alter l.xbias.l_xmp3 = {loops.BREAK_HENRY:g}", f"alter c.xbias.c_xmp3 = {loops.INJECT_FARAD:g}",
+    ])

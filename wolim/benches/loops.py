@@ -347,7 +347,7 @@ def phase_deg(gain):
 
 
 def crossings(x, y, level):
-    """x where the piecewise-linear y(x) passes LEVEL, each with its index k between k and k + 1."""
+    """(k, x) wherever the piecewise-linear y(x) passes LEVEL between samples k and k + 1."""
     found = []
     for k in range(len(y) - 1):
         a, b = y[k] - level, y[k + 1] - level
@@ -361,9 +361,10 @@ DC_TURN_DEG = 5.0
 
 
 def margins(frequency, gain):
-    """Margins of loop gain GAIN: {margin_deg, crossover_hz, dc_db, dc_phase_deg, gain_margin_db, phase_cross_hz}.
+    """Margins of loop gain GAIN over FREQUENCY, a dict.
 
-    The margin is the least over every 0 dB crossing, phase interpolated in log frequency. The gain
+    Keys margin_deg, crossover_hz, dc_db, dc_phase_deg, gain_margin_db, phase_cross_hz and turns. The
+    margin is the least over every 0 dB crossing, phase interpolated in log frequency. The gain
     margin is the least -|T| in dB where the phase crosses -180 degrees, or at the first frequency
     where it starts there (a loop with positive feedback at DC), None if neither. turns lists every
     such (gain margin, frequency). A loop with no crossing, or still above 0 dB at the last
@@ -385,8 +386,9 @@ def margins(frequency, gain):
     least, crossover = min(margin)
     result = {"margin_deg": least, "crossover_hz": crossover, "dc_db": db[0], "dc_phase_deg": phase[0],
               "gain_margin_db": None, "phase_cross_hz": None}
-    turns = [(-np.interp(x, decades, db), 10 ** x) for _, x in crossings(decades, phase, -180.0)]
-    if abs(phase[0] + 180) < DC_TURN_DEG and not any(x == decades[0] for _, x in crossings(decades, phase, -180.0)):
+    passes = crossings(decades, phase, -180.0)
+    turns = [(-np.interp(x, decades, db), 10 ** x) for _, x in passes]
+    if abs(phase[0] + 180) < DC_TURN_DEG and not any(k == 0 for k, _ in passes):
         turns.insert(0, (-db[0], frequency[0]))
     result["turns"] = turns
     if turns:
