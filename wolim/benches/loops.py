@@ -70,11 +70,9 @@ FB_CODE = 0
 PI_CODE = 0
 
 # settling
-# Each code is held 1.0 us. With 1.2 us holds at ss_hot, every tail's current 1.0 us after a step lay
-# within 0.02 % of its value at 1.2 us and no settling time moved by 1 ns. A 5 ns step puts the
-# slowest step 9 ns later than a 2.5 ns step does, and no step more than 31 ns later. With 20 ns
-# the dump loop's ringing, under 1 mV on its gate line, escaped the truncation error control and
-# the times came out up to 140 ns long.
+# Each code is held 1.0 us, after which every tail's current lay within 0.02 % of its value at
+# 1.2 us (ss_hot). The dump loop rings under 1 mV on its gate line, below the truncation error
+# control, so the step is held to 5 ns: within 32 ns of a 2.5 ns run, where 10 ns was up to 98 ns off.
 STEP_START = 100e-9
 HOLD = 1.0e-6
 EDGE = 100e-12

@@ -117,14 +117,14 @@ The runs were made at tt, ss_hot and ff_cold on the schematic with the extracted
 shared with other runs. On the v1.1 circuits the AC runs took 41.2, 60.2 and 41.4 CPU-s at tt,
 ss_hot and ff_cold, and the transient at ss_hot (12.1 us, 2640 time points at 2.8 Newton iterations
 each, 6 ms a load of the models) 65.0 CPU-s, 125.4 in all against the plan's 100. With the fixes,
-on a busier machine, the bench took 60.3, 119.5 (55.3 and 64.0) and 66.2 CPU-s. The operating point of every analysis
-costs 3 to 5 CPU-s of gmin stepping. A guess from an earlier operating point helped only at that
+on a busier machine, the bench took 60.3, 119.5 (55.3 and 64.0) and 66.2 CPU-s. The operating
+point of every analysis costs 3 to 5 CPU-s of gmin stepping. A guess from an earlier operating point helped only at that
 very point: at another CTLE code, with the offset DAC left free and every other node within 4 mV of
 the guess, ngspice still fell back to gmin stepping.
 
 A time step of at most 5 ns kept every settling time within 32 ns of a 2.5 ns run (slowest step
-674 ns against 691). With 10 or 20 ns the ringing of the dump loop, under a millivolt on its gate
-line, escaped the truncation error control and the times came out up to 100 to 140 ns long, with a
-tightened truncation tolerance (trtol 1) too. Holds of 1.2 us left every tail's current 1.0 us after
+674 ns against 691). With more, the ringing of the dump loop, under a millivolt on its gate line,
+escaped the truncation error control: the times came out up to 98 ns long with 10 ns, 357 ns with
+20 ns, and 142 ns with 20 ns and the truncation tolerance tightened to trtol 1. Holds of 1.2 us left every tail's current 1.0 us after
 a step within 0.02 % of its value at 1.2 us, and no settling time moved by 1 ns; 0.9 us moved them
 by up to 27 ns.
