@@ -207,7 +207,7 @@ def per_tail(results, names):
 
 
 def lane_tails(text):
-    """{instance.device: (netlist instances)} of every tail in the lane's CML blocks."""
+    """{INSTANCE.DEVICE: (devices)} of every tail of the lane's CML blocks in the cell netlist TEXT."""
     by_block = tails.tails_in_netlist(text, blocks=sorted(set(tails.LANE_BLOCKS.values())))
     found = {}
     for instance, block in tails.LANE_BLOCKS.items():
