@@ -93,14 +93,15 @@ the outer one (finding X2).
 
 The offset DAC now has a series zero at tb (70 kohm and 0.5 pF, the capacitor parked on pa at code
 0) and 3.5 pF across the cells' follower, and the bias block's amplifier compares the pin with a
-drain target set by rppd, compensated for every block on vbn. With both, the same bench gives these
-least margins, each with its crossover and DC loop gain.
+drain target set by rppd, compensated for every block on vbn, with its start-up device kept (offset
+DAC of ebbb16d, bias block of 9cca210). With both, the same bench gives these least margins, each
+with its crossover and DC loop gain.
 
 | Loop | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | xosdac.cells | 62.1° at 2.38 MHz, 40.6 dB (code 6) | 63.6° at 1.66 MHz, 40.5 dB (code 6) | 61.4° at 3.32 MHz, 34.7 dB (code 6) |
 | xosdac.dumps | 63.7° at 8.73 MHz, 41.6 dB (code 5) | 64.5° at 6.26 MHz, 39.9 dB (code 5) | 62.5° at 12.1 MHz, 39.7 dB (code 6) |
-| xbias.amplifier | 65.7° at 14 MHz, 58.4 dB (ref 0.9) | 67.6° at 9.81 MHz, 56.3 dB (ref 0.9) | 62.8° at 19.6 MHz, 59.8 dB (ref 0.9) |
+| xbias.amplifier | 65.6° at 14 MHz, 58.3 dB (ref 0.9) | 67.6° at 9.81 MHz, 56.3 dB (ref 0.9) | 62.8° at 19.6 MHz, 58.1 dB (ref 0.9) |
 
 The other loops moved by 0.1 degree at most. The bias block's loop gain is now in phase at DC, so it
 has no gain margin to lose at low gain. The least margin, the cells' at code 6, holds the plan's 60
@@ -116,9 +117,9 @@ dump at every step but two.
 The runs were made at tt, ss_hot and ff_cold on the schematic with the extracted CTLE, on a machine
 shared with other runs. On the v1.1 circuits the AC runs took 41.2, 60.2 and 41.4 CPU-s at tt,
 ss_hot and ff_cold, and the transient at ss_hot (12.1 us, 2640 time points at 2.8 Newton iterations
-each, 6 ms a load of the models) 65.0 CPU-s, 125.4 in all against the plan's 100. With the fixes,
-on a busier machine, the bench took 60.3, 119.5 (55.3 and 64.0) and 66.2 CPU-s. The operating
-point of every analysis costs 3 to 5 CPU-s of gmin stepping. A guess from an earlier operating point helped only at that
+each, 6 ms a load of the models) 65.0 CPU-s, 125.4 in all against the plan's 100. With the fixes
+the bench took 40.8, 118.7 (52.1 and 66.4) and 29.3 CPU-s. The operating point of every analysis
+costs 3 to 5 CPU-s of gmin stepping. A guess from an earlier operating point helped only at that
 very point: at another CTLE code, with the offset DAC left free and every other node within 4 mV of
 the guess, ngspice still fell back to gmin stepping.
 
