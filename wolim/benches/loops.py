@@ -583,7 +583,7 @@ def main():
             print(f"# step {label}: slowest {name_at}, {value * 1e9:.0f} ns")
         for label, name in skipped(found):
             print(f"# {name} skipped after step {label}: its rule is no current at the code after it")
-        if slowest_ns >= HOLD:
+        if slowest_ns >= 0.999 * HOLD:
             print(f"# {tail} is not settled by the end of step {step}, so the hold bounds its time")
         print(f"settle_ns = {slowest_ns * 1e9:.0f}")
         print(f"settle_step = {step}")
