@@ -154,10 +154,11 @@ def test_settle_time_of_a_ring_is_its_last_exit():
     assert envelope - 60e-9 < settle <= envelope
 
 
-def test_settle_time_of_a_current_still_moving_is_the_whole_hold():
+def test_settle_time_of_a_current_still_moving_ends_with_the_hold():
+    # a ramp of 10 uA/us enters the 1 % band of its final 21 uA 21 ns before the end
     t = np.linspace(0, 1.1e-6, 1101)
     current = 10e-6 * (1 + t / 1e-6)
-    assert loops.settle_time(t, current, 0.1e-6, 1.1e-6) == pytest.approx(1.0e-6)
+    assert loops.settle_time(t, current, 0.1e-6, 1.1e-6) == pytest.approx(1.0e-6 - 21e-9, rel=1e-3)
 
 
 def test_settle_time_without_a_final_value_raises():
