@@ -6,7 +6,9 @@ faults (R1 to R11) came out of the first review and four cases (S1 to S4) out of
 first release was then read as a design review (T1 to T5), and so was the plan of the second (T6 to T9).
 The extracted CTLE of the third release was compared with its schematic (L1 and L2), and the routed
 logic of the fourth with the model's timing (F1). Release v1.0 was then read as a design review (V1 to
-V8), and the plan of its repairs once more (W1 to W4).
+V8), and the plan of its repairs once more (W1 to W4). Release v1.1 was read as a design review too (X1
+to X5), and so were the plans of v1.1.1 and v1.3 (Y1 to Y3). Release v1.1.1 repairs X1 and X2 with the
+fixes of Y1 and Y2. X3 to X5 and Y3 belong to later releases and are not listed yet.
 Each finding is listed below with its failing case, its severity, the fix taken and the test or run that
 covers it. Where that test belongs to a part that is not built yet, signoff/pending carries it under its
 own key. Figures come from the schematic unless a row says model.
@@ -361,3 +363,45 @@ own key. Figures come from the schematic unless a row says model.
      - breaks a rule or the CI gate
      - The V3 row sits on the short front-end bench, and its fault is aimed there.
      - the model_ctle_gain fault on the frontend bench.
+   * - X1
+     - The offset DAC's dump loop (unit, replica switch, node tb, follower, gate line over 64 dump
+       cells of about 7 pF) had 6.8 degrees of phase margin at ss_hot and CTLE code 1, and a code
+       step rang at 18 MHz. One more pole from the gate line's wiring would make it oscillate.
+     - breaks the product in use once drawn
+     - A series 70 kohm and 0.5 pF from tb to ground puts a zero below the loop's crossover at every
+       number of released legs. At CTLE code 0 no leg is released, so the capacitor waits on the
+       reference mirror's drain and needs no time to charge on the step to code 1. The cells' follower
+       carries 3.5 pF instead of 2 pF. No capacitor goes across the dumps' follower, which stalled the
+       lane's transient at ff_cold.
+     - loops bench, row loop_margin at every corner over CTLE codes 1 to 6 (dumps 62.5 to 64.5
+       degrees at worst in design runs, against 7.2 to 14.2 on v1.1), and row loop_settle at ss_hot
+       (315 ns, against 674 ns on v1.1). Offset DAC tails note.
+   * - X2
+     - The bias block was conditionally stable. The replica drain drove both the amplifier's second
+       input and its tail, so an inner positive loop latched on its own, the whole loop showed 27 to
+       29 dB at -180 degrees at DC, and its margin was 26 to 33 degrees with every block on vbn. Its
+       start-up was shown only with an ideal current source.
+     - costs margin, start-up unproven
+     - The amplifier compares the pin with a drain target from a narrow pmos under a level shift of
+       rppd, which depends on no vbn device, so vbn closes one negative loop. Its Miller capacitor is
+       sized for the whole vbn load, with a series resistor for a zero under the vbn pole. The datasheet states the reference's tolerance, 10 %
+       either side of the rule.
+     - loops bench, row loop_margin with the bias loop at 0.9, 1 and 1.1 times the rule (62.8 to 67.6
+       degrees at worst in design runs), start-up bench, row startup_tails at every corner, and ``make
+       reference-ends`` for the lane at the reference's ends. Bias loop note, start-up note.
+   * - Y1
+     - A capacitor at tb alone could not repair X1, because the dump loop's gain follows the released
+       legs' current (1.25 uA at CTLE code 1, 7.36 uA at code 6). A bench at codes 0, 3 and 6 would
+       never see code 1, where the margin is least.
+     - breaks both rows of v1.1.1
+     - The series zero of X1. The loops bench sweeps CTLE codes 1 to 6 wherever a loop's current
+       moves with the code, and says that the dumps have no loop at code 0. Settling is judged on the
+       device current.
+     - loops bench at every corner over codes 1 to 6, and its step transient at ss_hot over every
+       single-code step up and down.
+   * - Y2
+     - A start-up bench with the clocks and far end toggling would cost 10 000 to 40 000 CPU-s a corner.
+     - breaks the CI gate
+     - The far end and the clocks sit at their DC levels through their source impedances during the
+       ramp, and the bench prints its CPU time.
+     - start-up bench at every corner, 22 to 35 CPU-s a corner for three ramps in design runs.
