@@ -116,9 +116,10 @@ XCZB cb vss cap_cmim w=18.26u l=18.26u
 * 0.52 to 0.70 V over the corners, near tb's 0.59 to 0.61 V with one leg released. Left on tb, it
 * kept the dumps off their current for 620 ns after the step from code 0 to 1 at ss_hot and for
 * 1030 ns after the step back.
-* The pmos carries at code 6, where tb sits 0.37 V under the nmos gate at ss_hot.
-XMZN zb ctle5b cb vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMZP zb ctle5 cb vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* A pmos alone, because tb sits only 0.37 V under an nmos gate at code 6 at ss_hot. With an nmos
+* beside it the lane's transient at ff_cold slowed twentyfold at some codes (offset DAC tails
+* note). At 4 um the margins stay within 0.9 degrees of that pair's.
+XMZP zb ctle5 cb vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * precharge only, no current once charged
 XMZC cb ctle5 pa vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
