@@ -107,7 +107,7 @@ XCFA ta na cap_cmim w=48.3u l=48.3u
 * dump loop compensation
 * The dump loop's gain follows the released legs' current, 1.2 to 7.4 uA at ss_hot, so a lone
 * capacitor at tb either left too little margin at code 6 or settled too slowly at code 1. A series
-* zero gives the phase back where the loop crosses over, 3.3 to 12 MHz over the codes and corners.
+* zero gives the phase back where the loop crosses over, 3.2 to 12 MHz over the codes and corners.
 * 70 kohm at 260 ohm/sq, the zero at 4.5 MHz with XCZB
 XRZB tb zb vss rppd w=1u l=269.1u
 * 0.5 pF; 0.75 pF behind 50 kohm settled the step from code 2 to 1 in 370 ns at ss_hot, against 314

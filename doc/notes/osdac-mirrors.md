@@ -205,3 +205,156 @@ commit 353c2a2) trained to CTLE 5, fb 2, offset 31 and PI 5 with these dumps, an
 with no error, with an eye of 1388.7 mV and 0.823 UI at the LA output, eye agreement 4.1 % and 10.97
 pJ/bit, its transient in 782 CPU-s and 1262 CPU-s in all.
 
+
+## The dump loop's margin
+
+The design review of v1.1 (finding X1) found the dumps' reference loop, unit XMNB under its replica
+switch XMQB, node tb, follower XMFB and the gate line nb over the 64 dump cells, with 6.8 degrees of
+phase margin at ss_hot and CTLE code 1. We measured both loops of the DAC with scratch AC decks of
+the pads, CTLE (extracted), LA, offset DAC and bias block, connected as in rx_lane with the bench's
+reference, at fb code 0 and offset code 31. Each loop is broken at its follower's gate (XMFB, XMFA),
+which follows its line through an ideal buffer and a low-pass at 0.16 uHz plus the AC source, and
+the loop gain is T = -v(line)/v(gate). The follower's gate is left off its line there.
+
+| Loop, CTLE codes | Circuit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| dumps, 1 to 6 | commit ec4fa2b | 10.5 to 15.8° at 21.9 to 34.2 MHz | 8.3 to 17.5° at 18.7 to 26.2 MHz | 15.1 to 18.0° at 25.1 to 40.7 MHz |
+| dumps, 1 to 6 | now | 64.4 to 70.9° at 4.64 to 9.25 MHz | 64.9 to 71.7° at 3.24 to 6.63 MHz | 63.5 to 68.7° at 6.24 to 12.0 MHz |
+| cells, 1 to 6 | commit ec4fa2b | 55.5 to 58.9° at 4.00 to 4.34 MHz | 57.6 to 61.1° at 2.83 to 3.07 MHz | 54.4 to 57.3° at 5.49 to 5.96 MHz |
+| cells, 0 to 6 | now | 62.3 to 66.1° at 2.38 to 2.60 MHz | 63.8 to 67.7° at 1.67 to 1.83 MHz | 61.5 to 64.9° at 3.31 to 3.62 MHz |
+
+The dumps' least margin lies at code 1 or 2 before and at codes 4 to 6 now. Code 0 releases no leg,
+so there is no dump loop there. The cells' figures are of commit ebbb16d, whose cells' loop is the
+same.
+
+### Cause
+
+The loop has two poles well below its crossover: tb, a high-impedance node whose resistance falls
+as the current rises, and the gate line, about 7 pF behind the follower. Its gain follows the
+released legs' current, 1.25 uA in the unit at code 1 and 7.36 uA at code 6 (ss_hot). A capacitor
+at tb alone makes tb the dominant pole, but its crossover then moves with that current, and one
+value can't serve both ends (review finding Y1).
+
+### Fix
+
+A series 70 kohm of rppd and 0.5 pF of cap_cmim now run from tb to ground (XRZB, XCZB). Below their
+zero at 4.5 MHz the capacitor holds tb's pole low. Above it tb looks like 70 kohm and the loop falls
+through its crossover with the gate line's pole alone, so the zero adds the phase back where the
+loop crosses over. The crossover still moves with the legs, 3.2 MHz at code 1 and 6.6 MHz at code 6
+at ss_hot, while the margin moves by 6.8 degrees at most over the codes. No capacitor goes across
+XMFB.
+
+At code 0 tb falls to ground. Left on tb, the capacitor had to be charged again by one leg's 1.25
+uA, and the dumps settled 620 ns after the step from code 0 to 1 at ss_hot. After the step back it
+discharged through the fading unit, and the dumps took 1030 ns to fall within 1 % of their current.
+So at code 0 a pmos on ctle5 (XMZP) lets go of tb and an nmos (XMZC) parks the capacitor on pa,
+which sits at 0.52 to 0.70 V over the corners, close to tb's 0.59 to 0.61 V at code 1. Only code 0
+sets ctle5. The capacitor comes back to tb already near its level. At power-up with a code other
+than 0 the capacitor starts from ground. That case was not simulated.
+
+The cells' loop had 54.4 to 61.1 degrees with 2 pF across XMFA. With 3.5 pF it has 61.5 to 67.7
+degrees at codes 0 to 6.
+
+The bias bench (CTLE code 0) on commit ebbb16d, with the bias block of v1.1, is unchanged to the
+last digit: worst tail of the lane 3.08 % at tt, 3.32 % at ss_hot and 3.41 % at ff_cold, least
+margin 100.4, 19.2 and 139.9 mV. On commit e3b77a7, with the bias block of the bias loop margins
+note, it gives 3.09, 3.77 and 3.89 % (LA feedback unit xla.xmu20 at tt and ff_cold, clock buffer
+tail xbufd.xmtb at ss_hot) and 100.4, 21.3 and 139.4 mV, and the DAC's cells lie within +0.22,
+-1.59 and +1.62 %. The scratch operating points at CTLE codes 1 to 6 (bias block of v1.1) give the
+dumps -3.11 to +1.30 % at tt, -3.75 to +0.38 % at ss_hot and -2.69 to +4.57 % at ff_cold, as in the
+previous section.
+
+### Settling
+
+A scratch transient at ss_hot of the same blocks steps the CTLE code from 0 up to 6 and back to 0,
+each code held 1.5 us, with 100 ps control edges and a time step of at most 2 ns. It times each
+offset DAC tail (cells, dumps, base, legs and both units) and the LA's three tails, from the step to
+the last time its current lies more than 1 % off its mean over the last 100 ns of the hold. After
+the step to code 0, where the dumps end near 0.1 uA of leakage, the band is 1 % of their current
+before the step. The slowest tail is a dump at every step but the one from 5 to 6, where it is the
+cells' unit XMNA.
+
+| Step | 0>1 | 1>2 | 2>3 | 3>4 | 4>5 | 5>6 | 6>5 | 5>4 | 4>3 | 3>2 | 2>1 | 1>0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| commit ec4fa2b, ns | 688 | 382 | 255 | 192 | 140 | 122 | 158 | 209 | 273 | 381 | 550 | 225 |
+| now, ns | 288 | 216 | 177 | 152 | 134 | 134 | 160 | 177 | 201 | 237 | 314 | 236 |
+
+Every step now settles within the 512 ns that training waits. The cells settle within 132 ns at
+every step.
+
+### Attempts
+
+The series pair was chosen from these scratch runs, at ss_hot unless marked, without the switches
+to pa. The settling column is the slowest of the steps among codes 1 to 6.
+
+| tb to ground | Code 1 | Code 6 | Code 6, ff_cold | Slowest step, codes 1 to 6 |
+|---|---|---|---|---|
+| 20 kohm, 1 pF | 63.4° at 1.84 MHz | 47.9° at 3.58 MHz | 47.3° at 6.29 MHz | |
+| 35 kohm, 1 pF | 73.2° at 1.93 MHz | 63.1° at 4.07 MHz | 63.1° at 7.36 MHz | |
+| 50 kohm, 0.5 pF | 62.0° at 2.96 MHz | 56.6° at 5.66 MHz | 56.7° at 10.1 MHz | 408 ns (2>1) |
+| 50 kohm, 0.75 pF | 73.2° at 2.43 MHz | 66.1° at 5.12 MHz | 65.7° at 9.33 MHz | 372 ns (2>1) |
+| 50 kohm, 1 pF | 81.5° at 2.10 MHz | 72.6° at 4.85 MHz | 71.5° at 8.99 MHz | 402 ns (2>1) |
+| 70 kohm, 0.5 pF (now) | 69.7° at 3.18 MHz | 64.4° at 6.57 MHz | 62.9° at 11.9 MHz | 310 ns (2>1) |
+| 70 kohm, 1 pF | 89.5° at 2.47 MHz | 76.9° at 6.18 MHz | 73.4° at 11.5 MHz | |
+
+Without the switches every pair took 620 to 938 ns after the step from code 0 to 1 and 1011 to 1499
+ns after the step back. Switched to tb at codes 1 to 6 but left floating at code 0, the capacitor
+started from ground after the deck's operating point, and the step from code 0 to 1 took 558 to
+1094 ns. With 3 pF across the cells' follower their loop kept 59.8 degrees at ff_cold and code 6,
+and with 4 pF 62.9 degrees.
+
+The switch was first a transmission gate, an nmos of 1 um on ctle5b beside a pmos of 2 um (commit
+ebbb16d). It gave the same margins within 0.9 degrees, but the cut lane deck below ran 136 to 347 s
+(wall) at six of 42 code sets (CTLE 0, fb 3, offset 31 and 28, and 3, 2, 28, 4, 3, 31, 4, 3, 28 and
+4, 0, 28) against 8 to 77 s at the others. At CTLE 3, 2, 28 and 4, 3, 31 the DAC of commit ec4fa2b took 12
+and 14 s, the same with 3.5 pF across the cells' follower 9 s each, the gate with an ideal 70 kohm
+34 and 12 s, the rppd and capacitor with no switch 24 and 17 s, and an nmos alone 15 and 27 s. With
+the rppd on the capacitor's side of the gate, or with the pmos's well on its source, the run at 4,
+3, 31 had not ended after about 150 and 60 s when we stopped it. We did not find why. An nmos alone held 18 degrees at ss_hot and code 6,
+and the pmos alone of 4 um ran both sets in 16 and 27 s.
+
+In the first AC decks the loop was broken by 1 kH from tb to the gate and 1 F from the gate to the
+source. With the series pair of rppd and cap_cmim those decks gave noise for T above 1 MHz, though
+either device alone beside an ideal one gave a smooth curve (an ideal 50 kohm with the 1 pF
+cap_cmim 79.2 and 71.1 degrees at codes 1 and 6, close to the review's 77 and 69). We did not find
+why. Below 10 kHz the inductor also loaded tb and read the DC gain about 4 dB low. The buffer and
+low-pass break gave the figures of this section.
+
+### The loops bench
+
+The loops bench (`signoff sim signoff/wolim.toml loops --corner CORNER`, extracted CTLE, commit
+e3b77a7 with the bias block of the bias loop margins note) breaks each loop at its follower's gate
+with the gate's load kept on the line, and agrees with the scratch decks within 1.1 degrees.
+
+| Loop | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| dumps, codes 1 to 6 | 63.5 to 70.2° at 4.54 to 9.19 MHz | 64.2 to 71.0° at 3.17 to 6.58 MHz | 62.5 to 67.9° at 6.11 to 12.0 MHz |
+| cells, codes 1 to 6 | 62.1 to 65.5° at 2.38 to 2.54 MHz | 63.6 to 66.9° at 1.66 to 1.79 MHz | 61.4 to 64.4° at 3.32 to 3.52 MHz |
+| CPU-s of the run | 33.4 | 112.9 | 25.2 |
+
+The dumps' gain margin is 26.3 dB or more at ss_hot. At ss_hot its code steps settled within 315 ns
+(from 2 to 1, xosdac.xmdn), each within 2 ns of the scratch deck's but the step to code 0, after
+which the bench does not time the dumps.
+
+### The lane at ff_cold
+
+The lane deck at ff_cold cut to 0.5 ns, as in The lane's transient at ff_cold, started from the lane
+bench's guesses (vbn held at the bias block's own, then node sets), with the bias block of v1.1 and
+the codes set by hand. With this DAC it ran at 40 of the 42 code sets of CTLE 0 to 6, fb 0, 2 and 3
+and offset 28 and 31, in 10 to 95 CPU-s, the three that had stalled among them (CTLE 6, fb 0,
+offset 31 in 61 s, 5, 2, 28 in 95 s and 6, 3, 31 in 65 s). We stopped the run before 6, 2, 28 and
+6, 3, 28. Without the guesses the deck at 3, 0, 31 took 496 s with the transmission gate and had
+not ended after 530 s with the DAC of commit ec4fa2b, and 12 and 44 s with them. We did not look
+where the time went.
+
+The lane bench at ff_cold (`signoff sim signoff/wolim.toml lane --corner ff_cold`, extracted CTLE)
+ran twice.
+
+| Run | Codes (CTLE, fb, offset, PI) | Errors in bits | Eye at the LA output | Eye and linear agreement | Energy | CPU-s, transient and all |
+|---|---|---|---|---|---|---|
+| commit ebbb16d, bias block of v1.1 | 5, 2, 31, 5 | 0 in 136 | 1388.7 mV, 0.823 UI | 4.1 %, 1.1 % | 10.97 pJ/bit | 871, 1456 |
+| commit e3b77a7, bias block of the bias loop margins note | 6, 0, 31, 5 | 0 in 136 | 1424.2 mV, 0.887 UI | 3.2 %, 0.7 % | 11.02 pJ/bit | 1130, 1682 |
+
+The second run took 28 min 15 s of wall time on a shared machine, close to the bench's 30 minutes.
+Its transient ran 28 % longer than the one at the same codes in the section above (882 CPU-s with
+the earlier DAC and bias block). We did not separate the DAC's share from the bias block's.
