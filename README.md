@@ -8,7 +8,7 @@ MIM capacitor, followed by a three-stage CML limiting amplifier whose active-fee
 for bandwidth, and a 6-bit offset DAC on the amplifier's first stage. Four 1:4 demultiplexers and a
 divider hand 8 data and 8 edge bits to the logic at 250 MHz.
 
-This is release v1.1. Every block of the data path is a hand-written ngspice subcircuit in transistors,
+This is release v1.1.1. Every block of the data path is a hand-written ngspice subcircuit in transistors,
 and the CTLE with its termination, cal switches and degeneration legs is also drawn, by one gdstk script
 on the PDK's own device cells. Every bench that includes the CTLE simulates its extracted netlist. The
 lane's own SystemVerilog logic calibrates the offset, trains the CTLE and feedback codes and locks its
@@ -18,8 +18,12 @@ slow and fast corners, and the model's eye is compared with the transistors'. Th
 the PDK's stock OpenROAD flow at the slow and fast Liberty corners, and its built-in margin scan maps
 the eye from checker errors and is compared with the model's eye. Release v1.1 adds a bias bench,
 which holds every CML tail of the lane to its units times a reference that tracks 1/R of rppd, and a
-front-end bench, which compares the model's linear eye at the LA input with the transistors'. The
-datasheet is `doc/datasheet.rst`.
+front-end bench, which compares the model's linear eye at the LA input with the transistors'.
+Release v1.1.1 proves every bias loop. The loops bench breaks each local feedback loop at a gate
+with every block that loads it present and prints its phase margin, and it steps the CTLE code to
+time the tails' settling. The start-up bench ramps the supply from 0 V with a compliance-limited
+reference and no solver aid and judges every tail against the bias rule. The datasheet is
+`doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -193,7 +197,7 @@ Other targets:
 The project needs `signoff`, the sign-off command installed on the machine. The lane's configuration is
 `signoff/wolim.toml`, which includes the specification's locked limits in `signoff/wolim.limits.toml`.
 `signoff run signoff/wolim.toml` runs every bench at every corner, judges every row and plants the
-CTLE MIM, PI cell, CDR sign and model CTLE gain faults of `tests/faults/`. Its flow bench runs the stock flow once, at
+CTLE MIM, PI cell, CDR sign, model CTLE gain and offset DAC dump-zero faults of `tests/faults/`. Its flow bench runs the stock flow once, at
 the flow's own slow and fast Liberty corners. `signoff/ctle.toml` is the drawn CTLE's own
 configuration: DRC, LVS, extraction, its boost row and the fault that leaves a switch leg unconnected.
 The last line of each run gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
