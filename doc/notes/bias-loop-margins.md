@@ -92,25 +92,31 @@ the outer one (finding X2).
 ## Fix
 
 The offset DAC now has a series zero at tb (70 kohm and 0.5 pF, the capacitor parked on pa at code
-0) and 3.5 pF across the cells' follower, and the bias block's amplifier compares the pin with a
-drain target set by rppd, compensated for every block on vbn, with its start-up device kept (offset
-DAC of ebbb16d, bias block of 9cca210). With both, the same bench gives these least margins, each
-with its crossover and DC loop gain.
+0 by a pmos switch and a precharge device) and 3.5 pF across the cells' follower, and the bias
+block's amplifier compares the pin with a drain target from a narrow pmos under a level shift of
+rppd, compensated for every block on vbn, with its start-up device kept. With the offset DAC of
+e3b77a7 and the bias block of 7bf4188, the circuits of release v1.1.1, the same bench (`signoff sim
+signoff/wolim.toml loops --corner tt,ss_hot,ff_cold -j 3`, commit 99f87a9) gives these least
+margins, each with its crossover and DC loop gain.
 
 | Loop | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| xosdac.cells | 62.1° at 2.38 MHz, 40.6 dB (code 6) | 63.6° at 1.66 MHz, 40.5 dB (code 6) | 61.4° at 3.32 MHz, 34.7 dB (code 6) |
-| xosdac.dumps | 63.7° at 8.73 MHz, 41.6 dB (code 5) | 64.5° at 6.26 MHz, 39.9 dB (code 5) | 62.5° at 12.1 MHz, 39.7 dB (code 6) |
-| xbias.amplifier | 65.6° at 14 MHz, 58.3 dB (ref 0.9) | 67.6° at 9.81 MHz, 56.3 dB (ref 0.9) | 62.8° at 19.6 MHz, 58.1 dB (ref 0.9) |
+| xosdac.cells | 62.1° at 2.38 MHz, 40.6 dB (code 6) | 63.6° at 1.67 MHz, 40.5 dB (code 6) | 61.4° at 3.3 MHz, 34.7 dB (code 6) |
+| xosdac.dumps | 63.5° at 8.61 MHz, 41.6 dB (code 5) | 64.3° at 5.73 MHz, 40.8 dB (code 4) | 62.4° at 11.9 MHz, 39.7 dB (code 6) |
+| xbias.amplifier | 65.4° at 14 MHz, 58.3 dB (ref 0.9) | 65.6° at 10.9 MHz, 55.4 dB (ref 0.9) | 64.4° at 17.4 MHz, 53.9 dB (ref 0.9) |
 
-The other loops moved by 0.1 degree at most. The bias block's loop gain is now in phase at DC, so it
+The other loops keep 84.4 degrees or more. The bias block's loop gain is now in phase at DC, so it
 has no gain margin to lose at low gain. The least margin, the cells' at code 6, holds the plan's 60
 degrees by 1.4 degrees at ff_cold. At ss_hot the code steps settled as below, the slowest tail a
 dump at every step but two.
 
 | Step | 0>1 | 1>2 | 2>3 | 3>4 | 4>5 | 5>6 | 6>5 | 5>4 | 4>3 | 3>2 | 2>1 | 1>0 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ns | 275 | 214 | 175 | 151 | 132 | 134 | 160 | 178 | 202 | 238 | 315 | 82 |
+| ns | 288 | 217 | 177 | 152 | 134 | 133 | 160 | 178 | 202 | 238 | 314 | 84 |
+
+The bench took 43.7, 139.7 and 36.1 CPU-s at tt, ss_hot and ff_cold in that run, beside other runs.
+Earlier runs on the offset DAC of ebbb16d and the bias block of 9cca210 gave the same margins within
+2 degrees.
 
 ## Runs
 
