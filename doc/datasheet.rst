@@ -646,6 +646,146 @@ tt, ss_hot and ff_cold. The attempts at the rule are in the
 design notes Bias mirrors and the reference rule, The CTLE's tail mirror, Offset DAC tails and the
 bias rule, and the note on the tail currents of the interpolator and clock buffer.
 
+Bias loops and start-up
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every CML tail hangs from a local reference, and each of those references is a feedback loop: a
+one-unit replica of the tails' stack whose top drives the unit's gate line through a level shift or
+a follower. The bias block closes one more loop, from vbn through the reference unit and the pin to
+its amplifier. The loops bench breaks each loop at a gate with a 1 GH inductor and a 1 F injection
+capacitor, keeps a copy of the broken gate on the driving side, and holds every block that loads the
+loop (the bias bench's set, CTLE extracted). The offset DAC's two loops carry currents that follow the
+CTLE code, so they run at codes 1 to 6. At code 0 no dump leg is released, and the dumps have no loop
+there. The bias loop also runs with the reference at 0.9 and 1.1 times its rule.
+
+.. list-table:: Least phase margin of each loop, loops bench, extracted CTLE, CI run at e3f6ac0
+   :header-rows: 1
+
+   * - Loop
+     - tt
+     - ss_hot
+     - ff_cold
+     - Crossover at ss_hot
+   * - Bias block, reference at 0.9 to 1.1 times the rule
+     - 65.4 deg
+     - 65.6 deg
+     - 64.4 deg
+     - 10.9 to 11.1 MHz
+   * - Offset DAC cells, CTLE code 6
+     - 62.1 deg
+     - 63.6 deg
+     - 61.4 deg
+     - 1.67 MHz
+   * - Offset DAC dumps, worst CTLE code 1 to 6
+     - 63.5 deg
+     - 64.3 deg
+     - 62.4 deg
+     - 3.19 to 6.62 MHz
+   * - LA stage and feedback gate lines
+     - 86.9 deg
+     - 88.5 deg
+     - 86.1 deg
+     - 1.22 and 6.11 MHz
+   * - CTLE local reference
+     - 85.2 deg
+     - 86.5 deg
+     - 84.4 deg
+     - 29.7 MHz
+   * - PI shapers and cells, both PIs
+     - 93.1 deg
+     - 93.9 deg
+     - 92.6 deg
+     - 21.5 to 25.1 MHz
+   * - Clock buffers, all three
+     - 91.1 deg
+     - 91.3 deg
+     - 91.1 deg
+     - 132 MHz
+
+The least margin over every loop is the loop_margin row (45 degrees at least, the plan's design
+target 60). The bias loop's gain is 53.9 to 58.3 dB at DC and in phase there, so it has no low-gain
+margin to lose. The offset DAC's cells have the least gain margin, 10.5 dB where their phase crosses
+-180 degrees at 7.3 to 12.7 MHz.
+
+The same bench steps the CTLE code at ss_hot through every single-code step, up from 0 to 6 and back
+down, each held 1 us, and times every tail's device current to 1 % of its final value. The slowest
+step is 2 to 1, after which a dump half settles in 314 ns, against the 512 ns that training waits
+after a code change (the loop_settle row). After the step to code 0 the dumps carry no current and
+are not timed.
+
+The start-up bench ramps the supply from 0 V to vdd in 10 us with no nodeset and no initial condition,
+and judges every tail against its units times the reference current 10 us after the ramp ends. The
+reference is the bandgap-over-rppd rule through a pmos mirror whose compliance ends about 0.2 V under
+vdd, and the clocks sit at 0.9 V through 100 ohm. At every corner the ramp ends in the same state as
+the DC operating point.
+
+.. list-table:: Start-up from a supply ramp, startup bench, extracted CTLE, CI run at e3f6ac0
+   :header-rows: 1
+
+   * - Corner
+     - Reference at the rule
+     - vbn
+     - Worst tail at 0.9, 1 and 1.1 times the rule
+     - Row figure (at most 5 %)
+   * - tt
+     - 50.02 uA
+     - 0.5640 V
+     - +3.59, +2.06, -3.07 %
+     - 3.59 %
+   * - ss_hot
+     - 45.16 uA
+     - 0.6095 V
+     - +3.11, -3.02, -4.74 %
+     - 4.74 %
+   * - ff_cold
+     - 55.67 uA
+     - 0.5216 V
+     - +4.47, +3.03, -2.60 %
+     - 4.47 %
+
+The lane itself was run with the reference at both ends of its tolerance by ``make reference-ends``
+(lane bench at ss_hot and ff_cold, outside CI) at commit 4940973, whose circuits differ from the
+release's by one comment. Every row of the lane bench held.
+
+.. list-table:: Lane at the reference's ends, lane bench, extracted CTLE
+   :header-rows: 1
+
+   * - Reference
+     - Corner
+     - Codes (CTLE, fb)
+     - Errors
+     - Eye at the LA output
+     - Energy
+   * - 0.9 times the rule
+     - ss_hot
+     - 6, 3
+     - 0 of 136
+     - 1252.6 mV, 0.898 UI
+     - 7.26 pJ/bit
+   * - 0.9 times the rule
+     - ff_cold
+     - 5, 1
+     - 0 of 136
+     - 1285.1 mV, 0.829 UI
+     - 10.11 pJ/bit
+   * - 1.1 times the rule
+     - ss_hot
+     - 6, 0
+     - 0 of 136
+     - 1537.9 mV, 0.891 UI
+     - 8.43 pJ/bit
+   * - 1.1 times the rule
+     - ff_cold
+     - 6, 1
+     - 0 of 136
+     - 1528.2 mV, 0.879 UI
+     - 11.74 pJ/bit
+
+At 1.1 times the rule the third LA stage's tail at ss_hot sits 22.0 mV below vdss + 50 mV in the
+start-up bench, though its current still holds the rule. From a cold start the channel's coupling
+capacitors charge through the CTLE's common-mode divider in about 2 ms, far longer than the bias.
+Both are open items in signoff/pending.
+
 Clocks and word path
 ~~~~~~~~~~~~~~~~~~~~
 
