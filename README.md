@@ -49,7 +49,7 @@ from the Python model on parameters that the block simulations of the same corne
 RTL in Icarus on model words, as the View column says. The pi, demux, hold and ramp benches hold no
 CTLE, so their view is the schematic. Each figure was made by the run in the last column (`signoff sim
 signoff/wolim.toml BENCH --corner CORNER`, which `signoff run` repeats at every corner a row names), in
-the CI run at commit 93edadb (version 1.1.0, `.ci/run` on a clean clone) unless the column names
+the CI run at commit e3f6ac0 (version 1.1.1, `.ci/run` on a clean clone) unless the column names
 another run. The lane and model runs use the codes that the logic found on the model of their own
 corner in the same bench run, and the front-end bench uses the codes of the v1.0 bring-up. Model
 figures are estimates that assume 2 mV rms of white noise at the pins to 10 GHz, 3 ps rms of random
@@ -59,47 +59,51 @@ jitter, 0.4 UIpp of 1 MHz sinusoidal jitter, 200 ppm of frequency offset and a 5
 |---|---|---|---|---|
 | channel loss at 1 GHz, 50 ohm ports | 14.30 dB (model 14.26 dB, v0.2) | none | channel netlist | channel bench |
 | channel pulse against the model's | 0.37 % of the peak | none | channel netlist | channel bench |
-| codes of the bring-up on the model (CTLE, feedback, offset, data PI) | 5, 2, 31, 19; 5, 3, 31, 15; 5, 2, 31, 5 | tt, ss_hot, ff_cold | RTL on model words | lane bench and model bench, equal at each corner |
-| phase accumulator over the last 256 updates, mean (min, max) | 19.07 (18.38, 19.63); 14.88 (14.34, 15.71); 5.39 (4.86, 5.73) codes | tt, ss_hot, ff_cold | RTL on model words | lane bench |
+| codes of the bring-up on the model (CTLE, feedback, offset, data PI) | 5, 2, 31, 19; 6, 2, 31, 15; 6, 0, 31, 5 | tt, ss_hot, ff_cold | RTL on model words | lane bench and model bench, equal at each corner |
+| phase accumulator over the last 256 updates, mean (min, max) | 19.14 (18.49, 19.74); 14.53 (14.25, 15.12); 5.18 (4.37, 5.62) codes | tt, ss_hot, ff_cold | RTL on model words | lane bench |
 | PRBS7 errors, bits compared | 0 of 136, 0 of 136, 0 of 136 | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| eye height at the LA output | 1427.8, 1414.6, 1388.7 mV | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| eye width at the LA output | 0.881, 0.896, 0.823 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| eye height at the LA output, model | 1450.3, 1441.8, 1445.2 mV | tt, ss_hot, ff_cold | model | lane bench |
-| model against transistors, eye height | 1.6, 1.9, 4.1 % | tt, ss_hot, ff_cold | model and extracted CTLE | lane bench |
-| transistor eye centre from the sampling instant | 0.012, 0.002, 0.015 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| energy per bit, reference included | 9.24 pJ/bit (7.83, 10.97) | tt (ss_hot, ff_cold) | extracted CTLE | lane bench |
+| eye height at the LA output | 1427.4, 1417.9, 1413.5 mV | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| eye width at the LA output | 0.881, 0.895, 0.887 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| eye height at the LA output, model | 1449.8, 1450.3, 1458.5 mV | tt, ss_hot, ff_cold | model | lane bench |
+| model against transistors, eye height | 1.6, 2.3, 3.2 % | tt, ss_hot, ff_cold | model and extracted CTLE | lane bench |
+| transistor eye centre from the sampling instant | 0.012, 0.002, 0.016 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| energy per bit, reference included | 9.23 pJ/bit (7.86, 10.94) | tt (ss_hot, ff_cold) | extracted CTLE | lane bench |
 | edge samples mispaired (c + 12, c + 4) | 0 of 23 and 20 transitions (24 and 21 at ss_hot, 23 and 19 at ff_cold) | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| linear eye at the LA input referred to the pins, transistors and model | 234.2 and 233.4 mV; 243.6 and 244.5 mV; 203.4 and 202.0 mV | tt, ss_hot, ff_cold | extracted CTLE, model | front-end bench, 148 bits |
-| model against transistors, linear eye height and rms difference | 0.3 % and 1.24 mV; 0.4 % and 2.57 mV; 0.7 % and 0.97 mV | tt, ss_hot, ff_cold | model and extracted CTLE | front-end bench |
+| linear eye at the LA input referred to the pins, transistors and model | 234.2 and 233.4 mV; 243.4 and 244.4 mV; 203.5 and 202.1 mV | tt, ss_hot, ff_cold | extracted CTLE, model | front-end bench, 148 bits |
+| model against transistors, linear eye height and rms difference | 0.3 % and 1.24 mV; 0.4 % and 2.60 mV; 0.7 % and 0.97 mV | tt, ss_hot, ff_cold | model and extracted CTLE | front-end bench |
 | CTLE boost span, smallest step | 7.52 dB, 1.16 dB (schematic 7.39, 1.12 dB, CTLE layout description) | ss_hot | extracted CTLE | ctle bench |
 | CTLE boost span alone | 7.33, 7.52, 6.96 dB | tt, ss_hot, ff_cold | extracted CTLE | ctle bench of `signoff/ctle.toml` |
 | CTLE cell area, wiring capacitance | 6565.3 um2, 393.9 fF | none | layout | `signoff run signoff/ctle.toml` (lvs, pex) |
-| PI largest step, wrap included | 39.3, 42.5, 38.2 ps | tt, ss_hot, ff_cold | schematic | pi bench |
-| PI smallest step | 21.1, 16.7, 22.9 ps | tt, ss_hot, ff_cold | schematic | pi bench |
-| PI delay off the quarter-period quadrant rule | 0.36, 1.78, 0.37 ps | tt, ss_hot, ff_cold | schematic | pi bench |
-| data-to-edge clock skew at the slicers | 6.4, 8.8, 5.4 ps | tt, ss_hot, ff_cold | schematic | pi bench |
+| PI largest step, wrap included | 39.29, 42.45, 38.18 ps | tt, ss_hot, ff_cold | schematic | pi bench |
+| PI smallest step | 21.1, 16.8, 22.9 ps | tt, ss_hot, ff_cold | schematic | pi bench |
+| PI delay off the quarter-period quadrant rule | 0.36, 1.77, 0.38 ps | tt, ss_hot, ff_cold | schematic | pi bench |
+| data-to-edge clock skew at the slicers | 6.4, 8.7, 5.4 ps | tt, ss_hot, ff_cold | schematic | pi bench |
 | cut pi deck against the whole deck, largest delay difference in the pi sweep and in the model's run | 0.003 and 0.010 ps; 0.003 and 0.002 ps; 0.004 and 0.060 ps | tt, ss_hot, ff_cold | schematic | `make pi-deck-check` outside CI, at b89ef7b (pi bench CPU note) |
 | retime and demultiplexer errors, clk4 skewed 100 ps either way | 0 of 128 bits, 0 of 144 bits | ss_hot, ff_cold | schematic | demux bench |
-| edge capture hold margin with the data clock 7 codes up | 27.1, 21.4, 23.0 ps | tt, ss_hot, ff_cold | schematic | hold bench |
+| edge capture hold margin with the data clock 7 codes up | 27.1, 21.6, 23.1 ps | tt, ss_hot, ff_cold | schematic | hold bench |
 | narrowest clock phase in a phase-offset ramp, divider slips | 462.2 ps, 0 | ss_hot | schematic | ramp bench |
-| residual offset at the pins after trim, worst slicer | 3.21 mV worst of 30 samples, 2.04 mV worst of 10 | tt, ss_hot | extracted CTLE, mismatch | offset bench |
-| offset at the pins before trim, worst slicer | 24.1 mV, 14.3 mV worst | tt, ss_hot | extracted CTLE, mismatch | offset bench |
-| worst CML tail current off its units times the reference (limit 5 %) | 3.08 %, 3.32 %, 3.41 %, at the LA feedback unit xla.xmu20 at tt and ff_cold and the data clock buffer's tail xbufd.xmtb at ss_hot | tt, ss_hot, ff_cold | extracted CTLE | bias bench |
-| least CML tail drain above vdss + 50 mV, CTLE code 0 | 19.2 mV (xla.xmt3) | ss_hot | extracted CTLE | bias bench |
-| estimated log10 BER of the CDR, 64000 bits simulated | -93.63, -81.55, -58.24 | tt, ss_hot, ff_cold | model | model bench |
-| jtol_log10_ber, 0.4 UIpp from 1 to 50 MHz, worst of 28 runs of 32000 bits, at its frequency | -25.28 at 5 MHz, -35.22 at 5 MHz, -14.35 at 5 MHz | tt, ss_hot, ff_cold | model | model bench |
-| CDR peak phase error, PI steps included | 97.0, 115.2, 88.5 ps | tt, ss_hot, ff_cold | model | model bench |
-| total loop delay (2 updates of 8 ns, 2.76 ns from the logic to its pins, the PI-to-dout delay) | 25.44, 25.46, 25.42 ns | tt, ss_hot, ff_cold | model | model bench |
-| largest 1 MHz jitter for 1e-12, seed 1 | 0.63, 0.63, 0.56 UIpp | tt, ss_hot, ff_cold | model | model bench |
+| residual offset at the pins after trim, worst slicer | 2.87 mV worst of 30 samples, 2.53 mV worst of 10 | tt, ss_hot | extracted CTLE, mismatch | offset bench |
+| offset at the pins before trim, worst slicer | 23.7 mV, 14.8 mV worst | tt, ss_hot | extracted CTLE, mismatch | offset bench |
+| worst CML tail current off its units times the reference (limit 5 %) | 3.11 %, 3.57 %, 3.18 %, at the LA feedback unit xla.xmu20 at every corner | tt, ss_hot, ff_cold | extracted CTLE | bias bench |
+| least CML tail drain above vdss + 50 mV, CTLE code 0 | 17.5 mV (xla.xmt3) | ss_hot | extracted CTLE | bias bench |
+| least phase margin over every bias loop (bias block at 0.9 to 1.1 times the rule, offset DAC at CTLE codes 1 to 6) | 62.1, 63.6, 61.4 deg, the offset DAC's cells at CTLE code 6 | tt, ss_hot, ff_cold | extracted CTLE | loops bench |
+| slowest settling of every tail to 1 % after a single-code CTLE step | 314 ns, step 2 to 1, a dump half | ss_hot | extracted CTLE | loops bench |
+| worst CML tail off its rule 10 us after a supply ramp, reference at 0.9 to 1.1 times the rule | 3.59, 4.74, 4.47 % | tt, ss_hot, ff_cold | extracted CTLE | startup bench |
+| inner eye at the pins at the front-end bench's codes | 198.2, 207.4, 166.8 mV | tt, ss_hot, ff_cold | model | front-end bench |
+| estimated log10 BER of the CDR, 64000 bits simulated | -93.57, -103.95, -106.79 | tt, ss_hot, ff_cold | model | model bench |
+| jtol_log10_ber, 0.4 UIpp from 1 to 50 MHz, worst of 28 runs of 32000 bits, at its frequency | -25.24 at 5 MHz, -36.83 at 5 MHz, -27.60 at 5 MHz | tt, ss_hot, ff_cold | model | model bench |
+| CDR peak phase error, PI steps included | 97.2, 104.9, 91.9 ps | tt, ss_hot, ff_cold | model | model bench |
+| total loop delay (2 updates of 8 ns, 2.76 ns from the logic to its pins, the PI-to-dout delay) | 25.44, 25.46, 25.40 ns | tt, ss_hot, ff_cold | model | model bench |
+| largest 1 MHz jitter for 1e-12, seed 1 | 0.625, 0.641, 0.625 UIpp | tt, ss_hot, ff_cold | model | model bench |
 | least jitter tolerance at 1e-12 from 1 to 50 MHz, worst of four seeds | 0.508 UIpp at 3, 5 and 50 MHz, 0.539 UIpp at 5 and 50 MHz, 0.414 UIpp at 5 MHz | tt, ss_hot, ff_cold | model | `make jtol` at b94aa87 on the parameter sets of commit 8577343, outside CI |
-| inner eye at the pins, Q | 174 mV, 18.6; 208 mV, 23.3; 123 mV, 12.7 | tt, ss_hot, ff_cold | model | model bench |
+| inner eye at the pins, Q | 174 mV, 18.6; 229 mV, 22.4; 167 mV, 14.9 | tt, ss_hot, ff_cold | model | model bench |
 | input noise referred to the pins, CTLE code 0 to 6 | 2.30 to 5.37 mV rms | tt | model | model bench |
-| offset DAC range and largest step at the pins, worst CTLE code | 44.8 and 1.97 mV; 45.8 and 1.98 mV; 43.5 and 1.96 mV | tt, ss_hot, ff_cold | extracted CTLE | model bench |
+| offset DAC range and largest step at the pins, worst CTLE code | 44.8 and 1.97 mV; 45.7 and 1.98 mV; 43.6 and 1.96 mV | tt, ss_hot, ff_cold | extracted CTLE | model bench |
 | logic bench cases, failed checks | 37 cases, 0 failures | none | RTL on model words | logic bench |
 | CTLE code trained at 8, 14 and 20 dB | 2, 6, 6 | tt model | RTL on model words | logic bench |
 | dout change to a new PI code | 2 clk_125 cycles | none | RTL | logic bench |
-| margin scan eye width at the trimmed code, model's width at the same criterion | 14 codes, 14.25 codes | tt | RTL on model words, model | scan bench |
-| margin scan width against the model's (stretch row scan_agreement, 2 codes at most) | 0.25 codes | tt | RTL and model | scan bench |
+| margin scan eye width at the trimmed code, model's width at the same criterion | 14 codes, 14.24 codes | tt | RTL on model words, model | scan bench |
+| margin scan width against the model's (stretch row scan_agreement, 2 codes at most) | 0.24 codes | tt | RTL and model | scan bench |
 | margin scan eye height (every row open at the centre, the scan's span) | 60 offset codes | tt | RTL on model words | scan bench |
 | routing and design-rule violations of the logic after the stock flow | 0 | slow and fast Liberty | routed logic | flow bench |
 | worst setup and hold slack of the logic, 5 % derate | 0.834 and 0.179 ns; 1.180 and 0.072 ns | slow; fast Liberty | routed logic | flow bench |
@@ -110,17 +114,17 @@ A run of 136 bits shows that the lane carries data at these corners. It proves n
 ngspice adds no device noise in a transient. The error rates of the CDR are estimates of the model
 under the noise and jitter named above.
 
-In this CI run the benches ran side by side on 8 cores. The lane bench took 1181, 1339 and 1270 CPU-s
-at tt, ss_hot and ff_cold against the plan's 600 (block simulations 414 to 598, bring-up 58 to 83 and
-the lane transient 682 to 739), and the longest of them, at ss_hot, took 1497 s of its 30-minute
-limit. The model bench took 540, 674 and 557 CPU-s against 150, the front-end bench 151, 349 and 150
-against 60, the scan bench 543 against 200 and the logic bench 956 against 300. The flow bench took
-2412 CPU-s on its four threads. The bias bench took 49 to 55 CPU-s a corner and the offset bench 30 to
-90 a sample. The pi, demux, hold and ramp benches print no CPU time. In design runs the pi bench took
-about 400 CPU-s a corner on the whole deck against the plan's 120 (pi bench CPU note). These shortfalls and the slicer's
-resolve time are listed in `signoff/pending` with their figures, and the runs behind them are in the
-design notes under `doc/notes/`, which also hold the runs at the crossed corners outside the locked
-ones.
+In this CI run the benches ran side by side on 8 cores. The lane bench took 1274, 1676 and 1359 CPU-s
+at tt, ss_hot and ff_cold against the plan's 600 (block simulations 436 to 509, bring-up 70 to 88 and
+the lane transient 711 to 1153). The model bench took 593, 562 and 617 CPU-s against 150, the
+front-end bench 179, 202 and 175 against 60, the scan bench 590 against 200, the logic bench 1050
+against 300, and the flow bench 2536 CPU-s on its four threads. The
+loops bench took 40.9, 135.5 and 31.5 CPU-s against the plan's 100, the startup bench 29.2 to 32.1 and
+the bias bench 37.4 to 63.8 a corner, and the offset bench 36 to 80 a sample. The pi, demux, hold and
+ramp benches print no CPU time. In design runs the pi bench took about 400 CPU-s a corner on the whole
+deck against the plan's 120 (pi bench CPU note). These shortfalls and the slicer's resolve time are
+listed in `signoff/pending` with their figures, and the runs behind them are in the design notes under
+`doc/notes/`, which also hold the runs at the crossed corners outside the locked ones.
 
 The eyes below are the LA output of the lane bench at tt, ss_hot and ff_cold on the codes the logic
 found, in the CI run of release v1.0 (commit 37896de). The bathtub is the model's at tt (`make
@@ -212,9 +216,9 @@ Release v1.0 was judged by `signoff run signoff/wolim.toml --release` on a clean
 SIGNOFF PASS wolim: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-The latest CI run (`.ci/run` on a clean clone of commit 93edadb, version 1.1.0, with an empty HOME)
-took 2992 s on 8 cores: 2078 s for the spec group of `signoff/wolim.toml` (37 of 37 items) and 890 s
-for its four faults, each caught, with the tests (712 passed) and `signoff/ctle.toml` beside it. Its
+The latest CI run (`.ci/run` on a clean clone of commit e3f6ac0, version 1.1.1, with an empty HOME)
+took 2855 s on 8 cores: 2178 s for the spec group of `signoff/wolim.toml` (41 of 41 items) and 654 s
+for its five faults, each caught, with the tests (788 passed) and `signoff/ctle.toml` beside it. Its
 configurations ended as follows:
 
 ```
