@@ -275,10 +275,11 @@ Results
 
 The figures below are model estimates printed by the model bench
 (``signoff sim signoff/wolim.toml model --corner CORNER``, blocks as schematics with the CTLE
-extracted) in the CI run at commit 93edadb (version 1.1.0, ``.ci/run`` on a clean clone). Each run
+extracted) in the CI run at commit e3f6ac0 (version 1.1.1, ``.ci/run`` on a clean clone). Each run
 measured its own parameter set and ran the logic's bring-up on it. The codes it found are those of
 the lane bench in the same CI run at every corner. Its parameter sets agree with those committed in
-tests/cases at commit 8577343, which the logic bench reads, within a relative 2e-7. The CDR figures include the logic's 2.76 ns to the interpolator pins
+tests/cases at commit 10b0d91, which the logic bench reads, within a relative 1.5e-5 (leaving out
+entries below 1e-12, which are rounding at zero). The CDR figures include the logic's 2.76 ns to the interpolator pins
 and assume 2 mV of white pin noise to 10 GHz, 3 ps rms RJ, 0.4 UIpp of 1 MHz SJ, 200 ppm and a 5 mV
 residual offset. They come from 64000 simulated bits (seed 1), and the jitter tolerance row from 28
 runs of 32000 bits (896000 bits in all).
@@ -292,64 +293,63 @@ runs of 32000 bits (896000 bits in all).
      - ff_cold
    * - codes of the bring-up (CTLE, fb, os, data PI)
      - 5, 2, 31, 19
-     - 5, 3, 31, 15
-     - 5, 2, 31, 5
+     - 6, 2, 31, 15
+     - 6, 0, 31, 5
    * - cdr_log10_ber
-     - -93.63
-     - -81.55
-     - -58.24
+     - -93.57
+     - -103.95
+     - -106.79
    * - CDR peak phase error
-     - 97.0 ps
-     - 115.2 ps
-     - 88.5 ps
+     - 97.2 ps
+     - 104.9 ps
+     - 91.9 ps
    * - total loop delay
      - 25.44 ns
      - 25.46 ns
-     - 25.42 ns
+     - 25.40 ns
    * - measured PI-to-dout delay in it
      - 6.68 ns
      - 6.70 ns
-     - 6.66 ns
+     - 6.64 ns
    * - jitter tolerance at 1 MHz, seed 1
-     - 0.63 UIpp
-     - 0.63 UIpp
-     - 0.56 UIpp
+     - 0.625 UIpp
+     - 0.641 UIpp
+     - 0.625 UIpp
    * - jtol_log10_ber, worst frequency
-     - -25.28 at 5 MHz
-     - -35.22 at 5 MHz
-     - -14.35 at 5 MHz
+     - -25.24 at 5 MHz
+     - -36.83 at 5 MHz
+     - -27.60 at 5 MHz
    * - inner eye at the pins, Q
      - 174 mV, 18.6
-     - 208 mV, 23.3
-     - 123 mV, 12.7
+     - 229 mV, 22.4
+     - 167 mV, 14.9
    * - noise at the LA input, pin referred
      - 4.68 mV
-     - 4.46 mV
-     - 4.86 mV
+     - 5.11 mV
+     - 5.59 mV
    * - statistical eye width at 1e-12
      - 0.69 UI
-     - 0.74 UI
-     - 0.60 UI
+     - 0.76 UI
+     - 0.67 UI
    * - LA output eye (model waveform)
      - 1450 mV, 0.894 UI
-     - 1442 mV, 0.927 UI
-     - 1445 mV, 0.846 UI
+     - 1450 mV, 0.932 UI
+     - 1458 mV, 0.886 UI
    * - timing margin
      - 235 ps
-     - 210 ps
-     - 223 ps
+     - 222 ps
+     - 240 ps
    * - bench CPU time (blocks, bring-up, model)
-     - 540 CPU-s (425, 71, 45)
-     - 674 CPU-s (568, 66, 40)
-     - 557 CPU-s (453, 61, 44)
+     - 593 CPU-s (462, 77, 53)
+     - 562 CPU-s (442, 70, 51)
+     - 617 CPU-s (493, 72, 51)
 
 The benches of the CI run ran side by side on 8 cores, so their CPU times run high against an idle
-machine. The model's figures, the jitter tolerance row included, take 40 to 45 CPU-s a corner and the
-bring-up 61 to 71. At ff_cold the bring-up chose CTLE 5 and feedback 2, tied by training's rule with
-CTLE 6 and feedback 0 and taken as the lower CTLE code, and the inner eye and the jitter tolerance row
-there are the lowest of the three corners (-14.35 against the row's -12 at 0.4 UIpp and 5 MHz). With
-the offset DAC's dumps 2 um long the same bench took CTLE 6 and feedback 0 there, with 166.6 mV of
-inner eye and -27.8 (CDR loop peaking note).
+machine. The model's figures, the jitter tolerance row included, take 51 to 53 CPU-s a corner and the
+bring-up 70 to 77. At ff_cold the bring-up now chooses CTLE 6 and feedback 0, and the inner eye there
+is 166.8 mV, against 123.0 mV at CTLE 5 and feedback 2, which training chose on the v1.1 circuits
+where the two pairs were tied by its rule (CDR loop peaking note). The jitter tolerance row at ff_cold
+rose from -14.35 to -27.60 with it. Training's tie rule itself is unchanged in this release.
 
 .. figure:: bathtub_tt.png
 
