@@ -315,3 +315,39 @@ same way in the run above. The whole of CI has not been run on this change.
 
 The lane bench's limit went from 30 to 45 minutes. A lane run at ff_cold took 1740 s of its 30 minutes
 in the CI run at 33e9292, and a time-out fails CI whatever the design.
+
+## Release v1.1.1
+
+The CI run on a clean clone of e3f6ac0 (`env HOME= CI=true bash .ci/run`, 8 cores) took 2855 s. The
+spec group of `signoff/wolim.toml` took 2178 s (41 of 41 items) and its five faults 654 s, with the
+tests (788 passed, 139 s) and `signoff/ctle.toml` beside it. The table gives each bench's wall time
+from its run folder and its CPU as the bench printed it. The pi, demux, hold and ramp benches print
+no CPU time.
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lane | 1413 s, 1274 CPU-s | 1953 s, 1676 CPU-s | 1510 s, 1359 CPU-s |
+| model | 665 s, 593 CPU-s | 635 s, 562 CPU-s | 685 s, 617 CPU-s |
+| scan | 657 s, 590 CPU-s | | |
+| logic (no corner) | 624 s, 1050 CPU-s | | |
+| flow (no corner, four threads) | 1040 s, 2536 CPU-s | | |
+| frontend | 235 s, 179 CPU-s | 266 s, 202 CPU-s | 227 s, 175 CPU-s |
+| pi | 295 s | 305 s | 312 s |
+| hold | 223 s | 201 s | 243 s |
+| demux | | 317 s | 346 s |
+| ramp | | 738 s | |
+| bias | 54 s, 39.1 CPU-s | 87 s, 63.8 CPU-s | 54 s, 37.4 CPU-s |
+| loops | 62 s, 40.9 CPU-s | 151 s, 135.5 CPU-s | 42 s, 31.5 CPU-s |
+| startup | 41 s, 29.4 CPU-s | 40 s, 29.2 CPU-s | 37 s, 32.1 CPU-s |
+| offset, 40 samples | 1895 CPU-s in all | | |
+
+The lane bench at ss_hot ended the spec group. Its transient took 1153 CPU-s against 682 to 739 a
+corner at 93edadb, and the run took 1953 s, which the earlier 30-minute limit would have failed. The
+offset DAC's dump zero slowed the lane's transient at ff_cold by about a quarter in a design run (1130
+against 871 CPU-s, offset DAC tails note), and we have not separated the share of the bias block's new
+target at ss_hot.
+
+The faults ran on short benches: osdac_dump_zero on the loops bench (35.7, 106.0 and 29.7 CPU-s),
+ctle_mim and model_ctle_gain on the front-end bench (128 to 177 CPU-s a corner), cdr_sign on the logic
+bench (545 CPU-s) and pi_cells on the pi bench (245 to 454 s). The fault phase fell from 890 to 654 s
+with one fault more.
