@@ -373,9 +373,10 @@ own key. Figures come from the schematic unless a row says model.
        reference mirror's drain and needs no time to charge on the step to code 1. The cells' follower
        carries 3.5 pF instead of 2 pF. No capacitor goes across the dumps' follower, which stalled the
        lane's transient at ff_cold.
-     - loops bench, row loop_margin at every corner over CTLE codes 1 to 6 (dumps 62.5 to 64.5
-       degrees at worst in design runs, against 7.2 to 14.2 on v1.1), and row loop_settle at ss_hot
-       (315 ns, against 674 ns on v1.1). Offset DAC tails note.
+     - loops bench, row loop_margin at every corner over CTLE codes 1 to 6 (dumps 62.4 to 64.3
+       degrees at worst in the CI run at e3f6ac0, against 7.2 to 14.2 on v1.1 in design runs), and
+       row loop_settle at ss_hot (314 ns, against 674 ns on v1.1). The osdac_dump_zero fault removes
+       the zero and is caught by loop_margin (7.2 degrees at ss_hot). Offset DAC tails note.
    * - X2
      - The bias block was conditionally stable. The replica drain drove both the amplifier's second
        input and its tail, so an inner positive loop latched on its own, the whole loop showed 27 to
@@ -386,9 +387,10 @@ own key. Figures come from the schematic unless a row says model.
        rppd, which depends on no vbn device, so vbn closes one negative loop. Its Miller capacitor is
        sized for the whole vbn load, with a series resistor for a zero under the vbn pole. The datasheet states the reference's tolerance, 10 %
        either side of the rule.
-     - loops bench, row loop_margin with the bias loop at 0.9, 1 and 1.1 times the rule (62.8 to 67.6
-       degrees at worst in design runs), start-up bench, row startup_tails at every corner, and ``make
-       reference-ends`` for the lane at the reference's ends. Bias loop note, start-up note.
+     - loops bench, row loop_margin with the bias loop at 0.9, 1 and 1.1 times the rule (64.4 to 65.6
+       degrees at worst in the CI run at e3f6ac0), start-up bench, row startup_tails at every corner
+       (4.74 % at worst), and ``make reference-ends`` for the lane at the reference's ends (0 errors
+       in 136 bits at ss_hot and ff_cold). Bias loop note, start-up note.
    * - Y1
      - A capacitor at tb alone could not repair X1, because the dump loop's gain follows the released
        legs' current (1.25 uA at CTLE code 1, 7.36 uA at code 6). A bench at codes 0, 3 and 6 would
@@ -404,4 +406,5 @@ own key. Figures come from the schematic unless a row says model.
      - breaks the CI gate
      - The far end and the clocks sit at their DC levels through their source impedances during the
        ramp, and the bench prints its CPU time.
-     - start-up bench at every corner, 22 to 35 CPU-s a corner for three ramps in design runs.
+     - start-up bench at every corner, 29.2 to 32.1 CPU-s a corner for three ramps in the CI run at
+       e3f6ac0.
