@@ -180,3 +180,8 @@ and ff_cold every row held as well:
 | tt | 5, 2, 31, 19 | -93.57 | -25.24 | 44.82 mV, 1.967 mV | 556 |
 | ss_hot | 6, 2, 31, 15 | -103.95 | -36.83 | 45.73 mV, 1.978 mV | 504 |
 | ff_cold | 6, 0, 31, 5 | -106.79 | -27.60 | 43.56 mV, 1.957 mV | 543 |
+
+The lane bench, whose lane deck starts the same way, held every row at ss_hot on commit 7bf4188
+(`signoff sim signoff/wolim.toml lane --corner ss_hot`, 1037 CPU-s): 0 errors in 136 bits, eye at
+the LA output 1417.9 mV and 0.895 UI, model agreement 2.3 %, sample offset 0.002 UI, pairing errors
+0 and 7.86 pJ/bit. It was not run at tt or ff_cold.
