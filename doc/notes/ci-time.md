@@ -344,8 +344,9 @@ no CPU time.
 The lane bench at ss_hot ended the spec group. Its transient took 1153 CPU-s against 682 to 739 a
 corner at 93edadb, and the run took 1953 s, which the earlier 30-minute limit would have failed. The
 offset DAC's dump zero slowed the lane's transient at ff_cold by about a quarter in a design run (1130
-against 871 CPU-s, offset DAC tails note), and we have not separated the share of the bias block's new
-target at ss_hot.
+against 871 CPU-s, offset DAC tails note). At ss_hot a design run on the new bias block without the
+zero took 1037 CPU-s in all (bias loop note) against 1676 here with it, so the zero's network points
+to most of the rise. Both design runs shared the machine with other runs, so the comparison is rough.
 
 The faults ran on short benches: osdac_dump_zero on the loops bench (35.7, 106.0 and 29.7 CPU-s),
 ctle_mim and model_ctle_gain on the front-end bench (128 to 177 CPU-s a corner), cdr_sign on the logic
