@@ -348,7 +348,7 @@ side of the rule, and the loops and start-up benches run the bias block at both 
 
    Insertion loss of the channel between 50 ohm ports, pads excluded, from the channel model and
    from its netlist in an ngspice AC run (``make plots``, ``python3 -m wolim.plots_channel``). The
-   channel bench of the CI run at commit 93edadb measured 14.30 dB at 1 GHz on the
+   channel bench of the CI run at commit e3f6ac0 measured 14.30 dB at 1 GHz on the
    netlist.
 
 The transistor lane was run on the 14 dB channel only. On the tt model the logic also brings the
@@ -357,7 +357,7 @@ lane up on channels scaled to 8 and 20 dB (logic bench).
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the CI run at commit 93edadb (version 1.1.0, ``.ci/run`` on a
+Every figure in this section comes from the CI run at commit e3f6ac0 (version 1.1.1, ``.ci/run`` on a
 clean clone) unless its row or caption names another run. The Bench column names the bench
 (``signoff sim signoff/wolim.toml BENCH --corner CORNER`` repeats one run), and the View column says
 what was simulated. "Extracted CTLE" means the CTLE's extraction from its layout (capacitance only,
@@ -389,31 +389,31 @@ corner. It proves no low error rate, and ngspice adds no device noise in a trans
      - extracted CTLE
      - lane
    * - Eye height at the LA output, differential
-     - 1427.8, 1414.6, 1388.7 mV
+     - 1427.4, 1417.9, 1413.5 mV
      - tt, ss_hot, ff_cold
      - at least 200 mV at ss_hot
      - extracted CTLE
      - lane
    * - Eye width at the LA output
-     - 0.881, 0.896, 0.823 UI
+     - 0.881, 0.895, 0.887 UI
      - tt, ss_hot, ff_cold
      - at least 0.55 UI at ss_hot
      - extracted CTLE
      - lane
    * - Eye height at the LA output, model
-     - 1450.3, 1441.8, 1445.2 mV
+     - 1449.8, 1450.3, 1458.5 mV
      - tt, ss_hot, ff_cold
      -
      - model
      - lane
    * - Model against transistors, eye height
-     - 1.6, 1.9, 4.1 %
+     - 1.6, 2.3, 3.2 %
      - tt, ss_hot, ff_cold
      - at most 20 %
      - model and extracted CTLE
      - lane
    * - Eye centre from the data sampling instant
-     - 0.012, 0.002, 0.015 UI
+     - 0.012, 0.002, 0.016 UI
      - tt, ss_hot, ff_cold
      - at most 0.1 UI (project row)
      - extracted CTLE
@@ -425,20 +425,20 @@ corner. It proves no low error rate, and ngspice adds no device noise in a trans
      - extracted CTLE
      - lane
    * - Energy per bit, clock buffers, PIs, demultiplexers and reference current included
-     - 9.24, 7.83, 10.97 pJ/bit (18.5, 15.7, 21.9 mW at 2 Gb/s)
+     - 9.23, 7.86, 10.94 pJ/bit (18.5, 15.7, 21.9 mW at 2 Gb/s)
      - tt, ss_hot, ff_cold
      - at most 24 pJ/bit at tt (stretch goal 14)
      - extracted CTLE
      - lane
    * - Codes found by the logic on the model (CTLE, feedback, offset, data PI), the same in the
        model bench at each corner
-     - 5, 2, 31, 19; 5, 3, 31, 15; 5, 2, 31, 5
+     - 5, 2, 31, 19; 6, 2, 31, 15; 6, 0, 31, 5
      - tt, ss_hot, ff_cold
      -
      - RTL on model words
      - lane, model
    * - CDR phase over the last 256 updates of the bring-up, mean (least, greatest)
-     - 19.07 (18.38, 19.63), 14.88 (14.34, 15.71), 5.39 (4.86, 5.73) codes
+     - 19.14 (18.49, 19.74), 14.53 (14.25, 15.12), 5.18 (4.37, 5.62) codes
      - tt, ss_hot, ff_cold
      -
      - RTL on model words
@@ -449,7 +449,7 @@ corner. It proves no low error rate, and ngspice adds no device noise in a trans
    Differential eye at the LA output, lane bench at tt, CI run of release v1.0 (commit 37896de), on
    the v1.0 circuits. Extracted CTLE with the other blocks from their schematics, 136 bits on the
    codes that the logic found on the tt model. The red line is the data sampling instant. The table
-   above gives the eyes of the v1.1 run.
+   above gives the eyes of the v1.1.1 run.
 
 .. figure:: eye_lane_ss_hot.png
 
@@ -500,49 +500,49 @@ on the same 148 bits of PRBS7, at the codes of the v1.0 bring-up (CTLE, feedback
      - extracted CTLE
      - ctle
    * - Boost, codes 0 to 6
-     - 3.89 to 11.43 dB
+     - 3.90 to 11.42 dB
      - ss_hot
      -
      - extracted CTLE
      - ctle
    * - DC gain, codes 0 to 6
-     - 0.06 to -6.94 dB
+     - 0.12 to -6.88 dB
      - ss_hot
      -
      - extracted CTLE
      - ctle
    * - Bandwidth, codes 0 to 6
-     - 3.17 to 3.05 GHz
+     - 3.18 to 3.06 GHz
      - ss_hot
      -
      - extracted CTLE
      - ctle
    * - Offset at the pins after trim, worst slicer
-     - 3.21 mV (worst of 30 samples), 2.04 mV (worst of 10)
+     - 2.87 mV (worst of 30 samples), 2.53 mV (worst of 10)
      - tt, ss_hot
      - at most 5 mV
      - extracted CTLE, mismatch
      - offset
    * - Offset at the pins before trim (code 32), worst slicer
-     - 24.1 mV (worst of 30 samples), 14.3 mV (worst of 10)
+     - 23.7 mV (worst of 30 samples), 14.8 mV (worst of 10)
      - tt, ss_hot
      - printed, no limit
      - extracted CTLE, mismatch
      - offset
    * - Trimmed offset codes
-     - 26 to 43, 27 to 39
+     - 25 to 43, 27 to 39
      - tt, ss_hot
      -
      - extracted CTLE, mismatch
      - offset
    * - Live far end at the pins with cal asserted, peak
-     - 780 to 837 uV, 1278 to 1346 uV
+     - 778 to 842 uV, 1294 to 1344 uV
      - tt, ss_hot
      -
      - extracted CTLE, mismatch
      - offset
    * - Offset DAC range at the pins, half the span, least over the CTLE codes
-     - 44.8, 45.8, 43.5 mV
+     - 44.8, 45.7, 43.6 mV
      - tt, ss_hot, ff_cold
      - at least 40 mV (span ±40 mV)
      - extracted CTLE
@@ -554,7 +554,7 @@ on the same 148 bits of PRBS7, at the codes of the v1.0 bring-up (CTLE, feedback
      - extracted CTLE
      - model
    * - Linear eye at the LA input referred to the pins, transistors and model
-     - 234.2 and 233.4 mV, 243.6 and 244.5 mV, 203.4 and 202.0 mV
+     - 234.2 and 233.4 mV, 243.4 and 244.4 mV, 203.5 and 202.1 mV
      - tt, ss_hot, ff_cold
      -
      - extracted CTLE, model
@@ -566,20 +566,20 @@ on the same 148 bits of PRBS7, at the codes of the v1.0 bring-up (CTLE, feedback
      - model and extracted CTLE
      - frontend
    * - Model against transistors, rms difference of the linear signal
-     - 1.24, 2.57, 0.97 mV
+     - 1.24, 2.60, 0.97 mV
      - tt, ss_hot, ff_cold
      -
      - model and extracted CTLE
      - frontend
    * - Least CML tail drain voltage above vdss + 50 mV (third LA stage, CTLE code 0)
-     - 19.2 mV
+     - 17.5 mV
      - ss_hot
      - at least 0 (project row)
      - extracted CTLE
      - bias
    * - Worst CML tail current off its units times the reference, at the LA feedback unit xla.xmu20
-       at tt and ff_cold and the data clock buffer's tail xbufd.xmtb at ss_hot
-     - 3.08, 3.32, 3.41 %
+       at every corner
+     - 3.11, 3.57, 3.18 %
      - tt, ss_hot, ff_cold
      - at most 5 % (project row)
      - extracted CTLE
@@ -607,41 +607,41 @@ ss_hot has the least headroom of the lane.
      - ss_hot
      - ff_cold
    * - CTLE (xctle.xmt1, xmt2)
-     - +0.43 %, 176.0 mV
-     - -0.92 %, 99.1 mV
-     - +1.97 %, 252.7 mV
+     - +0.40 %, 176.0 mV
+     - -0.54 %, 98.6 mV
+     - +1.58 %, 253.2 mV
    * - LA stages (xla.xmt1 to xmt3), worst at stage 3
-     - +1.61 %, 109.4 mV
-     - -1.70 %, 19.2 mV
-     - +1.85 %, 197.9 mV
+     - +1.58 %, 109.5 mV
+     - +1.82 %, 17.5 mV
+     - -1.63 %, 199.5 mV
    * - LA feedback units (xla.xmu10 to xmu21), worst at xmu20
-     - +3.08 %, 137.2 mV
-     - +3.11 %, 43.6 mV
-     - +3.41 %, 228.2 mV
+     - -3.11 %, 137.3 mV
+     - +3.57 %, 41.9 mV
+     - -3.18 %, 229.8 mV
    * - Offset DAC cells (xosdac.xmc0 to xmc5)
-     - +0.22 %, 270.7 mV
-     - -1.19 %, 149.9 mV
-     - +1.25 %, 387.9 mV
+     - +0.19 %, 270.7 mV
+     - -0.85 %, 149.3 mV
+     - +0.90 %, 388.5 mV
    * - Offset DAC reference and load units (xosdac.xmrb, xmrl0 to xmrl5)
-     - +0.38 %, 205.8 mV
-     - +0.09 %, 77.6 mV
-     - -0.07 %, 331.4 mV
+     - +0.36 %, 205.9 mV
+     - +0.45 %, 76.7 mV
+     - -0.43 %, 332.2 mV
    * - PI shapers, data and edge (xmit, xmqt)
-     - +2.09 %, 100.4 mV
-     - +1.11 %, 56.2 mV
-     - +3.37 %, 139.9 mV
+     - +2.06 %, 100.5 mV
+     - +1.51 %, 55.6 mV
+     - +2.97 %, 140.5 mV
    * - PI cells, data and edge (xm0t to xm7t)
-     - +0.25 %, 138.6 mV
-     - -0.84 %, 53.4 mV
-     - +1.72 %, 222.5 mV
+     - +0.23 %, 138.7 mV
+     - -0.46 %, 52.1 mV
+     - +1.33 %, 223.8 mV
    * - Clock buffers, data, edge and digital (xmta, xmtb)
-     - -1.59 %, 128.9 mV
-     - -3.32 %, 45.9 mV
-     - +1.65 %, 211.9 mV
+     - -1.62 %, 129.0 mV
+     - -2.95 %, 44.5 mV
+     - +1.26 %, 213.3 mV
 
-The offset DAC's dumps (xosdac.xmdp, xmdn) carry no current at CTLE code 0 and keep 504.1 mV or
+The offset DAC's dumps (xosdac.xmdp, xmdn) carry no current at CTLE code 0 and keep 503.8 mV or
 more. Over CTLE codes 1 to 6, where they carry the released legs, they lie between -3.8 and +4.6 % in
-scratch operating points (note on the offset DAC tails). The bench took 51.5, 55.0 and 49.2 CPU-s at
+scratch operating points (note on the offset DAC tails). The bench took 39.1, 63.8 and 37.4 CPU-s at
 tt, ss_hot and ff_cold. The attempts at the rule are in the
 design notes Bias mirrors and the reference rule, The CTLE's tail mirror, Offset DAC tails and the
 bias rule, and the note on the tail currents of the interpolator and clock buffer.
@@ -809,37 +809,37 @@ drives both PIs from the same quadrature source lines through their clock buffer
      - schematic
      - pi
    * - PI smallest step
-     - 21.1, 16.7, 22.9 ps
+     - 21.1, 16.8, 22.9 ps
      - tt, ss_hot, ff_cold
      - at least 1 ps (monotonic)
      - schematic
      - pi
    * - PI delay off the quarter-period quadrant rule
-     - 0.36, 1.78, 0.37 ps
+     - 0.36, 1.77, 0.38 ps
      - tt, ss_hot, ff_cold
      - at most 3 ps (project row)
      - schematic
      - pi
    * - Data-to-edge clock skew at the slicer clock pins
-     - 6.4, 8.8, 5.4 ps
+     - 6.4, 8.7, 5.4 ps
      - tt, ss_hot, ff_cold
      - at most 10 ps (project row)
      - schematic
      - pi
    * - Data and edge clock buffers, duty-cycle error
-     - 3.3, 5.4, 2.3 ps
+     - 3.3, 5.3, 2.3 ps
      - tt, ss_hot, ff_cold
      - design target 15 ps
      - schematic
      - pi
    * - Data and edge clock buffers, clk to clkb skew
-     - 1.0, 1.6, 1.7 ps
+     - 1.0, 1.5, 1.7 ps
      - tt, ss_hot, ff_cold
      - design target 10 ps
      - schematic
      - pi
    * - Digital clock buffer, duty-cycle error
-     - 1.2, 3.2, 1.9 ps
+     - 1.2, 3.2, 1.8 ps
      - tt, ss_hot, ff_cold
      - design target 15 ps
      - schematic
@@ -851,13 +851,13 @@ drives both PIs from the same quadrature source lines through their clock buffer
      - schematic
      - pi
    * - Supply current of one PI, of one clock buffer
-     - 2.19 and 0.74 mA, 1.95 and 0.65 mA, 2.49 and 0.86 mA
+     - 2.19 and 0.74 mA, 1.96 and 0.65 mA, 2.48 and 0.86 mA
      - tt, ss_hot, ff_cold
      -
      - schematic
      - pi
    * - Edge capture hold margin, data clock 7 codes above the centre
-     - 27.1, 21.4, 23.0 ps
+     - 27.1, 21.6, 23.1 ps
      - tt, ss_hot, ff_cold
      - at least 0 (project row)
      - schematic
@@ -894,9 +894,9 @@ pins two RTL cycles after their update, over 64000 simulated bits (seed 1). The 
 takes the worst of 28 runs of 32000 bits (0.4 UIpp at 1, 2, 3, 5, 10, 20 and 50 MHz on seeds 1 to 4).
 The BER, jitter tolerance, peak phase error and loop delay below include the logic's 2.76 ns from
 clk_word to its latest interpolator pin (design review F1). The model bench of this CI run wrote
-parameter sets that agree with those committed in tests/cases at commit 8577343, which the logic
-bench and ``make jtol`` read, within a relative 2e-7 in every value (the servo's offset at the pins
-in its seventh digit), with the same bring-up codes.
+parameter sets that agree with those committed in tests/cases at commit 10b0d91, which the logic
+bench reads, within a relative 1.5e-5 in every value of 1e-12 or more (smaller entries are rounding
+at zero).
 
 .. list-table::
    :header-rows: 1
@@ -909,19 +909,19 @@ in its seventh digit), with the same bring-up codes.
      - View
      - Bench
    * - Estimated log10 BER of the CDR
-     - -93.63, -81.55, -58.24
+     - -93.57, -103.95, -106.79
      - tt, ss_hot, ff_cold
      - at most -12
      - model
      - model
    * - Estimated log10 BER with 0.4 UIpp sinusoidal jitter from 1 to 50 MHz, worst, at its frequency
-     - -25.28 at 5 MHz, -35.22 at 5 MHz, -14.35 at 5 MHz
+     - -25.24 at 5 MHz, -36.83 at 5 MHz, -27.60 at 5 MHz
      - tt, ss_hot, ff_cold
      - at most -12
      - model
      - model
    * - Largest 1 MHz sinusoidal jitter at an estimated 1e-12, seed 1
-     - 0.63, 0.63, 0.56 UIpp
+     - 0.63, 0.64, 0.63 UIpp
      - tt, ss_hot, ff_cold
      -
      - model
@@ -933,38 +933,38 @@ in its seventh digit), with the same bring-up codes.
      - model
      - ``make jtol``, outside CI
    * - CDR peak phase error, PI steps included
-     - 97.0, 115.2, 88.5 ps
+     - 97.2, 104.9, 91.9 ps
      - tt, ss_hot, ff_cold
      -
      - model
      - model
    * - Total loop delay: 2 updates of 8 ns, 2.76 ns from the logic to its pins, and the PI-to-dout
        delay
-     - 25.44, 25.46, 25.42 ns
+     - 25.44, 25.46, 25.40 ns
      - tt, ss_hot, ff_cold
      -
      - model
      - model
    * - Statistical eye width at 1e-12
-     - 0.68, 0.76, 0.66 UI
+     - 0.69, 0.76, 0.67 UI
      - tt, ss_hot, ff_cold
      -
      - model
      - model
    * - Inner eye at the pins, Q
-     - 174 mV, 18.6; 208 mV, 23.3; 123 mV, 12.7
+     - 174 mV, 18.6; 229 mV, 22.4; 167 mV, 14.9
      - tt, ss_hot, ff_cold
      -
      - model
      - model
    * - Voltage margin at the pins
-     - 97, 148, 74 mV
+     - 98, 147, 78 mV
      - tt, ss_hot, ff_cold
      -
      - model
      - model
    * - Timing margin
-     - 234, 215, 250 ps
+     - 235, 222, 240 ps
      - tt, ss_hot, ff_cold
      -
      - model
@@ -999,9 +999,9 @@ Logic on model words
 ~~~~~~~~~~~~~~~~~~~~
 
 The logic bench runs the RTL in Icarus around the model's word source, with the loops closed
-through the model. It reads the committed parameter sets of tests/cases (commit 8577343), which
+through the model. It reads the committed parameter sets of tests/cases (commit 10b0d91), which
 ``make cases`` wrote with the model bench on the extracted CTLE and which the model bench of this CI
-run wrote again to within a relative 2e-7.
+run wrote again to within a relative 1.5e-5.
 
 .. list-table::
    :header-rows: 1
@@ -1051,7 +1051,7 @@ CTLE layout
 
 The CTLE with its termination, common-mode reference, cal switches and degeneration legs is drawn
 from the PDK's own device cells by layout/ctle.py (``make layout``). These figures come from
-``signoff run signoff/ctle.toml`` in the CI run at commit 93edadb.
+``signoff run signoff/ctle.toml`` in the CI run at commit e3f6ac0.
 
 .. list-table::
    :header-rows: 1
@@ -1134,8 +1134,8 @@ the Logic flow description.
      - flow bench
 
 The flow figures come from the flow bench (``signoff sim signoff/wolim.toml flow``) of the CI run at
-commit 93edadb, on the RTL with the margin scan, routed and extracted by the flow,
-unless their row names another run. The flow bench took 2412 CPU-s on four threads.
+commit e3f6ac0, on the RTL with the margin scan, routed and extracted by the flow,
+unless their row names another run. The flow bench took 2536 CPU-s on four threads.
 
 Margin scan
 -----------
@@ -1162,7 +1162,7 @@ Icarus on the model's words, and compares the scan's eye width in PI codes with 
 model's width is the expected number of phase offsets whose 1024-bit burst is clean, from its
 statistical eye over the lane's PRBS7 and the spread of its own loop's codes. The stretch row
 scan_agreement asks for the two widths to lie within 2 PI codes of each other at tt. The figures
-below come from the scan bench of the CI run at commit 93edadb.
+below come from the scan bench of the CI run at commit e3f6ac0.
 
 .. list-table::
    :header-rows: 1
@@ -1184,12 +1184,12 @@ below come from the scan bench of the CI run at commit 93edadb.
      -
      - RTL on model words, scan bench
    * - model eye width, same criterion
-     - 14.25 codes
+     - 14.24 codes
      - tt
      -
      - model (estimate), scan bench
    * - scan width against the model's (scan_agreement)
-     - 0.25 codes
+     - 0.24 codes
      - tt
      - 2 codes at most (stretch)
      - RTL and model, scan bench
@@ -1226,19 +1226,19 @@ attempts made. No row of the specification or of the project is among them.
      - Figure
      - Run
    * - CML tail drain at least 25 mV above vdss + 50 mV at ss_hot
-     - 19.2 mV at the third LA stage. The PI cells keep 53.4 mV, the PI shapers 56.2 mV and the
-       clock buffers 45.9 mV. The project row tail_headroom (0 mV or more) holds.
-     - bias bench, extracted CTLE, CI run at 93edadb (design note Front-end tail headroom with exact
+     - 17.5 mV at the third LA stage. The PI cells keep 52.1 mV, the PI shapers 55.6 mV and the
+       clock buffers 44.5 mV. The project row tail_headroom (0 mV or more) holds.
+     - bias bench, extracted CTLE, CI run at e3f6ac0 (design note Front-end tail headroom with exact
        tail currents)
    * - Slicer decision on 10 mV within 200 ps
      - 278 ps at ss_hot (190 ps at tt, 136 ps at ff_cold). The settled edge path keeps 158.8 ps of
        setup margin at ss_hot.
      - standalone transients of one slicer, schematic, design runs outside CI (design note Slicer
-       resolve time at ss_hot); demux bench of the CI run at 93edadb
+       resolve time at ss_hot); demux bench of the CI run at e3f6ac0
    * - PI largest step within 40 ps at every corner
-     - 42.54 ps at ss_hot (39.29 ps at tt, 38.18 ps at ff_cold). The specification's row
+     - 42.45 ps at ss_hot (39.29 ps at tt, 38.18 ps at ff_cold). The specification's row
        pi_max_step (50 ps) holds.
-     - pi bench, schematic, CI run at 93edadb (design notes Headroom of the interpolator and clock
+     - pi bench, schematic, CI run at e3f6ac0 (design notes Headroom of the interpolator and clock
        buffer tails, Clock buffer duty error and clk to clkb skew)
    * - Sinusoidal jitter tolerance of 0.5 UIpp at an estimated 1e-12 from 1 to 50 MHz
      - 0.414 UIpp at ff_cold, at 5 MHz, where training took CTLE 5 and feedback 2 among pairs tied
@@ -1258,16 +1258,34 @@ attempts made. No row of the specification or of the project is among them.
        (design note Crossed corners)
    * - Bench CPU time: pi 120, model 150, lane 600, ramp 200, scan 200 and front-end 60 CPU-s a
        corner, logic 300 CPU-s
-     - lane 1181 to 1339, model 540 to 674, front-end 150 to 349, scan 543 and logic 956 CPU-s, with
+     - lane 1274 to 1676, model 562 to 617, front-end 175 to 202, scan 590 and logic 1050 CPU-s, with
        the benches side by side on 8 cores. The pi bench took 242 CPU-s at ss_hot on the cut deck in a loaded design run, and the ramp bench 331 to
        382 CPU-s a corner.
-     - CI run at 93edadb for the lane, model, front-end, scan and logic benches; design runs for the pi
+     - CI run at e3f6ac0 for the lane, model, front-end, scan and logic benches; design runs for the pi
        and ramp benches, which print no CPU time (design notes Pi bench CPU time, Phase offset ramp
        on transistors)
+   * - Loops bench CPU time, 100 CPU-s a corner
+     - 40.9, 135.5 and 31.5 CPU-s at tt, ss_hot and ff_cold. Only the ss_hot run carries the
+       transient of the CTLE code steps.
+     - loops bench, extracted CTLE, CI run at e3f6ac0 (design note Bias loop margins and settling)
+   * - Tail headroom with the reference at the ends of its tolerance
+     - -22.0 mV at the third LA stage at ss_hot with the reference at 1.1 times its rule. The tails'
+       currents still hold the rule's 5 % there (4.74 % at worst), and no row reads the headroom at
+       the reference's ends.
+     - startup bench, extracted CTLE, CI run at e3f6ac0 (design note Start-up from a supply ramp)
+   * - Bias rule of 5 % at the crossed corners
+     - The offset DAC's reference legs miss it, xosdac.xmrb by 22.6 to 29.6 % high at ss, 1.14 V,
+       -20 C over the reference's ends and xosdac.xmrl0 by 17.5 % low at ff, 1.14 V, 85 C. The tails
+       hold it at tt with wcs and with bcs passives (4.38 and 3.75 %).
+     - startup bench, extracted CTLE, design runs on the bias block of 7bf4188 (design notes Crossed
+       corners, Start-up from a supply ramp)
+   * - Input common mode settled after a cold start
+     - The pads reach 0.39 V after 400 us and 0.889 of 0.96 V after 2 ms, while the sequencer waits
+       5 us for the bias before it calibrates.
+     - scratch run at tt, outside CI (design note Start-up from a supply ramp)
    * - Whole CI within 30 minutes
-     - 2992 s in all (spec group 2078 s, set by the flow, which starts last among the locked rows;
-       four faults 890 s)
-     - CI run at 93edadb (design note CI time)
+     - 2855 s in all (spec group 2178 s, five faults 654 s)
+     - CI run at e3f6ac0 (design note CI time)
 
 Limits of the figures
 ---------------------
