@@ -120,3 +120,11 @@ def test_deck_holds_the_reference_and_every_point():
     assert text.count("\nop\n") == len(bias.points())
     assert "$&@n.xctle.x8.nsg13_lv_nmos[ids]" in text
     assert "xpie ip in qp qn sgnie sgnqe" in text and "xbufg pidp pidn" in text
+
+
+def test_tail_lines_print_the_worst_tail_by_name():
+    lines = bias.tail_lines("la_s3 at ss x1.1", -0.0347, "pi_cell at ss x0.9", 0.0175)
+    assert "tail_error_pct = 3.47" in lines
+    assert "tail_error_tail = la_s3" in lines
+    assert "tail_margin_mv = 17.5" in lines
+    assert "tail_margin_tail = pi_cell" in lines

@@ -216,6 +216,24 @@ def lane_tails(text):
     return found
 
 
+def tail_lines(error_tail, error, margin_tail, margin):
+    """Printed figures of the worst tail current and the least margin, as figures() gives them."""
+    return [
+        f"# worst current: {error_tail}",
+        f"# least margin: {margin_tail}",
+        f"tail_error_pct = {abs(error) * 100:.2f}",
+        f"tail_error_tail = {error_tail.split(' at ')[0]}",
+        f"tail_margin_mv = {margin * 1e3:.1f}",
+        f"tail_margin_tail = {margin_tail.split(' at ')[0]}",
+    ]
+
+
+def cpu_s(started):
+    """CPU seconds of this process since STARTED and of its finished children."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() - started + usage.ru_utime + usage.ru_stime
+
+
 def main():
     started = time.process_time()
     env = bench_env()
@@ -237,14 +255,8 @@ def main():
     units = units_by_tail(names)
     for name, (worst, least) in per_tail(results, names).items():
         print(f"# {name}: {units.get(name, 0):.4g} units, worst {worst * 100:+.2f} %, least margin {least * 1e3:+.1f} mV")
-    print(f"# worst current: {error_tail}")
-    print(f"# least margin: {margin_tail}")
-    print(f"tail_error_pct = {abs(error) * 100:.2f}")
-    print(f"tail_error_tail = {error_tail.split(' at ')[0]}")
-    print(f"tail_margin_mv = {margin * 1e3:.1f}")
-    print(f"tail_margin_tail = {margin_tail.split(' at ')[0]}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {time.process_time() - started + usage.ru_utime + usage.ru_stime:.1f}")
+    print("\n".join(tail_lines(error_tail, error, margin_tail, margin)))
+    print(f"cpu_s = {cpu_s(started):.1f}")
     return 0
 
 

@@ -1,7 +1,6 @@
 """Start-up bench: every CML tail of the lane against the bias rule after a supply ramp from 0 V."""
 
 import re
-import resource
 import sys
 import time
 
@@ -226,16 +225,11 @@ def main():
         worst, value = bias.figures({point: results[point]}, names)[0]
         print(f"# reference x{point}: {results[point][0] * 1e6:.2f} uA, vbn {finals[point][2]:.4f} V, "
               f"worst {worst.split(' at ')[0]} {value * 100:+.2f} %")
-    print(f"# worst current: {error_tail}")
-    print(f"# least margin: {margin_tail}")
-    print(f"tail_error_pct = {abs(error) * 100:.2f}")
-    print(f"tail_error_tail = {error_tail.split(' at ')[0]}")
+    print("\n".join(bias.tail_lines(error_tail, error, margin_tail, margin)))
     print(f"tail_error_factor = {error_tail.split(' at ')[1]}")
-    print(f"tail_margin_mv = {margin * 1e3:.1f}")
     print(f"vbn_v = {finals[nominal][2]:.4f}")
     print(f"reference_ua = {results[nominal][0] * 1e6:.2f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {time.process_time() - started + usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {bias.cpu_s(started):.1f}")
     return 0
 
 
