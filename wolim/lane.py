@@ -5,7 +5,7 @@ import pathlib
 
 import numpy as np
 
-from wolim import blocks, channel, codes, measure, ngspice, prbs, reference
+from wolim import blocks, channel, codes, measure, ngspice, power, prbs, reference
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -187,7 +187,7 @@ def lane_vectors():
              "v(xlane.clkd)", "v(xlane.clkdb)", "i(vdd)"]
     names += [f"v(dout{k})" for k in range(WORD_BITS)]
     names += [f"v(eout{k})" for k in range(WORD_BITS)]
-    return names
+    return names + power.vectors()
 
 
 def held_deck(deck, vbn_v):
@@ -275,7 +275,7 @@ def eye_agreement_pct(model_height, transistor_height):
 def read_lane(path):
     names = ["la", "la_in", "clk_word", "clkd", "clkdb", "ivdd"]
     names += [f"dout{k}" for k in range(WORD_BITS)] + [f"eout{k}" for k in range(WORD_BITS)]
-    wave = ngspice.read_wrdata(path, names)
+    wave = ngspice.read_wrdata(path, names + power.wave_names())
     # ngspice counts a source's current into its positive node
     wave["idd"] = -wave.pop("ivdd")
     return wave

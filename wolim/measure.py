@@ -317,6 +317,19 @@ def upper_bandwidth_hz(freq_hz, gain_db, drop_db=3.0):
 
 # Supply energy
 
+def window_mean(t, values, t0, t1):
+    """Time average of VALUES from T0 to T1 by the trapezoid rule, the ends interpolated."""
+    t, values = _waveform(t, values)
+    t0 = _scalar(t0, "t0")
+    t1 = _scalar(t1, "t1")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise ValueError(f"window {t0:g} to {t1:g} does not lie inside {t[0]:g} to {t[-1]:g}")
+    inside = (t > t0) & (t < t1)
+    grid = np.concatenate(([t0], t[inside], [t1]))
+    samples = np.interp(grid, t, values)
+    return float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2) / (t1 - t0))
+
+
 def energy_pj_per_bit(t, supply_current_a, vdd, t0, t1, bit_rate=2e9):
     """Return the mean supply energy a bit in pJ; the current is positive when drawn."""
     t, current = _waveform(t, supply_current_a)
@@ -324,15 +337,8 @@ def energy_pj_per_bit(t, supply_current_a, vdd, t0, t1, bit_rate=2e9):
     bit_rate = _scalar(bit_rate, "bit_rate")
     if vdd <= 0 or bit_rate <= 0:
         raise ValueError("vdd and bit_rate must be positive")
-    t0 = _scalar(t0, "t0")
-    t1 = _scalar(t1, "t1")
-    if not t[0] <= t0 < t1 <= t[-1]:
-        raise ValueError(f"window {t0:g} to {t1:g} does not lie inside {t[0]:g} to {t[-1]:g}")
 
-    inside = (t > t0) & (t < t1)
-    grid = np.concatenate(([t0], t[inside], [t1]))
-    samples = np.interp(grid, t, current)
-    mean = float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2) / (t1 - t0))
+    mean = window_mean(t, current, t0, t1)
     if mean < 0:
         raise ValueError(f"mean supply current {mean:.3g} A is negative, its sign looks swapped")
     return vdd * mean / bit_rate * 1e12

@@ -3,7 +3,7 @@
 import resource
 import sys
 
-from wolim import handoff, lane, linear, logic, measure, ngspice, plots, prbs
+from wolim import handoff, lane, linear, logic, measure, ngspice, plots, power, prbs
 from wolim.bring_up import find_codes
 from wolim.reference import scale as reference_scale
 from wolim.model import pulse
@@ -134,6 +134,9 @@ def main(argv):
     start = times[0] - lane.WORD_TIME
     energy = measure.energy_pj_per_bit(wave["x"], wave["idd"], env["vdd"], start, times[-1], lane.BIT_RATE)
     print(f"energy_pj_per_bit = {energy:.2f}")
+
+    # supply current by block over the same window
+    power.print_figures(power.supply_currents(wave, start, times[-1]))
 
     # word pairing on transistors
     pairing(wave, env["vdd"], windows)
