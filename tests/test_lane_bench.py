@@ -3,7 +3,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from wolim import bring_up, lane, prbs
+from wolim import bring_up, lane, power, prbs
 from wolim.benches import lane as lane_bench
 
 UI = lane.UI
@@ -66,6 +66,10 @@ def lane_wave(nbits, late_ui, windows):
         after = stream[8 * word + 4 + k]
         wave[f"dout{k}"] = 1.2 * data
         wave[f"eout{k}"] = 1.2 * np.where(time < late_end + lane.WORD_TIME, after, data)
+    # 0.7 mA a block, the reference's 50 uA and 0.85 mA that no source accounts for
+    for name in power.wave_names():
+        wave[name] = np.full_like(time, 0.7e-3)
+    wave["i_reference"] = np.full_like(time, 50e-6)
     wave["idd"] = np.full_like(time, 10e-3)
     return wave, stop
 
@@ -123,6 +127,12 @@ def test_bench_on_stand_ins(monkeypatch, tmp_path, capsys):
     assert printed["eye_height_mv"] == pytest.approx(1000.0, abs=1)
     assert printed["eye_width_ui"] == pytest.approx(1.0, abs=0.01)
     assert printed["energy_pj_per_bit"] == pytest.approx(6.0, abs=0.01)
+    assert printed["idd_la_ma"] == pytest.approx(0.7)
+    assert printed["idd_reference_ma"] == pytest.approx(0.05)
+    assert printed["idd_blocks_ma"] == pytest.approx(13 * 0.7)
+    assert printed["idd_total_ma"] == pytest.approx(10.0)
+    assert printed["idd_rest_ma"] == pytest.approx(0.9)
+    assert printed["idd_unaccounted_ma"] == pytest.approx(0.85)
     assert printed["pairing_errors"] == 0
 
     # model eye 10 % low, data sampled 0.05 UI late
