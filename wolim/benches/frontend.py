@@ -4,7 +4,8 @@ model's inner eye at the pins at the same codes."""
 import sys
 
 from wolim import blocks, lane, linear, ngspice
-from wolim.benches.lane import LANE_WORDS, CpuClock
+from wolim.benches.lane import LANE_WORDS
+from wolim.cpu import CpuClock
 from wolim.model import budget, frontend
 
 # The bring-up's codes of the v1.0 CI run. The bench runs no bring-up, so the codes stay fixed

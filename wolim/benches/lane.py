@@ -1,10 +1,10 @@
 """Lane bench: the logic's codes from the model, then PRBS7 through every transistor block."""
 
-import resource
 import sys
 
 from wolim import handoff, lane, linear, logic, measure, ngspice, plots, power, prbs
 from wolim.bring_up import find_codes
+from wolim.cpu import CpuClock
 from wolim.reference import scale as reference_scale
 from wolim.model import pulse
 
@@ -14,24 +14,6 @@ PAIRING_GAP = 2 * lane.WORD_TIME
 # edge PI code against the data code c: late (c + 12) samples the bit after the edge and
 # early (c + 4) the bit before it
 PAIRING = (("late", 12, True), ("early", 4, False))
-
-
-class CpuClock:
-    """CPU seconds of this process and its finished children, lap by lap."""
-
-    def __init__(self):
-        self.start = self.last = self.total()
-
-    @staticmethod
-    def total():
-        own = resource.getrusage(resource.RUSAGE_SELF)
-        children = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-    def lap(self):
-        now = self.total()
-        spent, self.last = now - self.last, now
-        return spent
 
 
 def edge_schedule(chosen):

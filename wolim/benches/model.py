@@ -4,7 +4,7 @@ import json
 import sys
 
 from wolim import blocks, handoff, logic, ngspice
-from wolim.benches.lane import CpuClock
+from wolim.cpu import CpuClock
 from wolim.bring_up import codes_on
 from wolim.model import report
 

@@ -4,7 +4,7 @@ import json
 import sys
 
 from wolim import blocks, logic, margin, ngspice
-from wolim.benches.lane import CpuClock
+from wolim.cpu import CpuClock
 
 SEED = 1
 

@@ -2,14 +2,14 @@
 
 import numpy as np
 
-from wolim import channel, lane, measure
+from wolim import channel, measure, stimulus
 from wolim.model import CTLE_CODES, frontend, pulse
 
 Q_1E12 = 7.03
 RJ_PS = 3.0
 # the specification's limit on the trimmed offset, since the model holds no mismatch
 RESIDUAL_OFFSET_MV = 5.0
-UI_PS = lane.UI * 1e12
+UI_PS = stimulus.UI * 1e12
 
 
 def q_factor(eye_mv, noise_mv):

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import special
 
-from wolim import channel, lane, measure
+from wolim import channel, measure, stimulus
 from wolim.model import budget, frontend, load_params, pulse, words
 
 KP_DEFAULT = 32
@@ -82,7 +82,7 @@ def total_delay_ns(params, cycles=RTL_CYCLES):
 
 def steady_freq(ppm):
     """Frequency register value that cancels PPM of sampling-clock offset."""
-    codes_per_update = ppm * 1e-6 * UPDATE_BITS * lane.UI / lane.CLOCK_PERIOD * CODES
+    codes_per_update = ppm * 1e-6 * UPDATE_BITS * stimulus.UI / stimulus.CLOCK_PERIOD * CODES
     return -int(round(codes_per_update * (1 << 16)))
 
 
@@ -114,7 +114,7 @@ def simulate(params, ctle, fb, *, os=32, kp=KP_DEFAULT, ki=KI_DEFAULT, cycles=RT
     freq = steady_freq(ppm) if start_freq is None else start_freq
     loop = Loop(kp, ki, start_code, freq)
     delay_ns = total_delay_ns(params, cycles)
-    delay_bits = delay_ns * 1e-9 / lane.UI
+    delay_bits = delay_ns * 1e-9 / stimulus.UI
 
     total = settle + updates
     codes = np.empty(total, dtype=np.int64)
@@ -139,7 +139,7 @@ def simulate(params, ctle, fb, *, os=32, kp=KP_DEFAULT, ki=KI_DEFAULT, cycles=RT
         if n >= settle:
             samples.append(times)
 
-    sample_ui = np.mod(np.concatenate(samples) / lane.UI, 1.0)
+    sample_ui = np.mod(np.concatenate(samples) / stimulus.UI, 1.0)
     return Trace(codes, phase, sample_ui, votes, delay_ns)
 
 
@@ -164,7 +164,7 @@ def eye_curve(params, ctle, fb, *, noise_mv=frontend.NOISE_PINS_MV, rj_ps=budget
     wander = pulse.wander_v(params, ctle, "prbs7", sections, pins=True)
     loss = wander + budget.sensitivity_pins_mv(params, ctle, fb) / 2 * 1e-3
     phase, log10_ber = pulse.statistical_eye(time, volts, noise, residual_offset_mv * 1e-3, loss)
-    return phase, pulse.with_jitter(phase, log10_ber, rj_ps * 1e-12 / lane.UI)
+    return phase, pulse.with_jitter(phase, log10_ber, rj_ps * 1e-12 / stimulus.UI)
 
 
 def combined_log10_ber(sample_ui, phase_ui, log10_ber):
@@ -190,7 +190,7 @@ def estimate(params, ctle, fb, *, curve=None, **conditions):
     mean = measure.circular_mean(trace.sample_ui, 1.0)
     return {
         "cdr_log10_ber": combined_log10_ber(trace.sample_ui, *curve),
-        "peak_phase_error_ps": float(np.max(np.abs(error)) * lane.UI * 1e12),
+        "peak_phase_error_ps": float(np.max(np.abs(error)) * stimulus.UI * 1e12),
         "mean_sample_ui": float(mean),
         "total_delay_ns": trace.delay_ns,
         "bits": int(trace.sample_ui.size),

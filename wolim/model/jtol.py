@@ -254,7 +254,7 @@ def arguments(argv):
 
 
 def main(argv):
-    from wolim.benches.lane import CpuClock
+    from wolim.cpu import CpuClock
     from wolim.bring_up import codes_on
 
     options = arguments(argv)

@@ -52,7 +52,7 @@ def plot_bathtub(params_path, path, ctle, fb):
 
 
 def main(argv):
-    from wolim.benches.lane import CpuClock
+    from wolim.cpu import CpuClock
     from wolim.bring_up import codes_on
 
     params_path, path = argv

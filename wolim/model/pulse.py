@@ -3,11 +3,11 @@
 import numpy as np
 from scipy import signal, special
 
-from wolim import channel, lane, measure, prbs
+from wolim import channel, measure, prbs, stimulus
 from wolim.model import frontend
 
-UI = lane.UI
-AMPLITUDE_V = lane.SOURCE_SWING / 2
+UI = stimulus.UI
+AMPLITUDE_V = stimulus.SOURCE_SWING / 2
 POINTS_PER_UI = 64
 DT = UI / POINTS_PER_UI
 WINDOW_UI = 2048
@@ -88,7 +88,7 @@ def eye_phases(time, volts, count=EYE_PHASES):
 
 def lane_phase(sample_s):
     """Phase in the lane deck's time, 0 to 1 UI, of a pulse-frame instant."""
-    return np.mod(lane.LEAD_IN + np.asarray(sample_s), UI) / UI
+    return np.mod(stimulus.LEAD_IN + np.asarray(sample_s), UI) / UI
 
 
 # Peak distortion
@@ -122,9 +122,9 @@ def inner_eye(time, volts, span_ui=SPAN_UI, check_span_ui=CHECK_SPAN_UI):
 
 def pattern_bits(pattern, nbits=None):
     if pattern == "prbs7":
-        return prbs.prbs7(nbits or lane.bits_for_words(LANE_WORDS), seed=lane.PRBS_SEED)
+        return prbs.prbs7(nbits or stimulus.bits_for_words(LANE_WORDS), seed=stimulus.PRBS_SEED)
     if pattern == "prbs15":
-        return prbs.prbs15(nbits or LONG_RUN_BITS, seed=lane.PRBS_SEED)
+        return prbs.prbs15(nbits or LONG_RUN_BITS, seed=stimulus.PRBS_SEED)
     raise ValueError(f"no baseline wander for pattern {pattern!r}")
 
 
@@ -235,12 +235,12 @@ def sent_waveform(params, code, bits, fb=None, sections=channel.SECTIONS):
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
         raise ValueError("bits must be a non-empty 1-D array of 0 and 1")
-    stop = lane.LEAD_IN + bits.size * UI + 1e-9
+    stop = stimulus.LEAD_IN + bits.size * UI + 1e-9
     count = int(np.ceil(stop / DT)) + 1
     time = np.arange(count) * DT
 
     _, volts = pulse_response(params, code, fb, sections)
-    first = int(round(lane.LEAD_IN / DT))
+    first = int(round(stimulus.LEAD_IN / DT))
     impulses = np.zeros(count)
     impulses[first + POINTS_PER_UI * np.arange(bits.size)] = 2.0 * bits - 1.0
     return time, signal.fftconvolve(impulses, volts[:count])[:count]
@@ -268,19 +268,19 @@ def lane_eye(params, code, fb, os=32, nbits=None, sections=channel.SECTIONS):
     """(height_v, width_ui, centre_ui) of the model's LA output measured as the lane bench measures
     the transistors' (from SETTLE to the end of the sent bits). The centre is a phase after SETTLE."""
     time, volts, bits = lane_waveform(params, code, fb, os, nbits, sections)
-    stop = lane.LEAD_IN + bits.size * UI
-    return measure.eye_opening(time, volts, UI, lane.SETTLE, stop, sent=bits)
+    stop = stimulus.LEAD_IN + bits.size * UI
+    return measure.eye_opening(time, volts, UI, stimulus.SETTLE, stop, sent=bits)
 
 
 def clock_edge_s(params, data_code):
     """Rising crossing of clkd in the lane deck's time, modulo 1 ns."""
-    edge = lane.CLOCK_EDGE_20_80 / 0.6
-    return float(np.mod(edge / 2 + params["pi_delay_ps"][data_code] * 1e-12, lane.CLOCK_PERIOD))
+    edge = stimulus.CLOCK_EDGE_20_80 / 0.6
+    return float(np.mod(edge / 2 + params["pi_delay_ps"][data_code] * 1e-12, stimulus.CLOCK_PERIOD))
 
 
 def sampling_offset_ui(params, data_code, centre_ui):
     """The model's figure for lane.sampling_offset: clkd phase against the eye centre, UI, late positive."""
-    phase = np.mod((clock_edge_s(params, data_code) - lane.SETTLE) / UI, 1.0)
+    phase = np.mod((clock_edge_s(params, data_code) - stimulus.SETTLE) / UI, 1.0)
     return float((phase - centre_ui + 0.5) % 1.0 - 0.5)
 
 

@@ -131,7 +131,7 @@ def no_codes_lines(reason):
 
 
 def main(argv):
-    from wolim.benches.lane import CpuClock
+    from wolim.cpu import CpuClock
     from wolim.bring_up import codes_on
 
     clock = CpuClock()

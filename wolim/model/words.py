@@ -2,11 +2,11 @@
 
 import numpy as np
 
-from wolim import channel, lane, prbs
+from wolim import channel, prbs, stimulus
 from wolim.model import frontend, load_params, pulse
 
-UI = lane.UI
-WORD_BITS = lane.WORD_BITS
+UI = stimulus.UI
+WORD_BITS = stimulus.WORD_BITS
 PHASE_STEPS = 256
 TAIL_SHARE = 2e-4
 MAX_TAPS = 192
@@ -50,9 +50,9 @@ class WordSource:
             raise ValueError("sj_uipp, rj_ps, noise_mv and cal_leak_mv must not be negative, and sj_hz must be positive")
 
         if pattern == "prbs7":
-            bits = prbs.prbs7(127, seed=lane.PRBS_SEED)
+            bits = prbs.prbs7(127, seed=stimulus.PRBS_SEED)
         elif pattern == "prbs15":
-            bits = prbs.prbs15(32767, seed=lane.PRBS_SEED)
+            bits = prbs.prbs15(32767, seed=stimulus.PRBS_SEED)
         else:
             bits = np.zeros(1, dtype=np.uint8)
         levels = 2.0 * bits - 1.0
@@ -80,7 +80,7 @@ class WordSource:
         # the odd bits are sampled on the falling clock edges, which we take to lag by the worst duty error
         self.duty_s = self.params["pi_duty_error_ps"] * 1e-12
 
-        edge = lane.CLOCK_EDGE_20_80 / 0.6
+        edge = stimulus.CLOCK_EDGE_20_80 / 0.6
         self.data_clock = edge / 2 + self.params["pi_delay_ps"] * 1e-12
         self.edge_clock = edge / 2 + self.params["pi_edge_delay_ps"] * 1e-12
 
@@ -152,8 +152,8 @@ class WordSource:
             positions = self.code_position + np.cumsum(steps)
             self.code_position = int(positions[-1])
             wraps = np.floor_divide(positions, CODES)
-        data_clock = self.data_clock[codes] + wraps * lane.CLOCK_PERIOD
-        lag = np.mod(self.edge_clock[edge_codes] - self.data_clock[codes], lane.CLOCK_PERIOD)
+        data_clock = self.data_clock[codes] + wraps * stimulus.CLOCK_PERIOD
+        lag = np.mod(self.edge_clock[edge_codes] - self.data_clock[codes], stimulus.CLOCK_PERIOD)
         return data_clock + self.params["slicer_sample_delay_ps"] * 1e-12, lag
 
     def decide(self, ctle, fb, os, cal, count, data_delay, edge_lag):
@@ -166,7 +166,7 @@ class WordSource:
 
         values = offset + self.params["os_pins_mv"][ctle, os] + self.input_offset_mv
         if not cal or self.cal_leak_mv:
-            position = (times - lane.LEAD_IN) / UI
+            position = (times - stimulus.LEAD_IN) / UI
             whole = np.floor(position)
             index = ((position - whole) * PHASE_STEPS).astype(np.int64)
             newest = (whole.astype(np.int64) - first) % self.period
