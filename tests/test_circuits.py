@@ -36,6 +36,8 @@ def elements(text):
         model = None
         if words[0][0] in "xX":
             model = [w for w in words[1:] if "=" not in w][-1].lower()
+        elif words[0][0] in "vV":
+            model = " ".join(words[3:]).lower()
         found.append((words[0], model))
     return found, defined
 
@@ -51,6 +53,8 @@ def check(text, allowed_subckts):
         elif kind == "c":
             if not name.lower().startswith(("cw_", "cpad", "c_pad")):
                 problems.append(f"{name}: a plain capacitor that is no wire load or pad metal")
+        elif kind == "v" and name.lower().startswith("vsense_") and model == "0":
+            continue
         else:
             problems.append(f"{name}: element kind {kind.upper()} is not allowed in a circuit")
     return problems
@@ -74,6 +78,9 @@ def test_every_leaf_block_is_there():
     "a1 [d clk] [q] dff",
     "S1 a b c 0 sw",
     "V1 a 0 1.2",
+    "V1 a b 0",
+    "vsense_la vdd vdd_la 0.1",
+    "vsense_la vdd vdd_la dc 0 ac 1",
     "R1 a b 1k",
     "C1 a b 1p",
     "X1 a b 0 0 nokit_nmos w=1u l=1u",
@@ -81,6 +88,11 @@ def test_every_leaf_block_is_there():
 def test_forbidden_elements_are_found(line):
     text = f".subckt probe a b vdd vss\n{line}\n.ends probe\n"
     assert len(check(text, LEAVES)) == 1
+
+
+def test_zero_volt_supply_sense_is_a_wire():
+    text = ".subckt probe a b vdd vss\nvsense_la vdd vdd_la 0\nXM1 a b vss vss sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+    assert check(text, LEAVES) == []
 
 
 def test_continuation_and_parameters():
