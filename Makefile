@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: reference-ends setup test lane bench tables channel plots model-plots sweep-codes crossed signoff clean logic training-plot scan-plot layout layout-plot extracted flow jtol
+.PHONY: reference-ends setup test lane bench tables channel plots eye-plots linear-eye-plot model-plots sweep-codes crossed signoff clean logic training-plot scan-plot layout layout-plot extracted flow jtol
 
 setup:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -23,6 +23,18 @@ channel:
 
 plots:
 	$(PYTHON) -m wolim.plots_channel
+
+# the LA-output eyes of every corner of a lane run, into doc/eye_lane_CORNER.png, and the linear eye
+# at the LA input of a front-end run at ss_hot, transistors over the model; RUN_NAME titles them
+LANE_RUN ?= build/signoff/wolim/spec/lane
+FRONTEND_RUN ?= build/signoff/wolim/spec/frontend
+RUN_NAME ?=
+
+eye-plots:
+	$(PYTHON) -m wolim.plots_eyes lane $(LANE_RUN) doc $(if $(RUN_NAME),--name "$(RUN_NAME)")
+
+linear-eye-plot:
+	$(PYTHON) -m wolim.plots_eyes linear $(FRONTEND_RUN) doc/linear_eye_ss_hot.png --corner ss_hot $(if $(RUN_NAME),--name "$(RUN_NAME)")
 
 model-plots:
 	$(PYTHON) -m wolim.model.plots tests/cases/params_tt.json doc/bathtub_tt.png

@@ -128,6 +128,12 @@ def ac_deck(env):
     return "\n".join(lines + control) + "\n", vectors
 
 
+def ac_vectors():
+    """The columns of ac.txt in the order that ac_deck writes them."""
+    labels = ["pads"] + [f"ctle{code}" for code in range(codes.CTLE_CODES)] + [f"la{fb}" for fb in range(codes.FB_CODES)]
+    return [f"{label}_{part}" for label in labels for part in ("re", "im")]
+
+
 def on_grid(freq, values):
     """Complex VALUES on FREQ, interpolated in log frequency onto FREQ_HZ."""
     if freq[0] > FREQ_HZ[0] * (1 + 1e-9) or freq[-1] < FREQ_HZ[-1] * (1 - 1e-9):
