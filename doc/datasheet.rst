@@ -444,20 +444,102 @@ corner. It proves no low error rate, and ngspice adds no device noise in a trans
      - RTL on model words
      - lane
 
+The lane feeds each block through a zero-volt source of its own in rx_lane, so the lane bench
+prints the supply current of every block. Each is averaged over the window of the energy per bit,
+from one word before the first compared word to the last. The blocks' sum falls short of the supply
+current by the reference's own current, which the bench's source draws from vdd and hands to the
+iref pin. Nothing else is left over.
+
+.. list-table:: Supply current by block, lane bench, extracted CTLE, tt column from a run at commit 4baf055 outside CI
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Block
+     - tt
+     - ss_hot
+     - ff_cold
+   * - CTLE
+     - 2.164 mA
+     - \-
+     - \-
+   * - Limiting amplifier with its feedback units
+     - 5.599 mA
+     - \-
+     - \-
+   * - Offset DAC
+     - 0.051 mA
+     - \-
+     - \-
+   * - Slicers, four together
+     - 0.207 mA
+     - \-
+     - \-
+   * - Data PI
+     - 2.189 mA
+     - \-
+     - \-
+   * - Edge PI
+     - 2.188 mA
+     - \-
+     - \-
+   * - Data clock buffer
+     - 0.744 mA
+     - \-
+     - \-
+   * - Edge clock buffer
+     - 0.745 mA
+     - \-
+     - \-
+   * - Digital clock buffer
+     - 0.724 mA
+     - \-
+     - \-
+   * - Demultiplexers, four together
+     - 0.619 mA
+     - \-
+     - \-
+   * - Divider
+     - 0.049 mA
+     - \-
+     - \-
+   * - Bias block
+     - 0.060 mA
+     - \-
+     - \-
+   * - Pads
+     - 0.000 mA
+     - \-
+     - \-
+   * - Sum of the blocks
+     - 15.338 mA
+     - \-
+     - \-
+   * - Reference current
+     - 0.050 mA
+     - \-
+     - \-
+   * - Supply current of the energy per bit
+     - 15.388 mA
+     - \-
+     - \-
+
+The limiting amplifier draws more than a third of the lane, and the two PIs and three clock buffers
+together another 43 %. The PIs and the data and edge clock buffers agree with the pi bench to 0.01 mA.
+
 .. figure:: eye_lane_tt.png
 
-   Differential eye at the LA output, lane bench at tt, CI run of release v1.0 (commit 37896de), on
-   the v1.0 circuits. Extracted CTLE with the other blocks from their schematics, 136 bits on the
-   codes that the logic found on the tt model. The red line is the data sampling instant. The table
-   above gives the eyes of the v1.1.1 run.
+   Differential eye at the LA output, lane bench at tt, run at commit 4baf055 outside CI, drawn by
+   ``make eye-plots``. Extracted CTLE with the other blocks from their schematics, 136 bits on the
+   codes that the logic found on the tt model. The red line is the eye centre.
 
 .. figure:: eye_lane_ss_hot.png
 
-   The same at ss_hot, 136 bits, from the same run.
+   The same at ss_hot, 136 bits, from the CI run of release v1.0 (commit 37896de) on the v1.0
+   circuits.
 
 .. figure:: eye_lane_ff_cold.png
 
-   The same at ff_cold, 136 bits, from the same run.
+   The same at ff_cold, 136 bits, from the CI run of release v1.0.
 
 Front end
 ~~~~~~~~~
@@ -588,6 +670,13 @@ on the same 148 bits of PRBS7, at the codes of the v1.0 bring-up (CTLE, feedback
 The offset bench's slicers are noiseless, so its trim search can land a whole DAC step from the
 balance point where silicon would land within about half a step. The residual figures are
 therefore pessimistic by up to half a step.
+
+.. figure:: linear_eye_ss_hot.png
+
+   Linear eye at the LA input referred to the pins, front-end bench at ss_hot, run at commit ebc5147
+   outside CI, drawn by ``make linear-eye-plot``. The transistor front end (extracted CTLE) lies over
+   the model's pulse response convolved with the same 148 bits, both divided by the CTLE's measured DC
+   gain at code 5. The red line is the transistor eye's centre.
 
 The bias rule asks every CML tail to carry its units times the reference current of the corner within
 5 %. The bias bench solves the DC operating point of the whole lane at 12 points (offset codes 0, 31

@@ -126,8 +126,11 @@ deck against the plan's 120 (pi bench CPU note). These shortfalls and the slicer
 listed in `signoff/pending` with their figures, and the runs behind them are in the design notes under
 `doc/notes/`, which also hold the runs at the crossed corners outside the locked ones.
 
-The eyes below are the LA output of the lane bench at tt, ss_hot and ff_cold on the codes the logic
-found, in the CI run of release v1.0 (commit 37896de). The bathtub is the model's at tt (`make
+The eyes below are the LA output of the lane bench on the codes the logic found, at tt from a run at
+commit 4baf055 outside CI and at ss_hot and ff_cold from the CI run of release v1.0 (commit 37896de).
+`make eye-plots LANE_RUN=FOLDER` draws them from a lane run's folder, and `make linear-eye-plot
+FRONTEND_RUN=FOLDER` draws the front end's linear eye at ss_hot, transistors over the model, here
+from a front-end run at commit ebc5147 outside CI. The bathtub is the model's at tt (`make
 model-plots`), and the training trace shows the errors counted at both offsets for every CTLE and
 feedback code in a bring-up on the tt model (`make training-plot`). Both were drawn at commit b94aa87
 from the tt parameter set in `tests/cases` of commit 8577343, which `make cases` wrote and which the
@@ -144,6 +147,8 @@ noise. Open circles mark points whose estimate rests on fewer than 10 sampled in
 ![LA output eye at ss_hot](doc/eye_lane_ss_hot.png)
 
 ![LA output eye at ff_cold](doc/eye_lane_ff_cold.png)
+
+![Linear eye at the LA input referred to the pins at ss_hot, transistors over the model](doc/linear_eye_ss_hot.png)
 
 ![Model bathtub at tt](doc/bathtub_tt.png)
 
@@ -188,6 +193,8 @@ Other targets:
 | `make bench BENCH=pi CORNER=ss_hot` | one bench at one corner |
 | `make logic` | the logic bench (RTL in Icarus around the model) |
 | `make cases` | the model bench at tt, ss_hot and ff_cold, writing the parameter sets in `tests/cases/` |
+| `make eye-plots LANE_RUN=build/signoff/wolim/spec/lane` | `doc/eye_lane_CORNER.png` for every corner of a lane run; RUN_NAME names the run in the titles |
+| `make linear-eye-plot FRONTEND_RUN=build/signoff/wolim/spec/frontend` | `doc/linear_eye_ss_hot.png`, the linear eye at the LA input referred to the pins, transistors over the model |
 | `make model-plots`, `make training-plot` | the model's bathtub and the training trace from `tests/cases/params_tt.json` |
 | `make crossed` | the ctle, demux, pi and lane benches at the crossed corners of `benches/crossed.toml`, outside CI |
 | `make jtol` | the model's jitter tolerance from 100 kHz to 50 MHz at every corner on four seeds, `doc/jtol.txt` and `doc/jtol.png`, outside CI |
