@@ -31,7 +31,7 @@ def test_the_model_reads_no_deck_module():
 
 def test_nor_through_another_module():
     names = sorted({name for path in MODEL for name in imported(path) if name.startswith("wolim")})
-    names += [f"wolim.model.{path.stem}" for path in MODEL]
+    names += [f"wolim.model.{path.stem}" for path in MODEL if path.stem != "__init__"]
     # a name imported from a module is not a module, so its parent stands for it
     script = f"""
 import importlib, sys
