@@ -12,7 +12,7 @@ SENSES = {
     "pi_edge": "vsense_pie",
     "clkbuf_data": "vsense_bufd",
     "clkbuf_edge": "vsense_bufe",
-    "clkbuf_word": "vsense_bufg",
+    "clkbuf_digital": "vsense_bufg",
     "demux": "vsense_demux",
     "divider": "vsense_div",
     "bias": "vsense_bias",
