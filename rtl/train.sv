@@ -2,11 +2,12 @@
 // codes from the recovered centre and add up the checker errors at both offsets, counting each
 // update spent out of sync as 16 errors. Pairs within twice the fewest errors plus TIE_MARGIN count
 // as tied, because near the eye edge the counts scatter with the loop's dither, and the tied pairs are
-// measured again one code wider until one is left or the offset reaches 7 codes. There the tied pair
-// with the lowest CTLE code (then the lowest feedback code) wins and tie_broken is raised. Only when
-// no pair stays under FAIL_ERRORS does it fail. A pair's total t is tied when t <= 2 best + TIE_MARGIN,
-// which is ceil((t - TIE_MARGIN) / 2) <= best, so we keep that halved figure of each pair and the
-// running best, and the tied set comes out exactly as with the whole totals.
+// measured again one code wider until one is left or the offset reaches 7 codes. At 7 codes the tied
+// pair with the fewest errors wins, and only among equal counts the lowest CTLE code (then the lowest
+// feedback code). tie_broken is raised when more than one pair was still within the margin at 7
+// codes. Only when no pair stays under FAIL_ERRORS does it fail. A pair's total t is tied when
+// t <= 2 best + TIE_MARGIN, which is ceil((t - TIE_MARGIN) / 2) <= best, so we keep that halved figure
+// of each pair and the running best, and the tied set comes out exactly as with the whole totals.
 module train #(
     parameter int SETTLE      = 64,
     parameter int FLIP_SETTLE = 8,
@@ -44,8 +45,7 @@ module train #(
     localparam int HALF_BITS = $clog2(16 * WINDOW - TIE_MARGIN / 2 + 1);
 
     typedef enum logic [3:0] {
-        IDLE, APPLY, MOVE, SETTLING, COUNTING, EVALUATE, NEXT, GROUP, GROUP_SETTLE, PASS_END, SCAN,
-        FINISH
+        IDLE, APPLY, MOVE, SETTLING, COUNTING, EVALUATE, NEXT, GROUP, GROUP_SETTLE, PASS_END, FINISH
     } state_t;
 
     state_t                  state;
@@ -53,6 +53,7 @@ module train #(
     logic [PAIRS-1:0]        candidates;
     logic [PAIRS-1:0]        tied;
     logic [TOTAL_BITS-1:0]   best;
+    logic [4:0]              best_pair;
     logic                    first_in_pass;
     logic                    any_pass;
     logic                    minus_side;
@@ -91,6 +92,7 @@ module train #(
             candidates    <= '0;
             tied          <= '0;
             best          <= '0;
+            best_pair     <= '0;
             first_in_pass <= 1'b0;
             any_pass      <= 1'b0;
             minus_side    <= 1'b0;
@@ -186,7 +188,11 @@ module train #(
 
                 EVALUATE: begin
                     halves[pair] <= half;
-                    if (first_in_pass || total < best) best <= total;
+                    // pairs come in code order, so a strict compare keeps the lowest of equal counts
+                    if (first_in_pass || total < best) begin
+                        best      <= total;
+                        best_pair <= pair;
+                    end
                     first_in_pass <= 1'b0;
                     if (width == 3'(START_WIDTH) && total < TOTAL_BITS'(FAIL_ERRORS)) any_pass <= 1'b1;
                     state <= NEXT;
@@ -214,25 +220,17 @@ module train #(
                         fail  <= 1'b1;
                         state <= FINISH;
                     end else if (tied_count == 5'd1 || width == 3'(MAX_WIDTH)) begin
+                        // a lone tied pair is always the one with the fewest errors
                         tie_broken <= (tied_count != 5'd1);
-                        state      <= SCAN;
+                        ctle       <= best_pair[4:2];
+                        fb         <= best_pair[1:0];
+                        state      <= FINISH;
                     end else begin
                         width         <= width + 1'b1;
                         candidates    <= tied;
                         first_in_pass <= 1'b1;
                         if (tied[0]) state <= APPLY;
                         else state <= NEXT;
-                    end
-                end
-
-                // first member of the tied set: least boost, so least noise gain
-                SCAN: begin
-                    if (tied[pair]) begin
-                        ctle  <= pair[4:2];
-                        fb    <= pair[1:0];
-                        state <= FINISH;
-                    end else begin
-                        pair <= pair + 1'b1;
                     end
                 end
 
