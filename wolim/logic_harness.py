@@ -345,6 +345,68 @@ class Recorder:
         return table
 
 
+def training_offset(data_code, edge_code):
+    """The training offset that the CDR applies, from the data and edge codes it drives."""
+    if not (0 <= data_code < codes.PI_CODES and 0 <= edge_code < codes.PI_CODES):
+        raise ValueError(f"PI codes {data_code} and {edge_code} outside 0 to {codes.PI_CODES - 1}")
+    half = codes.PI_CODES // 2
+    return (data_code - edge_code + codes.PI_CODES // 4 + half) % codes.PI_CODES - half
+
+
+class ScriptedErrors:
+    """Words of SOURCE with data bits flipped at chosen rates while the data clock is moved off centre.
+
+    RATES maps (ctle, fb, width) to flipped bits an update at offsets of +WIDTH and -WIDTH codes. A pair
+    named in RATES gets no flips at the widths it does not name, and every other pair gets OTHER at
+    every offset but 0, so acquisition, sync and calibration see SOURCE's words unchanged.
+    """
+
+    def __init__(self, source, rates, other=0.0):
+        for key, rate in list(rates.items()) + [("other", other)]:
+            if not (np.isfinite(rate) and 0 <= rate <= 1):
+                raise ValueError(f"rate of {key} must lie within 0 and 1 flips an update, not {rate}")
+        for key in rates:
+            if len(key) != 3 or not 1 <= key[2] <= 8:
+                raise ValueError(f"{key} is not a (ctle, fb, width) with width 1 to 8")
+        self.source = source
+        self.rates = dict(rates)
+        self.named = {key[:2] for key in rates}
+        self.other = other
+        self.owed = 0.0
+        self.flipped = {}
+
+    def rate(self, ctle, fb, offset):
+        if offset == 0:
+            return 0.0
+        if (ctle, fb) in self.named:
+            return self.rates.get((ctle, fb, abs(offset)), 0.0)
+        return self.other
+
+    def next_bits_at(self, ctle, fb, os, cal, data_code, edge_code, count):
+        dout, eout, times = self.source.next_bits_at(ctle, fb, os, cal, data_code, edge_code, count)
+        offset = training_offset(data_code, edge_code)
+        rate = self.rate(ctle, fb, offset)
+        if not rate:
+            self.owed = 0.0
+            return dout, eout, times
+        self.owed += rate
+        dout = np.array(dout)
+
+        # Only a bit inside a run of three is flipped. That splits the run, so no run grows past the
+        # checker's limit, and the CDR's two votes at the new transitions cancel.
+        bit = 1
+        while self.owed >= 1 and bit < count - 1:
+            if dout[bit - 1] == dout[bit] == dout[bit + 1]:
+                dout[bit] = not dout[bit]
+                self.owed -= 1
+                key = (ctle, fb, offset)
+                self.flipped[key] = self.flipped.get(key, 0) + 1
+                bit += 2
+            else:
+                bit += 1
+        return dout, eout, times
+
+
 BRING_UP_UPDATES = 80000
 
 

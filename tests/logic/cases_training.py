@@ -2,11 +2,28 @@
 
 import cocotb
 
-from wolim.logic_harness import CAUSE, STATE, Checks, best_os, corner_params, run_bring_up
+from wolim.logic_harness import CAUSE, STATE, Checks, ScriptedErrors, best_os, corner_params, run_bring_up
 from wolim.model.words import WordSource
 
 # train's TIE_MARGIN
 TIE_MARGIN = 16
+
+
+def totals_at(rows, width):
+    """Errors at +WIDTH and -WIDTH added up for every pair measured at that width."""
+    totals = {}
+    for row in rows:
+        if abs(row["offset"]) == width:
+            key = (row["ctle"], row["fb"])
+            totals[key] = totals.get(key, 0) + row["errors"]
+    return totals
+
+
+def margin_tied(totals):
+    if not totals:
+        return []
+    least = min(totals.values())
+    return sorted(key for key, total in totals.items() if total <= 2 * least + TIE_MARGIN)
 
 
 async def training_case(dut, corner):
@@ -72,20 +89,50 @@ async def training_tie_rule(dut):
     # without noise or random jitter a short channel leaves several pairs clean at 7 codes
     source = WordSource(params, loss_db=3.0, noise_mv=0.0, rj_ps=0.0)
     outcome = await run_bring_up(dut, source)
-    widest = [row for row in outcome["training_rows"] if abs(row["offset"]) == 7]
-    totals = {}
-    for row in widest:
-        key = (row["ctle"], row["fb"])
-        totals[key] = totals.get(key, 0) + row["errors"]
-    least = min(totals.values()) if totals else None
-    tied = sorted(key for key, total in totals.items() if total <= 2 * least + TIE_MARGIN)
-    first = tied[0] if tied else None
+    totals = totals_at(outcome["training_rows"], 7)
+    tied = margin_tied(totals)
+    fewest = min(tied, key=lambda key: (totals[key], key)) if tied else None
     chosen = (outcome["codes"]["ctle"], outcome["codes"]["fb"])
     checks.figure("tied_at_7", tied)
+    checks.figure("totals_at_7", {f"{ctle},{fb}": totals[(ctle, fb)] for ctle, fb in tied})
     checks.figure("codes", outcome["codes"])
     checks.check("reaches ready", outcome["ready"] == 1, outcome["cause"])
     checks.check("a tie is left at 7 codes", len(tied) > 1, tied)
     checks.check("tie-broken bit over the port", outcome["tie_broken"] == 1, outcome["status"])
-    checks.check("lowest CTLE, then feedback code of the tied set chosen", chosen == first,
-                 f"{chosen} against {first}")
+    checks.check("fewest errors at 7 codes chosen, lowest CTLE then feedback code among equal counts",
+                 chosen == fewest, f"{chosen} against {fewest}")
+    checks.finish()
+
+
+@cocotb.test()
+async def training_last_tie(dut):
+    checks = Checks(dut, "training_last_tie")
+    params, name = corner_params("tt")
+    lower, higher = (3, 1), (5, 1)
+
+    # Both pairs stay within the margin from 4 to 7 codes, the higher CTLE code with a few more errors
+    # at 4 codes and half as many at 7. Every other pair counts hundreds of errors off centre.
+    rates = {(*lower, 7): 1 / 16, (*higher, 4): 1 / 64, (*higher, 7): 1 / 32}
+    source = ScriptedErrors(WordSource(params, loss_db=3.0, noise_mv=0.0, rj_ps=0.0), rates, other=0.5)
+    outcome = await run_bring_up(dut, source)
+    rows = outcome["training_rows"]
+    at_4, at_7 = totals_at(rows, 4), totals_at(rows, 7)
+    chosen = (outcome["codes"]["ctle"], outcome["codes"]["fb"])
+    pairs = sorted((lower, higher))
+    checks.figure("totals_at_4", {f"{ctle},{fb}": at_4.get((ctle, fb)) for ctle, fb in pairs})
+    checks.figure("totals_at_7", {f"{ctle},{fb}": at_7.get((ctle, fb)) for ctle, fb in pairs})
+    checks.figure("codes", outcome["codes"])
+    checks.figure("train_width", outcome["train_width"])
+    checks.check("reaches ready", outcome["ready"] == 1, f"cause {outcome['cause']}")
+    checks.check("all 28 pairs measured at 4 codes", len(at_4) == 28, len(at_4))
+    checks.check("the two pairs alone tied by the margin at 4 codes", margin_tied(at_4) == pairs,
+                 {key: at_4[key] for key in margin_tied(at_4)})
+    checks.check("the two pairs alone measured at 7 codes and still tied", sorted(at_7) == pairs
+                 and margin_tied(at_7) == pairs, at_7)
+    checks.check("higher CTLE code with fewer errors at 7 codes",
+                 at_7.get(higher, 0) < at_7.get(lower, 0), at_7)
+    checks.check("train width 7 over the port", outcome["train_width"] == 7, outcome["train_width"])
+    checks.check("tie-broken bit over the port", outcome["tie_broken"] == 1, outcome["status"])
+    checks.check("fewest errors at 7 codes chosen over the lowest CTLE code", chosen == higher,
+                 f"{chosen} against {higher}")
     checks.finish()
