@@ -152,17 +152,24 @@ The pairs whose sum is at most twice the lowest sum plus 16 errors are tied (``T
 near the eye edge the counts scatter with the loop's dither and a small difference ranks nothing.
 The logic does not keep the sums. For a sum t the rule reads ceil((t - 16) / 2) <= lowest sum, so it
 keeps that 11-bit figure for each pair and the running lowest sum, and finds the same tied set. When
-more than one is left, we measure the tied pairs again one code wider, up to 7 codes. A tie still left
-at 7 codes is broken by a fixed rule: the pair with the lowest CTLE code wins, and among its feedback
-codes the lowest. ``tie_broken`` is then set in the status register. On an open eye several CTLE codes
-can count zero errors even at 7 codes, and every one of them keeps an eye wider than 7 codes either
-side. The lowest one has the least boost, so it adds the least noise (the model bench of the CI run of
-release v1.0 puts 2.3 mV at code 0 against 5.4 mV at code 6, pin referred, at tt) and does not
-over-equalize a short channel. A middle-of-the-set rule and an exact tie both took the top code on the
-8 dB channel once the model carried the amplifier's delay in limiting, where the counts at 7 codes ran
-from 239 to 2004 errors with the order changing from run to run. Training fails only when no pair
-counts fewer than 64 errors at +4 and -4 codes together. Widening is cheap when few pairs tie, and a
-full pass over 28 pairs takes about 9700 updates (78 µs).
+more than one is left, we measure the tied pairs again one code wider, up to 7 codes. At 7 codes the
+pair with the fewest errors wins, and only among equal counts does the lowest CTLE code (then the
+lowest feedback code) win. The logic keeps the index of the pair with the running lowest sum, and
+because the pairs come in code order, a strict comparison keeps the lowest of equal counts.
+``tie_broken`` is set in the status register when more than one pair was still within the margin at 7
+codes, so that the counts alone chose. On an open eye several CTLE codes can count zero errors even at
+7 codes, and every one of them keeps an eye wider than 7 codes either side. The lowest one has the
+least boost, so it adds the least noise (the model bench of the CI run of release v1.0 puts 2.3 mV at
+code 0 against 5.4 mV at code 6, pin referred, at tt) and does not over-equalize a short channel.
+Where the counts at 7 codes differ, the count decides. The margin is there for the scatter near the
+eye edge at the narrower widths. Release v1.1 kept it at 7 codes as well, and the review of v1.1
+(finding X3) found a pair with 880 errors at 7 codes taken at ff_cold over one with 597, only
+because its CTLE code was lower. A middle-of-the-set rule and an exact tie both took the top code on
+the 8 dB channel once the model carried the amplifier's delay in limiting, where the counts at 7
+codes ran from 239 to 2004 errors with the order changing from run to run. With the margin kept up to
+6 codes, the 8 dB channel still takes CTLE code 5 (case training_channels). Training fails only when
+no pair counts fewer than 64 errors at +4 and -4 codes together. Widening is cheap when few pairs tie,
+and a full pass over 28 pairs takes about 9700 updates (78 µs).
 
 Sequencer
 ---------
@@ -521,6 +528,15 @@ word_clock_stopped_during_training leave training halfway, the first by manual m
 the second by stopping clk_word until the watchdog reads cause 1 and then setting and clearing manual
 mode, and both expect a fresh bring-up to ready with cause 0.
 
+The case training_last_tie needs error counts that the model would give only by chance, so it wraps
+WordSource in ``ScriptedErrors``. While the data clock stands off centre, that source flips data bits
+at a rate chosen for each CTLE code, feedback code and offset, always a bit inside a run of three, so
+that no run grows past the checker's limit and the two votes at the new transitions cancel. Each
+flip costs three checker mismatches. CTLE 3 with fb 1 and CTLE 5 with fb 1 count 0 and 12 errors at 4
+codes and 48 and 24 at 7, and every other pair counts hundreds off centre. Both pairs stay within the
+margin to the end, and the case expects CTLE 5 with fb 1 and the tie-broken bit. The lane runs the
+normal bring-up throughout, and calibration, acquisition and sync see the model's words unchanged.
+
 The ±200 ppm lock cases start from the reset gains with the frequency register at 0 and check that
 it is 0. That is the hardest start, because until the integral has caught up, the proportional path
 alone follows the offset and the jitter, and at the gain of 32 it can step the phase by at most
@@ -567,6 +583,27 @@ from the three new cases.
      - 994 s and 1099 s
    * - CPU time, training module (5 cases) and the cases leaving training (2 cases)
      - 466 and 142 s, then 513 and 164 s
+
+With the fewest errors deciding at 7 codes, one run of the whole bench with two case modules side by
+side (``signoff sim signoff/wolim.toml logic --out build/sim-logic``, on a machine shared with other
+simulations) gave the figures below. The bring-up of ``wolim.bring_up.codes_on`` on the present
+parameter sets, run on both rules, trains differently only at ss_hot. CTLE 6 with fb 2 (812 errors at
+7 codes) and with fb 3 (461) are both within the margin there, and fb 3 now wins over fb 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - cases, failed checks
+     - 38, 0
+   * - codes trained at the nominal channel (CTLE, feedback), tt, ss_hot, ff_cold models
+     - 5 and 2, 6 and 3, 6 and 0
+   * - CTLE code trained at 8, 14 and 20 dB, tt model
+     - 5, 6, 6
+   * - CPU time, whole bench
+     - 577 s
 
 Scan bench
 ----------
