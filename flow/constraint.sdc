@@ -1,7 +1,7 @@
 # lane_logic constraints, ns and pF
 
 # Clocks
-create_clock -name clk_word -period 4.0 [get_ports clk_word]
+create_clock -name clk_word -period 4.0 -waveform {0 2.0} [get_ports clk_word]
 create_clock -name clk_ref -period 25.0 [get_ports clk_ref]
 
 # The flow puts a buffer, clk_125_root, between the gearbox's divider register and the clock pins

@@ -258,3 +258,128 @@ def test_word_delay_needs_clk4():
     del data["clk4"]
     with pytest.raises(SimulationError):
         demux.word_delays_ns(data, VDD)
+
+
+# clk4 high time
+
+def word_clock(highs, first_rise=1.5e-9, period=4e-9, stop=45e-9):
+    """clk4 rising at FIRST_RISE + k * PERIOD, high for HIGHS[k] (the last one repeated)."""
+    t = np.arange(0, stop, STEP)
+    rises = first_rise + period * np.arange(int((stop - first_rise) / period) + 1)
+    widths = np.array([highs[min(k, len(highs) - 1)] for k in range(rises.size)])
+    falls = rises + widths
+    times = np.sort(np.concatenate([rises, falls]))
+    return {"x": t, "clk4": steps(t, times[times < stop], 0)}
+
+
+def test_word_high_known():
+    assert demux.word_high_ns(word_clock([1.8e-9]), VDD) == pytest.approx((1.8, 1.8), abs=0.002)
+
+
+def test_word_high_is_not_the_low_time():
+    assert demux.word_high_ns(word_clock([2.3e-9]), VDD) == pytest.approx((2.3, 2.3), abs=0.002)
+
+
+@pytest.mark.parametrize("highs", [
+    [2.0e-9, 2.0e-9, 2.0e-9, 1.9e-9, 2.0e-9, 2.0e-9, 2.0e-9, 2.0e-9, 2.0e-9, 2.0e-9, 2.1e-9, 2.0e-9],
+    [2.0e-9, 2.0e-9, 2.0e-9, 2.1e-9, 2.0e-9, 2.0e-9, 2.0e-9, 2.0e-9, 2.0e-9, 2.0e-9, 1.9e-9, 2.0e-9],
+])
+def test_word_high_takes_least_and_largest(highs):
+    assert demux.word_high_ns(word_clock(highs), VDD) == pytest.approx((1.9, 2.1), abs=0.002)
+
+
+def test_word_high_ignores_phases_before_settling():
+    highs = [1.5e-9, 2.5e-9, 2.0e-9]
+    assert demux.word_high_ns(word_clock(highs), VDD) == pytest.approx((2.0, 2.0), abs=0.002)
+
+
+def test_word_high_leaves_out_the_phase_across_the_skew_switch():
+    # the source rises at 26.1 and 26.9 ns, and the phase from 25.5 ns holds both
+    highs = [2.0e-9] * 6 + [1.6e-9] + [2.0e-9]
+    assert demux.word_high_ns(word_clock(highs), VDD) == pytest.approx((2.0, 2.0), abs=0.002)
+
+
+def test_word_high_keeps_the_phase_before_the_skew_switch():
+    # the phase from 21.5 ns ends before the short source period
+    highs = [2.0e-9] * 5 + [1.6e-9] + [2.0e-9]
+    assert demux.word_high_ns(word_clock(highs), VDD) == pytest.approx((1.6, 2.0), abs=0.002)
+
+
+def test_word_high_needs_clk4():
+    data = word_clock([2.0e-9])
+    del data["clk4"]
+    with pytest.raises(SimulationError):
+        demux.word_high_ns(data, VDD)
+
+
+def test_word_high_rejects_a_stuck_clock():
+    data = word_clock([2.0e-9])
+    data["clk4"] = np.full(data["x"].size, VDD)
+    with pytest.raises(SimulationError):
+        demux.word_high_ns(data, VDD)
+
+
+def test_word_high_needs_enough_phases():
+    data = word_clock([2.0e-9], stop=22e-9)
+    with pytest.raises(SimulationError):
+        demux.word_high_ns(data, VDD)
+
+
+# clk_word in the flow's constraints
+
+DELAYS = """set_input_delay -clock clk_word -clock_fall -max 0.8 $words
+set_input_delay -clock clk_word -clock_fall -min 0.4 $words
+"""
+
+
+def constraints(clock):
+    return f"{clock}\ncreate_clock -name clk_ref -period 25.0 [get_ports clk_ref]\n{DELAYS}"
+
+
+def test_assumed_word_clock_known():
+    sdc = constraints("create_clock -name clk_word -period 4.0 -waveform {0 1.85} [get_ports clk_word]")
+    assert demux.assumed_word_clock(sdc) == pytest.approx((1.85, 0.8, 0.4))
+
+
+def test_assumed_word_clock_counts_from_the_rise():
+    sdc = constraints("create_clock -name clk_word -period 4.0 \\\n    -waveform {0.5 2.3} [get_ports clk_word]")
+    assert demux.assumed_word_clock(sdc)[0] == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("clock", [
+    "create_clock -name clk_word -period 4.0 [get_ports clk_word]",
+    "create_clock -name clk_word -period 4.0 -waveform {0 1.8x} [get_ports clk_word]",
+    "create_clock -name clk_word -period 4.0 -waveform {0} [get_ports clk_word]",
+    "create_clock -name clk_word -period 4.0 -waveform {0 4.5} [get_ports clk_word]",
+    "create_clock -name clk_word -period 4.0 -waveform {2.0 1.0} [get_ports clk_word]",
+    "create_clock -name clk_word_fast -period 4.0 -waveform {0 2.0} [get_ports clk_word]",
+    "create_clock -name clk_word -period 4.0 -waveform {0 2.0} [get_ports clk_word]\n"
+    "create_clock -name clk_word -period 4.0 -waveform {0 1.9} [get_ports clk_word]",
+])
+def test_assumed_word_clock_rejects_a_missing_or_garbled_clock(clock):
+    with pytest.raises(ValueError):
+        demux.assumed_word_clock(constraints(clock))
+
+
+@pytest.mark.parametrize("delays", [
+    "set_input_delay -clock clk_word -clock_fall -max 0.8 $words\n",
+    "set_input_delay -clock clk_word -max 0.8 $words\nset_input_delay -clock clk_word -clock_fall -min 0.4 $words\n",
+    "set_input_delay -clock clk_word -clock_fall -max 0.8x $words\n"
+    "set_input_delay -clock clk_word -clock_fall -min 0.4 $words\n",
+    DELAYS + "set_input_delay -clock clk_word -clock_fall -min 0.3 $words\n",
+])
+def test_assumed_word_clock_rejects_missing_or_garbled_delays(delays):
+    sdc = "create_clock -name clk_word -period 4.0 -waveform {0 2.0} [get_ports clk_word]\n" + delays
+    with pytest.raises(ValueError):
+        demux.assumed_word_clock(sdc)
+
+
+def test_read_assumed_word_clock_needs_the_file(tmp_path):
+    with pytest.raises(SimulationError):
+        demux.read_assumed_word_clock(tmp_path / "constraint.sdc")
+
+
+def test_flow_constraints_give_clk_word_a_waveform():
+    high, latest, earliest = demux.read_assumed_word_clock()
+    assert 1.5 < high < 2.5
+    assert 0 < earliest < latest < 4.0

@@ -5,10 +5,13 @@ The divider's clock, and with it clk2 and clk4, runs 100 ps late for the first h
 centre and the next edge slicer 125 ps after, so every eout bit has a defined value to check. A short
 second run finds the setup time of the first retime flop, which turns the edg1 arrival into a margin.
 The main run also gives the delay from clk4 falling to the word pins, which the logic's flow takes
-as the input delays of dout and eout.
+as the input delays of dout and eout, and clk4's high time, which the flow takes as clk_word's
+waveform.
 """
 
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -23,9 +26,11 @@ SETTLE_NS = 10.0
 WORDS_PER_SKEW = 4
 WORD_NS = 4.0
 SEED = 0x5B
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)"
 SKEWS_PS = (100.0, -100.0)
 SWITCH_NS = SETTLE_NS + WORDS_PER_SKEW * WORD_NS + 0.25
 STOP_NS = SWITCH_NS + WORDS_PER_SKEW * WORD_NS + 1.0
+CONSTRAINTS = Path(__file__).resolve().parents[2] / "flow" / "constraint.sdc"
 
 # Clocks: bench CMOS trapezoids through 100 ohm, 40 ps from 20 to 80 %
 CLOCK_EDGE_PS = 40.0
@@ -64,13 +69,17 @@ def clock_source(name, delay_ps, vdd):
     ]
 
 
+def divider_rises_ps():
+    """Rising edges of the divider clock: SKEWS_PS[0] late until SWITCH_NS, then SKEWS_PS[1]."""
+    rises = FIRST_CLOCK_PS + PERIOD_PS * np.arange(int(STOP_NS * 1e3 / PERIOD_PS) + 1)
+    return rises + np.where(rises < SWITCH_NS * 1e3, SKEWS_PS[0], SKEWS_PS[1])
+
+
 def skewed_clock_source(name, vdd):
-    """The divider clock: SKEWS_PS[0] late until SWITCH_NS, then SKEWS_PS[1]; one period is cut short."""
+    """The divider clock at divider_rises_ps(), one period of which is cut short."""
     full = CLOCK_EDGE_PS / 0.6
     points = [(0.0, 0.0)]
-    for k in range(int(STOP_NS * 1e3 / PERIOD_PS) + 1):
-        rise = FIRST_CLOCK_PS + k * PERIOD_PS
-        rise += SKEWS_PS[0] if rise < SWITCH_NS * 1e3 else SKEWS_PS[1]
+    for rise in divider_rises_ps():
         fall = rise + PERIOD_PS / 2
         points += [(rise - full / 2, 0.0), (rise + full / 2, vdd), (fall - full / 2, vdd), (fall + full / 2, 0.0)]
     return [
@@ -242,6 +251,85 @@ def word_delays_ns(data, vdd):
     return float(delays.min() * 1e9), float(delays.max() * 1e9)
 
 
+def word_high_ns(data, vdd):
+    """Least and largest high time of clk4 at half supply, over its whole high phases after settling.
+
+    The divider clock loses 200 ps in the one period where its skew switches, so the clk4 phase whose
+    edges come from divider edges on either side of that period is left out. The lane's divider never
+    sees such a step.
+    """
+    missing = [name for name in ("x", "clk4") if name not in data]
+    if missing:
+        raise SimulationError("word clock high time needs " + ", ".join(missing))
+    t = data["x"]
+    try:
+        rises = measure.rising_edges(t, data["clk4"], vdd / 2, hysteresis=0.1 * vdd)
+        falls = measure.rising_edges(t, -data["clk4"], -vdd / 2, hysteresis=0.1 * vdd)
+    except ValueError as err:
+        raise SimulationError(f"clk4: {err}") from err
+    rises = rises[rises > SETTLE_NS * 1e-9]
+    following = np.searchsorted(falls, rises)
+    whole = following < falls.size
+    rises, falls = rises[whole], falls[following[whole]]
+
+    source = divider_rises_ps() * 1e-12
+    switch = SWITCH_NS * 1e-9
+    launched = source[np.searchsorted(source, np.stack([rises, falls])) - 1]
+    keep = ~((launched[0] < switch) & (launched[1] > switch))
+    highs = (falls - rises)[keep]
+    if highs.size < 2 * WORDS_PER_SKEW - 1:
+        raise SimulationError(f"clk4 has {highs.size} whole high phases after settling")
+    return float(highs.min() * 1e9), float(highs.max() * 1e9)
+
+
+# The flow's clk_word
+
+def assumed_word_clock(sdc):
+    """clk_word's high time and the dout and eout input delays in ns, from the flow's constraints.
+
+    Returns (high, max_delay, min_delay). The high time is the fall less the rise of the create_clock
+    -waveform of clk_word, which must be given, and the delays are those of set_input_delay on
+    clk_word's falling edge.
+    """
+    text = sdc.replace("\\\n", " ")
+    clocks = [line for line in text.splitlines()
+              if line.split()[:1] == ["create_clock"] and re.search(r"-name\s+clk_word\b", line)]
+    if len(clocks) != 1:
+        raise ValueError(f"{len(clocks)} create_clock lines for clk_word in the flow's constraints")
+    period = re.search(rf"-period\s+({NUMBER})(\s|$)", clocks[0])
+    waveform = re.search(rf"-waveform\s+\{{\s*({NUMBER})\s+({NUMBER})\s*\}}", clocks[0])
+    if period is None or waveform is None:
+        raise ValueError(f"clk_word needs -period and a two-edge -waveform: {clocks[0].strip()!r}")
+    high = float(waveform.group(2)) - float(waveform.group(1))
+    if not 0 < high < float(period.group(1)):
+        raise ValueError(f"clk_word's waveform gives a high time of {high:g} ns")
+
+    delays = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] != ["set_input_delay"] or "clk_word" not in words:
+            continue
+        if "-clock_fall" not in words:
+            raise ValueError(f"input delay on clk_word's rising edge: {line.strip()!r}")
+        kinds = [kind for kind in ("-max", "-min") if kind in words]
+        values = [word for word in words[1:] if re.fullmatch(NUMBER, word)]
+        if len(kinds) != 1 or len(values) != 1:
+            raise ValueError(f"unreadable input delay {line.strip()!r}")
+        if kinds[0] in delays:
+            raise ValueError(f"two {kinds[0]} input delays on clk_word")
+        delays[kinds[0]] = float(values[0])
+    if set(delays) != {"-max", "-min"}:
+        raise ValueError("the flow's constraints need a -max and a -min input delay on clk_word falling")
+    return high, delays["-max"], delays["-min"]
+
+
+def read_assumed_word_clock(path=CONSTRAINTS):
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing {path}")
+    return assumed_word_clock(path.read_text())
+
+
 def setup_offsets_ps():
     return SETUP_START_PS - SETUP_STEP_PS * np.arange(SETUP_STEPS)
 
@@ -337,6 +425,8 @@ def main():
     setup = setup_time_ps(read_wrdata(folder / "setup.txt", ["t1", "clk"]), vdd)
     slack = arrival_slack_ps(data, vdd)
     earliest, latest = word_delays_ns(data, vdd)
+    shortest, longest = word_high_ns(data, vdd)
+    assumed_high, assumed_latest, _ = read_assumed_word_clock()
     currents = [measure.mean_current_ma(data["x"], data[f"i{s}"], SETTLE_NS) for s in SUPPLIES]
 
     print(f"errors = {errors}")
@@ -346,6 +436,10 @@ def main():
     print(f"edg1_margin_ps = {slack - setup:.1f}")
     print(f"word_delay_min_ns = {earliest:.3f}")
     print(f"word_delay_max_ns = {latest:.3f}")
+    print(f"word_high_min_ns = {shortest:.4f}")
+    print(f"word_high_max_ns = {longest:.4f}")
+    print(f"word_high_margin_ps = {(shortest - assumed_high) * 1e3:.1f}")
+    print(f"word_late_margin_ps = {(assumed_high + assumed_latest - longest - latest) * 1e3:.1f}")
     print(f"slicer_current_ma = {currents[0] / len(SLICERS):.4f}")
     print(f"demux4_current_ma = {currents[1] / 4:.4f}")
     print(f"div4_current_ma = {currents[2]:.4f}")
