@@ -1,7 +1,13 @@
 # lane_logic constraints, ns and pF
 
 # Clocks
-create_clock -name clk_word -period 4.0 -waveform {0 2.0} [get_ports clk_word]
+# clk_word falls early. Its waveform holds the least high time of clk4, the lane's net for it, at
+# half supply in the demux bench on the schematic over both divider skews, cut to the picosecond:
+#   signoff sim signoff/wolim.toml demux --corner ss_hot   word_high_min_ns = 1.9612
+#   signoff sim signoff/wolim.toml demux --corner ff_cold  word_high_min_ns = 1.9817
+# An early fall launches dout and eout early, which is the hold case at the gearbox's clk_125
+# registers. The largest high time goes into the max input delay of the words below.
+create_clock -name clk_word -period 4.0 -waveform {0 1.961} [get_ports clk_word]
 create_clock -name clk_ref -period 25.0 [get_ports clk_ref]
 
 # The flow puts a buffer, clk_125_root, between the gearbox's divider register and the clock pins
@@ -43,8 +49,11 @@ set_timing_derate -late 1.05 -net_delay
 # 100 ps late and then 100 ps early, so the spread is wider than in the lane:
 #   max  signoff sim signoff/wolim.toml demux --corner ss_hot   word_delay_max_ns = 0.736
 #   min  signoff sim signoff/wolim.toml demux --corner ff_cold  word_delay_min_ns = 0.426
+# The max also carries the largest high time of the same ss_hot run, word_high_max_ns = 1.9668, less
+# the waveform's 1.961 ns, because a late fall is the setup case. From the unrounded figures,
+# 0.7356 + 1.9668 - 1.961 = 0.7414, rounded up.
 set words [get_ports {dout[*] eout[*]}]
-set_input_delay -clock clk_word -clock_fall -max 0.736 $words
+set_input_delay -clock clk_word -clock_fall -max 0.742 $words
 set_input_delay -clock clk_word -clock_fall -min 0.426 $words
 
 # rst_n, scl and sda_in are asynchronous and pass synchronizers, so only their route to the first
