@@ -78,22 +78,59 @@ Clocks
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 20 65
+   :widths: 15 15 20 50
 
    * - Clock
      - Period
+     - Waveform
      - Source
    * - clk_word
      - 4.0 ns
+     - rises at 0, falls at 1.961 ns
      - Port clk_word, from the lane's divider.
    * - clk_125
      - 8.0 ns
+     - from clk_word's rising edges
      - Generated, clk_word divided by two, on the output of clk_125_root. The flow inserts this
        buffer between the gearbox's divider register and the clock pins it drives, because a clock
        created on the register's own output is known to stop the clock tree builder.
    * - clk_ref
      - 25.0 ns
+     - 50 %
      - Port clk_ref, from the chip.
+
+clk_word's falling edge launches dout and eout, so its place sets the hold of the later word at the
+gearbox's clk_125 registers, which take it on a rising edge delayed by the clk_125 tree. The
+divider's duty is not 50 %. The demux bench measures the high time of clk4, the net that the lane
+gives the logic as clk_word, at half supply over both divider skews of its run, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - ss_hot
+     - ff_cold
+   * - ``word_high_min_ns``
+     - 1.9612 ns
+     - 1.9817 ns
+   * - ``word_high_max_ns``
+     - 1.9668 ns
+     - 1.9838 ns
+
+The runs are ``signoff sim signoff/wolim.toml demux --corner ss_hot --out build/sim-demux`` and the
+same at ff_cold. The waveform takes the least high time, 1.9612 ns, cut to 1.961 ns, because an
+early fall is the hold case. A late fall is the setup case, so the largest high time of the ss_hot
+run, less the waveform's, is added to the max input delay of the words (below). The phase in which
+the bench's divider clock switches from late to early is left out, because that clock loses 200 ps
+there. In both runs that step fell in a low phase of clk4, so no high phase was left out.
+
+The demux bench reads the waveform and the input delays back from flow/constraint.sdc and prints
+two margins, which the project rows demux_word_high and demux_word_late hold at 0 or more at ss_hot
+and ff_cold. ``word_high_margin_ps`` is the least high time less the waveform's. ``word_late_margin_ps``
+is the waveform's high time plus the max input delay, less the largest high time and the latest
+change after clk4 falls. A divider that shortens its high phase, or a demux4 that changes its
+words later, fails one of them before the flow is rerun.
 
 clk_ref is asynchronous to clk_word and clk_125, because every signal between them passes a two-flop
 or a bus synchronizer. The SDC applies a 5 % derate, early and late, on cell and net delays
@@ -121,12 +158,14 @@ and the other inputs by an sg13g2_buf_4.
      - Reason
    * - dout[7:0], eout[7:0]
      - clk_word falling
-     - 0.736 ns
+     - 0.742 ns
      - 0.426 ns
      - Latest and earliest change of any dout or eout pin after clk4 falls in the demux bench,
        schematic: ``word_delay_max_ns`` of ``signoff sim signoff/wolim.toml demux --corner ss_hot``
-       and ``word_delay_min_ns`` of the same at ff_cold. The bench's divider runs 100 ps late and
-       then 100 ps early, so the spread is wider than in the lane.
+       (0.7356 ns unrounded) and ``word_delay_min_ns`` of the same at ff_cold. The max also carries
+       the largest high time of the ss_hot run less the waveform's (1.9668 less 1.961 ns), rounded up.
+       The bench's divider runs 100 ps late and then 100 ps early, so the spread is wider than in
+       the lane.
    * - rst_n, scl, sda_in
      - none
      - 4.0 ns
