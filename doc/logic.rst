@@ -496,7 +496,8 @@ Word timing
 
 The demultiplexers change dout and eout about 0.6 ns after clk_word falls, and the gearbox captures
 them on clk_word rising, about 1.4 ns later. The flow takes its input delays for these ports from
-demultiplexer runs at the slow and fast corners, not from a guess.
+demultiplexer runs at the slow and fast corners, not from a guess. The same runs give clk_word's
+waveform, because the divider holds clk_word high for about 1.96 ns of its 4 ns, not for half.
 
 Testbench
 ---------
