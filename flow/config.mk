@@ -36,6 +36,9 @@ export CTS_BUF_DISTANCE = 100
 # Fanout once more after the global router's antenna diodes
 export POST_GLOBAL_ROUTE_TCL = $(here)/fanout.tcl
 
+# and after the detailed router's
+export POST_DETAIL_ROUTE_TCL = $(here)/route_fanout.tcl
+
 # Fill without decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
