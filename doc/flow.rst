@@ -56,6 +56,10 @@ flow/config.mk sets the following beside the platform's defaults.
      - flow/fanout.tcl
      - Repairs the design again after the antenna diodes of global routing (note "Fanout of 10
        after the global router's antenna repair").
+   * - POST_DETAIL_ROUTE_TCL
+     - flow/route_fanout.tcl
+     - Repairs the design and routes the changed nets again if the detailed router's antenna diodes
+       take a net past 8 loads (note "Fanout after the detailed router's antenna repair").
    * - FILL_CELLS
      - sg13g2_fill_1, _2, _4, _8
      - No decaps.

@@ -15,8 +15,9 @@ design, and the timer counts each diode as a load.
 ## Fix
 
 flow/fanout.tcl, the flow's POST_GLOBAL_ROUTE_TCL, repairs the design once more after the antenna
-repair, legalizes and routes the changed nets again. Diodes that the detailed router adds later are
-not covered. The flow bench would show them as fanout violations.
+repair, legalizes and routes the changed nets again. Diodes that the detailed router adds later
+are handled by flow/route_fanout.tcl in the same way (note "Fanout after the detailed router's
+antenna repair").
 
 On the rtl/ of release v1.1 the global router's antenna repair puts in three jumpers and no diodes,
 and the antenna check after detailed routing puts a diode on each of u_margin_scan.map_byte_125[5]

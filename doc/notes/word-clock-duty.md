@@ -37,9 +37,12 @@ The constraints now carry the measured waveform and no circuit was changed. clk_
 falls at 1.961 ns, the least high time of the two corners cut to the picosecond, and the max input
 delay of the words grows from 0.736 to 0.742 ns to cover the largest high time at ss_hot. The demux
 bench reads both back from flow/constraint.sdc, and the rows demux_word_high and demux_word_late
-hold them at ss_hot and ff_cold. With the new constraints the rows read 0.2 and 0.7 ps at ss_hot
-and 20.7 and 56.4 ps at ff_cold, worked out from the same two runs.
+hold them at ss_hot and ff_cold. Rerun with the new constraints (bf8734c, same commands), they read
+0.2 and 0.7 ps at ss_hot and 20.7 and 56.4 ps at ff_cold, and every other figure of the bench was
+unchanged.
 
 A wider pmos in divflop's output inverter would bring the duty back towards 50 %, but it would also
 move the divider's delays, which the demux, hold and ramp benches measure. We left it as it is,
-because the hold slack of the words in the flow stays positive.
+because the hold slack of the words in the flow stays positive. OpenSTA on the final results of
+the flow run at 12ef470 gives the later word 0.572 ns of hold slack into the clk_125 registers at
+the slow corner and 0.969 ns at the fast one.
