@@ -318,6 +318,66 @@ and fast corners. Its hold margin is the smaller one at the slow corner, because
 delays the capturing edge there most. In release v1.0 the words had 2.41 ns of hold slack at both
 corners, all into clk_word registers.
 
+Measured waveform of clk_word
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With clk_word falling at 1.961 ns and the words' max input delay at 0.742 ns, the flow bench was run
+on the rtl/ of release v1.1.1 with ``FLOW_CORES=2 signoff sim signoff/wolim.toml flow --out
+build/sim-flow2`` at 539342c, which also has the fanout repair after detailed routing. For
+comparison, flow/run.sh of ca1fb0f, with clk_word at 50 % and without that repair, was run by hand
+on two threads from an export of that commit, and its reports were read with ``python3 -m
+wolim.benches.flow FOLDER --read``. Its figures are the same as those of the design run at b82b8c6
+above. The words' slacks come from OpenSTA on each run's 6_final.odb, 6_final.sdc and SPEF, with
+both corners loaded as in the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - measured waveform
+     - 50 %
+   * - violations (routing, slew, capacitance, fanout)
+     - 0 (0, 0, 0, 0)
+     - 0 (0, 0, 0, 0)
+   * - worst setup slack, slow and fast corner
+     - 0.866 ns, 1.210 ns
+     - 0.834 ns, 1.180 ns
+   * - worst hold slack, slow and fast corner
+     - 0.219 ns, 0.091 ns
+     - 0.179 ns, 0.072 ns
+   * - later word into the clk_125 registers, hold slack, slow and fast corner
+     - 0.572 ns, 0.969 ns
+     - 0.467 ns, 0.913 ns
+   * - later word into the clk_125 registers, setup slack, slow and fast corner
+     - 2.128 ns, 1.912 ns
+     - 2.209 ns, 1.937 ns
+   * - earlier word into the clk_word registers, setup slack, slow and fast corner
+     - 1.052 ns, 1.210 ns
+     - 1.022 ns, 1.180 ns
+   * - cells, fill left out
+     - 10438
+     - 10713
+   * - cell area, core area
+     - 186206 um2, 385640 um2
+     - 194077 um2, 385640 um2
+   * - wall time and CPU time on 2 threads
+     - 1459 s, 2730 s
+     -
+
+The earlier fall costs the later word 39 ps of hold at the clk_125 registers on the same layout, but
+the new constraints also changed the timing-driven placement and the clock trees. At the slow
+corner the clk_125 tree reaches the worst of those registers 1.973 ns after clk_word rises, against
+2.123 ns in the run at 50 %, so their hold slack grew.
+The fast corner's worst setup path is the earlier word into the clk_word registers in both runs.
+The first run with the new constraints (12ef470, ``--out build/sim-flow``) had the same slacks but
+two fanout violations, from diodes that the detailed router put in. flow/route_fanout.tcl repairs
+them (note "Fanout after the detailed router's antenna repair").
+
+The waveform holds no phase step of the interpolator. When the CDR moves the data code while
+clk_word is high, that high phase loses one PI step, up to 42.5 ps at ss_hot in the pi bench, which
+the later word's 0.572 ns of hold slack at the slow corner covers.
+
 The interpolator controls reach their pins later than the pi deck steps them. The deck steps them
 100 ps after clk4 rises and times the loop from the pins, while in the routed logic of release
 v1.0 te[2] changed 2.76 ns after clk_word rises at our port at the slow corner, and sgnie 0.99 ns
