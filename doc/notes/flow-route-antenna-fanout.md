@@ -42,3 +42,9 @@ converged to no violation in four passes, and the antenna check found no net or 
 The flow bench's figures of that copy, read with `python3 -m wolim.benches.flow FOLDER --read`,
 were no violation, setup slack of 0.866 and 1.212 ns, hold slack of 0.219 and 0.091 ns at the slow
 and fast corners, and 10438 cells.
+
+The whole flow with the hook in place (`FLOW_CORES=2 signoff sim signoff/wolim.toml flow --out
+build/sim-flow2` at 539342c) found the same two nets, put in 2 buffers, and met flow_violations,
+flow_setup_slack, flow_hold_slack and flow_derate. It ended with no violation, setup slack of 0.866
+and 1.210 ns, hold slack of 0.219 and 0.091 ns, 10438 cells and no antenna violation after
+detailed routing, in 1459 s of wall time on two threads.
