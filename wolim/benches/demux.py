@@ -258,7 +258,7 @@ def word_high_ns(data, vdd):
 
     The divider clock loses 200 ps in the one period where its skew switches, so the clk4 phase whose
     edges come from divider edges on either side of that period is left out. The lane's divider never
-    sees such a step.
+    sees a step that large.
     """
     missing = [name for name in ("x", "clk4") if name not in data]
     if missing:
