@@ -56,6 +56,10 @@ flow/config.mk sets the following beside the platform's defaults.
      - flow/fanout.tcl
      - Repairs the design again after the antenna diodes of global routing (note "Fanout of 10
        after the global router's antenna repair").
+   * - POST_DETAIL_ROUTE_TCL
+     - flow/route_fanout.tcl
+     - Repairs the design and routes the changed nets again if the detailed router's antenna diodes
+       take a net past 8 loads (note "Fanout after the detailed router's antenna repair").
    * - FILL_CELLS
      - sg13g2_fill_1, _2, _4, _8
      - No decaps.
@@ -78,22 +82,59 @@ Clocks
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 20 65
+   :widths: 15 15 20 50
 
    * - Clock
      - Period
+     - Waveform
      - Source
    * - clk_word
      - 4.0 ns
+     - rises at 0, falls at 1.961 ns
      - Port clk_word, from the lane's divider.
    * - clk_125
      - 8.0 ns
+     - from clk_word's rising edges
      - Generated, clk_word divided by two, on the output of clk_125_root. The flow inserts this
        buffer between the gearbox's divider register and the clock pins it drives, because a clock
        created on the register's own output is known to stop the clock tree builder.
    * - clk_ref
      - 25.0 ns
+     - 50 %
      - Port clk_ref, from the chip.
+
+clk_word's falling edge launches dout and eout, so its place sets the hold of the later word at the
+gearbox's clk_125 registers, which take it on a rising edge delayed by the clk_125 tree. The
+divider's duty is not 50 %. The demux bench measures the high time of clk4, the net that the lane
+gives the logic as clk_word, at half supply over both divider skews of its run, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - ss_hot
+     - ff_cold
+   * - ``word_high_min_ns``
+     - 1.9612 ns
+     - 1.9817 ns
+   * - ``word_high_max_ns``
+     - 1.9668 ns
+     - 1.9838 ns
+
+The runs are ``signoff sim signoff/wolim.toml demux --corner ss_hot --out build/sim-demux`` and the
+same at ff_cold. The waveform takes the least high time, 1.9612 ns, cut to 1.961 ns, because an
+early fall is the hold case. A late fall is the setup case, so the largest high time of the ss_hot
+run, less the waveform's, is added to the max input delay of the words (below). The phase in which
+the bench's divider clock switches from late to early is left out, because that clock loses 200 ps
+there. In both runs that step fell in a low phase of clk4, so no high phase was left out.
+
+The demux bench reads the waveform and the input delays back from flow/constraint.sdc and prints
+two margins, which the project rows demux_word_high and demux_word_late hold at 0 or more at ss_hot
+and ff_cold. ``word_high_margin_ps`` is the least high time less the waveform's. ``word_late_margin_ps``
+is the waveform's high time plus the max input delay, less the largest high time and the latest
+change after clk4 falls. A divider that shortens its high phase, or a demux4 that changes its
+words later, fails one of them before the flow is rerun.
 
 clk_ref is asynchronous to clk_word and clk_125, because every signal between them passes a two-flop
 or a bus synchronizer. The SDC applies a 5 % derate, early and late, on cell and net delays
@@ -121,12 +162,14 @@ and the other inputs by an sg13g2_buf_4.
      - Reason
    * - dout[7:0], eout[7:0]
      - clk_word falling
-     - 0.736 ns
+     - 0.742 ns
      - 0.426 ns
      - Latest and earliest change of any dout or eout pin after clk4 falls in the demux bench,
        schematic: ``word_delay_max_ns`` of ``signoff sim signoff/wolim.toml demux --corner ss_hot``
-       and ``word_delay_min_ns`` of the same at ff_cold. The bench's divider runs 100 ps late and
-       then 100 ps early, so the spread is wider than in the lane.
+       (0.7356 ns unrounded) and ``word_delay_min_ns`` of the same at ff_cold. The max also carries
+       the largest high time of the ss_hot run less the waveform's (1.9668 less 1.961 ns), rounded up.
+       The bench's divider runs 100 ps late and then 100 ps early, so the spread is wider than in
+       the lane.
    * - rst_n, scl, sda_in
      - none
      - 4.0 ns
@@ -274,6 +317,66 @@ clk_125 registers, has 2.20 and 1.93 ns of setup slack and 0.48 and 0.93 ns of h
 and fast corners. Its hold margin is the smaller one at the slow corner, because the clk_125 tree
 delays the capturing edge there most. In release v1.0 the words had 2.41 ns of hold slack at both
 corners, all into clk_word registers.
+
+Measured waveform of clk_word
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With clk_word falling at 1.961 ns and the words' max input delay at 0.742 ns, the flow bench was run
+on the rtl/ of release v1.1.1 with ``FLOW_CORES=2 signoff sim signoff/wolim.toml flow --out
+build/sim-flow2`` at 539342c, which also has the fanout repair after detailed routing. For
+comparison, flow/run.sh of ca1fb0f, with clk_word at 50 % and without that repair, was run by hand
+on two threads from an export of that commit, and its reports were read with ``python3 -m
+wolim.benches.flow FOLDER --read``. Its figures are the same as those of the design run at b82b8c6
+above. The words' slacks come from OpenSTA on each run's 6_final.odb, 6_final.sdc and SPEF, with
+both corners loaded as in the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - measured waveform
+     - 50 %
+   * - violations (routing, slew, capacitance, fanout)
+     - 0 (0, 0, 0, 0)
+     - 0 (0, 0, 0, 0)
+   * - worst setup slack, slow and fast corner
+     - 0.866 ns, 1.210 ns
+     - 0.834 ns, 1.180 ns
+   * - worst hold slack, slow and fast corner
+     - 0.219 ns, 0.091 ns
+     - 0.179 ns, 0.072 ns
+   * - later word into the clk_125 registers, hold slack, slow and fast corner
+     - 0.572 ns, 0.969 ns
+     - 0.467 ns, 0.913 ns
+   * - later word into the clk_125 registers, setup slack, slow and fast corner
+     - 2.128 ns, 1.912 ns
+     - 2.209 ns, 1.937 ns
+   * - earlier word into the clk_word registers, setup slack, slow and fast corner
+     - 1.052 ns, 1.210 ns
+     - 1.022 ns, 1.180 ns
+   * - cells, fill left out
+     - 10438
+     - 10713
+   * - cell area, core area
+     - 186206 um2, 385640 um2
+     - 194077 um2, 385640 um2
+   * - wall time and CPU time on 2 threads
+     - 1459 s, 2730 s
+     -
+
+The earlier fall costs the later word 39 ps of hold at the clk_125 registers on the same layout, but
+the new constraints also changed the timing-driven placement and the clock trees. At the slow
+corner the clk_125 tree reaches the worst of those registers 1.973 ns after clk_word rises, against
+2.123 ns in the run at 50 %, so their hold slack grew.
+The fast corner's worst setup path is the earlier word into the clk_word registers in both runs.
+The first run with the new constraints (12ef470, ``--out build/sim-flow``) had the same slacks but
+two fanout violations, from diodes that the detailed router put in. flow/route_fanout.tcl repairs
+them (note "Fanout after the detailed router's antenna repair").
+
+The waveform holds no phase step of the interpolator. When the CDR moves the data code while
+clk_word is high, that high phase loses one PI step, up to 42.5 ps at ss_hot in the pi bench, which
+the later word's 0.572 ns of hold slack at the slow corner covers.
 
 The interpolator controls reach their pins later than the pi deck steps them. The deck steps them
 100 ps after clk4 rises and times the loop from the pins, while in the routed logic of release
