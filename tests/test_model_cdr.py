@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from scipy import special
 
 import model_synthetic
 from wolim.model import cdr, load_params
@@ -163,3 +164,81 @@ def test_the_offset_code_reaches_the_slicers():
     shifted = cdr.estimate(PARAMS, 5, 1, os=0, updates=300, settle=300)
     assert trimmed["cdr_log10_ber"] < -12
     assert shifted["cdr_log10_ber"] > -6
+
+
+def eye_of_slope(slope):
+    """A made-up eye: log10 BER -40 at its centre, 0.5 UI, rising by SLOPE decades a UI either way."""
+    phase = np.linspace(0.0, 1.0, 2001)[:-1]
+    return phase, np.minimum(-40.0 + slope * np.abs(phase - 0.5), np.log10(0.5))
+
+
+def analytic_log10_ber(sigma, slope):
+    """log10 of the mean of 10^(-40 + SLOPE |e|) over e ~ N(0, SIGMA)."""
+    k = slope * np.log(10)
+    return -40.0 + (np.log(2) + (k * sigma) ** 2 / 2 + special.log_ndtr(k * sigma)) / np.log(10)
+
+
+@pytest.mark.parametrize("sigma", [0.03, 0.015])
+def test_fitted_tails_give_the_gaussian_integral(sigma):
+    phase, log10_ber = eye_of_slope(100.0)
+    sample = 0.5 + sigma * np.random.default_rng(5).standard_normal(32000)
+    expected = analytic_log10_ber(sigma, 100.0)
+    # the integral peaks 6.9 sigma out at 0.03 UI, where the histogram has nothing
+    assert cdr.fitted_log10_ber(sample, phase, log10_ber) == pytest.approx(expected, abs=1.0)
+    assert abs(analytic_log10_ber(2 * sigma, 100.0) - expected) > 7
+    if sigma == 0.03:
+        assert cdr.combined_log10_ber(sample, phase, log10_ber) < expected - 1.5
+
+
+def half_gaussians(early, late, count=32000, seed=3):
+    draws = np.abs(np.random.default_rng(seed).standard_normal(count))
+    return np.where(np.arange(count) % 2 == 0, -early * draws, late * draws)
+
+
+def test_each_tail_gets_its_own_gaussian_in_either_order():
+    late_wide = half_gaussians(0.02, 0.04)
+    for error, early, late in ((late_wide, 0.02, 0.04), (-late_wide, 0.04, 0.02)):
+        tails = cdr.tail_fits(error)
+        assert [tail.side for tail in tails] == [-1, +1]
+        assert tails[0].sigma == pytest.approx(early, rel=0.05)
+        assert tails[1].sigma == pytest.approx(late, rel=0.05)
+        assert all(tail.share == 0.05 for tail in tails)
+        assert tails[0].start < 0 < tails[1].start
+
+    # the wider tail sets the estimate, on whichever side the eye closes
+    phase, log10_ber = eye_of_slope(100.0)
+    assert (cdr.fitted_log10_ber(0.5 + late_wide, phase, log10_ber)
+            == pytest.approx(cdr.fitted_log10_ber(0.5 - late_wide, phase, log10_ber), abs=1e-6))
+    late_eye = np.where(phase > 0.5, log10_ber, -40.0)
+    early_eye = np.where(phase < 0.5, log10_ber, -40.0)
+    for eye, wide, narrow in ((late_eye, late_wide, -late_wide), (early_eye, -late_wide, late_wide)):
+        assert cdr.fitted_log10_ber(0.5 + wide, phase, eye) > cdr.fitted_log10_ber(0.5 + narrow, phase, eye) + 5
+
+
+def test_a_tail_on_one_phase_is_kept_as_it_stands():
+    error = np.repeat([-0.1, 0.0, 0.1], [2000, 28000, 2000])
+    tails = cdr.tail_fits(error)
+    assert [tail.sigma for tail in tails] == [0.0, 0.0]
+    phase, log10_ber = eye_of_slope(100.0)
+    assert cdr.fitted_log10_ber(0.5 + error, phase, log10_ber) == pytest.approx(-30.0 + np.log10(4000 / 32000), abs=0.01)
+
+
+@pytest.mark.parametrize("error, message", [
+    (np.zeros(1000), "fewer than 64"),
+    (np.append(np.zeros(4000), np.nan), "finite"),
+    (np.zeros((2, 4000)), "finite list"),
+])
+def test_too_few_or_garbled_phase_errors_fail(error, message):
+    with pytest.raises(ValueError, match=message):
+        cdr.tail_fits(error)
+    with pytest.raises(ValueError, match="quantile"):
+        cdr.tail_fits(np.zeros(4000), quantile=0.5)
+
+
+def test_twice_the_updates_start_as_the_run_itself():
+    once = cdr.estimate(PARAMS, 5, 1, sj_uipp=0.4, updates=400, settle=300)
+    twice = cdr.estimate(PARAMS, 5, 1, sj_uipp=0.4, updates=400, settle=300, doubled=True)
+    assert twice["cdr_log10_ber"] == once["cdr_log10_ber"]
+    assert twice["histogram_log10_ber"] == once["histogram_log10_ber"]
+    assert (twice["bits"], twice["bits_2x"]) == (400 * 16, 800 * 16)
+    assert np.isfinite(twice["cdr_log10_ber_2x"]) and "cdr_log10_ber_2x" not in once

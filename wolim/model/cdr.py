@@ -35,6 +35,12 @@ JTOL_HIGH_UIPP = 2.0
 JTOL_UPDATES = 2000
 TARGET_LOG10_BER = -12.0
 
+# fitted tails of the phase error
+TAIL_QUANTILE = 0.05
+TAIL_LEAST_SAMPLES = 64
+TAIL_REACH_SIGMAS = 40.0
+TAIL_POINTS = 2001
+
 
 # Loop filter, bit for bit
 
@@ -174,35 +180,130 @@ def combined_log10_ber(sample_ui, phase_ui, log10_ber):
     return float(special.logsumexp(at_samples * np.log(10)) / np.log(10) - np.log10(at_samples.size))
 
 
-def estimate(params, ctle, fb, *, curve=None, **conditions):
+@dataclass
+class Tail:
+    side: int        # -1 early, +1 late
+    start: float     # phase error where the tail begins, UI
+    share: float     # share of the instants beyond start
+    mean: float      # fitted Gaussian, UI
+    sigma: float
+
+
+def tail_fits(error_ui, quantile=TAIL_QUANTILE, least=TAIL_LEAST_SAMPLES):
+    """Early and late tails of the phase error ERROR_UI beyond QUANTILE, each fitted on the Q scale.
+
+    The instants beyond the quantile, sorted, are plotted against the normal quantile of their
+    rank, (i + 1/2) / N, and a straight line fitted there gives each tail a Gaussian of its own
+    mean and sigma. A tail whose instants all sit at one phase, as a locked loop with no jitter
+    on one code has it, fits a sigma of 0 and is kept as it stands.
+    """
+    error = np.asarray(error_ui, dtype=float)
+    if error.ndim != 1 or not np.all(np.isfinite(error)):
+        raise ValueError("phase errors must be a finite list of numbers")
+    if not 0 < quantile < 0.5:
+        raise ValueError(f"tail quantile {quantile!r} must lie between 0 and 0.5")
+    count = error.size
+    beyond = int(np.floor(quantile * count))
+    if beyond < least:
+        raise ValueError(f"{count} sampling instants leave {beyond} in each tail, fewer than {least} to fit")
+
+    ordered = np.sort(error)
+    rank = np.arange(count)
+    tails = []
+    for side, chosen, start in ((-1, slice(0, beyond), (ordered[beyond - 1] + ordered[beyond]) / 2),
+                                (+1, slice(count - beyond, count),
+                                 (ordered[count - beyond - 1] + ordered[count - beyond]) / 2)):
+        q = special.ndtri((rank[chosen] + 0.5) / count)
+        sigma, mean = np.polyfit(q, ordered[chosen], 1)
+        tails.append(Tail(side, float(start), beyond / count, float(mean), float(sigma) if sigma > 1e-9 else 0.0))
+    return tails
+
+
+def fitted_log10_ber(sample_ui, phase_ui, log10_ber, quantile=TAIL_QUANTILE, least=TAIL_LEAST_SAMPLES):
+    """log10 of the statistical eye's BER over the loop's sampling phases, with fitted tails.
+
+    The phase error's body, from QUANTILE to 1 - QUANTILE, is the histogram of the instants. Beyond
+    it each tail is the Gaussian of tail_fits, scaled to carry the share of instants it stands
+    for, and the eye is integrated over it out to half a UI from the mean. The Gaussian's share
+    beyond half a UI is taken at the eye's edge.
+    """
+    sample = np.asarray(sample_ui, dtype=float)
+    centre = measure.circular_mean(sample, 1.0)
+    error = (sample - centre + 0.5) % 1.0 - 0.5
+    tails = tail_fits(error, quantile, least)
+    order = np.argsort(phase_ui)
+    phase, curve = np.asarray(phase_ui)[order], np.asarray(log10_ber)[order]
+
+    def eye(offset):
+        return np.interp(centre + np.clip(offset, -0.5, 0.5), phase, curve, period=1.0)
+
+    # body
+    ordered = np.sort(error)
+    beyond = int(round(tails[0].share * ordered.size))
+    terms = [eye(ordered[beyond:ordered.size - beyond]) - np.log10(ordered.size)]
+
+    # tails
+    for tail in tails:
+        if tail.sigma == 0.0:
+            kept = ordered[:beyond] if tail.side < 0 else ordered[ordered.size - beyond:]
+            terms.append(eye(kept) - np.log10(ordered.size))
+            continue
+        mass = special.log_ndtr(tail.side * (tail.mean - tail.start) / tail.sigma)
+        span = (0.5 - tail.side * tail.start) / tail.sigma
+        reach = np.linspace(0.0, min(span, TAIL_REACH_SIGMAS), TAIL_POINTS)
+        offset = tail.start + tail.side * reach * tail.sigma
+        z = tail.side * (offset - tail.mean) / tail.sigma
+        weight = np.full(reach.size, reach[1] - reach[0])
+        weight[[0, -1]] /= 2
+        density = -0.5 * z ** 2 - 0.5 * np.log(2 * np.pi) + np.log(weight)
+        terms.append(eye(offset) + (density - mass) / np.log(10) + np.log10(tail.share))
+        if span > TAIL_REACH_SIGMAS:
+            continue
+        outside = special.log_ndtr(-z[-1])
+        terms.append(eye(np.array([tail.side * 0.5])) + (outside - mass) / np.log(10) + np.log10(tail.share))
+    every = np.concatenate(terms)
+    return float(special.logsumexp(every * np.log(10)) / np.log(10))
+
+
+def estimate(params, ctle, fb, *, curve=None, doubled=False, **conditions):
     """CDR estimate at codes (CTLE, FB) under CONDITIONS (those of simulate).
 
-    Returns cdr_log10_ber (the loop's sampling phases over the statistical eye of eye_curve),
+    Returns cdr_log10_ber (the loop's sampling phases over the statistical eye of eye_curve, with
+    the tails fitted by fitted_log10_ber), histogram_log10_ber (the same without the fit),
     peak_phase_error_ps (largest distance of a sampling instant from their mean, RJ excluded),
-    mean_sample_ui and total_delay_ns.
+    mean_sample_ui and total_delay_ns. With DOUBLED the loop runs twice the updates, and
+    cdr_log10_ber_2x and bits_2x come from the whole run while the other figures come from its
+    first half, which is the run without DOUBLED.
     """
     params = load_params(params)
     if curve is None:
         curve = eye_curve(params, ctle, fb, noise_mv=conditions.get("noise_mv", frontend.NOISE_PINS_MV),
                           rj_ps=conditions.get("rj_ps", budget.RJ_PS), loss_db=conditions.get("loss_db"))
-    trace = simulate(params, ctle, fb, **conditions)
-    error = tracking_error_ui(trace.sample_ui)
-    mean = measure.circular_mean(trace.sample_ui, 1.0)
-    return {
-        "cdr_log10_ber": combined_log10_ber(trace.sample_ui, *curve),
+    updates = conditions.pop("updates", UPDATES)
+    trace = simulate(params, ctle, fb, updates=2 * updates if doubled else updates, **conditions)
+    whole = trace.sample_ui
+    sample_ui = whole[:updates * UPDATE_BITS]
+    error = tracking_error_ui(sample_ui)
+    result = {
+        "cdr_log10_ber": fitted_log10_ber(sample_ui, *curve),
+        "histogram_log10_ber": combined_log10_ber(sample_ui, *curve),
         "peak_phase_error_ps": float(np.max(np.abs(error)) * lane.UI * 1e12),
-        "mean_sample_ui": float(mean),
+        "mean_sample_ui": measure.circular_mean(sample_ui, 1.0),
         "total_delay_ns": trace.delay_ns,
-        "bits": int(trace.sample_ui.size),
-        "tail_samples": tail_samples(trace.sample_ui, *curve),
+        "bits": int(sample_ui.size),
+        "tail_samples": tail_samples(sample_ui, *curve),
     }
+    if doubled:
+        result["cdr_log10_ber_2x"] = fitted_log10_ber(whole, *curve)
+        result["bits_2x"] = int(whole.size)
+    return result
 
 
 def tail_samples(sample_ui, phase_ui, log10_ber, share=0.9):
     """Fewest sampling instants whose BER on the statistical eye carries SHARE of their sum.
 
-    The estimate rests on these few instants, so a small count means the phase-error histogram is
-    too short to say how often the loop strays that far.
+    The histogram's own average rests on these few instants, so a small count means that the
+    histogram alone is too short to say how often the loop strays that far.
     """
     order = np.argsort(phase_ui)
     at_samples = np.interp(sample_ui, phase_ui[order], log10_ber[order], period=1.0)
