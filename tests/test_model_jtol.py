@@ -25,6 +25,26 @@ def test_the_worst_ber_and_the_least_tolerance_in_either_order():
         jtol.least_tolerance([])
 
 
+def test_convergence_is_the_largest_move_above_the_floor():
+    steady = point(1e6, 1, log10_ber=-14.0) | {"log10_ber_2x": -14.4}
+    moving = point(5e6, 2, log10_ber=-13.0) | {"log10_ber_2x": -11.2}
+    assert jtol.convergence_decades([steady, moving]) == pytest.approx(1.8)
+    assert jtol.convergence_decades([moving, steady]) == pytest.approx(1.8)
+    # a rise counts as a fall does
+    assert jtol.convergence_decades([steady | {"log10_ber": -14.4, "log10_ber_2x": -14.0}]) == pytest.approx(0.4)
+
+    # beneath the floor both count at it
+    deep = point(1e6, 4, log10_ber=-28.7) | {"log10_ber_2x": -16.9}
+    assert jtol.convergence_decades([deep]) == 0.0
+    assert jtol.convergence_decades([deep | {"log10_ber_2x": -14.5}]) == pytest.approx(1.5)
+    assert jtol.convergence_decades([deep | {"log10_ber": -14.5}]) == pytest.approx(1.5)
+
+    with pytest.raises(ValueError):
+        jtol.convergence_decades([])
+    with pytest.raises(ValueError):
+        jtol.convergence_decades([steady | {"log10_ber_2x": float("nan")}])
+
+
 def test_low_frequencies_run_two_periods():
     assert jtol.sweep_updates(1e6) == cdr.JTOL_UPDATES
     assert jtol.sweep_updates(1e5) == 2500
@@ -42,9 +62,16 @@ def test_row_takes_the_worst_point_and_worsens_with_amplitude():
     assert large["worst"]["sj_hz"] == 50e6
     assert large["worst"]["log10_ber"] > -6 > -12 > none["worst"]["log10_ber"]
 
+    # each point's run at twice the updates starts as the run itself
+    assert all(p["bits"] == 300 * 16 for p in large["points"])
+    assert large["worst_2x"]["log10_ber"] == max(p["log10_ber_2x"] for p in large["points"])
+    assert large["convergence_decades"] == jtol.convergence_decades(large["points"])
+
     lines = jtol.row_lines(large)
     figures = dict(line.split(" = ") for line in lines if not line.startswith("# "))
     assert float(figures["jtol_log10_ber"]) == pytest.approx(large["worst"]["log10_ber"], abs=0.01)
+    assert float(figures["jtol_log10_ber_2x"]) == pytest.approx(large["worst_2x"]["log10_ber"], abs=0.01)
+    assert float(figures["jtol_convergence_decades"]) == pytest.approx(large["convergence_decades"], abs=0.01)
     assert figures["jtol_worst_mhz"] == "50"
     assert float(figures["jtol_log10_ber_1mhz"]) < float(figures["jtol_log10_ber_50mhz"])
     assert figures["jtol_bits"] == str(4 * 300 * 16)
@@ -56,7 +83,7 @@ def stand_in_tolerance(task):
     # seed 3 is the worst at 1 MHz and seed 1 at 10 MHz, so both orders of the seeds are met
     worst = {1e6: 3, 1e7: 1}[sj_hz]
     return {"sj_hz": sj_hz, "seed": seed, "tolerance_uipp": 0.5 if seed == worst else 0.7 + 0.01 * seed,
-            "bits": 32000, "tail_samples": seed}
+            "bits": 32000, "tail_samples": seed, "log10_ber": -12.0 - 0.1 * seed, "log10_ber_2x": -12.5}
 
 
 def test_sweep_keeps_the_worst_seed_of_each_point(monkeypatch):
@@ -67,17 +94,22 @@ def test_sweep_keeps_the_worst_seed_of_each_point(monkeypatch):
         ("tt", 1.0, 3), ("tt", 10.0, 1), ("ss_hot", 1.0, 3), ("ss_hot", 10.0, 1)]
     assert all(r["tolerance_uipp"] == 0.5 for r in rows)
     assert rows[0]["tail_samples"] == 3
+    assert (rows[0]["log10_ber"], rows[1]["log10_ber"]) == (-12.3, -12.1)
+    assert rows[0]["log10_ber_2x"] == -12.5
 
 
 def rows():
     return [
-        {"corner": "tt", "sj_mhz": 0.1, "tolerance_uipp": 0.45, "worst_seed": 2, "bits": 40000, "tail_samples": 8},
-        {"corner": "tt", "sj_mhz": 5.0, "tolerance_uipp": 0.52, "worst_seed": 1, "bits": 32000, "tail_samples": 20},
-        {"corner": "tt", "sj_mhz": 50.0, "tolerance_uipp": 0.48, "worst_seed": 4, "bits": 32000, "tail_samples": 3},
+        {"corner": "tt", "sj_mhz": 0.1, "tolerance_uipp": 0.45, "worst_seed": 2, "bits": 40000, "tail_samples": 8,
+         "log10_ber": -12.03, "log10_ber_2x": -12.4},
+        {"corner": "tt", "sj_mhz": 5.0, "tolerance_uipp": 0.52, "worst_seed": 1, "bits": 32000, "tail_samples": 20,
+         "log10_ber": -12.5, "log10_ber_2x": -11.9},
+        {"corner": "tt", "sj_mhz": 50.0, "tolerance_uipp": 0.48, "worst_seed": 4, "bits": 32000, "tail_samples": 3,
+         "log10_ber": -13.1, "log10_ber_2x": -12.8},
         {"corner": "ss_hot", "sj_mhz": 50.0, "tolerance_uipp": 0.47, "worst_seed": 3, "bits": 32000,
-         "tail_samples": 2},
+         "tail_samples": 2, "log10_ber": -12.2, "log10_ber_2x": -12.0},
         {"corner": "ss_hot", "sj_mhz": 5.0, "tolerance_uipp": 0.51, "worst_seed": 1, "bits": 32000,
-         "tail_samples": 17},
+         "tail_samples": 17, "log10_ber": -12.01, "log10_ber_2x": -12.77},
     ]
 
 
@@ -96,14 +128,20 @@ def test_summary_takes_the_least_from_1_to_50_mhz_in_either_order():
     assert (least["tt"]["sj_mhz"], least["ss_hot"]["sj_mhz"]) == (50.0, 50.0)
 
 
+HEAD = "corner sj_mhz tolerance_uipp worst_seed bits tail_samples log10_ber log10_ber_2x\n"
+
+
 @pytest.mark.parametrize("text, message", [
     ("", "column names"),
     ("corner sj_mhz tolerance_uipp\n", "column names"),
-    ("corner sj_mhz tolerance_uipp worst_seed bits tail_samples\n", "no rows"),
-    ("corner sj_mhz tolerance_uipp worst_seed bits tail_samples\ntt 1 0.5 1 32000\n", "5 fields"),
-    ("corner sj_mhz tolerance_uipp worst_seed bits tail_samples\ntt 1 half 1 32000 4\n", "line 2"),
-    ("corner sj_mhz tolerance_uipp worst_seed bits tail_samples\ntt 1 -0.5 1 32000 4\n", "out of range"),
-    ("corner sj_mhz tolerance_uipp worst_seed bits tail_samples\ntt nan 0.5 1 32000 4\n", "out of range"),
+    ("corner sj_mhz tolerance_uipp worst_seed bits tail_samples\ntt 1 0.5 1 32000 4\n", "column names"),
+    (HEAD, "no rows"),
+    (HEAD + "tt 1 0.5 1 32000 4 -12.1\n", "7 fields"),
+    (HEAD + "tt 1 half 1 32000 4 -12.1 -12.2\n", "line 2"),
+    (HEAD + "tt 1 -0.5 1 32000 4 -12.1 -12.2\n", "out of range"),
+    (HEAD + "tt nan 0.5 1 32000 4 -12.1 -12.2\n", "out of range"),
+    (HEAD + "tt 1 0.5 1 32000 4 -12.1 nan\n", "out of range"),
+    (HEAD + "tt 1 0.5 1 32000 4 12.1 -12.2\n", "out of range"),
 ])
 def test_a_garbled_table_fails(tmp_path, text, message):
     path = tmp_path / "jtol.txt"
@@ -128,3 +166,27 @@ def test_the_loop_reaches_the_simulation():
 def test_bad_arguments_fail(argv):
     with pytest.raises((ValueError, SystemExit)):
         jtol.arguments(argv)
+
+
+def test_make_jtol_writes_its_table_and_fails_on_an_unsettled_point(monkeypatch, tmp_path, capsys):
+    import wolim.bring_up
+
+    for corner in ("tt", "ss_hot"):
+        (tmp_path / f"params_{corner}.json").write_text("{}")
+    monkeypatch.setattr(wolim.bring_up, "codes_on", lambda measured, folder, clock: (None, CODES))
+    monkeypatch.setattr(jtol, "commit_of", lambda path: "abc1234")
+    monkeypatch.setattr(jtol, "model_commit", lambda: "abc1234")
+    monkeypatch.setattr(jtol, "plot", lambda rows, path, title: None)
+    unsettled = rows()
+    monkeypatch.setattr(jtol, "sweep", lambda cases, frequencies, kp, cycles: unsettled)
+    argv = [str(tmp_path), str(tmp_path / "jtol.txt"), str(tmp_path / "jtol.png"), "--corners", "tt,ss_hot"]
+
+    # tt at 5 MHz moves by 0.6 decade and ss_hot at 5 MHz by 0.76, both within one
+    assert jtol.main(argv) == 0
+    assert "convergence_decades = 0.76" in capsys.readouterr().out
+    assert jtol.read_table(tmp_path / "jtol.txt") == unsettled
+
+    unsettled[2]["log10_ber_2x"] = -11.6
+    with pytest.raises(ValueError, match="tt 50 MHz"):
+        jtol.main(argv)
+    assert jtol.read_table(tmp_path / "jtol.txt") == unsettled

@@ -21,10 +21,13 @@ TARGET_UIPP = 0.5
 SWEEP_HIGH_UIPP = 1.0
 SWEEP_CEILING_UIPP = 64.0
 SWEEP_STEPS = 7
-# an estimate carried by fewer sampled instants than this rests on the histogram's last few points
-RESOLVED_SAMPLES = 10
 PROCESSES = 2
-COLUMNS = ("corner", "sj_mhz", "tolerance_uipp", "worst_seed", "bits", "tail_samples")
+COLUMNS = ("corner", "sj_mhz", "tolerance_uipp", "worst_seed", "bits", "tail_samples", "log10_ber", "log10_ber_2x")
+# Doubling the bits may move an estimate by at most CONVERGED_DECADES. An estimate far under the
+# target is the fitted tail taken many sigmas out, and it wanders by several decades on any run
+# length (1 MHz at tt and ff_cold), so both estimates count at the floor where they lie beneath it.
+CONVERGED_DECADES = 1.0
+CONVERGENCE_FLOOR = cdr.TARGET_LOG10_BER - 4.0
 
 
 def worst_ber(points):
@@ -41,6 +44,19 @@ def least_tolerance(points):
     return min(points, key=lambda point: point["tolerance_uipp"])
 
 
+def convergence_decades(points, floor=CONVERGENCE_FLOOR):
+    """Largest move in decades from log10_ber to log10_ber_2x over POINTS, each held at FLOOR or above."""
+    if not points:
+        raise ValueError("no estimates to compare")
+    moves = []
+    for point in points:
+        once, twice = point["log10_ber"], point["log10_ber_2x"]
+        if not (np.isfinite(once) and np.isfinite(twice)):
+            raise ValueError(f"an estimate is not finite: {once!r} at the run's bits, {twice!r} at twice")
+        moves.append(abs(max(once, floor) - max(twice, floor)))
+    return float(max(moves))
+
+
 def sweep_updates(sj_hz):
     """Recorded updates at SJ_HZ: the 1 MHz search's count, or two SJ periods where that is longer."""
     return max(cdr.JTOL_UPDATES, math.ceil(2 / sj_hz / (cdr.UPDATE_NS * 1e-9)))
@@ -52,7 +68,9 @@ def row(params, codes, *, amplitude=ROW_UIPP, frequencies=ROW_HZ, seeds=SEEDS, u
         settle=cdr.SETTLE_UPDATES, loss_db=None):
     """CDR estimates with AMPLITUDE UIpp of SJ at each of FREQUENCIES on each of SEEDS, at the codes given.
 
-    Returns the points (sj_hz, seed, log10_ber, bits, tail_samples) and the worst of them.
+    Each run goes on for twice the updates, and its first half gives log10_ber. Returns the points
+    (sj_hz, seed, log10_ber, log10_ber_2x, bits, tail_samples), the worst of them at the run's bits and
+    at twice, and the largest move between the two.
     """
     params = load_params(params)
     ctle, fb = codes["ctle"], codes["fb"]
@@ -61,10 +79,13 @@ def row(params, codes, *, amplitude=ROW_UIPP, frequencies=ROW_HZ, seeds=SEEDS, u
     for sj_hz in frequencies:
         for seed in seeds:
             result = cdr.estimate(params, ctle, fb, os=codes["os"], curve=curve, sj_uipp=amplitude, sj_hz=sj_hz,
-                                  seed=seed, updates=updates, settle=settle, loss_db=loss_db)
+                                  seed=seed, updates=updates, settle=settle, loss_db=loss_db, doubled=True)
             points.append({"sj_hz": sj_hz, "seed": seed, "log10_ber": result["cdr_log10_ber"],
-                           "bits": result["bits"], "tail_samples": result["tail_samples"]})
-    return {"points": points, "worst": worst_ber(points), "amplitude_uipp": amplitude}
+                           "log10_ber_2x": result["cdr_log10_ber_2x"], "bits": result["bits"],
+                           "tail_samples": result["tail_samples"]})
+    doubled = [{**point, "log10_ber": point["log10_ber_2x"]} for point in points]
+    return {"points": points, "worst": worst_ber(points), "worst_2x": worst_ber(doubled),
+            "convergence_decades": convergence_decades(points), "amplitude_uipp": amplitude}
 
 
 def row_lines(figures):
@@ -78,6 +99,8 @@ def row_lines(figures):
         f"{points[0]['bits']} bits simulated each, worst at {worst['sj_hz'] / 1e6:g} MHz seed {worst['seed']}",
         f"jtol_log10_ber = {worst['log10_ber']:.2f}",
         f"jtol_worst_mhz = {worst['sj_hz'] / 1e6:g}",
+        f"jtol_log10_ber_2x = {figures['worst_2x']['log10_ber']:.2f}",
+        f"jtol_convergence_decades = {figures['convergence_decades']:.2f}",
     ]
     for sj_hz in dict.fromkeys(p["sj_hz"] for p in points):
         at = worst_ber([p for p in points if p["sj_hz"] == sj_hz])
@@ -92,7 +115,7 @@ _loaded = {}
 
 
 def _tolerance(task):
-    """Largest SJ at one frequency and seed, with the bits and tail samples of the estimate there."""
+    """Largest SJ at one frequency and seed, with the estimate there at the search's bits and at twice."""
     path, codes, sj_hz, seed, loop = task
     if path not in _loaded:
         params = load_params(path)
@@ -102,9 +125,10 @@ def _tolerance(task):
     amplitude = cdr.tolerance_uipp(params, codes["ctle"], codes["fb"], sj_hz=sj_hz, high=SWEEP_HIGH_UIPP,
                                    ceiling=SWEEP_CEILING_UIPP, steps=SWEEP_STEPS, curve=curve, **conditions)
     result = cdr.estimate(params, codes["ctle"], codes["fb"], curve=curve, sj_hz=sj_hz, sj_uipp=amplitude,
-                          **conditions)
+                          doubled=True, **conditions)
     return {"sj_hz": sj_hz, "seed": seed, "tolerance_uipp": amplitude, "bits": result["bits"],
-            "tail_samples": result["tail_samples"]}
+            "tail_samples": result["tail_samples"], "log10_ber": result["cdr_log10_ber"],
+            "log10_ber_2x": result["cdr_log10_ber_2x"]}
 
 
 def sweep(cases, frequencies=SWEEP_HZ, seeds=SEEDS, processes=PROCESSES, kp=cdr.KP_DEFAULT, cycles=cdr.RTL_CYCLES):
@@ -125,7 +149,8 @@ def sweep(cases, frequencies=SWEEP_HZ, seeds=SEEDS, processes=PROCESSES, kp=cdr.
             first = (index * len(frequencies) + position) * len(seeds)
             worst = least_tolerance(results[first:first + len(seeds)])
             rows.append({"corner": corner, "sj_mhz": sj_hz / 1e6, "tolerance_uipp": worst["tolerance_uipp"],
-                         "worst_seed": worst["seed"], "bits": worst["bits"], "tail_samples": worst["tail_samples"]})
+                         "worst_seed": worst["seed"], "bits": worst["bits"], "tail_samples": worst["tail_samples"],
+                         "log10_ber": worst["log10_ber"], "log10_ber_2x": worst["log10_ber_2x"]})
     return rows
 
 
@@ -135,7 +160,7 @@ def write_table(path, rows, header):
     lines = [f"# {line}" for line in header] + [" ".join(COLUMNS)]
     for row_ in rows:
         lines.append(f"{row_['corner']} {row_['sj_mhz']:g} {row_['tolerance_uipp']:.4f} {row_['worst_seed']} "
-                     f"{row_['bits']} {row_['tail_samples']}")
+                     f"{row_['bits']} {row_['tail_samples']} {row_['log10_ber']:.2f} {row_['log10_ber_2x']:.2f}")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -155,11 +180,13 @@ def read_table(path):
             raise ValueError(f"jitter tolerance table {path}: line {number} has {len(fields)} fields")
         try:
             row_ = {"corner": fields[0], "sj_mhz": float(fields[1]), "tolerance_uipp": float(fields[2]),
-                    "worst_seed": int(fields[3]), "bits": int(fields[4]), "tail_samples": int(fields[5])}
+                    "worst_seed": int(fields[3]), "bits": int(fields[4]), "tail_samples": int(fields[5]),
+                    "log10_ber": float(fields[6]), "log10_ber_2x": float(fields[7])}
         except ValueError as error:
             raise ValueError(f"jitter tolerance table {path}: line {number}: {error}") from error
         if not (row_["sj_mhz"] > 0 and np.isfinite(row_["sj_mhz"]) and 0 <= row_["tolerance_uipp"] < np.inf
-                and row_["bits"] > 0 and row_["tail_samples"] > 0):
+                and row_["bits"] > 0 and row_["tail_samples"] > 0
+                and all(-np.inf < row_[key] <= 0 for key in ("log10_ber", "log10_ber_2x"))):
             raise ValueError(f"jitter tolerance table {path}: line {number} holds a value out of range")
         rows.append(row_)
     if not rows:
@@ -194,9 +221,6 @@ def plot(rows, path, title):
             continue
         frequency = [r["sj_mhz"] for r in mine]
         axes.plot(frequency, [r["tolerance_uipp"] for r in mine], color=color, linewidth=1.2, label=corner)
-        short = [r for r in mine if r["tail_samples"] < RESOLVED_SAMPLES]
-        axes.plot([r["sj_mhz"] for r in short], [r["tolerance_uipp"] for r in short], "o", color=color,
-                  markerfacecolor="none", markersize=5)
     axes.plot([1.0], [ROW_UIPP], "k*", markersize=9, label=f"specification, {ROW_UIPP:g} UIpp at 1 MHz")
     axes.axhline(TARGET_UIPP, color="tab:grey", linewidth=0.8, linestyle="--", label=f"target {TARGET_UIPP:g} UIpp")
     axes.set_xscale("log")
@@ -283,17 +307,26 @@ def main(argv):
         f"CDR {loop}; {cdr.PPM:g} ppm, {budget.RJ_PS:g} ps rms RJ, {frontend.NOISE_PINS_MV:g} mV rms pin noise; "
         f"largest SJ with an estimated log10 BER of {cdr.TARGET_LOG10_BER:g} or less, worst of seeds "
         f"{' '.join(str(s) for s in SEEDS)}",
-        f"bits are those of the worst seed's run at its tolerance; tail_samples counts the sampled instants "
-        f"that carry 90 % of that estimate, and below {RESOLVED_SAMPLES} the histogram is too short to resolve 1e-12",
+        f"the estimate fits a Gaussian on the Q scale to each tail of the phase error beyond its "
+        f"{cdr.TAIL_QUANTILE:g} quantile; bits are those of the worst seed's run at its tolerance, log10_ber its "
+        f"estimate there and log10_ber_2x the estimate of the same run at twice the bits",
+        f"tail_samples counts the sampled instants that carry 90 % of the histogram's own average, without the fit",
     ]
     write_table(options.table, rows, header)
     plot(read_table(options.table), options.png,
          f"Model estimate, {loop}, {cdr.PPM:g} ppm, {budget.RJ_PS:g} ps RJ, {frontend.NOISE_PINS_MV:g} mV noise, "
-         f"worst of {len(SEEDS)} seeds\nmodel {model.split()[0]}, parameter sets of {', '.join(sets)}; open circles "
-         f"rest on fewer than {RESOLVED_SAMPLES} sampled instants")
+         f"worst of {len(SEEDS)} seeds\nmodel {model.split()[0]}, parameter sets of {', '.join(sets)}; phase error "
+         f"tails fitted beyond the {cdr.TAIL_QUANTILE:g} quantile")
     for corner, least in summary(rows).items():
         print(f"{corner}: least tolerance {least['tolerance_uipp']:.3f} UIpp at {least['sj_mhz']:g} MHz (1 to 50 MHz)")
+    moved = convergence_decades(rows)
+    print(f"convergence_decades = {moved:.2f}")
     print(f"cpu_s = {clock.total() - clock.start:.0f}")
+    if moved > CONVERGED_DECADES:
+        unsettled = [f"{r['corner']} {r['sj_mhz']:g} MHz" for r in rows
+                     if convergence_decades([r]) > CONVERGED_DECADES]
+        raise ValueError(f"twice the bits moves the estimate by more than {CONVERGED_DECADES:g} decade at "
+                         + ", ".join(unsettled))
     return 0
 
 

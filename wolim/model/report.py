@@ -80,8 +80,10 @@ def lines(params, result):
         f"{cdr.PPM:g} ppm, residual offset {budget.RESIDUAL_OFFSET_MV} mV, random data, PRBS7 baseline wander",
         f"# CDR: kp {cdr.KP_DEFAULT}, ki {cdr.KI_DEFAULT}, loop delay {cdr.RTL_CYCLES} x {cdr.UPDATE_NS:g} ns "
         f"+ {cdr.LOGIC_PIN_NS:g} ns logic to pins + {params['loop_delay_ns']:.2f} ns measured, {estimate['bits']} bits simulated (seed {result['seed']}), "
-        f"the BER is the statistical eye averaged over the loop's sampling phases",
+        f"the BER is the statistical eye averaged over the loop's sampling phases, each tail of the phase error "
+        f"beyond its {cdr.TAIL_QUANTILE:g} quantile a Gaussian fitted on the Q scale",
         f"cdr_log10_ber = {estimate['cdr_log10_ber']:.2f}",
+        f"cdr_histogram_log10_ber = {estimate['histogram_log10_ber']:.2f}",
         f"peak_phase_error_ps = {estimate['peak_phase_error_ps']:.1f}",
         f"total_loop_delay_ns = {estimate['total_delay_ns']:.2f}",
         f"jtol_1mhz_uipp = {result['jtol_1mhz_uipp']:.3f}",
