@@ -45,10 +45,11 @@ def test_convergence_is_the_largest_move_above_the_floor():
         jtol.convergence_decades([steady | {"log10_ber_2x": float("nan")}])
 
 
-def test_low_frequencies_run_two_periods():
+def test_low_frequencies_run_sixteen_periods():
+    assert jtol.sweep_updates(2e6) == cdr.JTOL_UPDATES
     assert jtol.sweep_updates(1e6) == cdr.JTOL_UPDATES
-    assert jtol.sweep_updates(1e5) == 2500
-    assert jtol.sweep_updates(5e4) == 5000
+    assert jtol.sweep_updates(5e5) == 4000
+    assert jtol.sweep_updates(1e5) == 20000
 
 
 def test_row_takes_the_worst_point_and_worsens_with_amplitude():

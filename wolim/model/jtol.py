@@ -17,10 +17,17 @@ ROW_HZ = (1e6, 2e6, 3e6, 5e6, 1e7, 2e7, 5e7)
 SEEDS = (1, 2, 3, 4)
 CORNERS = ("tt", "ss_hot", "ff_cold")
 ROW_UIPP = cdr.SJ_UIPP
+# At 2000 recorded updates a run's fitted estimate still moved by up to 1.1 decades when its bits
+# were doubled (ff_cold, 2 MHz, seed 3), so the row records twice the search's updates.
+ROW_UPDATES = 2 * cdr.JTOL_UPDATES
 TARGET_UIPP = 0.5
 SWEEP_HIGH_UIPP = 1.0
 SWEEP_CEILING_UIPP = 64.0
 SWEEP_STEPS = 7
+# Below 1 MHz the phase error's tails come from the loop slewing twice a period. With 2000 updates
+# (eight periods) at 0.5 MHz, twice the bits moved the estimate by 2.9 decades at tt, so every run
+# sees at least 16 periods.
+SWEEP_PERIODS = 16
 PROCESSES = 2
 COLUMNS = ("corner", "sj_mhz", "tolerance_uipp", "worst_seed", "bits", "tail_samples", "log10_ber", "log10_ber_2x")
 # Doubling the bits may move an estimate by at most CONVERGED_DECADES. An estimate far under the
@@ -58,13 +65,13 @@ def convergence_decades(points, floor=CONVERGENCE_FLOOR):
 
 
 def sweep_updates(sj_hz):
-    """Recorded updates at SJ_HZ: the 1 MHz search's count, or two SJ periods where that is longer."""
-    return max(cdr.JTOL_UPDATES, math.ceil(2 / sj_hz / (cdr.UPDATE_NS * 1e-9)))
+    """Recorded updates at SJ_HZ: the 1 MHz search's count, or SWEEP_PERIODS of the SJ where that is longer."""
+    return max(cdr.JTOL_UPDATES, math.ceil(SWEEP_PERIODS / sj_hz / (cdr.UPDATE_NS * 1e-9)))
 
 
 # CI row
 
-def row(params, codes, *, amplitude=ROW_UIPP, frequencies=ROW_HZ, seeds=SEEDS, updates=cdr.JTOL_UPDATES,
+def row(params, codes, *, amplitude=ROW_UIPP, frequencies=ROW_HZ, seeds=SEEDS, updates=ROW_UPDATES,
         settle=cdr.SETTLE_UPDATES, loss_db=None):
     """CDR estimates with AMPLITUDE UIpp of SJ at each of FREQUENCIES on each of SEEDS, at the codes given.
 
