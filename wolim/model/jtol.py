@@ -17,9 +17,10 @@ ROW_HZ = (1e6, 2e6, 3e6, 5e6, 1e7, 2e7, 5e7)
 SEEDS = (1, 2, 3, 4)
 CORNERS = ("tt", "ss_hot", "ff_cold")
 ROW_UIPP = cdr.SJ_UIPP
-# At 2000 recorded updates a run's fitted estimate still moved by up to 1.1 decades when its bits
-# were doubled (ff_cold, 2 MHz, seed 3), so the row records twice the search's updates.
-ROW_UPDATES = 2 * cdr.JTOL_UPDATES
+# A run's fitted estimate moved by up to 1.1 decades from 2000 to 4000 recorded updates (ff_cold,
+# 2 MHz, seed 3) and by 2.8 from 4000 to 8000 (ss_hot, 3 MHz, seed 2), where it then held within
+# 0.2 decade up to 32000. So the row records 8000.
+ROW_UPDATES = 8000
 TARGET_UIPP = 0.5
 SWEEP_HIGH_UIPP = 1.0
 SWEEP_CEILING_UIPP = 64.0
