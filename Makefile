@@ -29,7 +29,7 @@ model-plots:
 
 # the model's jitter tolerance on the parameter sets of tests/cases, three corners, four seeds, two processes
 jtol:
-	$(PYTHON) -m wolim.model.jtol tests/cases doc/jtol.txt doc/jtol.png
+	$(PYTHON) -m wolim.model.jtol tests/cases doc/jtol.txt doc/jtol.png $(JTOL_OPTIONS)
 
 logic:
 	$(PYTHON) -m wolim.benches.logic

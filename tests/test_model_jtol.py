@@ -79,8 +79,9 @@ def test_row_takes_the_worst_point_and_worsens_with_amplitude():
 
 
 def stand_in_tolerance(task):
-    _, codes, sj_hz, seed, loop = task
+    _, codes, sj_hz, seed, loop, updates = task
     assert loop == {"kp": 24, "cycles": 3}
+    assert updates == {1e6: 3000, 1e7: 3000, 1e5: 20000}[sj_hz]
     # seed 3 is the worst at 1 MHz and seed 1 at 10 MHz, so both orders of the seeds are met
     worst = {1e6: 3, 1e7: 1}[sj_hz]
     return {"sj_hz": sj_hz, "seed": seed, "tolerance_uipp": 0.5 if seed == worst else 0.7 + 0.01 * seed,
@@ -90,7 +91,7 @@ def stand_in_tolerance(task):
 def test_sweep_keeps_the_worst_seed_of_each_point(monkeypatch):
     monkeypatch.setattr(jtol, "_tolerance", stand_in_tolerance)
     cases = [("tt", "a.json", CODES), ("ss_hot", "b.json", CODES)]
-    rows = jtol.sweep(cases, frequencies=(1e6, 1e7), seeds=(1, 2, 3, 4), processes=1, kp=24, cycles=3)
+    rows = jtol.sweep(cases, frequencies=(1e6, 1e7), seeds=(1, 2, 3, 4), processes=1, kp=24, cycles=3, updates=3000)
     assert [(r["corner"], r["sj_mhz"], r["worst_seed"]) for r in rows] == [
         ("tt", 1.0, 3), ("tt", 10.0, 1), ("ss_hot", 1.0, 3), ("ss_hot", 10.0, 1)]
     assert all(r["tolerance_uipp"] == 0.5 for r in rows)
@@ -163,7 +164,8 @@ def test_the_loop_reaches_the_simulation():
 
 
 @pytest.mark.parametrize("argv", [["a", "b"], ["a", "b", "c", "--frequencies", "1,x"],
-                                  ["a", "b", "c", "--corners", "ss_cold"], ["a", "b", "c", "--frequencies", "0"]])
+                                  ["a", "b", "c", "--corners", "ss_cold"], ["a", "b", "c", "--frequencies", "0"],
+                                  ["a", "b", "c", "--updates", "0"], ["a", "b", "c", "--updates", "many"]])
 def test_bad_arguments_fail(argv):
     with pytest.raises((ValueError, SystemExit)):
         jtol.arguments(argv)
@@ -179,7 +181,7 @@ def test_make_jtol_writes_its_table_and_fails_on_an_unsettled_point(monkeypatch,
     monkeypatch.setattr(jtol, "model_commit", lambda: "abc1234")
     monkeypatch.setattr(jtol, "plot", lambda rows, path, title: None)
     unsettled = rows()
-    monkeypatch.setattr(jtol, "sweep", lambda cases, frequencies, kp, cycles: unsettled)
+    monkeypatch.setattr(jtol, "sweep", lambda cases, frequencies, kp, cycles, updates: unsettled)
     argv = [str(tmp_path), str(tmp_path / "jtol.txt"), str(tmp_path / "jtol.png"), "--corners", "tt,ss_hot"]
 
     # tt at 5 MHz moves by 0.6 decade and ss_hot at 5 MHz by 0.76, both within one

@@ -65,9 +65,9 @@ def convergence_decades(points, floor=CONVERGENCE_FLOOR):
     return float(max(moves))
 
 
-def sweep_updates(sj_hz):
-    """Recorded updates at SJ_HZ: the 1 MHz search's count, or SWEEP_PERIODS of the SJ where that is longer."""
-    return max(cdr.JTOL_UPDATES, math.ceil(SWEEP_PERIODS / sj_hz / (cdr.UPDATE_NS * 1e-9)))
+def sweep_updates(sj_hz, least=cdr.JTOL_UPDATES):
+    """Recorded updates at SJ_HZ: LEAST, or SWEEP_PERIODS of the SJ where that is longer."""
+    return max(least, math.ceil(SWEEP_PERIODS / sj_hz / (cdr.UPDATE_NS * 1e-9)))
 
 
 # CI row
@@ -124,12 +124,12 @@ _loaded = {}
 
 def _tolerance(task):
     """Largest SJ at one frequency and seed, with the estimate there at the search's bits and at twice."""
-    path, codes, sj_hz, seed, loop = task
+    path, codes, sj_hz, seed, loop, updates = task
     if path not in _loaded:
         params = load_params(path)
         _loaded[path] = (params, cdr.eye_curve(params, codes["ctle"], codes["fb"]))
     params, curve = _loaded[path]
-    conditions = {"os": codes["os"], "seed": seed, "updates": sweep_updates(sj_hz), **loop}
+    conditions = {"os": codes["os"], "seed": seed, "updates": updates, **loop}
     amplitude = cdr.tolerance_uipp(params, codes["ctle"], codes["fb"], sj_hz=sj_hz, high=SWEEP_HIGH_UIPP,
                                    ceiling=SWEEP_CEILING_UIPP, steps=SWEEP_STEPS, curve=curve, **conditions)
     result = cdr.estimate(params, codes["ctle"], codes["fb"], curve=curve, sj_hz=sj_hz, sj_uipp=amplitude,
@@ -139,15 +139,16 @@ def _tolerance(task):
             "log10_ber_2x": result["cdr_log10_ber_2x"]}
 
 
-def sweep(cases, frequencies=SWEEP_HZ, seeds=SEEDS, processes=PROCESSES, kp=cdr.KP_DEFAULT, cycles=cdr.RTL_CYCLES):
+def sweep(cases, frequencies=SWEEP_HZ, seeds=SEEDS, processes=PROCESSES, kp=cdr.KP_DEFAULT, cycles=cdr.RTL_CYCLES,
+          updates=cdr.JTOL_UPDATES):
     """Tolerance, worst of SEEDS, at each of FREQUENCIES for each (corner, params path, codes) of CASES,
     with the loop's proportional gain KP and RTL CYCLES.
 
     Returns rows of COLUMNS in the order of CASES and FREQUENCIES.
     """
     loop = {"kp": kp, "cycles": cycles}
-    tasks = [(str(path), codes, sj_hz, seed, loop) for _, path, codes in cases for sj_hz in frequencies
-             for seed in seeds]
+    tasks = [(str(path), codes, sj_hz, seed, loop, sweep_updates(sj_hz, updates)) for _, path, codes in cases
+             for sj_hz in frequencies for seed in seeds]
     with multiprocessing.Pool(processes) as pool:
         results = pool.map(_tolerance, tasks, chunksize=1)
 
@@ -272,6 +273,7 @@ def arguments(argv):
     parser.add_argument("png", type=pathlib.Path)
     parser.add_argument("--kp", type=int, default=cdr.KP_DEFAULT)
     parser.add_argument("--cycles", type=int, default=cdr.RTL_CYCLES)
+    parser.add_argument("--updates", type=int, default=cdr.JTOL_UPDATES, help="fewest recorded updates a run")
     parser.add_argument("--frequencies", default=",".join(f"{f / 1e6:g}" for f in SWEEP_HZ), help="MHz, comma separated")
     parser.add_argument("--corners", default=",".join(CORNERS))
     options = parser.parse_args(argv)
@@ -280,8 +282,8 @@ def arguments(argv):
     except ValueError as error:
         raise ValueError(f"--frequencies: {error}") from error
     options.corners = tuple(options.corners.split(","))
-    if not set(options.corners) <= set(CORNERS) or min(options.frequencies) <= 0:
-        raise ValueError("corners must be among tt, ss_hot and ff_cold, and frequencies positive")
+    if not set(options.corners) <= set(CORNERS) or min(options.frequencies) <= 0 or options.updates <= 0:
+        raise ValueError("corners must be among tt, ss_hot and ff_cold, and frequencies and updates positive")
     return options
 
 
@@ -302,7 +304,7 @@ def main(argv):
         print(f"# {corner}", flush=True)
         _, codes = codes_on(measured, pathlib.Path("build/jtol") / corner, clock)
         cases.append((corner, path, codes))
-    rows = sweep(cases, options.frequencies, kp=options.kp, cycles=options.cycles)
+    rows = sweep(cases, options.frequencies, kp=options.kp, cycles=options.cycles, updates=options.updates)
 
     commits = ", ".join(f"{corner} {commit_of(path)}" for corner, path, _ in cases)
     sets = sorted({commit_of(path) for _, path, _ in cases})
