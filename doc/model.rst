@@ -130,11 +130,59 @@ that carries no data. The bench then prints a log10 BER of 0 for ``cdr_log10_ber
 ``jtol_log10_ber``, so both rows fail with a value, and a bring-up that leaves no result at all
 stops the bench.
 
-``cdr_log10_ber`` averages the statistical eye with 3 ps rms RJ over the data sampling instants of
-the recorded bits, under 0.4 UIpp of 1 MHz SJ, 200 ppm and 2 mV of noise. The peak phase error is the
-largest distance of a sampling instant from their mean, random jitter excluded, and includes the PI's
-own steps. ``jtol_1mhz_uipp`` is the largest 1 MHz SJ for which the estimate stays at 1e-12 or below,
-found by seven bisection steps between 0 and 2 UIpp on runs of 2000 recorded updates.
+``cdr_log10_ber`` averages the statistical eye with 3 ps rms RJ over the phase error of the data
+sampling instants of the recorded bits, under 0.4 UIpp of 1 MHz SJ, 200 ppm and 2 mV of noise, with
+the tails of that phase error fitted as the next section describes. The bench also prints
+``cdr_histogram_log10_ber``, the plain average over the instants, which release v1.1.1 used. The peak phase
+error is the largest distance of a sampling instant from their mean, random jitter excluded, and
+includes the PI's own steps. ``jtol_1mhz_uipp`` is the largest 1 MHz SJ for which the estimate stays
+at 1e-12 or below, found by seven bisection steps between 0 and 2 UIpp on runs of 2000 recorded
+updates.
+
+Fitted tails of the phase error
+-------------------------------
+
+The eye's BER falls by several decades for every few picoseconds towards its centre, so a plain
+average over the sampling instants rests on the handful that strayed farthest, and a longer run
+that strays farther moves it by many decades. On the v1.1 parameter sets at ff_cold with 0.4 UIpp,
+four times the bits moved the worst figure of the jitter tolerance row at 2 MHz from -21.91 to
+-17.09. We therefore extrapolate the tails of the phase error.
+
+The phase error e of each instant is its distance from the circular mean of all of them. The
+instants below the 0.05 quantile of e form the early tail and those above the 0.95 quantile the
+late tail. Each tail is drawn on the Q scale, its sorted errors against the normal quantile of
+their rank, Φ\ :sup:`-1`\ ((i + ½) / N), and a straight line fitted there by least squares gives
+that tail a Gaussian of its own mean and sigma. The estimate is then
+
+.. math::
+
+   BER = \frac1N \sum_{body} BER_{eye}(e_i)
+       + \sum_{tails} \frac{0.05}{P_g(beyond)} \int_{beyond} g(e)\, BER_{eye}(e)\, de
+
+where the body holds the instants between the two quantiles, g is the tail's fitted Gaussian and
+P\ :sub:`g` its probability beyond the tail's start, so that each tail carries exactly the share of
+instants it stands for. The integral runs out to half a UI from the mean, and the Gaussian's
+probability beyond that is taken at the eye's edge. A tail whose instants all sit at one phase
+(a locked loop with no jitter on one code) is kept as its instants.
+
+The assumption is that the loop strays beyond its 5 % excursions as a Gaussian of the same slope
+on the Q scale would. The runs we looked at bend the other way. Their deepest points lie inside the
+fitted line, because the sinusoid's swing is bounded and the dither's steps are few, so the fit
+overstates the far tail and the estimate errs on the pessimistic side, by tens of decades at 1 MHz
+where the eye is wide. A quantile of 0.02 would follow the deep tail more closely, but with 32000
+bits its fit rests on about 40 updates a side, and doubling the bits moved it by up to 3.2 decades
+(ff_cold, 3 MHz, seed 1) against 1.1 at 0.05 on the same runs.
+
+Far under the target the estimate is the fitted Gaussian taken many sigmas out, and a few percent
+on the fitted sigma moves it by several decades. At 1 MHz, where the loop follows the jitter, the
+estimate at ff_cold lay between -21 and -29 and moved by up to 6.8 decades from 32000 to 64000
+bits and by up to 2.0 from 128000 to 256000. The convergence check therefore counts an estimate
+under -16, four decades under the target, at -16.
+
+These ff_cold figures come from scratch runs of ``cdr.simulate`` and ``cdr.fitted_log10_ber`` at
+commit f75b872 on the committed parameter set at its bring-up codes (CTLE 6, fb 0, os 31), 0.4 UIpp
+of SJ at the row's seven frequencies, seeds 1 to 4, each run cut at 2000, 4000 and 8000 recorded
+updates (and 1000 and 16000 at 1 MHz).
 
 Jitter tolerance
 ----------------
@@ -147,29 +195,44 @@ the loop no longer follows the jitter at all, and the whole amplitude appears as
 of the dither. The loop peaking note has the runs that led to the present gains.
 
 ``jtol.row`` gives the project row ``jtol_ber``. It runs the CDR estimate with 0.4 UIpp of SJ at 1,
-2, 3, 5, 10, 20 and 50 MHz on seeds 1 to 4, each run with 1000 updates to settle and 2000 recorded
-(32000 bits), and the model bench prints the worst log10 BER of the 28 runs as ``jtol_log10_ber``,
-with the worst seed's figure at each frequency. The row costs 32 to 37 CPU-s a corner when run
-alone (ss_hot and tt). Runs of 1000 recorded updates would halve that, but at tt they moved the
-worst figure from -36.1 to -44.5, so the estimate no longer resolved its worst excursion and we
-kept 2000.
+2, 3, 5, 10, 20 and 50 MHz on seeds 1 to 4, each run with 1000 updates to settle and 8000 recorded
+(128000 bits), and the model bench prints the worst log10 BER of the 28 runs as ``jtol_log10_ber``,
+with the worst seed's figure at each frequency. Each run then goes on to 16000 recorded updates, and
+its first half is the run itself, because the word source draws its random numbers in order. The
+bench prints the worst estimate at 256000 bits as ``jtol_log10_ber_2x`` and the largest move of a
+point between the two as ``jtol_convergence_decades``, which the row ``jtol_convergence`` holds to
+one decade.
+
+Shorter runs did not settle. With 2000 recorded updates a run moved by up to 1.1 decades at
+ff_cold (2 MHz, seed 3, scratch runs below). With 4000 the model bench at ss_hot
+(``signoff sim signoff/wolim.toml model --corner ss_hot`` at commit f75b872) printed
+``jtol_convergence_decades = 2.83``. Its worst point, 3 MHz on seed 2, read -14.35, -14.81, -11.98,
+-12.14 and -12.28 at 2000, 4000, 8000, 16000 and 32000 recorded updates (a scratch run on that
+bench's parameter set), so one excursion in the third quarter of the longer run set its tail.
 
 ``make jtol`` sweeps the tolerance from 100 kHz to 50 MHz at 12 frequencies on the three parameter
 sets of ``tests/cases``, at the codes of the bring-up on each set, on seeds 1 to 4, with two
 processes. At each point the largest amplitude at an estimated 1e-12 is found by doubling from
-1 UIpp while it passes, then by seven bisection steps, with 2000 recorded updates or two SJ periods
-where those are longer. The curve takes the worst seed. The run writes ``doc/jtol.txt`` and draws
-``doc/jtol.png``. The run at commit b94aa87 that gives the figures below took 1988 CPU-s, bring-ups
-included, and 18.5 minutes on a machine shared with other runs.
+1 UIpp while it passes, then by seven bisection steps, with 2000 recorded updates or 16 SJ periods
+where those are longer (``--updates N`` raises the 2000, ``make jtol JTOL_OPTIONS="--updates N"``
+from make). The curve takes the worst seed. At that seed's tolerance the run is
+repeated with twice the updates, and the table gives both estimates (``log10_ber`` and
+``log10_ber_2x``). The command writes ``doc/jtol.txt``, draws ``doc/jtol.png`` and prints
+``convergence_decades``, the largest move, counted as for the row. It exits with an error, after
+writing both files, when that move exceeds one decade. ``tail_samples`` still counts the instants
+that carry 90 % of the plain histogram's average, to show how little of the histogram the old
+estimate rested on.
 
-The estimate averages the statistical eye over the sampling instants of one run, so it knows only
-the excursions that the run made. For every point the table counts the sampled instants that carry
-90 % of the estimate at the tolerance found. Where that count is below 10, the estimate rests on the
-last few points of the phase-error histogram, and the histogram is too short to resolve 1e-12. This
-holds for 23 of the 36 points in the run at commit b94aa87, drawn as open circles. Their tolerance is only as good as the
-assumption that the loop's largest excursion in 32000 bits is its largest at 1e-12.
+The run at commit f75b872 took 2589 CPU-s, bring-ups included, and 22.8 minutes. It failed its own
+check at one point, ss_hot at 0.5 MHz, where the estimate at the tolerance read -12.00 at 64000 bits
+and -13.51 at 128000. The largest move from 1 to 50 MHz was 0.96 decade (ss_hot, 3 MHz), and the
+other 34 points moved by 0.9 decade or less. A first run with 2000 updates or two SJ periods a
+run, whichever was longer (commit 5435c82, 1283 CPU-s), gave the same figures from 1 to 50 MHz and
+failed at tt and 0.5 MHz, -13.30 against -10.43, where 2000 updates hold only eight SJ periods. The
+sweep now takes at least 16. The row needed 8000 recorded updates to settle, so ``--updates 8000``
+would make the sweep its like. That takes about four times as long and has not been run.
 
-.. list-table:: Least tolerance from 1 to 50 MHz, model estimate (make jtol)
+.. list-table:: Tolerance from 1 to 50 MHz, model estimate with fitted tails (make jtol at f75b872)
    :header-rows: 1
 
    * - Corner
@@ -178,35 +241,40 @@ assumption that the loop's largest excursion in 32000 bits is its largest at 1e-
      - Least from 1 to 50 MHz
    * - tt
      - 5, 2, 31
-     - 0.602 UIpp
-     - 0.508 UIpp at 3, 5 and 50 MHz
+     - 0.477 UIpp
+     - 0.406 UIpp at 2 and 50 MHz
    * - ss_hot
-     - 5, 3, 31
-     - 0.625 UIpp
-     - 0.539 UIpp at 5 and 50 MHz
+     - 6, 2, 31
+     - 0.477 UIpp
+     - 0.414 UIpp at 3 MHz
    * - ff_cold
-     - 5, 2, 31
-     - 0.563 UIpp
-     - 0.414 UIpp at 5 MHz
+     - 6, 0, 31
+     - 0.500 UIpp
+     - 0.414 UIpp at 10 MHz
 
 .. figure:: jtol.png
 
    Largest sinusoidal jitter at an estimated 1e-12 against its frequency, model estimate from
-   ``make jtol`` (``doc/jtol.txt``) at commit b94aa87 on the parameter sets of commit 8577343, with
-   kp 32, ki 2 and two RTL cycles, 200 ppm, 3 ps rms RJ and 2 mV rms pin noise, worst of seeds 1 to 4
-   at 32000 or 40000 bits a run. Open circles mark points whose estimate rests on fewer than 10 sampled instants, where
-   the phase-error histogram is too short to resolve 1e-12. The star is the specification's point.
+   ``make jtol`` (``doc/jtol.txt``) at commit f75b872 on the parameter sets of commit 10b0d91, with
+   kp 32, ki 2 and two RTL cycles, 200 ppm, 3 ps rms RJ and 2 mV rms pin noise, worst of seeds 1 to 4,
+   each tail of the phase error fitted beyond its 0.05 quantile. The star is the specification's point.
 
-The design target is 0.5 UIpp from 1 to 50 MHz. On the parameter sets of this release it holds at
-tt and ss_hot and is missed at ff_cold, 0.414 UIpp at 5 MHz. There training took CTLE 5 and fb 2
-(880 errors at 7 codes), tied by its rule with CTLE 6 and fb 0 (597 errors) and chosen as the lower
-CTLE code, and the model's inner eye at the pins is 123.0 mV at those codes. On the sets of commit 410bc4a, one change of the offset DAC's
-dumps earlier, training took CTLE 6 and fb 0 at ff_cold, with 166.6 mV of inner eye, and the same
-loop gave 0.500 UIpp there (50 MHz). The loop dithers around
-its mean with 200 ppm and no SJ, and a sinusoid near the dither's period dwells at its peaks, where
-the dither's largest excursions add to it. A lower kp or a shorter delay shrinks the dither. The
-table below was swept on the parameter sets of release v1.0 (commit 37896de), where the present loop
-missed the target at ss_hot instead, and at its codes then (CTLE 5, fb 0, os 31).
+The design target is 0.5 UIpp from 1 to 50 MHz. With the fitted tails it is missed at every
+corner, by up to 0.094 UIpp at tt, while the specification's 0.4 UIpp at 1 MHz holds with 0.477 to
+0.500 UIpp. The plain average of release v1.1.1 gave a least tolerance of 0.508, 0.539 and
+0.414 UIpp (commit b94aa87, on the parameter sets of commit 8577343, where training at ff_cold took
+CTLE 5 and fb 2), but most of those points rested on fewer than 10 instants. The fit is
+pessimistic by construction (section Fitted tails of the phase error), so these are lower bounds on
+what the loop does if its tails fall off faster than a Gaussian, which the runs suggest.
+With kp 28 and two cycles the row jtol_ber holds at every corner in scratch runs (-13.46, -12.49
+and -13.23 at tt, ss_hot and ff_cold), but that loop has not been swept by ``make jtol`` (note on
+the convergence of the CDR's BER estimate).
+
+The loop dithers around its mean with 200 ppm and no SJ, and a sinusoid near the dither's period
+dwells at its peaks, where the dither's largest excursions add to it. A lower kp or a shorter delay
+shrinks the dither. The table below was swept with the plain average on the parameter sets of
+release v1.0 (commit 37896de) at their codes then (CTLE 5, fb 0, os 31), where the present loop
+missed the target at ss_hot.
 
 .. list-table:: Loop gain and delay at ss_hot, least of seeds 1 to 4, model estimate
    :header-rows: 1
@@ -350,6 +418,49 @@ bring-up 70 to 77. At ff_cold the bring-up now chooses CTLE 6 and feedback 0, an
 is 166.8 mV, against 123.0 mV at CTLE 5 and feedback 2, which training chose on the v1.1 circuits
 where the two pairs were tied by its rule (CDR loop peaking note). The jitter tolerance row at ff_cold
 rose from -14.35 to -27.60 with it. Training's tie rule itself is unchanged in this release.
+
+The CDR figures of that table come from the plain average over the sampling instants. With the
+fitted tails, the model bench at commit aa8befb (``signoff sim signoff/wolim.toml model --corner
+CORNER``, schematic with the extracted CTLE, run alone on a shared machine) gives the figures
+below. Each run found the same codes as the CI run. The 1 MHz row cdr_ber still holds at every
+corner, with four to nine decades to spare instead of 80 to 95. The row jtol_ber is missed at
+ss_hot by 0.02 decade at 3 MHz. The attempts on the loop are in the note on the convergence of the
+CDR's BER estimate.
+
+.. list-table:: Model figures with fitted tails (commit aa8befb)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - cdr_log10_ber (plain average of the same run)
+     - -16.64 (-93.57)
+     - -19.39 (-103.95)
+     - -20.75 (-106.79)
+   * - jitter tolerance at 1 MHz, seed 1
+     - 0.469 UIpp
+     - 0.500 UIpp
+     - 0.516 UIpp
+   * - jtol_log10_ber, worst frequency, 128000 bits a run
+     - -12.78 at 2 MHz
+     - -11.98 at 3 MHz
+     - -13.04 at 3 MHz
+   * - jtol_log10_ber_2x, 256000 bits a run
+     - -13.15
+     - -11.95
+     - -12.92
+   * - jtol_convergence_decades
+     - 0.65
+     - 0.75
+     - 0.93
+   * - bench CPU time (blocks, bring-up, model)
+     - 460 CPU-s (298, 46, 116)
+     - 487 CPU-s (323, 42, 122)
+     - 525 CPU-s (364, 40, 121)
+
+Before the change the same bench at tt (commit ca1fb0f, run the same way) took 376 CPU-s, of which
+the model's figures took 30. The row's 28 runs of 17000 updates each now take most of the 116.
 
 .. figure:: bathtub_tt.png
 
