@@ -229,8 +229,12 @@ and -13.51 at 128000. The largest move from 1 to 50 MHz was 0.96 decade (ss_hot,
 other 34 points moved by 0.9 decade or less. A first run with 2000 updates or two SJ periods a
 run, whichever was longer (commit 5435c82, 1283 CPU-s), gave the same figures from 1 to 50 MHz and
 failed at tt and 0.5 MHz, -13.30 against -10.43, where 2000 updates hold only eight SJ periods. The
-sweep now takes at least 16. The row needed 8000 recorded updates to settle, so ``--updates 8000``
-would make the sweep its like. That takes about four times as long and has not been run.
+sweep now takes at least 16. The row needed 8000 recorded updates to settle, and ``--updates 8000``
+makes the sweep its like. Run from 1 to 50 MHz only (``--updates 8000 --frequencies
+1,2,3,5,10,20,50`` at commit 2b02683, 2062 CPU-s, 18.5 minutes, table not committed), it moved no
+point by more than 0.56 decade and found a least tolerance of 0.422 UIpp at tt (10 and 50 MHz),
+0.398 at ss_hot (3 MHz) and 0.422 at ff_cold (3, 10 and 50 MHz), with 0.484, 0.477 and 0.492 UIpp
+at 1 MHz. At ss_hot and 3 MHz that is under the row's 0.4 UIpp, as the row itself finds.
 
 .. list-table:: Tolerance from 1 to 50 MHz, model estimate with fitted tails (make jtol at f75b872)
    :header-rows: 1

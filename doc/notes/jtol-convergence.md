@@ -61,8 +61,10 @@ bench at tt took 376 CPU-s, 30 of them for the model's figures (commit ca1fb0f).
 `make jtol` (commit f75b872, `doc/jtol.txt`) found a least tolerance from 1 to 50 MHz of 0.406 UIpp
 at tt (2 and 50 MHz), 0.414 at ss_hot (3 MHz) and 0.414 at ff_cold (10 MHz), in 2589 CPU-s. It ran
 2000 recorded updates or 16 SJ periods a run and failed its own check at ss_hot and 0.5 MHz (-12.00
-against -13.51). From 1 to 50 MHz the largest move was 0.96 decade. It has not been run with
-8000 updates a run, which would take about four times as long.
+against -13.51). From 1 to 50 MHz the largest move was 0.96 decade. With `--updates 8000
+--frequencies 1,2,3,5,10,20,50` (commit 2b02683, 2062 CPU-s) the largest move was 0.56 decade and
+the least tolerance 0.422 UIpp at tt (10 and 50 MHz), 0.398 at ss_hot (3 MHz) and 0.422 at ff_cold
+(3, 10 and 50 MHz). The full sweep from 100 kHz with 8000 updates has not been run.
 
 ## What is still failing
 
