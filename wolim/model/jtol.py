@@ -17,10 +17,9 @@ ROW_HZ = (1e6, 2e6, 3e6, 5e6, 1e7, 2e7, 5e7)
 SEEDS = (1, 2, 3, 4)
 CORNERS = ("tt", "ss_hot", "ff_cold")
 ROW_UIPP = cdr.SJ_UIPP
-# A run's fitted estimate moved by up to 1.1 decades from 2000 to 4000 recorded updates (ff_cold,
-# 2 MHz, seed 3) and by 2.8 from 4000 to 8000 (ss_hot, 3 MHz, seed 2), where it then held within
-# 0.2 decade up to 32000. So the row records 8000.
-ROW_UPDATES = 8000
+# With tails fitted beyond the 0.01 quantile, one long run a corner moved by up to 0.75 decade from
+# 8000 to 16000 recorded updates and by up to 0.59 from 16000 to 32000, so the row records 16000.
+ROW_UPDATES = 16000
 TARGET_UIPP = 0.5
 SWEEP_HIGH_UIPP = 1.0
 SWEEP_CEILING_UIPP = 64.0
@@ -65,7 +64,7 @@ def convergence_decades(points, floor=CONVERGENCE_FLOOR):
     return float(max(moves))
 
 
-def sweep_updates(sj_hz, least=cdr.JTOL_UPDATES):
+def sweep_updates(sj_hz, least=ROW_UPDATES):
     """Recorded updates at SJ_HZ: LEAST, or SWEEP_PERIODS of the SJ where that is longer."""
     return max(least, math.ceil(SWEEP_PERIODS / sj_hz / (cdr.UPDATE_NS * 1e-9)))
 
@@ -140,7 +139,7 @@ def _tolerance(task):
 
 
 def sweep(cases, frequencies=SWEEP_HZ, seeds=SEEDS, processes=PROCESSES, kp=cdr.KP_DEFAULT, cycles=cdr.RTL_CYCLES,
-          updates=cdr.JTOL_UPDATES):
+          updates=ROW_UPDATES):
     """Tolerance, worst of SEEDS, at each of FREQUENCIES for each (corner, params path, codes) of CASES,
     with the loop's proportional gain KP and RTL CYCLES.
 
@@ -273,7 +272,8 @@ def arguments(argv):
     parser.add_argument("png", type=pathlib.Path)
     parser.add_argument("--kp", type=int, default=cdr.KP_DEFAULT)
     parser.add_argument("--cycles", type=int, default=cdr.RTL_CYCLES)
-    parser.add_argument("--updates", type=int, default=cdr.JTOL_UPDATES, help="fewest recorded updates a run")
+    parser.add_argument("--updates", type=int, default=ROW_UPDATES, help="fewest recorded updates a run")
+    parser.add_argument("--processes", type=int, default=PROCESSES)
     parser.add_argument("--frequencies", default=",".join(f"{f / 1e6:g}" for f in SWEEP_HZ), help="MHz, comma separated")
     parser.add_argument("--corners", default=",".join(CORNERS))
     options = parser.parse_args(argv)
@@ -282,7 +282,8 @@ def arguments(argv):
     except ValueError as error:
         raise ValueError(f"--frequencies: {error}") from error
     options.corners = tuple(options.corners.split(","))
-    if not set(options.corners) <= set(CORNERS) or min(options.frequencies) <= 0 or options.updates <= 0:
+    if not set(options.corners) <= set(CORNERS) or min(options.frequencies) <= 0 or options.updates <= 0 \
+            or options.processes <= 0:
         raise ValueError("corners must be among tt, ss_hot and ff_cold, and frequencies and updates positive")
     return options
 
@@ -304,7 +305,8 @@ def main(argv):
         print(f"# {corner}", flush=True)
         _, codes = codes_on(measured, pathlib.Path("build/jtol") / corner, clock)
         cases.append((corner, path, codes))
-    rows = sweep(cases, options.frequencies, kp=options.kp, cycles=options.cycles, updates=options.updates)
+    rows = sweep(cases, options.frequencies, processes=options.processes, kp=options.kp, cycles=options.cycles,
+                 updates=options.updates)
 
     commits = ", ".join(f"{corner} {commit_of(path)}" for corner, path, _ in cases)
     sets = sorted({commit_of(path) for _, path, _ in cases})
