@@ -160,8 +160,8 @@ def test_tail_samples_counts_the_instants_that_carry_the_estimate():
 
 def test_the_offset_code_reaches_the_slicers():
     # os 0 sits 32 steps of 2.1 mV below the synthetic set's trim at CTLE 5, which closes its eye
-    trimmed = cdr.estimate(PARAMS, 5, 1, os=32, updates=300, settle=300)
-    shifted = cdr.estimate(PARAMS, 5, 1, os=0, updates=300, settle=300)
+    trimmed = cdr.estimate(PARAMS, 5, 1, os=32, updates=400, settle=300)
+    shifted = cdr.estimate(PARAMS, 5, 1, os=0, updates=400, settle=300)
     assert trimmed["cdr_log10_ber"] < -12
     assert shifted["cdr_log10_ber"] > -6
 
@@ -190,7 +190,7 @@ def test_fitted_tails_give_the_gaussian_integral(sigma):
         assert cdr.combined_log10_ber(sample, phase, log10_ber) < expected - 1.5
 
 
-def half_gaussians(early, late, count=32000, seed=3):
+def half_gaussians(early, late, count=128000, seed=3):
     draws = np.abs(np.random.default_rng(seed).standard_normal(count))
     return np.where(np.arange(count) % 2 == 0, -early * draws, late * draws)
 
@@ -202,7 +202,7 @@ def test_each_tail_gets_its_own_gaussian_in_either_order():
         assert [tail.side for tail in tails] == [-1, +1]
         assert tails[0].sigma == pytest.approx(early, rel=0.05)
         assert tails[1].sigma == pytest.approx(late, rel=0.05)
-        assert all(tail.share == 0.05 for tail in tails)
+        assert all(tail.share == cdr.TAIL_QUANTILE for tail in tails)
         assert tails[0].start < 0 < tails[1].start
 
     # the wider tail sets the estimate, on whichever side the eye closes

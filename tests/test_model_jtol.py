@@ -46,14 +46,16 @@ def test_convergence_is_the_largest_move_above_the_floor():
 
 
 def test_low_frequencies_run_sixteen_periods():
-    assert jtol.sweep_updates(2e6) == cdr.JTOL_UPDATES
-    assert jtol.sweep_updates(1e6) == cdr.JTOL_UPDATES
-    assert jtol.sweep_updates(5e5) == 4000
+    assert jtol.sweep_updates(2e6, least=2000) == 2000
+    assert jtol.sweep_updates(1e6, least=2000) == 2000
+    assert jtol.sweep_updates(5e5, least=2000) == 4000
+    assert jtol.sweep_updates(1e5, least=2000) == 20000
+    assert jtol.sweep_updates(2e6) == jtol.ROW_UPDATES
     assert jtol.sweep_updates(1e5) == 20000
 
 
 def test_row_takes_the_worst_point_and_worsens_with_amplitude():
-    short = {"frequencies": (1e6, 50e6), "seeds": (1, 2), "updates": 300, "settle": 300}
+    short = {"frequencies": (1e6, 50e6), "seeds": (1, 2), "updates": 400, "settle": 300}
     none = jtol.row(PARAMS, CODES, amplitude=0.0, **short)
     large = jtol.row(PARAMS, CODES, amplitude=0.8, **short)
     assert len(large["points"]) == 4
@@ -64,7 +66,7 @@ def test_row_takes_the_worst_point_and_worsens_with_amplitude():
     assert large["worst"]["log10_ber"] > -6 > -12 > none["worst"]["log10_ber"]
 
     # each point's run at twice the updates starts as the run itself
-    assert all(p["bits"] == 300 * 16 for p in large["points"])
+    assert all(p["bits"] == 400 * 16 for p in large["points"])
     assert large["worst_2x"]["log10_ber"] == max(p["log10_ber_2x"] for p in large["points"])
     assert large["convergence_decades"] == jtol.convergence_decades(large["points"])
 
@@ -75,7 +77,7 @@ def test_row_takes_the_worst_point_and_worsens_with_amplitude():
     assert float(figures["jtol_convergence_decades"]) == pytest.approx(large["convergence_decades"], abs=0.01)
     assert figures["jtol_worst_mhz"] == "50"
     assert float(figures["jtol_log10_ber_1mhz"]) < float(figures["jtol_log10_ber_50mhz"])
-    assert figures["jtol_bits"] == str(4 * 300 * 16)
+    assert figures["jtol_bits"] == str(4 * 400 * 16)
 
 
 def stand_in_tolerance(task):
@@ -181,7 +183,7 @@ def test_make_jtol_writes_its_table_and_fails_on_an_unsettled_point(monkeypatch,
     monkeypatch.setattr(jtol, "model_commit", lambda: "abc1234")
     monkeypatch.setattr(jtol, "plot", lambda rows, path, title: None)
     unsettled = rows()
-    monkeypatch.setattr(jtol, "sweep", lambda cases, frequencies, kp, cycles, updates: unsettled)
+    monkeypatch.setattr(jtol, "sweep", lambda cases, frequencies, processes, kp, cycles, updates: unsettled)
     argv = [str(tmp_path), str(tmp_path / "jtol.txt"), str(tmp_path / "jtol.png"), "--corners", "tt,ss_hot"]
 
     # tt at 5 MHz moves by 0.6 decade and ss_hot at 5 MHz by 0.76, both within one

@@ -7,7 +7,7 @@ from wolim.model import budget, load_params, report
 
 FIGURE = re.compile(r"^[a-z0-9_]+ = -?[0-9.]+$")
 CODES = {"ctle": 5, "fb": 1, "os": 32, "pi": 10}
-SHORT_ROW = {"updates": 300, "settle": 300, "seeds": (1,)}
+SHORT_ROW = {"updates": 400, "settle": 300, "seeds": (1,)}
 
 
 def test_every_line_is_a_figure_or_an_assumption():
@@ -25,12 +25,12 @@ def test_every_line_is_a_figure_or_an_assumption():
     assert "2.0 mV rms" in text[1] and "3.0 ps rms RJ" in text[1]
     assert result["cdr"]["cdr_log10_ber"] < -12
 
-    # the row is the worst of its points, and 7 frequencies of 300 updates of 16 bits make its bits
+    # the row is the worst of its points, and 7 frequencies of 400 updates of 16 bits make its bits
     points = result["jtol_row"]["points"]
     assert len(points) == 7
     assert result["jtol_row"]["worst"]["log10_ber"] == max(point["log10_ber"] for point in points)
     figures = dict(line.split(" = ") for line in figures)
-    assert float(figures["jtol_bits"]) == 7 * 300 * 16
+    assert float(figures["jtol_bits"]) == 7 * 400 * 16
 
 
 def test_figures_take_the_codes_given(monkeypatch):
