@@ -35,11 +35,13 @@ JTOL_HIGH_UIPP = 2.0
 JTOL_UPDATES = 2000
 TARGET_LOG10_BER = -12.0
 
-# Fitted tails of the phase error. At the 0.05 quantile the fit still sees the bounded swing of the
-# SJ's residual and overstated the far tail by 5 to 16 decades against fits beyond the 0.001
-# quantile of runs of 8.2 million bits; beyond 0.01 it came within 0.3 decade of them at ff_cold and
-# stayed above them at tt and ss_hot (note on the convergence of the CDR's BER estimate).
-TAIL_QUANTILE = 0.01
+# Fitted tails of the phase error. Beyond the 0.05 quantile the fit still sees the bounded swing of
+# the SJ's residual, so it overstates the far tail. Fits beyond the 0.001 quantile of runs of 8.2
+# million bits lay 5 to 17 decades lower, but a fit that deep needs such runs at every point, and
+# beyond 0.01 a run of 16000 updates still moved by 1.4 decades when doubled (ff_cold, 3 MHz). So we
+# keep the 0.05 quantile, which errs on the safe side (note on the convergence of the CDR's BER
+# estimate).
+TAIL_QUANTILE = 0.05
 TAIL_LEAST_SAMPLES = 64
 TAIL_REACH_SIGMAS = 40.0
 TAIL_POINTS = 2001

@@ -17,9 +17,10 @@ ROW_HZ = (1e6, 2e6, 3e6, 5e6, 1e7, 2e7, 5e7)
 SEEDS = (1, 2, 3, 4)
 CORNERS = ("tt", "ss_hot", "ff_cold")
 ROW_UIPP = cdr.SJ_UIPP
-# With tails fitted beyond the 0.01 quantile, one long run a corner moved by up to 0.75 decade from
-# 8000 to 16000 recorded updates and by up to 0.59 from 16000 to 32000, so the row records 16000.
-ROW_UPDATES = 16000
+# A run's fitted estimate moved by up to 1.1 decades from 2000 to 4000 recorded updates (ff_cold,
+# 2 MHz, seed 3) and by 2.8 from 4000 to 8000 (ss_hot, 3 MHz, seed 2), where it then stayed within
+# 0.4 decade up to 512000. So the row records 8000, and so does every run of make jtol.
+ROW_UPDATES = 8000
 TARGET_UIPP = 0.5
 SWEEP_HIGH_UIPP = 1.0
 SWEEP_CEILING_UIPP = 64.0
