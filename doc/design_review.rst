@@ -8,7 +8,8 @@ The extracted CTLE of the third release was compared with its schematic (L1 and 
 logic of the fourth with the model's timing (F1). Release v1.0 was then read as a design review (V1 to
 V8), and the plan of its repairs once more (W1 to W4). Release v1.1 was read as a design review too (X1
 to X5), and so were the plans of v1.1.1 and v1.3 (Y1 to Y3). Release v1.1.1 repairs X1 and X2 with the
-fixes of Y1 and Y2. X3 to X5 and Y3 belong to later releases and are not listed yet.
+fixes of Y1 and Y2, and release v1.1.2 repairs X3 to X5. Y3 belongs to a later release and is not
+listed yet.
 Each finding is listed below with its failing case, its severity, the fix taken and the test or run that
 covers it. Where that test belongs to a part that is not built yet, signoff/pending carries it under its
 own key. Figures come from the schematic unless a row says model.
@@ -170,7 +171,8 @@ own key. Figures come from the schematic unless a row says model.
      - Sums within twice the least plus 16 errors tie. A tie left at 7 codes goes to the tied pair with
        the lowest CTLE code and then the lowest feedback code, the least boost and so the least noise,
        and sets status bit 3. Training fails only when no pair counts fewer than 64
-       errors.
+       errors. Since release v1.1.2 the fewest errors at 7 codes win, and the lowest codes only
+       among equal counts (X3).
      - Logic bench cases training_tt, training_ss_hot and training_ff_cold reach ready with cause 0 on
        the model of each corner, and training_tie_rule shows the rule on a 3 dB channel.
    * - T2
@@ -391,6 +393,43 @@ own key. Figures come from the schematic unless a row says model.
        degrees at worst in the CI run at e3f6ac0), start-up bench, row startup_tails at every corner
        (4.74 % at worst), and ``make reference-ends`` for the lane at the reference's ends (0 errors
        in 136 bits at ss_hot and ff_cold). Bias loop note, start-up note.
+   * - X3
+     - Training kept its tie margin at the last width, so at ff_cold on the parameter sets of commit
+       8577343 CTLE 5 with fb 2 (880 errors at 7 codes) won over CTLE 6 with fb 0 (597) on its lower
+       code. The model's inner eye at the pins was 123.0 mV at the code taken against 166.6 mV.
+     - costs margin
+     - At 7 codes the pair with the fewest errors wins, and the lowest CTLE code and then the lowest
+       feedback code only among equal counts. A lone tied pair at a narrower width is always that
+       pair, so the scan of the tied set is gone. tie_broken means that more than one pair was still
+       within the margin at 7 codes.
+     - logic bench case training_last_tie (two pairs tied at 4 codes, 0 and 12 errors, and unequal
+       at 7, 48 and 24), which fails on the v1.1 rule and passes on this one; training_tie_rule on
+       the new rule. On the sets of tests/cases only ss_hot changes, from fb 2 to fb 3. ``make jtol``
+       at every corner on the bring-up's codes. Note Training's last tie.
+   * - X4
+     - The gearbox's clk_125 registers take dout straight from the pins, and their hold margin
+       rested on a clk_word duty that nothing measured. The flow's constraints assumed 50 %.
+     - costs margin
+     - The demux bench prints clk4's least and largest high time at ss_hot and ff_cold, 1.9612 and
+       1.9668 ns at ss_hot, because the divider flop's output rises later than it falls. The flow
+       gives clk_word the least high time as its waveform (the hold case) and adds the largest less
+       the waveform's to the words' max input delay (the setup case).
+     - demux bench rows demux_word_high and demux_word_late, which read the waveform and the delays
+       back from the flow's constraints and fail when the divider shortens the high phase; flow rows
+       flow_setup_slack and flow_hold_slack on the measured waveform. Note The word clock's duty.
+   * - X5
+     - The jitter-tolerance estimate was not converged at ff_cold. Four times the bits moved the worst
+       estimate at 2 MHz from -21.91 to -17.09 and at 50 MHz from -20.98 to -16.14, and 23 of the 36
+       points of ``make jtol`` rested on fewer than 10 sampled instants.
+     - weakens a proof
+     - Each tail of the phase error beyond its 0.05 quantile is a Gaussian fitted on the Q scale, and
+       the eye's BER is integrated over it. The row and ``make jtol`` record 8000 updates a run. The
+       fit is pessimistic, 5 to 17 decades above fits beyond the 0.001 quantile of runs of 8.2
+       million bits.
+     - model bench row jtol_convergence (the row's estimates at its bits and at twice as many, at
+       most one decade apart, estimates under -16 counted at -16) at every corner; ``make jtol``
+       prints both estimates at each point and fails past one decade. Note Convergence of the CDR's
+       BER estimate.
    * - Y1
      - A capacitor at tb alone could not repair X1, because the dump loop's gain follows the released
        legs' current (1.25 uA at CTLE code 1, 7.36 uA at code 6). A bench at codes 0, 3 and 6 would
