@@ -173,6 +173,15 @@ where the eye is wide. A quantile of 0.02 would follow the deep tail more closel
 bits its fit rests on about 40 updates a side, and doubling the bits moved it by up to 3.2 decades
 (ff_cold, 3 MHz, seed 1) against 1.1 at 0.05 on the same runs.
 
+Long runs bound the error. Single points of the row run for 512000 recorded updates (8.2 million
+bits) and fitted beyond the 0.001 quantile gave estimates 5 to 17 decades under the 0.05 fit of the
+same runs: -24.37 against -13.72 at tt (2 MHz), -29.04 against -12.46 at ss_hot (3 MHz) and -19.5 to
+-20.4 against -13.0 at ff_cold (3 MHz, seeds 1 to 4). Those deep fits settled only after about
+128000 updates, because the far tail holds rare excursions that shorter runs miss, so they would
+cost about 700 CPU-s a point. A fit beyond the 0.01 quantile on 16000 updates failed the convergence
+check at ff_cold (1.37 decades). The row and ``make jtol`` therefore keep the 0.05 quantile, and their
+figures are pessimistic bounds (note on the convergence of the CDR's BER estimate).
+
 Far under the target the estimate is the fitted Gaussian taken many sigmas out, and a few percent
 on the fitted sigma moves it by several decades. At 1 MHz, where the loop follows the jitter, the
 estimate at ff_cold lay between -21 and -29 and moved by up to 6.8 decades from 32000 to 64000
@@ -212,31 +221,24 @@ bench's parameter set), so one excursion in the third quarter of the longer run 
 
 ``make jtol`` sweeps the tolerance from 100 kHz to 50 MHz at 12 frequencies on the three parameter
 sets of ``tests/cases``, at the codes of the bring-up on each set, on seeds 1 to 4, with two
-processes. At each point the largest amplitude at an estimated 1e-12 is found by doubling from
-1 UIpp while it passes, then by seven bisection steps, with 2000 recorded updates or 16 SJ periods
-where those are longer (``--updates N`` raises the 2000, ``make jtol JTOL_OPTIONS="--updates N"``
-from make). The curve takes the worst seed. At that seed's tolerance the run is
-repeated with twice the updates, and the table gives both estimates (``log10_ber`` and
-``log10_ber_2x``). The command writes ``doc/jtol.txt``, draws ``doc/jtol.png`` and prints
-``convergence_decades``, the largest move, counted as for the row. It exits with an error, after
-writing both files, when that move exceeds one decade. ``tail_samples`` still counts the instants
-that carry 90 % of the plain histogram's average, to show how little of the histogram the old
-estimate rested on.
+processes (``--processes N`` changes that). At each point the largest amplitude at an estimated
+1e-12 is found by doubling from 1 UIpp while it passes, then by seven bisection steps, with 8000
+recorded updates, as the row, or 16 SJ periods where those are longer (``--updates N`` changes the
+8000, ``make jtol JTOL_OPTIONS="--updates N"`` from make). The curve takes the worst seed. At that
+seed's tolerance the run is repeated with twice the updates, and the table gives both estimates
+(``log10_ber`` and ``log10_ber_2x``). The command writes ``doc/jtol.txt``, draws ``doc/jtol.png``
+and prints ``convergence_decades``, the largest move, counted as for the row. It exits with an error,
+after writing both files, when that move exceeds one decade. ``tail_samples`` still counts the
+instants that carry 90 % of the plain histogram's average, to show how little of the histogram the
+old estimate rested on.
 
-The run at commit f75b872 took 2589 CPU-s, bring-ups included, and 22.8 minutes. It failed its own
-check at one point, ss_hot at 0.5 MHz, where the estimate at the tolerance read -12.00 at 64000 bits
-and -13.51 at 128000. The largest move from 1 to 50 MHz was 0.96 decade (ss_hot, 3 MHz), and the
-other 34 points moved by 0.9 decade or less. A first run with 2000 updates or two SJ periods a
-run, whichever was longer (commit 5435c82, 1283 CPU-s), gave the same figures from 1 to 50 MHz and
-failed at tt and 0.5 MHz, -13.30 against -10.43, where 2000 updates hold only eight SJ periods. The
-sweep now takes at least 16. The row needed 8000 recorded updates to settle, and ``--updates 8000``
-makes the sweep its like. Run from 1 to 50 MHz only (``--updates 8000 --frequencies
-1,2,3,5,10,20,50`` at commit 2b02683, 2062 CPU-s, 18.5 minutes, table not committed), it moved no
-point by more than 0.56 decade and found a least tolerance of 0.422 UIpp at tt (10 and 50 MHz),
-0.398 at ss_hot (3 MHz) and 0.422 at ff_cold (3, 10 and 50 MHz), with 0.484, 0.477 and 0.492 UIpp
-at 1 MHz. At ss_hot and 3 MHz that is under the row's 0.4 UIpp, as the row itself finds.
+Shorter sweeps failed their own check. With 2000 recorded updates or two SJ periods a run (commit
+5435c82) tt at 0.5 MHz moved from -13.30 to -10.43, where 2000 updates hold only eight SJ periods,
+and with 2000 updates or 16 periods (commit f75b872) ss_hot at 0.5 MHz moved from -12.00 to -13.51.
+The committed sweep (commit 8d9a7a7, ``make jtol JTOL_OPTIONS="--processes 6"``, 4428 CPU-s with
+the bring-ups) moved no point by more than 0.80 decade.
 
-.. list-table:: Tolerance from 1 to 50 MHz, model estimate with fitted tails (make jtol at f75b872)
+.. list-table:: Tolerance from 1 to 50 MHz, model estimate with fitted tails (make jtol at 8d9a7a7)
    :header-rows: 1
 
    * - Corner
@@ -245,34 +247,35 @@ at 1 MHz. At ss_hot and 3 MHz that is under the row's 0.4 UIpp, as the row itsel
      - Least from 1 to 50 MHz
    * - tt
      - 5, 2, 31
-     - 0.477 UIpp
-     - 0.406 UIpp at 2 and 50 MHz
+     - 0.484 UIpp
+     - 0.422 UIpp at 10 and 50 MHz
    * - ss_hot
-     - 6, 2, 31
-     - 0.477 UIpp
-     - 0.414 UIpp at 3 MHz
+     - 6, 3, 31
+     - 0.461 UIpp
+     - 0.406 UIpp at 3 MHz
    * - ff_cold
      - 6, 0, 31
-     - 0.500 UIpp
-     - 0.414 UIpp at 10 MHz
+     - 0.492 UIpp
+     - 0.422 UIpp at 3, 10 and 50 MHz
 
 .. figure:: jtol.png
 
    Largest sinusoidal jitter at an estimated 1e-12 against its frequency, model estimate from
-   ``make jtol`` (``doc/jtol.txt``) at commit f75b872 on the parameter sets of commit 10b0d91, with
+   ``make jtol`` (``doc/jtol.txt``) at commit 8d9a7a7 on the parameter sets of commit 10b0d91, with
    kp 32, ki 2 and two RTL cycles, 200 ppm, 3 ps rms RJ and 2 mV rms pin noise, worst of seeds 1 to 4,
-   each tail of the phase error fitted beyond its 0.05 quantile. The star is the specification's point.
+   each tail of the phase error fitted beyond its 0.05 quantile, 8000 recorded updates a run or 16
+   SJ periods. The star is the specification's point.
 
-The design target is 0.5 UIpp from 1 to 50 MHz. With the fitted tails it is missed at every
-corner, by up to 0.094 UIpp at tt, while the specification's 0.4 UIpp at 1 MHz holds with 0.477 to
-0.500 UIpp. The plain average of release v1.1.1 gave a least tolerance of 0.508, 0.539 and
+The design target is 0.5 UIpp from 1 to 50 MHz. With the fitted tails it is missed at every corner,
+by up to 0.094 UIpp at ss_hot, while the specification's 0.4 UIpp at 1 MHz holds with 0.461 to
+0.492 UIpp. The plain average of release v1.1.1 gave a least tolerance of 0.508, 0.539 and
 0.414 UIpp (commit b94aa87, on the parameter sets of commit 8577343, where training at ff_cold took
 CTLE 5 and fb 2), but most of those points rested on fewer than 10 instants. The fit is
-pessimistic by construction (section Fitted tails of the phase error), so these are lower bounds on
-what the loop does if its tails fall off faster than a Gaussian, which the runs suggest.
-With kp 28 and two cycles the row jtol_ber holds at every corner in scratch runs (-13.46, -12.49
-and -13.23 at tt, ss_hot and ff_cold), but that loop has not been swept by ``make jtol`` (note on
-the convergence of the CDR's BER estimate).
+pessimistic (section Fitted tails of the phase error), 5 to 17 decades above the deep fits of long
+runs at the points we ran, so these tolerances are lower bounds. With kp 28 and two cycles the row
+jtol_ber holds at every corner in scratch runs (-13.46, -12.49 and -13.23 at tt, ss_hot and
+ff_cold, on the ss_hot codes of the earlier training rule), but that loop has not been swept by
+``make jtol`` (note on the convergence of the CDR's BER estimate).
 
 The loop dithers around its mean with 200 ppm and no SJ, and a sinusoid near the dither's period
 dwells at its peaks, where the dither's largest excursions add to it. A lower kp or a shorter delay

@@ -64,14 +64,49 @@ at tt (2 and 50 MHz), 0.414 at ss_hot (3 MHz) and 0.414 at ff_cold (10 MHz), in 
 against -13.51). From 1 to 50 MHz the largest move was 0.96 decade. With `--updates 8000
 --frequencies 1,2,3,5,10,20,50` (commit 2b02683, 2062 CPU-s) the largest move was 0.56 decade and
 the least tolerance 0.422 UIpp at tt (10 and 50 MHz), 0.398 at ss_hot (3 MHz) and 0.422 at ff_cold
-(3, 10 and 50 MHz). The full sweep from 100 kHz with 8000 updates has not been run.
+(3, 10 and 50 MHz). The full sweep from 100 kHz with 8000 updates is the one committed (below).
+
+## Deeper fits on long runs
+
+To see how far the fit errs, we ran single points of the row for 512 000 recorded updates (8.2
+million bits) in scratch runs of `cdr.simulate` at commit cdec80c on the sets of tests/cases, each
+at its bring-up codes on the present training rule, and fitted the first 8000, 16 000 and so on up
+to all 512 000 updates with tails beyond several quantiles. Each run took about 100 CPU-s. The table
+gives the estimates on all 512 000 updates.
+
+| Corner, codes | SJ, seed | Quantile 0.05 | 0.01 | 0.002 | 0.001 | Plain average |
+|---|---|---|---|---|---|---|
+| tt, CTLE 5 fb 2 | 2 MHz, 1 | -13.72 | -17.92 | -23.19 | -24.37 | -33.88 |
+| ss_hot, CTLE 6 fb 3 | 3 MHz, 2 | -12.46 | -19.45 | -28.61 | -29.04 | -39.65 |
+| ss_hot, CTLE 6 fb 2 | 3 MHz, 2 | -12.37 | not fitted | not fitted | not fitted | -38.39 |
+| ff_cold, CTLE 6 fb 0 | 2 MHz, 3 | -14.83 | -19.23 | -19.67 | -19.48 | -35.13 |
+| ff_cold, CTLE 6 fb 0 | 3 MHz, 1 to 4 | -13.01 to -13.05 | -13.14 to -13.19 | -19.46 to -20.15 | -19.54 to -20.35 | -27.95 to -28.95 |
+
+In these runs the 0.05 fit moved by at most 0.93 decade from 8000 to 16 000 updates (ff_cold, 3 MHz,
+seed 3, from -13.86 to -12.93), and it stayed within 1.2 decades of its figure at 8000 updates up to
+512 000, never above -12.66. The fits beyond 0.001 drifted towards the limit as the runs grew (at ff_cold and 2 MHz from -29.07 at
+8000 updates to -19.48 at 512 000), because the far tail holds rare excursions that short runs do not
+see, and they settled only after about 128 000 updates. They lie 5 to 17 decades under the 0.05 fit,
+so the 0.05 fit is a pessimistic bound on every point we ran. The plain average of the same runs is
+10 to 20 decades lower again, and it too kept moving up to the last doubling.
+
+We tried the 0.01 quantile in the row with 16 000 recorded updates (commit cdec80c, `signoff sim
+signoff/wolim.toml model --corner ss_hot,ff_cold -j 2`). It gave jtol_log10_ber -16.96 at ss_hot with
+no move, but at ff_cold -13.16 at 3 MHz and a move of 1.37 decades when the bits were doubled, so the
+row jtol_convergence failed there. A fit beyond 0.001 would need runs of about 128 000 updates at
+each of the row's 28 points, about 700 CPU-s a point with the check, far beyond the bench's budget.
+The row and `make jtol` therefore keep the 0.05 quantile and 8000 updates.
 
 ## What is still failing
 
-The row jtol_ber misses its -12 at ss_hot, -11.98 at 3 MHz, and the design target of 0.5 UIpp
-from 1 to 50 MHz is missed at every corner. Both figures come from the fit, which overstates the
-far tail, so they are pessimistic. The plain average never settled, so there is no converged figure
-to set them against.
+The row jtol_ber holds at every corner with the fit, on the codes of the present training rule
+(at ss_hot CTLE 6 and fb 3, -12.22 at 3 MHz and a move of 0.47 decade in `signoff sim signoff/wolim.toml model --corner
+ss_hot` at commit 6637e26, whose estimate is the present one). The design target of 0.5 UIpp from 1 to 50 MHz
+is missed at every corner. `make jtol` at commit 8d9a7a7 (`make jtol JTOL_OPTIONS="--processes 6"`,
+4428 CPU-s) found a least tolerance of 0.422 UIpp at tt (10 and 50 MHz), 0.406 at ss_hot (3 MHz) and
+0.422 at ff_cold (3, 10 and 50 MHz), with 0.484, 0.461 and 0.492 UIpp at 1 MHz, and moved no point
+by more than 0.80 decade. These come from the 0.05 fit, which the long runs above show to be
+pessimistic, so they are lower bounds.
 
 ## Attempts on the loop
 
