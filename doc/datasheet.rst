@@ -348,7 +348,7 @@ side of the rule, and the loops and start-up benches run the bias block at both 
 
    Insertion loss of the channel between 50 ohm ports, pads excluded, from the channel model and
    from its netlist in an ngspice AC run (``make plots``, ``python3 -m wolim.plots_channel``). The
-   channel bench of the CI run at commit e3f6ac0 measured 14.30 dB at 1 GHz on the
+   channel bench of the CI run at commit 05a87a3 measured 14.30 dB at 1 GHz on the
    netlist.
 
 The transistor lane was run on the 14 dB channel only. On the tt model the logic also brings the
@@ -357,7 +357,7 @@ lane up on channels scaled to 8 and 20 dB (logic bench).
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the CI run at commit e3f6ac0 (version 1.1.1, ``.ci/run`` on a
+Every figure in this section comes from the CI run at commit 05a87a3 (version 1.1.2, ``.ci/run`` on a
 clean clone) unless its row or caption names another run. The Bench column names the bench
 (``signoff sim signoff/wolim.toml BENCH --corner CORNER`` repeats one run), and the View column says
 what was simulated. "Extracted CTLE" means the CTLE's extraction from its layout (capacitance only,
@@ -389,31 +389,31 @@ corner. It proves no low error rate, and ngspice adds no device noise in a trans
      - extracted CTLE
      - lane
    * - Eye height at the LA output, differential
-     - 1427.4, 1417.9, 1413.5 mV
+     - 1427.4, 1423.4, 1413.5 mV
      - tt, ss_hot, ff_cold
      - at least 200 mV at ss_hot
      - extracted CTLE
      - lane
    * - Eye width at the LA output
-     - 0.881, 0.895, 0.887 UI
+     - 0.881, 0.897, 0.887 UI
      - tt, ss_hot, ff_cold
      - at least 0.55 UI at ss_hot
      - extracted CTLE
      - lane
    * - Eye height at the LA output, model
-     - 1449.8, 1450.3, 1458.5 mV
+     - 1449.8, 1444.0, 1458.5 mV
      - tt, ss_hot, ff_cold
      -
      - model
      - lane
    * - Model against transistors, eye height
-     - 1.6, 2.3, 3.2 %
+     - 1.6, 1.4, 3.2 %
      - tt, ss_hot, ff_cold
      - at most 20 %
      - model and extracted CTLE
      - lane
    * - Eye centre from the data sampling instant
-     - 0.012, 0.002, 0.016 UI
+     - 0.012, 0.011, 0.016 UI
      - tt, ss_hot, ff_cold
      - at most 0.1 UI (project row)
      - extracted CTLE
@@ -425,20 +425,20 @@ corner. It proves no low error rate, and ngspice adds no device noise in a trans
      - extracted CTLE
      - lane
    * - Energy per bit, clock buffers, PIs, demultiplexers and reference current included
-     - 9.23, 7.86, 10.94 pJ/bit (18.5, 15.7, 21.9 mW at 2 Gb/s)
+     - 9.23, 7.85, 10.94 pJ/bit (18.5, 15.7, 21.9 mW at 2 Gb/s)
      - tt, ss_hot, ff_cold
      - at most 24 pJ/bit at tt (stretch goal 14)
      - extracted CTLE
      - lane
    * - Codes found by the logic on the model (CTLE, feedback, offset, data PI), the same in the
        model bench at each corner
-     - 5, 2, 31, 19; 6, 2, 31, 15; 6, 0, 31, 5
+     - 5, 2, 31, 19; 6, 3, 31, 15; 6, 0, 31, 5
      - tt, ss_hot, ff_cold
      -
      - RTL on model words
      - lane, model
    * - CDR phase over the last 256 updates of the bring-up, mean (least, greatest)
-     - 19.14 (18.49, 19.74), 14.53 (14.25, 15.12), 5.18 (4.37, 5.62) codes
+     - 19.11 (18.35, 19.72), 14.44 (14.25, 14.75), 5.28 (4.49, 5.75) codes
      - tt, ss_hot, ff_cold
      -
      - RTL on model words
@@ -450,7 +450,7 @@ from one word before the first compared word to the last. The blocks' sum falls 
 current by the reference's own current, which the bench's source draws from vdd and hands to the
 iref pin. Nothing else is left over.
 
-.. list-table:: Supply current by block, lane bench, extracted CTLE, tt column from a run at commit 4baf055 outside CI
+.. list-table:: Supply current by block, lane bench, extracted CTLE, CI run at 05a87a3
    :header-rows: 1
    :widths: 46 18 18 18
 
@@ -460,86 +460,89 @@ iref pin. Nothing else is left over.
      - ff_cold
    * - CTLE
      - 2.164 mA
-     - \-
-     - \-
+     - 1.926 mA
+     - 2.451 mA
    * - Limiting amplifier with its feedback units
      - 5.599 mA
-     - \-
-     - \-
+     - 5.052 mA
+     - 6.251 mA
    * - Offset DAC
      - 0.051 mA
-     - \-
-     - \-
+     - 0.046 mA
+     - 0.057 mA
    * - Slicers, four together
      - 0.207 mA
-     - \-
-     - \-
+     - 0.187 mA
+     - 0.225 mA
    * - Data PI
      - 2.189 mA
-     - \-
-     - \-
+     - 1.955 mA
+     - 2.474 mA
    * - Edge PI
      - 2.188 mA
-     - \-
-     - \-
+     - 1.955 mA
+     - 2.473 mA
    * - Data clock buffer
      - 0.744 mA
-     - \-
-     - \-
+     - 0.652 mA
+     - 0.872 mA
    * - Edge clock buffer
      - 0.745 mA
-     - \-
-     - \-
+     - 0.648 mA
+     - 0.862 mA
    * - Digital clock buffer
      - 0.724 mA
-     - \-
-     - \-
+     - 0.635 mA
+     - 0.850 mA
    * - Demultiplexers, four together
      - 0.619 mA
-     - \-
-     - \-
+     - 0.583 mA
+     - 0.671 mA
    * - Divider
      - 0.049 mA
-     - \-
-     - \-
+     - 0.045 mA
+     - 0.053 mA
    * - Bias block
      - 0.060 mA
-     - \-
-     - \-
+     - 0.047 mA
+     - 0.076 mA
    * - Pads
      - 0.000 mA
-     - \-
-     - \-
+     - 0.000 mA
+     - 0.000 mA
    * - Sum of the blocks
      - 15.338 mA
-     - \-
-     - \-
+     - 13.732 mA
+     - 17.314 mA
    * - Reference current
      - 0.050 mA
-     - \-
-     - \-
+     - 0.045 mA
+     - 0.056 mA
    * - Supply current of the energy per bit
      - 15.388 mA
-     - \-
-     - \-
+     - 13.777 mA
+     - 17.370 mA
 
 The limiting amplifier draws more than a third of the lane, and the two PIs and three clock buffers
 together another 43 %. The PIs and the data and edge clock buffers agree with the pi bench to 0.01 mA.
+At 1.2 V and 2 Gb/s each milliampere costs 0.60 pJ/bit, so at tt the 9.23 pJ/bit divides into 3.36
+for the LA, 2.63 for the two PIs, 1.33 for the three clock buffers, 1.30 for the CTLE, 0.37 for the
+demultiplexers, 0.12 for the slicers and 0.13 for the offset DAC, divider, bias block and reference
+together.
 
 .. figure:: eye_lane_tt.png
 
-   Differential eye at the LA output, lane bench at tt, run at commit 4baf055 outside CI, drawn by
-   ``make eye-plots``. Extracted CTLE with the other blocks from their schematics, 136 bits on the
-   codes that the logic found on the tt model. The red line is the eye centre.
+   Differential eye at the LA output, lane bench at tt, CI run at commit 05a87a3, drawn by ``make
+   eye-plots``. Extracted CTLE with the other blocks from their schematics, 136 bits on the codes
+   that the logic found on the tt model. The red line is the eye centre.
 
 .. figure:: eye_lane_ss_hot.png
 
-   The same at ss_hot, 136 bits, from the CI run of release v1.0 (commit 37896de) on the v1.0
-   circuits.
+   The same at ss_hot, 136 bits, from the same CI run.
 
 .. figure:: eye_lane_ff_cold.png
 
-   The same at ff_cold, 136 bits, from the CI run of release v1.0.
+   The same at ff_cold, 136 bits, from the same CI run.
 
 Front end
 ~~~~~~~~~
@@ -673,8 +676,8 @@ therefore pessimistic by up to half a step.
 
 .. figure:: linear_eye_ss_hot.png
 
-   Linear eye at the LA input referred to the pins, front-end bench at ss_hot, run at commit ebc5147
-   outside CI, drawn by ``make linear-eye-plot``. The transistor front end (extracted CTLE) lies over
+   Linear eye at the LA input referred to the pins, front-end bench at ss_hot, CI run at commit 05a87a3,
+   drawn by ``make linear-eye-plot``. The transistor front end (extracted CTLE) lies over
    the model's pulse response convolved with the same 148 bits, both divided by the CTLE's measured DC
    gain at code 5. The red line is the transistor eye's centre.
 
@@ -730,7 +733,7 @@ ss_hot has the least headroom of the lane.
 
 The offset DAC's dumps (xosdac.xmdp, xmdn) carry no current at CTLE code 0 and keep 503.8 mV or
 more. Over CTLE codes 1 to 6, where they carry the released legs, they lie between -3.8 and +4.6 % in
-scratch operating points (note on the offset DAC tails). The bench took 39.1, 63.8 and 37.4 CPU-s at
+scratch operating points (note on the offset DAC tails). The bench took 34.4, 60.2 and 33.3 CPU-s at
 tt, ss_hot and ff_cold. The attempts at the rule are in the
 design notes Bias mirrors and the reference rule, The CTLE's tail mirror, Offset DAC tails and the
 bias rule, and the note on the tail currents of the interpolator and clock buffer.
@@ -747,7 +750,7 @@ loop (the bias bench's set, CTLE extracted). The offset DAC's two loops carry cu
 CTLE code, so they run at codes 1 to 6. At code 0 no dump leg is released, and the dumps have no loop
 there. The bias loop also runs with the reference at 0.9 and 1.1 times its rule.
 
-.. list-table:: Least phase margin of each loop, loops bench, extracted CTLE, CI run at e3f6ac0
+.. list-table:: Least phase margin of each loop, loops bench, extracted CTLE, CI run at 05a87a3
    :header-rows: 1
 
    * - Loop
@@ -808,7 +811,7 @@ reference is the bandgap-over-rppd rule through a pmos mirror whose compliance e
 vdd, and the clocks sit at 0.9 V through 100 ohm. At every corner the ramp ends in the same state as
 the DC operating point.
 
-.. list-table:: Start-up from a supply ramp, startup bench, extracted CTLE, CI run at e3f6ac0
+.. list-table:: Start-up from a supply ramp, startup bench, extracted CTLE, CI run at 05a87a3
    :header-rows: 1
 
    * - Corner
@@ -979,8 +982,12 @@ bench's codes at each corner (see the link table above). Every figure it gives i
 assumes 2 mV rms of white noise at the pins from 0 to 10 GHz, 3 ps rms of random jitter, 0.4 UIpp of
 1 MHz sinusoidal jitter, a 200 ppm frequency offset, a 5 mV residual offset, random data and the
 baseline wander of PRBS7. The CDR runs with kp 32 and ki 2, with its votes reaching the interpolator
-pins two RTL cycles after their update, over 64000 simulated bits (seed 1). The jitter tolerance row
-takes the worst of 28 runs of 32000 bits (0.4 UIpp at 1, 2, 3, 5, 10, 20 and 50 MHz on seeds 1 to 4).
+pins two RTL cycles after their update, over 64000 simulated bits (seed 1). The BER is the
+statistical eye averaged over the loop's sampling instants, with each tail of the phase error beyond
+its 0.05 quantile replaced by a Gaussian fitted on the Q scale, which errs on the pessimistic side
+(model description, section Fitted tails of the phase error). The jitter tolerance row takes the
+worst of 28 runs of 128000 bits (0.4 UIpp at 1, 2, 3, 5, 10, 20 and 50 MHz on seeds 1 to 4), and each
+run goes on to twice the bits to show that the estimate has settled.
 The BER, jitter tolerance, peak phase error and loop delay below include the logic's 2.76 ns from
 clk_word to its latest interpolator pin (design review F1). The model bench of this CI run wrote
 parameter sets that agree with those committed in tests/cases at commit 10b0d91, which the logic
@@ -998,31 +1005,44 @@ at zero).
      - View
      - Bench
    * - Estimated log10 BER of the CDR
-     - -93.57, -103.95, -106.79
+     - -16.64, -20.07, -20.75
      - tt, ss_hot, ff_cold
      - at most -12
      - model
      - model
    * - Estimated log10 BER with 0.4 UIpp sinusoidal jitter from 1 to 50 MHz, worst, at its frequency
-     - -25.24 at 5 MHz, -36.83 at 5 MHz, -27.60 at 5 MHz
+     - -12.78 at 2 MHz, -12.22 at 3 MHz, -13.04 at 3 MHz
      - tt, ss_hot, ff_cold
      - at most -12
      - model
      - model
+   * - Largest move of those 28 estimates when each run goes on to twice the bits (estimates under
+       -16 counted at -16)
+     - 0.65, 0.47, 0.93 decade
+     - tt, ss_hot, ff_cold
+     - at most 1 decade (project row)
+     - model
+     - model
    * - Largest 1 MHz sinusoidal jitter at an estimated 1e-12, seed 1
-     - 0.63, 0.64, 0.63 UIpp
+     - 0.47, 0.45, 0.52 UIpp
      - tt, ss_hot, ff_cold
      -
      - model
      - model
    * - Least sinusoidal jitter at an estimated 1e-12 from 1 to 50 MHz, worst of seeds 1 to 4
-     - 0.508 UIpp at 3, 5 and 50 MHz, 0.539 UIpp at 5 and 50 MHz, 0.414 UIpp at 5 MHz
+     - 0.422 UIpp at 10 and 50 MHz, 0.406 UIpp at 3 MHz, 0.422 UIpp at 3, 10 and 50 MHz
      - tt, ss_hot, ff_cold
      - design target 0.5 UIpp
      - model
-     - ``make jtol``, outside CI
+     - ``make jtol`` at 8d9a7a7, outside CI
+   * - Largest move of a jitter tolerance point at twice the bits
+     - 0.80 decade
+     - tt, ss_hot, ff_cold
+     - at most 1 decade
+     - model
+     - ``make jtol`` at 8d9a7a7, outside CI
    * - CDR peak phase error, PI steps included
-     - 97.2, 104.9, 91.9 ps
+     - 97.2, 101.8, 91.9 ps
      - tt, ss_hot, ff_cold
      -
      - model
@@ -1053,7 +1073,7 @@ at zero).
      - model
      - model
    * - Timing margin
-     - 235, 222, 240 ps
+     - 235, 226, 240 ps
      - tt, ss_hot, ff_cold
      -
      - model
@@ -1068,19 +1088,19 @@ at zero).
 .. figure:: jtol.png
 
    Largest sinusoidal jitter at an estimated 1e-12 against its frequency, model estimate from
-   ``make jtol`` at commit b94aa87 on the parameter sets of commit 8577343 (``doc/jtol.txt``), at the
+   ``make jtol`` at commit 8d9a7a7 on the parameter sets of commit 10b0d91 (``doc/jtol.txt``), at the
    codes of the bring-up on each set, with kp 32, ki 2 and two RTL cycles, 200 ppm, 3 ps rms RJ and
-   2 mV rms pin noise, worst of seeds 1 to 4 at 32000 or 40000 bits a run. Open circles mark points
-   whose estimate rests on fewer than 10 sampled instants (23 of the 36), where the phase-error
-   histogram is too short to resolve 1e-12. The star is the specification's point.
+   2 mV rms pin noise, worst of seeds 1 to 4 at 128000 bits a run or 16 periods of the jitter, each
+   tail of the phase error fitted beyond its 0.05 quantile. No point moved by more than 0.80 decade
+   at twice the bits. The star is the specification's point.
 
 .. figure:: bathtub_tt.png
 
    Bathtub of the model at tt, CTLE 5 and feedback 2, the codes of the bring-up on the set, with and
-   without 3 ps rms of random jitter (``make model-plots``), drawn at commit b94aa87 from the tt
-   parameter set of commit 8577343, which ``make cases`` wrote.
-   Its width at 1e-12, 0.69 UI, is the statistical eye width (0.688 UI) that the model bench of that
-   run printed at tt.
+   without 3 ps rms of random jitter (``make model-plots``), drawn at commit f4aadc1 from the tt
+   parameter set of commit 10b0d91, which the model bench wrote.
+   Its width at 1e-12, 0.69 UI (0.688 UI), is the statistical eye width that the model bench prints
+   at tt.
    The estimate assumes 2 mV rms of pin noise to 10 GHz, a 5 mV offset and random data, and no
    sinusoidal jitter.
 
@@ -1103,7 +1123,7 @@ run wrote again to within a relative 1.5e-5.
      - View
      - Bench
    * - Logic bench cases, failed checks
-     - 37 cases, 0 failures
+     - 38 cases, 0 failures
      - none
      - at least 10 cases, 0 failures
      - RTL on model words
@@ -1132,15 +1152,15 @@ run wrote again to within a relative 1.5e-5.
    Training trace of a bring-up on the tt model (``make training-plot``, tests/cases parameter set
    at tt, RTL on model words). The bars are the checker errors in 2048 bits at +4 and -4 codes for
    every CTLE and feedback pair, with 0.5 added for the log scale. The tied pairs were measured
-   again up to 7 codes, and training chose CTLE 5 and feedback 2. Drawn at commit b94aa87 from the
-   parameter set of commit 8577343.
+   again up to 7 codes, where the fewest errors won, and training chose CTLE 5 and feedback 2. Drawn
+   at commit f4aadc1 from the parameter set of commit 10b0d91.
 
 CTLE layout
 ~~~~~~~~~~~
 
 The CTLE with its termination, common-mode reference, cal switches and degeneration legs is drawn
 from the PDK's own device cells by layout/ctle.py (``make layout``). These figures come from
-``signoff run signoff/ctle.toml`` in the CI run at commit e3f6ac0.
+``signoff run signoff/ctle.toml`` in the CI run at commit 05a87a3.
 
 .. list-table::
    :header-rows: 1
@@ -1198,33 +1218,38 @@ the Logic flow description.
      - 0
      - flow bench
    * - worst setup slack, slow and fast corner
-     - 0.834 ns, 1.180 ns
+     - 0.852 ns, 1.201 ns
      - 0 ns at least
      - flow bench
    * - worst hold slack, slow and fast corner
-     - 0.179 ns, 0.072 ns
+     - 0.187 ns, 0.076 ns
      - 0 ns at least
      - flow bench
    * - on-chip-variation derate, early and late
      - 5 %
      - 5 % at least
      - flow bench
+   * - clk_word's waveform, high time
+     - 1.961 ns of 4 ns, the least high time of clk4 (1.9612 ns at ss_hot, 1.9817 ns at ff_cold)
+     - measured high time at least the waveform's (project row demux_word_high)
+     - demux bench, schematic
    * - input delay of dout and eout after clk_word falls, max and min
-     - 0.736 ns (ss_hot), 0.426 ns (ff_cold)
-     -
+     - 0.742 ns (0.736 ns at ss_hot and the largest high time less the waveform's), 0.426 ns
+       (ff_cold)
+     - the words' latest change within the max (project row demux_word_late)
      - demux bench, schematic
    * - clk_word to the latest interpolator pin (te[2]), slow corner
      - 2.76 ns
      -
      - OpenSTA on the final results of the flow bench of the v1.0 CI run (commit 37896de)
    * - cells without fill, cell area, core area
-     - 10713, 194077 um2, 385640 um2
+     - 10222, 190882 um2, 376528 um2
      -
      - flow bench
 
 The flow figures come from the flow bench (``signoff sim signoff/wolim.toml flow``) of the CI run at
-commit e3f6ac0, on the RTL with the margin scan, routed and extracted by the flow,
-unless their row names another run. The flow bench took 2536 CPU-s on four threads.
+commit 05a87a3, on the RTL with the margin scan, routed and extracted by the flow,
+unless their row names another run. The flow bench took 1847 CPU-s on four threads.
 
 Margin scan
 -----------
@@ -1251,7 +1276,7 @@ Icarus on the model's words, and compares the scan's eye width in PI codes with 
 model's width is the expected number of phase offsets whose 1024-bit burst is clean, from its
 statistical eye over the lane's PRBS7 and the spread of its own loop's codes. The stretch row
 scan_agreement asks for the two widths to lie within 2 PI codes of each other at tt. The figures
-below come from the scan bench of the CI run at commit e3f6ac0.
+below come from the scan bench of the CI run at commit 05a87a3.
 
 .. list-table::
    :header-rows: 1
@@ -1317,25 +1342,24 @@ attempts made. No row of the specification or of the project is among them.
    * - CML tail drain at least 25 mV above vdss + 50 mV at ss_hot
      - 17.5 mV at the third LA stage. The PI cells keep 52.1 mV, the PI shapers 55.6 mV and the
        clock buffers 44.5 mV. The project row tail_headroom (0 mV or more) holds.
-     - bias bench, extracted CTLE, CI run at e3f6ac0 (design note Front-end tail headroom with exact
+     - bias bench, extracted CTLE, CI run at 05a87a3 (design note Front-end tail headroom with exact
        tail currents)
    * - Slicer decision on 10 mV within 200 ps
      - 278 ps at ss_hot (190 ps at tt, 136 ps at ff_cold). The settled edge path keeps 158.8 ps of
        setup margin at ss_hot.
      - standalone transients of one slicer, schematic, design runs outside CI (design note Slicer
-       resolve time at ss_hot); demux bench of the CI run at e3f6ac0
+       resolve time at ss_hot); demux bench of the CI run at 05a87a3
    * - PI largest step within 40 ps at every corner
      - 42.45 ps at ss_hot (39.29 ps at tt, 38.18 ps at ff_cold). The specification's row
        pi_max_step (50 ps) holds.
-     - pi bench, schematic, CI run at e3f6ac0 (design notes Headroom of the interpolator and clock
+     - pi bench, schematic, CI run at 05a87a3 (design notes Headroom of the interpolator and clock
        buffer tails, Clock buffer duty error and clk to clkb skew)
    * - Sinusoidal jitter tolerance of 0.5 UIpp at an estimated 1e-12 from 1 to 50 MHz
-     - 0.414 UIpp at ff_cold, at 5 MHz, where training took CTLE 5 and feedback 2 among pairs tied
-       at 7 codes. It holds at tt (0.508 UIpp) and ss_hot (0.539 UIpp). Most points rest on fewer
-       than 10 sampled instants, too short a histogram to resolve 1e-12. The row jtol_ber at 0.4
-       UIpp holds at every corner.
-     - ``make jtol`` at commit b94aa87, model estimate, worst of four seeds (design note Jitter
-       tolerance dip from the CDR's loop delay)
+     - 0.406 UIpp at ss_hot, at 3 MHz (0.422 UIpp at tt and ff_cold), with each tail of the
+       phase error a Gaussian fitted beyond its 0.05 quantile, which is pessimistic. The row
+       jtol_ber at 0.4 UIpp holds at every corner.
+     - ``make jtol`` at commit 8d9a7a7, model estimate, worst of four seeds (design notes Jitter
+       tolerance dip from the CDR's loop delay, Convergence of the CDR's BER estimate)
    * - Clock buffers and LA gain at the crossed corners, outside tt, ss_hot and ff_cold
      - LA gain 29.5 dB (tt, bcs) and 28.4 dB (ff, 1.14 V, 85 C) against 30 dB. The clock buffers
        missed 15 ps of duty error and 10 ps of skew there (up to 19.2 and 18.5 ps) before their
@@ -1347,21 +1371,21 @@ attempts made. No row of the specification or of the project is among them.
        (design note Crossed corners)
    * - Bench CPU time: pi 120, model 150, lane 600, ramp 200, scan 200 and front-end 60 CPU-s a
        corner, logic 300 CPU-s
-     - lane 1274 to 1676, model 562 to 617, front-end 175 to 202, scan 590 and logic 1050 CPU-s, with
+     - lane 1011 to 1184, model 588 to 631, front-end 140 to 162, scan 511 and logic 846 CPU-s, with
        the benches side by side on 8 cores. The pi bench took 242 CPU-s at ss_hot on the cut deck in a loaded design run, and the ramp bench 331 to
        382 CPU-s a corner.
-     - CI run at e3f6ac0 for the lane, model, front-end, scan and logic benches; design runs for the pi
+     - CI run at 05a87a3 for the lane, model, front-end, scan and logic benches; design runs for the pi
        and ramp benches, which print no CPU time (design notes Pi bench CPU time, Phase offset ramp
        on transistors)
    * - Loops bench CPU time, 100 CPU-s a corner
-     - 40.9, 135.5 and 31.5 CPU-s at tt, ss_hot and ff_cold. Only the ss_hot run carries the
+     - 35.2, 108.9 and 30.0 CPU-s at tt, ss_hot and ff_cold. Only the ss_hot run carries the
        transient of the CTLE code steps.
-     - loops bench, extracted CTLE, CI run at e3f6ac0 (design note Bias loop margins and settling)
+     - loops bench, extracted CTLE, CI run at 05a87a3 (design note Bias loop margins and settling)
    * - Tail headroom with the reference at the ends of its tolerance
      - -22.0 mV at the third LA stage at ss_hot with the reference at 1.1 times its rule. The tails'
        currents still hold the rule's 5 % there (4.74 % at worst), and no row reads the headroom at
        the reference's ends.
-     - startup bench, extracted CTLE, CI run at e3f6ac0 (design note Start-up from a supply ramp)
+     - startup bench, extracted CTLE, CI run at 05a87a3 (design note Start-up from a supply ramp)
    * - Bias rule of 5 % at the crossed corners
      - The offset DAC's reference legs miss it, xosdac.xmrb by 22.6 to 29.6 % high at ss, 1.14 V,
        -20 C over the reference's ends and xosdac.xmrl0 by 17.5 % low at ff, 1.14 V, 85 C. The tails
@@ -1373,8 +1397,8 @@ attempts made. No row of the specification or of the project is among them.
        5 us for the bias before it calibrates.
      - scratch run at tt, outside CI (design note Start-up from a supply ramp)
    * - Whole CI within 30 minutes
-     - 2855 s in all (spec group 2178 s, five faults 654 s)
-     - CI run at e3f6ac0 (design note CI time)
+     - 2337 s in all (spec group 1734 s, five faults 587 s)
+     - CI run at 05a87a3 (design note CI time)
 
 Limits of the figures
 ---------------------

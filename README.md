@@ -8,7 +8,7 @@ MIM capacitor, followed by a three-stage CML limiting amplifier whose active-fee
 for bandwidth, and a 6-bit offset DAC on the amplifier's first stage. Four 1:4 demultiplexers and a
 divider hand 8 data and 8 edge bits to the logic at 250 MHz.
 
-This is release v1.1.1. Every block of the data path is a hand-written ngspice subcircuit in transistors,
+This is release v1.1.2. Every block of the data path is a hand-written ngspice subcircuit in transistors,
 and the CTLE with its termination, cal switches and degeneration legs is also drawn, by one gdstk script
 on the PDK's own device cells. Every bench that includes the CTLE simulates its extracted netlist. The
 lane's own SystemVerilog logic calibrates the offset, trains the CTLE and feedback codes and locks its
@@ -22,8 +22,10 @@ front-end bench, which compares the model's linear eye at the LA input with the 
 Release v1.1.1 proves every bias loop. The loops bench breaks each local feedback loop at a gate
 with every block that loads it present and prints its phase margin, and it steps the CTLE code to
 time the tails' settling. The start-up bench ramps the supply from 0 V with a compliance-limited
-reference and no solver aid and judges every tail against the bias rule. The datasheet is
-`doc/datasheet.rst`.
+reference and no solver aid and judges every tail against the bias rule. Release v1.1.2 lets the
+fewest errors at the widest training offset win, fits the tails of the CDR's phase error so that its
+BER estimate converges, measures the word clock's duty and constrains the flow with it, and prints
+the supply current of every block. The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
