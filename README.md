@@ -51,7 +51,7 @@ from the Python model on parameters that the block simulations of the same corne
 RTL in Icarus on model words, as the View column says. The pi, demux, hold and ramp benches hold no
 CTLE, so their view is the schematic. Each figure was made by the run in the last column (`signoff sim
 signoff/wolim.toml BENCH --corner CORNER`, which `signoff run` repeats at every corner a row names), in
-the CI run at commit e3f6ac0 (version 1.1.1, `.ci/run` on a clean clone) unless the column names
+the CI run at commit 05a87a3 (version 1.1.2, `.ci/run` on a clean clone) unless the column names
 another run. The lane and model runs use the codes that the logic found on the model of their own
 corner in the same bench run, and the front-end bench uses the codes of the v1.0 bring-up. Model
 figures are estimates that assume 2 mV rms of white noise at the pins to 10 GHz, 3 ps rms of random
@@ -61,15 +61,15 @@ jitter, 0.4 UIpp of 1 MHz sinusoidal jitter, 200 ppm of frequency offset and a 5
 |---|---|---|---|---|
 | channel loss at 1 GHz, 50 ohm ports | 14.30 dB (model 14.26 dB, v0.2) | none | channel netlist | channel bench |
 | channel pulse against the model's | 0.37 % of the peak | none | channel netlist | channel bench |
-| codes of the bring-up on the model (CTLE, feedback, offset, data PI) | 5, 2, 31, 19; 6, 2, 31, 15; 6, 0, 31, 5 | tt, ss_hot, ff_cold | RTL on model words | lane bench and model bench, equal at each corner |
-| phase accumulator over the last 256 updates, mean (min, max) | 19.14 (18.49, 19.74); 14.53 (14.25, 15.12); 5.18 (4.37, 5.62) codes | tt, ss_hot, ff_cold | RTL on model words | lane bench |
+| codes of the bring-up on the model (CTLE, feedback, offset, data PI) | 5, 2, 31, 19; 6, 3, 31, 15; 6, 0, 31, 5 | tt, ss_hot, ff_cold | RTL on model words | lane bench and model bench, equal at each corner |
+| phase accumulator over the last 256 updates, mean (min, max) | 19.11 (18.35, 19.72); 14.44 (14.25, 14.75); 5.28 (4.49, 5.75) codes | tt, ss_hot, ff_cold | RTL on model words | lane bench |
 | PRBS7 errors, bits compared | 0 of 136, 0 of 136, 0 of 136 | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| eye height at the LA output | 1427.4, 1417.9, 1413.5 mV | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| eye width at the LA output | 0.881, 0.895, 0.887 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| eye height at the LA output, model | 1449.8, 1450.3, 1458.5 mV | tt, ss_hot, ff_cold | model | lane bench |
-| model against transistors, eye height | 1.6, 2.3, 3.2 % | tt, ss_hot, ff_cold | model and extracted CTLE | lane bench |
-| transistor eye centre from the sampling instant | 0.012, 0.002, 0.016 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
-| energy per bit, reference included | 9.23 pJ/bit (7.86, 10.94) | tt (ss_hot, ff_cold) | extracted CTLE | lane bench |
+| eye height at the LA output | 1427.4, 1423.4, 1413.5 mV | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| eye width at the LA output | 0.881, 0.897, 0.887 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| eye height at the LA output, model | 1449.8, 1444.0, 1458.5 mV | tt, ss_hot, ff_cold | model | lane bench |
+| model against transistors, eye height | 1.6, 1.4, 3.2 % | tt, ss_hot, ff_cold | model and extracted CTLE | lane bench |
+| transistor eye centre from the sampling instant | 0.012, 0.011, 0.016 UI | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
+| energy per bit, reference included | 9.23 pJ/bit (7.85, 10.94) | tt (ss_hot, ff_cold) | extracted CTLE | lane bench |
 | edge samples mispaired (c + 12, c + 4) | 0 of 23 and 20 transitions (24 and 21 at ss_hot, 23 and 19 at ff_cold) | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
 | linear eye at the LA input referred to the pins, transistors and model | 234.2 and 233.4 mV; 243.4 and 244.4 mV; 203.5 and 202.1 mV | tt, ss_hot, ff_cold | extracted CTLE, model | front-end bench, 148 bits |
 | model against transistors, linear eye height and rms difference | 0.3 % and 1.24 mV; 0.4 % and 2.60 mV; 0.7 % and 0.97 mV | tt, ss_hot, ff_cold | model and extracted CTLE | front-end bench |
@@ -92,57 +92,61 @@ jitter, 0.4 UIpp of 1 MHz sinusoidal jitter, 200 ppm of frequency offset and a 5
 | slowest settling of every tail to 1 % after a single-code CTLE step | 314 ns, step 2 to 1, a dump half | ss_hot | extracted CTLE | loops bench |
 | worst CML tail off its rule 10 us after a supply ramp, reference at 0.9 to 1.1 times the rule | 3.59, 4.74, 4.47 % | tt, ss_hot, ff_cold | extracted CTLE | startup bench |
 | inner eye at the pins at the front-end bench's codes | 198.2, 207.4, 166.8 mV | tt, ss_hot, ff_cold | model | front-end bench |
-| estimated log10 BER of the CDR, 64000 bits simulated | -93.57, -103.95, -106.79 | tt, ss_hot, ff_cold | model | model bench |
-| jtol_log10_ber, 0.4 UIpp from 1 to 50 MHz, worst of 28 runs of 32000 bits, at its frequency | -25.24 at 5 MHz, -36.83 at 5 MHz, -27.60 at 5 MHz | tt, ss_hot, ff_cold | model | model bench |
-| CDR peak phase error, PI steps included | 97.2, 104.9, 91.9 ps | tt, ss_hot, ff_cold | model | model bench |
+| estimated log10 BER of the CDR, 64000 bits simulated, tails of the phase error fitted | -16.64, -20.07, -20.75 | tt, ss_hot, ff_cold | model | model bench |
+| jtol_log10_ber, 0.4 UIpp from 1 to 50 MHz, worst of 28 runs of 128000 bits, at its frequency | -12.78 at 2 MHz, -12.22 at 3 MHz, -13.04 at 3 MHz | tt, ss_hot, ff_cold | model | model bench |
+| CDR peak phase error, PI steps included | 97.2, 101.8, 91.9 ps | tt, ss_hot, ff_cold | model | model bench |
 | total loop delay (2 updates of 8 ns, 2.76 ns from the logic to its pins, the PI-to-dout delay) | 25.44, 25.46, 25.40 ns | tt, ss_hot, ff_cold | model | model bench |
-| largest 1 MHz jitter for 1e-12, seed 1 | 0.625, 0.641, 0.625 UIpp | tt, ss_hot, ff_cold | model | model bench |
-| least jitter tolerance at 1e-12 from 1 to 50 MHz, worst of four seeds | 0.508 UIpp at 3, 5 and 50 MHz, 0.539 UIpp at 5 and 50 MHz, 0.414 UIpp at 5 MHz | tt, ss_hot, ff_cold | model | `make jtol` at b94aa87 on the parameter sets of commit 8577343, outside CI |
+| largest 1 MHz jitter for 1e-12, seed 1 | 0.469, 0.453, 0.516 UIpp | tt, ss_hot, ff_cold | model | model bench |
+| least jitter tolerance at 1e-12 from 1 to 50 MHz, worst of four seeds | 0.422 UIpp at 10 and 50 MHz, 0.406 UIpp at 3 MHz, 0.422 UIpp at 3, 10 and 50 MHz | tt, ss_hot, ff_cold | model | `make jtol` at 8d9a7a7 on the parameter sets of commit 10b0d91, outside CI |
 | inner eye at the pins, Q | 174 mV, 18.6; 229 mV, 22.4; 167 mV, 14.9 | tt, ss_hot, ff_cold | model | model bench |
 | input noise referred to the pins, CTLE code 0 to 6 | 2.30 to 5.37 mV rms | tt | model | model bench |
 | offset DAC range and largest step at the pins, worst CTLE code | 44.8 and 1.97 mV; 45.7 and 1.98 mV; 43.6 and 1.96 mV | tt, ss_hot, ff_cold | extracted CTLE | model bench |
-| logic bench cases, failed checks | 37 cases, 0 failures | none | RTL on model words | logic bench |
+| logic bench cases, failed checks | 38 cases, 0 failures | none | RTL on model words | logic bench |
 | CTLE code trained at 8, 14 and 20 dB | 2, 6, 6 | tt model | RTL on model words | logic bench |
 | dout change to a new PI code | 2 clk_125 cycles | none | RTL | logic bench |
 | margin scan eye width at the trimmed code, model's width at the same criterion | 14 codes, 14.24 codes | tt | RTL on model words, model | scan bench |
 | margin scan width against the model's (stretch row scan_agreement, 2 codes at most) | 0.24 codes | tt | RTL and model | scan bench |
 | margin scan eye height (every row open at the centre, the scan's span) | 60 offset codes | tt | RTL on model words | scan bench |
 | routing and design-rule violations of the logic after the stock flow | 0 | slow and fast Liberty | routed logic | flow bench |
-| worst setup and hold slack of the logic, 5 % derate | 0.834 and 0.179 ns; 1.180 and 0.072 ns | slow; fast Liberty | routed logic | flow bench |
-| logic cells without fill, cell area, core area | 10713, 194077 um2, 385640 um2 | none | routed logic | flow bench |
+| worst setup and hold slack of the logic, 5 % derate | 0.852 and 0.187 ns; 1.201 and 0.076 ns | slow; fast Liberty | routed logic | flow bench |
+| logic cells without fill, cell area, core area | 10222, 190882 um2, 376528 um2 | none | routed logic | flow bench |
 | dout and eout change after clk_word falls, latest and earliest | 0.736 ns, 0.426 ns | ss_hot, ff_cold | schematic | demux bench |
+| clk_word high time at the logic's port, least and largest | 1.9612 and 1.9668 ns; 1.9817 and 1.9838 ns | ss_hot, ff_cold | schematic | demux bench |
+| move of the jtol_log10_ber estimates at twice the bits, largest | 0.65, 0.47, 0.93 decade | tt, ss_hot, ff_cold | model | model bench |
+| supply current, sum of the blocks and reference | 15.39, 13.78, 17.37 mA (LA 5.60, PIs 4.38, clock buffers 2.21, CTLE 2.16 mA at tt) | tt, ss_hot, ff_cold | extracted CTLE | lane bench |
 
 A run of 136 bits shows that the lane carries data at these corners. It proves no low error rate, and
 ngspice adds no device noise in a transient. The error rates of the CDR are estimates of the model
 under the noise and jitter named above.
 
-In this CI run the benches ran side by side on 8 cores. The lane bench took 1274, 1676 and 1359 CPU-s
-at tt, ss_hot and ff_cold against the plan's 600 (block simulations 436 to 509, bring-up 70 to 88 and
-the lane transient 711 to 1153). The model bench took 593, 562 and 617 CPU-s against 150, the
-front-end bench 179, 202 and 175 against 60, the scan bench 590 against 200, the logic bench 1050
-against 300, and the flow bench 2536 CPU-s on its four threads. The
-loops bench took 40.9, 135.5 and 31.5 CPU-s against the plan's 100, the startup bench 29.2 to 32.1 and
-the bias bench 37.4 to 63.8 a corner, and the offset bench 36 to 80 a sample. The pi, demux, hold and
-ramp benches print no CPU time. In design runs the pi bench took about 400 CPU-s a corner on the whole
-deck against the plan's 120 (pi bench CPU note). These shortfalls and the slicer's resolve time are
-listed in `signoff/pending` with their figures, and the runs behind them are in the design notes under
-`doc/notes/`, which also hold the runs at the crossed corners outside the locked ones.
+In this CI run the benches ran side by side on 8 cores. The lane bench took 1051, 1011 and 1184 CPU-s
+at tt, ss_hot and ff_cold against the plan's 600 (block simulations 354 to 397, bring-up 48 to 58 and
+the lane transient 608 to 732). The model bench took 599, 588 and 631 CPU-s against 150, the
+front-end bench 149, 162 and 140 against 60, the scan bench 511 against 200, the logic bench 846
+against 300, and the flow bench 1847 CPU-s on its four threads. The
+loops bench took 35.2, 108.9 and 30.0 CPU-s against the plan's 100, the startup bench 22.9 to 25.6,
+the bias bench 33.3 to 60.2 and the demux bench 194.0 and 213.2 a corner, and the offset bench 25.5
+to 72.5 a sample. The pi, hold and ramp benches print no CPU time. In design runs the pi bench took
+about 400 CPU-s a corner on the whole deck against the plan's 120 (pi bench CPU note). These
+shortfalls and the slicer's resolve time are listed in `signoff/pending` with their figures, and the
+runs behind them are in the design notes under `doc/notes/`, which also hold the runs at the crossed
+corners outside the locked ones.
 
-The eyes below are the LA output of the lane bench on the codes the logic found, at tt from a run at
-commit 4baf055 outside CI and at ss_hot and ff_cold from the CI run of release v1.0 (commit 37896de).
-`make eye-plots LANE_RUN=FOLDER` draws them from a lane run's folder, and `make linear-eye-plot
-FRONTEND_RUN=FOLDER` draws the front end's linear eye at ss_hot, transistors over the model, here
-from a front-end run at commit ebc5147 outside CI. The bathtub is the model's at tt (`make
+The eyes below are the LA output of the lane bench on the codes the logic found, from the CI run at
+commit 05a87a3. `make eye-plots LANE_RUN=FOLDER` draws them from a lane run's folder, and `make
+linear-eye-plot FRONTEND_RUN=FOLDER` draws the front end's linear eye at ss_hot, transistors over the
+model, here from the front-end bench of the same CI run. The bathtub is the model's at tt (`make
 model-plots`), and the training trace shows the errors counted at both offsets for every CTLE and
-feedback code in a bring-up on the tt model (`make training-plot`). Both were drawn at commit b94aa87
-from the tt parameter set in `tests/cases` of commit 8577343, which `make cases` wrote and which the
-model bench of the CI run at 93edadb wrote again, every value within a relative 2e-7 and the codes
-equal. The loss plot comes from the channel model and its netlist (`make plots`). The margin
-scan's pass map at tt, from the RTL scan on the tt model's words, lies over the model's contour of a
-clean 1024-bit burst (`make scan-plot`, same parameter set). The jitter tolerance is the model's from
-`make jtol` at commit b94aa87 on the parameter sets of commit 8577343 (`doc/jtol.txt`), worst of four
-seeds at 32000 or 40000 bits a run, with 200 ppm, 3 ps rms of random jitter and 2 mV rms of pin
-noise. Open circles mark points whose estimate rests on fewer than 10 sampled instants.
+feedback code in a bring-up on the tt model (`make training-plot`). Both were drawn at commit f4aadc1
+from the tt parameter set in `tests/cases` of commit 10b0d91, which the model bench wrote. The loss
+plot comes from the channel model and its netlist (`make plots`). The margin scan's pass map at tt,
+from the RTL scan on the tt model's words, lies over the model's contour of a clean 1024-bit burst
+(`make scan-plot` at commit b94aa87 on the tt parameter set of commit 8577343). The jitter tolerance
+is the model's from `make jtol` at commit 8d9a7a7 on the parameter sets of commit 10b0d91
+(`doc/jtol.txt`), worst of four seeds at 128000 bits a run or 16 periods of the jitter, with 200 ppm,
+3 ps rms of random jitter and 2 mV rms of pin noise, each tail of the phase error a Gaussian fitted
+beyond its 0.05 quantile. No point moved by more than 0.80 decade when its run went on to twice the
+bits.
 
 ![LA output eye at tt](doc/eye_lane_tt.png)
 
@@ -199,7 +203,7 @@ Other targets:
 | `make linear-eye-plot FRONTEND_RUN=build/signoff/wolim/spec/frontend` | `doc/linear_eye_ss_hot.png`, the linear eye at the LA input referred to the pins, transistors over the model |
 | `make model-plots`, `make training-plot` | the model's bathtub and the training trace from `tests/cases/params_tt.json` |
 | `make crossed` | the ctle, demux, pi and lane benches at the crossed corners of `benches/crossed.toml`, outside CI |
-| `make jtol` | the model's jitter tolerance from 100 kHz to 50 MHz at every corner on four seeds, `doc/jtol.txt` and `doc/jtol.png`, outside CI |
+| `make jtol` | the model's jitter tolerance from 100 kHz to 50 MHz at every corner on four seeds, `doc/jtol.txt` and `doc/jtol.png`, outside CI; fails when a point moves by more than a decade at twice the bits; `JTOL_OPTIONS="--processes 6"` runs six processes (about 4400 CPU-s in all) |
 | `make pi-deck-check` | the cut pi deck against the whole deck at tt, ss_hot and ff_cold, outside CI; rerun it whenever the PI, clock buffer, demux4 or div4 changes |
 | `make flow` | the stock OpenROAD flow of the logic in `build/flow` (about 18 minutes on three threads beside other runs; FLOW_CORES sets the thread count, four by default) |
 | `make scan-plot` | `doc/margin_scan_tt.png`, the RTL margin scan on the tt model over the model's eye |
@@ -225,9 +229,9 @@ Release v1.0 was judged by `signoff run signoff/wolim.toml --release` on a clean
 SIGNOFF PASS wolim: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-The latest CI run (`.ci/run` on a clean clone of commit e3f6ac0, version 1.1.1, with an empty HOME)
-took 2855 s on 8 cores: 2178 s for the spec group of `signoff/wolim.toml` (41 of 41 items) and 654 s
-for its five faults, each caught, with the tests (788 passed) and `signoff/ctle.toml` beside it. Its
+The latest CI run (`.ci/run` on a clean clone of commit 05a87a3, version 1.1.2, with an empty HOME)
+took 2337 s on 8 cores: 1734 s for the spec group of `signoff/wolim.toml` (44 of 44 items) and 587 s
+for its five faults, each caught, with the tests (877 passed) and `signoff/ctle.toml` beside it. Its
 configurations ended as follows:
 
 ```
@@ -237,7 +241,7 @@ SIGNOFF PASS wolim: 3 passed; not applicable: logic, liberty, arcs, reference, r
 
 Every row of the specification and of the project holds. The plan targets that the lane still misses
 (the slicer's resolve time, the interpolator's 40 ps step at ss_hot, the 25 mV of tail headroom at
-LA stage 3, the 0.5 UIpp jitter tolerance at ff_cold, the crossed corners, the CPU budgets and CI
+LA stage 3, the 0.5 UIpp jitter tolerance on the fitted estimate, the crossed corners, the CPU budgets and CI
 within 30 minutes) are not rows of the specification. They stay in
 `signoff/pending` with their figures and the attempts made.
 
