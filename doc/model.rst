@@ -350,14 +350,15 @@ Results
 
 The figures below are model estimates printed by the model bench
 (``signoff sim signoff/wolim.toml model --corner CORNER``, blocks as schematics with the CTLE
-extracted) in the CI run at commit e3f6ac0 (version 1.1.1, ``.ci/run`` on a clean clone). Each run
+extracted) in the CI run at commit 05a87a3 (version 1.1.2, ``.ci/run`` on a clean clone). Each run
 measured its own parameter set and ran the logic's bring-up on it. The codes it found are those of
 the lane bench in the same CI run at every corner. Its parameter sets agree with those committed in
 tests/cases at commit 10b0d91, which the logic bench reads, within a relative 1.5e-5 (leaving out
 entries below 1e-12, which are rounding at zero). The CDR figures include the logic's 2.76 ns to the interpolator pins
 and assume 2 mV of white pin noise to 10 GHz, 3 ps rms RJ, 0.4 UIpp of 1 MHz SJ, 200 ppm and a 5 mV
 residual offset. They come from 64000 simulated bits (seed 1), and the jitter tolerance row from 28
-runs of 32000 bits (896000 bits in all).
+runs of 128000 bits (3584000 bits in all), each carried on to twice the bits for the convergence
+check. Every BER has the phase error's tails fitted beyond the 0.05 quantile.
 
 .. list-table::
    :header-rows: 1
@@ -368,15 +369,19 @@ runs of 32000 bits (896000 bits in all).
      - ff_cold
    * - codes of the bring-up (CTLE, fb, os, data PI)
      - 5, 2, 31, 19
-     - 6, 2, 31, 15
+     - 6, 3, 31, 15
      - 6, 0, 31, 5
    * - cdr_log10_ber
+     - -16.64
+     - -20.07
+     - -20.75
+   * - cdr_histogram_log10_ber, the plain average
      - -93.57
-     - -103.95
+     - -106.01
      - -106.79
    * - CDR peak phase error
      - 97.2 ps
-     - 104.9 ps
+     - 101.8 ps
      - 91.9 ps
    * - total loop delay
      - 25.44 ns
@@ -387,13 +392,17 @@ runs of 32000 bits (896000 bits in all).
      - 6.70 ns
      - 6.64 ns
    * - jitter tolerance at 1 MHz, seed 1
-     - 0.625 UIpp
-     - 0.641 UIpp
-     - 0.625 UIpp
+     - 0.469 UIpp
+     - 0.453 UIpp
+     - 0.516 UIpp
    * - jtol_log10_ber, worst frequency
-     - -25.24 at 5 MHz
-     - -36.83 at 5 MHz
-     - -27.60 at 5 MHz
+     - -12.78 at 2 MHz
+     - -12.22 at 3 MHz
+     - -13.04 at 3 MHz
+   * - jtol_log10_ber_2x, and the largest move of a point
+     - -13.15, 0.65 decade
+     - -12.53, 0.47 decade
+     - -12.92, 0.93 decade
    * - inner eye at the pins, Q
      - 174 mV, 18.6
      - 229 mV, 22.4
@@ -408,70 +417,34 @@ runs of 32000 bits (896000 bits in all).
      - 0.67 UI
    * - LA output eye (model waveform)
      - 1450 mV, 0.894 UI
-     - 1450 mV, 0.932 UI
+     - 1444 mV, 0.933 UI
      - 1458 mV, 0.886 UI
    * - timing margin
      - 235 ps
-     - 222 ps
+     - 226 ps
      - 240 ps
    * - bench CPU time (blocks, bring-up, model)
-     - 593 CPU-s (462, 77, 53)
-     - 562 CPU-s (442, 70, 51)
-     - 617 CPU-s (493, 72, 51)
+     - 599 CPU-s (395, 57, 147)
+     - 588 CPU-s (387, 50, 151)
+     - 631 CPU-s (426, 56, 149)
 
 The benches of the CI run ran side by side on 8 cores, so their CPU times run high against an idle
-machine. The model's figures, the jitter tolerance row included, take 51 to 53 CPU-s a corner and the
-bring-up 70 to 77. At ff_cold the bring-up now chooses CTLE 6 and feedback 0, and the inner eye there
-is 166.8 mV, against 123.0 mV at CTLE 5 and feedback 2, which training chose on the v1.1 circuits
-where the two pairs were tied by its rule (CDR loop peaking note). The jitter tolerance row at ff_cold
-rose from -14.35 to -27.60 with it. Training's tie rule itself is unchanged in this release.
+machine. The model's figures take 147 to 151 CPU-s a corner, most of it the jitter tolerance row's 28
+runs of 17000 updates each (1000 to settle, 8000 recorded and 8000 more for the check), against 51 to
+53 CPU-s with
+the plain average on 2000 recorded updates in the CI run at commit e3f6ac0. The bring-up takes 50 to
+57. At ss_hot training now takes feedback 3 instead of 2, because at 7 codes the pair with fewer
+errors wins (note Training's last tie).
 
-The CDR figures of that table come from the plain average over the sampling instants. With the
-fitted tails, the model bench at commit aa8befb (``signoff sim signoff/wolim.toml model --corner
-CORNER``, schematic with the extracted CTLE, run alone on a shared machine) gives the figures
-below. Each run found the same codes as the CI run. The 1 MHz row cdr_ber still holds at every
-corner, with four to nine decades to spare instead of 80 to 95. The row jtol_ber is missed at
-ss_hot by 0.02 decade at 3 MHz. The attempts on the loop are in the note on the convergence of the
-CDR's BER estimate.
-
-.. list-table:: Model figures with fitted tails (commit aa8befb)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - cdr_log10_ber (plain average of the same run)
-     - -16.64 (-93.57)
-     - -19.39 (-103.95)
-     - -20.75 (-106.79)
-   * - jitter tolerance at 1 MHz, seed 1
-     - 0.469 UIpp
-     - 0.500 UIpp
-     - 0.516 UIpp
-   * - jtol_log10_ber, worst frequency, 128000 bits a run
-     - -12.78 at 2 MHz
-     - -11.98 at 3 MHz
-     - -13.04 at 3 MHz
-   * - jtol_log10_ber_2x, 256000 bits a run
-     - -13.15
-     - -11.95
-     - -12.92
-   * - jtol_convergence_decades
-     - 0.65
-     - 0.75
-     - 0.93
-   * - bench CPU time (blocks, bring-up, model)
-     - 460 CPU-s (298, 46, 116)
-     - 487 CPU-s (323, 42, 122)
-     - 525 CPU-s (364, 40, 121)
-
-Before the change the same bench at tt (commit ca1fb0f, run the same way) took 376 CPU-s, of which
-the model's figures took 30. The row's 28 runs of 17000 updates each now take most of the 116.
+With the fitted tails the CDR figures fell by many decades against the plain average of the same
+runs, -16.64 against -93.57 at tt, because the fit extends the tails that the plain average never
+sampled. The 1 MHz row cdr_ber still holds at every corner, with 4.6 to 8.8 decades to spare, and
+the row jtol_ber holds with 0.22 decade at ss_hot (3 MHz), 0.78 at tt and 1.04 at ff_cold. No point
+of the row moved by more than 0.93 decade at twice the bits.
 
 .. figure:: bathtub_tt.png
 
    Bathtub of the statistical eye at tt, at the bring-up's codes CTLE 5 and fb 2, with and without
-   3 ps rms RJ (``make model-plots`` at commit b94aa87, model estimate on the tt parameter set of
-   commit 8577343). It is 0.69 UI wide at 1e-12 with 2 mV rms pin noise to 10 GHz, a 5 mV offset,
+   3 ps rms RJ (``make model-plots`` at commit f4aadc1, model estimate on the tt parameter set of
+   commit 10b0d91). It is 0.69 UI wide at 1e-12 with 2 mV rms pin noise to 10 GHz, a 5 mV offset,
    random data and no sinusoidal jitter.
