@@ -374,6 +374,12 @@ The first run with the new constraints (12ef470, ``--out build/sim-flow``) had t
 two fanout violations, from diodes that the detailed router put in. flow/route_fanout.tcl repairs
 them (note "Fanout after the detailed router's antenna repair").
 
+The CI run at commit 05a87a3 ran the flow bench on four threads on the merged logic, with training's
+new tie rule and the measured waveform. It met every flow row with no violation, setup slack of
+0.852 and 1.201 ns and hold slack of 0.187 and 0.076 ns at the slow and fast corners, 10222 cells
+and 190882 um2 of cells in 376528 um2 of core, in 806 s and 1847 CPU-s. Its detailed router left no
+net over the fanout limit, so flow/route_fanout.tcl found nothing to repair there.
+
 The waveform holds no phase step of the interpolator. When the CDR moves the data code while
 clk_word is high, that high phase loses one PI step, up to 42.5 ps at ss_hot in the pi bench, which
 the later word's 0.572 ns of hold slack at the slow corner covers.
