@@ -352,3 +352,34 @@ The faults ran on short benches: osdac_dump_zero on the loops bench (35.7, 106.0
 ctle_mim and model_ctle_gain on the front-end bench (128 to 177 CPU-s a corner), cdr_sign on the logic
 bench (545 CPU-s) and pi_cells on the pi bench (245 to 454 s). The fault phase fell from 890 to 654 s
 with one fault more.
+
+## Release v1.1.2
+
+The CI run at 05a87a3 (`.ci/run` on a clean clone, empty HOME, 8 cores, nothing else running) took
+2337 s: 1734 s for the spec group (44 items), 587 s for the five faults, and the tests and
+signoff/ctle.toml beside them. The wall times below run from a bench's command file to the end of
+its log.
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lane | 1170 s, 1051 CPU-s | 1125 s, 1011 CPU-s | 1340 s, 1184 CPU-s |
+| model | 667 s, 599 CPU-s | 643 s, 588 CPU-s | 697 s, 631 CPU-s |
+| scan | 571 s, 511 CPU-s | | |
+| logic (no corner) | 480 s, 846 CPU-s | | |
+| flow (no corner, four threads) | 806 s, 1847 CPU-s | | |
+| frontend | 201 s, 149 CPU-s | 218 s, 162 CPU-s | 189 s, 140 CPU-s |
+| pi | 233 s | 233 s | 250 s |
+| hold | 197 s | 164 s | 220 s |
+| demux | | 240 s, 194.0 CPU-s | 270 s, 213.2 CPU-s |
+| ramp | | 642 s | |
+| bias | 43 s, 34.4 CPU-s | 82 s, 60.2 CPU-s | 42 s, 33.3 CPU-s |
+| loops | 49 s, 35.2 CPU-s | 123 s, 108.9 CPU-s | 44 s, 30.0 CPU-s |
+| startup | 39 s, 25.6 CPU-s | 32 s, 24.3 CPU-s | 26 s, 22.9 CPU-s |
+| offset, 40 samples | 1497 CPU-s in all | | |
+
+The spec group fell from 2178 to 1734 s. The lane at ss_hot now trains to feedback code 3, and its
+transient took 608 CPU-s against 1153 on feedback code 2 at e3f6ac0, so no single lane run sets the
+group's end any more. The model bench rose by about 100 CPU-s a corner for the jitter tolerance row's
+longer runs and its convergence check (note on the convergence of the CDR's BER estimate), and the
+flow took 806 s against 1040. The faults took 171 s (osdac_dump_zero), 284 s (cdr_sign), 409 s
+(model_ctle_gain), 416 s (ctle_mim) and 583 s (pi_cells), side by side.
