@@ -1129,7 +1129,7 @@ run wrote again to within a relative 1.5e-5.
      - RTL on model words
      - logic
    * - CTLE code trained on 8, 14 and 20 dB channels
-     - 2, 6, 6
+     - 5, 6, 6
      - tt model
      -
      - RTL on model words

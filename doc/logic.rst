@@ -604,7 +604,7 @@ parameter sets, run on both rules, trains differently only at ss_hot. CTLE 6 wit
    * - CTLE code trained at 8, 14 and 20 dB, tt model
      - 5, 6, 6
    * - CPU time, whole bench
-     - 577 s
+     - 577 s (846 s in the CI run at 05a87a3, benches side by side on 8 cores)
 
 Scan bench
 ----------

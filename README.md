@@ -102,7 +102,7 @@ jitter, 0.4 UIpp of 1 MHz sinusoidal jitter, 200 ppm of frequency offset and a 5
 | input noise referred to the pins, CTLE code 0 to 6 | 2.30 to 5.37 mV rms | tt | model | model bench |
 | offset DAC range and largest step at the pins, worst CTLE code | 44.8 and 1.97 mV; 45.7 and 1.98 mV; 43.6 and 1.96 mV | tt, ss_hot, ff_cold | extracted CTLE | model bench |
 | logic bench cases, failed checks | 38 cases, 0 failures | none | RTL on model words | logic bench |
-| CTLE code trained at 8, 14 and 20 dB | 2, 6, 6 | tt model | RTL on model words | logic bench |
+| CTLE code trained at 8, 14 and 20 dB | 5, 6, 6 | tt model | RTL on model words | logic bench |
 | dout change to a new PI code | 2 clk_125 cycles | none | RTL | logic bench |
 | margin scan eye width at the trimmed code, model's width at the same criterion | 14 codes, 14.24 codes | tt | RTL on model words, model | scan bench |
 | margin scan width against the model's (stretch row scan_agreement, 2 codes at most) | 0.24 codes | tt | RTL and model | scan bench |
