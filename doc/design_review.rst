@@ -312,8 +312,8 @@ own key. Figures come from the schematic unless a row says model.
      - kp 32 in place of 64, and the gearbox's clk_125 register takes the later word straight from
        the pins, so a dout change reaches the PI pins in 2 clk_125 cycles instead of 3.
      - row jtol_ber on the model bench (0.4 UIpp at 1 to 50 MHz, four seeds) at every corner, and
-       ``make jtol`` with doc/jtol.png. The 0.5 UIpp design target holds at tt and ss_hot and stays
-       open at ff_cold (signoff/pending).
+       ``make jtol`` with doc/jtol.png. With the converged estimate of release v1.1.2 (X5) the
+       0.5 UIpp design target stays open at every corner (signoff/pending).
    * - V6
      - The eye measurement sorted the samples by their own sign, so a bit received wrong at full swing
        left the eye open.
