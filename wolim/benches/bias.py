@@ -1,10 +1,9 @@
 """Bias bench: every CML tail of the lane against the bias rule, and its headroom, in one DC deck."""
 
-import resource
 import sys
-import time
 
 from wolim import codes, lane, reference, tails
+from wolim.cpu import CpuClock
 from wolim.ngspice import SimulationError, bench_env, include, netlist_text, run, view
 
 # operating points
@@ -228,14 +227,8 @@ def tail_lines(error_tail, error, margin_tail, margin):
     ]
 
 
-def cpu_s(started):
-    """CPU seconds of this process since STARTED and of its finished children."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return time.process_time() - started + usage.ru_utime + usage.ru_stime
-
-
 def main():
-    started = time.process_time()
+    clock = CpuClock()
     env = bench_env()
     text = netlist_text(env["netlist"])
     found = lane_tails(text)
@@ -256,7 +249,7 @@ def main():
     for name, (worst, least) in per_tail(results, names).items():
         print(f"# {name}: {units.get(name, 0):.4g} units, worst {worst * 100:+.2f} %, least margin {least * 1e3:+.1f} mV")
     print("\n".join(tail_lines(error_tail, error, margin_tail, margin)))
-    print(f"cpu_s = {cpu_s(started):.1f}")
+    print(f"cpu_s = {clock.total() - clock.start:.1f}")
     return 0
 
 

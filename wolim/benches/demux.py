@@ -10,14 +10,13 @@ waveform.
 """
 
 import re
-import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 from wolim import measure
+from wolim.cpu import CpuClock
 from wolim.ngspice import SimulationError, bench_env, include, read_wrdata, run
 from wolim.prbs import prbs7
 
@@ -401,7 +400,7 @@ def setup_time_ps(data, vdd):
 
 
 def main():
-    started = time.process_time()
+    clock = CpuClock()
     env = bench_env()
     vdd = env["vdd"]
     header, netlist = include(env["header"]), include(env["netlist"])
@@ -447,8 +446,7 @@ def main():
     print(f"demux4_current_ma = {currents[1] / 4:.4f}")
     print(f"div4_current_ma = {currents[2]:.4f}")
     print(f"digital_current_ma = {currents[1] + currents[2]:.4f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {time.process_time() - started + usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {clock.total() - clock.start:.1f}")
     return 0
 
 

@@ -2,10 +2,10 @@
 
 import re
 import sys
-import time
 
 from wolim import codes, reference, tails
 from wolim.benches import bias
+from wolim.cpu import CpuClock
 from wolim.ngspice import SimulationError, bench_env, include, netlist_text, run, view
 
 # ramp
@@ -201,7 +201,7 @@ def read_run(log, names, vdd):
 
 
 def main():
-    started = time.process_time()
+    clock = CpuClock()
     env = bench_env()
     text = netlist_text(env["netlist"])
     found = bias.lane_tails(text)
@@ -229,7 +229,7 @@ def main():
     print(f"tail_error_factor = {error_tail.split(' at ')[1]}")
     print(f"vbn_v = {finals[nominal][2]:.4f}")
     print(f"reference_ua = {results[nominal][0] * 1e6:.2f}")
-    print(f"cpu_s = {bias.cpu_s(started):.1f}")
+    print(f"cpu_s = {clock.total() - clock.start:.1f}")
     return 0
 
 

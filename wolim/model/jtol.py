@@ -285,7 +285,7 @@ def arguments(argv):
     options.corners = tuple(options.corners.split(","))
     if not set(options.corners) <= set(CORNERS) or min(options.frequencies) <= 0 or options.updates <= 0 \
             or options.processes <= 0:
-        raise ValueError("corners must be among tt, ss_hot and ff_cold, and frequencies and updates positive")
+        raise ValueError("corners must be among tt, ss_hot and ff_cold, and frequencies, updates and processes positive")
     return options
 
 
