@@ -550,8 +550,9 @@ Front end
 The ctle bench drives the CTLE from 50 ohm through the pads and loads it with the LA and offset DAC,
 as in the lane. Boost is the gain at 1 GHz over the DC gain, and the bandwidth is the highest
 frequency at which the gain lies within 3 dB of its peak. The offset bench runs the RTL trim search
-on ones counts from the transistor front end with mismatch, at CTLE code 6 and feedback code 1,
-where the DAC step and the slicer offsets are largest at the pins. The front-end bench compares the
+on ones counts from the transistor front end with mismatch, at CTLE code 6 and feedback code 1.
+Training picks feedback code 3 at ss_hot, where the LA gain is lower and the offsets at the pins are
+larger, and the bench does not run there. The front-end bench compares the
 linear signal at the LA input, referred to the pins, between the model and the transistor front end
 on the same 148 bits of PRBS7, at the codes of the v1.0 bring-up (CTLE, feedback and offset 6, 1 and
 31 at tt and ff_cold, 5, 0 and 31 at ss_hot).

@@ -9,7 +9,7 @@ logic of the fourth with the model's timing (F1). Release v1.0 was then read as 
 V8), and the plan of its repairs once more (W1 to W4). Release v1.1 was read as a design review too (X1
 to X5), and so were the plans of v1.1.1 and v1.3 (Y1 to Y3). Release v1.1.1 repairs X1 and X2 with the
 fixes of Y1 and Y2, and release v1.1.2 repairs X3 to X5. Y3 belongs to a later release and is not
-listed yet.
+listed yet. Z1 corrects two statements of the documents.
 Each finding is listed below with its failing case, its severity, the fix taken and the test or run that
 covers it. Where that test belongs to a part that is not built yet, signoff/pending carries it under its
 own key. Figures come from the schematic unless a row says model.
@@ -77,8 +77,8 @@ own key. Figures come from the schematic unless a row says model.
      - breaks the product in use
      - Loss of sync on long runs or too few transitions, a polarity bit, and a bounded tie widening that
        ends with a cause code.
-     - Logic bench cases silent_far_end_minus_2mv and silent_far_end_plus_2mv end in cause 5 and never
-       reach ready. PRBS7 and PRBS15 cases run with either polarity.
+     - Logic bench cases silent_far_end_minus_2mv and silent_far_end_plus_2mv end in cause 5 or 7 and
+       never reach ready. PRBS7 and PRBS15 cases run with either polarity.
    * - R7
      - Without the reference current or the quadrature clocks the lane clock stops, and a sequencer and
        register port on that clock freeze without a cause.
@@ -452,3 +452,9 @@ own key. Figures come from the schematic unless a row says model.
        ramp, and the bench prints its CPU time.
      - start-up bench at every corner, 29.2 to 32.1 CPU-s a corner for three ramps in the CI run at
        e3f6ac0.
+   * - Z1
+     - Pin noise can pass the lock window with the far end silent, ending in cause 7, not 5; ss_hot trains
+       fb code 3, above the offset bench's code 1.
+     - misleads users
+     - Cause table and offset texts narrowed.
+     - none; documents

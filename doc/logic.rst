@@ -280,13 +280,15 @@ manual.
        the slicers with ``cal`` asserted.
    * - 5
      - no_signal
-     - Acquisition timed out and the last lock window saw too few transitions (a silent far end).
+     - Acquisition timed out and the last lock window saw too few transitions (a silent far end,
+       when little noise reaches the slicers).
    * - 6
      - no_lock
      - Acquisition timed out with transitions present.
    * - 7
      - no_sync
-     - The checker found no pattern in time.
+     - The checker found no pattern in time. A silent far end also ends here when noise at the pins
+       passes the lock window.
    * - 8
      - train_timeout
      - Training did not end in time.
