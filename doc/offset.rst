@@ -5,8 +5,8 @@ The offset bench runs the RTL trim search, ``offset_cal``, on ones counts that c
 transistor front end, and then measures what is left of the offset at the pins. It runs once per
 corner and mismatch sample, at CTLE code 6 and fb code 1. Code 6 has the CTLE's lowest DC gain, so
 at a given fb code the offset DAC's step and the slicers' own offsets referred to the pins are largest
-there. Each fb bit lowers the LA gain, so they are larger still at higher fb codes. Training picks fb
-code 3 at ss_hot, and the bench does not run there.
+there. Each fb bit lowers the LA gain, so the slicers' offsets referred to the pins are larger still
+at higher fb codes. Training picks fb code 3 at ss_hot, and the bench does not run there.
 
 How a sample is measured
 ------------------------

@@ -19,8 +19,9 @@ RTL = ROOT / "rtl" / "offset_cal.sv"
 
 # codes the trim is measured at
 # Code 6 has the CTLE's lowest DC gain, so at a given fb code the DAC step and the slicers' own
-# offsets are largest at the pins there. Each fb bit lowers the LA gain, so they are larger still at
-# higher fb codes: training picks fb code 3 at ss_hot, and this bench does not run there.
+# offsets are largest at the pins there. Each fb bit lowers the LA gain, so the slicers' offsets at
+# the pins are larger still at higher fb codes: training picks fb code 3 at ss_hot, and this bench
+# does not run there.
 CTLE_CODE = 6
 FB_CODE = 1
 MID_CODE = 32
