@@ -1372,16 +1372,12 @@ attempts made. No row of the specification or of the project is among them.
        (design note Crossed corners)
    * - Bench CPU time: pi 120, model 150, lane 600, ramp 200, scan 200 and front-end 60 CPU-s a
        corner, logic 300 CPU-s
-     - lane 1011 to 1184, model 588 to 631, front-end 140 to 162, scan 511 and logic 846 CPU-s, with
-       the benches side by side on 8 cores. The pi bench took 242 CPU-s at ss_hot on the cut deck in a loaded design run, and the ramp bench 331 to
-       382 CPU-s a corner.
-     - CI run at 05a87a3 for the lane, model, front-end, scan and logic benches; design runs for the pi
-       and ramp benches, which print no CPU time (design notes Pi bench CPU time, Phase offset ramp
-       on transistors)
-   * - Loops bench CPU time, 100 CPU-s a corner
-     - 35.2, 108.9 and 30.0 CPU-s at tt, ss_hot and ff_cold. Only the ss_hot run carries the
-       transient of the CTLE code steps.
-     - loops bench, extracted CTLE, CI run at 05a87a3 (design note Bias loop margins and settling)
+     - lane 518 to 611 (ff_cold misses), model 263 to 285, front-end 66 to 76, scan 226 and logic 329
+       CPU-s, with the benches side by side on 8 cores. The pi bench took 242 CPU-s at ss_hot on the
+       cut deck in a loaded design run, and the ramp bench 331 to 382 CPU-s a corner.
+     - CI run at 1f942bc for the lane, model, front-end, scan and logic benches; design runs for the pi
+       and ramp benches, which print no CPU time (design notes CI time, Pi bench CPU time, Phase offset
+       ramp on transistors)
    * - Tail headroom with the reference at the ends of its tolerance
      - -22.0 mV at the third LA stage at ss_hot with the reference at 1.1 times its rule. The tails'
        currents still hold the rule's 5 % there (4.74 % at worst), and no row reads the headroom at
@@ -1397,9 +1393,11 @@ attempts made. No row of the specification or of the project is among them.
      - The pads reach 0.39 V after 400 us and 0.889 of 0.96 V after 2 ms, while the sequencer waits
        5 us for the bias before it calibrates.
      - scratch run at tt, outside CI (design note Start-up from a supply ramp)
-   * - Whole CI within 30 minutes
-     - 2337 s in all (spec group 1734 s, five faults 587 s)
-     - CI run at 05a87a3 (design note CI time)
+
+Two targets of the project are met in the CI run at 1f942bc, on a host that took about half the CPU-s
+of the run at 05a87a3 on the same benches: the whole of CI took 1081 s against 30 minutes, and the
+loops bench 14.5, 48.2 and 11.9 CPU-s at tt, ss_hot and ff_cold against 100 (extracted CTLE). At
+05a87a3 they took 2337 s and up to 108.9 CPU-s (design note CI time).
 
 Limits of the figures
 ---------------------

@@ -127,8 +127,11 @@ against 300, and the flow bench 1847 CPU-s on its four threads. The
 loops bench took 35.2, 108.9 and 30.0 CPU-s against the plan's 100, the startup bench 22.9 to 25.6,
 the bias bench 33.3 to 60.2 and the demux bench 194.0 and 213.2 a corner, and the offset bench 25.5
 to 72.5 a sample. The pi, hold and ramp benches print no CPU time. In design runs the pi bench took
-about 400 CPU-s a corner on the whole deck against the plan's 120 (pi bench CPU note). These
-shortfalls and the slicer's resolve time are listed in `signoff/pending` with their figures, and the
+about 400 CPU-s a corner on the whole deck against the plan's 120 (pi bench CPU note).
+In the later CI run at 1f942bc, on a faster host and the same benches, each bench took about half as
+many CPU-s: the lane bench 544, 518 and 611, the model bench 263 to 285, the front-end bench 66 to 76,
+the scan bench 226, the logic bench 329 and the loops bench 14.5, 48.2 and 11.9 (CI time note). The
+shortfalls that remain and the slicer's resolve time are listed in `signoff/pending` with their figures, and the
 runs behind them are in the design notes under `doc/notes/`, which also hold the runs at the crossed
 corners outside the locked ones.
 
@@ -229,10 +232,12 @@ Release v1.0 was judged by `signoff run signoff/wolim.toml --release` on a clean
 SIGNOFF PASS wolim: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-The latest CI run (`.ci/run` on a clean clone of commit 05a87a3, version 1.1.2, with an empty HOME)
+The CI run of version 1.1.2 (`.ci/run` on a clean clone of commit 05a87a3, with an empty HOME)
 took 2337 s on 8 cores: 1734 s for the spec group of `signoff/wolim.toml` (44 of 44 items) and 587 s
-for its five faults, each caught, with the tests (877 passed) and `signoff/ctle.toml` beside it. Its
-configurations ended as follows:
+for its five faults, each caught, with the tests (877 passed) and `signoff/ctle.toml` beside it. The
+latest CI run, on a clean clone of commit 1f942bc, which changes documents and comments only, took
+1081 s on a faster host: 806 s for the spec group (44 of 44) and 264 s for the five faults, with 877
+tests passed. Both runs' configurations ended as follows:
 
 ```
 SIGNOFF PASS ctle: 6 passed; not applicable: lef, rebuilt, goals
@@ -241,8 +246,8 @@ SIGNOFF PASS wolim: 3 passed; not applicable: logic, liberty, arcs, reference, r
 
 Every row of the specification and of the project holds. The plan targets that the lane still misses
 (the slicer's resolve time, the interpolator's 40 ps step at ss_hot, the 25 mV of tail headroom at
-LA stage 3, the 0.5 UIpp jitter tolerance on the fitted estimate, the crossed corners, the CPU budgets and CI
-within 30 minutes) are not rows of the specification. They stay in
+LA stage 3, the 0.5 UIpp jitter tolerance on the fitted estimate, the crossed corners and the CPU
+budgets) are not rows of the specification. They stay in
 `signoff/pending` with their figures and the attempts made.
 
 ## Repository
