@@ -1370,14 +1370,14 @@ attempts made. No row of the specification or of the project is among them.
        output).
      - ``make crossed`` and standalone runs, schematic and extracted CTLE, design runs outside CI
        (design note Crossed corners)
-   * - Bench CPU time: pi 120, model 150, lane 600, ramp 200, scan 200 and front-end 60 CPU-s a
-       corner, logic 300 CPU-s
-     - lane 518 to 611 (ff_cold misses), model 263 to 285, front-end 66 to 76, scan 226 and logic 329
-       CPU-s, with the benches side by side on 8 cores. The pi bench took 242 CPU-s at ss_hot on the
-       cut deck in a loaded design run, and the ramp bench 331 to 382 CPU-s a corner.
-     - CI run at 1f942bc for the lane, model, front-end, scan and logic benches; design runs for the pi
-       and ramp benches, which print no CPU time (design notes CI time, Pi bench CPU time, Phase offset
-       ramp on transistors)
+   * - Bench CPU time: model 150, lane 600, ramp 200, scan 200 and front-end 60 CPU-s a corner,
+       logic 300 CPU-s
+     - lane 518 to 611 (ff_cold misses; 592 in the CI run at 3f24548), model 263 to 285, front-end 66
+       to 76, scan 226 and logic 329 CPU-s, with the benches side by side on 8 cores. The ramp bench
+       took 231.6 CPU-s at ss_hot.
+     - CI run at 1f942bc for the lane, model, front-end, scan and logic benches; a design run at
+       3f24548 for the ramp bench, which prints no CPU time (design notes CI time, Phase offset ramp
+       on transistors)
    * - Tail headroom with the reference at the ends of its tolerance
      - -22.0 mV at the third LA stage at ss_hot with the reference at 1.1 times its rule. The tails'
        currents still hold the rule's 5 % there (4.74 % at worst), and no row reads the headroom at
@@ -1394,10 +1394,12 @@ attempts made. No row of the specification or of the project is among them.
        5 us for the bias before it calibrates.
      - scratch run at tt, outside CI (design note Start-up from a supply ramp)
 
-Two targets of the project are met in the CI run at 1f942bc, on a host that took about half the CPU-s
-of the run at 05a87a3 on the same benches: the whole of CI took 1081 s against 30 minutes, and the
-loops bench 14.5, 48.2 and 11.9 CPU-s at tt, ss_hot and ff_cold against 100 (extracted CTLE). At
-05a87a3 they took 2337 s and up to 108.9 CPU-s (design note CI time).
+Three targets of the project are met on a host that took about half the CPU-s of the CI run at
+05a87a3 on the same benches. In the CI run at 1f942bc the whole of CI took 1081 s against 30 minutes,
+and the loops bench 14.5, 48.2 and 11.9 CPU-s at tt, ss_hot and ff_cold against 100 (extracted CTLE).
+In design runs at 3f24548 the pi bench took 115.6, 95.2 and 99.4 CPU-s against 120 (schematic PI). At
+05a87a3 the first two took 2337 s and up to 108.9 CPU-s, and the pi bench 242 CPU-s at ss_hot in an
+earlier design run on a loaded machine (design notes CI time, Pi bench CPU time).
 
 Limits of the figures
 ---------------------

@@ -130,7 +130,9 @@ to 72.5 a sample. The pi, hold and ramp benches print no CPU time. In design run
 about 400 CPU-s a corner on the whole deck against the plan's 120 (pi bench CPU note).
 In the later CI run at 1f942bc, on a faster host and the same benches, each bench took about half as
 many CPU-s: the lane bench 544, 518 and 611, the model bench 263 to 285, the front-end bench 66 to 76,
-the scan bench 226, the logic bench 329 and the loops bench 14.5, 48.2 and 11.9 (CI time note). The
+the scan bench 226, the logic bench 329 and the loops bench 14.5, 48.2 and 11.9 (CI time note). Run
+alone at 3f24548 under `/usr/bin/time`, the pi bench took 115.6, 95.2 and 99.4 CPU-s against its 120
+and the ramp bench 231.6 at ss_hot against its 200. The
 shortfalls that remain and the slicer's resolve time are listed in `signoff/pending` with their figures, and the
 runs behind them are in the design notes under `doc/notes/`, which also hold the runs at the crossed
 corners outside the locked ones.

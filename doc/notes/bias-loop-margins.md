@@ -124,7 +124,9 @@ The runs were made at tt, ss_hot and ff_cold on the schematic with the extracted
 shared with other runs. On the v1.1 circuits the AC runs took 41.2, 60.2 and 41.4 CPU-s at tt,
 ss_hot and ff_cold, and the transient at ss_hot (12.1 us, 2640 time points at 2.8 Newton iterations
 each, 6 ms a load of the models) 65.0 CPU-s, 125.4 in all against the plan's 100. With the fixes
-the bench took 40.8, 118.7 (52.1 and 66.4) and 29.3 CPU-s. The operating point of every analysis
+the bench took 40.8, 118.7 (52.1 and 66.4) and 29.3 CPU-s. In the CI run at 1f942bc, on a host that
+ran every bench in about half the CPU-s (CI time note), it took 14.5, 48.2 and 11.9 CPU-s, within the
+plan's 100. The operating point of every analysis
 costs 3 to 5 CPU-s of gmin stepping. A guess from an earlier operating point helped only at that
 very point: at another CTLE code, with the offset DAC left free and every other node within 4 mV of
 the guess, ngspice still fell back to gmin stepping.

@@ -414,6 +414,12 @@ the host, not the design, made the difference. The figures below are from the ru
 On this host the whole of CI meets its 30 minutes and the loops bench its 100 CPU-s a corner, so
 signoff/pending no longer lists ci_time and loops_bench_cpu. On a host of the earlier speed both
 would be missed again (2337 s and 108.9 CPU-s at 05a87a3). The lane bench at ff_cold (611 CPU-s
-against 600) and the model, front-end, scan and logic benches still miss their budgets. The pi and
-ramp benches print no CPU time, and their wall times (124 to 132 s and 316 s) lie above their budgets
-of 120 and 200 CPU-s.
+against 600) and the model, front-end, scan and logic benches still miss their budgets.
+
+A third run, at 3f24548 (pending and documents only), took 1117 s (spec group 794 s, five faults
+312 s). Its lane bench took 523, 493 and 592 CPU-s at tt, ss_hot and ff_cold, so the lane's budget at
+ff_cold lies within the spread between runs and stays listed. The pi and ramp benches print no CPU
+time, so each was run alone afterwards under `/usr/bin/time` (`signoff sim signoff/wolim.toml pi
+--corner C` and `ramp --corner ss_hot`, at 3f24548). The pi bench took 115.6, 95.2 and 99.4 CPU-s
+(user and system) at tt, ss_hot and ff_cold against its 120, so pi_bench_cpu leaves signoff/pending.
+The ramp bench took 231.6 CPU-s at ss_hot against its 200 and stays listed.

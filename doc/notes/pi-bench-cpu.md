@@ -140,7 +140,13 @@ CPU-s.
 
 ## Status
 
-Open. In the same job the cut sweep takes 0.25 to 0.29 of the whole deck's CPU time, and the pi bench
+Met on the host of the CI runs at 1f942bc and 3f24548: run alone at 3f24548 under `/usr/bin/time`
+(`signoff sim signoff/wolim.toml pi --corner C`), the bench took 115.6, 95.2 and 99.4 CPU-s at tt,
+ss_hot and ff_cold against 120, and signoff/pending no longer lists it. That host ran every bench in
+about half the CPU-s of the earlier runs below (CI time note), so on a host of the earlier speed the
+figure would lie above 120 again.
+
+Before that it was open. In the same job the cut sweep takes 0.25 to 0.29 of the whole deck's CPU time, and the pi bench
 took 242 CPU-s at ss_hot against 718 to 764 for the whole sweep in other jobs. That puts the bench at
 about 100 to 130 CPU-s a corner on the machine that gave 399 for the whole deck, against 120. We have
 not measured it on an idle machine, and CI will give the figure. What is left is the two interpolators,
